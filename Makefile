@@ -1,0 +1,52 @@
+# rungyro: build, test and sign-off
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle blocks clean
+
+all: build
+
+# Every leaf and the top level parse in ngspice at tt.
+build:
+	$(PYTHON) -m compileall -q rungyro benches model
+	$(PYTHON) -m rungyro.parse_check
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/rungyro.toml
+
+# What CI runs: build, tests, the whole sign-off, the pending list and the verdict.
+check: build test
+	@rm -f build/signoff.log
+	signoff run signoff/rungyro.toml 2>&1 | tee build/signoff.log
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+# The main job: transistor lock at tt and its plot.
+lock-tt:
+	$(PYTHON) benches/loop_bench.py --corner tt --plot doc/plots/lock_tt.png
+
+tuning-plot:
+	$(PYTHON) benches/vco_bench.py --corner tt --plot doc/plots/tuning_tt.png
+
+# Resistor spread alone, at tt.
+dr4:
+	$(PYTHON) benches/vco_bench.py --corner tt --res-scale 0.85
+	$(PYTHON) benches/vco_bench.py --corner tt --res-scale 1.15
+
+divider-chain:
+	for c in tt ss ff; do $(PYTHON) benches/divider_chain.py --corner $$c || exit 1; done
+
+bias-settle:
+	for c in tt ss ff; do $(PYTHON) -m rungyro.bench benches/bias_tb.sp --corner $$c || exit 1; done
+
+blocks:
+	for b in bias vco div2 cml2cmos counter pfd cp; do \
+	  $(PYTHON) -m rungyro.bench benches/$${b}_tb.sp --corner $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build

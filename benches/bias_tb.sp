@@ -1,0 +1,138 @@
+* bias testbench: start-up, output currents, filter settling, power-down
+.include header.spice
+.include cells.spice
+
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vload vload 0 0.4 ac 1
+
+* pd falls at 10 ns, fast at 200 ns, each through 300 ohm and a bench inverter
+* Driving pd straight from the 300 ohm source stopped the run on a too-small timestep at reltol 1e-5.
+Vpd pd_src 0 PULSE(0 {vdd} 10n 20p 20p 1 2)
+Rpd pd_src pd_in 300
+Npdp pd pd_in vdrive vdrive pmos_lvt nfin=2
+Npdn pd pd_in 0 0 nmos_lvt nfin=2
+Vfast fast_src 0 PULSE(0 {vdd} 200n 20p 20p 1 2)
+Rfast fast_src fast_in 300
+Nfastp fast fast_in vdrive vdrive pmos_lvt nfin=2
+Nfastn fast fast_in 0 0 nmos_lvt nfin=2
+
+Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+
+* receiving mirrors, drains held at 0.4 V
+Nlvco dvco ib_vco 0 0 nmos_lvt nfin=40
+Vdvco vload dvco 0
+Nlcp dcp ib_cp 0 0 nmos_lvt nfin=2
+Vdcp vload dcp 0
+Nlcml dcml vb_cml 0 0 nmos_lvt nfin=8
+Vdcml vload dcml 0
+Nlbuf dbuf ib_buf 0 0 nmos_lvt nfin=4
+Vdbuf vload dbuf 0
+
+* port wire load
+Cw_pd pd 0 {1f*wire_scale}
+Cw_fast fast 0 {1f*wire_scale}
+Cw_ib_vco ib_vco 0 {1f*wire_scale}
+Cw_ib_cp ib_cp 0 {1f*wire_scale}
+Cw_vb_cml vb_cml 0 {1f*wire_scale}
+Cw_ib_buf ib_buf 0 {1f*wire_scale}
+
+.options acct method=trap reltol=1e-5 trtol=1
+.control
+save all @n.xbias.nmwide[vdseff] @n.xbias.npmirror[vdseff] @n.xbias.npvco[vdseff]
+save @n.xbias.npcp[vdseff] @n.xbias.npcml[vdseff] @n.xbias.npbuf[vdseff]
+tran 10p 1.5u 0 0.2n
+rusage all
+
+* output currents
+let ivco = i(vdvco)
+let icp = i(vdcp)
+let icml = i(vdcml)
+let ibuf = i(vdbuf)
+meas tran ivco_end find ivco at=1.5u
+meas tran icp_end find icp at=1.5u
+meas tran icml_end find icml at=1.5u
+meas tran ibuf_end find ibuf at=1.5u
+let ib_vco_mirror_ua = ivco_end*1e6
+let ib_cp_mirror_ua = icp_end*1e6
+let vb_cml_mirror_ua = icml_end*1e6
+let ib_buf_mirror_ua = ibuf_end*1e6
+print ib_vco_mirror_ua ib_cp_mirror_ua vb_cml_mirror_ua ib_buf_mirror_ua
+
+* supply
+meas tran vdd_v avg v(vdd) from=1.4u to=1.5u
+meas tran idd_on avg i(vdd) from=1.4u to=1.5u
+meas tran idd_pd avg i(vdd) from=2n to=9n
+let power_mw = -idd_on*vdd_v*1e3
+let idd_pd_ua = -idd_pd*1e6
+print power_mw idd_pd_ua
+
+* start-up and settling of ib_vco with the bypass on
+meas tran t_pd when v(pd)=0.3 fall=1
+let ithr = 0.9*icp_end
+meas tran t_up when icp=$&ithr rise=1
+let start_ns = (t_up - t_pd)*1e9
+let t100 = t_pd + 100n
+meas tran ivco_100 find ivco at=$&t100
+let ib_vco_err100_pct = (ivco_100/ivco_end - 1)*100
+meas tran ivco_min_fil min ivco from=200n to=1.5u
+meas tran ivco_max_fil max ivco from=200n to=1.5u
+let ib_vco_dev_filter_pct = max(abs(ivco_min_fil/ivco_end - 1), abs(ivco_max_fil/ivco_end - 1))*100
+print start_ns ib_vco_err100_pct ib_vco_dev_filter_pct
+
+* headroom: Vdsat from vdseff, inverting Vdseff = Vds/(1+(Vds/Vdsat)^mexp)^(1/mexp)
+let vds_wide = v(xbias.pb) - v(xbias.ns)
+let vds_pmirror = v(vdd) - v(xbias.nb)
+let vds_pvco = v(vdd) - v(xbias.ibv_raw)
+let vds_pcp = v(vdd) - v(ib_cp)
+let vds_pcml = v(vdd) - v(vb_cml)
+let vds_pbuf = v(vdd) - v(ib_buf)
+let vdsat_wide = vds_wide/((vds_wide/@n.xbias.nmwide[vdseff])^4 - 1)^(1/4)
+let vdsat_pmirror = vds_pmirror/((vds_pmirror/abs(@n.xbias.npmirror[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pvco = vds_pvco/((vds_pvco/abs(@n.xbias.npvco[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pcp = vds_pcp/((vds_pcp/abs(@n.xbias.npcp[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pcml = vds_pcml/((vds_pcml/abs(@n.xbias.npcml[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pbuf = vds_pbuf/((vds_pbuf/abs(@n.xbias.npbuf[vdseff]))^2.491 - 1)^(1/2.491)
+let m_wide = 1e3*(vds_wide - vdsat_wide)
+let m_pmirror = 1e3*(vds_pmirror - vdsat_pmirror)
+let m_pvco = 1e3*(vds_pvco - vdsat_pvco)
+let m_pcp = 1e3*(vds_pcp - vdsat_pcp)
+let m_pcml = 1e3*(vds_pcml - vdsat_pcml)
+let m_pbuf = 1e3*(vds_pbuf - vdsat_pbuf)
+meas tran margin_wide_mv find m_wide at=1.5u
+meas tran margin_pmirror_mv find m_pmirror at=1.5u
+meas tran margin_pvco_mv find m_pvco at=1.5u
+meas tran margin_pcp_mv find m_pcp at=1.5u
+meas tran margin_pcml_mv find m_pcml at=1.5u
+meas tran margin_pbuf_mv find m_pbuf at=1.5u
+let margins = vector(6)
+let margins[0] = margin_wide_mv
+let margins[1] = margin_pmirror_mv
+let margins[2] = margin_pvco_mv
+let margins[3] = margin_pcp_mv
+let margins[4] = margin_pcml_mv
+let margins[5] = margin_pbuf_mv
+let margin_min_mv = vecmin(margins)
+print margin_min_mv
+
+* noise at ib_vco with pd and fast low, as relative current noise of the 40-fin mirror
+alter @vpd[pulse] = [ $&vdd_v $&vdd_v 10n 20p 20p 1 2 ]
+alter @vfast[pulse] = [ $&vdd_v $&vdd_v 10n 20p 20p 1 2 ]
+op
+let op_ib_vco_ua = i(vdvco)*1e6
+let gm_over_i = @nlvco[gm]/@nlvco[ids]
+* constant-gm check: gm of the ib_vco diode times the core resistor
+let gm_r = @n.xbias.nmvco[gm]*v(xbias.ns)/@n.xbias.nmwide[ids]
+noise v(ib_vco) vload dec 10 10k 100meg
+noise v(xbias.ibv_raw) vload dec 10 10k 100meg
+let vn_filtered = noise1.onoise_spectrum
+let vn_raw = noise3.onoise_spectrum
+let rin_vco_1meg = vn_filtered[20]*op1.gm_over_i
+let rin_vco_10meg = vn_filtered[30]*op1.gm_over_i
+let rin_raw_1meg = vn_raw[20]*op1.gm_over_i
+let rin_raw_10meg = vn_raw[30]*op1.gm_over_i
+let op_ib_vco_ua = op1.op_ib_vco_ua
+let gm_r_vco_diode = op1.gm_r
+print op_ib_vco_ua gm_r_vco_diode rin_vco_1meg rin_vco_10meg rin_raw_1meg rin_raw_10meg
+.endc
+.end

@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Transistor lock run of the whole PLL (bench `loop`).
+
+Under signoff the corner comes from SIGNOFF_HEADER and the leaf cells from
+SIGNOFF_NETLIST. Standalone:
+
+    python3 benches/loop_bench.py --corner tt [--stand-in vco,div2] [--plot doc/plots/lock_tt.png]
+
+The loop starts with hold on and the reference held low. A first pass gives
+the fb edge times; the second pass puts the first reference edge 100 ps
+after an fb edge and releases hold on it.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from rungyro import corners, measure, ngspice  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+EDGE = 20e-12
+SOURCE_OHMS = 200
+LOCK_TOLERANCE = 20e-12
+FIRST_PASS = 60e-9
+EARLIEST_FB = 40e-9
+STEP_OFFSET = 100e-12
+LEAVES = ["bias", "vco", "div2", "cml2cmos", "counter", "pfd", "cp", "filter"]
+PROBES = ["ref", "xtop.fb", "xtop.vco_p", "xtop.vco_n", "xtop.vcp", "xtop.vcn",
+          "xtop.up", "xtop.dn", "clk_out"]
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def standin_text(leaf, vdd, ratio_m):
+    text = (ROOT / "benches" / "standins" / f"{leaf}.sp").read_text()
+    values = {"standin_vdd": vdd, "standin_half": vdd / 2, "standin_m": ratio_m,
+              "standin_fc": 5e9}
+    return re.sub(r"\{(standin_\w+)\}", lambda m: f"{values[m.group(1)]:g}", text)
+
+
+def cells_block(netlist_file, standins, folder, vdd, ratio_m):
+    """Include lines for the leaves, with bench stand-ins where asked."""
+    lines = []
+    if netlist_file and not standins:
+        lines.append(f'.include "{netlist_file}"')
+    else:
+        for leaf in LEAVES:
+            if leaf in standins:
+                path = folder / f"standin_{leaf}.sp"
+                path.write_text(standin_text(leaf, vdd, ratio_m))
+            else:
+                path = ROOT / "circuits" / f"{leaf}.sp"
+            lines.append(f'.include "{path}"')
+    lines.append(f'.include "{ROOT / "circuits" / "rungyro.sp"}"')
+    return "\n".join(lines)
+
+
+def code_sources(vdd, band, trim, ratio_m, icode):
+    lines = []
+    for name, value, width in (("band", band, 4), ("trim", trim, 5), ("m", ratio_m, 4), ("icode", icode, 4)):
+        for k, bit in enumerate(bits(value, width)):
+            lines.append(f"v{name}{k} {name}{k} 0 {vdd * bit:g}")
+    return "\n".join(lines)
+
+
+def deck_text(header, cells, vdd, codes, stop, ref_first, hold_release, data_file, listing):
+    # ref: held low, then a square wave whose first 50 % point is ref_first
+    if ref_first is None:
+        ref_source = "vrefsrc refsrc 0 0"
+        hold_source = f"vholdsrc holdsrc 0 {vdd:g}"
+        fast_source = f"vfastsrc fastsrc 0 {vdd:g}"
+    else:
+        t0 = ref_first - EDGE / 2
+        ref_source = (f"vrefsrc refsrc 0 pulse(0 {vdd:g} {t0:.6e} {EDGE:g} {EDGE:g} "
+                      f"{TREF / 2 - EDGE:.6e} {TREF:.6e})")
+        t1 = hold_release - EDGE / 2
+        hold_source = f"vholdsrc holdsrc 0 pwl(0 {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
+        fast_source = f"vfastsrc fastsrc 0 pwl(0 {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
+    probes = " ".join(f"v({p})" for p in PROBES) + " i(vsup)"
+    return f"""* rungyro transistor lock run
+.include "{header}"
+{cells}
+
+vsup vdd 0 {vdd:g}
+{code_sources(vdd, *codes)}
+vpd pd 0 0
+venable ensrc 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd:g})
+ren ensrc en {SOURCE_OHMS}
+{ref_source}
+rref refsrc ref {SOURCE_OHMS}
+{hold_source}
+rhold holdsrc hold {SOURCE_OHMS}
+{fast_source}
+rfast fastsrc fast {SOURCE_OHMS}
+
+xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
+cload clk_out 0 10f
+
+.options acct method=trap
+.control
+{"listing expand" if listing else ""}
+tran 1p {stop:.6e} 0 2p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {data_file} {probes}
+rusage all
+.endc
+.end
+"""
+
+
+def count_expanded_devices(log):
+    """Transistors in the expanded listing (`listing expand` in the log)."""
+    count = sum(1 for line in log.splitlines() if re.match(r"^\s*\d+\s*:\s*n\S*\s", line, re.IGNORECASE))
+    if count == 0:
+        raise ngspice.SimulationError("no transistor found in the expanded listing")
+    return count
+
+
+def timepoints(log):
+    m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    if not m:
+        raise ngspice.SimulationError("no transient timepoint count in the log")
+    return int(m.group(1))
+
+
+def run_pass(folder, name, text, timeout):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    start = time.time()
+    log = ngspice.run(deck, folder, timeout=timeout)
+    return log, time.time() - start
+
+
+def pulse_widths(t, v, level, start, count):
+    rise = measure.crossings(t, v, level, "rise")
+    fall = measure.crossings(t, v, level, "fall")
+    widths = []
+    for r in rise[rise >= start][:count]:
+        later = fall[fall > r]
+        if later.size == 0:
+            break
+        widths.append(later[0] - r)
+    return widths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ratio", type=int, default=20, help="N, even, 16..24")
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--trim", type=int, default=None)
+    parser.add_argument("--icode", type=int, default=8)
+    parser.add_argument("--settle-ns", type=float, default=340.0,
+                        help="run length after the first reference edge")
+    parser.add_argument("--stand-in", default="", help="comma-separated leaves replaced by bench stand-ins")
+    parser.add_argument("--plot", default=None)
+    parser.add_argument("--timeout", type=int, default=3600)
+    args = parser.parse_args(argv)
+
+    standins = [s for s in args.stand_in.split(",") if s]
+    unknown = set(standins) - set(LEAVES)
+    if unknown:
+        parser.error(f"unknown leaves: {sorted(unknown)}")
+    if args.ratio % 2 or not 16 <= args.ratio <= 24:
+        parser.error("N must be even, 16 to 24")
+    ratio_m = args.ratio // 2
+
+    under_signoff = "SIGNOFF_HEADER" in os.environ
+    if under_signoff:
+        if standins:
+            parser.error("stand-ins are for design work, never under signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        tag = args.corner + ("-standin-" + "-".join(standins) if standins else "")
+        folder = ROOT / "build" / "loop_bench" / tag
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        header = folder / "header.spice"
+        header.write_text(corners.header_text(args.corner))
+        netlist = None
+        vdd = corners.CORNERS[args.corner]["vdd"]
+    ngspice.prepare(folder)
+
+    band, trim = args.band, args.trim
+    if band is None or trim is None:
+        from vco_bench import loop_preset  # the vco bench's own trim search
+        found = loop_preset(folder / "preset", header, netlist, target_hz=args.ratio * FREF)
+        band = found["band"] if band is None else band
+        trim = found["trim"] if trim is None else trim
+    codes = (band, trim, ratio_m, args.icode)
+    cells = cells_block(netlist, standins, folder, vdd, ratio_m)
+
+    # first pass: hold on, reference held, find the fb edges
+    log1, seconds1 = run_pass(folder, "first_pass", deck_text(header, cells, vdd, codes, FIRST_PASS, None, None,
+                                                                   "first_pass.txt", listing=True), args.timeout)
+    devices = count_expanded_devices(log1) if len(standins) < len(LEAVES) else 0
+    data1 = measure.read_wrdata(folder / "first_pass.txt")
+    fb1 = measure.crossings(data1["time"], data1["v(xtop.fb)"], vdd / 2, "rise")
+    fb1 = fb1[fb1 >= EARLIEST_FB]
+    if fb1.size == 0:
+        print(f"no fb edge after {EARLIEST_FB * 1e9:.0f} ns in the first pass", file=sys.stderr)
+        return 1
+    first_fb = float(fb1[0])
+    ref_first = first_fb + STEP_OFFSET
+    stop = ref_first + args.settle_ns * 1e-9
+
+    # second pass: first reference edge 100 ps after that fb edge, hold released on it
+    log2, seconds2 = run_pass(folder, "lock", deck_text(header, cells, vdd, codes, stop, ref_first, ref_first,
+                                                             "lock.txt", listing=False), args.timeout)
+    data = measure.read_wrdata(folder / "lock.txt")
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
+    vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"], "rise")
+    ref = ref[ref >= ref_first - EDGE]
+    fb = fb[fb >= ref_first - TREF / 2]
+    if ref.size < 10:
+        print("fewer than ten reference edges in the lock run", file=sys.stderr)
+        return 1
+    locked = measure.locked_cycles(ref, fb, vco, args.ratio, LOCK_TOLERANCE)
+    err_t, err = measure.phase_errors(ref, fb)
+    up_widths = pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8)
+
+    window = min(8, len(ref) - 1)
+    power = measure.average_power(t, -data["i(vsup)"], vdd, ref[-1 - window], ref[-1])
+
+    print(f"locked_cycles = {locked}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    if locked >= 4:
+        cycles = min(locked, 8)
+        spur = measure.spur_dbc(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], FREF, ref[-1 - cycles], cycles)
+        print(f"spur_dbc = {spur:.2f}")
+    else:
+        print("spur not read: fewer than 4 locked cycles at the end of the run", file=sys.stderr)
+    print(f"first_fb_edge_ns = {first_fb * 1e9:.4f}")
+    for k, width in enumerate(up_widths, 1):
+        print(f"up_width_cycle{k}_ps = {width * 1e12:.2f}")
+    print(f"final_phase_error_ps = {err[-1] * 1e12:.3f}")
+    final = vco[vco >= ref[-1 - window]]
+    print(f"vco_freq_final_ghz = {measure.frequency(final) / 1e9:.5f}")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"devices = {devices}")
+    print(f"device_timepoints = {devices * (timepoints(log1) + timepoints(log2))}")
+    print(f"cpu_seconds = {seconds1 + seconds2:.1f}")
+
+    if args.plot:
+        what = "Stand-in" if standins else "Transistor"
+        plot(args.plot, t, data, err_t, err, ref_first, f"{what} lock at {args.corner}, N = {args.ratio}, "
+             f"band {band}, trim {trim}")
+    return 0
+
+
+def plot(path, t, data, err_t, err, ref_first, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    keep = slice(None, None, max(1, len(t) // 20000))
+    top.plot((t[keep] - ref_first) * 1e9, (data["v(xtop.vcp)"] - data["v(xtop.vcn)"])[keep] * 1e3)
+    top.set_ylabel("vcp - vcn (mV)")
+    top.set_title(title)
+    bottom.plot((err_t - ref_first) * 1e9, err * 1e12, "o-", ms=3)
+    bottom.axhline(20, color="grey", lw=0.5)
+    bottom.axhline(-20, color="grey", lw=0.5)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time from first reference edge (ns)")
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError, FileNotFoundError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

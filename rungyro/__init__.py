@@ -1,0 +1,1 @@
+"""rungyro: benches, measurements and model scripts of the sampling-clock PLL."""

@@ -1,0 +1,97 @@
+"""Run ngspice in a folder of its own and read back what it printed."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .corners import pdk_root
+
+FAIL_PATTERNS = [
+    r"Timestep too small",
+    r"\baborted\b",
+    r"simulation\(s\) aborted",
+    r"doAnalyses: .*",
+    r"Error:",
+    r"error on line",
+    r"Could not find",
+    r"unknown subckt",
+    r"no such vector",
+    r"measure .* failed",
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit_text():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise FileNotFoundError(osdi)
+    return f"set ngbehavior=hs\nosdi {osdi}\nset num_threads=1\n"
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    return folder
+
+
+def run(deck, folder, timeout=3600, allow=()):
+    """Run one deck in batch mode in `folder`; return the log text.
+
+    Raises SimulationError when ngspice fails, aborts or a measure fails,
+    since ngspice itself often exits 0 after an abort.
+    """
+    folder = prepare(folder)
+    deck = Path(deck)
+    log = folder / (deck.stem + ".log")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
+                                  stdout=out, stderr=subprocess.STDOUT, env=env,
+                                  timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            raise SimulationError(f"{deck.name}: timed out after {timeout} s") from exc
+    text = log.read_text(errors="replace")
+    problems = check_log(text, allow)
+    if proc.returncode != 0:
+        problems.insert(0, f"exit code {proc.returncode}")
+    if problems:
+        raise SimulationError(f"{deck.name} in {folder}: " + "; ".join(problems[:5]))
+    return text
+
+
+def check_log(text, allow=()):
+    found = []
+    for line in text.splitlines():
+        for pat in FAIL_PATTERNS:
+            if re.search(pat, line, re.IGNORECASE) and not any(a in line for a in allow):
+                found.append(line.strip())
+                break
+    return found
+
+
+def measures(text):
+    """name = value lines, as .meas and print write them."""
+    values = {}
+    for m in re.finditer(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})", text, re.MULTILINE):
+        values[m.group(1).lower()] = float(m.group(2))
+    return values
+
+
+def device_timepoints(text, devices):
+    m = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    if not m:
+        raise SimulationError("no transient timepoint count in the log (.options acct missing?)")
+    return int(m.group(1)) * devices
+
+
+def count_devices(netlist_text):
+    """Transistor instances after flattening, read from a 'listing' is costly, so count N cards."""
+    return sum(1 for line in netlist_text.splitlines() if re.match(r"^\s*N\S*\s", line, re.IGNORECASE))

@@ -1,0 +1,73 @@
+# Bias block
+
+The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. Four PMOS copies of the core current feed four diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. Every diode carries 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. The block has 28 transistors (budget 30).
+
+| Port | Diode | Current at tt | Receiver |
+|---|---|---|---|
+| ib_vco | 4 fins, through the RC filter | 20 uA | VCO tails and V-to-I |
+| ib_cp | 2 fins | 10 uA | charge pump |
+| vb_cml | 4 fins | 20 uA | div2 tails |
+| ib_buf | 2 fins | 10 uA | cml2cmos |
+
+## Core
+
+Nmref (4 fins) is the diode and Nmwide (16 fins, K = 4) carries the same current with Rcore in its source. Rcore = 3.6 kOhm x res_scale sets 20.0 uA at tt with about 72 mV across it. The devices sit in moderate inversion, so the current itself follows temperature (131 uA to 301 uA on the 40-fin mirror over the corners and crossings) while the gm of the output diodes follows 1/R. The bench prints gm x Rcore of the ib_vco diode, which stays between 0.90 and 1.08 at every corner and crossing we ran. That is the property the VCO's band plan relies on.
+
+## Start-up and power-down
+
+Rstart (2 MOhm) pulls st high whenever nb is low, and Nmkick then passes current from pb into nb until Nmsense pulls st down again. Once running, st sits near 5 mV, so the kick is fully off and adds no error. The kick has its source on nb, which makes it self-limiting. The DC operating point of the bench (with pd and fast low) also lands on the running state, so there is no stable zero-current solution.
+
+With pd high, st is held low, nb is pulled to vss and pb to vdd, so the core and all PMOS copies are off and nothing fights the start-up. Every output is pulled to vss. The only supply current left is the 0.35 uA through Rstart plus leakage.
+
+## ib_vco filter and bypass
+
+Rfilter = 192 kOhm and Cfilter = 1.2 pF give a pole of 0.69 MHz at tt, 0.52 MHz at ss and 0.96 MHz at ff, since R and C both scale. While fast is high a transmission gate (4-fin NMOS, 10-fin PMOS) shorts Rfilter, so the 20 uA branch charges Cfilter directly and ib_vco comes within 0.3 % of its final value about 50 ns after pd falls at tt and 70 ns at ss. The NMOS is smaller than the PMOS to balance charge injection when fast falls. The remaining step is below 0.1 % of the VCO current and decays with the filter time constant.
+
+In power-down the port is connected to the already grounded raw node through Nmpdlink instead of having its own pull-down to vss. A pull-down on the port leaks 1.7 nA at ss and 125 C, and that current, flowing through Rfilter, moved ib_vco by 0.23 % against the bypassed value in an earlier version.
+
+C was made as large as the 100 ns settling allows, because the noise of Rfilter above the pole goes as 1/sqrt(C) at a fixed pole. Even so, Rfilter's thermal noise makes the filtered output noisier than the raw diode below about 1.5 MHz, and the filter only pays off above that. The bench prints the bias noise at the ib_vco gate as the relative current noise it produces in the 40-fin receiving mirror (rin, in 1/sqrt(Hz)), for the jitter estimate.
+
+## Results
+
+`cd /work/main && python3 -m rungyro.bench benches/bias_tb.sp --corner tt` (also ss, ff). The bench releases pd at 10 ns and fast at 200 ns through 300 Ohm and a bench inverter, loads the outputs with 40, 2, 8 and 4-fin mirrors whose drains are held at 0.4 V, and adds 1 fF on every port. The final values are read at 1.5 us, which is more than four filter time constants after fast falls at ss.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ib_vco mirror, 40 fins (uA) | 200.4 | 214.4 | 196.9 |
+| ib_cp mirror, 2 fins (uA) | 10.02 | 10.72 | 9.84 |
+| vb_cml mirror, 8 fins (uA) | 40.08 | 42.87 | 39.37 |
+| ib_buf mirror, 4 fins (uA) | 20.04 | 21.43 | 19.69 |
+| power (mW) | 0.069 | 0.071 | 0.070 |
+| supply current with pd high (uA) | 0.35 | 0.43 | 0.43 |
+| start, pd at 50 % to ib_cp at 90 % (ns) | 0.53 | 0.51 | 0.49 |
+| ib_vco_err100_pct, bypass on | 0.0004 | -0.005 | 0.0006 |
+| largest ib_vco step after fast falls (%) | 0.057 | 0.046 | 0.091 |
+| least Vds - Vdsat (mV) | 182 | 67 | 251 |
+| gm x Rcore of the ib_vco diode | 1.00 | 0.90 | 1.08 |
+| rin at 1 MHz, filtered / raw (1e-7 per sqrt(Hz)) | 4.95 / 3.78 | 3.60 / 3.23 | 6.27 / 3.66 |
+| rin at 10 MHz, filtered / raw (1e-7 per sqrt(Hz)) | 0.57 / 2.94 | 0.39 / 2.39 | 0.83 / 3.02 |
+
+The least margin is on the PMOS copies at ss (Vds = 0.314 V, Vdsat = 0.247 V), and Nmwide has 90 mV there. The model card has no Vdsat output, so the bench computes it from the model's vdseff by inverting Vdseff = Vds / (1 + (Vds/Vdsat)^MEXP)^(1/MEXP), with MEXP = 4 for nmos_lvt and 2.491 for pmos_lvt.
+
+The same deck was also run at the crossings and with doubled wire load, through `run_bench` in rungyro.bench with overrides (folders build/bench/bias_tb/ss_cold, ff_hot, ss_wire2).
+
+| Figure | ss, -40 C | ff, 125 C, 0.665 V | ss, wire x2 |
+|---|---|---|---|
+| ib_vco mirror (uA) | 131.1 | 301.2 | 214.4 |
+| power (mW) | 0.043 | 0.098 | 0.071 |
+| start (ns) | 0.80 | 0.36 | 0.76 |
+| ib_vco_err100_pct | -0.032 | 0.0006 | -0.005 |
+| least Vds - Vdsat (mV) | 171 | 117 | 67 |
+| gm x Rcore of the ib_vco diode | 0.97 | 0.97 | |
+
+## Problems met
+
+- With a 2 pF filter capacitor and a 2-fin transmission gate, ib_vco was still 0.82 % low 100 ns after pd fell at tt, because the gate's on-resistance (about 9 kOhm) set a 20 ns tail. We widened the gate and lowered C to 1.2 pF with R raised to keep the pole.
+- A pull-down from the ib_vco port to vss leaked into Rfilter at 125 C and left ib_vco 0.23 % below its bypassed value at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in normal operation.
+- With a 10-fin NMOS in the bypass, charge injection stepped ib_vco by 0.19 % at ff when fast fell. A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
+- At the default reltol, currents wandered by about 0.2 %, which is too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5. At that tolerance a PULSE source driving pd through 300 Ohm stopped the run on a too-small timestep, and ss and ff still stopped during the start-up edge. The bench now drives pd and fast through bench inverters and uses trtol = 1.
+
+## Open points
+
+- Power is 0.07 mW against the 0.15 mW allowed. Raising the core current would lower the bias noise but was not needed for any other figure.
+- Below about 1.5 MHz the filtered output is noisier than the raw diode, because of Rfilter's own noise. A larger C would help, but the 100 ns settling with the bypass limits C to about 1.2 pF with this transmission gate. The jitter estimate should take the rin figures above rather than the unfiltered mirror noise assumed so far.
