@@ -110,6 +110,9 @@ xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2
 + m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
 cload clk_out 0 10f
 
+* a CML latch loop has two stable states, so give the operating point one
+.ic v(xtop.div_p)={0.6 * vdd / 0.7:.3f} v(xtop.div_n)={0.5 * vdd / 0.7:.3f}
+
 .options acct method=trap
 .control
 {"listing expand" if listing else ""}

@@ -5,7 +5,7 @@
 bw w vss v = 2*pi*fc*pow(rho, (v(band0)>0.35) + 2*(v(band1)>0.35) + 4*(v(band2)>0.35) + 8*(v(band3)>0.35) - 8)
 + * (1 + kv*(v(vcp)-v(vcn)))
 bx vss x i = 1e-12*(-v(w)*v(y) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x)) * (v(en) > 0.35)
-+ + 1e-12*1e9*(time < 100p)
++ + 1e-6*(v(en) > 0.35)
 cx x vss 1p
 rx x vss 1e12
 by vss y i = 1e-12*(v(w)*v(x) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y)) * (v(en) > 0.35)
