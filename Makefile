@@ -1,7 +1,9 @@
 # rungyro: build, test and sign-off
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
+export PDK_ROOT
 
 .PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle blocks clean
 

@@ -35,6 +35,9 @@ LOCK_TOLERANCE = 20e-12
 FIRST_PASS = 60e-9
 EARLIEST_FB = 40e-9
 STEP_OFFSET = 100e-12
+POWER_UP = 1e-9
+CM_SHARE = 0.643
+ENABLE = 2e-9
 LEAVES = ["bias", "vco", "div2", "cml2cmos", "counter", "pfd", "cp", "filter"]
 PROBES = ["ref", "xtop.fb", "xtop.vco_p", "xtop.vco_n", "xtop.vcp", "xtop.vcn",
           "xtop.up", "xtop.dn", "clk_out"]
@@ -68,11 +71,16 @@ def cells_block(netlist_file, standins, folder, vdd, ratio_m):
     return "\n".join(lines)
 
 
+def ramp(value):
+    """The supply and every static level rise together at power-up."""
+    return f"pwl(0 0 {POWER_UP:g} {value:g})"
+
+
 def code_sources(vdd, band, trim, ratio_m, icode):
     lines = []
     for name, value, width in (("band", band, 4), ("trim", trim, 5), ("m", ratio_m, 4), ("icode", icode, 4)):
         for k, bit in enumerate(bits(value, width)):
-            lines.append(f"v{name}{k} {name}{k} 0 {vdd * bit:g}")
+            lines.append(f"v{name}{k} {name}{k} 0 {ramp(vdd * bit)}")
     return "\n".join(lines)
 
 
@@ -80,24 +88,24 @@ def deck_text(header, cells, vdd, codes, stop, ref_first, hold_release, data_fil
     # ref: held low, then a square wave whose first 50 % point is ref_first
     if ref_first is None:
         ref_source = "vrefsrc refsrc 0 0"
-        hold_source = f"vholdsrc holdsrc 0 {vdd:g}"
-        fast_source = f"vfastsrc fastsrc 0 {vdd:g}"
+        hold_source = f"vholdsrc holdsrc 0 {ramp(vdd)}"
+        fast_source = f"vfastsrc fastsrc 0 {ramp(vdd)}"
     else:
         t0 = ref_first - EDGE / 2
         ref_source = (f"vrefsrc refsrc 0 pulse(0 {vdd:g} {t0:.6e} {EDGE:g} {EDGE:g} "
                       f"{TREF / 2 - EDGE:.6e} {TREF:.6e})")
         t1 = hold_release - EDGE / 2
-        hold_source = f"vholdsrc holdsrc 0 pwl(0 {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
-        fast_source = f"vfastsrc fastsrc 0 pwl(0 {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
+        hold_source = f"vholdsrc holdsrc 0 pwl(0 0 {POWER_UP:g} {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
+        fast_source = f"vfastsrc fastsrc 0 pwl(0 0 {POWER_UP:g} {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
     probes = " ".join(f"v({p})" for p in PROBES) + " i(vsup)"
     return f"""* rungyro transistor lock run
 .include "{header}"
 {cells}
 
-vsup vdd 0 {vdd:g}
+vsup vdd 0 {ramp(vdd)}
 {code_sources(vdd, *codes)}
 vpd pd 0 0
-venable ensrc 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd:g})
+venable ensrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
 ren ensrc en {SOURCE_OHMS}
 {ref_source}
 rref refsrc ref {SOURCE_OHMS}
@@ -110,13 +118,15 @@ xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2
 + m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
 cload clk_out 0 10f
 
-* a CML latch loop has two stable states, so give the operating point one
-.ic v(xtop.div_p)={0.6 * vdd / 0.7:.3f} v(xtop.div_n)={0.5 * vdd / 0.7:.3f}
+* filter preset to the pump's common mode (0.643 vdd), which its CMFB would take microseconds to reach
+.ic v(xtop.vcp)={CM_SHARE * vdd:.4f} v(xtop.vcn)={CM_SHARE * vdd:.4f}
++ v(xtop.xfilter.c1p)={CM_SHARE * vdd:.4f} v(xtop.xfilter.c1n)={CM_SHARE * vdd:.4f}
 
 .options acct method=trap
 .control
 {"listing expand" if listing else ""}
-tran 1p {stop:.6e} 0 2p
+* power-up from zero: the flip-flops and latches have no unique operating point
+tran 1p {stop:.6e} 0 2p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
