@@ -1,0 +1,51 @@
+# Phase-frequency detector
+
+The PFD is the usual tri-state detector: `up` is set by a rising edge of `ref`, `dn` by a rising edge of `fb`, and both are cleared together once both are high. A D flip-flop with its input tied high only has to remember that an edge came, so we replaced each flop by a two-node dynamic edge stage. The reset is a NAND of the two sides followed by an RC delay and an inverter. The block has 28 transistors and one resistor, and every net carries its own 0.15 fF wire load.
+
+## Edge stage
+
+On the ref side, `up_y` is pulled high through a PMOS while `ref` is low, and `up_n` is the inverted state. When `ref` rises with `up_y` high, the stacked NMOS pair pulls `up_n` low and `up` rises. The reset pulls `up_y` low, which turns on the PMOS that returns `up_n` high and opens the stack. `up_y` then stays low until `ref` falls again, so a `ref` that is still high cannot set `up` a second time. The fb side is the same circuit driven by `fb`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | 250 MHz reference, CMOS levels |
+| fb | in | counter output, the rising edge is used |
+| up, upb | out | pump up switch pair, high and low while ref leads |
+| dn, dnb | out | pump down switch pair, high and low while fb leads |
+
+`upb` is taken from `up_n` through two inverters and `up` through one. The first of the two (`up_p`) is sized to switch fast, so `upb` lags `up` by only 6 to 10 ps, and it also feeds the reset NAND, which keeps that load off the pump lines. The sides are identical, so `up` and `dn` have the same delay from their inputs.
+
+## Reset pulse
+
+At zero phase offset both outputs are high for the reset time, which keeps the pump out of its dead zone. The reset path is the NAND of `up_p` and `dn_p`, a 26 kΩ resistor (times res_scale) into the gate of an inverter with 8 fins on each side, and the reset NMOS in each edge stage. A chain of gates alone spreads almost two to one between ff and ss, which leaves no room inside 40 to 80 ps. Most of the delay now comes from the resistor and the inverter's gate capacitance, which spread much less over the corners than gate delays. The result is 47.1 to 64.1 ps. The inverter is large so that its gate, rather than the wire load on that node, sets the RC.
+
+When the reset arrives while `ref` is already low (ref leads by more than half a period), the reset NMOS must overpower the precharge PMOS on `up_y`. It has twice the fins, and the 2.5 ns case of the testbench covers it. In that case `up` ends about 3 ps later than it does with `ref` high, which only affects acquisition.
+
+An input edge that arrives while the reset is active is lost, as in every tri-state PFD. This is what limits the detector near a phase error of one full period.
+
+## Dynamic nodes
+
+`up_y` and `up_n` hold their state on node capacitance: `up_y` while `ref` is high, and `up_n` between a `ref` edge and the reset. Both hold for at most one reference period (4 ns). The 2.5 ns case runs through the whole low half of `ref` with `up` set and shows no loss of state at ss (125 °C), where the leakage is highest.
+
+## Results
+
+Command: `python3 -m rungyro.bench benches/pfd_tb.sp --corner <corner>`. `ref` and `fb` are 250 MHz pulses with 20 ps edges behind 300 Ω, each with 1 fF of wire, and every output drives 1 fF of pump switch gate plus 1 fF of wire. The third reference edge is measured. A positive offset means that `ref` leads. Power is the PFD's own supply current times vdd at zero offset.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reset pulse, up and dn overlap at zero offset (ps) | 53.7 | 64.1 | 47.1 |
+| up, dn width at +100 ps (ps) | 154.0, 54.1 | 164.4, 64.3 | 147.3, 47.3 |
+| up, dn width at −100 ps (ps) | 52.8, 152.9 | 62.5, 162.7 | 46.4, 146.4 |
+| up − dn at +100 ps, 0, −100 ps (ps) | 99.99, −0.01, −100.03 | 100.12, −0.01, −100.19 | 99.99, −0.01, −100.01 |
+| up − dn at +2.5 ns (ps) | 2503.4 | 2503.2 | 2503.1 |
+| ref to up delay (ps) | 20.8 | 26.7 | 16.4 |
+| up to upb lag (ps) | 7.4 | 9.6 | 6.0 |
+| power (µW) | 2.09 | 1.94 | 2.45 |
+
+The gain (up − dn over the offset) is 1.000 within 0.2 % in every case, with the right sign.
+
+## Design notes
+
+- The first version delayed the reset with a NOR and two inverters. Its reset pulse was 63.9 ps at tt, 89.5 ps at ss and 46.7 ps at ff, so ss missed 80 ps and no single sizing met both ends. The RC delay described above fixed it.
+- With a 56 kΩ resistor into a 4-fin inverter, the reset pulse was 57.9, 68.4 and 50.7 ps at tt, ss and ff, but 88.9 ps at ss with every wire load doubled (`--wire-scale 2`). The 8-fin inverter with 26 kΩ gives 79.2 ps there, and 65.2 and 55.8 ps at tt and ff with doubled wires.
+- In the first version `upb` came from `up` through one inverter that also drove the reset gate. It lagged `up` by 18 ps at tt and 26 ps at ss. The separate fast inverter brought that down to 7.5 ps at tt.
