@@ -6,9 +6,11 @@ SIGNOFF_NETLIST. Standalone:
 
     python3 benches/loop_bench.py --corner tt [--stand-in vco,div2] [--plot doc/plots/lock_tt.png]
 
-The loop starts with hold on and the reference held low. A first pass gives
-the fb edge times; the second pass puts the first reference edge 100 ps
-after an fb edge and releases hold on it.
+The loop starts with hold on and the reference held low. The run pauses at
+40 ns, and once the fb edges are steady it places the first reference edge
+100 ps after the next fb edge and releases hold on it. It then runs a
+reference cycle at a time until the phase error has settled, and 8 cycles
+more.
 """
 
 import argparse
@@ -32,8 +34,12 @@ TREF = 1 / FREF
 EDGE = 20e-12
 SOURCE_OHMS = 200
 LOCK_TOLERANCE = 20e-12
-FIRST_PASS = 60e-9
 EARLIEST_FB = 40e-9
+LATEST_FB = 80e-9
+MAX_TIME = 1e-6
+SETTLE_WINDOW = 8
+LOCKED_AFTER = 8
+CHUNK = 4
 STEP_OFFSET = 100e-12
 POWER_UP = 1e-9
 CM_SHARE = 0.643
@@ -84,20 +90,8 @@ def code_sources(vdd, band, trim, ratio_m, icode):
     return "\n".join(lines)
 
 
-def deck_text(header, cells, vdd, codes, stop, ref_first, hold_release, data_file, listing):
-    # ref: held low, then a square wave whose first 50 % point is ref_first
-    if ref_first is None:
-        ref_source = "vrefsrc refsrc 0 0"
-        hold_source = f"vholdsrc holdsrc 0 {ramp(vdd)}"
-        fast_source = f"vfastsrc fastsrc 0 {ramp(vdd)}"
-    else:
-        t0 = ref_first - EDGE / 2
-        ref_source = (f"vrefsrc refsrc 0 pulse(0 {vdd:g} {t0:.6e} {EDGE:g} {EDGE:g} "
-                      f"{TREF / 2 - EDGE:.6e} {TREF:.6e})")
-        t1 = hold_release - EDGE / 2
-        hold_source = f"vholdsrc holdsrc 0 pwl(0 0 {POWER_UP:g} {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
-        fast_source = f"vfastsrc fastsrc 0 pwl(0 0 {POWER_UP:g} {vdd:g} {t1:.6e} {vdd:g} {t1 + EDGE:.6e} 0)"
-    probes = " ".join(f"v({p})" for p in PROBES) + " i(vsup)"
+def deck_text(header, cells, vdd, codes):
+    """The lock deck. The reference and hold sources are placed later by alter."""
     return f"""* rungyro transistor lock run
 .include "{header}"
 {cells}
@@ -107,11 +101,11 @@ vsup vdd 0 {ramp(vdd)}
 vpd pd 0 0
 venable ensrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
 ren ensrc en {SOURCE_OHMS}
-{ref_source}
+vrefsrc refsrc 0 pulse(0 0 0 {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6e} {TREF:.6e})
 rref refsrc ref {SOURCE_OHMS}
-{hold_source}
+vholdsrc holdsrc 0 {ramp(vdd)}
 rhold holdsrc hold {SOURCE_OHMS}
-{fast_source}
+vfastsrc fastsrc 0 {ramp(vdd)}
 rfast fastsrc fast {SOURCE_OHMS}
 
 xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
@@ -123,23 +117,13 @@ cload clk_out 0 10f
 + v(xtop.xfilter.c1p)={CM_SHARE * vdd:.4f} v(xtop.xfilter.c1n)={CM_SHARE * vdd:.4f}
 
 .options acct method=trap
-.control
-{"listing expand" if listing else ""}
-* power-up from zero: the flip-flops and latches have no unique operating point
-tran 1p {stop:.6e} 0 2p uic
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {data_file} {probes}
-rusage all
-.endc
 .end
 """
 
 
-def count_expanded_devices(log):
-    """Transistors in the expanded listing (`listing expand` in the log)."""
-    count = sum(1 for line in log.splitlines() if re.match(r"^\s*\d+\s*:\s*n\S*\s", line, re.IGNORECASE))
+def count_expanded_devices(listing):
+    """Transistors in the output of `listing expand`."""
+    count = sum(1 for line in listing.splitlines() if re.match(r"^\s*\d+\s*:\s*n\S*\s", line, re.IGNORECASE))
     if count == 0:
         raise ngspice.SimulationError("no transistor found in the expanded listing")
     return count
@@ -152,12 +136,50 @@ def timepoints(log):
     return int(m.group(1))
 
 
-def run_pass(folder, name, text, timeout):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    start = time.time()
-    log = ngspice.run(deck, folder, timeout=timeout)
-    return log, time.time() - start
+class LockRun:
+    """One ngspice session: hold and held reference, then the phase step, until settled."""
+
+    def __init__(self, session, folder, vdd):
+        self.session = session
+        self.folder = folder
+        self.vdd = vdd
+        self.now = 0.0
+        self.probes = " ".join(f"v({p})" for p in PROBES) + " i(vsup)"
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command("option numdgt=12")
+
+    def advance(self, until):
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {until:.6e}")
+        self.session.command("resume" if self.now else f"tran 1p {MAX_TIME:.6e} 0 2p uic")
+        self.now = until
+
+    def data(self):
+        name = self.folder / "lock.txt"
+        self.session.command(f"wrdata {name} {self.probes}")
+        return measure.read_wrdata(name)
+
+    def fb_edges(self, data):
+        return measure.crossings(data["time"], data["v(xtop.fb)"], self.vdd / 2, "rise")
+
+    def place_reference(self, first_edge):
+        """First reference edge at first_edge; hold released and the bias filter put in on it."""
+        t0 = first_edge - EDGE / 2
+        vdd = self.vdd
+        self.session.command(f"alter @vrefsrc[pulse] = [ 0 {vdd:g} {t0:.6e} {EDGE:g} {EDGE:g} "
+                             f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
+        for source in ("vholdsrc", "vfastsrc"):
+            self.session.command(f"alter @{source}[pwl] = [ 0 0 {POWER_UP:g} {vdd:g} {t0:.6e} {vdd:g} "
+                                 f"{t0 + EDGE:.6e} 0 ]")
+
+
+def steady_fb(edges, count=4, spread=0.005):
+    """True when the last `count` fb periods agree within `spread`."""
+    if edges.size < count + 1:
+        return False
+    periods = np.diff(edges[-count - 1:])
+    return periods.max() - periods.min() <= spread * periods.mean()
 
 
 def pulse_widths(t, v, level, start, count):
@@ -179,8 +201,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--trim", type=int, default=None)
     parser.add_argument("--icode", type=int, default=8)
-    parser.add_argument("--settle-ns", type=float, default=340.0,
-                        help="run length after the first reference edge")
+    parser.add_argument("--max-settle-ns", type=float, default=400.0,
+                        help="longest run after the first reference edge")
     parser.add_argument("--stand-in", default="", help="comma-separated leaves replaced by bench stand-ins")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--timeout", type=int, default=3600)
@@ -223,35 +245,60 @@ def main(argv=None):
     codes = (band, trim, ratio_m, args.icode)
     cells = cells_block(netlist, standins, folder, vdd, ratio_m)
 
-    # first pass: hold on, reference held, find the fb edges
-    log1, seconds1 = run_pass(folder, "first_pass", deck_text(header, cells, vdd, codes, FIRST_PASS, None, None,
-                                                                   "first_pass.txt", listing=True), args.timeout)
-    devices = count_expanded_devices(log1) if len(standins) < len(LEAVES) else 0
-    data1 = measure.read_wrdata(folder / "first_pass.txt")
-    fb1 = measure.crossings(data1["time"], data1["v(xtop.fb)"], vdd / 2, "rise")
-    fb1 = fb1[fb1 >= EARLIEST_FB]
-    if fb1.size == 0:
-        print(f"no fb edge after {EARLIEST_FB * 1e9:.0f} ns in the first pass", file=sys.stderr)
-        return 1
-    first_fb = float(fb1[0])
-    ref_first = first_fb + STEP_OFFSET
-    stop = ref_first + args.settle_ns * 1e-9
+    deck = folder / "lock.sp"
+    deck.write_text(deck_text(header, cells, vdd, codes))
+    start = time.time()
+    with ngspice.Session(deck, folder) as session:
+        devices = count_expanded_devices(session.command("listing expand")) if len(standins) < len(LEAVES) else 0
+        run = LockRun(session, folder, vdd)
 
-    # second pass: first reference edge 100 ps after that fb edge, hold released on it
-    log2, seconds2 = run_pass(folder, "lock", deck_text(header, cells, vdd, codes, stop, ref_first, ref_first,
-                                                             "lock.txt", listing=False), args.timeout)
-    data = measure.read_wrdata(folder / "lock.txt")
-    t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
+        # hold on, reference held: wait for a steady fb, then predict its next edge
+        run.advance(EARLIEST_FB)
+        fb = run.fb_edges(run.data())
+        while not steady_fb(fb):
+            if run.now >= LATEST_FB:
+                print(f"fb not steady by {LATEST_FB * 1e9:.0f} ns with hold on", file=sys.stderr)
+                return 1
+            run.advance(run.now + TREF)
+            fb = run.fb_edges(run.data())
+        period = float(np.mean(np.diff(fb[-5:])))
+        next_fb = fb[-1] + period
+        while next_fb < run.now + 0.5e-9:
+            next_fb += period
+        ref_first = next_fb + STEP_OFFSET
+        run.place_reference(ref_first)
+
+        # phase step: run a reference cycle at a time until settled, then 8 more
+        run.advance(ref_first + SETTLE_WINDOW * TREF)
+        stop_at = None
+        while True:
+            data = run.data()
+            t = data["time"]
+            ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+            ref = ref[ref >= ref_first - EDGE]
+            fb = run.fb_edges(data)
+            fb = fb[fb >= ref_first - TREF / 2]
+            err_t, err = measure.phase_errors(ref, fb)
+            if stop_at is None:
+                end = measure.settled_at(err, LOCK_TOLERANCE, SETTLE_WINDOW)
+                if end is not None:
+                    stop_at = err_t[end] + (LOCKED_AFTER + 0.5) * TREF
+            if stop_at is not None and run.now >= stop_at:
+                break
+            if run.now >= ref_first + args.max_settle_ns * 1e-9:
+                print(f"not settled {args.max_settle_ns:.0f} ns after the first reference edge", file=sys.stderr)
+                break
+            run.advance(stop_at if stop_at is not None else run.now + CHUNK * TREF)
+        log = session.command("rusage all")
+    seconds = time.time() - start
+
     vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"], "rise")
-    ref = ref[ref >= ref_first - EDGE]
-    fb = fb[fb >= ref_first - TREF / 2]
+    fb_all = run.fb_edges(data)
+    first_fb = float(fb_all[np.argmin(np.abs(fb_all - ref_first))])
     if ref.size < 10:
         print("fewer than ten reference edges in the lock run", file=sys.stderr)
         return 1
     locked = measure.locked_cycles(ref, fb, vco, args.ratio, LOCK_TOLERANCE)
-    err_t, err = measure.phase_errors(ref, fb)
     up_widths = pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8)
 
     window = min(8, len(ref) - 1)
@@ -274,8 +321,11 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"devices = {devices}")
-    print(f"device_timepoints = {devices * (timepoints(log1) + timepoints(log2))}")
-    print(f"cpu_seconds = {seconds1 + seconds2:.1f}")
+    print(f"start_offset_ps = {(ref_first - first_fb) * 1e12:.2f}")
+    print(f"settled = {int(stop_at is not None)}")
+    print(f"run_ns = {run.now * 1e9:.1f}")
+    print(f"device_timepoints = {devices * timepoints(log)}")
+    print(f"cpu_seconds = {seconds:.1f}")
 
     if args.plot:
         what = "Stand-in" if standins else "Transistor"

@@ -186,3 +186,24 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
     return {name.lower(): data[:, k] for k, name in enumerate(header)}
+
+
+def settled_at(errors, tolerance, window=8, drift=None):
+    """Index of the first cycle ending a settled run, or None.
+
+    A run is `window` cycles in a row whose phase errors all lie within
+    tolerance and spread by no more than `drift` (a quarter of the
+    tolerance unless given), so a loop still sweeping through the band
+    does not count as settled.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if window < 2 or tolerance <= 0:
+        raise MeasureError("settling needs a window of two or more and a positive tolerance")
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors must be a finite 1-D array")
+    drift = tolerance / 4 if drift is None else drift
+    for end in range(window - 1, errors.size):
+        run = errors[end - window + 1:end + 1]
+        if np.all(np.abs(run) <= tolerance) and run.max() - run.min() <= drift:
+            return end
+    return None

@@ -11,7 +11,7 @@ FAIL_PATTERNS = [
     r"Timestep too small",
     r"\baborted\b",
     r"simulation\(s\) aborted",
-    r"doAnalyses: .*",
+    r"doAnalyses: (?!pause requested)",
     r"Error:",
     r"error on line",
     r"Could not find",
@@ -95,3 +95,59 @@ def device_timepoints(text, devices):
 def count_devices(netlist_text):
     """Transistor instances after flattening, read from a 'listing' is costly, so count N cards."""
     return sum(1 for line in netlist_text.splitlines() if re.match(r"^\s*N\S*\s", line, re.IGNORECASE))
+
+
+class Session:
+    """ngspice driven command by command through a pipe (`ngspice -p`).
+
+    Used where a bench must look at the waveforms during the run, for example
+    to place the first reference edge on an fb edge and to stop once the loop
+    has settled. Everything ngspice prints goes to `log`.
+    """
+
+    MARK = "@@rungyro-done@@"
+
+    def __init__(self, deck, folder, log_name="session.log"):
+        self.folder = prepare(folder)
+        self.log = open(self.folder / log_name, "w")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, env=env, bufsize=1)
+
+    def command(self, text, allow=()):
+        self.log.write(f"-> {text}\n")
+        self.proc.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise SimulationError(f"ngspice ended during '{text}'")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        problems = check_log(output, allow)
+        if problems:
+            self.log.flush()
+            raise SimulationError(f"'{text}': " + "; ".join(problems[:5]))
+        return output
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

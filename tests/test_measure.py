@@ -201,3 +201,28 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# settling judgement of the lock run
+
+def test_settled_at_waits_for_a_still_run():
+    ramp = list(np.linspace(-100, 0, 11) * 1e-12)        # sweeping through the band
+    still = [2e-12, 3e-12, 2.5e-12, 3e-12, 2e-12, 2.5e-12, 3e-12, 2e-12, 2.5e-12]
+    errors = ramp + still
+    # the window may start on the last ramp point (0 ps), not one before it
+    assert measure.settled_at(errors, 20e-12) == len(ramp) + 6
+
+
+def test_settled_at_rejects_a_sweep_inside_the_band():
+    sweep = np.linspace(-19e-12, 19e-12, 12)
+    assert measure.settled_at(sweep, 20e-12) is None
+    assert measure.settled_at(sweep[::-1], 20e-12) is None
+    assert measure.settled_at(-np.full(10, 25e-12), 20e-12) is None
+    assert measure.settled_at(np.full(10, -15e-12), 20e-12) == 7
+
+
+def test_settled_at_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.settled_at([1e-12, float("nan")] * 5, 20e-12)
+    with pytest.raises(MeasureError):
+        measure.settled_at([1e-12] * 10, 0)
