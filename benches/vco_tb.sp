@@ -1,0 +1,77 @@
+* vco block testbench: one band, one trim, control at the centre
+.include header.spice
+.include cells.spice
+
+.param band=8 trim=31 vdiff=0
+
+vsupply vdd 0 {vdd}
+
+* bias stand-in: the 4-fin diode the bias block presents, fed 20 uA
+vbias_supply vdd_bias 0 {vdd}
+ibias vdd_bias ib_vco 20u
+Nbias_d ib_vco ib_vco 0 0 nmos_lvt nfin=4
+
+* control at 0.45 V common mode behind the filter's R1
+vctl_p vcp_src 0 {0.45+vdiff/2}
+vctl_n vcn_src 0 {0.45-vdiff/2}
+Rctl_p vcp_src vcp {15k*res_scale}
+Rctl_n vcn_src vcn {15k*res_scale}
+Cctl_p vcp 0 {1f*wire_scale}
+Cctl_n vcn 0 {1f*wire_scale}
+
+* codes as static CMOS levels
+venable en 0 pulse(0 {vdd} 20p 20p 20p 1 2)
+vb0 band0 0 {vdd*(band-2*floor(band/2))}
+vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 band3 0 {vdd*floor(band/8)}
+vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+vt1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt4 trim4 0 {vdd*floor(trim/16)}
+
+xvco vdd 0 en outp outn vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
+
+* port load: wire, the divide-by-2 and the output buffer with their bias diodes
+Cw_outp outp 0 {2f*wire_scale}
+Cw_outn outn 0 {2f*wire_scale}
+ivb_cml vdd_bias vb_cml 20u
+Nvb_cml vb_cml vb_cml 0 0 nmos_lvt nfin=4
+xdiv vdd_bias 0 outp outn div_p div_n vb_cml div2
+Cw_div_p div_p 0 {1f*wire_scale}
+Cw_div_n div_n 0 {1f*wire_scale}
+iib_buf vdd_bias ib_buf 10u
+Nib_buf ib_buf ib_buf 0 0 nmos_lvt nfin=2
+xbuf vdd_bias 0 outp outn clk_out ib_buf cml2cmos
+Cw_clk_out clk_out 0 {10f*wire_scale}
+
+.options acct method=trap
+.control
+tran 1p 6n
+let vd = v(outp) - v(outn)
+meas tran t_first when vd=0 rise=1 td=4n
+meas tran t_last when vd=0 rise=8 td=4n
+let freq_ghz = 7/(t_last - t_first)/1e9
+meas tran vd_max max vd from=4n to=6n
+meas tran vd_min min vd from=4n to=6n
+let amp_mvpp = (vd_max - vd_min)*1e3
+meas tran isupply avg i(vsupply) from=4n to=6n
+let supply_ua = -isupply*1e6
+meas tran cm_v avg v(xvco.sense) from=4n to=6n
+meas tran vtail avg v(xvco.tail) from=4n to=6n
+meas tran vptail avg v(xvco.ptail) from=4n to=6n
+meas tran vsup avg v(vdd) from=4n to=6n
+* tail margin proxy: the smaller Vds of the NMOS and PMOS tails
+let ptail_vds = vsup - vptail
+let tail_margin_mv = vtail*1e3
+if ptail_vds < vtail
+  let tail_margin_mv = ptail_vds*1e3
+end
+print freq_ghz
+print amp_mvpp
+print supply_ua
+print cm_v
+print tail_margin_mv
+.endc
+.end

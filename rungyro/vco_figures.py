@@ -1,0 +1,177 @@
+"""Figures of the VCO bench: band ranges, overlaps, steps, Kvco, trim search.
+
+Frequencies are in GHz and control voltages in V. Every function raises
+FigureError on input it cannot judge rather than return a neutral value.
+"""
+
+import math
+
+import numpy as np
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _finite(*values):
+    for v in values:
+        if v is None or not isinstance(v, (int, float, np.floating, np.integer)) or not math.isfinite(v):
+            raise FigureError(f"not a finite number: {v!r}")
+
+
+def _range(band_range):
+    try:
+        low, high = band_range
+    except (TypeError, ValueError) as exc:
+        raise FigureError(f"a band range is (low, high), not {band_range!r}") from exc
+    _finite(low, high)
+    if not 0 < low < high:
+        raise FigureError(f"band range must satisfy 0 < low < high, got {band_range!r}")
+    return float(low), float(high)
+
+
+def overlap_pct(lower, upper):
+    """Overlap of two adjacent band ranges, in percent of the narrower range.
+
+    `lower` is the (low, high) range of band b, `upper` that of band b + 1.
+    A gap between them gives a negative number.
+    """
+    lo_a, hi_a = _range(lower)
+    lo_b, hi_b = _range(upper)
+    if lo_b <= lo_a:
+        raise FigureError("the upper band must start above the lower band")
+    width = min(hi_a - lo_a, hi_b - lo_b)
+    return 100.0 * (hi_a - lo_b) / width
+
+
+def step_pct(centre_low, centre_high):
+    """Step from one band centre to the next, in percent of the lower one."""
+    _finite(centre_low, centre_high)
+    if centre_low <= 0 or centre_high <= 0:
+        raise FigureError("band centres must be positive")
+    return 100.0 * (centre_high / centre_low - 1.0)
+
+
+def kvco(f_a, f_b, v_a, v_b):
+    """Slope of frequency against vcp - vcn between two control points, GHz/V."""
+    _finite(f_a, f_b, v_a, v_b)
+    if v_a == v_b:
+        raise FigureError("Kvco needs two different control voltages")
+    return (f_b - f_a) / (v_b - v_a)
+
+
+def kvco_points(f_low, f_centre, f_high, v_low=-0.12, v_high=0.12):
+    """Kvco over the lower half, the upper half and the whole control window."""
+    _finite(f_low, f_centre, f_high, v_low, v_high)
+    if not v_low < v_high:
+        raise FigureError("v_low must be below v_high")
+    v_mid = 0.5 * (v_low + v_high)
+    return {
+        "lo": kvco(f_low, f_centre, v_low, v_mid),
+        "hi": kvco(f_centre, f_high, v_mid, v_high),
+        "centre": kvco(f_low, f_high, v_low, v_high),
+    }
+
+
+def least(values):
+    """Smallest value and its key from a dict of figures."""
+    if not values:
+        raise FigureError("nothing to take the least of")
+    for v in values.values():
+        _finite(v)
+    key = min(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def band_overlaps(ranges, window=(3.9, 6.2)):
+    """Overlap and step of every adjacent pair of bands.
+
+    `ranges` maps band number to (low, high) in GHz, for consecutive bands.
+    Returns (overlaps, steps, least) where least is the smallest overlap
+    over the pairs whose joint range touches `window`.
+    """
+    if not ranges or len(ranges) < 2:
+        raise FigureError("band overlaps need at least two bands")
+    bands = sorted(ranges)
+    if bands != list(range(bands[0], bands[0] + len(bands))):
+        raise FigureError(f"bands must be consecutive, got {bands}")
+    w_lo, w_hi = _range(window)
+    overlaps, steps, touching = {}, {}, {}
+    for b in bands[:-1]:
+        lower, upper = _range(ranges[b]), _range(ranges[b + 1])
+        key = (b, b + 1)
+        overlaps[key] = overlap_pct(lower, upper)
+        steps[key] = step_pct(0.5 * sum(lower), 0.5 * sum(upper))
+        if lower[0] <= w_hi and upper[1] >= w_lo:
+            touching[key] = overlaps[key]
+    if not touching:
+        raise FigureError("no pair of bands touches the window")
+    return overlaps, steps, least(touching)
+
+
+def envelope_ratio(t, v, windows=3):
+    """Peak-to-peak of v in the last of `windows` equal spans over that in the first."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 4 * windows:
+        raise FigureError("envelope needs matching 1-D time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise FigureError("time must increase and every value be finite")
+    edges = np.linspace(t[0], t[-1], windows + 1)
+    spans = []
+    for k in range(windows):
+        sel = (t >= edges[k]) & (t <= edges[k + 1])
+        spans.append(float(np.ptp(v[sel])))
+    if spans[0] <= 0:
+        raise FigureError("the first window holds no signal")
+    return spans[-1] / spans[0], spans[-1]
+
+
+def sustains(t, v, floor=0.02, growth=1.0):
+    """True when the oscillation in v grows, or holds at least `floor` V peak-to-peak."""
+    ratio, last = envelope_ratio(t, v)
+    return ratio > growth or (last >= floor and ratio > 0.9)
+
+
+def find_q_stop(oscillates, q_min=0, q_max=31):
+    """Highest trim code at which the tank does not sustain oscillation.
+
+    `oscillates(q)` runs the tank at code q. Loss falls as q rises, so the
+    codes that oscillate form the top of the range. The search bisects on
+    that edge and returns (q_stop, trials), with q_stop = q_min - 1 when
+    even q_min oscillates. A tank that does not oscillate at q_max can't
+    be trimmed, so that raises.
+    """
+    if not q_min <= q_max:
+        raise FigureError("q_min must not exceed q_max")
+    trials = {}
+
+    def probe(q):
+        if q not in trials:
+            result = oscillates(q)
+            if not isinstance(result, (bool, np.bool_)):
+                raise FigureError(f"oscillates({q}) gave {result!r}, not a bool")
+            trials[q] = bool(result)
+        return trials[q]
+
+    if not probe(q_max):
+        raise FigureError(f"no oscillation at q = {q_max}")
+    if probe(q_min):
+        return q_min - 1, trials
+    low, high = q_min, q_max
+    while high - low > 1:
+        mid = (low + high) // 2
+        if probe(mid):
+            high = mid
+        else:
+            low = mid
+    return low, trials
+
+
+def calibrated_q(q_stop, margin=3, q_max=31):
+    """Trim code after calibration: q_stop plus the margin, held at q_max."""
+    if not isinstance(q_stop, (int, np.integer)) or not isinstance(margin, (int, np.integer)):
+        raise FigureError("q_stop and margin are integers")
+    if margin < 0:
+        raise FigureError("margin must not be negative")
+    return min(q_max, q_stop + margin)

@@ -1,0 +1,201 @@
+import math
+
+import numpy as np
+import pytest
+
+from rungyro.vco_figures import (FigureError, band_overlaps, calibrated_q, envelope_ratio,
+                                 find_q_stop, kvco, kvco_points, least, overlap_pct,
+                                 step_pct, sustains)
+
+
+# overlap and step
+
+def test_overlap_of_known_ranges():
+    # bands 4.0..4.4 and 4.3..4.8: overlap 0.1 over the narrower width 0.4
+    assert overlap_pct((4.0, 4.4), (4.3, 4.8)) == pytest.approx(25.0)
+
+
+def test_gap_is_negative():
+    assert overlap_pct((4.0, 4.4), (4.5, 4.9)) == pytest.approx(-25.0)
+
+
+def test_overlap_rejects_swapped_edges_and_order():
+    with pytest.raises(FigureError):
+        overlap_pct((4.4, 4.0), (4.3, 4.8))
+    with pytest.raises(FigureError):
+        overlap_pct((4.3, 4.8), (4.0, 4.4))
+
+
+def test_step_sign_and_size():
+    assert step_pct(5.0, 5.32) == pytest.approx(6.4)
+    assert step_pct(5.32, 5.0) == pytest.approx(-6.015, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "5", float("inf")])
+def test_step_rejects_garbage(bad):
+    with pytest.raises(FigureError):
+        step_pct(bad, 5.0)
+
+
+# Kvco
+
+def test_kvco_known_slope():
+    # 5.0 GHz at the centre and +-0.174 GHz at +-0.06 V: 2.9 GHz/V
+    assert kvco(5.0 - 0.174, 5.0 + 0.174, -0.06, 0.06) == pytest.approx(2.9)
+
+
+def test_kvco_sign_follows_frequency():
+    assert kvco(5.2, 4.8, -0.12, 0.12) < 0
+
+
+def test_kvco_points_halves_and_whole():
+    k = kvco_points(4.6, 5.0, 5.6, -0.12, 0.12)
+    assert k["lo"] == pytest.approx(0.4 / 0.12)
+    assert k["hi"] == pytest.approx(0.6 / 0.12)
+    assert k["centre"] == pytest.approx(1.0 / 0.24)
+
+
+def test_kvco_needs_two_voltages():
+    with pytest.raises(FigureError):
+        kvco(5.0, 5.1, 0.1, 0.1)
+    with pytest.raises(FigureError):
+        kvco_points(4.6, 5.0, 5.6, 0.12, -0.12)
+
+
+# least of several
+
+def test_least_in_both_orders():
+    assert least({"a": 3.0, "b": 1.0}) == ("b", 1.0)
+    assert least({"b": 1.0, "a": 3.0}) == ("b", 1.0)
+    assert least({"a": -2.0, "b": 1.0}) == ("a", -2.0)
+
+
+def test_least_rejects_empty_and_nan():
+    with pytest.raises(FigureError):
+        least({})
+    with pytest.raises(FigureError):
+        least({"a": float("nan")})
+
+
+# band table
+
+def geometric_ranges(count=16, start=3.0, step=1.064, half_width=0.07):
+    ranges = {}
+    for b in range(count):
+        centre = start * step ** b
+        ranges[b] = (centre * (1 - half_width), centre * (1 + half_width))
+    return ranges
+
+
+def test_band_overlaps_geometric():
+    overlaps, steps, (pair, worst) = band_overlaps(geometric_ranges())
+    assert len(overlaps) == 15
+    for value in steps.values():
+        assert value == pytest.approx(6.4)
+    # each range is 14 % wide, the step 6.4 %: overlap near (7.0 + 7.0 - 6.4 * 0.93...) / 14
+    lo_a, hi_a = 3.0 * 0.93, 3.0 * 1.07
+    lo_b, hi_b = 3.0 * 1.064 * 0.93, 3.0 * 1.064 * 1.07
+    expected = 100 * (hi_a - lo_b) / (hi_a - lo_a)
+    assert worst == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_overlaps_picks_the_worst_pair_in_either_position():
+    for bad in (3, 9):
+        ranges = geometric_ranges()
+        lo, hi = ranges[bad + 1]
+        ranges[bad + 1] = (lo * 1.05, hi * 1.05)
+        _, _, (pair, worst) = band_overlaps(ranges, window=(2.0, 9.0))
+        assert pair == (bad, bad + 1)
+        assert worst < 30.0  # against about 54 for an even pair
+
+
+def test_band_overlaps_ignores_pairs_outside_the_window():
+    ranges = geometric_ranges()
+    ranges[0] = (ranges[0][0] * 0.8, ranges[0][1] * 0.8)
+    _, _, (pair, _) = band_overlaps(ranges, window=(3.9, 6.2))
+    assert pair != (0, 1)
+
+
+def test_band_overlaps_rejects_holes_and_garbage():
+    ranges = geometric_ranges()
+    del ranges[5]
+    with pytest.raises(FigureError):
+        band_overlaps(ranges)
+    with pytest.raises(FigureError):
+        band_overlaps({0: (3.0, 3.2)})
+    with pytest.raises(FigureError):
+        band_overlaps({0: (3.0, 3.2), 1: (3.3,)})
+
+
+# envelope and start-up
+
+def sine(amplitude_end, amplitude_start=0.05, f=5e9, stop=4e-9):
+    t = np.linspace(0, stop, 4001)
+    envelope = amplitude_start * (amplitude_end / amplitude_start) ** (t / stop)
+    return t, envelope * np.sin(2 * math.pi * f * t)
+
+
+def test_envelope_of_growing_and_decaying_tones():
+    t, v = sine(0.2)
+    ratio, last = envelope_ratio(t, v)
+    assert ratio > 1.5
+    assert last == pytest.approx(0.4, rel=0.1)
+    t, v = sine(0.0125)
+    ratio, _ = envelope_ratio(t, v)
+    assert ratio < 0.5
+
+
+def test_sustains_tells_growth_from_decay():
+    assert sustains(*sine(0.2))
+    assert not sustains(*sine(0.005))
+    # a steady tone above the floor counts as sustained
+    assert sustains(*sine(0.05, 0.05))
+
+
+def test_envelope_rejects_garbage():
+    with pytest.raises(FigureError):
+        envelope_ratio([0, 1, 2], [0, 1])
+    t, v = sine(0.1)
+    v[10] = np.nan
+    with pytest.raises(FigureError):
+        envelope_ratio(t, v)
+    with pytest.raises(FigureError):
+        envelope_ratio(t[::-1], v)
+    with pytest.raises(FigureError):
+        envelope_ratio(t, np.zeros_like(t))
+
+
+# trim search
+
+@pytest.mark.parametrize("edge", [0, 1, 7, 16, 23, 30, 31])
+def test_find_q_stop_finds_the_edge(edge):
+    calls = []
+
+    def oscillates(q):
+        calls.append(q)
+        return q >= edge
+
+    q_stop, trials = find_q_stop(oscillates)
+    assert q_stop == edge - 1
+    assert len(calls) <= 7
+    assert all(trials[q] == (q >= edge) for q in trials)
+
+
+def test_find_q_stop_fails_without_oscillation_at_the_top():
+    with pytest.raises(FigureError):
+        find_q_stop(lambda q: False)
+
+
+def test_find_q_stop_rejects_non_bool():
+    with pytest.raises(FigureError):
+        find_q_stop(lambda q: 1.0)
+
+
+def test_calibrated_q():
+    assert calibrated_q(10) == 13
+    assert calibrated_q(30) == 31
+    assert calibrated_q(-1) == 2
+    with pytest.raises(FigureError):
+        calibrated_q(10.5)
+    with pytest.raises(FigureError):
+        calibrated_q(10, -1)
