@@ -33,7 +33,9 @@ lock-tt:
 	$(PYTHON) benches/loop_bench.py --corner tt --plot doc/plots/lock_tt.png
 
 tuning-plot:
-	$(PYTHON) benches/vco_bench.py --corner tt --plot doc/plots/tuning_tt.png
+	mkdir -p build
+	$(PYTHON) benches/vco_bench.py --corner tt > build/vco_tt.txt || true
+	$(PYTHON) benches/tuning_plot.py build/vco_tt.txt doc/plots/tuning_tt.png
 
 # Resistor spread alone, at tt.
 dr4:

@@ -4,13 +4,13 @@
 Under signoff the corner comes from SIGNOFF_HEADER and the leaf cells from
 SIGNOFF_NETLIST. Standalone:
 
-    python3 benches/loop_bench.py --corner tt [--stand-in vco,div2] [--plot doc/plots/lock_tt.png]
+    python3 benches/loop_bench.py --corner tt [--stand-in vco,div2] [--plot FILE]
 
-The loop starts with hold on and the reference held low. The run pauses at
-40 ns, and once the fb edges are steady it places the first reference edge
-100 ps after the next fb edge and releases hold on it. It then runs a
-reference cycle at a time until the phase error has settled, and 8 cycles
-more.
+The whole transistor loop runs through a 100 ps phase step. It starts with
+hold on and the reference held low, pauses at 40 ns, and once the fb edges
+are steady it places the first reference edge 100 ps after the next fb edge
+and releases hold on it. It then runs a reference cycle at a time until the
+phase error has settled, and 8 cycles more.
 """
 
 import argparse
@@ -54,15 +54,17 @@ def bits(value, width):
 
 
 def standin_text(leaf, vdd, ratio_m):
+    """A stand-in's text; its VCO is the plan's, 5 GHz in band 8 with Kvco = 0.58 f per volt."""
     text = (ROOT / "benches" / "standins" / f"{leaf}.sp").read_text()
     values = {"standin_vdd": vdd, "standin_half": vdd / 2, "standin_m": ratio_m,
-              "standin_fc": 5e9}
+              "standin_fc": 5e9, "standin_kv": 0.58, "standin_band": 8}
     return re.sub(r"\{(standin_\w+)\}", lambda m: f"{values[m.group(1)]:g}", text)
 
 
 def cells_block(netlist_file, standins, folder, vdd, ratio_m):
     """Include lines for the leaves, with bench stand-ins where asked."""
     lines = []
+    folder.mkdir(parents=True, exist_ok=True)
     if netlist_file and not standins:
         lines.append(f'.include "{netlist_file}"')
     else:
@@ -91,7 +93,8 @@ def code_sources(vdd, band, trim, ratio_m, icode):
 
 
 def deck_text(header, cells, vdd, codes):
-    """The lock deck. The reference and hold sources are placed later by alter."""
+    """The lock deck. The reference and the hold release are placed later by alter."""
+    cm = CM_SHARE * vdd
     return f"""* rungyro transistor lock run
 .include "{header}"
 {cells}
@@ -113,8 +116,8 @@ xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2
 cload clk_out 0 10f
 
 * filter preset to the pump's common mode (0.643 vdd), which its CMFB would take microseconds to reach
-.ic v(xtop.vcp)={CM_SHARE * vdd:.4f} v(xtop.vcn)={CM_SHARE * vdd:.4f}
-+ v(xtop.xfilter.c1p)={CM_SHARE * vdd:.4f} v(xtop.xfilter.c1n)={CM_SHARE * vdd:.4f}
+.ic v(xtop.vcp)={cm:.5f} v(xtop.vcn)={cm:.5f}
++ v(xtop.xfilter.c1p)={cm:.5f} v(xtop.xfilter.c1n)={cm:.5f}
 
 .options acct method=trap
 .end
@@ -194,6 +197,110 @@ def pulse_widths(t, v, level, start, count):
     return widths
 
 
+def lock_run(folder, header, cells, vdd, codes, ratio, max_settle=400e-9, count_devices=True):
+    """One phase-step run in its own ngspice session; returns its figures and waveforms."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "lock.sp"
+    deck.write_text(deck_text(header, cells, vdd, codes))
+    start = time.time()
+    with ngspice.Session(deck, folder) as session:
+        devices = count_expanded_devices(session.command("listing expand")) if count_devices else 0
+        run = LockRun(session, folder, vdd)
+
+        # hold on, reference held: let fb run steady, then predict its next edge
+        run.advance(EARLIEST_FB)
+        fb = run.fb_edges(run.data())
+        while not steady_fb(fb):
+            if run.now >= LATEST_FB:
+                raise measure.MeasureError(f"fb not steady by {LATEST_FB * 1e9:.0f} ns")
+            run.advance(run.now + TREF)
+            fb = run.fb_edges(run.data())
+        period = float(np.mean(np.diff(fb[-5:])))
+        next_fb = fb[-1] + period
+        while next_fb < run.now + 0.5e-9:
+            next_fb += period
+        ref_first = next_fb + STEP_OFFSET
+        run.place_reference(ref_first)
+
+        # a reference cycle at a time until settled, then 8 more
+        run.advance(ref_first + SETTLE_WINDOW * TREF)
+        stop_at = None
+        while True:
+            data = run.data()
+            ref, fb = edges_after(data, vdd, ref_first)
+            err_t, err = measure.phase_errors(ref, fb)
+            if stop_at is None:
+                end = measure.settled_at(err, LOCK_TOLERANCE, SETTLE_WINDOW)
+                if end is not None:
+                    stop_at = err_t[end] + (LOCKED_AFTER + 0.5) * TREF
+            if stop_at is not None and run.now >= stop_at:
+                break
+            if run.now >= ref_first + max_settle:
+                print(f"not settled {max_settle * 1e9:.0f} ns after the first reference edge", file=sys.stderr)
+                break
+            run.advance(stop_at if stop_at is not None else run.now + CHUNK * TREF)
+        log = session.command("rusage all")
+
+    t = data["time"]
+    ref, fb = edges_after(data, vdd, ref_first)
+    if ref.size < 10:
+        raise measure.MeasureError("fewer than ten reference edges in the lock run")
+    err_t, err = measure.phase_errors(ref, fb)
+    vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"], "rise")
+    fb_all = run.fb_edges(data)
+    first_fb = float(fb_all[np.argmin(np.abs(fb_all - ref_first))])
+    window = min(8, len(ref) - 1)
+    figures = {
+        "locked_cycles": measure.locked_cycles(ref, fb, vco, ratio, LOCK_TOLERANCE),
+        "power_mw": 1e3 * measure.average_power(t, -data["i(vsup)"], vdd, ref[-1 - window], ref[-1]),
+        "first_fb_edge_ns": first_fb * 1e9,
+        "start_offset_ps": (ref_first - first_fb) * 1e12,
+        "first_phase_error_ps": err[0] * 1e12,
+        "final_phase_error_ps": err[-1] * 1e12,
+        "vco_freq_final_ghz": measure.frequency(vco[vco >= ref[-1 - window]]) / 1e9,
+        "run_ns": run.now * 1e9,
+        "devices": devices,
+        "device_timepoints": devices * timepoints(log),
+        "cpu_seconds": time.time() - start,
+    }
+    figures["settled"] = int(stop_at is not None)
+    for k, width in enumerate(pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8), 1):
+        figures[f"up_width_cycle{k}_ps"] = width * 1e12
+    if figures["locked_cycles"] >= 4:
+        cycles = min(figures["locked_cycles"], 8)
+        figures["spur_dbc"] = measure.spur_dbc(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], FREF,
+                                               ref[-1 - cycles], cycles)
+    else:
+        print("spur not read: fewer than 4 locked cycles at the end of the run", file=sys.stderr)
+    return figures, data, err_t, err, ref_first
+
+
+def edges_after(data, vdd, ref_first):
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
+    return ref[ref >= ref_first - EDGE], fb[fb >= ref_first - TREF / 2]
+
+
+def setup(args, standins):
+    if "SIGNOFF_HEADER" in os.environ:
+        if standins:
+            raise SystemExit("stand-ins are for design work, never under signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return folder, header, netlist, vdd
+    tag = args.corner + ("-standin-" + "-".join(standins) if standins else "")
+    folder = ROOT / "build" / "loop_bench" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header_text(args.corner))
+    return folder, header, None, corners.CORNERS[args.corner]["vdd"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -205,7 +312,6 @@ def main(argv=None):
                         help="longest run after the first reference edge")
     parser.add_argument("--stand-in", default="", help="comma-separated leaves replaced by bench stand-ins")
     parser.add_argument("--plot", default=None)
-    parser.add_argument("--timeout", type=int, default=3600)
     args = parser.parse_args(argv)
 
     standins = [s for s in args.stand_in.split(",") if s]
@@ -215,122 +321,30 @@ def main(argv=None):
     if args.ratio % 2 or not 16 <= args.ratio <= 24:
         parser.error("N must be even, 16 to 24")
     ratio_m = args.ratio // 2
-
-    under_signoff = "SIGNOFF_HEADER" in os.environ
-    if under_signoff:
-        if standins:
-            parser.error("stand-ins are for design work, never under signoff")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        tag = args.corner + ("-standin-" + "-".join(standins) if standins else "")
-        folder = ROOT / "build" / "loop_bench" / tag
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header_text(args.corner))
-        netlist = None
-        vdd = corners.CORNERS[args.corner]["vdd"]
+    target = args.ratio * FREF
+    folder, header, netlist, vdd = setup(args, standins)
     ngspice.prepare(folder)
 
     band, trim = args.band, args.trim
     if band is None or trim is None:
         from vco_bench import loop_preset  # the vco bench's own trim search
-        found = loop_preset(folder / "preset", header, netlist, target_hz=args.ratio * FREF)
+        found = loop_preset(folder / "preset", header, netlist, target_hz=target)
         band = found["band"] if band is None else band
         trim = found["trim"] if trim is None else trim
     codes = (band, trim, ratio_m, args.icode)
     cells = cells_block(netlist, standins, folder, vdd, ratio_m)
-
-    deck = folder / "lock.sp"
-    deck.write_text(deck_text(header, cells, vdd, codes))
-    start = time.time()
-    with ngspice.Session(deck, folder) as session:
-        devices = count_expanded_devices(session.command("listing expand")) if len(standins) < len(LEAVES) else 0
-        run = LockRun(session, folder, vdd)
-
-        # hold on, reference held: wait for a steady fb, then predict its next edge
-        run.advance(EARLIEST_FB)
-        fb = run.fb_edges(run.data())
-        while not steady_fb(fb):
-            if run.now >= LATEST_FB:
-                print(f"fb not steady by {LATEST_FB * 1e9:.0f} ns with hold on", file=sys.stderr)
-                return 1
-            run.advance(run.now + TREF)
-            fb = run.fb_edges(run.data())
-        period = float(np.mean(np.diff(fb[-5:])))
-        next_fb = fb[-1] + period
-        while next_fb < run.now + 0.5e-9:
-            next_fb += period
-        ref_first = next_fb + STEP_OFFSET
-        run.place_reference(ref_first)
-
-        # phase step: run a reference cycle at a time until settled, then 8 more
-        run.advance(ref_first + SETTLE_WINDOW * TREF)
-        stop_at = None
-        while True:
-            data = run.data()
-            t = data["time"]
-            ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-            ref = ref[ref >= ref_first - EDGE]
-            fb = run.fb_edges(data)
-            fb = fb[fb >= ref_first - TREF / 2]
-            err_t, err = measure.phase_errors(ref, fb)
-            if stop_at is None:
-                end = measure.settled_at(err, LOCK_TOLERANCE, SETTLE_WINDOW)
-                if end is not None:
-                    stop_at = err_t[end] + (LOCKED_AFTER + 0.5) * TREF
-            if stop_at is not None and run.now >= stop_at:
-                break
-            if run.now >= ref_first + args.max_settle_ns * 1e-9:
-                print(f"not settled {args.max_settle_ns:.0f} ns after the first reference edge", file=sys.stderr)
-                break
-            run.advance(stop_at if stop_at is not None else run.now + CHUNK * TREF)
-        log = session.command("rusage all")
-    seconds = time.time() - start
-
-    vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"], "rise")
-    fb_all = run.fb_edges(data)
-    first_fb = float(fb_all[np.argmin(np.abs(fb_all - ref_first))])
-    if ref.size < 10:
-        print("fewer than ten reference edges in the lock run", file=sys.stderr)
-        return 1
-    locked = measure.locked_cycles(ref, fb, vco, args.ratio, LOCK_TOLERANCE)
-    up_widths = pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8)
-
-    window = min(8, len(ref) - 1)
-    power = measure.average_power(t, -data["i(vsup)"], vdd, ref[-1 - window], ref[-1])
-
-    print(f"locked_cycles = {locked}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    if locked >= 4:
-        cycles = min(locked, 8)
-        spur = measure.spur_dbc(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], FREF, ref[-1 - cycles], cycles)
-        print(f"spur_dbc = {spur:.2f}")
-    else:
-        print("spur not read: fewer than 4 locked cycles at the end of the run", file=sys.stderr)
-    print(f"first_fb_edge_ns = {first_fb * 1e9:.4f}")
-    for k, width in enumerate(up_widths, 1):
-        print(f"up_width_cycle{k}_ps = {width * 1e12:.2f}")
-    print(f"final_phase_error_ps = {err[-1] * 1e12:.3f}")
-    final = vco[vco >= ref[-1 - window]]
-    print(f"vco_freq_final_ghz = {measure.frequency(final) / 1e9:.5f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"devices = {devices}")
-    print(f"start_offset_ps = {(ref_first - first_fb) * 1e12:.2f}")
-    print(f"settled = {int(stop_at is not None)}")
-    print(f"run_ns = {run.now * 1e9:.1f}")
-    print(f"device_timepoints = {devices * timepoints(log)}")
-    print(f"cpu_seconds = {seconds:.1f}")
 
+    figures, data, err_t, err, ref_first = lock_run(
+        folder / "step", header, cells, vdd, codes, args.ratio, max_settle=args.max_settle_ns * 1e-9,
+        count_devices=len(standins) < len(LEAVES))
+    title = f"{'Stand-in' if standins else 'Transistor'} lock at {args.corner}, N = {args.ratio}, " \
+            f"100 ps step, band {band}, trim {trim}"
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
-        what = "Stand-in" if standins else "Transistor"
-        plot(args.plot, t, data, err_t, err, ref_first, f"{what} lock at {args.corner}, N = {args.ratio}, "
-             f"band {band}, trim {trim}")
+        plot(args.plot, data["time"], data, err_t, err, ref_first, title)
     return 0
 
 

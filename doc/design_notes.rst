@@ -1,12 +1,15 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. The
-block notes in ``doc/notes/`` give the sizes and the measured figures of each
-block in more detail.
+Each entry is a failure we met, with its cause and the fix. The block notes
+in ``doc/notes/`` keep the sizes and the figures of each block in more
+detail.
 
-Loop and benches
+Closing the loop
 ----------------
+
+The loop was closed first on behavioural stand-ins (``benches/standins/``,
+bench decks only), and then each block was swapped for its transistors.
 
 .. list-table::
    :header-rows: 1
@@ -15,22 +18,60 @@ Loop and benches
    * - What failed
      - Cause
      - Fix
-   * - The operating point of the loop deck with transistor dividers and PFD did not converge (gmin and source stepping failed, "timestep too small" at the initial point).
+   * - The loop deck with the transistor divide-by-2 found no operating point (gmin and source stepping failed).
      - The CML latches, the TSPC counter and the PFD flip-flops have no unique DC state.
      - The loop bench powers the chip up from zero: the supply and every static level ramp in 1 ns, the transient starts with ``uic``, and en rises at 2 ns.
+   * - With the transistor counter, PFD and pump in the loop, the control ran to −280 mV and the loop slipped cycles.
+     - Two faults at once. The filter started at 0 V after the power-up ramp, and the pump's CMFB needs microseconds to lift it, so vcp and vcn sat near 50 mV. And the counter's output showed a 0.25 to 0.35 V spike on every clock edge, which the PFD took as fb edges.
+     - The filter nodes are preset to the pump's common mode (0.643 vdd). In the counter's retime flop the evaluate path of the precharged node (Nrt7, Nrt8) went from 1 to 4 fins, so that node falls before the output stage can discharge. The spike is now 10 mV at tt (counter clocked by the real cml2cmos).
    * - The stand-in VCO started at 6.6 kV in the operating point.
-     - Its start-up kick was a current into an integrator node that was active at time zero, when only a 1 TΩ leak held that node.
-     - The kick is a small current gated by en, so it is zero in the operating point.
-   * - The log checker failed runs that had converged.
+     - Its start-up kick was a current into an integrator node, active at time zero, with only a leak to hold that node.
+     - The kick is a small current gated by en.
+   * - The log check failed runs that had converged.
      - ngspice prints "singular matrix" during gmin stepping that then succeeds.
-     - That warning is no longer taken as a failure; a failed step still shows as an abort or "timestep too small".
+     - That warning no longer counts as a failure; a real failure still shows as an abort or "timestep too small".
+   * - The first transistor lock run took about 38 minutes, estimated from its first 60 ns.
+     - Two passes simulate the 40 ns start-up twice, and a fixed run length has to allow for the slowest settling.
+     - One ngspice session driven through a pipe: it pauses at 40 ns, places the reference on the next fb edge by ``alter``, and then runs a reference cycle at a time until the phase error has settled, plus 8 cycles. The tt run then took 27 minutes.
 
-Blocks
-------
+Bias
+----
 
-The bias block:
+- With a 2 pF filter capacitor and a 2-fin bypass gate, ib_vco was still 0.82 % low 100 ns after pd fell at tt, because the gate's 9 kΩ set a 20 ns tail. The gate was widened, C lowered to 1.2 pF and R raised to keep the pole.
+- A pull-down from the ib_vco port to vss leaked 1.7 nA at 125 °C into the filter resistor and left ib_vco 0.23 % low at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in operation.
+- A 10-fin NMOS in the bypass stepped ib_vco by 0.19 % at ff when fast fell (charge injection). A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
+- At the default reltol the currents wandered by about 0.2 %, too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5 with pd and fast driven through bench inverters.
 
-.. include:: notes/bias.md
-   :literal:
-   :start-after: ## Problems met
-   :end-before: ## Open points
+VCO
+---
+
+- The core with device capacitance only rang at 36 to 63 GHz and did not oscillate, because gm/C of bare devices is far above 5 GHz. Off-state NMOS devices are the tank capacitors (flat over the swing, and they follow the process, not cap_scale).
+- The tank latched with 80 mV of offset. The PMOS path is AC-coupled, so its negative conductance had nothing to hold it at DC; its diode and cross-coupled loads are now equal.
+- The amplitude grew and collapsed every 4 to 7 ns (squegging), because the PMOS-pair gate bias (500 kΩ) followed the swing too slowly. With 60 kΩ the tank settles in 2 to 3 ns.
+- With the real divider and buffer on the tank, band 8 fell from 180 to 97 mVpp. The cross-coupled loads grew to 92 fins.
+- Bands 12 to 15 did not oscillate, with the tank common mode at 0.46 to 0.52 V, because the sense device could not run the larger PMOS tail. A second PMOS tail device is switched in by band3.
+- The tank stuck at 0.1 V after en with the wider PMOS tail, whose gate floated while en was low. It now has a pull-up while en is low.
+- One trim code was worth half the excess conductance, so q_stop came out at 29 or 30. The low trim bits are now stacks of 8, 4 and 2 devices.
+
+Divide-by-2 and CML-to-CMOS
+---------------------------
+
+- A symmetric CML loop without a preamplifier either ignored a 100 mVpp clock or ran by itself at 25 to 30 GHz. A clock preamplifier and unequal clock pairs (6 fins track, 24 hold) make each latch hold when the clock stops. A 2 : 1 ratio still self-oscillated at ss near 1 GHz; 4 : 1 does not.
+- With 8-fin latch pairs the loop ran by itself at zero input, because the clock devices had only 50 mV across them. The latch pairs are 16 and 24 fins.
+- The cml2cmos second stage with a larger tail than the first rested at 0.14 V and gave 52.6 % duty at tt. It is an exact copy of the first stage.
+- An 8/8-fin output inverter gave a 37 ps rise against a 27 ps fall at ss (46.4 % duty at 6 GHz). The PMOS is 10 fins.
+
+Counter and PFD
+---------------
+
+- The counter's output glitched on every clock edge in the loop (see above); the retime flop's evaluate path is now 4 fins.
+- A NOR and two inverters as the PFD reset delay spread from 46.7 ps (ff) to 89.5 ps (ss). Most of the delay is now an RC into an 8-fin inverter, 47 to 64 ps over the corners.
+- upb lagged up by 18 ps when one inverter made upb and drove the reset gate. A separate fast inverter brings the lag to 7.4 ps.
+
+Charge pump
+-----------
+
+- Icp read 13 % high at tt and 24 % at ff, because each bias fold added a DIBL error. The DAC now mirrors straight from ib_cp.
+- The pump then read 10 to 15 % low: the 4 to 5 mV switch drop degenerates a subthreshold source. Each reference now carries an always-on copy of the switch.
+- The pull current was 8 % off the push, because the NMOS reference drain sat at 0.28 V while the outputs sit near 0.45 V. A source follower lifts it.
+- At icode 15 the push fell 17 % at 0.51 V at ss (PMOS source out of saturation). The sources grew from 16 to 96 fins.
