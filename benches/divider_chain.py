@@ -25,26 +25,31 @@ SETTLE = 30e-9
 STOP = 42e-9
 
 
+def ramp(value):
+    """The supply and every static level rise together at power-up."""
+    return f"pwl(0 0 1n {value:g})"
+
+
 def deck(vdd):
     codes = []
     for k in range(4):
-        codes.append(f"vband{k} band{k} 0 {vdd:g}")
-        codes.append(f"vm{k} m{k} 0 {vdd * ((RATIO_M >> k) & 1):g}")
+        codes.append(f"vband{k} band{k} 0 {ramp(vdd)}")
+        codes.append(f"vm{k} m{k} 0 {ramp(vdd * ((RATIO_M >> k) & 1))}")
     for k in range(5):
-        codes.append(f"vtrim{k} trim{k} 0 {vdd:g}")
+        codes.append(f"vtrim{k} trim{k} 0 {ramp(vdd)}")
     code_lines = "\n".join(codes)
     return f"""* divider chain at the top of the VCO
 .include header.spice
 .include cells.spice
 
-vsup vdd 0 {vdd:g}
+vsup vdd 0 {ramp(vdd)}
 vpd pd 0 0
 vfast fast 0 0
-venable ensrc 0 pwl(0 0 1n 0 1.02n {vdd:g})
+venable ensrc 0 pwl(0 0 2n 0 2.02n {vdd:g})
 ren ensrc en 200
 * top of the control window: vcp - vcn = +0.12 V about a 0.45 V common mode
-vcp vcp 0 0.51
-vcn vcn 0 0.39
+vcp vcp 0 {ramp(0.51)}
+vcn vcn 0 {ramp(0.39)}
 
 xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 xvco vdd 0 en vco_p vco_n vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
@@ -59,11 +64,11 @@ cw3 div_p 0 {{1f*wire_scale}}
 cw4 div_n 0 {{1f*wire_scale}}
 cw5 div_clk 0 {{1f*wire_scale}}
 cw6 fb 0 {{2f*wire_scale}}
-.ic v(div_p)={0.6 * vdd / 0.7:.3f} v(div_n)={0.5 * vdd / 0.7:.3f}
 
 .options acct method=trap
 .control
-tran 1p {STOP:.3e} 0 2p
+* power-up from zero: the latches and the counter have no unique operating point
+tran 1p {STOP:.3e} 0 2p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
