@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
-.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle blocks clean
+.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle trim-temperature blocks cost clean
 
 all: build
 
@@ -28,9 +28,17 @@ check: build test
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 
-# The main job: transistor lock at tt and its plot.
+# The main job: the whole transistor loop through a phase step at tt, and its plot.
 lock-tt:
-	$(PYTHON) benches/loop_bench.py --corner tt --plot doc/plots/lock_tt.png
+	$(PYTHON) benches/loop_bench.py --corner tt --mode step --plot doc/plots/lock_tt.png
+
+# ngspice's cost per device-timepoint on this kit (21-stage ring, 42 devices)
+cost:
+	$(PYTHON) -m rungyro.bench benches/ring_cost.sp --corner tt
+	grep -E "Transient timepoints|Transient analysis time" build/bench/ring_cost/tt/ring_cost.log
+
+trim-temperature:
+	$(PYTHON) benches/trim_temperature.py
 
 tuning-plot:
 	mkdir -p build

@@ -213,18 +213,6 @@ def steady_fb(edges, count=4, spread=0.005):
     return periods.max() - periods.min() <= spread * periods.mean()
 
 
-def pulse_widths(t, v, level, start, count):
-    rise = measure.crossings(t, v, level, "rise")
-    fall = measure.crossings(t, v, level, "fall")
-    widths = []
-    for r in rise[rise >= start][:count]:
-        later = fall[fall > r]
-        if later.size == 0:
-            break
-        widths.append(later[0] - r)
-    return widths
-
-
 def lock_run(folder, header, cells, vdd, codes, ratio, in_lock=False, vd_preset=0.0,
              max_settle=400e-9, count_devices=True):
     """One lock run in its own ngspice session; returns its figures and waveforms."""
@@ -294,7 +282,7 @@ def lock_run(folder, header, cells, vdd, codes, ratio, in_lock=False, vd_preset=
     }
     if not in_lock:
         figures["settled"] = int(stop_at is not None)
-    for k, width in enumerate(pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8), 1):
+    for k, width in enumerate(measure.pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8), 1):
         figures[f"up_width_cycle{k}_ps"] = width * 1e12
     if figures["locked_cycles"] >= 4:
         cycles = min(figures["locked_cycles"], 8)

@@ -117,6 +117,19 @@ def locked_cycles(ref_edges, fb_edges, vco_edges, ratio, tolerance):
     return run
 
 
+def pulse_widths(t, v, level, start, count):
+    """Widths of the first `count` high pulses of v that rise after `start`."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    widths = []
+    for r in rise[rise >= start][:count]:
+        later = fall[fall > r]
+        if later.size == 0:
+            break
+        widths.append(float(later[0] - r))
+    return widths
+
+
 def settling_time(times, errors, tolerance):
     """Time of the first sample after which |error| stays within tolerance."""
     times = np.asarray(times, dtype=float)

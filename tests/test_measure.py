@@ -226,3 +226,25 @@ def test_settled_at_refuses_garbled_input():
         measure.settled_at([1e-12, float("nan")] * 5, 20e-12)
     with pytest.raises(MeasureError):
         measure.settled_at([1e-12] * 10, 0)
+
+
+# pump pulse widths
+
+def test_pulse_widths_of_known_pulses():
+    t = np.linspace(0, 20e-9, 20001)
+    widths = [60e-12, 150e-12, 300e-12]
+    v = np.zeros_like(t)
+    for k, w in enumerate(widths):
+        start = (k + 1) * 4e-9
+        v[(t >= start) & (t < start + w)] = 0.7
+    measured = measure.pulse_widths(t, v, 0.35, 1e-9, 8)
+    assert measured == pytest.approx(widths, abs=2e-12)
+    assert measure.pulse_widths(t, v, 0.35, 5e-9, 8) == pytest.approx(widths[1:], abs=2e-12)
+
+
+def test_pulse_widths_leave_out_a_pulse_with_no_end():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where(t >= 8e-9, 0.7, 0.0)
+    assert measure.pulse_widths(t, v, 0.35, 0.0, 8) == []
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t[:1], v[:1], 0.35, 0.0, 8)
