@@ -4,70 +4,78 @@
 
 .param band=8 trim=31 vdiff=0
 
-vsupply vdd 0 {vdd}
+* The supply and every static level ramp up from 0 in 1 ns and the run starts
+* with uic, like the loop bench: the operating point with the tank's latch
+* does not converge at ff.
+vsupply vdd 0 pwl(0 0 1n {vdd})
 
-* bias stand-in: the 4-fin diode the bias block presents, fed 20 uA
-vbias_supply vdd_bias 0 {vdd}
-ibias vdd_bias ib_vco 20u
+* bias stand-in: the 4-fin diode the bias block presents, fed 20 uA at tt
+* and scaled by 1/res_scale like the constant-gm bias
+vbias_supply vdd_bias 0 pwl(0 0 1n {vdd})
+ibias vdd_bias ib_vco {20u/res_scale}
 Nbias_d ib_vco ib_vco 0 0 nmos_lvt nfin=4
 
 * control at 0.45 V common mode behind the filter's R1
-vctl_p vcp_src 0 {0.45+vdiff/2}
-vctl_n vcn_src 0 {0.45-vdiff/2}
+vctl_p vcp_src 0 pwl(0 0 1n {0.45+vdiff/2})
+vctl_n vcn_src 0 pwl(0 0 1n {0.45-vdiff/2})
 Rctl_p vcp_src vcp {15k*res_scale}
 Rctl_n vcn_src vcn {15k*res_scale}
 Cctl_p vcp 0 {1f*wire_scale}
 Cctl_n vcn 0 {1f*wire_scale}
 
 * codes as static CMOS levels
-venable en 0 pulse(0 {vdd} 20p 20p 20p 1 2)
-vb0 band0 0 {vdd*(band-2*floor(band/2))}
-vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-vb3 band3 0 {vdd*floor(band/8)}
-vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
-vt1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vt2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-vt3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-vt4 trim4 0 {vdd*floor(trim/16)}
+venable en 0 pwl(0 0 1.5n 0 1.52n {vdd})
+vb0 band0 0 pwl(0 0 1n {vdd*(band-2*floor(band/2))})
+vb1 band1 0 pwl(0 0 1n {vdd*(floor(band/2)-2*floor(band/4))})
+vb2 band2 0 pwl(0 0 1n {vdd*(floor(band/4)-2*floor(band/8))})
+vb3 band3 0 pwl(0 0 1n {vdd*floor(band/8)})
+vt0 trim0 0 pwl(0 0 1n {vdd*(trim-2*floor(trim/2))})
+vt1 trim1 0 pwl(0 0 1n {vdd*(floor(trim/2)-2*floor(trim/4))})
+vt2 trim2 0 pwl(0 0 1n {vdd*(floor(trim/4)-2*floor(trim/8))})
+vt3 trim3 0 pwl(0 0 1n {vdd*(floor(trim/8)-2*floor(trim/16))})
+vt4 trim4 0 pwl(0 0 1n {vdd*floor(trim/16)})
 
 xvco vdd 0 en outp outn vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
 
 * port load: wire, the divide-by-2 and the output buffer with their bias diodes
 Cw_outp outp 0 {2f*wire_scale}
 Cw_outn outn 0 {2f*wire_scale}
-ivb_cml vdd_bias vb_cml 20u
+ivb_cml vdd_bias vb_cml {20u/res_scale}
 Nvb_cml vb_cml vb_cml 0 0 nmos_lvt nfin=4
 xdiv vdd_bias 0 outp outn div_p div_n vb_cml div2
 Cw_div_p div_p 0 {1f*wire_scale}
 Cw_div_n div_n 0 {1f*wire_scale}
-iib_buf vdd_bias ib_buf 10u
+iib_buf vdd_bias ib_buf {10u/res_scale}
 Nib_buf ib_buf ib_buf 0 0 nmos_lvt nfin=2
 xbuf vdd_bias 0 outp outn clk_out ib_buf cml2cmos
 Cw_clk_out clk_out 0 {10f*wire_scale}
 
 .options acct method=trap
 .control
-tran 1p 6n
+tran 2p 14n 0 2p uic
 let vd = v(outp) - v(outn)
-meas tran t_first when vd=0 rise=1 td=4n
-meas tran t_last when vd=0 rise=8 td=4n
-let freq_ghz = 7/(t_last - t_first)/1e9
-meas tran vd_max max vd from=4n to=6n
-meas tran vd_min min vd from=4n to=6n
+* start: first time the swing passes 50 mV, from en
+meas tran t_swing when vd=0.05 rise=1
+let start_ns = (t_swing - 1.5e-9)*1e9
+meas tran t_first when vd=0 rise=1 td=12n
+meas tran t_last when vd=0 rise=6 td=12n
+let freq_ghz = 5/(t_last - t_first)/1e9
+meas tran vd_max max vd from=12n to=14n
+meas tran vd_min min vd from=12n to=14n
 let amp_mvpp = (vd_max - vd_min)*1e3
-meas tran isupply avg i(vsupply) from=4n to=6n
+meas tran isupply avg i(vsupply) from=12n to=14n
 let supply_ua = -isupply*1e6
-meas tran cm_v avg v(xvco.sense) from=4n to=6n
-meas tran vtail avg v(xvco.tail) from=4n to=6n
-meas tran vptail avg v(xvco.ptail) from=4n to=6n
-meas tran vsup avg v(vdd) from=4n to=6n
+meas tran cm_v avg v(xvco.sense) from=12n to=14n
+meas tran vtail avg v(xvco.tail) from=12n to=14n
+meas tran vptail avg v(xvco.ptail) from=12n to=14n
+meas tran vsup avg v(vdd) from=12n to=14n
 * tail margin proxy: the smaller Vds of the NMOS and PMOS tails
 let ptail_vds = vsup - vptail
 let tail_margin_mv = vtail*1e3
 if ptail_vds < vtail
   let tail_margin_mv = ptail_vds*1e3
 end
+print start_ns
 print freq_ghz
 print amp_mvpp
 print supply_ua

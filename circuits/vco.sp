@@ -11,7 +11,7 @@ Nen_fn en_buf en_b vss vss nmos_lvt nfin=1
 * The V-to-I resistors follow res_scale like the bias current does, so the
 * fine range stays the same share of f at every corner.
 Nref_sw ref_p_sw en ref_p vss nmos_lvt nfin=4          ; off when en is low
-Nref_ib ref_p_sw ib_vco vss vss nmos_lvt nfin=4        ; 20 uA from the 4-fin bias diode
+Nref_ib ref_p_sw ib_vco vss vss nmos_lvt nfin=5        ; 25 uA: lifts the ss bands to 5 GHz and sets Kvco/f near 0.58
 Nvtoi_p ref_p_sw vcp vtoi_p vss nmos_lvt nfin=2
 Rvtoi_p vtoi_p vss {20k*res_scale}
 Nref_pd ref_p ref_p vdd vdd pmos_lvt nfin=4
@@ -25,6 +25,8 @@ Nref_off ref en_b vss vss nmos_lvt nfin=1
 * band decoder
 Nb3_p band3_b band3 vdd vdd pmos_lvt nfin=1
 Nb3_n band3_b band3 vss vss nmos_lvt nfin=1
+Nb2_p band2_b band2 vdd vdd pmos_lvt nfin=1
+Nb2_n band2_b band2 vss vss nmos_lvt nfin=1
 Nand10_pa and10_b band1 vdd vdd pmos_lvt nfin=1
 Nand10_pb and10_b band0 vdd vdd pmos_lvt nfin=1
 Nand10_na and10_b band1 and10_x vss nmos_lvt nfin=1
@@ -119,13 +121,8 @@ Npair_p inner_p outp tail vss nmos_lvt nfin=102
 Npair_n inner_n outn tail vss nmos_lvt nfin=100
 Nload_dp inner_p inner_p vdd vdd pmos_lvt nfin=44
 Nload_dn inner_n inner_n vdd vdd pmos_lvt nfin=44
-Nload_xp inner_p inner_n vdd vdd pmos_lvt nfin=92      ; about 2x the diode: negative conductance for the trim to cancel
-Nload_xn inner_n inner_p vdd vdd pmos_lvt nfin=92
-* extra cross-coupled fins in the lower eight bands, where the fixed loss of
-* the divider and buffer inputs weighs more against the smaller gm
-Nload_xlp inner_p inner_n xlo vdd pmos_lvt nfin=12
-Nload_xln inner_n inner_p xlo vdd pmos_lvt nfin=12
-Nxlo_sw xlo band3 vdd vdd pmos_lvt nfin=16
+Nload_xp inner_p inner_n vdd vdd pmos_lvt nfin=108     ; 2.5x the diode: enough excess to start at ss, short of the 3x latch
+Nload_xn inner_n inner_p vdd vdd pmos_lvt nfin=108
 
 * loss trim, PMOS triode across the inner nodes, on while its bit is low
 * A 1-fin device alone is worth about two codes of the core's excess, so the
@@ -178,11 +175,14 @@ Nsense psense sense sense_sw vss nmos_lvt nfin=1
 Nsense_sw sense_sw en vss vss nmos_lvt nfin=2
 Npsense_d psense psense vdd vdd pmos_lvt nfin=2
 Npsense_up psense en vdd vdd pmos_lvt nfin=1           ; keeps the PMOS tail off while en is low, or the tank can latch near 0.1 V
-* The upper bands need about twice the PMOS tail for the same sense current,
+* The PMOS tail must grow with the band current for the same sense current,
 * or the tank common mode climbs to 0.5 V and the NMOS pair loses its Vds.
+* Bands 8 to 15 add Nptail_hi and bands 12 to 15 add Nptail_top.
 Nptail ptail psense vdd vdd pmos_lvt nfin=40
 Nptail_hi ptail psense ptail_sw vdd pmos_lvt nfin=60
 Nptail_sw ptail_sw band3_b vdd vdd pmos_lvt nfin=30
+Nptail_top ptail psense ptail_top vdd pmos_lvt nfin=80
+Nptail_swt ptail_top band2_b ptail_sw vdd pmos_lvt nfin=30
 
 * capacitors: NMOS held off with source and drain at vdd, flat over the swing
 Ncap_tp vdd outp vdd vss nmos_lvt nfin=4000
@@ -233,7 +233,6 @@ Cw_leg13 leg13 vss {0.15f*wire_scale}
 Cw_leg14 leg14 vss {0.15f*wire_scale}
 Cw_tail_ref tail_ref vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
-Cw_xlo xlo vss {0.15f*wire_scale}
 Cw_inner_p inner_p vss {0.15f*wire_scale}
 Cw_inner_n inner_n vss {0.15f*wire_scale}
 Cw_trim0_1 trim0_1 vss {0.15f*wire_scale}
@@ -258,5 +257,7 @@ Cw_comp_n comp_n vss {0.15f*wire_scale}
 Cw_sense sense vss {0.15f*wire_scale}
 Cw_sense_sw sense_sw vss {0.15f*wire_scale}
 Cw_ptail_sw ptail_sw vss {0.15f*wire_scale}
+Cw_ptail_top ptail_top vss {0.15f*wire_scale}
+Cw_band2_b band2_b vss {0.15f*wire_scale}
 Cw_psense psense vss {0.15f*wire_scale}
 .ends vco
