@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param band=8 trim=31 vdiff=0
+.param band=9 trim=31 vdiff=0
 
 * The supply and every static level ramp up from 0 in 1 ns and the run starts
 * with uic, like the loop bench: the operating point with the tank's latch

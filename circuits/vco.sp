@@ -121,8 +121,13 @@ Npair_p inner_p outp tail vss nmos_lvt nfin=102
 Npair_n inner_n outn tail vss nmos_lvt nfin=100
 Nload_dp inner_p inner_p vdd vdd pmos_lvt nfin=44
 Nload_dn inner_n inner_n vdd vdd pmos_lvt nfin=44
-Nload_xp inner_p inner_n vdd vdd pmos_lvt nfin=108     ; 2.5x the diode: enough excess to start at ss, short of the 3x latch
-Nload_xn inner_n inner_p vdd vdd pmos_lvt nfin=108
+Nload_xp inner_p inner_n vdd vdd pmos_lvt nfin=96      ; about 2.2x the diode: negative conductance for the trim to cancel
+Nload_xn inner_n inner_p vdd vdd pmos_lvt nfin=96
+* Bands 8 to 15 add 12 fins a side, which the ss corner needs to start.
+* The lower bands do not get them, because at 108 fins they latch.
+Nload_xhp inner_p inner_n xhi vdd pmos_lvt nfin=12
+Nload_xhn inner_n inner_p xhi vdd pmos_lvt nfin=12
+Nxhi_sw xhi band3_b vdd vdd pmos_lvt nfin=16
 
 * loss trim, PMOS triode across the inner nodes, on while its bit is low
 * A 1-fin device alone is worth about two codes of the core's excess, so the
@@ -177,11 +182,13 @@ Npsense_d psense psense vdd vdd pmos_lvt nfin=2
 Npsense_up psense en vdd vdd pmos_lvt nfin=1           ; keeps the PMOS tail off while en is low, or the tank can latch near 0.1 V
 * The PMOS tail must grow with the band current for the same sense current,
 * or the tank common mode climbs to 0.5 V and the NMOS pair loses its Vds.
-* Bands 8 to 15 add Nptail_hi and bands 12 to 15 add Nptail_top.
+* Steps: 40 fins in bands 0 to 3, 64 in 4 to 7, 84 in 8 to 11, 168 in 12 to 15.
 Nptail ptail psense vdd vdd pmos_lvt nfin=40
-Nptail_hi ptail psense ptail_sw vdd pmos_lvt nfin=60
+Nptail_mid ptail psense ptail_mid vdd pmos_lvt nfin=24
+Nptail_swm ptail_mid band2_b vdd vdd pmos_lvt nfin=12
+Nptail_hi ptail psense ptail_sw vdd pmos_lvt nfin=44
 Nptail_sw ptail_sw band3_b vdd vdd pmos_lvt nfin=30
-Nptail_top ptail psense ptail_top vdd pmos_lvt nfin=80
+Nptail_top ptail psense ptail_top vdd pmos_lvt nfin=60
 Nptail_swt ptail_top band2_b ptail_sw vdd pmos_lvt nfin=30
 
 * capacitors: NMOS held off with source and drain at vdd, flat over the swing
@@ -233,6 +240,7 @@ Cw_leg13 leg13 vss {0.15f*wire_scale}
 Cw_leg14 leg14 vss {0.15f*wire_scale}
 Cw_tail_ref tail_ref vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
+Cw_xhi xhi vss {0.15f*wire_scale}
 Cw_inner_p inner_p vss {0.15f*wire_scale}
 Cw_inner_n inner_n vss {0.15f*wire_scale}
 Cw_trim0_1 trim0_1 vss {0.15f*wire_scale}
@@ -258,6 +266,7 @@ Cw_sense sense vss {0.15f*wire_scale}
 Cw_sense_sw sense_sw vss {0.15f*wire_scale}
 Cw_ptail_sw ptail_sw vss {0.15f*wire_scale}
 Cw_ptail_top ptail_top vss {0.15f*wire_scale}
+Cw_ptail_mid ptail_mid vss {0.15f*wire_scale}
 Cw_band2_b band2_b vss {0.15f*wire_scale}
 Cw_psense psense vss {0.15f*wire_scale}
 .ends vco

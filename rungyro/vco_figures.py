@@ -127,10 +127,13 @@ def envelope_ratio(t, v, windows=3):
     return spans[-1] / spans[0], spans[-1]
 
 
-def sustains(t, v, floor=0.02, growth=1.0):
-    """True when the oscillation in v grows, or holds at least `floor` V peak-to-peak."""
+def sustains(t, v, floor=0.02, growth=1.0, hold=0.9):
+    """True when the oscillation in v grows, or holds at least `floor` V peak-to-peak.
+
+    Holding means the last window keeps more than `hold` of the first.
+    """
     ratio, last = envelope_ratio(t, v)
-    return ratio > growth or (last >= floor and ratio > 0.9)
+    return ratio > growth or (last >= floor and ratio > hold)
 
 
 def find_q_stop(oscillates, q_min=0, q_max=31):
@@ -166,6 +169,42 @@ def find_q_stop(oscillates, q_min=0, q_max=31):
         else:
             low = mid
     return low, trials
+
+
+def staircase_q_stop(descend, q_max=31, step=4):
+    """q_stop from two descending staircases, as the loop's calibration runs.
+
+    `descend(codes)` holds the tank at each code of `codes` in turn, from an
+    oscillating start at q_max, and returns the first code at which it does
+    not sustain, or None when it sustains at all of them. The first descent
+    takes steps of `step` from q_max, the second steps of 1 down from just
+    below the last code that sustained. Returns (q_stop, descents), with
+    q_stop = -1 when the tank sustains even at 0.
+    """
+    if not isinstance(q_max, (int, np.integer)) or not isinstance(step, (int, np.integer)):
+        raise FigureError("q_max and step are integers")
+    if q_max < 1 or step < 1:
+        raise FigureError("q_max and step must be positive")
+    descents = []
+
+    def run(codes):
+        failed = descend(codes)
+        descents.append((list(codes), failed))
+        if failed is not None and failed not in codes:
+            raise FigureError(f"descend({codes}) gave {failed!r}, not one of its codes")
+        return failed
+
+    coarse = list(range(q_max - step, -1, -step))
+    failed = run(coarse) if coarse else None
+    if failed is None:
+        last_sustained, floor = (coarse[-1] if coarse else q_max), -1
+    else:
+        last_sustained, floor = failed + step, failed
+    fine = list(range(last_sustained - 1, floor, -1))
+    if not fine:
+        return floor, descents
+    failed_fine = run(fine)
+    return (floor if failed_fine is None else failed_fine), descents
 
 
 def calibrated_q(q_stop, margin=3, q_max=31):

@@ -5,7 +5,7 @@ import pytest
 
 from rungyro.vco_figures import (FigureError, band_overlaps, calibrated_q, envelope_ratio,
                                  find_q_stop, kvco, kvco_points, least, overlap_pct,
-                                 step_pct, sustains)
+                                 staircase_q_stop, step_pct, sustains)
 
 
 # overlap and step
@@ -199,3 +199,43 @@ def test_calibrated_q():
         calibrated_q(10.5)
     with pytest.raises(FigureError):
         calibrated_q(10, -1)
+
+
+# coarse-then-fine staircase
+
+def _descend_to(edge, log=None):
+    def descend(codes):
+        if log is not None:
+            log.append(list(codes))
+        for code in codes:
+            if code <= edge:
+                return code
+        return None
+    return descend
+
+
+@pytest.mark.parametrize("edge", [-1, 0, 2, 3, 4, 14, 16, 26, 27, 28, 30])
+def test_staircase_finds_the_edge(edge):
+    q_stop, descents = staircase_q_stop(_descend_to(edge))
+    assert q_stop == edge
+    assert len(descents) <= 2
+
+
+def test_staircase_steps_of_four_then_one():
+    log = []
+    q_stop, _ = staircase_q_stop(_descend_to(17, log))
+    assert q_stop == 17
+    assert log == [[27, 23, 19, 15, 11, 7, 3], [18, 17, 16]]
+
+
+def test_staircase_with_short_range():
+    assert staircase_q_stop(_descend_to(1), q_max=3, step=4)[0] == 1
+
+
+def test_staircase_rejects_foreign_code_and_bad_steps():
+    with pytest.raises(FigureError):
+        staircase_q_stop(lambda codes: 40)
+    with pytest.raises(FigureError):
+        staircase_q_stop(_descend_to(5), step=0)
+    with pytest.raises(FigureError):
+        staircase_q_stop(_descend_to(5), q_max=31.0)
