@@ -10,7 +10,7 @@ The loop bench calls `loop_preset(folder, header, netlist, 5e9)` from benches/vc
 | ss | 15 | 21 | 18 | 4.885 GHz | 294 s |
 | ff | 1 | 31 | 30 | 4.899 GHz | 261 s |
 
-At tt the vco bench gives band 8 at q = 5 a range of 4.64 to 5.31 GHz over vcp - vcn = -0.12 to +0.12 V, Kvco of 2.80 GHz/V (0.56 per volt of f) and 140 to 170 mVpp. At ss 5 GHz sits near the top of the highest band, so the loop has little room above it there. Note that the stand-in feeds 20 uA / res_scale into the bias diode, which is 17.4 uA at ss and 23.5 uA at ff, while the real bias block gives about 21.4 uA and 19.7 uA, so in the loop the ss and ff bands will run higher and lower than these, by about one to three bands.
+At tt the vco bench gives band 8 at q = 5 a range of 4.64 to 5.31 GHz over vcp - vcn = -0.12 to +0.12 V, Kvco of 2.80 GHz/V (0.56 per volt of f) and 140 to 170 mVpp. At ss 5 GHz sits near the top of the highest band, so the loop has little room above it there. Note that the stand-in feeds 20 uA / res_scale into the bias diode, which is 17.4 uA at ss and 23.5 uA at ff, while the real bias block gives about 21.4 uA and 19.7 uA, so in the loop the ss and ff bands will run higher and lower than these, by about two bands each (f goes as I^0.56 and adjacent bands are 6.4 % apart).
 
 ## Topology
 
@@ -81,3 +81,45 @@ benches/vco_bench.py runs each band in one ngspice session (`ngspice -p`, two ba
 | Band 8 ran lower than band 7 at tt, and band 12 lower than band 11 at the bottom of the control | the switched PMOS tail steps (40 to 100 fins at band 8) drop the tank common mode by 80 mV | four tail steps of 40, 64, 84 and 168 fins. Band 8 still runs 1 % below band 7 at the centre, so this is not fixed |
 | All bands failed when the bench restarted a decayed tank with a 0.3 ns en pulse | the pulse leaves the coupling capacitors and inner nodes charged and the core latches | restart at q = 31 with en kept high |
 | The trim bisection took 28 minutes a corner | ten separate 7 ns runs a band, each from power-up | one session a band with two staircases |
+
+## Measured figures
+
+The vco_tb figures come from `python3 -m rungyro.bench benches/vco_tb.sp --corner <corner>` (band 9, q = 31, vcp = vcn = 0.45 V, supply ramp and en at 1.5 ns, window 12 to 14 ns). Start is the time from en to the first 50 mV of differential swing.
+
+| Figure (vco_tb) | tt | ss | ff |
+|---|---|---|---|
+| start | 1.84 ns | 4.20 ns | no oscillation by 12 ns |
+| f | 4.85 GHz | 3.80 GHz | |
+| differential amplitude | 265 mVpp | 207 mVpp | |
+| supply current | 1.35 mA | 1.13 mA | |
+| tank common mode | 0.394 V | 0.395 V | |
+| tail margin proxy (least tail Vds) | 104 mV | 115 mV | |
+
+The full vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on two cores, 4.06e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero because band 0 failed, so fmin_ghz and overlap_pct were not printed. Band 8 runs below band 7, so the bench could not form ranges over bands 5 to 11 either.
+
+| Band | q_stop | q | f at -0.12 V (GHz) | f at centre (GHz) | f at +0.12 V (GHz) | least mVpp | f at q = 31 (GHz) |
+|---|---|---|---|---|---|---|---|
+| 0 to 2 | | | no steady start at q = 31 in 30 ns | | | | |
+| 3, 4 | | | lost the oscillation in the trim steps | | | | |
+| 5 | 30 | 31 | 3.856 | 4.410 | 4.852 | 81 | 4.374 |
+| 6 | 18 | 21 | 4.385 | 4.711 | 5.002 | 142 | 4.565 |
+| 7 | 14 | 17 | 4.714 | 5.048 | 5.347 | 140 | 4.872 |
+| 8 | 2 | 5 | 4.636 | 4.996 | 5.308 | 140 | 4.622 |
+| 9 | 2 | 5 | 4.900 | 5.262 | 5.579 | 159 | 4.892 |
+| 10 | 2 | 5 | 5.174 | 5.549 | 5.865 | 177 | 5.176 |
+| 11 | below 0 | 2 | 5.507 | 5.893 | 6.206 | 186 | 5.513 |
+| 12, 13 | | | latched at the start | | | | |
+| 14 | below 0 | 2 | 5.653 | 6.297 | 6.792 | 192 | 6.078 |
+| 15 | below 0 | 2 | 6.129 | 6.697 | 7.144 | 214 | 6.453 |
+
+Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) run at q = 31 or q = 2, where the amplitude moves more with the control. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
+
+## Not done
+
+- The core has a latched state beside the oscillation, and which one a start ends in depends on the band and corner. At tt, bands 0 to 4, 12 and 13 end latched or stop in the trim steps. At ff, vco_tb in band 9 at q = 31 does not oscillate, and the ff preset settles on band 1 at q = 31. A tank that decays in the trim staircase usually grows again at q = 31, but a short en pulse does not restart it. The loop's calibration, which steps back by 3 after the divider stops, will meet the same hazard.
+- The trim staircase holds each code for 2 ns, which is short against the slow decay near q_stop, so q_stop comes out low in the upper bands (2 or below 0), and the calibrated amplitude there is set by the core rather than by the trim.
+- Amplitude at the calibrated trim at tt in band 8 is 140 mVpp at the ends of the control, short of 150 mVpp. Band 9 reaches 159 mVpp.
+- Coverage at tt is 3.86 (band 5) to 7.14 GHz, against 3.05 to 7.8 GHz. Bands 7 and 8 overlap almost fully, because band 8 gets the next PMOS tail step.
+- The vco bench takes 12 to 13 minutes a corner at tt on two cores, against 10.
+- The bench's bias stand-in (20 uA / res_scale) differs from the real bias block at ss and ff, as noted above. The real bias block was tried in the bench, but from a supply ramp it reached only 5.7 uA of its 21.4 uA after 10 ns at ss (scratch run), too slow for these runs. The loop bench raises en at 2 ns, which may be before the bias is up.
+- The supply current with en low has not been measured.
