@@ -45,9 +45,10 @@ The legs follow I0 rho^b with rho = 1.117, from a small-signal AC sweep in which
 
 The trim is a binary PMOS triode array across the inner nodes. A device conducts while its bit is low, so the loss is (31 - q) gu and q = 31 has the most negative conductance. The unit is a stack of eight 1-fin devices in series, bit 1 a stack of four, bit 2 a stack of two, bit 3 one fin and bit 4 two fins. With single fins as the unit, one code was worth about half of the core's excess and q_stop came out at 29 or 30.
 
-The reference mirror takes 25 uA (5 fins on the 4-fin bias diode). With 20 uA the ss bands topped out near 4.4 GHz, and the larger reference also brings Kvco/f from 0.70 to about 0.56 per volt, because the V-to-I current stays the same.
+The reference mirror takes 25 uA (5 fins on the 4-fin bias diode). With 20 uA the ss bands topped out near 4.4 GHz in scratch runs, and the larger reference also brings Kvco/f from 0.70 to about 0.56 per volt, because the V-to-I current stays the same.
 
-When en is low the reference switch opens, the reference and tail gates are pulled to vss, the PMOS mirrors (including the PMOS tail gate) are pulled to vdd, the sense device is switched off and the gate divider loses its supply. NMOS pair device Npair_p is 2 fins wider than Npair_n, and that imbalance starts the tank when en rises. 
+When en is low the reference switch opens, the reference and tail gates are pulled to vss, the PMOS mirrors (including the PMOS tail gate) are pulled to vdd, the sense device is switched off and the gate divider loses its supply. NMOS pair device Npair_p is 2 fins wider than Npair_n, and that imbalance starts the tank when en rises.
+
 q_stop is the highest trim code at which the tank does not sustain oscillation with the control at the centre, found the way the loop calibrates: the code is lowered from an oscillating start at q = 31 until the tank stops. The bench does it in two descending staircases, steps of 4 from 31 (27, 23, ... 3) and then steps of 1 from the last code that sustained. Each code is held for 2 ns, and it sustains when the peak-to-peak of vd in the last third of the hold, after 0.5 ns of settling, is larger than in the first third, or is at least 20 mVpp and not below 0.95 of it. The calibrated code is q = min(31, q_stop + 3).
 
 Device count: 149 transistors (limit 160).
@@ -112,7 +113,7 @@ The full vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on t
 | 14 | below 0 | 2 | 5.653 | 6.297 | 6.792 | 192 | 6.078 |
 | 15 | below 0 | 2 | 6.129 | 6.697 | 7.144 | 214 | 6.453 |
 
-Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) run at q = 31 or q = 2, where the amplitude moves more with the control. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
+Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) lie further off. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
 
 ## Not done
 
