@@ -115,12 +115,14 @@ The full vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on t
 
 Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) lie further off. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
 
+The full vco bench at ss (`python3 benches/vco_bench.py --corner ss`, 785 s, 4.16e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero for the same reason (bands 0 to 4, 12 and 13 did not start at q = 31 in 30 ns). Band 15 at q = 21 runs from 4.34 to 5.18 GHz (fmax_ghz = 5.18) with 4.89 GHz and 174 mVpp at the centre and at least 158 mVpp. Band 14 at q = 17 covers 3.95 to 5.00 GHz with at least 140 mVpp. Bands 8 to 11 run from 3.42 to 4.52 GHz with Kvco/f of 0.39 to 0.47 per volt, and bands 5 to 7 stay near 55 mVpp even at q = 31. The ff bench was not run.
+
 ## Not done
 
 - The core has a latched state beside the oscillation, and which one a start ends in depends on the band and corner. At tt, bands 0 to 4, 12 and 13 end latched or stop in the trim steps. At ff, vco_tb in band 9 at q = 31 does not oscillate, and the ff preset settles on band 1 at q = 31. A tank that decays in the trim staircase usually grows again at q = 31, but a short en pulse does not restart it. The loop's calibration, which steps back by 3 after the divider stops, will meet the same hazard.
 - The trim staircase holds each code for 2 ns, which is short against the slow decay near q_stop, so q_stop comes out low in the upper bands (2 or below 0), and the calibrated amplitude there is set by the core rather than by the trim.
 - Amplitude at the calibrated trim at tt in band 8 is 140 mVpp at the ends of the control, short of 150 mVpp. Band 9 reaches 159 mVpp.
 - Coverage at tt is 3.86 (band 5) to 7.14 GHz, against 3.05 to 7.8 GHz. Bands 7 and 8 overlap almost fully, because band 8 gets the next PMOS tail step.
-- The vco bench takes 12 to 13 minutes a corner at tt on two cores, against 10.
+- The vco bench takes 13 minutes a corner at tt and ss on two cores, against 10, and was not run at ff.
 - The bench's bias stand-in (20 uA / res_scale) differs from the real bias block at ss and ff, as noted above. The real bias block was tried in the bench, but from a supply ramp it reached only 5.7 uA of its 21.4 uA after 10 ns at ss (scratch run), too slow for these runs. The loop bench raises en at 2 ns, which may be before the bias is up.
 - The supply current with en low has not been measured.
