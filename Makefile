@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
-.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle trim-temperature blocks cost clean
+.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle blocks cost clean
 
 all: build
 
@@ -36,9 +36,6 @@ lock-tt:
 cost:
 	$(PYTHON) -m rungyro.bench benches/ring_cost.sp --corner tt
 	grep -E "Transient timepoints|Transient analysis time" build/bench/ring_cost/tt/ring_cost.log
-
-trim-temperature:
-	$(PYTHON) benches/trim_temperature.py
 
 tuning-plot:
 	mkdir -p build

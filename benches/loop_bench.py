@@ -4,22 +4,13 @@
 Under signoff the corner comes from SIGNOFF_HEADER and the leaf cells from
 SIGNOFF_NETLIST. Standalone:
 
-    python3 benches/loop_bench.py --corner tt [--mode step] [--stand-in vco,div2] [--plot FILE]
+    python3 benches/loop_bench.py --corner tt [--stand-in vco,div2] [--plot FILE]
 
-The whole transistor loop through a phase step takes longer than 30 minutes
-a corner, so the bench runs the specification's split by default: the
-settling run with every block but the filter behavioural and the VCO fitted
-at this corner, and ten reference cycles of the transistor loop started in
-lock. `--mode step` runs the whole transistor loop through the phase step.
-
-A phase-step run starts with hold on and the reference held low, pauses at
-40 ns, and once the fb edges are steady it places the first reference edge
-100 ps after the next fb edge and releases hold on it. It then runs a
-reference cycle at a time until the phase error has settled, and 8 cycles
-more. A run started in lock has the filter preset to the control that puts
-the VCO on frequency, hold off and the pump codes at zero. Once the bias has
-settled (100 ns) the first reference edge falls 10 ps after an fb edge, the
-pump starts on it, and the run lasts ten reference cycles.
+The whole transistor loop runs through a 100 ps phase step. It starts with
+hold on and the reference held low, pauses at 40 ns, and once the fb edges
+are steady it places the first reference edge 100 ps after the next fb edge
+and releases hold on it. It then runs a reference cycle at a time until the
+phase error has settled, and 8 cycles more.
 """
 
 import argparse
@@ -49,9 +40,6 @@ MAX_TIME = 1e-6
 SETTLE_WINDOW = 8
 LOCKED_AFTER = 8
 CHUNK = 4
-IN_LOCK_START = 100e-9
-IN_LOCK_OFFSET = 10e-12
-IN_LOCK_CYCLES = 10
 STEP_OFFSET = 100e-12
 POWER_UP = 1e-9
 CM_SHARE = 0.643
@@ -65,16 +53,15 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def standin_text(leaf, vdd, ratio_m, fit=None):
-    """A stand-in's text; `fit` gives the VCO's centre frequency, Kvco/f and band (the plan's by default)."""
+def standin_text(leaf, vdd, ratio_m):
+    """A stand-in's text; its VCO is the plan's, 5 GHz in band 8 with Kvco = 0.58 f per volt."""
     text = (ROOT / "benches" / "standins" / f"{leaf}.sp").read_text()
-    fit = fit or {"fc": 5e9, "kv": 0.58, "band": 8}
     values = {"standin_vdd": vdd, "standin_half": vdd / 2, "standin_m": ratio_m,
-              "standin_fc": fit["fc"], "standin_kv": fit["kv"], "standin_band": fit["band"]}
+              "standin_fc": 5e9, "standin_kv": 0.58, "standin_band": 8}
     return re.sub(r"\{(standin_\w+)\}", lambda m: f"{values[m.group(1)]:g}", text)
 
 
-def cells_block(netlist_file, standins, folder, vdd, ratio_m, fit=None):
+def cells_block(netlist_file, standins, folder, vdd, ratio_m):
     """Include lines for the leaves, with bench stand-ins where asked."""
     lines = []
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,7 +71,7 @@ def cells_block(netlist_file, standins, folder, vdd, ratio_m, fit=None):
         for leaf in LEAVES:
             if leaf in standins:
                 path = folder / f"standin_{leaf}.sp"
-                path.write_text(standin_text(leaf, vdd, ratio_m, fit))
+                path.write_text(standin_text(leaf, vdd, ratio_m))
             else:
                 path = ROOT / "circuits" / f"{leaf}.sp"
             lines.append(f'.include "{path}"')
@@ -105,30 +92,21 @@ def code_sources(vdd, band, trim, ratio_m, icode):
     return "\n".join(lines)
 
 
-def deck_text(header, cells, vdd, codes, in_lock=False, vd_preset=0.0):
-    """The lock deck. The reference, hold and pump sources are placed later by alter.
-
-    For a phase step the loop waits with hold on. Started in lock, hold stays
-    off, the filter is preset to the lock control and the pump codes are held
-    at zero until the reference starts.
-    """
-    band, trim, ratio_m, icode = codes
-    waiting_codes = (band, trim, ratio_m, 0 if in_lock else icode)
-    hold = ramp(0.0 if in_lock else vdd)
+def deck_text(header, cells, vdd, codes):
+    """The lock deck. The reference and the hold release are placed later by alter."""
     cm = CM_SHARE * vdd
-    vcp, vcn = cm + vd_preset / 2, cm - vd_preset / 2
     return f"""* rungyro transistor lock run
 .include "{header}"
 {cells}
 
 vsup vdd 0 {ramp(vdd)}
-{code_sources(vdd, *waiting_codes)}
+{code_sources(vdd, *codes)}
 vpd pd 0 0
 venable ensrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
 ren ensrc en {SOURCE_OHMS}
 vrefsrc refsrc 0 pulse(0 0 0 {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6e} {TREF:.6e})
 rref refsrc ref {SOURCE_OHMS}
-vholdsrc holdsrc 0 {hold}
+vholdsrc holdsrc 0 {ramp(vdd)}
 rhold holdsrc hold {SOURCE_OHMS}
 vfastsrc fastsrc 0 {ramp(vdd)}
 rfast fastsrc fast {SOURCE_OHMS}
@@ -137,9 +115,9 @@ xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2
 + m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
 cload clk_out 0 10f
 
-* filter preset about the pump's common mode (0.643 vdd), which its CMFB would take microseconds to reach
-.ic v(xtop.vcp)={vcp:.5f} v(xtop.vcn)={vcn:.5f}
-+ v(xtop.xfilter.c1p)={vcp:.5f} v(xtop.xfilter.c1n)={vcn:.5f}
+* filter preset to the pump's common mode (0.643 vdd), which its CMFB would take microseconds to reach
+.ic v(xtop.vcp)={cm:.5f} v(xtop.vcn)={cm:.5f}
++ v(xtop.xfilter.c1p)={cm:.5f} v(xtop.xfilter.c1n)={cm:.5f}
 
 .options acct method=trap
 .end
@@ -188,19 +166,13 @@ class LockRun:
     def fb_edges(self, data):
         return measure.crossings(data["time"], data["v(xtop.fb)"], self.vdd / 2, "rise")
 
-    def place_reference(self, first_edge, pump_bits=()):
-        """First reference edge at first_edge; the bias filter is put in on it.
-
-        With no pump bits hold is released on it; otherwise those icode
-        sources step up on it.
-        """
+    def place_reference(self, first_edge):
+        """First reference edge at first_edge; hold released and the bias filter put in on it."""
         t0 = first_edge - EDGE / 2
         vdd = self.vdd
         self.session.command(f"alter @vrefsrc[pulse] = [ 0 {vdd:g} {t0:.6e} {EDGE:g} {EDGE:g} "
                              f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
-        for bit in pump_bits:
-            self.session.command(f"alter @vicode{bit}[pwl] = [ 0 0 {t0:.6e} 0 {t0 + EDGE:.6e} {vdd:g} ]")
-        for source in ("vfastsrc",) if pump_bits else ("vholdsrc", "vfastsrc"):
+        for source in ("vholdsrc", "vfastsrc"):
             self.session.command(f"alter @{source}[pwl] = [ 0 0 {POWER_UP:g} {vdd:g} {t0:.6e} {vdd:g} "
                                  f"{t0 + EDGE:.6e} 0 ]")
 
@@ -213,22 +185,21 @@ def steady_fb(edges, count=4, spread=0.005):
     return periods.max() - periods.min() <= spread * periods.mean()
 
 
-def lock_run(folder, header, cells, vdd, codes, ratio, in_lock=False, vd_preset=0.0,
-             max_settle=400e-9, count_devices=True):
-    """One lock run in its own ngspice session; returns its figures and waveforms."""
+def lock_run(folder, header, cells, vdd, codes, ratio, max_settle=400e-9, count_devices=True):
+    """One phase-step run in its own ngspice session; returns its figures and waveforms."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "lock.sp"
-    deck.write_text(deck_text(header, cells, vdd, codes, in_lock, vd_preset))
+    deck.write_text(deck_text(header, cells, vdd, codes))
     start = time.time()
     with ngspice.Session(deck, folder) as session:
         devices = count_expanded_devices(session.command("listing expand")) if count_devices else 0
         run = LockRun(session, folder, vdd)
 
-        # the loop waits (hold on, or pump off): let fb run steady, then predict its next edge
-        run.advance(IN_LOCK_START if in_lock else EARLIEST_FB)
+        # hold on, reference held: let fb run steady, then predict its next edge
+        run.advance(EARLIEST_FB)
         fb = run.fb_edges(run.data())
         while not steady_fb(fb):
-            if run.now >= LATEST_FB + (IN_LOCK_START if in_lock else 0.0):
+            if run.now >= LATEST_FB:
                 raise measure.MeasureError(f"fb not steady by {LATEST_FB * 1e9:.0f} ns")
             run.advance(run.now + TREF)
             fb = run.fb_edges(run.data())
@@ -236,17 +207,17 @@ def lock_run(folder, header, cells, vdd, codes, ratio, in_lock=False, vd_preset=
         next_fb = fb[-1] + period
         while next_fb < run.now + 0.5e-9:
             next_fb += period
-        ref_first = next_fb + (IN_LOCK_OFFSET if in_lock else STEP_OFFSET)
-        run.place_reference(ref_first, [k for k in range(4) if (codes[3] >> k) & 1] if in_lock else ())
+        ref_first = next_fb + STEP_OFFSET
+        run.place_reference(ref_first)
 
-        # ten cycles started in lock, or a reference cycle at a time until settled and 8 more
-        run.advance(ref_first + (IN_LOCK_CYCLES + 0.5) * TREF if in_lock else ref_first + SETTLE_WINDOW * TREF)
-        stop_at = run.now if in_lock else None
+        # a reference cycle at a time until settled, then 8 more
+        run.advance(ref_first + SETTLE_WINDOW * TREF)
+        stop_at = None
         while True:
             data = run.data()
             ref, fb = edges_after(data, vdd, ref_first)
             err_t, err = measure.phase_errors(ref, fb)
-            if stop_at is None and not in_lock:
+            if stop_at is None:
                 end = measure.settled_at(err, LOCK_TOLERANCE, SETTLE_WINDOW)
                 if end is not None:
                     stop_at = err_t[end] + (LOCKED_AFTER + 0.5) * TREF
@@ -280,8 +251,7 @@ def lock_run(folder, header, cells, vdd, codes, ratio, in_lock=False, vd_preset=
         "device_timepoints": devices * timepoints(log),
         "cpu_seconds": time.time() - start,
     }
-    if not in_lock:
-        figures["settled"] = int(stop_at is not None)
+    figures["settled"] = int(stop_at is not None)
     for k, width in enumerate(measure.pulse_widths(t, data["v(xtop.up)"], vdd / 2, ref_first - EDGE, 8), 1):
         figures[f"up_width_cycle{k}_ps"] = width * 1e12
     if figures["locked_cycles"] >= 4:
@@ -300,70 +270,6 @@ def edges_after(data, vdd, ref_first):
     return ref[ref >= ref_first - EDGE], fb[fb >= ref_first - TREF / 2]
 
 
-TUNE_DECK = """* VCO tuning point with the real bias and the divider and buffer loads
-.include "{header}"
-{cells}
-vsup vdd 0 {vdd:g}
-vpd pd 0 0
-vfast fast 0 0
-venable en 0 pwl(0 0 20p 0 40p {vdd:g})
-{codes}
-vcp vcp_src 0 {vcp:.5f}
-vcn vcn_src 0 {vcn:.5f}
-rcp vcp_src vcp {{15k*res_scale}}
-rcn vcn_src vcn {{15k*res_scale}}
-xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
-xvco vdd 0 en vco_p vco_n vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
-xdiv2 vdd 0 vco_p vco_n div_p div_n vb_cml div2
-xbuf vdd 0 vco_p vco_n clk_out ib_buf cml2cmos
-cw1 vco_p 0 {{2f*wire_scale}}
-cw2 vco_n 0 {{2f*wire_scale}}
-cload clk_out 0 10f
-.options acct method=trap
-.control
-tran 1p {stop:.4e} 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(vco_p) v(vco_n)
-.endc
-.end
-"""
-TUNE_STOP = 15e-9
-TUNE_WINDOW = 3e-9
-
-
-def tuning_point(folder, header, cells, vdd, band, trim, vd):
-    """VCO frequency at a fixed control with the real bias, started from its operating point."""
-    name = f"tune_{vd * 1e3:+.2f}mv"
-    deck = folder / f"{name}.sp"
-    codes = "\n".join(f"v{n}{k} {n}{k} 0 {vdd * bit:g}" for n, value, width in (("band", band, 4), ("trim", trim, 5))
-                      for k, bit in enumerate(bits(value, width)))
-    cm = CM_SHARE * vdd
-    deck.write_text(TUNE_DECK.format(header=header, cells=cells, vdd=vdd, codes=codes, vcp=cm + vd / 2,
-                                     vcn=cm - vd / 2, stop=TUNE_STOP, data=f"{name}.txt"))
-    ngspice.run(deck, folder)
-    data = measure.read_wrdata(folder / f"{name}.txt")
-    edges = measure.differential_crossings(data["time"], data["v(vco_p)"], data["v(vco_n)"], "rise")
-    return measure.frequency(edges[edges >= TUNE_STOP - TUNE_WINDOW])
-
-
-def lock_control(folder, header, cells, vdd, band, trim, target):
-    """Control (vcp - vcn) that puts the VCO on target: two points, then a secant step."""
-    folder.mkdir(parents=True, exist_ok=True)
-    low, high = -0.06, 0.06
-    f_low = tuning_point(folder, header, cells, vdd, band, trim, low)
-    f_high = tuning_point(folder, header, cells, vdd, band, trim, high)
-    slope = (f_high - f_low) / (high - low)
-    if slope <= 0:
-        raise measure.MeasureError("the VCO frequency does not rise with vcp - vcn")
-    vd = low + (target - f_low) / slope
-    if not -0.12 <= vd <= 0.12:
-        raise measure.MeasureError(f"lock needs vcp - vcn = {vd * 1e3:.0f} mV, outside the control window")
-    vd += (target - tuning_point(folder, header, cells, vdd, band, trim, vd)) / slope
-    centre = f_low - slope * low
-    return vd, {"fc": centre, "kv": slope / centre, "band": band}
-
-
 def setup(args, standins):
     if "SIGNOFF_HEADER" in os.environ:
         if standins:
@@ -373,7 +279,7 @@ def setup(args, standins):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         return folder, header, netlist, vdd
-    tag = args.corner + ("-standin-" + "-".join(standins) if standins else "") + f"-{args.mode}"
+    tag = args.corner + ("-standin-" + "-".join(standins) if standins else "")
     folder = ROOT / "build" / "loop_bench" / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -386,9 +292,6 @@ def setup(args, standins):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--mode", choices=("split", "step"), default="split",
-                        help="split: behavioural settling and ten transistor cycles started in lock; "
-                             "step: the whole transistor loop through a 100 ps phase step until settled")
     parser.add_argument("--ratio", type=int, default=20, help="N, even, 16..24")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--trim", type=int, default=None)
@@ -421,34 +324,11 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"trim = {trim}")
 
-    if args.mode == "step":
-        figures, data, err_t, err, ref_first = lock_run(
-            folder / "step", header, cells, vdd, codes, args.ratio, max_settle=args.max_settle_ns * 1e-9,
-            count_devices=len(standins) < len(LEAVES))
-        title = f"{'Stand-in' if standins else 'Transistor'} lock at {args.corner}, N = {args.ratio}, " \
-                f"100 ps step, band {band}, trim {trim}"
-    else:
-        # settling: every block a stand-in but the filter, the VCO fitted at this corner
-        vd_lock, fit = lock_control(folder / "tuning", header, cells_block(netlist, [], folder, vdd, ratio_m),
-                                    vdd, band, trim, target)
-        print(f"vd_lock_mv = {vd_lock * 1e3:.3f}")
-        print(f"fit_fc_ghz = {fit['fc'] / 1e9:.5f}")
-        print(f"fit_kvco_per_f_per_v = {fit['kv']:.4f}")
-        behavioural = [leaf for leaf in LEAVES if leaf != "filter"]
-        model_cells = cells_block(None, behavioural, folder / "behavioural", vdd, ratio_m, fit)
-        model, *_ = lock_run(folder / "behavioural", header, model_cells, vdd, codes, args.ratio,
-                             max_settle=args.max_settle_ns * 1e-9, count_devices=False)
-        for name in ("locked_cycles", "settled", "run_ns", "final_phase_error_ps"):
-            print(f"behavioural_{name} = {model[name]:.6g}")
-
-        # ten transistor reference cycles started in lock
-        figures, data, err_t, err, ref_first = lock_run(
-            folder / "in_lock", header, cells, vdd, codes, args.ratio, in_lock=True, vd_preset=vd_lock,
-            count_devices=len(standins) < len(LEAVES))
-        title = f"Transistor cycles started in lock at {args.corner}, N = {args.ratio}, band {band}, trim {trim}"
-        # fb leads by 10 ps at the start, so a right correction moves fb - ref up towards zero
-        figures["correction_right"] = int(err[1:4].mean() > err[0])
-
+    figures, data, err_t, err, ref_first = lock_run(
+        folder / "step", header, cells, vdd, codes, args.ratio, max_settle=args.max_settle_ns * 1e-9,
+        count_devices=len(standins) < len(LEAVES))
+    title = f"{'Stand-in' if standins else 'Transistor'} lock at {args.corner}, N = {args.ratio}, " \
+            f"100 ps step, band {band}, trim {trim}"
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
