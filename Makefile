@@ -11,7 +11,7 @@ all: build
 
 # Every leaf and the top level parse in ngspice at tt.
 build:
-	$(PYTHON) -m compileall -q rungyro benches model
+	$(PYTHON) -m compileall -q rungyro benches
 	$(PYTHON) -m rungyro.parse_check
 
 test:

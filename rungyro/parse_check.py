@@ -17,7 +17,10 @@ def main():
     deck.write_text("* parse check of every block\n.include header.spice\n"
                     + corners.cells_text(leaves)
                     + f'.include "{corners.ROOT / "circuits" / "rungyro.sp"}"\n'
-                    + ".control\nlisting\n.endc\n.end\n")
+                    + "* one instance of the top level, so every subcircuit is expanded\n"
+                    + "xtop vdd 0 ref clk_out pd fast en hold b0 b1 b2 b3 q0 q1 q2 q3 q4 m0 m1 m2 m3 i0 i1 i2 i3 rungyro\n"
+                    + "vsup vdd 0 {vdd}\n"
+                    + ".control\nlisting expand\ntran 1p 2p uic\n.endc\n.end\n")
     try:
         ngspice.run(deck, folder, timeout=300)
     except ngspice.SimulationError as exc:
