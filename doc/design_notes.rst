@@ -32,7 +32,13 @@ bench decks only), and then each block was swapped for its transistors.
      - That warning no longer counts as a failure; a real failure still shows as an abort or "timestep too small".
    * - The first transistor lock run took about 38 minutes, estimated from its first 60 ns.
      - Two passes simulate the 40 ns start-up twice, and a fixed run length has to allow for the slowest settling.
-     - One ngspice session driven through a pipe: it pauses at 40 ns, places the reference on the next fb edge by ``alter``, and then runs a reference cycle at a time until the phase error has settled, plus 8 cycles. The tt run then took 27 minutes.
+     - One ngspice session driven through a pipe: it pauses at 40 ns, places the reference on the next fb edge by ``alter``, and then runs a reference cycle at a time until the phase error has settled, plus 8 cycles. A development run at tt on an earlier cut of the VCO (band 9, q = 22, hold frequency within 0.1 % of 5 GHz) then locked with 15 locked cycles in 27 minutes.
+   * - With the VCO cut that followed (band 9, q = 19 from the trim search), the same run at tt took more than 50 minutes and had not settled 350 ns after the step.
+     - In hold the band centre sat about 1 % above 5 GHz, so the loop first had to acquire frequency: the phase error peaked at −249 ps and then decayed with a time constant of about 110 ns, close to the filter's R1·C1 of 120 ns. The bias current also settled for about 60 ns after power-up, so the hold frequency drifted until then.
+     - The VCO's band plan was reworked so that the band chosen at tt lies within 0.1 % of 5 GHz in hold (band 8, q = 5). The slow tail after a frequency error is a property of the plan's filter (zero at 1.3 MHz) and stays.
+   * - The specification's split (behavioural settling, then ten transistor cycles started in lock) was built and tried at tt, and missed: the VCO ran 0.25 to 0.5 % off the preset frequency, and every cycle slipped.
+     - The control preset came from short VCO runs that start from their operating point, while the loop deck powers up and its bias settles for about 60 ns. With the pump codes at zero the PFD still held DN high for 100 ns while it waited, and the pump's residual current moved the preset.
+     - The split was taken out again; the loop bench runs the whole transistor loop. A split that works needs the lock control measured in the loop deck itself.
 
 Bias
 ----
@@ -52,6 +58,11 @@ VCO
 - Bands 12 to 15 did not oscillate, with the tank common mode at 0.46 to 0.52 V, because the sense device could not run the larger PMOS tail. A second PMOS tail device is switched in by band3.
 - The tank stuck at 0.1 V after en with the wider PMOS tail, whose gate floated while en was low. It now has a pull-up while en is low.
 - One trim code was worth half the excess conductance, so q_stop came out at 29 or 30. The low trim bits are now stacks of 8, 4 and 2 devices.
+- The operating point at ff aborted (the tank's latch and the large capacitor devices). The VCO benches now power up from zero with a supply ramp and ``uic``, as the loop bench does.
+- There was no oscillation at ss, with too little excess gain at 125 °C. The cross-coupled loads grew and the reference mirror went from 20 to 25 µA, which also brought Kvco/f from 0.70 to 0.56 per volt.
+- The low bands latched with 108 cross-coupled fins; they have 96, and the extra 12 are switched in for bands 8 to 15. The latch at start-up is not fixed: at tt and ss bands 0 to 4, 12 and 13 still latch or do not start within 30 ns.
+- Restarting a decayed tank with a 0.3 ns en pulse latched every band, so the vco bench restarts at q = 31 with en kept high.
+- The vco bench took 28 minutes a corner. It now runs each band in one ngspice session (trim steps of 4, then of 1, with the code and control altered while the run is stopped), about 13 minutes a corner on two cores.
 
 Divide-by-2 and CML-to-CMOS
 ---------------------------
