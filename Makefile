@@ -26,7 +26,7 @@ check: build test
 	signoff run signoff/rungyro.toml 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # The main job: the whole transistor loop through a phase step at tt, and its plot.
 lock-tt:

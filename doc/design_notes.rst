@@ -35,7 +35,7 @@ bench decks only), and then each block was swapped for its transistors.
      - One ngspice session driven through a pipe: it pauses at 40 ns, places the reference on the next fb edge by ``alter``, and then runs a reference cycle at a time until the phase error has settled, plus 8 cycles. A development run at tt on an earlier cut of the VCO (band 9, q = 22, hold frequency within 0.1 % of 5 GHz) then locked with 15 locked cycles in 27 minutes.
    * - With the VCO cut that followed (band 9, q = 19 from the trim search), the same run at tt took more than 50 minutes and had not settled 350 ns after the step.
      - In hold the band centre sat about 1 % above 5 GHz, so the loop first had to acquire frequency: the phase error peaked at −249 ps and then decayed with a time constant of about 110 ns, close to the filter's R1·C1 of 120 ns. The bias current also settled for about 60 ns after power-up, so the hold frequency drifted until then.
-     - The VCO's band plan was reworked so that the band chosen at tt lies within 0.1 % of 5 GHz in hold (band 8, q = 5). The slow tail after a frequency error is a property of the plan's filter (zero at 1.3 MHz) and stays.
+     - Not fixed. With the VCO as committed the trim search picks band 8, q = 5 at tt, which runs about 0.5 % below 5 GHz in hold; the sign-off run then locked 421 ns into the run after the phase error swung to +128 ps, in 47 minutes of ngspice. The slow tail after a frequency error is a property of the plan's filter (zero at 1.3 MHz).
    * - The specification's split (behavioural settling, then ten transistor cycles started in lock) was built and tried at tt, and missed: the VCO ran 0.25 to 0.5 % off the preset frequency, and every cycle slipped.
      - The control preset came from short VCO runs that start from their operating point, while the loop deck powers up and its bias settles for about 60 ns. With the pump codes at zero the PFD still held DN high for 100 ns while it waited, and the pump's residual current moved the preset.
      - The split was taken out again; the loop bench runs the whole transistor loop. A split that works needs the lock control measured in the loop deck itself.

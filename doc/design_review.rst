@@ -40,7 +40,7 @@ First review of the plan
      - res_scale 0.85 alone moves f by +17.6 % against an 18.2 % coverage margin; band 0 bottoms out near 4.2 GHz at ff.
      - serious
      - Coverage at tt from 3.05 GHz or below to 7.8 GHz or above.
-     - ``vco`` bench at ss and ff; ``make dr4`` runs it at tt with res_scale alone at 0.85 and 1.15 (figures in the datasheet).
+     - ``vco`` bench at ss and ff; ``make dr4`` runs it at tt with res_scale alone at 0.85 and 1.15 (figures in the datasheet). Coverage is not met yet.
    * - DR-5
      - At ss and 0.665 V no common mode serves an NMOS and a PMOS input with tails; one V-to-I side drops out and Kvco halves.
      - serious
@@ -60,12 +60,12 @@ First review of the plan
      - The band search probes band 12 at ff (6.9 to 7.7 GHz), above the dividers' rating, so the search runs away to band 15.
      - serious
      - Dividers rated to the VCO's top at each corner; a low count reads as over-range.
-     - ``make divider-chain``: the chain driven by the VCO at band 15, q = 31 and the top of the control, count error at each corner. Logic over-range case: part not built yet.
+     - ``make divider-chain``: the chain driven by the VCO at band 15, q = 31 and the top of the control, count error at each corner. So far a miss: the tank did not start there at tt and ss. Logic over-range case: part not built yet.
    * - DR-9
      - The transistor lock run started from the VCO's DC point; the first reference edge set UP with no fb edge and the run ended before lock.
      - serious
      - Hold on and the reference held until the VCO and dividers run; a first pass for the fb edge times; the first reference edge 100 ps from an fb edge releases hold.
-     - ``loop`` bench prints the first fb edge time and the UP widths of cycles 1 to 8.
+     - ``loop`` bench prints the first fb edge time, the offset of the first reference edge from it and the UP widths of cycles 1 to 8. The fb edge is taken from the same run, paused at 40 ns, rather than from a separate first pass.
    * - DR-10
      - A re-check probe was longer than its step's budget, and the restart wait (24 ns) shorter than the 30 ns start-up.
      - serious
@@ -75,7 +75,7 @@ First review of the plan
      - Bias noise frequency-modulates the VCO by about −73 dBc/Hz at 1 MHz, above the whole VCO allowance.
      - serious
      - RC filter on ib_vco with its pole at 0.5 to 1 MHz, bypassed while the bias starts.
-     - ``make bias-settle``: ib_vco within 0.3 % of its final value 100 ns after pd falls, at each corner. Noise by source: part not built yet.
+     - ``make bias-settle``: ib_vco within 0.3 % of its final value 100 ns after pd falls, at each corner (met: at most 0.005 %). Noise by source: part not built yet.
    * - DR-12
      - The benches as first sized came to about 3.7e9 device-timepoints, 55 to 109 minutes on 8 cores.
      - serious
