@@ -30,7 +30,7 @@ check: build test
 
 # The main job: the whole transistor loop through a phase step at tt, and its plot.
 lock-tt:
-	$(PYTHON) benches/loop_bench.py --corner tt --mode step --plot doc/plots/lock_tt.png
+	$(PYTHON) benches/loop_bench.py --corner tt --plot doc/plots/lock_tt.png
 
 # ngspice's cost per device-timepoint on this kit (21-stage ring, 42 devices)
 cost:
