@@ -44,11 +44,11 @@ tuning-plot:
 
 # Resistor spread alone, at tt.
 dr4:
-	$(PYTHON) benches/vco_bench.py --corner tt --res-scale 0.85
-	$(PYTHON) benches/vco_bench.py --corner tt --res-scale 1.15
+	status=0; for r in 0.85 1.15; do $(PYTHON) benches/vco_bench.py --corner tt --res-scale $$r || status=1; done; exit $$status
 
+# every corner runs; the target fails if any of them did
 divider-chain:
-	for c in tt ss ff; do $(PYTHON) benches/divider_chain.py --corner $$c || exit 1; done
+	status=0; for c in tt ss ff; do $(PYTHON) benches/divider_chain.py --corner $$c || status=1; done; exit $$status
 
 bias-settle:
 	for c in tt ss ff; do $(PYTHON) -m rungyro.bench benches/bias_tb.sp --corner $$c || exit 1; done
