@@ -111,7 +111,7 @@ simulation, found four cases. Each held for the plan as written.
      - With the VCO stopped, the AC-coupled cml2cmos after the ÷2 sits at its trip point, and device noise amplified by three inverters can clock the counter, so the trim reads a dead oscillator as running.
      - serious
      - Hysteresis or a deliberate offset of several times the input noise in that instance, tested with injected noise at the worst mismatch seed.
-     - Still open and listed.
+     - Still open and listed. The cml2cmos has neither; its designer estimated that a 5 mV offset against the 75 mV input amplitude would cost about 2 % of duty in the output buffer, which is the same subcircuit.
    * - R2-4
      - After a band move the step 5 re-trim needs 8 probes of 20 cycles plus the restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so a healthy loop ends in cal_fail.
      - serious
