@@ -110,6 +110,7 @@ class Session:
     def __init__(self, deck, folder, log_name="session.log"):
         self.folder = prepare(folder)
         self.log = open(self.folder / log_name, "w")
+        self.started = False
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self.proc = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -135,6 +136,29 @@ class Session:
             self.log.flush()
             raise SimulationError(f"'{text}': " + "; ".join(problems[:5]))
         return output
+
+    def advance(self, until, tran):
+        """Run the transient on to `until`; the first call starts it with the command `tran`.
+
+        ngspice ends a `stop when` past the end of the tran silently, and a
+        later resume only warns, so the time reached is read back and a run
+        that stops short raises.
+        """
+        self.command("delete all")
+        self.command(f"stop when time > {until:.9e}")
+        self.command("resume" if self.started else tran)
+        self.started = True
+        reached = self.time_reached()
+        if reached < until:
+            raise SimulationError(f"the run stopped at {reached:.6e} s, short of {until:.6e} s")
+        return reached
+
+    def time_reached(self):
+        output = self.command("let rungyro_now = time[length(time) - 1]\nprint rungyro_now")
+        match = re.search(rf"rungyro_now\s*=\s*({NUMBER})", output)
+        if not match:
+            raise SimulationError(f"no time read back from the run: {output.strip()[:200]!r}")
+        return float(match.group(1))
 
     def close(self):
         if self.proc.poll() is None:
