@@ -1,0 +1,209 @@
+// Loss trim. Step 3 restarts the VCO at q = 31, then lowers q in steps of 4
+// until fb_clk stops (fewer than 4 edges in 8 cycles), goes back up 4 with a
+// restart and lowers q in steps of 1 until it stops again; that code is
+// q_stop. Step 5 (after a band move) goes up to q + 4 and steps down by 1.
+// Both end at q_stop + margin with a restart; an override code is set the
+// same way.
+module loss_trim
+  import rungyro_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       abort,
+  input  logic       start_trim,
+  input  logic       start_retrim,
+  input  logic       start_load,
+  input  logic [4:0] load_q,
+  input  logic [2:0] margin,
+  input  logic       probe_done,
+  input  logic [7:0] probe_count,
+  output logic [4:0] q,
+  output logic       probe_start,
+  output logic       probe_restart,
+  output logic [6:0] probe_length,
+  output logic       done,
+  output logic       no_toggle
+);
+
+  typedef enum logic [1:0] {IDLE, SEARCH, FINAL} state_t;
+  typedef enum logic [1:0] {TOP, COARSE, BACK, FINE} phase_t;
+  typedef enum logic [1:0] {NEXT, LAST, FAIL} action_t;
+
+  state_t state;
+  phase_t phase;
+
+  // q_stop + margin, with q_stop = -1 when the VCO ran down to q = 0
+  function automatic logic [4:0] margin_code(input logic signed [6:0] q_stop,
+                                             input logic [2:0] margin_in);
+    logic signed [6:0] sum;
+    sum = q_stop + $signed({4'b0000, margin_in});
+    if (sum < 0)       return 5'd0;
+    else if (sum > 31) return 5'd31;
+    else               return sum[4:0];
+  endfunction
+
+  // what the last probe means for the search
+  logic              running;
+  action_t           action;
+  phase_t            phase_next;
+  logic [4:0]        q_next;
+  logic              restart_next;
+  logic signed [6:0] q_stop;
+
+  assign running = probe_count >= 8'(STOP_EDGES);
+
+  always_comb begin
+    action       = NEXT;
+    phase_next   = phase;
+    q_next       = q;
+    restart_next = 1'b0;
+    q_stop       = -7'sd1;
+    case (phase)
+      // running at q = 31 is the first test of the VCO
+      TOP:
+        if (!running) begin
+          action = FAIL;
+        end else begin
+          phase_next = COARSE;
+          q_next     = q - 5'd4;
+        end
+
+      COARSE:
+        if (!running) begin
+          phase_next   = BACK;
+          q_next       = q + 5'd4;
+          restart_next = 1'b1;
+        end else if (q >= 5'd4) begin
+          q_next = q - 5'd4;
+        end else if (q != 5'd0) begin
+          phase_next = FINE;
+          q_next     = q - 5'd1;
+        end else begin
+          action = LAST;
+        end
+
+      // just went back up above a code that stopped
+      BACK:
+        if (!running && q == 5'd31) begin
+          action = FAIL;
+        end else if (!running) begin
+          action = LAST;
+          q_stop = $signed({2'b00, q});
+        end else if (q != 5'd0) begin
+          phase_next = FINE;
+          q_next     = q - 5'd1;
+        end else begin
+          action = LAST;
+        end
+
+      FINE:
+        if (!running) begin
+          action = LAST;
+          q_stop = $signed({2'b00, q});
+        end else if (q != 5'd0) begin
+          q_next = q - 5'd1;
+        end else begin
+          action = LAST;
+        end
+
+      default:
+        action = FAIL;
+    endcase
+  end
+
+  // probes start on the same edge as their code
+  logic [4:0] retrim_q;
+  logic       searching;
+
+  assign retrim_q  = (q > 5'd27) ? 5'd31 : q + 5'd4;
+  assign searching = (state == SEARCH) && probe_done;
+
+  always_comb begin
+    probe_start   = 1'b0;
+    probe_restart = 1'b0;
+    probe_length  = 7'(STOP_WINDOW);
+    if (state == IDLE && (start_trim || start_retrim)) begin
+      probe_start   = 1'b1;
+      probe_restart = start_trim;
+    end else if (state == IDLE && start_load) begin
+      probe_start   = 1'b1;
+      probe_restart = 1'b1;
+      probe_length  = 7'd0;
+    end else if (searching && action == NEXT) begin
+      probe_start   = 1'b1;
+      probe_restart = restart_next;
+    end else if (searching && action == LAST) begin
+      probe_start   = 1'b1;
+      probe_restart = 1'b1;
+      probe_length  = 7'd0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= IDLE;
+      phase     <= TOP;
+      q         <= 5'd31;
+      done      <= 1'b0;
+      no_toggle <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (clear) begin
+        state     <= IDLE;
+        q         <= 5'd31;
+        no_toggle <= 1'b0;
+      end else if (abort) begin
+        state <= IDLE;
+      end else begin
+        case (state)
+          IDLE:
+            if (start_trim) begin
+              phase     <= TOP;
+              q         <= 5'd31;
+              no_toggle <= 1'b0;
+              state     <= SEARCH;
+            end else if (start_retrim) begin
+              // the VCO runs at q, so going up needs no restart
+              phase     <= BACK;
+              q         <= retrim_q;
+              no_toggle <= 1'b0;
+              state     <= SEARCH;
+            end else if (start_load) begin
+              q         <= load_q;
+              no_toggle <= 1'b0;
+              state     <= FINAL;
+            end
+
+          SEARCH:
+            if (probe_done) begin
+              case (action)
+                NEXT: begin
+                  phase <= phase_next;
+                  q     <= q_next;
+                end
+                LAST: begin
+                  q     <= margin_code(q_stop, margin);
+                  state <= FINAL;
+                end
+                default: begin
+                  no_toggle <= 1'b1;
+                  done      <= 1'b1;
+                  state     <= IDLE;
+                end
+              endcase
+            end
+
+          FINAL:
+            if (probe_done) begin
+              done  <= 1'b1;
+              state <= IDLE;
+            end
+
+          default:
+            state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule
