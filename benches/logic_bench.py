@@ -1,0 +1,131 @@
+"""Logic bench: the Verilator testbench around the analog model, then the Icarus reset test.
+
+Prints failures = N (checks that failed in tb/logic_tb.sv) and
+unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv), and
+exits non-zero when either is not zero or a tool, build or run fails.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FILE_LIST = ROOT / "rtl" / "rungyro_logic.f"
+TOOLS = ("verilator", "iverilog", "vvp")
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def rtl_files(file_list=FILE_LIST):
+    """The RTL sources in compile order, package first."""
+    names = [line.strip() for line in Path(file_list).read_text().splitlines() if line.strip()]
+    if not names:
+        raise BenchError(f"{file_list} lists no sources")
+    paths = [ROOT / name for name in names]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        raise BenchError("missing sources: " + ", ".join(missing))
+    return paths
+
+
+def figures(text):
+    """Every 'name = number' line of a run's output, as a dict; a name twice is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value = match.group(1), float(match.group(2))
+            if name in found:
+                raise BenchError(f"figure {name} printed twice")
+            found[name] = value
+    return found
+
+
+def testbench_result(text):
+    """failures of the Verilator testbench: its own count, which must agree with its FAIL lines."""
+    values = figures(text)
+    if "failures" not in values or "checks" not in values:
+        raise BenchError("testbench ended without its failures and checks lines")
+    if values["checks"] <= 0:
+        raise BenchError("testbench made no checks")
+    failed_lines = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    if failed_lines != values["failures"]:
+        raise BenchError(f"testbench printed {failed_lines} FAIL lines against failures = {values['failures']:g}")
+    lock_times = {name: value for name, value in values.items() if name.startswith("lock_us_n")}
+    return int(values["failures"]), lock_times
+
+
+def reset_result(text):
+    """unknown_outputs of the Icarus reset test."""
+    values = figures(text)
+    if "unknown_outputs" not in values:
+        raise BenchError("reset test ended without its unknown_outputs line")
+    return int(values["unknown_outputs"])
+
+
+def run(command, cwd, log):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise BenchError(f"{command[0]} exited {result.returncode} (log {log}):\n{tail}")
+    return result.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="build and run folder (default: $SIGNOFF_DIR or build/logic)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    try:
+        missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+        if missing:
+            raise BenchError("missing tools: " + ", ".join(missing))
+        sources = [str(p) for p in rtl_files()]
+        # each run builds from the sources, so nothing is carried over
+        for sub in ("verilator", "icarus"):
+            shutil.rmtree(folder / sub, ignore_errors=True)
+            (folder / sub).mkdir(parents=True)
+
+        # Verilator testbench; -O0 keeps the C++ build near half a minute
+        run(["verilator", "--binary", "--timing", "-sv", "--timescale", "1ps/1ps",
+             "-Wno-fatal", "-Wno-ZERODLY", "--top-module", "logic_tb",
+             "--Mdir", str(folder / "verilator"), "-o", "logic_tb", "-j", "1",
+             "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+             *sources, str(ROOT / "tb" / "analog_model.sv"), str(ROOT / "tb" / "logic_tb.sv")],
+            ROOT, folder / "verilator_build.log")
+        text = run([str(folder / "verilator" / "logic_tb")], ROOT, folder / "logic_tb.log")
+        failures, lock_times = testbench_result(text)
+        for line in text.splitlines():
+            if line.startswith(("FAIL ", "case ")):
+                print(line)
+
+        # Icarus reset test
+        run(["iverilog", "-g2012", "-o", str(folder / "icarus" / "reset_tb.vvp"),
+             *sources, str(ROOT / "tb" / "reset_tb.sv")], ROOT, folder / "icarus_build.log")
+        text = run(["vvp", "-n", str(folder / "icarus" / "reset_tb.vvp")], ROOT, folder / "reset_tb.log")
+        unknown = reset_result(text)
+        for line in text.splitlines():
+            if line.startswith("unknown output"):
+                print(line)
+    except (BenchError, OSError) as exc:
+        print(f"FAILED: {exc}", file=sys.stderr)
+        return 2
+
+    for name, value in sorted(lock_times.items()):
+        print(f"{name} = {value:.3f}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    return 0 if failures == 0 and unknown == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
