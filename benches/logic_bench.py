@@ -1,8 +1,11 @@
 """Logic bench: the Verilator testbench around the analog model, then the Icarus reset test.
 
 Prints failures = N (checks that failed in tb/logic_tb.sv) and
-unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv), and
-exits non-zero when either is not zero or a tool, build or run fails.
+unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv). It
+exits 2 when it can't measure them (a tool missing, a build or run failing,
+an output it can't read). Failed checks are carried by the figures, because
+sign-off voids the figures of a command that exits non-zero; --strict also
+exits 1 when either figure is not zero, for use from make.
 """
 
 import argparse
@@ -82,6 +85,7 @@ def run(command, cwd, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="build and run folder (default: $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a check failed")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -124,7 +128,9 @@ def main(argv=None):
         print(f"{name} = {value:.3f}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
-    return 0 if failures == 0 and unknown == 0 else 1
+    if args.strict and (failures or unknown):
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
