@@ -1,4 +1,5 @@
-"""Logic bench: the Verilator testbench around the analog model, then the Icarus reset test.
+"""Logic bench: the Verilator testbench around the analog model, the Icarus reset test,
+and the d_cosim library run in a small ngspice deck.
 
 Prints failures = N (checks that failed in tb/logic_tb.sv) and
 unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv). It
@@ -18,8 +19,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FILE_LIST = ROOT / "rtl" / "rungyro_logic.f"
-TOOLS = ("verilator", "iverilog", "vvp")
+TOOLS = ("verilator", "iverilog", "vvp", "ngspice")
+VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+DECK_VALUE = re.compile(r"^(\w+)\s+=\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*$")
+
+# what tb/cosim_check.cir must end with: fb_clk steady at the target
+COSIM_EXPECTED = {
+    "band_end": 0, "trim_end": 2, "m_end": 10, "lock_end": 1, "done_end": 1,
+    "fail_end": 0, "hold_end": 0, "en_end": 1,
+}
 
 
 class BenchError(Exception):
@@ -73,6 +82,24 @@ def reset_result(text):
     return int(values["unknown_outputs"])
 
 
+def cosim_result(text):
+    """FAIL lines for every value of the d_cosim deck that is missing or not as expected."""
+    values = {}
+    for line in text.splitlines():
+        match = DECK_VALUE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "lock_time" not in values:
+        return ["FAIL cosim: lock_time not measured"]
+    failed = []
+    for name, expected in COSIM_EXPECTED.items():
+        if name not in values:
+            failed.append(f"FAIL cosim: {name} not printed")
+        elif values[name] != expected:
+            failed.append(f"FAIL cosim: {name} = {values[name]:g}, expected {expected}")
+    return failed
+
+
 def run(command, cwd, log):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     Path(log).write_text(result.stdout + result.stderr)
@@ -95,7 +122,9 @@ def main(argv=None):
             raise BenchError("missing tools: " + ", ".join(missing))
         sources = [str(p) for p in rtl_files()]
         # each run builds from the sources, so nothing is carried over
-        for sub in ("verilator", "icarus"):
+        if not VLNGGEN.is_file():
+            raise BenchError(f"missing {VLNGGEN}")
+        for sub in ("verilator", "icarus", "cosim"):
             shutil.rmtree(folder / sub, ignore_errors=True)
             (folder / sub).mkdir(parents=True)
 
@@ -120,6 +149,19 @@ def main(argv=None):
         for line in text.splitlines():
             if line.startswith("unknown output"):
                 print(line)
+
+        # d_cosim library of the wrapper, and its check deck
+        run(["ngspice", "--", str(VLNGGEN), "-sv", "--top-module", "rungyro_cosim",
+             str(ROOT / "rtl" / "rungyro_cosim.v"), *sources],
+            folder / "cosim", folder / "vlnggen.log")
+        if not (folder / "cosim" / "rungyro_cosim.so").is_file():
+            raise BenchError(f"vlnggen wrote no library (log {folder / 'vlnggen.log'})")
+        text = run(["ngspice", "-b", str(ROOT / "tb" / "cosim_check.cir")],
+                   folder / "cosim", folder / "cosim_check.log")
+        cosim_failed = cosim_result(text)
+        for line in cosim_failed:
+            print(line)
+        failures += len(cosim_failed)
     except (BenchError, OSError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 2
