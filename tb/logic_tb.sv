@@ -358,6 +358,15 @@ module logic_tb;
     case_ratio(10, 3, 1'b1);
     check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
 
+    // q_stop two codes lower in the new band, as a two-band move may give:
+    // (3 + 7) probes fill the watchdog exactly
+    begin_case("re-trim margin 3, q_stop two codes lower, ratio 10");
+    for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 4 : 6;
+    model.q_slope = 0.006;
+    model.offset  = 5.0e9 / (1.015 * model.centre(8, trimmed(8, 3)));
+    case_ratio(10, 3, 1'b1);
+    check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
+
     // no band reaches the target
     begin_case("cal_fail, bands too slow");
     model.offset = 0.7;
