@@ -49,7 +49,7 @@ module logic_tb;
   int      step_cycles [16];
   bit      visited [16];
   int      overrange_reads;
-  int      probe_reads;
+  int      probe_reads = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -66,7 +66,6 @@ module logic_tb;
       visited[s]     = 1'b0;
     end
     overrange_reads = 0;
-    probe_reads     = 0;
     model.set_defaults();
   endtask
 
@@ -219,7 +218,6 @@ module logic_tb;
   // Monitors -------------------------------------------------------------
 
   // cycles spent in each step
-  logic [3:0] last_step = ST_OFF;
   always @(posedge ref_clk) begin
     #2;
     step_cycles[dut.step]++;
@@ -229,7 +227,6 @@ module logic_tb;
       check(hold, $sformatf("hold low in step %0d", dut.step));
     if (rst_n && pd)
       check(!en, "en high in power-down");
-    last_step = dut.step;
   end
 
   // Every probe must count a tank that has been steady since its window
@@ -593,6 +590,9 @@ module logic_tb;
     check_locked(5, CAUSE_NONE);
     check(m == 4'd9, "ratio lost in power-down");
 
+    // the probe monitor must have seen the probes of every calibration
+    check(probe_reads > 500, $sformatf("probe monitor saw %0d probes", probe_reads));
+    $display("probes checked: %0d", probe_reads);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
