@@ -1,9 +1,9 @@
 // Band search. The coarse search (step 2) is a 4-bit SAR at q = 31 with
-// 16-cycle probes: a count below the target keeps the bit, and a count below
-// half the target reads as a divider dropping edges, so the bit is cleared.
-// The fine choice (step 4) runs at the trimmed q: a 64-cycle count at the
-// coarse band gives the move in bands, and the final band is compared with
-// its nearer neighbour over 64 cycles each; the count nearer the target wins.
+// 16-cycle probes, where a count below the target keeps the bit and a count
+// below half the target reads as a divider dropping edges and clears it. The
+// fine choice (step 4) runs at the trimmed q, and a 64-cycle count at the
+// coarse band gives the move in bands. The band reached and its nearer
+// neighbour are then counted for 64 cycles each, and the nearer count wins.
 module band_search
   import rungyro_pkg::*;
 (

@@ -1,9 +1,9 @@
 // fb_clk edge counter. A 4-bit count runs on fb_clk and crosses into ref_clk
 // as Gray code through two flops, so every sample is a count that really
-// occurred; the difference of two samples is the number of fb_clk edges in
-// that reference cycle. The count steps on the falling edge of fb_clk: in
-// lock its rising edge sits on the rising edge of ref_clk, and a count that
-// changed there would land in either cycle.
+// occurred. The difference of two samples is the number of fb_clk edges in
+// that reference cycle. The count steps on the falling edge of fb_clk,
+// because in lock its rising edge sits on the rising edge of ref_clk, where
+// a count could land in either cycle.
 module fb_counter (
   input  logic       fb_clk,
   input  logic       fb_rst_n,

@@ -1,5 +1,5 @@
-// Lock detector. fb_clk edges are counted in back-to-back 32-cycle windows;
-// lock is declared after two windows in a row hold exactly 32 edges with
+// Lock detector. fb_clk edges are counted in back-to-back 32-cycle windows,
+// and lock is declared after two windows in a row hold exactly 32 edges with
 // `wide` low throughout. Lock is lost on a window whose count is off by 2 or
 // more, or when `wide` stays high for WIDE_CYCLES cycles in a row, which
 // catches a loop held off frequency by less than a count per window. While

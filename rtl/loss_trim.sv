@@ -1,9 +1,8 @@
-// Loss trim. Step 3 restarts the VCO at q = 31, then lowers q in steps of 4
-// until fb_clk stops (fewer than 4 edges in 8 cycles), goes back up 4 with a
-// restart and lowers q in steps of 1 until it stops again; that code is
-// q_stop. Step 5 (after a band move) goes up to q + 4 and steps down by 1.
-// Both end at q_stop + margin with a restart; an override code is set the
-// same way.
+// Loss trim. Step 3 restarts the VCO at q = 31, lowers q in steps of 4 until
+// fb_clk stops (fewer than 4 edges in 8 cycles), goes back up 4 with a
+// restart and lowers q in steps of 1 until it stops again at q_stop. Step 5,
+// after a band move, goes up to q + 4 and steps down by 1. Both end at
+// q_stop + margin with a restart, and an override code is set the same way.
 module loss_trim
   import rungyro_pkg::*;
 (
