@@ -44,7 +44,7 @@ The counter steps on the falling edge of fb_clk. In lock the rising edge of fb_c
 
 ## Probes
 
-Every count goes through the probe. It changes its code on the same edge as it starts, may first restart the VCO (en low for one cycle), waits 12 cycles and then counts for the probe's length. Through the synchroniser, the window of fb_clk edges it counts opens 10 cycles after en rises (40 ns) and closes one cycle before it reports. With the plan's 30 ns start-up and the dividers filling within a few ns, that leaves about 9 ns. A scratch run of the testbench with the model's start-up at 38 ns passed, and one at 41 ns failed its start-up check. A probe reports in its last counting cycle, so the next probe starts on that edge and probes follow each other without a gap.
+Every count goes through the probe. It changes its code on the same edge as it starts, may first restart the VCO (en low for one cycle), waits 12 cycles and then counts for the probe's length. Through the synchroniser, the window of fb_clk edges it counts opens 10 cycles after en rises (40 ns) and closes one cycle before it reports. With the 30 ns start-up the VCO must meet and the dividers filling within a few ns, that leaves about 9 ns. A scratch run of the testbench with the model's start-up at 38 ns passed, and one at 41 ns failed its start-up check. A probe reports in its last counting cycle, so the next probe starts on that edge and probes follow each other without a gap.
 
 | Use | Length | Test |
 |---|---|---|
@@ -73,7 +73,7 @@ The coarse search keeps the largest band whose count is below the target, so it 
 
 The trim takes q_stop as the first code at which fewer than 4 edges come in 8 cycles, and sets q = q_stop + TRIM_MARGIN, at most 31. If the tank still runs at q = 0, q_stop is taken as −1. When the fine choice moves the band, step 5 trims again from q + 4 at the new band. The tank runs at q there, so going up needs no restart.
 
-Note that the fine choice counts every band at the trim of the coarse band. When q_stop differs between bands, the band chosen then runs faster, after its own re-trim, by the q_stop step times the slope of f with q. At the slope the vco bench shows at tt (about 0.3 % a code) that is small. The testbench's check accepts the band that is best in either view.
+Note that the fine choice counts every band at the trim of the coarse band. When q_stop differs between bands, the band chosen then runs off the count it gave, after its own re-trim, by the q_stop step times the slope of f with q. At the slope the vco bench shows at tt (about 0.3 % a code) that is small. The testbench's check accepts the band that is best in either view.
 
 ## Lock and loss of lock
 
@@ -177,7 +177,7 @@ tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure fo
 
 ## Open points
 
-- At the reset margin, a re-trim whose new band has q_stop two codes lower (which a two-band move allows) takes 215 cycles, exactly its watchdog. One more code fails. The plan's 25 % covers two codes at margin 3, with nothing to spare.
+- At the reset margin, a re-trim whose new band has q_stop two codes lower (which a two-band move allows) takes 215 cycles, exactly its watchdog, and one more code would take 235 cycles and fail. The 25 % on the step's budget covers two codes at margin 3 with nothing to spare.
 - The PFD has no `wide` output yet; the model's PFD must give one for lock detection to see a small frequency error.
 - The VCO notes report that a short en pulse can leave the core latched. The restart here holds en low for one reference cycle (4 ns).
 - Step 4 measures every band at the coarse band's trim, as above.
@@ -188,7 +188,7 @@ tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure fo
 |---|---|---|
 | Writes right after reset release were lost in the testbench, and every ratio locked at N = 20 | the registers leave reset two edges after rst_n, on the synchronised reset | the testbench waits two edges; the register notes say so; each ratio case checks m |
 | Probes took 22 cycles instead of 20 (a margin-7 re-trim took 304 cycles against 315), which by the arithmetic puts a two-code re-trim at margin 3 over its watchdog | done was registered, and each block spent a cycle issuing the next probe | done and the count are given in the probe's last cycle and the next probe starts on that edge |
-| The first over-range case (dividers failing above 6.2 GHz at N = 24) trimmed to q = 21 instead of 15 | dividers failing at the coarse band near q_stop read as a stopped tank, so the trim stopped high (the safe side) | the case now follows the plan's divider rule (dividers work up to the top of every band the trim and fine choice visit); over range in step 4, which moved down 3 bands, now moves down one |
+| The first over-range case (dividers failing above 6.2 GHz at N = 24) trimmed to q = 21 instead of 15 | dividers failing at the coarse band near q_stop read as a stopped tank, so the trim stopped high (the safe side) | the case now keeps to the divider rule of the design (dividers work up to the top of every band the trim and fine choice visit); over range in step 4, which moved down 3 bands, now moves down one |
 | Calibration with all bands 40 % slow failed with cause 1 in the trim instead of cause 2 | a tank below half the target reads as stopped | noted above; the case uses bands 30 % slow |
 | Lock never came in the model with zero phase error | the model dropped an fb_clk edge that fell exactly on the end of a reference cycle | edges on the end of an interval belong to it |
 | Icarus left band[0] unknown after reset | Icarus 13 read a package constant inside a port expression (`.initial_band(sel ? a : K)`) as z; a four-line scratch case shows it | the expression moved to a wire in rungyro_logic |
