@@ -26,7 +26,7 @@ DECK_VALUE = re.compile(r"^(\w+)\s+=\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*$")
 
 # what tb/cosim_check.cir must end with: fb_clk steady at the target
 COSIM_EXPECTED = {
-    "band_end": 0, "trim_end": 2, "m_end": 10, "lock_end": 1, "done_end": 1,
+    "band_start": 8, "band_end": 0, "trim_end": 2, "m_end": 10, "lock_end": 1, "done_end": 1,
     "fail_end": 0, "hold_end": 0, "en_end": 1,
 }
 

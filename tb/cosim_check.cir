@@ -1,8 +1,8 @@
 rungyro logic through d_cosim: reset, calibration and lock with a steady fb_clk
 * Run in the folder of rungyro_cosim.so (make logic-cosim). fb_clk runs at
 * 250 MHz whatever the codes, so every probe reads exactly the target: the
-* coarse search clears every bit (band 0), the trim finds no stop (q_stop
-* below 0, so q = 3 - 1 = 2), and the loop locks.
+* band starts at 8, the coarse search clears every bit (band 0), the trim
+* finds no stop (q_stop below 0, so q = 3 - 1 = 2), and the loop locks.
 
 .model logic d_cosim simulation="./rungyro_cosim"
 
@@ -38,6 +38,12 @@ rload b3_a 0 1meg
 set num_threads=1
 tran 1n 5u
 meas tran lock_time when v(lock_a)=0.5 rise=1
+* band 8 (dout[31] high) while the bias starts
+meas tran b3_start find v(b3_a) at=100n
+meas tran b2_start find v(b2_a) at=100n
+meas tran b1_start find v(b1_a) at=100n
+meas tran b0_start find v(b0_a) at=100n
+let band_start = 8*b3_start + 4*b2_start + 2*b1_start + b0_start
 let band_end = 8*v(b3_a)[length(time)-1] + 4*v(b2_a)[length(time)-1] + 2*v(b1_a)[length(time)-1] + v(b0_a)[length(time)-1]
 let trim_end = 16*v(q4_a)[length(time)-1] + 8*v(q3_a)[length(time)-1] + 4*v(q2_a)[length(time)-1] + 2*v(q1_a)[length(time)-1] + v(q0_a)[length(time)-1]
 let m_end = 8*v(m3_a)[length(time)-1] + 2*v(m1_a)[length(time)-1]
@@ -47,6 +53,6 @@ let fail_end = v(fail_a)[length(time)-1]
 let hold_end = v(hold_a)[length(time)-1]
 let en_end = v(en_a)[length(time)-1]
 meas tran en_time when v(en_a)=0.5 rise=1
-print band_end trim_end m_end lock_end done_end fail_end hold_end en_end
+print band_start band_end trim_end m_end lock_end done_end fail_end hold_end en_end
 .endc
 .end

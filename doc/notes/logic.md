@@ -129,7 +129,7 @@ adut [ref_clk rst_n fb_clk wide low low low low low low low low low low low low 
 + r7 r6 r5 r4 r3 r2 r1 r0] logic
 ```
 
-Because the falling edge of fb_clk is counted, the model's counter must give a pulse of a few hundred ps or more, as the TSPC counter does, and `wide` must come from the model's PFD. d_cosim delays its outputs by 1 ns unless the model sets `delay`, and Verilator is two-state, so an unknown input is ignored. The logic reacts only to ref_clk and fb_clk edges and to rst_n, so the digital sources of the deck need explicit, short delays, as every XSPICE part does. tb/cosim_check.cir is the smallest deck that uses it: ref_clk and fb_clk from d_osc at 250 MHz, reset released at 20 ns. With fb_clk steady at the target every probe reads exactly the target, so the calibration must end at band 0 and q = 2 (no stop found, so q_stop = −1, plus 3) and lock. It does, at 2.263 µs, with en rising at 135 ns. The logic bench builds the library and runs this deck each time.
+Because the falling edge of fb_clk is counted, the model's counter must give a pulse of a few hundred ps or more, as the TSPC counter does, and `wide` must come from the model's PFD. d_cosim delays its outputs by 1 ns unless the model sets `delay`, and Verilator is two-state, so an unknown input is ignored. The logic reacts only to ref_clk and fb_clk edges and to rst_n, so the digital sources of the deck need explicit, short delays, as every XSPICE part does. tb/cosim_check.cir is the smallest deck that uses it: ref_clk and fb_clk from d_osc at 250 MHz, reset released at 20 ns. With fb_clk steady at the target every probe reads exactly the target, so the band must start at 8 (which checks dout[31]) and the calibration end at band 0 and q = 2 (no stop found, so q_stop = −1, plus 3) and lock. It does, locking at 2.263 µs, with en rising at 135 ns. The logic bench builds the library and runs this deck each time.
 
 ## Testbench
 
