@@ -41,10 +41,28 @@ Npbypass ibv_raw fastb ib_vco vdd pmos_lvt nfin=10 $ low on-resistance near 0.35
 Nmpdraw ibv_raw pd vss vss nmos_lvt nfin=1
 Nmpdlink ibv_raw pd ib_vco vss nmos_lvt nfin=1
 
-* ib_cp, 10 uA
-Npcp ib_cp pb vdd vdd pmos_lvt nfin=2
-Nmcp ib_cp ib_cp vss vss nmos_lvt nfin=2
+* ib_cp, 23.4 uA into a stacked diode, flat over temperature
+* The core's copy rises with T and the Vsg of a PMOS across Rct falls with T;
+* their sum holds the pump current times res_scale within a few percent.
+Npcp ib_cp pb vdd vdd pmos_lvt nfin=1              $ 5 uA at tt, PTAT
+Rct vdd ctg {124k*res_scale}                      $ Vsg of Npct1 across it
+Npct1 ctd ctg vdd vdd pmos_lvt nfin=5              $ 0.37 uA/fin, less curved than lower densities
+Npct2 ctn ctd ctg vdd pmos_lvt nfin=4
+Nmct1 ctn ctn vss vss nmos_lvt nfin=2
+Nmct2 ctd ctn vss vss nmos_lvt nfin=2
+Npcto ib_cp ctg vdd vdd pmos_lvt nfin=52           $ 18.4 uA at tt, CTAT
+Nmcps ibs vdd vss vss nmos_lvt nfin=35             $ copy of the pump's sink switch
+Nmcpa ibm ib_cp ibs vss nmos_lvt nfin=18           $ stacked like the pump's legs
+Nmcpb ib_cp ib_cp ibm vss nmos_lvt nfin=18
 Nmpdcp ib_cp pd vss vss nmos_lvt nfin=1
+
+* start-up of the Vsg loop, as for the core
+Rkst vdd kst {2meg*res_scale}
+Nksense kst ctn vss vss nmos_lvt nfin=1
+Nkick ctd kst vss vss nmos_lvt nfin=1
+Nkoff kst pd vss vss nmos_lvt nfin=1
+Npctpd ctd pdb vdd vdd pmos_lvt nfin=1
+Nmctpd ctn pd vss vss nmos_lvt nfin=1
 
 * vb_cml, 20 uA
 Npcml vb_cml pb vdd vdd pmos_lvt nfin=4
@@ -64,5 +82,11 @@ Cw_pb pb vss {0.15f*wire_scale}
 Cw_ns ns vss {0.15f*wire_scale}
 Cw_st st vss {0.15f*wire_scale}
 Cw_ibv_raw ibv_raw vss {0.15f*wire_scale}
+Cw_ctg ctg vss {0.15f*wire_scale}
+Cw_ctd ctd vss {0.15f*wire_scale}
+Cw_ctn ctn vss {0.15f*wire_scale}
+Cw_kst kst vss {0.15f*wire_scale}
+Cw_ibs ibs vss {0.15f*wire_scale}
+Cw_ibm ibm vss {0.15f*wire_scale}
 
 .ends bias

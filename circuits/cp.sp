@@ -1,76 +1,117 @@
-* Differential charge pump with CMFB on the filter nodes and a hold short
+* Differential charge pump: rail-switched sources, binary sinks, CMFB on the source line, hold precharge
 
 .subckt cp vdd vss up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp
 
-* unit bias for the CMFB, 1.25 uA per fin
-Nbin pbu ib_cp vss vss nmos_lvt nfin=1 $ 5 uA from the 5 uA/fin line
-Nbpd pbu pbu vdd vdd pmos_lvt nfin=4 $ 1.25 uA/fin
-Nbpo vbn pbu vdd vdd pmos_lvt nfin=4 $ 5 uA copy
-Nbnd vbn vbn vss vss nmos_lvt nfin=4 $ 1.25 uA/fin on vbn
+* hold inverter
+Nhinvp holdb hold vdd vdd pmos_lvt nfin=2
+Nhinvn holdb hold vss vss nmos_lvt nfin=2
 
-* current DAC, icode x 5 uA straight from ib_cp
-Ns0 dac icode0 dsw0 vss nmos_lvt nfin=2 $ switch at least as wide as its leg
-Nd0 dsw0 ib_cp vss vss nmos_lvt nfin=1 $ 5 uA
-Ns1 dac icode1 dsw1 vss nmos_lvt nfin=2
-Nd1 dsw1 ib_cp vss vss nmos_lvt nfin=2 $ 10 uA
-Ns2 dac icode2 dsw2 vss nmos_lvt nfin=4
-Nd2 dsw2 ib_cp vss vss nmos_lvt nfin=4 $ 20 uA
-Ns3 dac icode3 dsw3 vss nmos_lvt nfin=8
-Nd3 dsw3 ib_cp vss vss nmos_lvt nfin=8 $ 40 uA
+* DAC for the source line, icode x 1.25 uA
+* Every binary bank copies the bias diode: stacked pairs at 1.25 uA/fin over an
+* always-on or switched 16-fin NMOS, so the switch drop cancels at icode 8.
+Nd0a dm0 ib_cp dsw vss nmos_lvt nfin=1
+Nd0b dl0 ib_cp dm0 vss nmos_lvt nfin=1
+Nd0s dacl icode0 dl0 vss nmos_lvt nfin=1
+Nd1a dm1 ib_cp dsw vss nmos_lvt nfin=2
+Nd1b dl1 ib_cp dm1 vss nmos_lvt nfin=2
+Nd1s dacl icode1 dl1 vss nmos_lvt nfin=1
+Nd2a dm2 ib_cp dsw vss nmos_lvt nfin=4
+Nd2b dl2 ib_cp dm2 vss nmos_lvt nfin=4
+Nd2s dacl icode2 dl2 vss nmos_lvt nfin=2
+Nd3a dm3 ib_cp dsw vss nmos_lvt nfin=8
+Nd3b dl3 ib_cp dm3 vss nmos_lvt nfin=8
+Nd3s dacl icode3 dl3 vss nmos_lvt nfin=4
+Ndsw dsw vdd vss vss nmos_lvt nfin=16             $ copy of a sink switch
+Nhdac dacx holdb dacl vss nmos_lvt nfin=4          $ hold stops the DAC
 
-* pump bias lines at icode x 1.25 uA
-* Each reference carries a copy of the pump switch with its on-resistance scaled to its
-* current, because a few mV at a subthreshold source moves the current by 10 %.
-* The follower lifts the NMOS reference drain to about 0.45 V, where the pump outputs sit.
-Nrrs rps vss vdd vdd pmos_lvt nfin=80 $ 16 fins per 10 uA, as the pump switch
-Nrpd dac dac rps vdd pmos_lvt nfin=420 $ 4 x the source for 5 to 1.25 uA, plus 9 % for its low Vsd
-Nrpo rd dac rps vdd pmos_lvt nfin=96 $ replica of the pump source
-Nrnd rd vbn2 rns vss nmos_lvt nfin=16 $ replica of the pump sink
-Nrrn rns vdd vss vss nmos_lvt nfin=8 $ 8 fins per 10 uA, as the sink switch
-Nrsf vdd rd vbn2 vss nmos_lvt nfin=16 $ low Vgs keeps rd near 0.45 V
-Nrsb vbn2 vbn vss vss nmos_lvt nfin=1 $ 1.25 uA follower bias
+* source line, 1.67 Icp at balance
+* One eighth of the reference is the diode. The rest drains 60 mV lower, through
+* Rlift, at the Vsd of a pump source at the common mode; a plain diode sits at
+* Vsg, which falls by 0.12 V from -40 to 125 C and moves the copy by 20 %.
+Nrsw rsw vss vdd vdd pmos_lvt nfin=27             $ copy of the pump switch
+Nrda rda dac rsw vdd pmos_lvt nfin=40             $ stacked pairs halve the DIBL error
+Nrdb dac dac rda vdd pmos_lvt nfin=40
+Nrma rma dac rsw vdd pmos_lvt nfin=280
+Nrmb dacx dac rma vdd pmos_lvt nfin=280
+Rlift dac dacx {28.8k*res_scale}                 $ 60 mV at icode 8
+Nhoffp dac holdb vdd vdd pmos_lvt nfin=2          $ sources off in hold
+
+* CMFB tails, 0.67 Icp each at balance, from a copy of the source line
+* The tails follow the line they steer (positive feedback, loop gain 0.8 at most).
+Ntsw tsw vss vdd vdd pmos_lvt nfin=21
+Ntca tca dac tsw vdd pmos_lvt nfin=256
+Ntcb vtl dac tca vdd pmos_lvt nfin=256
+Ntda tdm vtl vss vss nmos_lvt nfin=16
+Ntdb vtl vtl tdm vss nmos_lvt nfin=16
+Ntpa tpm vtl vss vss nmos_lvt nfin=8
+Ntpb ctp vtl tpm vss nmos_lvt nfin=8
+Ntna tnm vtl vss vss nmos_lvt nfin=8
+Ntnb ctn vtl tnm vss nmos_lvt nfin=8
+
+* CM reference, 0.643 vdd
+Rvt vdd vref {500k*res_scale}
+Rvb vref vss {900k*res_scale}
+
+* CMFB, one NMOS pair per output against vref
+* The vref halves draw from the source line, so a low CM raises the sources.
+Ncp cmd outp ctp vss nmos_lvt nfin=8
+Ncrp dacx vref ctp vss nmos_lvt nfin=8
+Ncn cmd outn ctn vss nmos_lvt nfin=8
+Ncrn dacx vref ctn vss nmos_lvt nfin=8
+Ncmd cmd cmd vdd vdd pmos_lvt nfin=16            $ output halves at the Vds of the vref halves
 
 * UP: push into outp, pull from outn
-* The switches sit at the rails, so their gate charge never reaches the filter.
-Nupsw upsrc upb vdd vdd pmos_lvt nfin=16 $ 4 mV drop at 10 uA, tt
-Nupsrc outp dac upsrc vdd pmos_lvt nfin=96 $ 0.1 uA/fin, Vdsat low enough for 0.51 V at ss
-Nupsnk outn vbn2 upsnk vss nmos_lvt nfin=16 $ 0.6 uA/fin
-Nupsw2 upsnk up vss vss nmos_lvt nfin=8 $ 5 mV drop at 10 uA, tt
+* The rail switches keep their gate charge off the filter. Each rail switch is
+* wider than what it switches, so the floating node stays below the gate line.
+Nupsw upsrc upb vdd vdd pmos_lvt nfin=16          $ 3 mV drop at 10 uA
+Nupa upm dac upsrc vdd pmos_lvt nfin=192
+Nupb outp dac upm vdd pmos_lvt nfin=192
+Nuph outn holdb uph vss nmos_lvt nfin=8           $ sinks off in hold
+Nu0a um0 ib_cp usw vss nmos_lvt nfin=1
+Nu0b ul0 ib_cp um0 vss nmos_lvt nfin=1
+Nu0s uph icode0 ul0 vss nmos_lvt nfin=1
+Nu1a um1 ib_cp usw vss nmos_lvt nfin=2
+Nu1b ul1 ib_cp um1 vss nmos_lvt nfin=2
+Nu1s uph icode1 ul1 vss nmos_lvt nfin=1
+Nu2a um2 ib_cp usw vss nmos_lvt nfin=4
+Nu2b ul2 ib_cp um2 vss nmos_lvt nfin=4
+Nu2s uph icode2 ul2 vss nmos_lvt nfin=2
+Nu3a um3 ib_cp usw vss nmos_lvt nfin=8
+Nu3b ul3 ib_cp um3 vss nmos_lvt nfin=8
+Nu3s uph icode3 ul3 vss nmos_lvt nfin=4
+Nupsw2 usw up vss vss nmos_lvt nfin=16
 
 * DN: push into outn, pull from outp
 Ndnsw dnsrc dnb vdd vdd pmos_lvt nfin=16
-Ndnsrc outn dac dnsrc vdd pmos_lvt nfin=96
-Ndnsnk outp vbn2 dnsnk vss nmos_lvt nfin=16
-Ndnsw2 dnsnk dn vss vss nmos_lvt nfin=8
+Ndna dnm dac dnsrc vdd pmos_lvt nfin=192
+Ndnb outn dac dnm vdd pmos_lvt nfin=192
+Ndnh outp holdb dnh vss nmos_lvt nfin=8
+Nn0a nm0 ib_cp nsw vss nmos_lvt nfin=1
+Nn0b nl0 ib_cp nm0 vss nmos_lvt nfin=1
+Nn0s dnh icode0 nl0 vss nmos_lvt nfin=1
+Nn1a nm1 ib_cp nsw vss nmos_lvt nfin=2
+Nn1b nl1 ib_cp nm1 vss nmos_lvt nfin=2
+Nn1s dnh icode1 nl1 vss nmos_lvt nfin=1
+Nn2a nm2 ib_cp nsw vss nmos_lvt nfin=4
+Nn2b nl2 ib_cp nm2 vss nmos_lvt nfin=4
+Nn2s dnh icode2 nl2 vss nmos_lvt nfin=2
+Nn3a nm3 ib_cp nsw vss nmos_lvt nfin=8
+Nn3b nl3 ib_cp nm3 vss nmos_lvt nfin=8
+Nn3s dnh icode3 nl3 vss nmos_lvt nfin=4
+Ndnsw2 nsw dn vss vss nmos_lvt nfin=16
 
-* CM reference, 0.643 vdd, 0.5 uA
-Rref1 vdd vref {500k*res_scale}
-Rref2 vref vss {900k*res_scale}
-
-* CMFB, one NMOS pair per output against vref
-* Two pairs keep the sensed CM right while the outputs sit 120 mV apart.
-Nctp ctp vbn vss vss nmos_lvt nfin=1 $ 1.25 uA tail
-Ncap sense outp ctp vss nmos_lvt nfin=2 $ subthreshold, gm near its maximum
-Ncar cmfb vref ctp vss nmos_lvt nfin=2
-Nctn ctn vbn vss vss nmos_lvt nfin=1
-Ncan sense outn ctn vss nmos_lvt nfin=2
-Ncbr cmfb vref ctn vss nmos_lvt nfin=2
-Ncls sense sense vdd vdd pmos_lvt nfin=4 $ matches the cmfb load
-Nclf cmfb cmfb vdd vdd pmos_lvt nfin=4 $ 1.25 uA at balance, mirrored 1:1 below
-
-* CM keepers, 1.25 uA each side at balance
-Nckp outp cmfb vdd vdd pmos_lvt nfin=4 $ 0.3 uA/fin for headroom at 0.51 V
-Nckn outn cmfb vdd vdd pmos_lvt nfin=4
-Nsnp outp vbn vss vss nmos_lvt nfin=1 $ 1.25 uA
-Nsnn outn vbn vss vss nmos_lvt nfin=1
-
-* hold: short the outputs, turn off the pump currents
-Nhinvp holdb hold vdd vdd pmos_lvt nfin=2
-Nhinvn holdb hold vss vss nmos_lvt nfin=2
-Nhp outp holdb outn vdd pmos_lvt nfin=32 $ with Nhn about 300 ohm, small against 2 R1
+* hold: short the outputs and drive them from a low-impedance copy of vref
+* The divider draws about 140 uA, only while hold is high.
+Nhp outp holdb outn vdd pmos_lvt nfin=32
 Nhn outp hold outn vss nmos_lvt nfin=16
-Nhoffp dac holdb vdd vdd pmos_lvt nfin=32 $ holds dac within 30 mV of vdd against 75 uA
-Nhoffn rd hold vss vss nmos_lvt nfin=2 $ stops the follower, so vbn2 falls to vss
+Npt pret holdb vdd vdd pmos_lvt nfin=24
+Rpt pret vpre {1.8k*res_scale}
+Rpb vpre preb {3.24k*res_scale}
+Npb preb hold vss vss nmos_lvt nfin=12
+Nppp outp holdb vpre vdd pmos_lvt nfin=16
+Nppn outp hold vpre vss nmos_lvt nfin=8
+Nnpp outn holdb vpre vdd pmos_lvt nfin=16
+Nnpn outn hold vpre vss nmos_lvt nfin=8
 
 * wires
 Cw_up up vss {0.15f*wire_scale}
@@ -84,27 +125,59 @@ Cw_icode1 icode1 vss {0.15f*wire_scale}
 Cw_icode2 icode2 vss {0.15f*wire_scale}
 Cw_icode3 icode3 vss {0.15f*wire_scale}
 Cw_hold hold vss {0.15f*wire_scale}
-Cw_holdb holdb vss {0.15f*wire_scale}
 Cw_ib_cp ib_cp vss {0.15f*wire_scale}
-Cw_pbu pbu vss {0.15f*wire_scale}
-Cw_vbn vbn vss {0.15f*wire_scale}
-Cw_dac dac vss {0.15f*wire_scale}
-Cw_dsw0 dsw0 vss {0.15f*wire_scale}
-Cw_dsw1 dsw1 vss {0.15f*wire_scale}
-Cw_dsw2 dsw2 vss {0.15f*wire_scale}
-Cw_dsw3 dsw3 vss {0.15f*wire_scale}
-Cw_rps rps vss {0.15f*wire_scale}
-Cw_rd rd vss {0.15f*wire_scale}
-Cw_rns rns vss {0.15f*wire_scale}
-Cw_vbn2 vbn2 vss {0.15f*wire_scale}
-Cw_upsrc upsrc vss {0.15f*wire_scale}
-Cw_upsnk upsnk vss {0.15f*wire_scale}
-Cw_dnsrc dnsrc vss {0.15f*wire_scale}
-Cw_dnsnk dnsnk vss {0.15f*wire_scale}
-Cw_vref vref vss {0.15f*wire_scale}
-Cw_ctp ctp vss {0.15f*wire_scale}
 Cw_ctn ctn vss {0.15f*wire_scale}
-Cw_sense sense vss {0.15f*wire_scale}
-Cw_cmfb cmfb vss {0.15f*wire_scale}
+Cw_cmd cmd vss {0.15f*wire_scale}
+Cw_ctp ctp vss {0.15f*wire_scale}
+Cw_dac dac vss {0.15f*wire_scale}
+Cw_dacl dacl vss {0.15f*wire_scale}
+Cw_dacx dacx vss {0.15f*wire_scale}
+Cw_dl0 dl0 vss {0.15f*wire_scale}
+Cw_dl1 dl1 vss {0.15f*wire_scale}
+Cw_dl2 dl2 vss {0.15f*wire_scale}
+Cw_dl3 dl3 vss {0.15f*wire_scale}
+Cw_dm0 dm0 vss {0.15f*wire_scale}
+Cw_dm1 dm1 vss {0.15f*wire_scale}
+Cw_dm2 dm2 vss {0.15f*wire_scale}
+Cw_dm3 dm3 vss {0.15f*wire_scale}
+Cw_dnh dnh vss {0.15f*wire_scale}
+Cw_dnm dnm vss {0.15f*wire_scale}
+Cw_dnsrc dnsrc vss {0.15f*wire_scale}
+Cw_dsw dsw vss {0.15f*wire_scale}
+Cw_holdb holdb vss {0.15f*wire_scale}
+Cw_nl0 nl0 vss {0.15f*wire_scale}
+Cw_nl1 nl1 vss {0.15f*wire_scale}
+Cw_nl2 nl2 vss {0.15f*wire_scale}
+Cw_nl3 nl3 vss {0.15f*wire_scale}
+Cw_nm0 nm0 vss {0.15f*wire_scale}
+Cw_nm1 nm1 vss {0.15f*wire_scale}
+Cw_nm2 nm2 vss {0.15f*wire_scale}
+Cw_nm3 nm3 vss {0.15f*wire_scale}
+Cw_nsw nsw vss {0.15f*wire_scale}
+Cw_preb preb vss {0.15f*wire_scale}
+Cw_pret pret vss {0.15f*wire_scale}
+Cw_rda rda vss {0.15f*wire_scale}
+Cw_rma rma vss {0.15f*wire_scale}
+Cw_rsw rsw vss {0.15f*wire_scale}
+Cw_tca tca vss {0.15f*wire_scale}
+Cw_tdm tdm vss {0.15f*wire_scale}
+Cw_tnm tnm vss {0.15f*wire_scale}
+Cw_tpm tpm vss {0.15f*wire_scale}
+Cw_tsw tsw vss {0.15f*wire_scale}
+Cw_ul0 ul0 vss {0.15f*wire_scale}
+Cw_ul1 ul1 vss {0.15f*wire_scale}
+Cw_ul2 ul2 vss {0.15f*wire_scale}
+Cw_ul3 ul3 vss {0.15f*wire_scale}
+Cw_um0 um0 vss {0.15f*wire_scale}
+Cw_um1 um1 vss {0.15f*wire_scale}
+Cw_um2 um2 vss {0.15f*wire_scale}
+Cw_um3 um3 vss {0.15f*wire_scale}
+Cw_uph uph vss {0.15f*wire_scale}
+Cw_upm upm vss {0.15f*wire_scale}
+Cw_upsrc upsrc vss {0.15f*wire_scale}
+Cw_usw usw vss {0.15f*wire_scale}
+Cw_vpre vpre vss {0.15f*wire_scale}
+Cw_vref vref vss {0.15f*wire_scale}
+Cw_vtl vtl vss {0.15f*wire_scale}
 
 .ends cp
