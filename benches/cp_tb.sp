@@ -1,28 +1,42 @@
-cp_tb: differential charge pump with the loop filter
-.include header.spice
-.include cells.spice
+cp_tb: charge pump with the bias block and the loop filter
+* header and cells come from signoff
 
-.param code0=0 code1=0 code2=0 code3=1
-.param vop=0.45 von={0.9-vop} vstart_cm=0 rforce=1e12 hold_on=0
-.param up_amp=1 up_delay=1n up_width=20n dn_amp=0 dn_delay=1n dn_width=20n period=100n
+.param code0=0 code1=0 code2=0 code3=1 pre=1
+.param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12
+.param holdon=0 trel=1 tstep=1 tup=1
+.param icm=0 idiff=0
 
-* supplies, cp supply kept apart for the power figure
+* supply; hold (holdon=1) falls at trel
+* The bias starts in the operating point; its own start-up is the bias bench's.
 Vsup vdd 0 {vdd}
 Vcp vdd_cp 0 {vdd}
+Vpd pd 0 0
+Vfast fast 0 0
+Vrs rs 0 {res_scale}
+Vvdd vddnom 0 {vdd}
 
-* bias stand-in, what the bias block presents on ib_cp
-Ibias vdd ib_cp 20u
-Nbias ib_cp ib_cp 0 0 nmos_lvt nfin=4
+Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 Cw_ib_cp ib_cp 0 {1f*wire_scale}
 
-* UP and DN through two bench inverters each
+* icode, stepped from pre*code to code at tstep
+Vic0 icode0 0 PWL(0 {vdd*code0*pre} {tstep} {vdd*code0*pre} {tstep+20p} {vdd*code0})
+Vic1 icode1 0 PWL(0 {vdd*code1*pre} {tstep} {vdd*code1*pre} {tstep+20p} {vdd*code1})
+Vic2 icode2 0 PWL(0 {vdd*code2*pre} {tstep} {vdd*code2*pre} {tstep+20p} {vdd*code2})
+Vic3 icode3 0 PWL(0 {vdd*code3*pre} {tstep} {vdd*code3*pre} {tstep+20p} {vdd*code3})
+
+* UP and DN through two bench inverters each, 20 ps edges behind 300 ohm
 .subckt tbinv a y vdd
 Nip y a vdd vdd pmos_lvt nfin=4
 Nin y a 0 0 nmos_lvt nfin=2
 Cw y 0 {0.15f*wire_scale}
 .ends tbinv
-Vupin upin 0 PULSE(0 {vdd*up_amp} {up_delay} 20p 20p {up_width} {period})
-Vdnin dnin 0 PULSE(0 {vdd*dn_amp} {dn_delay} 20p 20p {dn_width} {period})
+* hold straight from its source, so that its edge is a breakpoint of the long run
+Vhold hold 0 PWL(0 {vdd*holdon} {trel} {vdd*holdon} {trel+50p} 0)
+Cw_hold hold 0 {1f*wire_scale}
+Vupin upsrc 0 PWL(0 {vdd*upon} {tup} {vdd*upon} {tup+20p} {vdd})
+Rupin upsrc upin 300
+Vdnin dnsrc 0 {vdd*dnon}
+Rdnin dnsrc dnin 300
 xiu1 upin upb vdd tbinv
 xiu2 upb up vdd tbinv
 xid1 dnin dnb vdd tbinv
@@ -32,177 +46,161 @@ Cw_upb upb 0 {1f*wire_scale}
 Cw_dn dn 0 {1f*wire_scale}
 Cw_dnb dnb 0 {1f*wire_scale}
 
-* static controls
-Vic0 icode0 0 {vdd*code0}
-Vic1 icode1 0 {vdd*code1}
-Vic2 icode2 0 {vdd*code2}
-Vic3 icode3 0 {vdd*code3}
-Vhold hold 0 {vdd*hold_on}
-
 * pump, ammeters, filter
 xcp vdd_cp 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
 Cw_outp outp 0 {1f*wire_scale}
 Cw_outn outn 0 {1f*wire_scale}
 Vmp outp filp 0
 Vmn outn filn 0
-xf filp filn 0 filter
+xf filp filn hold vdd 0 filter
 
-* output forcing for the Icp sweep, open (1e12) otherwise
-Rfp filp fop {rforce}
-Rfn filn fon {rforce}
-Vfp fop 0 {vop}
-Vfn fon 0 {von}
+* Icp with the control held 2 dv apart and its common mode left to the CMFB
+* (rdiff=1, rcm=1e12); open otherwise (rdiff=1e12)
+Vdiff dfa filn {2*dv}
+Rdiff filp dfa {rdiff}
+Rcm filn 0 {rcm}
 
-.ic v(filp)={vop-vstart_cm} v(filn)={von-vstart_cm} v(xf.c1p)={vop-vstart_cm} v(xf.c1n)={von-vstart_cm}
+.ic v(filp)={0.643*vdd*icm+idiff} v(filn)={0.643*vdd*icm-idiff}
++ v(xf.c1p)={0.643*vdd*icm+idiff} v(xf.c1n)={0.643*vdd*icm-idiff}
 
 .options acct method=trap
 .control
 set noaskquit
+let vds_least = 1
 
-* Icp with the outputs forced: UP on for 20 ns from 1 ns,
-* pump current = mean over 12..21 ns minus mean over 0.5..1 ns
-let worst_err_pct = 0
-let margin_pump_8_mv = 1000
-let margin_pump_15_mv = 1000
+* Icp at icode 8 and 15, UP and DN, control at +-dv
+let icp_r_err = 0
+let icp15_err = 0
+let cm_err = 0
 foreach code 8 15
-  if $code = 8
-    alterparam code0=0
-    alterparam code1=0
-    alterparam code2=0
-  else
-    alterparam code0=1
-    alterparam code1=1
-    alterparam code2=1
-  end
-  foreach pt 39 45 51
-    alterparam vop=0.$pt
-    alterparam rforce=1
-    reset
-    tran 1p 21n 0 20p
-    meas tran ip_on avg i(vmp) from=12n to=21n
-    meas tran ip_off avg i(vmp) from=0.5n to=1n
-    meas tran in_on avg i(vmn) from=12n to=21n
-    meas tran in_off avg i(vmn) from=0.5n to=1n
-    let push_{$code}_{$pt}_ua = (ip_on - ip_off)*1e6
-    let pull_{$code}_{$pt}_ua = (in_off - in_on)*1e6
-    let icp_{$code}_{$pt}_ua = (push_{$code}_{$pt}_ua + pull_{$code}_{$pt}_ua)/2
-    print push_{$code}_{$pt}_ua pull_{$code}_{$pt}_ua icp_{$code}_{$pt}_ua
-    let last = length(time) - 1
-    let m_src = (v(xcp.upsrc)[last] - v(outp)[last] - @n.xcp.nupsrc[vdssat])*1e3
-    let m_snk = (v(outn)[last] - v(xcp.upsnk)[last] - @n.xcp.nupsnk[vdssat])*1e3
-    let m_pump = m_src
-    if m_snk < m_src
-      let m_pump = m_snk
-    end
-    if $code = 8
-      if m_pump < margin_pump_8_mv
-        let margin_pump_8_mv = m_pump
+  foreach dir 1 2
+    foreach d 0.06 -0.06
+      if $code = 8
+        alterparam code0=0
+        alterparam code1=0
+        alterparam code2=0
+      else
+        alterparam code0=1
+        alterparam code1=1
+        alterparam code2=1
       end
-    else
-      if m_pump < margin_pump_15_mv
-        let margin_pump_15_mv = m_pump
+      if $dir = 1
+        alterparam upon=1
+        alterparam dnon=0
+      else
+        alterparam upon=0
+        alterparam dnon=1
       end
-    end
-    if $code = 8
-      let err = abs(icp_{$code}_{$pt}_ua - 10)*10
-      if err > worst_err_pct
-        let worst_err_pct = err
+      alterparam dv=$d
+      reset
+      op
+      let icp = abs(i(vdiff))
+      let err_r = abs(icp*v(rs)/({$code}*1.25e-6) - 1)*100
+      if $code = 8
+        if err_r > icp_r_err
+          let icp_r_err = err_r
+        end
+        let cme = abs((v(outp)+v(outn))/2 - v(xcp.vref))*1e3
+        if cme > cm_err
+          let cm_err = cme
+        end
+      else
+        if err_r > icp15_err
+          let icp15_err = err_r
+        end
+      end
+      echo icp_{$code}_dir{$dir}_dv{$d} $&icp
+      * headroom of the current sources that conduct
+      if $dir = 1
+        let m1 = v(xcp.upm) - v(outp) - @n.xcp.nupb[vdssat]
+        let m2 = v(xcp.ul3) - v(xcp.um3) - @n.xcp.nu3b[vdssat]
+      else
+        let m1 = v(xcp.dnm) - v(outn) - @n.xcp.ndnb[vdssat]
+        let m2 = v(xcp.nl3) - v(xcp.nm3) - @n.xcp.nn3b[vdssat]
+      end
+      let m3 = v(xcp.dl3) - v(xcp.dm3) - @n.xcp.nd3b[vdssat]
+      let m4 = v(xcp.ctp) - v(xcp.tpm) - @n.xcp.ntpb[vdssat]
+      let m5 = v(xcp.tca) - v(xcp.vtl) - @n.xcp.ntcb[vdssat]
+      foreach m m1 m2 m3 m4 m5
+        if $m < vds_least
+          let vds_least = $m
+        end
       end
     end
   end
 end
-print worst_err_pct margin_pump_8_mv margin_pump_15_mv
+let icp_r_err_pct = icp_r_err
+let icp15_err_pct = icp15_err
+let cm_err_mv = cm_err
+print icp_r_err_pct icp15_err_pct cm_err_mv
 
-* the same UP step into the real filter from CM, code 8; the outputs leave
-* the 0.39..0.51 V range after a few ns, so this is a cross-check only
+* start-up under hold: filter from 0 V, hold kept high to 3.3 us
 alterparam code0=0
 alterparam code1=0
 alterparam code2=0
-alterparam vop=0.45
-alterparam rforce=1e12
+alterparam upon=0
+alterparam dnon=1
+alterparam rdiff=1e12
+alterparam holdon=1
+alterparam trel=1
 reset
-tran 1p 21n 0 20p
-meas tran qstep_p integ i(vmp) from=1n to=21n
-meas tran qstep_n integ i(vmn) from=1n to=21n
-meas tran vstep_p find v(outp) at=21n
-meas tran vstep_n find v(outn) at=21n
-meas tran vslope_p0 find v(outp) at=18n
-meas tran vslope_n0 find v(outn) at=18n
-let step_icp_ua = (qstep_p - qstep_n)/2/20e-9*1e6
-let step_diff_mv = (vstep_p - vstep_n)*1e3
-let step_slope_mv_ns = ((vstep_p - vstep_n) - (vslope_p0 - vslope_n0))*1e3/3
-print step_icp_ua step_diff_mv step_slope_mv_ns
+tran 1n 3.3u 0 5n
+let cmerr = max(abs(v(filp) - v(xcp.vref)), abs(v(filn) - v(xcp.vref)))
+let cmerr = max(cmerr, abs(v(xf.c1p) - v(xcp.vref)))
+let cmerr = max(cmerr, abs(v(xf.c1n) - v(xcp.vref)))
+meas tran hold_err_200ns find cmerr at=200n
+meas tran hold_err_rel find cmerr at=3.3u
+let hold_err_200ns_mv = hold_err_200ns*1e3
+let hold_err_release_mv = hold_err_rel*1e3
+meas tran ihold avg i(vcp) from=3.0u to=3.3u
+let hold_power_uw = -ihold*v(vddnom)[0]*1e6
+print hold_err_200ns_mv hold_err_release_mv hold_power_uw
 
-* locked state: UP and DN 60 ps together every 4 ns, real filter,
-* at the centre and at the top of the control range
-alterparam code0=0
-alterparam code1=0
-alterparam code2=0
-alterparam rforce=1e12
-alterparam up_amp=1
-alterparam dn_amp=1
-alterparam up_width=40p
-alterparam dn_width=40p
-alterparam period=4n
-foreach pt 45 51
-  alterparam vop=0.$pt
-  reset
-  tran 1p 41n 0 20p
-  meas tran qp integ i(vmp) from=9n to=41n
-  meas tran qn integ i(vmn) from=9n to=41n
-  let qdiff_{$pt}_fc = (qp - qn)/2/8*1e15
-  let qcm_{$pt}_fc = (qp + qn)/2/8*1e15
-  let spur_est_{$pt}_dbc = 20*log10(2.9e9*2*abs(qdiff_{$pt}_fc)*1e-15/(pi*0.4e-12)/(2*250e6) + 1e-12)
-  meas tran cm_p find v(outp) at=40.9n
-  meas tran cm_n find v(outn) at=40.9n
-  let cm_end_{$pt}_v = (cm_p + cm_n)/2
-  print qdiff_{$pt}_fc qcm_{$pt}_fc spur_est_{$pt}_dbc cm_end_{$pt}_v
-  if $pt = 51
-    let last = length(time) - 1
-    let m_kp = (v(vdd_cp)[last] - v(outp)[last] - @n.xcp.nckp[vdssat])*1e3
-    let m_kn = (v(outn)[last] - @n.xcp.nsnn[vdssat])*1e3
-    let margin_keeper_mv = m_kp
-    if m_kn < m_kp
-      let margin_keeper_mv = m_kn
-    end
-    print margin_keeper_mv
-  end
-  if $pt = 45
-    meas tran icp_supply avg i(vcp) from=9n to=41n
-    let power_uw = -icp_supply*v(vdd_cp)[0]*1e6
-    print power_uw
-  end
-end
-
-* hold from an offset start, DN stuck high as with the reference held
-alterparam hold_on=1
-alterparam up_amp=0
-alterparam dn_delay=0.1n
-alterparam dn_width=100n
-alterparam period=200n
-alterparam vop=0.51
+* hold released at 20 ns from a filter at vref, DN held high: the CM over the
+* next 40 ns, where the pump bias lines start
+* The step is bounded at 20 ps here, because larger steps across the release
+* edge stop the run.
+alterparam trel=20n
+alterparam icm=1
 reset
-tran 1p 20n 0 20p
-meas tran hold_p find v(outp) at=20n
-meas tran hold_n find v(outn) at=20n
-let hold_diff_mv = (hold_p - hold_n)*1e3
-let hold_cm_v = (hold_p + hold_n)/2
-print hold_diff_mv hold_cm_v
+tran 1p 60n 0 20p
+let vcm = (v(filp) + v(filn))/2
+meas tran cm_rel find vcm at=20n
+meas tran cm_after find vcm at=60n
+let release_cm_step_mv = (cm_after - cm_rel)*1e3
+print release_cm_step_mv
 
-* CMFB settling from a CM 50 mV low, no pump activity
-alterparam hold_on=0
-alterparam dn_amp=0
-alterparam vop=0.45
-alterparam vstart_cm=0.05
+* pre-roll: icode 0, hold low, DN held high, filter preset 60 mV apart; 40 ns,
+* then icode 8, and UP on from 45 ns over the held DN
+alterparam holdon=0
+alterparam trel=1
+alterparam pre=0
+alterparam tstep=40n
+alterparam tup=45n
+alterparam icm=1
+alterparam idiff=0.03
 reset
-tran 1p 3u 0 2n
-meas tran cms_p1 find v(outp) at=1u
-meas tran cms_n1 find v(outn) at=1u
-meas tran cms_p3 find v(outp) at=3u
-meas tran cms_n3 find v(outn) at=3u
-let cm_settle_1us_v = (cms_p1 + cms_n1)/2
-let cm_settle_3us_v = (cms_p3 + cms_n3)/2
-print cm_settle_1us_v cm_settle_3us_v
-rusage tranpoints tranaccept time
+tran 1p 50n 0 20p
+let vdiff = v(filp) - v(filn)
+let vcm = (v(filp) + v(filn))/2
+meas tran d0 find vdiff at=0.5n
+meas tran d40 find vdiff at=40n
+meas tran c0 find vcm at=0.5n
+meas tran c40 find vcm at=40n
+let icode0_diff_drift_mv = (d40 - d0)*1e3
+let icode0_cm_drift_mv = (c40 - c0)*1e3
+meas tran ip_final avg i(vmn) from=44n to=45n
+meas tran ip_1ns find i(vmn) at=41n
+meas tran ip_3ns find i(vmn) at=43n
+let icode_step_1ns_pct = (ip_1ns/ip_final - 1)*100
+let icode_step_3ns_pct = (ip_3ns/ip_final - 1)*100
+print icode0_diff_drift_mv icode0_cm_drift_mv icode_step_1ns_pct icode_step_3ns_pct
+meas tran ipow avg i(vcp) from=44n to=45n
+let power_dn_uw = -ipow*v(vddnom)[0]*1e6
+print power_dn_uw
+
+let vds_margin_mv = vds_least*1e3
+print vds_margin_mv
+rusage tranpoints tranaccept
 .endc
 .end

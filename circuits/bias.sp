@@ -51,6 +51,7 @@ Npct2 ctn ctd ctg vdd pmos_lvt nfin=4
 Nmct1 ctn ctn vss vss nmos_lvt nfin=2
 Nmct2 ctd ctn vss vss nmos_lvt nfin=2
 Npcto ib_cp ctg vdd vdd pmos_lvt nfin=52           $ 18.4 uA at tt, CTAT
+Cct ctd vss {50f*cap_scale}                       $ dominant pole: the loop rings without it
 Nmcps ibs vdd vss vss nmos_lvt nfin=35             $ copy of the pump's sink switch
 Nmcpa ibm ib_cp ibs vss nmos_lvt nfin=18           $ stacked like the pump's legs
 Nmcpb ib_cp ib_cp ibm vss nmos_lvt nfin=18

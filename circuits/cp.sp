@@ -35,6 +35,12 @@ Nrma rma dac rsw vdd pmos_lvt nfin=280
 Nrmb dacx dac rma vdd pmos_lvt nfin=280
 Rlift dac dacx {28.8k*res_scale}                 $ 60 mV at icode 8
 Nhoffp dac holdb vdd vdd pmos_lvt nfin=2          $ sources off in hold
+* Without this chain the line floats 25 mV below vdd at icode 0, and the
+* sources leak 20 nA into the filter.
+Nz0 z0 icode0 vdd vdd pmos_lvt nfin=1             $ sources off at icode 0
+Nz1 z1 icode1 z0 vdd pmos_lvt nfin=1
+Nz2 z2 icode2 z1 vdd pmos_lvt nfin=1
+Nz3 dac icode3 z2 vdd pmos_lvt nfin=1
 
 * CMFB tails, 0.67 Icp each at balance, from a copy of the source line
 * The tails follow the line they steer (positive feedback, loop gain 0.8 at most).
@@ -101,13 +107,13 @@ Nn3s dnh icode3 nl3 vss nmos_lvt nfin=4
 Ndnsw2 nsw dn vss vss nmos_lvt nfin=16
 
 * hold: short the outputs and drive them from a low-impedance copy of vref
-* The divider draws about 140 uA, only while hold is high.
+* The divider draws about 200 uA, only while hold is high.
 Nhp outp holdb outn vdd pmos_lvt nfin=32
 Nhn outp hold outn vss nmos_lvt nfin=16
-Npt pret holdb vdd vdd pmos_lvt nfin=24
-Rpt pret vpre {1.8k*res_scale}
-Rpb vpre preb {3.24k*res_scale}
-Npb preb hold vss vss nmos_lvt nfin=12
+Npt pret holdb vdd vdd pmos_lvt nfin=48
+Rpt pret vpre {1.2k*res_scale}
+Rpb vpre preb {2.16k*res_scale}
+Npb preb hold vss vss nmos_lvt nfin=24
 Nppp outp holdb vpre vdd pmos_lvt nfin=16
 Nppn outp hold vpre vss nmos_lvt nfin=8
 Nnpp outn holdb vpre vdd pmos_lvt nfin=16
@@ -178,6 +184,9 @@ Cw_upsrc upsrc vss {0.15f*wire_scale}
 Cw_usw usw vss {0.15f*wire_scale}
 Cw_vpre vpre vss {0.15f*wire_scale}
 Cw_vref vref vss {0.15f*wire_scale}
+Cw_z0 z0 vss {0.15f*wire_scale}
+Cw_z1 z1 vss {0.15f*wire_scale}
+Cw_z2 z2 vss {0.15f*wire_scale}
 Cw_vtl vtl vss {0.15f*wire_scale}
 
 .ends cp

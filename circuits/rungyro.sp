@@ -18,7 +18,7 @@ xcount vdd vss div_clk m0 m1 m2 m3 fb counter
 * phase detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vcp vcn icode0 icode1 icode2 icode3 hold ib_cp cp
-xfilter vcp vcn vss filter
+xfilter vcp vcn hold vdd vss filter
 
 * output buffer
 xbuf vdd vss vco_p vco_n clk_out ib_buf cml2cmos
