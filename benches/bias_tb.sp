@@ -1,10 +1,13 @@
 * bias testbench: start-up, output currents, filter settling, power-down
-.include header.spice
-.include cells.spice
+* header and cells come from signoff
+* vco_fins is the VCO's load on ib_vco (Nref_ib, 5 fins today); the VCO is being
+* redesigned, so the bench takes it as a parameter.
+.param vco_fins=5
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 Vload vload 0 0.4 ac 1
+Vrs rs 0 {res_scale}
 
 * pd falls at 10 ns, fast at 200 ns, each through 300 ohm and a bench inverter
 * Driving pd straight from the 300 ohm source stopped the run on a too-small timestep at reltol 1e-5.
@@ -19,14 +22,26 @@ Nfastn fast fast_in 0 0 nmos_lvt nfin=2
 
 Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 
-* receiving mirrors, drains held at 0.4 V
-Nlvco dvco ib_vco 0 0 nmos_lvt nfin=40
+* receiving devices, as the blocks hang them on each port, drains held at 0.4 V
+* ib_cp: the pump's three binary banks of stacked pairs (15 + 15 fins each)
+* vb_cml: div2 tails 60 + 24 + 24 fins; ib_buf: two cml2cmos, 24 + 24 fins each
+Nlvco dvco ib_vco 0 0 nmos_lvt nfin={vco_fins}
 Vdvco vload dvco 0
-Nlcp dcp ib_cp 0 0 nmos_lvt nfin=2
+Nlcpa1 lcp1 ib_cp lcs1 0 nmos_lvt nfin=15
+Nlcpb1 dcp ib_cp lcp1 0 nmos_lvt nfin=15
+Nlcps1 lcs1 vdd 0 0 nmos_lvt nfin=16
+Nlcpa2 lcp2 ib_cp lcs2 0 nmos_lvt nfin=15
+Nlcpb2 dcp2 ib_cp lcp2 0 nmos_lvt nfin=15
+Nlcps2 lcs2 vdd 0 0 nmos_lvt nfin=16
+Nlcpa3 lcp3 ib_cp lcs3 0 nmos_lvt nfin=15
+Nlcpb3 dcp3 ib_cp lcp3 0 nmos_lvt nfin=15
+Nlcps3 lcs3 vdd 0 0 nmos_lvt nfin=16
 Vdcp vload dcp 0
-Nlcml dcml vb_cml 0 0 nmos_lvt nfin=8
+Vdcp2 vload dcp2 0
+Vdcp3 vload dcp3 0
+Nlcml dcml vb_cml 0 0 nmos_lvt nfin=108
 Vdcml vload dcml 0
-Nlbuf dbuf ib_buf 0 0 nmos_lvt nfin=4
+Nlbuf dbuf ib_buf 0 0 nmos_lvt nfin=96
 Vdbuf vload dbuf 0
 
 * port wire load
@@ -57,7 +72,9 @@ let ib_vco_mirror_ua = ivco_end*1e6
 let ib_cp_mirror_ua = icp_end*1e6
 let vb_cml_mirror_ua = icml_end*1e6
 let ib_buf_mirror_ua = ibuf_end*1e6
-print ib_vco_mirror_ua ib_cp_mirror_ua vb_cml_mirror_ua ib_buf_mirror_ua
+* ib_cp as the pump's icode 8 bank (8 of 15 fins), times res_scale
+let ib_cp_icode8_r_ua = ib_cp_mirror_ua*8/15*v(rs)[0]
+print ib_vco_mirror_ua ib_cp_mirror_ua vb_cml_mirror_ua ib_buf_mirror_ua ib_cp_icode8_r_ua
 
 * supply
 meas tran vdd_v avg v(vdd) from=1.4u to=1.5u
@@ -115,7 +132,7 @@ let margins[5] = margin_pbuf_mv
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 
-* noise at ib_vco with pd and fast low, as relative current noise of the 40-fin mirror
+* noise at ib_vco with pd and fast low, as relative current noise of the VCO's mirror
 alter @vpd[pulse] = [ $&vdd_v $&vdd_v 10n 20p 20p 1 2 ]
 alter @vfast[pulse] = [ $&vdd_v $&vdd_v 10n 20p 20p 1 2 ]
 op

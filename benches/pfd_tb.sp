@@ -1,6 +1,5 @@
-* pfd testbench: up and dn widths at three phase offsets, reset pulse, gain and power
-.include header.spice
-.include cells.spice
+* pfd testbench: up and dn widths at three phase offsets, reset pulse, gain, power and the wide flag
+* header and cells come from signoff
 
 .param offset=0
 .param edge=20p
@@ -20,7 +19,7 @@ Rfb fb_source fb 300
 Cw_ref ref 0 {1f*wire_scale}
 Cw_fb fb 0 {1f*wire_scale}
 
-Xpfd vdd_pfd 0 ref fb up upb dn dnb pfd
+Xpfd vdd_pfd 0 ref fb up upb dn dnb wide pfd
 
 * pump switch gates and the wires to them
 Cup up 0 1f
@@ -31,6 +30,8 @@ Cw_up up 0 {1f*wire_scale}
 Cw_upb upb 0 {1f*wire_scale}
 Cw_dn dn 0 {1f*wire_scale}
 Cw_dnb dnb 0 {1f*wire_scale}
+Cw_wide wide 0 {1f*wire_scale}
+Cwide_in wide 0 0.5f
 
 .options acct method=trap
 
@@ -107,6 +108,76 @@ foreach case 1 2 3 4
     echo {$name}_gain = $&gain
   end
 end
+
+* wide: pulses of 100 and 400 ps on either side, from the reset width above
+* The offset is the pulse width less the reset width; ref leads for up.
+let reset_zero = reset_ps
+let wide_short = 0
+let wide_long = 1
+foreach width 100 400
+  foreach side 1 2
+    let off = ($width - reset_zero)*1e-12
+    if $side = 2
+      let off = -off
+    end
+    set offs = "$&off"
+    alterparam offset = $offs
+    reset
+    tran 1p 8n 0 2p uic
+    meas tran vsup find v(vdd) at=0.5n > /dev/null
+    let vmid = vsup/2
+    meas tran wide_end find v(wide) at=7.9n > /dev/null
+    let bit = wide_end > vmid
+    if $side = 1
+      meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
+      meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
+    else
+      meas tran p_rise when v(dn)=$&vmid rise=1 td=4.5n > /dev/null
+      meas tran p_fall when v(dn)=$&vmid fall=1 td=$&p_rise > /dev/null
+    end
+    let pw = (p_fall - p_rise)*1e12
+    echo wide_{$width}ps_side{$side}_pulse_ps = $&pw
+    echo wide_{$width}ps_side{$side} = $&bit
+    if $width = 100
+      if bit > wide_short
+        let wide_short = bit
+      end
+    else
+      if bit < wide_long
+        let wide_long = bit
+      end
+    end
+  end
+end
+echo wide_at_100ps = $&wide_short
+echo wide_at_400ps = $&wide_long
+
+* threshold: the up pulse width where wide turns on, by bisection of the offset
+let lo = 100e-12 - reset_zero*1e-12
+let hi = 400e-12 - reset_zero*1e-12
+let pw_lo = 0
+let pw_hi = 0
+foreach step 1 2 3 4 5 6 7 8
+  let off = (lo + hi)/2
+  set offs = "$&off"
+  alterparam offset = $offs
+  reset
+  tran 1p 8n 0 2p uic
+  meas tran vsup find v(vdd) at=0.5n > /dev/null
+  let vmid = vsup/2
+  meas tran wide_end find v(wide) at=7.9n > /dev/null
+  meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
+  meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
+  if wide_end > vmid
+    let hi = off
+    let pw_hi = (p_fall - p_rise)*1e12
+  else
+    let lo = off
+    let pw_lo = (p_fall - p_rise)*1e12
+  end
+end
+let wide_threshold_ps = (pw_lo + pw_hi)/2
+echo wide_threshold_ps = $&wide_threshold_ps
 
 rusage tranpoints trantime
 .endc

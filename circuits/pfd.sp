@@ -1,6 +1,6 @@
 * Tri-state PFD: dynamic edge stages and a delayed NAND reset
 
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb up upb dn dnb wide
 
 * ref edge stage: up_y precharges while ref is low, up_n falls on the ref edge
 Nu1 up_y ref vdd vdd pmos_lvt nfin=1          $ 1 fin: must lose to Nu2 when reset meets a low ref
@@ -43,6 +43,42 @@ Rdelay both_b both_slow {26k*res_scale}
 Nr5 reset both_slow vdd vdd pmos_lvt nfin=8   $ 8 fins: its gate, not the wire, sets the RC
 Nr6 reset both_slow vss vss nmos_lvt nfin=8   $ 8 fins: as Nr5
 
+* wide: the pulse of this cycle outlasted the delay line (Tref/16 at tt)
+* any is high while up or dn is; a flip-flop samples any, delayed by an RC
+* into an inverter gate, on the falling edge of any, and holds the result
+* until the next pulse ends. One-fin gates keep the load on up_p and dn_p small.
+Nw1 any_b up_p vdd_w vdd pmos_lvt nfin=1
+Nw2 vdd_w dn_p vdd vdd pmos_lvt nfin=1
+Nw3 any_b up_p vss vss nmos_lvt nfin=1
+Nw4 any_b dn_p vss vss nmos_lvt nfin=1
+Nw5 any any_b vdd vdd pmos_lvt nfin=2
+Nw6 any any_b vss vss nmos_lvt nfin=1
+Rwide any any_rc {250k*res_scale}
+Nw7 late_b any_rc vdd vdd pmos_lvt nfin=8          $ its gate sets the RC
+Nw8 late_b any_rc vss vss nmos_lvt nfin=8
+Nw9 late late_b vdd vdd pmos_lvt nfin=1
+Nw10 late late_b vss vss nmos_lvt nfin=1
+
+* master, transparent while any is high
+Nm1 late any_b m_a vdd pmos_lvt nfin=1            $ transmission gate, on while any is high
+Nm2 late any m_a vss nmos_lvt nfin=1
+Nm3 m_b m_a vdd vdd pmos_lvt nfin=1
+Nm4 m_b m_a vss vss nmos_lvt nfin=1
+Nm5 m_f m_b vdd vdd pmos_lvt nfin=1
+Nm6 m_f m_b vss vss nmos_lvt nfin=1
+Nm7 m_f any m_a vdd pmos_lvt nfin=1                $ feedback, on while any is low
+Nm8 m_f any_b m_a vss nmos_lvt nfin=1
+
+* slave, transparent while any is low
+Ns1 m_b any s_a vdd pmos_lvt nfin=1
+Ns2 m_b any_b s_a vss nmos_lvt nfin=1
+Ns3 wide s_a vdd vdd pmos_lvt nfin=2
+Ns4 wide s_a vss vss nmos_lvt nfin=1
+Ns5 s_f wide vdd vdd pmos_lvt nfin=1
+Ns6 s_f wide vss vss nmos_lvt nfin=1
+Ns7 s_f any_b s_a vdd pmos_lvt nfin=1
+Ns8 s_f any s_a vss nmos_lvt nfin=1
+
 * wires
 Cw_ref ref vss {0.15f*wire_scale}
 Cw_fb fb vss {0.15f*wire_scale}
@@ -62,5 +98,17 @@ Cw_both_b both_b vss {0.15f*wire_scale}
 Cw_both_s both_s vss {0.15f*wire_scale}
 Cw_both_slow both_slow vss {0.15f*wire_scale}
 Cw_reset reset vss {0.15f*wire_scale}
+Cw_wide wide vss {0.15f*wire_scale}
+Cw_vdd_w vdd_w vss {0.15f*wire_scale}
+Cw_any_b any_b vss {0.15f*wire_scale}
+Cw_any any vss {0.15f*wire_scale}
+Cw_any_rc any_rc vss {0.15f*wire_scale}
+Cw_late_b late_b vss {0.15f*wire_scale}
+Cw_late late vss {0.15f*wire_scale}
+Cw_m_a m_a vss {0.15f*wire_scale}
+Cw_m_b m_b vss {0.15f*wire_scale}
+Cw_m_f m_f vss {0.15f*wire_scale}
+Cw_s_a s_a vss {0.15f*wire_scale}
+Cw_s_f s_f vss {0.15f*wire_scale}
 
 .ends pfd

@@ -16,7 +16,7 @@ xconv vdd vss div_p div_n div_clk ib_buf cml2cmos
 xcount vdd vss div_clk m0 m1 m2 m3 fb counter
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb wide pfd
 xcp vdd vss up upb dn dnb vcp vcn icode0 icode1 icode2 icode3 hold ib_cp cp
 xfilter vcp vcn hold vdd vss filter
 
@@ -37,6 +37,7 @@ cw_up up vss {1f*wire_scale}
 cw_upb upb vss {1f*wire_scale}
 cw_dn dn vss {1f*wire_scale}
 cw_dnb dnb vss {1f*wire_scale}
+cw_wide wide vss {1f*wire_scale}
 cw_vcp vcp vss {1f*wire_scale}
 cw_vcn vcn vss {1f*wire_scale}
 cw_vco_p vco_p vss {2f*wire_scale}
