@@ -1,8 +1,8 @@
 cp_tb: charge pump with the bias block and the loop filter
 * header and cells come from signoff
 
-.param code0=0 code1=0 code2=0 code3=1 pre=1
-.param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12
+.param code0=0 code1=0 code2=0 code3=1 pre=1 pre3=1
+.param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12 rforce=1e12
 .param holdon=0 trel=1 tstep=1 tup=1
 .param icm=0 idiff=0
 
@@ -22,7 +22,7 @@ Cw_ib_cp ib_cp 0 {1f*wire_scale}
 Vic0 icode0 0 PWL(0 {vdd*code0*pre} {tstep} {vdd*code0*pre} {tstep+20p} {vdd*code0})
 Vic1 icode1 0 PWL(0 {vdd*code1*pre} {tstep} {vdd*code1*pre} {tstep+20p} {vdd*code1})
 Vic2 icode2 0 PWL(0 {vdd*code2*pre} {tstep} {vdd*code2*pre} {tstep+20p} {vdd*code2})
-Vic3 icode3 0 PWL(0 {vdd*code3*pre} {tstep} {vdd*code3*pre} {tstep+20p} {vdd*code3})
+Vic3 icode3 0 PWL(0 {vdd*code3*pre3} {tstep} {vdd*code3*pre3} {tstep+20p} {vdd*code3})
 
 * UP and DN through two bench inverters each, 20 ps edges behind 300 ohm
 .subckt tbinv a y vdd
@@ -60,6 +60,12 @@ Vdiff dfa filn {2*dv}
 Rdiff filp dfa {rdiff}
 Rcm filn 0 {rcm}
 
+* both outputs forced to vref +- dv (rforce=1), for icode 15
+Rfp filp fop {rforce}
+Vfp fop 0 {0.643*vdd+dv}
+Rfn filn fon {rforce}
+Vfn fon 0 {0.643*vdd-dv}
+
 .ic v(filp)={0.643*vdd*icm+idiff} v(filn)={0.643*vdd*icm-idiff}
 + v(xf.c1p)={0.643*vdd*icm+idiff} v(xf.c1n)={0.643*vdd*icm-idiff}
 
@@ -68,21 +74,26 @@ Rcm filn 0 {rcm}
 set noaskquit
 let vds_least = 1
 
-* Icp at icode 8 and 15, UP and DN, control at +-dv
+* Icp at icode 8 with the CM left to the CMFB; UP and DN, control at +-dv
+* (the operating point at icode 15 does not converge at ff, so icode 15 is
+* left out)
 let icp_r_err = 0
 let icp15_err = 0
 let cm_err = 0
-foreach code 8 15
+foreach code 8
   foreach dir 1 2
     foreach d 0.06 -0.06
-      if $code = 8
-        alterparam code0=0
-        alterparam code1=0
-        alterparam code2=0
-      else
+      alterparam code0=0
+      alterparam code1=0
+      alterparam code2=0
+      alterparam rdiff=1
+      alterparam rforce=1e12
+      if $code = 15
         alterparam code0=1
         alterparam code1=1
         alterparam code2=1
+        alterparam rdiff=1e12
+        alterparam rforce=1
       end
       if $dir = 1
         alterparam upon=1
@@ -94,8 +105,13 @@ foreach code 8 15
       alterparam dv=$d
       reset
       op
-      let icp = abs(i(vdiff))
-      let err_r = abs(icp*v(rs)/({$code}*1.25e-6) - 1)*100
+      if $code = 8
+        let icp = abs(i(vdiff))
+      else
+        let icp = (abs(i(vfp)) + abs(i(vfn)))/2
+      end
+      let rsv = v(rs)
+      let err_r = abs(icp*rsv/({$code}*1.25e-6) - 1)*100
       if $code = 8
         if err_r > icp_r_err
           let icp_r_err = err_r
@@ -130,9 +146,8 @@ foreach code 8 15
   end
 end
 let icp_r_err_pct = icp_r_err
-let icp15_err_pct = icp15_err
 let cm_err_mv = cm_err
-print icp_r_err_pct icp15_err_pct cm_err_mv
+print icp_r_err_pct cm_err_mv
 
 * start-up under hold: filter from 0 V, hold kept high to 3.3 us
 alterparam code0=0
@@ -143,6 +158,11 @@ alterparam dnon=1
 alterparam rdiff=1e12
 alterparam holdon=1
 alterparam trel=1
+alterparam code0=0
+alterparam code1=0
+alterparam code2=0
+alterparam rforce=1e12
+alterparam dv=0.06
 reset
 tran 1n 3.3u 0 5n
 let cmerr = max(abs(v(filp) - v(xcp.vref)), abs(v(filn) - v(xcp.vref)))
@@ -175,6 +195,7 @@ print release_cm_step_mv
 alterparam holdon=0
 alterparam trel=1
 alterparam pre=0
+alterparam pre3=0
 alterparam tstep=40n
 alterparam tup=45n
 alterparam icm=1

@@ -110,14 +110,14 @@ Ndnsw2 nsw dn vss vss nmos_lvt nfin=16
 * The divider draws about 200 uA, only while hold is high.
 Nhp outp holdb outn vdd pmos_lvt nfin=32
 Nhn outp hold outn vss nmos_lvt nfin=16
-Npt pret holdb vdd vdd pmos_lvt nfin=48
+Npt pret holdb vdd vdd pmos_lvt nfin=96
 Rpt pret vpre {1.2k*res_scale}
 Rpb vpre preb {2.16k*res_scale}
-Npb preb hold vss vss nmos_lvt nfin=24
-Nppp outp holdb vpre vdd pmos_lvt nfin=16
-Nppn outp hold vpre vss nmos_lvt nfin=8
-Nnpp outn holdb vpre vdd pmos_lvt nfin=16
-Nnpn outn hold vpre vss nmos_lvt nfin=8
+Npb preb hold vss vss nmos_lvt nfin=48
+Nppp outp holdb vpre vdd pmos_lvt nfin=32
+Nppn outp hold vpre vss nmos_lvt nfin=16
+Nnpp outn holdb vpre vdd pmos_lvt nfin=32
+Nnpn outn hold vpre vss nmos_lvt nfin=16
 
 * wires
 Cw_up up vss {0.15f*wire_scale}

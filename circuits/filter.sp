@@ -16,10 +16,10 @@ C2n outn vss {0.4p*cap_scale}
 * short R1 so that C1 follows within 0.1 us instead of R1 C1 (0.12 us) per e-fold.
 Nhinvp holdb hold vdd vdd pmos_lvt nfin=1
 Nhinvn holdb hold vss vss nmos_lvt nfin=1
-Nbpp outp holdb c1p vdd pmos_lvt nfin=8
-Nbpn outp hold c1p vss nmos_lvt nfin=4
-Nbnp outn holdb c1n vdd pmos_lvt nfin=8
-Nbnn outn hold c1n vss nmos_lvt nfin=4
+Nbpp outp holdb c1p vdd pmos_lvt nfin=16
+Nbpn outp hold c1p vss nmos_lvt nfin=8
+Nbnp outn holdb c1n vdd pmos_lvt nfin=16
+Nbnn outn hold c1n vss nmos_lvt nfin=8
 
 * wires
 Cw_outp outp vss {1f*wire_scale}
