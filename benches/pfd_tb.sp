@@ -116,11 +116,11 @@ let wide_short = 0
 let wide_long = 1
 foreach width 100 400
   foreach side 1 2
-    let off = ($width - reset_zero)*1e-12
+    let woff = ($width - reset_zero)*1e-12
     if $side = 2
-      let off = -off
+      let woff = -woff
     end
-    set offs = "$&off"
+    set offs = "$&woff"
     alterparam offset = $offs
     reset
     tran 1p 8n 0 2p uic
@@ -158,8 +158,8 @@ let hi = 400e-12 - reset_zero*1e-12
 let pw_lo = 0
 let pw_hi = 0
 foreach step 1 2 3 4 5 6 7 8
-  let off = (lo + hi)/2
-  set offs = "$&off"
+  let woff = (lo + hi)/2
+  set offs = "$&woff"
   alterparam offset = $offs
   reset
   tran 1p 8n 0 2p uic
@@ -169,10 +169,10 @@ foreach step 1 2 3 4 5 6 7 8
   meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
   meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
   if wide_end > vmid
-    let hi = off
+    let hi = woff
     let pw_hi = (p_fall - p_rise)*1e12
   else
-    let lo = off
+    let lo = woff
     let pw_lo = (p_fall - p_rise)*1e12
   end
 end

@@ -1,17 +1,28 @@
 # Bias block
 
-The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. Four PMOS copies of the core current feed four diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. Every diode carries 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. The block has 28 transistors (budget 30).
+The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. PMOS copies of the core current feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. The ib_vco, vb_cml and ib_buf diodes carry 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. ib_cp is built differently (below), because the pump's current times res_scale must hold over temperature. The block has 42 transistors.
 
 | Port | Diode | Current at tt | Receiver |
 |---|---|---|---|
 | ib_vco | 4 fins, through the RC filter | 20 uA | VCO tails and V-to-I |
-| ib_cp | 2 fins | 10 uA | charge pump |
+| ib_cp | stacked pair, 18 + 18 fins, over a 35-fin always-on NMOS | 23.4 uA | charge pump |
 | vb_cml | 4 fins | 20 uA | div2 tails |
 | ib_buf | 2 fins | 10 uA | cml2cmos |
 
 ## Core
 
 Nmref (4 fins) is the diode and Nmwide (16 fins, K = 4) carries the same current with Rcore in its source. Rcore = 3.6 kOhm x res_scale sets 20.0 uA at tt with about 72 mV across it. The devices sit in moderate inversion, so the current itself follows temperature (131 uA to 301 uA on the 40-fin mirror over the corners and crossings) while the gm of the output diodes follows 1/R. The bench prints gm x Rcore of the ib_vco diode, which stays between 0.90 and 1.08 at every corner and crossing we ran. That is the property the VCO's band plan relies on.
+
+## ib_cp
+
+Nothing in the PLL senses temperature, and the pump's icode is fixed at calibration, so the loop gain must hold by itself. The VCO holds Kvco/f and R1 follows res_scale, so the pump must hold Icp·R1, which means Icp·res_scale flat over temperature. The core's current is close to PTAT/R (its Rcore voltage goes 55, 71 and 95 mV at −40, 25 and 125 °C at tt), and a PMOS Vsg at a fixed density falls by about 0.7 mV/K, so ib_cp is the sum of the two, each through a resistor that takes res_scale:
+
+- Npcp, one fin on the core's pb line (5 uA at tt);
+- Npcto, a 52-fin copy of a second self-biased loop that puts the Vsg of Npct1 (5 fins) across Rct = 124 kOhm (18.4 uA at tt).
+
+Npct1 runs at 0.37 uA per fin, where the loop current bends less at 125 °C than at lower densities. The weights were fitted to the pump's closed-loop Icp at the three corners and at −40, 25 and 125 °C. Cct (50 fF on the loop's gain node) gives the loop a dominant pole; without it the loop rang and stopped long runs. The loop starts like the core (Rkst, Nksense, Nkick) and pd holds it off.
+
+The ib_cp diode is a stacked pair over an always-on copy of the pump's 16-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches.
 
 ## Start-up and power-down
 

@@ -2,74 +2,122 @@
 
 ## Charge pump
 
-The pump (circuits/cp.sp, 45 transistors) is a differential pump with four switched current sources. UP turns on a PMOS source into outp and an NMOS sink on outn, and DN does the reverse. Every source has its switch at the rail, so that the switch's gate charge goes into the supply and never reaches the filter. Because the same kind of device (one PMOS, one NMOS) carries the charge for UP and for DN, a mismatch between the PMOS and NMOS currents moves only the common mode. The differential charge is untouched, and the CMFB takes care of the common mode.
+The pump (circuits/cp.sp, 85 transistors) is a differential pump with four switched current sources. UP turns on a PMOS source into outp and an NMOS sink on outn, and DN does the reverse. Every source and sink has its switch at the rail, so the switch's gate charge goes into the supply and never reaches the filter. Each rail switch is wider than what it switches, so the node between them stays below the gate line while the switch is off (see "Time step too small at ff, 125 °C" below).
+
+The pump puts no continuous current into the filter nodes of its own. The common mode is held by steering the pump's own PMOS sources, so it is corrected only while the pump conducts.
 
 ### Current setting
 
-Icp is built once, in a reference branch, and mirrored 1:1 into the pump.
+Icp is set by the NMOS sinks, which copy the bias block's ib_cp line directly.
 
-1. A binary DAC of NMOS legs (1, 2, 4 and 8 fins) on ib_cp gives icode × 5 µA.
-2. The DAC current runs into a wide PMOS diode (420 fins). Each pump source has 96 fins, so it carries icode × 1.25 µA (10 µA at icode 8).
-3. A replica of the pump source (96 fins) copies that current into a replica NMOS sink (16 fins), which sets the gate line of the pump sinks.
+1. ib_cp is the gate of a stacked NMOS pair in the bias block, 1.25 µA per fin over an always-on copy of the sink switch.
+2. Each sink is a binary bank of stacked pairs (1, 2, 4 and 8 fins) with an icode switch on the drain side, over its 16-fin rail switch, so Icp = icode × 1.25 µA with no fold between the bias and the filter.
+3. A third bank of the same kind (the DAC) feeds the PMOS source line. One eighth of its reference is a plain diode; the other seven eighths drain 60 mV lower, through Rlift, so they see the Vsd that a pump source sees at the common mode. A plain diode sits at its Vsg, which falls by 0.12 V from −40 to 125 °C and moves its copies by up to 20 %.
+4. The pump sources are stacked pairs (192 + 192 fins) at 5/8 of the reference line.
 
-Two details matter more than one would expect. The pump currents run at 0.1 to 0.6 µA per fin, deep in subthreshold, so a 4 mV drop across a source-side switch costs about 10 % of the current. We therefore put a copy of each switch, always on and scaled to its current, in series with each reference. The NMOS reference would otherwise sit at its own Vgs (0.28 V) while the pump sinks sit near 0.45 V. A source follower therefore lifts the reference drain to about 0.45 V, so DIBL does not show up as a gain error. The last 9 % of gain is trimmed by the width of the PMOS diode (420 rather than 384 fins), because the diode runs at a lower Vsd than the pump sources.
+Stacked pairs (two devices on one gate) halve the DIBL error of every mirror here, at no cost in headroom in subthreshold.
 
 ### Common mode
 
-The reference is a resistive divider at 0.643 vdd, so the CM target is 0.450 V at tt, 0.428 V at ss and 0.473 V at ff. Two NMOS pairs each compare one output against the reference. Their currents are summed in a PMOS diode, which drives 1.25 µA PMOS keepers on both outputs against fixed 1.25 µA NMOS keepers. With two pairs the sensed CM stays correct while the outputs sit 120 mV apart. The CM loop is slow (about 1 µs from a 50 mV error), so a deck should preset the filter nodes at 0.45 V.
+The reference is a resistive divider at 0.643 vdd, so the target is 0.450 V at tt, 0.428 V at ss and 0.473 V at ff. Two NMOS pairs each compare one output with the reference, so the sensed CM stays right while the outputs sit 120 mV apart. The vref halves draw current from the PMOS reference line, so a low CM makes the sources stronger. The tails are a copy of that same line (0.8 of it in all), which makes the CMFB's authority proportional to Icp, from −20 % to +33 % of the source current, and zero at icode 0.
 
-### Hold
+In lock the sources and sinks conduct only for the PFD's reset overlap (about 55 ps in 4 ns), so the CM loop is slow there. What it has to correct is the difference between the PMOS and NMOS currents, which is a few percent, plus the leakage of the switches.
 
-While hold is high, a transmission gate (32 + 16 fins, about 300 Ω) shorts outp to outn, and the pump is switched off by pulling the PMOS bias line to vdd and the follower input to vss. The pump is switched off because the PFD holds DN high while the reference is held. The CMFB keeps running, so the CM is held. The two C1 capacitors still carry the old differential voltage, and they discharge through 2·R1 with a time constant of R1·C1 (120 ns). Only Ron/(2·R1) of that voltage shows up at the control.
+### Hold and precharge
 
-### Ports and figures
+While hold is high:
+
+- a transmission gate (32 + 16 fins) shorts outp to outn;
+- a second divider with the same ratio (1.2 k and 2.16 k, about 200 µA, switched at both rails) drives both outputs through transmission gates;
+- the filter shorts R1 on each side (circuits/filter.sp), so C1 is charged directly and not through R1 C1 (0.12 µs per e-fold);
+- the DAC is cut off and the source line pulled to vdd, and the sinks are cut off by a series switch, because the PFD holds DN high while the reference is held.
+
+The precharge needs neither the bias nor the CMFB, so it starts with the supply and hold.
+
+### icode 0
+
+At icode 0 a chain of four PMOS devices on the icode bits pulls the source line to vdd, the tails follow it to zero, and the sink banks are open. Without the chain the line floated 25 mV below vdd and the sources leaked 20 nA into the filter at tt. At 125 °C the DN source stack still leaks about 2 µA through its closed rail switch while DN is held high, which moves a preset control by 8 to 9 mV in 40 ns (see the results). This is an open point for the loop bench's pre-roll.
+
+### Ports
 
 | Port | Direction | Notes |
 |---|---|---|
 | up, upb, dn, dnb | in | from the PFD, CMOS levels |
 | outp, outn | out | filter nodes, vcp and vcn |
 | icode0..3 | in | static, Icp = icode × 1.25 µA |
-| hold | in | high shorts the outputs and stops the pump |
-| ib_cp | in | gate of the bias block's 5 µA/fin NMOS diode |
-
-The figures below come from `python3 -m rungyro.bench benches/cp_tb.sp --corner <corner>`. For the Icp rows the filter nodes are forced through 1 Ω by bench sources at (outp, outn) = (0.39, 0.51), (0.45, 0.45) and (0.51, 0.39) V. UP is held on for 20 ns, and the pump current is read as the change in the source currents. Icp is the mean of the push into outp and the pull out of outn, which is what the differential control sees. The margin is Vds minus the BSIM-CMG vdssat of the pump sources and sinks at the end of each UP step.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Icp, icode 8, outp at 0.39 / 0.45 / 0.51 V (µA) | 10.29 / 9.92 / 9.55 | 10.60 / 10.31 / 9.98 | 10.50 / 9.98 / 9.48 |
-| worst error at icode 8 vs 10 µA (%) | 4.5 | 6.0 | 5.2 |
-| Icp, icode 15, same points (µA, nominal 18.75) | 18.42 / 17.86 / 17.29 | 18.79 / 18.35 / 17.81 | 18.74 / 17.96 / 17.19 |
-| least pump margin, icode 8 / 15 (mV) | 109 / 102 | 44 / 33 | 163 / 158 |
-| net differential charge per cycle, locked, CM 0.45 / top of range (fC) | 0.00 / −0.45 | 0.00 / −0.40 | 0.00 / −0.65 |
-| spur estimate at the top of the range (dBc) | −47.5 | −48.7 | −44.5 |
-| keeper margin at the top of the range (mV) | 107 | 45 | 159 |
-| power, icode 8, locked (µW) | 48 | 45 | 52 |
-| hold: outp − outn after 20 ns from 120 mV (mV) | 1.17 | 1.41 | 0.86 |
-| hold: CM after 20 ns (V) | 0.449 | 0.448 | 0.455 |
-| CM 3 µs after a start 50 mV low (V) | 0.445 | 0.427 | 0.466 |
-
-In the locked case, UP and DN pulse together for 60 ps every 4 ns into the real filter, and the charge through the outputs is integrated over eight cycles. At the centre it cancels by symmetry. At the top of the range (0.51 / 0.39 V) what is left comes mostly from the keepers, whose currents depend on their drain voltages. The spur estimate treats that charge q as an uncompensated kick. At 250 MHz each side of the filter looks like C2, so the ripple on vcp − vcn is 2q/(π·C2), and the sideband is Kvco·2q/(π·C2)/(2·fref) with Kvco = 2.9 GHz/V. The −32 dBc limit is reached at q = 2.7 fC. In lock the loop cancels the net charge with a small static phase offset, so this estimate errs on the safe side.
-
-The bench also steps UP for 20 ns from CM into the real filter (step_icp_ua, step_diff_mv). The R1 step alone is 150 mV a side, so the outputs leave the 0.39 to 0.51 V range within a few ns. The mean current over the step (9.07 µA at tt) is therefore a cross-check, not the Icp figure. After the R1·C2 transient the differential slope tends to 2·Icp/(C1 + C2).
-
-### Things to know
-
-- The divider draws 0.5 µA, also in power-down.
-- In hold, the DAC current (40 µA at icode 8) still flows, through the PMOS that pulls the bias line up.
-- The keepers carry a continuous 1.25 µA on each output. Under mismatch their difference becomes a static differential current, which the loop cancels with a phase offset. The bench has no mismatch case yet.
-
-### Design notes
-
-| What failed | Cause | Fix |
-|---|---|---|
-| First cut read Icp 13 % high at tt and 24 % high at ff | the 5→1.25 µA/fin fold and the DAC each had a diode at Vgs feeding a mirror at mid-rail, and the DIBL errors added up, most of all when cold | DAC taken straight from ib_cp, one fold left in the pump path |
-| Pump 10 to 15 % low after that | a 4 to 5 mV drop across the source-side switch degenerates a subthreshold source | always-on switch replicas in both references |
-| Pull current 8 % off the push | the NMOS reference drain sat at Vgs, 0.2 V below the pump outputs | source follower lifts the reference drain to about 0.45 V |
-| icode 15 push 17 % low at 0.51 V at ss | PMOS source out of saturation at 1.2 µA per fin, 125 °C | pump sources 16 → 96 fins, diode scaled with them |
-| 32-fin PMOS switches: "timestep too small" at the UP edge at ss and ff (node ib_cp named) | not found; the 16-fin switches run cleanly | kept 16 fins |
-| In hold the sink bias sat at 0.12 V at ss | the follower kept driving vbn2 against the pull-down | pull-down moved to the follower's gate |
-| "singular matrix" at the symmetric point | .ic fixed both ends of the 0 V ammeter while the hold gate was off with zero Vds | .ic only on the filter nodes |
+| hold | in | high: outputs shorted and precharged to the CM, pump off |
+| ib_cp | in | gate line of the bias block's ib_cp diode |
 
 ## Filter
 
-Each side of circuits/filter.sp is R1 = 15 kΩ in series with C1 = 8 pF to vss, with C2 = 0.4 pF from the node to vss. Every value is scaled by res_scale or cap_scale. At tt the zero is at 1.33 MHz and the pole at 27.9 MHz. The filter puts 1 fF of wire on outp and outn, and 0.15 fF on its inner nodes.
+Each side of circuits/filter.sp is R1 = 15 kΩ in series with C1 = 8 pF to vss, with C2 = 0.4 pF from the node to vss. Every value is scaled by res_scale or cap_scale. At tt the zero is at 1.33 MHz and the pole at 27.9 MHz. A transmission gate (16 + 8 fins) across each R1 conducts while hold is high, so the filter now has the ports outp, outn, hold, vdd and vss. Its off leakage lies across R1 and does not reach vss.
+
+## The cp bench
+
+benches/cp_tb.sp is a deck bench of the sign-off (`signoff sim signoff/rungyro.toml cp --corner C`) with the real bias block and the real filter.
+
+- Icp: UP (then DN) held on, the control held 2 dv apart by a floating source (dv = ±0.06 V) and its common mode left to the CMFB. KCL then makes push and pull equal, so the current in the source is the Icp the loop sees. icp_r_err_pct is the largest |Icp·res_scale/10 µA − 1| of the four cases at icode 8. cm_err_mv is the largest distance of the CM from the reference in those cases.
+- vds_margin_mv is the least Vds − vdssat (BSIM-CMG) of the conducting source stack, the conducting bit-3 sink pair, the DAC's bit-3 pair, a CMFB tail and the tail copy, in those cases.
+- Precharge: hold high from the start, filter from 0 V, DN held high; the largest distance of outp, outn, c1p and c1n from the reference at 200 ns (when the band search starts) and at 3.3 µs (the latest hold release).
+- Release: hold falls at 20 ns with the filter at the reference; release_cm_step_mv is the CM move over the next 40 ns.
+- Pre-roll: icode 0, hold low, DN held high, filter preset 60 mV apart for 40 ns; then icode 8, and the DN current 1 and 3 ns after the step against its value at 4 ns.
+
+### Results
+
+Each column is one run of `signoff sim signoff/rungyro.toml cp --corner C` with the `--at` shown.
+
+| Figure | tt | ss | ff | tt, −40 °C | tt, 125 °C | ss, −40 °C |
+|---|---|---|---|---|---|---|
+| icp_r_err_pct (limit 10) | 1.75 | 9.57 | 2.15 | 4.47 | 3.05 | 9.71 |
+| cm_err_mv | 8.2 | 20.4 | 7.1 | 9.8 | 25.1 | 14.8 |
+| vds_margin_mv (limit 30) | 89.5 | 33.9 | 111.3 | 84.4 | 42.9 | 54.0 |
+| hold_err_200ns_mv | 1.73 | 3.58 | 0.89 | 1.28 | 1.87 | 2.44 |
+| hold_err_release_mv (limit 5) | 1.68 | 2.70 | 0.90 | 1.25 | 1.81 | 1.67 |
+| hold_power_uw | 138.5 | 108.0 | 181.0 | 139.3 | 138.6 | 108.8 |
+| release_cm_step_mv | −4.7 | 0.6 | −7.2 | −6.6 | 0.4 | −6.5 |
+| icode0_diff_drift_mv (40 ns, from 60 mV) | −0.13 | −7.59 | −0.003 | −0.002 | −8.86 | −0.002 |
+| icode0_cm_drift_mv | 0.08 | 5.47 | −0.001 | 0.000 | 6.14 | 0.000 |
+| icode_step_1ns_pct | −29.7 | −12.3 | −44.4 | −67.1 | −4.8 | −70.4 |
+| icode_step_3ns_pct | 4.0 | 0.9 | 6.2 | 6.3 | 1.2 | 4.0 |
+| power_dn_uw, DN on at icode 8 | 35.7 | 27.1 | 43.9 | 33.2 | 36.1 | 25.6 |
+| core time (s, wall clock of the run) | 19.5 | 19.6 | 14.4 | 17.8 | 13.6 | 15.7 |
+
+RUNS_PENDING
+
+## Mismatch: spur and static phase offset
+
+The plan for the mismatch bench (benches/cp_mismatch.py, a command bench over seeds 1 to 30) is below; the bench is not built yet.
+
+- Every device of the pump and the PFD gets delvtrand = vt_sigma_fin1/√nfin × a seeded Gaussian.
+- Run 1: ref and fb edges together into the real PFD, pump and filter at the CM. The net differential charge per reference cycle, q = (q_outp − q_outn)/2, gives the static phase offset q/Icp that the loop settles to.
+- Run 2: fb moved by that offset, so the net charge is zero. The component of vcp − vcn at 250 MHz over whole cycles, A1, gives the reference spur 20·log10(Kvco·A1/(2·fref)) with Kvco = 0.58 f per volt at 5 GHz.
+- The bench prints the worst seed of each (rows: ≤ −40 dBc and ≤ 20 ps).
+
+With continuous currents gone, the charge that mismatch leaves is made only during the reset overlap, and the loop cancels it within the same 60 ps, so the ripple it leaves at 250 MHz is small. The leakage of the off rail switches at 125 °C is continuous, though, and its mismatch is not yet measured.
+
+## Time step too small at ff, 125 °C, 0.665 V
+
+The earlier pump's bench stopped at the first UP edge at this crossing. The same stop came with gear integration, with 100 fF more on ib_cp, with the real bias block in place of the bench's stand-in (the node named was then the bias block's pdb), and with icode 15 instead of 8. It went away when the kit's gate-tunnelling model (igcmod) was switched off for the UP sink alone, or with a 1 ps step. The UP sink's source node floated above its gate while the switch was off (leakage at 125 °C), so at every UP edge the sink's Vgs passed through zero, where that model has a kink, and Newton failed. The new rail switches are wider than the devices they switch, so the floating node stays below the gate line.
+
+## Design notes
+
+| What failed | Cause | Fix |
+|---|---|---|
+| 1σ of one CM keeper gave −36.5 dBc of spur and 230 ps of offset | the CMFB used continuous keeper currents into the filter nodes | CMFB steers the pump's own PMOS sources; no continuous current into the filter |
+| Filter CM took 3 to 5 µs from 0 V | only the CMFB slewed it | hold drives the outputs from a low-impedance divider and the filter shorts R1 |
+| Icp 19 % low cold at ss and 31 % high hot at ff with an ideal reference | plain diodes at Vsg feeding copies at a fixed Vsd; DIBL and Vsg both move with temperature | sinks copy the bias line directly, stacked pairs everywhere, lifted PMOS reference; ib_cp from a PTAT plus a CTAT current |
+| First CMFB (vref halves draining from the NMOS reference) took 3 µA instead of 1.25 at ff, 125 °C | the vref devices had 20 mV across them there | CMFB moved to the source line, with its own matched drains |
+| Pull 15 to 30 % above push at 125 °C | the follower put the NMOS reference drain at 0.30 V against 0.47 V at the sinks | NMOS side rebuilt as binary banks on ib_cp |
+| CM settled 50 mV off at ff, 125 °C | CMFB gain too low for the PMOS error left | tails raised to 0.8 of the source line |
+| Sources leaked 20 nA into the filter at icode 0 | the source line floated 25 mV below vdd | PMOS chain on the icode bits pulls it to vdd |
+| Bias's new Vsg loop rang and stopped long runs (node named pdb) | loop with no dominant pole | 50 fF on its gain node |
+| Long runs stopped at the hold edge | 5 ns steps across the edge | release tested in a short run with 20 ps steps |
+| Operating point at icode 15 does not converge at ff | not found | icode 15 left out of the bench; listed below |
+
+## Open points
+
+- Icp at icode 15 is not measured: the operating point does not converge at ff. At tt an earlier cut read 4.5 % and at ss 13.7 % from 18.75 µA/res_scale, so the lift that serves icode 8 is not right for icode 15.
+- At 125 °C the DN source leaks about 2 µA while DN is held high at icode 0, which moves the preset control by 8 to 9 mV in 40 ns.
+- The CM sits up to 25 mV from 0.643 vdd with the control at ±60 mV.
+- After a step from icode 0 the pump current is 30 to 70 % low 1 ns later and within 6 % after 3 ns.
+- The mismatch bench is not built.

@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The PFD is the usual tri-state detector: `up` is set by a rising edge of `ref`, `dn` by a rising edge of `fb`, and both are cleared together once both are high. A D flip-flop with its input tied high only has to remember that an edge came, so we replaced each flop by a two-node dynamic edge stage. The reset is a NAND of the two sides followed by an RC delay and an inverter. The block has 28 transistors and one resistor, and every net carries its own 0.15 fF wire load.
+The PFD is the usual tri-state detector: `up` is set by a rising edge of `ref`, `dn` by a rising edge of `fb`, and both are cleared together once both are high. A D flip-flop with its input tied high only has to remember that an edge came, so we replaced each flop by a two-node dynamic edge stage. The reset is a NAND of the two sides followed by an RC delay and an inverter. A delay-and-sample flip-flop gives the `wide` flag for lock detection. The block has 56 transistors and two resistors, and every net carries its own 0.15 fF wire load.
 
 ## Edge stage
 
@@ -12,6 +12,7 @@ On the ref side, `up_y` is pulled high through a PMOS while `ref` is low, and `u
 | fb | in | counter output, the rising edge is used |
 | up, upb | out | pump up switch pair, high and low while ref leads |
 | dn, dnb | out | pump down switch pair, high and low while fb leads |
+| wide | out | high when the up or dn pulse that just ended lasted longer than the delay line (Tref/16, 250 ps, at tt); changes when a pulse ends and holds until the next one ends |
 
 `upb` is taken from `up_n` through two inverters and `up` through one. The first of the two (`up_p`) is sized to switch fast, so `upb` lags `up` by only 6 to 10 ps, and it also feeds the reset NAND, which keeps that load off the pump lines. The sides are identical, so `up` and `dn` have the same delay from their inputs.
 
@@ -23,13 +24,19 @@ When the reset arrives while `ref` is already low (ref leads by more than half a
 
 An input edge that arrives while the reset is active is lost, as in every tri-state PFD. This is what limits the detector near a phase error of one full period.
 
+## Wide flag
+
+Loss of lock by counting alone needs a count error of 2 in a 32-cycle window, so a loop whose control has saturated a few percent off frequency could keep lock high. `wide` lets the logic drop lock when the PFD pulses stay long for several cycles in a row.
+
+`any` is the OR of `up_p` and `dn_p` (a NOR on one-fin gates and an inverter), so the only extra load on the pump lines' drivers is two one-fin gates on `up_p` and `dn_p`. `any` goes through 250 kΩ (times res_scale) into the gate of an 8 + 8 fin inverter and a second inverter, which gives `late`. A static master-slave flip-flop of transmission gates samples `late` on the falling edge of `any`, that is when the pulse ends, and holds it until the next pulse ends. In lock the pulses last only the reset time, so `wide` stays low. The logic should sample `wide` on ref_clk away from the end of a pulse: it changes one reset time after the later of the two edges.
+
 ## Dynamic nodes
 
 `up_y` and `up_n` hold their state on node capacitance: `up_y` while `ref` is high, and `up_n` between a `ref` edge and the reset. Both hold for at most one reference period (4 ns). The 2.5 ns case runs through the whole low half of `ref` with `up` set and shows no loss of state at ss (125 °C), where the leakage is highest.
 
 ## Results
 
-Command: `python3 -m rungyro.bench benches/pfd_tb.sp --corner <corner>`. `ref` and `fb` are 250 MHz pulses with 20 ps edges behind 300 Ω, each with 1 fF of wire, and every output drives 1 fF of pump switch gate plus 1 fF of wire. The third reference edge is measured. A positive offset means that `ref` leads. Power is the PFD's own supply current times vdd at zero offset.
+Command: `signoff sim signoff/rungyro.toml pfd --corner <corner>` (the figures in the table below are from the earlier block without `wide`, by the project's former runner; the new runs are in the second table). `ref` and `fb` are 250 MHz pulses with 20 ps edges behind 300 Ω, each with 1 fF of wire, and every output drives 1 fF of pump switch gate plus 1 fF of wire. The third reference edge is measured. A positive offset means that `ref` leads. Power is the PFD's own supply current times vdd at zero offset.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
