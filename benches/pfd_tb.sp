@@ -99,6 +99,8 @@ foreach case 1 2 3 4
     meas tran iavg avg i(vpfd) from=5n to=13n > /dev/null
     let power_uw = -iavg*vsup*1e6
     echo reset_ps = $&reset_ps
+    set reset_keep = "$&reset_ps"
+    set vsup_keep = "$&vsup"
     echo ref_to_up_ps = $&delay_ps
     echo up_to_upb_skew_ps = $&up_skew_ps
     echo dn_to_dnb_skew_ps = $&dn_skew_ps
@@ -111,23 +113,21 @@ end
 
 * wide: pulses of 100 and 400 ps on either side, from the reset width above
 * The offset is the pulse width less the reset width; ref leads for up.
-let reset_zero = reset_ps
-let wide_short = 0
-let wide_long = 1
+* Each tran starts a new plot and leaves the vectors of
+* the last one out of reach, so values that must last go through variables.
 foreach width 100 400
   foreach side 1 2
-    let woff = ($width - reset_zero)*1e-12
+    let woff = ($width - $reset_keep)*1e-12
     if $side = 2
       let woff = -woff
     end
-    set offs = "$&woff"
-    alterparam offset = $offs
+    set woff_keep = "$&woff"
+    alterparam offset = $woff_keep
     reset
     tran 1p 8n 0 2p uic
-    meas tran vsup find v(vdd) at=0.5n > /dev/null
-    let vmid = vsup/2
+    let vmid = $vsup_keep/2
     meas tran wide_end find v(wide) at=7.9n > /dev/null
-    let bit = wide_end > vmid
+    let bit = wide_end gt vmid
     if $side = 1
       meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
       meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
@@ -137,46 +137,37 @@ foreach width 100 400
     end
     let pw = (p_fall - p_rise)*1e12
     echo wide_{$width}ps_side{$side}_pulse_ps = $&pw
-    echo wide_{$width}ps_side{$side} = $&bit
-    if $width = 100
-      if bit > wide_short
-        let wide_short = bit
-      end
-    else
-      if bit < wide_long
-        let wide_long = bit
-      end
-    end
+    echo wide_at_{$width}ps = $&bit
   end
 end
-echo wide_at_100ps = $&wide_short
-echo wide_at_400ps = $&wide_long
 
 * threshold: the up pulse width where wide turns on, by bisection of the offset
-let lo = 100e-12 - reset_zero*1e-12
-let hi = 400e-12 - reset_zero*1e-12
-let pw_lo = 0
-let pw_hi = 0
+let lo = (100 - $reset_keep)*1e-12
+let hi = (400 - $reset_keep)*1e-12
+set lo_keep = "$&lo"
+set hi_keep = "$&hi"
+set pwlo_keep = 0
+set pwhi_keep = 0
 foreach step 1 2 3 4 5 6 7 8
-  let woff = (lo + hi)/2
-  set offs = "$&woff"
-  alterparam offset = $offs
+  let woff = ($lo_keep + $hi_keep)/2
+  set woff_keep = "$&woff"
+  alterparam offset = $woff_keep
   reset
   tran 1p 8n 0 2p uic
-  meas tran vsup find v(vdd) at=0.5n > /dev/null
-  let vmid = vsup/2
+  let vmid = $vsup_keep/2
   meas tran wide_end find v(wide) at=7.9n > /dev/null
   meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
   meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
-  if wide_end > vmid
-    let hi = woff
-    let pw_hi = (p_fall - p_rise)*1e12
+  let pw = (p_fall - p_rise)*1e12
+  if wide_end gt vmid
+    set hi_keep = $woff_keep
+    set pwhi_keep = "$&pw"
   else
-    let lo = woff
-    let pw_lo = (p_fall - p_rise)*1e12
+    set lo_keep = $woff_keep
+    set pwlo_keep = "$&pw"
   end
 end
-let wide_threshold_ps = (pw_lo + pw_hi)/2
+let wide_threshold_ps = ($pwlo_keep + $pwhi_keep)/2
 echo wide_threshold_ps = $&wide_threshold_ps
 
 rusage tranpoints trantime
