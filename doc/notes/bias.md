@@ -71,11 +71,30 @@ The same deck was also run at the crossings and with doubled wire load, through 
 | least Vds - Vdsat (mV) | 171 | 117 | 67 |
 | gm x Rcore of the ib_vco diode | 0.97 | 0.97 | |
 
+## Results with ib_cp from PTAT and CTAT currents
+
+`signoff sim signoff/rungyro.toml bias --corner C`. The bench now loads each port as the blocks do: ib_vco with the VCO's Nref_ib (a bench parameter, vco_fins = 5 today, because the VCO is being redesigned), ib_cp with the pump's three binary banks (stacked pairs of 15 fins over 16-fin switches), vb_cml with the div2 tails (108 fins), ib_buf with both cml2cmos tails (96 fins). ib_cp_icode8_r_ua is the current of an icode 8 bank times res_scale; the pump bench gives the figure the loop sees.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ib_vco into 5 fins (uA) | 25.05 | 26.79 | 24.61 |
+| ib_cp at icode 8 times res_scale (uA) | 9.70 | 8.87 | 9.66 |
+| power (mW) | 0.081 | 0.077 | 0.086 |
+| supply current with pd high (uA) | 0.71 | 1.06 | 0.86 |
+| start, pd at 50 % to ib_cp at 90 % (ns) | 11.0 | 18.2 | 7.6 |
+| ib_vco_err100_pct, bypass on | 0.0002 | −0.005 | 0.0005 |
+| largest ib_vco step after fast falls (%) | 0.057 | 0.046 | 0.091 |
+| least Vds − Vdsat (mV) | 181.8 | 67.5 | 251.2 |
+| core time of the run (s) | 5.4 | 9.8 | 10.1 |
+
+The start now takes 8 to 18 ns, because the Vsg loop starts through Rkst after the core. The bias bench was not run at the crossings with the new ib_cp; the pump bench runs the bias block at every temperature (doc/notes/cp.md).
+
 ## Problems met
 
 - With a 2 pF filter capacitor and a 2-fin transmission gate, ib_vco was still 0.82 % low 100 ns after pd fell at tt, because the gate's on-resistance (about 9 kOhm) set a 20 ns tail. We widened the gate and lowered C to 1.2 pF with R raised to keep the pole.
 - A pull-down from the ib_vco port to vss leaked into Rfilter at 125 C and left ib_vco 0.23 % below its bypassed value at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in normal operation.
 - With a 10-fin NMOS in the bypass, charge injection stepped ib_vco by 0.19 % at ff when fast fell. A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
+- The Vsg loop added for ib_cp rang numerically with 5 ns steps and stopped the pump bench's long runs, naming the pd inverter's output. 50 fF on its gain node (ctd) gives it a dominant pole.
 - At the default reltol, currents wandered by about 0.2 %, which is too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5. At that tolerance a PULSE source driving pd through 300 Ohm stopped the run on a too-small timestep, and ss and ff still stopped during the start-up edge. The bench now drives pd and fast through bench inverters and uses trtol = 1.
 
 ## Open points

@@ -82,7 +82,9 @@ Each column is one run of `signoff sim signoff/rungyro.toml cp --corner C` with 
 | power_dn_uw, DN on at icode 8 | 35.7 | 27.1 | 43.9 | 33.2 | 36.1 | 25.6 |
 | core time (s, wall clock of the run) | 19.5 | 19.6 | 14.4 | 17.8 | 13.6 | 15.7 |
 
-RUNS_PENDING
+At ff and 125 °C (`--corner ff --at temp=125`): icp_r_err_pct 5.73, cm_err_mv 28.7, vds_margin_mv 52.4, hold errors 0.98 and 0.98 mV, icode0 drift −10.1 mV (differential) and 6.7 mV (CM), 13.7 s.
+
+At ff, 125 °C and 0.665 V, `signoff sim ... --corner ff --at temp=125 --at vdd=0.665` stops with "SIGNOFF ERROR: bias has no schematic" (also with the two --at in the other order), so that crossing was run by ngspice on the same deck with the header that signoff writes (ff models, .temp 125, vdd 0.665, res_scale and cap_scale 0.85). It gave icp_r_err_pct 6.40, cm_err_mv 25.9, vds_margin_mv 32.4, hold errors 1.25 and 1.25 mV, and then the pre-roll run stopped at 45.03 ns, on the UP edge, with "Timestep too small" at node xbias.pdb. That crossing is therefore still failing (next section).
 
 ## Mismatch: spur and static phase offset
 
@@ -97,7 +99,9 @@ With continuous currents gone, the charge that mismatch leaves is made only duri
 
 ## Time step too small at ff, 125 °C, 0.665 V
 
-The earlier pump's bench stopped at the first UP edge at this crossing. The same stop came with gear integration, with 100 fF more on ib_cp, with the real bias block in place of the bench's stand-in (the node named was then the bias block's pdb), and with icode 15 instead of 8. It went away when the kit's gate-tunnelling model (igcmod) was switched off for the UP sink alone, or with a 1 ps step. The UP sink's source node floated above its gate while the switch was off (leakage at 125 °C), so at every UP edge the sink's Vgs passed through zero, where that model has a kink, and Newton failed. The new rail switches are wider than the devices they switch, so the floating node stays below the gate line.
+The earlier pump's bench stopped at the first UP edge at this crossing. The same stop came with gear integration, with 100 fF more on ib_cp, with the real bias block in place of the bench's stand-in (the node named was then the bias block's pdb), and with icode 15 instead of 8. It went away when the kit's gate-tunnelling model (igcmod) was switched off for the UP sink alone, or with a 1 ps step. The UP sink's source node floated above its gate while the switch was off (leakage at 125 °C), so at every UP edge the sink's Vgs passed through zero, where that model has a kink, and Newton failed. The new rail switches are wider than the devices they switch, so that node stays below the gate line.
+
+That was not enough: the new pump's bench still stops on the UP edge at this crossing (above), again naming pdb. The node named is not where the trouble is (pdb is a static node there), so the next step is to switch igcmod off device by device in a copy of the model card, as was done for the earlier pump. The crossing stays failing until then.
 
 ## Design notes
 
@@ -113,6 +117,7 @@ The earlier pump's bench stopped at the first UP edge at this crossing. The same
 | Bias's new Vsg loop rang and stopped long runs (node named pdb) | loop with no dominant pole | 50 fF on its gain node |
 | Long runs stopped at the hold edge | 5 ns steps across the edge | release tested in a short run with 20 ps steps |
 | Operating point at icode 15 does not converge at ff | not found | icode 15 left out of the bench; listed below |
+| Bench stops on the UP edge at ff, 125 °C, 0.665 V | not found for the new pump (above) | not fixed |
 
 ## Open points
 
@@ -121,3 +126,4 @@ The earlier pump's bench stopped at the first UP edge at this crossing. The same
 - The CM sits up to 25 mV from 0.643 vdd with the control at ±60 mV.
 - After a step from icode 0 the pump current is 30 to 70 % low 1 ns later and within 6 % after 3 ns.
 - The mismatch bench is not built.
+- The bench still stops at ff, 125 °C, 0.665 V.

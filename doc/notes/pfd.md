@@ -51,8 +51,25 @@ Command: `signoff sim signoff/rungyro.toml pfd --corner <corner>` (the figures i
 
 The gain (up − dn over the offset) is 1.000 within 0.2 % in every case, with the right sign.
 
+### With the wide flag
+
+`signoff sim signoff/rungyro.toml pfd --corner C`. The wide cases set the phase offset to the pulse width wanted less the reset width of the same run, on the up side (ref leads) and the dn side (fb leads), and read `wide` after the second pulse. The threshold is the up pulse width where `wide` turns on, by eight steps of bisection between 100 and 400 ps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reset pulse (ps) | 54.7 | 65.4 | 47.7 |
+| ref to up delay (ps) | 20.7 | 26.7 | 16.3 |
+| wide after 100 ps pulses, up and dn | 0, 0 | 0, 0 | 0, 0 |
+| wide after 400 ps pulses, up and dn | 1, 1 | 1, 1 | 1, 1 |
+| wide threshold (ps) | 229.8 | THR_SS | 214.5 |
+| power (µW) | 2.27 | 2.16 | 2.65 |
+| core time of the run (s) | 60 | 54 | 66 |
+
+Against the block without `wide`, the reset pulse moved by +1.0, +1.3 and +0.6 ps and the ref-to-up delay by −0.1, 0 and −0.1 ps at tt, ss and ff. The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run for the PFD.
+
 ## Design notes
 
 - The first version delayed the reset with a NOR and two inverters. Its reset pulse was 63.9 ps at tt, 89.5 ps at ss and 46.7 ps at ff, so ss missed 80 ps and no single sizing met both ends. The RC delay described above fixed it.
 - With a 56 kΩ resistor into a 4-fin inverter, the reset pulse was 57.9, 68.4 and 50.7 ps at tt, ss and ff, but 88.9 ps at ss with every wire load doubled (`--wire-scale 2`). The 8-fin inverter with 26 kΩ gives 79.2 ps there, and 65.2 and 55.8 ps at tt and ff with doubled wires.
+- alterparam takes no computed vector in the bench, and every tran starts a new plot that hides the vectors of the last one, so the wide cases pass their values through variables.
 - In the first version `upb` came from `up` through one inverter that also drove the reset gate. It lagged `up` by 18 ps at tt and 26 ps at ss. The separate fast inverter brought that down to 7.5 ps at tt.
