@@ -61,7 +61,7 @@ The gain (up − dn over the offset) is 1.000 within 0.2 % in every case, with t
 | ref to up delay (ps) | 20.7 | 26.7 | 16.3 |
 | wide after 100 ps pulses, up and dn | 0, 0 | 0, 0 | 0, 0 |
 | wide after 400 ps pulses, up and dn | 1, 1 | 1, 1 | 1, 1 |
-| wide threshold (ps) | 229.8 | THR_SS | 214.5 |
+| wide threshold (ps) | 229.8 | 249.7 | 214.5 |
 | power (µW) | 2.27 | 2.16 | 2.65 |
 | core time of the run (s) | 60 | 54 | 66 |
 
