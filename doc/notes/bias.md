@@ -1,17 +1,28 @@
 # Bias block
 
-The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. Four PMOS copies of the core current feed four diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. Every diode carries 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. The block has 28 transistors (budget 30).
+The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. PMOS copies of the core current feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. The ib_vco, vb_cml and ib_buf diodes carry 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. ib_cp is built differently (below), because the pump's current times res_scale must hold over temperature. The block has 42 transistors.
 
 | Port | Diode | Current at tt | Receiver |
 |---|---|---|---|
 | ib_vco | 4 fins, through the RC filter | 20 uA | VCO tails and V-to-I |
-| ib_cp | 2 fins | 10 uA | charge pump |
+| ib_cp | stacked pair, 18 + 18 fins, over a 35-fin always-on NMOS | 23.4 uA | charge pump |
 | vb_cml | 4 fins | 20 uA | div2 tails |
 | ib_buf | 2 fins | 10 uA | cml2cmos |
 
 ## Core
 
 Nmref (4 fins) is the diode and Nmwide (16 fins, K = 4) carries the same current with Rcore in its source. Rcore = 3.6 kOhm x res_scale sets 20.0 uA at tt with about 72 mV across it. The devices sit in moderate inversion, so the current itself follows temperature (131 uA to 301 uA on the 40-fin mirror over the corners and crossings) while the gm of the output diodes follows 1/R. The bench prints gm x Rcore of the ib_vco diode, which stays between 0.90 and 1.08 at every corner and crossing we ran. That is the property the VCO's band plan relies on.
+
+## ib_cp
+
+Nothing in the PLL senses temperature, and the pump's icode is fixed at calibration, so the loop gain must hold by itself. The VCO holds Kvco/f and R1 follows res_scale, so the pump must hold Icp·R1, which means Icp·res_scale flat over temperature. The core's current is close to PTAT/R (its Rcore voltage goes 55, 71 and 95 mV at −40, 25 and 125 °C at tt), and a PMOS Vsg at a fixed density falls by about 0.7 mV/K, so ib_cp is the sum of the two, each through a resistor that takes res_scale:
+
+- Npcp, one fin on the core's pb line (5 uA at tt);
+- Npcto, a 52-fin copy of a second self-biased loop that puts the Vsg of Npct1 (5 fins) across Rct = 124 kOhm (18.4 uA at tt).
+
+Npct1 runs at 0.37 uA per fin, where the loop current bends less at 125 °C than at lower densities. The weights were fitted to the pump's closed-loop Icp at the three corners and at −40, 25 and 125 °C. Cct (50 fF on the loop's gain node) gives the loop a dominant pole; without it the loop rang and stopped long runs. The loop starts like the core (Rkst, Nksense, Nkick) and pd holds it off.
+
+The ib_cp diode is a stacked pair over an always-on copy of the pump's 16-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches.
 
 ## Start-up and power-down
 
@@ -60,11 +71,30 @@ The same deck was also run at the crossings and with doubled wire load, through 
 | least Vds - Vdsat (mV) | 171 | 117 | 67 |
 | gm x Rcore of the ib_vco diode | 0.97 | 0.97 | |
 
+## Results with ib_cp from PTAT and CTAT currents
+
+`signoff sim signoff/rungyro.toml bias --corner C`. The bench now loads each port as the blocks do: ib_vco with the VCO's Nref_ib (a bench parameter, vco_fins = 5 today, because the VCO is being redesigned), ib_cp with the pump's three binary banks (stacked pairs of 15 fins over 16-fin switches), vb_cml with the div2 tails (108 fins), ib_buf with both cml2cmos tails (96 fins). ib_cp_icode8_r_ua is the current of an icode 8 bank times res_scale; the pump bench gives the figure the loop sees.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ib_vco into 5 fins (uA) | 25.05 | 26.79 | 24.61 |
+| ib_cp at icode 8 times res_scale (uA) | 9.70 | 8.87 | 9.66 |
+| power (mW) | 0.081 | 0.077 | 0.086 |
+| supply current with pd high (uA) | 0.71 | 1.06 | 0.86 |
+| start, pd at 50 % to ib_cp at 90 % (ns) | 11.0 | 18.2 | 7.6 |
+| ib_vco_err100_pct, bypass on | 0.0002 | −0.005 | 0.0005 |
+| largest ib_vco step after fast falls (%) | 0.057 | 0.046 | 0.091 |
+| least Vds − Vdsat (mV) | 181.8 | 67.5 | 251.2 |
+| core time of the run (s) | 5.4 | 9.8 | 10.1 |
+
+The start now takes 8 to 18 ns, because the Vsg loop starts through Rkst after the core. The bias bench was not run at the crossings with the new ib_cp; the pump bench runs the bias block at every temperature (doc/notes/cp.md).
+
 ## Problems met
 
 - With a 2 pF filter capacitor and a 2-fin transmission gate, ib_vco was still 0.82 % low 100 ns after pd fell at tt, because the gate's on-resistance (about 9 kOhm) set a 20 ns tail. We widened the gate and lowered C to 1.2 pF with R raised to keep the pole.
 - A pull-down from the ib_vco port to vss leaked into Rfilter at 125 C and left ib_vco 0.23 % below its bypassed value at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in normal operation.
 - With a 10-fin NMOS in the bypass, charge injection stepped ib_vco by 0.19 % at ff when fast fell. A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
+- The Vsg loop added for ib_cp rang numerically with 5 ns steps and stopped the pump bench's long runs, naming the pd inverter's output. 50 fF on its gain node (ctd) gives it a dominant pole.
 - At the default reltol, currents wandered by about 0.2 %, which is too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5. At that tolerance a PULSE source driving pd through 300 Ohm stopped the run on a too-small timestep, and ss and ff still stopped during the start-up edge. The bench now drives pd and fast through bench inverters and uses trtol = 1.
 
 ## Open points
