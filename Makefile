@@ -7,19 +7,20 @@ SIM := signoff sim $(CONFIG)
 RUNS := build/signoff
 CORNERS := tt ss ff
 CORNER ?= tt
-BLOCK_BENCHES ?= div2 cml2cmos counter
+BLOCK_BENCHES ?= div2 cml2cmos counter bias cp pfd
 PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
 .PHONY: all build parse test signoff check lock-tt loop-full tuning-plot dr4 divider-chain \
-	bias-settle blocks cost clean
+	bias-settle blocks cost logic logic-synth logic-cosim clean
 
 all: build
 
-# What CI needs built from source: the Python compiles, and every leaf and the
-# top level parse and expand in ngspice.
-build: parse
+# What CI needs built from source: the Python compiles, every leaf and the
+# top level parse and expand in ngspice, the logic synthesises and its d_cosim
+# library builds.
+build: parse logic-synth logic-cosim
 	$(PYTHON) -m compileall -q rungyro benches tests
 
 parse:
@@ -82,6 +83,23 @@ bias-settle:
 
 blocks:
 	status=0; for b in $(BLOCK_BENCHES); do $(SIM) $$b --corner $(CORNER) || status=1; done; exit $$status
+
+# Calibration logic: the logic bench (Verilator testbench, Icarus reset test, d_cosim deck)
+LOGIC_RTL := $(shell cat rtl/rungyro_logic.f)
+
+logic:
+	$(PYTHON) benches/logic_bench.py --strict
+
+# Yosys synthesis of the logic; fails on a latch
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL); synth -top rungyro_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$sr t:\$$_SR_*; tee -o build/logic/synth_stat.txt stat"
+
+# d_cosim library of the logic (build/cosim/rungyro_cosim.so) for the model's decks
+logic-cosim:
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- /usr/local/share/ngspice/scripts/vlnggen -sv --top-module rungyro_cosim ../../rtl/rungyro_cosim.v $(addprefix ../../,$(LOGIC_RTL))
+	test -f build/cosim/rungyro_cosim.so
 
 clean:
 	rm -rf build
