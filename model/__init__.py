@@ -1,0 +1,1 @@
+"""Behavioural model of rungyro: block measurements, fit, loop analysis and model runs."""

@@ -1,0 +1,304 @@
+"""Loop gain of rungyro from the fitted block figures: phase margin and closed-loop bandwidth.
+
+    python3 -m model.loop FIT.json
+
+The loop gain is T(s) = (Icp/2 pi) (Zp + Zn) (2 pi Kvco / s) / N, times the
+sampling delay exp(-s Tref/2) and the V-to-I pole where the fit gives one.
+Each side of the filter carries Icp and the control is vcp - vcn.
+"""
+
+import argparse
+import itertools
+import json
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+CONTROL_LIMIT = 0.12
+RATIOS = (16, 18, 20, 22, 24)
+FREF = 250e6
+
+
+class LoopError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if not isinstance(value, (int, float, np.integer, np.floating)) or not math.isfinite(value) or value <= 0:
+        raise LoopError(f"{name} must be a positive number, not {value!r}")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Side:
+    """One side of the loop filter: R1 in series with C1, C2 across, to vss."""
+
+    r1: float
+    c1: float
+    c2: float
+
+    def __post_init__(self):
+        for name in ("r1", "c1", "c2"):
+            _positive(name, getattr(self, name))
+
+    def impedance(self, s):
+        return 1.0 / (s * self.c2 + 1.0 / (self.r1 + 1.0 / (s * self.c1)))
+
+
+@dataclass(frozen=True)
+class Filter:
+    """Both sides of the filter at one point of the R and C spread."""
+
+    plus: Side
+    minus: Side
+    label: str = ""
+
+    def impedance(self, s):
+        return self.plus.impedance(s) + self.minus.impedance(s)
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    band: int
+    ratio: int
+    control: float
+    kvco: float
+    icp: float
+    label: str = ""
+
+    def __post_init__(self):
+        _positive("kvco", self.kvco)
+        _positive("icp", self.icp)
+        if not isinstance(self.ratio, (int, np.integer)) or self.ratio <= 0:
+            raise LoopError(f"ratio must be a positive integer, not {self.ratio!r}")
+
+
+def open_loop(f, point, loop_filter, tref=1 / FREF, pole_hz=None):
+    """T(j 2 pi f) for an array of frequencies (Hz)."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    gain = point.icp / (2 * math.pi) * loop_filter.impedance(s) * 2 * math.pi * point.kvco / s / point.ratio
+    gain = gain * np.exp(-s * tref / 2)
+    if pole_hz is not None:
+        gain = gain / (1 + s / (2 * math.pi * _positive("pole_hz", pole_hz)))
+    return gain
+
+
+def _phase_deg(f, point, loop_filter, tref, pole_hz):
+    """Phase of T in degrees, unwrapped by parts: the filter, two integrators, delay and pole."""
+    s = 2j * math.pi * f
+    phase = math.degrees(np.angle(loop_filter.impedance(s))) - 90.0 - math.degrees(math.pi * f * tref)
+    if pole_hz is not None:
+        phase -= math.degrees(math.atan(f / pole_hz))
+    return phase
+
+
+def crossover(point, loop_filter, tref=1 / FREF, pole_hz=None, low=1e3, high=1e11):
+    """Frequency where |T| = 1; |T| falls monotonically with f for this loop."""
+    def excess(f):
+        return math.log(abs(open_loop(f, point, loop_filter, tref, pole_hz)))
+
+    if not excess(low) > 0 > excess(high):
+        raise LoopError(f"|T| does not cross 1 between {low:g} and {high:g} Hz")
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        if excess(mid) > 0:
+            low = mid
+        else:
+            high = mid
+        if high / low < 1 + 1e-10:
+            break
+    return math.sqrt(low * high)
+
+
+def phase_margin(point, loop_filter, tref=1 / FREF, pole_hz=None):
+    """(phase margin in degrees, crossover in Hz)."""
+    fc = crossover(point, loop_filter, tref, pole_hz)
+    return 180.0 + _phase_deg(fc, point, loop_filter, tref, pole_hz), fc
+
+
+def bandwidth(point, loop_filter, tref=1 / FREF, pole_hz=None):
+    """Closed-loop -3 dB frequency of T / (1 + T), above any peaking."""
+    fc = crossover(point, loop_filter, tref, pole_hz)
+    grid = np.logspace(math.log10(fc / 100), math.log10(fc * 1e3), 2001)
+    t = open_loop(grid, point, loop_filter, tref, pole_hz)
+    below = np.nonzero(np.abs(t / (1 + t)) < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise LoopError("no -3 dB point of the closed loop near the crossover")
+    low, high = grid[below[0] - 1], grid[below[0]]
+
+    def gain(f):
+        value = open_loop(f, point, loop_filter, tref, pole_hz)
+        return abs(value / (1 + value))
+
+    for _ in range(100):
+        mid = math.sqrt(low * high)
+        if gain(mid) >= 1 / math.sqrt(2):
+            low = mid
+        else:
+            high = mid
+    return math.sqrt(low * high)
+
+
+def lock_control(band_fit, target, limit=CONTROL_LIMIT):
+    """Control where the fitted f(v) = fc + kv v + kc v^2 meets target, or None outside +-limit."""
+    fc, kv, kc = (float(band_fit[k]) for k in ("fc", "kv", "kc"))
+    for value in (fc, kv, kc, target):
+        if not math.isfinite(value):
+            raise LoopError(f"band {band_fit.get('band')}: fitted f(v) is not finite")
+    if abs(kc) * limit < 1e-9 * abs(kv):
+        roots = [(target - fc) / kv] if kv else []
+    else:
+        disc = kv * kv - 4 * kc * (fc - target)
+        if disc < 0:
+            return None
+        roots = [(-kv + sign * math.sqrt(disc)) / (2 * kc) for sign in (1, -1)]
+    inside = [v for v in roots if abs(v) <= limit]
+    return min(inside, key=abs) if inside else None
+
+
+def lock_points(bands, icp_table, icp_unit, icp_slope=0.0, ratios=RATIOS, fref=FREF, limit=CONTROL_LIMIT):
+    """Every band and ratio where the band's fitted range reaches N x fref.
+
+    `bands` is a list of dicts with band, fc, kv, kc (Hz, Hz/V, Hz/V^2).
+    Returns (points, unreachable ratios). Kvco is the slope of f(v) at the
+    lock control and Icp is icode x unit x (1 + slope v) there.
+    """
+    _positive("icp_unit", icp_unit)
+    points, unreachable = [], []
+    for ratio in ratios:
+        target = ratio * fref
+        found = False
+        for fit in bands:
+            control = lock_control(fit, target, limit)
+            if control is None:
+                continue
+            band = int(fit["band"])
+            kvco = float(fit["kv"]) + 2 * float(fit["kc"]) * control
+            if kvco <= 0:
+                raise LoopError(f"band {band}: f falls with the control at {control:+.3f} V")
+            icode = icp_table[band]
+            if not 1 <= icode <= 15:
+                raise LoopError(f"band {band}: icode {icode} is outside 1 to 15")
+            icp = icode * icp_unit * (1 + icp_slope * control)
+            points.append(LockPoint(band, ratio, control, kvco, icp, f"band {band}, N = {ratio}"))
+            found = True
+        if not found:
+            unreachable.append(ratio)
+    return points, unreachable
+
+
+def analyse(points, filters, tref=1 / FREF, pole_hz=None):
+    """Margin and bandwidth of every lock point with every filter; the worst cases.
+
+    Returns a dict with pm_deg, bw_min_mhz and bw_max_mhz, the case of each
+    (its label), and the rows of every case.
+    """
+    if not points:
+        raise LoopError("no lock point to analyse")
+    if not filters:
+        raise LoopError("no filter to analyse")
+    rows = []
+    for point, loop_filter in itertools.product(points, filters):
+        pm, fc = phase_margin(point, loop_filter, tref, pole_hz)
+        bw = bandwidth(point, loop_filter, tref, pole_hz)
+        rows.append({"case": f"{point.label}, {loop_filter.label}".strip(", "), "band": point.band,
+                     "ratio": point.ratio, "control": point.control, "kvco": point.kvco, "icp": point.icp,
+                     "pm_deg": pm, "fc_mhz": fc / 1e6, "bw_mhz": bw / 1e6})
+    least_pm = min(rows, key=lambda r: r["pm_deg"])
+    least_bw = min(rows, key=lambda r: r["bw_mhz"])
+    most_bw = max(rows, key=lambda r: r["bw_mhz"])
+    return {"pm_deg": least_pm["pm_deg"], "pm_case": least_pm["case"],
+            "bw_min_mhz": least_bw["bw_mhz"], "bw_min_case": least_bw["case"],
+            "bw_max_mhz": most_bw["bw_mhz"], "bw_max_case": most_bw["case"], "rows": rows}
+
+
+def filters_from(fit):
+    """Filter cases from the fit's 'filters' list of {label, plus: {r1, c1, c2}, minus: {...}}."""
+    try:
+        return [Filter(Side(**case["plus"]), Side(**case["minus"]), case["label"]) for case in fit["filters"]]
+    except (KeyError, TypeError) as exc:
+        raise LoopError(f"garbled filter cases: {exc}") from exc
+
+
+def corner_analysis(fit, ratios=RATIOS):
+    """Rows 2 at the corner from one fit dict (see model/fit.py)."""
+    try:
+        bands, table = fit["bands"], fit["icp_table"]
+        unit, slope = fit["icp_unit"], fit.get("icp_slope", 0.0)
+    except (KeyError, TypeError) as exc:
+        raise LoopError(f"the fit lacks {exc}") from exc
+    points, unreachable = lock_points(bands, table, unit, slope, ratios)
+    result = analyse(points, filters_from(fit), pole_hz=fit.get("pole_hz"))
+    result["unreachable"] = unreachable
+    return result
+
+
+def chosen_bands(bands, target, limit=CONTROL_LIMIT):
+    """The bands calibration can settle on for a target: those whose range reaches it."""
+    return [fit for fit in bands if lock_control(fit, target, limit) is not None]
+
+
+def cross_temperature(cal, run, ratios=RATIOS):
+    """Codes chosen at the calibration end, loop analysed at the running end.
+
+    `cal` and `run` are fits of the same corner at the two temperatures.
+    Each band the calibration can choose keeps its trim from `cal`; its
+    f(v) at `run` is shifted by the fitted change per trim code. Returns
+    the analysis, with 'lost' listing the cases that leave the control
+    range or stop the tank at the running end.
+    """
+    try:
+        run_by_band = {int(b["band"]): b for b in run["bands"]}
+        table, unit, slope = run["icp_table"], run["icp_unit"], run.get("icp_slope", 0.0)
+    except (KeyError, TypeError) as exc:
+        raise LoopError(f"the fit lacks {exc}") from exc
+    points, lost = [], []
+    for ratio in ratios:
+        target = ratio * FREF
+        for fit in chosen_bands(cal["bands"], target):
+            band = int(fit["band"])
+            there = run_by_band.get(band)
+            if there is None:
+                lost.append(f"band {band}, N = {ratio}: not measured at the running end")
+                continue
+            if int(fit["q"]) <= int(there["q_stop"]):
+                lost.append(f"band {band}, N = {ratio}: trim {fit['q']} at or below q_stop {there['q_stop']}")
+                continue
+            moved = dict(there, fc=float(there["fc"]) + float(there["fq"]) * (int(fit["q"]) - int(there["q"])))
+            found, _ = lock_points([moved], table, unit, slope, (ratio,))
+            if not found:
+                lost.append(f"band {band}, N = {ratio}: outside the control range")
+                continue
+            points.extend(found)
+    result = analyse(points, filters_from(run), pole_hz=run.get("pole_hz")) if points else {}
+    result["lost"] = lost
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase margin and bandwidth from a fit")
+    parser.add_argument("fit", help="JSON written by model/fit.py")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.fit) as handle:
+            fit = json.load(handle)
+        result = corner_analysis(fit)
+    except (OSError, ValueError) as exc:
+        print(f"loop.py: {exc}", file=sys.stderr)
+        return 1
+    for row in result["rows"]:
+        print(f"# {row['case']}: pm {row['pm_deg']:.1f} deg, bw {row['bw_mhz']:.2f} MHz, "
+              f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, Icp {row['icp'] * 1e6:.2f} uA")
+    for name in ("pm_deg", "bw_min_mhz", "bw_max_mhz"):
+        print(f"{name} = {result[name]:.4g}")
+    if result["unreachable"]:
+        print(f"# no band reaches N = {', '.join(map(str, result['unreachable']))}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
