@@ -1,0 +1,108 @@
+* rungyro behavioural model: the top level of the PLL, pin for pin
+* Include a parameter file written by model/fit.py for the corner first; it
+* defines the .param values below and the oscillator card vco_fit. The
+* oscillator needs build/model/vco.osdi loaded (pre_osdi or .spiceinit).
+* The logic thresholds of the pins are taken against ground, so vss must be 0.
+
+.subckt rungyro vdd vss ref clk_out pd fast en hold
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3
+
+* pins to logic levels
+.model pin_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
+apins [ref pd en m0 m1 m2] [ref_d pd_d en_d m0_d m1_d m2_d] pin_in
+apull one pull_up
+.model pull_up d_pullup(load=0)
+
+* Every delay that no bench times is 0.1 ps, so that XSPICE's 1 ns default
+* never enters. The timed ones are the parameters.
+.model gate_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
+.model gate_and d_and(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
+.model gate_nor d_nor(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
+.model gate_nand d_nand(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
+.model flop d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 ic=0
++ rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
+
+* oscillator, enabled by en while pd is low
+ainv_pd pd_d pd_b gate_inv
+aen_vco [en_d pd_b] en_vco_d gate_and
+.model en_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
+aen_out [en_vco_d] [en_vco] en_drive
+nvco vdd vss en_vco vco_p vco_n vcp vcn band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 ib_vco vco_fit
+
+* Divider input: the tank must swing past vco_threshold either way to move
+* the latch, so a decayed tank stops the count as the transistor divider does.
+bsense_p vco_hi_a 0 v=v(vco_p)-v(vco_n)
+bsense_n vco_lo_a 0 v=v(vco_n)-v(vco_p)
+.model vco_sense adc_bridge(in_low={vco_threshold} in_high={vco_threshold} rise_delay=1e-13 fall_delay=1e-13)
+asense [vco_hi_a vco_lo_a] [vco_hi vco_lo] vco_sense
+alatch vco_hi vco_lo one null null vco_d vco_db sense_latch
+.model sense_latch d_srlatch(sr_delay=1e-13 enable_delay=1e-13 set_delay=1e-13 reset_delay=1e-13
++ ic=0 sr_load=0 enable_load=0 set_load=0 reset_load=0 rise_delay=1e-13 fall_delay=1e-13)
+
+* divide-by-2, VCO crossing to the counter clock
+adiv div_b vco_d null null div_clk div_b div2_flop
+.model div2_flop d_dff(clk_delay={div2_delay} set_delay=1e-13 reset_delay=1e-13 ic=0
++ rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
+
+* counter: a 2/3 prescaler and two ripple bits, as in the transistor counter
+anor_a [pa swallow] pa_next gate_nor
+aflop_a pa_next div_clk null null pa pa_b flop
+aflop_b pa_b div_clk null null pb pb_b flop
+anor_sw [mode_b pb] swallow gate_nor
+aflop_c0 c0_b pa null null c0 c0_b flop
+aflop_c1 c1_b c0 null null c1 c1_b flop
+aand_m1 [m1_d c1] mode_1 gate_and
+aand_m0 [m0_d c0 c1_b] mode_0 gate_and
+anor_mode [m2_d mode_1 mode_0] mode_b gate_nor
+anand_out [c1 c0] held_next gate_nand
+aflop_out held_next div_clk null null held fb_d out_flop
+.model out_flop d_dff(clk_delay={counter_delay} set_delay=1e-13 reset_delay=1e-13 ic=1
++ rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
+
+* tri-state PFD with its reset pulse
+aflop_up one ref_d null reset up_d up_b pfd_flop
+aflop_dn one fb_d null reset dn_d dn_b pfd_flop
+aand_reset [up_d dn_d] reset reset_gate
+.model pfd_flop d_dff(clk_delay={pfd_delay} set_delay=1e-13 reset_delay=1e-13 ic=0
++ rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
+.model reset_gate d_and(rise_delay={pfd_reset-2e-13} fall_delay=1e-13 input_load=0)
+
+* pump: Icp = icode x unit, off in hold and power-down
+aup_delay up_d up_pump pump_gate
+adn_delay dn_d dn_pump pump_gate
+.model pump_gate d_buffer(rise_delay={pump_delay} fall_delay={pump_delay} input_load=0)
+.model pump_drive dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise={pump_edge} t_fall={pump_edge})
+apump [up_pump dn_pump] [up_a dn_a] pump_drive
+bcode icp_ua 0 v={1e6*icp_unit}*(u(v(icode0,vss)-{0.5*vdd})+2*u(v(icode1,vss)-{0.5*vdd})
++ +4*u(v(icode2,vss)-{0.5*vdd})+8*u(v(icode3,vss)-{0.5*vdd}))
++ *(1+{icp_slope}*v(vcp,vcn))*(1-u(v(hold,vss)-{0.5*vdd}))*(1-u(v(pd,vss)-{0.5*vdd}))
+bpush vss vcp i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
+bpull vcn vss i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
+
+* hold short and common mode of the pump outputs
+bhold vcp vcn i=u(v(hold,vss)-{0.5*vdd})*v(vcp,vcn)/{hold_ohms}
+bcm_p vss vcp i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
+bcm_n vss vcn i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
+
+* the real loop filter
+xfilter vcp vcn vss filter
+
+* output buffer
+abuf vco_d clk_d buffer_gate
+.model buffer_gate d_buffer(rise_delay={buffer_delay} fall_delay={buffer_delay} input_load=0)
+.model out_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
+aclk [clk_d] [clk_out] out_drive
+
+* monitors with the transistor top level's names (fb, up, dn)
+.model monitor dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=1p t_fall=1p)
+amonitor [fb_d up_d dn_d] [fb up dn] monitor
+
+* wires between blocks
+cw_vcp vcp vss {1f*wire_scale}
+cw_vcn vcn vss {1f*wire_scale}
+cw_vco_p vco_p vss {2f*wire_scale}
+cw_vco_n vco_n vss {2f*wire_scale}
+cw_clk_out clk_out vss {2f*wire_scale}
+.ends rungyro
