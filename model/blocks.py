@@ -1,0 +1,377 @@
+"""Block measurements at one corner, for the behavioural model.
+
+Each function writes a short deck that includes the corner header and the
+cells it was given, runs it, and measures its waveforms in Python.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from rungyro import measure
+
+from .corner import CornerError
+
+PUMP_CM_SHARE = 0.643
+FILTER_SPREAD = ((0.85, 0.85), (0.85, 1.15), (1.15, 0.85), (1.15, 1.15))
+EDGE = 20e-12
+
+
+def bias_state(corner, instance):
+    """Node voltages of the bias block at its operating point, named under `instance`."""
+    text = f"""* bias operating point
+{corner.includes()}
+vsup vdd 0 {corner.vdd:g}
+vpd pd 0 0
+vfast fast 0 0
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+.control
+op
+print all
+.endc
+.end
+"""
+    log = corner.run("bias_op", text, 0, "bias")
+    state = {}
+    for match in re.finditer(r"^(xbias\.\w+|ib_vco|ib_cp|vb_cml|ib_buf)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE):
+        name = match.group(1)
+        if name.startswith("xbias."):
+            name = instance + name[len("xbias"):]
+        state[name] = float(match.group(2))
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        if port not in state:
+            raise CornerError(f"the bias operating point gave no {port}")
+    return state
+
+
+def ic_lines(state):
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+
+
+def unique_time(wave):
+    """Drop repeated time points (XSPICE and breakpoints can write two)."""
+    t = wave["time"]
+    keep = np.concatenate([np.diff(t) > 0, [True]])
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def read_wave(path):
+    return unique_time(measure.read_wrdata(path))
+
+
+# loop filter
+
+def side_values(y_low, y_high, f_low, f_high):
+    """R1, C1 and C2 of one filter side from its admittance at a low and a high frequency.
+
+    Well above the zero the side is 1/R1 in parallel with C2; well below
+    it, C1 + C2.
+    """
+    for y in (y_low, y_high):
+        if not np.isfinite(y) or y == 0:
+            raise measure.MeasureError(f"filter admittance {y!r} is not usable")
+    c_total = y_low.imag / (2 * math.pi * f_low)
+    c2 = y_high.imag / (2 * math.pi * f_high)
+    r1 = 1 / y_high.real if y_high.real > 0 else float("nan")
+    c1 = c_total - c2
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasureError(f"filter side does not read as R1, C1, C2 (R1 {r1:g}, C1 {c1:g}, C2 {c2:g})")
+    return {"r1": r1, "c1": c1, "c2": c2}
+
+
+def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
+    """R1, C1, C2 of each side of the real filter at every point of the R and C spread.
+
+    The two sides meet only at vss, so one source on each reads each side's
+    own admittance.
+    """
+    runs = []
+    for res, cap in spread:
+        runs.append(f"alterparam res_scale={res:g}\nalterparam cap_scale={cap:g}\nreset\n")
+        for f in (f_low, f_high):
+            runs.append(f"ac lin 1 {f:g} {f:g}\nlet yp = -i(vdrive_p)\nlet yn = -i(vdrive_n)\n"
+                        "print real(yp) imag(yp) real(yn) imag(yn)\n")
+    text = f"""* loop filter admittance of each side
+{corner.includes()}
+vdrive_p outp 0 dc 0.45 ac 1
+vdrive_n outn 0 dc 0.45 ac 1
+xfilter outp outn 0 filter
+.control
+set numdgt=12
+{''.join(runs)}.endc
+.end
+"""
+    log = corner.run("filter", text, 0, "filter")
+    numbers = re.findall(r"^(real|imag)\((y[pn])\)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE)
+    if len(numbers) != 8 * len(spread):
+        raise CornerError(f"the filter run printed {len(numbers)} values, not {8 * len(spread)}")
+    values = [complex(float(numbers[k][2]), float(numbers[k + 1][2])) for k in range(0, len(numbers), 2)]
+    cases = []
+    for k, (res, cap) in enumerate(spread):
+        yp_low, yn_low, yp_high, yn_high = values[4 * k:4 * k + 4]
+        cases.append({"label": f"R x{res:g}, C x{cap:g}", "res_scale": res, "cap_scale": cap,
+                      "plus": side_values(yp_low, yp_high, f_low, f_high),
+                      "minus": side_values(yn_low, yn_high, f_low, f_high)})
+    return cases
+
+
+# phase detector
+
+def pfd(corner, step=1e-12):
+    """ref-to-up delay and reset pulse (overlap of up and dn) at zero offset, in s.
+
+    The reference and fb are 250 MHz pulses behind 300 ohm, and each output
+    drives a pump switch gate, as in the PFD bench; the third edge is read.
+    """
+    vdd = corner.vdd
+    text = f"""* pfd delays at zero offset
+{corner.includes()}
+vsup vdd 0 pwl(0 0 100p {vdd:g})
+vref ref_src 0 pulse(0 {vdd:g} 1n {EDGE:g} {EDGE:g} {2e-9 - EDGE:g} 4n)
+rref ref_src ref 300
+vfb fb_src 0 pulse(0 {vdd:g} 1n {EDGE:g} {EDGE:g} {2e-9 - EDGE:g} 4n)
+rfb fb_src fb 300
+cw_ref ref 0 {{1f*wire_scale}}
+cw_fb fb 0 {{1f*wire_scale}}
+xpfd vdd 0 ref fb up upb dn dnb pfd
+cup up 0 1f
+cupb upb 0 1f
+cdn dn 0 1f
+cdnb dnb 0 1f
+cw_up up 0 {{1f*wire_scale}}
+cw_upb upb 0 {{1f*wire_scale}}
+cw_dn dn 0 {{1f*wire_scale}}
+cw_dnb dnb 0 {{1f*wire_scale}}
+.options acct method=trap
+.control
+tran {step:g} 10n 0 {step:g} uic
+set wr_singlescale
+set wr_vecnames
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
+.endc
+.end
+"""
+    corner.run("pfd", text, 28, "pfd")
+    wave = read_wave(corner.folder / "pfd" / "pfd.txt")
+    return pfd_figures(wave, vdd / 2, after=8.5e-9)
+
+
+def pfd_figures(wave, level, after):
+    """Delay from ref to up and the up-dn overlap of the first edges after `after`."""
+    t = wave["time"]
+
+    def first(name, direction, start):
+        edges = measure.crossings(t, wave[name], level, direction)
+        edges = edges[edges > start]
+        if edges.size == 0:
+            raise measure.MeasureError(f"no {direction} edge of {name} after {start * 1e9:.2f} ns")
+        return float(edges[0])
+
+    ref = first("v(ref)", "rise", after)
+    up_rise, dn_rise = first("v(up)", "rise", after), first("v(dn)", "rise", after)
+    up_fall, dn_fall = first("v(up)", "fall", up_rise), first("v(dn)", "fall", dn_rise)
+    overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if overlap <= 0:
+        raise measure.MeasureError("up and dn do not overlap at zero offset")
+    return {"pfd_delay": up_rise - ref, "pfd_reset": overlap}
+
+
+# charge pump
+
+def pump(corner, icode=8, bias=None):
+    """Icp per code (A), its relative slope against vcp - vcn (1/V) and the pump delay (s).
+
+    UP is held on for 20 ns with the outputs forced at the common mode and
+    0.06 V either side; Icp is the mean of the push into outp and the pull
+    from outn, as in the pump bench.
+    """
+    vdd = corner.vdd
+    cm = PUMP_CM_SHARE * vdd
+    bias = bias if bias is not None else bias_state(corner, "xbias")
+    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
+    controls = (-0.12, 0.0, 0.12)
+    runs = "".join(
+        f"alter vfp dc = {cm + v / 2:.5f}\nalter vfn dc = {cm - v / 2:.5f}\n"
+        f"tran 1p 14n 0 20p uic\nwrdata pump{k}.txt v(up) i(vmp) i(vmn)\n"
+        for k, v in enumerate(controls))
+    text = f"""* pump current at three control points
+{corner.includes()}
+vsup vdd 0 {vdd:g}
+vpd pd 0 0
+vfast fast 0 0
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+{ic_lines(bias)}
+cw_ib_cp ib_cp 0 {{1f*wire_scale}}
+.subckt pump_inv a y vdd
+Nip y a vdd vdd pmos_lvt nfin=4
+Nin y a 0 0 nmos_lvt nfin=2
+cw y 0 {{0.15f*wire_scale}}
+.ends pump_inv
+vupin upin 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4g} {vdd:g})
+vdnin dnin 0 0
+xiu1 upin upb vdd pump_inv
+xiu2 upb up vdd pump_inv
+xid1 dnin dnb vdd pump_inv
+xid2 dnb dn vdd pump_inv
+cw_up up 0 {{1f*wire_scale}}
+cw_upb upb 0 {{1f*wire_scale}}
+cw_dn dn 0 {{1f*wire_scale}}
+cw_dnb dnb 0 {{1f*wire_scale}}
+{bits}
+vhold hold 0 0
+xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
+cw_outp outp 0 {{1f*wire_scale}}
+cw_outn outn 0 {{1f*wire_scale}}
+vmp outp filp 0
+vmn outn filn 0
+xf filp filn 0 filter
+rfp filp fop 1
+rfn filn fon 1
+vfp fop 0 {cm:.5f}
+vfn fon 0 {cm:.5f}
+.options acct method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
+.end
+"""
+    corner.run("pump", text, 45 + 28 + 8, "pump")
+    icp = []
+    delays = []
+    for k in range(len(controls)):
+        wave = read_wave(corner.folder / "pump" / f"pump{k}.txt")
+        figures = pump_step(wave, vdd / 2, on=1e-9, settle=(5e-9, 14e-9), before=(0.5e-9, 1e-9))
+        icp.append(figures["icp"])
+        delays.append(figures["delay"])
+    slope = np.polyfit(controls, icp, 1)[0] / icp[1]
+    return {"icp_unit": icp[1] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
+            "icp_points": dict(zip(controls, icp))}
+
+
+def pump_step(wave, level, on, settle, before):
+    """Pump current step of one UP pulse, and its delay from the up gate.
+
+    The current is read through the two ammeters (vmp into outp, vmn into
+    outn), as the mean of push and pull over `settle` less that over
+    `before`. The delay runs from up crossing `level` to the push current
+    reaching half its step.
+    """
+    t = wave["time"]
+
+    def mean(name, span):
+        sel = (t >= span[0]) & (t <= span[1])
+        if not np.any(sel):
+            raise measure.MeasureError(f"no samples of {name} in {span}")
+        return float(np.mean(wave[name][sel]))
+
+    push = mean("i(vmp)", settle) - mean("i(vmp)", before)
+    pull = mean("i(vmn)", before) - mean("i(vmn)", settle)
+    if push <= 0 or pull <= 0:
+        raise measure.MeasureError(f"UP moved no charge the right way (push {push:g}, pull {pull:g} A)")
+    up = measure.crossings(t, wave["v(up)"], level, "rise")
+    up = up[up > on - 0.5e-9]
+    if up.size == 0:
+        raise measure.MeasureError("up never rose")
+    half = mean("i(vmp)", before) + 0.5 * push
+    rise = measure.crossings(t, wave["i(vmp)"], half, "rise")
+    rise = rise[rise > up[0] - 0.1e-9]
+    if rise.size == 0:
+        raise measure.MeasureError("the push current never reached half its step")
+    return {"icp": 0.5 * (push + pull), "delay": float(rise[0] - up[0])}
+
+
+# divide-by-2, counter and output buffer
+
+def divider_chain(corner, f_vco, amplitude, common_mode, ratio_m=10, bias=None, step=2e-12):
+    """Delays of the divide-by-2 (with its converter), the counter and the output buffer (s).
+
+    A sine at the VCO's frequency, amplitude (V, differential peak) and
+    common mode drives the real divide-by-2, its cml2cmos, the counter and
+    the output buffer into 10 fF, each biased by the real bias block.
+    """
+    vdd = corner.vdd
+    bias = bias if bias is not None else bias_state(corner, "xbias")
+    bits = "\n".join(f"vm{k} m{k} 0 {vdd if (ratio_m >> k) & 1 else 0:g}" for k in range(4))
+    period_fb = 2 * ratio_m / f_vco
+    stop = 2e-9 + 3.2 * period_fb
+    text = f"""* divide-by-2, counter and buffer delays
+{corner.includes()}
+vsup vdd 0 pwl(0 0 100p {vdd:g})
+vbias_supply vdd_bias 0 {vdd:g}
+vpd pd 0 0
+vfast fast 0 0
+xbias vdd_bias 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+{ic_lines(bias)}
+vclkp srcp 0 sin({common_mode:.4f} {amplitude / 2:.5f} {f_vco:.6g} 0 0)
+vclkn srcn 0 sin({common_mode:.4f} {-amplitude / 2:.5f} {f_vco:.6g} 0 0)
+rsrcp srcp inp 75
+rsrcn srcn inn 75
+cw_inp inp 0 {{2f*wire_scale}}
+cw_inn inn 0 {{2f*wire_scale}}
+xdiv vdd 0 inp inn div_p div_n vb_cml div2
+cw_div_p div_p 0 {{1f*wire_scale}}
+cw_div_n div_n 0 {{1f*wire_scale}}
+xconv vdd 0 div_p div_n div_clk ib_buf cml2cmos
+cw_div_clk div_clk 0 {{1f*wire_scale}}
+{bits}
+xcount vdd 0 div_clk m0 m1 m2 m3 fb counter
+cw_fb fb 0 {{1f*wire_scale}}
+cfb fb 0 1f
+xbuf vdd 0 inp inn clk_out ib_buf cml2cmos
+cw_clk_out clk_out 0 {{2f*wire_scale}}
+cload clk_out 0 10f
+.ic v(div_p)={vdd:g} v(div_n)={vdd - 0.1:g}
+.options acct method=trap
+.control
+tran {step:g} {stop:.4g} 0 {step:g} uic
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(srcp) v(srcn) v(div_clk) v(fb) v(clk_out)
+rusage all
+.endc
+.end
+"""
+    corner.run("chain", text, 17 + 12 + 69 + 12 + 28, "dividers")
+    wave = read_wave(corner.folder / "chain" / "chain.txt")
+    return chain_figures(wave, vdd / 2, 2 * ratio_m, settle=stop - 2.2 * period_fb)
+
+
+def chain_figures(wave, level, ratio, settle):
+    """Delays from the source's rising zero crossing to div_clk, fb and clk_out (s).
+
+    Each delay is from an output edge after `settle` back to the latest
+    source crossing before it. The fb period must hold `ratio` source periods.
+    """
+    t = wave["time"]
+    source = measure.differential_crossings(t, wave["v(srcp)"], wave["v(srcn)"], "rise")
+    if source.size < 4:
+        raise measure.MeasureError("the source made fewer than four cycles")
+    period = float(np.median(np.diff(source)))
+
+    def delay(name):
+        edges = measure.crossings(t, wave[name], level, "rise")
+        edges = edges[edges > settle]
+        if edges.size == 0:
+            raise measure.MeasureError(f"{name} has no rising edge after {settle * 1e9:.2f} ns")
+        before = source[source < edges[0]]
+        if before.size == 0:
+            raise measure.MeasureError(f"no source edge before {name}")
+        return float(edges[0] - before[-1]), edges
+
+    div_delay, _ = delay("v(div_clk)")
+    fb_delay, fb = delay("v(fb)")
+    buffer_delay, _ = delay("v(clk_out)")
+    if fb.size < 2:
+        raise measure.MeasureError("fewer than two fb edges after the settling time")
+    counted = (fb[1] - fb[0]) / period
+    if abs(counted - ratio) > 0.05:
+        raise measure.MeasureError(f"fb period holds {counted:.2f} source periods, not {ratio}")
+    # the counter's own delay runs from the div_clk edge that fb follows
+    div_edges = measure.crossings(t, wave["v(div_clk)"], level, "rise")
+    clk_before = div_edges[div_edges < fb[0]]
+    if clk_before.size == 0:
+        raise measure.MeasureError("no div_clk edge before fb")
+    return {"div2_delay": div_delay, "counter_delay": float(fb[0] - clk_before[-1]),
+            "buffer_delay": buffer_delay, "chain_delay": fb_delay, "ratio": counted}

@@ -1,0 +1,167 @@
+"""Fit of the behavioural model to the block measurements of one corner.
+
+The fit is a plain dict (saved as JSON beside each run): the bands as
+measured, the oscillator card of all 16 bands, the pump, the delays and the
+filter cases. params_text() writes it as the SPICE parameter file that
+model/rungyro.sp expects.
+"""
+
+import math
+
+import numpy as np
+
+PLAN_STEP = 1.064
+KVCO_PER_F = 0.58
+CONTROL = 0.12
+BANDS = range(16)
+DEAD = 31
+VCO_THRESHOLD = 2e-3
+
+
+class FitError(ValueError):
+    pass
+
+
+def _finite(name, value):
+    if value is None or not math.isfinite(float(value)):
+        raise FitError(f"{name} is not a finite number: {value!r}")
+    return float(value)
+
+
+def band_fit(result, control=CONTROL):
+    """Oscillator figures of one measured band, in Hz, V and 1/s.
+
+    `result` comes from the VCO adapter: f (GHz) and amp (mVpp) at the
+    control points -control, 0 and +control at the calibrated trim q,
+    f_q31 and amp_q31, growth (1/s), q_stop and the tank common mode.
+    """
+    if "error" in result:
+        raise FitError(f"band {result.get('band')} failed: {result['error']}")
+    try:
+        f_low, f_mid, f_high = (_finite("f", result["f"][v]) * 1e9 for v in (-control, 0.0, control))
+        q, q_stop = int(result["q"]), int(result["q_stop"])
+        f_q31 = _finite("f_q31", result["f_q31"]) * 1e9
+        amp_cal = _finite("amp", min(result["amp"].values())) / 2e3
+        amp_mid = _finite("amp", result["amp"][0.0]) / 2e3
+        amp_q31 = _finite("amp_q31", result["amp_q31"]) / 2e3
+        growth = _finite("growth", result["growth"])
+        start = _finite("start_s", result["start_s"])
+        cm = _finite("cm", result["cm"])
+    except KeyError as exc:
+        raise FitError(f"band {result.get('band')}: the measurement lacks {exc}") from exc
+    if not (0 < f_low < f_mid < f_high):
+        raise FitError(f"band {result['band']}: f does not rise with the control ({f_low:g}, {f_mid:g}, {f_high:g})")
+    if growth <= 0 or amp_q31 <= 0 or amp_mid <= 0:
+        raise FitError(f"band {result['band']}: no growth or no swing at q = 31")
+    return {
+        "band": int(result["band"]), "status": "measured",
+        "fc": f_mid, "kv": (f_high - f_low) / (2 * control),
+        "kc": (f_high + f_low - 2 * f_mid) / (2 * control * control),
+        "fq": (f_q31 - f_mid) / (31 - q) if q < 31 else 0.0,
+        "q": q, "q_stop": q_stop, "zero": float(result.get("zero", q_stop + 0.5)),
+        "growth": growth, "start_s": start,
+        "ac": amp_mid, "am": amp_q31, "amp_min": amp_cal, "cm": cm, "f_q31": f_q31,
+    }
+
+
+def fill_bands(measured, failed=()):
+    """Oscillator parameters of all 16 bands.
+
+    Measured bands are used as fitted. A band that was run and failed gets
+    q_stop = 31, so it never starts in the model. A band that was not run is
+    extrapolated from the nearest measured band with the measured mean step
+    between bands (the plan's step when only one band was measured).
+    """
+    if not measured:
+        raise FitError("no band was measured")
+    by_band = {b["band"]: b for b in measured}
+    known = sorted(by_band)
+    if len(known) > 1:
+        step = (by_band[known[-1]]["fc"] / by_band[known[0]]["fc"]) ** (1 / (known[-1] - known[0]))
+    else:
+        step = PLAN_STEP
+    if not step > 1:
+        raise FitError(f"the measured bands do not rise with the band code (step {step:.4f})")
+    table = []
+    for band in BANDS:
+        if band in by_band:
+            table.append(dict(by_band[band]))
+            continue
+        nearest = by_band[min(known, key=lambda b: (abs(b - band), b))]
+        scale = step ** (band - nearest["band"])
+        entry = dict(nearest, band=band, fc=nearest["fc"] * scale, kv=nearest["kv"] * scale,
+                     kc=nearest["kc"] * scale, fq=nearest["fq"] * scale, f_q31=nearest["f_q31"] * scale,
+                     status="extrapolated")
+        if band in failed:
+            entry.update(q_stop=DEAD, zero=DEAD + 0.5, status="failed")
+        table.append(entry)
+    return table, step
+
+
+def start_kick(bands):
+    """State step on en that gives each band its measured start time at q = 31 (median, V).
+
+    The model's swing follows r^2 = a^2 / (1 + (a^2 / r0^2 - 1) exp(-2 g t))
+    from the kick r0, so it reaches 0.9 a after t when
+    r0 = a / sqrt(1 + (1 / 0.81 - 1) exp(2 g t)).
+    """
+    kicks = [b["am"] / math.sqrt(1 + (1 / 0.81 - 1) * math.exp(2 * b["growth"] * b["start_s"]))
+             for b in bands if b["status"] == "measured"]
+    if not kicks:
+        raise FitError("no measured band to fit the start-up")
+    return float(np.median(kicks))
+
+
+def vco_card(table, kick, cm, tstep, name="vco_fit"):
+    """The oscillator's .model card."""
+    lines = [f".model {name} rungyro_vco"]
+    for b in table:
+        k = b["band"]
+        lines.append(f"+ fc_{k}={b['fc']:.9g} kv_{k}={b['kv']:.6g} kc_{k}={b['kc']:.6g} fq_{k}={b['fq']:.6g}"
+                     f" qc_{k}={b['q']} qz_{k}={b['zero']:.4g} gr_{k}={b['growth']:.6g}"
+                     f" ac_{k}={b['ac']:.6g} am_{k}={b['am']:.6g}")
+    lines.append(f"+ cm={cm:.5g} kick={kick:.6g} tstep={tstep:.6g}")
+    return "\n".join(lines)
+
+
+def icp_table(icode=8):
+    """Pump code of each band. Every band uses icode 8 until the logic's own table is read."""
+    return [icode] * 16
+
+
+def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VCO_THRESHOLD):
+    """The whole fit of one corner."""
+    if not bands:
+        raise FitError("no band was measured at this corner")
+    table, step = fill_bands(bands, failed)
+    measured = [b for b in table if b["status"] == "measured"]
+    fit = dict(corner_info)
+    fit.update({
+        "bands": measured, "vco_table": table, "band_step": step,
+        "failed_bands": sorted(failed), "kick": start_kick(measured),
+        "vco_cm": float(np.median([b["cm"] for b in measured])),
+        "icp_unit": pump["icp_unit"], "icp_slope": pump["icp_slope"], "icp_table": icp_table(),
+        "pump_delay": pump["pump_delay"],
+        "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"],
+        "div2_delay": chain["div2_delay"], "counter_delay": chain["counter_delay"],
+        "buffer_delay": chain["buffer_delay"],
+        "filters": filters, "vco_threshold": threshold, "pole_hz": None,
+    })
+    return fit
+
+
+def params_text(fit, tstep):
+    """SPICE parameter file of the fit for model/rungyro.sp."""
+    tiny = 1e-13
+    lines = [
+        f"* rungyro model parameters, {fit.get('corner', '')} at {fit.get('temp', '')} C, written by model/fit.py",
+        f".param div2_delay={max(fit['div2_delay'], tiny):.6g} counter_delay={max(fit['counter_delay'], tiny):.6g}",
+        f".param pfd_delay={max(fit['pfd_delay'], tiny):.6g} pfd_reset={max(fit['pfd_reset'], 3 * tiny):.6g}",
+        f".param pump_delay={max(fit['pump_delay'], tiny):.6g} pump_edge=5p",
+        f".param icp_unit={fit['icp_unit']:.6g} icp_slope={fit['icp_slope']:.6g}",
+        f".param hold_ohms=300 cm_gain=10u pump_cm={{{0.643}*vdd}}",
+        f".param buffer_delay={max(fit['buffer_delay'], tiny):.6g} vco_threshold={fit['vco_threshold']:.4g}",
+        vco_card(fit["vco_table"], fit["kick"], fit["vco_cm"], tstep),
+        "",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,118 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from rungyro.measure import MeasureError
+
+
+def test_filter_side_values_from_its_admittance():
+    r1, c1, c2 = 15e3, 8e-12, 0.4e-12
+
+    def admittance(f):
+        s = 2j * math.pi * f
+        return s * c2 + 1 / (r1 + 1 / (s * c1))
+
+    side = blocks.side_values(admittance(1e3), admittance(1e10), 1e3, 1e10)
+    assert side["r1"] == pytest.approx(r1, rel=1e-3)
+    assert side["c1"] == pytest.approx(c1, rel=1e-3)
+    assert side["c2"] == pytest.approx(c2, rel=1e-3)
+    # C1 and C2 swapped by a factor show up
+    wrong = blocks.side_values(admittance(1e3) * 2, admittance(1e10), 1e3, 1e10)
+    assert wrong["c1"] > 1.9 * c1
+
+
+def test_filter_side_that_is_not_an_rc_fails():
+    with pytest.raises(MeasureError):
+        blocks.side_values(complex(0, -1e-8), complex(1e-4, 1e-2), 1e3, 1e10)
+    with pytest.raises(MeasureError):
+        blocks.side_values(complex(float("nan"), 1e-8), complex(1e-4, 1e-2), 1e3, 1e10)
+
+
+def pulse(t, start, width, level, edge=20e-12):
+    rise = np.clip((t - start) / edge, 0, 1)
+    fall = np.clip((t - start - width) / edge, 0, 1)
+    return level * (rise - fall)
+
+
+def test_pfd_delay_and_overlap():
+    t = np.linspace(8e-9, 10e-9, 20001)
+    wave = {"time": t, "v(ref)": pulse(t, 9e-9, 2e-9, 0.7), "v(fb)": pulse(t, 9e-9, 2e-9, 0.7),
+            "v(up)": pulse(t, 9.021e-9, 54e-12, 0.7), "v(dn)": pulse(t, 9.023e-9, 52e-12, 0.7)}
+    figures = blocks.pfd_figures(wave, 0.35, after=8.5e-9)
+    assert figures["pfd_delay"] == pytest.approx(21e-12, abs=0.1e-12)
+    assert figures["pfd_reset"] == pytest.approx(52e-12, abs=0.1e-12)
+    # up and dn swapped in time: the overlap is the same, the delay follows up
+    swapped = dict(wave, **{"v(up)": wave["v(dn)"], "v(dn)": wave["v(up)"]})
+    assert blocks.pfd_figures(swapped, 0.35, 8.5e-9)["pfd_delay"] == pytest.approx(23e-12, abs=0.1e-12)
+
+
+def test_pfd_without_overlap_or_edges_fails():
+    t = np.linspace(8e-9, 10e-9, 2001)
+    wave = {"time": t, "v(ref)": pulse(t, 9e-9, 2e-9, 0.7), "v(fb)": pulse(t, 9e-9, 2e-9, 0.7),
+            "v(up)": pulse(t, 9.02e-9, 50e-12, 0.7), "v(dn)": pulse(t, 9.2e-9, 50e-12, 0.7)}
+    with pytest.raises(MeasureError):
+        blocks.pfd_figures(wave, 0.35, 8.5e-9)
+    with pytest.raises(MeasureError):
+        blocks.pfd_figures(dict(wave, **{"v(up)": np.zeros_like(t)}), 0.35, 8.5e-9)
+
+
+def pump_wave(push, pull, delay=3e-12):
+    t = np.linspace(0, 14e-9, 14001)
+    up = pulse(t, 1e-9, 20e-9, 0.7)
+    # up crosses half its swing 10 ps after 1 ns; the current crosses half its step `delay` later
+    step = np.clip((t - 1.01e-9 - delay) / 10e-12 + 0.5, 0, 1)
+    # ammeters read the current into outp (vmp) and into outn (vmn)
+    return {"time": t, "v(up)": up, "i(vmp)": 1e-7 + push * step, "i(vmn)": 2e-7 - pull * step}
+
+
+def test_pump_step_reads_icp_and_delay():
+    figures = blocks.pump_step(pump_wave(10e-6, 9e-6), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
+    assert figures["icp"] == pytest.approx(9.5e-6, rel=1e-3)
+    assert figures["delay"] == pytest.approx(3e-12, abs=0.5e-12)
+    late = blocks.pump_step(pump_wave(10e-6, 9e-6, delay=9e-12), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
+    assert late["delay"] == pytest.approx(9e-12, abs=0.5e-12)
+
+
+def test_pump_with_a_reversed_current_fails():
+    with pytest.raises(MeasureError):
+        blocks.pump_step(pump_wave(-10e-6, 9e-6), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
+    with pytest.raises(MeasureError):
+        blocks.pump_step(pump_wave(10e-6, -9e-6), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
+
+
+def chain_wave(f=5e9, ratio=20, div_delay=130e-12, counter_delay=16e-12, buffer_delay=140e-12, cycles=60):
+    t = np.linspace(0, cycles / f, cycles * 400 + 1)
+    wave = {"time": t, "v(srcp)": 0.42 + 0.04 * np.sin(2 * math.pi * f * t),
+            "v(srcn)": 0.42 - 0.04 * np.sin(2 * math.pi * f * t)}
+
+    def clock(period, delay, width):
+        phase = np.mod(t - delay, period)
+        return np.where((t >= delay) & (phase < width), 0.7, 0.0)
+    wave["v(div_clk)"] = clock(2 / f, div_delay, 1 / f)
+    wave["v(fb)"] = clock(ratio / f, div_delay + counter_delay + 4 / f, 2 / f)
+    wave["v(clk_out)"] = clock(1 / f, buffer_delay, 0.5 / f)
+    return wave
+
+
+def test_chain_delays_and_ratio():
+    figures = blocks.chain_figures(chain_wave(), 0.35, 20, settle=2e-9)
+    assert figures["div2_delay"] == pytest.approx(130e-12, abs=1e-12)
+    assert figures["counter_delay"] == pytest.approx(16e-12, abs=1e-12)
+    assert figures["buffer_delay"] == pytest.approx(140e-12, abs=1e-12)
+    assert figures["ratio"] == pytest.approx(20, abs=0.01)
+
+
+def test_chain_with_a_wrong_ratio_fails():
+    with pytest.raises(MeasureError):
+        blocks.chain_figures(chain_wave(ratio=22), 0.35, 20, settle=2e-9)
+    with pytest.raises(MeasureError):
+        blocks.chain_figures(dict(chain_wave(), **{"v(fb)": np.zeros(24001)}), 0.35, 20, settle=2e-9)
+
+
+def test_unique_time_drops_repeated_points():
+    wave = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0, 3.0])}
+    clean = blocks.unique_time(wave)
+    assert list(clean["time"]) == [0.0, 1.0, 2.0]
+    assert list(clean["v(a)"]) == [0.0, 2.0, 3.0]
