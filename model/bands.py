@@ -120,14 +120,15 @@ def bands_in_use(targets, measure, start=8, neighbours=True, guesses=None):
     return chosen, dict(centres.values)
 
 
-def bands_near(targets, measure, guesses, step=PLAN_STEP):
+def bands_near(targets, measure, guesses, step=PLAN_STEP, give_up=4):
     """Band chosen for each target near a first guess, with at most one band either side.
 
     The guess is kept when its centre lies within half a band step of the
     target; otherwise the band beside it toward the target is measured too
     (both sides when the guess fails), and the nearer one is chosen. This is
     the bounded search of the temperature ends, where the corner's choice
-    is the guess. Returns ({target: band or None}, {band: centre or None}).
+    is the guess. Once `give_up` bands have failed with none working, the
+    rest are not run. Returns ({target: band or None}, {band: centre or None}).
     """
     if not targets:
         raise BandError("no target frequency")
@@ -135,7 +136,7 @@ def bands_near(targets, measure, guesses, step=PLAN_STEP):
     chosen = {}
     for target in sorted(targets):
         first = guesses.get(target)
-        if first is None:
+        if first is None or (len(centres.values) >= give_up and not centres.working()):
             chosen[target] = None
             continue
         here = centres(first)

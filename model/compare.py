@@ -53,15 +53,21 @@ def overshoot(times, errors):
 
 def settling_time(times, errors, band=SETTLE_BAND, window=WINDOW, drift=DRIFT):
     """Time of the first edge from which the error stays within `band` of its settled
-    value and the next `window` errors drift by less than `drift` (s, from times[0])."""
+    value and drifts by less than `drift` in every `window` errors (s, from times[0]).
+
+    Every window from that edge on must hold the drift, so the flat top of
+    an overshoot that lies within the band does not count as settled.
+    """
     times, errors = _trace(times, errors)
     settled = final_value(times, errors, window, drift)
     outside = np.nonzero(np.abs(errors - settled) > band)[0]
     start = 0 if outside.size == 0 else outside[-1] + 1
-    for k in range(start, errors.size - window + 1):
-        if np.ptp(errors[k:k + window]) < drift:
-            return float(times[k] - times[0])
-    raise CompareError("no window of the trace drifts by less than the limit")
+    spreads = np.array([np.ptp(errors[k:k + window]) for k in range(errors.size - window + 1)])
+    moving = np.nonzero(spreads >= drift)[0]
+    first = start if moving.size == 0 else max(start, moving[-1] + 1)
+    if first > errors.size - window:
+        raise CompareError("no window of the trace drifts by less than the limit")
+    return float(times[first] - times[0])
 
 
 def step_figures(times, errors):

@@ -31,6 +31,7 @@ HOLD = vco_bench.CONTROL_HOLD
 WINDOW = vco_bench.WINDOW
 STEP = 3e-12
 START_LIMIT = 15e-9
+PROBE = 1e-9
 MARGIN = vco_bench.MARGIN
 
 DECK = """* vco run for the model fit
@@ -189,11 +190,11 @@ def decay_rate(t, vd, start, stop):
     """
     sel = (t >= start) & (t <= stop)
     mids, peaks = half_cycle_peaks(t[sel], vd[sel])
-    if mids.size < 3:
+    if mids.size < 2:
         raise MeasureError(f"only {mids.size} half cycles after the trim step")
     late = mids >= mids[np.argmax(peaks < 0.5 * peaks[0])] if np.any(peaks < 0.5 * peaks[0]) else \
         mids >= 0.5 * (mids[0] + mids[-1])
-    if np.count_nonzero(late) < 3:
+    if np.count_nonzero(late) < 2:
         late = np.ones_like(mids, dtype=bool)
     slope, _ = np.polyfit(mids[late], np.log(peaks[late]), 1)
     return float(slope)
@@ -219,7 +220,7 @@ def q_stop_of(zero):
 
 
 def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
-    """One band: start at q = 31, a decay probe at q = 0, then the control points.
+    """One band: start at q = 31, a 1 ns decay probe at q = 0, then the control points.
 
     q_stop comes from the growth rate at q = 31 and the decay rate at
     q = 0, by the straight line between them, and the control points are
@@ -245,9 +246,9 @@ def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
                 if trim is None:
                     run.set_trim(0)
                     begin = run.now
-                    run.advance(run.now + vco_bench.HOLD)
+                    run.advance(run.now + PROBE)
                     wave = run.data()
-                    sel = wave["time"] >= begin + vco_bench.SETTLE
+                    sel = wave["time"] >= begin + 0.2 * PROBE
                     if sustains(wave["time"][sel], wave["vd"][sel], hold=vco_bench.HOLD_SHARE):
                         rate = 0.0
                     else:

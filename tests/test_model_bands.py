@@ -114,3 +114,12 @@ def test_bounded_search_keeps_a_close_guess_and_moves_one_band_otherwise():
     chosen, _ = bands.bands_near([target], measure, {target: 8})
     assert chosen[target] in (7, 9) and sorted(calls) == [7, 8, 9]
     assert bands.bands_near([target], measure, {})[0][target] is None
+
+
+def test_bounded_search_gives_up_when_nothing_works():
+    measure, centre, calls = geometric(failed=tuple(range(16)))
+    targets = TARGETS
+    guesses = {t: 4 + 2 * k for k, t in enumerate(sorted(targets))}
+    chosen, _ = bands.bands_near(targets, measure, guesses)
+    assert all(band is None for band in chosen.values())
+    assert len(calls) <= 6

@@ -45,6 +45,18 @@ def test_settling_time_of_an_exponential():
                                                            abs=TREF)
 
 
+def test_a_flat_overshoot_inside_the_band_is_not_settled():
+    t = np.arange(120) * TREF
+    # from -100 ps up to a 15 ps plateau held 10 cycles, then a slow fall to zero
+    e = np.where(t < 40e-9, -100e-12 + 115e-12 * t / 40e-9, 15e-12)
+    tail = t >= 80e-9
+    e[tail] = 15e-12 * np.exp(-(t[tail] - 80e-9) / 60e-9)
+    settled = compare.settling_time(t, e)
+    assert settled > 80e-9
+    # 15 exp(-t/60) (1 - exp(-28/60)) < 1 ps from t = 60 ln(5.59) = 103 ns after the fall starts
+    assert settled == pytest.approx(80e-9 + 60e-9 * math.log(15 * (1 - math.exp(-28 / 60))), abs=TREF)
+
+
 def test_comparison_figures_in_both_orders():
     fast, slow = damped(tau=50e-9), damped(tau=70e-9)
     ab = compare.comparison(fast, slow)
