@@ -76,6 +76,9 @@ class Site:
         return {b: r["f"][0.0] * 1e9 for b, r in self.results.items() if "error" not in r}
 
     def ensure(self, wanted):
+        """Measure these bands too, unless every band tried here has failed."""
+        if self.results and not self.working():
+            return
         for band in wanted:
             self.centre(band)
 

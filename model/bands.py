@@ -120,7 +120,7 @@ def bands_in_use(targets, measure, start=8, neighbours=True, guesses=None):
     return chosen, dict(centres.values)
 
 
-def bands_near(targets, measure, guesses, step=PLAN_STEP, give_up=4):
+def bands_near(targets, measure, guesses, step=PLAN_STEP, give_up=3):
     """Band chosen for each target near a first guess, with at most one band either side.
 
     The guess is kept when its centre lies within half a band step of the

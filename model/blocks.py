@@ -342,13 +342,14 @@ def chain_figures(wave, level, ratio, settle):
     """Delays from the source's rising zero crossing to div_clk, fb and clk_out (s).
 
     Each delay is from an output edge after `settle` back to the latest
-    source crossing before it. The fb period must hold `ratio` source periods.
+    source crossing before it, so a delay longer than one source period is
+    read modulo that period, which moves only the static phase. Every fb
+    period after `settle` must hold exactly `ratio` source periods.
     """
     t = wave["time"]
     source = measure.differential_crossings(t, wave["v(srcp)"], wave["v(srcn)"], "rise")
     if source.size < 4:
         raise measure.MeasureError("the source made fewer than four cycles")
-    period = float(np.median(np.diff(source)))
 
     def delay(name):
         edges = measure.crossings(t, wave[name], level, "rise")
@@ -365,13 +366,13 @@ def chain_figures(wave, level, ratio, settle):
     buffer_delay, _ = delay("v(clk_out)")
     if fb.size < 2:
         raise measure.MeasureError("fewer than two fb edges after the settling time")
-    counted = (fb[1] - fb[0]) / period
-    if abs(counted - ratio) > 0.05:
-        raise measure.MeasureError(f"fb period holds {counted:.2f} source periods, not {ratio}")
+    counts = measure.cycle_counts(fb, source)
+    if np.any(counts != ratio):
+        raise measure.MeasureError(f"fb periods hold {counts.tolist()} source periods, not {ratio}")
     # the counter's own delay runs from the div_clk edge that fb follows
     div_edges = measure.crossings(t, wave["v(div_clk)"], level, "rise")
     clk_before = div_edges[div_edges < fb[0]]
     if clk_before.size == 0:
         raise measure.MeasureError("no div_clk edge before fb")
     return {"div2_delay": div_delay, "counter_delay": float(fb[0] - clk_before[-1]),
-            "buffer_delay": buffer_delay, "chain_delay": fb_delay, "ratio": counted}
+            "buffer_delay": buffer_delay, "chain_delay": fb_delay, "ratio": int(counts[0])}

@@ -31,7 +31,6 @@ HOLD = vco_bench.CONTROL_HOLD
 WINDOW = vco_bench.WINDOW
 STEP = 3e-12
 START_LIMIT = 15e-9
-PROBE = 1e-9
 MARGIN = vco_bench.MARGIN
 
 DECK = """* vco run for the model fit
@@ -220,7 +219,7 @@ def q_stop_of(zero):
 
 
 def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
-    """One band: start at q = 31, a 1 ns decay probe at q = 0, then the control points.
+    """One band: start at q = 31, a 2 ns decay probe at q = 0, then the control points.
 
     q_stop comes from the growth rate at q = 31 and the decay rate at
     q = 0, by the straight line between them, and the control points are
@@ -246,9 +245,9 @@ def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
                 if trim is None:
                     run.set_trim(0)
                     begin = run.now
-                    run.advance(run.now + PROBE)
+                    run.advance(run.now + vco_bench.HOLD)
                     wave = run.data()
-                    sel = wave["time"] >= begin + 0.2 * PROBE
+                    sel = wave["time"] >= begin + vco_bench.SETTLE
                     if sustains(wave["time"][sel], wave["vd"][sel], hold=vco_bench.HOLD_SHARE):
                         rate = 0.0
                     else:

@@ -101,7 +101,7 @@ def test_chain_delays_and_ratio():
     assert figures["div2_delay"] == pytest.approx(130e-12, abs=1e-12)
     assert figures["counter_delay"] == pytest.approx(16e-12, abs=1e-12)
     assert figures["buffer_delay"] == pytest.approx(140e-12, abs=1e-12)
-    assert figures["ratio"] == pytest.approx(20, abs=0.01)
+    assert figures["ratio"] == 20
 
 
 def test_chain_with_a_wrong_ratio_fails():

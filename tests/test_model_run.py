@@ -137,3 +137,27 @@ def test_loop_locks_from_a_phase_step(tmp_path, osdi, monkeypatch):
     assert 0 < figures["overshoot"] < 50e-12
     assert figures["fb_period"] == pytest.approx(20 / 5.0e9, rel=1e-4)
     assert not math.isnan(figures["settling"])
+
+
+@pytest.mark.parametrize("ratio_m", [8, 9, 10, 11, 12])
+def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ratio_m):
+    monkeypatch.setattr(run, "OSDI", osdi)
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param res_scale=1\n.param cap_scale=1\n.param wire_scale=1\n.temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{run.ROOT / "circuits" / "filter.sp"}"\n')
+    corner = Corner(header, netlist, tmp_path, "test")
+    params = tmp_path / "params.spice"
+    params.write_text(fit.params_text(fitted(), 1e-12))
+    deck = tmp_path / "count.sp"
+    deck.write_text(run.deck_text(corner, params, (8, 31, ratio_m, 8), 0.0).replace(
+        ".endc", "tran 1p 40n 0 1p uic\nset wr_singlescale\nset wr_vecnames\n"
+                 "wrdata count.txt v(xtop.fb) v(xtop.vco_p) v(xtop.vco_n)\n.endc"))
+    ngspice.run(deck, tmp_path)
+    wave = blocks.read_wave(tmp_path / "count.txt")
+    t = wave["time"]
+    fb = measure.crossings(t, wave["v(xtop.fb)"], VDD / 2, "rise")
+    vco = measure.differential_crossings(t, wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+    counts = measure.cycle_counts(fb[1:], vco)
+    assert counts.size >= 2
+    assert np.all(counts == 2 * ratio_m)
