@@ -239,11 +239,13 @@ def main(argv=None):
                     put(lines, f"f_centre_b{b['band']}_{name}_ghz", b["fc"] / 1e9)
                     put(lines, f"kvco_b{b['band']}_{name}_ghz_per_v", b["kv"] / 1e9)
                     put(lines, f"q_b{b['band']}_{name}", b["q"])
-            for suffix, cal, runs in (("_cold_cal_hot", cold, hot), ("_hot_cal_cold", hot, cold)):
+            for suffix, cal_temp, cal, runs in (("_cold_cal_hot", ENDS[0], cold, hot),
+                                                ("_hot_cal_cold", ENDS[1], hot, cold)):
                 if cal is None or runs is None:
                     cross = {"lost": [f"N = {n}: no band works at one end" for n in RATIOS]}
                 else:
-                    cross = loop.cross_temperature(cal, runs)
+                    choices = {round(t / FREF): b for t, b in sites[cal_temp].chosen.items()}
+                    cross = loop.cross_temperature(cal, runs, choices)
                 put(lines, f"lost{suffix}_cases", len(cross["lost"]))
                 rows_two(lines, cross, suffix, "lost")
         else:

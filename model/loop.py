@@ -236,43 +236,50 @@ def corner_analysis(fit, ratios=RATIOS):
     return result
 
 
-def chosen_bands(bands, target, limit=CONTROL_LIMIT):
-    """The bands calibration can settle on for a target: those whose range reaches it."""
-    return [fit for fit in bands if lock_control(fit, target, limit) is not None]
+def nearest_band(bands, target):
+    """The band calibration settles on: its calibrated centre lies nearest the target."""
+    if not bands:
+        return None
+    return int(min(bands, key=lambda b: (abs(float(b["fc"]) - target), int(b["band"])))["band"])
 
 
-def cross_temperature(cal, run, ratios=RATIOS):
+def cross_temperature(cal, run, choices=None, ratios=RATIOS):
     """Codes chosen at the calibration end, loop analysed at the running end.
 
-    `cal` and `run` are fits of the same corner at the two temperatures.
-    Each band the calibration can choose keeps its trim from `cal`; its
-    f(v) at `run` is shifted by the fitted change per trim code. Returns
-    the analysis, with 'lost' listing the cases that leave the control
-    range or stop the tank at the running end.
+    `cal` and `run` are fits of the same corner at the two temperatures, and
+    `choices` maps each ratio to the band calibration chose at the `cal`
+    end (by default the band whose centre lies nearest N x fref). That band
+    keeps its trim from `cal`; its f(v) at `run` is shifted by the fitted
+    change per trim code. Returns the analysis, with 'lost' listing the
+    cases that leave the control range or stop the tank at the running end.
     """
     try:
+        cal_by_band = {int(b["band"]): b for b in cal["bands"]}
         run_by_band = {int(b["band"]): b for b in run["bands"]}
         table, unit, slope = run["icp_table"], run["icp_unit"], run.get("icp_slope", 0.0)
     except (KeyError, TypeError) as exc:
         raise LoopError(f"the fit lacks {exc}") from exc
+    if choices is None:
+        choices = {ratio: nearest_band(cal["bands"], ratio * FREF) for ratio in ratios}
     points, lost = [], []
     for ratio in ratios:
-        target = ratio * FREF
-        for fit in chosen_bands(cal["bands"], target):
-            band = int(fit["band"])
-            there = run_by_band.get(band)
-            if there is None:
-                lost.append(f"band {band}, N = {ratio}: not measured at the running end")
-                continue
-            if int(fit["q"]) <= int(there["q_stop"]):
-                lost.append(f"band {band}, N = {ratio}: trim {fit['q']} at or below q_stop {there['q_stop']}")
-                continue
-            moved = dict(there, fc=float(there["fc"]) + float(there["fq"]) * (int(fit["q"]) - int(there["q"])))
-            found, _ = lock_points([moved], table, unit, slope, (ratio,))
-            if not found:
-                lost.append(f"band {band}, N = {ratio}: outside the control range")
-                continue
-            points.extend(found)
+        band = choices.get(ratio)
+        if band is None or band not in cal_by_band:
+            lost.append(f"N = {ratio}: no band chosen at the calibration end")
+            continue
+        fit, there = cal_by_band[band], run_by_band.get(band)
+        if there is None:
+            lost.append(f"band {band}, N = {ratio}: not measured at the running end")
+            continue
+        if int(fit["q"]) <= int(there["q_stop"]):
+            lost.append(f"band {band}, N = {ratio}: trim {fit['q']} at or below q_stop {there['q_stop']}")
+            continue
+        moved = dict(there, fc=float(there["fc"]) + float(there["fq"]) * (int(fit["q"]) - int(there["q"])))
+        found, _ = lock_points([moved], table, unit, slope, (ratio,))
+        if not found:
+            lost.append(f"band {band}, N = {ratio}: outside the control range")
+            continue
+        points.extend(found)
     result = analyse(points, filters_from(run), pole_hz=run.get("pole_hz")) if points else {}
     result["lost"] = lost
     return result

@@ -122,7 +122,7 @@ def test_cross_temperature_keeps_the_codes_of_the_calibration():
                 "filters": [{"label": "nominal", "plus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12},
                              "minus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12}}]}
     cold, hot = fit(5.0e9, 12, 9, 1.0e-6), fit(5.1e9, 14, 11, 1.5e-6)
-    result = loop.cross_temperature(cold, hot, ratios=(20,))
+    result = loop.cross_temperature(cold, hot, {20: 8}, ratios=(20,))
     (row,) = result["rows"]
     # trim 12 kept at the hot end: 5.1 GHz + 2 codes x 5 MHz, so the control sits lower
     assert row["control"] == pytest.approx((5.0e9 - 5.11e9) / 2.9e9)
@@ -133,6 +133,15 @@ def test_cross_temperature_keeps_the_codes_of_the_calibration():
     assert loop.cross_temperature(cold, stopped, ratios=(20,))["lost"]
     far = fit(5.6e9, 14, 11, 1.5e-6)
     assert "outside the control range" in loop.cross_temperature(cold, far, ratios=(20,))["lost"][0]
+    assert "no band chosen" in loop.cross_temperature(cold, hot, {20: None}, ratios=(20,))["lost"][0]
+
+
+def test_nearest_band_in_both_orders():
+    bands = [{"band": 7, "fc": 4.9e9}, {"band": 8, "fc": 5.08e9}, {"band": 9, "fc": 5.3e9}]
+    assert loop.nearest_band(bands, 5.0e9) == 8
+    assert loop.nearest_band(bands[::-1], 5.0e9) == 8
+    assert loop.nearest_band(bands, 4.0e9) == 7
+    assert loop.nearest_band([], 5.0e9) is None
 
 
 @pytest.mark.parametrize("bad", [
