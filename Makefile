@@ -13,15 +13,20 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
 .PHONY: all build parse test signoff check lock-tt loop-full tuning-plot dr4 divider-chain \
-	bias-settle blocks cost logic logic-synth logic-cosim clean
+	bias-settle blocks cost logic logic-synth logic-cosim model-osdi clean
 
 all: build
 
 # What CI needs built from source: the Python compiles, every leaf and the
 # top level parse and expand in ngspice, the logic synthesises and its d_cosim
 # library builds.
-build: parse logic-synth logic-cosim
-	$(PYTHON) -m compileall -q rungyro benches tests
+build: parse logic-synth logic-cosim model-osdi
+	$(PYTHON) -m compileall -q rungyro benches model tests
+
+# OpenVAF compiles the model's oscillator
+model-osdi:
+	mkdir -p build/model
+	openvaf model/vco.va -o build/model/vco.osdi
 
 parse:
 	$(SIM) parse --corner tt
