@@ -41,21 +41,27 @@ Npbypass ibv_raw fastb ib_vco vdd pmos_lvt nfin=10 $ low on-resistance near 0.35
 Nmpdraw ibv_raw pd vss vss nmos_lvt nfin=1
 Nmpdlink ibv_raw pd ib_vco vss nmos_lvt nfin=1
 
-* ib_cp, 23.4 uA into a stacked diode, flat over temperature
+* ib_cp, 23 uA into a stacked diode, flat over temperature
 * The core's copy rises with T and the Vsg of a PMOS across Rct falls with T;
-* their sum holds the pump current times res_scale within a few percent.
-Npcp ib_cp pb vdd vdd pmos_lvt nfin=1              $ 5 uA at tt, PTAT
+* their sum holds the pump current times res_scale within a few percent. Both
+* copies are stacked pairs, which halves the DIBL error they take from the supply.
+Npcpa cpm pb vdd vdd pmos_lvt nfin=2               $ PTAT part, 4.5 uA at tt
+Npcpb ib_cp pb cpm vdd pmos_lvt nfin=2
 Rct vdd ctg {124k*res_scale}                      $ Vsg of Npct1 across it
 Npct1 ctd ctg vdd vdd pmos_lvt nfin=5              $ 0.37 uA/fin, less curved than lower densities
 Npct2 ctn ctd ctg vdd pmos_lvt nfin=4
 Nmct1 ctn ctn vss vss nmos_lvt nfin=2
 Nmct2 ctd ctn vss vss nmos_lvt nfin=2
-Npcto ib_cp ctg vdd vdd pmos_lvt nfin=52           $ 18.4 uA at tt, CTAT
+Npctoa ctom ctg vdd vdd pmos_lvt nfin=124          $ CTAT part, 18.5 uA at tt
+Npctob ib_cp ctg ctom vdd pmos_lvt nfin=124
 Cct ctd vss {50f*cap_scale}                       $ dominant pole: the loop rings without it
-Nmcps ibs vdd vss vss nmos_lvt nfin=35             $ copy of the pump's sink switch
+Nmcps ibs vdd vss vss nmos_lvt nfin=70             $ copy of the pump's sink switch
 Nmcpa ibm ib_cp ibs vss nmos_lvt nfin=18           $ stacked like the pump's legs
 Nmcpb ib_cp ib_cp ibm vss nmos_lvt nfin=18
 Nmpdcp ib_cp pd vss vss nmos_lvt nfin=1
+* the inner nodes of the stacked copies would float in power-down
+Npcpm cpm pdb vdd vdd pmos_lvt nfin=1
+Npctom ctom pdb vdd vdd pmos_lvt nfin=1
 
 * start-up of the Vsg loop, as for the core
 Rkst vdd kst {2meg*res_scale}
@@ -85,6 +91,8 @@ Cw_st st vss {0.15f*wire_scale}
 Cw_ibv_raw ibv_raw vss {0.15f*wire_scale}
 Cw_ctg ctg vss {0.15f*wire_scale}
 Cw_ctd ctd vss {0.15f*wire_scale}
+Cw_cpm cpm vss {0.15f*wire_scale}
+Cw_ctom ctom vss {0.15f*wire_scale}
 Cw_ctn ctn vss {0.15f*wire_scale}
 Cw_kst kst vss {0.15f*wire_scale}
 Cw_ibs ibs vss {0.15f*wire_scale}
