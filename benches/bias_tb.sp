@@ -23,19 +23,19 @@ Nfastn fast fast_in 0 0 nmos_lvt nfin=2
 Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 
 * receiving devices, as the blocks hang them on each port, drains held at 0.4 V
-* ib_cp: the pump's three binary banks of stacked pairs (15 + 15 fins each)
+* ib_cp: the pump's three binary banks of stacked pairs (15 + 15 fins each) over 32-fin switches
 * vb_cml: div2 tails 60 + 24 + 24 fins; ib_buf: two cml2cmos, 24 + 24 fins each
 Nlvco dvco ib_vco 0 0 nmos_lvt nfin={vco_fins}
 Vdvco vload dvco 0
 Nlcpa1 lcp1 ib_cp lcs1 0 nmos_lvt nfin=15
 Nlcpb1 dcp ib_cp lcp1 0 nmos_lvt nfin=15
-Nlcps1 lcs1 vdd 0 0 nmos_lvt nfin=16
+Nlcps1 lcs1 vdd 0 0 nmos_lvt nfin=32
 Nlcpa2 lcp2 ib_cp lcs2 0 nmos_lvt nfin=15
 Nlcpb2 dcp2 ib_cp lcp2 0 nmos_lvt nfin=15
-Nlcps2 lcs2 vdd 0 0 nmos_lvt nfin=16
+Nlcps2 lcs2 vdd 0 0 nmos_lvt nfin=32
 Nlcpa3 lcp3 ib_cp lcs3 0 nmos_lvt nfin=15
 Nlcpb3 dcp3 ib_cp lcp3 0 nmos_lvt nfin=15
-Nlcps3 lcs3 vdd 0 0 nmos_lvt nfin=16
+Nlcps3 lcs3 vdd 0 0 nmos_lvt nfin=32
 Vdcp vload dcp 0
 Vdcp2 vload dcp2 0
 Vdcp3 vload dcp3 0
@@ -55,7 +55,7 @@ Cw_ib_buf ib_buf 0 {1f*wire_scale}
 .options acct method=trap reltol=1e-5 trtol=1
 .control
 save all @n.xbias.nmwide[vdseff] @n.xbias.npmirror[vdseff] @n.xbias.npvco[vdseff]
-save @n.xbias.npcp[vdseff] @n.xbias.npcml[vdseff] @n.xbias.npbuf[vdseff]
+save @n.xbias.npcpb[vdseff] @n.xbias.npctob[vdseff] @n.xbias.npcml[vdseff] @n.xbias.npbuf[vdseff]
 tran 10p 1.5u 0 0.2n
 rusage all
 
@@ -101,34 +101,39 @@ print start_ns ib_vco_err100_pct ib_vco_dev_filter_pct
 let vds_wide = v(xbias.pb) - v(xbias.ns)
 let vds_pmirror = v(vdd) - v(xbias.nb)
 let vds_pvco = v(vdd) - v(xbias.ibv_raw)
-let vds_pcp = v(vdd) - v(ib_cp)
+let vds_pcp = v(xbias.cpm) - v(ib_cp)
+let vds_pcto = v(xbias.ctom) - v(ib_cp)
 let vds_pcml = v(vdd) - v(vb_cml)
 let vds_pbuf = v(vdd) - v(ib_buf)
 let vdsat_wide = vds_wide/((vds_wide/@n.xbias.nmwide[vdseff])^4 - 1)^(1/4)
 let vdsat_pmirror = vds_pmirror/((vds_pmirror/abs(@n.xbias.npmirror[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pvco = vds_pvco/((vds_pvco/abs(@n.xbias.npvco[vdseff]))^2.491 - 1)^(1/2.491)
-let vdsat_pcp = vds_pcp/((vds_pcp/abs(@n.xbias.npcp[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pcp = vds_pcp/((vds_pcp/abs(@n.xbias.npcpb[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_pcto = vds_pcto/((vds_pcto/abs(@n.xbias.npctob[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pcml = vds_pcml/((vds_pcml/abs(@n.xbias.npcml[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pbuf = vds_pbuf/((vds_pbuf/abs(@n.xbias.npbuf[vdseff]))^2.491 - 1)^(1/2.491)
 let m_wide = 1e3*(vds_wide - vdsat_wide)
 let m_pmirror = 1e3*(vds_pmirror - vdsat_pmirror)
 let m_pvco = 1e3*(vds_pvco - vdsat_pvco)
 let m_pcp = 1e3*(vds_pcp - vdsat_pcp)
+let m_pcto = 1e3*(vds_pcto - vdsat_pcto)
 let m_pcml = 1e3*(vds_pcml - vdsat_pcml)
 let m_pbuf = 1e3*(vds_pbuf - vdsat_pbuf)
 meas tran margin_wide_mv find m_wide at=1.5u
 meas tran margin_pmirror_mv find m_pmirror at=1.5u
 meas tran margin_pvco_mv find m_pvco at=1.5u
 meas tran margin_pcp_mv find m_pcp at=1.5u
+meas tran margin_pcto_mv find m_pcto at=1.5u
 meas tran margin_pcml_mv find m_pcml at=1.5u
 meas tran margin_pbuf_mv find m_pbuf at=1.5u
-let margins = vector(6)
+let margins = vector(7)
 let margins[0] = margin_wide_mv
 let margins[1] = margin_pmirror_mv
 let margins[2] = margin_pvco_mv
 let margins[3] = margin_pcp_mv
 let margins[4] = margin_pcml_mv
 let margins[5] = margin_pbuf_mv
+let margins[6] = margin_pcto_mv
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 

@@ -2,7 +2,7 @@ cp_tb: charge pump with the bias block and the loop filter
 * header and cells come from signoff
 
 .param code0=0 code1=0 code2=0 code3=1 pre=1 pre3=1
-.param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12 rforce=1e12
+.param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12
 .param holdon=0 trel=1 tstep=1 tup=1
 .param icm=0 idiff=0
 
@@ -30,7 +30,7 @@ Nip y a vdd vdd pmos_lvt nfin=4
 Nin y a 0 0 nmos_lvt nfin=2
 Cw y 0 {0.15f*wire_scale}
 .ends tbinv
-* hold straight from its source, so that its edge is a breakpoint of the long run
+* hold straight from its source, so that its edge is a breakpoint of the run
 Vhold hold 0 PWL(0 {vdd*holdon} {trel} {vdd*holdon} {trel+50p} 0)
 Cw_hold hold 0 {1f*wire_scale}
 Vupin upsrc 0 PWL(0 {vdd*upon} {tup} {vdd*upon} {tup+20p} {vdd})
@@ -54,17 +54,11 @@ Vmp outp filp 0
 Vmn outn filn 0
 xf filp filn hold vdd 0 filter
 
-* Icp with the control held 2 dv apart and its common mode left to the CMFB
-* (rdiff=1, rcm=1e12); open otherwise (rdiff=1e12)
+* control held 2 dv apart (rdiff=1) with its common mode left to the CMFB;
+* open otherwise (rdiff=1e12)
 Vdiff dfa filn {2*dv}
 Rdiff filp dfa {rdiff}
 Rcm filn 0 {rcm}
-
-* both outputs forced to vref +- dv (rforce=1), for icode 15
-Rfp filp fop {rforce}
-Vfp fop 0 {0.643*vdd+dv}
-Rfn filn fon {rforce}
-Vfn fon 0 {0.643*vdd-dv}
 
 .ic v(filp)={0.643*vdd*icm+idiff} v(filn)={0.643*vdd*icm-idiff}
 + v(xf.c1p)={0.643*vdd*icm+idiff} v(xf.c1n)={0.643*vdd*icm-idiff}
@@ -73,27 +67,22 @@ Vfn fon 0 {0.643*vdd-dv}
 .control
 set noaskquit
 let vds_least = 1
+let istep_ref = 0
 
-* Icp at icode 8 with the CM left to the CMFB; UP and DN, control at +-dv
-* (the operating point at icode 15 does not converge at ff, so icode 15 is
-* left out)
+* Icp at icode 8 and 15, UP and DN, control at +-dv, CM left to the CMFB
 let icp_r_err = 0
 let icp15_err = 0
 let cm_err = 0
-foreach code 8
+foreach code 8 15
   foreach dir 1 2
     foreach d 0.06 -0.06
       alterparam code0=0
       alterparam code1=0
       alterparam code2=0
-      alterparam rdiff=1
-      alterparam rforce=1e12
       if $code = 15
         alterparam code0=1
         alterparam code1=1
         alterparam code2=1
-        alterparam rdiff=1e12
-        alterparam rforce=1
       end
       if $dir = 1
         alterparam upon=1
@@ -105,11 +94,7 @@ foreach code 8
       alterparam dv=$d
       reset
       op
-      if $code = 8
-        let icp = abs(i(vdiff))
-      else
-        let icp = (abs(i(vfp)) + abs(i(vfn)))/2
-      end
+      let icp = abs(i(vdiff))
       let rsv = v(rs)
       let err_r = abs(icp*rsv/({$code}*1.25e-6) - 1)*100
       if $code = 8
@@ -146,22 +131,24 @@ foreach code 8
   end
 end
 let icp_r_err_pct = icp_r_err
+let icp15_r_err_pct = icp15_err
 let cm_err_mv = cm_err
-print icp_r_err_pct cm_err_mv
+print icp_r_err_pct icp15_r_err_pct cm_err_mv
 
-* start-up under hold: filter from 0 V, hold kept high to 3.3 us
+* reference for the icode step: DN on at icode 8, control held 60 mV apart
 alterparam code0=0
 alterparam code1=0
 alterparam code2=0
 alterparam upon=0
 alterparam dnon=1
+alterparam dv=0.03
+reset
+op
+let istep_ref = abs(i(vdiff))
+
+* start-up under hold: filter from 0 V, hold kept high to 3.3 us, DN held
 alterparam rdiff=1e12
 alterparam holdon=1
-alterparam trel=1
-alterparam code0=0
-alterparam code1=0
-alterparam code2=0
-alterparam rforce=1e12
 alterparam dv=0.06
 reset
 tran 1n 3.3u 0 5n
@@ -176,32 +163,30 @@ meas tran ihold avg i(vcp) from=3.0u to=3.3u
 let hold_power_uw = -ihold*v(vddnom)[0]*1e6
 print hold_err_200ns_mv hold_err_release_mv hold_power_uw
 
-* hold released at 20 ns from a filter at vref, DN held high: the CM over the
-* next 40 ns, where the pump bias lines start
-* The step is bounded at 20 ps here, because larger steps across the release
-* edge stop the run.
-alterparam trel=20n
+* hold released at 2 ns from a filter at vref, DN held high: the CM over the
+* next 40 ns
+* The step is bounded at 5 ps in every run with a pump edge in it. With longer
+* steps Newton can diverge at a rail switch edge and the run stops (design notes).
+alterparam trel=2n
 alterparam icm=1
 reset
-tran 1p 60n 0 20p
+tran 1p 42n 0 5p
 let vcm = (v(filp) + v(filn))/2
-meas tran cm_rel find vcm at=20n
-meas tran cm_after find vcm at=60n
+meas tran cm_rel find vcm at=2n
+meas tran cm_after find vcm at=42n
 let release_cm_step_mv = (cm_after - cm_rel)*1e3
 print release_cm_step_mv
 
-* pre-roll: icode 0, hold low, DN held high, filter preset 60 mV apart; 40 ns,
-* then icode 8, and UP on from 45 ns over the held DN
+* pre-roll: icode 0, hold low, DN held high, filter preset 60 mV apart; 40 ns
+* with no edge, so the step may grow
 alterparam holdon=0
 alterparam trel=1
 alterparam pre=0
 alterparam pre3=0
-alterparam tstep=40n
-alterparam tup=45n
-alterparam icm=1
+alterparam tstep=1
 alterparam idiff=0.03
 reset
-tran 1p 50n 0 20p
+tran 10p 40n 0 0.5n
 let vdiff = v(filp) - v(filn)
 let vcm = (v(filp) + v(filn))/2
 meas tran d0 find vdiff at=0.5n
@@ -210,13 +195,25 @@ meas tran c0 find vcm at=0.5n
 meas tran c40 find vcm at=40n
 let icode0_diff_drift_mv = (d40 - d0)*1e3
 let icode0_cm_drift_mv = (c40 - c0)*1e3
-meas tran ip_final avg i(vmn) from=44n to=45n
-meas tran ip_1ns find i(vmn) at=41n
-meas tran ip_3ns find i(vmn) at=43n
-let icode_step_1ns_pct = (ip_1ns/ip_final - 1)*100
-let icode_step_3ns_pct = (ip_3ns/ip_final - 1)*100
-print icode0_diff_drift_mv icode0_cm_drift_mv icode_step_1ns_pct icode_step_3ns_pct
-meas tran ipow avg i(vcp) from=44n to=45n
+let icode0_drift_mv = abs(icode0_diff_drift_mv)
+print icode0_diff_drift_mv icode0_cm_drift_mv icode0_drift_mv
+
+* icode 0 to 8 at 1 ns with DN held and the control held 60 mV apart, then UP
+* on over the held DN at 6 ns; the current against its operating point
+alterparam rdiff=1
+alterparam dv=0.03
+alterparam tstep=1n
+alterparam tup=6n
+reset
+tran 1p 8n 0 5p
+let istep = abs(i(vdiff))
+meas tran ip_1ns find istep at=2n
+meas tran ip_3ns find istep at=4n
+let icode_step_1ns_pct = (ip_1ns/istep_ref - 1)*100
+let icode_step_3ns_pct = (ip_3ns/istep_ref - 1)*100
+let icode_step_pct = abs(icode_step_1ns_pct)
+print icode_step_1ns_pct icode_step_3ns_pct icode_step_pct
+meas tran ipow avg i(vcp) from=5n to=6n
 let power_dn_uw = -ipow*v(vddnom)[0]*1e6
 print power_dn_uw
 
