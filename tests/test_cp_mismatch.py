@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import cp_mismatch as cm  # noqa: E402
+from rungyro.measure import MeasureError  # noqa: E402
+
+TREF = 4e-9
+
+
+def pulse(t, start, width, amplitude, rise=2e-12):
+    """A trapezoid pulse with rise and fall times of `rise`."""
+    up = np.clip((t - start) / rise, 0, 1)
+    down = np.clip((t - start - width) / rise, 0, 1)
+    return amplitude * (up - down)
+
+
+def grid(stop=12e-9, step=0.5e-12):
+    return np.arange(0, stop, step)
+
+
+# charge over one period
+
+def test_charge_of_a_pulse_is_its_area():
+    t = grid()
+    i = pulse(t, 5.013e-9, 60e-12, 10e-6)
+    # the trapezoid's area is amplitude x width whatever the rise time
+    assert cm.charge(t, i, 4e-9, TREF) == pytest.approx(10e-6 * 60e-12, rel=1e-3)
+
+
+def test_charge_keeps_the_sign_and_adds_a_steady_current():
+    t = grid()
+    i = pulse(t, 5.0e-9, 40e-12, -5e-6) + 2e-9
+    assert cm.charge(t, i, 4e-9, TREF) == pytest.approx(-5e-6 * 40e-12 + 2e-9 * TREF, rel=1e-3)
+
+
+def test_charge_counts_only_its_own_period():
+    t = grid()
+    i = pulse(t, 1.0e-9, 60e-12, 10e-6) + pulse(t, 5.0e-9, 30e-12, 10e-6)
+    assert cm.charge(t, i, 4e-9, TREF) == pytest.approx(10e-6 * 30e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("t, x, start", [
+    ([], [], 0.0),
+    ([0.0, 1e-9], [0.0], 0.0),
+    ([0.0, 1e-9, 1e-9, 5e-9], [0, 0, 0, 0], 0.0),
+    ([0.0, 2e-9, 5e-9], [0.0, float("nan"), 0.0], 0.0),
+    ([0.0, 2e-9, 5e-9], [0.0, 0.0, 0.0], 2e-9),
+])
+def test_charge_refuses_garbled_or_short_traces(t, x, start):
+    with pytest.raises(MeasureError):
+        cm.charge(t, x, start, TREF)
+
+
+# fundamental
+
+def test_fundamental_of_a_sine_has_its_amplitude_and_phase():
+    t = grid()
+    x = 3e-6 * np.cos(2 * np.pi * (t - 4e-9) / TREF + 0.3)
+    f = cm.fundamental(t, x, 4e-9, TREF)
+    assert abs(f) == pytest.approx(3e-6, rel=1e-4)
+    assert np.angle(f) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_fundamental_of_a_narrow_pulse_is_twice_its_charge_times_fref():
+    t = grid()
+    x = pulse(t, 5e-9, 20e-12, 10e-6)
+    assert abs(cm.fundamental(t, x, 4e-9, TREF)) == pytest.approx(2 * 10e-6 * 20e-12 / TREF, rel=2e-3)
+
+
+def test_fundamental_ignores_a_steady_value():
+    t = grid()
+    x = 0.45 + 1e-3 * np.sin(2 * np.pi * t / TREF)
+    assert abs(cm.fundamental(t, x, 4e-9, TREF)) == pytest.approx(1e-3, rel=1e-4)
+
+
+# the zero of the charge
+
+def test_zero_charge_shift_lies_where_fb_must_lag():
+    # DN-rich cycle: fb must lag by 5/3 ps for zero charge, gain 12 uA
+    offset, slope = cm.zero_charge_shift(-0.02e-15, 0.04e-15, 5e-12)
+    assert slope == pytest.approx(12e-6, rel=1e-9)
+    assert offset == pytest.approx(5e-12 / 3, rel=1e-9)
+
+
+def test_zero_charge_shift_lies_where_fb_must_lead():
+    offset, _ = cm.zero_charge_shift(0.02e-15, 0.08e-15, 5e-12)
+    assert offset == pytest.approx(-5e-12 / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("q0, q1, shift", [
+    (0.02e-15, -0.04e-15, 5e-12),
+    (0.02e-15, 0.02e-15, 5e-12),
+    (0.02e-15, 0.04e-15, 0.0),
+    (float("nan"), 0.04e-15, 5e-12),
+])
+def test_zero_charge_shift_refuses_a_charge_that_does_not_rise(q0, q1, shift):
+    with pytest.raises(MeasureError):
+        cm.zero_charge_shift(q0, q1, shift)
+
+
+# spur
+
+def test_spur_of_a_known_ripple():
+    kvco = 0.58 * 5e9
+    ripple = 0.01 * 2 * 250e6 / kvco
+    assert cm.spur_dbc(ripple, kvco, 250e6) == pytest.approx(-40.0, abs=1e-9)
+    assert cm.spur_dbc(2 * ripple, kvco, 250e6) == pytest.approx(-40.0 + 20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("ripple", [0.0, -1e-6, float("nan"), float("inf")])
+def test_spur_refuses_an_unusable_ripple(ripple):
+    with pytest.raises(MeasureError):
+        cm.spur_dbc(ripple, 2.9e9, 250e6)
+
+
+# worst seed
+
+def test_worst_offset_is_the_largest_magnitude_in_either_order():
+    values = {1: 3.0, 2: -7.0, 3: 5.0}
+    assert cm.worst(values) == (2, -7.0)
+    assert cm.worst(dict(reversed(list(values.items())))) == (2, -7.0)
+
+
+def test_worst_spur_is_the_highest_in_either_order():
+    values = {4: -80.0, 9: -45.0, 17: -60.0}
+    assert cm.worst(values, key=lambda v: v) == (9, -45.0)
+    assert cm.worst(dict(reversed(list(values.items()))), key=lambda v: v) == (9, -45.0)
+
+
+def test_worst_of_equal_values_is_the_lowest_seed():
+    assert cm.worst({5: 2.0, 3: -2.0}) == (3, -2.0)
+
+
+@pytest.mark.parametrize("values", [{}, {1: float("nan")}, {1: "2.0"}, {1: None}])
+def test_worst_refuses_missing_or_garbled_values(values):
+    with pytest.raises(MeasureError):
+        cm.worst(values)
+
+
+# mismatch in the netlist
+
+CELL = """* test cell
+.subckt t vdd vss a y
+N1 y a vss vss nmos_lvt nfin=1
+N2 y a vdd vdd pmos_lvt nfin=4     $ four fins
+R1 y a 1k
+.ends t
+"""
+
+
+def test_mismatch_scales_as_one_over_root_nfin_in_line_order():
+    text, shifts = cm.with_mismatch(CELL, np.random.default_rng(7), 0.02)
+    draws = np.random.default_rng(7).standard_normal(2)
+    assert [name for name, _ in shifts] == ["N1", "N2"]
+    assert shifts[0][1] == pytest.approx(0.02 * draws[0], rel=1e-9)
+    assert shifts[1][1] == pytest.approx(0.02 / 2 * draws[1], rel=1e-9)
+    lines = text.splitlines()
+    assert lines[2].endswith(f"delvtrand={shifts[0][1]:.6e}")
+    assert f"nfin=4 delvtrand={shifts[1][1]:.6e} $" in lines[3] and lines[3].endswith("four fins")
+    assert lines[4] == "R1 y a 1k"
+
+
+def test_mismatch_refuses_a_cell_without_devices_or_with_its_own():
+    with pytest.raises(MeasureError):
+        cm.with_mismatch("* empty\n.subckt t a\nR1 a 0 1k\n.ends t\n", np.random.default_rng(1), 0.02)
+    with pytest.raises(MeasureError):
+        cm.with_mismatch("N1 y a 0 0 nmos_lvt nfin=1 delvtrand=0.01\n", np.random.default_rng(1), 0.02)
+
+
+def test_cell_files_come_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    lines = [f'.include "{tmp_path / c}.sp"' for c in ("bias", "cp", "filter", "pfd")]
+    netlist.write_text("* cells\n" + "\n".join(lines) + "\n")
+    files = cm.cell_files(netlist)
+    assert files["pfd"] == tmp_path / "pfd.sp"
+    netlist.write_text("* cells\n" + "\n".join(lines[:3]) + "\n")
+    with pytest.raises(FileNotFoundError):
+        cm.cell_files(netlist)
+
+
+def test_clock_edges_follow_their_shifts():
+    points = cm.edge_pwl(0.7, [0.0, 0.0, 5e-12])
+    rises = [t for (t, v), (_, v_next) in zip(points, points[1:]) if v == 0 and v_next == 0.7]
+    assert rises == pytest.approx([1e-9, 5e-9, 9e-9 + 5e-12], abs=1e-18)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
