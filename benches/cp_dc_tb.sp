@@ -54,6 +54,13 @@ Rcm filn 0 {rcm}
 .ic v(filp)={0.643*vdd+idiff} v(filn)={0.643*vdd-idiff}
 + v(xf.c1p)={0.643*vdd+idiff} v(xf.c1n)={0.643*vdd-idiff}
 
+* The pump's rail nodes and the stack nodes above them float while their switch
+* is off, and the operating point often fails to find them without a start.
+.nodeset v(xcp.usw)={0.36*vdd} v(xcp.nsw)={0.36*vdd}
++ v(xcp.um0)={0.36*vdd} v(xcp.um1)={0.36*vdd} v(xcp.um2)={0.36*vdd} v(xcp.um3)={0.36*vdd}
++ v(xcp.nm0)={0.36*vdd} v(xcp.nm1)={0.36*vdd} v(xcp.nm2)={0.36*vdd} v(xcp.nm3)={0.36*vdd}
++ v(xcp.upsrc)={0.7*vdd} v(xcp.dnsrc)={0.7*vdd}
+
 .options acct method=trap
 .control
 set noaskquit

@@ -3,10 +3,10 @@ cp_tb: charge pump with the bias block and the loop filter
 
 .param code0=0 code1=0 code2=0 code3=1 pre=1 pre3=1
 .param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12
-.param holdon=0 trel=1 tstep=1 tup=1
+.param holdon=0 hstart=0 trel=1 tstep=1 tup=1
 .param icm=0 idiff=0
 
-* supply; hold (holdon=1) falls at trel
+* supply; hold rises from hstart to holdon in 20 ps and falls at trel
 * The bias starts in the operating point; its own start-up is the bias bench's.
 Vsup vdd 0 {vdd}
 Vcp vdd_cp 0 {vdd}
@@ -31,7 +31,7 @@ Nin y a 0 0 nmos_lvt nfin=2
 Cw y 0 {0.15f*wire_scale}
 .ends tbinv
 * hold straight from its source, so that its edge is a breakpoint of the run
-Vhold hold 0 PWL(0 {vdd*holdon} {trel} {vdd*holdon} {trel+50p} 0)
+Vhold hold 0 PWL(0 {vdd*hstart} 20p {vdd*holdon} {trel} {vdd*holdon} {trel+50p} 0)
 Cw_hold hold 0 {1f*wire_scale}
 Vupin upsrc 0 PWL(0 {vdd*upon} {tup} {vdd*upon} {tup+20p} {vdd})
 Rupin upsrc upin 300
@@ -62,6 +62,13 @@ Rcm filn 0 {rcm}
 
 .ic v(filp)={0.643*vdd*icm+idiff} v(filn)={0.643*vdd*icm-idiff}
 + v(xf.c1p)={0.643*vdd*icm+idiff} v(xf.c1n)={0.643*vdd*icm-idiff}
+
+* The pump's rail nodes and the stack nodes above them float while their switch
+* is off, and the operating point often fails to find them without a start.
+.nodeset v(xcp.usw)={0.36*vdd} v(xcp.nsw)={0.36*vdd}
++ v(xcp.um0)={0.36*vdd} v(xcp.um1)={0.36*vdd} v(xcp.um2)={0.36*vdd} v(xcp.um3)={0.36*vdd}
++ v(xcp.nm0)={0.36*vdd} v(xcp.nm1)={0.36*vdd} v(xcp.nm2)={0.36*vdd} v(xcp.nm3)={0.36*vdd}
++ v(xcp.upsrc)={0.7*vdd} v(xcp.dnsrc)={0.7*vdd}
 
 .options acct method=trap
 .control
@@ -147,11 +154,13 @@ op
 let istep_ref = abs(i(vdiff))
 
 * start-up under hold: filter from 0 V, hold kept high to 3.3 us, DN held
+* Hold rises 20 ps into the run; with hold already high the operating point
+* fights the precharge against the 0 V of the filter and need not converge.
 alterparam rdiff=1e12
 alterparam holdon=1
 alterparam dv=0.06
 reset
-tran 1n 3.3u 0 5n
+tran 1n 3.3u 0 1n
 let cmerr = max(abs(v(filp) - v(xcp.vref)), abs(v(filn) - v(xcp.vref)))
 let cmerr = max(cmerr, abs(v(xf.c1p) - v(xcp.vref)))
 let cmerr = max(cmerr, abs(v(xf.c1n) - v(xcp.vref)))
@@ -168,6 +177,7 @@ print hold_err_200ns_mv hold_err_release_mv hold_power_uw
 * The step is bounded at 5 ps in every run with a pump edge in it. With longer
 * steps Newton can diverge at a rail switch edge and the run stops (design notes).
 alterparam trel=2n
+alterparam hstart=1
 alterparam icm=1
 reset
 tran 1p 42n 0 5p
@@ -180,6 +190,7 @@ print release_cm_step_mv
 * pre-roll: icode 0, hold low, DN held high, filter preset 60 mV apart; 40 ns
 * with no edge, so the step may grow
 alterparam holdon=0
+alterparam hstart=0
 alterparam trel=1
 alterparam pre=0
 alterparam pre3=0
