@@ -135,6 +135,6 @@ let icode0_diff_drift_mv = (d40 - d0)*1e3
 let icode0_cm_drift_mv = (c40 - c0)*1e3
 let icode0_drift_mv = abs(icode0_diff_drift_mv)
 print icode0_diff_drift_mv icode0_cm_drift_mv icode0_drift_mv
-rusage tranpoints
+rusage all
 .endc
 .end

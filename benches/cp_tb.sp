@@ -230,6 +230,6 @@ print power_dn_uw
 
 let vds_margin_mv = vds_least*1e3
 print vds_margin_mv
-rusage tranpoints tranaccept
+rusage all
 .endc
 .end

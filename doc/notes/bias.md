@@ -1,11 +1,11 @@
 # Bias block
 
-The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. PMOS copies of the core current feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. The ib_vco, vb_cml and ib_buf diodes carry 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. ib_cp is built differently (below), because the pump's current times res_scale must hold over temperature. The block has 42 transistors.
+The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. PMOS copies of the core current feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. The ib_vco, vb_cml and ib_buf diodes carry 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. ib_cp is built differently (below), because the pump's current times res_scale must hold over temperature. The block has 44 transistors.
 
 | Port | Diode | Current at tt | Receiver |
 |---|---|---|---|
 | ib_vco | 4 fins, through the RC filter | 20 uA | VCO tails and V-to-I |
-| ib_cp | stacked pair, 18 + 18 fins, over a 35-fin always-on NMOS | 23.4 uA | charge pump |
+| ib_cp | stacked pair, 18 + 18 fins, over a 70-fin always-on NMOS | 23.0 uA | charge pump |
 | vb_cml | 4 fins | 20 uA | div2 tails |
 | ib_buf | 2 fins | 10 uA | cml2cmos |
 
@@ -17,12 +17,14 @@ Nmref (4 fins) is the diode and Nmwide (16 fins, K = 4) carries the same current
 
 Nothing in the PLL senses temperature, and the pump's icode is fixed at calibration, so the loop gain must hold by itself. The VCO holds Kvco/f and R1 follows res_scale, so the pump must hold Icp·R1, which means Icp·res_scale flat over temperature. The core's current is close to PTAT/R (its Rcore voltage goes 55, 71 and 95 mV at −40, 25 and 125 °C at tt), and a PMOS Vsg at a fixed density falls by about 0.7 mV/K, so ib_cp is the sum of the two, each through a resistor that takes res_scale:
 
-- Npcp, one fin on the core's pb line (5 uA at tt);
-- Npcto, a 52-fin copy of a second self-biased loop that puts the Vsg of Npct1 (5 fins) across Rct = 124 kOhm (18.4 uA at tt).
+- Npcpa and Npcpb, a stacked pair of 2 + 2 fins on the core's pb line (4.5 uA at tt);
+- Npctoa and Npctob, a stacked pair of 124 + 124 fins copying a second self-biased loop that puts the Vsg of Npct1 (5 fins) across Rct = 124 kOhm (18.5 uA at tt).
 
-Npct1 runs at 0.37 uA per fin, where the loop current bends less at 125 °C than at lower densities. The weights were fitted to the pump's closed-loop Icp at the three corners and at −40, 25 and 125 °C. Cct (50 fF on the loop's gain node) gives the loop a dominant pole; without it the loop rang and stopped long runs. The loop starts like the core (Rkst, Nksense, Nkick) and pd holds it off.
+Npct1 runs at 0.37 uA per fin, where the loop current bends less at 125 °C than at lower densities. Both copies are stacked pairs because the supply moves their Vds one for one: with single devices, Icp·res_scale fell by 5 % for 5 % less supply at 125 °C, and the ss corner, which runs at 0.665 V, sat 9 % low. Stacking cut the supply part of the spread, and the weights were then re-centred on the pump's closed-loop Icp at the three corners, at −40 and 125 °C, and at 125 °C and 0.665 V (doc/notes/cp.md). The core itself still loses about 4 % of its current for 5 % less supply; it sets ib_vco, vb_cml and ib_buf, so it was left as it is.
 
-The ib_cp diode is a stacked pair over an always-on copy of the pump's 16-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches.
+Npcpm and Npctom pull the inner nodes of the two stacked pairs to vdd in power-down. Without them those nodes float between off devices, and the bench's operating point (taken with pd high) failed at ff. Cct (50 fF on the loop's gain node) gives the loop a dominant pole; without it the loop rang and stopped long runs. The loop starts like the core (Rkst, Nksense, Nkick) and pd holds it off.
+
+The ib_cp diode is a stacked pair over an always-on copy of the pump's 32-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches.
 
 ## Start-up and power-down
 
@@ -87,7 +89,24 @@ The same deck was also run at the crossings and with doubled wire load, through 
 | least Vds − Vdsat (mV) | 181.8 | 67.5 | 251.2 |
 | core time of the run (s) | 5.4 | 9.8 | 10.1 |
 
-The start now takes 8 to 18 ns, because the Vsg loop starts through Rkst after the core. The bias bench was not run at the crossings with the new ib_cp; the pump bench runs the bias block at every temperature (doc/notes/cp.md).
+The start now takes 8 to 18 ns, because the Vsg loop starts through Rkst after the core. The bias bench was not run at the crossings with that ib_cp; the next section has the crossings.
+
+## Results with stacked ib_cp copies
+
+`signoff sim -j 2 signoff/rungyro.toml bias --corner C`, and at the crossings `signoff sim -j 2 signoff/rungyro.toml bias --corner ss --at temp=-40` and `... --corner ff --at temp=125 --at vdd=0.665`. The bench loads ib_cp with the pump's three binary banks over 32-fin switches, and the least margin now includes the CTAT copy.
+
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| ib_vco into 5 fins (uA) | 25.05 | 26.79 | 24.61 | 16.39 | 37.65 |
+| ib_cp at icode 8 times res_scale (uA) | 10.17 | 9.56 | 9.58 | 9.34 | 9.57 |
+| power (mW) | 0.081 | 0.078 | 0.086 | 0.054 | 0.107 |
+| supply current with pd high (uA) | 0.72 | 1.38 | 0.86 | 0.58 | 2.20 |
+| start, pd at 50 % to ib_cp at 90 % (ns) (limit 100) | 13.9 | 20.3 | 9.6 | 21.0 | 10.1 |
+| ib_vco_err100_pct, bypass on | 0.0003 | −0.005 | 0.0009 | −0.032 | 0.0005 |
+| largest ib_vco step after fast falls (%) | 0.057 | 0.046 | 0.092 | 0.055 | 0.070 |
+| least Vds − Vdsat (mV) (limit 30) | 181.8 | 67.5 | 251.2 | 171.3 | 116.9 |
+
+ib_vco is unchanged against the previous table at the three corners, as it must be. The pump's Icp·res_scale at icode 8, which is what the loop sees, lies within −5.7 and +6.0 % over the corners, −40 and 125 °C and 125 °C at 0.665 V (doc/notes/cp.md).
 
 ## Problems met
 
@@ -95,6 +114,7 @@ The start now takes 8 to 18 ns, because the Vsg loop starts through Rkst after t
 - A pull-down from the ib_vco port to vss leaked into Rfilter at 125 C and left ib_vco 0.23 % below its bypassed value at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in normal operation.
 - With a 10-fin NMOS in the bypass, charge injection stepped ib_vco by 0.19 % at ff when fast fell. A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
 - The Vsg loop added for ib_cp rang numerically with 5 ns steps and stopped the pump bench's long runs, naming the pd inverter's output. 50 fF on its gain node (ctd) gives it a dominant pole.
+- Stacking the ib_cp copies left their inner nodes floating in power-down, and the operating point at ff (pd high) failed. Pull-ups on those nodes, gated by pdb, fix it.
 - At the default reltol, currents wandered by about 0.2 %, which is too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5. At that tolerance a PULSE source driving pd through 300 Ohm stopped the run on a too-small timestep, and ss and ff still stopped during the start-up edge. The bench now drives pd and fast through bench inverters and uses trtol = 1.
 
 ## Open points

@@ -65,7 +65,26 @@ The gain (up − dn over the offset) is 1.000 within 0.2 % in every case, with t
 | power (µW) | 2.27 | 2.16 | 2.65 |
 | core time of the run (s) | 60 | 54 | 66 |
 
-Against the block without `wide`, the reset pulse moved by +1.0, +1.3 and +0.6 ps and the ref-to-up delay by −0.1, 0 and −0.1 ps at tt, ss and ff. The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run for the PFD.
+Against the block without `wide`, the reset pulse moved by +1.0, +1.3 and +0.6 ps and the ref-to-up delay by −0.1, 0 and −0.1 ps at tt, ss and ff. A rerun of the same command on the unchanged block gave the same figures (reset 54.7, 65.4 and 47.7 ps, threshold 229.8, 249.7 and 214.5 ps).
+
+### At the crossings
+
+`signoff sim -j 2 signoff/rungyro.toml pfd --corner ss --at temp=-40` and `signoff sim -j 2 signoff/rungyro.toml pfd --corner ff --at temp=125 --at vdd=0.665`.
+
+| Figure | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|
+| reset pulse (ps, limits 40 and 80) | 59.4 | 53.5 |
+| ref to up delay (ps) | 24.4 | 19.1 |
+| up to upb lag (ps) | 9.8 | 8.5 |
+| up − dn at +100 ps, 0, −100 ps (ps) | 100.01, −0.002, −100.06 | 99.99, −0.005, −100.03 |
+| up − dn at +2.5 ns (ps) | 2503.8 | 2503.2 |
+| wide after 100 ps and 400 ps pulses | 0, 1 | 0, 1 |
+| wide threshold (ps) | 244.1 | 218.9 |
+| power (µW) | 1.80 | 2.59 |
+
+The block works at both crossings, with the reset pulse well inside 40 to 80 ps and the gain (up − dn over the offset) 1.000 within 0.2 %.
+
+The pump now drives its rail switches from its own inverters, so each PFD output sees one or two fins of gate in the pump. The bench keeps its 1 fF per output for that gate, which is more than the pump now presents.
 
 ## Design notes
 
