@@ -70,7 +70,7 @@ benches/cp_tb.sp (bench `cp`) runs the pump with the real bias block and the rea
 
 Every transient with a pump edge in it runs with steps of at most 5 ps, and the precharge run (no edge after 20 ps, 3.3 µs) with at most 1 ns; see "Time step too small" below. The operating points get a start (.nodeset) on the pump's rail nodes and the stack nodes above them, which float while their switch is off.
 
-benches/cp_dc_tb.sp (bench `cp_dc`) is the same Icp measurement and pre-roll without the long transients. It serves the rows at −40 and 125 °C at every corner, so that those six runs cost about 8 s each instead of 35 s.
+benches/cp_dc_tb.sp (bench `cp_dc`) is the same Icp measurement and pre-roll without the long transients. It serves the rows at −40 and 125 °C at every corner, so that those six runs cost about 6 s each instead of 35 s.
 
 ### Results
 
@@ -101,7 +101,7 @@ Signed Icp errors at icode 8 (UP, control +60 mV and −60 mV) run from −5.7 %
 | cm_err_mv | 21.0 | 13.6 | 26.3 | 8.5 | 15.4 | 18.0 |
 | icode0_diff_drift_mv (limit 1 in magnitude) | −0.0006 | −0.092 | −0.0004 | −0.085 | −0.0008 | −0.098 |
 
-A cp run takes about 30 s of one core with these step limits, a cp_dc run about 8 s.
+A cp run takes about 35 s of one core with these step limits (its log ends with the time), a cp_dc run about 6 s.
 
 The icode step now lands within 2 % of its final value 1 ns after the step at the three corners. At 125 °C it is 3 to 6 % high (5.6 % at ff, 125 °C, 0.735 V in a design run) and settles with the common mode: the filter starts at the reference, while the CMFB settles 10 to 30 mV away from it, and until the CM gets there the sources carry the part of the source-to-sink difference (up to 9 %) that the CMFB has not yet removed. A source line whose copy error did not move with temperature would remove it; the lift resistor, tried at 20, 28.8 and 40 kΩ, moves the slope of that error by less than 1 % over −40 to 125 °C.
 
