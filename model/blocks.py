@@ -96,7 +96,8 @@ def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
 {corner.includes()}
 vdrive_p outp 0 dc 0.45 ac 1
 vdrive_n outn 0 dc 0.45 ac 1
-xfilter outp outn 0 filter
+vsupply vdd 0 {corner.vdd:g}
+xfilter outp outn 0 vdd 0 filter
 .control
 set numdgt=12
 {''.join(runs)}.endc

@@ -86,8 +86,8 @@ bhold vcp vcn i=u(v(hold,vss)-{0.5*vdd})*v(vcp,vcn)/{hold_ohms}
 bcm_p vss vcp i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
 bcm_n vss vcn i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
 
-* the real loop filter
-xfilter vcp vcn vss filter
+* the real loop filter, R1 bypassed in hold as on the chip
+xfilter vcp vcn hold vdd vss filter
 
 * output buffer
 abuf vco_d clk_d buffer_gate
