@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor loop of the whole PLL through a reference phase step (bench `loop`).
+"""Transistor loop of the whole PLL through a reference phase step, beside the model (bench `loop`).
 
 Run it through signoff: signoff sim signoff/rungyro.toml loop --corner tt.
 With --split it runs the transistor half of the specification's split
@@ -32,10 +32,13 @@ POWER_UP = 1e-9
 ENABLE = 20e-9
 CM_SHARE = 0.643
 
-# Longer steps abort (timestep too small) on the first edges of the divider
-# chain: 4 ps at 2.4 ns and 3.5 ps at 13 ns at tt, 3 ps at 28 ns at ff.
-MAX_STEP = 2.5e-12
+# Largest time step of each try, finest last. A run that stops on "timestep
+# too small" starts again at the next one: the kit's devices have no voltage
+# limiting, so Newton can diverge at a floating node that an edge pulls
+# within one long step, and only a shorter step avoids it.
+STEPS = (4e-12, 3e-12, 2.5e-12)
 TRAN_END = 2e-6
+MAX_RUNS = 5
 
 STEP_ERROR = -100e-12
 SPLIT_ERROR = -15e-12
@@ -121,11 +124,12 @@ cload clk_out 0 10f
 class LoopRun:
     """One ngspice session of the loop deck."""
 
-    def __init__(self, corner, folder, band, trim, control):
+    def __init__(self, corner, folder, band, trim, control, step):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.control = control
+        self.step = step
         deck = self.folder / "loop.sp"
         deck.write_text(deck_text(corner, band, trim, control))
         self.session = ngspice.Session(deck, self.folder)
@@ -137,7 +141,7 @@ class LoopRun:
         self.now = 0.0
 
     def advance(self, until):
-        self.now = self.session.advance(until, f"tran 1p {TRAN_END:.6e} 0 {MAX_STEP:g} uic")
+        self.now = self.session.advance(until, f"tran 1p {TRAN_END:.6e} 0 {self.step:g} uic")
 
     def wave(self, probes=WATCH):
         return self.session.wave(probes)
@@ -155,11 +159,8 @@ class LoopRun:
             raise BenchError(f"the VCO made {vco.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
         return measure.frequency(vco)
 
-    def preroll(self, until=None):
-        """Run on until the VCO frequency is steady (or to `until`); the end time and f over the last look."""
-        if until is not None:
-            self.advance(until)
-            return until, self.frequency(self.wave(), until - LOOK, until)
+    def preroll(self):
+        """Run on until the VCO frequency is steady; the end time and f over the last look."""
         self.advance(FIRST_LOOK)
         before = None
         while True:
@@ -236,71 +237,112 @@ def vco_preset(corner, folder, target_hz):
     return int(found["band"]), int(found["trim"]), control, slope
 
 
-def measure_control(corner, folder, band, trim, guess, slope, target_hz):
-    """Control preset for target_hz, from runs of the loop deck itself with the pump at icode 0.
+def next_control(points, slope, target_hz):
+    """Control for target_hz from the loop deck's runs so far, as (control, f) pairs.
 
-    A second run at the control corrected by `slope` gives the local slope,
-    and the preset is interpolated from the two. Returns the preset, the
-    pre-roll length, the runs as (control, f) and the deck's device count.
+    The last two runs give the local slope where they differ in control;
+    a single run is corrected along `slope`, the vco bench's f(v).
     """
-    points = []
-    preroll = None
-    control = guess
-    for attempt in range(2):
-        run = LoopRun(corner, folder / f"control{attempt}", band, trim, control)
-        try:
-            preroll, f = run.preroll(preroll)
-        finally:
-            run.close()
-        points.append((control, f))
-        print(f"# control run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns",
-              flush=True)
-        if abs(f / target_hz - 1) < TARGET_ERROR:
-            return control, preroll, points, run.devices
-        control = control + (target_hz - f) / slope
-        if abs(control) > 2 * CONTROL_LIMIT:
-            raise BenchError(f"{target_hz / 1e9:g} GHz lies far outside band {band}: {f / 1e9:.4f} GHz "
-                             f"at {points[-1][0] * 1e3:.1f} mV")
-    (v0, f0), (v1, f1) = points
-    if f1 == f0:
-        raise BenchError("two control presets gave the same frequency")
-    control = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
-    if abs(control) > CONTROL_LIMIT:
-        raise BenchError(f"{target_hz / 1e9:g} GHz needs {control * 1e3:.0f} mV of control in band {band}, "
-                         f"beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
-    return control, preroll, points, run.devices
+    if not points:
+        raise BenchError("no control run to correct from")
+    if slope <= 0:
+        raise BenchError(f"the slope of f against control must be positive, not {slope:g}")
+    v1, f1 = points[-1]
+    if len(points) >= 2:
+        v0, f0 = points[-2]
+        if v1 != v0:
+            local = (f1 - f0) / (v1 - v0)
+            if local <= 0:
+                raise BenchError(f"f fell as the control rose: {f0 / 1e9:.5f} GHz at {v0 * 1e3:.2f} mV, "
+                                 f"{f1 / 1e9:.5f} GHz at {v1 * 1e3:.2f} mV")
+            slope = local
+    return v1 + (target_hz - f1) / slope
+
+
+def is_step_abort(exc):
+    return "timestep too small" in str(exc).lower()
 
 
 # the whole loop through the phase step
 
-def full_run(corner, folder, band, trim, control, preroll):
-    run = LoopRun(corner, folder, band, trim, control)
-    try:
-        _, f_preset = run.preroll(preroll)
-        first = run.place_reference(-STEP_ERROR)
-        run.advance(first + (SETTLE_WINDOW + 1) * TREF)
-        settled_at = None
-        while True:
-            data = run.wave()
-            _, _, times, errors = phase_trace(run, data, first)
-            if measure.settle_index(errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT) is None:
-                settled_at = None
-            elif settled_at is None:
-                settled_at = run.now
-            if settled_at is not None and run.now >= settled_at + AFTER_SETTLING * TREF:
-                break
-            if run.now >= first + MAX_SETTLE:
-                break
-            run.advance(run.now + CHECK)
-        data = run.wave(PROBES)
-        timepoints = run.timepoints()
-    finally:
-        run.close()
-    return data, first, f_preset, run.devices * timepoints, run.devices
+def settle(run, first):
+    """Run on a check at a time until the phase error has settled, plus AFTER_SETTLING cycles.
+
+    Settled means the bench's rule (measure.settle_index) and also the
+    strict rule of the model comparison, so that both read one trace.
+    """
+    from model.compare import CompareError, final_value
+    run.advance(first + (SETTLE_WINDOW + 1) * TREF)
+    settled_at = None
+    while True:
+        _, _, times, errors = phase_trace(run, run.wave(), first)
+        settled = measure.settle_index(errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT) is not None
+        if settled:
+            try:
+                final_value(times, errors, SETTLE_WINDOW, DRIFT)
+            except CompareError:
+                settled = False
+        if not settled:
+            settled_at = None
+        elif settled_at is None:
+            settled_at = run.now
+        if settled_at is not None and run.now >= settled_at + AFTER_SETTLING * TREF:
+            return
+        if run.now >= first + MAX_SETTLE:
+            return
+        run.advance(run.now + CHECK)
+
+
+def ten_cycles(run, first):
+    run.advance(first + (SPLIT_CYCLES + 0.5) * TREF)
+
+
+def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step):
+    """One run of the loop deck whose pre-roll lands within TARGET_ERROR of target_hz, through the step.
+
+    A run whose pre-roll misses is stopped there and the deck starts again
+    at a control corrected from the runs so far. A run that stops on
+    "timestep too small" starts again at the next finer step. Returns the
+    waveforms, the first reference edge, the pre-roll and its f, the
+    control runs as (control, f), the aborts and the step kept.
+    """
+    points, aborts = [], []
+    steps = list(STEPS)
+    for attempt in range(MAX_RUNS):
+        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
+        try:
+            preroll, f = run.preroll()
+            points.append((control, f))
+            print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
+                  f"steps of {run.step * 1e12:g} ps", flush=True)
+            if abs(f / target_hz - 1) >= TARGET_ERROR:
+                control = next_control(points, slope, target_hz)
+                if abs(control) > CONTROL_LIMIT:
+                    raise BenchError(f"{target_hz / 1e9:g} GHz needs {control * 1e3:.0f} mV of control in "
+                                     f"band {band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
+                continue
+            first = run.place_reference(-error)
+            after_step(run, first)
+            data = run.wave(PROBES)
+            timepoints = run.timepoints()
+            return {"data": data, "first": first, "preroll": preroll, "f_preset": f, "control": control,
+                    "points": points, "aborts": aborts, "step": run.step, "devices": run.devices,
+                    "device_timepoints": run.devices * timepoints}
+        except SimulationError as exc:
+            if not is_step_abort(exc) or len(steps) == 1:
+                raise
+            aborts.append((run.step, str(exc)))
+            print(f"# run {attempt} stopped at steps of {run.step * 1e12:g} ps: {exc}", flush=True)
+            steps.pop(0)
+        finally:
+            run.close()
+    raise BenchError(f"no run of the loop deck reached the step in {MAX_RUNS} tries: "
+                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f in points]}, "
+                     f"aborts at steps of {[a[0] * 1e12 for a in aborts]} ps")
 
 
 def full_figures(corner, data, first, folder):
-    """Figures of the settling run, and what stops it from counting (None once it has settled)."""
+    """Figures of the settling run, its trace, and what stops it from counting (None once it has settled)."""
     vdd = corner.vdd
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -314,9 +356,10 @@ def full_figures(corner, data, first, folder):
         for k, width in enumerate(widths, 1):
             figures[f"{pump}_width_cycle{k}_ps"] = width * 1e12
     step = measure.step_figures(times, errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT)
+    trace = (times - times[0], errors)
     if step is None:
-        return figures, (f"not settled {(t[-1] - first) * 1e9:.0f} ns after the step, last errors "
-                         f"{np.round(errors[-SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
+        return figures, trace, (f"not settled {(t[-1] - first) * 1e9:.0f} ns after the step, last errors "
+                                f"{np.round(errors[-SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
     vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"])
     locked = measure.locked_cycles(ref, fb, vco, RATIO, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT)
     figures.update({
@@ -326,76 +369,100 @@ def full_figures(corner, data, first, folder):
         "final_error_ps": step["final"] * 1e12,
     })
     if locked < 2:
-        return figures, f"{locked} locked cycles after settling"
+        return figures, trace, f"{locked} locked cycles after settling"
     whole = min(locked, 16)
     start, stop = ref[-1 - whole], ref[-1]
     figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, start, whole, ratio=RATIO)
     figures["power_mw"] = 1e3 * measure.average_power(t, -data["i(vsup)"], vdd, start, stop)
-    return figures, None
+    return figures, trace, None
 
 
 def write_trace(path, times, errors):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_from_first_edge_s", "phase_error_s"])
-        writer.writerows(zip(times.tolist(), errors.tolist()))
+        writer.writerows(zip(np.asarray(times).tolist(), np.asarray(errors).tolist()))
+
+
+# the same step in the behavioural model
+
+def comparison_figures(model_trace, transistor_trace):
+    """peak_error_pct and settle_error_pct, with the step figures of both traces."""
+    from model.compare import comparison
+    found = comparison(model_trace, transistor_trace)
+    model, transistors = found["model"], found["transistors"]
+    return {
+        "peak_error_pct": found["peak_error_pct"],
+        "settle_error_pct": found["settle_error_pct"],
+        "model_first_error_ps": model["first"] * 1e12,
+        "model_overshoot_ps": model["overshoot"] * 1e12,
+        "model_settle_ns": model["settling"] * 1e9,
+        "model_final_error_ps": model["settled"] * 1e12,
+        "compared_overshoot_ps": transistors["overshoot"] * 1e12,
+        "compared_settle_ns": transistors["settling"] * 1e9,
+    }
+
+
+def model_twin(corner, folder, band, trim, control):
+    """The model's run of the same step from the same codes and preset control: its trace and core time."""
+    from model.twin import step_twin
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, control)
+    return (np.asarray(twin["times"]), np.asarray(twin["errors"])), twin["core_seconds"]
 
 
 # ten reference cycles on transistors, started in lock
 
-def split_run(corner, folder, band, trim, control, preroll):
-    run = LoopRun(corner, folder, band, trim, control)
-    try:
-        _, f_preset = run.preroll(preroll)
-        first = run.place_reference(-SPLIT_ERROR)
-        run.advance(first + (SPLIT_CYCLES + 0.5) * TREF)
-        data = run.wave(PROBES)
-        timepoints = run.timepoints()
-    finally:
-        run.close()
-    return data, first, f_preset, run.devices * timepoints, run.devices
-
-
-def split_figures(corner, data, first):
+def first_cycles(corner, data, first):
+    """The first SPLIT_CYCLES reference cycles from the first edge: count errors and the correction."""
     vdd = corner.vdd
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
     ref = ref[ref >= first - EDGE][:SPLIT_CYCLES + 1]
     if ref.size < SPLIT_CYCLES + 1:
-        raise BenchError(f"{ref.size} reference edges in the split run, not {SPLIT_CYCLES + 1}")
+        raise BenchError(f"{ref.size} reference edges after the first, not {SPLIT_CYCLES + 1}")
     times, errors = measure.phase_errors(ref, fb[fb >= first - TREF / 2])
     if times.size != ref.size:
-        raise BenchError("a reference edge of the split run has no fb edge beside it")
+        raise BenchError("one of the first reference edges has no fb edge beside it")
     vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"])
     counts = measure.cycle_counts(ref, vco)
     control = np.interp(ref, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])
-    start, stop = ref[2], ref[-1]
-    return {
+    figures = {
         "count_errors": int(np.count_nonzero(counts != RATIO)),
         "correction_sign": measure.correction_sign(errors, control),
+        "control_move_mv": (control[-1] - control[0]) * 1e3,
+    }
+    return figures, ref, errors
+
+
+def split_figures(corner, data, first):
+    figures, ref, errors = first_cycles(corner, data, first)
+    t = data["time"]
+    start, stop = ref[2], ref[-1]
+    figures.update({
         "first_error_ps": errors[0] * 1e12,
         "last_error_ps": errors[-1] * 1e12,
-        "control_move_mv": (control[-1] - control[0]) * 1e3,
         "spur_dbc": measure.spur_dbc(t, data["v(clk_out)"], FREF, start, SPLIT_CYCLES - 2, ratio=RATIO),
-        "power_mw": 1e3 * measure.average_power(t, -data["i(vsup)"], vdd, start, stop),
+        "power_mw": 1e3 * measure.average_power(t, -data["i(vsup)"], corner.vdd, start, stop),
+    })
+    return figures
+
+
+def model_figures(model_trace):
+    """Step figures of the model's run alone: the settling half of the split."""
+    from model.compare import step_figures
+    found = step_figures(*model_trace)
+    return {
+        "model_first_error_ps": found["first"] * 1e12,
+        "model_overshoot_ps": found["overshoot"] * 1e12,
+        "model_settle_ns": found["settling"] * 1e9,
+        "model_final_error_ps": found["settled"] * 1e12,
     }
-
-
-def model_half(corner):
-    """Settling figures of the behavioural loop at this corner, or None while the model is not built."""
-    try:
-        from model.phase_step import settling
-    except ModuleNotFoundError as exc:
-        if exc.name not in ("model", "model.phase_step"):
-            raise
-        return None
-    return settling(corner.header)
 
 
 # report
 
-def plot(path, data, first, title):
+def plot(path, data, first, title, model_trace=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -409,7 +476,11 @@ def plot(path, data, first, title):
     top.plot((t[keep] - first) * 1e9, (data["v(xtop.vcp)"] - data["v(xtop.vcn)"])[keep] * 1e3)
     top.set_ylabel("vcp - vcn (mV)")
     top.set_title(title)
-    bottom.plot((times - first) * 1e9, errors * 1e12, "o-", ms=3)
+    bottom.plot((times - first) * 1e9, errors * 1e12, "o-", ms=3, label="transistors")
+    if model_trace is not None:
+        offset = (times[0] - first) * 1e9
+        bottom.plot(model_trace[0] * 1e9 + offset, model_trace[1] * 1e12, "-", lw=1, label="model")
+        bottom.legend(loc="lower right", fontsize="small")
     for level in (-20, 20):
         bottom.axhline(level, color="grey", lw=0.5)
     bottom.set_ylabel("fb - ref (ps)")
@@ -420,7 +491,7 @@ def plot(path, data, first, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--split", action="store_true", help="ten cycles started in lock, and the model's settling")
+    parser.add_argument("--split", action="store_true", help="ten cycles started in lock, and the model's whole step")
     parser.add_argument("--codes", default=None, help="band,trim in place of the trim search, for design work")
     args = parser.parse_args(argv)
     corner = ngspice.Corner.from_environment()
@@ -429,60 +500,72 @@ def main(argv=None):
     start = time.time()
     figures = {}
 
-    # band and trim, then the control preset from the loop deck itself
+    # band and trim from the vco bench, then a first guess at the control
     if args.codes:
         band, trim = (int(x) for x in args.codes.split(","))
         guess, slope = 0.0, KVCO_PER_F * target
     else:
         band, trim, guess, slope = vco_preset(corner, folder / "preset", target)
     preset_cpu = ngspice.child_cpu_seconds()
-    control, preroll, points, devices = measure_control(corner, folder, band, trim, guess, slope, target)
-    control_cpu = ngspice.child_cpu_seconds() - preset_cpu
 
     problem = None
     if args.split:
-        data, first, f_preset, device_timepoints, devices = split_run(corner, folder / "split", band, trim,
-                                                                      control, preroll)
-        figures.update(split_figures(corner, data, first))
-        model = model_half(corner)
-        if model is None:
-            print("# the behavioural model is not built, so its settling figures are not printed")
-        else:
-            figures.update(model)
+        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles)
+        figures.update(split_figures(corner, found["data"], found["first"]))
     else:
-        data, first, f_preset, device_timepoints, devices = full_run(corner, folder / "step", band, trim,
-                                                                     control, preroll)
-        plot(folder / "lock.png", data, first,
-             f"Transistor loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}")
-        found, problem = full_figures(corner, data, first, folder)
-        figures.update(found)
+        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle)
+        found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder)
+        figures.update(first_cycles(corner, found["data"], found["first"])[0])
+        figures.update(found_figures)
+    transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
 
+    # the model's run of the same step from the same codes and preset control
+    model_trace, model_problem = None, None
+    if problem is None:
+        try:
+            model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, found["control"])
+            write_trace(folder / "model_phase_error.csv", *model_trace)
+            if args.split:
+                figures.update(model_figures(model_trace))
+            else:
+                figures.update(comparison_figures(model_trace, trace))
+            figures["model_cpu_seconds"] = model_cpu
+        except (SimulationError, MeasureError, RuntimeError, ValueError) as exc:
+            model_problem = f"the model's step: {type(exc).__name__}: {exc}"
+    if not args.split:
+        plot(folder / "lock.png", found["data"], found["first"],
+             f"Loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}", model_trace)
+
+    data, first = found["data"], found["first"]
     figures.update({
         "band": band,
         "trim": trim,
-        "control_preset_mv": control * 1e3,
-        "f_preset_ghz": f_preset / 1e9,
-        "control_runs": len(points),
-        "preroll_ns": preroll * 1e9,
+        "control_guess_mv": guess * 1e3,
+        "control_preset_mv": found["control"] * 1e3,
+        "f_preset_ghz": found["f_preset"] / 1e9,
+        "control_runs": len(found["points"]),
+        "step_aborts": len(found["aborts"]),
+        "max_step_ps": found["step"] * 1e12,
+        "preroll_ns": found["preroll"] * 1e9,
         "run_ns": (data["time"][-1] - first) * 1e9,
-        "devices": devices,
-        "device_timepoints": device_timepoints,
+        "devices": found["devices"],
+        "device_timepoints": found["device_timepoints"],
         "preset_cpu_seconds": preset_cpu,
-        "control_cpu_seconds": control_cpu,
+        "transistor_cpu_seconds": transistor_cpu,
         "cpu_seconds": ngspice.child_cpu_seconds(),
         "wall_seconds": time.time() - start,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if problem:
-        print(f"loop bench failed: {problem}", file=sys.stderr)
-        return 1
-    return 0
+    for reason in (problem, model_problem):
+        if reason:
+            print(f"loop bench failed: {reason}", file=sys.stderr)
+    return 1 if problem or model_problem else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasureError, BenchError, FileNotFoundError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
+    except (SimulationError, MeasureError, BenchError, FileNotFoundError, RuntimeError, ValueError) as exc:
+        print(f"loop bench failed: {type(exc).__name__}: {exc}", file=sys.stderr)
         sys.exit(1)

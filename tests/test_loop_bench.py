@@ -27,8 +27,11 @@ def pulses(t, edges, width, rise=20e-12):
     return v
 
 
-def loop_run(errors, f_vco=5e9):
-    """Waveforms of a loop whose fb edge sits errors[k] from the k-th reference edge."""
+def loop_run(errors, f_vco=5e9, control_move=-2e-3):
+    """Waveforms of a loop whose fb edge sits errors[k] from the k-th reference edge.
+
+    The control (vcp - vcn) moves by control_move over the first ten cycles.
+    """
     cycles = len(errors)
     t = np.arange(0, FIRST + (cycles + 0.5) * TREF, 2.5e-12)
     ref = FIRST + np.arange(cycles + 1) * TREF
@@ -45,12 +48,15 @@ def loop_run(errors, f_vco=5e9):
         "v(xtop.up)": pulses(t, ref, 60e-12),
         "v(xtop.dn)": pulses(t, fb, 60e-12),
     }
+    control = control_move * np.clip((t - FIRST) / (10 * TREF), 0, 1)
+    data["v(xtop.vcp)"] = 0.45 + control / 2
+    data["v(xtop.vcn)"] = 0.45 - control / 2
     return data
 
 
 def test_a_settled_run_gives_its_figures(tmp_path):
     errors = list(-100e-12 * np.exp(-np.arange(40) / 4.0) + 4e-12)
-    figures, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
+    figures, trace, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
     assert problem is None
     assert figures["first_error_ps"] == pytest.approx(-96, abs=1)
     assert figures["final_error_ps"] == pytest.approx(4, abs=0.5)
@@ -68,7 +74,7 @@ def test_a_settled_run_gives_its_figures(tmp_path):
 def test_a_run_that_never_settles_fails(tmp_path):
     # recovered from the step, then drifting 1 ps a cycle
     errors = list(np.concatenate([-100e-12 * np.exp(-np.arange(10) / 2.0), -10e-12 + 1e-12 * np.arange(30)]))
-    figures, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
+    figures, trace, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
     assert problem is not None and "not settled" in problem
     assert "locked_cycles" not in figures
 
@@ -76,7 +82,176 @@ def test_a_run_that_never_settles_fails(tmp_path):
 def test_the_overshoot_is_measured_from_the_settled_value(tmp_path):
     k = np.arange(40)
     errors = list(-100e-12 * np.exp(-k / 5.0) * np.cos(k / 3.0) + 3e-12)
-    figures, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
+    figures, trace, problem = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
     assert problem is None
     expected = max(0.0, float(np.max(-100 * np.exp(-k / 5.0) * np.cos(k / 3.0))))
     assert figures["overshoot_ps"] == pytest.approx(expected, abs=0.5)
+
+
+def test_the_trace_counts_from_the_first_reference_edge(tmp_path):
+    errors = list(-100e-12 * np.exp(-np.arange(40) / 4.0) + 4e-12)
+    _, (times, trace), _ = loop_bench.full_figures(CORNER, loop_run(errors), FIRST, tmp_path)
+    assert times[0] == 0 and times[-1] == pytest.approx(39 * TREF, rel=1e-4)
+    assert trace[0] == pytest.approx(-96e-12, abs=1e-12)
+    assert trace[-1] == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def test_the_first_ten_cycles_correct_the_right_way():
+    errors = list(-100e-12 * np.exp(-np.arange(20) / 4.0))
+    figures, ref, first_errors = loop_bench.first_cycles(CORNER, loop_run(errors), FIRST)
+    assert figures["count_errors"] == 0
+    assert figures["correction_sign"] == 1
+    assert figures["control_move_mv"] == pytest.approx(-2, abs=0.01)
+    assert ref.size == 11 and first_errors[0] == pytest.approx(-100e-12, abs=1e-12)
+    # fb early means a fast VCO, so a control that rises corrects the wrong way
+    figures, _, _ = loop_bench.first_cycles(CORNER, loop_run(errors, control_move=2e-3), FIRST)
+    assert figures["correction_sign"] == -1
+
+
+def test_a_slow_vco_shows_count_errors():
+    errors = list(-100e-12 * np.exp(-np.arange(20) / 4.0))
+    figures, _, _ = loop_bench.first_cycles(CORNER, loop_run(errors, f_vco=4.75e9), FIRST)
+    assert figures["count_errors"] == 10
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.first_cycles(CORNER, loop_run([-100e-12] * 6), FIRST)
+
+
+# control preset
+
+def test_one_run_is_corrected_along_the_given_slope():
+    slope = 2.9e9
+    control = loop_bench.next_control([(0.0, 4.99e9)], slope, 5e9)
+    assert control == pytest.approx(0.01e9 / slope)
+    control = loop_bench.next_control([(0.0, 5.01e9)], slope, 5e9)
+    assert control == pytest.approx(-0.01e9 / slope)
+
+
+def test_two_runs_give_their_own_slope():
+    # f = 5 GHz + 1.45 GHz/V (v - 0.02): half the slope given
+    def f(v):
+        return 5e9 + 1.45e9 * (v - 0.02)
+    for points in ([(0.0, f(0.0)), (0.01, f(0.01))], [(0.01, f(0.01)), (0.0, f(0.0))]):
+        assert loop_bench.next_control(points, 2.9e9, 5e9) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_a_control_that_lowers_f_or_no_slope_fails():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.next_control([(0.0, 5.01e9), (0.01, 5.0e9)], 2.9e9, 5.1e9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.next_control([(0.0, 4.99e9)], 0.0, 5e9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.next_control([], 2.9e9, 5e9)
+
+
+# restarts of the loop deck
+
+class FakeRun:
+    """Stands in for LoopRun: f follows the preset control, and a run may stop on a time step."""
+
+    made = []
+
+    def __init__(self, corner, folder, band, trim, control, step):
+        self.control, self.step, self.devices, self.now = control, step, 100, 0.0
+        self.closed = False
+        FakeRun.made.append(self)
+
+    def preroll(self):
+        if self.step in FakeRun.aborting:
+            raise loop_bench.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 3.8e-08")
+        return 50e-9, 5e9 + 2e9 * (self.control - 0.013)
+
+    def place_reference(self, offset):
+        return 60e-9
+
+    def wave(self, probes=None):
+        return {"time": np.array([0.0, 400e-9])}
+
+    def timepoints(self):
+        return 1000
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    FakeRun.made = []
+    FakeRun.aborting = ()
+    monkeypatch.setattr(loop_bench, "LoopRun", FakeRun)
+    return FakeRun
+
+
+def test_a_missed_preroll_starts_again_at_the_corrected_control(tmp_path, fake_runs):
+    stepped = []
+    found = loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.9e9, 5e9, -100e-12,
+                                lambda run, first: stepped.append(run.control))
+    # the given slope (2.9 GHz/V) is off the deck's (2 GHz/V), so the third run uses the secant
+    controls = [v for v, _ in found["points"]]
+    assert controls[1] == pytest.approx(0.026e9 / 2.9e9)
+    assert len(controls) == 3 and found["aborts"] == []
+    assert found["control"] == pytest.approx(0.013, abs=1e-9)
+    assert abs(found["f_preset"] / 5e9 - 1) < loop_bench.TARGET_ERROR
+    assert stepped == [found["control"]]
+    assert all(run.closed for run in fake_runs.made)
+
+
+def test_a_step_abort_starts_again_at_a_finer_step(tmp_path, fake_runs):
+    fake_runs.aborting = (loop_bench.STEPS[0],)
+    found = loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, lambda run, first: None)
+    assert found["step"] == loop_bench.STEPS[1]
+    assert [a[0] for a in found["aborts"]] == [loop_bench.STEPS[0]]
+    assert len(found["points"]) == 1
+
+
+def test_an_abort_at_the_finest_step_fails(tmp_path, fake_runs):
+    fake_runs.aborting = loop_bench.STEPS
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, lambda run, first: None)
+    assert len(fake_runs.made) == len(loop_bench.STEPS)
+
+
+def test_another_simulation_error_is_not_retried(tmp_path, fake_runs):
+    def broken(run, first):
+        raise loop_bench.SimulationError("'resume': the run stopped at 1e-07 s, short of 2e-07 s")
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, broken)
+    assert len(fake_runs.made) == 1
+
+
+def test_a_target_beyond_the_control_window_fails(tmp_path, fake_runs):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.9e9, 6e9, -100e-12, lambda run, first: None)
+
+
+# the model beside the transistors
+
+def damped(step=-100e-12, tau=40e-9, period=250e-9, offset=2e-12, cycles=120):
+    t = np.arange(cycles) * TREF
+    return t, offset + step * np.exp(-t / tau) * np.cos(2 * np.pi * t / period)
+
+
+def test_comparison_of_a_model_with_a_larger_overshoot():
+    transistors = damped()
+    model = damped(tau=50e-9)
+    figures = loop_bench.comparison_figures(model, transistors)
+    assert figures["model_overshoot_ps"] > figures["compared_overshoot_ps"] > 0
+    expected = 100 * (figures["model_overshoot_ps"] / figures["compared_overshoot_ps"] - 1)
+    assert figures["peak_error_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["model_first_error_ps"] == pytest.approx(-98, abs=0.5)
+    # the other way round the model's figure is the smaller one
+    swapped = loop_bench.comparison_figures(transistors, model)
+    assert swapped["peak_error_pct"] == pytest.approx(100 * (1 - swapped["model_overshoot_ps"]
+                                                             / swapped["compared_overshoot_ps"]), rel=1e-6)
+    assert swapped["peak_error_pct"] != pytest.approx(figures["peak_error_pct"], rel=1e-3)
+
+
+def test_comparison_with_an_unsettled_trace_fails():
+    t, e = damped()
+    drifting = e + 1e-12 * np.arange(e.size)
+    with pytest.raises(ValueError):
+        loop_bench.comparison_figures((t, drifting), (t, e))
+    with pytest.raises(ValueError):
+        loop_bench.comparison_figures((t, e), (t[:5], e[:5]))
