@@ -50,14 +50,16 @@ lock-tt:
 	$(SIM) loop_full --corner tt
 	cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/tt/lock.png doc/plots/lock_tt.png
 
-# The whole transistor loop at every corner. Each corner's log is kept in
-# build/runs, and the target fails if any corner did.
+# The whole transistor loop and the model's step at every corner. Each
+# corner's log and both phase-error traces are kept in build/runs, and the
+# target fails if any corner did.
 loop-full:
 	mkdir -p build/runs
 	status=0; for c in $(CORNERS); do \
 	  $(SIM) loop_full --corner $$c || status=1; \
 	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/command.log build/runs/loop_full_$$c.log; \
 	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/phase_error.csv build/runs/loop_full_$$c.csv || true; \
+	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/model_phase_error.csv build/runs/loop_full_model_$$c.csv || true; \
 	done; exit $$status
 
 # DR-8: the dividers behind the VCO at band 15, q = 31 and the top of the control.
