@@ -237,6 +237,20 @@ def vco_preset(corner, folder, target_hz):
     return int(found["band"]), int(found["trim"]), control, slope
 
 
+def local_slope(points, slope):
+    """Slope of f against control from the last two runs where they differ in control, else `slope`."""
+    if slope <= 0:
+        raise BenchError(f"the slope of f against control must be positive, not {slope:g}")
+    if len(points) >= 2:
+        (v0, f0), (v1, f1) = points[-2:]
+        if v1 != v0:
+            slope = (f1 - f0) / (v1 - v0)
+            if slope <= 0:
+                raise BenchError(f"f fell as the control rose: {f0 / 1e9:.5f} GHz at {v0 * 1e3:.2f} mV, "
+                                 f"{f1 / 1e9:.5f} GHz at {v1 * 1e3:.2f} mV")
+    return slope
+
+
 def next_control(points, slope, target_hz):
     """Control for target_hz from the loop deck's runs so far, as (control, f) pairs.
 
@@ -245,18 +259,8 @@ def next_control(points, slope, target_hz):
     """
     if not points:
         raise BenchError("no control run to correct from")
-    if slope <= 0:
-        raise BenchError(f"the slope of f against control must be positive, not {slope:g}")
     v1, f1 = points[-1]
-    if len(points) >= 2:
-        v0, f0 = points[-2]
-        if v1 != v0:
-            local = (f1 - f0) / (v1 - v0)
-            if local <= 0:
-                raise BenchError(f"f fell as the control rose: {f0 / 1e9:.5f} GHz at {v0 * 1e3:.2f} mV, "
-                                 f"{f1 / 1e9:.5f} GHz at {v1 * 1e3:.2f} mV")
-            slope = local
-    return v1 + (target_hz - f1) / slope
+    return v1 + (target_hz - f1) / local_slope(points, slope)
 
 
 def is_step_abort(exc):
@@ -341,8 +345,12 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
                      f"aborts at steps of {[a[0] * 1e12 for a in aborts]} ps")
 
 
-def full_figures(corner, data, first, folder):
-    """Figures of the settling run, its trace, and what stops it from counting (None once it has settled)."""
+def full_figures(corner, data, first, folder, slope=None):
+    """Figures of the settling run, its trace, and what stops it from counting (None once it has settled).
+
+    Given the slope of f against control (Hz/V), the frequency that the loop
+    acquired after the step is printed as well.
+    """
     vdd = corner.vdd
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -374,6 +382,15 @@ def full_figures(corner, data, first, folder):
     start, stop = ref[-1 - whole], ref[-1]
     figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, start, whole, ratio=RATIO)
     figures["power_mw"] = 1e3 * measure.average_power(t, -data["i(vsup)"], vdd, start, stop)
+
+    # frequency the loop had to acquire besides the phase step, from its control move
+    control = data["v(xtop.vcp)"] - data["v(xtop.vcn)"]
+    at_step = float(np.interp(first, t, control))
+    window = np.linspace(start, stop, 20001)
+    in_lock = float(np.mean(np.interp(window, t, control)))
+    figures["control_lock_mv"] = in_lock * 1e3
+    if slope is not None:
+        figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
     return figures, trace, None
 
 
@@ -514,7 +531,8 @@ def main(argv=None):
         figures.update(split_figures(corner, found["data"], found["first"]))
     else:
         found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle)
-        found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder)
+        found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
+                                                     local_slope(found["points"], slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
@@ -544,6 +562,7 @@ def main(argv=None):
         "control_preset_mv": found["control"] * 1e3,
         "f_preset_ghz": found["f_preset"] / 1e9,
         "control_runs": len(found["points"]),
+        "control_slope_ghz_per_v": local_slope(found["points"], slope) / 1e9,
         "step_aborts": len(found["aborts"]),
         "max_step_ps": found["step"] * 1e12,
         "preroll_ns": found["preroll"] * 1e9,

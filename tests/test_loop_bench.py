@@ -71,6 +71,15 @@ def test_a_settled_run_gives_its_figures(tmp_path):
     assert trace[0, 0] == 0 and trace[1, 0] == pytest.approx(TREF, rel=1e-3)
 
 
+def test_the_frequency_acquired_follows_the_control_move(tmp_path):
+    errors = list(-100e-12 * np.exp(-np.arange(40) / 4.0) + 4e-12)
+    figures, _, _ = loop_bench.full_figures(CORNER, loop_run(errors, control_move=-2e-3), FIRST, tmp_path, 2.9e9)
+    assert figures["control_lock_mv"] == pytest.approx(-2, abs=1e-3)
+    assert figures["acquired_ppm"] == pytest.approx(-2e-3 * 2.9e9 / 5e9 * 1e6, rel=1e-3)
+    figures, _, _ = loop_bench.full_figures(CORNER, loop_run(errors, control_move=1e-3), FIRST, tmp_path, 2.9e9)
+    assert figures["acquired_ppm"] == pytest.approx(580, rel=1e-3)
+
+
 def test_a_run_that_never_settles_fails(tmp_path):
     # recovered from the step, then drifting 1 ps a cycle
     errors = list(np.concatenate([-100e-12 * np.exp(-np.arange(10) / 2.0), -10e-12 + 1e-12 * np.arange(30)]))
