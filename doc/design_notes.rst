@@ -86,3 +86,42 @@ Charge pump
 - The pump then read 10 to 15 % low: the 4 to 5 mV switch drop degenerates a subthreshold source. Each reference now carries an always-on copy of the switch.
 - The pull current was 8 % off the push, because the NMOS reference drain sat at 0.28 V while the outputs sit near 0.45 V. A source follower lifts it.
 - At icode 15 the push fell 17 % at 0.51 V at ss (PMOS source out of saturation). The sources grew from 16 to 96 fins.
+- A 1σ threshold offset on one 1-fin common-mode keeper gave −36.5 dBc of reference spur and about 230 ps of static phase offset, because the CMFB acted through separate continuous keeper currents whose mismatch was charge injected every cycle. The CMFB now steers the pump's own sources, and no continuous current of the pump's own reaches the filter.
+- From power-up the filter common mode needed 3 to 5 µs to reach 0.45 V, the CMFB's slew. While hold is high a low-ohm copy of the 0.643 vdd divider now drives both outputs, and transmission gates across R1 let C1 follow directly.
+- Icp drifted by up to 31 % over temperature through plain diode mirrors at Vsg. The sinks are now binary banks straight on ib_cp, the sources stacked pairs on a lifted reference line, and ib_cp the sum of a PTAT and a CTAT current, each through a resistor that takes res_scale.
+- The CMFB's reference half was starved (20 mV across it) at ff and 125 °C, and the common mode settled 50 mV off. The CMFB moved onto the source line with matched drains, and its tails to 0.8 of that line.
+- The control moved 8 to 10 mV in 40 ns at icode 0 and 125 °C, because the DN source leaked through its closed rail switch while the PFD held DN high. The rail switches are now driven by the pump's own inverters and held off at icode 0 and in hold.
+- The operating point at icode 15 did not converge at ff: the icode decoder's PMOS chain floated. Each inner node has a pull-down. icode 15 then read 5 % low from the drop across the shared 16-fin sink switch, which is now 32 fins.
+- After icode 0 to 8 the pump current was 5 to 70 % low for the first nanosecond, because the source line started from vdd. The DAC keeps its icode 8 current while icode is 0.
+- The ib_cp copies lost 5 % of current for 5 % less supply; they are stacked pairs now.
+- A cp bench stopped with "timestep too small" on the UP edge at ff, 125 °C, 0.665 V. The gate-tunnelling model was not the cause (switching it off changed nothing). Newton iterates logged inside the device model showed a floating rail node jumping from 0.17 V to −1.6 V and −4.3 V within one 12.8 ps step, longer than the switch's own edge, and then overflowing to NaN, because the model has no voltage limiting. About twenty circuit changes (gate resistors, weaker drivers, node capacitors, moved switches) did not remove it reliably at a 20 ps step. The benches now take steps of at most 5 ps across pump edges, and the crossing stays a row.
+
+Bias
+----
+
+- The Vsg loop that makes the CTAT half of ib_cp rang, and long runs stopped. A 50 fF capacitor sets its dominant pole.
+- The stacked ib_cp copies had floating inner nodes in power-down, and the operating point failed at ff. Pull-ups hold them at vdd.
+
+Benches and the loop
+--------------------
+
+- Steps longer than 2.5 ps aborted the whole-loop run on the first divider edges: 4 ps at 2.4 ns and 3.5 ps at 13 ns at tt, 3 ps at 28 ns at ff. Gear integration aborted too. The loop bench takes 2.5 ps steps.
+- With en at 2 ns, before the bias was up, the first VCO latched with its tank at 0.11 to 0.17 V until ib_vco arrived (about 25 ns at tt), and meanwhile the divide-by-2 ran by itself near 7 GHz. The benches raise en at 20 ns. The first cut's "does not start at band 15, tt" and "15.06 GHz at ff" figures of the divider chain came from that early en.
+- fast falling at 40 ns, before the bias had settled (about 65 ns at tt), left f 0.7 % low, recovering with the filter's 230 ns time constant. fast stays high until the first reference edge, after f is steady.
+- A loop drifting 1 ps a cycle scored 39 locked cycles, and a VCO edge 1 ps either side of a reference edge gave counts of 21 and 19. Locked cycles now count only after settling with no trend, and VCO periods are counted by phase interpolated at each edge.
+
+Model
+-----
+
+- OpenVAF rejected array parameters and macro token pasting, so the oscillator takes nine scalar parameters a band, selected by a case statement.
+- The model ran 1e-4 slow at 1 ps steps, from the dispersion of trapezoidal integration. The oscillator prewarps its frequency for the deck's step.
+- fb ran 4e-4 fast during the pre-roll, because a ±20 mV divider input latch moved its crossing while the swing grew. The latch is 2 mV.
+- A run slowed as it went on, because wrdata rereads the whole history each time. The bench reads every 16 cycles.
+
+Logic
+-----
+
+- Register writes right after reset were lost, so every ratio case of the testbench ran at N = 20. The register block leaves reset two edges after rst_n; the testbench waits, the register map says so, and each ratio case checks M.
+- Probes took 22 cycles instead of 20, because probe done was registered and one more cycle issued the next probe. Done and the count now come in the probe's last cycle.
+- The model of the testbench never locked at zero phase error: it dropped an fb edge landing exactly on the end of a count window. Edges on the end of a window belong to it.
+- Icarus left band[0] at z after reset: Icarus 13 reads a package constant inside a port-connection expression as z. The expression is a wire now.
