@@ -1,11 +1,13 @@
-"""Run ngspice in a folder of its own and read back what it printed."""
+"""Run ngspice for the command benches and read back what it printed."""
 
 import os
 import re
+import resource
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from .corners import pdk_root
+from .measure import read_wrdata
 
 FAIL_PATTERNS = [
     r"Timestep too small",
@@ -27,18 +29,74 @@ class SimulationError(RuntimeError):
     pass
 
 
-def spiceinit_text():
-    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    if not osdi.is_file():
-        raise FileNotFoundError(osdi)
-    return f"set ngbehavior=hs\nosdi {osdi}\nset num_threads=1\n"
+@dataclass
+class Corner:
+    """What signoff hands a command bench: the corner header, the cells and a run folder."""
+
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls, environ=None):
+        env = os.environ if environ is None else environ
+        missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_VDD", "SIGNOFF_TEMP") if not env.get(k)]
+        if missing:
+            raise SimulationError("run this bench through signoff sim; missing " + ", ".join(missing))
+        corner = cls(env["SIGNOFF_CORNER"], Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                     Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        return corner
+
+    def param(self, name, environ=None):
+        """A corner parameter such as res_scale, as signoff set it."""
+        env = os.environ if environ is None else environ
+        value = env.get(f"SIGNOFF_{name.upper()}")
+        if value in (None, ""):
+            raise SimulationError(f"signoff set no {name} for this run")
+        return float(value)
 
 
-def prepare(folder):
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?", re.MULTILINE | re.IGNORECASE)
+
+
+def osdi_library(deck, depth=2):
+    """The kit's BSIM-CMG library, found beside the model file that the deck or its corner header includes."""
+    deck = Path(deck)
+    for name in INCLUDE.findall(deck.read_text(errors="replace")):
+        path = Path(name) if Path(name).is_absolute() else deck.parent / name
+        if path.suffix == ".pm":
+            osdi = path.resolve().parent.parent / "osdi" / "bsimcmg.osdi"
+            if not osdi.is_file():
+                raise SimulationError(f"no OSDI library at {osdi}")
+            return osdi
+        if depth > 1 and path.is_file() and path.suffix in (".spice", ".sp", ".cir", ""):
+            try:
+                return osdi_library(path, depth - 1)
+            except SimulationError:
+                continue
+    raise SimulationError(f"{deck} includes no model file")
+
+
+def prepare(folder, deck):
+    """A run folder whose .spiceinit loads the models of the deck's corner and keeps ngspice to one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_library(deck)}\n")
     return folder
+
+
+def child_cpu_seconds():
+    """Core time of every finished child process so far (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck, folder, timeout=3600, allow=()):
@@ -47,8 +105,8 @@ def run(deck, folder, timeout=3600, allow=()):
     Raises SimulationError when ngspice fails, aborts or a measure fails,
     since ngspice itself often exits 0 after an abort.
     """
-    folder = prepare(folder)
     deck = Path(deck)
+    folder = prepare(folder, deck)
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
@@ -85,41 +143,64 @@ def measures(text):
     return values
 
 
-def device_timepoints(text, devices):
-    m = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+def timepoints(log):
+    m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     if not m:
         raise SimulationError("no transient timepoint count in the log (.options acct missing?)")
-    return int(m.group(1)) * devices
+    return int(m.group(1))
+
+
+def device_timepoints(text, devices):
+    return timepoints(text) * devices
 
 
 def count_devices(netlist_text):
-    """Transistor instances after flattening, read from a 'listing' is costly, so count N cards."""
+    """Transistor cards (names starting with N) in a netlist."""
     return sum(1 for line in netlist_text.splitlines() if re.match(r"^\s*N\S*\s", line, re.IGNORECASE))
+
+
+def count_expanded_devices(listing):
+    """Transistors in the output of `listing expand`."""
+    count = sum(1 for line in listing.splitlines() if re.match(r"^\s*\d+\s*:\s*n\S*\s", line, re.IGNORECASE))
+    if count == 0:
+        raise SimulationError("no transistor found in the expanded listing")
+    return count
 
 
 class Session:
     """ngspice driven command by command through a pipe (`ngspice -p`).
 
-    Used where a bench must look at the waveforms during the run, for example
-    to place the first reference edge on an fb edge and to stop once the loop
-    has settled. Everything ngspice prints goes to `log`.
+    A bench uses it where it must look at the waveforms during the run and
+    change sources while the run is stopped. Everything ngspice prints goes
+    to `log_name` in the folder.
     """
 
     MARK = "@@rungyro-done@@"
 
     def __init__(self, deck, folder, log_name="session.log"):
-        self.folder = prepare(folder)
+        self.folder = prepare(folder, deck)
         self.log = open(self.folder / log_name, "w")
         self.started = False
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self.proc = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, env=env, bufsize=1)
+        try:
+            self.command("set wr_singlescale")
+            self.command("set wr_vecnames")
+            self.command("option numdgt=12")
+        except SimulationError:
+            self.close()
+            raise
 
     def command(self, text, allow=()):
         self.log.write(f"-> {text}\n")
-        self.proc.stdin.write(f"{text}\necho {self.MARK}\n")
-        self.proc.stdin.flush()
+        try:
+            self.proc.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as exc:
+            self.log.flush()
+            raise SimulationError(f"ngspice is gone, at '{text}'") from exc
         lines = []
         while True:
             line = self.proc.stdout.readline()
@@ -160,6 +241,16 @@ class Session:
             raise SimulationError(f"no time read back from the run: {output.strip()[:200]!r}")
         return float(match.group(1))
 
+    def wave(self, vectors, name="wave.txt"):
+        """The vectors from time zero to now, as a dict of arrays keyed by their lower-case names."""
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        self.command(f"wrdata {path} {' '.join(vectors)}")
+        return read_wrdata(path)
+
+    def timepoints(self):
+        return timepoints(self.command("rusage all"))
+
     def close(self):
         if self.proc.poll() is None:
             try:
@@ -168,7 +259,9 @@ class Session:
                 self.proc.wait(timeout=30)
             except (OSError, subprocess.TimeoutExpired):
                 self.proc.kill()
-        self.log.close()
+                self.proc.wait()
+        if not self.log.closed:
+            self.log.close()
 
     def __enter__(self):
         return self
