@@ -27,6 +27,15 @@ def _waveform(t, v):
     return t, v
 
 
+def _edges(edges, least, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasureError(f"{what} needs at least {least} edges, got {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what}: edge times must be finite and increase")
+    return edges
+
+
 def crossings(t, v, level, direction="rise"):
     """Times where v crosses level, linearly interpolated."""
     if direction not in ("rise", "fall"):
@@ -51,12 +60,17 @@ def differential_crossings(t, vp, vn, direction="rise"):
 
 def frequency(edges):
     """Mean frequency from a run of same-direction edge times."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasureError("frequency needs at least two edges")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edge times must increase")
+    edges = _edges(edges, 2, "frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def swing(t, v, start, stop):
+    """Peak-to-peak of v over [start, stop], which must hold two samples or more."""
+    t, v = _waveform(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(np.ptp(v[inside]))
 
 
 def phase_errors(ref_edges, fb_edges):
@@ -66,12 +80,8 @@ def phase_errors(ref_edges, fb_edges):
     error means fb lags the reference. Reference edges with no fb edge within
     half a reference period are left out; an empty result is an error.
     """
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
-    if ref.size < 2 or fb.size < 1:
-        raise MeasureError("phase error needs two reference edges and an fb edge")
-    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
-        raise MeasureError("edge times must increase")
+    ref = _edges(ref_edges, 2, "phase error")
+    fb = _edges(fb_edges, 1, "phase error")
     half = 0.5 * float(np.median(np.diff(ref)))
     times, errors = [], []
     for r in ref:
@@ -84,41 +94,144 @@ def phase_errors(ref_edges, fb_edges):
     return np.array(times), np.array(errors)
 
 
-def cycle_counts(ref_edges, vco_edges):
-    """VCO edges in each reference cycle [ref[i], ref[i+1])."""
-    ref = np.asarray(ref_edges, dtype=float)
-    vco = np.asarray(vco_edges, dtype=float)
-    if ref.size < 2:
-        raise MeasureError("cycle counts need two reference edges")
-    if np.any(np.diff(ref) <= 0) or (vco.size > 1 and np.any(np.diff(vco) <= 0)):
-        raise MeasureError("edge times must increase")
-    positions = np.searchsorted(vco, ref, side="left")
-    return np.diff(positions)
+def vco_phase(vco_edges, times):
+    """VCO phase in periods at each time, interpolated between its edges."""
+    vco = _edges(vco_edges, 2, "VCO phase")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < vco[0]) or np.any(times > vco[-1]):
+        raise MeasureError("a time lies outside the span of the VCO edges")
+    return np.interp(times, vco, np.arange(vco.size, dtype=float))
 
 
-def locked_cycles(ref_edges, fb_edges, vco_edges, ratio, tolerance):
-    """Final reference cycles in a row that are locked.
+def periods_between(marks, vco_edges):
+    """VCO periods, with their fraction, in each interval between consecutive marks."""
+    marks = _edges(marks, 2, "periods between marks")
+    return np.diff(vco_phase(vco_edges, marks))
+
+
+def cycle_counts(marks, vco_edges):
+    """Whole VCO periods in each interval between consecutive marks.
+
+    The count is the VCO phase advance rounded to an integer, so a VCO edge
+    a picosecond either side of a mark does not move a period from one
+    interval to the next.
+    """
+    return np.rint(periods_between(marks, vco_edges)).astype(int)
+
+
+def settle_index(errors, band=20e-12, window=8, drift=1e-12):
+    """First cycle from which the phase error stays within `band` of its final value, or None.
+
+    The final value is the mean of the last `window` cycles. A run whose
+    least-squares trend over those cycles moves by `drift` or more in
+    `window` cycles has not settled.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if window < 2 or band <= 0 or drift <= 0:
+        raise MeasureError("settling needs a window of two or more, a positive band and drift")
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors must be a finite 1-D array")
+    if errors.size < window:
+        return None
+    tail = errors[-window:]
+    slope = np.polyfit(np.arange(window, dtype=float), tail, 1)[0]
+    if abs(slope) * window >= drift:
+        return None
+    final = float(tail.mean())
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+def step_figures(times, errors, band=20e-12, window=8, drift=1e-12):
+    """Summary of the phase error after a phase step, or None while it has not settled.
+
+    The overshoot is the largest excursion past the final value on the side
+    opposite the step, so it is zero for a monotonic recovery. Settling is
+    timed from the first sample.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or times.size < 2:
+        raise MeasureError("step figures need matching 1-D times and errors")
+    settled = settle_index(errors, band, window, drift)
+    if settled is None:
+        return None
+    final = float(errors[-window:].mean())
+    step = errors[0] - final
+    if step == 0:
+        raise MeasureError("the run starts at its final value: no step to judge")
+    beyond = -np.sign(step) * (errors - final)
+    return {"first": float(errors[0]), "final": final, "overshoot": max(0.0, float(beyond.max())),
+            "settle_time": float(times[settled] - times[0]), "settled_index": settled}
+
+
+def locked_cycles(ref_edges, fb_edges, vco_edges, ratio, tolerance=20e-12, window=8, drift=1e-12):
+    """Final reference cycles in a row that are locked, counted only once the loop has settled.
 
     A cycle [ref[i], ref[i+1]) is locked when the phase error at ref[i] is
-    within tolerance and the cycle holds exactly `ratio` VCO periods.
+    within tolerance and the cycle holds `ratio` VCO periods. Only cycles
+    from the settling point (settle_index) on count, so a drifting loop
+    scores 0.
     """
     if ratio <= 0 or tolerance <= 0:
         raise MeasureError("ratio and tolerance must be positive")
-    ref = np.asarray(ref_edges, dtype=float)
-    counts = cycle_counts(ref, vco_edges)
-    times, errors = phase_errors(ref, fb_edges)
+    ref = _edges(ref_edges, 2, "locked cycles")
+    fb = _edges(fb_edges, 1, "locked cycles")
+    vco = _edges(vco_edges, 2, "locked cycles")
+    ref = ref[(ref >= vco[0]) & (ref <= vco[-1])]
+    if ref.size < 2:
+        raise MeasureError("fewer than two reference edges fall while the VCO runs")
+    counts = cycle_counts(ref, vco)
+    times, errors = phase_errors(ref, fb)
     error_at = dict(zip(times.tolist(), errors.tolist()))
+    paired = [error_at.get(float(r)) for r in ref]
+
+    # settling is judged on the unbroken run of paired errors at the end
+    while paired and paired[-1] is None:
+        paired.pop()
+    gap = max((k for k, e in enumerate(paired) if e is None), default=-1)
+    settled = settle_index(paired[gap + 1:], tolerance, window, drift)
+    if settled is None:
+        return 0
+    first = gap + 1 + settled
+
     run = 0
-    for i in range(len(counts) - 1, -1, -1):
-        err = error_at.get(float(ref[i]))
-        if err is None or abs(err) > tolerance or counts[i] != ratio:
+    for i in range(min(len(counts), len(paired)) - 1, first - 1, -1):
+        if abs(paired[i]) > tolerance or counts[i] != ratio:
             break
         run += 1
     return run
 
 
+def correction_sign(errors, control):
+    """+1 when the control moved the way that shrinks the first phase error, else -1.
+
+    The error is fb minus reference, so a positive one is a slow VCO, and
+    `control` is vcp - vcn at each cycle, which raises f as it rises. The
+    error itself must shrink too, or the answer is -1.
+    """
+    errors = np.asarray(errors, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or control.shape != errors.shape:
+        raise MeasureError("correction needs matching runs of two or more errors and controls")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(control))):
+        raise MeasureError("errors and controls must be finite")
+    if errors[0] == 0:
+        raise MeasureError("no first error to correct")
+    moved = control[-1] - control[0]
+    if moved == 0:
+        raise MeasureError("the control did not move")
+    right_way = np.sign(moved) == np.sign(errors[0])
+    shrank = abs(errors[-1]) < abs(errors[0])
+    return 1 if right_way and shrank else -1
+
+
 def pulse_widths(t, v, level, start, count):
-    """Widths of the first `count` high pulses of v that rise after `start`."""
+    """Widths of the first `count` high pulses of v that rise after `start`.
+
+    A pulse still high at the end of the waveform is left out; a waveform
+    with no whole pulse after `start` is an error.
+    """
     rise = crossings(t, v, level, "rise")
     fall = crossings(t, v, level, "fall")
     widths = []
@@ -127,31 +240,19 @@ def pulse_widths(t, v, level, start, count):
         if later.size == 0:
             break
         widths.append(float(later[0] - r))
+    if not widths:
+        raise MeasureError(f"no whole pulse after {start:.4g} s")
     return widths
 
 
-def settling_time(times, errors, tolerance):
-    """Time of the first sample after which |error| stays within tolerance."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.size == 0 or times.size != errors.size:
-        raise MeasureError("settling needs equal, non-empty time and error arrays")
-    outside = np.nonzero(np.abs(errors) > tolerance)[0]
-    if outside.size == 0:
-        return float(times[0])
-    last = outside[-1]
-    if last == times.size - 1:
-        raise MeasureError("the error never settles within the tolerance")
-    return float(times[last + 1])
-
-
-def spur_dbc(t, v, f_ref, start, cycles, points_per_ref=4096):
+def spur_dbc(t, v, f_ref, start, cycles, ratio=None, points_per_ref=4096):
     """Largest reference spur beside the carrier, in dBc.
 
     The waveform is resampled over a whole number of reference cycles from
     `start`, so the carrier (a multiple of f_ref) and the spurs at the carrier
     plus and minus f_ref fall on exact bins. A Hann window keeps the leakage
     of a carrier that is not yet exactly on its bin out of the spur bins.
+    Given `ratio`, the carrier must be the ratio-th harmonic of f_ref.
     """
     t, v = _waveform(t, v)
     if cycles < 2 or f_ref <= 0:
@@ -167,11 +268,13 @@ def spur_dbc(t, v, f_ref, start, cycles, points_per_ref=4096):
     # bin k is k / (cycles * Tref): carrier and spurs sit on multiples of `cycles`
     harmonics = spectrum[::cycles]
     carrier = int(np.argmax(harmonics[1:]) + 1)
+    if harmonics[carrier] <= 0:
+        raise MeasureError("no carrier in the window")
+    if ratio is not None and carrier != ratio:
+        raise MeasureError(f"the carrier is harmonic {carrier} of the reference, not {ratio}")
     if carrier + 1 >= harmonics.size:
         raise MeasureError("carrier too close to the Nyquist limit of the resampling")
     spur = max(harmonics[carrier - 1], harmonics[carrier + 1])
-    if harmonics[carrier] <= 0:
-        raise MeasureError("no carrier in the window")
     if spur <= 0:
         return -300.0
     return 20.0 * math.log10(spur / harmonics[carrier])
@@ -199,24 +302,3 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
     return {name.lower(): data[:, k] for k, name in enumerate(header)}
-
-
-def settled_at(errors, tolerance, window=8, drift=None):
-    """Index of the first cycle ending a settled run, or None.
-
-    A run is `window` cycles in a row whose phase errors all lie within
-    tolerance and spread by no more than `drift` (a quarter of the
-    tolerance unless given), so a loop still sweeping through the band
-    does not count as settled.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if window < 2 or tolerance <= 0:
-        raise MeasureError("settling needs a window of two or more and a positive tolerance")
-    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
-        raise MeasureError("phase errors must be a finite 1-D array")
-    drift = tolerance / 4 if drift is None else drift
-    for end in range(window - 1, errors.size):
-        run = errors[end - window + 1:end + 1]
-        if np.all(np.abs(run) <= tolerance) and run.max() - run.min() <= drift:
-            return end
-    return None

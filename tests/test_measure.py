@@ -60,7 +60,20 @@ def test_frequency_needs_two_increasing_edges():
         measure.frequency([2e-9, 1e-9])
 
 
-# phase error and lock
+# swing in a window
+
+def test_swing_of_a_known_sine():
+    t, v = sine(5e9, 4e-9, amplitude=0.075)
+    assert measure.swing(t, v, 1e-9, 3e-9) == pytest.approx(0.15, rel=1e-3)
+
+
+def test_swing_refuses_an_empty_window():
+    t, v = sine(5e9, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.swing(t, v, 5e-9, 6e-9)
+
+
+# phase error
 
 def test_phase_error_sign_follows_which_edge_leads():
     ref = np.arange(10) * TREF
@@ -85,13 +98,35 @@ def test_phase_error_refuses_missing_edges():
         measure.phase_errors([0.0, TREF], [10 * TREF])
 
 
-def test_cycle_counts():
-    ref = np.arange(5) * TREF
-    vco = np.arange(0, 4 * TREF, TREF / 20) + 1e-12
-    assert list(measure.cycle_counts(ref, vco)) == [20, 20, 20, 20]
-    vco_fast = np.arange(0, 4 * TREF, TREF / 21) + 1e-12
-    assert list(measure.cycle_counts(ref, vco_fast)) != [20, 20, 20, 20]
+# VCO periods in each reference cycle
 
+def test_cycle_counts_of_a_known_ratio():
+    ref = np.arange(5) * TREF
+    for ratio in (20, 21, 10):
+        vco = np.arange(-1, 5 * ratio + 2) * (TREF / ratio) - 50e-12
+        assert list(measure.cycle_counts(ref, vco)) == [ratio] * 4
+
+
+def test_cycle_counts_do_not_depend_on_edge_coincidence():
+    # VCO edges on the reference edges, one a picosecond late and one a picosecond early
+    ref = np.arange(4) * TREF
+    vco = np.arange(-2, 62) * (TREF / 20)
+    vco[np.argmin(np.abs(vco - TREF))] += 1e-12
+    vco[np.argmin(np.abs(vco - 2 * TREF))] -= 1e-12
+    assert list(measure.cycle_counts(ref, vco)) == [20, 20, 20]
+    assert measure.periods_between(ref, vco) == pytest.approx([19.99502, 20.00995, 19.99502], abs=1e-5)
+
+
+def test_cycle_counts_refuse_marks_outside_the_vco_run():
+    ref = np.arange(5) * TREF
+    vco = np.arange(0, 2 * TREF, TREF / 20) + 1e-12
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(ref, vco)
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(ref, [])
+
+
+# lock
 
 def locked_run(errors, extra_edge_cycle=None, ratio=20):
     ref = np.arange(len(errors) + 1) * TREF
@@ -99,40 +134,132 @@ def locked_run(errors, extra_edge_cycle=None, ratio=20):
     vco = []
     for i in range(len(errors)):
         n = ratio + (1 if i == extra_edge_cycle else 0)
-        vco.extend(ref[i] + 1e-12 + np.arange(n) * TREF / n)
+        vco.extend(ref[i] - 30e-12 + np.arange(n) * TREF / n)
+    vco.append(ref[-1] - 30e-12)
+    vco.append(ref[-1] + 100e-12)
     return ref, fb, np.array(vco)
 
 
-def test_locked_cycles_counts_the_final_run():
+def test_locked_cycles_counts_the_settled_tail():
     errors = [300e-12, 150e-12, 60e-12] + [5e-12] * 10
     ref, fb, vco = locked_run(errors)
-    assert measure.locked_cycles(ref, fb, vco, 20, 20e-12) == 10
+    assert measure.locked_cycles(ref, fb, vco, 20) == 10
 
 
 def test_locked_cycles_break_on_a_late_error_or_a_wrong_count():
-    errors = [5e-12] * 6 + [25e-12] + [5e-12] * 5
+    errors = [5e-12] * 6 + [25e-12] + [5e-12] * 9
     ref, fb, vco = locked_run(errors)
-    assert measure.locked_cycles(ref, fb, vco, 20, 20e-12) == 5
+    assert measure.locked_cycles(ref, fb, vco, 20) == 9
     ref, fb, vco = locked_run([5e-12] * 12, extra_edge_cycle=8)
-    assert measure.locked_cycles(ref, fb, vco, 20, 20e-12) == 3
-    assert measure.locked_cycles(ref, fb, vco, 10, 20e-12) == 0
+    assert measure.locked_cycles(ref, fb, vco, 20) == 3
+    assert measure.locked_cycles(ref, fb, vco, 10) == 0
 
 
 def test_locked_cycles_counts_negative_errors_alike():
     ref, fb, vco = locked_run([-5e-12] * 9)
-    assert measure.locked_cycles(ref, fb, vco, 20, 20e-12) == 9
+    assert measure.locked_cycles(ref, fb, vco, 20) == 9
     ref, fb, vco = locked_run([-25e-12] * 9)
-    assert measure.locked_cycles(ref, fb, vco, 20, 20e-12) == 0
+    assert measure.locked_cycles(ref, fb, vco, 20) == 0
 
 
-def test_settling_time():
-    times = np.arange(8) * TREF
-    errors = np.array([100, -60, 30, -21, 10, -5, 3, 1]) * 1e-12
-    assert measure.settling_time(times, errors, 20e-12) == pytest.approx(4 * TREF)
+@pytest.mark.parametrize("slope", [1e-12, -1e-12])
+def test_a_drifting_loop_scores_no_locked_cycle(slope):
+    # within 20 ps all along but moving 1 ps a cycle, which scored 39 cycles before settling counted
+    errors = -np.sign(slope) * 19.5e-12 + slope * np.arange(40)
+    ref, fb, vco = locked_run(list(errors))
+    assert measure.locked_cycles(ref, fb, vco, 20) == 0
+
+
+def test_a_slow_drift_under_the_limit_still_locks():
+    errors = 5e-12 + 0.1e-12 * np.arange(20)
+    ref, fb, vco = locked_run(list(errors))
+    assert measure.locked_cycles(ref, fb, vco, 20) == 20
+
+
+def test_locked_cycles_refuse_a_dead_input():
+    ref, fb, vco = locked_run([5e-12] * 10)
     with pytest.raises(MeasureError):
-        measure.settling_time(times, errors[::-1], 20e-12)
+        measure.locked_cycles(ref, fb, [], 20)
     with pytest.raises(MeasureError):
-        measure.settling_time([], [], 20e-12)
+        measure.locked_cycles(ref, [], vco, 20)
+    with pytest.raises(MeasureError):
+        measure.locked_cycles(ref[:1], fb, vco, 20)
+    with pytest.raises(MeasureError):
+        measure.locked_cycles(ref, fb + 100 * TREF, vco, 20)
+
+
+# settling after a phase step
+
+STEP = np.array([-100, -60, -30, 10, 24, 15, 8, 6, 5, 5, 5, 5, 5, 5, 5, 5]) * 1e-12
+
+
+def test_settle_index_of_a_known_recovery():
+    assert measure.settle_index(STEP) == 3
+    assert measure.settle_index(-STEP) == 3
+    assert measure.settle_index(STEP[:7]) is None
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_index_refuses_a_trend(sign):
+    errors = 5e-12 + sign * 0.2e-12 * np.arange(30)
+    assert measure.settle_index(errors) is None
+    assert measure.settle_index(errors, drift=2e-12) == 0
+
+
+def test_settle_index_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.settle_index([1e-12, float("nan")] * 5)
+    with pytest.raises(MeasureError):
+        measure.settle_index([1e-12] * 10, band=0)
+
+
+def test_step_figures_of_a_known_step():
+    times = np.arange(16) * TREF
+    figures = measure.step_figures(times, STEP)
+    assert figures["first"] == pytest.approx(-100e-12)
+    assert figures["final"] == pytest.approx(5e-12)
+    assert figures["overshoot"] == pytest.approx(19e-12)
+    assert figures["settle_time"] == pytest.approx(3 * TREF)
+    mirror = measure.step_figures(times, -STEP)
+    assert mirror["overshoot"] == pytest.approx(figures["overshoot"])
+    assert mirror["first"] == pytest.approx(100e-12)
+
+
+def test_step_figures_of_a_recovery_with_no_overshoot():
+    times = np.arange(30) * TREF
+    errors = -100e-12 * np.exp(-np.arange(30) / 2.0)
+    figures = measure.step_figures(times, errors)
+    assert figures["overshoot"] == pytest.approx(0.0, abs=1e-15)
+    assert figures["settle_time"] == pytest.approx(4 * TREF)
+
+
+def test_step_figures_wait_for_settling():
+    times = np.arange(10) * TREF
+    assert measure.step_figures(times, np.linspace(-100e-12, 0, 10)) is None
+    with pytest.raises(MeasureError):
+        measure.step_figures(times[:5], np.zeros(10))
+
+
+# correction of a phase error started in lock
+
+def test_correction_sign_follows_the_error():
+    assert measure.correction_sign([15e-12, 12e-12, 8e-12], [0.0, 1e-3, 2e-3]) == 1
+    assert measure.correction_sign([-15e-12, -12e-12, -8e-12], [0.0, -1e-3, -2e-3]) == 1
+    assert measure.correction_sign([15e-12, 12e-12, 8e-12], [0.0, -1e-3, -2e-3]) == -1
+    assert measure.correction_sign([-15e-12, -12e-12, -8e-12], [0.0, 1e-3, 2e-3]) == -1
+
+
+def test_correction_sign_needs_the_error_to_shrink():
+    assert measure.correction_sign([15e-12, 16e-12, 18e-12], [0.0, 1e-3, 2e-3]) == -1
+
+
+def test_correction_sign_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.correction_sign([15e-12], [0.0])
+    with pytest.raises(MeasureError):
+        measure.correction_sign([15e-12, 10e-12], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        measure.correction_sign([15e-12, float("nan")], [0.0, 1e-3])
 
 
 # spur
@@ -159,6 +286,21 @@ def test_spur_takes_the_larger_sideband_in_either_order():
     low = measure.spur_dbc(t, v, 250e6, 0.0, 16)
     assert high == pytest.approx(20 * math.log10(0.03), abs=0.05)
     assert low == pytest.approx(high, abs=0.05)
+
+
+def test_spur_of_a_square_clock():
+    # 2 % amplitude modulation of a square clock puts each sideband of its fundamental at -40 dBc
+    fc, fref = 5e9, 250e6
+    t = np.arange(int(16 / fref * fc * 256) + 1) / (fc * 256)
+    square = 0.35 + 0.35 * np.tanh(np.sin(2 * np.pi * fc * t) / 0.1)
+    v = square * (1 + 0.02 * np.cos(2 * np.pi * fref * t))
+    assert measure.spur_dbc(t, v, fref, 0.0, 16, ratio=20) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_refuses_a_carrier_at_the_wrong_ratio():
+    t, v = modulated(0.01, 0.01)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(t, v, 250e6, 0.0, 16, ratio=22)
 
 
 def test_spur_refuses_a_window_outside_the_waveform():
@@ -190,7 +332,8 @@ def test_read_wrdata(tmp_path):
     assert data["v(b)"][1] == pytest.approx(0.4)
 
 
-@pytest.mark.parametrize("text", ["", " time v(a)\n 0 0.1 0.2\n 1 0.3 0.4\n", " time v(a)\n 0 x\n 1 y\n", " time v(a)\n 0 1\n"])
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 0.1 0.2\n 1 0.3 0.4\n", " time v(a)\n 0 x\n 1 y\n",
+                                  " time v(a)\n 0 1\n"])
 def test_read_wrdata_refuses_garbled_files(tmp_path, text):
     bad = tmp_path / "bad.txt"
     bad.write_text(text)
@@ -201,31 +344,6 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt")
-
-
-# settling judgement of the lock run
-
-def test_settled_at_waits_for_a_still_run():
-    ramp = list(np.linspace(-100, 0, 11) * 1e-12)        # sweeping through the band
-    still = [2e-12, 3e-12, 2.5e-12, 3e-12, 2e-12, 2.5e-12, 3e-12, 2e-12, 2.5e-12]
-    errors = ramp + still
-    # the window may start on the last ramp point (0 ps), not one before it
-    assert measure.settled_at(errors, 20e-12) == len(ramp) + 6
-
-
-def test_settled_at_rejects_a_sweep_inside_the_band():
-    sweep = np.linspace(-19e-12, 19e-12, 12)
-    assert measure.settled_at(sweep, 20e-12) is None
-    assert measure.settled_at(sweep[::-1], 20e-12) is None
-    assert measure.settled_at(-np.full(10, 25e-12), 20e-12) is None
-    assert measure.settled_at(np.full(10, -15e-12), 20e-12) == 7
-
-
-def test_settled_at_refuses_garbled_input():
-    with pytest.raises(MeasureError):
-        measure.settled_at([1e-12, float("nan")] * 5, 20e-12)
-    with pytest.raises(MeasureError):
-        measure.settled_at([1e-12] * 10, 0)
 
 
 # pump pulse widths
@@ -244,7 +362,15 @@ def test_pulse_widths_of_known_pulses():
 
 def test_pulse_widths_leave_out_a_pulse_with_no_end():
     t = np.linspace(0, 10e-9, 10001)
-    v = np.where(t >= 8e-9, 0.7, 0.0)
-    assert measure.pulse_widths(t, v, 0.35, 0.0, 8) == []
+    v = np.where(((t >= 2e-9) & (t < 2.1e-9)) | (t >= 8e-9), 0.7, 0.0)
+    assert measure.pulse_widths(t, v, 0.35, 0.0, 8) == pytest.approx([100e-12], abs=2e-12)
+
+
+def test_pulse_widths_refuse_a_dead_input():
+    t = np.linspace(0, 10e-9, 10001)
     with pytest.raises(MeasureError):
-        measure.pulse_widths(t[:1], v[:1], 0.35, 0.0, 8)
+        measure.pulse_widths(t, np.zeros_like(t), 0.35, 0.0, 8)
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t, np.where(t >= 8e-9, 0.7, 0.0), 0.35, 0.0, 8)
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t[:1], t[:1], 0.35, 0.0, 8)

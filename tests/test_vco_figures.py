@@ -15,6 +15,12 @@ def test_overlap_of_known_ranges():
     assert overlap_pct((4.0, 4.4), (4.3, 4.8)) == pytest.approx(25.0)
 
 
+def test_overlap_takes_the_narrower_band_in_either_position():
+    # the wider band first, then second: 0.2 over 0.3 and 0.1 over 0.3
+    assert overlap_pct((4.0, 4.6), (4.4, 4.7)) == pytest.approx(200 / 3)
+    assert overlap_pct((4.0, 4.3), (4.2, 4.8)) == pytest.approx(100 / 3)
+
+
 def test_gap_is_negative():
     assert overlap_pct((4.0, 4.4), (4.5, 4.9)) == pytest.approx(-25.0)
 
@@ -143,6 +149,18 @@ def test_envelope_of_growing_and_decaying_tones():
     t, v = sine(0.0125)
     ratio, _ = envelope_ratio(t, v)
     assert ratio < 0.5
+
+
+def test_envelope_ratio_of_a_known_growth():
+    # growth of 4 over the run: the last third peaks at 0.2, the first at 0.05 * 4 ** (1/3)
+    t, v = sine(0.2)
+    ratio, last = envelope_ratio(t, v)
+    assert ratio == pytest.approx(4 ** (2 / 3), rel=0.05)
+    assert last == pytest.approx(0.4, rel=0.05)
+    t, v = sine(0.0125)
+    ratio, last = envelope_ratio(t, v)
+    assert ratio == pytest.approx(4 ** (-2 / 3), rel=0.05)
+    assert last == pytest.approx(0.1 * 4 ** (-2 / 3), rel=0.05)
 
 
 def test_sustains_tells_growth_from_decay():
