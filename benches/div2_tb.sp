@@ -1,6 +1,4 @@
-* div2 testbench: 100 mVpp clock at 3, 8 and 8.5 GHz, then a stopped clock
-.include header.spice
-.include cells.spice
+* div2 testbench: 100 mVpp clock from 3 to 16 GHz, then a stopped clock
 
 vsup vdd 0 {vdd}
 vsupdiv vdddiv 0 {vdd}
@@ -34,48 +32,82 @@ Cload_clk clk 0 1f
 .options acct method=trap
 
 .control
-let freqs = vector(3)
+save v(outp) v(outn) v(vdddiv) v(xdiv.ptail) v(xdiv.mtail) v(xdiv.stail) i(vsupdiv)
++ @n.xdiv.nptail[vdssat] @n.xdiv.nmtail[vdssat] @n.xdiv.nstail[vdssat]
+
+* Each frequency is judged by counting output periods, so a divider that
+* stops or runs wild gives a wrong ratio rather than a failed measure.
+* fmax_ghz is the highest frequency below which every point divides by 2.
+let freqs = vector(7)
 let freqs[0] = 3e9
-let freqs[1] = 8e9
-let freqs[2] = 8.5e9
+let freqs[1] = 5e9
+let freqs[2] = 8e9
+let freqs[3] = 10e9
+let freqs[4] = 12e9
+let freqs[5] = 14e9
+let freqs[6] = 16e9
+let fmax_ghz = 0
+let dividing = 1
+let tail_margin_mv = 1e3
 let k = 0
-while k < 3
+while k < 7
   let f = freqs[k]
   alter @vclkp[sin] = [ 0.42 0.025 $&f 0 0 ]
   alter @vclkn[sin] = [ 0.42 -0.025 $&f 0 0 ]
   tran 1p 4n 0 1p
   echo
+
+  * output periods over the last 2 ns against input periods
   let d = v(outp) - v(outn)
-  meas tran t1 when d=0 rise=2
-  meas tran t2 when d=0 rise=4
+  let late = time ge 2n
+  let high = d gt 0
+  let n = length(high)
+  let rises = (high[1,n-1] gt high[0,n-2]) * late[1,n-1]
+  let periods = mean(rises)*length(rises)
+  let ratio = 0
+  if periods > 2
+    meas tran tfirst when d=0 rise=1 td=2n
+    meas tran tlast when d=0 rise=$&periods td=2n
+    let ratio = f*(tlast - tfirst)/(periods - 1)
+  end
+  let in_ghz = f/1e9
+  if abs(ratio - 2) < 0.01
+    if dividing = 1
+      let fmax_ghz = in_ghz
+    end
+  else
+    let dividing = 0
+  end
   meas tran dmax max d from=2n to=4n
   meas tran dmin min d from=2n to=4n
+  let swing_vpp = dmax - dmin
   meas tran isup avg i(vsupdiv) from=2n to=4n
-  let fout_ghz = 2/(t2 - t1)/1e9
-  let ratio = f/(fout_ghz*1e9)
-  let swing_diff_vpp = dmax - dmin
   let power_mw = -isup*mean(v(vdddiv))*1e3
-  if k = 0
-    let fout_3g_ghz = fout_ghz
-    let ratio_3g = ratio
-    let swing_3g_vpp = swing_diff_vpp
-    print fout_3g_ghz ratio_3g swing_3g_vpp
+
+  * tails: least Vds - Vdsat over the last 2 ns
+  let margin_p = vecmin((v(xdiv.ptail) - @n.xdiv.nptail[vdssat])*late + 1 - late)
+  let margin_m = vecmin((v(xdiv.mtail) - @n.xdiv.nmtail[vdssat])*late + 1 - late)
+  let margin_s = vecmin((v(xdiv.stail) - @n.xdiv.nstail[vdssat])*late + 1 - late)
+  let margin = margin_p
+  if margin_m < margin
+    let margin = margin_m
   end
-  if k = 1
-    let fout_8g_ghz = fout_ghz
-    let ratio_8g = ratio
-    let swing_8g_vpp = swing_diff_vpp
-    let power_8g_mw = power_mw
-    print fout_8g_ghz ratio_8g swing_8g_vpp power_8g_mw
+  if margin_s < margin
+    let margin = margin_s
   end
-  if k = 2
-    let fout_8g5_ghz = fout_ghz
-    let ratio_8g5 = ratio
-    let swing_8g5_vpp = swing_diff_vpp
-    print fout_8g5_ghz ratio_8g5 swing_8g5_vpp
+  let margin_mv = 1e3*margin
+  if margin_mv < tail_margin_mv
+    let tail_margin_mv = margin_mv
   end
+
+  echo ratio_{$&in_ghz}g = $&ratio
+  echo swing_{$&in_ghz}g_vpp = $&swing_vpp
+  echo power_{$&in_ghz}g_mw = $&power_mw
+  echo tail_margin_{$&in_ghz}g_mv = $&margin_mv
   let k = k + 1
 end
+echo fmax_ghz = $&fmax_ghz
+echo tail_margin_mv = $&tail_margin_mv
 
 * stopped clock: 3 GHz dying out within 1 ns, then 5 ns counted
 alter @vclkp[sin] = [ 0.42 0.025 3e9 0 5e9 ]
@@ -87,10 +119,7 @@ let high = d gt 0
 let n = length(high)
 let steps = high[1,n-1] - high[0,n-2]
 let toggles_zero_input = mean(abs(steps))*length(steps)
-meas tran dzero avg d
-let zero_state_v = dzero
-
-print toggles_zero_input zero_state_v
+print toggles_zero_input
 rusage all
 .endc
 .end

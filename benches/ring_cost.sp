@@ -1,5 +1,5 @@
 * ngspice cost per device-timepoint: 21-stage ring of LVT inverters
-.include header.spice
+
 .param fins=2
 vdd vdd 0 {vdd}
 .subckt stage a y vdd
