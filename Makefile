@@ -1,61 +1,87 @@
 # rungyro: build, test and sign-off
+# Every simulation runs through signoff, which owns the corners:
+#   signoff sim signoff/rungyro.toml BENCH --corner C
 PYTHON ?= python3
+CONFIG := signoff/rungyro.toml
+SIM := signoff sim $(CONFIG)
+RUNS := build/signoff
+CORNERS := tt ss ff
 CORNER ?= tt
+BLOCK_BENCHES ?= div2 cml2cmos counter
 PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
-.PHONY: all build test signoff check lock-tt tuning-plot dr4 divider-chain bias-settle blocks cost clean
+.PHONY: all build parse test signoff check lock-tt loop-full tuning-plot dr4 divider-chain \
+	bias-settle blocks cost clean
 
 all: build
 
-# Every leaf and the top level parse in ngspice at tt.
-build:
-	$(PYTHON) -m compileall -q rungyro benches
-	$(PYTHON) -m rungyro.parse_check
+# What CI needs built from source: the Python compiles, and every leaf and the
+# top level parse and expand in ngspice.
+build: parse
+	$(PYTHON) -m compileall -q rungyro benches tests
+
+parse:
+	$(SIM) parse --corner tt
 
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	signoff run signoff/rungyro.toml
+	signoff run $(CONFIG)
 
 # What CI runs: build, tests, the whole sign-off, the pending list and the verdict.
 check: build test
 	@rm -f build/signoff.log
-	signoff run signoff/rungyro.toml 2>&1 | tee build/signoff.log
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-# The main job: the whole transistor loop through a phase step at tt, and its plot.
+# The whole transistor loop through the 100 ps phase step at tt, and its plot.
 lock-tt:
-	$(PYTHON) benches/loop_bench.py --corner tt --plot doc/plots/lock_tt.png
+	$(SIM) loop_full --corner tt
+	cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/tt/lock.png doc/plots/lock_tt.png
+
+# The whole transistor loop at every corner. Each corner's log is kept in
+# build/runs, and the target fails if any corner did.
+loop-full:
+	mkdir -p build/runs
+	status=0; for c in $(CORNERS); do \
+	  $(SIM) loop_full --corner $$c || status=1; \
+	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/command.log build/runs/loop_full_$$c.log; \
+	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/phase_error.csv build/runs/loop_full_$$c.csv || true; \
+	done; exit $$status
+
+# DR-8: the dividers behind the VCO at band 15, q = 31 and the top of the control.
+divider-chain:
+	mkdir -p build/runs
+	status=0; for c in $(CORNERS); do \
+	  $(SIM) divchain --corner $$c || status=1; \
+	  cp $(RUNS)/rungyro.sim.divchain/spec/divchain/$$c/command.log build/runs/divchain_$$c.log; \
+	done; exit $$status
 
 # ngspice's cost per device-timepoint on this kit (21-stage ring, 42 devices)
 cost:
-	$(PYTHON) -m rungyro.bench benches/ring_cost.sp --corner tt
-	grep -E "Transient timepoints|Transient analysis time" build/bench/ring_cost/tt/ring_cost.log
+	$(SIM) ring_cost --corner tt
+	grep -E "Transient timepoints|Transient analysis time" $(RUNS)/rungyro.sim.ring_cost/spec/ring_cost/tt/run.log
 
 tuning-plot:
-	mkdir -p build
-	$(PYTHON) benches/vco_bench.py --corner tt > build/vco_tt.txt || true
-	$(PYTHON) benches/tuning_plot.py build/vco_tt.txt doc/plots/tuning_tt.png
+	mkdir -p build/runs
+	$(SIM) vco --corner tt || true
+	cp $(RUNS)/rungyro.sim.vco/spec/vco/tt/command.log build/runs/vco_tt.txt
+	$(PYTHON) benches/tuning_plot.py build/runs/vco_tt.txt doc/plots/tuning_tt.png
 
 # Resistor spread alone, at tt.
 dr4:
-	status=0; for r in 0.85 1.15; do $(PYTHON) benches/vco_bench.py --corner tt --res-scale $$r || status=1; done; exit $$status
-
-# every corner runs; the target fails if any of them did
-divider-chain:
-	status=0; for c in tt ss ff; do $(PYTHON) benches/divider_chain.py --corner $$c || status=1; done; exit $$status
+	$(SIM) vco --corner tt --at res_scale=0.85,1.15
 
 bias-settle:
-	for c in tt ss ff; do $(PYTHON) -m rungyro.bench benches/bias_tb.sp --corner $$c || exit 1; done
+	status=0; for c in $(CORNERS); do $(SIM) bias --corner $$c || status=1; done; exit $$status
 
 blocks:
-	for b in bias vco div2 cml2cmos counter pfd cp; do \
-	  $(PYTHON) -m rungyro.bench benches/$${b}_tb.sp --corner $(CORNER) || exit 1; done
+	status=0; for b in $(BLOCK_BENCHES); do $(SIM) $$b --corner $(CORNER) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
