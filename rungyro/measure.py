@@ -119,12 +119,19 @@ def cycle_counts(marks, vco_edges):
     return np.rint(periods_between(marks, vco_edges)).astype(int)
 
 
-def settle_index(errors, band=20e-12, window=8, drift=1e-12):
-    """First cycle from which the phase error stays within `band` of its final value, or None.
+def _trend(errors, window):
+    """Least-squares change of the errors over `window` cycles, for each run of `window` in a row."""
+    k = np.arange(window, dtype=float) - (window - 1) / 2
+    runs = np.lib.stride_tricks.sliding_window_view(errors, window)
+    return np.abs(runs @ k / (k @ k)) * window
 
-    The final value is the mean of the last `window` cycles. A run whose
-    least-squares trend over those cycles moves by `drift` or more in
-    `window` cycles has not settled.
+
+def settle_index(errors, band=20e-12, window=8, drift=1e-12):
+    """First cycle from which the phase error has settled, or None.
+
+    From that cycle on the error stays within `band` of its final value (the
+    mean of the last `window` cycles) and every run of `window` cycles
+    drifts by less than `drift` (least-squares trend).
     """
     errors = np.asarray(errors, dtype=float)
     if window < 2 or band <= 0 or drift <= 0:
@@ -133,13 +140,14 @@ def settle_index(errors, band=20e-12, window=8, drift=1e-12):
         raise MeasureError("phase errors must be a finite 1-D array")
     if errors.size < window:
         return None
-    tail = errors[-window:]
-    slope = np.polyfit(np.arange(window, dtype=float), tail, 1)[0]
-    if abs(slope) * window >= drift:
+    moving = np.nonzero(_trend(errors, window) >= drift)[0]
+    if moving.size and moving[-1] == errors.size - window:
         return None
-    final = float(tail.mean())
+    still = 0 if moving.size == 0 else int(moving[-1] + 1)
+    final = float(errors[-window:].mean())
     outside = np.nonzero(np.abs(errors - final) > band)[0]
-    return 0 if outside.size == 0 else int(outside[-1] + 1)
+    near = 0 if outside.size == 0 else int(outside[-1] + 1)
+    return max(still, near)
 
 
 def step_figures(times, errors, band=20e-12, window=8, drift=1e-12):

@@ -194,9 +194,17 @@ STEP = np.array([-100, -60, -30, 10, 24, 15, 8, 6, 5, 5, 5, 5, 5, 5, 5, 5]) * 1e
 
 
 def test_settle_index_of_a_known_recovery():
-    assert measure.settle_index(STEP) == 3
-    assert measure.settle_index(-STEP) == 3
+    # within 20 ps of the final 5 ps from index 3, but the runs of 8 that start
+    # before index 7 still drift by 1 ps or more (index 6: 2.5 ps)
+    assert measure.settle_index(STEP) == 7
+    assert measure.settle_index(-STEP) == 7
     assert measure.settle_index(STEP[:7]) is None
+
+
+def test_settle_index_waits_for_the_band_on_a_slow_ramp():
+    # 0.1 ps a cycle never drifts 1 ps in 8, but the band (final -0.45 ps) holds only from -20.45 ps on
+    errors = -40e-12 + 0.1e-12 * np.arange(400)
+    assert measure.settle_index(errors) == 196
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -219,7 +227,7 @@ def test_step_figures_of_a_known_step():
     assert figures["first"] == pytest.approx(-100e-12)
     assert figures["final"] == pytest.approx(5e-12)
     assert figures["overshoot"] == pytest.approx(19e-12)
-    assert figures["settle_time"] == pytest.approx(3 * TREF)
+    assert figures["settle_time"] == pytest.approx(7 * TREF)
     mirror = measure.step_figures(times, -STEP)
     assert mirror["overshoot"] == pytest.approx(figures["overshoot"])
     assert mirror["first"] == pytest.approx(100e-12)
@@ -230,7 +238,8 @@ def test_step_figures_of_a_recovery_with_no_overshoot():
     errors = -100e-12 * np.exp(-np.arange(30) / 2.0)
     figures = measure.step_figures(times, errors)
     assert figures["overshoot"] == pytest.approx(0.0, abs=1e-15)
-    assert figures["settle_time"] == pytest.approx(4 * TREF)
+    # the slope of 50 exp(-k / 2) ps a cycle, times 8, falls below 1 ps for the run from k = 10
+    assert figures["settle_time"] == pytest.approx(10 * TREF)
 
 
 def test_step_figures_wait_for_settling():
