@@ -56,7 +56,6 @@ TARGET_ERROR = 2e-4
 KVCO_PER_F = 0.58
 CONTROL_LIMIT = 0.12
 
-LEAVES = ["bias", "vco", "div2", "cml2cmos", "counter", "pfd", "cp", "filter"]
 WATCH = ["v(xtop.vco_p)", "v(xtop.vco_n)", "v(xtop.fb)", "v(ref)"]
 PROBES = WATCH + ["v(xtop.vcp)", "v(xtop.vcn)", "v(clk_out)", "i(vsup)", "v(xtop.up)", "v(xtop.dn)"]
 
@@ -300,6 +299,10 @@ def full_figures(corner, data, first, folder):
     times, errors = measure.phase_errors(ref, fb[fb >= first - TREF / 2])
     write_trace(folder / "phase_error.csv", times - times[0], errors)
     figures = {"first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12}
+    for pump in ("up", "dn"):
+        widths = measure.pulse_widths(t, data[f"v(xtop.{pump})"], vdd / 2, first - EDGE, 8)
+        for k, width in enumerate(widths, 1):
+            figures[f"{pump}_width_cycle{k}_ps"] = width * 1e12
     step = measure.step_figures(times, errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT)
     if step is None:
         return figures, (f"not settled {(t[-1] - first) * 1e9:.0f} ns after the step, last errors "

@@ -42,6 +42,8 @@ def loop_run(errors, f_vco=5e9):
         "v(xtop.vco_n)": 0.42 - 0.05 * np.sin(phase),
         "v(clk_out)": VDD * (np.sin(phase) > 0),
         "i(vsup)": np.full_like(t, -2e-3),
+        "v(xtop.up)": pulses(t, ref, 60e-12),
+        "v(xtop.dn)": pulses(t, fb, 60e-12),
     }
     return data
 
@@ -56,6 +58,8 @@ def test_a_settled_run_gives_its_figures(tmp_path):
     assert figures["locked_cycles"] >= 8
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert figures["spur_dbc"] < -60
+    assert figures["up_width_cycle1_ps"] == pytest.approx(60, abs=1)
+    assert figures["up_width_cycle8_ps"] == pytest.approx(60, abs=1)
     trace = np.loadtxt(tmp_path / "phase_error.csv", delimiter=",", skiprows=1)
     assert trace.shape == (40, 2)
     assert trace[0, 0] == 0 and trace[1, 0] == pytest.approx(TREF, rel=1e-3)
