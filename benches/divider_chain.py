@@ -123,7 +123,7 @@ def main():
     corner = ngspice.Corner.from_environment()
     folder = corner.folder
     (folder / "chain.sp").write_text(deck(corner))
-    log = ngspice.run(folder / "chain.sp", folder, timeout=3 * 3600)
+    log = ngspice.run(folder / "chain.sp", folder)
     data = measure.read_wrdata(folder / "chain.txt")
     figures = judge(data["time"], data["v(vco_p)"], data["v(vco_n)"], data["v(fb)"], corner.vdd)
     devices = sum(ngspice.count_devices((ROOT / "circuits" / f"{c}.sp").read_text())

@@ -49,6 +49,7 @@ MAX_SETTLE = 800e-9
 
 FIRST_LOOK = 40e-9
 LOOK = 4e-9
+START_LIMIT = 30e-9
 STEADY = 1e-4
 MAX_PREROLL = 200e-9
 LEAD = 1e-9
@@ -162,7 +163,14 @@ class LoopRun:
         self.advance(FIRST_LOOK)
         before = None
         while True:
-            f = self.frequency(self.wave(), self.now - LOOK, self.now)
+            try:
+                f = self.frequency(self.wave(), self.now - LOOK, self.now)
+            except BenchError:
+                # the VCO may take its start-up time after en, and no longer
+                if self.now - LOOK < ENABLE + START_LIMIT:
+                    self.advance(self.now + LOOK)
+                    continue
+                raise
             if before is not None and abs(f / before - 1) < STEADY:
                 return self.now, f
             if self.now >= MAX_PREROLL:

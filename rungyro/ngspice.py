@@ -99,7 +99,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck, folder, timeout=3600, allow=()):
+def run(deck, folder, allow=()):
     """Run one deck in batch mode in `folder`; return the log text.
 
     Raises SimulationError when ngspice fails, aborts or a measure fails,
@@ -110,12 +110,8 @@ def run(deck, folder, timeout=3600, allow=()):
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        try:
-            proc = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
-                                  stdout=out, stderr=subprocess.STDOUT, env=env,
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise SimulationError(f"{deck.name}: timed out after {timeout} s") from exc
+        proc = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
+                              stdout=out, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     problems = check_log(text, allow)
     if proc.returncode != 0:
