@@ -32,9 +32,9 @@ POWER_UP = 1e-9
 ENABLE = 20e-9
 CM_SHARE = 0.643
 
-# 4 ps aborts on the first edges of the divider chain (timestep too small)
-# and 3.5 ps did so after 13 ns, so the loop runs at 3 ps, 67 steps a cycle.
-MAX_STEP = 3e-12
+# Longer steps abort (timestep too small) on the first edges of the divider
+# chain: 4 ps at 2.4 ns and 3.5 ps at 13 ns at tt, 3 ps at 28 ns at ff.
+MAX_STEP = 2.5e-12
 TRAN_END = 2e-6
 
 STEP_ERROR = -100e-12
