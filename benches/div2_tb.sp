@@ -49,6 +49,9 @@ let freqs[6] = 16e9
 let fmax_ghz = 0
 let dividing = 1
 let tail_margin_mv = 1e3
+let preamp_margin_mv = 1e3
+let master_margin_mv = 1e3
+let slave_margin_mv = 1e3
 let k = 0
 while k < 7
   let f = freqs[k]
@@ -88,6 +91,15 @@ while k < 7
   let margin_p = vecmin((v(xdiv.ptail) - @n.xdiv.nptail[vdssat])*late + 1 - late)
   let margin_m = vecmin((v(xdiv.mtail) - @n.xdiv.nmtail[vdssat])*late + 1 - late)
   let margin_s = vecmin((v(xdiv.stail) - @n.xdiv.nstail[vdssat])*late + 1 - late)
+  if margin_p*1e3 < preamp_margin_mv
+    let preamp_margin_mv = margin_p*1e3
+  end
+  if margin_m*1e3 < master_margin_mv
+    let master_margin_mv = margin_m*1e3
+  end
+  if margin_s*1e3 < slave_margin_mv
+    let slave_margin_mv = margin_s*1e3
+  end
   let margin = margin_p
   if margin_m < margin
     let margin = margin_m
@@ -108,6 +120,9 @@ while k < 7
 end
 echo fmax_ghz = $&fmax_ghz
 echo tail_margin_mv = $&tail_margin_mv
+echo preamp_tail_margin_mv = $&preamp_margin_mv
+echo master_tail_margin_mv = $&master_margin_mv
+echo slave_tail_margin_mv = $&slave_margin_mv
 
 * stopped clock: 3 GHz dying out within 1 ns, then 5 ns counted
 alter @vclkp[sin] = [ 0.42 0.025 3e9 0 5e9 ]

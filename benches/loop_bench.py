@@ -253,6 +253,8 @@ def measure_control(corner, folder, band, trim, guess, slope, target_hz):
         finally:
             run.close()
         points.append((control, f))
+        print(f"# control run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns",
+              flush=True)
         if abs(f / target_hz - 1) < TARGET_ERROR:
             return control, preroll, points, run.devices
         control = control + (target_hz - f) / slope
@@ -436,7 +438,6 @@ def main(argv=None):
     preset_cpu = ngspice.child_cpu_seconds()
     control, preroll, points, devices = measure_control(corner, folder, band, trim, guess, slope, target)
     control_cpu = ngspice.child_cpu_seconds() - preset_cpu
-    print("# control runs (mV, GHz): " + ", ".join(f"{v * 1e3:.3f} {f / 1e9:.5f}" for v, f in points))
 
     problem = None
     if args.split:
