@@ -3,10 +3,12 @@
 vsup vdd 0 {vdd}
 vsupdiv vdddiv 0 {vdd}
 
-* bias stand-in
-ibias vdd vb_cml 20u
-Nbias vb_cml vb_cml 0 0 nmos_lvt nfin=4
+* bias block, powered up with its filter in
+xbias vdd 0 0 0 ib_vco ib_cp vb_cml ib_buf bias
+Cw_ib_vco ib_vco 0 {1f*wire_scale}
+Cw_ib_cp ib_cp 0 {1f*wire_scale}
 Cw_vb_cml vb_cml 0 {1f*wire_scale}
+Cw_ib_buf ib_buf 0 {1f*wire_scale}
 
 * clock from the tank, 0.42 V common mode, 75 ohm a side
 vclkp srcp 0 SIN(0.42 0.025 3e9 0 0)
@@ -21,9 +23,9 @@ Cw_outp outp 0 {1f*wire_scale}
 Cw_outn outn 0 {1f*wire_scale}
 
 * next stage: converter into the counter clock input
-xconv vdd 0 outp outn clk vb_cml cml2cmos
-Cw_clk clk 0 {1f*wire_scale}
-Cload_clk clk 0 1f
+xconv vdd 0 outp outn div_clk ib_buf cml2cmos_fb
+Cw_div_clk div_clk 0 {1f*wire_scale}
+Cload_div_clk div_clk 0 1f
 
 * The loop is symmetric, so a noiseless run from the DC point would sit at
 * balance forever. Start it from one state.
@@ -32,8 +34,9 @@ Cload_clk clk 0 1f
 .options acct method=trap
 
 .control
-save v(outp) v(outn) v(vdddiv) v(xdiv.ptail) v(xdiv.mtail) v(xdiv.stail) i(vsupdiv)
-+ @n.xdiv.nptail[vdssat] @n.xdiv.nmtail[vdssat] @n.xdiv.nstail[vdssat]
+save v(outp) v(outn) v(div_clk) v(vdddiv) i(vsupdiv)
++ v(xdiv.ptail) v(xdiv.rtail) v(xdiv.mtail) v(xdiv.stail)
++ @n.xdiv.nptail[vdssat] @n.xdiv.nrtail[vdssat] @n.xdiv.nmtail[vdssat] @n.xdiv.nstail[vdssat]
 
 * Each frequency is judged by counting output periods, so a divider that
 * stops or runs wild gives a wrong ratio rather than a failed measure.
@@ -70,7 +73,7 @@ while k < 7
   let ratio = 0
   if periods > 2
     meas tran tfirst when d=0 rise=1 td=2n
-    meas tran tlast when d=0 rise=$&periods td=2n
+    meas tran tlast when d=0 rise=last
     let ratio = f*(tlast - tfirst)/(periods - 1)
   end
   let in_ghz = f/1e9
@@ -89,6 +92,10 @@ while k < 7
 
   * tails: least Vds - Vdsat over the last 2 ns
   let margin_p = vecmin((v(xdiv.ptail) - @n.xdiv.nptail[vdssat])*late + 1 - late)
+  let margin_r = vecmin((v(xdiv.rtail) - @n.xdiv.nrtail[vdssat])*late + 1 - late)
+  if margin_r < margin_p
+    let margin_p = margin_r
+  end
   let margin_m = vecmin((v(xdiv.mtail) - @n.xdiv.nmtail[vdssat])*late + 1 - late)
   let margin_s = vecmin((v(xdiv.stail) - @n.xdiv.nstail[vdssat])*late + 1 - late)
   if margin_p*1e3 < preamp_margin_mv
@@ -124,7 +131,8 @@ echo preamp_tail_margin_mv = $&preamp_margin_mv
 echo master_tail_margin_mv = $&master_margin_mv
 echo slave_tail_margin_mv = $&slave_margin_mv
 
-* stopped clock: 3 GHz dying out within 1 ns, then 5 ns counted
+* stopped clock: 3 GHz dying out within 1 ns, then 5 ns counted at the
+* divider output and at the converter behind it
 alter @vclkp[sin] = [ 0.42 0.025 3e9 0 5e9 ]
 alter @vclkn[sin] = [ 0.42 -0.025 3e9 0 5e9 ]
 tran 1p 6.5n 1.5n 1p
@@ -134,7 +142,10 @@ let high = d gt 0
 let n = length(high)
 let steps = high[1,n-1] - high[0,n-2]
 let toggles_zero_input = mean(abs(steps))*length(steps)
-print toggles_zero_input
+let chigh = v(div_clk) gt mean(v(vdddiv))/2
+let csteps = chigh[1,n-1] - chigh[0,n-2]
+let div_clk_edges_zero_input = mean(abs(csteps))*length(csteps)
+print toggles_zero_input div_clk_edges_zero_input
 rusage all
 .endc
 .end

@@ -1,0 +1,32 @@
+* CML-to-CMOS converter behind the divide-by-2, DC-coupled with a set offset
+
+.subckt cml2cmos_fb vdd vss inp inn out ib_buf
+
+* input pair and mirror
+* The pair is 2 : 1 and the mirror 1 : 2, so with equal inputs the mirror
+* sources four times what Nneg sinks and mid rests high. inn must exceed inp
+* by n kT/q ln 4 (about 45 mV at 25 C) before mid falls. A stopped divider
+* therefore holds out where it is, and noise at zero input cannot toggle it.
+Ntail tail ib_buf vss vss nmos_lvt nfin=8      $ 40 uA
+Npos mir inp tail vss nmos_lvt nfin=16         $ about 1.7 uA per fin, low Vgs for the tail
+Nneg mid inn tail vss nmos_lvt nfin=8
+Nmd mir mir vdd vdd pmos_lvt nfin=4
+Nmo mid mir vdd vdd pmos_lvt nfin=8
+
+* restoring inverters
+Np1 mid_b mid vdd vdd pmos_lvt nfin=2
+Nn1 mid_b mid vss vss nmos_lvt nfin=4          $ trip point above the low level of mid
+Np2 out mid_b vdd vdd pmos_lvt nfin=6
+Nn2 out mid_b vss vss nmos_lvt nfin=4
+
+* wires
+Cw_inp inp vss {0.15f*wire_scale}
+Cw_inn inn vss {0.15f*wire_scale}
+Cw_ib_buf ib_buf vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_mir mir vss {0.15f*wire_scale}
+Cw_mid mid vss {0.15f*wire_scale}
+Cw_mid_b mid_b vss {0.15f*wire_scale}
+Cw_out out vss {0.15f*wire_scale}
+
+.ends cml2cmos_fb
