@@ -3,19 +3,22 @@
 .subckt cml2cmos_fb vdd vss inp inn out ib_buf
 
 * input pair and mirror
-* The pair is 2 : 1 and the mirror 1 : 2, so with equal inputs the mirror
-* sources four times what Nneg sinks and mid rests high. inn must exceed inp
-* by n kT/q ln 4 (about 45 mV at 25 C) before mid falls. A stopped divider
-* therefore holds out where it is, and noise at zero input cannot toggle it.
-Ntail tail ib_buf vss vss nmos_lvt nfin=8      $ 40 uA
-Npos mir inp tail vss nmos_lvt nfin=16         $ about 1.7 uA per fin, low Vgs for the tail
-Nneg mid inn tail vss nmos_lvt nfin=8
-Nmd mir mir vdd vdd pmos_lvt nfin=4
-Nmo mid mir vdd vdd pmos_lvt nfin=8
+* The pair is 2 : 1 and the mirror 2 : 3, so with equal inputs the mirror
+* sources three times what Nneg sinks and mid rests high. inn must exceed inp
+* by about 60 mV at 25 C before mid falls (36 mV at ss and -40 C, 94 mV at
+* ff and 125 C, tracking the divider swing). A stopped divider therefore holds
+* out where it is, and noise at zero input cannot toggle it.
+Ntail tail ib_buf vss vss nmos_lvt nfin=16     $ 80 uA
+Npos mir inp tail vss nmos_lvt nfin=24
+Nneg mid inn tail vss nmos_lvt nfin=12
+Nmd mir mir vdd vdd pmos_lvt nfin=6
+Nmo mid mir vdd vdd pmos_lvt nfin=9
 
 * restoring inverters
-Np1 mid_b mid vdd vdd pmos_lvt nfin=2
-Nn1 mid_b mid vss vss nmos_lvt nfin=4          $ trip point above the low level of mid
+* mid swings from about 0.25 V (the tail sits near vdd less one Vgs) to vdd,
+* so the first inverter trips near 0.42 V.
+Np1 mid_b mid vdd vdd pmos_lvt nfin=8
+Nn1 mid_b mid vss vss nmos_lvt nfin=1
 Np2 out mid_b vdd vdd pmos_lvt nfin=6
 Nn2 out mid_b vss vss nmos_lvt nfin=4
 

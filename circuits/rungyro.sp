@@ -12,7 +12,7 @@ xvco vdd vss en vco_p vco_n vcp vcn band0 band1 band2 band3
 
 * feedback divider
 xdiv2 vdd vss vco_p vco_n div_p div_n vb_cml div2
-xconv vdd vss div_p div_n div_clk ib_buf cml2cmos
+xconv vdd vss div_p div_n div_clk ib_buf cml2cmos_fb
 xcount vdd vss div_clk m0 m1 m2 m3 fb counter
 
 * phase detector, pump and filter
