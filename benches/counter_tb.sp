@@ -46,6 +46,9 @@ let width_min_ps = 1e6
 let lock_case_errors = 0
 foreach case 1 2 3 4 5 6 7 8 9
   set step = 2p
+  if $case < 3
+    set step = 4p
+  end
   if $case = 1
     set name = m8_2g5
     set fclk = 2.5e9

@@ -26,14 +26,14 @@ Nbnd vbl vbl vss vss nmos_lvt nfin=8
 * the tank cannot give, so the clock is amplified first. A weak cross-coupled
 * pair makes the preamplifier bistable: with the tank stopped it rests at
 * full swing one way, so one latch holds and the loop cannot ring.
-Nptail ptail vbl vss vss nmos_lvt nfin=64      $ 160 uA
-Nppos cn gp ptail vss nmos_lvt nfin=32         $ 2.5 uA per fin, low Vgs
-Npneg cp gn ptail vss nmos_lvt nfin=32
+Nptail ptail vbl vss vss nmos_lvt nfin=80      $ 200 uA
+Nppos cn gp ptail vss nmos_lvt nfin=40         $ 2.5 uA per fin, low Vgs
+Npneg cp gn ptail vss nmos_lvt nfin=40
 Nrtail rtail vbl vss vss nmos_lvt nfin=56      $ 140 uA, about 5 mV of hysteresis
 Nrpos cp cn rtail vss nmos_lvt nfin=28
 Nrneg cn cp rtail vss nmos_lvt nfin=28
-Rppos vdd cp {1.2k*res_scale}                  $ 0.36 V swing
-Rpneg vdd cn {1.2k*res_scale}
+Rppos vdd cp {1.1k*res_scale}                  $ 0.36 V swing
+Rpneg vdd cn {1.1k*res_scale}
 
 * master latch, transparent while cp is high
 Nmtail mtail vbl vss vss nmos_lvt nfin=48      $ 120 uA
