@@ -71,6 +71,12 @@ Cw_divt_n divt_n 0 {1f*wire_scale}
 xconvt vdd 0 divt_p divt_n div_clk_rest ib_buf cml2cmos_fb
 Cw_div_clk_rest div_clk_rest 0 {1f*wire_scale}
 Cload_div_clk_rest div_clk_rest 0 1f
+* The preamplifier of the divide-by-2 is bistable, and a symmetric netlist
+* finds its balanced operating point, which is not a state it rests in and
+* holds a real right-half-plane pole of its own. 5 uA out of one output (a few
+* mV of its swing) leaves the latched states as the only operating points, so
+* the small-signal runs see the tank as it rests.
+iselect xdivt.cn 0 5u
 .ic v(divt_p)=0.7 v(divt_n)=0.4
 
 .options acct method=trap

@@ -1,41 +1,62 @@
 # div2: CML divide-by-2
 
-The divider is a static CML master-slave loop behind a one-stage clock preamplifier. The preamplifier is an NMOS pair with 1.7 kΩ loads. It amplifies the 100 mVpp tank signal so that the clock pairs of the latches steer nearly all of their tail current, which the tank signal alone cannot do near threshold. Each latch has a tail mirrored from vb_cml, a clock pair, a data pair and a cross-coupled pair, with 4 kΩ loads (ideal resistors scaled by res_scale). The slave outputs are the block outputs, and they feed the master crossed, which gives the division.
+The divider is a static CML master-slave loop behind a clock preamplifier. The tank drives the preamplifier through 20 fF coupling capacitors, and the preamplifier gates are biased through 50 kΩ from its own output common mode. The preamplifier is an NMOS pair with 1.1 kΩ loads and a weak cross-coupled pair across its outputs, which makes it a limiting stage with about 5 mV of hysteresis. Its outputs clock two symmetric CML latches (2.5 kΩ loads, 0.3 V swing). The slave outputs are the block outputs, and they feed the master crossed, which gives the division. All tails run at 2.5 µA per fin from a local mirror of vb_cml.
 
 | Port | Direction | Notes |
 |---|---|---|
-| inp, inn | in | VCO tank, common mode near 0.42 V, 100 mVpp differential or more |
-| outp, outn | out | about 0.7 Vpp differential, high level at vdd |
+| inp, inn | in | VCO tank, AC-coupled, 100 mVpp differential or more, any common mode |
+| outp, outn | out | 0.3 V swing below vdd at tt (0.2 V at ss and −40 °C), to the feedback converter |
 | vb_cml | in | gate of the bias block's NMOS diode (5 µA per fin) |
 
-Tail currents at tt are 300 µA for the preamplifier and 120 µA for each latch. The block has 17 devices against a budget of 24.
+| Branch | Fins | Current at tt |
+|---|---|---|
+| local bias (vb_cml mirror and 8-fin diode) | 4 + 4 + 4 + 8 | 20 µA |
+| preamplifier input pair, tail | 40 + 40, 80 | 200 µA |
+| preamplifier cross-coupled pair, tail | 28 + 28, 56 | 140 µA |
+| each latch: tail, clock pair, data pair, cross pair | 48, 36 + 36, 24 + 24, 24 + 24 | 120 µA |
 
-## Stopped clock
+Note that every current follows vb_cml, which the constant-gm bias block makes proportional to absolute temperature. At ss and −40 °C the bench sees 0.65 times the tt current and at ff, 125 °C and 0.665 V 1.5 times, so swings and hysteresis scale the same way.
 
-A plain CML loop rings by itself when the clock stops, because both clock devices then carry half of the tail and each latch is a regenerative inverter. We first tried a symmetric latch without the preamplifier. It either sat at balance and ignored a 100 mVpp clock (loads of 1.5 kΩ and 2 kΩ) or ran at 25 to 30 GHz on its own (3 kΩ), whatever the clock.
+## Headroom
 
-The fix is a deliberate imbalance in every clock pair. The hold device has 24 fins and the track device 6, so with a static clock the cross-coupled pair takes about 80 % of the tail and every latch holds its state. The loop then stops in one of its two states instead of oscillating. The amplified clock overcomes the imbalance, which is worth roughly n·kT/q·ln 4, about 90 mV of clock near threshold, and the output duty cycle stays 50 % because each latch changes state once per input period. With a 2 : 1 imbalance (8 and 24 fins) the loop still ran at about 1 GHz at ss with zero input, so 4 : 1 was kept.
+At 0.665 V the stack of a CML latch (load, data pair, clock pair, tail) leaves little room, and the plan asks for Vds − Vdsat ≥ 30 mV on every tail. Three choices make room:
 
-The latch pairs have 16 and 24 fins so that their gate-source voltage stays low and the clock pair underneath stays saturated. With 8-fin pairs the clock devices had only 50 mV across them and the split set by the fin ratio was lost.
+- The preamplifier is AC-coupled, so its gates sit at its own output common mode (about vdd − 0.2 V) whatever the tank common mode is. With the gates on the tank at 0.42 V the preamplifier tail had −50 mV of margin at ss.
+- The tails run at 2.5 µA per fin instead of the 5 µA per fin of vb_cml, which lowers Vdsat by about 25 mV.
+- The clock at the latches swings fully, so the conducting clock device is a switch, and the latch tail sits one switch drop below the data pair's source. The latch swing is 0.3 V, which keeps the latch common mode, and with it that source, high.
 
-Note that a symmetric netlist started from its DC point sits at exact balance in a noiseless simulation. The testbench therefore sets an initial state with `.ic`.
+The bench prints the least margin of each tail over every test frequency (preamp_tail_margin_mv, which includes the cross-coupled pair's tail, master_tail_margin_mv, slave_tail_margin_mv).
+
+## Stopped tank
+
+A CML loop with a balanced, static clock rings by itself, because both clock devices carry half of each tail and the two latches form a two-stage ring. With the tank stopped the AC-coupled preamplifier input is exactly balanced, so the preamplifier must not pass a balanced clock on.
+
+The cross-coupled pair in the preamplifier does that. With zero input the preamplifier rests latched in one state, with 100 to 170 mV between its outputs, so one latch is fully transparent and the other fully holding, and the loop cannot ring. A tank signal above the hysteresis flips it every half cycle. The hysteresis is symmetric, so it delays both clock edges alike and the divided output stays at 50 % duty.
+
+We tried two other ways first. A 4 : 1 fin ratio in every clock pair (hold side wider) held the loop with 0.48 V latch swing, but only while the clock devices stayed saturated at the balanced point, and at 0.665 V they did not once the tails had their headroom: at ff, 125 °C and 0.665 V the hold device had 23 mV across it, the split fell to 70 : 30 and the loop ran at 3.3 GHz with no input. A weaker cross-coupled pair in the preamplifier (16 fins at 80 µA) was not bistable at ss, and the latches' kickback kept its outputs near balance, so the loop rang again. A stronger one (40 fins at 200 µA, 17 mV of hysteresis) held, but at ff, 125 °C and 0.665 V a 100 mVpp clock at 12 GHz could no longer flip it.
 
 ## Results
 
-From `python3 -m rungyro.bench benches/div2_tb.sp --corner <corner>`, with 100 mVpp differential behind 75 Ω a side, 2 fF on each input, 1 fF on each output and a cml2cmos instance as the load.
+Command: `signoff sim signoff/rungyro.toml div2 --corner C`, with `--at temp=-40` for ss at −40 °C and `--at temp=125 --at vdd=0.665` for ff at 125 °C and 0.665 V. The bench drives 100 mVpp differential at 0.42 V behind 75 Ω a side with 2 fF of wire, feeds the divider and the feedback converter from the real bias block, and loads the divider with the feedback converter and 1 fF of wire a side. fmax is the highest test frequency (3, 5, 8, 10, 12, 14, 16 GHz) below which every point divides by exactly 2; the bench stops at 16 GHz. The stopped clock is 3 GHz dying out within 1 ns, then 5 ns counted.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| f_out at 3 GHz in (GHz) | 1.4998 | 1.4999 | 1.4997 |
-| f_out at 8 GHz in (GHz) | 3.9995 | 3.9998 | 3.9994 |
-| f_out at 8.5 GHz in (GHz) | 4.2495 | 4.2498 | 4.2494 |
-| output swing at 3 GHz (Vpp differential) | 0.81 | 0.81 | 0.74 |
-| output swing at 8 GHz (Vpp differential) | 0.73 | 0.68 | 0.70 |
-| power at 8 GHz (mW) | 0.32 | 0.27 | 0.35 |
-| toggles in 5 ns with zero input | 0 | 0 | 0 |
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| fmax (GHz, limit ≥ 9.9) | 16 | 16 | 16 | 16 | 16 |
+| output swing at 10 GHz in (Vpp differential) | 0.55 | 0.59 | 0.52 | 0.40 | 0.65 |
+| preamplifier tail margin (mV) | 124 | 45.8 | 195 | 145 | 49.4 |
+| master tail margin (mV) | 144 | 59.3 | 215 | 159 | 63.8 |
+| slave tail margin (mV) | 143 | 60.6 | 215 | 159 | 63.2 |
+| power at 5 GHz in (mW, limit 0.8 at tt) | 0.423 | 0.400 | 0.463 | 0.252 | 0.581 |
+| divider toggles, zero input | 0 | 0 | 0 | 0 | 0 |
+| div_clk edges, zero input | 0 | 0 | 0 | 0 | 0 |
+| core time of the bench (s) | 22 | 21 | 22 | 23 | 27 |
 
-The 8.5 GHz point covers the top of every corner (7 GHz at ss, 8 GHz at tt, 8.5 GHz at ff). Power is well under the 0.8 mW allowance, so the tails can be raised if the VCO turns out faster than assumed.
+The core time is ngspice's total analysis time from the run log; it moves by about a third with the load of the machine.
 
-## Open points
+## Input sensitivity
 
-The bench uses an ideal 20 µA reference into the bias diode at every corner, so the constant-gm tracking of the real bias block is not yet included. The crossings (ss at −40 °C, ff at 125 °C and 0.665 V), mismatch and the least headroom margin have not been run. The preamplifier input pair has 30 fins a side, and that load on the tank still has to be checked in the VCO bench.
+The rows hold the divider to 100 mVpp. With the same bench deck run outside the sign-off at smaller amplitudes (a scratch copy, not a row), 75 mVpp divided every test point up to 14 GHz at ss and up to 16 GHz at ff, 125 °C and 0.665 V. At 50 mVpp it failed at every frequency at ss, divided up to 8 GHz at ff, 125 °C and 0.665 V, and to 14 and 16 GHz at tt and at ss, −40 °C. The VCO is held to 150 mVpp or more, so the margin on amplitude is about 1.5 to 2 at the slow corner.
+
+## Load on the tank
+
+The divider loads each tank node with about 1.6 fF of gate through 20 fF. The cml2cmos bench puts the divider, its converter and the output buffer on a tank at rest and shows that together they add a positive conductance at every frequency from 10 MHz to 50 GHz (see the cml2cmos notes).
