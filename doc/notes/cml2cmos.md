@@ -1,49 +1,67 @@
-# cml2cmos: CML-to-CMOS converter
+# cml2cmos and cml2cmos_fb: CML-to-CMOS converters
 
-The converter turns a small differential clock into one rail-to-rail output. Each input is AC-coupled through 40 fF into a CMOS inverter whose input and output are joined by 200 kΩ, so each inverter sits at its own trip point whatever the common mode and offset of the stage in front. The two input inverters share one NMOS tail mirrored from ib_buf, which makes the first stage a pseudo-differential pair that uses both input phases and rejects common mode. A second stage is an exact copy of the first and is DC-coupled to it. Its output rests at the same self-bias point (0.36 to 0.39 V over the corners) without a second coupling capacitor, and a single inverter then drives the load.
+There are two converters, because the two places ask for opposite things. The output buffer (cml2cmos) sits on the tank and must keep 50 % duty from a small sine whatever the offsets in front of it. The converter behind the divide-by-2 (cml2cmos_fb) clocks the counter, and when the tank stops it must not make a single edge, or the loss trim reads a dead oscillator as running.
 
-| Port | Direction | Notes |
+| Port | cml2cmos (output buffer) | cml2cmos_fb (feedback converter) |
 |---|---|---|
-| inp, inn | in | differential clock, any common mode (AC-coupled) |
-| out | out | rail-to-rail clock |
-| ib_buf | in | gate of the bias block's NMOS diode (5 µA per fin), sets both stage tails |
+| inp, inn | tank, AC-coupled, 150 mVpp differential or more | divide-by-2 outputs, DC-coupled, 0.2 to 0.4 V swing below vdd |
+| out | clk_out, 10 fF plus wire | div_clk, the counter's clock |
+| ib_buf | only sensed for power-down | tail current, 5 µA per fin |
 
-The same subcircuit serves after div2 (2.0 to 4.3 GHz into the counter clock, about 1 fF) and as the output buffer from the tank (4 to 6.2 GHz into 10 fF plus 2 fF of wire). It has 12 devices, the full budget.
+## Output buffer
 
-## Use of ib_buf
+Each input is AC-coupled through 40 fF into a CMOS inverter with 1 MΩ from output to input, so each inverter sits at its own trip point and the offsets of the stage in front drop out. A second stage is an exact copy of the first and is DC-coupled to it, so its output rests at the same self-bias point, and a single inverter (10 P, 8 N fins) drives clk_out. The inn side is a dummy that loads inn like inp.
 
-Self-biased inverters draw crowbar current at their trip point regardless of any bias. We feed both gain stages from tails on ib_buf, so the current is set by the bias block and falls to zero when pd pulls ib_buf to vss. With the tails off, the NMOS sources float up, the second-stage outputs are pulled to vdd and the output inverter rests low with no static current. The tails run with only about 60 mV across them at tt, so they act partly as switches, and the stage current is shared between the tail and the inverter devices.
+The stages run from switches, not from current sources. A tail under a self-biased inverter needs Vsg + Vgs + Vds,tail ≤ 0.665 V, which at ss and −40 °C leaves the tail in triode at any useful current density (the earlier version had −120 mV of margin at tt). The switches (48 fins each) are driven by a small detector on ib_buf: three 1-fin PMOS in series against a 2-fin NMOS mirror device, then an inverter. When the bias block powers down, ib_buf falls to 0 V, the switches open and a 1-fin PMOS holds the driver input high, so clk_out rests low and the buffer draws below 1 µA.
 
-## Duty cycle
+### Load on the tank
 
-The output inverter has 10 PMOS fins and 8 NMOS fins. With 8 and 8 fins the output rise at ss was 37 ps against a 27 ps fall, and the duty cycle at 6 GHz fell to 46.4 %. With 12 PMOS fins tt moved to 52.5 %. At 10 fins every corner is between 49.9 % and 51.9 %.
+A review of the VCO plan found a growing differential mode near 1.7 GHz on the tank that went away with the buffer removed. With 200 kΩ of self-bias the input corner of the first stage sat near 1 GHz, where the inverter gain was already falling, so the input impedance rose with frequency and the buffer looked like a series RLC branch: its differential input capacitance went through zero at 0.8 GHz and stayed negative (down to −0.8 fF) up to 2 GHz at tt. Next to an active tank, such an inductive branch can add a resonance of its own. With 1 MΩ the corner is near 20 MHz, where the gain is flat, so the input is a plain RC at every frequency: its capacitance falls from 20 fF to about 1 fF and never crosses zero, and its conductance stays positive.
 
-An earlier version gave the second stage a larger tail (24 fins against 16 in the first stage). Its output then rested at 0.14 V, far from the trip point of the output inverter, and the duty cycle at tt was 52.6 %. Making the second stage an exact copy fixed the rest level.
+The bench checks this on a passive tank equivalent of 200 fF and 2 kΩ a side at 0.42 V, with the output buffer, the divide-by-2 and the feedback converter on it. It subtracts the admittance of a bare copy of the tank from the tank with its loads. A load conductance above zero from 10 MHz to 50 GHz means the loads absorb power at every frequency, so they cannot make a mode grow on any tank that is itself at rest. The divide-by-2 preamplifier is bistable, so the bench pulls 5 µA from one of its outputs to make the small-signal runs start from a latched state, as it rests, and not from its balanced point. A transient then kicks the tank by about 1.2 mV and counts rail crossings of clk_out and div_clk from 2 to 4 ns.
 
-## Stopped clock
+The same small-signal check was run once outside the bench (a scratch deck, not a row) on circuits/vco.sp as it stands, at band 15 with en low (tank near 0.1 V), with the same loads and the divide-by-2 latched. The net differential conductance of the tank with its loads stayed at or above 10 µS from 10 MHz to 50 GHz at tt, ss and ff, 125 °C, 0.665 V. At ff and at ss, −40 °C the operating point of the VCO with en low did not converge, so those two gave no figure.
 
-With zero differential input every stage sits at its self-bias point. The output inverter's trip point is a little below the rest level of the second stage, so the output rests low (0.04 to 0.09 V). There is no hysteresis. That offset is small once referred to the input, because it is divided by the gain of two stages, so device noise can make the converter after div2 toggle when the VCO is stopped. A transient run without noise cannot show this.
+Note that with the tank stopped and the bias on, clk_out rests near mid-rail (0.36 to 0.42 V), where the driver's trip point is. Only the feedback path has to be quiet when the tank stops, and skewing the driver to rest low cost 1 to 4 % of duty at ss.
 
-A deliberate input-referred offset Vos would stop the toggling at the cost of duty cycle in the output buffer. For a sine of amplitude A the duty cycle moves by asin(Vos/A)/π, so 5 mV against the 75 mV differential amplitude of a 150 mVpp input costs about 2.1 %. We have not added one, since the ±4 % window must also hold the mismatch spread.
+### Offset
+
+The offsets of the first stage cancel in its self-bias. What is left is the trip mismatch of the second stage against the first, divided by the first stage's gain, and of the driver against the second, divided by both. A scratch run of 30 fixed seeds at tt (each device given vt_sigma_fin1/√nfin of delvtrand, 150 mVpp, not a row and not the sign-off's mismatch bench) gave duties of 49.3 to 51.3 % at 4 GHz and 49.2 to 51.5 % at 6 GHz. Read through duty = 50 % + asin(Vos/A)/π with A = 75 mV, the worst seed is 3.6 mV, 0.048 A.
+
+## Feedback converter
+
+An NMOS pair (24 and 12 fins) on an 80 µA tail from ib_buf feeds a PMOS mirror (6 and 9 fins), and two inverters restore the output. The pair ratio and the mirror ratio together make a set input offset: with equal inputs the mirror sources three times what the narrow device sinks, so the middle node rests high, and inn must exceed inp by about 40 mV before it falls. The divide-by-2 outputs swing 0.2 to 0.4 V, so the offset costs a few picoseconds of edge and the duty stays within 48 to 52 % at 5 GHz.
+
+The offset follows temperature (n kT/q ln of the ratios, in moderate inversion), as does the divider swing, since both come from the constant-gm bias. The divider drives it DC-coupled, so a stopped divider holds div_clk at a fixed level, and with zero input the offset holds it high.
+
+The pair's high input sits at vdd, so its tail and the mirror's low level sit near vdd less one Vgs (0.19 to 0.26 V). The first inverter (8 P, 1 N fins) trips near 0.42 V, midway between that low level and vdd. With 2 P and 4 N fins it tripped near 0.3 V, right at the low level, and the duty at 5 GHz was 69 %.
+
+### Offset against noise
+
+The bench sweeps inp with inn at vdd − 0.1 V to find the offset, runs .noise at that point, and divides the integrated output noise (1 MHz to 100 GHz) by the low-frequency gain there. With Gaussian noise and about 10 GHz of bandwidth an edge is then rarer than once a second from 8σ on, which is the row's limit. Random mismatch of the pair and mirror is about 13 mV (1σ, from vt_sigma_fin1) and is not in the bench, so on a rare die it can cancel the set offset. That die still makes no edge from a stopped tank, because the divide-by-2 rests latched at full swing and the converter never sees zero input from it. The set offset covers the case where the divider itself is balanced.
 
 ## Results
 
-From `python3 -m rungyro.bench benches/cml2cmos_tb.sp --corner <corner>`, with 150 mVpp differential behind 100 Ω a side. The buffer drives 10 fF plus 2 fF, and the converter drives 1 fF plus 1 fF. Edges are 20 % to 80 % of vdd.
+Command: `signoff sim signoff/rungyro.toml cml2cmos --corner C`, with `--at temp=-40` for ss at −40 °C and `--at temp=125 --at vdd=0.665` for ff at 125 °C and 0.665 V. The output buffer sees 150 mVpp differential at 0.42 V behind 100 Ω a side and drives 10 fF plus 2 fF. The feedback converter sees complementary pulses from vdd to vdd − 0.2 V with 25 ps edges behind 2.5 kΩ a side and drives 1 fF plus 1 fF. Both run from the real bias block. Edges are 20 % to 80 % of vdd.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| buffer duty cycle at 4 GHz (%) | 51.3 | 50.7 | 51.5 |
-| buffer duty cycle at 6 GHz (%) | 51.1 | 49.9 | 51.5 |
-| buffer rise, fall at 6 GHz (ps) | 19.6, 19.0 | 29.8, 26.7 | 13.5, 13.9 |
-| buffer power at 4 GHz (mW) | 0.081 | 0.073 | 0.097 |
-| buffer power at 6 GHz (mW) | 0.097 | 0.087 | 0.115 |
-| converter duty cycle at 2 GHz (%) | 51.7 | 51.9 | 51.4 |
-| converter duty cycle at 4 GHz (%) | 51.3 | 51.0 | 51.3 |
-| converter power at 2 GHz (mW) | 0.055 | 0.050 | 0.069 |
-| output rest level, zero input (V) | 0.067 | 0.087 | 0.051 |
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| buffer duty at 4 GHz (%, 46 to 54) | 50.64 | 50.08 | 50.79 | 50.76 | 50.65 |
+| buffer duty at 6 GHz (%, 46 to 54) | 50.76 | 49.78 | 51.01 | 50.97 | 50.69 |
+| buffer rise, fall at 6 GHz (ps) | 19.3, 19.0 | 29.5, 26.6 | 13.1, 13.9 | 23.0, 22.9 | 18.0, 17.5 |
+| buffer power at 5 GHz (mW, limit 0.8 at tt) | 0.112 | 0.096 | 0.148 | 0.062 | 0.141 |
+| converter follows up to (GHz, limit ≥ 4.95; bench stops at 8) | 8 | 8 | 8 | 8 | 8 |
+| converter duty at 5 GHz (%) | 50.9 | 48.2 | 52.0 | 50.6 | 49.8 |
+| converter power at 5 GHz (mW, limit 0.3 at tt) | 0.062 | 0.060 | 0.066 | 0.040 | 0.083 |
+| converter tail margin (mV, limit 30) | 110.7 | 45.8 | 162.6 | 75.8 | 72.1 |
+| converter offset (mV) | −43.2 | −31.1 | −39.2 | −37.3 | −36.1 |
+| converter input noise (µV rms) | 373 | 715 | 342 | 123 | 684 |
+| offset over noise (limit ≥ 8) | 116 | 43.6 | 115 | 304 | 52.8 |
+| least load conductance on the tank (µS, limit ≥ 0) | 0.145 | 0.269 | 0.085 | 0.170 | 0.120 |
+| least load capacitance on the tank (fF) | 1.68 | 1.48 | 1.91 | 1.50 | 1.76 |
+| tank swing 3 ns after the kick, over the swing after it (limit ≤ 1) | 0.0087 | 0.0071 | 0.0141 | 0.0112 | 0.0072 |
+| rail crossings at rest, clk_out and div_clk (limit 0) | 0 | 0 | 0 | 0 | 0 |
+| power-down current, buffer and converter (µA) | 0.013, 0.004 | 0.26, 0.09 | 0.001, 0.000 | 0.000, 0.000 | 0.56, 0.17 |
+| core time of the bench (s) | 36 | 34 | 61 | 60 | 54 |
 
-Power is well under the 0.3 mW and 0.8 mW allowances.
-
-## Open points
-
-The mismatch run (30 seeds) and the input-referred offset against the 0.12 limit have not been run. The first stage has 12 fins a device for that reason, and offsets of the stages after it are divided by its gain. Both tails see ib_buf from an ideal 20 µA reference in this bench, and the power-down current and the crossings have not been simulated.
+The core time is ngspice's total analysis time from the run log; it moves by about a half with the load of the machine.
