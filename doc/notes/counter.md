@@ -1,6 +1,6 @@
 # Feedback counter
 
-The counter divides the CMOS clock from the divide-by-2 (2.0 to 3.1 GHz in lock, up to 4.3 GHz during the band search at ff) by M = 8 to 12 and sends one short pulse per M clocks to the fb input of the PFD. It is built as a pulse-swallow divider in true single-phase clock (TSPC) logic, so every flop is clocked by `clk` or by a slower internal signal and no complementary clock is needed. It has 69 transistors and every net carries its own 0.15 fF wire load.
+The counter divides the CMOS clock from the divide-by-2 (2.0 to 3.1 GHz in lock, up to half the VCO's top, about 5 GHz, during the band search) by M = 8 to 12 and sends one short pulse per M clocks to the fb input of the PFD. It is built as a pulse-swallow divider in true single-phase clock (TSPC) logic, so every flop is clocked by `clk` or by a slower internal signal and no complementary clock is needed. It has 69 transistors and every net carries its own 0.15 fF wire load.
 
 ## How it divides
 
@@ -18,11 +18,11 @@ A 2-bit ripple counter (`c0` clocked by `pa`, `c1` clocked by `c0`) counts presc
 
 So M = 8 + 4·m2 + 2·m1 + m0 for the codes 8 to 12, and m3 is not used (it is 1 in every legal code). A code with m2 high divides by 12 whatever m1 and m0 are.
 
-The counter bits change one to three flop delays after the `pa` edge, and `mode_b` then has about two clocks to settle before the prescaler samples it in state 00. At 4.3 GHz that is more than 400 ps against a settling time of a few tens of ps.
+The counter bits change one to three flop delays after the `pa` edge, and `mode_b` then has about two clocks to settle before the prescaler samples it in state 00. At 5 GHz that is 400 ps against a settling time of a few tens of ps.
 
 ## Output timing
 
-A retime flop clocked by `clk` samples `nand(c1, c0)` and drives `out` through one inverter. `out` rises on the first clock edge after the counter reaches state 11 and stays high for one prescaler cycle (two or three clocks), so the pulse is 460 ps or more even at 4.3 GHz. The rising edge of `out` goes through the clocked pull-down of the flop's last stage and the output inverter only, which keeps the delay from `clk` short and independent of M. The ripple counter passes through state 11 for one flop delay on its way from 10 to 01. That glitch falls early in the clock-high phase, when the first stage of the retime flop can only discharge, so it never reaches `out`.
+A retime flop clocked by `clk` samples `nand(c1, c0)` and drives `out` through one inverter. `out` rises on the first clock edge after the counter reaches state 11 and stays high for one prescaler cycle (two or three clocks), so the pulse is 400 ps or more even at 5 GHz. The rising edge of `out` goes through the clocked pull-down of the flop's last stage and the output inverter only, which keeps the delay from `clk` short and independent of M. The ripple counter passes through state 11 for one flop delay on its way from 10 to 01. That glitch falls early in the clock-high phase, when the first stage of the retime flop can only discharge, so it never reaches `out`.
 
 ## Start-up
 
@@ -34,29 +34,24 @@ The TSPC stages hold their state on node capacitance while their clock is low. T
 
 ## Results
 
-Command: `python3 -m rungyro.bench benches/counter_tb.sp --corner <corner>`. The clock comes from a 20 ps-edge source behind 200 Ω with 1 fF of wire, and `out` is loaded with 1 fF of PFD input plus 1 fF of wire. The ratio is the number of clock periods between the first and the fourth measured edge of `out`, divided by three, and the spread is the largest minus the smallest of those three periods, in clocks. Power is the counter's own supply current times vdd and leaves out the power of the clock driver. The top clock is 4.0 GHz at tt, 3.5 GHz at ss and 4.3 GHz at ff.
+Command: `signoff sim signoff/rungyro.toml counter --corner C`, with `--at temp=-40` for ss at −40 °C and `--at temp=125 --at vdd=0.665` for ff at 125 °C and 0.665 V. The clock comes from a 20 ps-edge source behind 200 Ω with 1 fF of wire, and `out` is loaded with 1 fF of PFD input plus 1 fF of wire. The ratio is the number of clock periods between the first and the fourth measured edge of `out`, divided by three, and the spread is the largest minus the smallest of those three periods, in clocks. Power is the counter's own supply current times vdd and leaves out the power of the clock driver. The top clock is the highest test clock (6, 7 and 8 GHz, M = 8 and 12) below which both ratios divide; the bench stops at 8 GHz.
 
-| Corner | Clock (GHz) | M | Ratio | Width (ps) | clk to out (ps) | Power (µW) |
-|---|---|---|---|---|---|---|
-| tt | 2.5 | 8 | 8 | 819 | 17.8 | 4.9 |
-| tt | 2.5 | 12 | 12 | 1219 | 17.8 | 4.4 |
-| tt | 4.0 | 8 | 8 | 519 | 17.8 | 7.8 |
-| tt | 4.0 | 10 | 10 | 769 | 17.8 | 7.3 |
-| tt | 4.0 | 12 | 12 | 769 | 17.8 | 6.9 |
-| ss | 2.5 | 8 | 8 | 826 | 23.4 | 4.5 |
-| ss | 2.5 | 12 | 12 | 1226 | 23.4 | 4.0 |
-| ss | 3.5 | 8 | 8 | 597 | 23.5 | 6.2 |
-| ss | 3.5 | 10 | 10 | 883 | 23.5 | 5.8 |
-| ss | 3.5 | 12 | 12 | 883 | 23.5 | 5.5 |
-| ff | 2.5 | 8 | 8 | 814 | 13.7 | 5.7 |
-| ff | 2.5 | 12 | 12 | 1214 | 13.7 | 5.0 |
-| ff | 4.3 | 8 | 8 | 479 | 13.7 | 9.7 |
-| ff | 4.3 | 10 | 10 | 712 | 13.7 | 9.0 |
-| ff | 4.3 | 12 | 12 | 712 | 13.7 | 8.5 |
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| top clock (GHz, limit ≥ 4.95) | 8 | 8 | 8 | 8 | 8 |
+| lock cases that miss (M = 8, 12 at 2.5 GHz, M = 12 at 1.25 GHz) | 0 | 0 | 0 | 0 | 0 |
+| shortest pulse (ps, limit ≥ 100; M = 8 at 8 GHz) | 260 | 265 | 257 | 262 | 260 |
+| pulse at 2.5 GHz, M = 8 (ps) | 810 | 815 | 808 | 813 | 810 |
+| clk to out at 2.5 GHz (ps) | 17.7 | 23.4 | 13.7 | 21.2 | 16.4 |
+| power at 2.5 GHz, M = 8 (µW, limit 300 at tt) | 4.2 | 3.8 | 4.9 | 3.4 | 4.4 |
+| power at 8 GHz, M = 8 (µW) | 13.2 | 11.9 | 15.3 | 10.9 | 13.5 |
+| wall time of the bench (s) | 89 | 63 | 59 | 53 | 50 |
 
-The slow case, M = 12 at 1.25 GHz, divides by 12 at every corner, with a width of 2419, 2427 and 2415 ps and a delay of 17.7, 23.3 and 13.6 ps at tt, ss and ff.
+Every case divided with a spread below 1e-4 clocks, and the slow case (M = 12 at 1.25 GHz, c1 holding its charge for 4.8 ns) divided by 12 at every corner. The power is far below the budget, because the counter has few and small devices, and only the prescaler and the retime flop run at the full clock. The wall time moves with the load of the machine (tt ran beside other jobs).
 
-The spread was below 1e-4 clocks in every case. With every wire load doubled (`--wire-scale 2`) at tt, every case still divides correctly, the delay grows to 23.8 ps and the power to 12 µW at 4 GHz. The power is far below the 0.3 mW budget, because the counter has few and small devices, and only the prescaler and the retime flop run at the full clock.
+The lock cases run with 4 ps steps (100 a cycle at 2.5 GHz); at 8 ps the first edge of the 1.25 GHz case stopped on a time step too small at the clock node.
+
+In the loop the counter is clocked by cml2cmos_fb, whose output has 48 to 52 % duty at 5 GHz at every corner (see the cml2cmos notes), so the 50 % clock of this bench is the right case.
 
 ## Design notes
 
