@@ -5,14 +5,14 @@
 * input pair and mirror
 * The pair is 2 : 1 and the mirror 2 : 3, so with equal inputs the mirror
 * sources three times what Nneg sinks and mid rests high. inn must exceed inp
-* by about 60 mV at 25 C before mid falls (36 mV at ss and -40 C, 94 mV at
-* ff and 125 C, tracking the divider swing). A stopped divider therefore holds
-* out where it is, and noise at zero input cannot toggle it.
+* by about 40 mV before mid falls, an offset that follows temperature like
+* the divider swing does. A stopped divider therefore holds out where it is,
+* and noise at zero input cannot toggle it.
 Ntail tail ib_buf vss vss nmos_lvt nfin=16     $ 80 uA
-Npos mir inp tail vss nmos_lvt nfin=24
-Nneg mid inn tail vss nmos_lvt nfin=12
-Nmd mir mir vdd vdd pmos_lvt nfin=6
-Nmo mid mir vdd vdd pmos_lvt nfin=9
+Npos mir inp tail vss nmos_lvt nfin=48         $ wide, so that mismatch stays well below the offset
+Nneg mid inn tail vss nmos_lvt nfin=24
+Nmd mir mir vdd vdd pmos_lvt nfin=12
+Nmo mid mir vdd vdd pmos_lvt nfin=18
 
 * restoring inverters
 * mid swings from about 0.25 V (the tail sits near vdd less one Vgs) to vdd,

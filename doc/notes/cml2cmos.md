@@ -30,7 +30,7 @@ The offsets of the first stage cancel in its self-bias. What is left is the trip
 
 ## Feedback converter
 
-An NMOS pair (24 and 12 fins) on an 80 µA tail from ib_buf feeds a PMOS mirror (6 and 9 fins), and two inverters restore the output. The pair ratio and the mirror ratio together make a set input offset: with equal inputs the mirror sources three times what the narrow device sinks, so the middle node rests high, and inn must exceed inp by about 40 mV before it falls. The divide-by-2 outputs swing 0.2 to 0.4 V, so the offset costs a few picoseconds of edge and the duty stays within 48 to 52 % at 5 GHz.
+An NMOS pair (48 and 24 fins) on an 80 µA tail from ib_buf feeds a PMOS mirror (12 and 18 fins), and two inverters restore the output. The pair ratio and the mirror ratio together make a set input offset: with equal inputs the mirror sources three times what the narrow device sinks, so the middle node rests high, and inn must exceed inp by 32 to 50 mV before it falls. The divide-by-2 outputs swing 0.2 to 0.4 V, so the offset costs a few picoseconds of edge and the duty stays within 52 to 54 % at 5 GHz.
 
 The offset follows temperature (n kT/q ln of the ratios, in moderate inversion), as does the divider swing, since both come from the constant-gm bias. The divider drives it DC-coupled, so a stopped divider holds div_clk at a fixed level, and with zero input the offset holds it high.
 
@@ -38,7 +38,7 @@ The pair's high input sits at vdd, so its tail and the mirror's low level sit ne
 
 ### Offset against noise
 
-The bench sweeps inp with inn at vdd − 0.1 V to find the offset, runs .noise at that point, and divides the integrated output noise (1 MHz to 100 GHz) by the low-frequency gain there. With Gaussian noise and about 10 GHz of bandwidth an edge is then rarer than once a second from 8σ on, which is the row's limit. Random mismatch of the pair and mirror is about 13 mV (1σ, from vt_sigma_fin1) and is not in the bench, so on a rare die it can cancel the set offset. That die still makes no edge from a stopped tank, because the divide-by-2 rests latched at full swing and the converter never sees zero input from it. The set offset covers the case where the divider itself is balanced.
+The bench sweeps inp with inn at vdd − 0.1 V to find the offset, runs .noise at that point, and divides the integrated output noise (1 MHz to 100 GHz) by the low-frequency gain there. With Gaussian noise and about 10 GHz of bandwidth an edge is then rarer than once a second from 8σ on, which is the row's limit. The devices are wide so that mismatch stays well below the set offset. A scratch run of 30 fixed seeds on the converter alone (vt_sigma_fin1/√nfin of delvtrand on each device, the same sweep as the bench, not a row) gave a 1σ spread of 5.8 to 6.0 mV at every corner, and the smallest offset of the 30 seeds was 27.7 mV at tt, 35.7 mV at ss, 20.7 mV at ff, 18.3 mV at ss and −40 °C and 35.8 mV at ff, 125 °C and 0.665 V, at least 80 times the input noise. With half these widths the spread at ss was 13.5 mV and one seed in 30 had its offset reversed (+6.8 mV). Note also that the divide-by-2 rests latched at full swing, so a stopped tank never gives the converter zero input in the first place; the set offset covers a divider that is itself balanced.
 
 ## Results
 
@@ -51,17 +51,17 @@ Command: `signoff sim signoff/rungyro.toml cml2cmos --corner C`, with `--at temp
 | buffer rise, fall at 6 GHz (ps) | 19.3, 19.0 | 29.5, 26.6 | 13.1, 13.9 | 23.0, 22.9 | 18.0, 17.5 |
 | buffer power at 5 GHz (mW, limit 0.8 at tt) | 0.112 | 0.096 | 0.148 | 0.062 | 0.141 |
 | converter follows up to (GHz, limit ≥ 4.95; bench stops at 8) | 8 | 8 | 8 | 8 | 8 |
-| converter duty at 5 GHz (%) | 50.9 | 48.2 | 52.0 | 50.6 | 49.8 |
-| converter power at 5 GHz (mW, limit 0.3 at tt) | 0.062 | 0.060 | 0.066 | 0.040 | 0.083 |
-| converter tail margin (mV, limit 30) | 110.7 | 45.8 | 162.6 | 75.8 | 72.1 |
-| converter offset (mV) | −43.2 | −31.1 | −39.2 | −37.3 | −36.1 |
-| converter input noise (µV rms) | 373 | 715 | 342 | 123 | 684 |
-| offset over noise (limit ≥ 8) | 116 | 43.6 | 115 | 304 | 52.8 |
+| converter duty at 5 GHz (%) | 53.2 | 52.2 | 53.8 | 52.8 | 52.9 |
+| converter power at 5 GHz (mW, limit 0.3 at tt) | 0.063 | 0.062 | 0.067 | 0.040 | 0.086 |
+| converter tail margin (mV, limit 30) | 136 | 90.1 | 182 | 93.7 | 113 |
+| converter offset (mV) | −41.3 | −49.3 | −34.8 | −32.3 | −49.8 |
+| converter input noise (µV rms) | 207 | 261 | 231 | 223 | 277 |
+| offset over noise (limit ≥ 8) | 199 | 189 | 151 | 145 | 180 |
 | least load conductance on the tank (µS, limit ≥ 0) | 0.145 | 0.269 | 0.085 | 0.170 | 0.120 |
-| least load capacitance on the tank (fF) | 1.68 | 1.48 | 1.91 | 1.50 | 1.76 |
-| tank swing 3 ns after the kick, over the swing after it (limit ≤ 1) | 0.0087 | 0.0071 | 0.0141 | 0.0112 | 0.0072 |
+| least load capacitance on the tank (fF) | 1.68 | 1.48 | 1.19 | 1.50 | 1.76 |
+| tank swing 3 ns after the kick, over the swing after it (limit ≤ 1) | 0.0087 | 0.0072 | 0.0040 | 0.0113 | 0.0072 |
 | rail crossings at rest, clk_out and div_clk (limit 0) | 0 | 0 | 0 | 0 | 0 |
 | power-down current, buffer and converter (µA) | 0.013, 0.004 | 0.26, 0.09 | 0.001, 0.000 | 0.000, 0.000 | 0.56, 0.17 |
-| core time of the bench (s) | 36 | 34 | 61 | 60 | 54 |
+| core time of the bench (s) | 75 | 62 | 51 | 46 | 28 |
 
-The core time is ngspice's total analysis time from the run log; it moves by about a half with the load of the machine.
+The core time is ngspice's total analysis time from the run log. It moves by more than a factor of two with the load of the machine (the tt run shared the machine with two other jobs, the ff, 125 °C run with none).
