@@ -42,16 +42,16 @@ Command: `signoff sim signoff/rungyro.toml div2 --corner C`, with `--at temp=-40
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
 |---|---|---|---|---|---|
 | fmax (GHz, limit ≥ 9.9) | 16 | 16 | 16 | 16 | 16 |
-| output swing at 10 GHz in (Vpp differential) | 0.55 | 0.59 | 0.52 | 0.40 | 0.65 |
-| preamplifier tail margin (mV) | 124 | 45.8 | 195 | 145 | 49.4 |
-| master tail margin (mV) | 144 | 59.3 | 215 | 159 | 63.8 |
-| slave tail margin (mV) | 143 | 60.6 | 215 | 159 | 63.2 |
+| output swing at 10 GHz in (Vpp differential) | 0.55 | 0.57 | 0.51 | 0.40 | 0.64 |
+| preamplifier tail margin (mV) | 124 | 45.9 | 194 | 145 | 49.5 |
+| master tail margin (mV) | 143 | 59.3 | 214 | 158 | 63.9 |
+| slave tail margin (mV) | 142 | 60.1 | 214 | 158 | 63.3 |
 | power at 5 GHz in (mW, limit 0.8 at tt) | 0.423 | 0.400 | 0.463 | 0.252 | 0.581 |
 | divider toggles, zero input | 0 | 0 | 0 | 0 | 0 |
 | div_clk edges, zero input | 0 | 0 | 0 | 0 | 0 |
-| core time of the bench (s) | 22 | 21 | 22 | 23 | 27 |
+| core time of the bench (s) | 24 | 27 | 27 | 39 | 58 |
 
-The core time is ngspice's total analysis time from the run log; it moves by about a third with the load of the machine.
+The core time is ngspice's total analysis time from the run log. It moves by more than a factor of two with the load of the machine: the same deck took 21 to 27 s at every corner on a quieter machine.
 
 ## Input sensitivity
 
