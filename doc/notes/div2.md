@@ -51,7 +51,7 @@ Command: `signoff sim signoff/rungyro.toml div2 --corner C`, with `--at temp=-40
 | div_clk edges, zero input | 0 | 0 | 0 | 0 | 0 |
 | core time of the bench (s) | 24 | 27 | 27 | 39 | 58 |
 
-The core time is ngspice's total analysis time from the run log. It moves by more than a factor of two with the load of the machine: the same deck took 21 to 27 s at every corner on a quieter machine.
+The core time is ngspice's total analysis time from the run log. It moves by more than a factor of two with the load of the machine: an earlier run of this deck, with the converter at half its width as load, took 21 to 27 s at every corner on a quieter machine.
 
 ## Input sensitivity
 
