@@ -314,7 +314,7 @@ cw_inn inn 0 {{2f*wire_scale}}
 xdiv vdd 0 inp inn div_p div_n vb_cml div2
 cw_div_p div_p 0 {{1f*wire_scale}}
 cw_div_n div_n 0 {{1f*wire_scale}}
-xconv vdd 0 div_p div_n div_clk ib_buf cml2cmos
+xconv vdd 0 div_p div_n div_clk ib_buf cml2cmos_fb
 cw_div_clk div_clk 0 {{1f*wire_scale}}
 {bits}
 xcount vdd 0 div_clk m0 m1 m2 m3 fb counter
