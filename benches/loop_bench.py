@@ -263,6 +263,11 @@ def next_control(points, slope, target_hz):
     return v1 + (target_hz - f1) / local_slope(points, slope)
 
 
+def kept_points(found):
+    """The control runs at the step that the kept run used, as (control, f)."""
+    return [(v, f) for v, f, step in found["points"] if step == found["step"]]
+
+
 def is_step_abort(exc):
     return "timestep too small" in str(exc).lower()
 
@@ -308,7 +313,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     at a control corrected from the runs so far. A run that stops on
     "timestep too small" starts again at the next finer step. Returns the
     waveforms, the first reference edge, the pre-roll and its f, the
-    control runs as (control, f), the aborts and the step kept.
+    control runs as (control, f, step), the aborts and the step kept.
     """
     points, aborts = [], []
     steps = list(STEPS)
@@ -316,11 +321,14 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
         run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
         try:
             preroll, f = run.preroll()
-            points.append((control, f))
+            points.append((control, f, run.step))
             print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
                   f"steps of {run.step * 1e12:g} ps", flush=True)
             if abs(f / target_hz - 1) >= TARGET_ERROR:
-                control = next_control(points, slope, target_hz)
+                # trapezoidal integration runs the VCO slower at a longer step, so
+                # only runs at this step give the slope
+                here = [(v, g) for v, g, h in points if h == run.step]
+                control = next_control(here, slope, target_hz)
                 if abs(control) > CONTROL_LIMIT:
                     raise BenchError(f"{target_hz / 1e9:g} GHz needs {control * 1e3:.0f} mV of control in "
                                      f"band {band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
@@ -341,7 +349,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
         finally:
             run.close()
     raise BenchError(f"no run of the loop deck reached the step in {MAX_RUNS} tries: "
-                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f in points]}, "
+                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f, _ in points]}, "
                      f"aborts at steps of {[a[0] * 1e12 for a in aborts]} ps")
 
 
@@ -532,7 +540,7 @@ def main(argv=None):
     else:
         found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
-                                                     local_slope(found["points"], slope))
+                                                     local_slope(kept_points(found), slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
@@ -562,7 +570,7 @@ def main(argv=None):
         "control_preset_mv": found["control"] * 1e3,
         "f_preset_ghz": found["f_preset"] / 1e9,
         "control_runs": len(found["points"]),
-        "control_slope_ghz_per_v": local_slope(found["points"], slope) / 1e9,
+        "control_slope_ghz_per_v": local_slope(kept_points(found), slope) / 1e9,
         "step_aborts": len(found["aborts"]),
         "max_step_ps": found["step"] * 1e12,
         "preroll_ns": found["preroll"] * 1e9,

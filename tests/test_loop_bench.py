@@ -157,6 +157,12 @@ def test_a_control_that_lowers_f_or_no_slope_fails():
 
 # restarts of the loop deck
 
+def fake_f(control, step):
+    """2 GHz/V through 5 GHz at 13 mV, 6e-4 slower for each ps of step above 3 ps, as trapezoidal
+    integration runs an oscillator slower at a longer step."""
+    return (5e9 + 2e9 * (control - 0.013)) * (1 - 6e-4 * (step - 3e-12) / 1e-12)
+
+
 class FakeRun:
     """Stands in for LoopRun: f follows the preset control, and a run may stop on a time step."""
 
@@ -170,7 +176,7 @@ class FakeRun:
     def preroll(self):
         if self.step in FakeRun.aborting:
             raise loop_bench.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 3.8e-08")
-        return 50e-9, 5e9 + 2e9 * (self.control - 0.013)
+        return 50e-9, fake_f(self.control, self.step)
 
     def place_reference(self, offset):
         return 60e-9
@@ -198,10 +204,10 @@ def test_a_missed_preroll_starts_again_at_the_corrected_control(tmp_path, fake_r
     found = loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.9e9, 5e9, -100e-12,
                                 lambda run, first: stepped.append(run.control))
     # the given slope (2.9 GHz/V) is off the deck's (2 GHz/V), so the third run uses the secant
-    controls = [v for v, _ in found["points"]]
-    assert controls[1] == pytest.approx(0.026e9 / 2.9e9)
+    controls = [v for v, _, _ in found["points"]]
+    assert controls[1] == pytest.approx((5e9 - fake_f(0.0, loop_bench.STEPS[0])) / 2.9e9)
     assert len(controls) == 3 and found["aborts"] == []
-    assert found["control"] == pytest.approx(0.013, abs=1e-9)
+    assert fake_f(found["control"], found["step"]) == pytest.approx(5e9, rel=1e-9)
     assert abs(found["f_preset"] / 5e9 - 1) < loop_bench.TARGET_ERROR
     assert stepped == [found["control"]]
     assert all(run.closed for run in fake_runs.made)
@@ -215,6 +221,23 @@ def test_a_step_abort_starts_again_at_a_finer_step(tmp_path, fake_runs):
     assert len(found["points"]) == 1
 
 
+def test_runs_at_another_step_give_no_slope(tmp_path, fake_runs):
+    fake_runs.aborting = ()
+
+    def stops_once(run, first):
+        if run.step == loop_bench.STEPS[0]:
+            raise loop_bench.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 2e-07")
+    found = loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.0e9, 5e9, -100e-12, stops_once)
+    steps = [h for _, _, h in found["points"]]
+    assert found["step"] == loop_bench.STEPS[1] and steps[-1] == loop_bench.STEPS[1]
+    # the first run at the new step is corrected along the given slope, not a secant across steps
+    first_here = steps.index(loop_bench.STEPS[1])
+    v_here, f_here, _ = found["points"][first_here]
+    assert found["control"] == pytest.approx(v_here + (5e9 - f_here) / 2.0e9, abs=1e-9)
+    assert abs(found["f_preset"] / 5e9 - 1) < loop_bench.TARGET_ERROR
+    assert loop_bench.kept_points(found) == [(v, f) for v, f, h in found["points"] if h == found["step"]]
+
+
 def test_an_abort_at_the_finest_step_fails(tmp_path, fake_runs):
     fake_runs.aborting = loop_bench.STEPS
     with pytest.raises(loop_bench.SimulationError):
@@ -223,11 +246,15 @@ def test_an_abort_at_the_finest_step_fails(tmp_path, fake_runs):
 
 
 def test_another_simulation_error_is_not_retried(tmp_path, fake_runs):
+    calls = []
+
     def broken(run, first):
+        calls.append(run)
         raise loop_bench.SimulationError("'resume': the run stopped at 1e-07 s, short of 2e-07 s")
     with pytest.raises(loop_bench.SimulationError):
         loop_bench.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, broken)
-    assert len(fake_runs.made) == 1
+    assert len(calls) == 1 and calls[0] is fake_runs.made[-1]
+    assert all(run.step == loop_bench.STEPS[0] and run.closed for run in fake_runs.made)
 
 
 def test_a_target_beyond_the_control_window_fails(tmp_path, fake_runs):
