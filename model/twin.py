@@ -7,14 +7,11 @@ preset control of its transistor run, then comparison() on both traces:
     figures = compare.comparison((twin["times"], twin["errors"]), (t - t[0], errors))
 
 Only what the step uses is measured here: the band at the given trim, the
-pump, the phase detector and the dividers. The filter is the real one.
+pump, the phase detector, the dividers and the filter at the corner.
 """
-
-from pathlib import Path
 
 from . import blocks, fit, run, vco_adapter
 from .corner import Corner
-
 
 
 def step_fit(corner, band, trim, ratio, icode):
@@ -28,8 +25,9 @@ def step_fit(corner, band, trim, ratio, icode):
     pump = blocks.pump(corner, icode, bias)
     pfd = blocks.pfd(corner)
     chain = blocks.divider_chain(corner, measured["fc"], 2 * measured["ac"], measured["cm"], ratio // 2, bias)
+    filters = blocks.loop_filter(corner, spread=())
     info = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd}
-    return fit.assemble(info, [measured], set(), pump, pfd, chain, [])
+    return fit.assemble(info, [measured], set(), pump, pfd, chain, filters)
 
 
 def step_twin(header, netlist, folder, band, trim, ratio, icode, control, name="twin"):
@@ -40,7 +38,7 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, control, name="
     """
     if ratio % 2 or not 16 <= ratio <= 24:
         raise ValueError(f"N must be even, 16 to 24, not {ratio}")
-    corner = Corner(header, netlist, Path(folder), name)
+    corner = Corner.from_header(header, netlist, folder, name)
     fitted = step_fit(corner, band, trim, ratio, icode)
     result = run.phase_step(corner, fitted, (band, trim, ratio // 2, icode), control)
     result.update(fit=fitted, core_seconds=corner.cost.seconds())
