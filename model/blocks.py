@@ -6,16 +6,18 @@ cells it was given, runs it, and measures its waveforms in Python.
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
-from rungyro import measure
+from rungyro import measure, ngspice
 
 from .corner import CornerError
 
 PUMP_CM_SHARE = 0.643
 FILTER_SPREAD = ((0.85, 0.85), (0.85, 1.15), (1.15, 0.85), (1.15, 1.15))
 EDGE = 20e-12
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 
 
 def bias_state(corner, instance):
@@ -80,62 +82,95 @@ def side_values(y_low, y_high, f_low, f_high):
     return {"r1": r1, "c1": c1, "c2": c2}
 
 
+def bypass_ohms(y_high, r1):
+    """Resistance of the hold bypass across R1, from the side's admittance at a high frequency with hold high."""
+    g = y_high.real - 1 / r1
+    if not (np.isfinite(g) and g > 0):
+        raise measure.MeasureError(f"hold adds no conductance across R1 ({y_high.real:g} S against 1/R1 {1 / r1:g} S)")
+    return 1 / g
+
+
 def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
-    """R1, C1, C2 of each side of the real filter at every point of the R and C spread.
+    """R1, C1, C2 of each side of the real filter at the corner and at every point of the R and C spread.
 
     The two sides meet only at vss, so one source on each reads each side's
-    own admittance.
+    own admittance. A second copy with hold high gives the bypass across R1
+    at the corner. Returns {"corner": {...}, "cases": [...]}.
     """
+    points = [(corner.res_scale, corner.cap_scale)] + list(spread)
     runs = []
-    for res, cap in spread:
+    for res, cap in points:
         runs.append(f"alterparam res_scale={res:g}\nalterparam cap_scale={cap:g}\nreset\n")
         for f in (f_low, f_high):
             runs.append(f"ac lin 1 {f:g} {f:g}\nlet yp = -i(vdrive_p)\nlet yn = -i(vdrive_n)\n"
-                        "print real(yp) imag(yp) real(yn) imag(yn)\n")
-    text = f"""* loop filter admittance of each side
+                        "let hp = -i(vheld_p)\nlet hn = -i(vheld_n)\n"
+                        "print real(yp) imag(yp) real(yn) imag(yn) real(hp) imag(hp) real(hn) imag(hn)\n")
+    text = f"""* loop filter admittance of each side, with hold low and high
 {corner.includes()}
-vdrive_p outp 0 dc 0.45 ac 1
-vdrive_n outn 0 dc 0.45 ac 1
+vdrive_p outp 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
+vdrive_n outn 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
+vheld_p heldp 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
+vheld_n heldn 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
 vsupply vdd 0 {corner.vdd:g}
 xfilter outp outn 0 vdd 0 filter
+xheld heldp heldn vdd vdd 0 filter
 .control
 set numdgt=12
 {''.join(runs)}.endc
 .end
 """
     log = corner.run("filter", text, 0, "filter")
-    numbers = re.findall(r"^(real|imag)\((y[pn])\)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE)
-    if len(numbers) != 8 * len(spread):
-        raise CornerError(f"the filter run printed {len(numbers)} values, not {8 * len(spread)}")
+    numbers = re.findall(r"^(real|imag)\(([yh][pn])\)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE)
+    if len(numbers) != 16 * len(points):
+        raise CornerError(f"the filter run printed {len(numbers)} values, not {16 * len(points)}")
     values = [complex(float(numbers[k][2]), float(numbers[k + 1][2])) for k in range(0, len(numbers), 2)]
-    cases = []
-    for k, (res, cap) in enumerate(spread):
-        yp_low, yn_low, yp_high, yn_high = values[4 * k:4 * k + 4]
-        cases.append({"label": f"R x{res:g}, C x{cap:g}", "res_scale": res, "cap_scale": cap,
-                      "plus": side_values(yp_low, yp_high, f_low, f_high),
-                      "minus": side_values(yn_low, yn_high, f_low, f_high)})
-    return cases
+    found = []
+    for k, (res, cap) in enumerate(points):
+        yp_low, yn_low, hp_low, hn_low, yp_high, yn_high, hp_high, hn_high = values[8 * k:8 * k + 8]
+        case = {"label": f"R x{res:g}, C x{cap:g}", "res_scale": res, "cap_scale": cap,
+                "plus": side_values(yp_low, yp_high, f_low, f_high),
+                "minus": side_values(yn_low, yn_high, f_low, f_high)}
+        if k == 0:
+            case["bypass_plus"] = bypass_ohms(hp_high, case["plus"]["r1"])
+            case["bypass_minus"] = bypass_ohms(hn_high, case["minus"]["r1"])
+        found.append(case)
+    return {"corner": found[0], "cases": found[1:]}
 
 
 # phase detector
 
-def pfd(corner, step=1e-12):
-    """ref-to-up delay and reset pulse (overlap of up and dn) at zero offset, in s.
+def pulse_pwl(rises, high, vdd):
+    """PWL points of 0-to-vdd pulses with EDGE edges, rising at `rises` and `high` long."""
+    points = [(0.0, 0.0)]
+    for t in rises:
+        points += [(t, 0.0), (t + EDGE, vdd), (t + high, vdd), (t + high + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
-    The reference and fb are 250 MHz pulses behind 300 ohm, and each output
-    drives a pump switch gate, as in the PFD bench; the third edge is read.
+
+def pfd(corner, step=2e-12, probes=6, widths=(150e-12, 350e-12)):
+    """ref-to-up delay and reset pulse (overlap of up and dn) at zero offset, and the wide threshold, in s.
+
+    The reference and fb are pulses behind 300 ohm, and each output drives a
+    pump switch gate, as in the PFD bench. Three edges come together 4 ns
+    apart and the third is read. Then each probe sends one up pulse, and
+    the threshold is bisected between `widths` of up pulse: it is the mean
+    of the widest pulse that left wide low and the narrowest that set it.
     """
     vdd = corner.vdd
-    text = f"""* pfd delays at zero offset
+    first = [1e-9, 5e-9, 9e-9]
+    folder = corner.folder / "pfd"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "pfd.sp"
+    deck.write_text(f"""* pfd delays at zero offset and the wide threshold
 {corner.includes()}
 vsup vdd 0 pwl(0 0 100p {vdd:g})
-vref ref_src 0 pulse(0 {vdd:g} 1n {EDGE:g} {EDGE:g} {2e-9 - EDGE:g} 4n)
+vref ref_src 0 pwl({pulse_pwl(first, 2e-9, vdd)})
 rref ref_src ref 300
-vfb fb_src 0 pulse(0 {vdd:g} 1n {EDGE:g} {EDGE:g} {2e-9 - EDGE:g} 4n)
+vfb fb_src 0 pwl({pulse_pwl(first, 2e-9, vdd)})
 rfb fb_src fb 300
 cw_ref ref 0 {{1f*wire_scale}}
 cw_fb fb 0 {{1f*wire_scale}}
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb up upb dn dnb wide pfd
 cup up 0 1f
 cupb upb 0 1f
 cdn dn 0 1f
@@ -144,18 +179,63 @@ cw_up up 0 {{1f*wire_scale}}
 cw_upb upb 0 {{1f*wire_scale}}
 cw_dn dn 0 {{1f*wire_scale}}
 cw_dnb dnb 0 {{1f*wire_scale}}
+cw_wide wide 0 {{1f*wire_scale}}
+cwide_in wide 0 0.5f
 .options acct method=trap
-.control
-tran {step:g} 10n 0 {step:g} uic
-set wr_singlescale
-set wr_vecnames
-wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
-.endc
 .end
-"""
-    corner.run("pfd", text, 28, "pfd")
-    wave = read_wave(corner.folder / "pfd" / "pfd.txt")
-    return pfd_figures(wave, vdd / 2, after=8.5e-9)
+""")
+    probe_start, period, high = 11e-9, 2.5e-9, 1e-9
+    tran = f"tran {step:g} {probe_start + (probes + 3) * period:.4e} 0 {step:g} uic"
+    vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)"]
+    before = ngspice.child_cpu_seconds()
+    try:
+        with ngspice.Session(deck, folder) as session:
+            session.advance(10e-9, tran)
+            figures = pfd_figures(unique_time(session.wave(vectors)), vdd / 2, after=8.5e-9)
+            ref_rises, fb_rises = list(first), list(first)
+
+            def probe(width):
+                """Up pulse width (s) and wide after one pulse meant to last `width`."""
+                t = probe_start + (len(ref_rises) - len(first)) * period
+                ref_rises.append(t)
+                fb_rises.append(t + width - figures["pfd_reset"])
+                session.command(f"alter @vref[pwl] = [ {pulse_pwl(ref_rises, high, vdd)} ]")
+                session.command(f"alter @vfb[pwl] = [ {pulse_pwl(fb_rises, high, vdd)} ]")
+                session.advance(t + 1.5e-9, tran)
+                return wide_probe(unique_time(session.wave(vectors)), vdd / 2, t - 0.1e-9)
+
+            low, high_probe = probe(widths[0]), probe(widths[1])
+            if low[1] or not high_probe[1]:
+                raise measure.MeasureError(f"wide is {low[1]:d} after {low[0] * 1e12:.0f} ps and "
+                                           f"{high_probe[1]:d} after {high_probe[0] * 1e12:.0f} ps of up pulse")
+            lo, hi = list(widths)
+            for _ in range(probes - 2):
+                mid = 0.5 * (lo + hi)
+                width, wide = probe(mid)
+                if wide:
+                    hi, high_probe = mid, (width, wide)
+                else:
+                    lo, low = mid, (width, wide)
+            log = session.command("rusage all")
+    finally:
+        corner.cost.add("pfd", ngspice.child_cpu_seconds() - before)
+    corner.cost.add("pfd", 0.0, ngspice.device_timepoints(log, ngspice.count_devices((CIRCUITS / "pfd.sp").read_text())))
+    figures["wide_delay"] = 0.5 * (low[0] + high_probe[0])
+    return figures
+
+
+def wide_probe(wave, level, after):
+    """Width of the first up pulse after `after` (s) and whether wide is high at the end of the wave."""
+    t = wave["time"]
+    rise = measure.crossings(t, wave["v(up)"], level, "rise")
+    rise = rise[rise > after]
+    if rise.size == 0:
+        raise measure.MeasureError(f"no up pulse after {after * 1e9:.2f} ns")
+    fall = measure.crossings(t, wave["v(up)"], level, "fall")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise measure.MeasureError(f"the up pulse from {rise[0] * 1e9:.3f} ns does not end")
+    return float(fall[0] - rise[0]), bool(wave["v(wide)"][-1] > level)
 
 
 def pfd_figures(wave, level, after):
@@ -226,7 +306,7 @@ cw_outp outp 0 {{1f*wire_scale}}
 cw_outn outn 0 {{1f*wire_scale}}
 vmp outp filp 0
 vmn outn filn 0
-xf filp filn 0 filter
+xf filp filn 0 vdd 0 filter
 rfp filp fop 1
 rfn filn fon 1
 vfp fop 0 {cm:.5f}

@@ -10,6 +10,8 @@ import math
 
 import numpy as np
 
+from .blocks import PUMP_CM_SHARE
+
 PLAN_STEP = 1.064
 KVCO_PER_F = 0.58
 CONTROL = 0.12
@@ -61,6 +63,7 @@ def band_fit(result, control=CONTROL):
         "q": q, "q_stop": q_stop, "zero": float(result.get("zero", q_stop + 0.5)),
         "growth": growth, "start_s": start,
         "ac": amp_mid, "am": amp_q31, "amp_min": amp_cal, "cm": cm, "f_q31": f_q31,
+        "start_qc": float(result["start_qc_s"]) if result.get("start_qc_s") is not None else None,
     }
 
 
@@ -98,15 +101,53 @@ def fill_bands(measured, failed=()):
     return table, step
 
 
-def start_kick(bands):
-    """State step on en that gives each band its measured start time at q = 31 (median, V).
+def growth_at(band, q):
+    """The model's small-signal growth rate (1/s) of a fitted band at trim q: linear in q through its zero."""
+    return band["growth"] * (q - band["zero"]) / max(31 - band["zero"], 0.5)
 
-    The model's swing follows r^2 = a^2 / (1 + (a^2 / r0^2 - 1) exp(-2 g t))
-    from the kick r0, so it reaches 0.9 a after t when
-    r0 = a / sqrt(1 + (1 / 0.81 - 1) exp(2 g t)).
+
+def swing_at(band, q):
+    """The model's steady swing (V peak) of a fitted band at trim q above its zero."""
+    q_cal = band["q"]
+    if q >= q_cal and q_cal < 31:
+        return band["ac"] + (band["am"] - band["ac"]) * (q - q_cal) / (31 - q_cal)
+    if q > band["zero"] and q_cal > band["zero"]:
+        return band["ac"] * math.sqrt((q - band["zero"]) / (q_cal - band["zero"]))
+    return band["ac"]
+
+
+def start_time(kick, growth, swing, share=0.9):
+    """Time for the model's swing to grow from `kick` to `share` of `swing` at `growth` (s).
+
+    The swing follows r^2 = a^2 / (1 + (a^2 / r0^2 - 1) exp(-2 g t)).
     """
-    kicks = [b["am"] / math.sqrt(1 + (1 / 0.81 - 1) * math.exp(2 * b["growth"] * b["start_s"]))
-             for b in bands if b["status"] == "measured"]
+    if not (growth > 0 and 0 < kick < share * swing):
+        raise FitError(f"no start from a kick of {kick:g} V at {growth:g} /s to {swing:g} V")
+    return math.log((swing ** 2 / kick ** 2 - 1) / (1 / share ** 2 - 1)) / (2 * growth)
+
+
+def kick_for(growth, swing, time, share=0.9):
+    """The kick (V) from which the model's swing reaches `share` of `swing` after `time` at `growth`."""
+    return swing / math.sqrt(1 + (1 / share ** 2 - 1) * math.exp(2 * growth * time))
+
+
+def start_kick(bands):
+    """State step on en (V) that gives the model its measured start.
+
+    Where a band was restarted at its calibrated code, as the calibration
+    restarts it, the kick is fitted to that start, since the probes after a
+    restart rely on it. Otherwise it is the median over the bands of the
+    kick that gives each its measured start at q = 31.
+    """
+    measured = [b for b in bands if b["status"] == "measured"]
+    restarted = [b for b in measured if b.get("start_qc") is not None]
+    if restarted:
+        kicks = [kick_for(growth_at(b, b["q"]), b["ac"], b["start_qc"]) for b in restarted
+                 if growth_at(b, b["q"]) > 0]
+        if not kicks:
+            raise FitError("no restarted band grows at its calibrated code in the fit")
+    else:
+        kicks = [kick_for(b["growth"], b["am"], b["start_s"]) for b in measured]
     if not kicks:
         raise FitError("no measured band to fit the start-up")
     return float(np.median(kicks))
@@ -130,7 +171,12 @@ def icp_table(icode=8):
 
 
 def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VCO_THRESHOLD):
-    """The whole fit of one corner."""
+    """The whole fit of one corner.
+
+    `filters` is the filter measurement: its values at the corner (with the
+    hold bypass), which the model's transient uses, and the cases of the R
+    and C spread, which loop.py analyses.
+    """
     if not bands:
         raise FitError("no band was measured at this corner")
     table, step = fill_bands(bands, failed)
@@ -139,13 +185,14 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
     fit.update({
         "bands": measured, "vco_table": table, "band_step": step,
         "failed_bands": sorted(failed), "kick": start_kick(measured),
+        "kick_from": "restart" if any(b.get("start_qc") is not None for b in measured) else "q31",
         "vco_cm": float(np.median([b["cm"] for b in measured])),
         "icp_unit": pump["icp_unit"], "icp_slope": pump["icp_slope"], "icp_table": icp_table(),
         "pump_delay": pump["pump_delay"],
-        "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"],
+        "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"], "wide_delay": pfd["wide_delay"],
         "div2_delay": chain["div2_delay"], "counter_delay": chain["counter_delay"],
         "buffer_delay": chain["buffer_delay"],
-        "filters": filters, "vco_threshold": threshold, "pole_hz": None,
+        "filter": filters["corner"], "filters": filters["cases"], "vco_threshold": threshold, "pole_hz": None,
     })
     return fit
 
@@ -153,14 +200,22 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
 def params_text(fit, tstep):
     """SPICE parameter file of the fit for model/rungyro.sp."""
     tiny = 1e-13
+    loop_filter = fit["filter"]
+    sides = []
+    for side, suffix in (("plus", "p"), ("minus", "n")):
+        values = loop_filter[side]
+        sides.append(f".param filter_r1_{suffix}={values['r1']:.6g} filter_c1_{suffix}={values['c1']:.6g}"
+                     f" filter_c2_{suffix}={values['c2']:.6g} filter_bypass_{suffix}={loop_filter['bypass_' + side]:.6g}")
     lines = [
         f"* rungyro model parameters, {fit.get('corner', '')} at {fit.get('temp', '')} C, written by model/fit.py",
         f".param div2_delay={max(fit['div2_delay'], tiny):.6g} counter_delay={max(fit['counter_delay'], tiny):.6g}",
         f".param pfd_delay={max(fit['pfd_delay'], tiny):.6g} pfd_reset={max(fit['pfd_reset'], 3 * tiny):.6g}",
+        f".param wide_delay={fit['wide_delay']:.6g}",
         f".param pump_delay={max(fit['pump_delay'], tiny):.6g} pump_edge=5p",
         f".param icp_unit={fit['icp_unit']:.6g} icp_slope={fit['icp_slope']:.6g}",
-        f".param hold_ohms=300 cm_gain=10u pump_cm={{{0.643}*vdd}}",
+        f".param hold_ohms=300 precharge_ohms=2k cm_gain=10u pump_cm={{{PUMP_CM_SHARE}*vdd}}",
         f".param buffer_delay={max(fit['buffer_delay'], tiny):.6g} vco_threshold={fit['vco_threshold']:.4g}",
+        *sides,
         vco_card(fit["vco_table"], fit["kick"], fit["vco_cm"], tstep),
         "",
     ]

@@ -1,6 +1,5 @@
 """Runs of the behavioural model: the phase step from preset codes and control."""
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,7 @@ import numpy as np
 from rungyro import measure, ngspice
 
 from . import compare
-from .blocks import PUMP_CM_SHARE, read_wave
-from .corner import child_cpu_seconds
+from .blocks import PUMP_CM_SHARE, unique_time
 from .fit import params_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +24,7 @@ LATEST_FB = 80e-9
 STEP_OFFSET = 100e-12
 TSTEP = 0.5e-12
 MAX_SETTLE = 1e-6
-PROBES = "v(ref) v(xtop.fb) v(xtop.vcp) v(xtop.vcn)"
+PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vcp)", "v(xtop.vcn)"]
 
 
 class ModelError(RuntimeError):
@@ -73,11 +71,11 @@ vsup vdd 0 pwl(0 0 {POWER_UP:g} {vdd:g})
 {code_sources(vdd, codes)}
 vref ref 0 pulse(0 0 0 {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6e} {TREF:.6e})
 xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
 cload clk_out 0 10f
 
 .ic v(xtop.vcp)={cm + control / 2:.6f} v(xtop.vcn)={cm - control / 2:.6f}
-+ v(xtop.xfilter.c1p)={cm + control / 2:.6f} v(xtop.xfilter.c1n)={cm - control / 2:.6f}
++ v(xtop.c1p)={cm + control / 2:.6f} v(xtop.c1n)={cm - control / 2:.6f}
 .options method=trap
 .control
 pre_osdi {OSDI}
@@ -89,21 +87,15 @@ pre_osdi {OSDI}
 class ModelRun:
     """One model deck in an ngspice session, run on in pieces."""
 
-    def __init__(self, session, folder, vdd):
+    def __init__(self, session, vdd):
         self.session = session
-        self.folder = folder
         self.vdd = vdd
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        session.command("option numdgt=12")
 
     def advance(self, until):
         return self.session.advance(until, f"tran {TSTEP:g} {MAX_SETTLE + LATEST_FB + 1e-6:.6e} 0 {TSTEP:g} uic")
 
     def data(self):
-        name = self.folder / "model.txt"
-        self.session.command(f"wrdata {name} {PROBES}")
-        return read_wave(name)
+        return unique_time(self.session.wave(PROBES, "model.txt"))
 
     def edges(self, wave, node):
         return measure.crossings(wave["time"], wave[node], self.vdd / 2, "rise")
@@ -135,9 +127,9 @@ def phase_step(corner, fit, codes, control, folder=None, step_offset=STEP_OFFSET
     deck.write_text(deck_text(corner, params, codes, control))
     icode = codes[3]
     vdd = corner.vdd
-    before = child_cpu_seconds()
+    before = ngspice.child_cpu_seconds()
     with ngspice.Session(deck, folder) as session:
-        run = ModelRun(session, folder, vdd)
+        run = ModelRun(session, vdd)
         now = run.advance(EARLIEST_FB)
         fb = run.edges(run.data(), "v(xtop.fb)")
         while not steady_fb(fb):
@@ -166,9 +158,9 @@ def phase_step(corner, fit, codes, control, folder=None, step_offset=STEP_OFFSET
                 raise ModelError(f"the model had not settled {max_settle * 1e9:.0f} ns after the step")
             now = run.advance(now + 16 * TREF)
         log = session.command("rusage all")
-    corner.cost.add("model step", child_cpu_seconds() - before)
+    corner.cost.add("model step", ngspice.child_cpu_seconds() - before)
     figures = compare.step_figures(times, errors)
-    figures.update(ref_first=ref_first, fb_period=period, timepoints=timepoints(log))
+    figures.update(ref_first=ref_first, fb_period=period, timepoints=ngspice.timepoints(log))
     return {"times": times, "errors": errors, "figures": figures, "wave": wave}
 
 
@@ -187,8 +179,3 @@ def trace_after(run, wave, ref_first):
         return np.array([]), np.array([])
     times, errors = measure.phase_errors(ref, fb)
     return times - times[0], errors
-
-
-def timepoints(log):
-    match = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    return int(match.group(1)) if match else 0

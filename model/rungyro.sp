@@ -1,12 +1,15 @@
-* rungyro behavioural model: the top level of the PLL, pin for pin
+* rungyro behavioural model: the PLL pin for pin, and with its calibration logic
 * Include a parameter file written by model/fit.py for the corner first; it
 * defines the .param values below and the oscillator card vco_fit. The
 * oscillator needs build/model/vco.osdi loaded (pre_osdi or .spiceinit).
+* rungyro_pll also needs the logic's card in the deck:
+*   .model rungyro_logic d_cosim simulation="<path>/build/cosim/rungyro_cosim.so" delay=20p
 * The logic thresholds of the pins are taken against ground, so vss must be 0.
 
-.subckt rungyro vdd vss ref clk_out pd fast en hold
+* The analog blocks, with fb and wide brought out as digital nodes for the logic
+.subckt rungyro_analog vdd vss ref clk_out pd fast en hold
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d
 
 * pins to logic levels
 .model pin_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
@@ -18,6 +21,7 @@ apull one pull_up
 * never enters. The timed ones are the parameters.
 .model gate_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
 .model gate_and d_and(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
+.model gate_or d_or(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
 .model gate_nor d_nor(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
 .model gate_nand d_nand(rise_delay=1e-13 fall_delay=1e-13 input_load=0)
 .model flop d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 ic=0
@@ -69,6 +73,19 @@ aand_reset [up_d dn_d] reset reset_gate
 + rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
 .model reset_gate d_and(rise_delay={pfd_reset-2e-13} fall_delay=1e-13 input_load=0)
 
+* wide: the up or dn pulse that just ended lasted longer than wide_delay
+* late is any delayed by wide_delay on both edges, so long holds whether any
+* was still high wide_delay into the pulse, and wide takes it over when late
+* falls, wide_delay after the pulse has ended. Both delays are equal because
+* an inertial line (a shorter fall delay) loses its cancelled edges when
+* XSPICE backs up a rejected time step.
+aor_any [up_d dn_d] any gate_or
+aline any late wide_line
+.model wide_line d_buffer(rise_delay={wide_delay} fall_delay={wide_delay} input_load=0)
+aflop_long any late null null long long_b flop
+ainv_late late late_b gate_inv
+aflop_wide long late_b null null wide_d wide_b flop
+
 * pump: Icp = icode x unit, off in hold and power-down
 aup_delay up_d up_pump pump_gate
 adn_delay dn_d dn_pump pump_gate
@@ -81,13 +98,23 @@ bcode icp_ua 0 v={1e6*icp_unit}*(u(v(icode0,vss)-{0.5*vdd})+2*u(v(icode1,vss)-{0
 bpush vss vcp i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
 bpull vcn vss i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
 
-* hold short and common mode of the pump outputs
+* hold: outputs shorted and precharged to the pump's common mode
 bhold vcp vcn i=u(v(hold,vss)-{0.5*vdd})*v(vcp,vcn)/{hold_ohms}
+bpre_p vcp vss i=u(v(hold,vss)-{0.5*vdd})*(v(vcp,vss)-{pump_cm})/{precharge_ohms}
+bpre_n vcn vss i=u(v(hold,vss)-{0.5*vdd})*(v(vcn,vss)-{pump_cm})/{precharge_ohms}
 bcm_p vss vcp i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
 bcm_n vss vcn i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
 
-* the real loop filter, R1 bypassed in hold as on the chip
-xfilter vcp vcn hold vdd vss filter
+* loop filter, each side as fitted to circuits/filter.sp at the corner, R1
+* bypassed while hold is high
+r1_p vcp c1p {filter_r1_p}
+c1_p c1p vss {filter_c1_p}
+c2_p vcp vss {filter_c2_p}
+bbypass_p vcp c1p i=u(v(hold,vss)-{0.5*vdd})*v(vcp,c1p)/{filter_bypass_p}
+r1_n vcn c1n {filter_r1_n}
+c1_n c1n vss {filter_c1_n}
+c2_n vcn vss {filter_c2_n}
+bbypass_n vcn c1n i=u(v(hold,vss)-{0.5*vdd})*v(vcn,c1n)/{filter_bypass_n}
 
 * output buffer
 abuf vco_d clk_d buffer_gate
@@ -95,9 +122,9 @@ abuf vco_d clk_d buffer_gate
 .model out_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
 aclk [clk_d] [clk_out] out_drive
 
-* monitors with the transistor top level's names (fb, up, dn)
+* monitors with the transistor top level's names (fb, up, dn, wide)
 .model monitor dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=1p t_fall=1p)
-amonitor [fb_d up_d dn_d] [fb up dn] monitor
+amonitor [fb_d up_d dn_d wide_d] [fb up dn wide] monitor
 
 * wires between blocks
 cw_vcp vcp vss {1f*wire_scale}
@@ -105,4 +132,38 @@ cw_vcn vcn vss {1f*wire_scale}
 cw_vco_p vco_p vss {2f*wire_scale}
 cw_vco_n vco_n vss {2f*wire_scale}
 cw_clk_out clk_out vss {2f*wire_scale}
+.ends rungyro_analog
+
+
+* The PLL with the pins of the transistor top level
+.subckt rungyro vdd vss ref clk_out pd fast en hold
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3
+xanalog vdd vss ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
 .ends rungyro
+
+
+* The PLL with its calibration logic (rtl/, through d_cosim) and register port
+.subckt rungyro_pll vdd vss ref clk_out rst_n wr addr3 addr2 addr1 addr0
++ wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 lock cal_done cal_fail
+
+.model port_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
+aport [ref rst_n wr addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
++ [ref_l rst_l wr_l a3_l a2_l a1_l a0_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l] port_in
+
+* din and dout as rtl/rungyro_cosim.v packs them, most significant bit first
+alogic [ref_l rst_l fb_d wide_d wr_l a3_l a2_l a1_l a0_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l]
++ [b3_l b2_l b1_l b0_l q4_l q3_l q2_l q1_l q0_l m3_l m2_l m1_l m0_l i3_l i2_l i1_l i0_l
++ hold_l en_l pd_l fast_l lock_l done_l fail_l r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l] rungyro_logic
+
+.model code_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
+acodes [b3_l b2_l b1_l b0_l q4_l q3_l q2_l q1_l q0_l m3_l m2_l m1_l m0_l i3_l i2_l i1_l i0_l
++ hold_l en_l pd_l fast_l lock_l done_l fail_l r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l]
++ [band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 icode3 icode2 icode1 icode0
++ hold en pd fast lock cal_done cal_fail rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] code_drive
+
+xanalog vdd vss ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
+.ends rungyro_pll

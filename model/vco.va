@@ -96,9 +96,15 @@ analog begin
   if (!on)
     g = -decay;
 
-  // two-state limit cycle: the radius settles at a while g > 0 and decays otherwise
+  // Two-state limit cycle: the radius settles at a while g > 0. Below the zero
+  // the compression at qc carries on, so a large swing decays faster than a small one.
   r2 = V(xs) * V(xs) + V(ys) * V(ys);
-  m = g > 0 ? g * (1 - r2 / (a * a)) : g;
+  if (g > 0)
+    m = g * (1 - r2 / (a * a));
+  else if (qc > qz)
+    m = g - gr * (qc - qz) / max(31 - qz, 0.5) * r2 / (ac * ac);
+  else
+    m = g;
   I(xs) <+ 1e-12 * (ddt(V(xs)) - m * V(xs) + w * V(ys))
            - 1e-12 * kick * ddt(V(en, vss)) / max(V(vdd, vss), 0.1);
   I(ys) <+ 1e-12 * (ddt(V(ys)) - w * V(xs) - m * V(ys));

@@ -116,3 +116,47 @@ def test_unique_time_drops_repeated_points():
     clean = blocks.unique_time(wave)
     assert list(clean["time"]) == [0.0, 1.0, 2.0]
     assert list(clean["v(a)"]) == [0.0, 2.0, 3.0]
+
+
+def test_bypass_across_r1_from_the_held_admittance():
+    r1, bypass = 15e3, 700.0
+    y = complex(1 / r1 + 1 / bypass, 2 * math.pi * 1e10 * 0.4e-12)
+    assert blocks.bypass_ohms(y, r1) == pytest.approx(bypass, rel=1e-6)
+    # a bypass that adds nothing, or takes conductance away, fails
+    with pytest.raises(MeasureError):
+        blocks.bypass_ohms(complex(1 / r1, 0.025), r1)
+    with pytest.raises(MeasureError):
+        blocks.bypass_ohms(complex(0.5 / r1, 0.025), r1)
+
+
+def wide_wave(width, wide_level, start=12e-9):
+    t = np.linspace(11e-9, 13.5e-9, 25001)
+    return {"time": t, "v(up)": pulse(t, start, width, 0.7),
+            "v(wide)": np.where(t > start + width + 50e-12, wide_level, 0.0)}
+
+
+def test_wide_probe_reads_the_pulse_and_the_flag():
+    width, wide = blocks.wide_probe(wide_wave(230e-12, 0.7), 0.35, 11.9e-9)
+    assert width == pytest.approx(230e-12, abs=0.5e-12) and wide
+    width, wide = blocks.wide_probe(wide_wave(120e-12, 0.0), 0.35, 11.9e-9)
+    assert width == pytest.approx(120e-12, abs=0.5e-12) and not wide
+
+
+def test_wide_probe_without_a_pulse_fails():
+    wave = wide_wave(230e-12, 0.7)
+    with pytest.raises(MeasureError):
+        blocks.wide_probe(dict(wave, **{"v(up)": np.zeros_like(wave["time"])}), 0.35, 11.9e-9)
+    # a pulse that has not ended by the end of the wave
+    with pytest.raises(MeasureError):
+        blocks.wide_probe(wide_wave(3e-9, 0.7), 0.35, 11.9e-9)
+    with pytest.raises(MeasureError):
+        blocks.wide_probe(wave, 0.35, 12.1e-9)
+
+
+def test_pulse_pwl_edges():
+    text = blocks.pulse_pwl([1e-9, 5e-9], 2e-9, 0.7)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert times[1:5] == pytest.approx([1e-9, 1.02e-9, 3e-9, 3.02e-9])
+    assert levels[1:5] == [0.0, 0.7, 0.7, 0.0]

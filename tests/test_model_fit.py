@@ -58,16 +58,58 @@ def test_start_kick_gives_the_measured_start_time():
     assert math.log(((a / kick) ** 2 - 1) / (1 / 0.81 - 1)) / (2 * g) == pytest.approx(3e-9)
 
 
+def test_start_kick_follows_a_restart_at_the_calibrated_code():
+    # q = 12, zero 9.4: the model grows at 2e9 x 2.6 / 21.6 there and settles at ac
+    b = fit.band_fit(dict(measured(), start_qc_s=12e-9))
+    kick = fit.start_kick([b])
+    g = fit.growth_at(b, 12)
+    assert g == pytest.approx(2e9 * 2.6 / 21.6)
+    assert fit.start_time(kick, g, b["ac"]) == pytest.approx(12e-9)
+    # the same band without the restart takes its kick from the start at q = 31
+    plain = fit.start_kick([fit.band_fit(measured())])
+    assert plain != pytest.approx(kick, rel=0.5)
+
+
+def test_start_time_and_kick_are_inverse_and_refuse_no_growth():
+    kick = fit.kick_for(5e8, 0.08, 10e-9)
+    assert fit.start_time(kick, 5e8, 0.08) == pytest.approx(10e-9)
+    # twice the growth rate halves the start time
+    assert fit.start_time(kick, 1e9, 0.08) == pytest.approx(5e-9)
+    with pytest.raises(fit.FitError):
+        fit.start_time(kick, -1e8, 0.08)
+    with pytest.raises(fit.FitError):
+        fit.start_time(0.09, 5e8, 0.08)
+
+
+def test_swing_follows_the_trim():
+    b = fit.band_fit(measured())
+    assert fit.swing_at(b, 12) == pytest.approx(0.080)
+    assert fit.swing_at(b, 31) == pytest.approx(0.115)
+    assert fit.swing_at(b, 21.5) == pytest.approx(0.0975)
+    # below the calibrated code the swing falls as the square root of the distance to the zero
+    assert fit.swing_at(b, 9.4 + 2.6 / 4) == pytest.approx(0.040)
+
+
+FILTER = {"corner": {"label": "R x1, C x1", "plus": {"r1": 14.6e3, "c1": 8e-12, "c2": 0.41e-12},
+                     "minus": {"r1": 14.7e3, "c1": 8.1e-12, "c2": 0.40e-12},
+                     "bypass_plus": 700.0, "bypass_minus": 710.0},
+          "cases": []}
+
+
 def test_params_text_carries_every_band_and_the_timed_delays():
     bands = [fit.band_fit(measured())]
     pump = {"icp_unit": 1.22e-6, "icp_slope": -0.3, "pump_delay": -1e-12}
     fitted = fit.assemble({"corner": "tt", "temp": 25}, bands, set(), pump,
-                          {"pfd_delay": 21e-12, "pfd_reset": 54e-12},
-                          {"div2_delay": 133e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, [])
+                          {"pfd_delay": 21e-12, "pfd_reset": 54e-12, "wide_delay": 230e-12},
+                          {"div2_delay": 133e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, FILTER)
     text = fit.params_text(fitted, 0.5e-12)
     for k in range(16):
         assert f"fc_{k}=" in text and f"qz_{k}=" in text
     assert "pfd_reset=5.4e-11" in text
+    assert "wide_delay=2.3e-10" in text
+    # each side of the filter as measured, not the other side's
+    assert "filter_r1_p=14600 " in text and "filter_r1_n=14700 " in text
+    assert "filter_c1_n=8.1e-12" in text and "filter_bypass_n=710" in text
     # a delay measured below zero is entered as the least XSPICE delay
     assert "pump_delay=1e-13" in text
     assert "tstep=5e-13" in text

@@ -1,16 +1,33 @@
 """The behavioural model in ngspice: the oscillator alone, then the whole loop."""
 
 import math
+import os
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import blocks, fit, run
+from model import blocks, fit, lock, run
 from model.corner import Corner
 from rungyro import measure, ngspice
 
 VDD = 0.7
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+
+
+def kit_header(folder):
+    """A tt corner header as signoff writes it; the real filter has transistors, so the kit is loaded."""
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {MODELS}\n.temp 25\n.param vdd={VDD}\n.param res_scale=1\n"
+                      f".param cap_scale=1\n.param wire_scale=1\n")
+    return header
+
+
+def filter_corner(folder, name="test"):
+    netlist = folder / "cells.spice"
+    netlist.write_text(f'.include "{run.ROOT / "circuits" / "filter.sp"}"\n')
+    return Corner.from_header(kit_header(folder), netlist, folder / name, name)
 
 
 @pytest.fixture(scope="module")
@@ -28,12 +45,17 @@ def band(fc=5.0e9, q=12, zero=9.5, growth=2e9, start=3e-9):
                          "cm": 0.4})
 
 
+PLAN_SIDE = {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12}
+PLAN_FILTER = {"corner": {"label": "plan", "plus": PLAN_SIDE, "minus": PLAN_SIDE,
+                          "bypass_plus": 700.0, "bypass_minus": 700.0}, "cases": []}
+
+
 def fitted(bands=None):
     bands = bands or [band()]
     return fit.assemble({"corner": "test", "temp": 25}, bands, set(),
                         {"icp_unit": 1.25e-6, "icp_slope": 0.0, "pump_delay": 1e-12},
-                        {"pfd_delay": 20e-12, "pfd_reset": 50e-12},
-                        {"div2_delay": 130e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, [])
+                        {"pfd_delay": 20e-12, "pfd_reset": 50e-12, "wide_delay": 230e-12},
+                        {"div2_delay": 130e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, PLAN_FILTER)
 
 
 def trim_pwl(steps):
@@ -56,7 +78,7 @@ def oscillator(tmp_path, osdi, steps, enable, stop, control=0.0):
     params.write_text(fit.params_text(fitted_model, 1e-12))
     deck = tmp_path / "osc.sp"
     deck.write_text(f"""* oscillator alone
-.param vdd={VDD}
+.include "{kit_header(tmp_path)}"
 .include "{params}"
 vdd vdd 0 {VDD}
 ven en 0 pwl({enable})
@@ -121,12 +143,7 @@ def test_oscillator_stays_off_without_an_en_edge(tmp_path, osdi):
 
 def test_loop_locks_from_a_phase_step(tmp_path, osdi, monkeypatch):
     monkeypatch.setattr(run, "OSDI", osdi)
-    header = tmp_path / "header.spice"
-    header.write_text(f".temp 25\n.param vdd={VDD}\n.param res_scale=1\n.param cap_scale=1\n"
-                      f".param wire_scale=1\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f'.include "{run.ROOT / "circuits" / "filter.sp"}"\n')
-    corner = Corner(header, netlist, tmp_path / "corner", "test")
+    corner = filter_corner(tmp_path)
     model = fitted()
     control = (5.0e9 - model["bands"][0]["fc"]) / model["bands"][0]["kv"]
     result = run.phase_step(corner, model, (8, 12, 10, 8), control, max_settle=0.6e-6)
@@ -142,11 +159,7 @@ def test_loop_locks_from_a_phase_step(tmp_path, osdi, monkeypatch):
 @pytest.mark.parametrize("ratio_m", [8, 9, 10, 11, 12])
 def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ratio_m):
     monkeypatch.setattr(run, "OSDI", osdi)
-    header = tmp_path / "header.spice"
-    header.write_text(f".param vdd={VDD}\n.param res_scale=1\n.param cap_scale=1\n.param wire_scale=1\n.temp 25\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f'.include "{run.ROOT / "circuits" / "filter.sp"}"\n')
-    corner = Corner(header, netlist, tmp_path, "test")
+    corner = filter_corner(tmp_path)
     params = tmp_path / "params.spice"
     params.write_text(fit.params_text(fitted(), 1e-12))
     deck = tmp_path / "count.sp"
@@ -161,3 +174,46 @@ def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ra
     counts = measure.cycle_counts(fb[1:], vco)
     assert counts.size >= 2
     assert np.all(counts == 2 * ratio_m)
+
+
+def test_wide_follows_the_pulse_width_against_its_threshold(tmp_path, osdi, monkeypatch):
+    # pump off, the VCO at exactly 5 GHz; the reference lags fb by 100, 400 and 100 ps in turn
+    monkeypatch.setattr(run, "OSDI", osdi)
+    corner = filter_corner(tmp_path)
+    params = tmp_path / "params.spice"
+    params.write_text(fit.params_text(fitted(), 2e-12))
+    deck = tmp_path / "wide.sp"
+    deck.write_text(run.deck_text(corner, params, (8, 12, 10, 0), 0.0))
+    tran = "tran 2p 200n 0 2p uic"
+    with ngspice.Session(deck, tmp_path) as session:
+        session.advance(40e-9, tran)
+        fb = measure.crossings(session.wave(["v(xtop.fb)"])["time"], session.wave(["v(xtop.fb)"])["v(xtop.fb)"],
+                               VDD / 2, "rise")
+        wide = []
+        now = 40e-9
+        for lag in (100e-12, 400e-12, 100e-12):
+            # alter the reference while it is low, and start it after the next fb edge
+            next_fb = fb[-1] + run.TREF * math.ceil((now + 1e-9 - fb[-1]) / run.TREF)
+            run.place_reference(session, next_fb + lag - run.EDGE / 2, VDD)
+            now = session.advance(next_fb + 8 * run.TREF, tran)
+            wave = session.wave(["v(xtop.wide)", "v(xtop.dn)"])
+            wide.append(bool(wave["v(xtop.wide)"][-1] > VDD / 2))
+    assert wide == [False, True, False]
+
+
+def test_logic_calibrates_and_locks_the_model_from_reset(tmp_path, osdi, monkeypatch):
+    # The fitted band 8 runs at 5 GHz at q = 12 with its zero at 9.5, and the
+    # other bands lie 6.4 % apart, so at N = 20 the calibration ends in band 8
+    # with q_stop = 9, q = 12, and locks.
+    monkeypatch.setattr(lock, "OSDI", osdi)
+    corner = filter_corner(tmp_path)
+    result = lock.lock_run(corner, fitted(), 20, limit=4e-6)
+    outcome = result["outcome"]
+    assert outcome["cal_fail"] == 0
+    assert (outcome["band"], outcome["trim"], outcome["m"], outcome["icode"]) == (8, 12, 10, 8)
+    assert 1e-6 < outcome["lock_time"] < 4e-6
+    codes = result["codes"]
+    # no enable before the reset is released, and hold on until the acquisition
+    before = codes["time"] < lock.RESET
+    assert not codes["en"][before].any() and codes["hold"][before].all()
+    assert codes["hold"][-1] == 0
