@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-"""model command bench: the blocks at the corner, the fit, loop.py and the model's phase step.
+"""model command bench: the blocks at the corner, the fit, loop.py, lock from reset and the phase step.
 
-Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_CORNER. Standalone: python3 benches/model_bench.py --corner tt
+Run it through signoff: signoff sim signoff/rungyro.toml model --corner tt
 """
 
 import argparse
 import json
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -16,51 +14,42 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bands, blocks, compare, fit, loop, run, vco_adapter  # noqa: E402
+from model import bands, blocks, compare, fit, lock, loop, run, vco_adapter  # noqa: E402
 from model.corner import Corner, CornerError  # noqa: E402
-from rungyro import corners, measure, ngspice  # noqa: E402
+from rungyro import measure, ngspice  # noqa: E402
 
 RATIOS = loop.RATIOS
 FREF = loop.FREF
 STEP_RATIO = 20
+LOCK_RATIOS = (16, 20, 24)
+PLOT_RATIO = 20
 ICODE = 8
 ENDS = (-40.0, 125.0)
-LOGIC_TOP = ROOT / "rtl" / "rungyro_logic.sv"
+CAUSES = {1: "the VCO does not toggle", 2: "no band reaches the target", 3: "lock was lost"}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def setup(args):
-    env = os.environ
-    if env.get("SIGNOFF_HEADER"):
-        try:
-            return Corner(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], Path(env["SIGNOFF_DIR"]) / "model",
-                          env["SIGNOFF_CORNER"])
-        except KeyError as exc:
-            raise BenchError(f"signoff environment lacks {exc}") from exc
-    folder = ROOT / "build" / "model_bench" / args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header_text(args.corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text(corners.cells_text())
-    return Corner(header, netlist, folder, args.corner)
-
-
 class Site:
-    """The VCO bands measured at one temperature of the corner, each band run once."""
+    """The VCO bands measured at one temperature of the corner, each band run once.
 
-    def __init__(self, corner):
+    With `restart`, the first band measured is restarted at its calibrated
+    code as the calibration restarts it, which gives the model its start.
+    """
+
+    def __init__(self, corner, restart=False):
         self.corner = corner
         self.runner = vco_adapter.Runner(corner)
         self.results = {}
         self.chosen = {}
+        self.restart = restart
 
     def centre(self, band):
         if band not in self.results:
-            self.results[band] = vco_adapter.measure_band(self.corner, band, self.runner)
+            restart = self.restart and not self.results
+            self.results[band] = vco_adapter.measure_band(self.corner, band, self.runner, restart=restart)
         result = self.results[band]
         return None if "error" in result else result["f"][0.0] * 1e9
 
@@ -70,7 +59,7 @@ class Site:
 
     def near(self, targets, guesses, step):
         """Bands in use found near the corner's choices, one band either side at most."""
-        self.chosen, _ = bands.bands_near(targets, self.centre, guesses, step)
+        self.chosen, _ = bands.bands_near(targets, self.centre, guesses, step, give_up=2)
 
     def working(self):
         return {b: r["f"][0.0] * 1e9 for b, r in self.results.items() if "error" not in r}
@@ -85,6 +74,9 @@ class Site:
     def fits(self, lines):
         good, failed = [], set()
         for band, result in sorted(self.results.items()):
+            if "restart_error" in result:
+                lines.append(f"# {self.corner.name} band {band} did not restart at its calibrated code: "
+                             f"{result['restart_error']}")
             if "error" in result:
                 failed.add(band)
                 lines.append(f"# {self.corner.name} band {band} failed: {result['error']}")
@@ -99,17 +91,21 @@ class Site:
         return good, failed
 
 
-def corner_fit(site, lines):
+def block_figures(site):
+    """Pump, PFD and filter at the corner; they need no band, so they run before the VCO."""
+    corner = site.corner
+    return {"pump": blocks.pump(corner, ICODE, site.runner.bias_state), "pfd": blocks.pfd(corner),
+            "filters": blocks.loop_filter(corner)}
+
+
+def corner_fit(site, lines, figures):
     good, failed = site.fits(lines)
     corner = site.corner
-    bias = site.runner.bias_state
-    pump = blocks.pump(corner, ICODE, bias)
-    pfd = blocks.pfd(corner)
     near = min(good, key=lambda b: abs(b["fc"] - STEP_RATIO * FREF))
-    chain = blocks.divider_chain(corner, near["fc"], 2 * near["ac"], near["cm"], STEP_RATIO // 2, bias)
-    filters = blocks.loop_filter(corner)
+    chain = blocks.divider_chain(corner, near["fc"], 2 * near["ac"], near["cm"], STEP_RATIO // 2,
+                                 site.runner.bias_state)
     info = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd}
-    return fit.assemble(info, good, failed, pump, pfd, chain, filters)
+    return fit.assemble(info, good, failed, figures["pump"], figures["pfd"], chain, figures["filters"])
 
 
 def end_fit(site, corner_fitted, lines):
@@ -159,11 +155,76 @@ def report_corner(lines, fitted):
     put(lines, "icp_slope_per_v", fitted["icp_slope"])
     put(lines, "pfd_delay_ps", fitted["pfd_delay"] * 1e12)
     put(lines, "pfd_reset_ps", fitted["pfd_reset"] * 1e12)
+    put(lines, "pfd_wide_ps", fitted["wide_delay"] * 1e12)
     put(lines, "div2_delay_ps", fitted["div2_delay"] * 1e12)
     put(lines, "counter_delay_ps", fitted["counter_delay"] * 1e12)
-    for case in fitted["filters"]:
+    for case in [fitted["filter"]] + fitted["filters"]:
         lines.append(f"# filter {case['label']}: R1 {case['plus']['r1'] / 1e3:.3f} k, "
                      f"C1 {case['plus']['c1'] * 1e12:.3f} p, C2 {case['plus']['c2'] * 1e12:.4f} p")
+    put(lines, "filter_bypass_ohms", fitted["filter"]["bypass_plus"])
+    put(lines, "model_kick_mv", fitted["kick"] * 1e3)
+    lines.append("# the model's kick gives " + ("the measured start after a restart at the calibrated code"
+                                                if fitted["kick_from"] == "restart" else
+                                                "the median of the measured starts at q = 31"))
+    for b in fitted["bands"]:
+        k = b["band"]
+        if b.get("start_qc") is not None:
+            put(lines, f"start_qc_b{k}_ns", b["start_qc"] * 1e9)
+        put(lines, f"start_q31_b{k}_ns", b["start_s"] * 1e9)
+        for q, name in ((b["q"], f"model_start_qc_b{k}_ns"), (31, f"model_start_q31_b{k}_ns")):
+            try:
+                put(lines, name, model_start(fitted, b, q) * 1e9)
+            except fit.FitError as exc:
+                lines.append(f"# {name}: {exc}")
+
+
+def model_start(fitted, band, q):
+    """The model's start at trim q from its kick: en to 90 % of its steady swing (s)."""
+    return fit.start_time(fitted["kick"], fit.growth_at(band, q), fit.swing_at(band, q))
+
+
+def describe(outcome):
+    """A failed lock run in words."""
+    if outcome["cal_fail"]:
+        cause = outcome["cause"]
+        words = CAUSES.get(cause, f"the watchdog of step {cause - 8} expired" if 9 <= cause <= 15 else "cause unknown")
+        return (f"cal_fail {outcome['fail_time'] * 1e6:.3f} us after reset release, cause {cause} ({words}), "
+                f"left at band {outcome['band']}, trim {outcome['trim']}")
+    return f"neither lock nor cal_fail {lock.LIMIT * 1e6:g} us after reset release"
+
+
+def lock_in_model(corner, fitted, lines):
+    """Lock from reset release at each of LOCK_RATIOS, with the logic in the model; the N = 20 plot."""
+    locked, failed = {}, []
+    for ratio in LOCK_RATIOS:
+        result = lock.lock_run(corner, fitted, ratio)
+        outcome = result["outcome"]
+        put(lines, f"cal_fail_n{ratio}", outcome["cal_fail"])
+        put(lines, f"band_n{ratio}", outcome["band"])
+        put(lines, f"trim_n{ratio}", outcome["trim"])
+        put(lines, f"icode_n{ratio}", outcome["icode"])
+        put(lines, f"lock_cpu_s_n{ratio}", outcome["core_seconds"])
+        if outcome["lock_time"] is not None:
+            locked[ratio] = outcome["lock_time"]
+            put(lines, f"lock_us_n{ratio}", outcome["lock_time"] * 1e6)
+            if outcome["m"] != ratio // 2:
+                raise BenchError(f"N = {ratio} locked with m = {outcome['m']}: the RATIO write was lost")
+        else:
+            lines.append(f"# lock at N = {ratio} failed: {describe(outcome)}")
+        if outcome["cal_fail"]:
+            failed.append(ratio)
+        if ratio == PLOT_RATIO:
+            try:
+                lock.plot(corner.report_folder / f"lock_n{ratio}.png", result["codes"],
+                          f"Model, lock from reset at {corner.name}, N = {ratio}")
+            except ImportError as exc:
+                lines.append(f"# lock plot not written: {exc}")
+    put(lines, "cal_fail", len(failed))
+    if locked:
+        worst = max(locked, key=lambda r: (locked[r], r))
+        name = "lock_us" if len(locked) == len(LOCK_RATIOS) else "lock_partial_us"
+        put(lines, name, locked[worst] * 1e6)
+        lines.append(f"# {name}: N = {worst}")
 
 
 def step_in_model(corner, fitted, chosen, lines):
@@ -194,16 +255,16 @@ def step_in_model(corner, fitted, chosen, lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     parser.add_argument("--no-ends", action="store_true", help="leave out the temperature ends (design work)")
     args = parser.parse_args(argv)
     start = time.time()
     lines = []
     try:
-        corner = setup(args)
+        corner = Corner.from_signoff("model")
         targets = [n * FREF for n in RATIOS]
 
-        site = Site(corner)
+        site = Site(corner, restart=True)
+        figures = block_figures(site)
         site.search(targets)
         sites = {}
         if not args.no_ends:
@@ -219,7 +280,7 @@ def main(argv=None):
             for temp, other in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
                 sites[temp].ensure([b for b in sites[other].chosen.values() if b is not None])
 
-        fitted = corner_fit(site, lines)
+        fitted = corner_fit(site, lines, figures)
         chosen = site.chosen
         (corner.folder / "fit.json").write_text(json.dumps(fitted, indent=1, default=float))
         report_corner(lines, fitted)
@@ -251,10 +312,10 @@ def main(argv=None):
         else:
             lines.append("# temperature ends not run (--no-ends)")
 
+        lock_in_model(corner, fitted, lines)
         step_in_model(corner, fitted, chosen, lines)
-        lines.append("# lock_us not measured: the calibration logic is not yet in the model (d_cosim)")
     except (BenchError, CornerError, bands.BandError, fit.FitError, loop.LoopError, compare.CompareError,
-            run.ModelError, measure.MeasureError, ngspice.SimulationError, FileNotFoundError) as exc:
+            run.ModelError, lock.LockError, measure.MeasureError, ngspice.SimulationError, FileNotFoundError) as exc:
         print("\n".join(lines))
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1

@@ -63,7 +63,13 @@ def guess(centres, target, start):
 
 
 def nearest_working(centres, band, reach=2):
-    for offset in [0] + [s * d for d in range(1, reach + 1) for s in (1, -1)]:
+    """The first working band from `band` outwards, trying first the side where bands are known to work."""
+    good = centres.working()
+    side = 1
+    if good:
+        known = min(good, key=lambda b: (abs(b - band), b))
+        side = -1 if known < band else 1
+    for offset in [0] + [s * d for d in range(1, reach + 1) for s in (side, -side)]:
         if centres(band + offset) is not None:
             return band + offset
     return None
@@ -72,26 +78,38 @@ def nearest_working(centres, band, reach=2):
 def choose(centres, target, start):
     """The band whose calibrated centre lies nearest the target, found by walking from a guess.
 
-    A failed band is stepped over. The walk stops where the next two
-    working bands toward the target both lie farther from it, so one band
-    out of order does not end it early.
+    The walk measures the next band toward the target and moves there while
+    it lies nearer. A next band that is farther but in order ends the walk,
+    since every band beyond it is farther still. When the next band failed
+    or lies out of order, the one after it is measured too, but only if the
+    band step puts it within half a step of being nearer.
     """
     band = nearest_working(centres, guess(centres, target, start))
     if band is None:
         return None
     while True:
-        here = abs(centres(band) - target)
-        direction = 1 if centres(band) < target else -1
-        ahead = []
+        centre = centres(band)
+        here = abs(centre - target)
+        direction = 1 if centre < target else -1
         nxt = band + direction
-        while LOW <= nxt <= HIGH and len(ahead) < 2 and abs(nxt - band) <= 2:
-            if centres(nxt) is not None:
-                ahead.append(nxt)
-            nxt += direction
-        nearer = [b for b in ahead if abs(centres(b) - target) < here]
-        if not nearer:
+        if not LOW <= nxt <= HIGH:
             return band
-        band = nearer[0]
+        ahead = centres(nxt)
+        if ahead is not None and abs(ahead - target) < here:
+            band = nxt
+            continue
+        in_order = ahead is not None and (ahead - centre) * direction > 0
+        beyond = nxt + direction
+        if in_order or not LOW <= beyond <= HIGH:
+            return band
+        step = centres.step()
+        predicted = centre * step ** (2 * direction)
+        if abs(math.log(predicted / target)) >= abs(math.log(centre / target)) + 0.5 * math.log(step):
+            return band
+        there = centres(beyond)
+        if there is None or abs(there - target) >= here:
+            return band
+        band = beyond
 
 
 def bands_in_use(targets, measure, start=8, neighbours=True, guesses=None):

@@ -23,14 +23,17 @@ import vco_bench  # noqa: E402
 from rungyro.vco_figures import FigureError, calibrated_q, sustains  # noqa: E402
 
 from .blocks import PUMP_CM_SHARE, bias_state, ic_lines  # noqa: E402
-from .corner import child_cpu_seconds  # noqa: E402
 
 LOADS = ["bias", "vco", "div2", "cml2cmos"]
 CONTROL = (0.0, 0.12, -0.12)
-HOLD = vco_bench.CONTROL_HOLD
-WINDOW = vco_bench.WINDOW
+HOLD = 1.9e-9
+WINDOW = 1.4e-9
+DECAY = vco_bench.HOLD
+LOOK = 0.5e-9
 STEP = 3e-12
 START_LIMIT = 15e-9
+RESTART_LOW = 4e-9
+RESTART_LIMIT = 30e-9
 MARGIN = vco_bench.MARGIN
 
 DECK = """* vco run for the model fit
@@ -102,26 +105,44 @@ class BandRun(vco_bench.BandRun):
         self.session.advance(until, f"tran {STEP:g} {vco_bench.RUN_LIMIT:g} 0 {STEP:g} uic")
         self.now = until
 
+    def steady(self, begin, limit, what):
+        """Run on until the swing is steady: at least the vco bench's 50 mVpp in the last ns, and
+        within 10 % of the ns before, looked at every 0.5 ns; f (GHz) and mVpp there.
+
+        A swing that falls does not count as steady, because en rising leaves a
+        short burst on the tank before it starts.
+        """
+        self.advance(max(self.now, begin + 2 * vco_bench.CHUNK))
+        while True:
+            wave = self.data()
+            t, vd = wave["time"], wave["vd"]
+            last = float(np.ptp(vd[t >= self.now - vco_bench.CHUNK])) * 1e3
+            before = float(np.ptp(vd[(t >= self.now - 2 * vco_bench.CHUNK) & (t < self.now - vco_bench.CHUNK)])) * 1e3
+            if last >= vco_bench.STEADY_MV and 0.9 * before <= last < 1.1 * before:
+                return vco_bench.oscillation(t, vd, self.now - 2 * vco_bench.CHUNK, self.now)
+            if self.now - begin >= limit:
+                raise vco_bench.BenchError(f"no steady oscillation {what} within {limit * 1e9:g} ns ({last:.0f} mVpp)")
+            self.advance(self.now + LOOK)
+
     def grow(self):
-        """As the vco bench's grow, with a 15 ns limit: a band that takes longer at q = 31 fails here."""
-        chunk = vco_bench.CHUNK
+        """To a steady swing at q = 31, from en on the first call; a band slower than 15 ns fails here."""
         self.set_trim(31)
         if not self.now:
             self.advance(vco_bench.ENABLE)
             self.session.command(f"alter venable = {self.runner.vdd:g}")
-        begin = self.now
-        self.advance(self.now + 2 * chunk)
-        while True:
-            wave = self.data()
-            t, vd = wave["time"], wave["vd"]
-            last = float(np.ptp(vd[t >= self.now - chunk])) * 1e3
-            before = float(np.ptp(vd[(t >= self.now - 2 * chunk) & (t < self.now - chunk)])) * 1e3
-            if last >= vco_bench.STEADY_MV and last < 1.1 * before:
-                return vco_bench.oscillation(t, vd, self.now - 2 * chunk, self.now)
-            if self.now - begin >= START_LIMIT:
-                raise vco_bench.BenchError(f"no steady oscillation at q = 31 within {START_LIMIT * 1e9:g} ns "
-                                           f"({last:.0f} mVpp)")
-            self.advance(self.now + chunk)
+        return self.steady(self.now, START_LIMIT, "at q = 31")
+
+    def restart(self, q):
+        """en low for one reference cycle, as the calibration restarts the tank, then high at q.
+
+        Returns the time of the rising en (s) and f (GHz) and mVpp once steady.
+        """
+        self.set_trim(q)
+        self.session.command("alter venable = 0")
+        self.advance(self.now + RESTART_LOW)
+        self.session.command(f"alter venable = {self.runner.vdd:g}")
+        enable = self.now
+        return enable, self.steady(enable, RESTART_LIMIT, f"after a restart at q = {q}")
 
     def set_control(self, vdiff):
         cm = self.runner.cm
@@ -218,22 +239,46 @@ def q_stop_of(zero):
     return int(math.floor(zero)) if zero >= 0 else -1
 
 
-def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
-    """One band: start at q = 31, a 2 ns decay probe at q = 0, then the control points.
+def restart_time(t, vd, enable, steady_mvpp, share=0.9):
+    """Time from en to the end of the last cycle whose swing lies below `share` of the steady swing (s).
+
+    The swing of a cycle is the sum of the peaks of its two half cycles, so
+    an offset in vd does not count. The tank may ring or keep part of its
+    old swing just after en, so the start is where the swing last rose
+    through the share, not where it first did.
+    """
+    after = t >= enable
+    mids, peaks = half_cycle_peaks(t[after], vd[after])
+    if mids.size < 4:
+        raise MeasureError(f"only {mids.size} half cycles after the restart")
+    swings = peaks[:-1] + peaks[1:]
+    low = np.nonzero(swings < share * 1e-3 * steady_mvpp)[0]
+    if low.size == 0 or low[-1] >= swings.size - 2:
+        raise MeasureError("the swing after the restart never stays above its final share")
+    return float(mids[low[-1] + 1] - enable)
+
+
+def measure_band(corner, band, runner=None, controls=CONTROL, trim=None, restart=False):
+    """One band: start at q = 31, a decay probe at q = 0, then the control points at the calibrated code.
 
     q_stop comes from the growth rate at q = 31 and the decay rate at
-    q = 0, by the straight line between them, and the control points are
-    held at q_stop + the margin. With `trim` given, the probe is skipped and
-    the control points are held at that code. Returns a dict with q_stop, q,
-    the zero of the growth rate, f and amp at each control (GHz, mVpp),
-    f_q31 and amp_q31, the growth rate (1/s) and start time (s) at q = 31,
-    the tank common mode (V) and the supply current (uA); or with "error".
+    q = 0, by the straight line between them. The tank then grows again at
+    q = 31 and the control points are held at q_stop + the margin. With
+    `restart`, the tank is restarted at the calibrated code instead, with en
+    low for one reference cycle, and the time to 90 % of its steady swing is
+    recorded; when it does not restart, that goes in "restart_error" and the
+    tank grows again at q = 31 as without the restart. With `trim` given, the probe is skipped and the control points
+    are held at that code. Returns a dict with q_stop, q, the zero of the
+    growth rate, f and amp at each control (GHz, mVpp), f_q31 and amp_q31,
+    the growth rate (1/s) and start time (s) at q = 31, start_qc_s after a
+    restart, the tank common mode (V) and the supply current (uA); or with
+    "error".
     """
     runner = runner or Runner(corner)
     name = f"b{band}" if trim is None else f"b{band}_q{trim}"
     deck, folder = runner.deck(name, band)
     result = {"band": band, "f": {}, "amp": {}}
-    before = child_cpu_seconds()
+    before = ngspice.child_cpu_seconds()
     try:
         with ngspice.Session(deck, folder) as session:
             run = BandRun(runner, session, folder)
@@ -245,7 +290,7 @@ def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
                 if trim is None:
                     run.set_trim(0)
                     begin = run.now
-                    run.advance(run.now + vco_bench.HOLD)
+                    run.advance(run.now + DECAY)
                     wave = run.data()
                     sel = wave["time"] >= begin + vco_bench.SETTLE
                     if sustains(wave["time"][sel], wave["vd"][sel], hold=vco_bench.HOLD_SHARE):
@@ -256,7 +301,16 @@ def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
                     q_stop = q_stop_of(zero)
                     q = calibrated_q(q_stop, MARGIN)
                     result.update(decay=rate, zero=zero, q_stop=q_stop, q=q)
-                    run.grow()
+                    if restart:
+                        try:
+                            enable, (_, amp) = run.restart(q)
+                            wave = run.data()
+                            result["start_qc_s"] = restart_time(wave["time"], wave["vd"], enable, amp)
+                        except (vco_bench.BenchError, MeasureError) as exc:
+                            result["restart_error"] = f"q = {q}, {run.now * 1e9:.1f} ns: {exc}"
+                            run.grow()
+                    else:
+                        run.grow()
                 else:
                     result.update(q=trim)
                 run.set_trim(result["q"])
@@ -272,5 +326,5 @@ def measure_band(corner, band, runner=None, controls=CONTROL, trim=None):
                 corner.cost.add("vco", 0.0, ngspice.device_timepoints(log, runner.devices))
     except ngspice.SimulationError as exc:
         result["error"] = str(exc)
-    corner.cost.add("vco", child_cpu_seconds() - before)
+    corner.cost.add("vco", ngspice.child_cpu_seconds() - before)
     return result

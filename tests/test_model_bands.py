@@ -123,3 +123,38 @@ def test_bounded_search_gives_up_when_nothing_works():
     chosen, _ = bands.bands_near(targets, measure, guesses)
     assert all(band is None for band in chosen.values())
     assert len(calls) <= 6
+
+
+def test_the_walk_runs_no_band_beyond_one_that_is_farther_and_in_order():
+    measure, centre, calls = geometric()
+    target = centre[8] * 1.01
+    chosen, _ = bands.bands_in_use([target], measure, start=8, neighbours=False)
+    assert chosen[target] == 8 and sorted(calls) == [8, 9]
+
+
+def test_a_failed_band_ahead_is_passed_only_when_the_next_could_be_nearer():
+    # band 9 fails; band 10 lies two steps up, so for a target just above band 8 it is not run
+    measure, centre, calls = geometric(failed=(9,))
+    target = centre[8] * 1.01
+    chosen, _ = bands.bands_in_use([target], measure, start=8, neighbours=False)
+    assert chosen[target] == 8 and 10 not in calls
+    # for a target near band 10 it is
+    measure, centre, calls = geometric(failed=(9,))
+    target = centre[10] * 0.99
+    chosen, _ = bands.bands_in_use([target], measure, start=8, neighbours=False)
+    assert chosen[target] == 10
+
+
+def test_a_failed_guess_is_left_toward_the_working_bands():
+    # band 12 fails and band 11 is the nearest for the target: band 13 is never run
+    measure, centre, calls = geometric(failed=(12,))
+    centres = bands.Centres(measure)
+    centres(11)
+    assert bands.nearest_working(centres, 12) == 11
+    assert 13 not in calls
+    # with the working bands above, the band above is tried first
+    measure, centre, calls = geometric(failed=(12,))
+    centres = bands.Centres(measure)
+    centres(14)
+    assert bands.nearest_working(centres, 12) == 13
+    assert 11 not in calls

@@ -57,3 +57,34 @@ def test_q_stop_is_the_highest_code_without_growth():
     assert vco_adapter.q_stop_of(10.33) == 10
     assert vco_adapter.q_stop_of(10.0) == 10
     assert vco_adapter.q_stop_of(-0.5) == -1
+
+
+def restart_wave(first_peak=0.12, rate=6e8, final=0.08, enable=10e-9, stop=40e-9):
+    """A tank restarted at `enable`: its old swing dies in 1 ns, then it grows from 1 mV."""
+    t = np.arange(0, stop, 2.5e-12)
+    age = np.clip(t - enable - 1e-9, 0, None)
+    grown = final / np.sqrt(1 + ((final / 1e-3) ** 2 - 1) * np.exp(-2 * rate * age))
+    old = first_peak * np.clip(1 - (t - enable) / 1e-9, 0, 1)
+    envelope = np.where(t < enable + 1e-9, np.where(t < enable, first_peak, old), grown)
+    return t, envelope * np.sin(2 * math.pi * F * t)
+
+
+def test_restart_time_is_the_last_rise_through_ninety_percent():
+    t, vd = restart_wave()
+    expected = 1e-9 + math.log(((0.08 / 1e-3) ** 2 - 1) / (1 / 0.81 - 1)) / (2 * 6e8)
+    # the old swing above 90 % just after en does not count as the start
+    assert vco_adapter.restart_time(t, vd, 10e-9, 160.0) == pytest.approx(expected, abs=0.15e-9)
+    faster = vco_adapter.restart_time(*restart_wave(rate=1.2e9), 10e-9, 160.0)
+    assert faster == pytest.approx(1e-9 + (expected - 1e-9) / 2, abs=0.15e-9)
+    # an offset of 15 % of the swing in vd moves the half-cycle peaks but not the start
+    t, vd = restart_wave()
+    offset = vco_adapter.restart_time(t, vd + 0.15 * 0.08 * (t > 11e-9), 10e-9, 160.0)
+    assert offset == pytest.approx(expected, abs=0.15e-9)
+
+
+def test_restart_that_never_settles_fails():
+    t, vd = restart_wave(stop=14e-9)
+    with pytest.raises(MeasureError):
+        vco_adapter.restart_time(t, vd, 10e-9, 160.0)
+    with pytest.raises(MeasureError):
+        vco_adapter.restart_time(t, np.zeros_like(t), 10e-9, 160.0)
