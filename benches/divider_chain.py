@@ -62,7 +62,7 @@ rcn vcn_src vcn {{15k*res_scale}}
 xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 xvco vdd 0 en vco_p vco_n vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
 xdiv2 vdd 0 vco_p vco_n div_p div_n vb_cml div2
-xconv vdd 0 div_p div_n div_clk ib_buf cml2cmos
+xconv vdd 0 div_p div_n div_clk ib_buf cml2cmos_fb
 xcount vdd 0 div_clk m0 m1 m2 m3 fb counter
 xbuf vdd 0 vco_p vco_n clk_out ib_buf cml2cmos
 cload clk_out 0 10f
@@ -127,7 +127,7 @@ def main():
     data = measure.read_wrdata(folder / "chain.txt")
     figures = judge(data["time"], data["v(vco_p)"], data["v(vco_n)"], data["v(fb)"], corner.vdd)
     devices = sum(ngspice.count_devices((ROOT / "circuits" / f"{c}.sp").read_text())
-                  for c in ("bias", "vco", "div2", "cml2cmos", "cml2cmos", "counter"))
+                  for c in ("bias", "vco", "div2", "cml2cmos", "cml2cmos_fb", "counter"))
     figures["device_timepoints"] = devices * ngspice.timepoints(log)
     figures["cpu_seconds"] = ngspice.child_cpu_seconds()
     return report(figures)
