@@ -7,6 +7,7 @@ Run it through signoff: signoff sim signoff/rungyro.toml model --corner tt
 import argparse
 import json
 import math
+import resource
 import sys
 import time
 from pathlib import Path
@@ -270,15 +271,25 @@ def main(argv=None):
         if not args.no_ends:
             guesses = {t: b for t, b in site.chosen.items() if b is not None}
             step = bands.band_step(site.working())
+            # The cold end starts slowest, so it goes first. Each case needs both ends,
+            # so once an end has no working band the other is not run.
             for temp in ENDS:
                 if math.isclose(temp, corner.temp):
                     sites[temp] = site
                 else:
                     sites[temp] = Site(corner.at_temperature(temp))
                     sites[temp].near(targets, guesses, step)
-            # a band chosen at one end is also measured at the other
-            for temp, other in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
-                sites[temp].ensure([b for b in sites[other].chosen.values() if b is not None])
+                if not sites[temp].working():
+                    for band, result in sorted(sites[temp].results.items()):
+                        lines.append(f"# {sites[temp].corner.name} band {band} failed: {result['error']}")
+                    lines.append(f"# no band works at {temp:g} C, so neither end is analysed "
+                                 "and the other end is not run")
+                    sites = {}
+                    break
+            if sites:
+                # a band chosen at one end is also measured at the other
+                for temp, other in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
+                    sites[temp].ensure([b for b in sites[other].chosen.values() if b is not None])
 
         fitted = corner_fit(site, lines, figures)
         chosen = site.chosen
@@ -310,7 +321,10 @@ def main(argv=None):
                 put(lines, f"lost{suffix}_cases", len(cross["lost"]))
                 rows_two(lines, cross, suffix, "lost")
         else:
-            lines.append("# temperature ends not run (--no-ends)")
+            if args.no_ends:
+                lines.append("# temperature ends not run (--no-ends)")
+            for suffix in ("_cold_cal_hot", "_hot_cal_cold"):
+                put(lines, f"lost{suffix}_cases", len(RATIOS))
 
         lock_in_model(corner, fitted, lines)
         step_in_model(corner, fitted, chosen, lines)
@@ -320,6 +334,8 @@ def main(argv=None):
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
     cost = corner.cost
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cost.add("bench itself", own.ru_utime + own.ru_stime)
     for name, (seconds, points) in sorted(cost.items.items()):
         lines.append(f"# cost {name}: {seconds:.1f} core-s, {points:.3g} device-timepoints")
     put(lines, "core_seconds", cost.seconds())
