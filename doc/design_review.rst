@@ -117,3 +117,216 @@ simulation, found four cases. Each held for the plan as written.
      - serious
      - The step 5 budget is (TRIM_MARGIN + 5) probes of 20 reference cycles plus a 12-cycle restart, and its watchdog that plus 25 %; the model runs all five ratios.
      - The ``logic`` bench re-trims after a band move at margin 7 for every ratio (275 cycles against a 315-cycle watchdog) and at margin 3 with q_stop one and two codes lower in the new band (195 and 215 cycles against 215), with 0 failures. The two-code case at margin 3 lands exactly on its watchdog (logic notes, section "Open points"). The planted fault tests/faults/logic_retrim_watchdog.patch fixes the watchdog at the margin-3 figure, and the bench then reports 25 failures (``[[fault]]`` entry of the configuration, fails spec:logic_bench). The model's lock from reset with the logic at N = 16, 20 and 24: run pending on the second VCO.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first landing, whose loop locked at tt on transistors, was read as a
+designer would read it (netlists, benches, waveforms, and short block runs at
+the corners and crossings), which gave R3-1 to R3-17. The revised plan was then
+read once more by one reviewer who had only the specification and the plan
+(RR-1 to RR-5). Last, the VCO's plan for its second cut was reviewed the same
+way by a reviewer who had only the specification and that plan and ran no
+circuit simulation (RV-1 to RV-16). Each case below changed a rule of the plan
+or of the VCO's design. "Run pending" means the bench that covers the case
+exists but has not yet been run on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - A slow differential mode at 0.14 to 0.43 GHz (the AC-coupled PMOS path against nearly lossless comp nodes) grew at q = 31: tt band 0 died by 30 ns, band 5 sagged from 167 to 133 mVpp, ff band 9 collapsed after 11 ns.
+     - serious
+     - The PMOS pair is DC-coupled from the tank through NMOS source followers, and the comp nodes carry no cross-coupled load, so the core is third order and the comp nodes are damped at every frequency. The bench fits the tank impedance from an .ac at the operating point in every band.
+     - Rows ``vco_slow_modes`` (least decay rate of any mode below 1 GHz at q = 31, 0 and the edge, every band) and ``vco_start_envelope`` (envelope of a 30 ns start of the slowest band within 10 %) of the ``vco`` bench (``signoff sim signoff/rungyro.toml vco --corner C``, tt, ss and ff); run pending.
+   * - R3-2
+     - q_stop was 30 in band 5 and 2 or below 0 from band 8 up, because the triode trim's gate sat at 0 V while the core's excess grew 3.3 times over the bands.
+     - serious
+     - Each trim bit switches a PMOS triode device whose gate sits at a replica of the inner loads' Vsg, fed from the tail reference, so its conductance follows the band current, and an NMOS device with its gate at vdd, whose drift with temperature is the opposite.
+     - Rows ``vco_q_stop_low`` (at least 4), ``vco_q_stop_high`` (at most 21, so that the calibrated code q_stop + 10 exists), ``vco_q_stop_step`` (at most 1 code between adjacent bands) and ``vco_q_stop_confirm`` (transient against small signal in bands 0, 8 and 15, within 1 code) of the ``vco`` bench; run pending. The move with temperature is printed by the bench's temperature study (``VCO_BENCH_PART=temperature``), which no row or make target runs yet.
+   * - R3-3
+     - The band current spanned 3.3 : 1 and f only 1.9 : 1, and the 224-fin NMOS tail left saturation in the upper bands (59 mV across it in band 15).
+     - serious
+     - The core runs at low current density, so f goes as about I^0.75. The band code is a cascade of four mirrors, each bit switching one leg at its gate, and a replica tail reference sets a 1000-fin NMOS tail.
+     - Specification rows range_low, range_high and band_overlap, and rows ``vco_bottom_margin`` (at most 3.78 GHz), ``vco_top_margin`` (at least 6.39 GHz), ``vco_headroom`` and ``vco_swing_headroom`` (least Vds − Vdsat at least 30 mV, at the operating point and through the swing) of the ``vco`` bench at tt, ss and ff; run pending. The crossings are run outside CI and recorded; run pending.
+   * - R3-4
+     - Band 8 ran 1 % below band 7 at tt, because the PMOS tail steps dropped the tank common mode.
+     - serious
+     - The PMOS tail copies the inner loads' current, so it follows band and control together with the NMOS tail, and no band bit steps the tank common mode.
+     - Rows ``vco_step_low`` (at least 3 %) and ``vco_step_high`` (at most 10 %) of the ``vco`` bench, every adjacent pair at each corner; run pending.
+   * - R3-5
+     - Bands 12 and 13 settled with the tank at 0.12 to 0.15 V and 1 to 3 µA after en.
+     - serious
+     - The tank is held at the common-mode reference while en is low, the sense pair feeds the comp nodes directly, and pull-ups and a clamp leave no state with the pairs off.
+     - Rows ``vco_cm_low`` and ``vco_cm_high`` (tank common mode 0.35 to 0.48 V from 5 ns after en, every band) and ``vco_operating_point`` (an .op from the low state and a supply-ramp transient agree within 10 mV, bands 0 and 15) of the ``vco`` bench; run pending.
+   * - R3-6
+     - The ``vco`` bench fed ib_vco from an ideal 20 µA / res_scale, which moves against the real bias block, so the loop's band landed about two bands off at ss and ff.
+     - serious
+     - Every VCO run has the real bias block in its deck (the ``vco`` bench lists bias among its cells), and the loop bench takes its band, trim and f(v) from ``vco_bench.loop_preset`` on the corner's own deck.
+     - The configuration and benches/loop_bench.py. Row lock_corners of the ``loop`` bench shows the result at ss and ff; run pending on the second VCO.
+   * - R3-7
+     - A 1σ threshold offset on one 1-fin CM keeper gave −36.5 dBc of reference spur and about 230 ps of static phase offset (about −33.4 dBc for the four keepers together).
+     - serious
+     - The CMFB steers the pump's own sources, and no continuous current of the pump reaches the filter.
+     - Rows ``cp_mismatch_spur`` and ``cp_mismatch_offset`` of the ``cp_mismatch`` bench over seeds 1 to 30 (``signoff sim -j 2 signoff/rungyro.toml cp_mismatch --corner tt,ss,ff``): worst spur −84.9, −69.7 and −79.6 dBc, worst offset 7.46, 7.91 and 7.79 ps at tt, ss and ff (pump notes). Its measurements are tested in tests/test_cp_mismatch.py.
+   * - R3-8
+     - From 0 V the filter common mode needed 3 to 5 µs to reach 0.45 V, while the band search assumed it at the centre from 0.2 µs.
+     - serious
+     - While hold is high a low-ohm copy of the 0.643 vdd divider drives both pump outputs, and transmission gates across R1 let C1 follow.
+     - Rows ``cp_hold_200ns`` and ``cp_hold_release`` of the ``cp`` bench: at release 1.69, 3.14 and 0.90 mV at tt, ss and ff, 1.67 mV at ss, −40 °C and 1.78 mV at ff, 125 °C, 0.665 V (pump notes, section "Results").
+   * - R3-9
+     - Icp at icode 8 was 19 % low at ss and −40 °C and 31 % high at ff and 125 °C from an ideal reference, before the bias added its own drift, and the icode entry is fixed at calibration.
+     - serious
+     - The sinks are binary banks straight on ib_cp, the sources stacked pairs on a lifted reference line, and ib_cp is the sum of a PTAT and a CTAT current, each through a resistor that takes res_scale.
+     - Rows ``cp_icp_r`` (4.40, 4.55 and 2.18 % at tt, ss and ff), ``cp_icp_r_temp_ends`` (``cp_dc`` at −40 and 125 °C at every corner, at most 6.05 %) and ``cp_icp_r_hot_low_supply`` (4.37 %), pump notes. The ``model`` bench runs loop.py calibrated cold and run hot and the reverse, and prints rows 2 for both. On the first-cut VCO every ratio was lost calibrated cold and run hot at ff, and tt and ss were not analysed because no band started at −40 °C (model notes). No row holds the cross-temperature figures yet; run pending on the second VCO.
+   * - R3-10
+     - cp_tb stopped at ff, 125 °C, 0.665 V with "timestep too small" on the UP edge.
+     - serious
+     - Cause found: Newton diverged to NaN at a floating rail node that its switch pulled within one step longer than the switch's edge, and the device model has no voltage limiting. Gate tunnelling was not the cause. Every bench bounds the step to 5 ps across pump and PFD edges.
+     - Row ``cp_icp_r_hot_low_supply`` runs every transient of the ``cp`` bench at that crossing (4.37 %, pump notes, section "Time step too small").
+   * - R3-11
+     - The loop bench printed locked_cycles for a run that never settled and exited 0, and a loop drifting 1 ps a cycle scored 39 locked cycles.
+     - serious
+     - locked_cycles counts only from the point where the error has settled with no trend, and a run that does not settle fails.
+     - tests/test_measure.py::test_a_drifting_loop_scores_no_locked_cycle (1 ps a cycle either way scores 0) and ::test_settle_index_refuses_a_trend; tests/test_loop_bench.py::test_a_run_that_never_settles_fails.
+   * - R3-12
+     - benches/divider_chain.py printed count_error = 1 and exited 0.
+     - serious
+     - A count error fails the run.
+     - tests/test_divider_chain.py::test_a_count_error_fails_the_run and ::test_a_dropped_fb_edge_is_a_count_error_of_16.
+   * - R3-13
+     - measure.cycle_counts gave 21 and 19 when a VCO edge fell 1 ps either side of a reference edge, so a locked loop scored 0.
+     - serious
+     - VCO periods in each reference cycle are counted by the phase interpolated at each edge.
+     - tests/test_measure.py::test_cycle_counts_do_not_depend_on_edge_coincidence (edges 1 ps late and early give 20, 20, 20).
+   * - R3-14
+     - A ``stop when`` past the end of the tran ended silently, the next resume only warned, and the bench judged trim codes on a stale waveform. An empty slice in grow() aborted the whole ``vco`` bench.
+     - serious
+     - Session.advance fails a run that does not reach the time asked for. The ``vco`` bench reports a failed band and goes on to measure the others, and leaves the figures that need every band unmeasured, so the bench fails.
+     - tests/test_ngspice.py::test_session_fails_a_run_that_stops_short and ::test_session_advances_to_the_time_asked; tests/test_measure.py::test_swing_refuses_an_empty_window; tests/test_vco_bench.py::test_report_leaves_the_range_unmeasured_when_a_band_fails.
+   * - R3-15
+     - The spur was read at the tank (vco_p − vco_n), but the row is at the output.
+     - serious
+     - The loop bench reads the spur at clk_out.
+     - benches/loop_bench.py (``spur_dbc`` from ``v(clk_out)``); tests/test_measure.py::test_spur_of_a_square_clock. Row reference_spur of the ``loop`` bench; run pending on the second VCO.
+   * - R3-16
+     - The whole transistor loop took 47 minutes at tt and 51 at ss, at 2 ps steps, with a preset control about 0.5 % off, so each run acquired frequency as well as phase (+125 ps overshoot after a −100 ps start).
+     - serious
+     - The control is preset from the bench's own f(v) and corrected from the loop deck's own pre-roll, which keeps hold low and the pump at icode 0 (RR-1). Steps of 4 ps, then 3 and 2.5 ps after a time-step stop. Settled once the error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles.
+     - tests/test_loop_bench.py (the pre-roll, step and settling cases); the ``loop`` bench at every corner, with a 30-minute limit, and ``make loop-full`` for the full run. Core time of the whole loop at each corner: run pending on the second VCO.
+   * - R3-17
+     - rungyro/bench.py and rungyro/corners.py copied the corner table and ran decks at a corner themselves, the block benches were outside the configuration, and two benches drove ngspice with two copies of the same code.
+     - serious
+     - Every bench runs through ``signoff sim``. The block benches are deck benches of the configuration with the project's own rows, and rungyro/ngspice.py (``Corner.from_environment``, ``Session``) is the one driver. rungyro/bench.py is gone.
+     - tests/test_ngspice.py::test_corner_comes_from_signoff_only. Still open: rungyro/corners.py remains, and benches/cp_mismatch.py uses its corner table when run outside ``signoff sim``.
+   * - RR-1
+     - Hold shorts the control to zero difference, so a 40 ns pre-roll under hold restarts the VCO at the band centre and turns the phase step into a frequency step of up to half a band (a 690 ps peak and 380 ns to settle).
+     - serious
+     - The pre-roll keeps hold low and the pump at icode 0, where the pump holds its rail switches off, so the preset control stays until the first reference edge.
+     - Rows ``cp_icode0_drift`` and ``cp_icode0_drift_hot`` (control moved at most 0.12 mV in 40 ns at icode 0 with DN held high, pump notes); tests/test_loop_bench.py::test_a_missed_preroll_starts_again_at_the_corrected_control. Rows loop_count and loop_correction of the ``loop`` bench; run pending on the second VCO.
+   * - RR-2
+     - With a trim that follows the band current, a re-trim after a band move is 8 probes of 80 ns plus a restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so every calibration whose band moves ends in cal_fail.
+     - serious
+     - Step 5 budgeted at (TRIM_MARGIN + 5) probes of 20 cycles plus a 12-cycle restart, and its watchdog that plus 25 %.
+     - As R2-4.
+   * - RR-3
+     - q_stop 10 in band b and 14 in band b + 1 are both within 4 to 27, yet the step 4 probe of band b + 1 at band b's code runs one code below its q_stop and counts zero. The same 4-code move with temperature stops a VCO calibrated cold as the chip warms.
+     - serious
+     - q_stop moves by at most 1 code between adjacent bands and by at most 2 codes from −40 to 125 °C at a fixed band.
+     - Row ``vco_q_stop_step`` of the ``vco`` bench; run pending. The temperature move is printed by the bench's temperature study, which no row or make target runs yet.
+   * - RR-4
+     - No block senses temperature and the icode entry is fixed at calibration. With half the measured Icp swing (1.27 : 1) on top of the plan's spread, a loop calibrated hot and then cooled has 4.2 MHz of bandwidth, and one calibrated cold and then heated 40° of margin and 25.8 MHz.
+     - serious
+     - The circuit holds the loop gain over temperature (Icp within ±10 % with the real bias, unless Kvco is shown to compensate), and loop.py runs calibrate-cold, run-hot and the reverse.
+     - As R3-9.
+   * - RR-5
+     - At 27 µs a device-timepoint the loop at three corners, a transient trim bisection, the control ends and the buffer's 180 runs came to 160 to 180 core-minutes before the model and block benches.
+     - serious
+     - The sign-off is budgeted at 200 core-minutes, faults included, and no bench over 30 minutes a corner. q_stop comes from small-signal analysis, and transients run only at the calibrated code, with three bands confirmed by transient.
+     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. The core time of a whole sign-off run: run pending.
+   * - RV-1
+     - The calibrated code lands 2 to 3 codes above the real start threshold, which gives 148 to 181 mVpp at tt band 7, and f moves 4.3 % a code, so adjacent calibrated band steps spread from 1.3 to 11.5 %.
+     - serious
+     - A trim margin of 10 codes. The bench calibrates at q_stop + 10 and reads f and amplitude at that code.
+     - Rows ``vco_amplitude`` (at least 150 mVpp at every band and control point), ``vco_step_low``, ``vco_step_high``, ``vco_drift_room`` and ``vco_q_stop_high`` of the ``vco`` bench; run pending. The logic's TRIM_MARGIN still resets to 3.
+   * - RV-2
+     - With the start threshold moving 1 to 2 codes over temperature, a calibration at one end leaves 0 to 148 mVpp at the other, and f moves about +20 % against the ±2 % of the frequency plan.
+     - serious
+     - The hybrid trim is meant to hold q_stop over temperature, and a loss of lock starts a new calibration (CTRL.auto-relock, set at reset).
+     - The ``vco`` bench's temperature study (q_stop at −40 and 125 °C in every band, f and amplitude at fixed codes in bands 0, 8 and 15), which no row or make target runs yet; run pending. The logic bench's auto-relock case passes. Also listed as R2-2.
+   * - RV-3
+     - The coverage sum left out ss at −40 °C and the Kvco of each corner, so the margin was 3.4 %, not about 7 %, and the resistor pairing was not stated (−10 and +13 % in f).
+     - serious
+     - Coverage is judged at the three corners with their own res_scale (ss 1.15, ff 0.85), with the bench's measured f over the control, and the crossings are run outside CI and recorded.
+     - Rows ``vco_bottom_margin`` and ``vco_top_margin`` of the ``vco`` bench at tt, ss and ff; run pending. Crossings ss at −40 °C and ff at 125 °C, 0.665 V: run pending.
+   * - RV-4
+     - The step from band 7 to 8 switches every leg at once and runs from 0.8 to 13.7 % with ±2 % stage errors.
+     - serious
+     - Every leg is switched at its gate, and each leg's ratio is drawn from the measured tail currents.
+     - Rows ``vco_step_low`` and ``vco_step_high`` of the ``vco`` bench, every adjacent pair; run pending.
+   * - RV-5
+     - At q = 31 the averaged pair gains use up the 1.5 margin of the latch rule at about 300 mVpp, the bench never ran q = 31, and an en pulse could not clear an offset state.
+     - serious
+     - The comp nodes lose their cross load, so the d margin grows. The bench runs every band at q = 31, and switches short the inner and the comp node pairs and hold the tank at its reference while en is low.
+     - Row ``vco_d_margin`` (at least 1.5, every band), the q = 31 swing and f of every band (``amp_q31``, ``f_q31``), and rows ``vco_restart_running`` and ``vco_restart_rest`` of the ``vco`` bench; run pending.
+   * - RV-6
+     - The comp node is fixed by the NMOS merge's Vgs, so the PMOS pair at ss band 15 ends at −11 to +10 mV of margin, and the swing was not in the headroom table.
+     - serious
+     - NMOS merges of 960 fins and 400-fin followers, and the bench reads the margin through the swing as well as at the operating point.
+     - Rows ``vco_headroom`` and ``vco_swing_headroom`` (every current source and pair, at least 30 mV) of the ``vco`` bench; run pending.
+   * - RV-7
+     - A wider comp diode raises P_p/P_n, so the start fails above 0.72, the d margin gains only 1.29 to 1.43 times before that, and the tank common mode drifts toward 0.48 V.
+     - serious
+     - The comp cross load is removed, as proposed.
+     - Rows ``vco_d_margin``, ``vco_cm_low`` and ``vco_cm_high`` of the ``vco`` bench; run pending.
+   * - RV-8
+     - An .op seeded near the intended state cannot find a low state, and leakage grows 100 times or more from −40 to 125 °C while the pull-ups were only tripled.
+     - serious
+     - The bench finds the operating point from the low state and from a supply-ramp transient, and a clamp holds the tank up against the merges' leakage while en is low.
+     - Row ``vco_operating_point`` (both within 10 mV of the .op, bands 0 and 15) of the ``vco`` bench; run pending.
+   * - RV-9
+     - The tank common mode 5 ns after en was not measured, the pull-ups alone need 9 to 16 ns from 0 V, and the common-mode loop had a damping ratio near 0.02.
+     - serious
+     - The tank is held at the common-mode reference while en is low, and the common-mode loop is set near 1 GHz with a damping ratio near 0.5.
+     - Rows ``vco_cm_low``, ``vco_cm_high`` (from 5 ns after en) and ``vco_cm_damping`` (at least 0.42, from the common-mode .ac) of the ``vco`` bench; run pending.
+   * - RV-10
+     - Kvco was read 1 to 2.5 ns after a control step, while the common-mode loop, which carries about 1/6 of the tuning, rang with a 5.9 ns period.
+     - serious
+     - The common-mode loop is faster and damped (RV-9), and an .ac of the V-to-I in bands 0, 8 and 15 gives its gain, pole and phase at 150 MHz.
+     - Row ``vco_vtoi_pole`` (at least 150 MHz) and Kvco/f of every band of the ``vco`` bench; run pending.
+   * - RV-11
+     - The output buffer's mode at 1.73 GHz grows at +131 MHz with the tank at rest, and the bench dropped it, yet it can keep the divider counting while the trim waits for the stop.
+     - serious
+     - The output buffer's self-bias went from 200 kΩ to 1 MΩ, so its input is a plain RC at every frequency, and the ``vco`` bench fails on any growing mode other than the main pair, loads included.
+     - Rows ``tank_load_conductance`` (0.145, 0.269 and 0.085 µS at tt, ss and ff, 0.170 and 0.120 µS at the crossings) and ``tank_rest_toggles`` (0) of the ``cml2cmos`` bench (cml2cmos notes). Row ``vco_other_modes`` of the ``vco`` bench; run pending.
+   * - RV-12
+     - At the stop code the tank decays with a time constant of 3.3 ns over its distance from the threshold, without bound near it, the bench tested only one code lower, and a misread stop gives 105 to 148 mVpp.
+     - serious
+     - The bench decays the tank one code below q_stop from its calibrated oscillation, finds the swing at which the divider stops, and checks that the divider then stays still.
+     - Rows ``vco_decay`` (below 10 % within 30 ns), ``vco_divider_quiet`` (at least 2 ns) and ``vco_q_stop_confirm`` of the ``vco`` bench, with the swing at which the divider stops printed; run pending. The logic still steps the code down from a running tank without a restart at each code.
+   * - RV-13
+     - The en-low .ac runs and the −40 °C operating points were not budgeted, so ff and ss at −40 °C could take 19 to 51 minutes, and the loop deck fits 430 ns in 30 minutes against about 370 ns of settling.
+     - minor
+     - The ``vco`` bench is given 20 minutes a corner in the configuration and prints its core time and device-timepoints.
+     - The ``vco`` bench's core time at each corner and crossing, and the loop's: run pending.
+   * - RV-14
+     - The bench printed the sign of d, not the 1.5 margin, the plan's own example broke the rule, and the .ac started at 10 MHz.
+     - minor
+     - The bench prints the d margin of every band and runs the .ac from 1 kHz.
+     - Row ``vco_d_margin`` of the ``vco`` bench; run pending.
+   * - RV-15
+     - A replica sink with twice the fins on the same mirror doubles the current instead of keeping it.
+     - minor
+     - The trim replica's sink is 12 fins on the tail-reference mirror, and its two 24-fin diodes run at the inner loads' density at half their current.
+     - Row ``vco_headroom`` of the ``vco`` bench, which includes that sink; run pending.
+   * - RV-16
+     - The 0.3 ns en pulse was not the sequencer's pulse, the bench ran with fast high while the prototypes ran with fast low, and the V-to-I phase figures of the plan did not fit a single pole.
+     - minor
+     - Restarts use the sequencer's 4 ns pulse. The bench keeps fast high, as the logic does through calibration, and the V-to-I is measured by .ac in the bench.
+     - Rows ``vco_restart_running`` and ``vco_restart_rest`` (4 ns en pulse) and ``vco_vtoi_pole`` of the ``vco`` bench; run pending.
