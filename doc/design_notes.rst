@@ -47,6 +47,8 @@ Bias
 - A pull-down from the ib_vco port to vss leaked 1.7 nA at 125 °C into the filter resistor and left ib_vco 0.23 % low at ss. Power-down now reaches the port through a switch to the raw node, which has no voltage across it in operation.
 - A 10-fin NMOS in the bypass stepped ib_vco by 0.19 % at ff when fast fell (charge injection). A 4-fin NMOS against the 10-fin PMOS brings that to 0.09 %.
 - At the default reltol the currents wandered by about 0.2 %, too coarse for a 0.3 % check, so the bench runs at reltol = 1e-5 with pd and fast driven through bench inverters.
+- The Vsg loop that makes the CTAT half of ib_cp rang, and long runs stopped. A 50 fF capacitor sets its dominant pole.
+- The stacked ib_cp copies had floating inner nodes in power-down, and the operating point failed at ff. Pull-ups hold them at vdd.
 
 VCO
 ---
@@ -71,11 +73,24 @@ Divide-by-2 and CML-to-CMOS
 - With 8-fin latch pairs the loop ran by itself at zero input, because the clock devices had only 50 mV across them. The latch pairs are 16 and 24 fins.
 - The cml2cmos second stage with a larger tail than the first rested at 0.14 V and gave 52.6 % duty at tt. It is an exact copy of the first stage.
 - An 8/8-fin output inverter gave a 37 ps rise against a 27 ps fall at ss (46.4 % duty at 6 GHz). The PMOS is 10 fins.
+- With its gates on the 0.42 V tank common mode, the divide-by-2 preamplifier's tail had −50 mV of margin at ss. The preamplifier is now AC-coupled through 20 fF, with its gates biased from its own output common mode.
+- Once the tails had their headroom, the 4 : 1 clock pairs stopped holding at 0.665 V. At ff, 125 °C and 0.665 V the hold device had 23 mV across it, the split fell to 70 : 30 and the loop ran at 3.3 GHz with no input. The preamplifier got a weak cross-coupled pair, which makes it bistable with about 5 mV of hysteresis, so a stopped tank leaves one latch fully transparent and the other fully holding, and the latches are symmetric again.
+- That cross-coupled pair at 80 µA was not bistable at ss, and the latches' kickback kept the preamplifier near balance, so the loop rang. At 200 µA (17 mV of hysteresis) a 100 mVpp clock at 12 GHz could no longer flip it at ff, 125 °C and 0.665 V. It runs at 140 µA.
+- 36-fin clock pairs with 32-fin data pairs held the divider to 10 GHz at ss. The data pairs are 24 fins with 2.5 kΩ loads.
+- The output buffer's tails sat 120 mV inside triode, because a current source under a self-biased inverter has no room at 0.665 V. The stages run from switches, which a detector on ib_buf opens at power-down.
+- The output buffer's input was inductive from 0.8 to 2 GHz (−0.8 fF at tt), because its 200 kΩ self-bias put the input corner near 1 GHz, where the inverter gain already falls. The self-bias is 1 MΩ, so the input is a plain RC at every frequency. The growing mode that the VCO plan's prototypes showed at 1.73 GHz was not reproduced on the cml2cmos bench itself.
+- With the AC-coupled converter behind the divide-by-2, a stopped tank still gave one div_clk edge about 3.5 ns after the stop: the input decayed through the coupling and the output drifted through its trip point. The feedback path now has its own converter (cml2cmos_fb), DC-coupled, with a set offset of 32 to 50 mV from a 2 : 1 input pair and a 2 : 3 mirror.
+- The first inverter of that converter tripped near 0.3 V, right at the mirror's low level, and the duty at 5 GHz was 69 %. With 8 P and 1 N fins it trips near 0.42 V.
+- At half its present widths the converter's offset spread was 13.5 mV at ss, and one seed in 30 reversed it (+6.8 mV). The widths were doubled, which brings the spread to about 6 mV.
+- The converter's .noise run returned no data behind a save list, so it runs before the saved analyses. A DC sweep read the gain 25 times low at ss and −40 °C, so the gain now comes from the noise run at the offset point. The small-signal runs on the tank's loads started from the bistable preamplifier's balanced point, which it never rests at, so the bench pulls 5 µA from one of its outputs to start them from a latched state.
 
 Counter and PFD
 ---------------
 
 - The counter's output glitched on every clock edge in the loop (see above); the retime flop's evaluate path is now 4 fins.
+- The counter's operating point did not converge with m2 high, because several TSPC nodes have no DC path in some states. Its bench starts from zero with a ramped supply and ``uic``, which is also the power-up the counter must survive.
+- At ss the counter bench read 11.33 for M = 12, because it measured from the runt pulse of the first output period. It now skips one output period.
+- The 1.25 GHz case of the counter bench stopped on a time step too small at the clock node with 8 ps steps. It runs at 4 ps.
 - A NOR and two inverters as the PFD reset delay spread from 46.7 ps (ff) to 89.5 ps (ss). Most of the delay is now an RC into an 8-fin inverter, 47 to 64 ps over the corners.
 - upb lagged up by 18 ps when one inverter made upb and drove the reset gate. A separate fast inverter brings the lag to 7.4 ps.
 
@@ -95,12 +110,6 @@ Charge pump
 - After icode 0 to 8 the pump current was 5 to 70 % low for the first nanosecond, because the source line started from vdd. The DAC keeps its icode 8 current while icode is 0.
 - The ib_cp copies lost 5 % of current for 5 % less supply; they are stacked pairs now.
 - A cp bench stopped with "timestep too small" on the UP edge at ff, 125 °C, 0.665 V. The gate-tunnelling model was not the cause (switching it off changed nothing). Newton iterates logged inside the device model showed a floating rail node jumping from 0.17 V to −1.6 V and −4.3 V within one 12.8 ps step, longer than the switch's own edge, and then overflowing to NaN, because the model has no voltage limiting. About twenty circuit changes (gate resistors, weaker drivers, node capacitors, moved switches) did not remove it reliably at a 20 ps step. The benches now take steps of at most 5 ps across pump edges, and the crossing stays a row.
-
-Bias
-----
-
-- The Vsg loop that makes the CTAT half of ib_cp rang, and long runs stopped. A 50 fF capacitor sets its dominant pole.
-- The stacked ib_cp copies had floating inner nodes in power-down, and the operating point failed at ff. Pull-ups hold them at vdd.
 
 Benches and the loop
 --------------------
