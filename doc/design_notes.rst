@@ -66,6 +66,20 @@ VCO
 - Restarting a decayed tank with a 0.3 ns en pulse latched every band, so the vco bench restarts at q = 31 with en kept high.
 - The vco bench took 28 minutes a corner. It now runs each band in one ngspice session (trim steps of 4, then of 1, with the code and control altered while the run is stopped), about 13 minutes a corner on two cores.
 
+The prototypes for the VCO's second cut were scratch decks of the core with the real bias block, divide-by-2 and output buffer (VCO notes, section "Prototype runs"). They met the following.
+
+- .pz gave no usable poles for the core, because it ran into its iteration limit. The bench fits a sum of poles to the differential tank impedance from an .ac instead.
+- Taking the resonance where Im(Y) crosses zero picked the wrong crossing when the main mode grew fast, so the conductance there gave a wrong q_stop. The growth rate of the fitted main mode is used instead.
+- Cross-coupled inner loads biased as current sources gave a second operating point with the tank at 0.09 V and the NMOS pair off. Pull-ups now lift the tank, so below the pair's threshold they are the only current into it and that state is gone.
+- With 8-fin pull-ups, a transient from zero at ss and −40 °C still settled with the tank at 0.10 V, because the off PMOS tail's leakage matched them. The pull-ups are 24 fins. That transient was not repeated with them.
+- The operating point at −40 °C often failed with NaN in the first Newton step, and source stepping took one to several minutes a band.
+- The band current spanned 3.08 : 1 against the 3.40 : 1 designed, because each mirror's output Vds moves with the band current. A replica tail reference gives the tail its own Vds, and the band ratio was raised.
+- A trim of PMOS devices whose gates follow the loads tracked band and process, but q_stop moved by 9 to 16 codes from −40 to 125 °C at tt. A trim of NMOS devices with their gates at vdd held temperature, but q_stop spread from 2 to 26 over the corners. Both kinds now sit in parallel, with the PMOS kind carrying about 57 % of the conductance at tt.
+- With the PMOS path AC-coupled, a linear model of the half-circuit showed a slow mode growing faster than the main pair whenever the main pair grew, for coupling corners of 30, 133 and 530 MHz. The PMOS pair is DC-coupled through NMOS source followers.
+- Coupling the inner cross-coupled loads through a high-pass made a relaxation mode of its own, at 0.41 GHz growing at +167 MHz in band 0 at tt and q = 31. That coupling was dropped.
+- In the DC-coupled prototype, band 0 at ff had a real pole at +48 MHz at q = 31, and band 7 at tt grew to 243 mVpp at q = 31 and then fell into an offset state with no zero crossing, because the comp nodes' conductance was too small for the inner cross loads. The comp cross load was removed for the second cut (design review, RV-5 and RV-7).
+- With the VCO at rest, the output buffer showed a differential mode at 1.73 GHz growing at +131 MHz (tt, band 15), gone with the buffer off the tank. The fit drops poles that are also found with en low, and the buffer's self-bias was raised (see below).
+
 Divide-by-2 and CML-to-CMOS
 ---------------------------
 
