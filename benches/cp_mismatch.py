@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
 """Pump and PFD threshold mismatch over fixed seeds: static phase offset and reference spur (bench `cp_mismatch`).
 
-Under signoff the corner comes from SIGNOFF_HEADER and the leaf cells from
-SIGNOFF_NETLIST. Standalone, for design work:
+The corner comes from SIGNOFF_HEADER and the leaf cells from SIGNOFF_NETLIST:
 
-    python3 benches/cp_mismatch.py --corner tt [--seeds 1-30]
+    signoff sim signoff/rungyro.toml cp_mismatch --corner tt
 """
 
 import argparse
 import math
 import os
 import re
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -21,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rungyro import corners, measure, ngspice  # noqa: E402
+from rungyro import measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 
 FREF = 250e6
@@ -332,33 +330,23 @@ def parse_seeds(text):
     return seeds
 
 
-def setup(args):
-    if "SIGNOFF_HEADER" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        files = cell_files(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        sigma = float(os.environ["SIGNOFF_VT_SIGMA_FIN1"])
-        return folder, header, files, vdd, sigma
-    folder = ROOT / "build" / "cp_mismatch" / args.corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header_text(args.corner))
-    files = {c: ROOT / "circuits" / f"{c}.sp" for c in LEAVES}
-    corner = corners.CORNERS[args.corner]
-    return folder, header, files, corner["vdd"], 0.020
+def setup():
+    if "SIGNOFF_HEADER" not in os.environ:
+        raise SystemExit("run through signoff: signoff sim signoff/rungyro.toml cp_mismatch --corner C")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    files = cell_files(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sigma = float(os.environ["SIGNOFF_VT_SIGMA_FIN1"])
+    return folder, header, files, vdd, sigma
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}")
     args = parser.parse_args(argv)
     seeds = parse_seeds(args.seeds)
-    folder, header, files, vdd, sigma = setup(args)
-    ngspice.prepare(folder)
+    folder, header, files, vdd, sigma = setup()
 
     start = time.process_time()
     z = impedance(folder / "impedance", header, files, vdd)
