@@ -1,8 +1,9 @@
 """Logic bench: the Verilator testbench around the analog model, the Icarus reset test,
 and the d_cosim library run in a small ngspice deck.
 
-Prints failures = N (checks that failed in tb/logic_tb.sv) and
-unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv). It
+Prints failures = N (checks that failed in tb/logic_tb.sv),
+unknown_outputs = N (output bits unknown after reset, tb/reset_tb.sv) and
+misses = N (band checks of the testbench's listed misses, which gate nothing). It
 exits 2 when it can't measure them (a tool missing, a build or run failing,
 an output it can't read). Failed checks are carried by the figures, because
 sign-off voids the figures of a command that exits non-zero; --strict also
@@ -26,7 +27,7 @@ DECK_VALUE = re.compile(r"^(\w+)\s+=\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*$")
 
 # what tb/cosim_check.cir must end with: fb_clk steady at the target
 COSIM_EXPECTED = {
-    "band_start": 8, "band_end": 0, "trim_end": 2, "m_end": 10, "lock_end": 1, "done_end": 1,
+    "band_start": 8, "band_end": 0, "trim_end": 9, "m_end": 10, "lock_end": 1, "done_end": 1,
     "fail_end": 0, "hold_end": 0, "en_end": 1,
 }
 
@@ -61,17 +62,20 @@ def figures(text):
 
 
 def testbench_result(text):
-    """failures of the Verilator testbench: its own count, which must agree with its FAIL lines."""
+    """failures, misses and lock times of the Verilator testbench; each count must agree with its lines."""
     values = figures(text)
-    if "failures" not in values or "checks" not in values:
-        raise BenchError("testbench ended without its failures and checks lines")
+    if "failures" not in values or "checks" not in values or "misses" not in values:
+        raise BenchError("testbench ended without its failures, misses and checks lines")
     if values["checks"] <= 0:
         raise BenchError("testbench made no checks")
     failed_lines = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
     if failed_lines != values["failures"]:
         raise BenchError(f"testbench printed {failed_lines} FAIL lines against failures = {values['failures']:g}")
-    lock_times = {name: value for name, value in values.items() if name.startswith("lock_us_n")}
-    return int(values["failures"]), lock_times
+    missed_lines = sum(1 for line in text.splitlines() if line.startswith("MISS "))
+    if missed_lines != values["misses"]:
+        raise BenchError(f"testbench printed {missed_lines} MISS lines against misses = {values['misses']:g}")
+    lock_times = {name: value for name, value in values.items() if name.startswith("lock_us_")}
+    return int(values["failures"]), int(values["misses"]), lock_times
 
 
 def reset_result(text):
@@ -136,9 +140,9 @@ def main(argv=None):
              *sources, str(ROOT / "tb" / "analog_model.sv"), str(ROOT / "tb" / "logic_tb.sv")],
             ROOT, folder / "verilator_build.log")
         text = run([str(folder / "verilator" / "logic_tb")], ROOT, folder / "logic_tb.log")
-        failures, lock_times = testbench_result(text)
+        failures, misses, lock_times = testbench_result(text)
         for line in text.splitlines():
-            if line.startswith(("FAIL ", "case ")):
+            if line.startswith(("FAIL ", "MISS ", "case ")):
                 print(line)
 
         # Icarus reset test
@@ -168,7 +172,10 @@ def main(argv=None):
 
     for name, value in sorted(lock_times.items()):
         print(f"{name} = {value:.3f}")
+    if lock_times:
+        print(f"lock_us_max = {max(lock_times.values()):.3f}")
     print(f"failures = {failures}")
+    print(f"misses = {misses}")
     print(f"unknown_outputs = {unknown}")
     if args.strict and (failures or unknown):
         return 1

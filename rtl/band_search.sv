@@ -48,18 +48,27 @@ module band_search
     return (count > FINE_TARGET) ? count - FINE_TARGET : FINE_TARGET - count;
   endfunction
 
-  // Bands are 6.4 % apart, so the thresholds sit at 64 / 1.064^(k + 0.5).
-  // Below half the target the divider is taken to drop edges, and the band
-  // below is tried.
-  function automatic logic signed [2:0] band_move(input logic [7:0] count);
-    if      (count < 8'd32)  return -3'sd1;
-    else if (count <= 8'd54) return 3'sd3;
-    else if (count <= 8'd58) return 3'sd2;
-    else if (count <= 8'd62) return 3'sd1;
-    else if (count <= 8'd66) return 3'sd0;
-    else if (count <= 8'd70) return -3'sd1;
-    else if (count <= 8'd74) return -3'sd2;
-    else                     return -3'sd3;
+  // Bands are 6.4 % apart, so the thresholds sit at 64 * 1.064^(k + 0.5)
+  // and 64 / 1.064^(k + 0.5). The trim raises f by up to a third from q = 31,
+  // which is four or five bands, so moves go up to 7 each way. Below half the
+  // target the divider is taken to drop edges, and the band below is tried.
+  function automatic logic signed [3:0] band_move(input logic [7:0] count);
+    if      (count < 8'd32)  return -4'sd1;
+    else if (count <= 8'd42) return 4'sd7;
+    else if (count <= 8'd45) return 4'sd6;
+    else if (count <= 8'd48) return 4'sd5;
+    else if (count <= 8'd51) return 4'sd4;
+    else if (count <= 8'd54) return 4'sd3;
+    else if (count <= 8'd58) return 4'sd2;
+    else if (count <= 8'd62) return 4'sd1;
+    else if (count <= 8'd66) return 4'sd0;
+    else if (count <= 8'd70) return -4'sd1;
+    else if (count <= 8'd74) return -4'sd2;
+    else if (count <= 8'd79) return -4'sd3;
+    else if (count <= 8'd84) return -4'sd4;
+    else if (count <= 8'd90) return -4'sd5;
+    else if (count <= 8'd95) return -4'sd6;
+    else                     return -4'sd7;
   endfunction
 
   // coarse SAR: keep the bit while the count is low but not over range

@@ -14,7 +14,7 @@ module loss_trim
   input  logic       start_retrim,
   input  logic       start_load,
   input  logic [4:0] load_q,
-  input  logic [2:0] margin,
+  input  logic [3:0] margin,
   input  logic       probe_done,
   input  logic [7:0] probe_count,
   output logic [4:0] q,
@@ -34,9 +34,9 @@ module loss_trim
 
   // q_stop + margin, with q_stop = -1 when the VCO ran down to q = 0
   function automatic logic [4:0] margin_code(input logic signed [6:0] q_stop,
-                                             input logic [2:0] margin_in);
+                                             input logic [3:0] margin_in);
     logic signed [6:0] sum;
-    sum = q_stop + $signed({4'b0000, margin_in});
+    sum = q_stop + $signed({3'b000, margin_in});
     if (sum < 0)       return 5'd0;
     else if (sum > 31) return 5'd31;
     else               return sum[4:0];

@@ -23,7 +23,7 @@ module regs
   output logic        ratio_written,
   output logic [3:0]  band_ovr,
   output logic [4:0]  trim_ovr,
-  output logic [2:0]  trim_margin,
+  output logic [3:0]  trim_margin,
   output logic [63:0] icp_table,
 
   // status
@@ -82,7 +82,7 @@ module regs
 
           ADDR_BAND_OVR:    band_ovr    <= wdata[3:0];
           ADDR_TRIM_OVR:    trim_ovr    <= wdata[4:0];
-          ADDR_TRIM_MARGIN: trim_margin <= wdata[2:0];
+          ADDR_TRIM_MARGIN: trim_margin <= wdata[3:0];
 
           default:
             if (addr[3])
@@ -102,7 +102,7 @@ module regs
       ADDR_RATIO:       rdata = {4'h0, ratio};
       ADDR_BAND_OVR:    rdata = {4'h0, band_ovr};
       ADDR_TRIM_OVR:    rdata = {3'b000, trim_ovr};
-      ADDR_TRIM_MARGIN: rdata = {5'b00000, trim_margin};
+      ADDR_TRIM_MARGIN: rdata = {4'h0, trim_margin};
       ADDR_STATUS:      rdata = {cause, ratio_refused, cal_fail, cal_done, lock};
       ADDR_BAND:        rdata = {step, band};
       ADDR_TRIM:        rdata = {3'b000, trim};

@@ -67,7 +67,7 @@ module rungyro_logic
   logic        ratio_written;
   logic [3:0]  band_ovr;
   logic [4:0]  trim_ovr;
-  logic [2:0]  trim_margin;
+  logic [3:0]  trim_margin;
   logic [63:0] icp_table;
   logic [3:0]  step;
   logic [3:0]  cause;

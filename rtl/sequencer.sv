@@ -16,7 +16,7 @@ module sequencer
   input  logic       band_override,
   input  logic       trim_override,
   input  logic       auto_relock,
-  input  logic [2:0] trim_margin,
+  input  logic [3:0] trim_margin,
 
   // probe
   input  logic       kick_request,
@@ -60,7 +60,7 @@ module sequencer
   logic       started;
   logic       relock;
   logic       vco_on;
-  logic [8:0] timer;
+  logic [9:0] timer;
   logic       begin_cal;
 
   assign begin_cal = !pd && (!started || recal || ratio_written || relock);
@@ -68,23 +68,24 @@ module sequencer
   assign clear       = begin_cal;
   assign settle      = (step == ST_ACQ);
   assign lock_enable = (step == ST_LOCK) || (step == ST_LOCKED);
-  assign probe_start = (step == ST_BIAS) && !vco_on && (timer == 9'(BIAS_CYCLES - 1));
+  assign probe_start = (step == ST_BIAS) && !vco_on && (timer == 10'(BIAS_CYCLES - 1));
 
   // watchdog of the running step
-  logic [8:0] watchdog;
+  logic [9:0] watchdog;
   logic       calibrating;
 
   always_comb begin
     case (step)
-      ST_BIAS:   watchdog = 9'(WATCHDOG_BIAS);
-      ST_COARSE: watchdog = 9'(WATCHDOG_COARSE);
-      ST_TRIM:   watchdog = 9'(WATCHDOG_TRIM);
-      ST_FINE:   watchdog = 9'(WATCHDOG_FINE);
-      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %
-      ST_RETRIM: watchdog = 9'(({6'd0, trim_margin} + 9'd5) * 9'd25 + 9'd15);
-      ST_ACQ:    watchdog = 9'(WATCHDOG_ACQ);
-      ST_LOCK:   watchdog = 9'(WATCHDOG_LOCK);
-      default:   watchdog = 9'h1ff;
+      ST_BIAS:   watchdog = 10'(WATCHDOG_BIAS);
+      ST_COARSE: watchdog = 10'(WATCHDOG_COARSE);
+      ST_TRIM:   watchdog = 10'(WATCHDOG_TRIM);
+      ST_FINE:   watchdog = 10'(WATCHDOG_FINE);
+      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %;
+      // 515 at margin 15, so the timer has 10 bits
+      ST_RETRIM: watchdog = ({6'd0, trim_margin} + 10'd5) * 10'd25 + 10'd15;
+      ST_ACQ:    watchdog = 10'(WATCHDOG_ACQ);
+      ST_LOCK:   watchdog = 10'(WATCHDOG_LOCK);
+      default:   watchdog = 10'h3ff;
     endcase
   end
 
@@ -149,7 +150,7 @@ module sequencer
       start_retrim <= 1'b0;
       start_load   <= 1'b0;
       relock       <= 1'b0;
-      if (timer != 9'h1ff) timer <= timer + 9'd1;
+      if (timer != 10'h3ff) timer <= timer + 10'd1;
 
       if (pd) begin
         step     <= ST_OFF;

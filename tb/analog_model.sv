@@ -17,10 +17,9 @@ module analog_model (
   typedef enum {OFF, STARTING, RUNNING, DECAYING} vco_state_t;
 
   // settings, written by the testbench between cases
-  real f_band0;        // centre of band 0 at its q_stop (Hz)
-  real band_ratio;     // geometric step between band centres
+  real f_top [16];     // band centre at q = 31 (Hz)
+  real rise [16];      // rise of f per code below 31, as a fraction of f_top
   real offset;         // multiplies every band
-  real q_slope;        // fractional drop of f per code above q_stop
   int  q_stop [16];    // highest code at which the tank decays
   real fine_range;     // control range, each way
   real loop_gain;      // control per cycle of phase error
@@ -46,12 +45,45 @@ module analog_model (
   realtime    t_stop;
   int unsigned seed;
 
+  // Band centres at q = 31 and at q_stop + 10, and q_stop, from the vco bench
+  // of the second VCO cut (f_q31_bN_ghz, f_centre_bN_ghz, q_stop_bN). f is
+  // taken as linear in q between the two codes and beyond. Where q_stop + 10
+  // clamps at 31 the slope of the band below is used.
+  task automatic set_corner(input string corner);
+    real f_cal [16];
+    case (corner)
+      "ss": begin
+        f_top  = '{2.283e9, 2.457e9, 2.638e9, 2.842e9, 3.053e9, 3.288e9, 3.534e9, 3.810e9,
+                   3.953e9, 4.257e9, 4.571e9, 4.923e9, 5.285e9, 5.687e9, 6.101e9, 6.562e9};
+        f_cal  = '{2.635e9, 2.839e9, 3.050e9, 3.287e9, 3.455e9, 3.723e9, 3.909e9, 4.214e9,
+                   4.395e9, 4.731e9, 4.958e9, 5.336e9, 5.582e9, 6.003e9, 6.273e9, 6.565e9};
+        q_stop = '{15, 15, 15, 15, 16, 16, 17, 17, 17, 17, 18, 18, 19, 19, 20, 21};
+      end
+      "ff": begin
+        f_top  = '{2.930e9, 3.143e9, 3.375e9, 3.620e9, 3.880e9, 4.159e9, 4.468e9, 4.786e9,
+                   5.013e9, 5.360e9, 5.741e9, 6.132e9, 6.544e9, 6.982e9, 7.462e9, 7.954e9};
+        f_cal  = '{3.688e9, 3.956e9, 4.252e9, 4.558e9, 4.882e9, 5.229e9, 5.612e9, 6.006e9,
+                   6.358e9, 6.789e9, 7.260e9, 7.743e9, 8.249e9, 8.787e9, 9.374e9, 9.973e9};
+        q_stop = '{16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16, 16};
+      end
+      default: begin
+        f_top  = '{2.269e9, 2.446e9, 2.636e9, 2.843e9, 3.051e9, 3.282e9, 3.537e9, 3.813e9,
+                   3.956e9, 4.262e9, 4.585e9, 4.933e9, 5.282e9, 5.678e9, 6.100e9, 6.554e9};
+        f_cal  = '{3.002e9, 3.239e9, 3.493e9, 3.665e9, 3.933e9, 4.239e9, 4.568e9, 4.771e9,
+                   5.179e9, 5.392e9, 5.794e9, 6.224e9, 6.653e9, 6.907e9, 7.408e9, 7.943e9};
+        q_stop = '{13, 13, 13, 14, 14, 14, 14, 15, 14, 15, 15, 15, 15, 16, 16, 16};
+      end
+    endcase
+    for (int b = 0; b < 16; b++)
+      if (q_stop[b] + 10 < 31)
+        rise[b] = (f_cal[b] / f_top[b] - 1.0) / real'(31 - 10 - q_stop[b]);
+      else
+        rise[b] = (b > 0) ? rise[b - 1] : 0.0;
+  endtask
+
   task automatic set_defaults();
-    f_band0      = 3.05e9;
-    band_ratio   = 1.064;
+    set_corner("tt");
     offset       = 1.0;
-    q_slope      = 0.003;
-    for (int b = 0; b < 16; b++) q_stop[b] = 12;
     fine_range   = 0.07;
     loop_gain    = 16.0;
     start_ns     = 30.0;
@@ -71,11 +103,7 @@ module analog_model (
 
   // centre frequency of a band with the control at zero
   function automatic real centre(input int b, input int q);
-    real f;
-    f = f_band0 * offset;
-    for (int i = 0; i < b; i++) f = f * band_ratio;
-    if (q > q_stop[b]) f = f * (1.0 - q_slope * real'(q - q_stop[b]));
-    return f;
+    return f_top[b] * offset * (1.0 + rise[b] * real'(31 - q));
   endfunction
 
   // the counter ignores m3, and m2 alone selects 12

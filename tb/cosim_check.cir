@@ -2,7 +2,7 @@ rungyro logic through d_cosim: reset, calibration and lock with a steady fb_clk
 * Run in the folder of rungyro_cosim.so (make logic-cosim). fb_clk runs at
 * 250 MHz whatever the codes, so every probe reads exactly the target: the
 * band starts at 8, the coarse search clears every bit (band 0), the trim
-* finds no stop (q_stop below 0, so q = 3 - 1 = 2), and the loop locks.
+* finds no stop (q_stop below 0, so q = 10 - 1 = 9), and the loop locks.
 
 .model logic d_cosim simulation="./rungyro_cosim"
 
