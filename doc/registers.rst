@@ -43,8 +43,8 @@ Register map
    * - 0x4
      - TRIM_MARGIN
      - read/write
-     - 0x03
-     - [2:0] codes added to q_stop by the loss trim
+     - 0x0A
+     - [3:0] codes added to q_stop by the loss trim
    * - 0x5
      - STATUS
      - read only
@@ -86,9 +86,20 @@ divide by 12, and codes below 8 by a ratio other than the one written. Such a
 write leaves RATIO and m[3:0] unchanged, starts nothing and sets STATUS[3],
 which the next accepted RATIO write clears.
 
-TRIM_MARGIN may be 0 to 7. A margin of 0 leaves the tank at the code where
-it stopped, so it will not lock; TRIM then reads q_stop, which is of use
-when characterising a part.
+TRIM_MARGIN may be 0 to 15. The reset value of 10 is the margin at which
+the VCO is designed and characterised (at least 150 mVpp at every band and
+corner). The trim sets q = q_stop + TRIM_MARGIN and clamps it at 31. A
+margin of 0 leaves the tank at the code where it stopped, so it will not
+lock; TRIM then reads q_stop, which is of use when characterising a part.
+
+The re-trim after a band move (sequencer state 5) takes TRIM_MARGIN + 5
+probes of 20 cycles and the final restart (15 cycles in all) when q_stop
+is the same in the new band, and 20 cycles more for every code that q_stop
+is lower. Its
+watchdog is (TRIM_MARGIN + 5) x 25 + 15 reference cycles (390 at the reset
+value, 515 at 15), which covers q_stop up to 3 codes lower at the reset
+margin and up to 5 codes lower at 15. A larger margin therefore lengthens
+the calibration by 80 ns a code.
 
 Overrides
 ---------
