@@ -2,8 +2,10 @@
 // 16-cycle probes, where a count below the target keeps the bit and a count
 // below half the target reads as a divider dropping edges and clears it. The
 // fine choice (step 4) runs at the trimmed q, and a 64-cycle count at the
-// coarse band gives the move in bands. The band reached and its nearer
-// neighbour are then counted for 64 cycles each, and the nearer count wins.
+// coarse band gives the move in bands. Once the band reached has its own trim
+// (after the re-trim, start_compare), it and its nearer neighbour are counted
+// for 64 cycles each, the neighbour at its own trim too, and the nearer count
+// wins.
 module band_search
   import rungyro_pkg::*;
 (
@@ -14,11 +16,17 @@ module band_search
   input  logic [3:0] initial_band,
   input  logic       start_coarse,
   input  logic       start_fine,
+  input  logic       start_compare,
+  input  logic       fixed_trim,
   input  logic       probe_done,
   input  logic [7:0] probe_count,
+  input  logic       trim_done,
   output logic [3:0] band,
   output logic       probe_start,
+  output logic       probe_restart,
   output logic [6:0] probe_length,
+  output logic       trim_neighbour,
+  output logic       trim_restore,
   output logic       done,
   output logic       moved,
   output logic       range_fail,
@@ -30,8 +38,9 @@ module band_search
   localparam logic [7:0] FINE_TARGET    = 8'(FINE_WINDOW);
   localparam logic [7:0] FINE_TOLERANCE = 8'd4;
 
-  typedef enum logic [2:0] {
-    IDLE, COARSE_WAIT, BASE_WAIT, FINAL_WAIT, NEIGHBOUR, NEIGHBOUR_WAIT, FINISH
+  typedef enum logic [3:0] {
+    IDLE, COARSE_WAIT, BASE_WAIT, FINAL_WAIT, NEIGHBOUR, NEIGHBOUR_TRIM,
+    NEIGHBOUR_WAIT, RESTORE_WAIT, FINISH
   } state_t;
 
   state_t     state;
@@ -92,21 +101,47 @@ module band_search
                         (final_count < FINE_TARGET && final_band == 4'd15) ||
                         (final_count > FINE_TARGET && final_band == 4'd0);
 
-  // a probe starts on the same edge as its band
+  // the own band wins the comparison
+  logic own_wins;
+
+  assign own_wins = !(error_of(probe_count) < error_of(final_count) ||
+                      (error_of(probe_count) == error_of(final_count) &&
+                       neighbour_band < final_band));
+
+  // A probe starts on the same edge as its band. The neighbour's stop tests
+  // leave its tank stopped, so its count starts with a restart, and so does
+  // the way back to the own band if the neighbour never toggled.
   always_comb begin
-    probe_start = 1'b0;
+    probe_start   = 1'b0;
+    probe_restart = 1'b0;
+    probe_length  = 7'(FINE_WINDOW);
     case (state)
-      IDLE:           probe_start = start_coarse || start_fine;
-      COARSE_WAIT:    probe_start = probe_done && bit_index != 2'd0;
-      BASE_WAIT:      probe_start = probe_done && probe_count >= 8'(STOP_EDGES) &&
-                                    target_band != coarse_band;
-      NEIGHBOUR:      probe_start = !no_neighbour;
-      default:        probe_start = 1'b0;
+      IDLE: begin
+        probe_start = start_coarse || start_fine || start_compare;
+        if (start_coarse) probe_length = 7'(COARSE_WINDOW);
+      end
+      COARSE_WAIT: begin
+        probe_start  = probe_done && bit_index != 2'd0;
+        probe_length = 7'(COARSE_WINDOW);
+      end
+      NEIGHBOUR:
+        probe_start = !no_neighbour && fixed_trim;
+      NEIGHBOUR_TRIM: begin
+        probe_start   = trim_done;
+        probe_restart = 1'b1;
+      end
+      NEIGHBOUR_WAIT: begin
+        probe_start   = probe_done && own_wins && !fixed_trim &&
+                        probe_count < 8'(STOP_EDGES);
+        probe_restart = 1'b1;
+        probe_length  = 7'd0;
+      end
+      default: ;
     endcase
   end
 
-  assign probe_length = (state == COARSE_WAIT || (state == IDLE && start_coarse))
-                        ? 7'(COARSE_WINDOW) : 7'(FINE_WINDOW);
+  assign trim_neighbour = (state == NEIGHBOUR) && !no_neighbour && !fixed_trim;
+  assign trim_restore   = (state == NEIGHBOUR_WAIT) && probe_done && own_wins && !fixed_trim;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -147,6 +182,12 @@ module band_search
               range_fail  <= 1'b0;
               no_toggle   <= 1'b0;
               state       <= BASE_WAIT;
+            end else if (start_compare) begin
+              moved      <= 1'b0;
+              range_fail <= 1'b0;
+              no_toggle  <= 1'b0;
+              final_band <= band;
+              state      <= FINAL_WAIT;
             end
 
           COARSE_WAIT:
@@ -162,6 +203,7 @@ module band_search
               end
             end
 
+          // a move hands the band back for its own trim and start_compare
           BASE_WAIT:
             if (probe_done) begin
               final_band <= target_band;
@@ -173,14 +215,21 @@ module band_search
                 state       <= NEIGHBOUR;
               end else begin
                 band  <= target_band;
-                state <= FINAL_WAIT;
+                moved <= 1'b1;
+                done  <= 1'b1;
+                state <= IDLE;
               end
             end
 
           FINAL_WAIT:
             if (probe_done) begin
               final_count <= probe_count;
-              state       <= NEIGHBOUR;
+              if (probe_count < 8'(STOP_EDGES)) begin
+                no_toggle <= 1'b1;
+                state     <= FINISH;
+              end else begin
+                state <= NEIGHBOUR;
+              end
             end
 
           // the neighbour on the side of the target, if there is one
@@ -193,25 +242,31 @@ module band_search
                                                             : final_band - 4'd1;
               band           <= (final_count < FINE_TARGET) ? final_band + 4'd1
                                                             : final_band - 4'd1;
-              state          <= NEIGHBOUR_WAIT;
+              if (fixed_trim) state <= NEIGHBOUR_WAIT;
+              else            state <= NEIGHBOUR_TRIM;
             end
+
+          NEIGHBOUR_TRIM:
+            if (trim_done) state <= NEIGHBOUR_WAIT;
 
           // a tie goes to the lower band
           NEIGHBOUR_WAIT:
             if (probe_done) begin
-              if (error_of(probe_count) < error_of(final_count) ||
-                  (error_of(probe_count) == error_of(final_count) &&
-                   neighbour_band < final_band)) begin
+              if (!own_wins) begin
                 chosen_count <= probe_count;
+                state        <= FINISH;
               end else begin
                 band         <= final_band;
                 chosen_count <= final_count;
+                if (probe_start) state <= RESTORE_WAIT;
+                else             state <= FINISH;
               end
-              state <= FINISH;
             end
 
+          RESTORE_WAIT:
+            if (probe_done) state <= FINISH;
+
           FINISH: begin
-            moved      <= (band != coarse_band);
             range_fail <= !no_toggle && (error_of(chosen_count) > FINE_TOLERANCE);
             done       <= 1'b1;
             state      <= IDLE;

@@ -3,6 +3,8 @@
 // restart and lowers q in steps of 1 until it stops again at q_stop. Step 5,
 // after a band move, goes up to q + 4 and steps down by 1. Both end at
 // q_stop + margin with a restart, and an override code is set the same way.
+// For the neighbour of the fine choice it finds q_stop from the own band's
+// with stop tests at q_stop + 1 and q_stop, and restore puts the own code back.
 module loss_trim
   import rungyro_pkg::*;
 (
@@ -13,6 +15,8 @@ module loss_trim
   input  logic       start_trim,
   input  logic       start_retrim,
   input  logic       start_load,
+  input  logic       start_neighbour,
+  input  logic       restore,
   input  logic [4:0] load_q,
   input  logic [3:0] margin,
   input  logic       probe_done,
@@ -26,11 +30,13 @@ module loss_trim
 );
 
   typedef enum logic [1:0] {IDLE, SEARCH, FINAL} state_t;
-  typedef enum logic [1:0] {TOP, COARSE, BACK, FINE} phase_t;
+  typedef enum logic [2:0] {TOP, COARSE, BACK, FINE, NEAR_HIGH, NEAR_LOW} phase_t;
   typedef enum logic [1:0] {NEXT, LAST, FAIL} action_t;
 
-  state_t state;
-  phase_t phase;
+  state_t            state;
+  phase_t            phase;
+  logic signed [6:0] own_stop;
+  logic [4:0]        own_q;
 
   // q_stop + margin, with q_stop = -1 when the VCO ran down to q = 0
   function automatic logic [4:0] margin_code(input logic signed [6:0] q_stop,
@@ -106,23 +112,48 @@ module loss_trim
           action = LAST;
         end
 
+      // The neighbour's q_stop is at most one code from the own band's, so
+      // running at the own q_stop means one code below it. Taking the rule
+      // on trust errs towards a larger margin.
+      NEAR_HIGH:
+        if (!running) begin
+          action = LAST;
+          q_stop = $signed({2'b00, q});
+        end else if (q != 5'd0) begin
+          phase_next = NEAR_LOW;
+          q_next     = q - 5'd1;
+        end else begin
+          action = LAST;
+        end
+
+      NEAR_LOW: begin
+        action = LAST;
+        q_stop = running ? $signed({2'b00, q}) - 7'sd1 : $signed({2'b00, q});
+      end
+
       default:
         action = FAIL;
     endcase
   end
 
+  logic near;
+
+  assign near = (phase == NEAR_HIGH) || (phase == NEAR_LOW);
+
   // probes start on the same edge as their code
   logic [4:0] retrim_q;
+  logic [4:0] near_q;
   logic       searching;
 
   assign retrim_q  = (q > 5'd27) ? 5'd31 : q + 5'd4;
+  assign near_q    = 5'(own_stop + 7'sd1);
   assign searching = (state == SEARCH) && probe_done;
 
   always_comb begin
     probe_start   = 1'b0;
     probe_restart = 1'b0;
     probe_length  = 7'(STOP_WINDOW);
-    if (state == IDLE && (start_trim || start_retrim)) begin
+    if (state == IDLE && (start_trim || start_retrim || start_neighbour)) begin
       probe_start   = 1'b1;
       probe_restart = start_trim;
     end else if (state == IDLE && start_load) begin
@@ -132,7 +163,7 @@ module loss_trim
     end else if (searching && action == NEXT) begin
       probe_start   = 1'b1;
       probe_restart = restart_next;
-    end else if (searching && action == LAST) begin
+    end else if (searching && action == LAST && !near) begin
       probe_start   = 1'b1;
       probe_restart = 1'b1;
       probe_length  = 7'd0;
@@ -144,6 +175,8 @@ module loss_trim
       state     <= IDLE;
       phase     <= TOP;
       q         <= 5'd31;
+      own_stop  <= -7'sd1;
+      own_q     <= 5'd31;
       done      <= 1'b0;
       no_toggle <= 1'b0;
     end else begin
@@ -172,6 +205,13 @@ module loss_trim
               q         <= load_q;
               no_toggle <= 1'b0;
               state     <= FINAL;
+            end else if (start_neighbour) begin
+              phase     <= NEAR_HIGH;
+              q         <= near_q;
+              no_toggle <= 1'b0;
+              state     <= SEARCH;
+            end else if (restore) begin
+              q <= own_q;
             end
 
           SEARCH:
@@ -181,9 +221,17 @@ module loss_trim
                   phase <= phase_next;
                   q     <= q_next;
                 end
+                // the neighbour's count restarts the tank itself
                 LAST: begin
-                  q     <= margin_code(q_stop, margin);
-                  state <= FINAL;
+                  q <= margin_code(q_stop, margin);
+                  if (near) begin
+                    done  <= 1'b1;
+                    state <= IDLE;
+                  end else begin
+                    own_stop <= q_stop;
+                    own_q    <= margin_code(q_stop, margin);
+                    state    <= FINAL;
+                  end
                 end
                 default: begin
                   no_toggle <= 1'b1;

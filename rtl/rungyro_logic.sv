@@ -105,6 +105,7 @@ module rungyro_logic
   logic       abort;
   logic       seq_probe_start;
   logic       band_probe_start;
+  logic       band_probe_restart;
   logic [6:0] band_probe_length;
   logic       trim_probe_start;
   logic       trim_probe_restart;
@@ -116,7 +117,8 @@ module rungyro_logic
   logic [7:0] probe_count;
 
   assign probe_start   = seq_probe_start || band_probe_start || trim_probe_start;
-  assign probe_restart = seq_probe_start || (trim_probe_start && trim_probe_restart);
+  assign probe_restart = seq_probe_start || (band_probe_start && band_probe_restart) ||
+                         (trim_probe_start && trim_probe_restart);
 
   always_comb begin
     if (seq_probe_start)       probe_length = 7'(STOP_WINDOW);
@@ -139,6 +141,7 @@ module rungyro_logic
   // searches
   logic start_coarse;
   logic start_fine;
+  logic start_compare;
   logic start_trim;
   logic start_retrim;
   logic start_load;
@@ -148,6 +151,8 @@ module rungyro_logic
   logic band_no_toggle;
   logic trim_done;
   logic trim_no_toggle;
+  logic trim_neighbour;
+  logic trim_restore;
 
   logic [3:0] initial_band;
 
@@ -161,11 +166,17 @@ module rungyro_logic
     .initial_band,
     .start_coarse,
     .start_fine,
+    .start_compare,
+    .fixed_trim(trim_override),
     .probe_done,
     .probe_count,
+    .trim_done,
     .band,
     .probe_start(band_probe_start),
+    .probe_restart(band_probe_restart),
     .probe_length(band_probe_length),
+    .trim_neighbour,
+    .trim_restore,
     .done(band_done),
     .moved(band_moved),
     .range_fail(band_range_fail),
@@ -180,6 +191,8 @@ module rungyro_logic
     .start_trim,
     .start_retrim,
     .start_load,
+    .start_neighbour(trim_neighbour),
+    .restore(trim_restore),
     .load_q(trim_ovr),
     .margin(trim_margin),
     .probe_done,
@@ -229,6 +242,7 @@ module rungyro_logic
     .abort,
     .start_coarse,
     .start_fine,
+    .start_compare,
     .start_trim,
     .start_retrim,
     .start_load,

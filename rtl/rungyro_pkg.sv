@@ -52,7 +52,7 @@ package rungyro_pkg;
   localparam int WATCHDOG_BIAS   = 63;   // 0.20 us
   localparam int WATCHDOG_COARSE = 141;  // 0.45 us
   localparam int WATCHDOG_TRIM   = 313;  // 1.00 us
-  localparam int WATCHDOG_FINE   = 282;  // 0.90 us
+  localparam int WATCHDOG_FINE   = 264;  // 0.84 us, each visit
   localparam int WATCHDOG_ACQ    = 157;  // 0.50 us
   localparam int WATCHDOG_LOCK   = 82;   // 0.26 us
 

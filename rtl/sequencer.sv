@@ -2,6 +2,8 @@
 // accepted RATIO write or (with auto-relock) a loss of lock it runs the steps
 // bias start, coarse band, loss trim, fine band, re-trim, acquisition and lock,
 // handing each search to its block and timing every step against a watchdog.
+// After a re-trim the fine band step runs again to compare the band with its
+// neighbour, each at its own trim.
 // A failure leaves the codes where they are with hold on and names its cause.
 module sequencer
   import rungyro_pkg::*;
@@ -29,6 +31,7 @@ module sequencer
   output logic       abort,
   output logic       start_coarse,
   output logic       start_fine,
+  output logic       start_compare,
   output logic       start_trim,
   output logic       start_retrim,
   output logic       start_load,
@@ -139,13 +142,15 @@ module sequencer
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
       start_coarse <= 1'b0;
-      start_fine   <= 1'b0;
-      start_trim   <= 1'b0;
-      start_retrim <= 1'b0;
-      start_load   <= 1'b0;
+      start_fine    <= 1'b0;
+      start_compare <= 1'b0;
+      start_trim    <= 1'b0;
+      start_retrim  <= 1'b0;
+      start_load    <= 1'b0;
     end else begin
-      start_coarse <= 1'b0;
-      start_fine   <= 1'b0;
+      start_coarse  <= 1'b0;
+      start_fine    <= 1'b0;
+      start_compare <= 1'b0;
       start_trim   <= 1'b0;
       start_retrim <= 1'b0;
       start_load   <= 1'b0;
@@ -227,12 +232,15 @@ module sequencer
               end
             end
 
+          // a trim override keeps q, so the comparison follows at once
           ST_FINE:
             if (band_done) begin
               timer <= '0;
               if (band_moved && !trim_override) begin
                 step         <= ST_RETRIM;
                 start_retrim <= 1'b1;
+              end else if (band_moved) begin
+                start_compare <= 1'b1;
               end else begin
                 step <= ST_ACQ;
                 hold <= 1'b0;
@@ -242,10 +250,9 @@ module sequencer
 
           ST_RETRIM:
             if (trim_done) begin
-              timer <= '0;
-              step  <= ST_ACQ;
-              hold  <= 1'b0;
-              fast  <= 1'b0;
+              timer         <= '0;
+              step          <= ST_FINE;
+              start_compare <= 1'b1;
             end
 
           ST_ACQ:

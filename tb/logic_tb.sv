@@ -51,13 +51,16 @@ module logic_tb;
   bit      visited [16];
   int      overrange_reads;
   int      probe_reads = 0;
+  int      retrim_band;
+  int      retrim_trim;
+  string   fine_visits;
 
   // Cases known to miss the band choice, with the reason in the design notes.
   // Their failed band checks print as MISS and count in misses, not in
   // failures; every other check of theirs still fails. A listed case whose
   // band checks all pass counts as a failure, so that the list is kept up
   // to date.
-  string listed_misses [1] = '{"ratio 8, tt"};
+  string listed_misses [$] = {};
   int    misses = 0;
   int    case_misses = 0;
 
@@ -102,6 +105,9 @@ module logic_tb;
       visited[s]     = 1'b0;
     end
     overrange_reads = 0;
+    retrim_band     = -1;
+    retrim_trim     = -1;
+    fine_visits     = "";
     model.set_defaults();
   endtask
 
@@ -183,28 +189,6 @@ module logic_tb;
     return best;
   endfunction
 
-  // Band the fine choice ends on from a coarse band, seen at the coarse
-  // band's trimmed q, or -1 where counts one off could change it.
-  function automatic int predicted_fine(input int coarse, input int margin);
-    int  q;
-    int  best;
-    int  second;
-    real error [16];
-    q      = trimmed(coarse, margin);
-    best   = 0;
-    second = 1;
-    for (int b = 0; b < 16; b++)
-      error[b] = magnitude(64.0 * model.centre(b, q) / target_hz() - 64.0);
-    for (int b = 0; b < 16; b++)
-      if (error[b] < error[best]) best = b;
-    if (best == second) second = 0;
-    for (int b = 0; b < 16; b++)
-      if (b != best && error[b] < error[second]) second = b;
-    if (error[second] - error[best] < 2.5) return -1;
-    if (best < coarse - 7 || best > coarse + 7) return -1;
-    return best;
-  endfunction
-
   // locked, with a band no more than two counts in 64 worse than the best
   // and at least 2 % of fine range left, and the trim at q_stop + margin
   task automatic check_locked(input int margin, input logic [3:0] cause_expected);
@@ -215,12 +199,8 @@ module logic_tb;
     error = $exp(band_error(int'(band), margin)) - 1.0;
     check(lock && cal_done && !cal_fail, "not locked");
     check(!hold && !fast && en && !pd, "hold, fast, en or pd wrong in lock");
-    // The fine choice sees every band at the coarse band's trim, so after a
-    // re-trim the best band can differ from the one chosen by the q_stop
-    // step between them; either view is accepted.
-    check_band(magnitude(band_error(int'(band), margin)) <= magnitude(band_error(best, margin)) + 0.031 ||
-          int'(band) == predicted_fine(int'(dut.u_band_search.coarse_band), margin),
-          $sformatf("band %0d chosen, best %0d", band, best));
+    check_band(magnitude(band_error(int'(band), margin)) <= magnitude(band_error(best, margin)) + 0.031,
+               $sformatf("band %0d chosen, best %0d", band, best));
     check_band(error <= 0.05 && error >= -0.05,
           $sformatf("band %0d is %.2f %% off the target", band, 100.0 * error));
     check(int'(trim) == trimmed(int'(band), margin),
@@ -253,9 +233,15 @@ module logic_tb;
 
   // Monitors -------------------------------------------------------------
 
-  // cycles spent in each step
+  // cycles spent in each step, and the codes the re-trim left
+  logic [3:0] step_last = ST_OFF;
   always @(posedge ref_clk) begin
     #2;
+    if (step_last == ST_RETRIM && dut.step != ST_RETRIM) begin
+      retrim_band = int'(band);
+      retrim_trim = int'(trim);
+    end
+    step_last = dut.step;
     step_cycles[dut.step]++;
     visited[dut.step] = 1'b1;
     // hold is on everywhere but in acquisition and lock
@@ -264,6 +250,11 @@ module logic_tb;
     if (rst_n && pd)
       check(!en, "en high in power-down");
   end
+
+  // cycles of each visit to the fine band step, which ends on band_done
+  always @(negedge ref_clk)
+    if (dut.step == ST_FINE && dut.band_done)
+      fine_visits = {fine_visits, $sformatf(" %0d", dut.u_sequencer.timer + 10'd1)};
 
   // Every probe must count a tank that has been steady since its window
   // opened, and the count must be the fb edges of that window. Through the
@@ -330,9 +321,9 @@ module logic_tb;
       check(visited[ST_RETRIM], "band did not move, so the re-trim was not run");
       check(step_cycles[ST_RETRIM] <= (margin + 5) * 25 + 15, "re-trim over its watchdog");
     end
-    $display("case %s: N = %0d band %0d (coarse %0d) q %0d lock %.3f us, steps%s",
-             case_name, 2 * ratio, band, dut.u_band_search.coarse_band, trim, lock_us,
-             steps_text());
+    $display("case %s: N = %0d band %0d (coarse %0d, best %0d) q %0d, %.2f %% off, lock %.3f us, steps%s, fine band visits%s",
+             case_name, 2 * ratio, band, dut.u_band_search.coarse_band, best_band(margin), trim,
+             100.0 * ($exp(band_error(int'(band), margin)) - 1.0), lock_us, steps_text(), fine_visits);
   endtask
 
   initial begin
@@ -393,17 +384,21 @@ module logic_tb;
     check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
 
     // q_stop three codes lower in the new band: (10 + 8) probes must still
-    // end within the watchdog. f then runs 10 % above the count that chose
-    // the band, past the fine range, so lock is not expected.
+    // end within the watchdog. Band 8 then runs 10 % above the count that
+    // chose it, so the comparison at its own trim must move on to band 7.
     begin_case("re-trim margin 10, q_stop three codes lower, ratio 10");
     for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 11 : 14;
     model.offset = 5.0e9 / (1.015 * model.centre(8, 24));
     reset_dut();
     wait_calibration(2000, lock_us);
-    check(visited[ST_RETRIM] && (visited[ST_ACQ] || lock), "re-trim did not finish");
+    check(visited[ST_RETRIM] && visited[ST_ACQ], "re-trim did not finish");
     check(step_cycles[ST_RETRIM] <= (RESET_MARGIN + 5) * 25 + 15, "re-trim over its watchdog");
-    check(int'(trim) == 21 && band == 4'd8, $sformatf("band %0d trim %0d after the re-trim", band, trim));
-    $display("case %s: band %0d q %0d, steps%s", case_name, band, trim, steps_text());
+    check(retrim_trim == 21 && retrim_band == 8,
+          $sformatf("band %0d trim %0d after the re-trim", retrim_band, retrim_trim));
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(band == 4'd7, $sformatf("band %0d, expected 7", band));
+    $display("case %s: band %0d q %0d (re-trim left band %0d q %0d), lock %.3f us, steps%s", case_name,
+             band, trim, retrim_band, retrim_trim, lock_us, steps_text());
 
     // no band reaches the target
     // The slow corner's bands 20 % slow: band 15 at its own trim is 12 % below
@@ -471,6 +466,22 @@ module logic_tb;
     wait_calibration(2000, lock_us);
     check_locked(RESET_MARGIN, CAUSE_NONE);
     check(band == 4'd9, $sformatf("band %0d", band));
+
+    // A neighbour that never starts at its own trim reads 0 edges and stops
+    // the tank, so the way back to band 8 must restart it. The bands are those
+    // of the tie at 0.988, with band 9 dead at every code; the coarse search
+    // ends at band 11 and the fine move goes straight to 8, so band 9 is first
+    // seen by the comparison.
+    begin_case("neighbour dead at its own trim");
+    model.set_q_stop(14, 0);
+    model.q_stop[9] = 31;
+    model.offset = 0.988 * 5.0e9 / model.centre(8, 24);
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(band == 4'd8, $sformatf("band %0d", band));
+    $display("case %s: band %0d (coarse %0d) q %0d, steps%s, fine band visits%s", case_name, band,
+             dut.u_band_search.coarse_band, trim, steps_text(), fine_visits);
 
     // restarts
     begin_case("restart during the trim");
@@ -558,7 +569,11 @@ module logic_tb;
     wait_calibration(2000, lock_us);
     check_locked(RESET_MARGIN, CAUSE_NONE);
     model.wide_enable = 1'b0;
-    model.kick = 0.10 / (1.0 - model.fine_range);
+    begin
+      real saturated;
+      saturated  = model.centre(int'(band), int'(trim)) * (1.0 - model.fine_range) / target_hz();
+      model.kick = 1.10 / saturated - 1.0;
+    end
     cycles(100);
     check(!lock, "lock held at 10 % frequency error");
 
