@@ -95,11 +95,12 @@ lock; TRIM then reads q_stop, which is of use when characterising a part.
 The re-trim after a band move (sequencer state 5) takes TRIM_MARGIN + 5
 probes of 20 cycles and the final restart (15 cycles in all) when q_stop
 is the same in the new band, and 20 cycles more for every code that q_stop
-is lower. Its
-watchdog is (TRIM_MARGIN + 5) x 25 + 15 reference cycles (390 at the reset
-value, 515 at 15), which covers q_stop up to 3 codes lower at the reset
-margin and up to 5 codes lower at 15. A larger margin therefore lengthens
-the calibration by 80 ns a code.
+is lower. Its watchdog is (TRIM_MARGIN + 5) x 25 + 15 reference cycles (390
+at the reset value, 515 at 15), which covers q_stop up to 3 codes lower at
+the reset margin and up to 5 codes lower at 15. A larger margin therefore
+lengthens the calibration by 80 ns a code. The neighbour compared in the
+fine band choice is set at its own q_stop + TRIM_MARGIN, with q_stop found
+by stop tests one code above and at the chosen band's q_stop.
 
 Overrides
 ---------
@@ -127,13 +128,13 @@ its last band with hold on and the VCO running.
    * - 0
      - none
    * - 1
-     - the VCO does not toggle: fewer than 4 fb_clk edges in 8 cycles at q = 31 after a restart (steps 1, 3 and 5), or fewer than 4 in the 64-cycle count at the trimmed code (step 4)
+     - the VCO does not toggle: fewer than 4 fb_clk edges in 8 cycles at q = 31 after a restart (steps 1, 3 and 5), or fewer than 4 in a 64-cycle count of the coarse or the chosen band at its trimmed code (step 4)
    * - 2
      - no band reaches the target: the best band's 64-cycle count is more than 4 off 64
    * - 3
      - lock was lost (kept through the relock that it starts)
    * - 9 to 15
-     - the watchdog of step 1 to 7 expired (8 + step)
+     - the watchdog of step 1 to 7 expired (8 + step); step 4 has its watchdog on each of its visits
 
 A new calibration clears the cause, except one started by auto-relock.
 
@@ -142,4 +143,6 @@ Sequencer state
 
 BAND[7:4] reads 0 in power-down, 1 to 7 during the calibration steps
 (bias start, coarse band, loss trim, fine band, re-trim, acquisition, lock),
-8 once locked and 9 after a failure.
+8 once locked and 9 after a failure. After a re-trim it reads 4 again while
+the band is compared with its neighbour, so a calibration with a band move
+reads 4, 5, 4 and then 6.

@@ -6,8 +6,8 @@ The logic calibrates the loop from reset and watches its lock. It runs on ref_cl
 |---|---|
 | rungyro_logic | top level: reset synchroniser, `wide` synchroniser, Icp table lookup |
 | sequencer | the calibration steps, their watchdogs, en, hold, fast and the status |
-| band_search | coarse SAR at q = 31 (step 2) and fine band choice at the trimmed q (step 4) |
-| loss_trim | loss trim (step 3), re-trim after a band move (step 5), override codes |
+| band_search | coarse SAR at q = 31 (step 2) and fine band choice at the trimmed q (step 4), each band counted at its own trim |
+| loss_trim | loss trim (step 3), re-trim after a band move (step 5), the neighbour's trim in step 4, override codes |
 | probe | the shared frequency probe: optional restart, 12-cycle wait, edge count |
 | lock_detect | lock and loss of lock from 32-cycle counts and `wide` |
 | fb_counter | fb_clk edge count, Gray-coded into ref_clk through two flops |
@@ -48,7 +48,7 @@ Every count goes through the probe. It changes its code on the same edge as it s
 
 | Use | Length | Test |
 |---|---|---|
-| VCO toggles, stop test of the trim | 8 | running at 4 edges or more |
+| VCO toggles, stop test of the trim and of the neighbour's trim | 8 | running at 4 edges or more |
 | coarse SAR | 16 | keep the bit from 8 to 15 edges; below 8 the dividers are taken to drop edges and the bit is cleared |
 | fine band choice | 64 | target 64 |
 | lock | 32 | target 32, no wait |
@@ -62,20 +62,24 @@ Note that the stop test and the over-range rule both read a VCO running below ha
 | 1 | hold on, fast on, band 8 (or BAND_OVR) at q = 31; 25 cycles for the bias, then en with a restart and a stop test | 50 | 63 | 46 to 49 |
 | 2 | coarse SAR at q = 31, 4 probes of 16 | 112 | 141 | 114 |
 | 3 | trim from a restart at 31, down by 4 until it stops, back up 4 with a restart, down by 1 until it stops; q = q_stop + TRIM_MARGIN with a restart | 250 | 313 | 157 to 217 |
-| 4 | 64-cycle count at the coarse band gives the move; the final band and its nearer neighbour are counted for 64 cycles each | 225 | 282 | 80 to 232 |
-| 5 | after a band move: up to q + 4, down by 1 until it stops, q = q_stop + TRIM_MARGIN with a restart | (margin + 5)·20 + 12 | that + 25 % (390 at margin 10, 515 at 15) | 295 to 335 at margin 10 (375 with q_stop three codes lower), 435 at 15 |
+| 4 | 64-cycle count at the coarse band gives the move; a band that moved goes to step 5 and comes back. The band at its own trim is counted, the neighbour's q_stop found by one or two stop tests, and the neighbour counted at its own trim after a restart | 211 each visit | 264 each visit | 78 for a move, 198 for the comparison (191 with one stop test and the restart back), 80 with no neighbour |
+| 5 | after a band move: up to q + 4, down by 1 until it stops, q = q_stop + TRIM_MARGIN with a restart; then step 4 again | (margin + 5)·20 + 12 | that + 25 % (390 at margin 10, 515 at 15) | 295 to 335 at margin 10 (375 with q_stop three codes lower), 435 at 15 |
 | 6 | hold off, fast off; wait for `wide` low 16 cycles in a row | 125 | 157 | 17 to 39 |
 | 7 | two 32-cycle windows of exactly 32 edges with `wide` low | 65 | 82 | 65 |
 
-Budgets and watchdogs are in reference cycles (4 ns); a watchdog is the budget plus 25 %, rounded up. The step timer has 10 bits, because the re-trim's watchdog reaches 515 at margin 15. The measured figures are from `signoff sim signoff/rungyro.toml logic` (the `case` lines of the testbench log list the cycles of each step). Step 4 overran its budget by up to 7 cycles before this change too, and stays well inside its watchdog.
+Budgets and watchdogs are in reference cycles (4 ns); a watchdog is the budget plus 25 %, rounded up. The step timer has 10 bits, because the re-trim's watchdog reaches 515 at margin 15. Step 4's timer restarts on each visit. Its budget is the longest visit by the probe arithmetic: two 64-cycle counts after a 12-cycle wait (152), two stop tests (40), the restart before the neighbour's count and the one back to the own band (2 cycles), and 5 cycles of hand-over between the blocks. The restart back is needed only when the neighbour did not toggle at its own trim. With a trim override the neighbour is counted at the same code without a restart, so both visits are shorter. The measured figures are from `signoff sim signoff/rungyro.toml logic` (the `case` lines of the testbench log list the cycles of each step, summed over visits, and of each visit to step 4).
 
 At the reset margin a re-trim takes (10 + 5) probes when q_stop is the same in the new band and 20 cycles more for each code that it is lower, so its watchdog covers q_stop up to 3 codes lower (375 cycles against 390). Four codes lower would take 395 cycles and fail with cause 13. The vco bench of the second cut shows at most 2 codes between bands 4 apart at tt and ss, and none at ff.
 
-The coarse search keeps the largest band whose count is below the target, so it ends just below the target at q = 31. Lowering q raises f, so the fine choice runs at the trimmed q. In the second VCO cut f rises by 2.6 to 5.4 % of its value at q = 31 for every code below 31 (ss to ff), so at q_stop + 10 a band runs 21 to 32 % above its q = 31 frequency at tt and ff, and the fine choice moves down by 3 or 4 bands. From the 64-cycle count c at the coarse band it moves by k bands, with thresholds at 64·1.064^±(k+1/2): +1 for c from 59 to 62, +2 from 55 to 58, +3 from 52, +4 from 49, +5 from 46, +6 from 43 and +7 from 32, and downwards −1 from 67, −2 from 71, −3 from 75, −4 from 80, −5 from 85, −6 from 91 and −7 from 96. A count below 32 is taken as over range and moves down one band. It then counts the band it reached and its neighbour on the side of the target, and keeps the count nearer 64. A tie goes to the lower band. If the count kept is more than 4 off 64 (6.25 %), no band reaches the target. Otherwise the band is at most 3.2 % plus one count (1.6 %) from the target, which leaves at least 2 % of the ±7 % fine range for drift.
+The coarse search keeps the largest band whose count is below the target, so it ends just below the target at q = 31. Lowering q raises f, so the fine choice runs at the trimmed q. In the second VCO cut f rises by 2.6 to 5.4 % of its value at q = 31 for every code below 31 (ss to ff), so at q_stop + 10 a band runs 21 to 32 % above its q = 31 frequency at tt and ff, and the fine choice moves down by 3 or 4 bands. From the 64-cycle count c at the coarse band it moves by k bands, with thresholds at 64·1.064^±(k+1/2): +1 for c from 59 to 62, +2 from 55 to 58, +3 from 52, +4 from 49, +5 from 46, +6 from 43 and +7 from 32, and downwards −1 from 67, −2 from 71, −3 from 75, −4 from 80, −5 from 85, −6 from 91 and −7 from 96. A count below 32 is taken as over range and moves down one band.
 
-The trim takes q_stop as the first code at which fewer than 4 edges come in 8 cycles, and sets q = q_stop + TRIM_MARGIN, at most 31. TRIM_MARGIN resets to 10, the margin at which the VCO is designed to hold 150 mVpp. If the tank still runs at q = 0, q_stop is taken as −1. When the fine choice moves the band, step 5 trims again from q + 4 at the new band. The tank runs at q there, so going up needs no restart.
+The move is only an estimate, because the count was taken at the coarse band's trim. With the second VCO cut f changes by 3 to 4 % of f a code at the trimmed q, so one code of q_stop between two bands moves f by about half a band. We therefore compare bands only at their own trims. A band that moved is re-trimmed first (step 5), and step 4 then runs again: it counts the band at its own trim and, on the side of the target, its neighbour at the neighbour's own trim. The nearer count wins, and a tie goes to the lower band. If the count kept is more than 4 off 64 (6.25 %), no band reaches the target. Otherwise the band is at most 3.2 % plus one count (1.6 %) from the target, which leaves at least 2 % of the ±7 % fine range for drift.
 
-Note that the fine choice counts every band at the trim of the coarse band. When q_stop differs between bands, the band chosen then runs off the count it gave, after its own re-trim, by the q_stop step times the slope of f with q. With the second VCO cut that slope is 3 to 4 % of f a code at the trimmed q, so one code of q_stop between the coarse band and the chosen band moves f by about half a band. With the tt bands at N = 16 the fine choice keeps band 5, which its count put 2.5 % above 4.0 GHz, and band 5's q_stop is one code below the coarse band's, so after its re-trim it runs 6.0 % above the target, while band 4 would have run 1.7 % below. The loop still locks, with 1 % of its ±7 % fine range left. This case stands in the testbench as a listed miss (below).
+The neighbour's q_stop comes from the own band's, because the VCO keeps q_stop within one code between adjacent bands (the vco bench's row vco_q_stop_step). The trim sets the neighbour at q_stop + 1 and tests it. If it stops there, that is the neighbour's q_stop. If it runs, it is tested at q_stop, and either stops there or is taken to stop one code lower. Should the VCO break the rule, this errs towards a larger margin. Both tests come down from a running tank, so neither needs a restart, but the tank is left stopped, and the neighbour's count starts with a restart at q_stop + TRIM_MARGIN. When the own band wins, its code is put back, with a restart if the neighbour did not toggle. Two stop tests replace a full re-trim of the neighbour, which would take (margin + 5) probes.
+
+For example, at tt and N = 16 the coarse search ends at band 7 and the count at band 7's trim moves to band 5. Band 5's q_stop (14) is one code below band 7's (15), so after its re-trim it runs 6.0 % above 4.0 GHz. Its count of 67 or 68 puts the neighbour below, band 4 with the same q_stop runs 1.7 % below, and band 4 wins.
+
+The trim takes q_stop as the first code at which fewer than 4 edges come in 8 cycles, and sets q = q_stop + TRIM_MARGIN, at most 31. TRIM_MARGIN resets to 10, the margin at which the VCO is designed to hold 150 mVpp. If the tank still runs at q = 0, q_stop is taken as −1. When the fine choice moves the band, step 5 trims again from q + 4 at the new band. The tank runs at q there, so going up needs no restart. The trim keeps the own band's q_stop and code for the neighbour's stop tests and the way back.
 
 ## Lock and loss of lock
 
@@ -148,14 +152,15 @@ Two monitors run through every case. One checks that every probe counts a tank t
 | Case | What is checked |
 |---|---|
 | reset values | every register reads its reset value |
-| ratio 8 to 12, with the tt, ss and ff bands | lock; band within 5 % of the target and no more than 2 counts worse than the best; q = q_stop + 10; icode, STATUS, BAND, TRIM; lock within 5 µs |
+| ratio 8 to 12, with the tt, ss and ff bands | lock; band within 5 % of the target and within 3.1 % of the best band, each at its own trim; q = q_stop + 10; icode, STATUS, BAND, TRIM; lock within 5 µs |
 | re-trim, margin 15, ratio 8 to 12 | a band move with q_stop one code lower in the new band, (15 + 6) probes from q = 31; step 5 within its watchdog; same checks as above |
-| re-trim, margin 10 | q_stop one code lower, with lock; three codes lower, where step 5 must end within its watchdog (375 cycles against 390) and leave q = q_stop + 10, and where f then runs 10 % above the count that chose the band, so lock is not expected |
+| re-trim, margin 10 | q_stop one code lower, with lock; three codes lower, where step 5 must end within its watchdog (375 cycles against 390) and leave q = q_stop + 10, and where band 8 then runs 10 % above the count that chose it, so the comparison must move on to band 7 and lock |
 | cal_fail | the ss bands 20 % slow at N = 24 and the tt bands 60 % fast at N = 16 (cause 2, left at band 15 and 0), no oscillation at q = 31 (cause 1 in step 1), `wide` stuck high (acquisition watchdog, cause 14) |
 | ties | q_stop 14 in every band; target midway between bands 8 and 9 (7.7 % apart); bands at 0.988 and 1.064 of the target (band 8 must win); at 0.940 and 1.012 (band 9 must win) |
+| dead neighbour | as the tie at 0.988, with band 9 dead at every code; band 9 reads 0 edges in the comparison, and the tank must be restarted on the way back to band 8, which locks |
 | restart | recal during the trim and while locked |
 | over-range | the ss bands 2 % fast with q_stop 26 everywhere and dividers dropping edges above 5.3 GHz at N = 20, so that band 12 at q = 31 reads over range |
-| loss of lock | 1 % off with the control at its end (by `wide`), without and with auto-relock; 10 % off with `wide` never high (by count) |
+| loss of lock | 1 % off with the control at its end (by `wide`), without and with auto-relock; 10 % off with the control at its end and `wide` never high (by count) |
 | refused ratio | RATIO 13, 14, 15 and 7 refused and flagged, 11 accepted |
 | overrides | band, trim and both |
 | Icp table | icode is the table entry of the band |
@@ -163,11 +168,7 @@ Two monitors run through every case. One checks that every probe counts a tank t
 
 The over-range case needs q_stop near 31 because f rises 40 to 66 % from q = 31 down to q_stop + 1. Dividers that drop edges below a band's q = 31 frequency would then also drop them during the trim's descent at the coarse band, which the stop test reads as a stopped tank. Here the trim ends at q = 31 whatever code it reads as the stop.
 
-A case can be listed as a known miss of the band choice. Its failed band checks print as MISS and count in misses, which gates nothing, and every other check of the case still counts in failures. A listed case whose band checks pass counts as a failure, so that the list stays current. One case is listed:
-
-| Case | Miss | Reason |
-|---|---|---|
-| ratio 8, tt | band 5 chosen, 6.0 % above the target; band 4 is best, at 1.7 % below | the fine choice counts band 5 at the coarse band's trim, and band 5's q_stop is one code lower (see the fine choice above) |
+A case can be listed as a known miss of the band choice. Its failed band checks print as MISS and count in misses, which gates nothing, and every other check of the case still counts in failures. A listed case whose band checks pass counts as a failure, so that the list stays current. No case is listed now. The case of ratio 8 at tt was listed until the fine choice compared bands at their own trims (band 5 was kept, 6.0 % above the target, where band 4 runs 1.7 % below).
 
 tb/reset_tb.sv runs in Icarus (four-state), holds rst_n low from power-up with fb_clk and `wide` unknown, then releases it, and counts every output bit that is X or Z at any address, in reset and after.
 
@@ -178,27 +179,31 @@ The figures below are from `signoff sim signoff/rungyro.toml logic`, with the re
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| misses | 2 (the two band checks of ratio 8, tt) |
+| misses | 0 |
 | unknown_outputs | 0 |
-| lock time at N = 16, 18, 20, 22, 24, tt bands | 4.210, 4.134, 4.174, 4.042, 4.066 µs |
-| the same, ss bands | 3.898, 3.902, 3.442, 2.562, 2.118 µs |
-| the same, ff bands | 3.674, 3.990, 4.010, 3.974, 3.690 µs |
-| lock time in the re-trim cases at margin 15 | 4.542 to 4.574 µs |
+| lock time at N = 16, 18, 20, 22, 24, tt bands | 4.310, 4.082, 4.258, 4.246, 4.234 µs |
+| the same, ss bands | 4.090, 4.106, 3.914, 2.578, 2.590 µs |
+| the same, ff bands | 4.154, 4.138, 4.186, 4.146, 3.682 µs |
+| band error at its own trim, N = 16 to 24, tt | −1.67, +1.51, +3.58, −1.96, −3.43 % |
+| the same, ss | −2.28, −2.33, −0.84, −2.98, +0.05 % |
+| the same, ff | −1.10, +1.29, −2.36, +2.04, +0.10 % |
+| lock time in the re-trim cases at margin 15 | 4.718 to 4.734 µs |
 | lock lost after a 1 % error | 10 cycles |
 
-Lock times run from reset release, with RATIO written in the first cycles after it; they are the testbench model's, not the loop's. The worst, 4.210 µs at tt and N = 16, leaves 0.79 µs of the specification's 5 µs. Of it, steps 3 to 5 (trim, fine choice and re-trim) take 784 of the 1049 cycles, and the re-trim alone 335, because it steps down one code at a time from q + 4 = q_stop + 14. The largest margin adds 20 cycles a code, so margin 15 locks in 4.574 µs at most.
+Lock times run from reset release, with RATIO written in the first cycles after it; they are the testbench model's, not the loop's. The band chosen is the best at its own trim in 14 of the 15 cases. At ss and N = 22 band 11 (−2.98 %) and band 12 (+1.5 %) read 2 and 1 counts off, or tie at one count each, depending on the phase of the count, and the tie goes to the lower band. That is within the count's 1.6 % and leaves 4 % of the fine range. The worst lock, 4.310 µs at tt and N = 16, leaves 0.69 µs of the specification's 5 µs. Of it, steps 3 to 5 (trim, fine choice and re-trim) take 828 of the 1074 cycles, and the re-trim alone 335, because it steps down one code at a time from q + 4 = q_stop + 14. The largest margin adds 20 cycles a code, so margin 15 locks in 4.734 µs at most, 0.27 µs inside the limit. Comparing at own trims added 44 cycles (0.18 µs) to a calibration with a band move against the first version, which counted every band at the coarse band's trim.
 
 ## Planted fault
 
-tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure for the reset margin of 10 (390 cycles) instead of following TRIM_MARGIN. The re-trim cases at margin 15 take 435 cycles, so all five end in cal_fail and the bench reports 25 failures (run by `signoff sim signoff/rungyro.toml logic` in a patched copy).
+tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure for the reset margin of 10 (390 cycles) instead of following TRIM_MARGIN. The re-trim cases at margin 15 take 435 cycles, so all five end in cal_fail and the bench reports 25 failures (`python3 benches/logic_bench.py` in a copy of rtl/, tb/ and benches/ with the patch applied by `git apply`).
 
 ## Synthesis
 
-`make logic-synth` reads the sources with read_slang in Yosys, synthesises rungyro_logic and fails on any latch. It gives 1920 generic cells, 257 of them flops, and no latch (build/logic/synth_stat.txt). The OpenROAD flow is not built yet.
+`make logic-synth` reads the sources with read_slang in Yosys, synthesises rungyro_logic and fails on any latch. It gives 2042 generic cells, 272 of them flops, and no latch (build/logic/synth_stat.txt). The OpenROAD flow is not built yet.
 
 ## Open points
 
-- Step 4 counts every band at the coarse band's trim. With the second VCO cut a one-code q_stop step between the coarse and the chosen band moves f by about half a band, which leaves the tt case at N = 16 6.0 % off the target (the listed miss). A fix would move the two 64-cycle counts of step 4 after the re-trim, so that the band reached is counted at its own trim, and find the neighbour's q_stop with stop tests at the band's q_stop and one code above before setting the neighbour at its own q_stop + margin and counting it. By the probe arithmetic it costs about 80 cycles (0.32 µs) more. It relies on the VCO's rule that q_stop moves by at most one code between adjacent bands, and it is not built.
+- The neighbour's q_stop is taken from the VCO's rule of at most one code between adjacent bands. A VCO that breaks it upwards by more than the margin leaves the neighbour dead at its own trim, and the own band is kept (the dead-neighbour case). One that breaks it downwards gives the neighbour a code or more of extra margin and a count up to 3.5 % low.
+- The re-trim still starts at q + 4 and takes (margin + 5) probes, 1.25 µs at the reset margin. It is the largest step, and the place to look first if the calibration must get shorter.
 - At the reset margin the re-trim's watchdog covers q_stop up to 3 codes lower in the new band. The fine choice now moves 3 or 4 bands, and the VCO's rule alone would allow 4 codes over 4 bands, though the vco bench shows at most 2.
 - The dividers must count the VCO down to q_stop + 1 at the coarse band, where it runs 40 to 66 % above its q = 31 frequency, or the trim reads a stopped tank and stops high.
 - The PFD gives `wide` (its notes); the lock detector uses it as described above.
@@ -217,4 +222,7 @@ tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure fo
 | Bands 30 % slow failed with cause 1 in step 1 instead of cause 2 with the new bands | band 8 at q = 31 is 25 % below its trimmed frequency, so below half of 6 GHz | noted above; the case uses the ss bands 20 % slow |
 | The first over-range case on the new bands failed in step 1 with cause 1 | band 8, which step 1 tests, was itself above the divider limit | the case reads over range at band 12 in the coarse search, with q_stop near 31 so that the trim stays below the divider limit |
 | Lock never came in the model with zero phase error | the model dropped an fb_clk edge that fell exactly on the end of a reference cycle | edges on the end of an interval belong to it |
+| The case of ratio 8 at tt kept band 5, 6.0 % above 4.0 GHz, where band 4 ran 1.7 % below | step 4 counted every band at the coarse band's trim, and band 5's q_stop is one code below band 7's, which moves f by about half a band | the comparison runs after the re-trim, with the neighbour at its own trim from two stop tests |
+| With the comparison at own trims, the case of 10 % error by count held lock | the case set its error from the fine range alone, and the band now chosen (4.6 % below, from a tie at 3 counts) brought the loop back inside its range | the error is set from the chosen band's centre, as in the 1 % case, so the frequency stays 10 % off with the control at its end |
+| Icarus refused the band search after the change (assignment requires an explicit cast) | a conditional expression of two enum values assigned to the state | an if and else |
 | Icarus left band[0] unknown after reset | Icarus 13 read a package constant inside a port expression (`.initial_band(sel ? a : K)`) as z; a four-line scratch case shows it | the expression moved to a wire in rungyro_logic |
