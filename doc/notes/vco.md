@@ -1,128 +1,260 @@
 # VCO design notes
 
-## Working point for the loop
+The oscillator is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3, 2.3.1 and 2.4), closed on its own tank capacitors. This note is the plan for its second cut. The first cut failed its review (see "First cut" at the end), and every number below comes from the prototype runs listed in "Prototype runs" or is marked as an estimate. Nothing here has been run through the vco bench yet.
 
-The loop bench calls `loop_preset(folder, header, netlist, 5e9)` from benches/vco_bench.py at each corner. With the bench's bias stand-in it returns the codes below, with the control at the centre (vcp = vcn = 0.45 V). Each row comes from one loop_preset run at that corner, with the header of rungyro.corners.header_text and every leaf cell.
+## Core
 
-| Corner | Band | Trim q | q_stop | Centre frequency | Run time |
-|---|---|---|---|---|---|
-| tt | 8 | 5 | 2 | 4.996 GHz | 211 s |
-| ss | 15 | 21 | 18 | 4.885 GHz | 294 s |
-| ff | 1 | 31 | 30 | 4.899 GHz | 261 s |
+The core has three pairs of nodes, each loaded by off-state NMOS capacitors: the tank (outp, outn), the inner nodes and the comp nodes.
 
-At tt the vco bench gives band 8 at q = 5 a range of 4.64 to 5.31 GHz over vcp - vcn = -0.12 to +0.12 V, Kvco of 2.80 GHz/V (0.56 per volt of f) and 140 to 170 mVpp. At ss 5 GHz sits near the top of the highest band, so the loop has little room above it there. Note that the stand-in feeds 20 uA / res_scale into the bias diode, which is 17.4 uA at ss and 23.5 uA at ff, while the real bias block gives about 21.4 uA and 19.7 uA, so in the loop the ss and ff bands will run higher and lower than these, by about two bands each (f goes as I^0.56 and adjacent bands are 6.4 % apart).
+- NMOS path. The NMOS pair has its gates on the tank and drives the inner nodes, which carry a PMOS diode load and a DC cross-coupled PMOS load. A PMOS merge device with its gate on each inner node drives the opposite tank node.
+- PMOS path. The PMOS pair is DC-coupled from the tank through two NMOS source followers. It drives the comp nodes, which carry an NMOS diode load and a smaller DC cross-coupled NMOS load, so the comp nodes are damped at every frequency. An NMOS merge device with its gate on each comp node drives the opposite tank node.
 
-## Topology
+Both paths invert twice and cross over, so each is an inductor at the tank (L = C_node / (gm_pair gm_merge)). The negative conductance sits on the inner nodes only, and the loss trim sits across them.
 
-The core is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3 and 2.4), used as a two-integrator loop. Each integrator is a transconductor into a capacitive node. The loop has two parallel paths from the tank (outp, outn) back to the tank.
+Two things change against the first cut and against the block table of the rungyro architecture. The PMOS pair is no longer AC-coupled, because the coupling's high-pass is what lets a slow mode grow (next two sections). And every core device runs at low current density, 0.2 to 1.6 uA a fin over bands and corners, where gm/I stays within about 0.78 of its weak-inversion value over a 4 : 1 current span (device sweep S0: NMOS gm/I falls from 33.7 to 26.3 per volt between 0.25 and 1 uA a fin at tt, and from 25.6 to 20.3 at ss). Frequency then follows the band current as about I^0.75 instead of I^0.53, so a band current span of about 3.5 : 1 gives the 2.5 : 1 frequency span the corners need.
 
-- NMOS path: the NMOS pair (gates on the tank) drives the inner nodes, loaded by PMOS diodes and cross-coupled PMOS devices. A PMOS merging device with its gate on each inner node drives the opposite tank node.
-- PMOS path: the PMOS pair, AC-coupled from the tank with its own gate bias (pbias, about 0.2 V from a divider), drives the comp nodes, loaded by NMOS diodes and cross-coupled NMOS devices. An NMOS merging device drives the opposite tank node.
+## Start-up conditions
 
-Both paths invert twice and cross over to the other side, so the tank sees an inductive branch with L of about C_inner/(gm_pair gm_merge). The cross-coupled PMOS loads are 96 fins against 44 in the diodes (108 in bands 8 to 15), so the inner nodes carry a negative conductance. The trim adds positive conductance across them, and oscillation starts where the Routh-Hurwitz limit ad = bc is crossed.
+With both paths DC-coupled the differential half-circuit is third order, as in section 2.3.1 of the reference. With G_t, G_i and G_c the net conductances of a tank, inner and comp node, C_t, C_i and C_c their capacitances, P_n = gm_pair gm_mp and P_p = k_f gm_pp gm_mn (k_f about 0.85 is the follower gain), its characteristic polynomial is a s^3 + b s^2 + c s + d with
 
-The tank common mode is set by a sense device (1 fin) on the resistive midpoint of the tank, which sets the PMOS tail current through a mirror from a 2-fin diode. More PMOS tail current raises the comp nodes and the NMOS merging current, which pulls the tank down. The PMOS tail needs to grow with the band current for the same sense current, so the mirror output is 40 fins in bands 0 to 3, 64 in bands 4 to 7, 84 in bands 8 to 11 and 168 in bands 12 to 15, switched by band2 and band3.
+- a = C_t C_i C_c
+- b = G_t C_i C_c + G_i C_t C_c + G_c C_t C_i
+- c = P_n C_c + P_p C_i + G_t G_i C_c + G_t G_c C_i + G_i G_c C_t
+- d = P_n G_c + P_p G_i + G_t G_i G_c
 
-The capacitors are NMOS devices held off with source and drain at vdd. Their capacitance (about 0.023 fF a fin) is flat over the node swing and does not move with cap_scale. Ideal capacitors scaled by cap_scale would make f go as 1/(res_scale cap_scale), which at ss and ff moves f by -24 % and +38 %, and no 2.55 : 1 band plan can cover that.
+Here G_i = g_d + g_ds + (31 - q) g_u - g_x, which is negative at q = 31, G_c = g_cd - g_cx + g_ds is positive, and G_t is the output conductance of the merges and the loads.
 
-## Bias, V-to-I and bands
+The two Routh-Hurwitz conditions then read as follows.
 
-| Branch | Devices | Current at tt |
+1. d > 0, that is G_c (P_n - G_t |G_i|) > P_p |G_i|. When it fails a real pole crosses into the right half-plane and the tank latches, which is the sign change of d that section 2.4 of the reference shows above its 100 kOhm adjust resistor. The trim only makes G_i less negative, so the condition must hold at q = 31, with margin, in every band and corner. The design rule is G_c at least 1.5 |G_i(31)| P_p / P_n.
+2. bc > ad for a stable tank. Lowering q raises G_i by g_u a code, and q_stop is the highest code at which bc >= ad. Above it the complex pair is in the right half-plane and the tank starts. When the real pole lies well below the resonance, the pair's real part is about -(G_t/C_t + w_n G_i/C_i + w_p G_c/C_c)/2, with w_n = (P_n/C_i)/(P_n/C_i + P_p/C_c) and w_p = 1 - w_n.
+
+So the start-up needs |G_i| above (C_i/w_n)(G_t/C_t + w_p G_c/C_c), and the latch sets in only above about G_c P_n/(P_p + G_c G_t). We set the PMOS path to about half the NMOS path's transconductance product (P_p near P_n/2: half the PMOS pair fins and current, merges mirrored up to balance the common mode), which keeps that window wide. In the linear model S6 with C = 370 fF on each node, P_n = 22.5e-6 S^2, P_p = 11e-6 S^2, G_t = 0.4 mS and G_c = 2 mS, the main pair grows at +204 MHz at G_i = -3 mS with the real pole at -151 MHz, the tank stops near G_i = -1.5 mS, and the latch lies beyond -3 mS.
+
+## Slow modes
+
+The first cut's slow mode comes from the AC coupling, not from a particular size. Below the coupling corner the PMOS path vanishes, so d loses its P_p G_i term, and the NMOS path's inductor, whose series resistance G_i/P_n is negative, looks like a large negative conductance at low frequency. In the linear model S6 (AC-coupled PMOS path, DC cross-coupled inner loads) a slow mode grows faster than the main pair in every case in which the main pair grows at all, for coupling corners of 30, 133 and 530 MHz and G_c from -1 to +2 mS. For example, with a 133 MHz corner, G_i = -2 mS and G_c = +0.5 mS the main pair grows at +35 MHz and a real mode at +197 MHz.
+
+Band-limiting the inner cross-coupled loads (gates coupled through a high-pass) opens a window in the model, but in the prototype it makes a new mode. The cross pair and its coupling form a relaxation oscillator once the high-frequency negative conductance times the coupling time constant exceeds the node capacitance. In S2 (prototype I, inner and comp cross loads coupled at 500 MHz) a 0.41 GHz mode grew at +167 MHz at q = 31 in band 0 at tt, and it was gone at q = 0, so it belongs to the core. We therefore drop band-limiting and DC-couple the PMOS path instead.
+
+With the DC-coupled path (prototype L, S3 with the vector fit S4 of the tank impedance at q = 31) no mode below 1 GHz grows at tt bands 0 and 15, ss bands 0 and 15, ff band 15, or ffhot (ff at 125 C and 0.665 V) bands 0 and 15. Two results show that condition 1 still needs its margin, though:
+
+- At ff band 0 the fit shows a real pole at +48 MHz, so d < 0 at q = 31.
+- At tt band 7 a transient at q = 31 (S5) grew to 243 mVpp in 5 ns and then fell into an offset state with 63 mVpp and no zero crossing of vd.
+
+Prototype L has G_c too small for its inner cross loads. The second cut sizes the comp loads by the rule under condition 1 and shows d > 0 at q = 31 in every band and corner.
+
+The loads on the tank have their own modes at their static point. With the VCO at rest, the output buffer shows a differential mode at 1.73 GHz that grows at +131 MHz (tt band 15, S4), and the mode is gone when the buffer is taken off the tank. The bench separates such modes by fitting the tank impedance once more with en low (core off, loads on) and discarding the poles found there.
+
+## Band code
+
+The band code is a cascade of four current mirrors between the reference and the tails. Bit k switches one extra leg of mirror k, and the leg multiplies the current by rho^(2^k). The code needs no decoder, and every band step is a product of ratios above one, so the bands are monotonic by construction. The V-to-I adds its current ahead of the cascade, so it is the same share of the current in every band.
+
+| Stage | Main leg (fins) | Switched leg (fins) | Ratio | Switch |
+|---|---|---|---|---|
+| band0, NMOS | 30 | 3 | 1.10 | NMOS in the drain, 2 fins |
+| band1, PMOS | 33 | 7 | 1.21 | NMOS in the drain, 2 fins |
+| band2, NMOS | 28 | 13 | 1.46 | NMOS in the drain, 2 fins |
+| band3, PMOS | 28 | 32 | 2.14 | gate pass device and pull-up, 1 fin each |
+
+The band3 leg is switched at its gate because a drain switch would make a stack of four with the replica below it. The last mirror feeds the tail reference, a diode (87 fins) under a replica of one pair device (84 fins) whose gate sits at the common-mode reference, so the reference sees the tail's own Vds. In S1 (prototype E at tt) the tail carried 20.3 times the reference current in both band 0 and band 15, while the tail current span fell short of the design: 3.08 against 3.40 with rho = 1.085, because each mirror's output Vds moves with the band current. The second cut designs rho = 1.105 for about 1.095 in effect.
+
+Small-signal resonance at q = 31 (S1, prototype G, same band scheme and densities):
+
+| Corner | Band 0 (GHz) | Band 7 (GHz) | Band 15 (GHz) | Band 15 / band 0 |
+|---|---|---|---|---|
+| tt | 2.80 | 4.33 | 7.13 | 2.54 |
+| ss | 2.38 | 3.61 | 5.83 | 2.45 |
+| ff | 3.71 | 5.66 | 9.27 | 2.50 |
+| ss, -40 C | 2.04 | 3.26 | 5.50 | 2.70 |
+| ff, 125 C, 0.665 V | 3.44 | 5.10 | 8.14 | 2.37 |
+
+The ss, -40 C row is from the same prototype with an NMOS-only trim, because the operating point of prototype G did not converge there. Prototype L gives 2.47 at ss, 2.53 at ff and 2.40 at ff, 125 C, 0.665 V.
+
+Coverage needs the slowest top and the fastest bottom. The top of band 15 at ss must reach 6.39 GHz, so its centre must be at least 5.97 GHz with a +-7 % fine range. The bottom of band 0 at ff must stay at or below 3.78 GHz, so its centre must be at most 4.06 GHz. The ratio needed is therefore 1.47. The prototypes give 5.83/3.71 = 1.57 (G) and 4.77/3.05 = 1.56 (L), so about 6 % is left once the tank capacitors centre the span. The capacitors move f, but not this ratio. The absolute level must be set at the calibrated trim, not in small signal, because f falls as the amplitude grows: in S5 at tt band 7, f was 3.72 GHz at a few millivolts, 3.53 GHz at 107 mVpp and 2.91 GHz at 235 mVpp. As an estimate, the tank, inner and comp capacitors go from 15000 to about 7500 fins each, to be set by the calibrated-trim transients.
+
+In prototype G the mean step from band 0 to 7 and from band 7 to 15 was 5.8 to 6.9 % at the five corner points of the table, and rho = 1.105 raises that by about 0.3 %. Single steps vary around the mean. The step from band 7 to band 8 switches all four legs at once, so it carries the sum of the four stages' ratio errors (about 2 % each from the Vds change, estimate) and is the one most likely to leave 3 to 10 %. Only the means come from runs so far, and the bench prints every adjacent step at every corner.
+
+## Loss trim
+
+Each of the five bits switches two triode devices in parallel across the inner nodes, both on while the bit is low, so q = 31 has the most negative conductance.
+
+- A PMOS device (6 fins a unit) whose gate sits at von when on. von comes from a replica, two 24-fin PMOS diodes in series from vdd with a 25-fin sink mirrored from the tail reference, at the inner loads' current density. The device's Vsg therefore equals the load's Vsg, and its conductance follows the load's gm over band and process.
+- An NMOS device (4 fins a unit) whose gate is at vdd when on. Its Vgs is vdd minus the inner common mode, which is again the load's Vsg, and its conductance falls with temperature.
+
+Neither kind alone holds q_stop. With the PMOS kind alone (S1, prototype G) q_stop moved by 9 to 16 codes from -40 to 125 C at tt, because the unit rose by 19 to 32 % while the core's excess fell by up to 38 %. With the NMOS kind alone (S1, prototype G with an NMOS trim) the unit was 6.9 uS at ss, 15.2 uS at tt and 35.8 uS at ff in band 0 (tank-referred), and q_stop spread from 2 to 26 over the corners. The mix, 57 % PMOS and 43 % NMOS in conductance at tt, cancels most of the temperature term.
+
+q_stop estimated from the tank conductance at resonance at q = 31 and q = 0 (S1, linear in the code; the trim draws no DC current, so it does not move the operating point):
+
+| Corner | Prototype I, band 0 / 7 / 15 | Prototype L, band 0 / 7 / 15 |
 |---|---|---|
-| ib_vco mirror into ref_p | Nref_ib, 5 fins | 25 uA |
-| V-to-I | Nvtoi_p, Nvtoi_n, 2 fins each, 20k x res_scale in the source | equal at the centre, so they cancel in ref |
-| reference diode | Nref_d, 16 fins | 25 uA plus vcp current less vcn current |
-| band legs | base 44 fins, 15 thermometer legs of 5 to 24 fins, 1.56 uA a fin | 69 to 360 uA |
-| band to tail | PMOS 64 : 32, NMOS 32 : 224 | tail = 3.5 x band current |
+| tt | 14.3 / 12.5 / 13.1 | (24) / (23) / 22.7 |
+| ss | 12.5 / 11.0 / 12.9 | 24.0 / 23.9 / 24.3 |
+| ff | 17.4 / 15.8 / 15.8 | 23.8 / not found / 23.6 |
+| ss, -40 C | 12.6 / no operating point / no operating point | not run |
+| tt, -40 C | no operating point / 12.9 / 12.9 | not run |
+| tt, 125 C | 15.0 / 13.9 / 15.5 | not run |
+| ff, 125 C, 0.735 V (temperature alone) | 18.0 / 17.2 / 18.6 | not run |
+| ff, 125 C, 0.665 V | 18.9 / 17.6 / 18.7 | 24.8 / 24.6 / 24.6 |
 
-The V-to-I moves the reference current that every leg mirrors, so its range scales with the band current and Kvco/f stays the same in every band. Its resistors follow res_scale like the constant-gm bias current does.
+Values in brackets are from the vector fit or the transient (S4, S5), where the conductance estimate picked a wrong crossing. In prototype I (AC-coupled) the spread over every corner and temperature is 11 to 19 codes, and at a fixed band and process q_stop moved by 0.1 to 2.8 codes from -40 to 125 C, against the 2 allowed. In prototype L (DC-coupled, more cross load) q_stop stays within 22.7 to 24.8 over bands and corners, and moves by 1.0 code between ff at -40 C and ff at 125 C and 0.665 V. The spread over bands is at most about 1.3 codes, so adjacent bands lie well within 1 code of each other. These are estimates for bands 0, 7 and 15 only. The bench gives every band.
 
-The band code is decoded by transistors. Legs 0 to 7 are switched in their drains by parallel NMOS switches (an OR of band bits and product terms). Legs 8 to 14 take their gate from a rail that follows the reference only while band3 is high, and their drain switches give the rest of the product. The product terms (band1 band0, band2 band1, band2 band1 band0, band2 (band1 + band0)) are four static gates with inverters.
+The level of q_stop is chosen for the amplitude, as the next section shows. About 3 codes must be 35 to 40 % of the excess at q = 31, so the excess is sized to about 8 units and q_stop lands near 23. That leaves 4 codes below the limit of 27, and the 2-code spread of prototype L over corners fits inside it.
 
-The legs follow I0 rho^b with rho = 1.117, from a small-signal AC sweep in which f went as I^0.56. The large-signal steps differ from that (see the figures below).
+## Amplitude and power
 
-## Trim and enable
+In S5 (prototype L, tt, band 7) the tank at q = 24 grew from en with a time constant of about 3.3 ns, reached 50 mV at 19 ns after en and settled at 107 mVpp. At q = 28 it reached 50 mV about 5 ns after en and settled at 235 mVpp. The fit (growing at +161 MHz at q = 27, not at 23) and the transient place q_stop at about 23 for this band. Both amplitudes follow 107 mVpp times the square root of (q - q_stop), which gives about 185 mVpp at q_stop + 3. This is an estimate from one band at one corner. At q_stop + 3 the tank should reach 50 mV about 8 ns after en (estimate).
 
-The trim is a binary PMOS triode array across the inner nodes. A device conducts while its bit is low, so the loss is (31 - q) gu and q = 31 has the most negative conductance. The unit is a stack of eight 1-fin devices in series, bit 1 a stack of four, bit 2 a stack of two, bit 3 one fin and bit 4 two fins. With single fins as the unit, one code was worth about half of the core's excess and q_stop came out at 29 or 30.
+The supply current at tt band 7 was 2.45 mA with the bias block, divide-by-2 and buffer (S5), 1.7 mW in all. Of that the core takes about 1.4 mA (estimate), against the 5 mW allowed.
 
-The reference mirror takes 25 uA (5 fins on the 4-fin bias diode). With 20 uA the ss bands topped out near 4.4 GHz in scratch runs, and the larger reference also brings Kvco/f from 0.70 to about 0.56 per volt, because the V-to-I current stays the same.
+## Common mode, enable and start-up
 
-When en is low the reference switch opens, the reference and tail gates are pulled to vss, the PMOS mirrors (including the PMOS tail gate) are pulled to vdd, the sense device is switched off and the gate divider loses its supply. NMOS pair device Npair_p is 2 fins wider than Npair_n, and that imbalance starts the tank when en rises.
+The tank common mode is sensed by two 100 kOhm resistors and compared with 0.6 vdd (an 80k and 120k divider) by an NMOS pair (60 fins a side) whose tail (67 fins) is mirrored from the tail reference. The sense side's current feeds a 40-fin PMOS diode, and that diode sets the whole PMOS tail (500 fins). So the PMOS tail follows the same band cascade as the NMOS tail, and the loop's authority scales with the band. More tank common mode gives more PMOS tail current, more comp current and more NMOS merge current, which pulls the tank down.
 
-q_stop is the highest trim code at which the tank does not sustain oscillation with the control at the centre, found the way the loop calibrates: the code is lowered from an oscillating start at q = 31 until the tank stops. The bench does it in two descending staircases, steps of 4 from 31 (27, 23, ... 3) and then steps of 1 from the last code that sustained. Each code is held for 2 ns, and it sustains when the peak-to-peak of vd in the last third of the hold, after 0.5 ns of settling, is larger than in the first third, or is at least 20 mVpp and not below 0.95 of it. The calibrated code is q = min(31, q_stop + 3).
+Two PMOS pull-ups (24 fins each, mirrored from the third cascade node) source a few percent of the merge current into the tank. Without them the operating point of prototype B had a second solution with the tank at 0.09 V and the NMOS pair off, as in the first cut's bands 12 and 13. With 8-fin pull-ups (prototype F) an operating point found by a transient from zero at ss, -40 C still landed there (tank at 0.10 V), because the off PMOS tail's leakage matched them. With 24-fin pull-ups (prototypes G to L) every operating point that converged landed at a tank common mode of 0.40 to 0.46 V, but that transient check was not repeated. Below the NMOS pair's threshold the pull-ups are the only current into the tank, because the common-mode pair has then steered its whole tail away from the PMOS tail, so no second solution is left. In S5 the common mode reached 0.434 V 2 ns after en. With a small tank it rang by +-6 mV at about 170 MHz for the whole 30 ns. The second cut damps this loop and shows its phase margin from an .ac of the common-mode loop.
 
-Device count: 149 transistors (limit 160).
+While en is low, the reference switch opens, the PMOS mirrors are pulled up, and the tail reference is pulled down. The tank is released with the NMOS pair 4 fins wider on one side. With no latched state left, the tank either oscillates or sits at its one operating point, so a restart by an en pulse works from any state. The bench shows this for a 0.3 ns en pulse from an oscillating state and from a decayed one.
+
+## Headroom
+
+Vds - Vdsat at q = 31 (S7, prototype L, with Vdsat from the model's vdseff as in the bias bench):
+
+| Device | tt, band 15 | ss, band 15 | ff, band 0 | ss, -40 C, band 15 | ff, 125 C, 0.665 V, band 15 |
+|---|---|---|---|---|---|
+| NMOS tail | 77 | 48 | 154 | 58 | 58 |
+| PMOS tail | 186 | 151 | 217 | 187 | 154 |
+| common-mode pair tail | 99 | 77 | 162 | 74 | 88 |
+| follower sink | 54 | 19 | 125 | 39 | 28 |
+| trim replica sink | 70 | 77 | 157 | 22 | 77 |
+| PMOS pair (its gm needs saturation) | 38 | -38 | 126 | 34 | -7 |
+
+Three rows miss 30 mV in band 15 at the hot or slow corners. The follower sink and the PMOS pair share one cause: the followers shift the PMOS pair's gates too far down. The second cut doubles the followers to 200 fins (about 30 mV less shift, estimate) and widens the comp diodes so the comp nodes sit about 20 mV lower. The replica sink at ss, -40 C gets twice the fins at the same current. Every current source then keeps Vds - Vdsat >= 30 mV at ss, ff and both crossings, and the bench prints the least margin of each row. No stack has more than three devices: tail, pair and load; PMOS tail, PMOS pair and comp load; PMOS merge and NMOS merge; follower and sink; the two replica diodes and their sink; band3 leg, replica pair device and reference diode.
+
+## V-to-I and Kvco
+
+The V-to-I is the first cut's: an NMOS device (2 fins) with 40 kOhm x res_scale in its source on each control input, vcp adding to the reference and vcn subtracting from it. Relative change of the tail current per volt of vcp - vcn, from an .ac of the control to the tail reference (S8, prototype L):
+
+| Corner and band | dI/I per V | -3 dB | Phase at 150 MHz |
+|---|---|---|---|
+| tt, band 7 | 0.825 | 794 MHz | -3.8 deg |
+| ss, band 15 | 0.574 | 1259 MHz | -5.3 deg |
+| ff, band 0 | 0.977 | 912 MHz | -3.9 deg |
+
+The pole is well above 150 MHz. With f going as I^0.75, Kvco/f is about 0.62 per volt at tt (estimate, against 0.58). Over the corners it spreads as 1/T, because the degenerated V-to-I's share of the reference goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. The second cut sets the resistor for 0.58 at tt. The spread of about +-30 % is a loop-gain item for the model and the pump's table.
+
+## Frequency over temperature and the bias
+
+At a fixed band, trim and control, f rises with temperature (S1, prototype G):
+
+| Corner | Band 0, -40 / 25 / 125 C (GHz) | Band 15, -40 / 25 / 125 C (GHz) |
+|---|---|---|
+| tt | 2.715 / 2.803 / 3.143 (+15.8 %) | 7.076 / 7.129 / 7.441 (+5.2 %) |
+| ff, 0.735 V | 3.710 / - / 4.133 (+11.4 %) | 9.272 / - / 9.446 (+1.9 %) |
+
+The cause is the bias current. It doubles from -40 to 125 C at tt (the band 0 tail went from 225 to 454 uA in S1), while a weak-inversion gm stays flat only if the current rises as the absolute temperature, which is 1.71 times over that range. The tank capacitors do not move with temperature: 22.6 aF a fin at tt, 21.1 at ss and 24.0 at ff, the same at -40 and 125 C (S9). This drift is far beyond the +-2 % of f that the frequency plan leaves for drift at a fixed calibration. It is not solved in this plan (see "Open points").
+
+Between corners the real bias moves f by -15 % at ss and +32 % at ff in band 0 against tt (S1, prototype G), and that spread is what the band span above covers. q_stop follows the same bias through the trim replica, and the table under "Loss trim" is taken with the real bias block.
+
+## Sizes
+
+The sizes of prototype L, with the changes planned for the second cut in the last column.
+
+| Devices (each side) | Fins | Reason | Second cut |
+|---|---|---|---|
+| reference mirror from ib_vco | 4 | 20 uA at tt from the bias's 4-fin diode | |
+| reference diodes p0, n0 | 8, 30 | unity mirrors ahead of the cascade | |
+| V-to-I | 2, 40 kOhm x res_scale | dI/I about 0.8 per volt at tt | resistor for Kvco/f = 0.58 |
+| band cascade | see "Band code" | rho = 1.10 a band | rho = 1.105 |
+| tail reference and replica pair device | 87, 84 | tail 11.5 times the reference, replica at pair density | |
+| NMOS tail | 1000 | 0.3 to 1.0 uA a fin at tt | |
+| NMOS pair | 480 (484 on outp) | low density for gm/I; 4 fins of start imbalance | |
+| inner diode, inner cross | 100, 380 | -G_i sets the start-up and the trim range | as the d > 0 rule allows |
+| PMOS merge | 480 | 1:1 mirror of the inner load | |
+| source follower, sink | 100, 200 | about 0.85 gain, pole above 15 GHz | 200, 200 |
+| PMOS pair | 240 | half the NMOS path, P_p near P_n/2 | |
+| comp diode, comp cross | 150, 60 | G_c positive at every frequency | wider diode for d > 0 and headroom |
+| NMOS merge | 480 | carries the PMOS merge current | |
+| PMOS tail | 500 | set by the common-mode loop | |
+| common-mode pair, tail, diode | 60, 67, 40 | authority follows the band | damping added |
+| tank pull-ups | 24 | no all-off operating point | |
+| trim units, PMOS and NMOS | 6 and 4 per code | see "Loss trim" | excess about 8 units |
+| trim replica diodes, sink | 24, 24, 25 | inner load density | sink 50 |
+| capacitors, tank, inner and comp | 15000 each | f level | about 7500 each (estimate) |
+
+## Device count
+
+| Group | Transistors |
+|---|---|
+| enable inverter and pull-downs | 4 |
+| reference and V-to-I | 8 |
+| band cascade and tail reference | 18 |
+| NMOS path (tail, pair, loads, merges) | 9 |
+| PMOS path (followers, sinks, pair, loads, merges) | 12 |
+| common-mode loop and pull-ups | 8 |
+| trim (10 devices, 20 driver devices, 3 replica) | 33 |
+| capacitors | 6 |
+| total | 98 |
+
+The first cut had 149, so the loop deck drops from about 360 to about 310 devices. The budget for the second cut is 120 transistors.
 
 ## The vco bench
 
-benches/vco_bench.py runs each band in one ngspice session (`ngspice -p`, two bands at a time). The supply ramps up in 1 ns and the run starts with uic, because the operating point with the tank's latch does not converge at ff. The codes and the control are DC sources, which the bench alters while the run is stopped. en rises at 1.5 ns, and the bench runs in 1 ns chunks until the swing is at least 50 mVpp and no longer growing by 10 % a ns, which gives f and amplitude at q = 31. It then runs the two staircases, grows the tank again at q = 31, sets the calibrated code and holds the control at 0, +0.12 and -0.12 V for 2.2 ns each, reading f and amplitude over the last 1.5 ns of each hold. A band that fails is printed as a comment with its reason, and the run exits non-zero only when fmin_ghz, fmax_ghz or overlap_pct can't be measured. The real divide-by-2 and output buffer load the tank, with their own bias diodes. The tail margin figure is a proxy: the smaller of the NMOS tail Vds and the PMOS tail Vds at the centre of the control.
+Every run uses the real bias block with pd low and fast high, and the real divide-by-2 and buffer with their own bias on the tank. The bench runs in three parts at each corner.
 
-`loop_preset(folder, header, netlist, target_hz)` starts band 8 at q = 31, guesses the band from the planned 6.4 % step, and walks from there to the band whose calibrated centre frequency is nearest the target.
+1. Small signal, every band. An .op with en high (initial guesses on the core nodes, with source stepping when gmin stepping fails) and an .ac of the differential tank impedance from 10 MHz to 20 GHz at q = 31 and q = 0. A vector fit of the impedance gives every natural frequency seen at the tank and its growth rate. Poles also found with en low belong to the loads and are dropped. The bench prints the fastest growth below 1 GHz at q = 31 (must be negative), and the static coefficient d through the real poles (none in the right half-plane). q_stop is the code at which the main pair's growth changes sign, from the two end points (the trim is linear in small signal) and checked by fits at q_stop and q_stop + 1. That makes 4 .ac runs a band, 64 a corner, at about 2.5 s each (estimate from the S1 runs), or 2.7 minutes.
+2. One transient session a band at the calibrated q = q_stop + 3. en rises at q_stop + 6, and after 6 ns the code drops to q_stop + 3. After 8 ns of settling, the control is held at 0, +0.12 and -0.12 V for 2.5 ns each, reading f and amplitude over the last 1.5 ns of each hold. That is 21.5 ns a band at 2 ps steps, about 27 s at the cost measured in S5 (31 ns of the prototype with its loads in 39 s), so 7.2 core-minutes for 16 bands.
+3. Checks. The worst band starts from en at q_stop + 3 over 30 ns and must keep its envelope within 10 % over its last 10 ns. The same band one code below q_stop must decay within 30 ns. Bands 0, 8 and 15 confirm the small-signal q_stop within one code by the envelope slope over 10 ns at q_stop and q_stop + 1, and a 0.3 ns en pulse restarts the tank. That is about 2.3 core-minutes.
 
-## Failures met
+That comes to about 12 core-minutes a corner, or 6 minutes on two cores. The bench prints fmin_ghz, fmax_ghz and overlap_pct with every adjacent step, Kvco at the ends and the centre, q_stop by band, the least amplitude, the least Vds - Vdsat and the slow-mode growth, and it exits non-zero when any run fails. The loop's own band search uses the same deck with the real bias.
 
-| What failed | Cause | Fix |
-|---|---|---|
-| Core with device capacitance only rang at 36 to 63 GHz and did not oscillate | gm/C of bare ASAP7 devices is far above 5 GHz | flat off-state NMOS capacitors, 4000 fins on tank and inner nodes, 2000 on comp nodes |
-| Tank latched with 80 mV of offset | the comp nodes had negative conductance, but the PMOS path is AC-coupled, so nothing holds them at DC | comp loads equal diode and cross-coupled sizes |
-| Tank CM at 0.52 to 0.65 V | the PMOS tail ran out of headroom | sense device density set for 0.42 V, PMOS tail 60 fins |
-| Slow mode at a few hundred MHz, tank stuck off-centre | the PMOS-path coupling corner (20 fF, 20k) was near the loop's own slow pole | 6 fF and 500k, later 60k (next row) |
-| Inner nodes latched with cross-coupled loads at 3x the diode | the pair's whole tail current can't flip a latch whose cross devices carry more than the tail | cross-coupled at about 2x |
-| .ic kick on the tank or inner nodes gave a latched start | the operating point solved with the forced node leaves the inner latch set and the coupling caps charged | start from en and the built-in imbalance |
-| Inner nodes near 0.24 V at high current, NMOS pair in triode | PMOS loads too dense | 44 + 88 fins of load per side |
-| Amplitude grew and collapsed every 4 to 7 ns, and some bands never built up (16 ns runs) | squegging: the PMOS-pair gate bias (500k with about 10 fF) followed the swing too slowly, so the bias point swung at 140 to 250 MHz | gate resistors 60k (corner near 400 MHz); the tank then settles in 2 to 3 ns |
-| With the real divider and buffer on the tank, band 8 fell from 180 to 97 mVpp | the output buffer's self-biased input loads the tank far more than the 1 fF assumed | cross-coupled loads 92 fins, with 60k gate resistors (80 fins and 500k before) |
-| Bands 12 to 15 did not oscillate, tank CM at 0.46 to 0.52 V | the sense device needs more current to run a larger PMOS tail, so CM climbed with the band current | a second PMOS tail device switched in by band3 |
-| Tank stuck at 0.1 V after en with a wider PMOS tail | the PMOS tail gate floated while en was low, the comp nodes held the NMOS merge on, and the NMOS pair never turned on | PMOS pull-up on the tail gate while en is low |
-| Bands 0 to 3 held at about 20 mVpp | the fixed load of the divider and buffer weighs more against the smaller gm | 12 extra cross-coupled fins a side in bands 0 to 7 |
-| Operating-point run for the tail margins aborted at band 8 (timestep too small) | the op with en high has more than one solution near the latch | margins read from the transient instead |
-| vco_tb aborted at ff with the operating point failing at node ib_vco | the operating point with the tank's latch and the 4000-fin capacitor devices does not converge | supply ramp and uic in every VCO deck, like the loop bench |
-| No oscillation at ss in band 8 at q = 31 | too little excess negative conductance at 125 C, and band 15 at ss reached only 4.4 GHz | cross-coupled loads 108 fins (bands 8 to 15), reference 25 uA |
-| Bands 0 to 7 latched at tt with 108 cross-coupled fins (vd held at -20 to -50 mV) | a latch whose cross devices are 2.5x the diode holds against the pair in the low bands | 96 fins in bands 0 to 7 and 12 more switched in by band3 |
-| Band 8 ran lower than band 7 at tt, and band 12 lower than band 11 at the bottom of the control | the switched PMOS tail steps (40 to 100 fins at band 8) drop the tank common mode by 80 mV | four tail steps of 40, 64, 84 and 168 fins. Band 8 still runs 1 % below band 7 at the centre, so this is not fixed |
-| All bands failed when the bench restarted a decayed tank with a 0.3 ns en pulse | the pulse leaves the coupling capacitors and inner nodes charged and the core latches | restart at q = 31 with en kept high |
-| The trim bisection took 28 minutes a corner | ten separate 7 ns runs a band, each from power-up | one session a band with two staircases |
+## Open points
 
-## Measured figures
+- Condition 1 at q = 31 is not yet met everywhere (ff band 0 and the tt band 7 transient in prototype L). The comp loads must be resized and d > 0 shown in every band and corner.
+- The amplitude at q_stop + 3 (about 185 mVpp) is inferred from two transients in one band at tt. The hot, slow corner with the largest density is the weak case.
+- f rises by 2 to 16 % from -40 to 125 C at a fixed calibration, with the real bias. Holding lock over temperature needs either a bias current that rises only as the absolute temperature (a change to the bias block) or a recalibration on loss of lock.
+- Kvco/f spreads as 1/T over the corners (0.57 to 0.98 dI/I per volt).
+- The operating point at -40 C often fails with NaN in the first Newton step and needs source stepping, which takes one to several minutes a band. A faster start is still needed.
+- f falls by up to 22 % with amplitude, so the band plan, Kvco and the model's f(band, q, control) must come from calibrated-trim transients.
+- The buffer's own growing mode at 1.73 GHz with the tank at rest is a property of the cml2cmos block.
 
-The vco_tb figures come from `python3 -m rungyro.bench benches/vco_tb.sp --corner <corner>` (band 9, q = 31, vcp = vcn = 0.45 V, supply ramp and en at 1.5 ns, window 12 to 14 ns). Start is the time from en to the first 50 mV of differential swing.
+## Prototype runs
 
-| Figure (vco_tb) | tt | ss | ff |
-|---|---|---|---|
-| start | 1.84 ns | 4.20 ns | no oscillation by 12 ns |
-| f | 4.85 GHz | 3.80 GHz | |
-| differential amplitude | 265 mVpp | 207 mVpp | |
-| supply current | 1.35 mA | 1.13 mA | |
-| tank common mode | 0.394 V | 0.395 V | |
-| tail margin proxy (least tail Vds) | 104 mV | 115 mV | |
+The prototypes are scratch decks, not part of the repository: the core subcircuit at each stage of this plan, with the real bias block (circuits/bias.sp, pd and fast low, so ib_vco comes through its filter), the control at 0.45 V through 15 kOhm x res_scale, the divide-by-2 and buffer on the tank with 2 fF of wire, and the corner lines of the limits (ss, -40 C and ff, 125 C, 0.665 V for the crossings).
 
-The full vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on two cores, 4.06e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero because band 0 failed, so fmin_ghz and overlap_pct were not printed. Band 8 runs below band 7, so the bench could not form ranges over bands 5 to 11 either.
+| Run | What it is |
+|---|---|
+| S0 | one NMOS and one PMOS fin, Id against Vgs at Vds = 0.3 V, five corners |
+| S1 | .op and .ac of the differential tank impedance (0.5 A injected into outp and drawn from outn) in bands 0, 7 and 15 at q = 31 and q = 0; resonance where Im(Y) crosses zero and G = Re(Y) there |
+| S2 | S1 and a vector fit on prototype I (inner and comp cross loads coupled at 500 MHz) |
+| S3 | S1 on prototype L (DC-coupled PMOS path, hybrid trim) |
+| S4 | vector fit of the S3 impedances; the same with the buffer or the divider taken off |
+| S5 | transient of prototype L at tt, band 7, from .op with en low, en rising at 1 ns, 2 ps steps, q = 24, 28 and 31 |
+| S6 | linear model of the differential half-circuit (tank, inner, comp and the coupling node) with the conductances and gm of S1 at tt band 0 |
+| S7 | .op of prototype L with Vds and vdseff of each current source |
+| S8 | .ac from vcp - vcn to the tail reference, scaled by the tail's gm/I |
+| S9 | .ac of a 1000-fin off-state NMOS capacitor at 0.43 V, seven corner and temperature points |
 
-| Band | q_stop | q | f at -0.12 V (GHz) | f at centre (GHz) | f at +0.12 V (GHz) | least mVpp | f at q = 31 (GHz) |
-|---|---|---|---|---|---|---|---|
-| 0 to 2 | | | no steady start at q = 31 in 30 ns | | | | |
-| 3, 4 | | | lost the oscillation in the trim steps | | | | |
-| 5 | 30 | 31 | 3.856 | 4.410 | 4.852 | 81 | 4.374 |
-| 6 | 18 | 21 | 4.385 | 4.711 | 5.002 | 142 | 4.565 |
-| 7 | 14 | 17 | 4.714 | 5.048 | 5.347 | 140 | 4.872 |
-| 8 | 2 | 5 | 4.636 | 4.996 | 5.308 | 140 | 4.622 |
-| 9 | 2 | 5 | 4.900 | 5.262 | 5.579 | 159 | 4.892 |
-| 10 | 2 | 5 | 5.174 | 5.549 | 5.865 | 177 | 5.176 |
-| 11 | below 0 | 2 | 5.507 | 5.893 | 6.206 | 186 | 5.513 |
-| 12, 13 | | | latched at the start | | | | |
-| 14 | below 0 | 2 | 5.653 | 6.297 | 6.792 | 192 | 6.078 |
-| 15 | below 0 | 2 | 6.129 | 6.697 | 7.144 | 214 | 6.453 |
+Prototypes A to L differ as follows. A had the first cut's densities, the cascade band code, an NMOS trim and cross loads coupled at their gates and biased to their own drains. B biased the cross gates from a replica, C from the inner common mode, and C added the pull-ups. D raised the band ratio, and E lowered the density and added the replica tail reference. F grew the capacitors, G had the PMOS trim and larger pull-ups, H more cross load, I the hybrid trim, and J a higher inner coupling corner with damped comp nodes. K and L have the DC-coupled PMOS path, and L more inner cross load.
 
-Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) lie further off. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
+## First cut
 
-The full vco bench at ss (`python3 benches/vco_bench.py --corner ss`, 785 s, 4.16e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero for the same reason (bands 0 to 4, 12 and 13 did not start at q = 31 in 30 ns). Band 15 at q = 21 runs from 4.34 to 5.18 GHz (fmax_ghz = 5.18) with 4.89 GHz and 174 mVpp at the centre and at least 158 mVpp. Band 14 at q = 17 covers 3.95 to 5.00 GHz with at least 140 mVpp. Bands 8 to 11 run from 3.42 to 4.52 GHz with Kvco/f of 0.39 to 0.47 per volt, and bands 5 to 7 stay near 55 mVpp even at q = 31. The ff bench was not run.
+The first cut (circuits/vco.sp as committed, 149 transistors) had the PMOS pair AC-coupled (6 fF, 60 kOhm), DC cross-coupled inner loads at 2.2 times the diode, equal diode and cross loads on the comp nodes, a PMOS triode trim with its gate at 0 V, 15 thermometer legs with a product-term decoder, and PMOS tail steps switched by band2 and band3. Its vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on two cores, bias stand-in of 20 uA / res_scale) measured the following.
 
-## Not done
+| Band | q_stop | f at centre (GHz) | f over the control (GHz) | least mVpp |
+|---|---|---|---|---|
+| 0 to 4 | | no steady start, or lost in the trim steps | | |
+| 5 | 30 | 4.410 | 3.856 to 4.852 | 81 |
+| 7 | 14 | 5.048 | 4.714 to 5.347 | 140 |
+| 8 | 2 | 4.996 | 4.636 to 5.308 | 140 |
+| 11 | below 0 | 5.893 | 5.507 to 6.206 | 186 |
+| 12, 13 | | latched at the start | | |
+| 15 | below 0 | 6.697 | 6.129 to 7.144 | 214 |
 
-- The core has a latched state beside the oscillation, and which one a start ends in depends on the band and corner. At tt, bands 0 to 4, 12 and 13 end latched or stop in the trim steps. At ff, vco_tb in band 9 at q = 31 does not oscillate, and the ff preset settles on band 1 at q = 31. A tank that decays in the trim staircase usually grows again at q = 31, but a short en pulse does not restart it. The loop's calibration, which steps back by 3 after the divider stops, will meet the same hazard.
-- The trim staircase holds each code for 2 ns, which is short against the slow decay near q_stop, so q_stop comes out low in the upper bands (2 or below 0), and the calibrated amplitude there is set by the core rather than by the trim.
-- Amplitude at the calibrated trim at tt in band 8 is 140 mVpp at the ends of the control, short of 150 mVpp. Band 9 reaches 159 mVpp.
-- Coverage at tt is 3.86 (band 5) to 7.14 GHz, against 3.05 to 7.8 GHz. Bands 7 and 8 overlap almost fully, because band 8 gets the next PMOS tail step.
-- The vco bench takes 13 minutes a corner at tt and ss on two cores, against 10, and was not run at ff.
-- The bench's bias stand-in (20 uA / res_scale) differs from the real bias block at ss and ff, as noted above. The real bias block was tried in the bench, but from a supply ramp it reached only 5.7 uA of its 21.4 uA after 10 ns at ss (scratch run), too slow for these runs. The loop bench raises en at 2 ns, which may be before the bias is up.
-- The supply current with en low has not been measured.
+At ss the same bench reached 5.18 GHz at the top of band 15, and ff was not run. It failed for these reasons.
+
+- A slow differential mode at 0.14 to 0.43 GHz grew at q = 31. Band 0 reached 76 mVpp at 16 ns and died by 30 ns, band 5 sagged from 167 to 133 mVpp, and ff band 9 collapsed after 11 ns. The AC-coupled PMOS path against nearly lossless comp nodes is the cause, as the section on slow modes explains.
+- q_stop ran from 30 in band 5 to below 0 from band 8 up. The trim's gate at 0 V gave a fixed unit while the core's excess grew 3.3 times over the bands.
+- The band current spanned 3.3 : 1 and f only 1.9 : 1, because the first cut ran at higher density (f as I^0.56) and its 224-fin NMOS tail left saturation in the upper bands (59 mV across it in band 15).
+- Band 8 ran 1 % below band 7, because the PMOS tail steps dropped the tank common mode.
+- Bands 12 and 13 settled with the tank at 0.12 to 0.15 V and 1 to 3 uA, because the 168-fin PMOS tail pulled the tank below the pair's threshold and nothing restarted the core.
+- The bench fed ib_vco from an ideal 20 uA / res_scale, which moves against the real bias block: about two bands off at ss and at ff.
