@@ -1,6 +1,5 @@
-* pfd testbench: up and dn widths at three phase offsets, reset pulse, gain and power
-.include header.spice
-.include cells.spice
+* pfd testbench: up and dn widths at three phase offsets, reset pulse, gain, power and the wide flag
+* header and cells come from signoff
 
 .param offset=0
 .param edge=20p
@@ -20,7 +19,7 @@ Rfb fb_source fb 300
 Cw_ref ref 0 {1f*wire_scale}
 Cw_fb fb 0 {1f*wire_scale}
 
-Xpfd vdd_pfd 0 ref fb up upb dn dnb pfd
+Xpfd vdd_pfd 0 ref fb up upb dn dnb wide pfd
 
 * pump switch gates and the wires to them
 Cup up 0 1f
@@ -31,6 +30,8 @@ Cw_up up 0 {1f*wire_scale}
 Cw_upb upb 0 {1f*wire_scale}
 Cw_dn dn 0 {1f*wire_scale}
 Cw_dnb dnb 0 {1f*wire_scale}
+Cw_wide wide 0 {1f*wire_scale}
+Cwide_in wide 0 0.5f
 
 .options acct method=trap
 
@@ -98,6 +99,8 @@ foreach case 1 2 3 4
     meas tran iavg avg i(vpfd) from=5n to=13n > /dev/null
     let power_uw = -iavg*vsup*1e6
     echo reset_ps = $&reset_ps
+    set reset_keep = "$&reset_ps"
+    set vsup_keep = "$&vsup"
     echo ref_to_up_ps = $&delay_ps
     echo up_to_upb_skew_ps = $&up_skew_ps
     echo dn_to_dnb_skew_ps = $&dn_skew_ps
@@ -107,6 +110,65 @@ foreach case 1 2 3 4
     echo {$name}_gain = $&gain
   end
 end
+
+* wide: pulses of 100 and 400 ps on either side, from the reset width above
+* The offset is the pulse width less the reset width; ref leads for up.
+* Each tran starts a new plot and leaves the vectors of
+* the last one out of reach, so values that must last go through variables.
+foreach width 100 400
+  foreach side 1 2
+    let woff = ($width - $reset_keep)*1e-12
+    if $side = 2
+      let woff = -woff
+    end
+    set woff_keep = "$&woff"
+    alterparam offset = $woff_keep
+    reset
+    tran 1p 8n 0 2p uic
+    let vmid = $vsup_keep/2
+    meas tran wide_end find v(wide) at=7.9n > /dev/null
+    let bit = wide_end gt vmid
+    if $side = 1
+      meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
+      meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
+    else
+      meas tran p_rise when v(dn)=$&vmid rise=1 td=4.5n > /dev/null
+      meas tran p_fall when v(dn)=$&vmid fall=1 td=$&p_rise > /dev/null
+    end
+    let pw = (p_fall - p_rise)*1e12
+    echo wide_{$width}ps_side{$side}_pulse_ps = $&pw
+    echo wide_at_{$width}ps = $&bit
+  end
+end
+
+* threshold: the up pulse width where wide turns on, by bisection of the offset
+let lo = (100 - $reset_keep)*1e-12
+let hi = (400 - $reset_keep)*1e-12
+set lo_keep = "$&lo"
+set hi_keep = "$&hi"
+set pwlo_keep = 0
+set pwhi_keep = 0
+foreach step 1 2 3 4 5 6 7 8
+  let woff = ($lo_keep + $hi_keep)/2
+  set woff_keep = "$&woff"
+  alterparam offset = $woff_keep
+  reset
+  tran 1p 8n 0 2p uic
+  let vmid = $vsup_keep/2
+  meas tran wide_end find v(wide) at=7.9n > /dev/null
+  meas tran p_rise when v(up)=$&vmid rise=1 td=4.5n > /dev/null
+  meas tran p_fall when v(up)=$&vmid fall=1 td=$&p_rise > /dev/null
+  let pw = (p_fall - p_rise)*1e12
+  if wide_end gt vmid
+    set hi_keep = $woff_keep
+    set pwhi_keep = "$&pw"
+  else
+    set lo_keep = $woff_keep
+    set pwlo_keep = "$&pw"
+  end
+end
+let wide_threshold_ps = ($pwlo_keep + $pwhi_keep)/2
+echo wide_threshold_ps = $&wide_threshold_ps
 
 rusage tranpoints trantime
 .endc
