@@ -2,18 +2,17 @@
 .include header.spice
 .include cells.spice
 
-.param band=9 trim=31 vdiff=0
+.param band=8 trim=24 vdiff=0
 
 * The supply and every static level ramp up from 0 in 1 ns and the run starts
-* with uic, like the loop bench: the operating point with the tank's latch
-* does not converge at ff.
+* with uic, like the loop bench.
 vsupply vdd 0 pwl(0 0 1n {vdd})
 
-* bias stand-in: the 4-fin diode the bias block presents, fed 20 uA at tt
-* and scaled by 1/res_scale like the constant-gm bias
-vbias_supply vdd_bias 0 pwl(0 0 1n {vdd})
-ibias vdd_bias ib_vco {20u/res_scale}
-Nbias_d ib_vco ib_vco 0 0 nmos_lvt nfin=4
+* the real bias block, filter bypassed as in calibration
+vpd pd 0 0
+vfast fast 0 pwl(0 0 1n {vdd})
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+Cw_ib_vco ib_vco 0 {1f*wire_scale}
 
 * control at 0.45 V common mode behind the filter's R1
 vctl_p vcp_src 0 pwl(0 0 1n {0.45+vdiff/2})
@@ -24,7 +23,7 @@ Cctl_p vcp 0 {1f*wire_scale}
 Cctl_n vcn 0 {1f*wire_scale}
 
 * codes as static CMOS levels
-venable en 0 pwl(0 0 1.5n 0 1.52n {vdd})
+venable en 0 pwl(0 0 12n 0 12.02n {vdd})
 vb0 band0 0 pwl(0 0 1n {vdd*(band-2*floor(band/2))})
 vb1 band1 0 pwl(0 0 1n {vdd*(floor(band/2)-2*floor(band/4))})
 vb2 band2 0 pwl(0 0 1n {vdd*(floor(band/4)-2*floor(band/8))})
@@ -37,38 +36,34 @@ vt4 trim4 0 pwl(0 0 1n {vdd*floor(trim/16)})
 
 xvco vdd 0 en outp outn vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
 
-* port load: wire, the divide-by-2 and the output buffer with their bias diodes
+* port load: wire, the divide-by-2 and the output buffer, biased by the bias block
 Cw_outp outp 0 {2f*wire_scale}
 Cw_outn outn 0 {2f*wire_scale}
-ivb_cml vdd_bias vb_cml {20u/res_scale}
-Nvb_cml vb_cml vb_cml 0 0 nmos_lvt nfin=4
-xdiv vdd_bias 0 outp outn div_p div_n vb_cml div2
+xdiv vdd 0 outp outn div_p div_n vb_cml div2
 Cw_div_p div_p 0 {1f*wire_scale}
 Cw_div_n div_n 0 {1f*wire_scale}
-iib_buf vdd_bias ib_buf {10u/res_scale}
-Nib_buf ib_buf ib_buf 0 0 nmos_lvt nfin=2
-xbuf vdd_bias 0 outp outn clk_out ib_buf cml2cmos
+xbuf vdd 0 outp outn clk_out ib_buf cml2cmos
 Cw_clk_out clk_out 0 {10f*wire_scale}
 
 .options acct method=trap
 .control
-tran 2p 14n 0 2p uic
+tran 2p 34n 0 2p uic
 let vd = v(outp) - v(outn)
 * start: first time the swing passes 50 mV, from en
-meas tran t_swing when vd=0.05 rise=1
-let start_ns = (t_swing - 1.5e-9)*1e9
-meas tran t_first when vd=0 rise=1 td=12n
-meas tran t_last when vd=0 rise=6 td=12n
+meas tran t_swing when vd=0.05 rise=1 td=12n
+let start_ns = (t_swing - 12e-9)*1e9
+meas tran t_first when vd=0 rise=1 td=31n
+meas tran t_last when vd=0 rise=6 td=31n
 let freq_ghz = 5/(t_last - t_first)/1e9
-meas tran vd_max max vd from=12n to=14n
-meas tran vd_min min vd from=12n to=14n
+meas tran vd_max max vd from=32n to=34n
+meas tran vd_min min vd from=32n to=34n
 let amp_mvpp = (vd_max - vd_min)*1e3
-meas tran isupply avg i(vsupply) from=12n to=14n
+meas tran isupply avg i(vsupply) from=32n to=34n
 let supply_ua = -isupply*1e6
-meas tran cm_v avg v(xvco.sense) from=12n to=14n
-meas tran vtail avg v(xvco.tail) from=12n to=14n
-meas tran vptail avg v(xvco.ptail) from=12n to=14n
-meas tran vsup avg v(vdd) from=12n to=14n
+meas tran cm_v avg v(xvco.sense) from=32n to=34n
+meas tran vtail avg v(xvco.tail) from=32n to=34n
+meas tran vptail avg v(xvco.ptail) from=32n to=34n
+meas tran vsup avg v(vdd) from=32n to=34n
 * tail margin proxy: the smaller Vds of the NMOS and PMOS tails
 let ptail_vds = vsup - vptail
 let tail_margin_mv = vtail*1e3

@@ -1,0 +1,263 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import vco_bench as vb  # noqa: E402
+from rungyro.measure import MeasureError  # noqa: E402
+from rungyro.vco_figures import FigureError  # noqa: E402
+
+TWO_PI = 2 * math.pi
+
+
+def impedance(poles, residues, freq, direct=5.0):
+    """Z(j 2 pi f) of conjugate pairs (given by their upper pole) and real poles."""
+    s = 1j * TWO_PI * freq
+    z = np.full(freq.shape, direct, dtype=complex)
+    for p, r in zip(poles, residues):
+        if p.imag > 0:
+            z += r / (s - p) + np.conj(r) / (s - np.conj(p))
+        else:
+            z += r.real / (s - p.real)
+    return z
+
+
+FREQ = np.logspace(3, math.log10(3e10), 450)
+TANK = complex(TWO_PI * 30e6, TWO_PI * 4.2e9)           # main pair, growing at +30 MHz
+SLOW = complex(-TWO_PI * 80e6, TWO_PI * 0.35e9)          # slow pair, decaying
+REAL = complex(-TWO_PI * 2e9, 0)
+
+
+def tank_z(main=TANK, slow=SLOW):
+    return impedance([main, slow, REAL], [complex(2.7e12, 1e10), complex(3e10, 0), complex(4e12, 0)], FREQ)
+
+
+# vector fit
+
+def test_vector_fit_keeps_a_growing_pair_in_the_right_half_plane():
+    poles, residues, error = vb.vector_fit(FREQ, tank_z(), vb.start_poles(2e3, 1.5e10, 10, 4))
+    assert error < 1e-6
+    main = min(poles, key=lambda p: abs(p - TANK))
+    assert main.real / TWO_PI == pytest.approx(30e6, rel=1e-3)
+    assert main.imag / TWO_PI == pytest.approx(4.2e9, rel=1e-5)
+
+
+def test_vector_fit_finds_a_decaying_slow_pair_with_its_sign():
+    poles, _, _ = vb.vector_fit(FREQ, tank_z(), vb.start_poles(2e3, 1.5e10, 10, 4))
+    slow = min(poles, key=lambda p: abs(p - SLOW))
+    assert slow.real / TWO_PI == pytest.approx(-80e6, rel=1e-3)
+    assert slow.imag / TWO_PI == pytest.approx(0.35e9, rel=1e-4)
+
+
+def test_vector_fit_rejects_garbage():
+    z = tank_z()
+    z[10] = np.nan
+    with pytest.raises(FigureError):
+        vb.vector_fit(FREQ, z, vb.start_poles(2e3, 1.5e10, 10, 4))
+    with pytest.raises(FigureError):
+        vb.vector_fit(FREQ[:20], tank_z()[:20], vb.start_poles(2e3, 1.5e10, 10, 4))
+    with pytest.raises(FigureError):
+        vb.vector_fit(FREQ[::-1], tank_z()[::-1], vb.start_poles(2e3, 1.5e10, 10, 4))
+
+
+def test_tank_modes_and_the_main_mode():
+    modes = vb.tank_modes(FREQ, tank_z())
+    main = vb.main_mode(modes)
+    assert main.imag / TWO_PI == pytest.approx(4.2e9, rel=1e-4)
+    assert vb.main_mode(list(reversed(modes))) == main
+
+
+def test_main_mode_takes_the_largest_residue_in_either_order():
+    strong, weak = (complex(1, TWO_PI * 5e9), 3e12), (complex(2, TWO_PI * 1.7e9), 2e8)
+    assert vb.main_mode([strong, weak]) == strong[0]
+    assert vb.main_mode([weak, strong]) == strong[0]
+    with pytest.raises(FigureError):
+        vb.main_mode([(complex(-1, TWO_PI * 0.3e9), 1e9)])
+
+
+def test_other_growth_reads_the_fastest_other_mode_in_either_order():
+    main = complex(TWO_PI * 50e6, TWO_PI * 5e9)
+    fast, slow = complex(TWO_PI * 20e6, TWO_PI * 0.4e9), complex(-TWO_PI * 90e6, TWO_PI * 0.2e9)
+    buffer = complex(TWO_PI * 130e6, TWO_PI * 1.73e9)
+    for order in ([main, fast, slow, buffer], [buffer, slow, fast, main]):
+        modes = [(p, 1.0) for p in order]
+        assert vb.other_growth(modes, main) == pytest.approx(130e6)
+        assert vb.other_growth(modes, main, below=1e9) == pytest.approx(20e6)
+    assert vb.other_growth([(main, 1.0), (fast, 1.0)], main, load_poles=[fast]) is None
+
+
+def test_q_stop_from_a_linear_growth_rate():
+    # rate crosses zero at q = 17.4: codes up to 17 are stable
+    sigma = {q: 40e6 * (q - 17.4) for q in (31, 0, 17, 18)}
+    assert vb.q_stop_estimate(sigma) == 17
+    assert vb.q_stop_estimate({31: 40e6 * 13.6, 0: -40e6 * 17.4}) == 17
+    # a rate of exactly zero is not negative, so that code is not stable
+    assert vb.q_stop_estimate({31: 40e6 * 14, 0: -40e6 * 17}) == 16
+    assert vb.q_stop_estimate({31: 5e6, 0: 1e6}) == -1
+    assert vb.q_stop_estimate({31: -5e6, 0: -300e6}) == 31
+
+
+def test_q_stop_rejects_a_falling_or_broken_rate():
+    with pytest.raises(FigureError):
+        vb.q_stop_estimate({31: -100e6, 0: 100e6})
+    with pytest.raises(FigureError):
+        vb.q_stop_estimate({31: float("nan"), 0: -1e6})
+    with pytest.raises(FigureError):
+        vb.q_stop_estimate({31: 1e6})
+
+
+# waveforms
+
+def tone_wave(f=4e9, amplitude=0.1, rate=0.0, stop=12e-9, points=40):
+    t = np.arange(int(stop * f * points)) / (f * points)
+    return t, amplitude * np.exp(rate * t) * np.sin(TWO_PI * f * t)
+
+
+def test_growth_rate_of_a_growing_and_a_decaying_tone():
+    t, v = tone_wave(rate=2e8)
+    assert vb.growth_rate(t, v, 1e-9, 11e-9) == pytest.approx(2e8, rel=0.03)
+    t, v = tone_wave(rate=-3e8)
+    assert vb.growth_rate(t, v, 1e-9, 11e-9) == pytest.approx(-3e8, rel=0.03)
+
+
+def test_tone_frequency_and_swing():
+    t, v = tone_wave(f=5.3e9, amplitude=0.09)
+    f, swing = vb.tone(t, v + 0.4, 2e-9, 3.5e-9)
+    assert f == pytest.approx(5.3e9, rel=1e-4)
+    assert swing == pytest.approx(0.18, rel=0.01)
+
+
+def test_envelope_spread_and_first_time():
+    t, v = tone_wave(rate=1e8)
+    # windows 2.5 ns apart, centre to centre: (e^x - 1) over the mean of the two ends
+    rise = math.exp(1e8 * 2.5e-9)
+    assert vb.spread(t, v, 8e-9, 11e-9) == pytest.approx((rise - 1) / ((rise + 1) / 2), rel=0.05)
+    flat = tone_wave()
+    assert vb.spread(*flat, 2e-9, 10e-9) < 0.01
+    level = 0.1 * math.exp(1e8 * 5e-9) * 2
+    reached = vb.first_time(t, v, 0.0, level)
+    assert 4.5e-9 < reached < 5.6e-9
+    assert vb.first_time(t, v, 0.0, 100.0) is None
+    decaying = tone_wave(rate=-4e8)
+    gone = vb.first_time(*decaying, 0.0, 0.02, above=False)
+    # 0.2 e^(-4e8 t) falls to 0.02 at 5.76 ns; the answer is the end of that window or the next
+    assert 5.76e-9 < gone <= 6.5e-9 + 1e-15
+
+
+def test_waveform_figures_reject_garbage():
+    t, v = tone_wave()
+    with pytest.raises(MeasureError):
+        vb.envelope(t, v[:-1])
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        vb.growth_rate(t, bad, 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        vb.tone(t, np.zeros_like(t), 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        vb.envelope(t, v, start=0.0, stop=20e-9)
+
+
+# device and loop figures
+
+@pytest.mark.parametrize("mexp", [4.0, 2.491])
+def test_vdsat_inverts_vdseff(mexp):
+    vds, vdsat = 0.2, 0.08
+    vdseff = vds / (1 + (vds / vdsat) ** mexp) ** (1 / mexp)
+    assert vb.vdsat(vds, vdseff, mexp) == pytest.approx(vdsat, rel=1e-9)
+    assert vb.vdsat(-vds, -vdseff, mexp) == pytest.approx(vdsat, rel=1e-9)
+    with pytest.raises(FigureError):
+        vb.vdsat(vds, float("nan"), mexp)
+
+
+def test_vtoi_pole_of_a_single_pole():
+    freq = np.logspace(6, 11, 500)
+    gain = 0.8 / (1 + 1j * freq / 800e6)
+    out = vb.vtoi_pole(freq, gain)
+    assert out["gain_per_v"] == pytest.approx(0.8, rel=1e-3)
+    assert out["pole_hz"] == pytest.approx(800e6, rel=0.01)
+    assert out["phase_deg"] == pytest.approx(-math.degrees(math.atan(150 / 800)), abs=0.1)
+    with pytest.raises(FigureError):
+        vb.vtoi_pole(freq, np.full(freq.shape, 0.8, dtype=complex))
+
+
+def test_drift_room_takes_half_of_each_neighbouring_step():
+    centres = {0: 4.0, 1: 4.28, 2: 4.58}
+    ranges = {b: (c * 0.93, c * 1.07) for b, c in centres.items()}
+    room = vb.drift_room(ranges, centres)
+    assert room[0] == pytest.approx(7.0 - 3.5 - 1.6, abs=0.01)
+    assert room[1] == pytest.approx(min(7.0 - 3.5, 7.0 - 50 * (4.58 / 4.28 - 1)) - 1.6, abs=0.01)
+    ranges[2] = (4.58 * 0.97, 4.58 * 1.07)
+    assert vb.drift_room(ranges, centres)[2] == pytest.approx(3.0 - 50 * (4.58 / 4.28 - 1) - 1.6, abs=0.01)
+
+
+def test_netlist_readers():
+    text = ".subckt a x y\nN1 x y 0 0 nmos_lvt nfin=1\nN2 x y 0 0 nmos_lvt nfin=1\n.ends a\n" \
+           ".subckt b x\nR1 x 0 1k\nN3 x x 0 0 nmos_lvt nfin=1\n.ends b\n"
+    assert vb.subckt_devices(text) == {"a": 2, "b": 1}
+    assert vb.read_param(".param vdd=0.665\n.param res_scale=1.15\n", "vdd") == 0.665
+    with pytest.raises(vb.BenchError):
+        vb.read_param(".param res_scale=1.15\n", "vdd")
+
+
+def test_initial_conditions_from_an_op_listing():
+    listing = "outp = 4.1e-01\nxvco.tail = 1.9e-01\nvsupply#branch = -1e-03\nxvco.nc_tp#di = 0.7\ndiv_p = 0.55\n"
+    lines = vb.initial_lines(listing, 0.7).splitlines()
+    assert lines[:2] == [".ic v(outp)=4.1e-01", ".ic v(xvco.tail)=1.9e-01"]
+    # the divider starts latched whatever the listing held
+    assert ".ic v(div_p)=0.63" in lines and ".ic v(div_n)=0.42" in lines
+    assert not any("#" in line for line in lines)
+    with pytest.raises(vb.BenchError):
+        vb.initial_lines("no values here\n", 0.7)
+
+
+# figures of a corner
+
+def fake_results(step=1.07, missing=()):
+    small, tran = {}, {}
+    for b in vb.BANDS:
+        centre = 2.5e9 * step ** b
+        small[b] = {"band": b, "q_stop": 12 + b // 4, "d_margin": 2.0 + 0.01 * b, "gain_ratio": 2.1,
+                    "slow_growth": -3e8 - 1e6 * b, "other_growth": -3e8, "cm_damping": 0.55,
+                    "headroom": {"ntail": 0.06 + 0.001 * b}, "cm_cal": 0.42, "sigma": {}, "freq": {}}
+        tran[b] = {"band": b, "f": {0.0: centre, 0.12: centre * 1.07, -0.12: centre * 0.93},
+                   "amp": {0.0: 0.2, 0.12: 0.21, -0.12: 0.19 + 0.001 * b}, "f_q31": centre * 0.8,
+                   "amp_q31": 0.3, "pushing_hz_per_v": 1e9, "cm_range": (0.41, 0.44), "swing": {"ntail": 0.05}}
+    for b in missing:
+        tran[b] = {"band": b, "error": "stopped"}
+    return {"small": small, "tran": tran}
+
+
+class FakeBench:
+    vco_devices, fallbacks, timepoints, core_seconds = 108, 0, 1e6, 60.0
+
+
+def figures(lines):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in lines if not line.startswith("#"))}
+
+
+def test_report_gives_the_range_rows_and_the_least_figures():
+    lines, unmeasured = vb.report(fake_results(), FakeBench())
+    got = figures(lines)
+    assert got["fmin_ghz"] == pytest.approx(2.5 * 0.93)
+    assert got["fmax_ghz"] == pytest.approx(2.5 * 1.07 ** 15 * 1.07)
+    assert got["step_min_pct"] == pytest.approx(7.0)
+    assert got["amp_min_mvpp"] == pytest.approx(190.0)
+    assert got["q_stop_min"] == 12 and got["q_stop_max"] == 15 and got["q_stop_step_max"] == 1
+    assert got["slow_decay_mhz"] == pytest.approx(300.0)
+    assert got["headroom_min_mv"] == pytest.approx(60.0)
+    assert got["d_margin_min"] == pytest.approx(2.0)
+    assert "overlap_pct" in got
+    assert "start_ns" not in got and "vtoi_pole_mhz" in unmeasured
+
+
+def test_report_leaves_the_range_unmeasured_when_a_band_fails():
+    lines, unmeasured = vb.report(fake_results(missing=(15,)), FakeBench())
+    assert "fmax_ghz" in unmeasured and "overlap_pct" in unmeasured
+    assert any(line.startswith("# band 15") for line in lines)
+    assert "fmin_ghz" in figures(lines)
