@@ -1,8 +1,5 @@
 * bias testbench: start-up, output currents, filter settling, power-down
 * header and cells come from signoff
-* vco_fins is the VCO's load on ib_vco (Nref_ib, 5 fins today); the VCO is being
-* redesigned, so the bench takes it as a parameter.
-.param vco_fins=5
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
@@ -25,7 +22,9 @@ Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 * receiving devices, as the blocks hang them on each port, drains held at 0.4 V
 * ib_cp: the pump's three binary banks of stacked pairs (15 + 15 fins each) over 32-fin switches
 * vb_cml: div2 tails 60 + 24 + 24 fins; ib_buf: two cml2cmos, 24 + 24 fins each
-Nlvco dvco ib_vco 0 0 nmos_lvt nfin={vco_fins}
+* ib_vco: the VCO's 4-fin reference mirror over its 4-fin enable switch
+Nlvco dvco ib_vco lvco_sw 0 nmos_lvt nfin=4
+Nlvco_sw lvco_sw vdd 0 0 nmos_lvt nfin=4
 Vdvco vload dvco 0
 Nlcpa1 lcp1 ib_cp lcs1 0 nmos_lvt nfin=15
 Nlcpb1 dcp ib_cp lcp1 0 nmos_lvt nfin=15

@@ -55,6 +55,7 @@ START_LIMIT = 30e-9
 START_TAIL = 10e-9
 PULSE = 4e-9
 DECAY_SHARE = 0.1
+DIVIDER_QUIET = 2e-9
 CONFIRM_SKIP = 1e-9
 CONFIRM_SPAN = 6e-9
 ENVELOPE_WINDOW = 0.5e-9
@@ -115,6 +116,7 @@ SWING = (
     ("nmn_n", "outp", "0"),
 )
 MEXP = {"n": 4.0, "p": 2.491}
+TAILS = ("ntail", "nptf_p")
 TAIL_GATE = "n4"
 TAIL_DEVICE = "ntail"
 # half-circuit devices for the static coefficient d: inner diode and cross
@@ -171,11 +173,13 @@ iac_n outn 0 dc 0 ac 0.5
 .end
 """
 
-# The divider is a bistable loop. Its balanced solution with a still tank is
-# metastable, and an .op that lands there fails or leaves a transient that
-# stops on a tiny step, so the .op starts it in one of its states.
-DIVIDER_NODESET = ".nodeset v(div_p)={0.9*vdd} v(div_n)={0.6*vdd} v(xdiv.mp)={0.6*vdd} v(xdiv.mn)={0.9*vdd}"
-DIVIDER_STATE = {"div_p": 0.9, "div_n": 0.6, "xdiv.mp": 0.6, "xdiv.mn": 0.9}
+# The divider's clock preamplifier and latches are bistable. With a still tank
+# every .op lands on their balanced, metastable solution (a real pole near
+# +7 GHz), whatever the nodesets, because gmin stepping loses them. Transients
+# therefore start the divider in one consistent latched state, with the levels
+# it holds at rest (tt): clock high, master tracking.
+DIVIDER_STATE = {"div_p": 0.97, "div_n": 0.61, "xdiv.mp": 0.58, "xdiv.mn": 0.99, "xdiv.cp": 0.83, "xdiv.cn": 0.66}
+DIVIDER_NODESET = ".nodeset " + " ".join(f"v({name})={{{share}*vdd}}" for name, share in DIVIDER_STATE.items())
 
 TRAN_SAVE = (".save v(outp) v(outn) v(vdd) i(vsupply) v(div_p) v(div_n) "
              + " ".join(f"v(xvco.{n})" for n in ("tail", "ptail", "gp_p", "gp_n", "comp_p", "comp_n",
@@ -712,7 +716,8 @@ class Run:
             raise BenchError("the transient step and length are not set")
         if until > self.length + 1e-15:
             raise BenchError(f"{until * 1e9:.1f} ns is beyond the run's length")
-        uic = " uic" if self.transient else ""
+        # a supply ramp starts from zero everywhere, so only it runs with uic
+        uic = " uic" if self.ramp else ""
         self.session.advance(until, f"tran {self.step:g} {self.length:g} 0 {self.step:g}{uic}")
         self.now = until
 
@@ -735,6 +740,8 @@ class Run:
         data = read_wrdata(path)
         t = data["time"]
         sel = (t >= start) & (t <= stop)
+        if np.count_nonzero(sel) < 4:
+            raise MeasureError(f"fewer than four samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
         wave = {}
         for n in names:
             key = "v(vdd)" if n == "vdd" else (f"v({n})" if n.startswith("out") else f"v(xvco.{n})")
@@ -767,10 +774,10 @@ def load_point(bench):
 def rest_point(run, band):
     """The .op of a band with en low, kept as the initial conditions of its transients.
 
-    Transients start from these with uic and no .op of their own: at -40 C
-    the .op converges only after failed steps of source stepping, and ngspice
-    then repeats that failure at every later stop of the run, which
-    Session.advance reads as a failed run.
+    Transients start from these .ic lines without uic, so ngspice solves
+    only the devices' internal nodes around them. With uic those nodes
+    start at 0 V, and the kick through the 8600-fin capacitors threw the
+    tank above 1 V and stopped some runs on a too-small time step.
     """
     run.set_enable(False)
     run.op()
@@ -916,6 +923,18 @@ def vtoi_pole(freq, gain, at=150e6):
 
 # transients
 
+def window_mean(t, v, start, stop):
+    """Mean of v over [start, stop], which must hold four samples or more."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise MeasureError("the waveform is garbled")
+    sel = (t >= start) & (t <= stop)
+    if np.count_nonzero(sel) < 4:
+        raise MeasureError(f"fewer than four samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.mean(v[sel]))
+
+
 def cm_extreme(t, cm, start, stop, pick):
     """Least or largest common mode averaged over ENVELOPE_WINDOW spans in [start, stop]."""
     values = []
@@ -992,9 +1011,9 @@ def band_transient(bench, band, q_stop, f_guess, saturation, supply=True, tag="t
                     f, _ = tone(t, vd, run.now - window_for(result["f"][0.0] * 0.85), run.now)
                     result["pushing_hz_per_v"] = (result["f"][0.0] - f) / PUSH_VOLTS
                 result["q"] = q_cal
-            except (BenchError, FigureError, MeasureError) as exc:
+            except (BenchError, ValueError) as exc:
                 result["error"] = f"transient at q = {run.q}, {run.now * 1e9:.1f} ns: {exc}"
-    except ngspice.SimulationError as exc:
+    except (ngspice.SimulationError, OSError) as exc:
         result["error"] = f"transient: {exc}"
     return result
 
@@ -1012,6 +1031,13 @@ def restart(run, level):
         if reached is not None:
             return (reached - begin) * 1e9
     return None
+
+
+def last_edge(t, divided, begin):
+    """Time of the divider's last edge (either way) after begin, or begin when it has none."""
+    edges = np.concatenate([crossings(t, divided, 0.0, "rise"), crossings(t, divided, 0.0, "fall")])
+    edges = edges[edges >= begin]
+    return float(edges.max()) if edges.size else float(begin)
 
 
 def start_check(bench, band, q_stop, f_guess):
@@ -1053,19 +1079,25 @@ def start_check(bench, band, q_stop, f_guess):
                 if decayed is not None:
                     run.advance(run.now + 2 * SETTLE_CHUNK)
                     t, vd, _, dd = run.wave()
-                    edges = np.concatenate([crossings(t, dd, 0.0, "rise"), crossings(t, dd, 0.0, "fall")])
-                    edges = np.sort(edges[edges >= begin])
-                    last = float(edges[-1]) if edges.size else begin
+                    last = last_edge(t, dd, begin)
                     result["divider_quiet_ns"] = (run.now - last) * 1e9
                     centres, values = envelope(t, vd, ENVELOPE_WINDOW, begin,
                                                begin + ENVELOPE_WINDOW * math.floor((run.now - begin)
                                                                                     / ENVELOPE_WINDOW))
                     result["divider_stop_mvpp"] = 1e3 * float(np.interp(last, centres, values))
+
+                    # how long the divider follows the decaying tank, up to START_LIMIT
+                    while run.now - last < DIVIDER_QUIET and run.now - begin < START_LIMIT:
+                        run.advance(run.now + SETTLE_CHUNK)
+                        t, _, _, dd = run.wave()
+                        last = last_edge(t, dd, begin)
+                    if run.now - last >= DIVIDER_QUIET:
+                        result["divider_stop_ns"] = (last - begin) * 1e9
                 run.set_trim(q_cal)
                 result["restart_rest_ns"] = restart(run, level)
-            except (BenchError, FigureError, MeasureError) as exc:
+            except (BenchError, ValueError) as exc:
                 result["error"] = f"start check at q = {run.q}, {run.now * 1e9:.1f} ns: {exc}"
-    except ngspice.SimulationError as exc:
+    except (ngspice.SimulationError, OSError) as exc:
         result["error"] = f"start check: {exc}"
     return result
 
@@ -1107,9 +1139,9 @@ def confirm_check(bench, band, q_stop, f_guess):
                 else:
                     found = q_stop
                 result["q_stop_tran"] = found
-            except (BenchError, FigureError, MeasureError) as exc:
+            except (BenchError, ValueError) as exc:
                 result["error"] = f"confirm at q = {run.q}, {run.now * 1e9:.1f} ns: {exc}"
-    except ngspice.SimulationError as exc:
+    except (ngspice.SimulationError, OSError) as exc:
         result["error"] = f"confirm: {exc}"
     return result
 
@@ -1125,11 +1157,10 @@ def power_up_check(bench, band, op_point):
             run.set_enable(True)
             run.advance(POWER_UP_EN + POWER_UP_RUN)
             t, vd, cm, _ = run.wave()
-            last = t >= run.now - 1e-9
-            result["cm"] = float(np.mean(cm[last]))
-            result["vd"] = float(np.mean(vd[last]))
-            result["cm_after_5ns"] = float(np.mean(cm[(t >= POWER_UP_EN + 5e-9) & (t <= POWER_UP_EN + 5.5e-9)]))
-    except (BenchError, MeasureError, ngspice.SimulationError) as exc:
+            result["cm"] = window_mean(t, cm, run.now - 1e-9, run.now)
+            result["vd"] = window_mean(t, vd, run.now - 1e-9, run.now)
+            result["cm_after_5ns"] = window_mean(t, cm, POWER_UP_EN + 5e-9, POWER_UP_EN + 5.5e-9)
+    except (BenchError, ValueError, ngspice.SimulationError, OSError) as exc:
         result["error"] = f"power-up: {exc}"
     return result
 
@@ -1145,12 +1176,24 @@ def low_state_check(bench, band):
             run.session.command("option noopiter")
             run.op()
             result["cm"], result["vd"] = run.tank_point()
-    except (BenchError, ngspice.SimulationError) as exc:
+    except (BenchError, ValueError, ngspice.SimulationError, OSError) as exc:
         result["error"] = f"low-state .op: {exc}"
     return result
 
 
 # figures
+
+def centre_slope(points):
+    """df/dv at v = 0 of the parabola through f at three control points (Hz/V)."""
+    if len(points) != 3 or 0.0 not in points:
+        raise FigureError(f"the slope at the centre needs f at -v, 0 and +v, not at {sorted(points)}")
+    low, _, high = sorted(points)
+    if not low < 0 < high or not all(math.isfinite(points[v]) for v in points):
+        raise FigureError(f"control points {sorted(points)} do not straddle the centre")
+    f0, fl, fh = points[0.0], points[low], points[high]
+    # derivative at 0 of the parabola through (low, fl), (0, f0), (high, fh)
+    return (fh - f0) * (-low) / (high * (high - low)) + (f0 - fl) * high / ((-low) * (high - low))
+
 
 def drift_room(ranges, centres):
     """Fine range left for drift at each band and side, in percent of f.
@@ -1221,21 +1264,26 @@ def report(results, bench):
         put(f"f_lo_b{b}_ghz", r["f"][lo] / 1e9)
         put(f"f_centre_b{b}_ghz", r["f"][0.0] / 1e9)
         put(f"f_hi_b{b}_ghz", r["f"][hi] / 1e9)
-        put(f"kvco_per_f_b{b}_per_v", (r["f"][hi] - r["f"][lo]) / (hi - lo) / r["f"][0.0])
+        put(f"kvco_b{b}_ghz_per_v", centre_slope(r["f"]) / 1e9)
+        put(f"kvco_per_f_b{b}_per_v", centre_slope(r["f"]) / r["f"][0.0])
         put(f"amp_b{b}_mvpp", 1e3 * min(r["amp"].values()))
         put(f"amp_q31_b{b}_mvpp", 1e3 * r["amp_q31"])
         put(f"f_q31_b{b}_ghz", r["f_q31"] / 1e9)
-        put(f"pushing_b{b}_mhz_per_v", r["pushing_hz_per_v"] / 1e6)
+        put(f"pushing_b{b}_hz_per_v", r["pushing_hz_per_v"])
     if good:
-        kvco = [(r["f"][hi] - r["f"][lo]) / (hi - lo) / r["f"][0.0] for r in good.values()]
+        kvco = [centre_slope(r["f"]) / r["f"][0.0] for r in good.values()]
         put("kvco_per_f_min_per_v", min(kvco))
         put("kvco_per_f_max_per_v", max(kvco))
         put("amp_min_mvpp", 1e3 * min(min(r["amp"].values()) for r in good.values()))
         put("cm_min_v", min(r["cm_range"][0] for r in good.values()))
         put("cm_max_v", max(r["cm_range"][1] for r in good.values()))
+        put("pushing_max_hz_per_v", max(abs(r["pushing_hz_per_v"]) for r in good.values()))
         put("swing_headroom_min_mv", 1e3 * min(min(r["swing"].values()) for r in good.values()))
+        put("tail_swing_headroom_min_mv", 1e3 * min(r["swing"][n] for r in good.values() for n in TAILS))
         worst = min(((b, n, v) for b, r in good.items() for n, v in r["swing"].items()), key=lambda x: x[2])
         lines.append(f"# least headroom through the swing: {worst[1]} in band {worst[0]}")
+        for name in sorted({n for r in good.values() for n in r["swing"]}):
+            put(f"swing_{name}_min_mv", 1e3 * min(r["swing"][name] for r in good.values() if name in r["swing"]))
 
     # trim and small signal
     fine = {b: r for b, r in small.items() if "error" not in r}
@@ -1258,8 +1306,18 @@ def report(results, bench):
         put("gain_ratio_min", min(r["gain_ratio"] for r in fine.values()))
         put("cm_damping_min", min(r["cm_damping"] for r in fine.values()))
         put("headroom_min_mv", 1e3 * min(min(r["headroom"].values()) for r in fine.values()))
+        put("tail_headroom_min_mv", 1e3 * min(r["headroom"][n] for r in fine.values() for n in TAILS))
         worst = min(((b, n, v) for b, r in fine.items() for n, v in r["headroom"].items()), key=lambda x: x[2])
         lines.append(f"# least headroom: {worst[1]} in band {worst[0]}")
+        for name in sorted({n for r in fine.values() for n in r["headroom"]}):
+            put(f"headroom_{name}_min_mv",
+                1e3 * min(r["headroom"][name] for r in fine.values() if name in r["headroom"]))
+
+    # the loads' resonances with the core off; their real poles are left out,
+    # because the divider's balanced .op is metastable
+    resonances = [p for p in results.get("load_poles", []) if p.imag > 0]
+    if resonances:
+        put("rest_decay_mhz", -max(p.real for p in resonances) / (2 * math.pi) / 1e6)
 
     # checks
     for r in results.get("vtoi", []):
@@ -1277,6 +1335,10 @@ def report(results, bench):
         for name in ("start_ns", "start_spread_pct", "decay_ns", "restart_running_ns", "restart_rest_ns",
                      "divider_stop_mvpp", "divider_quiet_ns"):
             put(name, r.get(name))
+        if "divider_stop_ns" in r:
+            put("divider_stop_ns", r["divider_stop_ns"])
+        elif "decay_ns" in r and r["decay_ns"] is not None:
+            lines.append(f"# the divider still toggled {START_LIMIT * 1e9:g} ns after the code went below q_stop")
     confirm = [r for r in results.get("confirm", []) if "error" not in r and r.get("q_stop_tran") is not None]
     for r in confirm:
         put(f"q_stop_tran_b{r['band']}", r["q_stop_tran"])
@@ -1284,6 +1346,9 @@ def report(results, bench):
         put("q_stop_confirm_diff", max(abs(r["q_stop_tran"] - fine[r["band"]]["q_stop"]) for r in confirm))
     else:
         unmeasured.append("q_stop_confirm_diff")
+    for r in results.get("power_up", []):
+        if "error" not in r:
+            put(f"cm_en_5ns_b{r['band']}_v", r["cm_after_5ns"])
     mismatch = []
     for key in ("power_up", "low_state"):
         for r in results.get(key, []):
@@ -1329,6 +1394,7 @@ def small_signal_all(bench, bands, load_poles):
 def run_corner(bench):
     results = {}
     load_poles = load_point(bench)
+    results["load_poles"] = load_poles
     results["small"] = small_signal_all(bench, list(BANDS), load_poles)
     small = results["small"]
 
@@ -1419,6 +1485,7 @@ def loop_preset(folder, header, netlist, target_hz):
     tran = measured[band]
     return {"band": band, "trim": small[band]["q_stop"] + MARGIN, "q_stop": small[band]["q_stop"],
             "f_centre_hz": float(tran["f"][0.0]),
+            "f_of_v": [(v, float(tran["f"][v])) for v in sorted(tran["f"])],
             "fv": [(v, float(tran["f"][v])) for v in sorted(tran["f"])]}
 
 

@@ -209,7 +209,8 @@ def test_initial_conditions_from_an_op_listing():
     lines = vb.initial_lines(listing, 0.7).splitlines()
     assert lines[:2] == [".ic v(outp)=4.1e-01", ".ic v(xvco.tail)=1.9e-01"]
     # the divider starts latched whatever the listing held
-    assert ".ic v(div_p)=0.63" in lines and ".ic v(div_n)=0.42" in lines
+    assert ".ic v(div_p)=0.679" in lines and ".ic v(div_n)=0.427" in lines
+    assert ".ic v(xdiv.cp)=0.581" in lines and ".ic v(xdiv.cn)=0.462" in lines
     assert not any("#" in line for line in lines)
     with pytest.raises(vb.BenchError):
         vb.initial_lines("no values here\n", 0.7)
@@ -223,10 +224,12 @@ def fake_results(step=1.07, missing=()):
         centre = 2.5e9 * step ** b
         small[b] = {"band": b, "q_stop": 12 + b // 4, "d_margin": 2.0 + 0.01 * b, "gain_ratio": 2.1,
                     "slow_growth": -3e8 - 1e6 * b, "other_growth": -3e8, "cm_damping": 0.55,
-                    "headroom": {"ntail": 0.06 + 0.001 * b}, "cm_cal": 0.42, "sigma": {}, "freq": {}}
+                    "headroom": {"ntail": 0.06 + 0.001 * b, "nptf_p": 0.09}, "cm_cal": 0.42, "sigma": {},
+                    "freq": {}}
         tran[b] = {"band": b, "f": {0.0: centre, 0.12: centre * 1.07, -0.12: centre * 0.93},
                    "amp": {0.0: 0.2, 0.12: 0.21, -0.12: 0.19 + 0.001 * b}, "f_q31": centre * 0.8,
-                   "amp_q31": 0.3, "pushing_hz_per_v": 1e9, "cm_range": (0.41, 0.44), "swing": {"ntail": 0.05}}
+                   "amp_q31": 0.3, "pushing_hz_per_v": 1e9, "cm_range": (0.41, 0.44),
+                   "swing": {"ntail": 0.05, "nptf_p": 0.07, "nmp_p": 0.04}}
     for b in missing:
         tran[b] = {"band": b, "error": "stopped"}
     return {"small": small, "tran": tran}
@@ -261,3 +264,163 @@ def test_report_leaves_the_range_unmeasured_when_a_band_fails():
     assert "fmax_ghz" in unmeasured and "overlap_pct" in unmeasured
     assert any(line.startswith("# band 15") for line in lines)
     assert "fmin_ghz" in figures(lines)
+
+
+def test_report_picks_the_worst_band_in_either_order():
+    for worst in (0, 15):
+        results = fake_results()
+        results["small"][worst]["headroom"]["nptf_p"] = 0.021
+        results["tran"][worst]["swing"]["ntail"] = 0.012
+        results["tran"][worst]["amp"][0.0] = 0.155
+        results["tran"][worst]["pushing_hz_per_v"] = -4e9
+        got = figures(vb.report(results, FakeBench())[0])
+        assert got["tail_headroom_min_mv"] == pytest.approx(21.0)
+        assert got["headroom_min_mv"] == pytest.approx(21.0)
+        assert got["tail_swing_headroom_min_mv"] == pytest.approx(12.0)
+        assert got["swing_ntail_min_mv"] == pytest.approx(12.0)
+        assert got["swing_nmp_p_min_mv"] == pytest.approx(40.0)
+        assert got["headroom_nptf_p_min_mv"] == pytest.approx(21.0)
+        assert got["swing_headroom_min_mv"] == pytest.approx(12.0)
+        assert got["amp_min_mvpp"] == pytest.approx(155.0)
+        assert got["pushing_max_hz_per_v"] == pytest.approx(4e9)
+        assert got[f"pushing_b{worst}_hz_per_v"] == pytest.approx(-4e9)
+
+
+def test_report_gives_kvco_at_each_band_centre():
+    got = figures(vb.report(fake_results(), FakeBench())[0])
+    # f = c (1 + 0.07 v / 0.12) at the three points: slope 0.07 c / 0.12 per volt
+    assert got["kvco_b0_ghz_per_v"] == pytest.approx(2.5 * 0.07 / 0.12, rel=1e-5)
+    assert got["kvco_per_f_b15_per_v"] == pytest.approx(0.07 / 0.12, rel=1e-5)
+
+
+def test_centre_slope_of_a_parabola_with_unequal_points():
+    f = {-0.1: 4e9 - 0.1 * 3e9 + 0.01 * 5e9, 0.0: 4e9, 0.15: 4e9 + 0.15 * 3e9 + 0.0225 * 5e9}
+    assert vb.centre_slope(f) == pytest.approx(3e9)
+    falling = {v: 8e9 - x for v, x in f.items()}
+    assert vb.centre_slope(falling) == pytest.approx(-3e9)
+    with pytest.raises(FigureError):
+        vb.centre_slope({-0.1: 1.0, 0.1: 2.0, 0.2: 3.0})
+    with pytest.raises(FigureError):
+        vb.centre_slope({-0.1: 1.0, 0.0: 2.0})
+
+
+def test_window_mean_needs_samples_in_its_window():
+    t = np.linspace(0, 10e-9, 101)
+    assert vb.window_mean(t, 0.4 + t * 1e7, 4e-9, 6e-9) == pytest.approx(0.45)
+    with pytest.raises(MeasureError):
+        vb.window_mean(t, 0.4 + t, 10.5e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        vb.window_mean(t, np.full(t.shape, np.nan), 4e-9, 6e-9)
+
+
+# one band's transient on a made-up oscillator
+
+class FakeOscillator:
+    """Stands in for a bench session: a tone whose frequency follows control and supply.
+
+    f = F0 (1 + KV v) (1 + KS (supply - vdd)); the swing is 300 mVpp at q = 31
+    and 200 mVpp at any other code. `stop_at` makes a run end short there,
+    and `empty_after` makes the written waveform stop at that time.
+    """
+
+    F0, KV, KS, VDD = 4e9, 0.6, 0.25, 0.7
+    stop_at = None
+    empty_after = None
+
+    def __init__(self, bench, name, band, q=31, enable=True, transient=False, length=None, **_):
+        self.q, self.enable, self.control, self.supply = q, enable, 0.0, self.VDD
+        self.now, self.step, self.length = 0.0, None, length
+        self.segments = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def set_enable(self, high):
+        self.enable = high
+
+    def set_trim(self, q):
+        self.q = q
+
+    def set_control(self, vdiff):
+        self.control = vdiff
+
+    def set_supply(self, volts):
+        self.supply = volts
+
+    def advance(self, until):
+        if self.stop_at is not None and until > self.stop_at:
+            raise vb.ngspice.SimulationError(f"the run stopped at {self.stop_at:.6e} s, short of {until:.6e} s")
+        f = self.F0 * (1 + self.KV * self.control) * (1 + self.KS * (self.supply - self.VDD))
+        amp = 0.0 if not self.enable else (0.15 if self.q == 31 else 0.1)
+        self.segments.append((self.now, until, f, amp))
+        self.now = until
+
+    def wave(self):
+        times, values, phase = [], [], 0.0
+        for begin, end, f, amp in self.segments:
+            t = np.linspace(begin, end, int(round((end - begin) * 80 * f)) + 1)[0 if not times else 1:]
+            values.append(amp * np.sin(phase + 2 * math.pi * f * (t - begin)))
+            times.append(t)
+            phase += 2 * math.pi * f * (end - begin)
+        t, vd = np.concatenate(times), np.concatenate(values)
+        if self.empty_after is not None:
+            keep = t < self.empty_after
+            t, vd = t[keep], vd[keep]
+        return t, vd, np.full(t.shape, 0.42), np.sign(vd)
+
+    def swing(self, start, stop, saturation):
+        return {"ntail": 0.05, "nptf_p": 0.07}
+
+
+class FakeBench2:
+    vdd = 0.7
+
+
+def test_band_transient_reads_f_swing_kvco_and_pushing(monkeypatch):
+    monkeypatch.setattr(vb, "Run", FakeOscillator)
+    r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
+    assert "error" not in r, r.get("error")
+    assert r["f"][0.0] == pytest.approx(4e9, rel=2e-3)
+    assert r["f"][0.12] == pytest.approx(4e9 * 1.072, rel=2e-3)
+    assert r["f"][-0.12] == pytest.approx(4e9 * 0.928, rel=2e-3)
+    assert vb.centre_slope(r["f"]) == pytest.approx(0.6 * 4e9, rel=0.02)
+    assert r["amp"][0.0] == pytest.approx(0.2, rel=0.01)
+    assert r["amp_q31"] == pytest.approx(0.3, rel=0.01)
+    assert r["pushing_hz_per_v"] == pytest.approx(0.25 * 4e9, rel=0.05)
+    assert r["q"] == 14 + vb.MARGIN
+
+
+def test_band_transient_that_stops_short_is_a_failed_band(monkeypatch):
+    monkeypatch.setattr(vb, "Run", type("Short", (FakeOscillator,), {"stop_at": 9e-9}))
+    r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
+    assert "short of" in r["error"]
+    assert not r["f"]
+
+
+def test_band_transient_with_an_empty_window_is_a_failed_band(monkeypatch):
+    monkeypatch.setattr(vb, "Run", type("Empty", (FakeOscillator,), {"empty_after": 6e-9}))
+    r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
+    assert "error" in r
+    assert "f" not in r or not r["f"]
+
+
+def test_report_gives_the_fastest_load_mode_with_the_core_off():
+    results = fake_results()
+    results["load_poles"] = [complex(-TWO_PI * 400e6, TWO_PI * 1.7e9), complex(-TWO_PI * 90e6, TWO_PI * 8e6),
+                             complex(TWO_PI * 6.8e9, 0)]
+    assert figures(vb.report(results, FakeBench())[0])["rest_decay_mhz"] == pytest.approx(90.0)
+    results["load_poles"] = list(reversed(results["load_poles"])) + [complex(TWO_PI * 131e6, TWO_PI * 1.73e9)]
+    assert figures(vb.report(results, FakeBench())[0])["rest_decay_mhz"] == pytest.approx(-131.0)
+
+
+def test_last_edge_of_the_divider_either_way():
+    t = np.linspace(0, 10e-9, 1001)
+    divided = np.where((t > 2e-9) & (t < 6.5e-9), 1.0, -1.0)
+    assert vb.last_edge(t, divided, 1e-9) == pytest.approx(6.5e-9, abs=2e-11)
+    assert vb.last_edge(t, -divided, 1e-9) == pytest.approx(6.5e-9, abs=2e-11)
+    assert vb.last_edge(t, divided, 7e-9) == 7e-9
+    with pytest.raises(MeasureError):
+        vb.last_edge(t[:-1], divided, 1e-9)
