@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Tuning curves of every band from the figures a vco bench run printed.
 
-    signoff sim signoff/rungyro.toml vco --corner tt > build/vco_tt.txt
-    python3 benches/tuning_plot.py build/vco_tt.txt doc/plots/tuning_tt.png tt
+    signoff sim signoff/rungyro.toml vco --corner tt --out build/signoff/vco_tt
+    python3 benches/tuning_plot.py build/signoff/vco_tt/spec/vco/tt/command.log doc/plots/tuning_tt.png tt
 """
 
 import re
