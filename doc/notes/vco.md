@@ -1,128 +1,225 @@
 # VCO design notes
 
-## Working point for the loop
+The oscillator is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3, 2.3.1 and 2.4), closed on its own tank capacitors. A 4-bit band code scales every current in the core through a cascade of mirrors, a 5-bit loss trim sets the negative conductance just past the start-up limit, and a degenerated V-to-I tunes the core's current from the loop's control. This is the second cut; the first is summarised at the end.
 
-The loop bench calls `loop_preset(folder, header, netlist, 5e9)` from benches/vco_bench.py at each corner. With the bench's bias stand-in it returns the codes below, with the control at the centre (vcp = vcn = 0.45 V). Each row comes from one loop_preset run at that corner, with the header of rungyro.corners.header_text and every leaf cell.
+## Core
 
-| Corner | Band | Trim q | q_stop | Centre frequency | Run time |
-|---|---|---|---|---|---|
-| tt | 8 | 5 | 2 | 4.996 GHz | 211 s |
-| ss | 15 | 21 | 18 | 4.885 GHz | 294 s |
-| ff | 1 | 31 | 30 | 4.899 GHz | 261 s |
+The core has three pairs of nodes, each loaded by off-state NMOS capacitors (8600 fins, 21 to 24 aF a fin over the corners): the tank (outp, outn), the inner nodes and the comp nodes.
 
-At tt the vco bench gives band 8 at q = 5 a range of 4.64 to 5.31 GHz over vcp - vcn = -0.12 to +0.12 V, Kvco of 2.80 GHz/V (0.56 per volt of f) and 140 to 170 mVpp. At ss 5 GHz sits near the top of the highest band, so the loop has little room above it there. Note that the stand-in feeds 20 uA / res_scale into the bias diode, which is 17.4 uA at ss and 23.5 uA at ff, while the real bias block gives about 21.4 uA and 19.7 uA, so in the loop the ss and ff bands will run higher and lower than these, by about two bands each (f goes as I^0.56 and adjacent bands are 6.4 % apart).
+- NMOS path. The NMOS pair has its gates on the tank and drives the inner nodes, which carry a PMOS diode load and a DC cross-coupled PMOS load. A PMOS merge device with its gate on each inner node drives the opposite tank node.
+- PMOS path. Two wide NMOS source followers take the tank down to the gates of the PMOS pair, which drives the comp nodes. The comp nodes carry only an NMOS diode load, so they are damped at every frequency. An NMOS merge device with its gate on each comp node drives the opposite tank node.
 
-## Topology
+Both paths invert twice and cross over, so each is an inductor at the tank (L = C_node / (gm_pair gm_merge)). The negative conductance sits on the inner nodes only, and the loss trim sits across them. Every core device runs at low current density (0.3 to 1.3 µA a fin in the tail at tt), where gm/I stays near its weak-inversion value, so f follows the band current roughly as I^0.7.
 
-The core is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3 and 2.4), used as a two-integrator loop. Each integrator is a transconductor into a capacitive node. The loop has two parallel paths from the tank (outp, outn) back to the tank.
-
-- NMOS path: the NMOS pair (gates on the tank) drives the inner nodes, loaded by PMOS diodes and cross-coupled PMOS devices. A PMOS merging device with its gate on each inner node drives the opposite tank node.
-- PMOS path: the PMOS pair, AC-coupled from the tank with its own gate bias (pbias, about 0.2 V from a divider), drives the comp nodes, loaded by NMOS diodes and cross-coupled NMOS devices. An NMOS merging device drives the opposite tank node.
-
-Both paths invert twice and cross over to the other side, so the tank sees an inductive branch with L of about C_inner/(gm_pair gm_merge). The cross-coupled PMOS loads are 96 fins against 44 in the diodes (108 in bands 8 to 15), so the inner nodes carry a negative conductance. The trim adds positive conductance across them, and oscillation starts where the Routh-Hurwitz limit ad = bc is crossed.
-
-The tank common mode is set by a sense device (1 fin) on the resistive midpoint of the tank, which sets the PMOS tail current through a mirror from a 2-fin diode. More PMOS tail current raises the comp nodes and the NMOS merging current, which pulls the tank down. The PMOS tail needs to grow with the band current for the same sense current, so the mirror output is 40 fins in bands 0 to 3, 64 in bands 4 to 7, 84 in bands 8 to 11 and 168 in bands 12 to 15, switched by band2 and band3.
-
-The capacitors are NMOS devices held off with source and drain at vdd. Their capacitance (about 0.023 fF a fin) is flat over the node swing and does not move with cap_scale. Ideal capacitors scaled by cap_scale would make f go as 1/(res_scale cap_scale), which at ss and ff moves f by -24 % and +38 %, and no 2.55 : 1 band plan can cover that.
-
-## Bias, V-to-I and bands
-
-| Branch | Devices | Current at tt |
+| Devices (each side) | Fins | Reason |
 |---|---|---|
-| ib_vco mirror into ref_p | Nref_ib, 5 fins | 25 uA |
-| V-to-I | Nvtoi_p, Nvtoi_n, 2 fins each, 20k x res_scale in the source | equal at the centre, so they cancel in ref |
-| reference diode | Nref_d, 16 fins | 25 uA plus vcp current less vcn current |
-| band legs | base 44 fins, 15 thermometer legs of 5 to 24 fins, 1.56 uA a fin | 69 to 360 uA |
-| band to tail | PMOS 64 : 32, NMOS 32 : 224 | tail = 3.5 x band current |
+| NMOS tail | 1000 | 11.5 times the tail reference |
+| NMOS pair | 480 | low density for gm/I |
+| inner diode, inner cross | 100, 380 | −G_i at q = 31 sets the start-up and the trim range |
+| PMOS merge | 480 | 1 : 1 with the inner loads |
+| source follower, sink | 400, 100 | a wide follower and a light sink keep the PMOS pair's gate high through the swing |
+| PMOS pair | 160 | P_p about 0.3 P_n |
+| comp diode | 280 | no cross load, so G_c keeps d > 0 at q = 31 |
+| NMOS merge | 960 | 3.4 times the comp diode, so the comp nodes sit low |
+| PMOS tail | 120 + 120 | gates on the inner nodes: the tail copies the inner load current |
+| capacitors, tank, inner and comp | 8600 each | f level |
 
-The V-to-I moves the reference current that every leg mirrors, so its range scales with the band current and Kvco/f stays the same in every band. Its resistors follow res_scale like the constant-gm bias current does.
+## Start-up conditions
 
-The band code is decoded by transistors. Legs 0 to 7 are switched in their drains by parallel NMOS switches (an OR of band bits and product terms). Legs 8 to 14 take their gate from a rail that follows the reference only while band3 is high, and their drain switches give the rest of the product. The product terms (band1 band0, band2 band1, band2 band1 band0, band2 (band1 + band0)) are four static gates with inverters.
+With both paths DC-coupled the differential half-circuit is third order, as in section 2.3.1 of the reference. With G_t, G_i and G_c the net conductances of a tank, inner and comp node, P_n = gm_pair gm_mp and P_p = k_f gm_pp gm_mn (k_f is the follower gain), its characteristic polynomial a s^3 + b s^2 + c s + d has
 
-The legs follow I0 rho^b with rho = 1.117, from a small-signal AC sweep in which f went as I^0.56. The large-signal steps differ from that (see the figures below).
+- d = P_n G_c + P_p G_i + G_t G_i G_c.
 
-## Trim and enable
+G_i = g_d + g_ds + (31 − q) g_u − g_x is negative at q = 31, and G_c is positive. Two Routh-Hurwitz conditions matter.
 
-The trim is a binary PMOS triode array across the inner nodes. A device conducts while its bit is low, so the loss is (31 - q) gu and q = 31 has the most negative conductance. The unit is a stack of eight 1-fin devices in series, bit 1 a stack of four, bit 2 a stack of two, bit 3 one fin and bit 4 two fins. With single fins as the unit, one code was worth about half of the core's excess and q_stop came out at 29 or 30.
+1. d > 0. When it fails a real pole crosses into the right half-plane and the tank latches, which is the sign change of d that section 2.4 of the reference shows. The trim only makes G_i less negative, so the condition must hold at q = 31 in every band and corner. The bench prints the d margin: the latch limit G_c P_n / (P_p + G_c G_t) over −G_i at q = 31, from the devices' gm and gds at the operating point. It must be 1.5 or more, because the averaged gains of a large swing use up part of it (review finding RV-5).
+2. bc > ad for a stable tank. Lowering q raises G_i by g_u a code, and q_stop is the highest code at which the main pair still decays. Above it the tank starts.
 
-The reference mirror takes 25 uA (5 fins on the 4-fin bias diode). With 20 uA the ss bands topped out near 4.4 GHz in scratch runs, and the larger reference also brings Kvco/f from 0.70 to about 0.56 per volt, because the V-to-I current stays the same.
+The first cut's slow mode came from an AC-coupled PMOS path: below the coupling corner the PMOS path vanishes, and the NMOS path's inductor, whose series resistance G_i/P_n is negative, looks like a large negative conductance at low frequency. With the PMOS path DC-coupled and no cross load on the comp nodes there is no such mode, and the vector fits of the tank impedance show every mode below 1 GHz decaying in every band, at q = 31 and at each code fitted around q_stop.
 
-When en is low the reference switch opens, the reference and tail gates are pulled to vss, the PMOS mirrors (including the PMOS tail gate) are pulled to vdd, the sense device is switched off and the gate divider loses its supply. NMOS pair device Npair_p is 2 fins wider than Npair_n, and that imbalance starts the tank when en rises.
+## Band code
 
-q_stop is the highest trim code at which the tank does not sustain oscillation with the control at the centre, found the way the loop calibrates: the code is lowered from an oscillating start at q = 31 until the tank stops. The bench does it in two descending staircases, steps of 4 from 31 (27, 23, ... 3) and then steps of 1 from the last code that sustained. Each code is held for 2 ns, and it sustains when the peak-to-peak of vd in the last third of the hold, after 0.5 ns of settling, is larger than in the first third, or is at least 20 mVpp and not below 0.95 of it. The calibrated code is q = min(31, q_stop + 3).
+The band code is a cascade of four current mirrors between the reference and the tails. Bit k switches one extra leg of mirror k at its gate (a pass device and a pull-off device), so the leg sees the main device's Vds, and the leg multiplies the current by about 1.097^(2^k). The code needs no decoder, and every band step is a product of ratios above one, so the bands are monotonic by construction.
 
-Device count: 149 transistors (limit 160).
+| Stage | Main device (fins) | Switched leg (fins) | Drawn ratio |
+|---|---|---|---|
+| band0, NMOS | 40 | 5 | 1.125 |
+| band1, PMOS | 37 | 9 | 1.243 |
+| band2, NMOS | 36 | 18 | 1.50 |
+| band3, PMOS | 36 | 41 | 2.139 |
+
+The legs are drawn above 1.097^(2^k) because each mirror's output Vds moves with its current. The last mirror feeds the tail reference, an 87-fin diode under an 84-fin replica of one pair device whose gate sits at the common-mode reference, so the reference sees about the tail's own Vds. The follower sinks, the common-mode loop's tail and the trim replica's sink are mirrored from the same node, so everything in the core scales with the band. The pull-ups are the exception: they hang on p3, behind the first three mirrors only.
+
+## Loss trim and the calibrated code
+
+Each of the five bits switches two triode devices in parallel across the inner nodes, both on while the bit is low, so q = 31 has the most negative conductance.
+
+- A PMOS device (8 fins a unit) whose gate sits at von when on. von comes from a replica of two 24-fin PMOS diodes in series from vdd with a 12-fin sink from the tail reference, at the inner loads' density. The device's Vsg then follows the load's Vsg, and its conductance follows the load's gm over band and process.
+- An NMOS device (2 fins a unit) whose gate is at vdd when on. Its Vgs is vdd minus the inner common mode, which is again the load's Vsg.
+
+The unit is small: 31 − q_stop is 14 to 17 units at tt. The calibrated code is q_stop + 10, so the tank runs 10 to 11 units above its start threshold, and the quantisation of q_stop moves the calibrated excess by one unit in ten, about 5 % of the swing. The logic therefore needs a trim margin of 10 (its TRIM_MARGIN register is 3 bits wide today, see "Open points"). q_stop must stay at 21 or below, so that q_stop + 10 is a code.
+
+## Common mode, enable and restart
+
+The PMOS tail is two 120-fin devices with their gates on the inner nodes, so it copies the inner loads' current and follows band and control at once. It gives most of the comp current. The tank common mode is sensed by two 100 kΩ resistors and compared with 0.65 vdd by an NMOS pair (60 fins a side, 36-fin tail from the tail reference). The sense side's current feeds a 40-fin PMOS diode (cmd), which drives 45-fin devices straight into the comp nodes. A high tank raises the comp current and the NMOS merge current and pulls the tank down, even with the PMOS pair cut off. The loop is sized to sit near 1 GHz with a damping ratio of 0.5, and the bench reads the damping from the fitted poles of the tank's common-mode impedance.
+
+Two 24-fin PMOS pull-ups from p3 lift a tank with both pairs off, so there is no low state. Two 1-fin PMOS clamps with their gates on the sense node turn on only with the tank far below its common mode, and hold it up against the merges' leakage while en is low at 125 °C.
+
+While en is low the reference switch opens and the reference's diodes and cmd are pulled off, so every mirror is off. The tank is held at the common-mode reference (outp at cmref, outn 20 mV lower at cmlo), and the inner and comp pairs are shorted, so en releases the tank from the same small imbalance every time and no offset survives a restart. The logic's restart holds en low for one reference cycle (4 ns), and the bench restarts with that pulse.
+
+## V-to-I and Kvco
+
+The V-to-I is a 2-fin NMOS with 42 kΩ × res_scale in its source on each control input, vcp adding to the reference and vcn subtracting from it. At zero difference the two cancel, so the band centre does not depend on the V-to-I. Kvco/f is about 0.57 per volt at tt and spreads as 1/T over the corners, because the degenerated V-to-I's share of the reference goes as 1/(I_bias R) and the constant-gm bias makes I_bias R grow with temperature.
+
+## Device count
+
+| Group | Transistors |
+|---|---|
+| enable inverter | 2 |
+| reference, its switch and pull-ups, V-to-I | 9 |
+| band cascade (mirrors, legs, pass and pull-off devices, inverters) | 23 |
+| tail reference | 2 |
+| NMOS path (tail, pair, loads, merges) | 9 |
+| PMOS path (followers, sinks, pair, comp diodes, merges) | 10 |
+| PMOS tail | 2 |
+| common-mode loop, pull-ups and clamps | 11 |
+| reset switches | 4 |
+| trim (3 replica, 20 driver, 10 units) | 33 |
+| capacitors | 6 |
+| total | 111 |
+
+The first cut had 149. The bench prints the count (devices), and the project's row holds it to 120.
+
+## Headroom
+
+Every stack has three devices at most: tail, pair and load; PMOS tail, PMOS pair and comp diode; PMOS merge and NMOS merge; follower and sink; the two replica diodes and their sink; band3 leg, replica pair device and reference diode. The bench prints Vds − Vdsat of every current source and pair twice: at the .op of the calibrated code, and through the oscillation (the least Vds over the centre hold, with Vdsat from the .op, inverted from the model's vdseff). The least figures by device, over every band, in mV:
+
+| Device | .op, tt | .op, ss | .op, ff | swing, tt | swing, ss | swing, ff |
+|---|---|---|---|---|---|---|
+| NMOS tail | 83.5 | 50.3 | 109 | 81.7 | 45.5 | 107 |
+| PMOS tail (inner-load copy) | 98.8 | 48.8 | 132 | 92.5 | 45.1 | 126 |
+| NMOS pair | 163 | 147 | 178 | 109 | 81.2 | 134 |
+| PMOS pair | 140 | 84.8 | 180 | 88.6 | 33.8 | 134 |
+| follower sink | 136 | 117 | 153 | 59.7 | 27.5 | 88.5 |
+| PMOS merge | 146 | 87.4 | 187 | 79.4 | 11.1 | 131 |
+| NMOS merge | 359 | 311 | 395 | 286 | 224 | 333 |
+
+At ss every worst case is band 15, where the tank swings 335 mVpp. The PMOS merge sits between vdd (0.665 V) and a tank node that peaks near 0.49 V, so 11 mV is left above its Vdsat. The follower sink misses the 30 mV at ss as well, by 2.5 mV.
 
 ## The vco bench
 
-benches/vco_bench.py runs each band in one ngspice session (`ngspice -p`, two bands at a time). The supply ramps up in 1 ns and the run starts with uic, because the operating point with the tank's latch does not converge at ff. The codes and the control are DC sources, which the bench alters while the run is stopped. en rises at 1.5 ns, and the bench runs in 1 ns chunks until the swing is at least 50 mVpp and no longer growing by 10 % a ns, which gives f and amplitude at q = 31. It then runs the two staircases, grows the tank again at q = 31, sets the calibrated code and holds the control at 0, +0.12 and -0.12 V for 2.2 ns each, reading f and amplitude over the last 1.5 ns of each hold. A band that fails is printed as a comment with its reason, and the run exits non-zero only when fmin_ghz, fmax_ghz or overlap_pct can't be measured. The real divide-by-2 and output buffer load the tank, with their own bias diodes. The tail margin figure is a proxy: the smaller of the NMOS tail Vds and the PMOS tail Vds at the centre of the control.
+benches/vco_bench.py is the command bench `vco`. Every run has the real bias block in it (pd low, fast high, as during calibration) and the real divide-by-2 and output buffer on the tank, with the wire loads of the top level. The control sits at 0.45 V common mode behind 15 kΩ × res_scale, the filter's R1. The bench runs in three parts at each corner, in two ngspice sessions at a time.
 
-`loop_preset(folder, header, netlist, target_hz)` starts band 8 at q = 31, guesses the band from the planned 6.4 % step, and walks from there to the band whose calibrated centre frequency is nearest the target.
+1. Small signal, every band. An .op with en low gives the point that every transient of the band starts from (by .ic, without uic). An .op with en high at q = 31 gives the d margin, and .ac runs of the differential tank impedance from 1 kHz to 30 GHz at q = 31, q = 15 and around the edge give the tank's modes by vector fitting. q_stop is the highest code at which the main pair decays, found from the fitted growth rates and checked at q_stop and q_stop + 1. Poles found with en low belong to the loads and are left out of the mode figures. A common-mode .ac at q = 0 gives the damping of the common-mode loop, and an .op at q_stop + 10 gives Vds − Vdsat of every current source and pair.
+2. One transient session a band. en rises at q = 31 and the tank must reach a steady oscillation (this is the latch check at q = 31, and it gives f and amplitude at q = 31 for the coarse band search). The code then drops to q_stop + 10, and once the amplitude has settled the control is held at 0, +0.12 and −0.12 V for about 2 ns each, with f and amplitude read over the last 1.2 ns (or 4 cycles) of each hold. The swing headroom is read in the centre hold. Finally the supply is lowered by 35 mV at the centre for the supply pushing.
+3. Checks. Band 0 starts from en at q_stop + 10 for 30 ns, restarts from a 4 ns en pulse, drops to q_stop − 1 until the tank has decayed, and restarts again from rest. Bands 0, 8 and 15 confirm q_stop by the envelope slope at q_stop and q_stop + 1, each from a fresh start by an en pulse. Bands 0, 8 and 15 give the V-to-I response from an .ac of the control to the tail reference. Bands 0 and 15 ramp the supply from 0 V with en low, and also solve the .op from a low state (tank near 0 V), and both must land on the .op's common mode.
 
-## Failures met
+A run that stops short, a band whose run fails and a window with too few samples are each reported as a comment line with the band, and the other bands are still measured. The bench then exits non-zero, so every row of the corner stands unmeasured.
 
-| What failed | Cause | Fix |
+Kvco at each band's centre is the slope at 0 V of the parabola through the three control points. The drift room of a band is the fine range on each side, less half the step to the neighbouring band on that side (the band choice can leave the target that far from the centre), less the 1.6 % resolution of the 64-cycle count. It is what the control has left to follow drift at fixed codes.
+
+## Results
+
+Command: `signoff sim signoff/rungyro.toml vco --corner C --out build/signoff/vco_C` for C = tt, ss and ff, with the bench and circuit of this landing. The command log of each run is build/signoff/vco_C/spec/vco/C/command.log, which also holds every band's figures (f at the three control points, Kvco at the centre, swing at q = 31 and calibrated, q_stop, pushing). The core time is ngspice's own analysis time summed over the runs. It was taken on a machine with every core busy, and the same bench took 640 to 670 s a corner on a quieter machine before the divider and buffer changed.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bottom of band 0 (GHz) | 2.71 | 2.46 | 3.35 | ≤ 3.9 (3.78 project) |
+| top of band 15 (GHz) | 8.21 | 6.90 | 10.7 | ≥ 6.2 (6.39 project) |
+| least overlap, 3.9 to 6.2 GHz (% of a band) | 48.1 | 20.8 | 58.5 | ≥ 10 |
+| least band step (%) | 3.57 | 4.23 | 5.92 | ≥ 3 |
+| largest band step (%) | 7.92 | 7.83 | 7.58 | ≤ 10 |
+| least drift room (%) | 0.968 | -1.23 | 2.48 | ≥ 2 |
+| least Kvco/f at a centre (1/V) | 0.545 | 0.380 | 0.614 |  |
+| largest Kvco/f at a centre (1/V) | 0.600 | 0.399 | 0.714 |  |
+| largest supply pushing (GHz/V) | 16.9 | 11.0 | 26.7 |  |
+| least swing, calibrated (mVpp) | 186 | 230 | 168 | ≥ 150 |
+| least tank common mode (V) | 0.423 | 0.396 | 0.446 | ≥ 0.35 |
+| largest tank common mode (V) | 0.444 | 0.418 | 0.464 | ≤ 0.48 |
+| least q_stop | 14 | 16 | 16 | ≥ 4 |
+| largest q_stop | 17 | 21 | 16 | ≤ 21 |
+| largest q_stop change between bands | 1 | 1 | 0 | ≤ 1 |
+| transient against small-signal q_stop (codes) | 0 | 1 | 1 | ≤ 1 |
+| least d margin at q = 31 | 2.19 | 2.37 | 2.15 | ≥ 1.5 |
+| least decay rate below 1 GHz (MHz) | 108 | 443 | 151 | ≥ 0 |
+| least decay rate, other modes (MHz) | 108 | 443 | 151 | ≥ 0 |
+| least decay rate, load resonances with the core off (MHz) | 7.22 | 72.7 | 2.62 |  |
+| least common-mode damping ratio | 0.539 | 0.546 | 0.513 | ≥ 0.42 |
+| least Vds − Vdsat, .op (mV) | 83.5 | 48.8 | 103 | ≥ 30 |
+| least tail Vds − Vdsat, .op (mV) | 83.5 | 48.8 | 109 |  |
+| least Vds − Vdsat through the swing (mV) | 59.7 | 11.1 | 88.5 | ≥ 30 |
+| least tail Vds − Vdsat through the swing (mV) | 81.7 | 45.1 | 107 |  |
+| V-to-I −3 dB (MHz) | 2340 | 1485 | 3518 | ≥ 150 |
+| start, en to 90 % (ns) | 8.50 | 6.00 | 6.00 | ≤ 30 |
+| envelope spread, last 10 ns of 30 (%) | 0.010 | 0.021 | 0.018 | ≤ 10 |
+| decay to 10 % one code below q_stop (ns) | 6.50 | 10.5 | 4.00 | ≤ 30 |
+| divider still at the end of the decay run (ns) | 5.94 | 0.002 | 5.15 | ≥ 2 |
+| code drop to the divider's last edge (ns) | 6.06 | not reached | 2.85 |  |
+| restart from oscillation, 4 ns en pulse (ns) | 2.50 | 4.00 | 1.00 | ≤ 30 |
+| restart from rest (ns) | 2.50 | 4.00 | 1.00 | ≤ 30 |
+| supply ramp and low-state .op against the .op (mV) | 2.33 | 5.90 | 0.479 | ≤ 10 |
+| transistors in the VCO | 111 | 111 | 111 | ≤ 120 |
+| core time of the bench (s) | 720 | 730 | 1084 | ≤ 1200 |
+
+The tuning curves are in doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png, made by benches/tuning_plot.py from the command logs above.
+
+Some band figures worth knowing:
+
+- Kvco/f falls from band 0 to band 15 at each corner (0.60 to 0.54 per volt at tt) and spreads over the corners as the V-to-I's share of the reference does: 0.38 to 0.40 per volt at ss, 0.61 to 0.71 at ff.
+- Supply pushing is large: 8.1 to 16.9 GHz/V at tt, about 2.2 to 2.8 times f per volt. The bias block and the core both move with the supply, and the bench lowers both by 35 mV.
+- At q = 31 the tank runs at 245 to 305 mVpp in band 0 and about 22 % below its calibrated frequency (2.26 GHz against 2.90 GHz at tt). The coarse band search at q = 31 must allow for that.
+- The band steps alternate between about 4 and 8 % (tt 3.57 to 7.92 %). A step is small where q_stop rises by one code between the bands: the calibrated code then sits one unit further above the start threshold, the swing is about 8 % larger and f falls with it.
+
+## Open points
+
+The rows still missed, each with its best figure:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| drift room (%) | ≥ 2 | 0.97 | −1.23 | 2.48 |
+| headroom through the swing (mV) | ≥ 30 | 59.7 | 11.1 | 88.5 |
+| divider still after the decay (ns) | ≥ 2 | 5.94 | 0.002 | 5.15 |
+
+Drift room. The worst case is the low side of a band next to an 8 % step. At tt band 15 has 6.20 % below its centre, and half of the 7.26 % step and the 1.6 % count leave 0.97 %. At ss the whole fine range is 4.2 % below the centre (Kvco/f 0.38 per volt), so band 1 is left with −1.23 %. Meeting 2 % at ss needs about 1.6 times the Kvco of ss with even steps, or 1.8 times with the steps as they are. Note that the drift room is only a budget: the drift of f at fixed codes from −40 to 125 °C was 2 to 16 % in the prototype runs behind the revised plan (bands 0 and 15 at tt and ff), well past any fine range, so holding lock over temperature will need a recalibration on loss of lock either way.
+
+Headroom through the swing. The swing at the calibrated code grows with the band (230 to 335 mVpp at ss), because q_stop rises with the band at ss (16 to 21), so the ten units of margin are a larger share of the excess in the upper bands, and the pairs leave weak inversion there. A smaller trim unit would lower every swing alike, and ff band 0 (168 mVpp) allows only 11 % less, which would bring the PMOS merge at ss to about 29 mV. The trim must rather track the band more closely at 125 °C.
+
+Divider after the decay. At ss band 0 the tank one code below q_stop falls to 10 % in 10.5 ns but then decays slowly (about 19 ns time constant below 10 mVpp), and the divide-by-2 keeps toggling on it, with bursts of up to 12 edges a nanosecond at 10 to 20 mVpp, to the end of the 30 ns window. The trim would then read the stop one code too low, which costs one unit of the ten (5 % of swing). The divide-by-2's sensitivity to a small, slow input at ss is a matter for that block, and the bench prints the time from the code drop to the divider's last edge (divider_stop_ns) where it stops.
+
+The trim margin of 10 needs the logic's TRIM_MARGIN register to be 4 bits wide, with 10 as its reset value. The re-trim step of the sequence then takes (10 + 5) probes instead of 8, about 0.5 µs more in the lock-time budget.
+
+The crossings (ss at −40 °C, ff at 125 °C and 0.665 V), the doubled wire loads and the temperature study were not run for this landing.
+
+## Answers to the review of the revised plan
+
+The revised plan was reviewed once more before the second cut was built (findings RV-1 to RV-16). Each finding, what the second cut does about it and the run that shows it. "Bench" means the three corner runs of the table above.
+
+| Finding | What the second cut does | Shown by |
 |---|---|---|
-| Core with device capacitance only rang at 36 to 63 GHz and did not oscillate | gm/C of bare ASAP7 devices is far above 5 GHz | flat off-state NMOS capacitors, 4000 fins on tank and inner nodes, 2000 on comp nodes |
-| Tank latched with 80 mV of offset | the comp nodes had negative conductance, but the PMOS path is AC-coupled, so nothing holds them at DC | comp loads equal diode and cross-coupled sizes |
-| Tank CM at 0.52 to 0.65 V | the PMOS tail ran out of headroom | sense device density set for 0.42 V, PMOS tail 60 fins |
-| Slow mode at a few hundred MHz, tank stuck off-centre | the PMOS-path coupling corner (20 fF, 20k) was near the loop's own slow pole | 6 fF and 500k, later 60k (next row) |
-| Inner nodes latched with cross-coupled loads at 3x the diode | the pair's whole tail current can't flip a latch whose cross devices carry more than the tail | cross-coupled at about 2x |
-| .ic kick on the tank or inner nodes gave a latched start | the operating point solved with the forced node leaves the inner latch set and the coupling caps charged | start from en and the built-in imbalance |
-| Inner nodes near 0.24 V at high current, NMOS pair in triode | PMOS loads too dense | 44 + 88 fins of load per side |
-| Amplitude grew and collapsed every 4 to 7 ns, and some bands never built up (16 ns runs) | squegging: the PMOS-pair gate bias (500k with about 10 fF) followed the swing too slowly, so the bias point swung at 140 to 250 MHz | gate resistors 60k (corner near 400 MHz); the tank then settles in 2 to 3 ns |
-| With the real divider and buffer on the tank, band 8 fell from 180 to 97 mVpp | the output buffer's self-biased input loads the tank far more than the 1 fF assumed | cross-coupled loads 92 fins, with 60k gate resistors (80 fins and 500k before) |
-| Bands 12 to 15 did not oscillate, tank CM at 0.46 to 0.52 V | the sense device needs more current to run a larger PMOS tail, so CM climbed with the band current | a second PMOS tail device switched in by band3 |
-| Tank stuck at 0.1 V after en with a wider PMOS tail | the PMOS tail gate floated while en was low, the comp nodes held the NMOS merge on, and the NMOS pair never turned on | PMOS pull-up on the tail gate while en is low |
-| Bands 0 to 3 held at about 20 mVpp | the fixed load of the divider and buffer weighs more against the smaller gm | 12 extra cross-coupled fins a side in bands 0 to 7 |
-| Operating-point run for the tail margins aborted at band 8 (timestep too small) | the op with en high has more than one solution near the latch | margins read from the transient instead |
-| vco_tb aborted at ff with the operating point failing at node ib_vco | the operating point with the tank's latch and the 4000-fin capacitor devices does not converge | supply ramp and uic in every VCO deck, like the loop bench |
-| No oscillation at ss in band 8 at q = 31 | too little excess negative conductance at 125 C, and band 15 at ss reached only 4.4 GHz | cross-coupled loads 108 fins (bands 8 to 15), reference 25 uA |
-| Bands 0 to 7 latched at tt with 108 cross-coupled fins (vd held at -20 to -50 mV) | a latch whose cross devices are 2.5x the diode holds against the pair in the low bands | 96 fins in bands 0 to 7 and 12 more switched in by band3 |
-| Band 8 ran lower than band 7 at tt, and band 12 lower than band 11 at the bottom of the control | the switched PMOS tail steps (40 to 100 fins at band 8) drop the tank common mode by 80 mV | four tail steps of 40, 64, 84 and 168 fins. Band 8 still runs 1 % below band 7 at the centre, so this is not fixed |
-| All bands failed when the bench restarted a decayed tank with a 0.3 ns en pulse | the pulse leaves the coupling capacitors and inner nodes charged and the core latches | restart at q = 31 with en kept high |
-| The trim bisection took 28 minutes a corner | ten separate 7 ns runs a band, each from power-up | one session a band with two staircases |
+| RV-1: the calibrated code lands 2 to 3 codes above the start threshold, so amplitude and band steps spread | The trim unit is a fourteenth to a seventeenth of the excess at tt (8 PMOS and 2 NMOS fins a code) and the calibrated code is q_stop + 10, so the quantisation of q_stop moves the swing by about 5 % instead of the 20 % or so of a 3-code margin. The logic must use a margin of 10 (see "Open points"). The steps still alternate between about 4 and 8 % where q_stop moves by one code between bands | bench: amplitude and least and largest step at each corner |
+| RV-2: a calibration at one temperature is lost at the other | Not answered in this cut. The bench's temperature study (q_stop of every band and f at fixed codes at −40 and 125 °C) exists but was not run for this landing | none |
+| RV-3: the coverage sum leaves out corners and the resistor pairing | The range is measured at the calibrated trim at the three corners, each with its res_scale, so the margin is read, not summed. The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run | bench: fmin and fmax at each corner |
+| RV-4: the band 7 to 8 step spreads with the stage errors | Every leg is switched at its gate, and the drawn ratios were set from measured tail currents | bench: step_b7_8_pct |
+| RV-5: large-signal latch at q = 31 | The comp nodes have no cross load and the PMOS path is about 0.3 of the NMOS path, so the d margin is 2.2 or more. Every band starts at q = 31 in the bench and must settle to a steady oscillation within 12 ns. While en is low the inner and comp pairs are shorted and the tank is held at the common-mode reference, so no offset survives a restart | bench: d_margin_min, f_q31 and amp_q31 of every band, the restarts in band 0 |
+| RV-6: PMOS pair and follower sink headroom at ss, band 15 | 400-fin followers with 100-fin sinks, a 280-fin comp diode with no cross load and 960-fin NMOS merges lift the comp node's room. The .op margins now pass everywhere, but through the swing the PMOS merge misses at ss (see "Open points") | bench: headroom and swing figures by device |
+| RV-7: a wider comp diode breaks the start-up | The comp cross was cut to 0 fins, as proposed | bench: d margin and start at every corner |
+| RV-8: the .op with initial guesses cannot find the low state | The bench solves the .op from a low-state guess and ramps the supply from 0 V with en low in bands 0 and 15, and both must land within 10 mV of the .op's common mode. Two 1-fin clamps hold the tank up while en is low at 125 °C | bench: op_mismatch_mv |
+| RV-9: the tank common mode within 5 ns of en is not measured, and the common-mode loop rings | The tank is held at the common-mode reference while en is low. The common mode is read in every band from 5 ns after en, and its loop's damping comes from the common-mode impedance | bench: cm_min_v, cm_max_v, cm_en_5ns_b0_v, cm_damping_min |
+| RV-10: 2.5 ns holds against a 5.9 ns common-mode loop | The PMOS tail copies the inner loads' current, so the tuning no longer passes through the common-mode loop, and that loop now sits near 1 GHz with a damping ratio of 0.5 or more. The holds stay at about 2 ns. The V-to-I's own pole is measured by .ac | bench: cm_damping_min, vtoi_pole_mhz |
+| RV-11: the buffer's mode grows with the tank at rest | The output buffer was changed in its own block (1 MΩ self-bias). The bench prints the fastest load resonance with the core off (rest_decay_mhz, positive when it decays). Real poles with en low are left out, because the divider's balanced .op is metastable | bench: rest_decay_mhz, other_decay_mhz |
+| RV-12: decay near the stop code is slow and the divider may still count | Band 0 drops to q_stop − 1 from the calibrated oscillation and must decay to 10 % within 30 ns, and the divider must then be still. At ss it is not (see "Open points") | bench: decay_ns, divider_quiet_ns, divider_stop_ns |
+| RV-13: the cost of the en-low runs and the −40 °C .op | Measured, not budgeted: 720 to 1084 s of core time a corner on a busy machine, with no .op fallback at any corner, −40 °C (ff) included | bench: core_s, op_fallbacks |
+| RV-14: the d margin is not printed and the .ac starts at 10 MHz | The bench prints the d margin of every band, and the .ac runs from 1 kHz | bench: d_margin_min |
+| RV-15: the replica sink doubles its current | The replica has its own 12-fin sink from the tail reference and 24-fin diodes, at the inner loads' density at half their current | circuits/vco.sp |
+| RV-16: en pulse, bias mode and the V-to-I phase | The restarts use the sequencer's 4 ns en pulse, the bias runs with fast high as during calibration, and the V-to-I phase at 150 MHz is measured by .ac | bench: restart_running_ns, restart_rest_ns, vtoi_phase figures |
 
-## Measured figures
+## Failures met in the second cut
 
-The vco_tb figures come from `python3 -m rungyro.bench benches/vco_tb.sp --corner <corner>` (band 9, q = 31, vcp = vcn = 0.45 V, supply ramp and en at 1.5 ns, window 12 to 14 ns). Start is the time from en to the first 50 mV of differential swing.
+- After the divide-by-2 and output buffer changed, the bench's transients in bands 2, 3 and 4 at tt stopped at 15 ps on a too-small time step at the bias block. They started with uic from the en-low .op, and with uic the devices' internal nodes start at 0 V, so the first step kicked the tank above 1 V. The transients now start from the same .ic lines without uic, which solves only the internal nodes around them.
+- Without uic the supply-ramp check could not find its .op at 0 V supply against the divider's nodesets. Only the ramp runs with uic now, since everything starts from zero there.
+- The new divide-by-2's preamplifier and latches are bistable, and every .op lands on their balanced solution, which is metastable (a real pole near +6.8 GHz with en low). Nodesets do not help, because gmin stepping loses them. The transients start the divider latched at its rest levels, and the load figure with the core off leaves real poles out.
+- The same change of loads moved the VCO: at tt q_stop rose by one code (14 to 17 against 13 to 16) and the bottom of band 0 fell from 2.80 to 2.71 GHz.
 
-| Figure (vco_tb) | tt | ss | ff |
-|---|---|---|---|
-| start | 1.84 ns | 4.20 ns | no oscillation by 12 ns |
-| f | 4.85 GHz | 3.80 GHz | |
-| differential amplitude | 265 mVpp | 207 mVpp | |
-| supply current | 1.35 mA | 1.13 mA | |
-| tank common mode | 0.394 V | 0.395 V | |
-| tail margin proxy (least tail Vds) | 104 mV | 115 mV | |
+## First cut
 
-The full vco bench at tt (`python3 benches/vco_bench.py --corner tt`, 759 s on two cores, 4.06e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero because band 0 failed, so fmin_ghz and overlap_pct were not printed. Band 8 runs below band 7, so the bench could not form ranges over bands 5 to 11 either.
-
-| Band | q_stop | q | f at -0.12 V (GHz) | f at centre (GHz) | f at +0.12 V (GHz) | least mVpp | f at q = 31 (GHz) |
-|---|---|---|---|---|---|---|---|
-| 0 to 2 | | | no steady start at q = 31 in 30 ns | | | | |
-| 3, 4 | | | lost the oscillation in the trim steps | | | | |
-| 5 | 30 | 31 | 3.856 | 4.410 | 4.852 | 81 | 4.374 |
-| 6 | 18 | 21 | 4.385 | 4.711 | 5.002 | 142 | 4.565 |
-| 7 | 14 | 17 | 4.714 | 5.048 | 5.347 | 140 | 4.872 |
-| 8 | 2 | 5 | 4.636 | 4.996 | 5.308 | 140 | 4.622 |
-| 9 | 2 | 5 | 4.900 | 5.262 | 5.579 | 159 | 4.892 |
-| 10 | 2 | 5 | 5.174 | 5.549 | 5.865 | 177 | 5.176 |
-| 11 | below 0 | 2 | 5.507 | 5.893 | 6.206 | 186 | 5.513 |
-| 12, 13 | | | latched at the start | | | | |
-| 14 | below 0 | 2 | 5.653 | 6.297 | 6.792 | 192 | 6.078 |
-| 15 | below 0 | 2 | 6.129 | 6.697 | 7.144 | 214 | 6.453 |
-
-Kvco/f is 0.49 to 0.56 per volt in bands 6 to 11 and 0.56 in band 8 (2.80 GHz/V at 5.0 GHz), against the 0.58 target. Band 5 (0.94) and bands 14 and 15 (0.75 and 0.63) lie further off. The top of band 15 is 7.14 GHz against the 7.8 GHz target. The tail margin proxy is at least 76 mV and the tank common mode runs from 0.377 to 0.423 V over the measured bands.
-
-The full vco bench at ss (`python3 benches/vco_bench.py --corner ss`, 785 s, 4.16e7 device-timepoints) measured bands 5 to 11, 14 and 15 and exited non-zero for the same reason (bands 0 to 4, 12 and 13 did not start at q = 31 in 30 ns). Band 15 at q = 21 runs from 4.34 to 5.18 GHz (fmax_ghz = 5.18) with 4.89 GHz and 174 mVpp at the centre and at least 158 mVpp. Band 14 at q = 17 covers 3.95 to 5.00 GHz with at least 140 mVpp. Bands 8 to 11 run from 3.42 to 4.52 GHz with Kvco/f of 0.39 to 0.47 per volt, and bands 5 to 7 stay near 55 mVpp even at q = 31. The ff bench was not run.
-
-## Not done
-
-- The core has a latched state beside the oscillation, and which one a start ends in depends on the band and corner. At tt, bands 0 to 4, 12 and 13 end latched or stop in the trim steps. At ff, vco_tb in band 9 at q = 31 does not oscillate, and the ff preset settles on band 1 at q = 31. A tank that decays in the trim staircase usually grows again at q = 31, but a short en pulse does not restart it. The loop's calibration, which steps back by 3 after the divider stops, will meet the same hazard.
-- The trim staircase holds each code for 2 ns, which is short against the slow decay near q_stop, so q_stop comes out low in the upper bands (2 or below 0), and the calibrated amplitude there is set by the core rather than by the trim.
-- Amplitude at the calibrated trim at tt in band 8 is 140 mVpp at the ends of the control, short of 150 mVpp. Band 9 reaches 159 mVpp.
-- Coverage at tt is 3.86 (band 5) to 7.14 GHz, against 3.05 to 7.8 GHz. Bands 7 and 8 overlap almost fully, because band 8 gets the next PMOS tail step.
-- The vco bench takes 13 minutes a corner at tt and ss on two cores, against 10, and was not run at ff.
-- The bench's bias stand-in (20 uA / res_scale) differs from the real bias block at ss and ff, as noted above. The real bias block was tried in the bench, but from a supply ramp it reached only 5.7 uA of its 21.4 uA after 10 ns at ss (scratch run), too slow for these runs. The loop bench raises en at 2 ns, which may be before the bias is up.
-- The supply current with en low has not been measured.
+The first cut (149 transistors) had the PMOS pair AC-coupled (6 fF, 60 kΩ), DC cross-coupled inner loads at 2.2 times the diode, equal diode and cross loads on the comp nodes, a PMOS triode trim with its gate at 0 V, 15 thermometer legs with a decoder, and PMOS tail steps switched by band2 and band3. At tt its bench found bands 0 to 4 dying within 30 ns, bands 12 and 13 latched with the tank at 0.12 to 0.15 V, band 8 below band 7, q_stop from 30 in band 5 to below 0 from band 8 up, and a span of 1.9 : 1. The causes, in the same order: a slow differential mode at 0.14 to 0.43 GHz from the AC coupling against nearly lossless comp nodes; a 168-fin PMOS tail that pulled the tank below the pair's threshold with nothing to restart it; PMOS tail steps that dropped the tank common mode; a trim whose unit did not follow the band current; and a 224-fin NMOS tail that left saturation in the upper bands. The bench also fed ib_vco from an ideal 20 µA / res_scale, which put the loop about two bands off at ss and ff. The second cut answers each of these with the DC-coupled PMOS path, the pull-ups and the held tank, a PMOS tail that copies the inner loads, a trim biased from a replica, a 1000-fin tail at low density, and the real bias block in every run.
