@@ -224,7 +224,7 @@ exists but has not yet been run on the design as it stands.
      - rungyro/bench.py and rungyro/corners.py copied the corner table and ran decks at a corner themselves, the block benches were outside the configuration, and two benches drove ngspice with two copies of the same code.
      - serious
      - Every bench runs through ``signoff sim``. The block benches are deck benches of the configuration with the project's own rows, and rungyro/ngspice.py (``Corner.from_environment``, ``Session``) is the one driver. rungyro/bench.py is gone.
-     - tests/test_ngspice.py::test_corner_comes_from_signoff_only. Still open: rungyro/corners.py remains, and benches/cp_mismatch.py uses its corner table when run outside ``signoff sim``.
+     - tests/test_ngspice.py::test_corner_comes_from_signoff_only. rungyro/corners.py is gone, and benches/cp_mismatch.py refuses to run outside ``signoff sim``.
    * - RR-1
      - Hold shorts the control to zero difference, so a 40 ns pre-roll under hold restarts the VCO at the band centre and turns the phase step into a frequency step of up to half a band (a 690 ps peak and 380 ns to settle).
      - serious
