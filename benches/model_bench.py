@@ -22,7 +22,7 @@ from rungyro import measure, ngspice  # noqa: E402
 RATIOS = loop.RATIOS
 FREF = loop.FREF
 STEP_RATIO = 20
-LOCK_RATIOS = (16, 20, 24)
+LOCK_RATIOS = RATIOS
 PLOT_RATIO = 20
 ICODE = 8
 ENDS = (-40.0, 125.0)
@@ -34,29 +34,27 @@ class BenchError(RuntimeError):
 
 
 class Site:
-    """The VCO bands measured at one temperature of the corner, each band run once.
+    """The VCO bands measured at one temperature of the corner, each band run once."""
 
-    With `restart`, the first band measured is restarted at its calibrated
-    code as the calibration restarts it, which gives the model its start.
-    """
-
-    def __init__(self, corner, restart=False):
+    def __init__(self, corner):
         self.corner = corner
-        self.runner = vco_adapter.Runner(corner)
+        self.vco = vco_adapter.Vco(corner)
         self.results = {}
         self.chosen = {}
-        self.restart = restart
 
     def centre(self, band):
         if band not in self.results:
-            restart = self.restart and not self.results
-            self.results[band] = vco_adapter.measure_band(self.corner, band, self.runner, restart=restart)
+            self.results[band] = vco_adapter.measure_band(self.vco, band)
         result = self.results[band]
         return None if "error" in result else result["f"][0.0] * 1e9
 
     def search(self, targets):
-        """Bands in use and their neighbours, found by walking from band 8."""
-        self.chosen, _ = bands.bands_in_use(targets, self.centre, neighbours=True)
+        """The band nearest each target, found by walking from band 8.
+
+        The bands rise by construction (cascaded mirrors), so the bands that
+        bracket a target are the only neighbours measured.
+        """
+        self.chosen, _ = bands.bands_in_use(targets, self.centre, neighbours=False)
 
     def near(self, targets, guesses, step):
         """Bands in use found near the corner's choices, one band either side at most."""
@@ -75,9 +73,10 @@ class Site:
     def fits(self, lines):
         good, failed = [], set()
         for band, result in sorted(self.results.items()):
-            if "restart_error" in result:
-                lines.append(f"# {self.corner.name} band {band} did not restart at its calibrated code: "
-                             f"{result['restart_error']}")
+            if result.get("note"):
+                lines.append(f"# {self.corner.name} band {band}, small signal: {result['note']}")
+            if result.get("start_note"):
+                lines.append(f"# {self.corner.name} band {band}: {result['start_note']}")
             if "error" in result:
                 failed.add(band)
                 lines.append(f"# {self.corner.name} band {band} failed: {result['error']}")
@@ -92,10 +91,24 @@ class Site:
         return good, failed
 
 
-def block_figures(site):
-    """Pump, PFD and filter at the corner; they need no band, so they run before the VCO."""
-    corner = site.corner
-    return {"pump": blocks.pump(corner, ICODE, site.runner.bias_state), "pfd": blocks.pfd(corner),
+class Account:
+    """Core time of a stretch of the run, charged to one item of the corner's cost."""
+
+    def __init__(self, corner, name):
+        self.corner, self.name = corner, name
+
+    def __enter__(self):
+        self.before = ngspice.child_cpu_seconds()
+        return self
+
+    def __exit__(self, *exc):
+        self.corner.cost.add(self.name, ngspice.child_cpu_seconds() - self.before)
+
+
+def block_figures(corner):
+    """Bias, pump, PFD and filter at the corner; they need no band, so they run before the VCO."""
+    bias = blocks.bias_state(corner, "xbias")
+    return {"bias": bias, "pump": blocks.pump(corner, ICODE, bias), "pfd": blocks.pfd(corner),
             "filters": blocks.loop_filter(corner)}
 
 
@@ -104,7 +117,7 @@ def corner_fit(site, lines, figures):
     corner = site.corner
     near = min(good, key=lambda b: abs(b["fc"] - STEP_RATIO * FREF))
     chain = blocks.divider_chain(corner, near["fc"], 2 * near["ac"], near["cm"], STEP_RATIO // 2,
-                                 site.runner.bias_state)
+                                 figures["bias"])
     info = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd}
     return fit.assemble(info, good, failed, figures["pump"], figures["pfd"], chain, figures["filters"])
 
@@ -119,7 +132,7 @@ def end_fit(site, corner_fitted, lines):
     except BenchError as exc:
         lines.append(f"# {exc}")
         return None
-    pump = blocks.pump(site.corner, ICODE, site.runner.bias_state)
+    pump = blocks.pump(site.corner, ICODE, blocks.bias_state(site.corner, "xbias"))
     return dict(corner_fitted, temp=site.corner.temp, bands=good, icp_unit=pump["icp_unit"],
                 icp_slope=pump["icp_slope"], failed_bands=sorted(failed))
 
@@ -171,7 +184,8 @@ def report_corner(lines, fitted):
         k = b["band"]
         if b.get("start_qc") is not None:
             put(lines, f"start_qc_b{k}_ns", b["start_qc"] * 1e9)
-        put(lines, f"start_q31_b{k}_ns", b["start_s"] * 1e9)
+        if b.get("start_s") is not None:
+            put(lines, f"start_q31_b{k}_ns", b["start_s"] * 1e9)
         for q, name in ((b["q"], f"model_start_qc_b{k}_ns"), (31, f"model_start_q31_b{k}_ns")):
             try:
                 put(lines, name, model_start(fitted, b, q) * 1e9)
@@ -204,7 +218,6 @@ def lock_in_model(corner, fitted, lines):
         put(lines, f"band_n{ratio}", outcome["band"])
         put(lines, f"trim_n{ratio}", outcome["trim"])
         put(lines, f"icode_n{ratio}", outcome["icode"])
-        put(lines, f"lock_cpu_s_n{ratio}", outcome["core_seconds"])
         if outcome["lock_time"] is not None:
             locked[ratio] = outcome["lock_time"]
             put(lines, f"lock_us_n{ratio}", outcome["lock_time"] * 1e6)
@@ -228,30 +241,9 @@ def lock_in_model(corner, fitted, lines):
         lines.append(f"# {name}: N = {worst}")
 
 
-def step_in_model(corner, fitted, chosen, lines):
-    """The transistor loop bench's phase step, in the model, at N = 20 from the corner's own codes."""
-    target = STEP_RATIO * FREF
-    band = chosen.get(target)
-    fits = {b["band"]: b for b in fitted["bands"]}
-    if band is None or band not in fits:
-        lines.append(f"# model phase step not run: no band fitted for {target / 1e9:g} GHz")
-        return False
-    control = loop.lock_control(fits[band], target)
-    if control is None:
-        lines.append(f"# model phase step not run: band {band} does not reach {target / 1e9:g} GHz")
-        return False
-    codes = (band, fits[band]["q"], STEP_RATIO // 2, ICODE)
-    result = run.phase_step(corner, fitted, codes, control)
-    figures = result["figures"]
-    put(lines, "step_band", band)
-    put(lines, "step_trim", fits[band]["q"])
-    put(lines, "step_control_mv", control * 1e3)
-    put(lines, "model_first_error_ps", figures["first"] * 1e12)
-    put(lines, "model_overshoot_ps", figures["overshoot"] * 1e12)
-    put(lines, "model_settle_ns", figures["settling"] * 1e9)
-    put(lines, "model_settled_error_ps", figures["settled"] * 1e12)
-    put(lines, "model_step_cycles", len(result["errors"]))
-    return True
+def close(sites):
+    for site in sites:
+        site.vco.close()
 
 
 def main(argv=None):
@@ -260,36 +252,44 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.time()
     lines = []
+    opened = []
     try:
         corner = Corner.from_signoff("model")
         targets = [n * FREF for n in RATIOS]
 
-        site = Site(corner, restart=True)
-        figures = block_figures(site)
-        site.search(targets)
+        figures = block_figures(corner)
+        site = Site(corner)
+        opened.append(site)
+        with Account(corner, "vco"):
+            site.search(targets)
         sites = {}
         if not args.no_ends:
             guesses = {t: b for t, b in site.chosen.items() if b is not None}
             step = bands.band_step(site.working())
-            # The cold end starts slowest, so it goes first. Each case needs both ends,
-            # so once an end has no working band the other is not run.
             for temp in ENDS:
-                if math.isclose(temp, corner.temp):
-                    sites[temp] = site
-                else:
-                    sites[temp] = Site(corner.at_temperature(temp))
-                    sites[temp].near(targets, guesses, step)
-                if not sites[temp].working():
-                    for band, result in sorted(sites[temp].results.items()):
-                        lines.append(f"# {sites[temp].corner.name} band {band} failed: {result['error']}")
-                    lines.append(f"# no band works at {temp:g} C, so neither end is analysed "
-                                 "and the other end is not run")
-                    sites = {}
-                    break
-            if sites:
+                sites[temp] = site if math.isclose(temp, corner.temp) else Site(corner.at_temperature(temp))
+                opened.append(sites[temp])
+
+            # each case needs both ends, so an end with no working band leaves neither analysed
+            with Account(corner, "vco ends"):
+                for temp in ENDS:
+                    if sites[temp] is not site:
+                        sites[temp].near(targets, guesses, step)
+            dead = [temp for temp in ENDS if not sites[temp].working()]
+            for temp in dead:
+                for band, result in sorted(sites[temp].results.items()):
+                    lines.append(f"# {sites[temp].corner.name} band {band} failed: {result['error']}")
+                lines.append(f"# no band works at {temp:g} C, so neither end is analysed")
+            if dead:
+                sites = {}
+            else:
                 # a band chosen at one end is also measured at the other
-                for temp, other in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
-                    sites[temp].ensure([b for b in sites[other].chosen.values() if b is not None])
+                with Account(corner, "vco ends"):
+                    for temp, other in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
+                        sites[temp].ensure([b for b in sites[other].chosen.values() if b is not None])
+        # the VCO sessions stay open across the walks, so their core time counts as they close
+        with Account(corner, "vco sessions"):
+            close(opened)
 
         fitted = corner_fit(site, lines, figures)
         chosen = site.chosen
@@ -327,9 +327,11 @@ def main(argv=None):
                 put(lines, f"lost{suffix}_cases", len(RATIOS))
 
         lock_in_model(corner, fitted, lines)
-        step_in_model(corner, fitted, chosen, lines)
+        for one in {id(s): s for s in opened}.values():
+            corner.cost.add("vco", 0.0, one.vco.bench.timepoints)
     except (BenchError, CornerError, bands.BandError, fit.FitError, loop.LoopError, compare.CompareError,
             run.ModelError, lock.LockError, measure.MeasureError, ngspice.SimulationError, FileNotFoundError) as exc:
+        close(opened)
         print("\n".join(lines))
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1

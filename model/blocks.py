@@ -260,23 +260,50 @@ def pfd_figures(wave, level, after):
 
 # charge pump
 
+PUMP_STEPS = (20e-12, 8e-12)
+
+
 def pump(corner, icode=8, bias=None):
     """Icp per code (A), its relative slope against vcp - vcn (1/V) and the pump delay (s).
 
     UP is held on for 20 ns with the outputs forced at the common mode and
     0.06 V either side; Icp is the mean of the push into outp and the pull
-    from outn, as in the pump bench.
+    from outn, as in the pump bench. At -40 C the run can stop on a time
+    step too small at the bias block's pdb node as UP rises, so it is run
+    again with the shorter of PUMP_STEPS.
     """
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
     bias = bias if bias is not None else bias_state(corner, "xbias")
     bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
     controls = (-0.12, 0.0, 0.12)
+    for step in PUMP_STEPS:
+        text = pump_deck(corner, cm, bits, bias, controls, step)
+        try:
+            corner.run("pump", text, 45 + 28 + 8, "pump")
+            break
+        except ngspice.SimulationError:
+            if step == PUMP_STEPS[-1]:
+                raise
+    icp = []
+    delays = []
+    for k in range(len(controls)):
+        wave = read_wave(corner.folder / "pump" / f"pump{k}.txt")
+        figures = pump_step(wave, vdd / 2, on=1e-9, settle=(5e-9, 14e-9), before=(0.5e-9, 1e-9))
+        icp.append(figures["icp"])
+        delays.append(figures["delay"])
+    slope = np.polyfit(controls, icp, 1)[0] / icp[1]
+    return {"icp_unit": icp[1] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
+            "icp_points": dict(zip(controls, icp))}
+
+
+def pump_deck(corner, cm, bits, bias, controls, step):
+    vdd = corner.vdd
     runs = "".join(
         f"alter vfp dc = {cm + v / 2:.5f}\nalter vfn dc = {cm - v / 2:.5f}\n"
-        f"tran 1p 14n 0 20p uic\nwrdata pump{k}.txt v(up) i(vmp) i(vmn)\n"
+        f"tran 1p 14n 0 {step:g} uic\nwrdata pump{k}.txt v(up) i(vmp) i(vmn)\n"
         for k, v in enumerate(controls))
-    text = f"""* pump current at three control points
+    return f"""* pump current at three control points
 {corner.includes()}
 vsup vdd 0 {vdd:g}
 vpd pd 0 0
@@ -318,17 +345,6 @@ set wr_vecnames
 {runs}.endc
 .end
 """
-    corner.run("pump", text, 45 + 28 + 8, "pump")
-    icp = []
-    delays = []
-    for k in range(len(controls)):
-        wave = read_wave(corner.folder / "pump" / f"pump{k}.txt")
-        figures = pump_step(wave, vdd / 2, on=1e-9, settle=(5e-9, 14e-9), before=(0.5e-9, 1e-9))
-        icp.append(figures["icp"])
-        delays.append(figures["delay"])
-    slope = np.polyfit(controls, icp, 1)[0] / icp[1]
-    return {"icp_unit": icp[1] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
-            "icp_points": dict(zip(controls, icp))}
 
 
 def pump_step(wave, level, on, settle, before):

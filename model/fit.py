@@ -35,7 +35,8 @@ def band_fit(result, control=CONTROL):
 
     `result` comes from the VCO adapter: f (GHz) and amp (mVpp) at the
     control points -control, 0 and +control at the calibrated trim q,
-    f_q31 and amp_q31, growth (1/s), q_stop and the tank common mode.
+    f_q31 and amp_q31, growth (1/s), q_stop and the tank common mode, and
+    start_s (s) where the band was started from en.
     """
     if "error" in result:
         raise FitError(f"band {result.get('band')} failed: {result['error']}")
@@ -47,7 +48,7 @@ def band_fit(result, control=CONTROL):
         amp_mid = _finite("amp", result["amp"][0.0]) / 2e3
         amp_q31 = _finite("amp_q31", result["amp_q31"]) / 2e3
         growth = _finite("growth", result["growth"])
-        start = _finite("start_s", result["start_s"])
+        start = _finite("start_s", result["start_s"]) if result.get("start_s") is not None else None
         cm = _finite("cm", result["cm"])
     except KeyError as exc:
         raise FitError(f"band {result.get('band')}: the measurement lacks {exc}") from exc
@@ -136,8 +137,8 @@ def start_kick(bands):
 
     Where a band was restarted at its calibrated code, as the calibration
     restarts it, the kick is fitted to that start, since the probes after a
-    restart rely on it. Otherwise it is the median over the bands of the
-    kick that gives each its measured start at q = 31.
+    restart rely on it. Otherwise it is the median over the bands started
+    from en of the kick that gives each its measured start at q = 31.
     """
     measured = [b for b in bands if b["status"] == "measured"]
     restarted = [b for b in measured if b.get("start_qc") is not None]
@@ -147,7 +148,7 @@ def start_kick(bands):
         if not kicks:
             raise FitError("no restarted band grows at its calibrated code in the fit")
     else:
-        kicks = [kick_for(b["growth"], b["am"], b["start_s"]) for b in measured]
+        kicks = [kick_for(b["growth"], b["am"], b["start_s"]) for b in measured if b.get("start_s") is not None]
     if not kicks:
         raise FitError("no measured band to fit the start-up")
     return float(np.median(kicks))

@@ -16,10 +16,9 @@ from .corner import Corner
 
 def step_fit(corner, band, trim, ratio, icode):
     """A fit of the blocks the step uses, at the corner."""
-    result = vco_adapter.measure_band(corner, band, trim=trim)
+    result = vco_adapter.measure_band(vco_adapter.Vco(corner), band, trim=trim)
     if "error" in result:
         raise run.ModelError(f"band {band} at trim {trim}: {result['error']}")
-    result.setdefault("q_stop", trim - vco_adapter.MARGIN)
     measured = fit.band_fit(result)
     bias = blocks.bias_state(corner, "xbias")
     pump = blocks.pump(corner, icode, bias)

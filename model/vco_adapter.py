@@ -1,12 +1,14 @@
-"""The VCO measurements of the model fit, through the vco bench's own band run.
+"""The VCO measurements of the model fit, through the vco bench.
 
-Every call into benches/vco_bench.py is in this file, so that a rewrite of
-that bench changes this file alone. The deck differs from the vco bench's in
-two ways: the real bias block feeds ib_vco, started at its own operating
-point, and the control sits at the pump's common mode.
+Every call into benches/vco_bench.py is in this file, so that a change of
+that bench changes this file alone. Each band gets the bench's own
+small-signal run (the trim edge q_stop from the growth rate of the tank's
+main mode) and a transient on the bench's deck, with the real bias block, at
+the code the calibration logic sets.
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -20,145 +22,44 @@ if str(ROOT / "benches") not in sys.path:
     sys.path.insert(0, str(ROOT / "benches"))
 
 import vco_bench  # noqa: E402
-from rungyro.vco_figures import FigureError, calibrated_q, sustains  # noqa: E402
+from rungyro.vco_figures import FigureError  # noqa: E402
 
-from .blocks import PUMP_CM_SHARE, bias_state, ic_lines  # noqa: E402
+PACKAGE = ROOT / "rtl" / "rungyro_pkg.sv"
+CONTROL = vco_bench.CONTROL
+Q_MAX = vco_bench.Q_MAX
 
-LOADS = ["bias", "vco", "div2", "cml2cmos"]
-CONTROL = (0.0, 0.12, -0.12)
-HOLD = 1.9e-9
-WINDOW = 1.4e-9
-DECAY = vco_bench.HOLD
-LOOK = 0.5e-9
-STEP = 3e-12
-START_LIMIT = 15e-9
-RESTART_LOW = 4e-9
-RESTART_LIMIT = 30e-9
-MARGIN = vco_bench.MARGIN
-
-DECK = """* vco run for the model fit
-{includes}
-* The VCO supply ramps in 1 ns and the run starts with uic, as in the vco
-* bench. The bias block has its own supply and starts at its operating point.
-vsupply vdd 0 pwl(0 0 {power_up:g} {vdd:g})
-vbias_supply vdd_bias 0 {vdd:g}
-vpd pd 0 0
-vfast fast 0 0
-xbias vdd_bias 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
-{bias_ic}
-Cw_ib_vco ib_vco 0 {{1f*wire_scale}}
-
-vctl_p vcp_src 0 {cm:.4f}
-vctl_n vcn_src 0 {cm:.4f}
-Rctl_p vcp_src vcp {{15k*res_scale}}
-Rctl_n vcn_src vcn {{15k*res_scale}}
-Cw_vcp vcp 0 {{1f*wire_scale}}
-Cw_vcn vcn 0 {{1f*wire_scale}}
-
-venable en 0 0
-{codes}
-xvco vdd 0 en outp outn vcp vcn band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ib_vco vco
-Cw_outp outp 0 {{2f*wire_scale}}
-Cw_outn outn 0 {{2f*wire_scale}}
-
-* loads: the divide-by-2 and the output buffer
-xdiv vdd_bias 0 outp outn div_p div_n vb_cml div2
-Cw_div_p div_p 0 {{1f*wire_scale}}
-Cw_div_n div_n 0 {{1f*wire_scale}}
-xbuf vdd_bias 0 outp outn clk_out ib_buf cml2cmos
-Cw_clk_out clk_out 0 {{10f*wire_scale}}
-
-.options acct method=trap
-.end
-"""
+# transient timing: 50 steps a cycle up to 7 GHz, above the fine range of
+# the band nearest 6.0 GHz
+STEPS = (min(vco_bench.MAX_STEP, 1 / (50 * 7e9)), 2.5e-12, 2e-12)
+LENGTH = 1e-6
+ENABLE = 0.5e-9
+CHUNK = 1e-9
+SPREAD = 0.02
+LEAST_SWING = 30e-3
+Q31_LIMIT = 12e-9
+SETTLE_LIMIT = 12e-9
+HOLD = 1.3e-9
+WINDOW = 1.0e-9
+Q31_WINDOW = 2e-9
 
 
-class Runner(vco_bench.Runner):
-    """The vco bench's runner with the model's own deck."""
-
-    def __init__(self, corner):
-        super().__init__(corner.folder / "vco", corner.header, corner.netlist, corner.res_scale)
-        self.corner = corner
-        self.cm = PUMP_CM_SHARE * corner.vdd
-        self.bias_state = bias_state(corner, "xbias")
-        self.bias_ic = ic_lines(self.bias_state)
-        self.devices = sum(ngspice.count_devices((ROOT / "circuits" / f"{c}.sp").read_text()) for c in LOADS)
-
-    def deck(self, name, band):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / f"{name}.sp"
-        deck.write_text(DECK.format(includes=self.corner.includes(), vdd=self.vdd, cm=self.cm,
-                                    power_up=vco_bench.POWER_UP, bias_ic=self.bias_ic,
-                                    codes=vco_bench.code_sources(band, self.vdd)))
-        return deck, folder
+class AdapterError(RuntimeError):
+    pass
 
 
-class BandRun(vco_bench.BandRun):
-    """The vco bench's band run, with the control about the pump's common mode.
+def logic_margin(path=PACKAGE):
+    """TRIM_MARGIN_RESET of the calibration logic: the code above q_stop that calibration sets."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise AdapterError(f"cannot read the logic's package: {exc}") from exc
+    match = re.search(r"TRIM_MARGIN_RESET\s*=\s*\d*'d(\d+)\s*;", text)
+    if not match:
+        raise AdapterError(f"{path} sets no TRIM_MARGIN_RESET")
+    return int(match.group(1))
 
-    It runs at 3 ps steps (50 a cycle at 6.7 GHz) against the vco bench's
-    2.5 ps, because the VCO runs are most of the model bench's time.
-    """
 
-    def advance(self, until):
-        self.session.advance(until, f"tran {STEP:g} {vco_bench.RUN_LIMIT:g} 0 {STEP:g} uic")
-        self.now = until
-
-    def steady(self, begin, limit, what):
-        """Run on until the swing is steady: at least the vco bench's 50 mVpp in the last ns, and
-        within 10 % of the ns before, looked at every 0.5 ns; f (GHz) and mVpp there.
-
-        A swing that falls does not count as steady, because en rising leaves a
-        short burst on the tank before it starts.
-        """
-        self.advance(max(self.now, begin + 2 * vco_bench.CHUNK))
-        while True:
-            wave = self.data()
-            t, vd = wave["time"], wave["vd"]
-            last = float(np.ptp(vd[t >= self.now - vco_bench.CHUNK])) * 1e3
-            before = float(np.ptp(vd[(t >= self.now - 2 * vco_bench.CHUNK) & (t < self.now - vco_bench.CHUNK)])) * 1e3
-            if last >= vco_bench.STEADY_MV and 0.9 * before <= last < 1.1 * before:
-                return vco_bench.oscillation(t, vd, self.now - 2 * vco_bench.CHUNK, self.now)
-            if self.now - begin >= limit:
-                raise vco_bench.BenchError(f"no steady oscillation {what} within {limit * 1e9:g} ns ({last:.0f} mVpp)")
-            self.advance(self.now + LOOK)
-
-    def grow(self):
-        """To a steady swing at q = 31, from en on the first call; a band slower than 15 ns fails here."""
-        self.set_trim(31)
-        if not self.now:
-            self.advance(vco_bench.ENABLE)
-            self.session.command(f"alter venable = {self.runner.vdd:g}")
-        return self.steady(self.now, START_LIMIT, "at q = 31")
-
-    def restart(self, q):
-        """en low for one reference cycle, as the calibration restarts the tank, then high at q.
-
-        Returns the time of the rising en (s) and f (GHz) and mVpp once steady.
-        """
-        self.set_trim(q)
-        self.session.command("alter venable = 0")
-        self.advance(self.now + RESTART_LOW)
-        self.session.command(f"alter venable = {self.runner.vdd:g}")
-        enable = self.now
-        return enable, self.steady(enable, RESTART_LIMIT, f"after a restart at q = {q}")
-
-    def set_control(self, vdiff):
-        cm = self.runner.cm
-        self.session.command(f"alter vctl_p = {cm + vdiff / 2:.5f}")
-        self.session.command(f"alter vctl_n = {cm - vdiff / 2:.5f}")
-
-    def hold(self, vdiff):
-        """f (GHz), mVpp and the tank common mode and supply current over the last WINDOW of HOLD."""
-        self.set_control(vdiff)
-        self.advance(self.now + HOLD)
-        wave = self.data()
-        t = wave["time"]
-        f, amp = vco_bench.oscillation(t, wave["vd"], self.now - WINDOW, self.now)
-        sel = t >= self.now - WINDOW
-        return {"f": f, "amp": amp, "supply_ua": float(np.mean(wave["isup"][sel])) * 1e6,
-                "cm": float(np.mean(wave["v(xvco.sense)"][sel]))}
+MARGIN = logic_margin()
 
 
 def half_cycle_peaks(t, vd):
@@ -176,7 +77,7 @@ def half_cycle_peaks(t, vd):
 
 
 def start_figures(t, vd, enable, steady_mvpp):
-    """Small-signal growth rate (1/s) and start time (s) of a tank started by en at `enable`.
+    """Growth rate (1/s) and start time (s) of a tank started by en at `enable`.
 
     The swing r of a tank that limits as the model does follows
     r^2 = a^2 / (1 + C exp(-2 g t)), so ln(r / sqrt(a^2 - r^2)) rises at
@@ -201,130 +102,186 @@ def start_figures(t, vd, enable, steady_mvpp):
     return float(slope), float(done - enable)
 
 
-def decay_rate(t, vd, start, stop):
-    """Small-signal decay rate (1/s, negative) of a tank whose trim fell at `start`.
+def growth_zero(sigma):
+    """Trim code where the main mode's growth rate crosses zero, from {code: rate}.
 
-    The fit takes the part of the window after the swing has fallen below
-    half its value at the start, so the compression of a large swing
-    weighs little; a slow decay is fitted over the second half.
+    The loss conductance is (31 - q) units, so the rate is linear in the
+    code and the least-squares line through every fitted code gives the
+    crossing. The rate must rise with the code.
     """
-    sel = (t >= start) & (t <= stop)
-    mids, peaks = half_cycle_peaks(t[sel], vd[sel])
-    if mids.size < 2:
-        raise MeasureError(f"only {mids.size} half cycles after the trim step")
-    late = mids >= mids[np.argmax(peaks < 0.5 * peaks[0])] if np.any(peaks < 0.5 * peaks[0]) else \
-        mids >= 0.5 * (mids[0] + mids[-1])
-    if np.count_nonzero(late) < 2:
-        late = np.ones_like(mids, dtype=bool)
-    slope, _ = np.polyfit(mids[late], np.log(peaks[late]), 1)
-    return float(slope)
+    if len(sigma) < 2:
+        raise AdapterError("the trim zero needs the growth rate at two codes at least")
+    codes = np.array(sorted(sigma), dtype=float)
+    rates = np.array([sigma[q] for q in sorted(sigma)], dtype=float)
+    if not np.all(np.isfinite(rates)):
+        raise AdapterError("a growth rate is not finite")
+    slope, offset = np.polyfit(codes, rates, 1)
+    if not slope > 0:
+        raise AdapterError(f"the growth rate does not rise with the code (slope {slope:.3g})")
+    return float(-offset / slope)
 
 
-def trim_zero(growth_31, rate_0):
-    """Trim code where the growth rate, linear in the code, crosses zero.
+class Vco:
+    """The vco bench's deck at one corner (or one temperature of it), with the loads' own modes.
 
-    The loss conductance is (31 - q) units, so the tank's net conductance
-    and its small-signal growth rate are linear in q. A tank that still
-    grows or holds at q = 0 gives -0.5.
+    Its small-signal runs share one session, and its transients another
+    that keeps running: the first band starts from en
+    at q = 31, and every later band is switched in while the tank runs,
+    which saves a start and a session a band. Close it when done.
     """
-    if not growth_31 > 0:
-        raise MeasureError(f"no growth at q = 31 ({growth_31:g} /s)")
-    if rate_0 >= 0:
-        return -0.5
-    return 31.0 * (-rate_0) / (growth_31 - rate_0)
 
+    def __init__(self, corner):
+        self.corner = corner
+        self.bench = vco_bench.Bench(corner.folder / "vco", corner.header, corner.netlist)
+        self.load_poles = None
+        self.run = None
+        self.small_run = None
+        self.sessions = 0
 
-def q_stop_of(zero):
-    """Highest code at which the tank does not sustain: the growth rate is not positive there."""
-    return int(math.floor(zero)) if zero >= 0 else -1
+    def loads(self):
+        if self.load_poles is None:
+            self.load_poles = vco_bench.load_point(self.bench)
+        return self.load_poles
 
+    def close(self):
+        if self.run is not None:
+            self.run.close()
+            self.run = None
+        if self.small_run is not None:
+            self.small_run.close()
+            self.small_run = None
 
-def restart_time(t, vd, enable, steady_mvpp, share=0.9):
-    """Time from en to the end of the last cycle whose swing lies below `share` of the steady swing (s).
+    def __enter__(self):
+        return self
 
-    The swing of a cycle is the sum of the peaks of its two half cycles, so
-    an offset in vd does not count. The tank may ring or keep part of its
-    old swing just after en, so the start is where the swing last rose
-    through the share, not where it first did.
-    """
-    after = t >= enable
-    mids, peaks = half_cycle_peaks(t[after], vd[after])
-    if mids.size < 4:
-        raise MeasureError(f"only {mids.size} half cycles after the restart")
-    swings = peaks[:-1] + peaks[1:]
-    low = np.nonzero(swings < share * 1e-3 * steady_mvpp)[0]
-    if low.size == 0 or low[-1] >= swings.size - 2:
-        raise MeasureError("the swing after the restart never stays above its final share")
-    return float(mids[low[-1] + 1] - enable)
+    def __exit__(self, *exc):
+        self.close()
 
+    def start(self, band):
+        """A new session in `band` with en low up to ENABLE.
 
-def measure_band(corner, band, runner=None, controls=CONTROL, trim=None, restart=False):
-    """One band: start at q = 31, a decay probe at q = 0, then the control points at the calibrated code.
-
-    q_stop comes from the growth rate at q = 31 and the decay rate at
-    q = 0, by the straight line between them. The tank then grows again at
-    q = 31 and the control points are held at q_stop + the margin. With
-    `restart`, the tank is restarted at the calibrated code instead, with en
-    low for one reference cycle, and the time to 90 % of its steady swing is
-    recorded; when it does not restart, that goes in "restart_error" and the
-    tank grows again at q = 31 as without the restart. With `trim` given, the probe is skipped and the control points
-    are held at that code. Returns a dict with q_stop, q, the zero of the
-    growth rate, f and amp at each control (GHz, mVpp), f_q31 and amp_q31,
-    the growth rate (1/s) and start time (s) at q = 31, start_qc_s after a
-    restart, the tank common mode (V) and the supply current (uA); or with
-    "error".
-    """
-    runner = runner or Runner(corner)
-    name = f"b{band}" if trim is None else f"b{band}_q{trim}"
-    deck, folder = runner.deck(name, band)
-    result = {"band": band, "f": {}, "amp": {}}
-    before = ngspice.child_cpu_seconds()
-    try:
-        with ngspice.Session(deck, folder) as session:
-            run = BandRun(runner, session, folder)
+        From the en-low operating point the first steps can stop on a time
+        step too small at the bias block's pdb node where a shorter step
+        passes, so each of STEPS is tried in turn.
+        """
+        for k, step in enumerate(STEPS):
+            self.sessions += 1
+            self.run = vco_bench.Run(self.bench, f"tr{self.sessions}_b{band}", band, q=Q_MAX, enable=False,
+                                     transient=True, length=LENGTH)
+            self.run.step = step
             try:
-                result["f_q31"], result["amp_q31"] = run.grow()
-                wave = run.data()
-                result["growth"], result["start_s"] = start_figures(
-                    wave["time"], wave["vd"], vco_bench.ENABLE, result["amp_q31"])
-                if trim is None:
-                    run.set_trim(0)
-                    begin = run.now
-                    run.advance(run.now + DECAY)
-                    wave = run.data()
-                    sel = wave["time"] >= begin + vco_bench.SETTLE
-                    if sustains(wave["time"][sel], wave["vd"][sel], hold=vco_bench.HOLD_SHARE):
-                        rate = 0.0
-                    else:
-                        rate = decay_rate(wave["time"], wave["vd"], begin, run.now)
-                    zero = trim_zero(result["growth"], rate)
-                    q_stop = q_stop_of(zero)
-                    q = calibrated_q(q_stop, MARGIN)
-                    result.update(decay=rate, zero=zero, q_stop=q_stop, q=q)
-                    if restart:
-                        try:
-                            enable, (_, amp) = run.restart(q)
-                            wave = run.data()
-                            result["start_qc_s"] = restart_time(wave["time"], wave["vd"], enable, amp)
-                        except (vco_bench.BenchError, MeasureError) as exc:
-                            result["restart_error"] = f"q = {q}, {run.now * 1e9:.1f} ns: {exc}"
-                            run.grow()
-                    else:
-                        run.grow()
-                else:
-                    result.update(q=trim)
-                run.set_trim(result["q"])
-                for vdiff in controls:
-                    point = run.hold(vdiff)
-                    result["f"][vdiff], result["amp"][vdiff] = point["f"], point["amp"]
-                    if vdiff == 0.0:
-                        result.update(supply_ua=point["supply_ua"], cm=point["cm"])
-            except (vco_bench.BenchError, FigureError, MeasureError) as exc:
-                result["error"] = f"q = {run.q}, {run.now * 1e9:.1f} ns: {exc}"
-            finally:
-                log = session.command("rusage all")
-                corner.cost.add("vco", 0.0, ngspice.device_timepoints(log, runner.devices))
-    except ngspice.SimulationError as exc:
+                self.run.advance(ENABLE)
+                return
+            except ngspice.SimulationError:
+                self.close()
+                if k == len(STEPS) - 1:
+                    raise
+
+    def calibrated(self, band, q, controls=CONTROL):
+        """f (GHz) and swing (mVpp) at each control point at trim q, with f and swing at q = 31.
+
+        In each band the tank first runs at q = 31, then the code drops to
+        q and the swing settles at zero control, and the other control
+        points are held in turn. The first band of a session starts from en,
+        which gives the start time (s, en to 90 % at q = 31). A failed band
+        ends the session, and the next band starts a new one.
+        """
+        result = {"f": {}, "amp": {}}
+        fresh = self.run is None
+        if fresh:
+            self.start(band)
+        run = self.run
+        try:
+            if fresh:
+                run.set_enable(True)
+            else:
+                run.set_band(band)
+                run.set_trim(Q_MAX)
+            t, vd, _ = steady(run, Q31_LIMIT, "at q = 31", least=Q31_WINDOW)
+            f31, amp31 = vco_bench.tone(t, vd, run.now - Q31_WINDOW, run.now)
+            result.update(f_q31=f31 / 1e9, amp_q31=amp31 * 1e3)
+            if fresh:
+                try:
+                    result["growth_tran"], result["start_s"] = start_figures(t, vd, ENABLE, amp31 * 1e3)
+                except MeasureError as exc:
+                    result["start_note"] = f"no start time: {exc}"
+            run.set_trim(q)
+            t, vd, cm = steady(run, SETTLE_LIMIT, f"at q = {q}")
+            for vdiff in controls:
+                if vdiff != 0.0:
+                    run.set_control(vdiff)
+                    run.advance(run.now + HOLD)
+                    t, vd, cm, _ = run.wave()
+                f, amp = vco_bench.tone(t, vd, run.now - WINDOW, run.now)
+                result["f"][vdiff], result["amp"][vdiff] = f / 1e9, amp * 1e3
+                if vdiff == 0.0:
+                    result["cm"] = float(np.mean(cm[t >= run.now - WINDOW]))
+            run.set_control(0.0)
+        except (AdapterError, FigureError, MeasureError, vco_bench.BenchError, ngspice.SimulationError) as exc:
+            where = f"transient at q = {run.q}, {run.now * 1e9:.1f} ns"
+            self.close()
+            raise AdapterError(f"{where}: {exc}") from exc
+        return result
+
+
+def small_signal(vco, band):
+    """q_stop, the zero of the growth rate and the growth rate at q = 31 (1/s) of one band.
+
+    The bands of a Vco share one small-signal session, as in the vco bench.
+    """
+    if vco.small_run is None:
+        vco.small_run = vco_bench.Run(vco.bench, f"ss_b{band}", band)
+    small = vco_bench.small_signal_band(vco.bench, band, vco.loads(), vco.small_run)
+    if "q_stop" not in small:
+        # a failed session may be gone, so the next band opens its own
+        vco.small_run.close()
+        vco.small_run = None
+        raise AdapterError(small.get("error", "no q_stop"))
+    sigma = small["sigma"]
+    if Q_MAX not in sigma:
+        raise AdapterError("no growth rate at q = 31")
+    if band not in vco.bench.nodesets:
+        raise AdapterError("no en-low operating point to start the transient from")
+    return {"q_stop": int(small["q_stop"]), "zero": growth_zero(sigma), "growth": 2 * math.pi * sigma[Q_MAX],
+            "note": small.get("error")}
+
+
+def steady(run, limit, what, least=CHUNK):
+    """Run on in CHUNK steps, at least `least`, until the envelope of the last CHUNK spreads by SPREAD or less.
+
+    A tank that has not started yet can hold a flat envelope of a few
+    millivolts, so the swing must also reach LEAST_SWING.
+    """
+    begin = run.now
+    while True:
+        run.advance(run.now + CHUNK)
+        t, vd, cm, _ = run.wave()
+        last = t >= run.now - CHUNK
+        if (run.now - begin >= least - 1e-15 and np.ptp(vd[last]) >= LEAST_SWING
+                and vco_bench.spread(t, vd, run.now - CHUNK, run.now) <= SPREAD):
+            return t, vd, cm
+        if run.now - begin >= limit:
+            raise AdapterError(f"no steady swing {what} within {limit * 1e9:g} ns")
+
+
+def measure_band(vco, band, trim=None):
+    """One band: the small-signal trim edge, then the transient at q_stop + MARGIN (or at `trim`).
+
+    Returns a dict with q_stop, q, zero, growth (1/s, small signal at
+    q = 31), start_s (s, en to 90 % at q = 31, in the first band of a
+    session only), f and amp at each control
+    (GHz, mVpp), f_q31 and amp_q31, and the tank common mode cm (V); or
+    with "error".
+    """
+    result = {"band": band}
+    try:
+        small = small_signal(vco, band)
+        result.update(small)
+        q = small["q_stop"] + MARGIN if trim is None else int(trim)
+        if not 0 <= q <= Q_MAX:
+            raise AdapterError(f"calibrated code {q} is out of range (q_stop {small['q_stop']})")
+        result["q"] = q
+        result.update(vco.calibrated(band, q))
+    except (AdapterError, vco_bench.BenchError, FigureError, MeasureError, ngspice.SimulationError) as exc:
         result["error"] = str(exc)
-    corner.cost.add("vco", ngspice.child_cpu_seconds() - before)
     return result

@@ -58,6 +58,18 @@ def test_start_kick_gives_the_measured_start_time():
     assert math.log(((a / kick) ** 2 - 1) / (1 / 0.81 - 1)) / (2 * g) == pytest.approx(3e-9)
 
 
+def test_start_kick_takes_only_the_bands_started_from_en():
+    started = fit.band_fit(measured())
+    switched = fit.band_fit(dict(measured(band=9), start_s=None))
+    assert switched["start_s"] is None
+    assert fit.start_kick([switched, started]) == pytest.approx(fit.start_kick([started]))
+    assert fit.start_kick([started, switched]) == pytest.approx(fit.start_kick([started]))
+    with pytest.raises(fit.FitError):
+        fit.start_kick([switched])
+    with pytest.raises(fit.FitError):
+        fit.band_fit(dict(measured(), start_s=float("nan")))
+
+
 def test_start_kick_follows_a_restart_at_the_calibrated_code():
     # q = 12, zero 9.4: the model grows at 2e9 x 2.6 / 21.6 there and settles at ac
     b = fit.band_fit(dict(measured(), start_qc_s=12e-9))
