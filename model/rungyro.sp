@@ -46,9 +46,12 @@ alatch vco_hi vco_lo one null null vco_d vco_db sense_latch
 + ic=0 sr_load=0 enable_load=0 set_load=0 reset_load=0 rise_delay=1e-13 fall_delay=1e-13)
 
 * divide-by-2, VCO crossing to the counter clock
-adiv div_b vco_d null null div_clk div_b div2_flop
-.model div2_flop d_dff(clk_delay={div2_delay} set_delay=1e-13 reset_delay=1e-13 ic=0
-+ rise_delay=1e-13 fall_delay=1e-13 data_load=0 clk_load=0 set_load=0 reset_load=0)
+* The delay follows the toggle flop on a line of equal edges. As the flop's own
+* clock delay it would exceed the VCO period above 1/div2_delay, and the flop
+* would then miss every other toggle.
+adiv div_b vco_d null null div_t div_b flop
+adiv_delay div_t div_clk div2_line
+.model div2_line d_buffer(rise_delay={div2_delay} fall_delay={div2_delay} input_load=0)
 
 * counter: a 2/3 prescaler and two ripple bits, as in the transistor counter
 anor_a [pa swallow] pa_next gate_nor

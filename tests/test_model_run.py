@@ -156,12 +156,12 @@ def test_loop_locks_from_a_phase_step(tmp_path, osdi, monkeypatch):
     assert not math.isnan(figures["settling"])
 
 
-@pytest.mark.parametrize("ratio_m", [8, 9, 10, 11, 12])
-def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ratio_m):
+def count_ratio(tmp_path, osdi, monkeypatch, ratio_m, model):
+    """VCO periods in each fb period of the model at band 8, q = 31 (codes held, loop open)."""
     monkeypatch.setattr(run, "OSDI", osdi)
     corner = filter_corner(tmp_path)
     params = tmp_path / "params.spice"
-    params.write_text(fit.params_text(fitted(), 1e-12))
+    params.write_text(fit.params_text(model, 1e-12))
     deck = tmp_path / "count.sp"
     deck.write_text(run.deck_text(corner, params, (8, 31, ratio_m, 8), 0.0).replace(
         ".endc", "tran 1p 40n 0 1p uic\nset wr_singlescale\nset wr_vecnames\n"
@@ -171,9 +171,21 @@ def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ra
     t = wave["time"]
     fb = measure.crossings(t, wave["v(xtop.fb)"], VDD / 2, "rise")
     vco = measure.differential_crossings(t, wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
-    counts = measure.cycle_counts(fb[1:], vco)
+    return measure.cycle_counts(fb[1:], vco)
+
+
+@pytest.mark.parametrize("ratio_m", [8, 9, 10, 11, 12])
+def test_counter_divides_by_twice_the_ratio_code(tmp_path, osdi, monkeypatch, ratio_m):
+    counts = count_ratio(tmp_path, osdi, monkeypatch, ratio_m, fitted())
     assert counts.size >= 2
     assert np.all(counts == 2 * ratio_m)
+
+
+def test_divider_keeps_count_above_one_over_its_delay(tmp_path, osdi, monkeypatch):
+    # 8.3 GHz at q = 31: a period of 120 ps, shorter than the 130 ps divide-by-2 delay
+    counts = count_ratio(tmp_path, osdi, monkeypatch, 10, fitted([band(fc=8.5e9)]))
+    assert counts.size >= 2
+    assert np.all(counts == 20)
 
 
 def test_wide_follows_the_pulse_width_against_its_threshold(tmp_path, osdi, monkeypatch):
