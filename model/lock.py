@@ -1,10 +1,15 @@
-"""Lock from reset release: the model with the calibration logic in it through d_cosim."""
+"""Lock from reset release: the model with the calibration logic in it through d_cosim.
 
+    python3 -m model.lock RUN_FOLDER PLOT.png    plots a run's codes against time
+"""
+
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from rungyro import ngspice
+from rungyro.measure import read_wrdata
 
 from .blocks import unique_time
 from .fit import params_text
@@ -198,3 +203,24 @@ def plot(path, codes, title, reset=RESET):
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Plot the codes of a lock run against time from its folder")
+    parser.add_argument("folder", help="the run's folder, holding codes.txt")
+    parser.add_argument("plot", help="PNG to write")
+    parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--title", default="Model, lock from reset")
+    args = parser.parse_args(argv)
+    try:
+        wave = unique_time(read_wrdata(Path(args.folder) / "codes.txt"))
+        plot(args.plot, decode(wave, args.vdd), args.title)
+    except (OSError, KeyError, ValueError) as exc:
+        print(f"model.lock: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -102,3 +102,16 @@ def test_odd_or_out_of_range_ratio_is_refused():
     for ratio in (15, 26, 14):
         with pytest.raises(ValueError):
             lock.lock_run(None, None, ratio)
+
+
+def test_plot_command_writes_the_codes_of_a_run_and_fails_without_them(tmp_path):
+    wave = fake_wave(lock_at=3e-6)
+    names = [name for name in wave if name != "time"]
+    rows = np.column_stack([wave["time"]] + [wave[name] for name in names])
+    (tmp_path / "codes.txt").write_text(" ".join(["time"] + names) + "\n"
+                                        + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    assert lock.main([str(tmp_path), str(tmp_path / "codes.png")]) == 0
+    assert (tmp_path / "codes.png").stat().st_size > 1000
+    assert lock.main([str(tmp_path / "none"), str(tmp_path / "none.png")]) == 1
+    (tmp_path / "codes.txt").write_text("time v(lock)\n0 0\n1e-9 0.7\n")
+    assert lock.main([str(tmp_path), str(tmp_path / "bad.png")]) == 1
