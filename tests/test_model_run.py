@@ -214,15 +214,15 @@ def test_wide_follows_the_pulse_width_against_its_threshold(tmp_path, osdi, monk
 
 
 def test_logic_calibrates_and_locks_the_model_from_reset(tmp_path, osdi, monkeypatch):
-    # The fitted band 8 runs at 5 GHz at q = 12 with its zero at 9.5, and the
-    # other bands lie 6.4 % apart, so at N = 20 the calibration ends in band 8
-    # with q_stop = 9, q = 12, and locks.
+    # The fitted band 8 runs near 5 GHz with its zero at 9.5, and the other
+    # bands lie 6.4 % apart, so at N = 20 the calibration ends in band 8 with
+    # q_stop = 9 and q = 9 plus the reset margin of 10, and locks.
     monkeypatch.setattr(lock, "OSDI", osdi)
     corner = filter_corner(tmp_path)
     result = lock.lock_run(corner, fitted(), 20, limit=4e-6)
     outcome = result["outcome"]
     assert outcome["cal_fail"] == 0
-    assert (outcome["band"], outcome["trim"], outcome["m"], outcome["icode"]) == (8, 12, 10, 8)
+    assert (outcome["band"], outcome["trim"], outcome["m"], outcome["icode"]) == (8, 19, 10, 8)
     assert 1e-6 < outcome["lock_time"] < 4e-6
     codes = result["codes"]
     # no enable before the reset is released, and hold on until the acquisition
