@@ -81,25 +81,28 @@ def start_figures(t, vd, enable, steady_mvpp):
 
     The swing r of a tank that limits as the model does follows
     r^2 = a^2 / (1 + C exp(-2 g t)), so ln(r / sqrt(a^2 - r^2)) rises at
-    exactly g; it is fitted where r lies between 5 % and 70 % of its final
-    value a. The start time runs from en to 90 % of a.
+    exactly g; it is fitted over the half cycles from the last one below 5 %
+    of the final swing a to the first one at 70 %. A burst as en rises can
+    pass 5 % and die away before the tank grows, so the growth starts where
+    the swing last lay below 5 %. The start time runs from en to the first
+    half cycle at 90 % of a.
     """
     final = 0.5e-3 * steady_mvpp
-    peak = np.maximum.accumulate(np.abs(vd) * (t >= enable))
-    if peak[-1] < 0.9 * final:
+    after = t >= enable
+    mids, peaks = half_cycle_peaks(t[after], vd[after])
+    high = np.nonzero(peaks >= 0.7 * final)[0]
+    done = np.nonzero(peaks >= 0.9 * final)[0]
+    if high.size == 0 or done.size == 0:
         raise MeasureError("the tank never reached 90 % of its final swing")
-    low = t[np.argmax(peak >= 0.05 * final)]
-    high = t[np.argmax(peak >= 0.7 * final)]
-    done = t[np.argmax(peak >= 0.9 * final)]
-    if not enable < low < high <= done:
-        raise MeasureError("the start-up has no clean growth between 5 % and 70 % of its swing")
-    sel = (t >= low) & (t <= high)
-    mids, peaks = half_cycle_peaks(t[sel], vd[sel])
-    peaks = np.minimum(peaks, 0.999 * final)
-    if mids.size < 4:
-        raise MeasureError(f"only {mids.size} half cycles in the start-up")
-    slope, _ = np.polyfit(mids, np.log(peaks / np.sqrt(final ** 2 - peaks ** 2)), 1)
-    return float(slope), float(done - enable)
+    low = np.nonzero(peaks[:high[0]] < 0.05 * final)[0]
+    if low.size == 0:
+        raise MeasureError("the start-up has no half cycle below 5 % of its swing")
+    span = slice(low[-1], high[0] + 1)
+    if high[0] + 1 - low[-1] < 4:
+        raise MeasureError(f"only {high[0] + 1 - low[-1]} half cycles in the start-up")
+    grown = np.minimum(peaks[span], 0.999 * final)
+    slope, _ = np.polyfit(mids[span], np.log(grown / np.sqrt(final ** 2 - grown ** 2)), 1)
+    return float(slope), float(mids[done[0]] - enable)
 
 
 def growth_zero(sigma):

@@ -28,6 +28,16 @@ def test_start_growth_rate_and_time():
     assert slow == pytest.approx(1e9, rel=0.03)
 
 
+def test_start_after_a_burst_fits_only_the_growth():
+    # a 40 mV burst just after en dies within 0.5 ns, and the tank then grows from 0.1 mV
+    t, vd = start_wave(enable=2e-9, stop=12e-9)
+    burst = 0.04 * np.exp(-((t - 1.8e-9) / 0.15e-9) ** 2) * np.sin(2 * math.pi * F * t)
+    growth, start = vco_adapter.start_figures(t, vd + burst, 1.5e-9, 200.0)
+    assert growth == pytest.approx(2e9, rel=0.05)
+    expected = 0.5e-9 + math.log(((0.1 / 1e-4) ** 2 - 1) / (1 / 0.81 - 1)) / (2 * 2e9)
+    assert start == pytest.approx(expected, abs=0.15e-9)
+
+
 def test_start_that_never_gets_there_fails():
     t, vd = start_wave(stop=3e-9)
     with pytest.raises(MeasureError):
