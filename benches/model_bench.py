@@ -306,6 +306,10 @@ def main(argv=None):
             for name, end in (("cold", cold), ("hot", hot)):
                 if end is None:
                     continue
+                (corner.folder / f"fit_{name}.json").write_text(json.dumps(end, indent=1, default=float))
+                own = loop.corner_analysis(end)
+                own["missing"] = [f"N = {n}: no band reaches it" for n in own["unreachable"]]
+                rows_two(lines, own, f"_{name}", "missing")
                 put(lines, f"icp_{name}_ua", end["icp_unit"] * ICODE * 1e6)
                 for b in end["bands"]:
                     put(lines, f"f_centre_b{b['band']}_{name}_ghz", b["fc"] / 1e9)

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from rungyro import ngspice
-from rungyro.measure import MeasureError, differential_crossings
+from rungyro.measure import MeasureError, differential_crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT / "benches") not in sys.path:
@@ -200,7 +200,7 @@ class Vco:
             else:
                 run.set_band(band)
                 run.set_trim(Q_MAX)
-            t, vd, _ = steady(run, Q31_LIMIT, "at q = 31", least=Q31_WINDOW)
+            t, vd = steady(run, Q31_LIMIT, "at q = 31", least=Q31_WINDOW)
             f31, amp31 = vco_bench.tone(t, vd, run.now - Q31_WINDOW, run.now)
             result.update(f_q31=f31 / 1e9, amp_q31=amp31 * 1e3)
             if fresh:
@@ -209,16 +209,17 @@ class Vco:
                 except MeasureError as exc:
                     result["start_note"] = f"no start time: {exc}"
             run.set_trim(q)
-            t, vd, cm = steady(run, SETTLE_LIMIT, f"at q = {q}")
+            steady(run, SETTLE_LIMIT, f"at q = {q}")
             for vdiff in controls:
                 if vdiff != 0.0:
                     run.set_control(vdiff)
                     run.advance(run.now + HOLD)
+                    t, vd = tank(run)
+                else:
                     t, vd, cm, _ = run.wave()
+                    result["cm"] = vco_bench.window_mean(t, cm, run.now - WINDOW, run.now)
                 f, amp = vco_bench.tone(t, vd, run.now - WINDOW, run.now)
                 result["f"][vdiff], result["amp"][vdiff] = f / 1e9, amp * 1e3
-                if vdiff == 0.0:
-                    result["cm"] = float(np.mean(cm[t >= run.now - WINDOW]))
             run.set_control(0.0)
         except (AdapterError, FigureError, MeasureError, vco_bench.BenchError, ngspice.SimulationError) as exc:
             where = f"transient at q = {run.q}, {run.now * 1e9:.1f} ns"
@@ -249,6 +250,19 @@ def small_signal(vco, band):
             "note": small.get("error")}
 
 
+def tank(run):
+    """Time and vd from time zero to now.
+
+    wrdata writes the whole history at every look, so only vd is written
+    here; the bench's own wave() adds the common mode and the divider.
+    """
+    path = run.folder / "tank.txt"
+    run.session.command("let rg_vd = v(outp) - v(outn)")
+    run.session.command(f"wrdata {path} rg_vd")
+    data = read_wrdata(path)
+    return data["time"], data["rg_vd"]
+
+
 def steady(run, limit, what, least=CHUNK):
     """Run on in CHUNK steps, at least `least`, until the envelope of the last CHUNK spreads by SPREAD or less.
 
@@ -258,11 +272,11 @@ def steady(run, limit, what, least=CHUNK):
     begin = run.now
     while True:
         run.advance(run.now + CHUNK)
-        t, vd, cm, _ = run.wave()
+        t, vd = tank(run)
         last = t >= run.now - CHUNK
         if (run.now - begin >= least - 1e-15 and np.ptp(vd[last]) >= LEAST_SWING
                 and vco_bench.spread(t, vd, run.now - CHUNK, run.now) <= SPREAD):
-            return t, vd, cm
+            return t, vd
         if run.now - begin >= limit:
             raise AdapterError(f"no steady swing {what} within {limit * 1e9:g} ns")
 

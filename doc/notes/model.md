@@ -20,8 +20,8 @@ The oscillator starts on a rising edge of en, as the transistor VCO does, and th
 
 | Block | Model | Fitted from |
 |---|---|---|
-| VCO | Verilog-A two-state limit cycle (model/vco.va) | the transistor VCO with the real bias block, per band |
-| divide-by-2 | XSPICE flop, VCO crossing to the counter clock | div2 with its cml2cmos, driven by a sine at the VCO's swing |
+| VCO | Verilog-A two-state limit cycle (model/vco.va) | the transistor VCO on the vco bench's deck, with the real bias block, per band |
+| divide-by-2 | XSPICE toggle flop and a delay line, VCO crossing to the counter clock | div2 with its cml2cmos_fb, driven by a sine at the VCO's swing |
 | counter | XSPICE 2/3 prescaler, two ripple bits and a retimed output, as in circuits/counter.sp | clock to out of the real counter in the same run |
 | PFD | two XSPICE flops with an AND reset | ref to up delay and the up and dn overlap of the real PFD |
 | pump | current sources, icode × unit × (1 + slope × (vcp − vcn)) | push and pull of the real pump at three control points |
@@ -38,7 +38,7 @@ The oscillator is a pair of states (x, y) that turn at the fitted frequency and 
     g = gr_b (q − qz_b) / (31 − qz_b)
     dx/dt = m x − 2 pi f y,   dy/dt = 2 pi f x + m y,   m = g (1 − (x^2 + y^2) / a^2) for g > 0, else g
 
-outp and outn sit at the tank's common mode ± x/2. The growth rate g is linear in the trim code because the loss conductance is (31 − q) units, so the tank grows above qz_b and decays below it. The steady swing a is the measured ac_b at the calibrated code qc_b and am_b at q = 31, with a square-root approach to zero at qz_b. A rising en steps x by the fitted kick, which gives each band its measured start time at q = 31. There is no phase state, so nothing in the model grows without bound over a long run.
+outp and outn sit at the tank's common mode ± x/2. The growth rate g is linear in the trim code because the loss conductance is (31 − q) units, so the tank grows above qz_b and decays below it. The steady swing a is the measured ac_b at the calibrated code qc_b and am_b at q = 31, with a square-root approach to zero at qz_b. A rising en steps x by the fitted kick, which gives the band started from en its measured start time at q = 31. There is no phase state, so nothing in the model grows without bound over a long run.
 
 Trapezoidal integration at a fixed step h runs such a loop slow by about (2 pi f h)^2 / 12, 1e-4 at 5 GHz and 1 ps. The card's tstep prewarps the frequency for the deck's largest step, which brings the error below 2e-6 at 1 ps (tests/test_model_run.py checks 2e-5).
 
@@ -46,9 +46,9 @@ Trapezoidal integration at a fixed step h runs such a loop slow by about (2 pi f
 |---|---|---|
 | fc_b, kv_b, kc_b | f at the calibrated code against the control, quadratic through −0.12, 0 and +0.12 V | Hz, Hz/V, Hz/V² |
 | fq_b | change of f per trim code, from f at q = 31 | Hz |
-| qc_b | calibrated code, q_stop + 3 | |
-| qz_b | code where the growth rate crosses zero | |
-| gr_b | growth rate at q = 31 | 1/s |
+| qc_b | calibrated code, q_stop + the logic's TRIM_MARGIN reset value (10) | |
+| qz_b | code where the small-signal growth rate crosses zero | |
+| gr_b | small-signal growth rate at q = 31 | 1/s |
 | ac_b, am_b | differential swing at qc_b and at q = 31 | V peak |
 | cm, kick, tstep | tank common mode, state step on en, prewarp step | V, V, s |
 
@@ -60,17 +60,18 @@ The divide-by-2 clocks on the tank crossing zero, through a latch that the tank 
 
 adc_bridge posts each crossing at the time point where it sees it, so every edge carries up to one time step of error. The phase-step run uses 0.5 ps steps.
 
+The divide-by-2's measured delay (about 150 ps) is longer than the period of the upper bands. It therefore sits on a delay line with equal rise and fall delays after a toggle flop that switches in 0.1 ps. As the flop's own clock delay it would let the flop miss every other toggle above 1/div2_delay (6.7 GHz), and the model would count half the VCO's frequency there (tests/test_model_run.py runs the counter at 8.3 GHz against a 130 ps delay).
+
 ## The fit
 
-model/fit.py turns the block measurements of one corner into the fit (a dict, saved as fit.json beside each run) and the parameter file. Each band is run in one ngspice session through the vco bench's own band run (model/vco_adapter.py holds every call into benches/vco_bench.py):
+model/fit.py turns the block measurements of one corner into the fit (a dict, saved as fit.json beside each run) and the parameter file. model/vco_adapter.py holds every call into benches/vco_bench.py, and each band is measured on that bench's own deck (the real bias block with fast high, the divide-by-2 and the output buffer on the tank, the control about 0.45 V behind 15 kΩ × res_scale):
 
-1. Start at q = 31 from en. The frequency and swing at q = 31 come from the steady part, the small-signal growth rate from the start (ln(r / sqrt(a² − r²)) rises at exactly g for this limit cycle), and the start time from en to 90 % of the swing.
-2. Drop the trim to q = 0 for 2 ns and fit the late decay rate. The straight line between the growth rate at 31 and the rate at 0 crosses zero at qz; q_stop is the highest code at or below it, and the calibrated code is q_stop + 3. A tank that still holds at q = 0 has q_stop = −1.
-3. Grow again at q = 31, set the calibrated code and hold the control at 0, +0.12 and −0.12 V about the pump's common mode, 2.2 ns each, reading f and the swing over the last 1.5 ns.
+1. The bench's small-signal run of the band. Vector fits of the tank impedance at q = 31, q = 15 and around the edge give the growth rate of the main mode against the code. q_stop is the bench's (the highest code at which the mode decays), qz is where the least-squares line through the fitted rates crosses zero, and gr is the rate at q = 31.
+2. A transient at the calibrated code qc = q_stop + 10, the reset value of the logic's TRIM_MARGIN (read from rtl/rungyro_pkg.sv, so the fit follows the logic). The tank runs at q = 31 until its swing is steady, which gives f and swing at q = 31, then at qc until steady, and the control is held at 0, +0.12 and −0.12 V, reading f and the swing over the last 1 ns of each hold.
 
-The bias block is started at its own operating point (.ic from an .op of the bias alone), because from a supply ramp its filtered ib_vco output takes tens of ns to settle. The VCO runs take 3 ps steps, 50 a cycle at 6.7 GHz.
+The transients of one temperature share a single running session. The first band starts from en at the en-low operating point (by .ic, as the vco bench starts its runs), which gives the start time to 90 % of the swing at q = 31 and so the kick. Every later band is switched in while the tank runs, which saves a start and a session a band. The session steps at 2.86 ps (50 steps a cycle up to 7 GHz), and when the first steps from the operating point stop on a time step too small it is started again at 2.5 ps and then 2 ps.
 
-Step 2 is the plan's small-signal q_stop, read from two transient rates. On the present VCO it disagrees with the vco bench's trim staircase, which lowers the code from an oscillating start until the swing stops: at tt, with the same deck, band 7 gave q_stop 6 here and 14 in the staircase, and band 8 gave −1 here while the staircase sent it into its slow mode, from which it never grew again. The staircase took about 62 s a band against about 35 s here.
+The linear fq is a coarse description. On the second VCO f falls by about a third between qc and q = 31, because f falls as the swing grows (tt band 8: 6.11 GHz at q = 18 against 4.00 GHz at q = 31).
 
 ## Loop analysis
 
@@ -84,13 +85,15 @@ For calibrated cold and run hot (and the reverse), the bands and the pump are me
 
 benches/model_bench.py is the command bench `model`. At its corner it:
 
-1. finds the bands in use: from band 8 it walks to the band whose calibrated centre lies nearest each N × 250 MHz, and measures both neighbours of each chosen band;
-2. measures the pump, the PFD, the divider chain (at the swing and frequency of the band nearest 5 GHz) and the filter;
-3. fits, and runs loop.py (pm_deg, bw_min_mhz, bw_max_mhz);
-4. at −40 and 125 °C (the corner's own temperature is not run twice) measures the corner's chosen band for each ratio and, when its centre lies more than half a band step from the target, the band beside it, then runs loop.py across the ends;
-5. runs the model through the loop bench's 100 ps phase step at N = 20, from the corner's own codes and the control where the fitted f(v) gives 5.0 GHz.
+1. measures the bias point, the pump, the PFD and the filter, which need no band;
+2. finds the bands in use: from band 8 it walks to the band whose calibrated centre lies nearest each N × 250 MHz. The bands rise by construction (cascaded mirrors), so the walk's bracketing bands are the only neighbours measured;
+3. measures the divider chain at the swing and frequency of the band nearest 5 GHz, fits, and runs loop.py (pm_deg, bw_min_mhz, bw_max_mhz);
+4. at −40 and 125 °C (the corner's own temperature is not run twice, so ss runs only −40 °C and ff only 125 °C) measures the corner's chosen band for each ratio and, when its centre lies more than half a band step from the target, the band beside it; then each end measures the bands the other end chose, and loop.py runs across the ends;
+5. runs lock from reset release at N = 16, 18, 20, 22 and 24, with the logic in the model through d_cosim (lock_us is the worst of the five).
 
-When some ratio has no band, or some case is lost across temperature, the figures are printed with _partial in their names, so the row is not met by leaving a case out. Lock from reset release (lock_us) needs the calibration logic in the model through d_cosim; its place is the code sources of model/run.py, and it is not run yet.
+The model's phase step is not run here: the loop bench runs it beside the transistors (next section), and the model bench's time is spent on the ends and the five lock runs instead.
+
+When some ratio has no band, or some case is lost across temperature, the figures are printed with _partial in their names, so the row is not met by leaving a case out. When a lock run ends without lock the worst figure is printed as lock_partial_us.
 
 | Figure | Meaning |
 |---|---|
@@ -98,10 +101,12 @@ When some ratio has no band, or some case is lost across temperature, the figure
 | pm_cold_cal_hot_deg, bw_min_cold_cal_hot_mhz, bw_max_cold_cal_hot_mhz | codes chosen at −40 °C, loop at 125 °C |
 | pm_hot_cal_cold_deg, bw_min_hot_cal_cold_mhz, bw_max_hot_cal_cold_mhz | codes chosen at 125 °C, loop at −40 °C |
 | lost_cold_cal_hot_cases, lost_hot_cal_cold_cases | cases that leave the control range or stop the tank |
+| lock_us, lock_us_nN, band_nN, trim_nN, cal_fail | lock from reset release, by ratio |
 | icp_ua, icp_cold_ua, icp_hot_ua | Icp at icode 8 |
 | f_centre_bB_ghz, kvco_bB_ghz_per_v, q_bB, q_stop_bB | each band measured (suffix _cold, _hot at the ends) |
-| model_first_error_ps, model_overshoot_ps, model_settle_ns, model_settled_error_ps | the model's phase step |
 | core_seconds, device_timepoints | cost of the run |
+
+The plot of a lock run's codes against time is written beside the run when matplotlib is there, and by `python3 -m model.lock RUN_FOLDER PLOT.png` from the run's folder otherwise.
 
 ## Comparison with the transistors
 
@@ -158,3 +163,10 @@ The planted fault tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 
 | Band 8 at tt fell into a slow mode after the trim staircase and never grew again (real bias block) | the present VCO's slow mode, which the vco bench's stand-in did not show | none here; the growth-rate line replaced the staircase |
 | Bands 0 to 2 failed with 3 edges in the window | a 1 ns reading window at 3 GHz | the vco bench's 1.5 ns window |
 | The band search measured every band at tt and at both ends | failed bands and bands out of order sent the walk far | walks look two bands ahead at most; the ends search one band either side of the corner's choice |
+| On the second VCO the model locked N = 20 at tt in band 15 at 32 mV of control, near 10 GHz | the divide-by-2's 149 ps delay was the toggle flop's own clock delay, so above 6.7 GHz the flop missed every other toggle and the counter read half the frequency | the delay moved to a line after the flop; a test counts at 8.3 GHz against a 130 ps delay |
+| Transients of tt bands 2 and 4 stopped 15 ps after the start on a time step too small at the bias block's pdb node | the vco bench then started from the en-low operating point with uic, which left the devices' internal nodes at 0 V; 3 ps steps failed where 2.5 ps passed | the vco bench now starts by .ic without uic; the model's session also starts again at 2.5 and 2 ps |
+| The pump run at tt and −40 °C stopped on a time step too small at the bias block's pdb node as UP rose | a 20 ps largest step | run again at 8 ps |
+| A band at 125 °C was read as steady 2 ns after en, before the tank had started | a tank that has not started holds a flat envelope of a few mV | steady needs a swing of 30 mVpp as well |
+| The start time could not be read in the first band at tt and ff, so no kick was fitted | en rising leaves a 90 mV burst on the tank that dies within 0.4 ns before the tank grows | the growth is fitted from the last half cycle below 5 % of the swing |
+| The model bench took 990 core-s at tt, against 600 | a session a band, the five lock runs side by side (each took about 25 % more core time than alone on the loaded machine) and every band measured at both temperature ends | one running session for the transients and one for the small-signal runs at each temperature, lock runs one after another |
+| An ss run mixed the logic's margins | the logic's TRIM_MARGIN reset changed from 3 to 10 while the run was going, and the d_cosim library was rebuilt under it | the run was discarded and made again |
