@@ -71,7 +71,7 @@ model/fit.py turns the block measurements of one corner into the fit (a dict, sa
 
 The transients of one temperature share a single running session. The first band starts from en at the en-low operating point (by .ic, as the vco bench starts its runs), which gives the start time to 90 % of the swing at q = 31 and so the kick. Every later band is switched in while the tank runs, which saves a start and a session a band. The session steps at 2.86 ps (50 steps a cycle up to 7 GHz), and when the first steps from the operating point stop on a time step too small it is started again at 2.5 ps and then 2 ps.
 
-The linear fq is a coarse description. On the second VCO f falls by about a third between qc and q = 31, because f falls as the swing grows (tt band 8: 6.11 GHz at q = 18 against 4.00 GHz at q = 31).
+The linear fq is a coarse description. On the second VCO f falls by about a fifth between qc and q = 31, because f falls as the swing grows (tt band 8: 5.00 GHz and 230 mVpp at q = 25 against 4.02 GHz and 339 mVpp at q = 31).
 
 ## Loop analysis
 
@@ -98,6 +98,7 @@ When some ratio has no band, or some case is lost across temperature, the figure
 | Figure | Meaning |
 |---|---|
 | pm_deg, bw_min_mhz, bw_max_mhz | rows 2 at the corner, over bands in use, ratios and the R and C spread |
+| pm_cold_deg, bw_min_cold_mhz, bw_max_cold_mhz (and _hot) | codes chosen and loop at −40 °C (at 125 °C), over the bands measured there |
 | pm_cold_cal_hot_deg, bw_min_cold_cal_hot_mhz, bw_max_cold_cal_hot_mhz | codes chosen at −40 °C, loop at 125 °C |
 | pm_hot_cal_cold_deg, bw_min_hot_cal_cold_mhz, bw_max_hot_cal_cold_mhz | codes chosen at 125 °C, loop at −40 °C |
 | lost_cold_cal_hot_cases, lost_hot_cal_cold_cases | cases that leave the control range or stop the tank |
@@ -125,32 +126,56 @@ Since the step is the same in both runs, the peak compared is the overshoot of t
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C` on the present VCO, with the bench entry of the model bench in the configuration.
+Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed and the logic at its TRIM_MARGIN reset of 10. The three corners ran side by side on a machine whose other cores were busy, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg (at least 45°) | 56.1 | not printed: N = 22 and 24 have no band (partial 28.9) | 51.7 |
-| bw_min_mhz (at least 5 MHz) | 6.74 | not printed (partial 5.27) | 9.60 |
-| bw_max_mhz (at most 25 MHz) | 14.5 | not printed (partial 39.3) | 18.8 |
-| least margin at | band 2, N = 16, R and C × 1.15 | band 13, N = 16 | band 0, N = 16, R and C × 1.15 |
-| bands chosen for N = 16, 18, 20, 22, 24 | 3, 5, 8, 10, 11 | 8, 10, 14, none, none | 0, 1, 3, 4, 6 |
-| bands that failed at the corner | 12, 13 | 6, 7, 11, 12, 15 | none of 0 to 8 |
-| Icp at icode 8, slope against vcp − vcn | 9.75 µA, −0.31 /V | 10.82 µA, −0.23 /V | 9.52 µA, −0.42 /V |
-| ref to up, reset pulse | 20.8 ps, 53.6 ps | 26.7 ps, 64.0 ps | 16.4 ps, 46.9 ps |
-| divide-by-2, counter clock to out | 132.7 ps, 16.2 ps | 130.2 ps, 22.6 ps | 133.0 ps, 12.0 ps |
-| Icp at −40 °C and at 125 °C | no band at −40 °C; 14.27 µA at 125 °C | no band at −40 °C | 9.52 µA and 18.93 µA |
-| Kvco at 125 °C | bands 3, 5, 8, 10, 11: 1.21 to 1.56 GHz/V (2.41 to 2.98 at 25 °C) | | bands 0 to 6: 1.19 to 1.38 GHz/V (3.36 to 4.29 at −40 °C) |
-| calibrated cold, run hot | not analysed: no band starts at −40 °C | not analysed | all 5 ratios lost: the cold trim lies at or below q_stop at 125 °C |
-| calibrated hot, run cold | not analysed | not analysed | 52.1°, 9.75 to 18.45 MHz |
-| model phase step at N = 20 (band, trim) | 8, 2 | 14, 13 | 3, 17 |
-| first error, overshoot, settling | −99.3 ps, 14.2 ps, 276 ns | −97.9 ps, 12.4 ps, 240 ns | −100.1 ps, 16.7 ps, 240 ns |
-| core time (VCO runs) | 682 s (604 s) | 393 s (329 s) | 557 s (490 s) |
+| pm_deg (at least 45°) | 57.5 | 51.9 | 52.4 |
+| bw_min_mhz (at least 5 MHz) | 8.54 | 4.39 (missed) | 11.46 |
+| bw_max_mhz (at most 25 MHz) | 13.31 | 8.25 | 18.43 |
+| least margin at | band 4, N = 16, R and C × 1.15 | band 11, N = 20, R and C × 0.85 | band 7, N = 22, R and C × 1.15 |
+| least bandwidth at | band 10, N = 22, R × 0.85, C × 1.15 | band 11, N = 20, R × 0.85, C × 1.15 | band 6, N = 24, R × 0.85, C × 1.15 |
+| lock_us (at most 5 µs), worst of N = 16 to 24 | 4.51 (N = 16) | not printed: N = 20 ended in cal_fail (lock_partial_us 4.01) | 4.33 (N = 20) |
+| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 4.51, 4.42, 3.79, 4.29, 3.71 | 1.92, 2.67, cal_fail at 3.86, 2.89, 4.01 | 4.33, 3.79, 4.33, 4.33, 3.69 |
+| bands chosen by the bench, N = 16 to 24 | 5, 6, 8, 9, 11 | 7, 9, 10, 12, 14 | 1, 3, 4, 6, 7 |
+| bands the logic locked in | 4, 6, 8, 9, 11 | 6, 8, none, 11, 13 | 1, 3, 4, 6, 7 |
+| q_stop and calibrated code, bands measured | 14 to 16, 24 to 26 | 18 to 21, 28 to 31 | 16, 26 |
+| Kvco/f at the band centres (1/V) | 0.56 to 0.58 | 0.37 to 0.39 | 0.66 to 0.70 |
+| Icp at icode 8, slope against vcp − vcn | 10.22 µA, −0.09 /V | 8.82 µA, −0.07 /V | 11.33 µA, −0.14 /V |
+| ref to up, reset pulse | 20.7 ps, 54.7 ps | 26.7 ps, 65.4 ps | 16.3 ps, 47.7 ps |
+| divide-by-2, counter clock to out | 142.9 ps, 17.1 ps | 153.7 ps, 23.7 ps | 140.0 ps, 12.6 ps |
+| core time (VCO sessions, lock runs) | 1000 s (513 s, 362 s) | 719 s (350 s, 271 s) | 819 s (356 s, 368 s) |
 
-At ss the VCO's highest working band centres at 4.99 GHz, so 5.5 and 6.0 GHz are out of reach, and at −40 °C no band of tt or ss process starts within 15 ns at q = 31. These are failures of the present VCO, and the bench prints them rather than working round them. The ss and ff runs were made before the two last changes to the bench (the divider ratio read by whole counts, and the cross-temperature analysis taking only the band calibration chose); the ss figures do not depend on them, and ff was run again with them (the table gives that run).
+At ss the N = 20 run chose band 10 at q = 28 and ended in cal_fail when the watchdog of step 7 (lock) expired, 3.86 µs after reset release. Band 10 needs +92 mV of the ±120 mV control there, and the loop at ss has only 4.4 to 8.2 MHz of bandwidth, so the acquisition did not meet the lock test in time.
 
-The cost is almost all VCO runs: about 35 s of core time a band that starts, and up to 45 s for one that fails to start within 15 ns. At tt the bench runs 13 bands at 25 °C, 3 at −40 °C and 7 at 125 °C. That is over the 10 core-minutes a corner the sign-off allows the bench, and a fault aimed at a row of this bench reruns it at every corner.
+### Across temperature
 
-The planted fault tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides of the filter) gave pm_deg = 20.7° and bw_min_mhz = 4.65 MHz at tt, against 56.1° and 6.74 MHz without it (`signoff sim signoff/rungyro.toml model --corner tt` in a patched copy of the project). Its phase step overshot by 55.1 ps and settled in 648 ns.
+Each end measures its bands at its own calibrated codes (q_stop there + 10). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| −40 °C, codes chosen there: pm, bw_min to bw_max | 53.0°, 10.54 to 17.91 MHz | 52.8°, 9.77 to 18.18 MHz | the corner itself |
+| 125 °C, codes chosen there: pm, bw_min to bw_max | N = 16 not reached among bands 4 to 11 (partial 52.3°, 4.45 to 7.49 MHz) | the corner itself | N = 16 not reached, band 0 at 4.41 GHz (partial 54.0°, 4.95 to 7.61 MHz) |
+| calibrated cold, run hot | all 5 ratios lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
+| calibrated hot, run cold | all 5 lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
+| f of band 8 at each end's own calibrated code, −40 / 25 / 125 °C | 4.87 / 5.00 / 5.61 GHz | 3.77 / – / 4.28 GHz | 6.33 / – / not measured |
+| Kvco/f, −40 and 125 °C (1/V) | 0.79 to 0.84 and 0.31 to 0.32 | 0.91 to 0.97 and 0.37 to 0.39 | 0.66 to 0.70 and 0.26 to 0.27 |
+| Icp at icode 8, −40 and 125 °C | 9.34 and 10.48 µA | 7.86 and 8.82 µA | 11.33 and 12.93 µA |
+| q_stop, −40 and 125 °C | 14 to 15 and 18 to 20 | 12 to 14 and 18 to 21 | 16 and 19 to 20 |
+
+The pump holds its share of the loop gain over temperature as RR-4 asks (Icp moves by −9 % and +3 % about tt), but the VCO does not. Each end at its own calibrated code, f of a band rises by about 14 to 15 % from −40 to 125 °C, and with the cold end's code kept at 125 °C the fitted change per code (−110 to −235 MHz a code at tt) puts it higher still, against a fine range of ±3 to ±12 % (Kvco/f times 0.12 V). So no code chosen at one end can lock at the other. Kvco/f also falls by 2.4 to 2.7 times over the same span, because the V-to-I's share of the tail current goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. Even with a recalibration at each temperature, Icp·Kvco/N then spans about 2.3 : 1 at fixed process, and at 125 °C the least bandwidth is 4.4 MHz (tt and ss) and the fine range ±3 to 4 %. q_stop rises by 3 to 7 codes from −40 to 125 °C against the 2 allowed, which the margin of 10 absorbs.
+
+At 125 °C the ends are searched one band either side of the corner's choice, so at tt band 3 and below were not measured there; at ff band 0 is the lowest band and its range ends at 4.28 GHz, so N = 16 is out of reach at ff and 125 °C.
+
+### Planted fault
+
+tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides of the filter) gave pm_deg = 21.7°, bw_min_mhz = 5.41 MHz and bw_max_mhz = 6.91 MHz at tt, against 57.5°, 8.54 and 13.31 MHz without it, so the row phase_margin catches it. It was run once, as `signoff sim signoff/rungyro.toml model --corner tt --out build/signoff/fault_tt` in a copy of the project with the patch applied, from the commit before the last cost change (the VCO looks then wrote vd, the common mode and the divider at every look, which changes the core time and no figure). Lock came at 4.59 µs there.
+
+### Cost
+
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s). About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). With the fault rerunning the bench at every corner, the model bench alone takes about 85 core-minutes of the sign-off's 200.
+
+The lock plot doc/plots/model_codes.png was written from the tt run's N = 20 folder by `python3 -m model.lock build/signoff/model_tt/spec/model/tt/model/lock_n20 doc/plots/model_codes.png --title "Model, lock from reset at tt, N = 20"`. The coarse search at q = 31 lands about three bands above the final one (band 11 for band 8 at tt, N = 20), because f at q = 31 is about a fifth lower than at the calibrated code, and the fine choice at the final code moves it back.
 
 ## Failures met
 
@@ -168,5 +193,5 @@ The planted fault tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 
 | The pump run at tt and −40 °C stopped on a time step too small at the bias block's pdb node as UP rose | a 20 ps largest step | run again at 8 ps |
 | A band at 125 °C was read as steady 2 ns after en, before the tank had started | a tank that has not started holds a flat envelope of a few mV | steady needs a swing of 30 mVpp as well |
 | The start time could not be read in the first band at tt and ff, so no kick was fitted | en rising leaves a 90 mV burst on the tank that dies within 0.4 ns before the tank grows | the growth is fitted from the last half cycle below 5 % of the swing |
-| The model bench took 990 core-s at tt, against 600 | a session a band, the five lock runs side by side (each took about 25 % more core time than alone on the loaded machine) and every band measured at both temperature ends | one running session for the transients and one for the small-signal runs at each temperature, lock runs one after another |
+| The model bench took 990 core-s at tt, against 600, in its first run on the second VCO | a session a band, the five lock runs side by side (each took about 25 % more core time than alone on the loaded machine) and every band measured at both temperature ends | one running session for the transients and one for the small-signal runs at each temperature, lock runs one after another |
 | An ss run mixed the logic's margins | the logic's TRIM_MARGIN reset changed from 3 to 10 while the run was going, and the d_cosim library was rebuilt under it | the run was discarded and made again |
