@@ -10,13 +10,18 @@ Only what the step uses is measured here: the band at the given trim, the
 pump, the phase detector, the dividers and the filter at the corner.
 """
 
+from rungyro import ngspice
+
 from . import blocks, fit, run, vco_adapter
 from .corner import Corner
 
 
 def step_fit(corner, band, trim, ratio, icode):
     """A fit of the blocks the step uses, at the corner."""
-    result = vco_adapter.measure_band(vco_adapter.Vco(corner), band, trim=trim)
+    before = ngspice.child_cpu_seconds()
+    with vco_adapter.Vco(corner) as vco:
+        result = vco_adapter.measure_band(vco, band, trim=trim)
+    corner.cost.add("vco", ngspice.child_cpu_seconds() - before, vco.bench.timepoints)
     if "error" in result:
         raise run.ModelError(f"band {band} at trim {trim}: {result['error']}")
     measured = fit.band_fit(result)
