@@ -244,7 +244,7 @@ exists but has not yet been run on the design as it stands.
      - No block senses temperature and the icode entry is fixed at calibration. With half the measured Icp swing (1.27 : 1) on top of the plan's spread, a loop calibrated hot and then cooled has 4.2 MHz of bandwidth, and one calibrated cold and then heated 40° of margin and 25.8 MHz.
      - serious
      - The circuit holds the loop gain over temperature (Icp within ±10 % with the real bias, unless Kvco is shown to compensate), and loop.py runs calibrate-cold, run-hot and the reverse.
-     - As R3-9.
+     - Model bench (``signoff sim signoff/rungyro.toml model --corner tt``, ss, ff): calibrated cold and run hot, and the reverse, lose all five ratios at every corner. Icp stays within −9 % and +3 %, but Kvco/f falls 2.4 to 2.7 times from −40 to 125 °C and f at fixed codes rises about 15 %, against a fine range of ±3 to ±12 % (rows model_cold_cal_hot_lost and model_hot_cal_cold_lost, pending; behavioural model notes, section "Across temperature").
    * - RR-5
      - At 27 µs a device-timepoint the loop at three corners, a transient trim bisection, the control ends and the buffer's 180 runs came to 160 to 180 core-minutes before the model and block benches.
      - serious
