@@ -300,6 +300,10 @@ def main(argv=None):
         analysis = loop.corner_analysis(fitted)
         analysis["missing"] = [f"N = {n}: no band reaches it" for n in analysis["unreachable"]]
         rows_two(lines, analysis, "", "missing")
+        # the design review's DR-6 case: the highest loop gain, at N = 16
+        nominal = [row["pm_deg"] for row in analysis["rows"] if row["ratio"] == 16]
+        if nominal:
+            put(lines, "pm_n16_deg", min(nominal))
 
         if sites:
             cold, hot = (fitted if sites[t] is site else end_fit(sites[t], fitted, lines) for t in ENDS)

@@ -50,7 +50,7 @@ First review of the plan
      - An Icp table holding Icp·Kvco flat makes loop gain go as 1/N; at N = 16 the bandwidth reaches 24 to 27 MHz and the margin 44.8°.
      - serious
      - One Icp for every band, the table trimming Icp·Kvco/N flat; fc about 6.5 MHz.
-     - loop.py at N = 16 with passives at both ends: part not built yet.
+     - Model bench (``signoff sim signoff/rungyro.toml model --corner C``): loop.py over every band and ratio with R and C at both ends, rows phase_margin, bandwidth_low and bandwidth_high at tt, ss and ff, and the N = 16 case alone as row dr6_phase_margin at tt (57.5°, 8.54 to 13.3 MHz over all ratios at tt, behavioural model notes). The planted fault tests/faults/model_filter_c2.patch is caught by dr6_phase_margin.
    * - DR-7
      - At the trimmed amplitude a pair of 8-fin devices gives 50 ± 9.5 % duty for the worst of 30 seeds.
      - serious
