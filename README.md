@@ -20,37 +20,42 @@ to place in its own chip.
 
 ## Results
 
-Every row of the specification, with the figure of the last whole sign-off
-run (`bash .ci/run`, the configuration signoff/rungyro.toml) at each corner.
+Every row of the specification at each corner. The figures come from the
+benches run one corner at a time through `signoff sim signoff/rungyro.toml
+BENCH --corner C`, as the datasheet (doc/datasheet.rst) lists them with
+their runs; the whole sign-off (`bash .ci/run`) runs the same benches.
 "Pending" rows stand on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | not printed (bands 0 to 4 fail) | not printed | 4.25 | pending |
-| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 7.14 | 5.18 | 9.43 | pending |
-| band_overlap (vco.overlap_pct) | ≥ 10 % | not printed | not printed | not printed | pending |
-| lock_typical (loop.locked_cycles) | ≥ 8 cycles | 15 | – | – | met |
-| lock_corners (loop.locked_cycles) | ≥ 8 cycles | 15 | 0 | no value (fb not steady by 80 ns) | pending |
-| reference_spur (loop.spur_dbc) | ≤ −32 dBc | −60.2 | not read | not read | pending |
-| power (loop.power_mw) | ≤ 13 mW at tt | 1.35 mW | – | – | met |
-| power_stretch | ≤ 9 mW at tt | 1.35 mW | – | – | stretch, printed |
-| phase_margin, bandwidth_low, bandwidth_high (model) | ≥ 45°, 5 to 25 MHz | | | | pending: model not built |
-| lock_time (model) | ≤ 5 µs | | | | pending: model and logic not built |
-| random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: noise estimate not built |
+| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.35 | met |
+| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.90 | 10.7 | met |
+| band_overlap (vco.overlap_pct) | ≥ 10 % | 48.1 | 20.8 | 58.5 | met |
+| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 14 | 14 | 14 | met |
+| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −80.0 | −72.4 | −74.8 | met |
+| power (loop.power_mw) | ≤ 13 mW at tt | 2.07 | – | – | met |
+| power_stretch | ≤ 9 mW at tt | 2.07 | – | – | stretch, met |
+| phase_margin (model.pm_deg) | ≥ 45° | 57.5 | 51.9 | 52.4 | met |
+| bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 8.54 | 4.39 | 11.5 | pending at ss |
+| bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 13.3 | 8.25 | 18.4 | met |
+| lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 4.51 | N = 20 fails calibration | 4.33 | pending at ss |
+| model_peak_error, model_settling (loop) | ≤ 20 % | see datasheet | | | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
+| random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
-| model_peak_error, model_settling | ≤ 20 % | | | | pending: model not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | pending: logic not built |
+| flow_setup, flow_hold, flow_routing | | | | | pending: flow not run |
 
-The vco bench exits non-zero at every corner because some bands latch at
-start-up or do not start within 30 ns; the figures above are what it
-printed. The transistor loop locks at tt only so far: at ss and ff the
-band chosen by the trim search runs about two bands away from where the
-real bias block puts it.
+The loop locks on transistors at every corner from codes found by the
+VCO bench's own band search on the real bias block, and holds lock through
+a 100 ps phase step. Two weaknesses stand out. The loop gain falls with
+temperature, because Kvco/f of the VCO falls 2.4 to 2.7 times from −40 to
+125 °C, so the least bandwidth at ss (125 °C) is 4.39 MHz. And a calibration
+made at one temperature end does not hold at the other: f at fixed codes
+rises about 15 % from −40 to 125 °C, beyond the fine range, so the loop
+needs a recalibration on loss of lock (the logic does it when CTRL.auto-relock is set).
 
 Every figure is from a schematic simulation in ngspice on the kit's
-predictive models (nothing is drawn). The datasheet (doc/datasheet.rst) gives
-the block figures, the simulation cost and the CI time, each with the run that
-made it.
+predictive models (nothing is drawn).
 
 ## Getting started
 
@@ -58,7 +63,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice and the sign-off
 tool installed, these two commands do all the set-up they need.
 
 Run the main job, the whole transistor loop at tt through a 100 ps phase
-step (about 50 minutes on one core), which writes
+step (about 28 minutes on one core), which writes
 doc/plots/lock_tt.png:
 
 ```
@@ -86,14 +91,18 @@ on the pending list, signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level rungyro.sp |
-| benches/ | ngspice testbenches of each block, the `vco` and `loop` bench scripts, the divider-chain run, and the behavioural stand-ins used while closing the loop |
-| rungyro/ | Python: corner headers, the ngspice runner, the measurements |
-| tests/ | pytest tests of the measurements |
+| benches/ | ngspice testbenches of each block, the `vco`, `loop`, `model`, `logic` and `cp_mismatch` bench scripts and the divider-chain run |
+| model/ | the behavioural model: Verilog-A oscillator, XSPICE dividers and PFD, its fit, loop.py and the comparison with the transistors |
+| rtl/, tb/ | the calibration logic in SystemVerilog and its testbenches |
+| rungyro/ | Python: the ngspice driver and the measurements |
+| tests/ | pytest tests of the measurements, the model and the benches, and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 
 ## Tools
 
-ngspice 45 with OSDI, the ASAP7 kit's BSIM-CMG models, Python 3 with NumPy,
-Matplotlib and pytest (installed by .ci/setup into build/venv), GNU make and
-the `signoff` command.
+ngspice 45 with OSDI and XSPICE d_cosim, the ASAP7 kit's BSIM-CMG models,
+OpenVAF (the model's oscillator), Verilator and Icarus Verilog (the logic and
+its testbenches), Yosys (synthesis check), Python 3 with NumPy, Matplotlib
+and pytest (installed by .ci/setup into build/venv), GNU make and the
+`signoff` command.
