@@ -56,7 +56,8 @@ START_TAIL = 10e-9
 PULSE = 4e-9
 DECAY_SHARE = 0.1
 DIVIDER_QUIET = 2e-9
-CONFIRM_SKIP = 1e-9
+# en's release kicks the tank for about 1.5 ns, so the growth fit starts later
+CONFIRM_SKIP = 3e-9
 CONFIRM_SPAN = 6e-9
 ENVELOPE_WINDOW = 0.5e-9
 POWER_UP_EN = 15e-9
@@ -787,6 +788,13 @@ def rest_point(run, band):
     run.set_enable(True)
 
 
+def fallbacks_from(first):
+    """OP_FALLBACKS in the order to try them, starting with `first`."""
+    if first not in OP_FALLBACKS:
+        raise BenchError(f"{first!r} is not an .op fallback")
+    return (first,) + tuple(option for option in OP_FALLBACKS if option != first)
+
+
 def small_signal_band(bench, band, load_poles=(), run=None):
     """Modes, q_stop, common-mode damping, d margin and headroom of one band.
 
@@ -867,10 +875,24 @@ def small_signal_band(bench, band, load_poles=(), run=None):
 
         if not 0 <= q_stop <= Q_MAX - MARGIN:
             raise BenchError(f"q_stop = {q_stop} leaves no calibrated code")
+        # the calibrated code's .op, on the option that balanced q = 31 first: at
+        # -40 C a single option can fail in one band where the others converge
         run.set_trim(q_stop + MARGIN)
-        run.op(balanced)
+        for k, option in enumerate(fallbacks_from(balanced)):
+            try:
+                run.op(option)
+            except ngspice.SimulationError:
+                if k == len(OP_FALLBACKS) - 1:
+                    raise
+                run.session.command(f"option {OP_RESTORE}")
+                continue
+            result["cm_cal"], result["vd_cal"] = run.tank_point()
+            if abs(result["vd_cal"]) <= OFFSET_LIMIT:
+                break
+        else:
+            raise BenchError(f"no balanced .op at q = {q_stop + MARGIN} (tank {result['vd_cal'] * 1e3:+.1f} mV "
+                             "off balance)")
         result["headroom"], result["vdsat"] = run.headroom()
-        result["cm_cal"], result["vd_cal"] = run.tank_point()
     except (BenchError, FigureError, MeasureError, ngspice.SimulationError, OSError, ValueError) as exc:
         result["error"] = f"small signal: {exc}"
     finally:

@@ -424,3 +424,10 @@ def test_last_edge_of_the_divider_either_way():
     assert vb.last_edge(t, divided, 7e-9) == 7e-9
     with pytest.raises(MeasureError):
         vb.last_edge(t[:-1], divided, 1e-9)
+
+
+def test_op_fallbacks_start_with_the_one_that_worked():
+    assert vb.fallbacks_from(vb.OP_FALLBACKS[1]) == (vb.OP_FALLBACKS[1], vb.OP_FALLBACKS[0], vb.OP_FALLBACKS[2])
+    assert vb.fallbacks_from(vb.OP_FALLBACKS[0]) == vb.OP_FALLBACKS
+    with pytest.raises(vb.BenchError):
+        vb.fallbacks_from("gmin=1")
