@@ -120,7 +120,7 @@ Kvco at each band's centre is the slope at 0 V of the parabola through the three
 
 ## Results
 
-Command: `signoff sim signoff/rungyro.toml vco --corner C --out build/signoff/vco_C` for C = tt, ss and ff, with the bench and circuit of this landing. The command log of each run is build/signoff/vco_C/spec/vco/C/command.log, which also holds every band's figures (f at the three control points, Kvco at the centre, swing at q = 31 and calibrated, q_stop, pushing). The core time is ngspice's own analysis time summed over the runs. It was taken on a machine with every core busy, and the same bench took 640 to 670 s a corner on a quieter machine before the divider and buffer changed.
+Command: `signoff sim signoff/rungyro.toml vco --corner C --out build/signoff/vco_C` for C = tt, ss and ff, with the circuit and bench as committed here. The command log of each run is build/signoff/vco_C/spec/vco/C/command.log, which also holds every band's figures (f at the three control points, Kvco at the centre, swing at q = 31 and calibrated, q_stop, pushing). The core time is ngspice's own analysis time summed over the runs. It was taken on a machine with every core busy, which inflates it: the same bench took 640 to 670 s a corner on a quieter machine before the divider and buffer changed, for about the same 3.5e7 to 4.2e7 device-timepoints.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -159,7 +159,7 @@ Command: `signoff sim signoff/rungyro.toml vco --corner C --out build/signoff/vc
 | restart from rest (ns) | 2.50 | 4.00 | 1.00 | ≤ 30 |
 | supply ramp and low-state .op against the .op (mV) | 2.33 | 5.90 | 0.479 | ≤ 10 |
 | transistors in the VCO | 111 | 111 | 111 | ≤ 120 |
-| core time of the bench (s) | 720 | 730 | 1084 | ≤ 1200 |
+| core time of the bench (s) | 935 | 905 | 1092 | ≤ 1200 |
 
 The tuning curves are in doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png, made by benches/tuning_plot.py from the command logs above.
 
@@ -188,7 +188,15 @@ Divider after the decay. At ss band 0 the tank one code below q_stop falls to 10
 
 The trim margin of 10 needs the logic's TRIM_MARGIN register to be 4 bits wide, with 10 as its reset value. The re-trim step of the sequence then takes (10 + 5) probes instead of 8, about 0.5 µs more in the lock-time budget.
 
-The crossings (ss at −40 °C, ff at 125 °C and 0.665 V), the doubled wire loads and the temperature study were not run for this landing.
+The crossings (ss at −40 °C, ff at 125 °C and 0.665 V), the doubled wire loads and the temperature study were not run.
+
+### Attempts at the missed rows
+
+Each attempt changed circuits/vco.sp and ran `signoff sim signoff/rungyro.toml vco --corner ss`, first in a copy of the tree with the bench before the two fixes under "Failures met" (which touch neither row).
+
+- attempt 1: V-to-I resistors 42 to 24 kΩ × res_scale. ss: drift_room_min_pct 1.63 (Kvco/f 0.62 to 0.65 per volt), swing_headroom_min_mv 10.6.
+- attempt 2: inner diode and cross loads, PMOS merges and PMOS tail 1.5 times wider (150, 570, 720 and 180 fins), followers 600 fins, common-mode reference 0.65 to 0.62 vdd. ss: swing_headroom_min_mv 34.3 (PMOS merge 34.9, follower sink 34.3), drift_room_min_pct −1.20. The lower density lowers the merges' Vdsat, the lower common mode gives the merges the room, and the wider followers give it back to the sinks. q_stop at ss rose less over the bands (17 to 19 instead of 16 to 21).
+- attempt 3: attempt 2 with the V-to-I at 20 kΩ × res_scale. ss: drift_room_min_pct 2.66, swing_headroom_min_mv 33.8, every row met but the divider's. In the copy, tt missed q_stop_confirm_diff (2) and ff stopped on band 6's .op, both the bench's doing. With the fixed bench in this tree, ss gave the same figures again and tt met every row (drift room 6.58 %, Kvco/f 0.98 to 1.11 per volt), but at ff (`--corner ff`) the band 3 to 4 step was 10.81 % against the 10 % row, because q_stop fell from 16 to 15 between those bands and the swing with it (step_min 6.13 %, amp_min 156 mVpp, drift room 8.03 %). It also nearly doubles Kvco/f against the 0.58 per volt that the frequency plan and the pump's table were drawn for. The circuit was reverted. Of the three, it came closest: a next try would keep it and even out the ff step, for example with a trim unit that follows the band less at −40 °C.
 
 ## Answers to the review of the revised plan
 
@@ -208,7 +216,7 @@ The revised plan was reviewed once more before the second cut was built (finding
 | RV-10: 2.5 ns holds against a 5.9 ns common-mode loop | The PMOS tail copies the inner loads' current, so the tuning no longer passes through the common-mode loop, and that loop now sits near 1 GHz with a damping ratio of 0.5 or more. The holds stay at about 2 ns. The V-to-I's own pole is measured by .ac | bench: cm_damping_min, vtoi_pole_mhz |
 | RV-11: the buffer's mode grows with the tank at rest | The output buffer was changed in its own block (1 MΩ self-bias). The bench prints the fastest load resonance with the core off (rest_decay_mhz, positive when it decays). Real poles with en low are left out, because the divider's balanced .op is metastable | bench: rest_decay_mhz, other_decay_mhz |
 | RV-12: decay near the stop code is slow and the divider may still count | Band 0 drops to q_stop − 1 from the calibrated oscillation and must decay to 10 % within 30 ns, and the divider must then be still. At ss it is not (see "Open points") | bench: decay_ns, divider_quiet_ns, divider_stop_ns |
-| RV-13: the cost of the en-low runs and the −40 °C .op | Measured, not budgeted: 720 to 1084 s of core time a corner on a busy machine, with no .op fallback at any corner, −40 °C (ff) included | bench: core_s, op_fallbacks |
+| RV-13: the cost of the en-low runs and the −40 °C .op | Measured, not budgeted: 905 to 1092 s of core time a corner on a busy machine, with no .op fallback at any corner, −40 °C (ff) included | bench: core_s, op_fallbacks |
 | RV-14: the d margin is not printed and the .ac starts at 10 MHz | The bench prints the d margin of every band, and the .ac runs from 1 kHz | bench: d_margin_min |
 | RV-15: the replica sink doubles its current | The replica has its own 12-fin sink from the tail reference and 24-fin diodes, at the inner loads' density at half their current | circuits/vco.sp |
 | RV-16: en pulse, bias mode and the V-to-I phase | The restarts use the sequencer's 4 ns en pulse, the bias runs with fast high as during calibration, and the V-to-I phase at 150 MHz is measured by .ac | bench: restart_running_ns, restart_rest_ns, vtoi_phase figures |
@@ -219,6 +227,8 @@ The revised plan was reviewed once more before the second cut was built (finding
 - Without uic the supply-ramp check could not find its .op at 0 V supply against the divider's nodesets. Only the ramp runs with uic now, since everything starts from zero there.
 - The new divide-by-2's preamplifier and latches are bistable, and every .op lands on their balanced solution, which is metastable (a real pole near +6.8 GHz with en low). Nodesets do not help, because gmin stepping loses them. The transients start the divider latched at its rest levels, and the load figure with the core off leaves real poles out.
 - The same change of loads moved the VCO: at tt q_stop rose by one code (14 to 17 against 13 to 16) and the bottom of band 0 fell from 2.80 to 2.71 GHz.
+- The transient check of q_stop fitted the envelope from 1 ns after en, but en's release kicks the tank (110 mVpp for about 1.5 ns in band 0 at tt, circuit of attempt 3). With the tank close to its threshold, the fit read a decay at q_stop + 1 and q_stop + 2 and put the transient q_stop two codes off. The fit now starts 3 ns after en.
+- At ff (−40 °C) the .op at the calibrated code was tried only with the option that had balanced q = 31, and in band 6 of attempt 3 (below) that option failed (gmin and source stepping, then the transient .op). The bench now falls back on the other options, starting with that one, and still requires a balanced tank.
 
 ## First cut
 
