@@ -80,6 +80,14 @@ The prototypes for the VCO's second cut were scratch decks of the core with the 
 - In the DC-coupled prototype, band 0 at ff had a real pole at +48 MHz at q = 31, and band 7 at tt grew to 243 mVpp at q = 31 and then fell into an offset state with no zero crossing, because the comp nodes' conductance was too small for the inner cross loads. The comp cross load was removed for the second cut (design review, RV-5 and RV-7).
 - With the VCO at rest, the output buffer showed a differential mode at 1.73 GHz growing at +131 MHz (tt, band 15), gone with the buffer off the tank. The fit drops poles that are also found with en low, and the buffer's self-bias was raised (see below).
 
+The second cut itself (VCO notes, section "Failures met in the second cut") met these.
+
+- After the divide-by-2 and the output buffer changed, the bench's transients in bands 2 to 4 at tt stopped at 15 ps on a too-small time step. They started with ``uic`` from the en-low .op, so the devices' internal nodes started at 0 V and the first step kicked the tank above 1 V. The transients now start from the same .ic lines without ``uic``, and only the supply-ramp check keeps it.
+- The divide-by-2's preamplifier and latches are bistable, and every .op lands on their balanced, metastable solution (a real pole near +6.8 GHz with en low), because gmin stepping loses the nodesets. The transients start the divider latched at its rest levels.
+- The transient check of q_stop read two codes off, because its fit took in the 110 mVpp kick that en leaves on the tank for about 1.5 ns. The fit starts 3 ns after en.
+- At ff (−40 °C) one band's .op at the calibrated code failed with the one option that had balanced q = 31. The bench falls back on every option and still requires a balanced tank.
+- Three rows still miss (drift room at tt and ss, headroom through the swing and the divider's quiet time at ss). Three attempts are recorded in the VCO notes, section "Open points"; the third met both VCO rows at ss and tt but broke the largest band step at ff, so it was reverted.
+
 Divide-by-2 and CML-to-CMOS
 ---------------------------
 
