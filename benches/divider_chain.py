@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Divider chain at the top of the VCO: band 15, q = 31, top of the control (bench `divchain`).
+"""Divider chain at the top of the VCO: band 15 at its calibrated trim, top of the control (bench `divchain`).
 
 Run it through signoff: signoff sim signoff/rungyro.toml divchain --corner ss.
 div2, cml2cmos and the counter (M = 8, its fastest output) are driven by the
-transistor VCO with the real bias. Every fb period after the start must hold
-exactly 2M VCO periods; a count error or a VCO that does not run fails the bench.
+transistor VCO with the real bias. The trim is q_stop + MARGIN, with q_stop
+from the vco bench's small-signal run of band 15, because on this VCO f falls
+as q rises and the calibrated code is the highest f the loop asks for. Every
+fb period after the start must hold exactly 2M VCO periods; a count error or
+a VCO that does not run fails the bench.
 """
 
 import sys
@@ -17,7 +20,11 @@ sys.path.insert(0, str(ROOT))
 
 from rungyro import measure, ngspice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import vco_bench  # noqa: E402
+
 RATIO_M = 8
+TOP_BAND = 15
 ENABLE = 20e-9
 SETTLE = 40e-9
 STOP = 62e-9
@@ -33,14 +40,14 @@ def ramp(value):
     return f"pwl(0 0 1n {value:g})"
 
 
-def deck(corner):
+def deck(corner, trim):
     vdd = corner.vdd
     codes = []
     for k in range(4):
-        codes.append(f"vband{k} band{k} 0 {ramp(vdd)}")
+        codes.append(f"vband{k} band{k} 0 {ramp(vdd * ((TOP_BAND >> k) & 1))}")
         codes.append(f"vm{k} m{k} 0 {ramp(vdd * ((RATIO_M >> k) & 1))}")
     for k in range(5):
-        codes.append(f"vtrim{k} trim{k} 0 {ramp(vdd)}")
+        codes.append(f"vtrim{k} trim{k} 0 {ramp(vdd * ((trim >> k) & 1))}")
     code_lines = "\n".join(codes)
     return f"""* divider chain at the top of the VCO
 .include "{corner.header}"
@@ -119,15 +126,30 @@ def report(figures):
     return 0
 
 
+def calibrated_trim(corner):
+    """q_stop of the top band from the vco bench's small-signal run, plus the calibration margin."""
+    bench = vco_bench.Bench(corner.folder / "qstop", corner.header, corner.netlist)
+    load_poles = vco_bench.load_point(bench)
+    with vco_bench.Run(bench, "chain_ss", TOP_BAND) as run:
+        result = vco_bench.small_signal_band(bench, TOP_BAND, load_poles, run)
+    if "error" in result:
+        raise ChainError(f"band {TOP_BAND}: no q_stop: {result['error']}")
+    q_stop = int(result["q_stop"])
+    return q_stop, min(vco_bench.Q_MAX, q_stop + vco_bench.MARGIN)
+
+
 def main():
     corner = ngspice.Corner.from_environment()
     folder = corner.folder
-    (folder / "chain.sp").write_text(deck(corner))
+    q_stop, trim = calibrated_trim(corner)
+    (folder / "chain.sp").write_text(deck(corner, trim))
     log = ngspice.run(folder / "chain.sp", folder)
     data = measure.read_wrdata(folder / "chain.txt")
     figures = judge(data["time"], data["v(vco_p)"], data["v(vco_n)"], data["v(fb)"], corner.vdd)
     devices = sum(ngspice.count_devices((ROOT / "circuits" / f"{c}.sp").read_text())
                   for c in ("bias", "vco", "div2", "cml2cmos", "cml2cmos_fb", "counter"))
+    figures["q_stop"] = q_stop
+    figures["trim"] = trim
     figures["device_timepoints"] = devices * ngspice.timepoints(log)
     figures["cpu_seconds"] = ngspice.child_cpu_seconds()
     return report(figures)

@@ -86,7 +86,7 @@ The second cut itself (VCO notes, section "Failures met in the second cut") met 
 - The divide-by-2's preamplifier and latches are bistable, and every .op lands on their balanced, metastable solution (a real pole near +6.8 GHz with en low), because gmin stepping loses the nodesets. The transients start the divider latched at its rest levels.
 - The transient check of q_stop read two codes off, because its fit took in the 110 mVpp kick that en leaves on the tank for about 1.5 ns. The fit starts 3 ns after en.
 - At ff (−40 °C) one band's .op at the calibrated code failed with the one option that had balanced q = 31. The bench falls back on every option and still requires a balanced tank.
-- Three rows still miss (drift room at tt and ss, headroom through the swing and the divider's quiet time at ss). Three attempts are recorded in the VCO notes, section "Open points"; the third met both VCO rows at ss and tt but broke the largest band step at ff, so it was reverted.
+- Three rows still miss (drift room at tt and ss, headroom through the swing and the divider's quiet time at ss). Three attempts are recorded in the VCO notes, section "Attempts at the missed rows"; the third met both VCO rows at ss and tt but broke the largest band step at ff, so it was reverted.
 
 Divide-by-2 and CML-to-CMOS
 ---------------------------

@@ -62,12 +62,12 @@ def test_dead_dividers_fail():
         judge(t, vco_p, vco_n, np.zeros_like(t), VDD)
 
 
-def test_the_deck_sets_band_15_trim_31_and_the_top_of_the_control():
+def test_the_deck_sets_band_15_the_given_trim_and_the_top_of_the_control():
     class Corner:
         header, netlist, vdd = Path("h.spice"), Path("c.spice"), 0.7
-    text = divider_chain.deck(Corner)
+    text = divider_chain.deck(Corner, 25)
     for k in range(4):
         assert f"vband{k} band{k} 0 pwl(0 0 1n 0.7)" in text
-    for k in range(5):
-        assert f"vtrim{k} trim{k} 0 pwl(0 0 1n 0.7)" in text
+    for k, bit in enumerate((1, 0, 0, 1, 1)):
+        assert f"vtrim{k} trim{k} 0 pwl(0 0 1n {0.7 if bit else 0})" in text
     assert "vcp vcp_src 0 pwl(0 0 1n 0.51)" in text and "vcn vcn_src 0 pwl(0 0 1n 0.39)" in text
