@@ -62,7 +62,7 @@ loop-full:
 	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/model_phase_error.csv build/runs/loop_full_model_$$c.csv || true; \
 	done; exit $$status
 
-# DR-8: the dividers behind the VCO at band 15, q = 31 and the top of the control.
+# DR-8: the dividers behind the VCO at band 15, its calibrated trim and the top of the control.
 divider-chain:
 	mkdir -p build/runs
 	status=0; for c in $(CORNERS); do \

@@ -60,7 +60,7 @@ First review of the plan
      - The band search probes band 12 at ff (6.9 to 7.7 GHz), above the dividers' rating, so the search runs away to band 15.
      - serious
      - Dividers rated to the VCO's top at each corner; a low count reads as over-range.
-     - Rows ``div2_top`` (16 GHz at tt, ss, ff and both crossings, against 9.9 GHz), ``counter_top`` and ``converter_top`` (8 GHz, against 4.95 GHz) of the ``div2``, ``counter`` and ``cml2cmos`` benches (their notes, section "Results"). The logic bench's over-range case (bands 10 % fast, dividers dropping edges above 6.4 GHz at N = 24) passes. ``make divider-chain`` drives the chain from the VCO at band 15, q = 31 and the top of the control, and a count error now fails it; run pending on the second VCO.
+     - Rows ``div2_top`` (16 GHz at tt, ss, ff and both crossings, against 11 GHz), ``counter_top`` and ``converter_top`` (8 GHz, against 5.5 GHz) of the ``div2``, ``counter`` and ``cml2cmos`` benches (their notes, section "Results"); the limits follow the second VCO's top, 10.7 GHz at ff. The logic bench's over-range case passes. ``make divider-chain`` (bench ``divchain``, ``signoff sim signoff/rungyro.toml divchain --corner C``) drives the chain from the second VCO at band 15, its calibrated trim (q_stop + 10 from the vco bench's small-signal run) and the top of the control, and a count error fails it: 8.19, 6.82 and 10.71 GHz at tt, ss and ff, no count error over 10, 8 and 14 fb periods.
    * - DR-9
      - The transistor lock run started from the VCO's DC point; the first reference edge set UP with no fb edge and the run ended before lock.
      - serious

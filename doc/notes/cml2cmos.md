@@ -50,7 +50,7 @@ Command: `signoff sim signoff/rungyro.toml cml2cmos --corner C`, with `--at temp
 | buffer duty at 6 GHz (%, 46 to 54) | 50.76 | 49.78 | 51.01 | 50.97 | 50.69 |
 | buffer rise, fall at 6 GHz (ps) | 19.3, 19.0 | 29.5, 26.6 | 13.1, 13.9 | 23.0, 22.9 | 18.0, 17.5 |
 | buffer power at 5 GHz (mW, limit 0.8 at tt) | 0.112 | 0.096 | 0.148 | 0.062 | 0.141 |
-| converter follows up to (GHz, limit ≥ 4.95; bench stops at 8) | 8 | 8 | 8 | 8 | 8 |
+| converter follows up to (GHz, limit ≥ 5.5; bench stops at 8) | 8 | 8 | 8 | 8 | 8 |
 | converter duty at 5 GHz (%) | 53.2 | 52.2 | 53.8 | 52.8 | 52.9 |
 | converter power at 5 GHz (mW, limit 0.3 at tt) | 0.063 | 0.062 | 0.067 | 0.040 | 0.086 |
 | converter tail margin (mV, limit 30) | 136 | 90.1 | 182 | 93.7 | 113 |

@@ -38,7 +38,7 @@ Command: `signoff sim signoff/rungyro.toml counter --corner C`, with `--at temp=
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
 |---|---|---|---|---|---|
-| top clock (GHz, limit ≥ 4.95) | 8 | 8 | 8 | 8 | 8 |
+| top clock (GHz, limit ≥ 5.5) | 8 | 8 | 8 | 8 | 8 |
 | lock cases that miss (M = 8, 12 at 2.5 GHz, M = 12 at 1.25 GHz) | 0 | 0 | 0 | 0 | 0 |
 | shortest pulse (ps, limit ≥ 100; M = 8 at 8 GHz) | 260 | 265 | 257 | 262 | 260 |
 | pulse at 2.5 GHz, M = 8 (ps) | 810 | 815 | 808 | 813 | 810 |

@@ -41,7 +41,7 @@ Command: `signoff sim signoff/rungyro.toml div2 --corner C`, with `--at temp=-40
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
 |---|---|---|---|---|---|
-| fmax (GHz, limit ≥ 9.9) | 16 | 16 | 16 | 16 | 16 |
+| fmax (GHz, limit ≥ 11) | 16 | 16 | 16 | 16 | 16 |
 | output swing at 10 GHz in (Vpp differential) | 0.55 | 0.57 | 0.51 | 0.40 | 0.64 |
 | preamplifier tail margin (mV) | 124 | 45.9 | 194 | 145 | 49.5 |
 | master tail margin (mV) | 143 | 59.3 | 214 | 158 | 63.9 |
