@@ -173,7 +173,15 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s). About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). With the fault rerunning the bench at every corner, the model bench alone takes about 85 core-minutes of the sign-off's 200.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s). About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+
+Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
+
+1. one VCO session a band, lock runs side by side: 990 s at tt;
+2. one running VCO session a temperature, with the next band switched in while the tank runs, lock runs one after another: 882 s at tt and 726 s at ff;
+3. as 2, writing only the differential tank voltage at each look: 1000 s at tt, 719 s at ss and 819 s at ff, on a machine with more runs beside it.
+
+The best figure is 719 s (ss). The row stays missed; the lock runs could share one deck, which is the next step.
 
 The lock plot doc/plots/model_codes.png was written from the tt run's N = 20 folder by `python3 -m model.lock build/signoff/model_tt/spec/model/tt/model/lock_n20 doc/plots/model_codes.png --title "Model, lock from reset at tt, N = 20"`. The coarse search at q = 31 lands about three bands above the final one (band 11 for band 8 at tt, N = 20), because f at q = 31 is about a fifth lower than at the calibrated code, and the fine choice at the final code moves it back.
 
