@@ -57,6 +57,7 @@ STEADY = 1e-4
 MAX_PREROLL = 200e-9
 LEAD = 1e-9
 TARGET_ERROR = 2e-4
+EARLY_MISS = 3 * TARGET_ERROR
 KVCO_PER_F = 0.58
 CONTROL_LIMIT = 0.12
 
@@ -159,10 +160,15 @@ class LoopRun:
             raise BenchError(f"the VCO made {vco.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
         return measure.frequency(vco)
 
-    def preroll(self):
-        """Run on until the VCO frequency is steady; the end time and f over the last look."""
+    def preroll(self, target_hz=None):
+        """Run on until the VCO frequency is steady; the end time and f over the last look.
+
+        Given target_hz, a run whose settling frequency, extrapolated from
+        three looks, misses it by more than EARLY_MISS stops there and
+        returns that extrapolated frequency instead.
+        """
         self.advance(FIRST_LOOK)
-        before = None
+        looks = []
         while True:
             try:
                 f = self.frequency(self.wave(), self.now - LOOK, self.now)
@@ -172,11 +178,14 @@ class LoopRun:
                     self.advance(self.now + LOOK)
                     continue
                 raise
-            if before is not None and abs(f / before - 1) < STEADY:
+            looks.append(f)
+            if len(looks) >= 2 and abs(f / looks[-2] - 1) < STEADY:
                 return self.now, f
+            final = settling_frequency(looks)
+            if target_hz and final is not None and abs(final / target_hz - 1) > EARLY_MISS:
+                return self.now, final
             if self.now >= MAX_PREROLL:
                 raise BenchError(f"the VCO frequency was not steady by {MAX_PREROLL * 1e9:.0f} ns")
-            before = f
             self.advance(self.now + LOOK)
 
     def place_reference(self, offset):
@@ -210,6 +219,25 @@ class LoopRun:
         self.session.close()
 
 
+def settling_frequency(looks):
+    """Where a geometric approach through the last three frequencies ends, or None.
+
+    The bias settles the VCO with one time constant, so successive looks close
+    on the final frequency by a fixed ratio (Aitken's extrapolation). None
+    unless the steps keep their sign and shrink by a ratio below 0.8.
+    """
+    if len(looks) < 3:
+        return None
+    f1, f2, f3 = looks[-3:]
+    first, second = f2 - f1, f3 - f2
+    if first == 0:
+        return None
+    ratio = second / first
+    if not 0 < ratio < 0.8:
+        return None
+    return f3 + second * ratio / (1 - ratio)
+
+
 def phase_trace(run, data, first):
     ref = run.edges(data, "v(ref)")
     fb = run.edges(data, "v(xtop.fb)")
@@ -226,7 +254,7 @@ def vco_preset(corner, folder, target_hz):
     """Band and trim from the vco bench's own trim search, with what it measured of f against control."""
     from vco_bench import loop_preset
     found = loop_preset(folder, corner.header, corner.netlist, target_hz=target_hz)
-    curve = found.get("f_of_v")
+    curve = found.get("fv")
     if curve:
         volts, freqs = zip(*sorted(curve))
         control = float(np.interp(target_hz, freqs, volts))
@@ -320,7 +348,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     for attempt in range(MAX_RUNS):
         run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
         try:
-            preroll, f = run.preroll()
+            preroll, f = run.preroll(target_hz)
             points.append((control, f, run.step))
             print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
                   f"steps of {run.step * 1e12:g} ps", flush=True)
@@ -556,7 +584,9 @@ def main(argv=None):
             else:
                 figures.update(comparison_figures(model_trace, trace))
             figures["model_cpu_seconds"] = model_cpu
-        except (SimulationError, MeasureError, RuntimeError, ValueError) as exc:
+        # Any failure of the model's half is reported after the transistor
+        # figures, which took most of the run; the bench still fails.
+        except Exception as exc:
             model_problem = f"the model's step: {type(exc).__name__}: {exc}"
     if not args.split:
         plot(folder / "lock.png", found["data"], found["first"],
