@@ -542,6 +542,11 @@ def plot(path, data, first, title, model_trace=None):
     fig.savefig(path, dpi=80)
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--split", action="store_true", help="ten cycles started in lock, and the model's whole step")
@@ -573,25 +578,7 @@ def main(argv=None):
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
 
-    # the model's run of the same step from the same codes and preset control
-    model_trace, model_problem = None, None
-    if problem is None:
-        try:
-            model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, found["control"])
-            write_trace(folder / "model_phase_error.csv", *model_trace)
-            if args.split:
-                figures.update(model_figures(model_trace))
-            else:
-                figures.update(comparison_figures(model_trace, trace))
-            figures["model_cpu_seconds"] = model_cpu
-        # Any failure of the model's half is reported after the transistor
-        # figures, which took most of the run; the bench still fails.
-        except Exception as exc:
-            model_problem = f"the model's step: {type(exc).__name__}: {exc}"
-    if not args.split:
-        plot(folder / "lock.png", found["data"], found["first"],
-             f"Loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}", model_trace)
-
+    # transistor figures go out before the model runs, so that a failure there leaves them in the log
     data, first = found["data"], found["first"]
     figures.update({
         "band": band,
@@ -609,15 +596,35 @@ def main(argv=None):
         "device_timepoints": found["device_timepoints"],
         "preset_cpu_seconds": preset_cpu,
         "transistor_cpu_seconds": transistor_cpu,
-        "cpu_seconds": ngspice.child_cpu_seconds(),
-        "wall_seconds": time.time() - start,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for reason in (problem, model_problem):
-        if reason:
-            print(f"loop bench failed: {reason}", file=sys.stderr)
-    return 1 if problem or model_problem else 0
+    show(figures)
+    title = f"Loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}"
+    if problem:
+        plot(folder / "lock.png", data, first, title)
+        print(f"loop bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    # the model's run of the same step from the same codes and preset control
+    model_trace, model_problem, late = None, None, {}
+    try:
+        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, found["control"])
+        write_trace(folder / "model_phase_error.csv", *model_trace)
+        if args.split:
+            late.update(model_figures(model_trace))
+        else:
+            late.update(comparison_figures(model_trace, trace))
+        late["model_cpu_seconds"] = model_cpu
+    # Any failure of the model's half is reported after the transistor
+    # figures, which took most of the run; the bench still fails.
+    except Exception as exc:
+        model_problem = f"the model's step: {type(exc).__name__}: {exc}"
+    late.update({"cpu_seconds": ngspice.child_cpu_seconds(), "wall_seconds": time.time() - start})
+    show(late)
+    if not args.split:
+        plot(folder / "lock.png", data, first, title, model_trace)
+    if model_problem:
+        print(f"loop bench failed: {model_problem}", file=sys.stderr)
+    return 1 if model_problem else 0
 
 
 if __name__ == "__main__":
