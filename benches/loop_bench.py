@@ -8,6 +8,7 @@ With --split it runs the transistor half of the specification's split
 
 import argparse
 import csv
+import math
 import sys
 import time
 from pathlib import Path
@@ -251,18 +252,51 @@ def phase_trace(run, data, first):
 # preset codes and control
 
 def vco_preset(corner, folder, target_hz):
-    """Band and trim from the vco bench's own trim search, with what it measured of f against control."""
-    from vco_bench import loop_preset
+    """Band and trim from the vco bench's own trim search, with what it measured of f against control.
+
+    The vco bench runs at a finer step than the loop deck, and trapezoidal
+    integration slows an oscillator by (w h)^2 / 12, so the control is
+    chosen for the frequency that the vco bench would show when the loop
+    deck runs at target_hz.
+    """
+    from vco_bench import loop_preset, step_for
     found = loop_preset(folder, corner.header, corner.netlist, target_hz=target_hz)
     curve = found.get("fv")
-    if curve:
-        volts, freqs = zip(*sorted(curve))
-        control = float(np.interp(target_hz, freqs, volts))
-        slope = float(np.polyfit(volts, freqs, 1)[0])
-    else:
-        slope = KVCO_PER_F * found["f_centre_hz"]
-        control = (target_hz - found["f_centre_hz"]) / slope
+    if not curve:
+        raise BenchError("the vco bench gave no f(v) for the chosen band")
+    bench_target = target_hz * (1 + trap_slowing(target_hz, STEPS[0])
+                                - trap_slowing(target_hz, step_for(found["f_centre_hz"])))
+    control, slope = preset_control(curve, bench_target)
     return int(found["band"]), int(found["trim"]), control, slope
+
+
+def trap_slowing(frequency_hz, step):
+    """Share of an oscillator's frequency lost to trapezoidal integration at this step."""
+    return (2 * math.pi * frequency_hz * step) ** 2 / 12
+
+
+def preset_control(curve, target_hz):
+    """Control (vcp - vcn) for target_hz on measured (control, f) points, and the slope of f there.
+
+    Three points or more take a parabola, since the V-to-I flattens towards
+    the ends of the window; two take a line. The control must lie within
+    half the span of the points beyond them, where f rises.
+    """
+    volts, freqs = (np.asarray(x, dtype=float) for x in zip(*sorted(curve)))
+    if volts.size < 2 or np.unique(volts).size != volts.size or not np.all(np.isfinite(freqs)):
+        raise BenchError(f"f(v) needs two distinct control points or more, not {list(curve)}")
+    fit = np.poly1d(np.polyfit(volts, freqs, 2 if volts.size >= 3 else 1))
+    span = volts[-1] - volts[0]
+    low, high = volts[0] - span / 2, volts[-1] + span / 2
+    found = []
+    for root in (fit - target_hz).roots:
+        if abs(root.imag) < 1e-9 and low <= root.real <= high and fit.deriv()(root.real) > 0:
+            found.append(float(root.real))
+    if not found:
+        raise BenchError(f"no control between {low * 1e3:.0f} and {high * 1e3:.0f} mV gives "
+                         f"{target_hz / 1e9:.4f} GHz on f(v) {[(v, round(f / 1e9, 4)) for v, f in zip(volts, freqs)]}")
+    control = min(found, key=abs)
+    return control, float(fit.deriv()(control))
 
 
 def local_slope(points, slope):

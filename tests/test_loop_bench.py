@@ -155,6 +155,41 @@ def test_a_control_that_lowers_f_or_no_slope_fails():
         loop_bench.next_control([], 2.9e9, 5e9)
 
 
+# preset control
+
+def test_the_preset_control_follows_a_bending_curve():
+    def f(v):
+        return 4.8e9 + 3e9 * v - 8e9 * v ** 2
+    curve = [(0.12, f(0.12)), (-0.12, f(-0.12)), (0.0, f(0.0))]
+    control, slope = loop_bench.preset_control(curve, f(0.09))
+    assert control == pytest.approx(0.09, abs=1e-9)
+    assert slope == pytest.approx(3e9 - 16e9 * 0.09, rel=1e-6)
+    assert loop_bench.preset_control(curve, f(-0.05))[0] == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_two_points_give_a_line():
+    control, slope = loop_bench.preset_control([(0.1, 5.2e9), (-0.1, 4.8e9)], 5.1e9)
+    assert control == pytest.approx(0.05)
+    assert slope == pytest.approx(2e9)
+
+
+def test_a_preset_beyond_reach_or_on_a_falling_curve_fails():
+    curve = [(-0.12, 4.6e9), (0.0, 4.8e9), (0.12, 5.0e9)]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.preset_control(curve, 6e9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.preset_control([(v, 9.6e9 - f) for v, f in curve], 4.7e9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.preset_control([(0.0, 4.8e9)], 4.8e9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.preset_control([(0.0, 4.8e9), (0.1, float("nan"))], 4.8e9)
+
+
+def test_trapezoidal_slowing_grows_as_the_step_squared():
+    assert loop_bench.trap_slowing(5e9, 4e-12) == pytest.approx(1.3159e-3, rel=1e-4)
+    assert loop_bench.trap_slowing(5e9, 2e-12) == pytest.approx(loop_bench.trap_slowing(5e9, 4e-12) / 4)
+
+
 # pre-roll
 
 def test_a_geometric_approach_is_extrapolated_to_its_end():
