@@ -6,13 +6,14 @@ CONFIG := signoff/rungyro.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/signoff
 CORNERS := tt ss ff
+LOCK_TARGETS := $(addprefix lock-,$(CORNERS))
 CORNER ?= tt
 BLOCK_BENCHES ?= div2 cml2cmos counter bias cp pfd
 PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
-.PHONY: all build parse test signoff check lock-tt loop-full tuning-plot dr4 divider-chain \
+.PHONY: all build parse test signoff check $(LOCK_TARGETS) loop-full tuning-plot dr4 divider-chain \
 	bias-settle blocks cost logic logic-synth logic-cosim model-osdi clean
 
 all: build
@@ -45,22 +46,22 @@ check: build test
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-# The whole transistor loop through the 100 ps phase step at tt, and its plot.
-lock-tt:
-	$(SIM) loop_full --corner tt
-	cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/tt/lock.png doc/plots/lock_tt.png
+# The whole transistor loop through the 100 ps phase step and the model's
+# step beside it, one corner a target, each in its own folder so that
+# make -j3 loop-full runs the corners side by side. The log, both
+# phase-error traces and the lock plot are kept even when the corner fails,
+# and the target then fails.
+$(LOCK_TARGETS): lock-%:
+	mkdir -p build/runs doc/plots
+	status=0; $(SIM) loop_full --corner $* --out $(RUNS)/loop_full_$* || status=1; \
+	run=$(RUNS)/loop_full_$*/spec/loop_full/$*; \
+	cp $$run/command.log build/runs/loop_full_$*.log || status=1; \
+	cp $$run/phase_error.csv build/runs/loop_full_$*.csv || true; \
+	cp $$run/model_phase_error.csv build/runs/loop_full_model_$*.csv || true; \
+	cp $$run/lock.png doc/plots/lock_$*.png || status=1; \
+	exit $$status
 
-# The whole transistor loop and the model's step at every corner. Each
-# corner's log and both phase-error traces are kept in build/runs, and the
-# target fails if any corner did.
-loop-full:
-	mkdir -p build/runs
-	status=0; for c in $(CORNERS); do \
-	  $(SIM) loop_full --corner $$c || status=1; \
-	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/command.log build/runs/loop_full_$$c.log; \
-	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/phase_error.csv build/runs/loop_full_$$c.csv || true; \
-	  cp $(RUNS)/rungyro.sim.loop_full/spec/loop_full/$$c/model_phase_error.csv build/runs/loop_full_model_$$c.csv || true; \
-	done; exit $$status
+loop-full: $(LOCK_TARGETS)
 
 # DR-8: the dividers behind the VCO at band 15, q = 31 and the top of the control.
 divider-chain:

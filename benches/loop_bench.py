@@ -58,7 +58,6 @@ STEADY = 1e-4
 MAX_PREROLL = 200e-9
 LEAD = 1e-9
 TARGET_ERROR = 2e-4
-EARLY_MISS = 3 * TARGET_ERROR
 KVCO_PER_F = 0.58
 CONTROL_LIMIT = 0.12
 
@@ -161,15 +160,10 @@ class LoopRun:
             raise BenchError(f"the VCO made {vco.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
         return measure.frequency(vco)
 
-    def preroll(self, target_hz=None):
-        """Run on until the VCO frequency is steady; the end time and f over the last look.
-
-        Given target_hz, a run whose settling frequency, extrapolated from
-        three looks, misses it by more than EARLY_MISS stops there and
-        returns that extrapolated frequency instead.
-        """
+    def preroll(self):
+        """Run on until the VCO frequency is steady; the end time and f over the last look."""
         self.advance(FIRST_LOOK)
-        looks = []
+        before = None
         while True:
             try:
                 f = self.frequency(self.wave(), self.now - LOOK, self.now)
@@ -179,14 +173,11 @@ class LoopRun:
                     self.advance(self.now + LOOK)
                     continue
                 raise
-            looks.append(f)
-            if len(looks) >= 2 and abs(f / looks[-2] - 1) < STEADY:
+            if before is not None and abs(f / before - 1) < STEADY:
                 return self.now, f
-            final = settling_frequency(looks)
-            if target_hz and final is not None and abs(final / target_hz - 1) > EARLY_MISS:
-                return self.now, final
             if self.now >= MAX_PREROLL:
                 raise BenchError(f"the VCO frequency was not steady by {MAX_PREROLL * 1e9:.0f} ns")
+            before = f
             self.advance(self.now + LOOK)
 
     def place_reference(self, offset):
@@ -218,25 +209,6 @@ class LoopRun:
 
     def close(self):
         self.session.close()
-
-
-def settling_frequency(looks):
-    """Where a geometric approach through the last three frequencies ends, or None.
-
-    The bias settles the VCO with one time constant, so successive looks close
-    on the final frequency by a fixed ratio (Aitken's extrapolation). None
-    unless the steps keep their sign and shrink by a ratio below 0.8.
-    """
-    if len(looks) < 3:
-        return None
-    f1, f2, f3 = looks[-3:]
-    first, second = f2 - f1, f3 - f2
-    if first == 0:
-        return None
-    ratio = second / first
-    if not 0 < ratio < 0.8:
-        return None
-    return f3 + second * ratio / (1 - ratio)
 
 
 def phase_trace(run, data, first):
@@ -382,7 +354,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     for attempt in range(MAX_RUNS):
         run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
         try:
-            preroll, f = run.preroll(target_hz)
+            preroll, f = run.preroll()
             points.append((control, f, run.step))
             print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
                   f"steps of {run.step * 1e12:g} ps", flush=True)
@@ -584,9 +556,12 @@ def show(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--split", action="store_true", help="ten cycles started in lock, and the model's whole step")
+    parser.add_argument("--split-at", default="", metavar="CORNERS",
+                        help="corners, with commas between them, that run --split")
     parser.add_argument("--codes", default=None, help="band,trim in place of the trim search, for design work")
     args = parser.parse_args(argv)
     corner = ngspice.Corner.from_environment()
+    args.split = args.split or corner.name in args.split_at.split(",")
     folder = corner.folder
     target = RATIO * FREF
     start = time.time()

@@ -190,63 +190,6 @@ def test_trapezoidal_slowing_grows_as_the_step_squared():
     assert loop_bench.trap_slowing(5e9, 2e-12) == pytest.approx(loop_bench.trap_slowing(5e9, 4e-12) / 4)
 
 
-# pre-roll
-
-def test_a_geometric_approach_is_extrapolated_to_its_end():
-    rising = [5e9 - 8e6 * 0.5 ** k for k in range(3)]
-    assert loop_bench.settling_frequency(rising) == pytest.approx(5e9, abs=1.0)
-    falling = [4.9e9 + 3e6 * 0.3 ** k for k in range(5)]
-    assert loop_bench.settling_frequency(falling) == pytest.approx(4.9e9, abs=1.0)
-
-
-def test_no_extrapolation_without_a_shrinking_step_of_one_sign():
-    assert loop_bench.settling_frequency([5.0e9, 5.01e9]) is None
-    assert loop_bench.settling_frequency([5.0e9, 5.01e9, 5.03e9]) is None
-    assert loop_bench.settling_frequency([5.0e9, 5.01e9, 5.005e9]) is None
-    assert loop_bench.settling_frequency([5.0e9, 5.0e9, 5.0e9]) is None
-
-
-class Preroll(loop_bench.LoopRun):
-    """A loop run whose VCO settles as f(t) with no ngspice behind it."""
-
-    def __init__(self, f_of_t):
-        self.f_of_t, self.now = f_of_t, 0.0
-
-    def advance(self, until):
-        self.now = until
-
-    def wave(self, probes=None):
-        return None
-
-    def frequency(self, data, start, stop):
-        return self.f_of_t(stop)
-
-
-def settling(final):
-    return lambda t: final - 80e6 * np.exp(-(t - 20e-9) / 6e-9)
-
-
-def test_a_preroll_that_will_miss_stops_early_with_its_end_frequency():
-    run = Preroll(settling(4.99e9))
-    now, f = run.preroll(5e9)
-    assert now == pytest.approx(loop_bench.FIRST_LOOK + 2 * loop_bench.LOOK)
-    assert f == pytest.approx(4.99e9, rel=2e-5)
-
-
-def test_a_preroll_near_its_target_runs_until_steady():
-    run = Preroll(settling(5.0005e9))
-    now, f = run.preroll(5e9)
-    assert now > loop_bench.FIRST_LOOK + 2 * loop_bench.LOOK
-    assert abs(f / run.f_of_t(now - loop_bench.LOOK) - 1) < loop_bench.STEADY
-    assert Preroll(settling(4.99e9)).preroll()[0] == pytest.approx(now)
-
-
-def test_a_preroll_that_never_settles_fails():
-    run = Preroll(lambda t: 5e9 * (1 + 0.01 * (-1) ** round(t / loop_bench.LOOK)))
-    with pytest.raises(loop_bench.BenchError):
-        run.preroll(5e9)
-
-
 # restarts of the loop deck
 
 def fake_f(control, step):
@@ -265,7 +208,7 @@ class FakeRun:
         self.closed = False
         FakeRun.made.append(self)
 
-    def preroll(self, target_hz=None):
+    def preroll(self):
         if self.step in FakeRun.aborting:
             raise loop_bench.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 3.8e-08")
         return 50e-9, fake_f(self.control, self.step)
