@@ -15,7 +15,7 @@ package rungyro_pkg;
   localparam logic [3:0] RATIO_RESET       = 4'd10;
   localparam logic [3:0] BAND_OVR_RESET    = 4'd8;
   localparam logic [4:0] TRIM_OVR_RESET    = 5'd31;
-  localparam logic [2:0] TRIM_MARGIN_RESET = 3'd3;
+  localparam logic [3:0] TRIM_MARGIN_RESET = 4'd10;
   localparam logic [3:0] ICODE_RESET       = 4'd8;
 
   // sequencer states, as read in BAND[7:4]
@@ -52,7 +52,7 @@ package rungyro_pkg;
   localparam int WATCHDOG_BIAS   = 63;   // 0.20 us
   localparam int WATCHDOG_COARSE = 141;  // 0.45 us
   localparam int WATCHDOG_TRIM   = 313;  // 1.00 us
-  localparam int WATCHDOG_FINE   = 282;  // 0.90 us
+  localparam int WATCHDOG_FINE   = 264;  // 0.84 us, each visit
   localparam int WATCHDOG_ACQ    = 157;  // 0.50 us
   localparam int WATCHDOG_LOCK   = 82;   // 0.26 us
 

@@ -2,6 +2,8 @@
 // accepted RATIO write or (with auto-relock) a loss of lock it runs the steps
 // bias start, coarse band, loss trim, fine band, re-trim, acquisition and lock,
 // handing each search to its block and timing every step against a watchdog.
+// After a re-trim the fine band step runs again to compare the band with its
+// neighbour, each at its own trim.
 // A failure leaves the codes where they are with hold on and names its cause.
 module sequencer
   import rungyro_pkg::*;
@@ -16,7 +18,7 @@ module sequencer
   input  logic       band_override,
   input  logic       trim_override,
   input  logic       auto_relock,
-  input  logic [2:0] trim_margin,
+  input  logic [3:0] trim_margin,
 
   // probe
   input  logic       kick_request,
@@ -29,6 +31,7 @@ module sequencer
   output logic       abort,
   output logic       start_coarse,
   output logic       start_fine,
+  output logic       start_compare,
   output logic       start_trim,
   output logic       start_retrim,
   output logic       start_load,
@@ -60,7 +63,7 @@ module sequencer
   logic       started;
   logic       relock;
   logic       vco_on;
-  logic [8:0] timer;
+  logic [9:0] timer;
   logic       begin_cal;
 
   assign begin_cal = !pd && (!started || recal || ratio_written || relock);
@@ -68,23 +71,24 @@ module sequencer
   assign clear       = begin_cal;
   assign settle      = (step == ST_ACQ);
   assign lock_enable = (step == ST_LOCK) || (step == ST_LOCKED);
-  assign probe_start = (step == ST_BIAS) && !vco_on && (timer == 9'(BIAS_CYCLES - 1));
+  assign probe_start = (step == ST_BIAS) && !vco_on && (timer == 10'(BIAS_CYCLES - 1));
 
   // watchdog of the running step
-  logic [8:0] watchdog;
+  logic [9:0] watchdog;
   logic       calibrating;
 
   always_comb begin
     case (step)
-      ST_BIAS:   watchdog = 9'(WATCHDOG_BIAS);
-      ST_COARSE: watchdog = 9'(WATCHDOG_COARSE);
-      ST_TRIM:   watchdog = 9'(WATCHDOG_TRIM);
-      ST_FINE:   watchdog = 9'(WATCHDOG_FINE);
-      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %
-      ST_RETRIM: watchdog = 9'(({6'd0, trim_margin} + 9'd5) * 9'd25 + 9'd15);
-      ST_ACQ:    watchdog = 9'(WATCHDOG_ACQ);
-      ST_LOCK:   watchdog = 9'(WATCHDOG_LOCK);
-      default:   watchdog = 9'h1ff;
+      ST_BIAS:   watchdog = 10'(WATCHDOG_BIAS);
+      ST_COARSE: watchdog = 10'(WATCHDOG_COARSE);
+      ST_TRIM:   watchdog = 10'(WATCHDOG_TRIM);
+      ST_FINE:   watchdog = 10'(WATCHDOG_FINE);
+      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %;
+      // 515 at margin 15, so the timer has 10 bits
+      ST_RETRIM: watchdog = ({6'd0, trim_margin} + 10'd5) * 10'd25 + 10'd15;
+      ST_ACQ:    watchdog = 10'(WATCHDOG_ACQ);
+      ST_LOCK:   watchdog = 10'(WATCHDOG_LOCK);
+      default:   watchdog = 10'h3ff;
     endcase
   end
 
@@ -138,18 +142,20 @@ module sequencer
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
       start_coarse <= 1'b0;
-      start_fine   <= 1'b0;
-      start_trim   <= 1'b0;
-      start_retrim <= 1'b0;
-      start_load   <= 1'b0;
+      start_fine    <= 1'b0;
+      start_compare <= 1'b0;
+      start_trim    <= 1'b0;
+      start_retrim  <= 1'b0;
+      start_load    <= 1'b0;
     end else begin
-      start_coarse <= 1'b0;
-      start_fine   <= 1'b0;
+      start_coarse  <= 1'b0;
+      start_fine    <= 1'b0;
+      start_compare <= 1'b0;
       start_trim   <= 1'b0;
       start_retrim <= 1'b0;
       start_load   <= 1'b0;
       relock       <= 1'b0;
-      if (timer != 9'h1ff) timer <= timer + 9'd1;
+      if (timer != 10'h3ff) timer <= timer + 10'd1;
 
       if (pd) begin
         step     <= ST_OFF;
@@ -226,12 +232,15 @@ module sequencer
               end
             end
 
+          // a trim override keeps q, so the comparison follows at once
           ST_FINE:
             if (band_done) begin
               timer <= '0;
               if (band_moved && !trim_override) begin
                 step         <= ST_RETRIM;
                 start_retrim <= 1'b1;
+              end else if (band_moved) begin
+                start_compare <= 1'b1;
               end else begin
                 step <= ST_ACQ;
                 hold <= 1'b0;
@@ -241,10 +250,9 @@ module sequencer
 
           ST_RETRIM:
             if (trim_done) begin
-              timer <= '0;
-              step  <= ST_ACQ;
-              hold  <= 1'b0;
-              fast  <= 1'b0;
+              timer         <= '0;
+              step          <= ST_FINE;
+              start_compare <= 1'b1;
             end
 
           ST_ACQ:

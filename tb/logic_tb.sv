@@ -4,6 +4,7 @@ module logic_tb;
   import rungyro_pkg::*;
 
   localparam real T_REF = 4000.0;  // ps
+  localparam int  RESET_MARGIN = 10;
 
   logic       ref_clk = 1'b0;
   logic       rst_n   = 1'b0;
@@ -50,6 +51,24 @@ module logic_tb;
   bit      visited [16];
   int      overrange_reads;
   int      probe_reads = 0;
+  int      retrim_band;
+  int      retrim_trim;
+  string   fine_visits;
+
+  // Cases known to miss the band choice, with the reason in the design notes.
+  // Their failed band checks print as MISS and count in misses, not in
+  // failures; every other check of theirs still fails. A listed case whose
+  // band checks all pass counts as a failure, so that the list is kept up
+  // to date.
+  string listed_misses [$] = {};
+  int    misses = 0;
+  int    case_misses = 0;
+
+  function automatic bit listed(input string name);
+    foreach (listed_misses[i])
+      if (listed_misses[i] == name) return 1'b1;
+    return 1'b0;
+  endfunction
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -59,13 +78,36 @@ module logic_tb;
     end
   endtask
 
+  task automatic check_band(input bit ok, input string what);
+    if (!ok && listed(case_name)) begin
+      checks++;
+      misses++;
+      case_misses++;
+      $display("MISS %s: %s", case_name, what);
+    end else begin
+      check(ok, what);
+    end
+  endtask
+
+  task automatic end_case();
+    if (listed(case_name) && case_misses == 0) begin
+      failures++;
+      $display("FAIL %s: listed as a miss but passed every check", case_name);
+    end
+    case_misses = 0;
+  endtask
+
   task automatic begin_case(input string name);
+    end_case();
     case_name = name;
     for (int s = 0; s < 16; s++) begin
       step_cycles[s] = 0;
       visited[s]     = 1'b0;
     end
     overrange_reads = 0;
+    retrim_band     = -1;
+    retrim_trim     = -1;
+    fine_visits     = "";
     model.set_defaults();
   endtask
 
@@ -147,28 +189,6 @@ module logic_tb;
     return best;
   endfunction
 
-  // Band the fine choice ends on from a coarse band, seen at the coarse
-  // band's trimmed q, or -1 where counts one off could change it.
-  function automatic int predicted_fine(input int coarse, input int margin);
-    int  q;
-    int  best;
-    int  second;
-    real error [16];
-    q      = trimmed(coarse, margin);
-    best   = 0;
-    second = 1;
-    for (int b = 0; b < 16; b++)
-      error[b] = magnitude(64.0 * model.centre(b, q) / target_hz() - 64.0);
-    for (int b = 0; b < 16; b++)
-      if (error[b] < error[best]) best = b;
-    if (best == second) second = 0;
-    for (int b = 0; b < 16; b++)
-      if (b != best && error[b] < error[second]) second = b;
-    if (error[second] - error[best] < 2.5) return -1;
-    if (best < coarse - 2 || best > coarse + 2) return -1;
-    return best;
-  endfunction
-
   // locked, with a band no more than two counts in 64 worse than the best
   // and at least 2 % of fine range left, and the trim at q_stop + margin
   task automatic check_locked(input int margin, input logic [3:0] cause_expected);
@@ -179,13 +199,9 @@ module logic_tb;
     error = $exp(band_error(int'(band), margin)) - 1.0;
     check(lock && cal_done && !cal_fail, "not locked");
     check(!hold && !fast && en && !pd, "hold, fast, en or pd wrong in lock");
-    // The fine choice sees every band at the coarse band's trim, so after a
-    // re-trim the best band can differ from the one chosen by the q_stop
-    // step between them; either view is accepted.
-    check(magnitude(band_error(int'(band), margin)) <= magnitude(band_error(best, margin)) + 0.031 ||
-          int'(band) == predicted_fine(int'(dut.u_band_search.coarse_band), margin),
-          $sformatf("band %0d chosen, best %0d", band, best));
-    check(error <= 0.05 && error >= -0.05,
+    check_band(magnitude(band_error(int'(band), margin)) <= magnitude(band_error(best, margin)) + 0.031,
+               $sformatf("band %0d chosen, best %0d", band, best));
+    check_band(error <= 0.05 && error >= -0.05,
           $sformatf("band %0d is %.2f %% off the target", band, 100.0 * error));
     check(int'(trim) == trimmed(int'(band), margin),
           $sformatf("trim %0d, expected %0d", trim, trimmed(int'(band), margin)));
@@ -217,9 +233,15 @@ module logic_tb;
 
   // Monitors -------------------------------------------------------------
 
-  // cycles spent in each step
+  // cycles spent in each step, and the codes the re-trim left
+  logic [3:0] step_last = ST_OFF;
   always @(posedge ref_clk) begin
     #2;
+    if (step_last == ST_RETRIM && dut.step != ST_RETRIM) begin
+      retrim_band = int'(band);
+      retrim_trim = int'(trim);
+    end
+    step_last = dut.step;
     step_cycles[dut.step]++;
     visited[dut.step] = 1'b1;
     // hold is on everywhere but in acquisition and lock
@@ -228,6 +250,11 @@ module logic_tb;
     if (rst_n && pd)
       check(!en, "en high in power-down");
   end
+
+  // cycles of each visit to the fine band step, which ends on band_done
+  always @(negedge ref_clk)
+    if (dut.step == ST_FINE && dut.band_done)
+      fine_visits = {fine_visits, $sformatf(" %0d", dut.u_sequencer.timer + 10'd1)};
 
   // Every probe must count a tank that has been steady since its window
   // opened, and the count must be the fb edges of that window. Through the
@@ -280,9 +307,11 @@ module logic_tb;
 
   real lock_us;
 
+  string corner_names [3] = '{"tt", "ss", "ff"};
+
   task automatic case_ratio(input int ratio, input int margin, input bit move_needed);
     reset_dut();
-    if (margin != 3) reg_write(ADDR_TRIM_MARGIN, 8'(margin));
+    if (margin != RESET_MARGIN) reg_write(ADDR_TRIM_MARGIN, 8'(margin));
     reg_write(ADDR_RATIO, 8'(ratio));
     wait_calibration(2000, lock_us);
     check(m == 4'(ratio), $sformatf("ratio %0d, m = %0d", ratio, m));
@@ -292,9 +321,9 @@ module logic_tb;
       check(visited[ST_RETRIM], "band did not move, so the re-trim was not run");
       check(step_cycles[ST_RETRIM] <= (margin + 5) * 25 + 15, "re-trim over its watchdog");
     end
-    $display("case %s: N = %0d band %0d (coarse %0d) q %0d lock %.3f us, steps%s",
-             case_name, 2 * ratio, band, dut.u_band_search.coarse_band, trim, lock_us,
-             steps_text());
+    $display("case %s: N = %0d band %0d (coarse %0d, best %0d) q %0d, %.2f %% off, lock %.3f us, steps%s, fine band visits%s",
+             case_name, 2 * ratio, band, dut.u_band_search.coarse_band, best_band(margin), trim,
+             100.0 * ($exp(band_error(int'(band), margin)) - 1.0), lock_us, steps_text(), fine_visits);
   endtask
 
   initial begin
@@ -307,7 +336,7 @@ module logic_tb;
     reg_read(ADDR_RATIO, d);       check(d == 8'h0a, $sformatf("RATIO %02h", d));
     reg_read(ADDR_BAND_OVR, d);    check(d == 8'h08, $sformatf("BAND_OVR %02h", d));
     reg_read(ADDR_TRIM_OVR, d);    check(d == 8'h1f, $sformatf("TRIM_OVR %02h", d));
-    reg_read(ADDR_TRIM_MARGIN, d); check(d == 8'h03, $sformatf("TRIM_MARGIN %02h", d));
+    reg_read(ADDR_TRIM_MARGIN, d); check(d == 8'h0a, $sformatf("TRIM_MARGIN %02h", d));
     reg_read(ADDR_STATUS, d);      check(d == 8'h00, $sformatf("STATUS %02h", d));
     for (int a = 8; a < 16; a++) begin
       reg_read(4'(a), d);
@@ -315,23 +344,25 @@ module logic_tb;
     end
     check(hold && fast && !pd && m == 4'd10, "outputs after reset");
 
-    // normal calibration at each ratio
-    for (int ratio = 8; ratio <= 12; ratio++) begin
-      begin_case($sformatf("ratio %0d", ratio));
-      case_ratio(ratio, 3, 1'b0);
-      $display("lock_us_n%0d = %.3f", 2 * ratio, lock_us);
+    // normal calibration at each ratio, with the bands of each corner
+    foreach (corner_names[c]) begin
+      for (int ratio = 8; ratio <= 12; ratio++) begin
+        begin_case($sformatf("ratio %0d, %s", ratio, corner_names[c]));
+        model.set_corner(corner_names[c]);
+        case_ratio(ratio, RESET_MARGIN, 1'b0);
+        $display("lock_us_%s_n%0d = %.3f", corner_names[c], 2 * ratio, lock_us);
+      end
     end
 
-    // Re-trim at the largest margin after a band move, at each ratio. The
-    // target sits 1.5 % above the trimmed centre of band B, f falls by 0.6 %
-    // a code above q_stop (twice the slope the vco bench shows at tt), and
-    // q_stop is 4 up to band B and 5 above it. At q = 31 band B + 1 then
-    // reads at most 15 edges and band B + 3 at least 16, so the coarse search
-    // ends one or two bands above B whatever the count phase, and the
-    // re-trim must step down to a q_stop one code lower: (margin + 6) probes.
+    // Re-trim at the largest margin after a band move, at each ratio. q_stop
+    // is 11 up to band B and 12 above it, and the target sits 1.5 % above band
+    // B at q = 12 + 15. At q = 31 band B + 3 reads at least 16 edges, so the
+    // coarse search ends one or two bands above B whatever the count phase,
+    // the fine choice at q = 27 moves to B, and the re-trim runs from 31 down
+    // to a q_stop one code lower: (margin + 6) probes.
     for (int ratio = 8; ratio <= 12; ratio++) begin
       int target_band;
-      begin_case($sformatf("re-trim margin 7, ratio %0d", ratio));
+      begin_case($sformatf("re-trim margin 15, ratio %0d", ratio));
       case (ratio)
         8:       target_band = 5;
         9:       target_band = 6;
@@ -339,34 +370,43 @@ module logic_tb;
         11:      target_band = 10;
         default: target_band = 11;
       endcase
-      for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= target_band) ? 4 : 5;
-      model.q_slope = 0.006;
-      model.offset  = 2.0 * real'(ratio) * 250.0e6 /
-                      (1.015 * model.centre(target_band, trimmed(target_band, 7)));
-      case_ratio(ratio, 7, 1'b1);
+      for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= target_band) ? 11 : 12;
+      model.offset = 2.0 * real'(ratio) * 250.0e6 / (1.015 * model.centre(target_band, 27));
+      case_ratio(ratio, 15, 1'b1);
       check(band == 4'(target_band), $sformatf("band %0d, target near band %0d", band, target_band));
     end
 
-    // the same at the reset margin, N = 20: (3 + 6) probes
-    begin_case("re-trim margin 3, ratio 10");
-    for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 4 : 5;
-    model.q_slope = 0.006;
-    model.offset  = 5.0e9 / (1.015 * model.centre(8, trimmed(8, 3)));
-    case_ratio(10, 3, 1'b1);
+    // the same at the reset margin, N = 20: (10 + 6) probes
+    begin_case("re-trim margin 10, ratio 10");
+    for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 11 : 12;
+    model.offset = 5.0e9 / (1.015 * model.centre(8, 22));
+    case_ratio(10, RESET_MARGIN, 1'b1);
     check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
 
-    // q_stop two codes lower in the new band, as a two-band move may give:
-    // (3 + 7) probes fill the watchdog exactly
-    begin_case("re-trim margin 3, q_stop two codes lower, ratio 10");
-    for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 4 : 6;
-    model.q_slope = 0.006;
-    model.offset  = 5.0e9 / (1.015 * model.centre(8, trimmed(8, 3)));
-    case_ratio(10, 3, 1'b1);
-    check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
+    // q_stop three codes lower in the new band: (10 + 8) probes must still
+    // end within the watchdog. Band 8 then runs 10 % above the count that
+    // chose it, so the comparison at its own trim must move on to band 7.
+    begin_case("re-trim margin 10, q_stop three codes lower, ratio 10");
+    for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 11 : 14;
+    model.offset = 5.0e9 / (1.015 * model.centre(8, 24));
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check(visited[ST_RETRIM] && visited[ST_ACQ], "re-trim did not finish");
+    check(step_cycles[ST_RETRIM] <= (RESET_MARGIN + 5) * 25 + 15, "re-trim over its watchdog");
+    check(retrim_trim == 21 && retrim_band == 8,
+          $sformatf("band %0d trim %0d after the re-trim", retrim_band, retrim_trim));
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(band == 4'd7, $sformatf("band %0d, expected 7", band));
+    $display("case %s: band %0d q %0d (re-trim left band %0d q %0d), lock %.3f us, steps%s", case_name,
+             band, trim, retrim_band, retrim_trim, lock_us, steps_text());
 
     // no band reaches the target
+    // The slow corner's bands 20 % slow: band 15 at its own trim is 12 % below
+    // 6 GHz, while band 8 at q = 31 stays above half the target, so step 1
+    // sees the VCO toggle.
     begin_case("cal_fail, bands too slow");
-    model.offset = 0.7;
+    model.set_corner("ss");
+    model.offset = 0.8;
     reset_dut();
     reg_write(ADDR_RATIO, 8'd12);
     wait_calibration(2000, lock_us);
@@ -400,28 +440,48 @@ module logic_tb;
     check(step_cycles[ST_ACQ] == WATCHDOG_ACQ + 1,
           $sformatf("acquisition watchdog after %0d cycles", step_cycles[ST_ACQ]));
 
-    // ties between two bands at N = 20
+    // Ties between two bands at N = 20, with q_stop 14 in every band so that
+    // the fine choice counts at the final code. Bands 8 and 9 are 7.7 % apart.
     begin_case("tie, target midway between bands 8 and 9");
-    model.offset = 5.0e9 / (model.centre(8, 15) * $sqrt(model.band_ratio));
+    model.set_q_stop(14, 0);
+    model.offset = 5.0e9 / $sqrt(model.centre(8, 24) * model.centre(9, 24));
     reset_dut();
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     check(band == 4'd8 || band == 4'd9, $sformatf("band %0d", band));
     $display("case %s: band %0d", case_name, band);
 
-    begin_case("tie, bands at 0.988 and 1.051 of the target");
-    model.offset = 0.988 * 5.0e9 / model.centre(8, 15);
+    begin_case("tie, bands at 0.988 and 1.064 of the target");
+    model.set_q_stop(14, 0);
+    model.offset = 0.988 * 5.0e9 / model.centre(8, 24);
     reset_dut();
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     check(band == 4'd8, $sformatf("band %0d", band));
 
-    begin_case("tie, bands at 0.951 and 1.012 of the target");
-    model.offset = 1.012 * 5.0e9 / model.centre(9, 15);
+    begin_case("tie, bands at 0.940 and 1.012 of the target");
+    model.set_q_stop(14, 0);
+    model.offset = 1.012 * 5.0e9 / model.centre(9, 24);
     reset_dut();
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     check(band == 4'd9, $sformatf("band %0d", band));
+
+    // A neighbour that never starts at its own trim reads 0 edges and stops
+    // the tank, so the way back to band 8 must restart it. The bands are those
+    // of the tie at 0.988, with band 9 dead at every code; the coarse search
+    // ends at band 11 and the fine move goes straight to 8, so band 9 is first
+    // seen by the comparison.
+    begin_case("neighbour dead at its own trim");
+    model.set_q_stop(14, 0);
+    model.q_stop[9] = 31;
+    model.offset = 0.988 * 5.0e9 / model.centre(8, 24);
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(band == 4'd8, $sformatf("band %0d", band));
+    $display("case %s: band %0d (coarse %0d) q %0d, steps%s, fine band visits%s", case_name, band,
+             dut.u_band_search.coarse_band, trim, steps_text(), fine_visits);
 
     // restarts
     begin_case("restart during the trim");
@@ -433,7 +493,7 @@ module logic_tb;
     cycles(3);
     check(dut.step == ST_BIAS && !en, "recal did not restart step 1");
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
 
     begin_case("restart while locked");
     reg_write(ADDR_CTRL, 8'h12);
@@ -441,26 +501,31 @@ module logic_tb;
     cycles(3);
     check(!lock && !cal_done && hold, "recal did not drop lock");
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
 
-    // bands 10 % fast and dividers that drop edges above 6.4 GHz, so that
-    // band 12 at q = 31 reads over range at N = 24
+    // Over range at N = 20 with the slow corner's bands 2 % fast, q_stop 26 in
+    // every band and dividers that drop edges above 5.3 GHz. The coarse search
+    // keeps band 8, reads band 12 (5.39 GHz at q = 31) as over range, keeps 10
+    // and clears 11. The trim then ends at 31 whatever code it reads as the
+    // stop, because f rises past the divider limit only a few codes from 31.
     begin_case("over-range");
-    model.divider_max = 6.4e9;
-    model.offset      = 1.10;
+    model.set_corner("ss");
+    model.set_q_stop(26, 0);
+    model.divider_max = 5.3e9;
+    model.offset      = 1.02;
     reset_dut();
-    reg_write(ADDR_RATIO, 8'd12);
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     check(overrange_reads > 0, "no probe of the coarse search read over-range");
-    $display("case %s: %0d over-range reads, band %0d", case_name, overrange_reads, band);
+    $display("case %s: %0d over-range reads, band %0d (coarse %0d)", case_name, overrange_reads, band,
+             dut.u_band_search.coarse_band);
 
     // 1 % off frequency with the control at its end (lock detect by wide)
     begin_case("loss of lock at 1 %, no auto-relock");
     reset_dut();
     reg_write(ADDR_CTRL, 8'h00);
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     begin
       real saturated;
       int  n;
@@ -483,7 +548,7 @@ module logic_tb;
     begin_case("loss of lock at 1 %, auto-relock");
     reset_dut();
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     begin
       real saturated;
       saturated  = model.centre(int'(band), int'(trim)) * (1.0 - model.fine_range) / target_hz();
@@ -495,16 +560,20 @@ module logic_tb;
     check(!lock && dut.step != ST_LOCKED, "no recalibration after the loss");
     t_mark = $realtime;
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_LOCK_LOST);
+    check_locked(RESET_MARGIN, CAUSE_LOCK_LOST);
 
     // wide never seen, so the count must catch a 10 % error
     begin_case("loss of lock by count");
     reset_dut();
     reg_write(ADDR_CTRL, 8'h00);
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     model.wide_enable = 1'b0;
-    model.kick = 0.10 / (1.0 - model.fine_range);
+    begin
+      real saturated;
+      saturated  = model.centre(int'(band), int'(trim)) * (1.0 - model.fine_range) / target_hz();
+      model.kick = 1.10 / saturated - 1.0;
+    end
     cycles(100);
     check(!lock, "lock held at 10 % frequency error");
 
@@ -512,7 +581,7 @@ module logic_tb;
     begin_case("refused ratio");
     reset_dut();
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     for (int code = 13; code <= 15; code++) begin
       reg_write(ADDR_RATIO, 8'(code));
       cycles(2);
@@ -529,16 +598,16 @@ module logic_tb;
     reg_read(ADDR_STATUS, d);
     check(d[3] == 1'b0 && m == 4'd11 && !lock, "RATIO 11 refused or did not restart");
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
 
     // overrides
     begin_case("band override");
     reset_dut();
-    reg_write(ADDR_BAND_OVR, 8'(best_band(3)));
+    reg_write(ADDR_BAND_OVR, 8'(best_band(RESET_MARGIN)));
     reg_write(ADDR_CTRL, 8'h16);
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
-    check(band == 4'(best_band(3)), "band is not the override");
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(band == 4'(best_band(RESET_MARGIN)), "band is not the override");
     check(!visited[ST_COARSE] && !visited[ST_FINE] && !visited[ST_RETRIM], "band search ran");
 
     begin_case("trim override");
@@ -552,11 +621,11 @@ module logic_tb;
 
     begin_case("band and trim override");
     reset_dut();
-    reg_write(ADDR_BAND_OVR, 8'd9);
-    reg_write(ADDR_TRIM_OVR, 8'd16);
+    reg_write(ADDR_BAND_OVR, 8'd8);
+    reg_write(ADDR_TRIM_OVR, 8'd25);
     reg_write(ADDR_CTRL, 8'h1e);
     wait_calibration(2000, lock_us);
-    check(lock && band == 4'd9 && trim == 5'd16, $sformatf("band %0d trim %0d", band, trim));
+    check(lock && band == 4'd8 && trim == 5'd25, $sformatf("band %0d trim %0d", band, trim));
     check(!visited[ST_COARSE] && !visited[ST_FINE], "band search ran");
 
     // Icp table follows the band
@@ -566,7 +635,7 @@ module logic_tb;
     reg_write(ADDR_CTRL, 8'h12);
     t_mark = $realtime;
     wait_calibration(2000, lock_us);
-    check_locked(3, CAUSE_NONE);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
     check(icode == band, $sformatf("icode %0d in band %0d", icode, band));
 
     // power-down keeps the registers
@@ -593,7 +662,9 @@ module logic_tb;
     // the probe monitor must have seen the probes of every calibration
     check(probe_reads > 500, $sformatf("probe monitor saw %0d probes", probe_reads));
     $display("probes checked: %0d", probe_reads);
+    end_case();
     $display("checks = %0d", checks);
+    $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $finish;
   end
