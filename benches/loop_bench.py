@@ -463,7 +463,7 @@ def comparison_figures(model_trace, transistor_trace):
 
 
 def model_twin(corner, folder, band, trim, control):
-    """The model's run of the same step from the same codes and preset control: its trace and core time."""
+    """The model's run of the same step from the same codes and control: its trace and core time."""
     from model.twin import step_twin
     twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, control)
     return (np.asarray(twin["times"]), np.asarray(twin["errors"])), twin["core_seconds"]
@@ -589,7 +589,9 @@ def main(argv=None):
 
     # transistor figures go out before the model runs, so that a failure there leaves them in the log
     data, first = found["data"], found["first"]
+    at_step = float(np.interp(first, data["time"], data["v(xtop.vcp)"] - data["v(xtop.vcn)"]))
     figures.update({
+        "control_step_mv": at_step * 1e3,
         "band": band,
         "trim": trim,
         "control_guess_mv": guess * 1e3,
@@ -613,10 +615,12 @@ def main(argv=None):
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1
 
-    # the model's run of the same step from the same codes and preset control
+    # The model's run of the same step from the same codes. It starts from the
+    # control at the first reference edge, not from the preset: the power-up
+    # ramp kicks the filter, and at ss C1 keeps 3.4 mV less than its preset.
     model_trace, model_problem, late = None, None, {}
     try:
-        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, found["control"])
+        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, at_step)
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))
