@@ -2,8 +2,9 @@
 """Transistor loop of the whole PLL through a reference phase step, beside the model (bench `loop`).
 
 Run it through signoff: signoff sim signoff/rungyro.toml loop --corner tt.
-With --split it runs the transistor half of the specification's split
-(ten reference cycles started in lock) in place of the whole settling run.
+With --split, or at a corner listed in --split-at, it runs the transistor
+half of the specification's split (ten reference cycles started in lock) in
+place of the whole settling run.
 """
 
 import argparse
