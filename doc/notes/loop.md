@@ -14,7 +14,7 @@ The bench prints the transistor figures as soon as that run ends, then runs the 
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice. Core time is the ngspice child CPU time that the bench prints (cpu_seconds), measured with four to eight simulations running on the machine's 8 cores. The tt column is from commit ec72455, the ss and ff columns from 99bf42a, whose bench gave the model the preset control rather than the control at the first reference edge (see below). The VCO is the cut of eccee68 and the model that of 8c43f16 in every run.
+Every figure is from a schematic simulation in ngspice. Core time is the ngspice child CPU time that the bench prints (cpu_seconds), measured with four to eight simulations running on the machine's 8 cores. The tt and ss columns are from commit ec72455, the ff column from 99bf42a, whose bench gave the model the preset control rather than the control at the first reference edge (see below). The VCO is the cut of eccee68 and the model that of 8c43f16 in every run.
 
 Command: `make lock-C`, that is `signoff sim signoff/rungyro.toml loop_full --corner C --out build/signoff/loop_full_C`.
 
@@ -30,12 +30,12 @@ Command: `make lock-C`, that is `signoff sim signoff/rungyro.toml loop_full --co
 | count errors, first ten cycles | 0 | 0 | 0 | 0 |
 | spur_dbc at clk_out | −80.0 | −72.4 | −74.8 | ≤ −32 |
 | power_mw | 2.07 | 2.36 | 2.03 | ≤ 13 at tt |
-| transistor core time (s) | 1436 | 1835 | 1485 | |
-| preset core time (s) | 97 | 78 | 123 | |
-| model core time (s) | 97 | 120 | 102 | |
-| whole bench core time (s) | 1631 | 2034 | 1711 | 1800 |
+| transistor core time (s) | 1436 | 1656 | 1485 | |
+| preset core time (s) | 97 | 92 | 123 | |
+| model core time (s) | 97 | 106 | 102 | |
+| whole bench core time (s) | 1631 | 1855 | 1711 | 1800 |
 | peak_error_pct | 184 | 100 | 245 | ≤ 20 |
-| settle_error_pct | 36 | 103 | 23 | ≤ 20 |
+| settle_error_pct | 36 | 77 | 23 | ≤ 20 |
 
 The same transistor run at tt took 1226 s to 1565 s over three runs, and at ff 1225 s and 1485 s, as the machine's load changed, so the 27 µs a device-timepoint of the ring bench grows to 31 to 39 µs here. Each run is about 440 devices and 4e7 device-timepoints.
 
@@ -45,7 +45,7 @@ Over the settling the control moves by the equivalent of +178 ppm of frequency a
 
 ## Time budget and the split
 
-Each corner's run must stay within 30 core-minutes. At ss the whole run took 34 minutes (2034 s), so the `loop` bench runs the split there (`--split-at ss`), and lock_corners and the model comparison at ss have no figure in CI. At tt and ff the whole runs took 27.2 and 28.5 minutes (29.6 at tt in a busier run), within the budget but close to the bench's 30-minute cut on a loaded machine, so they stay whole. Most of the time is the settling tail: the run after the step is 284 ns at tt and ff and 332 ns at ss, at 4 ps steps, and each extra control run costs a pre-roll of 52 to 88 ns.
+Each corner's run must stay within 30 core-minutes. At ss the whole run took 31 minutes (1855 s), and 34 minutes in a busier run, so the `loop` bench runs the split there (`--split-at ss`), and lock_corners and the model comparison at ss have no figure in CI. At tt and ff the whole runs took 27.2 and 28.5 minutes (29.6 at tt in a busier run), within the budget but close to the bench's 30-minute cut on a loaded machine, so they stay whole. Most of the time is the settling tail: the run after the step is 284 ns at tt and ff and 332 ns at ss, at 4 ps steps, and each extra control run costs a pre-roll of 52 to 88 ns.
 
 The split at ss, command `signoff sim signoff/rungyro.toml loop --corner ss` on commit ec72455:
 
@@ -63,13 +63,13 @@ Every corner needed two control runs, because the vco bench holds the control co
 
 ## Model against transistors
 
-The model's step misses the 20 % limits at every corner. At tt its overshoot is 24 ps against 8.6 ps on transistors, and it settles in 288 ns against 212 ns. At ff the overshoot is 54 ps against 16 ps. At ss the model has no overshoot at all and settles in 440 to 500 ns against 248 ns. The ss and ff figures in the table come from runs that started the model at the preset control, 3.4 mV (1.4e-3 in frequency) above the control at the step at ss and 0.25 mV (1.7e-4) at ff, because the power-up ramp kicks the filter. The bench now starts the model from the control at the first reference edge (the tt column and the split run at ss).
+The model's step misses the 20 % limits at every corner. At tt its overshoot is 24 ps against 8.6 ps on transistors, and it settles in 288 ns against 212 ns. At ff the overshoot is 54 ps against 16 ps. At ss the model has no overshoot at all and settles in 440 ns against 248 ns. An earlier run at ss started the model at the preset control, 3.4 mV (1.4e-3 in frequency) above the control at the step, because the power-up ramp kicks the filter, and the model then swung to −135 ps. The bench now starts the model from the control at the first reference edge. The ff column still comes from a run that started it at the preset, 0.25 mV (1.7e-4) above.
 
 The frequency that the transistor loop acquires over the settling (above) is part of what the model must reproduce. We have not checked whether its step carries the same shift.
 
 ## Divider chain (DR-8)
 
-Command: `signoff sim signoff/rungyro.toml divchain --corner C` (`make divider-chain` runs the three), VCO at band 15, q = 31 and +120 mV of control, with the divide-by-2, the feedback converter and the counter at M = 8.
+Command: `signoff sim signoff/rungyro.toml divchain --corner C` (`make divider-chain` runs the three), VCO at band 15, q = 31 and +120 mV of control, with the divide-by-2, the feedback converter and the counter at M = 8. The runs were made on the circuits of 22cf925, which no later commit here has changed.
 
 | Corner | VCO (GHz) | fb periods counted | count error | core time (s) |
 |---|---|---|---|---|
