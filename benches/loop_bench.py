@@ -2,12 +2,14 @@
 """Transistor loop of the whole PLL through a reference phase step, beside the model (bench `loop`).
 
 Run it through signoff: signoff sim signoff/rungyro.toml loop --corner tt.
-With --split it runs the transistor half of the specification's split
-(ten reference cycles started in lock) in place of the whole settling run.
+With --split, or at a corner listed in --split-at, it runs the transistor
+half of the specification's split (ten reference cycles started in lock) in
+place of the whole settling run.
 """
 
 import argparse
 import csv
+import math
 import sys
 import time
 from pathlib import Path
@@ -223,18 +225,51 @@ def phase_trace(run, data, first):
 # preset codes and control
 
 def vco_preset(corner, folder, target_hz):
-    """Band and trim from the vco bench's own trim search, with what it measured of f against control."""
-    from vco_bench import loop_preset
+    """Band and trim from the vco bench's own trim search, with what it measured of f against control.
+
+    The vco bench runs at a finer step than the loop deck, and trapezoidal
+    integration slows an oscillator by (w h)^2 / 12, so the control is
+    chosen for the frequency that the vco bench would show when the loop
+    deck runs at target_hz.
+    """
+    from vco_bench import loop_preset, step_for
     found = loop_preset(folder, corner.header, corner.netlist, target_hz=target_hz)
-    curve = found.get("f_of_v")
-    if curve:
-        volts, freqs = zip(*sorted(curve))
-        control = float(np.interp(target_hz, freqs, volts))
-        slope = float(np.polyfit(volts, freqs, 1)[0])
-    else:
-        slope = KVCO_PER_F * found["f_centre_hz"]
-        control = (target_hz - found["f_centre_hz"]) / slope
+    curve = found.get("fv")
+    if not curve:
+        raise BenchError("the vco bench gave no f(v) for the chosen band")
+    bench_target = target_hz * (1 + trap_slowing(target_hz, STEPS[0])
+                                - trap_slowing(target_hz, step_for(found["f_centre_hz"])))
+    control, slope = preset_control(curve, bench_target)
     return int(found["band"]), int(found["trim"]), control, slope
+
+
+def trap_slowing(frequency_hz, step):
+    """Share of an oscillator's frequency lost to trapezoidal integration at this step."""
+    return (2 * math.pi * frequency_hz * step) ** 2 / 12
+
+
+def preset_control(curve, target_hz):
+    """Control (vcp - vcn) for target_hz on measured (control, f) points, and the slope of f there.
+
+    Three points or more take a parabola, since the V-to-I flattens towards
+    the ends of the window; two take a line. The control must lie within
+    half the span of the points beyond them, where f rises.
+    """
+    volts, freqs = (np.asarray(x, dtype=float) for x in zip(*sorted(curve)))
+    if volts.size < 2 or np.unique(volts).size != volts.size or not np.all(np.isfinite(freqs)):
+        raise BenchError(f"f(v) needs two distinct control points or more, not {list(curve)}")
+    fit = np.poly1d(np.polyfit(volts, freqs, 2 if volts.size >= 3 else 1))
+    span = volts[-1] - volts[0]
+    low, high = volts[0] - span / 2, volts[-1] + span / 2
+    found = []
+    for root in (fit - target_hz).roots:
+        if abs(root.imag) < 1e-9 and low <= root.real <= high and fit.deriv()(root.real) > 0:
+            found.append(float(root.real))
+    if not found:
+        raise BenchError(f"no control between {low * 1e3:.0f} and {high * 1e3:.0f} mV gives "
+                         f"{target_hz / 1e9:.4f} GHz on f(v) {[(v, round(f / 1e9, 4)) for v, f in zip(volts, freqs)]}")
+    control = min(found, key=abs)
+    return control, float(fit.deriv()(control))
 
 
 def local_slope(points, slope):
@@ -429,7 +464,7 @@ def comparison_figures(model_trace, transistor_trace):
 
 
 def model_twin(corner, folder, band, trim, control):
-    """The model's run of the same step from the same codes and preset control: its trace and core time."""
+    """The model's run of the same step from the same codes and control: its trace and core time."""
     from model.twin import step_twin
     twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, control)
     return (np.asarray(twin["times"]), np.asarray(twin["errors"])), twin["core_seconds"]
@@ -514,12 +549,20 @@ def plot(path, data, first, title, model_trace=None):
     fig.savefig(path, dpi=80)
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--split", action="store_true", help="ten cycles started in lock, and the model's whole step")
+    parser.add_argument("--split-at", default="", metavar="CORNERS",
+                        help="corners, with commas between them, that run --split")
     parser.add_argument("--codes", default=None, help="band,trim in place of the trim search, for design work")
     args = parser.parse_args(argv)
     corner = ngspice.Corner.from_environment()
+    args.split = args.split or corner.name in args.split_at.split(",")
     folder = corner.folder
     target = RATIO * FREF
     start = time.time()
@@ -545,25 +588,11 @@ def main(argv=None):
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
 
-    # the model's run of the same step from the same codes and preset control
-    model_trace, model_problem = None, None
-    if problem is None:
-        try:
-            model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, found["control"])
-            write_trace(folder / "model_phase_error.csv", *model_trace)
-            if args.split:
-                figures.update(model_figures(model_trace))
-            else:
-                figures.update(comparison_figures(model_trace, trace))
-            figures["model_cpu_seconds"] = model_cpu
-        except (SimulationError, MeasureError, RuntimeError, ValueError) as exc:
-            model_problem = f"the model's step: {type(exc).__name__}: {exc}"
-    if not args.split:
-        plot(folder / "lock.png", found["data"], found["first"],
-             f"Loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}", model_trace)
-
+    # transistor figures go out before the model runs, so that a failure there leaves them in the log
     data, first = found["data"], found["first"]
+    at_step = float(np.interp(first, data["time"], data["v(xtop.vcp)"] - data["v(xtop.vcn)"]))
     figures.update({
+        "control_step_mv": at_step * 1e3,
         "band": band,
         "trim": trim,
         "control_guess_mv": guess * 1e3,
@@ -579,15 +608,37 @@ def main(argv=None):
         "device_timepoints": found["device_timepoints"],
         "preset_cpu_seconds": preset_cpu,
         "transistor_cpu_seconds": transistor_cpu,
-        "cpu_seconds": ngspice.child_cpu_seconds(),
-        "wall_seconds": time.time() - start,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for reason in (problem, model_problem):
-        if reason:
-            print(f"loop bench failed: {reason}", file=sys.stderr)
-    return 1 if problem or model_problem else 0
+    show(figures)
+    title = f"Loop at {corner.name}, N = {RATIO}, band {band}, trim {trim}"
+    if problem:
+        plot(folder / "lock.png", data, first, title)
+        print(f"loop bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    # The model's run of the same step from the same codes. It starts from the
+    # control at the first reference edge, not from the preset: the power-up
+    # ramp kicks the filter, and at ss C1 keeps 3.4 mV less than its preset.
+    model_trace, model_problem, late = None, None, {}
+    try:
+        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, at_step)
+        write_trace(folder / "model_phase_error.csv", *model_trace)
+        if args.split:
+            late.update(model_figures(model_trace))
+        else:
+            late.update(comparison_figures(model_trace, trace))
+        late["model_cpu_seconds"] = model_cpu
+    # Any failure of the model's half is reported after the transistor
+    # figures, which took most of the run; the bench still fails.
+    except Exception as exc:
+        model_problem = f"the model's step: {type(exc).__name__}: {exc}"
+    late.update({"cpu_seconds": ngspice.child_cpu_seconds(), "wall_seconds": time.time() - start})
+    show(late)
+    if not args.split:
+        plot(folder / "lock.png", data, first, title, model_trace)
+    if model_problem:
+        print(f"loop bench failed: {model_problem}", file=sys.stderr)
+    return 1 if model_problem else 0
 
 
 if __name__ == "__main__":
