@@ -7,8 +7,8 @@ ASAP7 LVT FinFETs at 0.7 V. It is an integer-N charge-pump PLL (N = 16 to
 Every figure here comes from a schematic simulation in ngspice 45 with the
 kit's BSIM-CMG models (nothing is drawn), and each names the run that made
 it. Random jitter and phase noise are not given yet: ngspice has no periodic
-noise analysis, and the estimate from .noise and the ISF is part of the
-model, which is not built.
+noise analysis, and the estimate from .noise and the ISF (model/noise.py) is
+not built yet.
 
 Corners
 -------
@@ -80,76 +80,322 @@ Ports of the top level
 Results against the specification
 ---------------------------------
 
-The figures below are from one whole sign-off run (``bash .ci/run`` on a
-fresh clone, which runs ``signoff run signoff/rungyro.toml``). The ``vco``
-bench measures every band at both ends of the control window at its
-calibrated trim; the ``loop`` bench is the whole transistor loop through a
-100 ps phase step, band and trim preset by the same trim search.
+Each figure comes from one bench run at one corner through the sign-off
+command, ``signoff sim signoff/rungyro.toml BENCH --corner C``, on the
+circuits as committed; the last column names the bench. The whole sign-off
+(``bash .ci/run``) runs the same benches at every corner, and its verdict
+and time are under "CI" below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 28 12 12 12 12 24
 
    * - Row
      - Limit
      - tt
      - ss
      - ff
-     - Status
+     - Bench, status
    * - range_low, vco.fmin_ghz
      - ≤ 3.9
-     - not printed
-     - not printed
-     - 4.25
-     - pending
+     - 2.71
+     - 2.46
+     - 3.35
+     - vco, met
    * - range_high, vco.fmax_ghz
      - ≥ 6.2
-     - 7.14
-     - 5.18
-     - 9.43
-     - pending
+     - 8.21
+     - 6.90
+     - 10.7
+     - vco, met
    * - band_overlap, vco.overlap_pct
      - ≥ 10
-     - not printed
-     - not printed
-     - not printed
-     - pending
-   * - lock_typical, loop.locked_cycles
+     - 48.1
+     - 20.8
+     - 58.5
+     - vco, met
+   * - lock_typical, lock_corners, loop.locked_cycles
      - ≥ 8
-     - 15
-     - 
-     - 
-     - met
-   * - lock_corners, loop.locked_cycles
-     - ≥ 8
-     - 15
-     - 0
-     - no value (fb not steady by 80 ns)
-     - pending
-   * - reference_spur, loop.spur_dbc
-     - ≤ −32
-     - −60.2
-     - not read
-     - not read
-     - pending
+     - 14
+     - 14 (loop_full)
+     - 14
+     - loop, met at tt and ff; ss in CI runs the split (pending)
+   * - reference_spur, loop.spur_dbc at clk_out
+     - ≤ −32 dBc
+     - −80.0
+     - −72.4 (loop_full)
+     - −74.8
+     - loop, met
    * - power, loop.power_mw
      - ≤ 13 (stretch 9)
-     - 1.35
-     - 
-     - 
-     - met
+     - 2.07
+     - 2.36
+     - 2.03
+     - loop, met at tt
+   * - phase_margin, model.pm_deg
+     - ≥ 45°
+     - 57.5
+     - 51.9
+     - 52.4
+     - model, met
+   * - bandwidth_low, model.bw_min_mhz
+     - ≥ 5 MHz
+     - 8.54
+     - 4.39
+     - 11.5
+     - model, pending at ss
+   * - bandwidth_high, model.bw_max_mhz
+     - ≤ 25 MHz
+     - 13.3
+     - 8.25
+     - 18.4
+     - model, met
+   * - lock_time, model.lock_us
+     - ≤ 5 µs
+     - 4.51
+     - N = 20 fails calibration (others ≤ 4.01)
+     - 4.33
+     - model, pending at ss
+   * - model_peak_error, loop.peak_error_pct
+     - ≤ 20 %
+     - 183
+     - 100
+     - 245
+     - loop, pending
+   * - model_settling, loop.settle_error_pct
+     - ≤ 20 %
+     - 57
+     - 103
+     - 23
+     - loop, pending
+   * - logic_bench, logic_reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - logic, met
+   * - random_jitter
+     - ≤ 5 ps at ss
+     -
+     -
+     -
+     - not built
+   * - duty_low, duty_high
+     - 46 to 54 %
+     -
+     -
+     -
+     - not built (buffer over mismatch)
+   * - flow_setup, flow_hold, flow_routing
+     -
+     -
+     -
+     -
+     - not built
 
-Every other row of the specification (loop stability and bandwidth, lock
-time, random jitter, duty cycle under mismatch, the model's agreement, the
-logic and its flow) belongs to a part that is not built yet and stands on
-the pending list.
+The loop rows at tt, ss and ff are from ``make lock-tt``, ``make lock-ss``
+and ``make lock-ff`` (bench ``loop_full``, the whole transistor loop through
+a −100 ps reference phase step at N = 20 and 5.0 GHz); the loop notes give
+every figure of those runs. At tt and ff the ``loop`` bench of CI runs the
+same whole loop. At ss that run took 34 core-minutes, over the 30-minute
+limit a corner, so CI runs the specification's split there: ten reference
+cycles on transistors started in lock and the model's whole step.
 
-The vco bench exits non-zero at every corner, because bands fail: at tt
-bands 0 to 4, 12 and 13 latch at start-up or do not start within 30 ns, at
-ss the same bands, and at ff bands 8 and 12. Where a band fails, no overlap
-can be judged across it, and the bench also finds the measured band centres
-out of order (band 8 below band 7 at tt), so overlap_pct is not printed.
-Beside the rows it printed, at the band nearest 5 GHz:
+The model's rows are from the ``model`` bench, which measures the blocks at
+the corner, fits the model and runs it (behavioural model notes). At ss
+the least bandwidth falls to 4.39 MHz, because the VCO's Kvco/f is 0.37 to
+0.39 per volt at 125 °C, and at N = 20 the calibration ends in cal_fail
+when its step 7 watchdog expires before the slow loop passes the lock test.
+The model's step overshoots the transistors' (24 ps against 8.6 ps at tt),
+so its agreement rows miss at every corner.
+
+VCO
+---
+
+The tuning curves at each corner are in ``doc/plots/tuning_tt.png``,
+``tuning_ss.png`` and ``tuning_ff.png``, drawn by ``benches/tuning_plot.py``
+from the vco bench's runs (``signoff sim signoff/rungyro.toml vco --corner
+C``). Each band is measured at its own calibrated trim, q_stop + 10, with
+q_stop from a small-signal run of the tank and the real bias block. The
+table gives f at each band's centre (vcp − vcn = 0), Kvco there, and the
+supply pushing (f at the centre with vdd 35 mV lower, as GHz per volt), from
+the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt f (GHz)
+     - tt Kvco (GHz/V)
+     - tt pushing (GHz/V)
+     - ss f
+     - ss Kvco
+     - ss pushing
+     - ff f
+     - ff Kvco
+     - ff pushing
+   * - 0
+     - 2.90
+     - 1.72
+     - 8.1
+     - 2.57
+     - 0.99
+     - 5.3
+     - 3.66
+     - 2.61
+     - 11.0
+   * - 1
+     - 3.13
+     - 1.86
+     - 8.4
+     - 2.77
+     - 1.08
+     - 5.6
+     - 3.93
+     - 2.80
+     - 11.9
+   * - 2
+     - 3.38
+     - 2.02
+     - 8.9
+     - 2.91
+     - 1.14
+     - 5.5
+     - 4.23
+     - 2.98
+     - 12.6
+   * - 3
+     - 3.65
+     - 2.19
+     - 9.0
+     - 3.13
+     - 1.24
+     - 5.6
+     - 4.53
+     - 3.19
+     - 13.4
+   * - 4
+     - 3.92
+     - 2.33
+     - 9.3
+     - 3.37
+     - 1.33
+     - 6.0
+     - 4.86
+     - 3.37
+     - 14.1
+   * - 5
+     - 4.10
+     - 2.44
+     - 9.7
+     - 3.55
+     - 1.41
+     - 6.1
+     - 5.21
+     - 3.60
+     - 15.3
+   * - 6
+     - 4.42
+     - 2.61
+     - 10.1
+     - 3.82
+     - 1.52
+     - 6.5
+     - 5.59
+     - 3.83
+     - 16.3
+   * - 7
+     - 4.76
+     - 2.80
+     - 11.1
+     - 4.11
+     - 1.64
+     - 6.8
+     - 5.99
+     - 4.07
+     - 17.2
+   * - 8
+     - 5.01
+     - 2.88
+     - 11.7
+     - 4.29
+     - 1.68
+     - 7.5
+     - 6.34
+     - 4.18
+     - 18.9
+   * - 9
+     - 5.39
+     - 3.07
+     - 12.5
+     - 4.62
+     - 1.80
+     - 8.1
+     - 6.78
+     - 4.43
+     - 19.7
+   * - 10
+     - 5.79
+     - 3.28
+     - 13.6
+     - 4.83
+     - 1.88
+     - 8.3
+     - 7.25
+     - 4.68
+     - 21.0
+   * - 11
+     - 6.02
+     - 3.39
+     - 13.7
+     - 5.20
+     - 2.02
+     - 8.8
+     - 7.74
+     - 4.96
+     - 21.8
+   * - 12
+     - 6.44
+     - 3.58
+     - 14.7
+     - 5.44
+     - 2.09
+     - 9.6
+     - 8.24
+     - 5.22
+     - 23.2
+   * - 13
+     - 6.91
+     - 3.82
+     - 15.6
+     - 5.85
+     - 2.24
+     - 10.2
+     - 8.79
+     - 5.51
+     - 24.3
+   * - 14
+     - 7.16
+     - 3.92
+     - 16.1
+     - 6.11
+     - 2.34
+     - 10.2
+     - 9.38
+     - 5.81
+     - 25.5
+   * - 15
+     - 7.68
+     - 4.18
+     - 16.9
+     - 6.57
+     - 2.50
+     - 11.0
+     - 9.98
+     - 6.13
+     - 26.7
+
+Other figures of the same runs (the VCO notes give all of them):
 
 .. list-table::
    :header-rows: 1
@@ -158,70 +404,123 @@ Beside the rows it printed, at the band nearest 5 GHz:
      - tt
      - ss
      - ff
-   * - band, calibrated q
-     - 8, 5
-     - 15, 21
-     - 1, 31
-   * - f at the centre of the control (GHz)
-     - 4.996
-     - 4.885
-     - 4.899
-   * - Kvco at the low end, centre, high end (GHz/V)
-     - 3.00, 2.80, 2.59
-     - 4.51, 3.47, 2.43
-     - 1.66, 1.47, 1.28
-   * - Kvco/f at the centre (per volt)
-     - 0.56
-     - 0.71
-     - 0.30
-   * - amplitude at the calibrated q, centre / least over the window (mVpp)
-     - 170 / 140
-     - 174 / 158
-     - 85 / 51
-   * - least amplitude over every measured band (mVpp)
-     - 81
-     - 53
-     - 50
-   * - least tail Vds (mV)
-     - 76
-     - 83
-     - 66
-   * - VCO supply at that band (µA)
-     - 1195
-     - 1771
-     - 843
-   * - band runs, wall time on two cores (s)
-     - 914
-     - 871
-     - 806
+     - Limit
+   * - band steps (%)
+     - 3.57 to 7.92
+     - 4.23 to 7.83
+     - 5.92 to 7.58
+     - 3 to 10
+   * - q_stop over the bands
+     - 14 to 17
+     - 16 to 21
+     - 16
+     - 4 to 21
+   * - least swing at the calibrated trim (mVpp)
+     - 186
+     - 230
+     - 168
+     - ≥ 150
+   * - tank common mode (V)
+     - 0.423 to 0.444
+     - 0.396 to 0.418
+     - 0.446 to 0.464
+     - 0.35 to 0.48
+   * - least tail Vds − Vdsat at the .op (mV)
+     - 83.5
+     - 48.8
+     - 109
+     - ≥ 30
+   * - least Vds − Vdsat through the swing (mV)
+     - 59.7
+     - 11.1
+     - 88.5
+     - ≥ 30 (pending at ss)
+   * - fine range left for drift (%)
+     - 0.97
+     - −1.23
+     - 2.48
+     - ≥ 2 (pending at tt and ss)
+   * - start, en to 90 % (ns)
+     - 8.5
+     - 6.0
+     - 6.0
+     - ≤ 30
+   * - transistors
+     - 111
+     - 111
+     - 111
+     -
 
-The bench's bias stand-in feeds 20 µA/res_scale into the ib_vco diode, which
-is 17.4 µA at ss and 23.5 µA at ff, while the bias block gives about 21.4 and
-19.7 µA there. In the loop the ss and ff bands therefore run about two bands
-away from the bench's choice, which is why the loop does not lock there yet.
+Supply pushing is large, 2.2 to 2.8 times f per volt, because the bias
+block and the core both move with the supply.
 
-Resistor spread alone (DR-4), ``make dr4``: the vco bench at tt with
-res_scale 0.85 gave fmin 3.28 GHz and fmax 7.48 GHz, with band 12 failing
-and overlap not printed. With res_scale 1.15, only bands 7, 14 and 15 started (the
-others latched or stayed below 60 mVpp at q = 31), fmax was 6.81 GHz and
-fmin and overlap were not printed. Both runs exit non-zero.
+Loop
+----
 
-The divider chain (DR-8), ``make divider-chain``: with the VCO at band 15,
-q = 31 and the top of the control, started from power-up, the tank did not
-oscillate at tt or ss, so no count error could be read there. At ff it ran at 15.06 GHz, far above every
-band measured by the vco bench (a mode of the tank outside the band plan),
-and the chain divided it with no count error over 11 fb periods. The run is
-a miss at tt and ss and stands open.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop_full)
+     - tt
+     - ss
+     - ff
+   * - band, trim
+     - 8, 25
+     - 10, 29
+     - 4, 26
+   * - control at the step (mV)
+     - −1.1
+     - 93.1
+     - 40.3
+   * - first error, overshoot (ps)
+     - −101.2, 8.6
+     - −101.5, 9.6
+     - −109.6, 15.5
+   * - settling time (ns)
+     - 224
+     - 272
+     - 224
+   * - locked cycles
+     - 14
+     - 14
+     - 14
+   * - spur at clk_out (dBc)
+     - −80.0
+     - −72.4
+     - −74.8
+   * - power of the whole IP (mW)
+     - 2.07
+     - 2.36
+     - 2.03
+
+The lock transients are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
+``lock_ff.png``, from the same runs. The divider chain of DR-8 (``make
+divider-chain``, bench ``divchain``) drives the divide-by-2, its converter
+and the counter from the VCO at band 15, its calibrated trim and the top of
+the control: 8.19, 6.82 and 10.71 GHz at tt, ss and ff with no count error.
+
+Model and logic
+---------------
+
+The model bench's lock from reset release, band search and trim included,
+took 4.51 µs at tt (worst ratio N = 16) and 4.33 µs at ff. The logic bench
+(``signoff sim signoff/rungyro.toml logic``, its SV model of the analog
+with the second VCO's bands at tt, ss and ff) locked every ratio by 4.31 µs
+and the re-trim cases at margin 15 by 4.73 µs; logic.failures and
+logic.unknown_outputs were 0. ``doc/plots/model_codes.png`` shows the codes
+against time in the model at tt, N = 20. The register map is in
+doc/registers.rst.
+
+Calibrated at one temperature end and run at the other, the model loses
+every ratio at every corner: f at fixed codes rises about 15 % from −40 to
+125 °C, beyond the fine range. The loop must recalibrate on loss of lock
+(CTRL.auto-relock).
 
 Block figures
 -------------
 
-Each block has its own testbench in ``benches/``, run through
-``python3 -m rungyro.bench benches/NAME_tb.sp --corner C``, fed through a real
-source impedance and loaded by its next stage. The tt column is from one
-``make blocks CORNER=tt`` run of this tree. The ss and ff columns are from
-the same benches run per corner while each block was designed, on the
-circuits as committed (the counter's ss and ff after its last change).
+Each block's notes (doc/notes/) give its bench, its command and its figures
+at tt, ss, ff and the two crossings. The main ones:
 
 .. list-table::
    :header-rows: 1
@@ -231,127 +530,84 @@ circuits as committed (the counter's ss and ff after its last change).
      - tt
      - ss
      - ff
-   * - bias: ib_vco mirror, 40 fins (µA)
-     - 200.4
-     - 214.4
-     - 196.9
-   * - bias: ib_vco within its final value 100 ns after pd falls, bypass on (%)
-     - 0.0004
-     - −0.005
-     - 0.0006
-   * - bias: power (mW) / supply current with pd high (µA)
-     - 0.069 / 0.35
-     - 0.071 / 0.43
-     - 0.070 / 0.43
-   * - bias: least Vds − Vdsat (mV)
-     - 182
-     - 67
-     - 251
-   * - div2: output at 8.0 GHz in, 100 mVpp (GHz)
-     - 4.000
-     - 4.000
-     - 3.999
-   * - div2: toggles in 5 ns with zero input
-     - 0
-     - 0
-     - 0
-   * - div2: power at 8 GHz (mW)
-     - 0.317
-     - 0.274
-     - 0.352
-   * - cml2cmos as output buffer: duty at 4.0 / 6.0 GHz, 150 mVpp, no mismatch (%)
-     - 51.3 / 51.1
-     - 50.7 / 49.9
-     - 51.5 / 51.5
-   * - cml2cmos: rise / fall at 6 GHz into 12 fF (ps)
-     - 19.6 / 19.0
-     - 29.8 / 26.7
-     - 13.5 / 13.9
-   * - counter: ratio at M = 8, 10, 12 up to the corner's top clock (4.0, 3.5, 4.3 GHz)
-     - exact
-     - exact
-     - exact
-   * - counter: clk to out (ps) / pulse width at M = 8, top clock (ps)
-     - 17.8 / 510
-     - 23.5 / 587
-     - 13.7 / 472
+   * - cp: Icp error at icode 8 against the reference (%)
+     - 4.40
+     - 4.55
+     - 2.18
+   * - cp: hold error at release (mV)
+     - 1.69
+     - 3.14
+     - 0.90
+   * - cp_mismatch: worst spur, worst offset over 30 seeds
+     - −84.9 dBc, 7.46 ps
+     - −69.7 dBc, 7.91 ps
+     - −79.6 dBc, 7.79 ps
    * - pfd: reset pulse (ps), limit 40 to 80
-     - 53.7
-     - 64.1
-     - 47.1
-   * - pfd: up − dn at ±100 ps offset (ps)
-     - 99.99 / −100.03
-     - 100.12 / −100.19
-     - 99.99 / −100.01
-   * - cp: Icp at icode 8 over outputs at 0.39 to 0.51 V (µA)
-     - 9.55 to 10.29
-     - 9.98 to 10.60
-     - 9.48 to 10.50
-   * - cp: worst Icp error against 10 µA (%)
-     - 4.5
-     - 6.0
-     - 5.2
-   * - cp: hold, outp − outn 20 ns after a 120 mV start (mV)
-     - 1.17
-     - 1.41
-     - 0.86
-   * - cp: power at icode 8 in lock (µW)
-     - 48
-     - 45
-     - 52
-
-The pump's common mode comes from a divider at 0.643 vdd: 0.450 V at tt,
-0.428 V at ss and 0.473 V at ff. The counter's clock figures leave out the
-clock driver. Duty under mismatch (the buffer bench over 30 seeds) is not
-built yet.
+     - 54.7
+     - 65.4
+     - 47.7
+   * - pfd: wide threshold (ps)
+     - 229.8
+     - 249.7
+     - 214.5
+   * - div2: top input (GHz), limit ≥ 11
+     - 16
+     - 16
+     - 16
+   * - cml2cmos: buffer duty at 4 / 6 GHz without mismatch (%)
+     - 50.64 / 50.76
+     - 50.08 / 49.78
+     - 50.79 / 51.01
+   * - cml2cmos_fb: offset over input noise, limit ≥ 8
+     - 199
+     - 189
+     - 151
+   * - counter: top clock (GHz), limit ≥ 5.5
+     - 8
+     - 8
+     - 8
 
 Simulation cost
 ---------------
 
-The cost of ngspice on this kit was measured first, with a 21-stage ring of
-2-fin LVT inverters at tt (``make cost``, deck ``benches/ring_cost.sp``): 42
-devices over 4,012 time points took 4.58 s, so one device-timepoint costs
-about 27 µs (about 3.4 Newton iterations a point).
+ngspice costs about 27 µs a device-timepoint on this kit (``make cost``,
+a 21-stage ring), and about 39 µs when every core of the machine is busy.
+The core time of each bench at one corner, as the benches print it, from
+the runs named above (most on a machine with six to eight other runs):
 
-From that figure the whole transistor loop (about 300 devices, steps of
-2 ps or less, about 400 ns) was estimated at 6e7 device-timepoints, or 27
-minutes a corner. The loop as built has 354 devices, and its runs cost 37 to
-40 µs a device-timepoint, because the OSDI models take more iterations near
-the digital edges. How long a lock run takes depends mostly on how far the
-band centre lies from 5.0 GHz in hold, since the loop must then acquire
-frequency before the 100 ps step settles. In the sign-off run the tt lock run had 360 devices and
-7.6e7 device-timepoints and took 2,833 s (47 minutes) of ngspice, with the
-other benches of the run beside it; it ended 421 ns into the run, settled,
-with 15 locked cycles. At ss it took 3,087 s for 8.7e7 device-timepoints and
-did not settle. Both are over the 30-minute limit a corner. The split that
-the specification allows for that case was built and tried at tt and
-missed (design notes), so the loop bench still runs the whole transistor
-loop, and the overrun stands on the pending list.
+.. list-table::
+   :header-rows: 1
 
-At tt the band chosen by the trim search (band 8, q = 5) ran about 0.5 %
-below 5.0 GHz in hold, so the 100 ps step was followed by a frequency
-acquisition: the phase error swung from −105 ps to +128 ps and then decayed
-with a time constant of about 130 ns, near the filter's R1·C1 of 120 ns
-(doc/plots/lock_tt.png). The control settled 10 mV above the band centre.
-Power in lock at tt was 1.35 mW for the whole chip, buffer included.
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - vco
+     - 935
+     - 905
+     - 1092
+   * - loop (whole loop at tt and ff; split at ss)
+     - 1777
+     - split
+     - 1711
+   * - model
+     - 1000
+     - 719
+     - 819
+   * - cp_mismatch
+     - 118
+     - 114
+     - 107
+   * - logic (no corners)
+     - 47
+     -
+     -
+   * - divchain (make divider-chain, not in CI)
+     - 323
+     - 318
+     - 339
 
 CI
 --
 
-One ``bash .ci/run`` on a fresh clone of this tree, on 8 cores with an empty
-HOME, took about 58 minutes, of which the sign-off's spec check took 3,431 s
-(the vco benches about 15 minutes a corner on two cores each, beside the
-three lock runs). Its verdict line was SIGNOFF OPEN, with lock_typical and
-power met. That run's last step, the Makefile's check of the verdict line,
-then failed, because it expected the line to end after the verdict; the
-check now accepts the text that follows it. The run after that fix has not
-been timed here.
-
-Plots
------
-
-``doc/plots/lock_tt.png`` comes from ``make lock-tt`` run on a fresh clone
-with an empty HOME. That run gave the same figures as the sign-off run (15
-locked cycles, 1.35 mW, −60.2 dBc) in 2,276 s of ngspice on an otherwise idle
-machine. ``doc/plots/tuning_tt.png`` is drawn from the figures the sign-off run's tt vco bench printed
-(``make tuning-plot``).
+CI_PLACEHOLDER
