@@ -123,7 +123,7 @@ and time are under "CI" below.
    * - reference_spur, loop.spur_dbc at clk_out
      - ≤ −32 dBc
      - −80.0
-     - −72.4 (loop_full)
+     - −72.4 (loop_full), −64.4 (split)
      - −74.8
      - loop, met
    * - power, loop.power_mw
@@ -158,14 +158,14 @@ and time are under "CI" below.
      - model, pending at ss
    * - model_peak_error, loop.peak_error_pct
      - ≤ 20 %
-     - 183
+     - 184
      - 100
      - 245
      - loop, pending
    * - model_settling, loop.settle_error_pct
      - ≤ 20 %
-     - 57
-     - 103
+     - 36
+     - 77
      - 23
      - loop, pending
    * - logic_bench, logic_reset
@@ -497,7 +497,8 @@ The lock transients are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
 ``lock_ff.png``, from the same runs. The divider chain of DR-8 (``make
 divider-chain``, bench ``divchain``) drives the divide-by-2, its converter
 and the counter from the VCO at band 15, its calibrated trim and the top of
-the control: 8.19, 6.82 and 10.71 GHz at tt, ss and ff with no count error.
+the control: 8.19, 6.82 and 10.71 GHz at tt, ss and ff with no count error
+(loop notes, section "Divider chain").
 
 Model and logic
 ---------------
@@ -587,8 +588,8 @@ the runs named above (most on a machine with six to eight other runs):
      - 905
      - 1092
    * - loop (whole loop at tt and ff; split at ss)
-     - 1777
-     - split
+     - 1631
+     - 899 (split; whole loop 1855)
      - 1711
    * - model
      - 1000

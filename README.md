@@ -31,15 +31,15 @@ their runs; the whole sign-off (`bash .ci/run`) runs the same benches.
 | range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.35 | met |
 | range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.90 | 10.7 | met |
 | band_overlap (vco.overlap_pct) | ≥ 10 % | 48.1 | 20.8 | 58.5 | met |
-| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 14 | 14 | 14 | met |
-| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −80.0 | −72.4 | −74.8 | met |
+| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 14 | 14 (make lock-ss; CI runs the split) | 14 | pending at ss |
+| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −80.0 | −64.4 (split) | −74.8 | met |
 | power (loop.power_mw) | ≤ 13 mW at tt | 2.07 | – | – | met |
 | power_stretch | ≤ 9 mW at tt | 2.07 | – | – | stretch, met |
 | phase_margin (model.pm_deg) | ≥ 45° | 57.5 | 51.9 | 52.4 | met |
 | bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 8.54 | 4.39 | 11.5 | pending at ss |
 | bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 13.3 | 8.25 | 18.4 | met |
 | lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 4.51 | N = 20 fails calibration | 4.33 | pending at ss |
-| model_peak_error, model_settling (loop) | ≤ 20 % | see datasheet | | | pending |
+| model_peak_error, model_settling (loop) | ≤ 20 % | 184, 36 | 100, 77 (make lock-ss) | 245, 23 | pending |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
 | random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
@@ -63,7 +63,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice and the sign-off
 tool installed, these two commands do all the set-up they need.
 
 Run the main job, the whole transistor loop at tt through a 100 ps phase
-step (about 28 minutes on one core), which writes
+step (about 25 core-minutes; `make -j3 loop-full` runs tt, ss and ff), which writes
 doc/plots/lock_tt.png:
 
 ```

@@ -69,15 +69,15 @@ The frequency that the transistor loop acquires over the settling (above) is par
 
 ## Divider chain (DR-8)
 
-Command: `signoff sim signoff/rungyro.toml divchain --corner C` (`make divider-chain` runs the three), VCO at band 15, q = 31 and +120 mV of control, with the divide-by-2, the feedback converter and the counter at M = 8. The runs were made on the circuits of 22cf925, which no later commit here has changed.
+Command: `signoff sim signoff/rungyro.toml divchain --corner C --out build/signoff/divchain_C` (`make divider-chain` runs the three). The VCO runs band 15 at its calibrated trim, q_stop + 10 with q_stop from the vco bench's small-signal run of that band, and +120 mV of control, with the divide-by-2, the feedback converter and the counter at M = 8. On this VCO f falls as q rises, so the calibrated trim of band 15 is the highest frequency the loop asks for; the trim search passes through higher frequencies just above q_stop, but there a divider that drops edges only makes the stop read early, which leaves more margin.
 
-| Corner | VCO (GHz) | fb periods counted | count error | core time (s) |
-|---|---|---|---|---|
-| tt | 7.02 | 8 | 0 | 260 |
-| ss | 6.82 | 8 | 0 | 343 |
-| ff | 8.57 | 11 | 0 | 331 |
+| Corner | q_stop, trim | VCO (GHz) | fb periods counted | count error | core time (s) |
+|---|---|---|---|---|---|
+| tt | 17, 27 | 8.19 | 10 | 0 | 323 |
+| ss | 21, 31 | 6.82 | 8 | 0 | 318 |
+| ff | 16, 26 | 10.71 | 14 | 0 | 339 |
 
-Note that q = 31 is the slowest trim of a band. At the calibrated trim band 15 runs faster (the vco bench gives 8.49 GHz at tt and 10.7 GHz at ff), but the search probes band 15 only at q = 31.
+An earlier run at q = 31, the slowest trim of a band, gave 7.02, 6.82 and 8.57 GHz with no count error.
 
 ## Failures met
 
