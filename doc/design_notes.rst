@@ -140,6 +140,11 @@ Benches and the loop
 - With en at 2 ns, before the bias was up, the first VCO latched with its tank at 0.11 to 0.17 V until ib_vco arrived (about 25 ns at tt), and meanwhile the divide-by-2 ran by itself near 7 GHz. The benches raise en at 20 ns. The first cut's "does not start at band 15, tt" and "15.06 GHz at ff" figures of the divider chain came from that early en.
 - fast falling at 40 ns, before the bias had settled (about 65 ns at tt), left f 0.7 % low, recovering with the filter's 230 ns time constant. fast stays high until the first reference edge, after f is steady.
 - A loop drifting 1 ps a cycle scored 39 locked cycles, and a VCO edge 1 ps either side of a reference edge gave counts of 21 and 19. Locked cycles now count only after settling with no trend, and VCO periods are counted by phase interpolated at each edge.
+- On the second VCO the loop bench took its control guess from a default Kvco/f, because the vco bench had renamed its f(v) and the loop bench fell back silently. A missing f(v) now fails the bench.
+- A 24-minute run printed nothing, because the model's half raised after the transistor run. The transistor figures are printed first, and a failure of the model's half is reported after them and still fails the bench.
+- At ss an early stop of each pre-roll, extrapolating its final frequency from three looks, was off by up to 5e-3, and five control runs did not land. Every pre-roll runs until it is steady again, and the preset control comes from a parabola through the vco bench's f(v), corrected for the loop deck's longer step.
+- The model's step at ss swung to −135 ps, because it started from the preset control while C1 had lost 3.4 mV to the power-up kick. The model starts from the control at the first reference edge.
+- The whole loop at ss took 31 to 34 core-minutes, over the 30 a corner, so CI runs the split at ss and the whole run stays a make target (make lock-ss).
 
 Model
 -----
@@ -156,3 +161,6 @@ Logic
 - Probes took 22 cycles instead of 20, because probe done was registered and one more cycle issued the next probe. Done and the count now come in the probe's last cycle.
 - The model of the testbench never locked at zero phase error: it dropped an fb edge landing exactly on the end of a count window. Edges on the end of a window belong to it.
 - Icarus left band[0] at z after reset: Icarus 13 reads a package constant inside a port-connection expression as z. The expression is a wire now.
+- The VCO's second cut calibrates at q_stop + 10, which the 3-bit TRIM_MARGIN could not hold. The register is 4 bits with reset 10, and the step timer 10 bits, since the re-trim watchdog at margin 15 (515 cycles) overflowed 9.
+- f at q_stop + 10 lies 21 to 32 % above f at q = 31, so the fine move after the coarse search needed 4 bands where the table stopped at 3. It now goes to 7.
+- At N = 16 with the tt bands the logic kept band 5, 6 % above the target, where band 4 was 1.7 % below, because every band was counted at the coarse band's trim and one code of q_stop moves f by about half a band. After the re-trim the band and its nearer neighbour are now each counted at their own trim, the neighbour's q_stop from two stop tests (0.18 µs more in the worst lock).
