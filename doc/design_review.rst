@@ -25,12 +25,12 @@ First review of the plan
      - Bands 6 to 7 % apart judged by a 32-cycle count (3.1 % a count) tie at 0.988 and 1.047 of the target, and the upper choice leaves 0.3 % of a ±5 % fine range.
      - serious
      - Final band and its nearer neighbour compared over 64 cycles each; fine range ±7 %.
-     - The ``logic`` bench (``signoff sim signoff/rungyro.toml logic``) runs three tie cases: the target midway between bands 8 and 9, bands at 0.988 and 1.051 of the target (band 8 must win) and at 0.951 and 1.012 (band 9 must win). It reports 0 failures (logic notes, section "Testbench"). The fine range left for drift is row ``vco_drift_room`` of the ``vco`` bench, at least 2 % after half a band step and the 1.6 % count in every band; run pending on the second VCO.
+     - The ``logic`` bench (``signoff sim signoff/rungyro.toml logic``) runs three tie cases, each band counted at its own trim: the target midway between bands 8 and 9, bands at 0.988 and 1.064 of the target (band 8 must win) and at 0.940 and 1.012 (band 9 must win). It reports 0 failures (logic notes, section "Testbench"). The fine range left for drift is row ``vco_drift_room`` of the ``vco`` bench, at least 2 % after half a band step and the 1.6 % count in every band. It is missed with 0.97 and −1.23 % at tt and ss (2.48 % at ff, ``signoff sim signoff/rungyro.toml vco --corner C``, VCO notes, section "Open points") and stands on the pending list.
    * - DR-2
      - The band was chosen at q = 31, where gm compression lowers f, so the trimmed tank sits one or two bands low and outside the fine range.
      - serious
      - Coarse search at q = 31, trim, fine choice at the final q, re-trim if the band moved; model f(band, q, control).
-     - ``vco`` bench prints f and amplitude at q = 31 and at the calibrated q. Model lock from reset: part not built yet.
+     - ``vco`` bench prints f and amplitude at q = 31 and at the calibrated q. The ``model`` bench (``signoff sim signoff/rungyro.toml model --corner C``) runs lock from reset at N = 16 to 24 with the logic, whose fine choice counts each band at its own trim and moves the coarse band back down (band 11 to band 8 at tt, N = 20). Every ratio locks at tt and ff, and at ss N = 20 ends in cal_fail on the lock step's watchdog (row lock_time, on the pending list; behavioural model notes, section "Results").
    * - DR-3
      - Linear band currents give steps from 11 % to 2.6 %, leaving a gap between bands 0 and 1 inside 3.9 to 6.2 GHz at ff.
      - serious
@@ -40,7 +40,7 @@ First review of the plan
      - res_scale 0.85 alone moves f by +17.6 % against an 18.2 % coverage margin; band 0 bottoms out near 4.2 GHz at ff.
      - serious
      - Coverage at tt from 3.05 GHz or below to 7.8 GHz or above.
-     - ``vco`` bench at ss and ff; ``make dr4`` runs it at tt with res_scale alone at 0.85 and 1.15 (figures in the datasheet). Coverage is not met yet.
+     - Rows range_low and range_high of the ``vco`` bench, each corner with its own res_scale (ss 1.15, ff 0.85), are met: band 0 reaches 2.71, 2.46 and 3.35 GHz and band 15 reaches 8.21, 6.90 and 10.7 GHz at tt, ss and ff (``signoff sim signoff/rungyro.toml vco --corner C``, VCO notes, section "Results"), so the coverage asked at tt is met. ``make dr4`` runs tt with res_scale alone at 0.85 and 1.15, and no run of it on the second VCO is recorded.
    * - DR-5
      - At ss and 0.665 V no common mode serves an NMOS and a PMOS input with tails; one V-to-I side drops out and Kvco halves.
      - serious
@@ -70,7 +70,7 @@ First review of the plan
      - A re-check probe was longer than its step's budget, and the restart wait (24 ns) shorter than the 30 ns start-up.
      - serious
      - 12-cycle wait after every code change or restart; watchdogs from the probe arithmetic plus 25 %.
-     - Every probe waits 12 cycles, and a monitor of the ``logic`` bench checks in every case that each probe counts a tank that has been steady since its window opened. The restart cases (during the trim and while locked) pass. A restart holds en low for one reference cycle (4 ns), and rows ``vco_restart_running`` and ``vco_restart_rest`` of the ``vco`` bench restart the real tank with that pulse. Those rows and the model's lock time at ss (row lock_time, ``signoff sim signoff/rungyro.toml model --corner ss``): run pending on the second VCO.
+     - Every probe waits 12 cycles, and a monitor of the ``logic`` bench checks in every case that each probe counts a tank that has been steady since its window opened. The restart cases (during the trim and while locked) pass. A restart holds en low for one reference cycle (4 ns), and rows ``vco_restart_running`` and ``vco_restart_rest`` of the ``vco`` bench restart the real tank with that pulse in 2.50, 4.00 and 1.00 ns at tt, ss and ff, met (``signoff sim signoff/rungyro.toml vco --corner C``). The model's lock time at ss (row lock_time, ``signoff sim signoff/rungyro.toml model --corner ss``) is missed, because N = 20 ends in cal_fail when the lock step's watchdog expires at 3.86 µs, and the other four ratios lock by 4.01 µs. It stands on the pending list.
    * - DR-11
      - Bias noise frequency-modulates the VCO by about −73 dBc/Hz at 1 MHz, above the whole VCO allowance.
      - serious
@@ -106,17 +106,17 @@ simulation, found four cases. Each held for the plan as written.
      - A trim set at one temperature end keeps its code across −40 to 125 °C, and a 20 % drift of the triode conductance against the tank's negative conductance uses up the whole 3-code margin.
      - serious
      - A gating bench that calibrates at each temperature end, keeps the codes, and requires 150 mVpp and lock range at the other end.
-     - Still open and listed.
+     - Still open and listed. The ``model`` bench (``signoff sim signoff/rungyro.toml model --corner C``) calibrates at each temperature end and runs the loop at the other, and every ratio is lost both ways at tt, ss and ff (rows model_cold_cal_hot_lost and model_hot_cal_cold_lost). The swing at the other end is not measured, because the VCO's temperature study has not been run. Both stand on the pending list (trim-across-temperature).
    * - R2-3
      - With the VCO stopped, the AC-coupled cml2cmos after the ÷2 sits at its trip point, and device noise amplified by three inverters can clock the counter, so the trim reads a dead oscillator as running.
      - serious
      - Hysteresis or a deliberate offset of several times the input noise in that instance, tested with injected noise at the worst mismatch seed.
-     - The converter behind the divide-by-2 is now its own cell (cml2cmos_fb), DC-coupled with a set offset of 32 to 50 mV, and the divide-by-2 preamplifier rests latched with the tank stopped. Rows ``div2_stopped_clock`` and ``div2_stopped_converter`` (0 toggles and 0 edges in 5 ns with zero input), ``converter_rest_margin`` (offset over the .noise input noise, 145 to 199 against 8) and ``tank_rest_toggles`` (0) are met at tt, ss, ff and both crossings (cml2cmos and div2 notes). The noise-injection run at the worst mismatch seed was not made. In its place a 30-seed sweep outside the sign-off, not a row, gave a smallest offset of 18.3 mV (ss, −40 °C), at least 80 times the input noise. Row ``vco_divider_quiet`` of the ``vco`` bench checks that the divider stays still once the real tank has decayed; run pending.
+     - The converter behind the divide-by-2 is now its own cell (cml2cmos_fb), DC-coupled with a set offset of 32 to 50 mV, and the divide-by-2 preamplifier rests latched with the tank stopped. Rows ``div2_stopped_clock`` and ``div2_stopped_converter`` (0 toggles and 0 edges in 5 ns with zero input), ``converter_rest_margin`` (offset over the .noise input noise, 145 to 199 against 8) and ``tank_rest_toggles`` (0) are met at tt, ss, ff and both crossings (cml2cmos and div2 notes). The noise-injection run at the worst mismatch seed was not made. In its place a 30-seed sweep outside the sign-off, not a row, gave a smallest offset of 18.3 mV (ss, −40 °C), at least 80 times the input noise. Row ``vco_divider_quiet`` of the ``vco`` bench checks that the divider stays still once the real tank has decayed. It is met at tt and ff (5.94 and 5.15 ns against at least 2) and missed at ss with 0.002 ns, where the band 0 tank decays slowly below 10 mVpp and the divide-by-2 keeps toggling on it (``signoff sim signoff/rungyro.toml vco --corner C``, VCO notes, section "Open points"). It stands on the pending list.
    * - R2-4
      - After a band move the step 5 re-trim needs 8 probes of 20 cycles plus the restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so a healthy loop ends in cal_fail.
      - serious
      - The step 5 budget is (TRIM_MARGIN + 5) probes of 20 reference cycles plus a 12-cycle restart, and its watchdog that plus 25 %; the model runs all five ratios.
-     - The ``logic`` bench re-trims after a band move at margin 7 for every ratio (275 cycles against a 315-cycle watchdog) and at margin 3 with q_stop one and two codes lower in the new band (195 and 215 cycles against 215), with 0 failures. The two-code case at margin 3 lands exactly on its watchdog (logic notes, section "Open points"). The planted fault tests/faults/logic_retrim_watchdog.patch fixes the watchdog at the margin-3 figure, and the bench then reports 25 failures (``[[fault]]`` entry of the configuration, fails spec:logic_bench). The model's lock from reset with the logic at N = 16, 20 and 24: run pending on the second VCO.
+     - At the reset margin of 10 the ``logic`` bench re-trims after a band move in 295 to 335 cycles, and in 375 with q_stop three codes lower in the new band, against a 390-cycle watchdog. At margin 15 the re-trim takes 435 cycles against 515. The bench reports 0 failures (logic notes, sections "The sequence" and "Testbench"). The planted fault tests/faults/logic_retrim_watchdog.patch fixes the watchdog at the margin-10 figure, and the five margin-15 cases then end in cal_fail, 25 failures (``[[fault]]`` entry of the configuration, fails spec:logic_bench). In the ``model`` bench (``signoff sim signoff/rungyro.toml model --corner C``) lock from reset at N = 16 to 24 passes at tt and ff (worst 4.51 and 4.33 µs). At ss N = 20 ends in cal_fail on the lock step's watchdog, not the re-trim's (row lock_time, on the pending list).
 
 Review of the first transistor loop
 -----------------------------------
@@ -128,8 +128,14 @@ read once more by one reviewer who had only the specification and the plan
 (RR-1 to RR-5). Last, the VCO's plan for its second cut was reviewed the same
 way by a reviewer who had only the specification and that plan and ran no
 circuit simulation (RV-1 to RV-16). Each case below changed a rule of the plan
-or of the VCO's design. "Run pending" means the bench that covers the case
-exists but has not yet been run on the design as it stands.
+or of the VCO's design. Figures of the ``vco`` bench below come from
+``signoff sim signoff/rungyro.toml vco --corner C`` and are given at
+tt, ss and ff in that order (VCO notes, section "Results"). Those of the
+``model`` bench come from ``signoff sim signoff/rungyro.toml model --corner C``
+(behavioural model notes, section "Results"), and those of the whole
+transistor loop from ``make lock-C`` (loop notes). A row still missed
+stands on the pending list of the sign-off, and a run not yet made is
+named as such.
 
 .. list-table::
    :header-rows: 1
@@ -144,32 +150,32 @@ exists but has not yet been run on the design as it stands.
      - A slow differential mode at 0.14 to 0.43 GHz (the AC-coupled PMOS path against nearly lossless comp nodes) grew at q = 31: tt band 0 died by 30 ns, band 5 sagged from 167 to 133 mVpp, ff band 9 collapsed after 11 ns.
      - serious
      - The PMOS pair is DC-coupled from the tank through NMOS source followers, and the comp nodes carry no cross-coupled load, so the core is third order and the comp nodes are damped at every frequency. The bench fits the tank impedance from an .ac at the operating point in every band.
-     - Rows ``vco_slow_modes`` (least decay rate of any mode below 1 GHz at q = 31, 0 and the edge, every band) and ``vco_start_envelope`` (envelope of a 30 ns start of the slowest band within 10 %) of the ``vco`` bench (``signoff sim signoff/rungyro.toml vco --corner C``, tt, ss and ff); run pending.
+     - Rows ``vco_slow_modes`` (least decay rate of any mode below 1 GHz at q = 31, 0 and the edge, every band) and ``vco_start_envelope`` (envelope of a 30 ns start of the slowest band within 10 %) of the ``vco`` bench are met, with 108, 443 and 151 MHz of decay and 0.010, 0.021 and 0.018 % of spread.
    * - R3-2
      - q_stop was 30 in band 5 and 2 or below 0 from band 8 up, because the triode trim's gate sat at 0 V while the core's excess grew 3.3 times over the bands.
      - serious
      - Each trim bit switches a PMOS triode device whose gate sits at a replica of the inner loads' Vsg, fed from the tail reference, so its conductance follows the band current, and an NMOS device with its gate at vdd, whose drift with temperature is the opposite.
-     - Rows ``vco_q_stop_low`` (at least 4), ``vco_q_stop_high`` (at most 21, so that the calibrated code q_stop + 10 exists), ``vco_q_stop_step`` (at most 1 code between adjacent bands) and ``vco_q_stop_confirm`` (transient against small signal in bands 0, 8 and 15, within 1 code) of the ``vco`` bench; run pending. The move with temperature is printed by the bench's temperature study (``VCO_BENCH_PART=temperature``), which no row or make target runs yet.
+     - Rows ``vco_q_stop_low`` (at least 4), ``vco_q_stop_high`` (at most 21, so that the calibrated code q_stop + 10 exists), ``vco_q_stop_step`` (at most 1 code between adjacent bands) and ``vco_q_stop_confirm`` (transient against small signal in bands 0, 8 and 15, within 1 code) of the ``vco`` bench are met. q_stop runs from 14 to 17, 16 to 21 and 16, moves by at most 1, 1 and 0 codes between bands, and the transient agrees within 0, 1 and 1 code. The bench's temperature study (``VCO_BENCH_PART=temperature``) has not been run (pending list, trim-across-temperature).
    * - R3-3
      - The band current spanned 3.3 : 1 and f only 1.9 : 1, and the 224-fin NMOS tail left saturation in the upper bands (59 mV across it in band 15).
      - serious
      - The core runs at low current density, so f goes as about I^0.75. The band code is a cascade of four mirrors, each bit switching one leg at its gate, and a replica tail reference sets a 1000-fin NMOS tail.
-     - Specification rows range_low, range_high and band_overlap, and rows ``vco_bottom_margin`` (at most 3.78 GHz), ``vco_top_margin`` (at least 6.39 GHz), ``vco_headroom`` and ``vco_swing_headroom`` (least Vds − Vdsat at least 30 mV, at the operating point and through the swing) of the ``vco`` bench at tt, ss and ff; run pending. The crossings are run outside CI and recorded; run pending.
+     - Specification rows range_low, range_high and band_overlap are met (2.71, 2.46 and 3.35 GHz at the bottom, 8.21, 6.90 and 10.7 GHz at the top, at least 48.1, 20.8 and 58.5 % of a band), as are rows ``vco_bottom_margin``, ``vco_top_margin`` and ``vco_headroom`` (least Vds − Vdsat at the .op, 83.5, 48.8 and 103 mV against 30). Row ``vco_swing_headroom`` is missed at ss with 11.1 mV at the PMOS merge of band 15 (59.7 and 88.5 mV at tt and ff) and stands on the pending list. The crossings have not been run (VCO notes, section "Open points").
    * - R3-4
      - Band 8 ran 1 % below band 7 at tt, because the PMOS tail steps dropped the tank common mode.
      - serious
      - The PMOS tail copies the inner loads' current, so it follows band and control together with the NMOS tail, and no band bit steps the tank common mode.
-     - Rows ``vco_step_low`` (at least 3 %) and ``vco_step_high`` (at most 10 %) of the ``vco`` bench, every adjacent pair at each corner; run pending.
+     - Rows ``vco_step_low`` (at least 3 %) and ``vco_step_high`` (at most 10 %) of the ``vco`` bench, every adjacent pair at each corner, are met. The least steps are 3.57, 4.23 and 5.92 % and the largest 7.92, 7.83 and 7.58 %.
    * - R3-5
      - Bands 12 and 13 settled with the tank at 0.12 to 0.15 V and 1 to 3 µA after en.
      - serious
      - The tank is held at the common-mode reference while en is low, the sense pair feeds the comp nodes directly, and pull-ups and a clamp leave no state with the pairs off.
-     - Rows ``vco_cm_low`` and ``vco_cm_high`` (tank common mode 0.35 to 0.48 V from 5 ns after en, every band) and ``vco_operating_point`` (an .op from the low state and a supply-ramp transient agree within 10 mV, bands 0 and 15) of the ``vco`` bench; run pending.
+     - Rows ``vco_cm_low`` and ``vco_cm_high`` (tank common mode 0.35 to 0.48 V from 5 ns after en, every band) and ``vco_operating_point`` (an .op from the low state and a supply-ramp transient agree within 10 mV, bands 0 and 15) of the ``vco`` bench are met. The common mode stays within 0.423 to 0.444, 0.396 to 0.418 and 0.446 to 0.464 V, and the two solutions agree within 2.33, 5.90 and 0.479 mV.
    * - R3-6
      - The ``vco`` bench fed ib_vco from an ideal 20 µA / res_scale, which moves against the real bias block, so the loop's band landed about two bands off at ss and ff.
      - serious
      - Every VCO run has the real bias block in its deck (the ``vco`` bench lists bias among its cells), and the loop bench takes its band, trim and f(v) from ``vco_bench.loop_preset`` on the corner's own deck.
-     - The configuration and benches/loop_bench.py. Row lock_corners of the ``loop`` bench shows the result at ss and ff; run pending on the second VCO.
+     - The configuration and benches/loop_bench.py. ``make lock-C`` takes band and trim from the corner's own deck and locks with 14 locked cycles at tt, ss and ff (loop notes, section "Results"). In CI the ``loop`` bench runs the split at ss, so row lock_corners has no figure there and stays on the pending list.
    * - R3-7
      - A 1σ threshold offset on one 1-fin CM keeper gave −36.5 dBc of reference spur and about 230 ps of static phase offset (about −33.4 dBc for the four keepers together).
      - serious
@@ -184,7 +190,7 @@ exists but has not yet been run on the design as it stands.
      - Icp at icode 8 was 19 % low at ss and −40 °C and 31 % high at ff and 125 °C from an ideal reference, before the bias added its own drift, and the icode entry is fixed at calibration.
      - serious
      - The sinks are binary banks straight on ib_cp, the sources stacked pairs on a lifted reference line, and ib_cp is the sum of a PTAT and a CTAT current, each through a resistor that takes res_scale.
-     - Rows ``cp_icp_r`` (4.40, 4.55 and 2.18 % at tt, ss and ff), ``cp_icp_r_temp_ends`` (``cp_dc`` at −40 and 125 °C at every corner, at most 6.05 %) and ``cp_icp_r_hot_low_supply`` (4.37 %), pump notes. The ``model`` bench runs loop.py calibrated cold and run hot and the reverse, and prints rows 2 for both. On the first-cut VCO every ratio was lost calibrated cold and run hot at ff, and tt and ss were not analysed because no band started at −40 °C (model notes). No row holds the cross-temperature figures yet; run pending on the second VCO.
+     - Rows ``cp_icp_r`` (4.40, 4.55 and 2.18 % at tt, ss and ff), ``cp_icp_r_temp_ends`` (``cp_dc`` at −40 and 125 °C at every corner, at most 6.05 %) and ``cp_icp_r_hot_low_supply`` (4.37 %), pump notes. The ``model`` bench runs loop.py calibrated cold and run hot and the reverse, and prints rows 2 for both. On the second VCO (``signoff sim signoff/rungyro.toml model --corner C``) every ratio is lost both ways at tt, ss and ff, although Icp at icode 8 moves only by −9 % and +3 % about tt, because f at fixed codes moves by about 15 % (rows model_cold_cal_hot_lost and model_hot_cal_cold_lost, on the pending list; behavioural model notes, section "Across temperature").
    * - R3-10
      - cp_tb stopped at ff, 125 °C, 0.665 V with "timestep too small" on the UP edge.
      - serious
@@ -214,12 +220,12 @@ exists but has not yet been run on the design as it stands.
      - The spur was read at the tank (vco_p − vco_n), but the row is at the output.
      - serious
      - The loop bench reads the spur at clk_out.
-     - benches/loop_bench.py (``spur_dbc`` from ``v(clk_out)``); tests/test_measure.py::test_spur_of_a_square_clock. Row reference_spur of the ``loop`` bench; run pending on the second VCO.
+     - benches/loop_bench.py (``spur_dbc`` from ``v(clk_out)``); tests/test_measure.py::test_spur_of_a_square_clock. Row reference_spur of the ``loop`` bench is met with −80.0, −72.4 and −74.8 dBc in ``make lock-C`` and −64.4 dBc in CI's split at ss (loop notes).
    * - R3-16
      - The whole transistor loop took 47 minutes at tt and 51 at ss, at 2 ps steps, with a preset control about 0.5 % off, so each run acquired frequency as well as phase (+125 ps overshoot after a −100 ps start).
      - serious
      - The control is preset from the bench's own f(v) and corrected from the loop deck's own pre-roll, which keeps hold low and the pump at icode 0 (RR-1). Steps of 4 ps, then 3 and 2.5 ps after a time-step stop. Settled once the error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles.
-     - tests/test_loop_bench.py (the pre-roll, step and settling cases); the ``loop`` bench at every corner, with a 30-minute limit, and ``make loop-full`` for the full run. Core time of the whole loop at each corner: run pending on the second VCO.
+     - tests/test_loop_bench.py (the pre-roll, step and settling cases); the ``loop`` bench at every corner, with a 30-minute limit, and ``make loop-full`` for the full run. In ``make lock-C`` the whole bench took 1631, 1855 and 1711 s of core time, 1436, 1656 and 1485 s of it on transistors, on a loaded machine. ss is over the 30 minutes, so CI runs the split there (899 s) and row lock_corners stays on the pending list.
    * - R3-17
      - rungyro/bench.py and rungyro/corners.py copied the corner table and ran decks at a corner themselves, the block benches were outside the configuration, and two benches drove ngspice with two copies of the same code.
      - serious
@@ -229,7 +235,7 @@ exists but has not yet been run on the design as it stands.
      - Hold shorts the control to zero difference, so a 40 ns pre-roll under hold restarts the VCO at the band centre and turns the phase step into a frequency step of up to half a band (a 690 ps peak and 380 ns to settle).
      - serious
      - The pre-roll keeps hold low and the pump at icode 0, where the pump holds its rail switches off, so the preset control stays until the first reference edge.
-     - Rows ``cp_icode0_drift`` and ``cp_icode0_drift_hot`` (control moved at most 0.12 mV in 40 ns at icode 0 with DN held high, pump notes); tests/test_loop_bench.py::test_a_missed_preroll_starts_again_at_the_corrected_control. Rows loop_count and loop_correction of the ``loop`` bench; run pending on the second VCO.
+     - Rows ``cp_icode0_drift`` and ``cp_icode0_drift_hot`` (control moved at most 0.12 mV in 40 ns at icode 0 with DN held high, pump notes); tests/test_loop_bench.py::test_a_missed_preroll_starts_again_at_the_corrected_control. Row loop_count of the ``loop`` bench is met with 0 count errors at tt, ss and ff in ``make lock-C`` and in CI's split at ss, and row loop_correction with a sign of 1 in the split at ss (loop notes). The loop notes give no loop_correction figure for tt and ff.
    * - RR-2
      - With a trim that follows the band current, a re-trim after a band move is 8 probes of 80 ns plus a restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so every calibration whose band moves ends in cal_fail.
      - serious
@@ -239,94 +245,94 @@ exists but has not yet been run on the design as it stands.
      - q_stop 10 in band b and 14 in band b + 1 are both within 4 to 27, yet the step 4 probe of band b + 1 at band b's code runs one code below its q_stop and counts zero. The same 4-code move with temperature stops a VCO calibrated cold as the chip warms.
      - serious
      - q_stop moves by at most 1 code between adjacent bands and by at most 2 codes from −40 to 125 °C at a fixed band.
-     - Row ``vco_q_stop_step`` of the ``vco`` bench; run pending. The temperature move is printed by the bench's temperature study, which no row or make target runs yet.
+     - Row ``vco_q_stop_step`` of the ``vco`` bench is met (1, 1 and 0 codes). The bench's temperature study has not been run. The ``model`` bench's runs at −40 and 125 °C show q_stop rising by 3 to 7 codes over that span against the 2 allowed, and no row holds that move (behavioural model notes, section "Across temperature"; pending list, trim-across-temperature).
    * - RR-4
      - No block senses temperature and the icode entry is fixed at calibration. With half the measured Icp swing (1.27 : 1) on top of the plan's spread, a loop calibrated hot and then cooled has 4.2 MHz of bandwidth, and one calibrated cold and then heated 40° of margin and 25.8 MHz.
      - serious
      - The circuit holds the loop gain over temperature (Icp within ±10 % with the real bias, unless Kvco is shown to compensate), and loop.py runs calibrate-cold, run-hot and the reverse.
-     - Model bench (``signoff sim signoff/rungyro.toml model --corner tt``, ss, ff): calibrated cold and run hot, and the reverse, lose all five ratios at every corner. Icp stays within −9 % and +3 %, but Kvco/f falls 2.4 to 2.7 times from −40 to 125 °C and f at fixed codes rises about 15 %, against a fine range of ±3 to ±12 % (rows model_cold_cal_hot_lost and model_hot_cal_cold_lost, pending; behavioural model notes, section "Across temperature").
+     - Model bench (``signoff sim signoff/rungyro.toml model --corner tt``, ss, ff): calibrated cold and run hot, and the reverse, lose all five ratios at every corner. Icp stays within −9 % and +3 %, but Kvco/f falls 2.4 to 2.7 times from −40 to 125 °C and f at fixed codes rises about 15 %, against a fine range of ±3 to ±12 % (rows model_cold_cal_hot_lost and model_hot_cal_cold_lost, on the pending list; behavioural model notes, section "Across temperature").
    * - RR-5
      - At 27 µs a device-timepoint the loop at three corners, a transient trim bisection, the control ends and the buffer's 180 runs came to 160 to 180 core-minutes before the model and block benches.
      - serious
      - The sign-off is budgeted at 200 core-minutes, faults included, and no bench over 30 minutes a corner. q_stop comes from small-signal analysis, and transients run only at the calibrated code, with three bands confirmed by transient.
-     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. The core time of a whole sign-off run: run pending.
+     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. From the benches' own core times on a loaded machine the whole sign-off with its faults is estimated at about 195 core-minutes against 200, and no timed whole run is recorded yet (pending list, sign-off-budget).
    * - RV-1
      - The calibrated code lands 2 to 3 codes above the real start threshold, which gives 148 to 181 mVpp at tt band 7, and f moves 4.3 % a code, so adjacent calibrated band steps spread from 1.3 to 11.5 %.
      - serious
      - A trim margin of 10 codes. The bench calibrates at q_stop + 10 and reads f and amplitude at that code.
-     - Rows ``vco_amplitude`` (at least 150 mVpp at every band and control point), ``vco_step_low``, ``vco_step_high``, ``vco_drift_room`` and ``vco_q_stop_high`` of the ``vco`` bench; run pending. The logic's TRIM_MARGIN still resets to 3.
+     - Rows ``vco_amplitude`` (at least 150 mVpp at every band and control point, 186, 230 and 168 mVpp), ``vco_step_low``, ``vco_step_high`` and ``vco_q_stop_high`` of the ``vco`` bench are met. Row ``vco_drift_room`` is missed with 0.97 and −1.23 % at tt and ss and stands on the pending list. The logic's TRIM_MARGIN now resets to 10, and the ``logic`` bench passes with it (logic notes).
    * - RV-2
      - With the start threshold moving 1 to 2 codes over temperature, a calibration at one end leaves 0 to 148 mVpp at the other, and f moves about +20 % against the ±2 % of the frequency plan.
      - serious
      - The hybrid trim is meant to hold q_stop over temperature, and a loss of lock starts a new calibration (CTRL.auto-relock, set at reset).
-     - The ``vco`` bench's temperature study (q_stop at −40 and 125 °C in every band, f and amplitude at fixed codes in bands 0, 8 and 15), which no row or make target runs yet; run pending. The logic bench's auto-relock case passes. Also listed as R2-2.
+     - Not run. The ``vco`` bench's temperature study (q_stop at −40 and 125 °C in every band, f and amplitude at fixed codes in bands 0, 8 and 15) has no row or make target and has not been run (VCO notes, section "Open points"). The ``model`` bench's runs at both ends lose every ratio both ways at tt, ss and ff (RR-4). Both stand on the pending list (trim-across-temperature). The logic bench's auto-relock case passes. Also listed as R2-2.
    * - RV-3
      - The coverage sum left out ss at −40 °C and the Kvco of each corner, so the margin was 3.4 %, not about 7 %, and the resistor pairing was not stated (−10 and +13 % in f).
      - serious
      - Coverage is judged at the three corners with their own res_scale (ss 1.15, ff 0.85), with the bench's measured f over the control, and the crossings are run outside CI and recorded.
-     - Rows ``vco_bottom_margin`` and ``vco_top_margin`` of the ``vco`` bench at tt, ss and ff; run pending. Crossings ss at −40 °C and ff at 125 °C, 0.665 V: run pending.
+     - Rows ``vco_bottom_margin`` (at most 3.78 GHz) and ``vco_top_margin`` (at least 6.39 GHz) of the ``vco`` bench are met with 2.71, 2.46 and 3.35 GHz and 8.21, 6.90 and 10.7 GHz. The crossings, ss at −40 °C and ff at 125 °C and 0.665 V, have not been run on the VCO (VCO notes, section "Open points").
    * - RV-4
      - The step from band 7 to 8 switches every leg at once and runs from 0.8 to 13.7 % with ±2 % stage errors.
      - serious
      - Every leg is switched at its gate, and each leg's ratio is drawn from the measured tail currents.
-     - Rows ``vco_step_low`` and ``vco_step_high`` of the ``vco`` bench, every adjacent pair; run pending.
+     - Rows ``vco_step_low`` and ``vco_step_high`` of the ``vco`` bench, every adjacent pair, are met, with steps of 3.57 to 7.92, 4.23 to 7.83 and 5.92 to 7.58 %.
    * - RV-5
      - At q = 31 the averaged pair gains use up the 1.5 margin of the latch rule at about 300 mVpp, the bench never ran q = 31, and an en pulse could not clear an offset state.
      - serious
      - The comp nodes lose their cross load, so the d margin grows. The bench runs every band at q = 31, and switches short the inner and the comp node pairs and hold the tank at its reference while en is low.
-     - Row ``vco_d_margin`` (at least 1.5, every band), the q = 31 swing and f of every band (``amp_q31``, ``f_q31``), and rows ``vco_restart_running`` and ``vco_restart_rest`` of the ``vco`` bench; run pending.
+     - Row ``vco_d_margin`` (at least 1.5, every band) is met with 2.19, 2.37 and 2.15. Every band starts at q = 31, and its swing and f there (``amp_q31``, ``f_q31``) are printed. Rows ``vco_restart_running`` and ``vco_restart_rest`` of the ``vco`` bench are met (2.50, 4.00 and 1.00 ns).
    * - RV-6
      - The comp node is fixed by the NMOS merge's Vgs, so the PMOS pair at ss band 15 ends at −11 to +10 mV of margin, and the swing was not in the headroom table.
      - serious
      - NMOS merges of 960 fins and 400-fin followers, and the bench reads the margin through the swing as well as at the operating point.
-     - Rows ``vco_headroom`` and ``vco_swing_headroom`` (every current source and pair, at least 30 mV) of the ``vco`` bench; run pending.
+     - Row ``vco_headroom`` is met at the .op (83.5, 48.8 and 103 mV). Row ``vco_swing_headroom`` (every current source and pair through the swing, at least 30 mV) is missed at ss, where band 15 leaves 11.1 mV at the PMOS merge and 27.5 mV at the follower sink (59.7 and 88.5 mV at tt and ff). It stands on the pending list.
    * - RV-7
      - A wider comp diode raises P_p/P_n, so the start fails above 0.72, the d margin gains only 1.29 to 1.43 times before that, and the tank common mode drifts toward 0.48 V.
      - serious
      - The comp cross load is removed, as proposed.
-     - Rows ``vco_d_margin``, ``vco_cm_low`` and ``vco_cm_high`` of the ``vco`` bench; run pending.
+     - Rows ``vco_d_margin`` (2.19, 2.37 and 2.15), ``vco_cm_low`` and ``vco_cm_high`` (0.396 to 0.464 V over the corners) of the ``vco`` bench are met.
    * - RV-8
      - An .op seeded near the intended state cannot find a low state, and leakage grows 100 times or more from −40 to 125 °C while the pull-ups were only tripled.
      - serious
      - The bench finds the operating point from the low state and from a supply-ramp transient, and a clamp holds the tank up against the merges' leakage while en is low.
-     - Row ``vco_operating_point`` (both within 10 mV of the .op, bands 0 and 15) of the ``vco`` bench; run pending.
+     - Row ``vco_operating_point`` (both within 10 mV of the .op, bands 0 and 15) of the ``vco`` bench is met with 2.33, 5.90 and 0.479 mV.
    * - RV-9
      - The tank common mode 5 ns after en was not measured, the pull-ups alone need 9 to 16 ns from 0 V, and the common-mode loop had a damping ratio near 0.02.
      - serious
      - The tank is held at the common-mode reference while en is low, and the common-mode loop is set near 1 GHz with a damping ratio near 0.5.
-     - Rows ``vco_cm_low``, ``vco_cm_high`` (from 5 ns after en) and ``vco_cm_damping`` (at least 0.42, from the common-mode .ac) of the ``vco`` bench; run pending.
+     - Rows ``vco_cm_low``, ``vco_cm_high`` (from 5 ns after en, 0.396 to 0.464 V over the corners) and ``vco_cm_damping`` (at least 0.42, from the common-mode .ac, 0.539, 0.546 and 0.513) of the ``vco`` bench are met.
    * - RV-10
      - Kvco was read 1 to 2.5 ns after a control step, while the common-mode loop, which carries about 1/6 of the tuning, rang with a 5.9 ns period.
      - serious
      - The common-mode loop is faster and damped (RV-9), and an .ac of the V-to-I in bands 0, 8 and 15 gives its gain, pole and phase at 150 MHz.
-     - Row ``vco_vtoi_pole`` (at least 150 MHz) and Kvco/f of every band of the ``vco`` bench; run pending.
+     - Row ``vco_vtoi_pole`` (at least 150 MHz) of the ``vco`` bench is met with 2340, 1485 and 3518 MHz. Kvco/f at the band centres is 0.545 to 0.600, 0.380 to 0.399 and 0.614 to 0.714 per volt.
    * - RV-11
      - The output buffer's mode at 1.73 GHz grows at +131 MHz with the tank at rest, and the bench dropped it, yet it can keep the divider counting while the trim waits for the stop.
      - serious
      - The output buffer's self-bias went from 200 kΩ to 1 MΩ, so its input is a plain RC at every frequency, and the ``vco`` bench fails on any growing mode other than the main pair, loads included.
-     - Rows ``tank_load_conductance`` (0.145, 0.269 and 0.085 µS at tt, ss and ff, 0.170 and 0.120 µS at the crossings) and ``tank_rest_toggles`` (0) of the ``cml2cmos`` bench (cml2cmos notes). Row ``vco_other_modes`` of the ``vco`` bench; run pending.
+     - Rows ``tank_load_conductance`` (0.145, 0.269 and 0.085 µS at tt, ss and ff, 0.170 and 0.120 µS at the crossings) and ``tank_rest_toggles`` (0) of the ``cml2cmos`` bench (cml2cmos notes). Row ``vco_other_modes`` of the ``vco`` bench is met (least decay rate 108, 443 and 151 MHz), and the load resonances with the core off decay at 7.22, 72.7 and 2.62 MHz (printed, no row).
    * - RV-12
      - At the stop code the tank decays with a time constant of 3.3 ns over its distance from the threshold, without bound near it, the bench tested only one code lower, and a misread stop gives 105 to 148 mVpp.
      - serious
      - The bench decays the tank one code below q_stop from its calibrated oscillation, finds the swing at which the divider stops, and checks that the divider then stays still.
-     - Rows ``vco_decay`` (below 10 % within 30 ns), ``vco_divider_quiet`` (at least 2 ns) and ``vco_q_stop_confirm`` of the ``vco`` bench, with the swing at which the divider stops printed; run pending. The logic still steps the code down from a running tank without a restart at each code.
+     - Rows ``vco_decay`` (below 10 % within 30 ns, 6.50, 10.5 and 4.00 ns) and ``vco_q_stop_confirm`` of the ``vco`` bench are met. Row ``vco_divider_quiet`` (at least 2 ns) is missed at ss with 0.002 ns, because the divide-by-2 keeps toggling on the slowly decaying tank (5.94 and 5.15 ns at tt and ff), and stands on the pending list. The bench prints the time from the code drop to the divider's last edge, not the swing. The logic still steps the code down from a running tank without a restart at each code.
    * - RV-13
      - The en-low .ac runs and the −40 °C operating points were not budgeted, so ff and ss at −40 °C could take 19 to 51 minutes, and the loop deck fits 430 ns in 30 minutes against about 370 ns of settling.
      - minor
      - The ``vco`` bench is given 20 minutes a corner in the configuration and prints its core time and device-timepoints.
-     - The ``vco`` bench's core time at each corner and crossing, and the loop's: run pending.
+     - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C``, so ss is over its 30 minutes and CI runs the split there (899 s). The crossings were not run, so they have no core time.
    * - RV-14
      - The bench printed the sign of d, not the 1.5 margin, the plan's own example broke the rule, and the .ac started at 10 MHz.
      - minor
      - The bench prints the d margin of every band and runs the .ac from 1 kHz.
-     - Row ``vco_d_margin`` of the ``vco`` bench; run pending.
+     - Row ``vco_d_margin`` of the ``vco`` bench is met (2.19, 2.37 and 2.15).
    * - RV-15
      - A replica sink with twice the fins on the same mirror doubles the current instead of keeping it.
      - minor
      - The trim replica's sink is 12 fins on the tail-reference mirror, and its two 24-fin diodes run at the inner loads' density at half their current.
-     - Row ``vco_headroom`` of the ``vco`` bench, which includes that sink; run pending.
+     - Row ``vco_headroom`` of the ``vco`` bench, which includes that sink, is met (83.5, 48.8 and 103 mV).
    * - RV-16
      - The 0.3 ns en pulse was not the sequencer's pulse, the bench ran with fast high while the prototypes ran with fast low, and the V-to-I phase figures of the plan did not fit a single pole.
      - minor
      - Restarts use the sequencer's 4 ns pulse. The bench keeps fast high, as the logic does through calibration, and the V-to-I is measured by .ac in the bench.
-     - Rows ``vco_restart_running`` and ``vco_restart_rest`` (4 ns en pulse) and ``vco_vtoi_pole`` of the ``vco`` bench; run pending.
+     - Rows ``vco_restart_running`` and ``vco_restart_rest`` (4 ns en pulse, 2.50, 4.00 and 1.00 ns) and ``vco_vtoi_pole`` (2340, 1485 and 3518 MHz) of the ``vco`` bench are met.
