@@ -319,7 +319,7 @@ named as such.
    * - RV-13
      - The en-low .ac runs and the −40 °C operating points were not budgeted, so ff and ss at −40 °C could take 19 to 51 minutes, and the loop deck fits 430 ns in 30 minutes against about 370 ns of settling.
      - minor
-     - The ``vco`` bench is given 20 minutes a corner in the configuration and prints its core time and device-timepoints.
+     - The ``vco`` bench prints its core time and device-timepoints; its configuration entry cuts a run at 30 minutes of wall time (two worker processes), so a loaded CI machine does not cut a run whose core time is within budget.
      - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C``, so ss is over its 30 minutes and CI runs the split there (899 s). The crossings were not run, so they have no core time.
    * - RV-14
      - The bench printed the sign of d, not the 1.5 margin, the plan's own example broke the rule, and the .ac started at 10 MHz.
