@@ -80,11 +80,11 @@ Ports of the top level
 Results against the specification
 ---------------------------------
 
-Each figure comes from one bench run at one corner through the sign-off
-command, ``signoff sim signoff/rungyro.toml BENCH --corner C``, on the
-circuits as committed; the last column names the bench. The whole sign-off
-(``bash .ci/run``) runs the same benches at every corner, and its verdict
-and time are under "CI" below.
+Each figure comes from the whole sign-off run of ``bash .ci/run`` on a fresh
+clone (section "CI" below), which runs every bench at every corner through
+``signoff run signoff/rungyro.toml``; its runs are under
+build/signoff/rungyro/spec/BENCH/CORNER. The figures marked loop_full are
+from ``make lock-ss``, the whole loop at ss, which CI replaces by the split.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +159,13 @@ and time are under "CI" below.
    * - model_peak_error, loop.peak_error_pct
      - ≤ 20 %
      - 184
-     - 100
-     - 245
+     - 100 (loop_full)
+     - 263
      - loop, pending
    * - model_settling, loop.settle_error_pct
      - ≤ 20 %
      - 36
-     - 77
+     - 77 (loop_full)
      - 23
      - loop, pending
    * - logic_bench, logic_reset
@@ -573,8 +573,9 @@ Simulation cost
 
 ngspice costs about 27 µs a device-timepoint on this kit (``make cost``,
 a 21-stage ring), and about 39 µs when every core of the machine is busy.
-The core time of each bench at one corner, as the benches print it, from
-the runs named above (most on a machine with six to eight other runs):
+The core time of each bench in the whole sign-off run below, as the command
+benches print it (child CPU time of their ngspice runs) and as the deck
+benches' ngspice logs give it:
 
 .. list-table::
    :header-rows: 1
@@ -584,31 +585,46 @@ the runs named above (most on a machine with six to eight other runs):
      - ss (s)
      - ff (s)
    * - vco
-     - 935
-     - 905
-     - 1092
-   * - loop (whole loop at tt and ff; split at ss)
-     - 1631
-     - 899 (split; whole loop 1855)
-     - 1711
+     - 1087
+     - 1055
+     - 1236
+   * - loop (whole loop at tt and ff, split at ss)
+     - 1290
+     - 761
+     - 1151
    * - model
-     - 1000
-     - 719
-     - 819
+     - 831
+     - 597
+     - 686
    * - cp_mismatch
-     - 118
-     - 114
-     - 107
+     - 109
+     - 101
+     - 109
+   * - deck benches (bias, cp, cp_dc, pfd, div2, cml2cmos, counter), all corners
+     - 855 in all
+     -
+     -
    * - logic (no corners)
-     - 47
+     - about 50
      -
      -
-   * - divchain (make divider-chain, not in CI)
-     - 323
-     - 318
-     - 339
+   * - faults: model_filter_c2 (model bench at tt), logic_retrim_watchdog
+     - 866, about 50
+     -
+     -
+
+The deck benches' figure takes the counter and the PFD from their notes
+(their logs give no total time), about 390 s of the 855. In all the sign-off
+took about 181 core-minutes, faults included, against its budget of 200.
+Outside CI, ``make lock-ss`` (the whole loop at ss) took 1855 core-seconds
+and ``make divider-chain`` 320 to 340 a corner.
 
 CI
 --
 
-CI_PLACEHOLDER
+One ``bash .ci/run`` on a fresh clone of this tree in the project's parent
+folder, with an empty HOME, on the 8 cores of this machine, took 2789 s
+(46.5 minutes) from build to verdict: the build and the tests about 4
+minutes, the spec check 1797 s and the faults 870 s. Its last line was
+``SIGNOFF OPEN``: every failure stands on the pending list. On a 2-core
+machine the same 181 core-minutes take about 95 minutes.

@@ -255,7 +255,7 @@ named as such.
      - At 27 µs a device-timepoint the loop at three corners, a transient trim bisection, the control ends and the buffer's 180 runs came to 160 to 180 core-minutes before the model and block benches.
      - serious
      - The sign-off is budgeted at 200 core-minutes, faults included, and no bench over 30 minutes a corner. q_stop comes from small-signal analysis, and transients run only at the calibrated code, with three bands confirmed by transient.
-     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. From the benches' own core times on a loaded machine the whole sign-off with its faults is estimated at about 195 core-minutes against 200, and no timed whole run is recorded yet (pending list, sign-off-budget).
+     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. One whole ``bash .ci/run`` on a fresh clone took 2789 s on 8 cores and about 181 core-minutes with its faults, against 200 (datasheet, sections "Simulation cost" and "CI").
    * - RV-1
      - The calibrated code lands 2 to 3 codes above the real start threshold, which gives 148 to 181 mVpp at tt band 7, and f moves 4.3 % a code, so adjacent calibrated band steps spread from 1.3 to 11.5 %.
      - serious

@@ -20,11 +20,12 @@ to place in its own chip.
 
 ## Results
 
-Every row of the specification at each corner. The figures come from the
-benches run one corner at a time through `signoff sim signoff/rungyro.toml
-BENCH --corner C`, as the datasheet (doc/datasheet.rst) lists them with
-their runs; the whole sign-off (`bash .ci/run`) runs the same benches.
-"Pending" rows stand on signoff/pending with their reason.
+Every row of the specification at each corner, from the last whole
+sign-off run (`bash .ci/run` on a fresh clone, 46.5 minutes on 8 cores,
+about 181 core-minutes with its faults). Where CI runs the split at ss, the
+ss figure of the whole loop is from `make lock-ss`. The datasheet
+(doc/datasheet.rst) gives every figure with its run. "Pending" rows stand
+on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -39,7 +40,7 @@ their runs; the whole sign-off (`bash .ci/run`) runs the same benches.
 | bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 8.54 | 4.39 | 11.5 | pending at ss |
 | bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 13.3 | 8.25 | 18.4 | met |
 | lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 4.51 | N = 20 fails calibration | 4.33 | pending at ss |
-| model_peak_error, model_settling (loop) | ≤ 20 % | 184, 36 | 100, 77 (make lock-ss) | 245, 23 | pending |
+| model_peak_error, model_settling (loop) | ≤ 20 % | 184, 36 | 100, 77 (make lock-ss) | 263, 23 | pending |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
 | random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
