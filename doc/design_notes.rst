@@ -153,6 +153,10 @@ Model
 - The model ran 1e-4 slow at 1 ps steps, from the dispersion of trapezoidal integration. The oscillator prewarps its frequency for the deck's step.
 - fb ran 4e-4 fast during the pre-roll, because a ±20 mV divider input latch moved its crossing while the swing grew. The latch is 2 mV.
 - A run slowed as it went on, because wrdata rereads the whole history each time. The bench reads every 16 cycles.
+- On the second VCO the model locked N = 20 in band 15 near 10 GHz, because the divide-by-2's 149 ps delay sat in the toggle flop's own clock path, so above 6.7 GHz the flop missed toggles. The delay is a line after the flop, with a test at 8.3 GHz.
+- The adapter's VCO transients stopped on a too-small time step at the bias block within 15 ps of the start (uic, 3 ps steps), and the pump run at −40 °C did the same at 20 ps steps. The transients start without uic and retry at 2.5 and 2 ps; the pump reruns at 8 ps.
+- At 125 °C a tank that had not started read as steady. Steady also needs 30 mVpp.
+- The start-time fit failed at tt and ff, because en leaves a 90 mV burst on the tank. The growth is fitted from the last half cycle below 5 %, after the burst.
 
 Logic
 -----
