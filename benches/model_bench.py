@@ -267,8 +267,11 @@ def main(argv=None):
             guesses = {t: b for t, b in site.chosen.items() if b is not None}
             step = bands.band_step(site.working())
             for temp in ENDS:
-                sites[temp] = site if math.isclose(temp, corner.temp) else Site(corner.at_temperature(temp))
-                opened.append(sites[temp])
+                if math.isclose(temp, corner.temp):
+                    sites[temp] = site
+                else:
+                    sites[temp] = Site(corner.at_temperature(temp))
+                    opened.append(sites[temp])
 
             # each case needs both ends, so an end with no working band leaves neither analysed
             with Account(corner, "vco ends"):
@@ -335,7 +338,7 @@ def main(argv=None):
                 put(lines, f"lost{suffix}_cases", len(RATIOS))
 
         lock_in_model(corner, fitted, lines)
-        for one in {id(s): s for s in opened}.values():
+        for one in opened:
             corner.cost.add("vco", 0.0, one.vco.bench.timepoints)
     except (BenchError, CornerError, bands.BandError, fit.FitError, loop.LoopError, compare.CompareError,
             run.ModelError, lock.LockError, measure.MeasureError, ngspice.SimulationError, FileNotFoundError) as exc:
