@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rungyro import measure, ngspice  # noqa: E402
+from rungyro import logic_codes, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 
 FREF = 250e6
@@ -28,7 +28,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 300
 FIRST_EDGE = 1e-9
 CYCLES = 3
-ICODE = 8
+ICODE = logic_codes.ICODE
 KVCO_PER_HZ = 0.58
 F_VCO = 5e9
 SEEDS = range(1, 31)

@@ -20,14 +20,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from rungyro import measure, ngspice  # noqa: E402
+from rungyro import logic_codes, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 from rungyro.ngspice import SimulationError  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
 RATIO = 20
-ICODE = 8
+ICODE = logic_codes.ICODE
 EDGE = 20e-12
 SOURCE_OHMS = 200
 POWER_UP = 1e-9

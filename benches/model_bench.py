@@ -17,14 +17,14 @@ sys.path.insert(0, str(ROOT))
 
 from model import bands, blocks, compare, fit, lock, loop, run, vco_adapter  # noqa: E402
 from model.corner import Corner, CornerError  # noqa: E402
-from rungyro import measure, ngspice  # noqa: E402
+from rungyro import logic_codes, measure, ngspice  # noqa: E402
 
 RATIOS = loop.RATIOS
 FREF = loop.FREF
 STEP_RATIO = 20
 LOCK_RATIOS = RATIOS
 PLOT_RATIO = 20
-ICODE = 8
+ICODE = logic_codes.ICODE
 ENDS = (-40.0, 125.0)
 CAUSES = {1: "the VCO does not toggle", 2: "no band reaches the target", 3: "lock was lost"}
 

@@ -23,11 +23,12 @@ sys.path.insert(0, str(ROOT))
 
 from rungyro import ngspice  # noqa: E402
 from rungyro.measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from rungyro import logic_codes  # noqa: E402
 from rungyro.vco_figures import FigureError, band_overlaps, step_pct  # noqa: E402
 
 BANDS = tuple(range(16))
 Q_MAX = 31
-MARGIN = 10
+MARGIN = logic_codes.TRIM_MARGIN
 CONTROL = (0.0, 0.12, -0.12)
 PUSH_VOLTS = 0.035
 SLOW_HZ = 1e9

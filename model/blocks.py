@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rungyro import measure, ngspice
+from rungyro import logic_codes, measure, ngspice
 
 from .corner import CornerError
 
@@ -263,7 +263,7 @@ def pfd_figures(wave, level, after):
 PUMP_STEPS = (20e-12, 8e-12)
 
 
-def pump(corner, icode=8, bias=None):
+def pump(corner, icode=logic_codes.ICODE, bias=None):
     """Icp per code (A), its relative slope against vcp - vcn (1/V) and the pump delay (s).
 
     UP is held on for 20 ns with the outputs forced at the common mode and

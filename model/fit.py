@@ -10,6 +10,8 @@ import math
 
 import numpy as np
 
+from rungyro import logic_codes
+
 from .blocks import PUMP_CM_SHARE
 
 PLAN_STEP = 1.064
@@ -166,8 +168,8 @@ def vco_card(table, kick, cm, tstep, name="vco_fit"):
     return "\n".join(lines)
 
 
-def icp_table(icode=8):
-    """Pump code of each band. Every band uses icode 8 until the logic's own table is read."""
+def icp_table(icode=logic_codes.ICODE):
+    """Pump code of each band: the logic's reset table holds ICODE_RESET in every band."""
     return [icode] * 16
 
 

@@ -8,7 +8,6 @@ the code the calibration logic sets.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -22,6 +21,7 @@ if str(ROOT / "benches") not in sys.path:
     sys.path.insert(0, str(ROOT / "benches"))
 
 import vco_bench  # noqa: E402
+from rungyro import logic_codes  # noqa: E402
 from rungyro.vco_figures import FigureError  # noqa: E402
 
 PACKAGE = ROOT / "rtl" / "rungyro_pkg.sv"
@@ -50,13 +50,9 @@ class AdapterError(RuntimeError):
 def logic_margin(path=PACKAGE):
     """TRIM_MARGIN_RESET of the calibration logic: the code above q_stop that calibration sets."""
     try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise AdapterError(f"cannot read the logic's package: {exc}") from exc
-    match = re.search(r"TRIM_MARGIN_RESET\s*=\s*\d*'d(\d+)\s*;", text)
-    if not match:
-        raise AdapterError(f"{path} sets no TRIM_MARGIN_RESET")
-    return int(match.group(1))
+        return logic_codes.reset_value("TRIM_MARGIN_RESET", path)
+    except logic_codes.LogicCodeError as exc:
+        raise AdapterError(str(exc)) from exc
 
 
 MARGIN = logic_margin()

@@ -340,7 +340,7 @@ module logic_tb;
     reg_read(ADDR_STATUS, d);      check(d == 8'h00, $sformatf("STATUS %02h", d));
     for (int a = 8; a < 16; a++) begin
       reg_read(4'(a), d);
-      check(d == 8'h88, $sformatf("ICP byte %0d %02h", a - 8, d));
+      check(d == {ICODE_RESET, ICODE_RESET}, $sformatf("ICP byte %0d %02h", a - 8, d));
     end
     check(hold && fast && !pd && m == 4'd10, "outputs after reset");
 
