@@ -76,16 +76,20 @@ set noaskquit
 let vds_least = 1
 let istep_ref = 0
 
-* Icp at icode 8 and 15, UP and DN, control at +-dv, CM left to the CMFB
+* Icp at icode 8, 10 (the reset code) and 15, UP and DN, control at +-dv,
+* CM left to the CMFB
 let icp_r_err = 0
 let icp15_err = 0
 let cm_err = 0
-foreach code 8 15
+foreach code 8 10 15
   foreach dir 1 2
     foreach d 0.06 -0.06
       alterparam code0=0
       alterparam code1=0
       alterparam code2=0
+      if $code = 10
+        alterparam code1=1
+      end
       if $code = 15
         alterparam code0=1
         alterparam code1=1
@@ -104,7 +108,7 @@ foreach code 8 15
       let icp = abs(i(vdiff))
       let rsv = v(rs)
       let err_r = abs(icp*rsv/({$code}*1.25e-6) - 1)*100
-      if $code = 8
+      if $code < 15
         if err_r > icp_r_err
           let icp_r_err = err_r
         end
