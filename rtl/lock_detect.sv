@@ -2,9 +2,10 @@
 // and lock is declared after two windows in a row hold exactly 32 edges with
 // `wide` low throughout. Lock is lost on a window whose count is off by 2 or
 // more, or when `wide` stays high for WIDE_CYCLES cycles in a row, which
-// catches a loop held off frequency by less than a count per window. While
-// the loop acquires (settle), `quiet` tells that `wide` has been low for
-// QUIET_CYCLES cycles in a row.
+// catches a loop held off frequency by less than a count per window. Before
+// lock, `miss` flags a window that failed, so the sequencer can go back to
+// acquisition. While the loop acquires (settle), `quiet` tells that `wide`
+// has been low for QUIET_CYCLES cycles in a row.
 module lock_detect
   import rungyro_pkg::*;
 (
@@ -16,7 +17,8 @@ module lock_detect
   input  logic       wide,
   output logic       quiet,
   output logic       lock,
-  output logic       lost
+  output logic       lost,
+  output logic       miss
 );
 
   localparam logic [7:0] TARGET = 8'(LOCK_WINDOW);
@@ -56,6 +58,7 @@ module lock_detect
       good_window <= 1'b0;
       lock        <= 1'b0;
       lost        <= 1'b0;
+      miss        <= 1'b0;
     end else if (!enable) begin
       timer       <= '0;
       sum         <= '0;
@@ -64,8 +67,10 @@ module lock_detect
       good_window <= 1'b0;
       lock        <= 1'b0;
       lost        <= 1'b0;
+      miss        <= 1'b0;
     end else begin
       lost <= 1'b0;
+      miss <= 1'b0;
 
       // runs of wide
       if (!wide)                            wide_run <= '0;
@@ -77,6 +82,7 @@ module lock_detect
         sum         <= '0;
         wide_seen   <= 1'b0;
         good_window <= total_good;
+        miss        <= !lock && !total_good;
         if (!lock && total_good && good_window) begin
           lock <= 1'b1;
         end else if (lock && total_bad) begin

@@ -211,6 +211,7 @@ module rungyro_logic
   logic quiet;
   logic detect_lock;
   logic detect_lost;
+  logic detect_miss;
 
   lock_detect u_lock_detect (
     .clk(ref_clk),
@@ -221,7 +222,8 @@ module rungyro_logic
     .wide(wide_sync),
     .quiet,
     .lock(detect_lock),
-    .lost(detect_lost)
+    .lost(detect_lost),
+    .miss(detect_miss)
   );
 
   sequencer u_sequencer (
@@ -257,6 +259,7 @@ module rungyro_logic
     .quiet,
     .detect_lock,
     .detect_lost,
+    .detect_miss,
     .step,
     .cause,
     .en,

@@ -53,7 +53,9 @@ package rungyro_pkg;
   localparam int WATCHDOG_COARSE = 141;  // 0.45 us
   localparam int WATCHDOG_TRIM   = 313;  // 1.00 us
   localparam int WATCHDOG_FINE   = 264;  // 0.84 us, each visit
-  localparam int WATCHDOG_ACQ    = 157;  // 0.50 us
-  localparam int WATCHDOG_LOCK   = 82;   // 0.26 us
+  // Steps 6 and 7 share one timer from hold falling: acquisition (125), one
+  // failed window with the quiet run after it (48) and two windows (65).
+  localparam int WATCHDOG_ACQ    = 298;  // 1.19 us
+  localparam int WATCHDOG_LOCK   = WATCHDOG_ACQ;
 
 endpackage

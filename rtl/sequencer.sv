@@ -3,7 +3,8 @@
 // bias start, coarse band, loss trim, fine band, re-trim, acquisition and lock,
 // handing each search to its block and timing every step against a watchdog.
 // After a re-trim the fine band step runs again to compare the band with its
-// neighbour, each at its own trim.
+// neighbour, each at its own trim. A lock window that fails sends the loop
+// back to acquisition, and both steps share one watchdog from hold falling.
 // A failure leaves the codes where they are with hold on and names its cause.
 module sequencer
   import rungyro_pkg::*;
@@ -48,6 +49,7 @@ module sequencer
   input  logic       quiet,
   input  logic       detect_lock,
   input  logic       detect_lost,
+  input  logic       detect_miss,
 
   // outputs
   output logic [3:0] step,
@@ -255,16 +257,16 @@ module sequencer
               start_compare <= 1'b1;
             end
 
+          // the timer runs on from hold falling through both steps
           ST_ACQ:
-            if (quiet) begin
-              timer <= '0;
-              step  <= ST_LOCK;
-            end
+            if (quiet) step <= ST_LOCK;
 
           ST_LOCK:
             if (detect_lock) begin
               step     <= ST_LOCKED;
               cal_done <= 1'b1;
+            end else if (detect_miss) begin
+              step <= ST_ACQ;
             end
 
           ST_LOCKED:

@@ -54,6 +54,8 @@ module logic_tb;
   int      retrim_band;
   int      retrim_trim;
   string   fine_visits;
+  int      acq_returns;
+  int      window_hits;   // lock windows still to be disturbed
 
   // Cases known to miss the band choice, with the reason in the design notes.
   // Their failed band checks print as MISS and count in misses, not in
@@ -108,6 +110,8 @@ module logic_tb;
     retrim_band     = -1;
     retrim_trim     = -1;
     fine_visits     = "";
+    acq_returns     = 0;
+    window_hits     = 0;
     model.set_defaults();
   endtask
 
@@ -241,6 +245,7 @@ module logic_tb;
       retrim_band = int'(band);
       retrim_trim = int'(trim);
     end
+    if (step_last == ST_LOCK && dut.step == ST_ACQ) acq_returns++;
     step_last = dut.step;
     step_cycles[dut.step]++;
     visited[dut.step] = 1'b1;
@@ -255,6 +260,24 @@ module logic_tb;
   always @(negedge ref_clk)
     if (dut.step == ST_FINE && dut.band_done)
       fine_visits = {fine_visits, $sformatf(" %0d", dut.u_sequencer.timer + 10'd1)};
+
+  // A phase hit in the first lock window after acquisition: 10 % off
+  // frequency for 4 cycles, from the 8th cycle of the window, drives the
+  // phase error past Tref/16 so that `wide` fails the window.
+  int lock_cycles = 0;
+  always @(posedge ref_clk) begin
+    #3;
+    if (window_hits > 0 && dut.step == ST_LOCK) begin
+      lock_cycles++;
+      if (lock_cycles == 8) model.kick = 0.10;
+      if (lock_cycles == 12) begin
+        model.kick = 0.0;
+        window_hits--;
+      end
+    end else begin
+      lock_cycles = 0;
+    end
+  end
 
   // Every probe must count a tank that has been steady since its window
   // opened, and the count must be the fb edges of that window. Through the
@@ -439,6 +462,33 @@ module logic_tb;
     check_failed(CAUSE_WATCHDOG | ST_ACQ);
     check(step_cycles[ST_ACQ] == WATCHDOG_ACQ + 1,
           $sformatf("acquisition watchdog after %0d cycles", step_cycles[ST_ACQ]));
+
+    // A lock window that fails after step 6 has passed sends the loop back to
+    // step 6, and the second try locks within the shared watchdog.
+    begin_case("lock window failed after acquisition");
+    window_hits = 1;
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(acq_returns == 1, $sformatf("%0d returns to acquisition", acq_returns));
+    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] <= WATCHDOG_ACQ,
+          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
+    check(lock_us <= 5.0, $sformatf("lock took %.3f us", lock_us));
+    $display("case %s: lock %.3f us, steps%s", case_name, lock_us, steps_text());
+
+    // every window fails, so the shared watchdog must end the calibration
+    begin_case("cal_fail, every lock window fails");
+    window_hits = 1000;
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check(cal_fail && !lock, "cal_fail not raised");
+    check(dut.cause == (CAUSE_WATCHDOG | ST_ACQ) || dut.cause == (CAUSE_WATCHDOG | ST_LOCK),
+          $sformatf("cause %0d", dut.cause));
+    check(acq_returns >= 2, $sformatf("%0d returns to acquisition", acq_returns));
+    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] == WATCHDOG_ACQ + 1,
+          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
+    check(hold && en, "loop not left at hold with the VCO on");
+    window_hits = 0;
 
     // Ties between two bands at N = 20, with q_stop 14 in every band so that
     // the fine choice counts at the final code. Bands 8 and 9 are 7.7 % apart.
