@@ -64,10 +64,12 @@ Note that the stop test and the over-range rule both read a VCO running below ha
 | 3 | trim from a restart at 31, down by 4 until it stops, back up 4 with a restart, down by 1 until it stops; q = q_stop + TRIM_MARGIN with a restart | 250 | 313 | 157 to 217 |
 | 4 | 64-cycle count at the coarse band gives the move; a band that moved goes to step 5 and comes back. The band at its own trim is counted, the neighbour's q_stop found by one or two stop tests, and the neighbour counted at its own trim after a restart | 211 each visit | 264 each visit | 78 for a move, 198 for the comparison (191 with one stop test and the restart back), 80 with no neighbour |
 | 5 | after a band move: up to q + 4, down by 1 until it stops, q = q_stop + TRIM_MARGIN with a restart; then step 4 again | (margin + 5)·20 + 12 | that + 25 % (390 at margin 10, 515 at 15) | 295 to 335 at margin 10 (375 with q_stop three codes lower), 435 at 15 |
-| 6 | hold off, fast off; wait for `wide` low 16 cycles in a row | 125 | 157 | 17 to 39 |
-| 7 | two 32-cycle windows of exactly 32 edges with `wide` low | 65 | 82 | 65 |
+| 6 | hold off, fast off; wait for `wide` low 16 cycles in a row | 125 | 298 for steps 6 and 7 together, from hold falling | 17 to 39 |
+| 7 | two 32-cycle windows of exactly 32 edges with `wide` low; a window that fails goes back to step 6 | 65, and 48 for one failed window | (with step 6) | 65 |
 
 Budgets and watchdogs are in reference cycles (4 ns); a watchdog is the budget plus 25 %, rounded up. The step timer has 10 bits, because the re-trim's watchdog reaches 515 at margin 15. Step 4's timer restarts on each visit. Its budget is the longest visit by the probe arithmetic: two 64-cycle counts after a 12-cycle wait (152), two stop tests (40), the restart before the neighbour's count and the one back to the own band (2 cycles), and 5 cycles of hand-over between the blocks. The restart back is needed only when the neighbour did not toggle at its own trim. With a trim override the neighbour is counted at the same code without a restart, so both visits are shorter. The measured figures are from `signoff sim signoff/rungyro.toml logic` (the `case` lines of the testbench log list the cycles of each step, summed over visits, and of each visit to step 4).
+
+Steps 6 and 7 share one timer, started when hold falls, because a lock window that fails sends the loop back to step 6. Their budget is the acquisition (125), one failed window with the new quiet run after it (32 + 16) and the two windows that lock (65), 238 cycles, and the watchdog is 298 (1.19 µs). A loop that keeps failing its windows therefore ends in cal_fail with cause 14 or 15, whichever step it is in when the watchdog expires.
 
 At the reset margin a re-trim takes (10 + 5) probes when q_stop is the same in the new band and 20 cycles more for each code that it is lower, so its watchdog covers q_stop up to 3 codes lower (375 cycles against 390). Four codes lower would take 395 cycles and fail with cause 13. The vco bench of the second cut shows at most 2 codes between bands 4 apart at tt and ss, and none at ff.
 
@@ -84,6 +86,8 @@ The trim takes q_stop as the first code at which fewer than 4 edges come in 8 cy
 ## Lock and loss of lock
 
 Lock needs two 32-cycle windows in a row with exactly 32 edges and `wide` low throughout. It is lost on a window whose count is off by 2 or more, or when `wide` is high in 4 reference cycles in a row. The count alone cannot see a loop held a little off frequency: a 32-cycle window misses by 2 only above 6 % error. At 1 % error with the control at its end, the phase error grows by 40 ps a cycle, so once past Tref/16 (250 ps) `wide` stays high for some 90 cycles until the phase wraps. Four cycles in a row catch that within 16 ns. A single long pulse does not drop lock, and the loop, whose phase error decays with a time constant near 14 ns at an 11 MHz bandwidth, pulls back a phase hit of roughly three times Tref/16 before the fourth cycle. In the testbench lock dropped 10 cycles after a 1 % error was applied.
+
+Before lock, a window that fails sends the sequencer back to step 6, which again waits for 16 quiet cycles before the next pair of windows. Quiet cycles alone do not prove that the loop has settled. After hold falls, the loop must pull in a phase error of up to a reference period, and the control swings while it does. In the model at ss and N = 20 it rose by 70 to 80 mV and came back within about 100 ns, and `wide` stayed low for 16 cycles while the phase error passed through zero, so step 6 ended during the swing. The first window then saw the error grow past Tref/16 again and failed. With a single pair of windows and the former 82-cycle watchdog of step 7, that ended the calibration (the section on lock at the slow corner below).
 
 A loss of lock sets cause 3 in STATUS. With CTRL.auto-relock set (the reset value) it starts a new calibration; without it the logic keeps watching, and lock returns after two good windows if the loop recovers by itself.
 
@@ -155,7 +159,9 @@ Two monitors run through every case. One checks that every probe counts a tank t
 | ratio 8 to 12, with the tt, ss and ff bands | lock; band within 5 % of the target and within 3.1 % of the best band, each at its own trim; q = q_stop + 10; icode, STATUS, BAND, TRIM; lock within 5 µs |
 | re-trim, margin 15, ratio 8 to 12 | a band move with q_stop one code lower in the new band, (15 + 6) probes from q = 31; step 5 within its watchdog; same checks as above |
 | re-trim, margin 10 | q_stop one code lower, with lock; three codes lower, where step 5 must end within its watchdog (375 cycles against 390) and leave q = q_stop + 10, and where band 8 then runs 10 % above the count that chose it, so the comparison must move on to band 7 and lock |
-| cal_fail | the ss bands 20 % slow at N = 24 and the tt bands 60 % fast at N = 16 (cause 2, left at band 15 and 0), no oscillation at q = 31 (cause 1 in step 1), `wide` stuck high (acquisition watchdog, cause 14) |
+| cal_fail | the ss bands 20 % slow at N = 24 and the tt bands 60 % fast at N = 16 (cause 2, left at band 15 and 0), no oscillation at q = 31 (cause 1 in step 1), `wide` stuck high (acquisition watchdog, cause 14, after 299 cycles in step 6) |
+| failed lock window | the loop 10 % off frequency for 4 cycles from the 8th cycle of the first lock window, so that `wide` fails it; the loop must go back to step 6 once and lock, with steps 6 and 7 inside their shared watchdog |
+| every lock window fails | the same hit in every window; the calibration must return to step 6 at least twice and end in cal_fail (cause 14 or 15) after exactly 299 cycles in steps 6 and 7 together |
 | ties | q_stop 14 in every band; target midway between bands 8 and 9 (7.7 % apart); bands at 0.988 and 1.064 of the target (band 8 must win); at 0.940 and 1.012 (band 9 must win) |
 | dead neighbour | as the tie at 0.988, with band 9 dead at every code; band 9 reads 0 edges in the comparison, and the tank must be restarted on the way back to band 8, which locks |
 | restart | recal during the trim and while locked |
@@ -188,9 +194,28 @@ The figures below are from `signoff sim signoff/rungyro.toml logic`, with the re
 | the same, ss | −2.28, −2.33, −0.84, −2.98, +0.05 % |
 | the same, ff | −1.10, +1.29, −2.36, +2.04, +0.10 % |
 | lock time in the re-trim cases at margin 15 | 4.718 to 4.734 µs |
+| lock time with a failed lock window, tt bands, N = 20 | 4.414 µs (steps 6 and 7: 34 and 98 cycles) |
 | lock lost after a 1 % error | 10 cycles |
 
 Lock times run from reset release, with RATIO written in the first cycles after it; they are the testbench model's, not the loop's. The band chosen is the best at its own trim in 14 of the 15 cases. At ss and N = 22 band 11 (−2.98 %) and band 12 (+1.5 %) read 2 and 1 counts off, or tie at one count each, depending on the phase of the count, and the tie goes to the lower band. That is within the count's 1.6 % and leaves 4 % of the fine range. The worst lock, 4.310 µs at tt and N = 16, leaves 0.69 µs of the specification's 5 µs. Of it, steps 3 to 5 (trim, fine choice and re-trim) take 828 of the 1074 cycles, and the re-trim alone 335, because it steps down one code at a time from q + 4 = q_stop + 14. The largest margin adds 20 cycles a code, so margin 15 locks in 4.734 µs at most, 0.27 µs inside the limit. Comparing at own trims added 44 cycles (0.18 µs) to a calibration with a band move against the first version, which counted every band at the coarse band's trim.
+
+## Lock in the model
+
+The model bench runs this logic inside the fitted loop through d_cosim (the model's notes), from reset release at N = 16 to 24. In the sign-off run before this logic, with the pump at icode 8, the slow corner failed at N = 20. Calibration took 3.42 µs and chose band 10 at q = 28, which runs near 5.0 GHz at zero control. The band moves of that run were 12, 10, 11 and back to 10, with a re-trim at band 11. After hold fell the control rose to +70 mV and came back to about 0 within 100 ns. Step 6 ended during that swing, the first lock window saw `wide`, and the watchdog of step 7 (82 cycles) left no room for a second pair of windows, so cal_fail came 3.86 µs after reset release with cause 15.
+
+We kept the acquisition as it was and let the lock detector tell a failed window. Such a window now sends the loop back to step 6 (the section on lock above), inside one watchdog for steps 6 and 7. The same N = 20 case, run from the failed run's fit.json with this logic and the pump still at icode 8 (`model.lock.lock_run` called outside the bench), locked 3.991 µs after reset release, where the logic before this change had ended in cal_fail.
+
+With the pump at icode 10 (the reset value of the Icp table) and this logic, `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` gave:
+
+| Corner | lock_us, worst of N = 16 to 24 | lock by ratio, N = 16, 18, 20, 22, 24 (µs) | bands locked |
+|---|---|---|---|
+| tt | 4.49 (N = 16) | 4.49, 4.39, 3.78, 4.28, 3.71 | 4, 6, 8, 9, 11 |
+| ss | 3.97 (N = 24) | 1.91, 2.64, 3.79, 2.86, 3.97 | 7, 8, 10, 12, 14 |
+| ff | 4.32 (N = 20) | 4.31, 3.77, 4.32, 4.31, 3.69 | 1, 3, 4, 6, 7 |
+
+No lock window failed in these fifteen runs. A second try takes at least 128 cycles (0.51 µs) from hold falling, which only tt at N = 16 and ss at N = 18, 22 and 24 reached. The ss run of the logic before this change, also at icode 10, gave the same five lock times, and the tt run at N = 16, repeated as below, passed step 7 at its first pair of windows. Some runs were repeated outside the bench with BAND in place of STATUS on the read port, so that the step could be read. From hold falling, step 6 took 0.24 to 0.26 µs at tt (N = 16) and ff (N = 16 and 20) and 0.37 µs at ss (N = 22), the longest, where `wide` stayed high for about 75 cycles while the loop pulled in the phase. Step 7 took its 65 cycles in each of them. The slowest loop of the slow corner has the filter at R × 0.85 and C × 1.15 (5.24 MHz, the least bandwidth of the loop analysis). The five ss runs repeated with that filter, from the same fit, locked at 1.93, 2.62, 3.93, 2.85 and 3.97 µs, with step 6 taking 0.14 to 0.36 µs and no window failing. The least margin is at ff with R and C × 1.15 (48.2°), and the five ff runs repeated with that filter locked at 4.32, 3.73, 4.36, 4.33 and 3.69 µs, with step 6 taking 0.09 to 0.29 µs and no window failing either.
+
+The worst lock, 4.49 µs at tt and N = 16, leaves 0.51 µs of the specification's 5 µs. Of it, the re-trim takes 1.34 µs and the second visit of step 4 0.79 µs. A failed window adds a new quiet run and one more pair of windows, about 0.2 to 0.4 µs, so a failure there would still lock within the limit, but with little to spare.
 
 ## Planted fault
 
@@ -198,7 +223,7 @@ tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure fo
 
 ## Synthesis
 
-`make logic-synth` reads the sources with read_slang in Yosys, synthesises rungyro_logic and fails on any latch. It gives 2042 generic cells, 272 of them flops, and no latch (build/logic/synth_stat.txt). The OpenROAD flow is not built yet.
+`make logic-synth` reads the sources with read_slang in Yosys, synthesises rungyro_logic and fails on any latch. It gives 2073 generic cells, 273 of them flops, and no latch (build/logic/synth_stat.txt). The OpenROAD flow is not built yet.
 
 ## Open points
 

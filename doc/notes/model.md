@@ -126,44 +126,44 @@ Since the step is the same in both runs, the peak compared is the overshoot of t
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed and the logic at its TRIM_MARGIN reset of 10. The three corners ran side by side on a machine whose other cores were busy, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
+Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed, the logic at its TRIM_MARGIN reset of 10, the pump at icode 10 (the reset value of the logic's Icp table), and the acquisition that goes back to step 6 after a failed lock window (the logic's notes). The three corners ran side by side, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg (at least 45°) | 57.5 | 51.9 | 52.4 |
-| bw_min_mhz (at least 5 MHz) | 8.54 | 4.39 (missed) | 11.46 |
-| bw_max_mhz (at most 25 MHz) | 13.31 | 8.25 | 18.43 |
+| pm_deg (at least 45°) | 54.3 | 54.7 | 48.2 |
+| bw_min_mhz (at least 5 MHz) | 10.66 | 5.24 | 14.37 |
+| bw_max_mhz (at most 25 MHz) | 16.62 | 10.28 | 22.43 |
 | least margin at | band 4, N = 16, R and C × 1.15 | band 11, N = 20, R and C × 0.85 | band 7, N = 22, R and C × 1.15 |
 | least bandwidth at | band 10, N = 22, R × 0.85, C × 1.15 | band 11, N = 20, R × 0.85, C × 1.15 | band 6, N = 24, R × 0.85, C × 1.15 |
-| lock_us (at most 5 µs), worst of N = 16 to 24 | 4.51 (N = 16) | not printed: N = 20 ended in cal_fail (lock_partial_us 4.01) | 4.33 (N = 20) |
-| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 4.51, 4.42, 3.79, 4.29, 3.71 | 1.92, 2.67, cal_fail at 3.86, 2.89, 4.01 | 4.33, 3.79, 4.33, 4.33, 3.69 |
+| lock_us (at most 5 µs), worst of N = 16 to 24 | 4.49 (N = 16) | 3.97 (N = 24) | 4.32 (N = 20) |
+| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 4.49, 4.39, 3.78, 4.28, 3.71 | 1.91, 2.64, 3.79, 2.86, 3.97 | 4.31, 3.77, 4.32, 4.31, 3.69 |
 | bands chosen by the bench, N = 16 to 24 | 5, 6, 8, 9, 11 | 7, 9, 10, 12, 14 | 1, 3, 4, 6, 7 |
-| bands the logic locked in | 4, 6, 8, 9, 11 | 6, 8, none, 11, 13 | 1, 3, 4, 6, 7 |
+| bands the logic locked in | 4, 6, 8, 9, 11 | 7, 8, 10, 12, 14 | 1, 3, 4, 6, 7 |
 | q_stop and calibrated code, bands measured | 14 to 16, 24 to 26 | 18 to 21, 28 to 31 | 16, 26 |
 | Kvco/f at the band centres (1/V) | 0.56 to 0.58 | 0.37 to 0.39 | 0.66 to 0.70 |
-| Icp at icode 8, slope against vcp − vcn | 10.22 µA, −0.09 /V | 8.82 µA, −0.07 /V | 11.33 µA, −0.14 /V |
+| Icp at icode 10, slope against vcp − vcn | 12.53 µA, −0.09 /V | 10.80 µA, −0.06 /V | 13.88 µA, −0.13 /V |
 | ref to up, reset pulse | 20.7 ps, 54.7 ps | 26.7 ps, 65.4 ps | 16.3 ps, 47.7 ps |
 | divide-by-2, counter clock to out | 142.9 ps, 17.1 ps | 153.7 ps, 23.7 ps | 140.0 ps, 12.6 ps |
-| core time (VCO sessions, lock runs) | 1000 s (513 s, 362 s) | 719 s (350 s, 271 s) | 819 s (356 s, 368 s) |
+| core time (VCO sessions, lock runs) | 788 s (422 s, 278 s) | 571 s (300 s, 192 s) | 676 s (306 s, 283 s) |
 
-At ss the N = 20 run chose band 10 at q = 28 and ended in cal_fail when the watchdog of step 7 (lock) expired, 3.86 µs after reset release. Band 10 needs +92 mV of the ±120 mV control there, and the loop at ss has only 4.4 to 8.2 MHz of bandwidth, so the acquisition did not meet the lock test in time.
+Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, inside the specification's 5 MHz with 0.24 MHz to spare, and lowered the least margin at ff from 52.4° to 48.2°. The ss run before the change ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.35 to 0.62 µs.
 
 ### Across temperature
 
-Each end measures its bands at its own calibrated codes (q_stop there + 10). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
+Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above. With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| −40 °C, codes chosen there: pm, bw_min to bw_max | 53.0°, 10.54 to 17.91 MHz | 52.8°, 9.77 to 18.18 MHz | the corner itself |
-| 125 °C, codes chosen there: pm, bw_min to bw_max | N = 16 not reached among bands 4 to 11 (partial 52.3°, 4.45 to 7.49 MHz) | the corner itself | N = 16 not reached, band 0 at 4.41 GHz (partial 54.0°, 4.95 to 7.61 MHz) |
+| −40 °C, codes chosen there: pm, bw_min to bw_max | 48.8°, 13.25 to 21.91 MHz | 48.5°, 12.29 to 22.25 MHz | the corner itself |
+| 125 °C, codes chosen there: pm, bw_min to bw_max | N = 16 not reached among bands 4 to 11 (partial 55.0°, 5.31 to 9.28 MHz) | the corner itself | N = 16 not reached, band 0 at 4.41 GHz (partial 56.4°, 5.94 to 9.42 MHz) |
 | calibrated cold, run hot | all 5 ratios lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
 | calibrated hot, run cold | all 5 lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
 | f of band 8 at each end's own calibrated code, −40 / 25 / 125 °C | 4.87 / 5.00 / 5.61 GHz | 3.77 / – / 4.28 GHz | 6.33 / – / not measured |
 | Kvco/f, −40 and 125 °C (1/V) | 0.79 to 0.84 and 0.31 to 0.32 | 0.91 to 0.97 and 0.37 to 0.39 | 0.66 to 0.70 and 0.26 to 0.27 |
-| Icp at icode 8, −40 and 125 °C | 9.34 and 10.48 µA | 7.86 and 8.82 µA | 11.33 and 12.93 µA |
+| Icp at icode 10, −40 and 125 °C | 11.47 and 12.82 µA | 9.66 and 10.80 µA | 13.88 and 15.78 µA |
 | q_stop, −40 and 125 °C | 14 to 15 and 18 to 20 | 12 to 14 and 18 to 21 | 16 and 19 to 20 |
 
-The pump holds its share of the loop gain over temperature as RR-4 asks (Icp moves by −9 % and +3 % about tt), but the VCO does not. Each end at its own calibrated code, f of a band rises by about 14 to 15 % from −40 to 125 °C, and with the cold end's code kept at 125 °C the fitted change per code (−110 to −235 MHz a code at tt) puts it higher still, against a fine range of ±3 to ±12 % (Kvco/f times 0.12 V). So no code chosen at one end can lock at the other. Kvco/f also falls by 2.4 to 2.7 times over the same span, because the V-to-I's share of the tail current goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. Even with a recalibration at each temperature, Icp·Kvco/N then spans about 2.3 : 1 at fixed process, and at 125 °C the least bandwidth is 4.4 MHz (tt and ss) and the fine range ±3 to 4 %. q_stop rises by 3 to 7 codes from −40 to 125 °C against the 2 allowed, which the margin of 10 absorbs.
+The pump holds its share of the loop gain over temperature as RR-4 asks (Icp moves by −9 % and +2 % about tt), but the VCO does not. Each end at its own calibrated code, f of a band rises by about 14 to 15 % from −40 to 125 °C, and with the cold end's code kept at 125 °C the fitted change per code (−110 to −235 MHz a code at tt) puts it higher still, against a fine range of ±3 to ±12 % (Kvco/f times 0.12 V). So no code chosen at one end can lock at the other. Kvco/f also falls by 2.4 to 2.7 times over the same span, because the V-to-I's share of the tail current goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. Even with a recalibration at each temperature, Icp·Kvco/N then spans about 2.3 : 1 at fixed process, and at 125 °C the least bandwidth is 5.2 to 5.3 MHz at icode 10 (tt and ss) and the fine range ±3 to 4 %. q_stop rises by 3 to 7 codes from −40 to 125 °C against the 2 allowed, which the margin of 10 absorbs.
 
 At 125 °C the ends are searched one band either side of the corner's choice, so at tt band 3 and below were not measured there; at ff band 0 is the lowest band and its range ends at 4.28 GHz, so N = 16 is out of reach at ff and 125 °C.
 
@@ -173,7 +173,7 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s). About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 788 s at tt, 571 s at ss and 676 s at ff, so ss is now within it and tt and ff are not. Their five lock runs took 278, 192 and 283 s. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
 Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
