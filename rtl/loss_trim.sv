@@ -1,8 +1,10 @@
 // Loss trim. Step 3 restarts the VCO at q = 31, lowers q in steps of 4 until
 // fb_clk stops (fewer than 4 edges in 8 cycles), goes back up 4 with a
 // restart and lowers q in steps of 1 until it stops again at q_stop. Step 5,
-// after a band move, goes up to q + 4 and steps down by 1. Both end at
-// q_stop + margin with a restart, and an override code is set the same way.
+// after a band move, drops to RETRIM_ABOVE codes over the old band's q_stop
+// and steps down by 1; if the tank stopped there it is restarted at q + 4
+// and searched down from that code. Both end at q_stop + margin with a
+// restart, and an override code is set the same way.
 // For the neighbour of the fine choice it finds q_stop from the own band's
 // with stop tests at q_stop + 1 and q_stop, and restore puts the own code back.
 module loss_trim
@@ -30,7 +32,7 @@ module loss_trim
 );
 
   typedef enum logic [1:0] {IDLE, SEARCH, FINAL} state_t;
-  typedef enum logic [2:0] {TOP, COARSE, BACK, FINE, NEAR_HIGH, NEAR_LOW} phase_t;
+  typedef enum logic [2:0] {TOP, COARSE, BACK, FINE, NEAR_HIGH, NEAR_LOW, DROP} phase_t;
   typedef enum logic [1:0] {NEXT, LAST, FAIL} action_t;
 
   state_t            state;
@@ -47,6 +49,11 @@ module loss_trim
     else if (sum > 31) return 5'd31;
     else               return sum[4:0];
   endfunction
+
+  // the code a stopped re-trim restarts at
+  logic [4:0] high_q;
+
+  assign high_q = (own_q > 5'd27) ? 5'd31 : own_q + 5'd4;
 
   // what the last probe means for the search
   logic              running;
@@ -102,6 +109,20 @@ module loss_trim
           action = LAST;
         end
 
+      // first code of a re-trim; a tank already stopped there has a q_stop
+      // far above the old band's, so it is searched from q + 4 as in step 3
+      DROP:
+        if (!running) begin
+          phase_next   = BACK;
+          q_next       = high_q;
+          restart_next = 1'b1;
+        end else if (q != 5'd0) begin
+          phase_next = FINE;
+          q_next     = q - 5'd1;
+        end else begin
+          action = LAST;
+        end
+
       FINE:
         if (!running) begin
           action = LAST;
@@ -141,11 +162,13 @@ module loss_trim
   assign near = (phase == NEAR_HIGH) || (phase == NEAR_LOW);
 
   // probes start on the same edge as their code
-  logic [4:0] retrim_q;
-  logic [4:0] near_q;
-  logic       searching;
+  logic [4:0]        retrim_q;
+  logic signed [6:0] drop_sum;
+  logic [4:0]        near_q;
+  logic              searching;
 
-  assign retrim_q  = (q > 5'd27) ? 5'd31 : q + 5'd4;
+  assign drop_sum  = own_stop + 7'(RETRIM_ABOVE);
+  assign retrim_q  = (drop_sum > 7'sd31) ? 5'd31 : (drop_sum < 7'sd0) ? 5'd0 : drop_sum[4:0];
   assign near_q    = 5'(own_stop + 7'sd1);
   assign searching = (state == SEARCH) && probe_done;
 
@@ -196,8 +219,8 @@ module loss_trim
               no_toggle <= 1'b0;
               state     <= SEARCH;
             end else if (start_retrim) begin
-              // the VCO runs at q, so going up needs no restart
-              phase     <= BACK;
+              // the VCO runs at q, so the first code needs no restart
+              phase     <= DROP;
               q         <= retrim_q;
               no_toggle <= 1'b0;
               state     <= SEARCH;

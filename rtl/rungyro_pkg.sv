@@ -46,6 +46,7 @@ package rungyro_pkg;
   localparam int FINE_WINDOW   = 64;
   localparam int LOCK_WINDOW   = 32;
   localparam int QUIET_CYCLES  = 16;
+  localparam int RETRIM_ABOVE  = 5;
   localparam int WIDE_CYCLES   = 4;
 
   // watchdogs: each step's budget plus 25 %, rounded up

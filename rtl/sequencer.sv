@@ -85,9 +85,10 @@ module sequencer
       ST_COARSE: watchdog = 10'(WATCHDOG_COARSE);
       ST_TRIM:   watchdog = 10'(WATCHDOG_TRIM);
       ST_FINE:   watchdog = 10'(WATCHDOG_FINE);
-      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %;
-      // 515 at margin 15, so the timer has 10 bits
-      ST_RETRIM: watchdog = ({6'd0, trim_margin} + 10'd5) * 10'd25 + 10'd15;
+      // the longer of 10 probes from RETRIM_ABOVE down to q_stop 4 codes
+      // lower and (margin + 1) probes of a search from q + 4, each 20 cycles,
+      // with two restarts and the 12-cycle wait, plus 25 %
+      ST_RETRIM: watchdog = ((trim_margin > 4'd9) ? {6'd0, trim_margin} + 10'd1 : 10'd10) * 10'd25 + 10'd18;
       ST_ACQ:    watchdog = 10'(WATCHDOG_ACQ);
       ST_LOCK:   watchdog = 10'(WATCHDOG_LOCK);
       default:   watchdog = 10'h3ff;

@@ -181,6 +181,11 @@ module logic_tb;
     return (model.q_stop[b] + margin > 31) ? 31 : model.q_stop[b] + margin;
   endfunction
 
+  // the re-trim's watchdog, as in the sequencer
+  function automatic int retrim_watchdog(input int margin);
+    return ((margin > 9) ? margin + 1 : 10) * 25 + 18;
+  endfunction
+
   function automatic real band_error(input int b, input int margin);
     return $ln(model.centre(b, trimmed(b, margin)) / target_hz());
   endfunction
@@ -261,17 +266,19 @@ module logic_tb;
     if (dut.step == ST_FINE && dut.band_done)
       fine_visits = {fine_visits, $sformatf(" %0d", dut.u_sequencer.timer + 10'd1)};
 
-  // A phase hit in the first lock window after acquisition: 10 % off
-  // frequency for 4 cycles, from the 8th cycle of the window, drives the
-  // phase error past Tref/16 so that `wide` fails the window.
+  // A phase error that swings back past Tref/16 after acquisition: `wide`
+  // is held high for 4 cycles from the 8th cycle of a lock window, so that
+  // the window fails. The model's own phase error depends on the band's
+  // offset from the target, so forcing `wide` makes the hit the same in
+  // every band.
   int lock_cycles = 0;
   always @(posedge ref_clk) begin
     #3;
     if (window_hits > 0 && dut.step == ST_LOCK) begin
       lock_cycles++;
-      if (lock_cycles == 8) model.kick = 0.10;
+      if (lock_cycles == 8) model.wide_force = 1'b1;
       if (lock_cycles == 12) begin
-        model.kick = 0.0;
+        model.wide_force = 1'b0;
         window_hits--;
       end
     end else begin
@@ -342,7 +349,7 @@ module logic_tb;
     check(lock_us <= 5.0, $sformatf("lock took %.3f us", lock_us));
     if (move_needed) begin
       check(visited[ST_RETRIM], "band did not move, so the re-trim was not run");
-      check(step_cycles[ST_RETRIM] <= (margin + 5) * 25 + 15, "re-trim over its watchdog");
+      check(step_cycles[ST_RETRIM] <= retrim_watchdog(margin), "re-trim over its watchdog");
     end
     $display("case %s: N = %0d band %0d (coarse %0d, best %0d) q %0d, %.2f %% off, lock %.3f us, steps%s, fine band visits%s",
              case_name, 2 * ratio, band, dut.u_band_search.coarse_band, best_band(margin), trim,
@@ -381,8 +388,8 @@ module logic_tb;
     // is 11 up to band B and 12 above it, and the target sits 1.5 % above band
     // B at q = 12 + 15. At q = 31 band B + 3 reads at least 16 edges, so the
     // coarse search ends one or two bands above B whatever the count phase,
-    // the fine choice at q = 27 moves to B, and the re-trim runs from 31 down
-    // to a q_stop one code lower: (margin + 6) probes.
+    // the fine choice at q = 27 moves to B, and the re-trim runs from
+    // 12 + RETRIM_ABOVE down to a q_stop one code lower: 7 probes.
     for (int ratio = 8; ratio <= 12; ratio++) begin
       int target_band;
       begin_case($sformatf("re-trim margin 15, ratio %0d", ratio));
@@ -399,23 +406,23 @@ module logic_tb;
       check(band == 4'(target_band), $sformatf("band %0d, target near band %0d", band, target_band));
     end
 
-    // the same at the reset margin, N = 20: (10 + 6) probes
+    // the same at the reset margin, N = 20: 7 probes
     begin_case("re-trim margin 10, ratio 10");
     for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 11 : 12;
     model.offset = 5.0e9 / (1.015 * model.centre(8, 22));
     case_ratio(10, RESET_MARGIN, 1'b1);
     check(band == 4'd8, $sformatf("band %0d, target near band 8", band));
 
-    // q_stop three codes lower in the new band: (10 + 8) probes must still
-    // end within the watchdog. Band 8 then runs 10 % above the count that
-    // chose it, so the comparison at its own trim must move on to band 7.
+    // q_stop three codes lower in the new band: 9 probes from 14 +
+    // RETRIM_ABOVE. Band 8 then runs 10 % above the count that chose it, so
+    // the comparison at its own trim must move on to band 7.
     begin_case("re-trim margin 10, q_stop three codes lower, ratio 10");
     for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= 8) ? 11 : 14;
     model.offset = 5.0e9 / (1.015 * model.centre(8, 24));
     reset_dut();
     wait_calibration(2000, lock_us);
     check(visited[ST_RETRIM] && visited[ST_ACQ], "re-trim did not finish");
-    check(step_cycles[ST_RETRIM] <= (RESET_MARGIN + 5) * 25 + 15, "re-trim over its watchdog");
+    check(step_cycles[ST_RETRIM] <= retrim_watchdog(RESET_MARGIN), "re-trim over its watchdog");
     check(retrim_trim == 21 && retrim_band == 8,
           $sformatf("band %0d trim %0d after the re-trim", retrim_band, retrim_trim));
     check_locked(RESET_MARGIN, CAUSE_NONE);
@@ -462,33 +469,6 @@ module logic_tb;
     check_failed(CAUSE_WATCHDOG | ST_ACQ);
     check(step_cycles[ST_ACQ] == WATCHDOG_ACQ + 1,
           $sformatf("acquisition watchdog after %0d cycles", step_cycles[ST_ACQ]));
-
-    // A lock window that fails after step 6 has passed sends the loop back to
-    // step 6, and the second try locks within the shared watchdog.
-    begin_case("lock window failed after acquisition");
-    window_hits = 1;
-    reset_dut();
-    wait_calibration(2000, lock_us);
-    check_locked(RESET_MARGIN, CAUSE_NONE);
-    check(acq_returns == 1, $sformatf("%0d returns to acquisition", acq_returns));
-    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] <= WATCHDOG_ACQ,
-          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
-    check(lock_us <= 5.0, $sformatf("lock took %.3f us", lock_us));
-    $display("case %s: lock %.3f us, steps%s", case_name, lock_us, steps_text());
-
-    // every window fails, so the shared watchdog must end the calibration
-    begin_case("cal_fail, every lock window fails");
-    window_hits = 1000;
-    reset_dut();
-    wait_calibration(2000, lock_us);
-    check(cal_fail && !lock, "cal_fail not raised");
-    check(dut.cause == (CAUSE_WATCHDOG | ST_ACQ) || dut.cause == (CAUSE_WATCHDOG | ST_LOCK),
-          $sformatf("cause %0d", dut.cause));
-    check(acq_returns >= 2, $sformatf("%0d returns to acquisition", acq_returns));
-    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] == WATCHDOG_ACQ + 1,
-          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
-    check(hold && en, "loop not left at hold with the VCO on");
-    window_hits = 0;
 
     // Ties between two bands at N = 20, with q_stop 14 in every band so that
     // the fine choice counts at the final code. Bands 8 and 9 are 7.7 % apart.
@@ -708,6 +688,71 @@ module logic_tb;
     wait_calibration(2000, lock_us);
     check_locked(5, CAUSE_NONE);
     check(m == 4'd9, "ratio lost in power-down");
+
+    // The cases below run last. The model draws its start phases in turn
+    // from one seed, and the band choices of the cases above depend on the
+    // phase of the count, so new cases go here to leave those unchanged.
+
+    // A lock window that fails after step 6 has passed sends the loop back to
+    // step 6, and the second try locks within the shared watchdog.
+    begin_case("lock window failed after acquisition");
+    window_hits = 1;
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check_locked(RESET_MARGIN, CAUSE_NONE);
+    check(acq_returns == 1, $sformatf("%0d returns to acquisition", acq_returns));
+    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] <= WATCHDOG_ACQ,
+          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
+    check(lock_us <= 5.0, $sformatf("lock took %.3f us", lock_us));
+    $display("case %s: lock %.3f us, steps%s", case_name, lock_us, steps_text());
+
+    // every window fails, so the shared watchdog must end the calibration
+    begin_case("cal_fail, every lock window fails");
+    window_hits = 1000;
+    reset_dut();
+    wait_calibration(2000, lock_us);
+    check(cal_fail && !lock, "cal_fail not raised");
+    check(dut.cause == (CAUSE_WATCHDOG | ST_ACQ) || dut.cause == (CAUSE_WATCHDOG | ST_LOCK),
+          $sformatf("cause %0d", dut.cause));
+    check(acq_returns >= 2, $sformatf("%0d returns to acquisition", acq_returns));
+    check(step_cycles[ST_ACQ] + step_cycles[ST_LOCK] == WATCHDOG_ACQ + 1,
+          $sformatf("steps 6 and 7 took %0d cycles", step_cycles[ST_ACQ] + step_cycles[ST_LOCK]));
+    check(hold && en, "loop not left at hold with the VCO on");
+    window_hits = 0;
+
+    // A band whose q_stop lies 5 codes above the old band's, against the
+    // VCO's rule: the tank has stopped at the re-trim's first code (17), so it
+    // is restarted at q + 4 = 31 and searched down to 17, 16 probes in all,
+    // which only the margin's share of the watchdog covers. The band then
+    // runs far below the target at q = 31, so the calibration may end with
+    // cause 2 after the re-trim; only the re-trim is checked.
+    for (int ratio = 8; ratio <= 12; ratio++) begin
+      int target_band;
+      begin_case($sformatf("re-trim margin 15, q_stop five codes higher, ratio %0d", ratio));
+      case (ratio)
+        8:       target_band = 5;
+        9:       target_band = 6;
+        10:      target_band = 8;
+        11:      target_band = 10;
+        default: target_band = 11;
+      endcase
+      for (int b = 0; b < 16; b++) model.q_stop[b] = (b <= target_band) ? 11 : 12;
+      model.offset = 2.0 * real'(ratio) * 250.0e6 / (1.015 * model.centre(target_band, 27));
+      model.q_stop[target_band] = 17;
+      reset_dut();
+      reg_write(ADDR_TRIM_MARGIN, 8'd15);
+      reg_write(ADDR_RATIO, 8'(ratio));
+      wait_calibration(2000, lock_us);
+      check(visited[ST_RETRIM], "band did not move, so the re-trim was not run");
+      check(step_cycles[ST_RETRIM] <= retrim_watchdog(15),
+            $sformatf("re-trim took %0d cycles", step_cycles[ST_RETRIM]));
+      check(retrim_band == target_band && retrim_trim == 31,
+            $sformatf("band %0d trim %0d after the re-trim", retrim_band, retrim_trim));
+      check(dut.cause != (CAUSE_WATCHDOG | ST_RETRIM), "re-trim watchdog expired");
+      $display("case %s: re-trim %0d cycles, left band %0d q %0d; then %s at band %0d q %0d, cause %0d",
+               case_name, step_cycles[ST_RETRIM], retrim_band, retrim_trim,
+               lock ? "lock" : (cal_fail ? "cal_fail" : "neither"), band, trim, dut.cause);
+    end
 
     // the probe monitor must have seen the probes of every calibration
     check(probe_reads > 500, $sformatf("probe monitor saw %0d probes", probe_reads));
