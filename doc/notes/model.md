@@ -126,7 +126,7 @@ Since the step is the same in both runs, the peak compared is the overshoot of t
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed, the logic at its TRIM_MARGIN reset of 10, the pump at icode 10 (the reset value of the logic's Icp table), and the acquisition that goes back to step 6 after a failed lock window (the logic's notes). The three corners ran side by side, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
+Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed, the logic at its TRIM_MARGIN reset of 10, the pump at icode 10 (the reset value of the logic's Icp table), the acquisition that goes back to step 6 after a failed lock window, and the re-trim that starts at the old band's q_stop + 5 (the logic's notes). The three corners ran side by side with other runs on the machine, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -135,8 +135,8 @@ Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C
 | bw_max_mhz (at most 25 MHz) | 16.62 | 10.28 | 22.43 |
 | least margin at | band 4, N = 16, R and C × 1.15 | band 11, N = 20, R and C × 0.85 | band 7, N = 22, R and C × 1.15 |
 | least bandwidth at | band 10, N = 22, R × 0.85, C × 1.15 | band 11, N = 20, R × 0.85, C × 1.15 | band 6, N = 24, R × 0.85, C × 1.15 |
-| lock_us (at most 5 µs), worst of N = 16 to 24 | 4.49 (N = 16) | 3.97 (N = 24) | 4.32 (N = 20) |
-| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 4.49, 4.39, 3.78, 4.28, 3.71 | 1.91, 2.64, 3.79, 2.86, 3.97 | 4.31, 3.77, 4.32, 4.31, 3.69 |
+| lock_us (at most 5 µs), worst of N = 16 to 24 | 3.80 (N = 16) | 3.51 (N = 24) | 3.59 (N = 22) |
+| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 3.80, 3.73, 3.14, 3.62, 3.02 | 1.91, 2.64, 3.39, 2.86, 3.51 | 3.53, 3.57, 3.53, 3.59, 3.08 |
 | bands chosen by the bench, N = 16 to 24 | 5, 6, 8, 9, 11 | 7, 9, 10, 12, 14 | 1, 3, 4, 6, 7 |
 | bands the logic locked in | 4, 6, 8, 9, 11 | 7, 8, 10, 12, 14 | 1, 3, 4, 6, 7 |
 | q_stop and calibrated code, bands measured | 14 to 16, 24 to 26 | 18 to 21, 28 to 31 | 16, 26 |
@@ -144,9 +144,9 @@ Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C
 | Icp at icode 10, slope against vcp − vcn | 12.53 µA, −0.09 /V | 10.80 µA, −0.06 /V | 13.88 µA, −0.13 /V |
 | ref to up, reset pulse | 20.7 ps, 54.7 ps | 26.7 ps, 65.4 ps | 16.3 ps, 47.7 ps |
 | divide-by-2, counter clock to out | 142.9 ps, 17.1 ps | 153.7 ps, 23.7 ps | 140.0 ps, 12.6 ps |
-| core time (VCO sessions, lock runs) | 788 s (422 s, 278 s) | 571 s (300 s, 192 s) | 676 s (306 s, 283 s) |
+| core time (VCO sessions, lock runs) | 967 s (537 s, 300 s) | 731 s (373 s, 252 s) | 819 s (389 s, 307 s) |
 
-Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, inside the specification's 5 MHz with 0.24 MHz to spare, and lowered the least margin at ff from 52.4° to 48.2°. The ss run before the change ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.35 to 0.62 µs.
+Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, inside the specification's 5 MHz with 0.24 MHz to spare, and lowered the least margin at ff from 52.4° to 48.2°. The ss run before the change ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.38 to 0.62 µs. The logic's notes also give the lock times of each change at every corner.
 
 ### Across temperature
 
@@ -173,7 +173,7 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 788 s at tt, 571 s at ss and 676 s at ff, so ss is now within it and tt and ff are not. Their five lock runs took 278, 192 and 283 s. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 967 s at tt, 731 s at ss and 819 s at ff, and their five lock runs 300, 252 and 307 s. The same bench with the logic before the shorter re-trim, run the same way half an hour earlier, took 788, 571 and 676 s, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
 Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
