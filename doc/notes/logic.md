@@ -67,17 +67,17 @@ Note that the stop test and the over-range rule both read a VCO running below ha
 | 6 | hold off, fast off; wait for `wide` low 16 cycles in a row | 125 | 298 for steps 6 and 7 together, from hold falling | 17 to 39 |
 | 7 | two 32-cycle windows of exactly 32 edges with `wide` low; a window that fails goes back to step 6 | 65, and 48 for one failed window | (with step 6) | 65 |
 
-Budgets and watchdogs are in reference cycles (4 ns); a watchdog is the budget plus 25 %, rounded up. The step timer has 10 bits, because the re-trim's watchdog reaches 418 at margin 15. Step 4's timer restarts on each visit. Its budget is the longest visit by the probe arithmetic: two 64-cycle counts after a 12-cycle wait (152), two stop tests (40), the restart before the neighbour's count and the one back to the own band (2 cycles), and 5 cycles of hand-over between the blocks. The restart back is needed only when the neighbour did not toggle at its own trim. With a trim override the neighbour is counted at the same code without a restart, so both visits are shorter. The measured figures are from `signoff sim signoff/rungyro.toml logic` (the `case` lines of the testbench log list the cycles of each step, summed over visits, and of each visit to step 4).
+Budgets and watchdogs are in reference cycles (4 ns); a watchdog is the budget plus 25 %, rounded up. The step timer has 10 bits, of which the longest watchdog (418 cycles, the re-trim at margin 15) needs 9. Step 4's timer restarts on each visit. Its budget is the longest visit by the probe arithmetic: two 64-cycle counts after a 12-cycle wait (152), two stop tests (40), the restart before the neighbour's count and the one back to the own band (2 cycles), and 5 cycles of hand-over between the blocks. The restart back is needed only when the neighbour did not toggle at its own trim. With a trim override the neighbour is counted at the same code without a restart, so both visits are shorter. The measured figures are from `signoff sim signoff/rungyro.toml logic` (the `case` lines of the testbench log list the cycles of each step, summed over visits, and of each visit to step 4).
 
 Steps 6 and 7 share one timer, started when hold falls, because a lock window that fails sends the loop back to step 6. Their budget is the acquisition (125), one failed window with the new quiet run after it (32 + 16) and the two windows that lock (65), 238 cycles, and the watchdog is 298 (1.19 µs). A loop that keeps failing its windows therefore ends in cal_fail with cause 14 or 15, whichever step it is in when the watchdog expires.
 
-A re-trim starts RETRIM_ABOVE (5) codes above the old band's q_stop and steps down by 1, so it takes 6 − d probes when the new band's q_stop lies d codes above the old one's: 6 when they are equal and 10 when it is 4 codes lower, as far as the VCO's rule of one code between adjacent bands allows over a move of 4 bands. The vco bench of the second cut shows at most 2 codes between bands 4 apart at tt and ss, and none at ff. The first code lies below q = q_stop + TRIM_MARGIN from a margin of 6 up, so the running tank is simply stepped down to it with no restart. When the new band's q_stop is 5 or more codes higher, against the rule, the tank has stopped at the first code. It is then restarted at q + 4 and searched down by 1 as the re-trim of the first logic did, which takes at most margin + 1 probes in all. The budget is the longer of the two, plus two restart cycles and the 12-cycle wait of the final restart, and the watchdog is that plus 25 %: 293 cycles at margin 10, which covers q_stop up to 7 codes lower, and 418 at 15. The hand-over between the sequencer and the trim adds 2 cycles, which the 25 % covers (336 cycles measured at margin 15 with q_stop five codes higher). At the reset margin the new start saves 9 probes (0.72 µs) on every band move against the start at q + 4 = q_stop + 14.
+A re-trim starts RETRIM_ABOVE (5) codes above the old band's q_stop and steps down by 1, so it takes 6 − d probes when the new band's q_stop lies d codes above the old one's: 6 when they are equal and 10 when it is 4 codes lower, as far as the VCO's rule of one code between adjacent bands allows over a move of 4 bands. The vco bench of the second cut shows at most 2 codes between bands 4 apart at tt and ss, and none at ff. The first code lies below q = q_stop + TRIM_MARGIN from a margin of 6 up, so the running tank is stepped down to it, or up with a smaller margin, with no restart. When the new band's q_stop is 5 or more codes higher, against the rule, the tank has stopped at the first code. It is then restarted at q + 4 and searched down by 1, as every re-trim was before, which takes at most margin + 1 probes in all. The budget is the longer of the two, plus two restart cycles and the 12-cycle wait of the final restart, and the watchdog is that plus 25 %: 293 cycles at margin 10, which covers q_stop up to 7 codes lower, and 418 at 15. The hand-over between the sequencer and the trim adds 2 cycles, which the 25 % covers (336 cycles measured at margin 15 with q_stop five codes higher). Against a start at q + 4 = q_stop + 14, this saves 9 probes (0.72 µs) on every band move at the reset margin.
 
 The coarse search keeps the largest band whose count is below the target, so it ends just below the target at q = 31. Lowering q raises f, so the fine choice runs at the trimmed q. In the second VCO cut f rises by 2.6 to 5.4 % of its value at q = 31 for every code below 31 (ss to ff), so at q_stop + 10 a band runs 21 to 32 % above its q = 31 frequency at tt and ff, and the fine choice moves down by 3 or 4 bands. From the 64-cycle count c at the coarse band it moves by k bands, with thresholds at 64·1.064^±(k+1/2): +1 for c from 59 to 62, +2 from 55 to 58, +3 from 52, +4 from 49, +5 from 46, +6 from 43 and +7 from 32, and downwards −1 from 67, −2 from 71, −3 from 75, −4 from 80, −5 from 85, −6 from 91 and −7 from 96. A count below 32 is taken as over range and moves down one band.
 
 The move is only an estimate, because the count was taken at the coarse band's trim. With the second VCO cut f changes by 3 to 4 % of f a code at the trimmed q, so one code of q_stop between two bands moves f by about half a band. We therefore compare bands only at their own trims. A band that moved is re-trimmed first (step 5), and step 4 then runs again: it counts the band at its own trim and, on the side of the target, its neighbour at the neighbour's own trim. The nearer count wins, and a tie goes to the lower band. If the count kept is more than 4 off 64 (6.25 %), no band reaches the target. Otherwise the band is at most 3.2 % plus one count (1.6 %) from the target, which leaves at least 2 % of the ±7 % fine range for drift.
 
-The neighbour's q_stop comes from the own band's, because the VCO keeps q_stop within one code between adjacent bands (the vco bench's row vco_q_stop_step). The trim sets the neighbour at q_stop + 1 and tests it. If it stops there, that is the neighbour's q_stop. If it runs, it is tested at q_stop, and either stops there or is taken to stop one code lower. Should the VCO break the rule, this errs towards a larger margin. Both tests come down from a running tank, so neither needs a restart, but the tank is left stopped, and the neighbour's count starts with a restart at q_stop + TRIM_MARGIN. When the own band wins, its code is put back, with a restart if the neighbour did not toggle. Two stop tests replace a full re-trim of the neighbour, which would take (margin + 5) probes.
+The neighbour's q_stop comes from the own band's, because the VCO keeps q_stop within one code between adjacent bands (the vco bench's row vco_q_stop_step). The trim sets the neighbour at q_stop + 1 and tests it. If it stops there, that is the neighbour's q_stop. If it runs, it is tested at q_stop, and either stops there or is taken to stop one code lower. Should the VCO break the rule, this errs towards a larger margin. Both tests come down from a running tank, so neither needs a restart, but the tank is left stopped, and the neighbour's count starts with a restart at q_stop + TRIM_MARGIN. When the own band wins, its code is put back, with a restart if the neighbour did not toggle. Two stop tests replace a full re-trim of the neighbour, which would take 6 probes or more.
 
 For example, at tt and N = 16 the coarse search ends at band 7 and the count at band 7's trim moves to band 5. Band 5's q_stop (14) is one code below band 7's (15), so after its re-trim it runs 6.0 % above 4.0 GHz. Its count of 67 or 68 puts the neighbour below, band 4 with the same q_stop runs 1.7 % below, and band 4 wins.
 
