@@ -110,7 +110,8 @@ module loss_trim
         end
 
       // first code of a re-trim; a tank already stopped there has a q_stop
-      // far above the old band's, so it is searched from q + 4 as in step 3
+      // far above the old band's, so it is restarted at q + 4 and searched
+      // down by 1
       DROP:
         if (!running) begin
           phase_next   = BACK;
