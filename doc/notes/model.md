@@ -146,7 +146,7 @@ Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C
 | divide-by-2, counter clock to out | 142.9 ps, 17.1 ps | 153.7 ps, 23.7 ps | 140.0 ps, 12.6 ps |
 | core time (VCO sessions, lock runs) | 967 s (537 s, 300 s) | 731 s (373 s, 252 s) | 819 s (389 s, 307 s) |
 
-Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, inside the specification's 5 MHz with 0.24 MHz to spare, and lowered the least margin at ff from 52.4° to 48.2°. The ss run before the change ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.38 to 0.62 µs. The logic's notes also give the lock times of each change at every corner.
+Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, 0.24 MHz above the specification's 5 MHz, and lowered the least margin at ff from 52.4° to 48.2°. The ss run at icode 8 ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.38 to 0.62 µs. The logic's notes also give the lock times of each change at every corner.
 
 ### Across temperature
 
@@ -173,7 +173,7 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 967 s at tt, 731 s at ss and 819 s at ff, and their five lock runs 300, 252 and 307 s. The same bench with the logic before the shorter re-trim, run the same way half an hour earlier, took 788, 571 and 676 s, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (54 to 74 s each for 3.7 to 4.5 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 967 s at tt, 731 s at ss and 819 s at ff, and their five lock runs 300, 252 and 307 s. The same bench with the logic before the shorter re-trim, run the same way half an hour earlier, took 788, 571 and 676 s, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
 Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
