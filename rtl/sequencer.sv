@@ -3,7 +3,8 @@
 // bias start, coarse band, loss trim, fine band, re-trim, acquisition and lock,
 // handing each search to its block and timing every step against a watchdog.
 // After a re-trim the fine band step runs again to compare the band with its
-// neighbour, each at its own trim.
+// neighbour, each at its own trim. A lock window that fails sends the loop
+// back to acquisition, and both steps share one watchdog from hold falling.
 // A failure leaves the codes where they are with hold on and names its cause.
 module sequencer
   import rungyro_pkg::*;
@@ -48,6 +49,7 @@ module sequencer
   input  logic       quiet,
   input  logic       detect_lock,
   input  logic       detect_lost,
+  input  logic       detect_miss,
 
   // outputs
   output logic [3:0] step,
@@ -83,9 +85,10 @@ module sequencer
       ST_COARSE: watchdog = 10'(WATCHDOG_COARSE);
       ST_TRIM:   watchdog = 10'(WATCHDOG_TRIM);
       ST_FINE:   watchdog = 10'(WATCHDOG_FINE);
-      // (margin + 5) probes of 20 cycles and a 12-cycle restart, plus 25 %;
-      // 515 at margin 15, so the timer has 10 bits
-      ST_RETRIM: watchdog = ({6'd0, trim_margin} + 10'd5) * 10'd25 + 10'd15;
+      // the longer of 10 probes from RETRIM_ABOVE down to q_stop 4 codes
+      // lower and (margin + 1) probes of a search from q + 4, each 20 cycles,
+      // with two restarts and the 12-cycle wait, plus 25 %
+      ST_RETRIM: watchdog = ((trim_margin > 4'd9) ? {6'd0, trim_margin} + 10'd1 : 10'd10) * 10'd25 + 10'd18;
       ST_ACQ:    watchdog = 10'(WATCHDOG_ACQ);
       ST_LOCK:   watchdog = 10'(WATCHDOG_LOCK);
       default:   watchdog = 10'h3ff;
@@ -255,16 +258,16 @@ module sequencer
               start_compare <= 1'b1;
             end
 
+          // the timer runs on from hold falling through both steps
           ST_ACQ:
-            if (quiet) begin
-              timer <= '0;
-              step  <= ST_LOCK;
-            end
+            if (quiet) step <= ST_LOCK;
 
           ST_LOCK:
             if (detect_lock) begin
               step     <= ST_LOCKED;
               cal_done <= 1'b1;
+            end else if (detect_miss) begin
+              step <= ST_ACQ;
             end
 
           ST_LOCKED:
