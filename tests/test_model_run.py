@@ -10,7 +10,7 @@ import pytest
 
 from model import blocks, fit, lock, run
 from model.corner import Corner
-from rungyro import measure, ngspice
+from rungyro import logic_codes, measure, ngspice
 
 VDD = 0.7
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
@@ -222,7 +222,7 @@ def test_logic_calibrates_and_locks_the_model_from_reset(tmp_path, osdi, monkeyp
     result = lock.lock_run(corner, fitted(), 20, limit=4e-6)
     outcome = result["outcome"]
     assert outcome["cal_fail"] == 0
-    assert (outcome["band"], outcome["trim"], outcome["m"], outcome["icode"]) == (8, 19, 10, 8)
+    assert (outcome["band"], outcome["trim"], outcome["m"], outcome["icode"]) == (8, 19, 10, logic_codes.ICODE)
     assert 1e-6 < outcome["lock_time"] < 4e-6
     codes = result["codes"]
     # no enable before the reset is released, and hold on until the acquisition
