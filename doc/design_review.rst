@@ -116,7 +116,7 @@ simulation, found four cases. Each held for the plan as written.
      - After a band move the step 5 re-trim needs 8 probes of 20 cycles plus the restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so a healthy loop ends in cal_fail.
      - serious
      - The step 5 budget is (TRIM_MARGIN + 5) probes of 20 reference cycles plus a 12-cycle restart, and its watchdog that plus 25 %; the model runs all five ratios.
-     - At the reset margin of 10 the ``logic`` bench re-trims after a band move in 295 to 335 cycles, and in 375 with q_stop three codes lower in the new band, against a 390-cycle watchdog. At margin 15 the re-trim takes 435 cycles against 515. The bench reports 0 failures (logic notes, sections "The sequence" and "Testbench"). The planted fault tests/faults/logic_retrim_watchdog.patch fixes the watchdog at the margin-10 figure, and the five margin-15 cases then end in cal_fail, 25 failures (``[[fault]]`` entry of the configuration, fails spec:logic_bench). In the ``model`` bench (``signoff sim signoff/rungyro.toml model --corner C``) lock from reset at N = 16 to 24 passes at tt and ff (worst 4.51 and 4.33 µs). At ss N = 20 ends in cal_fail on the lock step's watchdog, not the re-trim's (row lock_time, on the pending list).
+     - The re-trim now starts at the old band's q_stop + 5 and searches from q + 4 only when the tank has stopped there, and its watchdog is the longer of 10 and TRIM_MARGIN + 1 probes at 25 cycles each plus 18 (293 at margin 10, 418 at 15). At the reset margin of 10 the ``logic`` bench re-trims after a band move in 135 to 155 cycles, and in 195 with q_stop three codes lower in the new band. At margin 15 it takes 155 cycles, and 336 with q_stop five codes higher. The bench reports 0 failures (logic notes, sections "The sequence" and "Testbench"). The planted fault tests/faults/logic_retrim_watchdog.patch fixes the watchdog at the margin-10 figure, and the five margin-15 cases with q_stop five codes higher then end in cal_fail, 10 failures (``[[fault]]`` entry of the configuration, fails spec:logic_bench). In the ``model`` bench (``signoff sim signoff/rungyro.toml model --corner C``) lock from reset at N = 16 to 24 passes at tt, ss and ff (worst 3.80, 3.51 and 3.59 µs).
 
 Review of the first transistor loop
 -----------------------------------

@@ -92,13 +92,17 @@ corner). The trim sets q = q_stop + TRIM_MARGIN and clamps it at 31. A
 margin of 0 leaves the tank at the code where it stopped, so it will not
 lock; TRIM then reads q_stop, which is of use when characterising a part.
 
-The re-trim after a band move (sequencer state 5) takes TRIM_MARGIN + 5
-probes of 20 cycles and the final restart (15 cycles in all) when q_stop
-is the same in the new band, and 20 cycles more for every code that q_stop
-is lower. Its watchdog is (TRIM_MARGIN + 5) x 25 + 15 reference cycles (390
-at the reset value, 515 at 15), which covers q_stop up to 3 codes lower at
-the reset margin and up to 5 codes lower at 15. A larger margin therefore
-lengthens the calibration by 80 ns a code. The neighbour compared in the
+The re-trim after a band move (sequencer state 5) starts five codes above
+the old band's q_stop and steps down by 1, so it takes 6 probes of 20
+cycles and the final restart when q_stop is the same in the new band, and
+20 cycles more for every code that q_stop is lower. When the tank has
+already stopped at that first code, the new band's q_stop lies 5 or more
+codes higher, and the re-trim restarts the tank at q + 4 and steps down
+from there, at most TRIM_MARGIN + 1 probes in all. Its watchdog is the
+longer of 10 and TRIM_MARGIN + 1 probes at 25 cycles each, plus 18
+reference cycles (293 at the reset value, 418 at 15), which covers q_stop
+up to 7 codes lower at the reset margin. A larger margin lengthens the
+calibration only when the re-trim must search from q + 4. The neighbour compared in the
 fine band choice is set at its own q_stop + TRIM_MARGIN, with q_stop found
 by stop tests one code above and at the chosen band's q_stop.
 
@@ -134,7 +138,7 @@ its last band with hold on and the VCO running.
    * - 3
      - lock was lost (kept through the relock that it starts)
    * - 9 to 15
-     - the watchdog of step 1 to 7 expired (8 + step); step 4 has its watchdog on each of its visits
+     - the watchdog of step 1 to 7 expired (8 + step); step 4 has its watchdog on each of its visits, and steps 6 and 7 share one from hold falling
 
 A new calibration clears the cause, except one started by auto-relock.
 
@@ -145,4 +149,4 @@ BAND[7:4] reads 0 in power-down, 1 to 7 during the calibration steps
 (bias start, coarse band, loss trim, fine band, re-trim, acquisition, lock),
 8 once locked and 9 after a failure. After a re-trim it reads 4 again while
 the band is compared with its neighbour, so a calibration with a band move
-reads 4, 5, 4 and then 6.
+reads 4, 5, 4 and then 6. A lock window that fails returns it from 7 to 6.
