@@ -165,6 +165,15 @@ Logic
 - Probes took 22 cycles instead of 20, because probe done was registered and one more cycle issued the next probe. Done and the count now come in the probe's last cycle.
 - The model of the testbench never locked at zero phase error: it dropped an fb edge landing exactly on the end of a count window. Edges on the end of a window belong to it.
 - Icarus left band[0] at z after reset: Icarus 13 reads a package constant inside a port-connection expression as z. The expression is a wire now.
-- The VCO's second cut calibrates at q_stop + 10, which the 3-bit TRIM_MARGIN could not hold. The register is 4 bits with reset 10, and the step timer 10 bits, since the re-trim watchdog at margin 15 (515 cycles) overflowed 9.
+- The VCO's second cut calibrates at q_stop + 10, which the 3-bit TRIM_MARGIN could not hold. The register is 4 bits with reset 10, and the step timer 10 bits, since the re-trim watchdog at margin 15 (515 cycles) overflowed 9. The shorter re-trim below brought that watchdog down to 418 cycles, and the timer kept its 10 bits.
 - f at q_stop + 10 lies 21 to 32 % above f at q = 31, so the fine move after the coarse search needed 4 bands where the table stopped at 3. It now goes to 7.
 - At N = 16 with the tt bands the logic kept band 5, 6 % above the target, where band 4 was 1.7 % below, because every band was counted at the coarse band's trim and one code of q_stop moves f by about half a band. After the re-trim the band and its nearer neighbour are now each counted at their own trim, the neighbour's q_stop from two stop tests (0.18 µs more in the worst lock).
+- At ss, N = 20 ended in cal_fail 3.86 µs after reset release. Step 6 ended during the control's swing after hold fell, the first lock window then saw `wide`, and step 7's own 82-cycle watchdog left room for only one pair of windows. A failed window now sends the loop back to step 6, and steps 6 and 7 share one watchdog of 298 cycles from hold falling.
+- A testbench case meant to fail a lock window with a 10 % frequency kick did not fail it in some bands, because the testbench's loop absorbed the kick within Tref/16. The case forces `wide` instead.
+- New testbench cases changed the band choices of the cases after them, because every start phase is drawn from one seed in turn. New cases run last.
+- The re-trim after a band move took 1.34 µs of the 4.49 µs worst lock, stepping down one code at a time from q_stop + 14. It starts at the old band's q_stop + 5 now.
+
+Loop gain
+---------
+
+- At ss the least closed-loop bandwidth was 4.39 MHz against at least 5, because the VCO's Kvco/f falls to 0.37 to 0.39 per volt at 125 °C. Over the corners the bandwidth spread 4.2 : 1 (4.39 MHz at ss to 18.4 MHz at ff) against the 5 : 1 window, so the pump code out of reset went from 8 to 10, which centres it (5.24 to 22.4 MHz, phase margin at least 48.2°). The benches and the model read the code from the logic's package, so they can't drift from it. The spread itself comes from the VCO's temperature drift, which the margins work takes up.
