@@ -41,6 +41,7 @@ CM_SHARE = 0.643
 STEPS = (4e-12, 3e-12, 2.5e-12)
 TRAN_END = 2e-6
 MAX_RUNS = 5
+PUMP_ON = 1e-9
 
 STEP_ERROR = -100e-12
 SPLIT_ERROR = -15e-12
@@ -96,8 +97,10 @@ vsup vdd 0 {ramp(vdd)}
 {chr(10).join(codes)}
 vpd pd 0 0
 
-* en rises once the bias is up, as after the trim's restart; fast keeps the
-* ib_vco filter bypassed and hold stays low, so the control keeps its preset
+* en rises once the bias is up, as after the trim's restart. hold stays low,
+* so the control keeps its preset. fast keeps the ib_vco filter bypassed for
+* the whole run: its fall belongs to acquisition, and the ib_vco kick it gives
+* decays over 230 to 306 ns, longer than the step's settling.
 venablesrc enablesrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
 renable enablesrc en {SOURCE_OHMS}
 vfastsrc fastsrc 0 {ramp(vdd)}
@@ -182,7 +185,13 @@ class LoopRun:
             self.advance(self.now + LOOK)
 
     def place_reference(self, offset):
-        """First reference edge `offset` after the next fb edge; fast falls and the pump comes on with it."""
+        """Reference edges from `offset` after the next fb edge; the step edge, one cycle after the first.
+
+        The first edge only clears the phase detector, whose dn side has
+        latched on the fb edges of the pre-roll. The pump comes on PUMP_ON
+        after it, with neither side high, so the step edge meets a detector
+        and a pump already working with the reference.
+        """
         data = self.wave()
         fb = self.edges(data, "v(xtop.fb)")
         if fb.size < 5:
@@ -193,17 +202,17 @@ class LoopRun:
         next_fb = fb[-1] + period
         while next_fb < self.now + LEAD:
             next_fb += period
-        first = next_fb + offset
-        start = first - EDGE / 2
+        clear = next_fb + offset
+        start = clear - EDGE / 2
+        pump_on = clear + PUMP_ON
         vdd = self.corner.vdd
         command = self.session.command
         command(f"alter @vrefsrc[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
                 f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
-        command(f"alter @vfastsrc[pwl] = [ 0 0 {POWER_UP:g} {vdd:g} {start:.9e} {vdd:g} {start + EDGE:.9e} 0 ]")
         for k, bit in enumerate(bits(ICODE, 4)):
             if bit:
-                command(f"alter @vicode{k}[pwl] = [ 0 0 {start:.9e} 0 {start + EDGE:.9e} {vdd:g} ]")
-        return first
+                command(f"alter @vicode{k}[pwl] = [ 0 0 {pump_on:.9e} 0 {pump_on + EDGE:.9e} {vdd:g} ]")
+        return clear + TREF
 
     def timepoints(self):
         return self.session.timepoints()
@@ -403,7 +412,7 @@ def full_figures(corner, data, first, folder, slope=None):
     write_trace(folder / "phase_error.csv", times - times[0], errors)
     figures = {"first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12}
     for pump in ("up", "dn"):
-        widths = measure.pulse_widths(t, data[f"v(xtop.{pump})"], vdd / 2, first - EDGE, 8)
+        widths = measure.pulse_widths(t, data[f"v(xtop.{pump})"], vdd / 2, first - TREF / 2, 8)
         for k, width in enumerate(widths, 1):
             figures[f"{pump}_width_cycle{k}_ps"] = width * 1e12
     step = measure.step_figures(times, errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT)
@@ -463,11 +472,14 @@ def comparison_figures(model_trace, transistor_trace):
     }
 
 
-def model_twin(corner, folder, band, trim, control):
-    """The model's run of the same step from the same codes and control: its trace and core time."""
+def model_twin(corner, folder, band, trim, frequency_hz):
+    """The model's run of the same step from the same codes and VCO frequency: its trace and other figures."""
     from model.twin import step_twin
-    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, control)
-    return (np.asarray(twin["times"]), np.asarray(twin["errors"])), twin["core_seconds"]
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz)
+    figures = {"model_control_mv": twin["control"] * 1e3,
+               "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
+               "model_cpu_seconds": twin["core_seconds"]}
+    return (np.asarray(twin["times"]), np.asarray(twin["errors"])), figures
 
 
 # ten reference cycles on transistors, started in lock
@@ -616,18 +628,19 @@ def main(argv=None):
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1
 
-    # The model's run of the same step from the same codes. It starts from the
-    # control at the first reference edge, not from the preset: the power-up
-    # ramp kicks the filter, and at ss C1 keeps 3.4 mV less than its preset.
+    # The model's run of the same step from the same codes. Its VCO starts at
+    # the frequency the transistors' pre-roll reached, from the model's own
+    # f(v): the transistors' control would put it off by several parts in 1e4, since the
+    # fit's f(v) is measured at another control common mode and load.
     model_trace, model_problem, late = None, None, {}
     try:
-        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, at_step)
+        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"])
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))
         else:
             late.update(comparison_figures(model_trace, trace))
-        late["model_cpu_seconds"] = model_cpu
+        late.update(model_found)
     # Any failure of the model's half is reported after the transistor
     # figures, which took most of the run; the bench still fails.
     except Exception as exc:
