@@ -478,6 +478,9 @@ def model_twin(corner, folder, band, trim, frequency_hz):
     twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz)
     figures = {"model_control_mv": twin["control"] * 1e3,
                "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
+               "model_kvco_ghz_per_v": twin["kvco"] / 1e9,
+               "model_icp_ua": twin["icp"] * 1e6,
+               "model_icp_dc_ua": twin["icp_dc"] * 1e6,
                "model_cpu_seconds": twin["core_seconds"]}
     return (np.asarray(twin["times"]), np.asarray(twin["errors"])), figures
 

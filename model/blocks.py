@@ -267,10 +267,13 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     """Icp per code (A), its relative slope against vcp - vcn (1/V) and the pump delay (s).
 
     UP is held on for 20 ns with the outputs forced at the common mode and
-    0.06 V either side; Icp is the mean of the push into outp and the pull
-    from outn, as in the pump bench. At -40 C the run can stop on a time
-    step too small at the bias block's pdb node as UP rises, so it is run
-    again with the shorter of PUMP_STEPS.
+    0.06 V either side; the DC Icp is the mean of the push into outp and the
+    pull from outn, as in the pump bench, and gives the slope and the delay.
+    Icp itself (icp_unit) is the charge per ps of phase error that short
+    pulses through the real PFD deliver (pump_pulses), since that is what
+    the loop sees; the DC value is kept as icp_dc_unit. At -40 C the run can
+    stop on a time step too small at the bias block's pdb node as UP rises,
+    so it is run again with the shorter of PUMP_STEPS.
     """
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
@@ -293,8 +296,117 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
         icp.append(figures["icp"])
         delays.append(figures["delay"])
     slope = np.polyfit(controls, icp, 1)[0] / icp[1]
-    return {"icp_unit": icp[1] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
-            "icp_points": dict(zip(controls, icp))}
+    pulses = pump_pulses(corner, icode)
+    return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
+            "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
+            "pulse_charges": pulses["charges"]}
+
+
+# Phase errors (fb minus reference) of the pulse run, one reference cycle each
+# after a first cycle at zero. Each cycle's charge is read from a quarter
+# period before its reference edge to three quarters after it.
+PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, 20e-12, 50e-12, 100e-12)
+PULSE_PERIOD = 4e-9
+PULSE_START = 2e-9
+
+
+def pump_pulses(corner, icode=logic_codes.ICODE, step=2e-12):
+    """Icp as the loop sees it: the charge per reference cycle through the real PFD against the phase error.
+
+    The DC step of pump() holds UP for 20 ns, but in the loop the pump only
+    ever runs for 50 to 150 ps pulses, which deliver about a fifth less
+    charge per ps than the settled current. Returns the least-squares slope
+    of charge against phase error (A) and the charge of each cycle (C).
+    """
+    vdd = corner.vdd
+    cm = PUMP_CM_SHARE * vdd
+    errors = (0.0,) + PULSE_ERRORS
+    refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
+    fbs = [t + e for t, e in zip(refs, errors)]
+    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
+    stop = refs[-1] + 0.75 * PULSE_PERIOD
+    text = f"""* charge per cycle through the pfd and pump
+{corner.includes()}
+vsup vdd 0 {vdd:g}
+vpd pd 0 0
+vfast fast 0 {vdd:g}
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+cw_ib_cp ib_cp 0 {{1f*wire_scale}}
+cw_ib_vco ib_vco 0 {{1f*wire_scale}}
+vref ref_src 0 pwl({pulse_pwl([t - EDGE / 2 for t in refs], PULSE_PERIOD / 2, vdd)})
+rref ref_src ref 200
+vfb fb_src 0 pwl({pulse_pwl([t - EDGE / 2 for t in fbs], PULSE_PERIOD / 2, vdd)})
+rfb fb_src fb 300
+cw_ref ref 0 {{1f*wire_scale}}
+cw_fb fb 0 {{1f*wire_scale}}
+xpfd vdd 0 ref fb up upb dn dnb wide pfd
+cw_up up 0 {{1f*wire_scale}}
+cw_upb upb 0 {{1f*wire_scale}}
+cw_dn dn 0 {{1f*wire_scale}}
+cw_dnb dnb 0 {{1f*wire_scale}}
+cw_wide wide 0 {{1f*wire_scale}}
+{bits}
+vhold hold 0 0
+xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
+cw_outp outp 0 {{1f*wire_scale}}
+cw_outn outn 0 {{1f*wire_scale}}
+vmp outp filp 0
+vmn outn filn 0
+xf filp filn hold vdd 0 filter
+rfp filp fop 1
+rfn filn fon 1
+vfp fop 0 {cm:.5f}
+vfn fon 0 {cm:.5f}
+.options acct method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {step:g}
+wrdata pulses.txt i(vmp) i(vmn)
+.endc
+.end
+"""
+    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
+                  for cell in ("bias", "pfd", "cp", "filter"))
+    corner.run("pump_pulses", text, devices, "pump")
+    wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
+    charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
+    return {"icp": pulse_icp(PULSE_ERRORS, charges), "charges": dict(zip(PULSE_ERRORS, charges))}
+
+
+def cycle_charges(wave, refs, period):
+    """Differential charge into the filter (C, push into outp less the pull from outn, halved) in each cycle."""
+    t = wave["time"]
+    charges = []
+    for ref in refs:
+        sel = (t >= ref - 0.25 * period) & (t <= ref + 0.75 * period)
+        if np.count_nonzero(sel) < 10 or t[-1] < ref + 0.75 * period:
+            raise measure.MeasureError(f"the pump current is missing around {ref * 1e9:.2f} ns")
+        current = 0.5 * (wave["i(vmp)"][sel] - wave["i(vmn)"][sel])
+        if not np.all(np.isfinite(current)):
+            raise measure.MeasureError("the pump current is not finite")
+        charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[sel]))))
+    return charges
+
+
+def pulse_icp(errors, charges):
+    """Slope of charge against phase error through the charge at zero error (A).
+
+    Every nonzero error must move charge the way that corrects it: a late
+    fb (positive error) pushes into outp.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or not np.any(errors == 0) or np.count_nonzero(errors) < 2:
+        raise measure.MeasureError("the pulse run needs a zero error and two others, one charge each")
+    zero = float(np.mean(charges[errors == 0]))
+    moved = charges[errors != 0] - zero
+    signed = errors[errors != 0]
+    if np.any(moved * signed <= 0):
+        raise measure.MeasureError("a pulse moved charge the wrong way: "
+                                   f"{[(round(e * 1e12), round(q * 1e15, 4)) for e, q in zip(signed, moved)]} "
+                                   "(ps, fC)")
+    return float(np.sum(moved * signed) / np.sum(signed * signed))
 
 
 def pump_deck(corner, cm, bits, bias, controls, step):

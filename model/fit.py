@@ -191,6 +191,7 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
         "kick_from": "restart" if any(b.get("start_qc") is not None for b in measured) else "q31",
         "vco_cm": float(np.median([b["cm"] for b in measured])),
         "icp_unit": pump["icp_unit"], "icp_slope": pump["icp_slope"], "icp_table": icp_table(),
+        "icp_dc_unit": pump.get("icp_dc_unit"),
         "pump_delay": pump["pump_delay"],
         "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"], "wide_delay": pfd["wide_delay"],
         "div2_delay": chain["div2_delay"], "counter_delay": chain["counter_delay"],

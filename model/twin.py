@@ -119,8 +119,8 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, n
     The control comes from the model's own f(v) of the band, as the loop
     bench takes its preset from the transistors' f(v), so that both steps
     start from the same frequency. Returns the trace (times from the step
-    edge, errors, both in s), its figures, the control, the fit and the
-    core time it took.
+    edge, errors, both in s), its figures, the control with the slope of f
+    there (Hz/V) and Icp (A), the fit and the core time it took.
     """
     if ratio % 2 or not 16 <= ratio <= 24:
         raise ValueError(f"N must be even, 16 to 24, not {ratio}")
@@ -128,5 +128,7 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, n
     fitted = step_fit(corner, band, trim, ratio, icode)
     control = preset_control(fitted, frequency_hz)
     result = phase_step(corner, fitted, (band, trim, ratio // 2, icode), control)
-    result.update(fit=fitted, control=control, core_seconds=corner.cost.seconds())
+    band = fitted["bands"][0]
+    result.update(fit=fitted, control=control, kvco=float(band["kv"]) + 2 * float(band["kc"]) * control,
+                  icp=fitted["icp_unit"] * icode, icp_dc=fitted["icp_dc_unit"] * icode, core_seconds=corner.cost.seconds())
     return result

@@ -128,6 +128,61 @@ def test_too_few_cycles_fail():
         loop_bench.first_cycles(CORNER, loop_run([-100e-12] * 6), FIRST)
 
 
+# reference placement
+
+class RecordingSession:
+    """Stands in for the loop deck's session: fb rises every 4 ns from 10 ns, and commands are kept."""
+
+    def __init__(self, period=TREF):
+        self.commands = []
+        t = np.arange(0, 31e-9, 2.5e-12)
+        self.data = {"time": t, "v(xtop.fb)": pulses(t, 10e-9 + period * np.arange(6), 0.8e-9)}
+
+    def wave(self, probes):
+        return self.data
+
+    def command(self, text):
+        self.commands.append(text)
+        return ""
+
+
+def placed(period=TREF):
+    run = object.__new__(loop_bench.LoopRun)
+    run.corner, run.session, run.now = CORNER, RecordingSession(period), 31e-9
+    return run, run.place_reference(100e-12)
+
+
+def alter_points(command):
+    return [float(x) for x in command.split("= [")[1].split("]")[0].split()]
+
+
+def test_the_step_edge_follows_an_edge_that_clears_the_detector():
+    # next fb edge at 34 ns: the clearing edge 100 ps after it, the step a cycle later
+    run, step = placed()
+    assert step == pytest.approx(38.1e-9, abs=1e-12)
+    ref = [c for c in run.session.commands if "vrefsrc" in c]
+    assert len(ref) == 1
+    start, edge, period = alter_points(ref[0])[2], alter_points(ref[0])[3], alter_points(ref[0])[6]
+    assert start + edge / 2 == pytest.approx(34.1e-9, abs=1e-12)
+    assert period == pytest.approx(TREF)
+
+
+def test_the_pump_comes_on_after_the_clearing_edge_and_fast_stays_high():
+    run, step = placed()
+    codes = [c for c in run.session.commands if "vicode" in c]
+    assert len(codes) == bin(loop_bench.ICODE).count("1")
+    for command in codes:
+        points = alter_points(command)
+        assert points[2] == pytest.approx(34.1e-9 + loop_bench.PUMP_ON, abs=1e-12)
+        assert points[-1] == VDD
+    assert not any("fast" in c for c in run.session.commands)
+
+
+def test_a_reference_placed_on_a_wrong_fb_period_fails():
+    with pytest.raises(loop_bench.BenchError):
+        placed(period=3e-9)
+
+
 # control preset
 
 def test_one_run_is_corrected_along_the_given_slope():

@@ -82,6 +82,59 @@ def test_pump_with_a_reversed_current_fails():
         blocks.pump_step(pump_wave(10e-6, -9e-6), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
 
 
+def pulse_cycles(errors, icp_up, icp_dn, overlap=50e-12, leak=1e-9):
+    """Pump currents of one reference cycle per error: up for overlap plus any late fb, dn likewise.
+
+    The push into outp follows up less dn at icp_up and icp_dn, the pull from
+    outn the same, and a steady leak flows into both sides.
+    """
+    refs = blocks.PULSE_START + np.arange(len(errors)) * blocks.PULSE_PERIOD
+    t = np.arange(0, refs[-1] + blocks.PULSE_PERIOD, 1e-12)
+    current = np.zeros_like(t)
+    for ref, error in zip(refs, errors):
+        up = (t >= ref) & (t < ref + overlap + max(error, 0.0))
+        dn = (t >= ref + min(error, 0.0)) & (t < ref + overlap)
+        current += icp_up * up - icp_dn * dn
+    return {"time": t, "i(vmp)": leak + current, "i(vmn)": leak - current}, list(refs)
+
+
+def test_pulse_charges_and_their_slope():
+    errors = [0.0, -100e-12, 50e-12, -20e-12, 100e-12]
+    wave, refs = pulse_cycles(errors, 10e-6, 10e-6)
+    charges = blocks.cycle_charges(wave, refs, blocks.PULSE_PERIOD)
+    assert charges[2] == pytest.approx(0.5e-15, rel=0.01)
+    assert charges[1] == pytest.approx(-1.0e-15, rel=0.01)
+    assert blocks.pulse_icp(errors, charges) == pytest.approx(10e-6, rel=0.01)
+
+
+def test_pulse_slope_through_the_charge_at_zero():
+    # dn weaker than up leaves a charge at zero error, which the slope must not take in
+    errors = [0.0, 100e-12, -100e-12, 20e-12, -50e-12]
+    wave, refs = pulse_cycles(errors, 8e-6, 6e-6)
+    charges = blocks.cycle_charges(wave, refs, blocks.PULSE_PERIOD)
+    assert charges[0] == pytest.approx(50e-12 * 2e-6, rel=0.01)
+    # up pulses move 8 uA and dn pulses 6 uA beyond the overlap, weighted by the squared errors
+    assert blocks.pulse_icp(errors, charges) == pytest.approx(158200 / 22900 * 1e-6, rel=0.01)
+
+
+def test_a_pulse_that_moves_charge_the_wrong_way_fails():
+    errors = [0.0, -100e-12, 100e-12]
+    wave, refs = pulse_cycles(errors, -10e-6, -10e-6)
+    with pytest.raises(MeasureError):
+        blocks.pulse_icp(errors, blocks.cycle_charges(wave, refs, blocks.PULSE_PERIOD))
+    with pytest.raises(MeasureError):
+        blocks.pulse_icp([-100e-12, 100e-12], [-1e-15, 1e-15])
+
+
+def test_a_pulse_run_cut_short_fails():
+    wave, refs = pulse_cycles([0.0, 100e-12], 10e-6, 10e-6)
+    short = {name: values[wave["time"] < refs[-1] + 1e-9] for name, values in wave.items()}
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(short, refs, blocks.PULSE_PERIOD)
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(dict(wave, **{"i(vmp)": wave["i(vmp)"] * np.nan}), refs, blocks.PULSE_PERIOD)
+
+
 def chain_wave(f=5e9, ratio=20, div_delay=130e-12, counter_delay=16e-12, buffer_delay=140e-12, cycles=60):
     t = np.linspace(0, cycles / f, cycles * 400 + 1)
     wave = {"time": t, "v(srcp)": 0.42 + 0.04 * np.sin(2 * math.pi * f * t),

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, fit, lock, run
+from model import blocks, fit, lock, run, twin
 from model.corner import Corner
 from rungyro import measure, ngspice
 
@@ -154,6 +154,45 @@ def test_loop_locks_from_a_phase_step(tmp_path, osdi, monkeypatch):
     assert 0 < figures["overshoot"] < 50e-12
     assert figures["fb_period"] == pytest.approx(20 / 5.0e9, rel=1e-4)
     assert not math.isnan(figures["settling"])
+
+
+def test_twin_presets_the_control_from_the_fitted_band():
+    model = fitted([band(fc=4.99e9)])
+    assert twin.preset_control(model, 5.0e9) == pytest.approx(10e6 / 2.9e9, rel=1e-6)
+    assert twin.preset_control(model, 4.98e9) == pytest.approx(-10e6 / 2.9e9, rel=1e-6)
+    with pytest.raises(run.ModelError):
+        twin.preset_control(model, 5.5e9)
+
+
+def first_cycle_correction(icp, kvco, side, f_vco=5.0e9, pulse=100e-12, tref=4e-9):
+    """Move of the next fb edge (s) after one pulse of `pulse` into both sides of the filter.
+
+    The charge lands on C2 and leaks into C1 through R1, so the control
+    decays from 2Q/C2 towards 2Q/(C1 + C2) with R1 C1 C2 / (C1 + C2).
+    """
+    r1, c1, c2 = side["r1"], side["c1"], side["c2"]
+    charge = icp * pulse
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+    area = 2 * charge * (tref / total + (1 / c2 - 1 / total) * tau * (1 - math.exp(-tref / tau)))
+    return kvco * area / f_vco
+
+
+def test_twin_step_starts_at_its_frequency_and_corrects_a_pulse_in_its_first_cycle(tmp_path, osdi, monkeypatch):
+    # fb 100 ps early at the step edge: one dn pulse of 100 ps, at icode 10 and
+    # 1.25 uA a code, moves the next fb edge by about 10.6 ps
+    monkeypatch.setattr(run, "OSDI", osdi)
+    corner = filter_corner(tmp_path)
+    model = fitted()
+    control = twin.preset_control(model, 5.0004e9)
+    result = twin.phase_step(corner, model, (8, 12, 10, 10), control, max_settle=0.6e-6)
+    figures, errors = result["figures"], result["errors"]
+    assert figures["f_before_hz"] == pytest.approx(5.0004e9, rel=2e-5)
+    assert errors[0] == pytest.approx(-100e-12, abs=2e-12)
+    # the VCO runs 80 ppm fast, so fb comes 0.32 ps earlier each cycle
+    expected = first_cycle_correction(10 * 1.25e-6, 2.9e9, PLAN_SIDE) - 80e-6 * 4e-9
+    assert errors[1] - errors[0] == pytest.approx(expected, rel=0.1)
+    assert result["times"][0] == 0 and result["times"][1] == pytest.approx(4e-9, rel=1e-3)
 
 
 def count_ratio(tmp_path, osdi, monkeypatch, ratio_m, model):
