@@ -310,7 +310,7 @@ PULSE_PERIOD = 4e-9
 PULSE_START = 2e-9
 
 
-def pump_pulses(corner, icode=logic_codes.ICODE, step=2e-12):
+def pump_pulses(corner, icode=logic_codes.ICODE, steps=(5e-12, 2e-12)):
     """Icp as the loop sees it: the charge per reference cycle through the real PFD against the phase error.
 
     The DC step of pump() holds UP for 20 ns, but in the loop the pump only
@@ -324,7 +324,7 @@ def pump_pulses(corner, icode=logic_codes.ICODE, step=2e-12):
     refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
     fbs = [t + e for t, e in zip(refs, errors)]
     bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
-    stop = refs[-1] + 0.75 * PULSE_PERIOD
+    stop = refs[-1] + PULSE_PERIOD
     text = f"""* charge per cycle through the pfd and pump
 {corner.includes()}
 vsup vdd 0 {vdd:g}
@@ -361,14 +361,22 @@ vfn fon 0 {cm:.5f}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 {step:g}
+tran 1p {stop:.6e} 0 {{step}}
 wrdata pulses.txt i(vmp) i(vmn)
 .endc
 .end
 """
     devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
                   for cell in ("bias", "pfd", "cp", "filter"))
-    corner.run("pump_pulses", text, devices, "pump")
+    # as in pump(), a run that stops on a time step too small at the bias
+    # block's pdb node is run again at the shorter step
+    for step in steps:
+        try:
+            corner.run("pump_pulses", text.replace("{step}", f"{step:g}"), devices, "pump")
+            break
+        except ngspice.SimulationError:
+            if step == steps[-1]:
+                raise
     wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
     charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
     return {"icp": pulse_icp(PULSE_ERRORS, charges), "charges": dict(zip(PULSE_ERRORS, charges))}
