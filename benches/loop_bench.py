@@ -41,9 +41,10 @@ CM_SHARE = 0.643
 STEPS = (4e-12, 3e-12, 2.5e-12)
 TRAN_END = 2e-6
 MAX_RUNS = 5
-PUMP_ON = 1e-9
+HANDOVER = TREF / 4
 
 STEP_ERROR = -100e-12
+STEP_LEAD = -STEP_ERROR
 SPLIT_ERROR = -15e-12
 SPLIT_CYCLES = 10
 LOCK_TOLERANCE = 20e-12
@@ -107,7 +108,13 @@ vfastsrc fastsrc 0 {ramp(vdd)}
 rfast fastsrc fast {SOURCE_OHMS}
 vholdsrc holdsrc 0 0
 rhold holdsrc hold {SOURCE_OHMS}
-vrefsrc refsrc 0 0
+
+* Until the step the reference generator follows fb, so that the phase
+* detector, the pump and its CMFB work in lock through the pre-roll; vsel
+* then hands the reference to the clock, whose first edge is the step.
+bref refsrc 0 v=v(xtop.fb)*(1-v(sel))+v(clock)*v(sel)
+vclock clock 0 0
+vsel sel 0 0
 rref refsrc ref {SOURCE_OHMS}
 cw_en en 0 {{1f*wire_scale}}
 cw_fast fast 0 {{1f*wire_scale}}
@@ -144,6 +151,7 @@ class LoopRun:
             self.session.close()
             raise
         self.now = 0.0
+        self.pumping = False
 
     def advance(self, until):
         self.now = self.session.advance(until, f"tran 1p {TRAN_END:.6e} 0 {self.step:g} uic")
@@ -165,12 +173,23 @@ class LoopRun:
         return measure.frequency(vco)
 
     def preroll(self):
-        """Run on until the VCO frequency is steady; the end time and f over the last look."""
+        """Run on until the VCO frequency is steady with the pump on; the end time and f over the last look."""
         self.advance(FIRST_LOOK)
         before = None
         while True:
+            data = self.wave()
+            if not self.pumping:
+                fb = self.edges(data, "v(xtop.fb)")
+                if np.count_nonzero(fb > ENABLE) < 3:
+                    if self.now >= ENABLE + START_LIMIT:
+                        raise BenchError(f"fb made fewer than three edges by {self.now * 1e9:.0f} ns")
+                    self.advance(self.now + LOOK)
+                    continue
+                self.pump_on()
+                self.advance(self.now + LOOK)
+                continue
             try:
-                f = self.frequency(self.wave(), self.now - LOOK, self.now)
+                f = self.frequency(data, self.now - LOOK, self.now)
             except BenchError:
                 # the VCO may take its start-up time after en, and no longer
                 if self.now - LOOK < ENABLE + START_LIMIT:
@@ -184,13 +203,21 @@ class LoopRun:
             before = f
             self.advance(self.now + LOOK)
 
-    def place_reference(self, offset):
-        """Reference edges from `offset` after the next fb edge; the step edge, one cycle after the first.
+    def pump_on(self):
+        """The pump code rises now. The reference has followed fb for three edges or more, so the
+        detector's power-up state is cleared and it sends reset pulses only."""
+        vdd = self.corner.vdd
+        for k, bit in enumerate(bits(ICODE, 4)):
+            if bit:
+                self.session.command(f"alter @vicode{k}[pwl] = [ 0 0 {self.now:.9e} 0 "
+                                     f"{self.now + EDGE:.9e} {vdd:g} ]")
+        self.pumping = True
 
-        The first edge only clears the phase detector, whose dn side has
-        latched on the fb edges of the pre-roll. The pump comes on PUMP_ON
-        after it, with neither side high, so the step edge meets a detector
-        and a pump already working with the reference.
+    def place_reference(self, offset):
+        """The clock's first edge `offset` after the next fb edge, taking over the reference; the step edge.
+
+        The reference is handed over a quarter period before that fb edge,
+        while it and the clock are both low.
         """
         data = self.wave()
         fb = self.edges(data, "v(xtop.fb)")
@@ -200,19 +227,17 @@ class LoopRun:
         if abs(period * RATIO / TREF - RATIO) > 0.1 * RATIO:
             raise BenchError(f"the fb period is {period * 1e9:.3f} ns, far from {TREF * 1e9:.1f} ns")
         next_fb = fb[-1] + period
-        while next_fb < self.now + LEAD:
+        while next_fb - HANDOVER < self.now + LEAD:
             next_fb += period
-        clear = next_fb + offset
-        start = clear - EDGE / 2
-        pump_on = clear + PUMP_ON
+        first = next_fb + offset
+        start = first - EDGE / 2
+        handover = next_fb - HANDOVER
         vdd = self.corner.vdd
         command = self.session.command
-        command(f"alter @vrefsrc[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
+        command(f"alter @vclock[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
                 f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
-        for k, bit in enumerate(bits(ICODE, 4)):
-            if bit:
-                command(f"alter @vicode{k}[pwl] = [ 0 0 {pump_on:.9e} 0 {pump_on + EDGE:.9e} {vdd:g} ]")
-        return clear + TREF
+        command(f"alter @vsel[pwl] = [ 0 0 {handover:.9e} 0 {handover + EDGE:.9e} 1 ]")
+        return first
 
     def timepoints(self):
         return self.session.timepoints()
@@ -437,13 +462,23 @@ def full_figures(corner, data, first, folder, slope=None):
 
     # frequency the loop had to acquire besides the phase step, from its control move
     control = data["v(xtop.vcp)"] - data["v(xtop.vcn)"]
-    at_step = float(np.interp(first, t, control))
+    at_step = control_before(data, first)
     window = np.linspace(start, stop, 20001)
     in_lock = float(np.mean(np.interp(window, t, control)))
     figures["control_lock_mv"] = in_lock * 1e3
     if slope is not None:
         figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
     return figures, trace, None
+
+
+def control_before(data, first):
+    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse."""
+    t = data["time"]
+    stop = first - 2 * STEP_LEAD
+    window = np.linspace(stop - TREF, stop, 4001)
+    if window[0] < t[0]:
+        raise BenchError("the waveform starts less than a cycle before the step")
+    return float(np.mean(np.interp(window, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])))
 
 
 def write_trace(path, times, errors):
@@ -605,7 +640,7 @@ def main(argv=None):
 
     # transistor figures go out before the model runs, so that a failure there leaves them in the log
     data, first = found["data"], found["first"]
-    at_step = float(np.interp(first, data["time"], data["v(xtop.vcp)"] - data["v(xtop.vcn)"]))
+    at_step = control_before(data, first)
     figures.update({
         "control_step_mv": at_step * 1e3,
         "band": band,

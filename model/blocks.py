@@ -296,21 +296,23 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
         icp.append(figures["icp"])
         delays.append(figures["delay"])
     slope = np.polyfit(controls, icp, 1)[0] / icp[1]
-    pulses = pump_pulses(corner, icode)
+    pulses = pump_pulses(corner, icode, bias)
     return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
             "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
             "pulse_charges": pulses["charges"]}
 
 
 # Phase errors (fb minus reference) of the pulse run, one reference cycle each
-# after a first cycle at zero. Each cycle's charge is read from a quarter
-# period before its reference edge to three quarters after it.
+# after a first cycle at zero. The run starts from the bias block's operating
+# point with uic, as in pump(), since at -40 C its own .op fails at the bias
+# block's pdb node. Each cycle's charge is read from a quarter period before
+# its reference edge to three quarters after it.
 PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, 20e-12, 50e-12, 100e-12)
 PULSE_PERIOD = 4e-9
-PULSE_START = 2e-9
+PULSE_START = 4e-9
 
 
-def pump_pulses(corner, icode=logic_codes.ICODE, steps=(5e-12, 2e-12)):
+def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)):
     """Icp as the loop sees it: the charge per reference cycle through the real PFD against the phase error.
 
     The DC step of pump() holds UP for 20 ns, but in the loop the pump only
@@ -320,6 +322,7 @@ def pump_pulses(corner, icode=logic_codes.ICODE, steps=(5e-12, 2e-12)):
     """
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
+    bias = bias if bias is not None else bias_state(corner, "xbias")
     errors = (0.0,) + PULSE_ERRORS
     refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
     fbs = [t + e for t, e in zip(refs, errors)]
@@ -329,8 +332,9 @@ def pump_pulses(corner, icode=logic_codes.ICODE, steps=(5e-12, 2e-12)):
 {corner.includes()}
 vsup vdd 0 {vdd:g}
 vpd pd 0 0
-vfast fast 0 {vdd:g}
+vfast fast 0 0
 xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+{ic_lines(bias)}
 cw_ib_cp ib_cp 0 {{1f*wire_scale}}
 cw_ib_vco ib_vco 0 {{1f*wire_scale}}
 vref ref_src 0 pwl({pulse_pwl([t - EDGE / 2 for t in refs], PULSE_PERIOD / 2, vdd)})
@@ -361,7 +365,7 @@ vfn fon 0 {cm:.5f}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 {{step}}
+tran 1p {stop:.6e} 0 {{step}} uic
 wrdata pulses.txt i(vmp) i(vmn)
 .endc
 .end

@@ -15,14 +15,15 @@ from pathlib import Path
 
 import numpy as np
 
-from rungyro import ngspice
+from rungyro import measure, ngspice
 
 from . import blocks, compare, fit, loop, run, vco_adapter
 from .corner import Corner
 
 STEP_OFFSET = 100e-12
-PUMP_ON = 1e-9
+HANDOVER = run.TREF / 4
 SETTLE_EDGES = 16
+VCO_PROBES = ["v(xtop.vco_p)", "v(xtop.vco_n)"]
 
 
 def step_fit(corner, band, trim, ratio, icode):
@@ -53,53 +54,95 @@ def preset_control(fitted, frequency_hz):
     return control
 
 
+def deck_text(corner, params, codes, control):
+    """The model deck of run.deck_text with the loop bench's reference: it follows fb until vsel hands it
+    to the clock."""
+    text = run.deck_text(corner, params, codes, control)
+    lines = text.splitlines()
+    held = [k for k, line in enumerate(lines) if line.startswith("vref ref 0 ")]
+    if len(held) != 1:
+        raise run.ModelError("the model deck has no single reference source to replace")
+    lines[held[0]:held[0] + 1] = ["bref ref 0 v=v(xtop.fb)*(1-v(sel))+v(clock)*v(sel)",
+                                  "vclock clock 0 0", "vsel sel 0 0"]
+    return "\n".join(lines) + "\n"
+
+
+def fine_fb(fb, vco, delay):
+    """fb edges timed by the VCO crossings that clock them, plus their mean delay (s).
+
+    The model's fb is a digital event, placed on the analog time step, so
+    its edges move in steps of up to TSTEP. Each is traced back to the
+    nearest VCO rising crossing `delay` earlier, which is interpolated.
+    """
+    fb = np.asarray(fb, dtype=float)
+    vco = np.asarray(vco, dtype=float)
+    if fb.size == 0 or vco.size < 2:
+        raise run.ModelError("no fb edge or VCO crossing to time it by")
+    index = np.clip(np.searchsorted(vco, fb - delay), 1, vco.size - 1)
+    nearer = np.where(np.abs(vco[index - 1] - (fb - delay)) < np.abs(vco[index] - (fb - delay)), index - 1, index)
+    crossing = vco[nearer]
+    lags = fb - crossing
+    if np.ptp(lags) > 4 * run.TSTEP:
+        raise run.ModelError(f"fb lags its VCO crossing by {lags.min() * 1e12:.2f} to {lags.max() * 1e12:.2f} ps")
+    return crossing + float(np.mean(lags))
+
+
 def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFFSET,
                max_settle=run.MAX_SETTLE):
     """The loop bench's phase step in the model, with the bench's own sequence.
 
-    The VCO runs at the preset control with the pump off until fb is
-    steady. The first reference edge, `step_offset` after an fb edge, only
-    clears the phase detector, whose dn side latched on the fb edges before
-    it; the pump comes on PUMP_ON later, and the step is counted from the
-    next reference edge. The run goes on until the last SETTLE_EDGES errors
-    drift by less than compare.DRIFT. Returns the trace (times from the
-    step edge, errors), its figures, and the VCO frequency before the step.
+    The reference follows fb while the VCO starts at the preset control;
+    once fb has made three edges the pump comes on, and once fb is steady
+    the clock takes the reference over, its first edge `step_offset` after
+    an fb edge. The run goes on until the last SETTLE_EDGES errors drift by
+    less than compare.DRIFT. Returns the trace (times from the step edge,
+    errors), its figures and the VCO frequency before the step.
     """
     folder = Path(folder or corner.folder / "model_step")
     folder.mkdir(parents=True, exist_ok=True)
     params = folder / "params.spice"
     params.write_text(fit.params_text(fitted, run.TSTEP))
     deck = folder / "model_step.sp"
-    deck.write_text(run.deck_text(corner, params, codes, control))
+    deck.write_text(deck_text(corner, params, codes, control))
     ratio = 2 * codes[2]
     icode = codes[3]
     vdd = corner.vdd
+    delay = fitted["div2_delay"] + fitted["counter_delay"]
     before = ngspice.child_cpu_seconds()
     with ngspice.Session(deck, folder) as session:
         model = run.ModelRun(session, vdd)
+
+        def data():
+            return blocks.unique_time(session.wave(run.PROBES + VCO_PROBES, "model.txt"))
+
         now = model.advance(run.EARLIEST_FB)
-        fb = model.edges(model.data(), "v(xtop.fb)")
+        fb = model.edges(data(), "v(xtop.fb)")
+        if np.count_nonzero(fb > run.ENABLE) < 3:
+            raise run.ModelError(f"model fb made fewer than three edges by {now * 1e9:.0f} ns")
+        for k, bit in enumerate(run.bits(icode, 4)):
+            if bit:
+                session.command(f"alter @vicode{k}[pwl] = [ 0 0 {now:.6e} 0 {now + run.EDGE:.6e} {vdd:g} ]")
+        now = model.advance(now + run.TREF)
+        fb = model.edges(data(), "v(xtop.fb)")
         while not run.steady_fb(fb):
             if now >= run.LATEST_FB:
                 raise run.ModelError(f"model fb not steady by {run.LATEST_FB * 1e9:.0f} ns")
             now = model.advance(now + run.TREF)
-            fb = model.edges(model.data(), "v(xtop.fb)")
+            fb = model.edges(data(), "v(xtop.fb)")
         period = float(np.mean(np.diff(fb[-5:])))
         next_fb = fb[-1] + period
-        while next_fb < now + 0.5e-9:
+        while next_fb - HANDOVER < now + 0.5e-9:
             next_fb += period
-        clear = next_fb + step_offset
-        run.place_reference(session, clear - run.EDGE / 2, vdd)
-        pump_on = clear + PUMP_ON
-        for k, bit in enumerate(run.bits(icode, 4)):
-            if bit:
-                session.command(f"alter @vicode{k}[pwl] = [ 0 0 {pump_on:.6e} 0 {pump_on + run.EDGE:.6e} {vdd:g} ]")
-        step = clear + run.TREF
+        step = next_fb + step_offset
+        handover = next_fb - HANDOVER
+        session.command(f"alter @vclock[pulse] = [ 0 {vdd:g} {step - run.EDGE / 2:.6e} {run.EDGE:g} "
+                        f"{run.EDGE:g} {run.TREF / 2 - run.EDGE:.6e} {run.TREF:.6e} ]")
+        session.command(f"alter @vsel[pwl] = [ 0 0 {handover:.6e} 0 {handover + run.EDGE:.6e} 1 ]")
 
         now = model.advance(step + 30 * run.TREF)
         while True:
-            wave = model.data()
-            times, errors = run.trace_after(model, wave, step)
+            wave = data()
+            times, errors = trace_after(wave, step, vdd, delay)
             if errors.size >= SETTLE_EDGES and np.ptp(errors[-SETTLE_EDGES:]) < compare.DRIFT:
                 break
             if now >= step + max_settle:
@@ -111,6 +154,20 @@ def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFF
     figures.update(step_edge=step, fb_period=period, f_before_hz=ratio / period,
                    timepoints=ngspice.timepoints(log))
     return {"times": times, "errors": errors, "figures": figures, "wave": wave}
+
+
+def trace_after(wave, step, vdd, delay):
+    """Phase errors from the step edge on, with fb timed by its VCO crossings; times from the step edge."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["v(xtop.fb)"], vdd / 2, "rise")
+    ref = ref[ref >= step - run.EDGE]
+    fb = fb[fb >= step - run.TREF / 2]
+    if ref.size < 2 or fb.size < 2:
+        return np.array([]), np.array([])
+    vco = measure.differential_crossings(t, wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+    times, errors = measure.phase_errors(ref, fine_fb(fb, vco, delay))
+    return times - times[0], errors
 
 
 def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, name="twin"):

@@ -148,7 +148,7 @@ class RecordingSession:
 
 def placed(period=TREF):
     run = object.__new__(loop_bench.LoopRun)
-    run.corner, run.session, run.now = CORNER, RecordingSession(period), 31e-9
+    run.corner, run.session, run.now, run.pumping = CORNER, RecordingSession(period), 31e-9, True
     return run, run.place_reference(100e-12)
 
 
@@ -156,26 +156,58 @@ def alter_points(command):
     return [float(x) for x in command.split("= [")[1].split("]")[0].split()]
 
 
-def test_the_step_edge_follows_an_edge_that_clears_the_detector():
-    # next fb edge at 34 ns: the clearing edge 100 ps after it, the step a cycle later
+def test_the_clock_takes_over_the_reference_for_the_step():
+    # next fb edge at 34 ns: handover at 33 ns, the clock's first edge 100 ps after that fb edge
     run, step = placed()
-    assert step == pytest.approx(38.1e-9, abs=1e-12)
-    ref = [c for c in run.session.commands if "vrefsrc" in c]
-    assert len(ref) == 1
-    start, edge, period = alter_points(ref[0])[2], alter_points(ref[0])[3], alter_points(ref[0])[6]
+    assert step == pytest.approx(34.1e-9, abs=1e-12)
+    clock = [c for c in run.session.commands if "vclock" in c]
+    select = [c for c in run.session.commands if "vsel" in c]
+    assert len(clock) == 1 and len(select) == 1
+    start, edge, period = alter_points(clock[0])[2], alter_points(clock[0])[3], alter_points(clock[0])[6]
     assert start + edge / 2 == pytest.approx(34.1e-9, abs=1e-12)
     assert period == pytest.approx(TREF)
+    handover = alter_points(select[0])
+    assert handover[2] == pytest.approx(33e-9, abs=1e-12) and handover[-1] == 1
+    # the pump is already on and fast stays high
+    assert not any("vicode" in c or "fast" in c for c in run.session.commands)
 
 
-def test_the_pump_comes_on_after_the_clearing_edge_and_fast_stays_high():
-    run, step = placed()
+class PrerollSession(RecordingSession):
+    """A VCO at 5 GHz from en, and fb every 4 ns from 21 ns; advance() ends where asked."""
+
+    def __init__(self):
+        self.commands = []
+        t = np.arange(0, 120e-9, 2.5e-12)
+        phase = 2 * np.pi * 5e9 * t
+        running = t > 21e-9
+        self.full = {"time": t, "v(xtop.fb)": pulses(t, 21e-9 + TREF * np.arange(25), 1.4e-9),
+                     "v(xtop.vco_p)": 0.42 + 0.05 * np.sin(phase) * running,
+                     "v(xtop.vco_n)": 0.42 - 0.05 * np.sin(phase) * running}
+        self.until = 0.0
+
+    def advance(self, until, tran):
+        self.until = until
+        return until
+
+    def wave(self, probes):
+        keep = self.full["time"] <= self.until
+        return {name: values[keep] for name, values in self.full.items()}
+
+
+def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
+    run = object.__new__(loop_bench.LoopRun)
+    run.corner, run.session, run.now, run.pumping, run.step = CORNER, PrerollSession(), 0.0, False, 4e-12
+    end, f = run.preroll()
+    assert f == pytest.approx(5e9, rel=1e-4)
     codes = [c for c in run.session.commands if "vicode" in c]
     assert len(codes) == bin(loop_bench.ICODE).count("1")
+    # fb's third edge after en is at 29 ns, so the first look at 40 ns turns the pump on
     for command in codes:
         points = alter_points(command)
-        assert points[2] == pytest.approx(34.1e-9 + loop_bench.PUMP_ON, abs=1e-12)
+        assert points[2] == pytest.approx(loop_bench.FIRST_LOOK, abs=1e-12)
         assert points[-1] == VDD
-    assert not any("fast" in c for c in run.session.commands)
+    # two looks after the pump came on agree, and none before counts
+    assert end == pytest.approx(loop_bench.FIRST_LOOK + 2 * loop_bench.LOOK, abs=1e-12)
 
 
 def test_a_reference_placed_on_a_wrong_fb_period_fails():

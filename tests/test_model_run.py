@@ -164,6 +164,33 @@ def test_twin_presets_the_control_from_the_fitted_band():
         twin.preset_control(model, 5.5e9)
 
 
+def test_fine_fb_takes_the_time_step_out_of_the_fb_edges():
+    # VCO crossings 200 ps apart with a slow drift; fb is the 8th crossing of each
+    # 20 put 160.3 ps later, then rounded onto a 0.5 ps grid
+    vco = np.arange(400) * 200e-12 + 1e-15 * np.arange(400) ** 2
+    true = vco[8::20] + 160.3e-12
+    fb = np.round(true / 0.5e-12) * 0.5e-12
+    fine = twin.fine_fb(fb, vco, 160e-12)
+    assert np.max(np.abs(fine - true)) < 0.05e-12
+    assert np.ptp(fb - true) > 0.3e-12
+    # the same edges read against a delay half a VCO period off pick crossings either side
+    with pytest.raises(run.ModelError):
+        twin.fine_fb(fb + np.where(np.arange(fb.size) % 2, 100e-12, 0.0), vco, 260e-12)
+    with pytest.raises(run.ModelError):
+        twin.fine_fb(np.array([]), vco, 160e-12)
+
+
+def test_twin_deck_hands_the_reference_from_fb_to_the_clock(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "OSDI", Path(__file__))
+    corner = filter_corner(tmp_path)
+    text = twin.deck_text(corner, tmp_path / "params.spice", (8, 12, 10, 10), 0.0)
+    assert "bref ref 0 v=v(xtop.fb)*(1-v(sel))+v(clock)*v(sel)" in text
+    assert not any(line.startswith("vref ") for line in text.splitlines())
+    monkeypatch.setattr(run, "deck_text", lambda *args: "* no reference\n.end\n")
+    with pytest.raises(run.ModelError):
+        twin.deck_text(corner, tmp_path / "params.spice", (8, 12, 10, 10), 0.0)
+
+
 def first_cycle_correction(icp, kvco, side, f_vco=5.0e9, pulse=100e-12, tref=4e-9):
     """Move of the next fb edge (s) after one pulse of `pulse` into both sides of the filter.
 
