@@ -269,9 +269,10 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     UP is held on for 20 ns with the outputs forced at the common mode and
     0.06 V either side; the DC Icp is the mean of the push into outp and the
     pull from outn, as in the pump bench, and gives the slope and the delay.
-    Icp itself (icp_unit) is the charge per ps of phase error that short
-    pulses through the real PFD deliver (pump_pulses), since that is what
-    the loop sees; the DC value is kept as icp_dc_unit. At -40 C the run can
+    Icp itself (icp_unit) and the excess charge of short pulses (bump,
+    bump_time) come from the charge that pulses through the real PFD
+    deliver (pump_pulses), since that is what the loop sees; the DC value
+    is kept as icp_dc_unit. At -40 C the run can
     stop on a time step too small at the bias block's pdb node as UP rises,
     so it is run again with the shorter of PUMP_STEPS.
     """
@@ -299,7 +300,7 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     pulses = pump_pulses(corner, icode, bias)
     return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
             "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
-            "pulse_charges": pulses["charges"]}
+            "bump": pulses["bump"], "bump_time": pulses["bump_time"], "pulse_charges": pulses["charges"]}
 
 
 # Phase errors (fb minus reference) of the pulse run, one reference cycle each
@@ -307,18 +308,21 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
 # point with uic, as in pump(), since at -40 C its own .op fails at the bias
 # block's pdb node. Each cycle's charge is read from a quarter period before
 # its reference edge to three quarters after it.
-PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, 20e-12, 50e-12, 100e-12)
+PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, -5e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 PULSE_PERIOD = 4e-9
 PULSE_START = 4e-9
+PUMP_BUMP_TIME = 10e-12
+BUMP_TIMES = np.arange(2e-12, 60e-12, 0.25e-12)
 
 
 def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)):
     """Icp as the loop sees it: the charge per reference cycle through the real PFD against the phase error.
 
     The DC step of pump() holds UP for 20 ns, but in the loop the pump only
-    ever runs for 50 to 150 ps pulses, which deliver about a fifth less
-    charge per ps than the settled current. Returns the least-squares slope
-    of charge against phase error (A) and the charge of each cycle (C).
+    ever runs for 50 to 150 ps pulses. Up to 50 ps of error they deliver
+    more charge per ps than beyond, and beyond about a fifth less than the
+    settled current. Returns Icp, the pump's bump and its time (bump_fit)
+    and the charge of each cycle (C).
     """
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
@@ -383,7 +387,9 @@ wrdata pulses.txt i(vmp) i(vmn)
                 raise
     wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
     charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
-    return {"icp": pulse_icp(PULSE_ERRORS, charges), "charges": dict(zip(PULSE_ERRORS, charges))}
+    found = bump_fit(PULSE_ERRORS, charges)
+    found["charges"] = dict(zip(PULSE_ERRORS, charges))
+    return found
 
 
 def cycle_charges(wave, refs, period):
@@ -399,6 +405,32 @@ def cycle_charges(wave, refs, period):
             raise measure.MeasureError("the pump current is not finite")
         charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[sel]))))
     return charges
+
+
+def bump_fit(errors, charges):
+    """Charge against phase error as Icp e + bump Icp e exp(-|e| / bump_time), by least squares.
+
+    Returns icp (A), bump (a share of Icp) and bump_time (s), taken from
+    BUMP_TIMES, with the rms misfit (C). The signs are checked as in
+    pulse_icp(), and a fit whose Icp is not positive fails.
+    """
+    pulse_icp(errors, charges)
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    moved = charges[errors != 0] - float(np.mean(charges[errors == 0]))
+    signed = errors[errors != 0]
+    best = None
+    for bump_time in BUMP_TIMES:
+        columns = np.column_stack([signed, signed * np.exp(-np.abs(signed) / bump_time)])
+        coefficients = np.linalg.lstsq(columns, moved, rcond=None)[0]
+        misfit = float(np.sum((columns @ coefficients - moved) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, bump_time, coefficients)
+    misfit, bump_time, (icp, extra) = best
+    if icp <= 0:
+        raise measure.MeasureError(f"the pulse charges give Icp {icp * 1e6:.2f} uA")
+    return {"icp": float(icp), "bump": float(extra / icp), "bump_time": float(bump_time),
+            "misfit": math.sqrt(misfit / signed.size)}
 
 
 def pulse_icp(errors, charges):

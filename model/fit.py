@@ -12,7 +12,7 @@ import numpy as np
 
 from rungyro import logic_codes
 
-from .blocks import PUMP_CM_SHARE
+from .blocks import PUMP_BUMP_TIME, PUMP_CM_SHARE
 
 PLAN_STEP = 1.064
 KVCO_PER_F = 0.58
@@ -192,6 +192,7 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
         "vco_cm": float(np.median([b["cm"] for b in measured])),
         "icp_unit": pump["icp_unit"], "icp_slope": pump["icp_slope"], "icp_table": icp_table(),
         "icp_dc_unit": pump.get("icp_dc_unit"),
+        "pump_bump": pump.get("bump", 0.0), "pump_bump_time": pump.get("bump_time", PUMP_BUMP_TIME),
         "pump_delay": pump["pump_delay"],
         "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"], "wide_delay": pfd["wide_delay"],
         "div2_delay": chain["div2_delay"], "counter_delay": chain["counter_delay"],
@@ -217,6 +218,8 @@ def params_text(fit, tstep):
         f".param wide_delay={fit['wide_delay']:.6g}",
         f".param pump_delay={max(fit['pump_delay'], tiny):.6g} pump_edge=5p",
         f".param icp_unit={fit['icp_unit']:.6g} icp_slope={fit['icp_slope']:.6g}",
+        f".param pump_bump={fit.get('pump_bump', 0.0):.6g} "
+        f"pump_bump_time={fit.get('pump_bump_time', PUMP_BUMP_TIME):.6g}",
         f".param hold_ohms=300 precharge_ohms=2k cm_gain=10u pump_cm={{{PUMP_CM_SHARE}*vdd}}",
         f".param buffer_delay={max(fit['buffer_delay'], tiny):.6g} vco_threshold={fit['vco_threshold']:.4g}",
         *sides,

@@ -98,8 +98,19 @@ apump [up_pump dn_pump] [up_a dn_a] pump_drive
 bcode icp_ua 0 v={1e6*icp_unit}*(u(v(icode0,vss)-{0.5*vdd})+2*u(v(icode1,vss)-{0.5*vdd})
 + +4*u(v(icode2,vss)-{0.5*vdd})+8*u(v(icode3,vss)-{0.5*vdd}))
 + *(1+{icp_slope}*v(vcp,vcn))*(1-u(v(hold,vss)-{0.5*vdd}))*(1-u(v(pd,vss)-{0.5*vdd}))
-bpush vss vcp i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
-bpull vcn vss i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))
+* While up or dn is on alone, the pump first gives more than Icp, and the
+* excess turns into a deficit after pump_bump_time, as its mirrors ring when
+* one switch opens. lag1 and lag2 follow the lone drive through two lags of
+* pump_bump_time, and the excess is pump_bump (1 - 2 lag1 + lag2) of Icp, so a
+* lone pulse of width w gains pump_bump Icp w exp(-w/pump_bump_time).
+blone lone vss v=abs(v(up_a)-v(dn_a))
+rlag1 lone lag1 1k
+clag1 lag1 vss {pump_bump_time/1k}
+bbuffer lag1_b vss v=v(lag1)
+rlag2 lag1_b lag2 1k
+clag2 lag2 vss {pump_bump_time/1k}
+bpush vss vcp i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))*(1+{pump_bump}*(1-2*v(lag1)+v(lag2)))
+bpull vcn vss i=1e-6*v(icp_ua)*(v(up_a)-v(dn_a))*(1+{pump_bump}*(1-2*v(lag1)+v(lag2)))
 
 * hold: outputs shorted and precharged to the pump's common mode
 bhold vcp vcn i=u(v(hold,vss)-{0.5*vdd})*v(vcp,vcn)/{hold_ohms}

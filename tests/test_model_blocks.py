@@ -102,8 +102,8 @@ def test_pulse_charges_and_their_slope():
     errors = [0.0, -100e-12, 50e-12, -20e-12, 100e-12]
     wave, refs = pulse_cycles(errors, 10e-6, 10e-6)
     charges = blocks.cycle_charges(wave, refs, blocks.PULSE_PERIOD)
-    assert charges[2] == pytest.approx(0.5e-15, rel=0.01)
-    assert charges[1] == pytest.approx(-1.0e-15, rel=0.01)
+    assert charges[2] == pytest.approx(0.5e-15, rel=0.01, abs=0)
+    assert charges[1] == pytest.approx(-1.0e-15, rel=0.01, abs=0)
     assert blocks.pulse_icp(errors, charges) == pytest.approx(10e-6, rel=0.01)
 
 
@@ -112,9 +112,28 @@ def test_pulse_slope_through_the_charge_at_zero():
     errors = [0.0, 100e-12, -100e-12, 20e-12, -50e-12]
     wave, refs = pulse_cycles(errors, 8e-6, 6e-6)
     charges = blocks.cycle_charges(wave, refs, blocks.PULSE_PERIOD)
-    assert charges[0] == pytest.approx(50e-12 * 2e-6, rel=0.01)
+    assert charges[0] == pytest.approx(50e-12 * 2e-6, rel=0.01, abs=0)
     # up pulses move 8 uA and dn pulses 6 uA beyond the overlap, weighted by the squared errors
     assert blocks.pulse_icp(errors, charges) == pytest.approx(158200 / 22900 * 1e-6, rel=0.01)
+
+
+def test_bump_fit_recovers_icp_and_the_short_pulse_excess():
+    errors = np.array(blocks.PULSE_ERRORS)
+    charges = 0.002e-15 + 9.9e-6 * errors * (1 + 0.97 * np.exp(-np.abs(errors) / 12.75e-12))
+    found = blocks.bump_fit(errors, charges)
+    assert found["icp"] == pytest.approx(9.9e-6, rel=1e-3)
+    assert found["bump"] == pytest.approx(0.97, rel=1e-2)
+    assert found["bump_time"] == pytest.approx(12.75e-12, abs=0.13e-12)
+    # without the excess the fit finds none, whatever its time
+    plain = blocks.bump_fit(errors, 9.9e-6 * errors)
+    assert plain["icp"] == pytest.approx(9.9e-6, rel=1e-6)
+    assert abs(plain["bump"]) < 1e-6
+
+
+def test_bump_fit_of_charges_the_wrong_way_fails():
+    errors = np.array(blocks.PULSE_ERRORS)
+    with pytest.raises(MeasureError):
+        blocks.bump_fit(errors, -9.9e-6 * errors)
 
 
 def test_a_pulse_that_moves_charge_the_wrong_way_fails():

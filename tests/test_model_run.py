@@ -218,8 +218,22 @@ def test_twin_step_starts_at_its_frequency_and_corrects_a_pulse_in_its_first_cyc
     assert errors[0] == pytest.approx(-100e-12, abs=2e-12)
     # the VCO runs 80 ppm fast, so fb comes 0.32 ps earlier each cycle
     expected = first_cycle_correction(10 * 1.25e-6, 2.9e9, PLAN_SIDE) - 80e-6 * 4e-9
-    assert errors[1] - errors[0] == pytest.approx(expected, rel=0.1)
+    assert errors[1] - errors[0] == pytest.approx(expected, rel=0.1, abs=0)
     assert result["times"][0] == 0 and result["times"][1] == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_twin_step_of_30_ps_carries_the_pumps_short_pulse_excess(tmp_path, osdi, monkeypatch):
+    # a lone 30 ps dn pulse with a bump of 1 over 30 ps delivers 1 + 1/e times Icp x 30 ps
+    monkeypatch.setattr(run, "OSDI", osdi)
+    corner = filter_corner(tmp_path)
+    model = dict(fitted(), pump_bump=1.0, pump_bump_time=30e-12)
+    control = twin.preset_control(model, 5.0e9)
+    result = twin.phase_step(corner, model, (8, 12, 10, 10), control, step_offset=30e-12, max_settle=0.3e-6)
+    errors = result["errors"]
+    assert errors[0] == pytest.approx(-30e-12, abs=1e-12)
+    expected = first_cycle_correction(10 * 1.25e-6 * (1 + math.exp(-1)), 2.9e9, PLAN_SIDE, pulse=30e-12)
+    # the model's detector sees fb about 0.8 ps earlier than it is measured, which adds a few percent
+    assert errors[1] - errors[0] == pytest.approx(expected, rel=0.12, abs=0)
 
 
 def count_ratio(tmp_path, osdi, monkeypatch, ratio_m, model):
