@@ -223,7 +223,10 @@ class LoopRun:
         fb = self.edges(data, "v(xtop.fb)")
         if fb.size < 5:
             raise BenchError(f"only {fb.size} fb edges by {self.now * 1e9:.1f} ns")
-        period = float(np.mean(np.diff(fb[-5:])))
+        # The last two periods only: the VCO is still closing in on its
+        # frequency through the pre-roll, and a mean over five put the step
+        # up to 7 ps off its 100 ps.
+        period = float(np.mean(np.diff(fb[-3:])))
         if abs(period * RATIO / TREF - RATIO) > 0.1 * RATIO:
             raise BenchError(f"the fb period is {period * 1e9:.3f} ns, far from {TREF * 1e9:.1f} ns")
         next_fb = fb[-1] + period
@@ -536,7 +539,10 @@ def first_cycles(corner, data, first):
         raise BenchError("one of the first reference edges has no fb edge beside it")
     vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"])
     counts = measure.cycle_counts(ref, vco)
-    control = np.interp(ref, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])
+    # Half a cycle ahead of each reference edge, between the pump's pulses: at
+    # the edge itself the control carries the spike of the pulse under way,
+    # several mV on C2 at the step, which would hide the move of C1.
+    control = np.interp(ref - TREF / 2, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])
     figures = {
         "count_errors": int(np.count_nonzero(counts != RATIO)),
         "correction_sign": measure.correction_sign(errors, control),

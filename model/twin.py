@@ -129,7 +129,7 @@ def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFF
                 raise run.ModelError(f"model fb not steady by {run.LATEST_FB * 1e9:.0f} ns")
             now = model.advance(now + run.TREF)
             fb = model.edges(data(), "v(xtop.fb)")
-        period = float(np.mean(np.diff(fb[-5:])))
+        period = float(np.mean(np.diff(fb[-3:])))
         next_fb = fb[-1] + period
         while next_fb - HANDOVER < now + 0.5e-9:
             next_fb += period

@@ -110,11 +110,29 @@ def test_the_first_ten_cycles_correct_the_right_way():
     figures, ref, first_errors = loop_bench.first_cycles(CORNER, loop_run(errors), FIRST)
     assert figures["count_errors"] == 0
     assert figures["correction_sign"] == 1
-    assert figures["control_move_mv"] == pytest.approx(-2, abs=0.01)
+    # read half a cycle ahead of the 1st and 11th reference edges
+    assert figures["control_move_mv"] == pytest.approx(-1.9, abs=0.01)
     assert ref.size == 11 and first_errors[0] == pytest.approx(-100e-12, abs=1e-12)
     # fb early means a fast VCO, so a control that rises corrects the wrong way
     figures, _, _ = loop_bench.first_cycles(CORNER, loop_run(errors, control_move=2e-3), FIRST)
     assert figures["correction_sign"] == -1
+
+
+def test_the_pulse_under_way_at_a_reference_edge_does_not_turn_the_correction():
+    # each dn pulse puts a spike of 50 mV per ns of error on the control while it lasts,
+    # from the fb edge to the reference edge, as C2 takes the charge
+    errors = -100e-12 * np.exp(-np.arange(20) / 4.0)
+    data = loop_run(list(errors), control_move=-2e-3)
+    t = data["time"]
+    spike = np.zeros_like(t)
+    for k, error in enumerate(errors):
+        ref = FIRST + k * TREF
+        spike[(t >= ref + error) & (t <= ref + 20e-12)] = 50.0 * error / 1e-9
+    data["v(xtop.vcp)"] = data["v(xtop.vcp)"] + spike / 2
+    data["v(xtop.vcn)"] = data["v(xtop.vcn)"] - spike / 2
+    figures, _, _ = loop_bench.first_cycles(CORNER, data, FIRST)
+    assert figures["correction_sign"] == 1
+    assert figures["control_move_mv"] == pytest.approx(-1.9, abs=0.01)
 
 
 def test_a_slow_vco_shows_count_errors():
@@ -208,6 +226,19 @@ def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
         assert points[-1] == VDD
     # two looks after the pump came on agree, and none before counts
     assert end == pytest.approx(loop_bench.FIRST_LOOK + 2 * loop_bench.LOOK, abs=1e-12)
+
+
+def test_the_step_follows_the_fb_period_the_vco_has_settled_to():
+    # the VCO closes in on 4 ns a period; the mean of the last five periods would put the step 15 ps off
+    periods = np.array([4.027, 4.008, 4.0026, 4.0005, 3.99995]) * 1e-9
+    edges = 10e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    run = object.__new__(loop_bench.LoopRun)
+    session = RecordingSession()
+    t = session.data["time"] = np.arange(0, edges[-1] + 4e-9, 2.5e-12)
+    session.data["v(xtop.fb)"] = pulses(t, edges, 0.8e-9)
+    run.corner, run.session, run.now, run.pumping = CORNER, session, edges[-1] + 3.5e-9, True
+    step = run.place_reference(100e-12)
+    assert step == pytest.approx(edges[-1] + 2 * periods[-1] + 100e-12, abs=1e-12)
 
 
 def test_a_reference_placed_on_a_wrong_fb_period_fails():
