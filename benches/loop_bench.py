@@ -10,6 +10,7 @@ place of the whole settling run.
 import argparse
 import csv
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -31,6 +32,7 @@ ICODE = logic_codes.ICODE
 EDGE = 20e-12
 SOURCE_OHMS = 200
 POWER_UP = 1e-9
+BIAS_RAMP = 0.2e-9
 ENABLE = 20e-9
 CM_SHARE = 0.643
 
@@ -50,7 +52,7 @@ SPLIT_CYCLES = 10
 LOCK_TOLERANCE = 20e-12
 SETTLE_WINDOW = 8
 DRIFT = 1e-12
-AFTER_SETTLING = 8
+AFTER_SETTLING = 4
 CHECK = 2 * TREF
 MAX_SETTLE = 800e-9
 
@@ -80,8 +82,41 @@ def ramp(value):
     return f"pwl(0 0 {POWER_UP:g} {value:g})"
 
 
-def deck_text(corner, band, trim, control):
-    """The whole loop, with the filter preset to `control` (vcp - vcn) about the pump's common mode."""
+def bias_point(corner, folder):
+    """Node voltages of the bias block at its operating point, pd low and fast high, named as in the loop deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "bias_op.sp"
+    deck.write_text(f"""* bias operating point for the loop deck's preset
+.include "{corner.header}"
+.include "{corner.netlist}"
+vsup vdd 0 {corner.vdd:g}
+vpd pd 0 0
+vfast fast 0 {corner.vdd:g}
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+.control
+op
+print all
+.endc
+.end
+""")
+    log = ngspice.run(deck, folder)
+    state = {}
+    for match in re.finditer(r"^(xbias\.\w+|ib_vco|ib_cp|vb_cml|ib_buf)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE):
+        state["xtop." + match.group(1)] = float(match.group(2))
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        if "xtop." + port not in state:
+            raise BenchError(f"the bias operating point gave no {port}")
+    return state
+
+
+def deck_text(corner, band, trim, control, bias=None):
+    """The whole loop, with the filter preset to `control` (vcp - vcn) about the pump's common mode.
+
+    Given the bias block's operating point, the supply is up from the start
+    and the bias nodes start there, so the pre-roll need not wait 50 to
+    70 ns for ib_vco to settle.
+    """
     vdd = corner.vdd
     codes = []
     for name, value, width in (("band", band, 4), ("trim", trim, 5), ("m", RATIO // 2, 4), ("icode", 0, 4)):
@@ -89,16 +124,17 @@ def deck_text(corner, band, trim, control):
             codes.append(f"v{name}{k} {name}{k} 0 {ramp(vdd * bit)}")
     cm = CM_SHARE * vdd
     plus, minus = cm + control / 2, cm - control / 2
+    bias_lines = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted((bias or {}).items()))
     return f"""* rungyro whole loop
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT / 'circuits' / 'rungyro.sp'}"
 
-vsup vdd 0 {ramp(vdd)}
+vsup vdd 0 {ramp(vdd) if bias is None else f"pwl(0 0 {BIAS_RAMP:g} {vdd:g})"}
 {chr(10).join(codes)}
 vpd pd 0 0
 
-* en rises once the bias is up, as after the trim's restart. hold stays low,
+* en rises after the bias, as after the trim's restart. hold stays low,
 * so the control keeps its preset. fast keeps the ib_vco filter bypassed for
 * the whole run: its fall belongs to acquisition, and the ib_vco kick it gives
 * decays over 230 to 306 ns, longer than the step's settling.
@@ -127,6 +163,7 @@ cload clk_out 0 10f
 * the pump's CMFB would take microseconds to bring the filter to its common mode
 .ic v(xtop.vcp)={plus:.6f} v(xtop.vcn)={minus:.6f}
 + v(xtop.xfilter.c1p)={plus:.6f} v(xtop.xfilter.c1n)={minus:.6f}
+{bias_lines}
 
 .options acct method=trap
 .end
@@ -136,14 +173,14 @@ cload clk_out 0 10f
 class LoopRun:
     """One ngspice session of the loop deck."""
 
-    def __init__(self, corner, folder, band, trim, control, step):
+    def __init__(self, corner, folder, band, trim, control, step, bias=None):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.control = control
         self.step = step
         deck = self.folder / "loop.sp"
-        deck.write_text(deck_text(corner, band, trim, control))
+        deck.write_text(deck_text(corner, band, trim, control, bias))
         self.session = ngspice.Session(deck, self.folder)
         try:
             self.devices = ngspice.count_expanded_devices(self.session.command("listing expand"))
@@ -378,7 +415,7 @@ def ten_cycles(run, first):
     run.advance(first + (SPLIT_CYCLES + 0.5) * TREF)
 
 
-def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step):
+def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step, bias=None):
     """One run of the loop deck whose pre-roll lands within TARGET_ERROR of target_hz, through the step.
 
     A run whose pre-roll misses is stopped there and the deck starts again
@@ -390,7 +427,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     points, aborts = [], []
     steps = list(STEPS)
     for attempt in range(MAX_RUNS):
-        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
+        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0], bias)
         try:
             preroll, f = run.preroll()
             points.append((control, f, run.step))
@@ -633,11 +670,12 @@ def main(argv=None):
     preset_cpu = ngspice.child_cpu_seconds()
 
     problem = None
+    bias = bias_point(corner, folder / "bias")
     if args.split:
-        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles)
+        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles, bias)
         figures.update(split_figures(corner, found["data"], found["first"]))
     else:
-        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle)
+        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle, bias)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
                                                      local_slope(kept_points(found), slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -246,6 +247,43 @@ def test_a_reference_placed_on_a_wrong_fb_period_fails():
         placed(period=3e-9)
 
 
+# deck and bias preset
+
+DECK_CORNER = SimpleNamespace(vdd=VDD, name="tt", header="header.spice", netlist="cells.spice")
+
+
+def test_the_deck_starts_the_bias_at_its_operating_point_when_given_one():
+    deck = loop_bench.deck_text(DECK_CORNER, 8, 25, 0.01, {"xtop.ib_vco": 0.31, "xtop.xbias.nb": 0.25})
+    assert ".ic v(xtop.ib_vco)=0.31" in deck and ".ic v(xtop.xbias.nb)=0.25" in deck
+    assert f"vsup vdd 0 pwl(0 0 {loop_bench.BIAS_RAMP:g} 0.7)" in deck
+    plain = loop_bench.deck_text(DECK_CORNER, 8, 25, 0.01)
+    assert "xbias" not in plain and "vsup vdd 0 pwl(0 0 1e-09 0.7)" in plain
+    # the filter keeps its preset about the pump's common mode either way
+    assert f"v(xtop.vcp)={0.643 * VDD + 0.005:.6f}" in deck and f"v(xtop.vcn)={0.643 * VDD - 0.005:.6f}" in plain
+
+
+def kit_corner(folder, cells):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {models}\n.temp 25\n.param vdd={VDD}\n.param res_scale=1\n"
+                      ".param cap_scale=1\n.param wire_scale=1\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f'.include "{loop_bench.ROOT / "circuits" / cell}"\n' for cell in cells))
+    return SimpleNamespace(vdd=VDD, name="tt", header=header, netlist=netlist)
+
+
+def test_the_bias_point_holds_every_port_within_the_rails(tmp_path):
+    state = loop_bench.bias_point(kit_corner(tmp_path, ["bias.sp"]), tmp_path / "bias")
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        assert 0.1 < state[f"xtop.{port}"] < VDD - 0.1
+    assert sum(name.startswith("xtop.xbias.") for name in state) >= 5
+
+
+def test_a_bias_point_without_the_bias_block_fails(tmp_path):
+    with pytest.raises((loop_bench.BenchError, loop_bench.SimulationError)):
+        loop_bench.bias_point(kit_corner(tmp_path, ["filter.sp"]), tmp_path / "bias")
+
+
 # control preset
 
 def test_one_run_is_corrected_along_the_given_slope():
@@ -321,7 +359,7 @@ class FakeRun:
 
     made = []
 
-    def __init__(self, corner, folder, band, trim, control, step):
+    def __init__(self, corner, folder, band, trim, control, step, bias=None):
         self.control, self.step, self.devices, self.now = control, step, 100, 0.0
         self.closed = False
         FakeRun.made.append(self)
