@@ -129,6 +129,10 @@ def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFF
                 raise run.ModelError(f"model fb not steady by {run.LATEST_FB * 1e9:.0f} ns")
             now = model.advance(now + run.TREF)
             fb = model.edges(data(), "v(xtop.fb)")
+        # fb timed by its VCO crossings, so that two periods give the frequency to 1e-5
+        wave = data()
+        vco = measure.differential_crossings(wave["time"], wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+        fb = fine_fb(fb[-4:], vco, delay)
         period = float(np.mean(np.diff(fb[-3:])))
         next_fb = fb[-1] + period
         while next_fb - HANDOVER < now + 0.5e-9:
