@@ -129,11 +129,14 @@ def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFF
                 raise run.ModelError(f"model fb not steady by {run.LATEST_FB * 1e9:.0f} ns")
             now = model.advance(now + run.TREF)
             fb = model.edges(data(), "v(xtop.fb)")
-        # fb timed by its VCO crossings, so that two periods give the frequency to 1e-5
+        # the last two fb periods from the VCO crossings in them, since the
+        # digital fb edges sit on the 0.5 ps time step
         wave = data()
         vco = measure.differential_crossings(wave["time"], wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
-        fb = fine_fb(fb[-4:], vco, delay)
-        period = float(np.mean(np.diff(fb[-3:])))
+        vco = vco[(vco >= fb[-3] - delay) & (vco <= fb[-1] - delay)]
+        if vco.size < ratio:
+            raise run.ModelError(f"{vco.size} VCO crossings in the last two fb periods")
+        period = ratio * float(vco[-1] - vco[0]) / (vco.size - 1)
         next_fb = fb[-1] + period
         while next_fb - HANDOVER < now + 0.5e-9:
             next_fb += period
