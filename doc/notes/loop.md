@@ -1,71 +1,87 @@
 # Transistor loop
 
-The loop bench (benches/loop_bench.py) runs the whole PLL on transistors, every block with the real bias, at N = 20 and 5.0 GHz, through a −100 ps reference phase step. It then runs the same step in the behavioural model and compares the two. This note gives what the runs on the VCO's second cut showed and the failures we met getting there.
+The loop bench (benches/loop_bench.py) runs the whole PLL on transistors, every block with the real bias, at N = 20 and 5.0 GHz, through a −100 ps reference phase step in lock. It then runs the same step in the behavioural model and compares the two. This note gives what the runs showed and the failures we met getting there.
 
 ## How a run goes
 
 1. Band and trim come from the vco bench's own search on the corner's deck (`vco_bench.loop_preset`, real bias block, small signal for q_stop, one or two transients for f(v) at the calibrated trim).
 2. The control (vcp − vcn) for 5.0 GHz is read off a parabola through the three f(v) points, corrected for the loop deck's longer time step (trapezoidal integration slows an oscillator by (ωh)²/12, about 1.3e-3 at 4 ps against 0.45e-3 at the vco bench's 2.4 ps).
-3. The loop deck powers up from zero with the filter preset by `.ic`, hold low and the pump at icode 0. en rises at 20 ns and fast holds the ib_vco filter bypassed. The run stops every 4 ns until two looks at f agree within 1e-4.
-4. If that frequency is more than 2e-4 from 5.0 GHz, the deck starts again at a corrected control (the slope from the parabola for the second run, the secant of the last two runs after that).
-5. Otherwise the first reference edge is placed 100 ps after the next fb edge, and fast falls and icode goes to 8 with it. The run goes on two reference cycles at a time until the phase error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles, and then 8 cycles more.
+3. The loop deck powers up from zero with the filter preset by `.ic`, hold low, fast high and the pump at icode 0. en rises at 20 ns. Until the step, the bench's reference generator follows fb (a B source reads `xtop.fb`), so the phase detector sees both edges together and sends reset pulses only.
+4. At the first look (40 ns), once fb has made three edges after en, the pump code rises to its reset value (10). The detector's power-up state has been cleared by then, so the pump and its CMFB work in lock through the rest of the pre-roll. The run stops every 4 ns until two looks at f agree within 1e-4.
+5. If that frequency is more than 2e-4 from 5.0 GHz, the deck starts again at a corrected control (the slope from the parabola for the second run, the secant of the last two runs after that).
+6. Otherwise a clock takes the reference over a quarter period before the next fb edge, while both are low, and its first edge comes 100 ps after that fb edge. The next fb edge is predicted from the last two fb periods. That edge is the step, and the trace is timed from it. The run goes on two reference cycles at a time until the phase error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles, and then 8 cycles more.
 
-The bench prints the transistor figures as soon as that run ends, then runs the model's step from the same band, trim and control at the first reference edge, and prints the comparison. At a corner named in `--split-at` it runs the specification's split instead: ten reference cycles on transistors started 15 ps from lock, and the model's whole step.
+fast stays high for the whole run. Its fall belongs to acquisition, not to a phase step in lock, and the ib_vco kick it gives (a 0.046 to 0.091 % step, bias notes) decays with the filter's 230 to 306 ns, longer than the step's settling. In earlier runs fast fell with the first reference edge, and the control moved by 126 to 178 ppm of frequency over the settling.
+
+The bench prints the transistor figures as soon as that run ends, then runs the model's step and prints the comparison. The model's twin (model/twin.py) measures the band at the same trim, the pump, the PFD, the dividers and the filter at the corner, presets its control from its own f(v) for the frequency that the transistors' pre-roll reached, and runs the same sequence: the reference follows fb, the pump comes on after three fb edges, and a clock takes over with its first edge 100 ps after an fb edge. With `--split` or `--split-at C` the bench runs the specification's split instead (ten reference cycles on transistors started 15 ps from lock, and the model's whole step); no configured bench uses it now.
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice. Core time is the ngspice child CPU time that the bench prints (cpu_seconds), measured with four to eight simulations running on the machine's 8 cores. The tt and ss columns are from commit ec72455, the ff column from 99bf42a, whose bench gave the model the preset control rather than the control at the first reference edge (see below). The VCO is the cut of eccee68 and the model that of 8c43f16 in every run.
-
-Command: `make lock-C`, that is `signoff sim signoff/rungyro.toml loop_full --corner C --out build/signoff/loop_full_C`.
+Every figure is from a schematic simulation in ngspice, command `make lock-C`, that is `signoff sim signoff/rungyro.toml loop_full --corner C --out build/signoff/loop_full_C`, on commit bd811e6 (the bench and model as they stand), with the VCO of eccee68, icode 10 out of reset and fast high. CI's `loop` bench runs the same command. Core time is the ngspice child CPU time that the bench prints (cpu_seconds).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band, trim | 8, 25 | 10, 29 | 4, 26 | |
-| control at the step (mV) | −1.10 | 93.1 | 40.3 | ±120 |
-| control runs to land within 2e-4 | 2 | 2 | 2 | |
-| first error (ps) | −101.2 | −101.5 | −109.6 | |
-| overshoot (ps) | 8.6 | 9.6 | 15.5 | |
-| settling time (ns) | 224 | 272 | 224 | |
-| locked_cycles | 14 | 14 | 14 | ≥ 8 |
+| band, trim | 8, 25 | 10, 29 | 4, 26 |  |
+| control before the step (mV) | -0.84 | 93.35 | 40.26 |  |
+| control runs to land within 2e-4 | 2 | 2 | 2 |  |
+| pre-roll (ns) | 48 | 48 | 52 |  |
+| first error (ps) | -100.3 | -100.1 | -100.0 |  |
+| overshoot (ps) | 7.4 | 5.6 | 13.9 |  |
+| settling time (ns) | 160 | 188 | 180 |  |
+| final error (ps) | 3.7 | 3.2 | 3.5 |  |
+| locked_cycles | 10 | 11 | 11 | ≥ 8 |
 | count errors, first ten cycles | 0 | 0 | 0 | 0 |
-| spur_dbc at clk_out | −80.0 | −72.4 | −74.8 | ≤ −32 |
-| power_mw | 2.07 | 2.36 | 2.03 | ≤ 13 at tt |
-| transistor core time (s) | 1436 | 1656 | 1485 | |
-| preset core time (s) | 97 | 92 | 123 | |
-| model core time (s) | 97 | 106 | 102 | |
-| whole bench core time (s) | 1631 | 1855 | 1711 | 1800 |
-| peak_error_pct | 184 | 100 | 245 | ≤ 20 |
-| settle_error_pct | 36 | 77 | 23 | ≤ 20 |
+| correction_sign, control move (mV) | 1, -2.46 | 1, -3.98 | 1, -1.61 | 1 |
+| spur_dbc at clk_out | -79.0 | -68.5 | -75.3 | ≤ −32 |
+| power_mw | 2.08 | 2.36 | 2.04 | ≤ 13 at tt |
+| acquired_ppm | 46 | -222 | 199 |  |
+| model overshoot (ps) | 10.8 | 8.6 | 13.0 |  |
+| model settling (ns) | 176 | 200 | 156 |  |
+| compared overshoot, settling (ps, ns) | 7.4, 156 | 5.6, 176 | 13.9, 176 |  |
+| peak_error_pct | 47.3 | 54.1 | 6.8 | ≤ 20 |
+| settle_error_pct | 12.8 | 13.6 | 11.4 | ≤ 20 |
+| model Icp, pulses and DC (µA) | 9.93, 12.53 | 8.43, 10.80 | 10.92, 13.88 |  |
+| Kvco: loop deck, model (GHz/V) | 2.93, 2.84 | 2.15, 2.13 | 3.35, 3.44 |  |
+| device-timepoints | 2.84e+07 | 3.21e+07 | 3.15e+07 |  |
+| core time: preset, transistors, model (s) | 99, 796, 119 | 60, 855, 113 | 91, 880, 108 |  |
+| whole bench core time (s) | 1015 | 1029 | 1080 | 1800 |
 
-The same transistor run at tt took 1226 s to 1565 s over three runs, and at ff 1225 s and 1485 s, as the machine's load changed, so the 27 µs a device-timepoint of the ring bench grows to 31 to 39 µs here. Each run is about 440 devices and 4e7 device-timepoints.
+The loop locks at every corner with the same shape: the error crosses zero after about 40 ns (60 ns at ss), overshoots by 5.6 to 13.9 ps and decays with the filter's R1·C1 tail (about 120 ns). The settling rule waits for that tail, since a drift below 1 ps in 8 cycles needs the error within about 4 ps of its final value. In lock the error sits 3 ps late at every corner, in the model too. The plots are doc/plots/lock_tt.png, lock_ss.png and lock_ff.png, from the runs above, with the model's trace over the transistors'.
 
-The loop locks at every corner with the same shape: the error crosses zero after 50 to 70 ns, overshoots by 9 to 16 ps and decays with the filter's R1·C1 tail (about 125 ns). The settling rule waits for that tail, since a drift below 1 ps in 8 cycles needs the error within about 4 ps of its final value. The plots are doc/plots/lock_tt.png, lock_ss.png and lock_ff.png, from the runs above.
+acquired_ppm is the control's move from the cycle before the step to the last 16 cycles, as frequency. With fast held high it is +46 ppm at tt, −222 ppm at ss and +199 ppm at ff, against +178, −126 and +161 ppm in CI's runs, where fast fell at the step. So the transistors' step still carries a small frequency move, whose source we have not isolated. In the pre-roll the reference follows fb and nothing holds the phase, so the control drifts with the filter's own leakage (about 2.5 mV/µs at ss), and the control's common mode is still settling under the pump's CMFB.
 
-Over the settling the control moves by the equivalent of +178 ppm of frequency at tt, −126 ppm at ss and +161 ppm at ff (acquired_ppm), so the step is not a pure phase step. The likely cause is the ib_vco filter coming in as fast falls on the first reference edge, but no run has isolated it yet.
+## Time budget
 
-## Time budget and the split
+Each corner's run must stay within 30 core-minutes. The work is fixed by the run (2.8e7 to 3.2e7 device-timepoints), but the cost of a device-timepoint is not: the same runs took 25 to 28 µs a device-timepoint with the machine half loaded and 44 to 46 µs with more simulations sharing it. The whole runs above took 1015 to 1080 s. At 46 µs the ss run would take about 1760 s, just within the 1800. Most of the time is the run after the step (204 to 236 ns at 4 ps steps) and the two pre-rolls.
 
-Each corner's run must stay within 30 core-minutes. At ss the whole run took 31 minutes (1855 s), and 34 minutes in a busier run, so the `loop` bench runs the split there (`--split-at ss`), and lock_corners and the model comparison at ss have no figure in CI. At tt and ff the whole runs took 27.2 and 28.5 minutes (29.6 at tt in a busier run), within the budget but close to the bench's 30-minute cut on a loaded machine, so they stay whole. Most of the time is the settling tail: the run after the step is 284 ns at tt and ff and 332 ns at ss, at 4 ps steps, and each extra control run costs a pre-roll of 52 to 88 ns.
+Every corner needs two control runs, because the vco bench's f(v) misses the loop deck by −4.6e-4 at tt, −3.4e-3 at ss and +1.7e-3 at ff. It holds the control common mode at 0.45 V behind 15 kΩ with the pump off, while the loop deck's pump holds 0.643 vdd through its CMFB (0.428 V at ss, where +90 mV of differential control puts the V-to-I's vcn side near its threshold). The pre-roll used to take 68 to 88 ns at tt and ss, most of it ib_vco settling from power-up (50 to 70 ns, bias notes). The bench now starts the bias block at its own operating point (an .op of the bias alone at the corner, fast high), with the supply rising in 0.2 ns, and the pre-roll is steady by 48 to 52 ns. This also ends the power-up kick that took 3.8 mV off the preset control at ss. The bench runs 4 cycles after settling instead of 8, which leaves 10 or 11 locked cycles against the 8 that lock_corners needs. A supply step at t = 0 stopped the ff deck on a time step too small at en, and the 0.2 ns ramp runs clean at every corner.
 
-The split at ss, command `signoff sim signoff/rungyro.toml loop --corner ss` on commit ec72455:
-
-| Figure | ss (split) | Limit |
-|---|---|---|
-| count errors, ten cycles | 0 | 0 |
-| correction_sign | 1 | 1 |
-| first and last error (ps) | −16.5, −2.6 | |
-| spur_dbc at clk_out, cycles 3 to 10 | −64.4 | ≤ −32 |
-| power_mw | 2.36 | |
-| model's step: overshoot, settling, final error | 0 ps, 440 ns, 0.27 ps | |
-| core time: preset, transistors, model, whole (s) | 90, 699, 109, 899 | 1800 |
-
-Every corner needed two control runs, because the vco bench holds the control common mode at 0.45 V while the pump holds 0.643 vdd (0.428 V at ss, 0.473 V at ff). At ss, with +90 mV of differential control, the V-to-I's vcn side is near its threshold, so the loop deck needed 10 mV more than the vco bench's f(v) gave. A vco bench that measured f(v) at the pump's common mode would save one pre-roll, about 4 minutes at ss.
+The `loop` bench runs the whole loop at every corner, without the split. The three corners together took 52 core-minutes above, against 60 in CI's last run (tt and ff whole, the split at ss).
 
 ## Model against transistors
 
-The model's step misses the 20 % limits at every corner. At tt its overshoot is 24 ps against 8.6 ps on transistors, and it settles in 288 ns against 212 ns. At ff the overshoot is 54 ps against 16 ps. At ss the model has no overshoot at all and settles in 440 ns against 248 ns. An earlier run at ss started the model at the preset control, 3.4 mV (1.4e-3 in frequency) above the control at the step, because the power-up ramp kicks the filter, and the model then swung to −135 ps. The bench now starts the model from the control at the first reference edge. The ff column still comes from a run that started it at the preset, 0.25 mV (1.7e-4) above.
+settle_error_pct is met at every corner (12.8, 13.6 and 11.4 %) and peak_error_pct at ff (6.8 %). At tt and ss the model overshoots more than the transistors (10.8 against 7.4 ps, 8.6 against 5.6 ps), 47 and 54 %. The two steps follow each other within about 2 ps up to the zero crossing at every corner, and the transistors then slow their correction sooner at tt and ss.
 
-The frequency that the transistor loop acquires over the settling (above) is part of what the model must reproduce. We have not checked whether its step carries the same shift.
+| Run (commit) | What changed | peak_error_pct tt, ss, ff | settle_error_pct tt, ss, ff |
+|---|---|---|---|
+| CI before this work (84a7c70, icode 8) | | 184, none, 263 | 36, none, 23 |
+| 1 (c4c256d, 3932373) | a clean step: a first reference edge clears the detector, the pump comes on 1 ns later, the step counts from the next edge and fast stays high; the model preset from its own f(v) to the transistors' pre-roll frequency; Icp from short pulses through the real PFD | 45, 46, no figure | 51, 57, no figure |
+| 2 (40ee0f9, d9f9092) | the reference follows fb through the pre-roll with the pump on; the pump's excess charge on short pulses in the model; the model's fb timed by its VCO crossings | 32, 63, 9.3 | 4.8, 11, 14 |
+| 3 (27de260) | the step placed from the last two fb periods (it had been 102 to 107 ps); the control move over the first ten cycles read between the pulses | 34, 65, 2.3 | 4.8, 11, 12 |
+| 4 (bd811e6) | the bias block preset and a shorter pre-roll, for cost | 47, 54, 6.8 | 13, 14, 11 |
+
+In run 1 the model's half at ff failed, because the pulse run's .op stopped at the bias block's pdb node at −40 °C. It now starts from the bias operating point with uic, as the pump's DC run does. Runs 1 to 3 took 1077 to 2084 s a corner.
+
+What each run found:
+
+1. The old bench switched the pump on with the first reference edge, after fb had toggled against a flat reference, so the detector's dn side was latched and the first cycle delivered almost nothing (0.17 ps of correction at tt against 9.6 ps in the model). The model itself was started at the transistors' control, which its own f(v) puts 5.7e-4 slow at tt, so it acquired frequency as well. And the pump's DC Icp (12.5 µA at tt, icode 10) overstates what 50 to 150 ps pulses deliver, 9.9 µA per ps of error beyond 50 ps (8.4 at ss, 10.9 at ff).
+2. With the pump first switched on 3 ns before the step, its CMFB pulled the control common mode down 1.8 mV at tt, which slowed the VCO and made the step a frequency step as well. Below 50 ps of error the real pump gives more charge per ps than beyond (15 to 17 µA per ps at 5 ps), because a lone up or dn pulse starts with a current overshoot. The fit Q = Icp e (1 + b exp(−|e|/τ)) matches the pulse run within 0.004 fC at tt (Icp 9.9 µA, b = 0.97, τ = 12.8 ps), and the model's pump now carries it. Without it the model overshoots 15.1 ps at tt instead of 11.7 ps.
+3. The transistors' step came out 2 to 7 ps larger than the model's, since the fb period was predicted from five periods while the VCO still closed in on its frequency. With both steps at 100 ± 1.3 ps the comparison moved little, so the step size was not the cause.
+4. Presetting the bias changed the transistors' overshoot from 8.8 to 7.4 ps at tt and from 6.8 to 5.6 ps at ss with the same loop, and the model's from 11.3 to 8.6 ps at ss when its start moved from −50 to +72 ppm. The overshoot moves by about 2 ps for each 1e-4 of frequency offset at the step, more than the 20 % at tt and ss (1.5 and 1.1 ps).
+
+So the comparison at 20 % needs the frequency at the step within about 2e-5 in both runs, with no drift. The bench lands within 2e-4, and the transistors' control moves by 46 to 222 ppm over the settling (acquired_ppm). At ss that is enough to explain the difference (+72 ppm at the step, −222 ppm of drift); at tt (+8 ppm at the step, +46 ppm of drift) it explains about a third of it. The next step is to land the pre-roll within 2e-5 (a third control run, about 50 ns more) and to find the drift of the transistors' control in the pre-roll. Two more leads were not run. Every pulse of either sign takes about 0.47 fC of common-mode charge from the filter (push −1.46 fC and pull −0.52 fC at −100 ps), and the VCO's f moves with the control common mode, which the model holds ideal. And with fast high the pump's activity reaches the VCO through an unfiltered ib_vco, while in lock fast is low. Kvco is not the cause: the loop deck's (the secant of its two control runs) and the model's agree within 3 % (2.93 and 2.84 GHz/V at tt, 2.15 and 2.13 at ss, 3.35 and 3.44 at ff).
+
+Scaling the model's parameters by hand at tt against the trace of run 2 (scratch runs, not fitted values) gave an overshoot of 12.9 ps with Kvco × 0.9, 11.1 ps with Icp × 1.26, 10.8 ps with the pump's excess × 1.5 and 11.5 ps with a 30 ps pump delay, against 11.7 ps as fitted and 8.9 ps on transistors.
 
 ## Divider chain (DR-8)
 
@@ -89,4 +105,12 @@ An earlier run at q = 31, the slowest trim of a band, gave 7.02, 6.82 and 8.57 G
 | The preset at ff stopped on "timestep too small" at xbias.pdb. | The vco bench started its transients from 0 V with uic. | Fixed in the vco bench (transients from the en-low operating point by .ic). |
 | The model's step failed with "no measured band to fit the start-up". | The new VCO starts within a few cycles of en, so the start fit found no clean growth. | Fixed in the model (growth fitted after the burst as en rises). |
 | At ss five control runs did not land within 2e-4. | We stopped a missed pre-roll early and extrapolated its final frequency (Aitken, three looks). At ss the approach has more than one time constant, the extrapolations were off by up to 5e-3 and the secant slopes misled the search. | Taken out again. Every pre-roll runs until it is steady. |
-| The model's step at ss swung to −135 ps. | The bench gave the model the preset control, and C1 loses 3.4 mV to the power-up kick at ss. | The model starts from the control at the first reference edge. |
+| The model's step at ss swung to −135 ps. | The bench gave the model the preset control, and C1 loses 3.4 mV to the power-up kick at ss. | The model starts at the frequency of the transistors' pre-roll, from its own f(v), and the bias preset ends the kick. |
+| The transistors corrected 0.17 ps in the first cycle after the step, where the model corrected 9.6 ps. | The pump came on with the first reference edge, after fb had toggled against a flat reference, so the detector's dn side was already latched and the pump ran for only 10 ps of the step's dn pulse. | The reference follows fb through the pre-roll, so the detector sends reset pulses only, and the pump comes on once fb has made three edges. |
+| The model overshot 24 ps at tt against 8.6 ps on transistors in CI. | The model started from the transistors' control, which its own f(v) (0.45 V common mode, pump off) puts 5.7e-4 slow, so its step carried a frequency step as well. | The model's control comes from its own f(v) for the frequency that the transistors' pre-roll reached. |
+| The model's loop gain came out about a quarter high. | Icp was the pump's DC step, 12.5 µA at tt, while the 50 to 150 ps pulses of the loop deliver 9.9 µA per ps of error, and 15 to 17 µA per ps below 10 ps. | Icp and the short-pulse excess are fitted to a pulse run through the real PFD (pump_pulses). |
+| The pulse run at ff stopped on "Transient op failed" at xbias.pdb. | Its own .op at −40 °C, as in the pump's DC run. | It starts from the bias operating point with uic. |
+| acquired_ppm read +1087 ppm at tt and +2106 ppm at ff. | The control was read at the step edge, in the middle of the step's own dn pulse, whose spike on C2 is several mV. | It is the mean over the reference cycle before the step's pulse. |
+| correction_sign read −1 at ff, a wrong-way correction. | The same spike: the control was read at each reference edge, while that cycle's pulse was under way. | The control is read half a cycle ahead of each edge, between pulses. |
+| The transistors' step was 102 to 107 ps, the model's 100 ps. | The next fb edge was predicted from the mean of five periods while the VCO still closed in on its frequency (the ff periods ran 4027 to 4000 ps). | The last two periods predict it. |
+| The model's tail moved in 0.5 ps steps, and its 1 ps drift rule read late. | The model's fb is a digital event on the analog time step. | fb edges are timed by the interpolated VCO crossing that clocks them. |

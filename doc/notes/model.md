@@ -116,13 +116,15 @@ The loop bench runs the same step in the model through model/twin.py:
 ```
 from model.twin import step_twin
 from model.compare import comparison
-twin = step_twin(header, netlist, folder, band, trim, ratio, icode, control)
+twin = step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz)
 figures = comparison((twin["times"], twin["errors"]), (times, errors))
 ```
 
-step_twin measures what the step uses at the corner (the band at the given trim without a search, the pump, the PFD and the dividers) and runs the step: the oscillator runs at the preset control with the pump code at 0; once fb is steady, the first reference edge is placed 100 ps after an fb edge and the pump code is applied on it. The trace is the phase error (fb minus reference, s) at each reference edge, timed from the first one, until the last 16 errors drift by less than 1 ps.
+step_twin measures what the step uses at the corner (the band at the given trim without a search, the pump with its pulse run, the PFD, the dividers and the filter). It presets the control from the model's own f(v) of the band for `frequency_hz`, the VCO frequency that the transistors' pre-roll reached, so both steps start from the same frequency. The transistors' control would put the model off by several parts in 1e4, since the fit's f(v) is measured at 0.45 V of control common mode behind 15 kΩ with the pump off.
 
-Since the step is the same in both runs, the peak compared is the overshoot of the opposite sign, measured from the settled value (the mean of the last 8 errors, which must drift by less than 1 ps). The settling time is the first edge from which the error stays within 20 ps of the settled value and the next 8 errors drift by less than 1 ps. peak_error_pct and settle_error_pct are the model's differences from the transistors' figures, in percent of the transistors'.
+The step then follows the loop bench's sequence. The reference follows fb while the oscillator starts, the pump code rises once fb has made three edges, and once fb is steady a clock takes the reference over, its first edge 100 ps after an fb edge. The trace is the phase error (fb minus reference, s) at each reference edge from that one, until the last 16 errors drift by less than 1 ps. The model's fb is a digital event on the analog time step (0.5 ps), so the twin times each fb edge by the interpolated VCO crossing that clocks it, plus the mean lag between the two. Read from the digital edges, the tail moves in 0.5 ps steps and the 1 ps drift rule reads late.
+
+Since the step is the same in both runs, the peak compared is the overshoot of the opposite sign, measured from the settled value (the mean of the last 8 errors, which must drift by less than 1 ps). The settling time is the first edge from which the error stays within 20 ps of the settled value and the next 8 errors drift by less than 1 ps. peak_error_pct and settle_error_pct are the model's differences from the transistors' figures, in percent of the transistors'. The loop notes give the results and the attempts at the two rows.
 
 ## Results
 
