@@ -10,6 +10,7 @@ place of the whole settling run.
 import argparse
 import csv
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -31,6 +32,7 @@ ICODE = logic_codes.ICODE
 EDGE = 20e-12
 SOURCE_OHMS = 200
 POWER_UP = 1e-9
+BIAS_RAMP = 0.2e-9
 ENABLE = 20e-9
 CM_SHARE = 0.643
 
@@ -41,14 +43,16 @@ CM_SHARE = 0.643
 STEPS = (4e-12, 3e-12, 2.5e-12)
 TRAN_END = 2e-6
 MAX_RUNS = 5
+HANDOVER = TREF / 4
 
 STEP_ERROR = -100e-12
+STEP_LEAD = -STEP_ERROR
 SPLIT_ERROR = -15e-12
 SPLIT_CYCLES = 10
 LOCK_TOLERANCE = 20e-12
 SETTLE_WINDOW = 8
 DRIFT = 1e-12
-AFTER_SETTLING = 8
+AFTER_SETTLING = 4
 CHECK = 2 * TREF
 MAX_SETTLE = 800e-9
 
@@ -78,8 +82,41 @@ def ramp(value):
     return f"pwl(0 0 {POWER_UP:g} {value:g})"
 
 
-def deck_text(corner, band, trim, control):
-    """The whole loop, with the filter preset to `control` (vcp - vcn) about the pump's common mode."""
+def bias_point(corner, folder):
+    """Node voltages of the bias block at its operating point, pd low and fast high, named as in the loop deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "bias_op.sp"
+    deck.write_text(f"""* bias operating point for the loop deck's preset
+.include "{corner.header}"
+.include "{corner.netlist}"
+vsup vdd 0 {corner.vdd:g}
+vpd pd 0 0
+vfast fast 0 {corner.vdd:g}
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+.control
+op
+print all
+.endc
+.end
+""")
+    log = ngspice.run(deck, folder)
+    state = {}
+    for match in re.finditer(r"^(xbias\.\w+|ib_vco|ib_cp|vb_cml|ib_buf)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE):
+        state["xtop." + match.group(1)] = float(match.group(2))
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        if "xtop." + port not in state:
+            raise BenchError(f"the bias operating point gave no {port}")
+    return state
+
+
+def deck_text(corner, band, trim, control, bias=None):
+    """The whole loop, with the filter preset to `control` (vcp - vcn) about the pump's common mode.
+
+    Given the bias block's operating point, the supply is up from the start
+    and the bias nodes start there, so the pre-roll need not wait 50 to
+    70 ns for ib_vco to settle.
+    """
     vdd = corner.vdd
     codes = []
     for name, value, width in (("band", band, 4), ("trim", trim, 5), ("m", RATIO // 2, 4), ("icode", 0, 4)):
@@ -87,24 +124,33 @@ def deck_text(corner, band, trim, control):
             codes.append(f"v{name}{k} {name}{k} 0 {ramp(vdd * bit)}")
     cm = CM_SHARE * vdd
     plus, minus = cm + control / 2, cm - control / 2
+    bias_lines = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted((bias or {}).items()))
     return f"""* rungyro whole loop
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT / 'circuits' / 'rungyro.sp'}"
 
-vsup vdd 0 {ramp(vdd)}
+vsup vdd 0 {ramp(vdd) if bias is None else f"pwl(0 0 {BIAS_RAMP:g} {vdd:g})"}
 {chr(10).join(codes)}
 vpd pd 0 0
 
-* en rises once the bias is up, as after the trim's restart; fast keeps the
-* ib_vco filter bypassed and hold stays low, so the control keeps its preset
+* en rises after the bias, as after the trim's restart. hold stays low,
+* so the control keeps its preset. fast keeps the ib_vco filter bypassed for
+* the whole run: its fall belongs to acquisition, and the ib_vco kick it gives
+* decays over 230 to 306 ns, longer than the step's settling.
 venablesrc enablesrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
 renable enablesrc en {SOURCE_OHMS}
 vfastsrc fastsrc 0 {ramp(vdd)}
 rfast fastsrc fast {SOURCE_OHMS}
 vholdsrc holdsrc 0 0
 rhold holdsrc hold {SOURCE_OHMS}
-vrefsrc refsrc 0 0
+
+* Until the step the reference generator follows fb, so that the phase
+* detector, the pump and its CMFB work in lock through the pre-roll; vsel
+* then hands the reference to the clock, whose first edge is the step.
+bref refsrc 0 v=v(xtop.fb)*(1-v(sel))+v(clock)*v(sel)
+vclock clock 0 0
+vsel sel 0 0
 rref refsrc ref {SOURCE_OHMS}
 cw_en en 0 {{1f*wire_scale}}
 cw_fast fast 0 {{1f*wire_scale}}
@@ -117,6 +163,7 @@ cload clk_out 0 10f
 * the pump's CMFB would take microseconds to bring the filter to its common mode
 .ic v(xtop.vcp)={plus:.6f} v(xtop.vcn)={minus:.6f}
 + v(xtop.xfilter.c1p)={plus:.6f} v(xtop.xfilter.c1n)={minus:.6f}
+{bias_lines}
 
 .options acct method=trap
 .end
@@ -126,14 +173,14 @@ cload clk_out 0 10f
 class LoopRun:
     """One ngspice session of the loop deck."""
 
-    def __init__(self, corner, folder, band, trim, control, step):
+    def __init__(self, corner, folder, band, trim, control, step, bias=None):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.control = control
         self.step = step
         deck = self.folder / "loop.sp"
-        deck.write_text(deck_text(corner, band, trim, control))
+        deck.write_text(deck_text(corner, band, trim, control, bias))
         self.session = ngspice.Session(deck, self.folder)
         try:
             self.devices = ngspice.count_expanded_devices(self.session.command("listing expand"))
@@ -141,6 +188,7 @@ class LoopRun:
             self.session.close()
             raise
         self.now = 0.0
+        self.pumping = False
 
     def advance(self, until):
         self.now = self.session.advance(until, f"tran 1p {TRAN_END:.6e} 0 {self.step:g} uic")
@@ -162,12 +210,23 @@ class LoopRun:
         return measure.frequency(vco)
 
     def preroll(self):
-        """Run on until the VCO frequency is steady; the end time and f over the last look."""
+        """Run on until the VCO frequency is steady with the pump on; the end time and f over the last look."""
         self.advance(FIRST_LOOK)
         before = None
         while True:
+            data = self.wave()
+            if not self.pumping:
+                fb = self.edges(data, "v(xtop.fb)")
+                if np.count_nonzero(fb > ENABLE) < 3:
+                    if self.now >= ENABLE + START_LIMIT:
+                        raise BenchError(f"fb made fewer than three edges by {self.now * 1e9:.0f} ns")
+                    self.advance(self.now + LOOK)
+                    continue
+                self.pump_on()
+                self.advance(self.now + LOOK)
+                continue
             try:
-                f = self.frequency(self.wave(), self.now - LOOK, self.now)
+                f = self.frequency(data, self.now - LOOK, self.now)
             except BenchError:
                 # the VCO may take its start-up time after en, and no longer
                 if self.now - LOOK < ENABLE + START_LIMIT:
@@ -181,28 +240,43 @@ class LoopRun:
             before = f
             self.advance(self.now + LOOK)
 
+    def pump_on(self):
+        """The pump code rises now. The reference has followed fb for three edges or more, so the
+        detector's power-up state is cleared and it sends reset pulses only."""
+        vdd = self.corner.vdd
+        for k, bit in enumerate(bits(ICODE, 4)):
+            if bit:
+                self.session.command(f"alter @vicode{k}[pwl] = [ 0 0 {self.now:.9e} 0 "
+                                     f"{self.now + EDGE:.9e} {vdd:g} ]")
+        self.pumping = True
+
     def place_reference(self, offset):
-        """First reference edge `offset` after the next fb edge; fast falls and the pump comes on with it."""
+        """The clock's first edge `offset` after the next fb edge, taking over the reference; the step edge.
+
+        The reference is handed over a quarter period before that fb edge,
+        while it and the clock are both low.
+        """
         data = self.wave()
         fb = self.edges(data, "v(xtop.fb)")
         if fb.size < 5:
             raise BenchError(f"only {fb.size} fb edges by {self.now * 1e9:.1f} ns")
-        period = float(np.mean(np.diff(fb[-5:])))
+        # The last two periods only: the VCO is still closing in on its
+        # frequency through the pre-roll, and a mean over five put the step
+        # up to 7 ps off its 100 ps.
+        period = float(np.mean(np.diff(fb[-3:])))
         if abs(period * RATIO / TREF - RATIO) > 0.1 * RATIO:
             raise BenchError(f"the fb period is {period * 1e9:.3f} ns, far from {TREF * 1e9:.1f} ns")
         next_fb = fb[-1] + period
-        while next_fb < self.now + LEAD:
+        while next_fb - HANDOVER < self.now + LEAD:
             next_fb += period
         first = next_fb + offset
         start = first - EDGE / 2
+        handover = next_fb - HANDOVER
         vdd = self.corner.vdd
         command = self.session.command
-        command(f"alter @vrefsrc[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
+        command(f"alter @vclock[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
                 f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
-        command(f"alter @vfastsrc[pwl] = [ 0 0 {POWER_UP:g} {vdd:g} {start:.9e} {vdd:g} {start + EDGE:.9e} 0 ]")
-        for k, bit in enumerate(bits(ICODE, 4)):
-            if bit:
-                command(f"alter @vicode{k}[pwl] = [ 0 0 {start:.9e} 0 {start + EDGE:.9e} {vdd:g} ]")
+        command(f"alter @vsel[pwl] = [ 0 0 {handover:.9e} 0 {handover + EDGE:.9e} 1 ]")
         return first
 
     def timepoints(self):
@@ -341,7 +415,7 @@ def ten_cycles(run, first):
     run.advance(first + (SPLIT_CYCLES + 0.5) * TREF)
 
 
-def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step):
+def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step, bias=None):
     """One run of the loop deck whose pre-roll lands within TARGET_ERROR of target_hz, through the step.
 
     A run whose pre-roll misses is stopped there and the deck starts again
@@ -353,7 +427,7 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     points, aborts = [], []
     steps = list(STEPS)
     for attempt in range(MAX_RUNS):
-        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0])
+        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0], bias)
         try:
             preroll, f = run.preroll()
             points.append((control, f, run.step))
@@ -403,7 +477,7 @@ def full_figures(corner, data, first, folder, slope=None):
     write_trace(folder / "phase_error.csv", times - times[0], errors)
     figures = {"first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12}
     for pump in ("up", "dn"):
-        widths = measure.pulse_widths(t, data[f"v(xtop.{pump})"], vdd / 2, first - EDGE, 8)
+        widths = measure.pulse_widths(t, data[f"v(xtop.{pump})"], vdd / 2, first - TREF / 2, 8)
         for k, width in enumerate(widths, 1):
             figures[f"{pump}_width_cycle{k}_ps"] = width * 1e12
     step = measure.step_figures(times, errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT)
@@ -428,13 +502,23 @@ def full_figures(corner, data, first, folder, slope=None):
 
     # frequency the loop had to acquire besides the phase step, from its control move
     control = data["v(xtop.vcp)"] - data["v(xtop.vcn)"]
-    at_step = float(np.interp(first, t, control))
+    at_step = control_before(data, first)
     window = np.linspace(start, stop, 20001)
     in_lock = float(np.mean(np.interp(window, t, control)))
     figures["control_lock_mv"] = in_lock * 1e3
     if slope is not None:
         figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
     return figures, trace, None
+
+
+def control_before(data, first):
+    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse."""
+    t = data["time"]
+    stop = first - 2 * STEP_LEAD
+    window = np.linspace(stop - TREF, stop, 4001)
+    if window[0] < t[0]:
+        raise BenchError("the waveform starts less than a cycle before the step")
+    return float(np.mean(np.interp(window, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])))
 
 
 def write_trace(path, times, errors):
@@ -463,11 +547,17 @@ def comparison_figures(model_trace, transistor_trace):
     }
 
 
-def model_twin(corner, folder, band, trim, control):
-    """The model's run of the same step from the same codes and control: its trace and core time."""
+def model_twin(corner, folder, band, trim, frequency_hz):
+    """The model's run of the same step from the same codes and VCO frequency: its trace and other figures."""
     from model.twin import step_twin
-    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, control)
-    return (np.asarray(twin["times"]), np.asarray(twin["errors"])), twin["core_seconds"]
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz)
+    figures = {"model_control_mv": twin["control"] * 1e3,
+               "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
+               "model_kvco_ghz_per_v": twin["kvco"] / 1e9,
+               "model_icp_ua": twin["icp"] * 1e6,
+               "model_icp_dc_ua": twin["icp_dc"] * 1e6,
+               "model_cpu_seconds": twin["core_seconds"]}
+    return (np.asarray(twin["times"]), np.asarray(twin["errors"])), figures
 
 
 # ten reference cycles on transistors, started in lock
@@ -486,7 +576,10 @@ def first_cycles(corner, data, first):
         raise BenchError("one of the first reference edges has no fb edge beside it")
     vco = measure.differential_crossings(t, data["v(xtop.vco_p)"], data["v(xtop.vco_n)"])
     counts = measure.cycle_counts(ref, vco)
-    control = np.interp(ref, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])
+    # Half a cycle ahead of each reference edge, between the pump's pulses: at
+    # the edge itself the control carries the spike of the pulse under way,
+    # several mV on C2 at the step, which would hide the move of C1.
+    control = np.interp(ref - TREF / 2, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])
     figures = {
         "count_errors": int(np.count_nonzero(counts != RATIO)),
         "correction_sign": measure.correction_sign(errors, control),
@@ -577,11 +670,12 @@ def main(argv=None):
     preset_cpu = ngspice.child_cpu_seconds()
 
     problem = None
+    bias = bias_point(corner, folder / "bias")
     if args.split:
-        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles)
+        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles, bias)
         figures.update(split_figures(corner, found["data"], found["first"]))
     else:
-        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle)
+        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle, bias)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
                                                      local_slope(kept_points(found), slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
@@ -590,7 +684,7 @@ def main(argv=None):
 
     # transistor figures go out before the model runs, so that a failure there leaves them in the log
     data, first = found["data"], found["first"]
-    at_step = float(np.interp(first, data["time"], data["v(xtop.vcp)"] - data["v(xtop.vcn)"]))
+    at_step = control_before(data, first)
     figures.update({
         "control_step_mv": at_step * 1e3,
         "band": band,
@@ -616,18 +710,19 @@ def main(argv=None):
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1
 
-    # The model's run of the same step from the same codes. It starts from the
-    # control at the first reference edge, not from the preset: the power-up
-    # ramp kicks the filter, and at ss C1 keeps 3.4 mV less than its preset.
+    # The model's run of the same step from the same codes. Its VCO starts at
+    # the frequency the transistors' pre-roll reached, from the model's own
+    # f(v): the transistors' control would put it off by several parts in 1e4, since the
+    # fit's f(v) is measured at another control common mode and load.
     model_trace, model_problem, late = None, None, {}
     try:
-        model_trace, model_cpu = model_twin(corner, folder / "twin", band, trim, at_step)
+        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"])
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))
         else:
             late.update(comparison_figures(model_trace, trace))
-        late["model_cpu_seconds"] = model_cpu
+        late.update(model_found)
     # Any failure of the model's half is reported after the transistor
     # figures, which took most of the run; the bench still fails.
     except Exception as exc:

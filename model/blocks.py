@@ -267,10 +267,14 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     """Icp per code (A), its relative slope against vcp - vcn (1/V) and the pump delay (s).
 
     UP is held on for 20 ns with the outputs forced at the common mode and
-    0.06 V either side; Icp is the mean of the push into outp and the pull
-    from outn, as in the pump bench. At -40 C the run can stop on a time
-    step too small at the bias block's pdb node as UP rises, so it is run
-    again with the shorter of PUMP_STEPS.
+    0.06 V either side; the DC Icp is the mean of the push into outp and the
+    pull from outn, as in the pump bench, and gives the slope and the delay.
+    Icp itself (icp_unit) and the excess charge of short pulses (bump,
+    bump_time) come from the charge that pulses through the real PFD
+    deliver (pump_pulses), since that is what the loop sees; the DC value
+    is kept as icp_dc_unit. At -40 C the run can
+    stop on a time step too small at the bias block's pdb node as UP rises,
+    so it is run again with the shorter of PUMP_STEPS.
     """
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
@@ -293,8 +297,160 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
         icp.append(figures["icp"])
         delays.append(figures["delay"])
     slope = np.polyfit(controls, icp, 1)[0] / icp[1]
-    return {"icp_unit": icp[1] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
-            "icp_points": dict(zip(controls, icp))}
+    pulses = pump_pulses(corner, icode, bias)
+    return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
+            "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
+            "bump": pulses["bump"], "bump_time": pulses["bump_time"], "pulse_charges": pulses["charges"]}
+
+
+# Phase errors (fb minus reference) of the pulse run, one reference cycle each
+# after a first cycle at zero. The run starts from the bias block's operating
+# point with uic, as in pump(), since at -40 C its own .op fails at the bias
+# block's pdb node. Each cycle's charge is read from a quarter period before
+# its reference edge to three quarters after it.
+PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, -5e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
+PULSE_PERIOD = 4e-9
+PULSE_START = 4e-9
+PUMP_BUMP_TIME = 10e-12
+BUMP_TIMES = np.arange(2e-12, 60e-12, 0.25e-12)
+
+
+def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)):
+    """Icp as the loop sees it: the charge per reference cycle through the real PFD against the phase error.
+
+    The DC step of pump() holds UP for 20 ns, but in the loop the pump only
+    ever runs for 50 to 150 ps pulses. Up to 50 ps of error they deliver
+    more charge per ps than beyond, and beyond about a fifth less than the
+    settled current. Returns Icp, the pump's bump and its time (bump_fit)
+    and the charge of each cycle (C).
+    """
+    vdd = corner.vdd
+    cm = PUMP_CM_SHARE * vdd
+    bias = bias if bias is not None else bias_state(corner, "xbias")
+    errors = (0.0,) + PULSE_ERRORS
+    refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
+    fbs = [t + e for t, e in zip(refs, errors)]
+    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
+    stop = refs[-1] + PULSE_PERIOD
+    text = f"""* charge per cycle through the pfd and pump
+{corner.includes()}
+vsup vdd 0 {vdd:g}
+vpd pd 0 0
+vfast fast 0 0
+xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+{ic_lines(bias)}
+cw_ib_cp ib_cp 0 {{1f*wire_scale}}
+cw_ib_vco ib_vco 0 {{1f*wire_scale}}
+vref ref_src 0 pwl({pulse_pwl([t - EDGE / 2 for t in refs], PULSE_PERIOD / 2, vdd)})
+rref ref_src ref 200
+vfb fb_src 0 pwl({pulse_pwl([t - EDGE / 2 for t in fbs], PULSE_PERIOD / 2, vdd)})
+rfb fb_src fb 300
+cw_ref ref 0 {{1f*wire_scale}}
+cw_fb fb 0 {{1f*wire_scale}}
+xpfd vdd 0 ref fb up upb dn dnb wide pfd
+cw_up up 0 {{1f*wire_scale}}
+cw_upb upb 0 {{1f*wire_scale}}
+cw_dn dn 0 {{1f*wire_scale}}
+cw_dnb dnb 0 {{1f*wire_scale}}
+cw_wide wide 0 {{1f*wire_scale}}
+{bits}
+vhold hold 0 0
+xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
+cw_outp outp 0 {{1f*wire_scale}}
+cw_outn outn 0 {{1f*wire_scale}}
+vmp outp filp 0
+vmn outn filn 0
+xf filp filn hold vdd 0 filter
+rfp filp fop 1
+rfn filn fon 1
+vfp fop 0 {cm:.5f}
+vfn fon 0 {cm:.5f}
+.options acct method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {{step}} uic
+wrdata pulses.txt i(vmp) i(vmn)
+.endc
+.end
+"""
+    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
+                  for cell in ("bias", "pfd", "cp", "filter"))
+    # as in pump(), a run that stops on a time step too small at the bias
+    # block's pdb node is run again at the shorter step
+    for step in steps:
+        try:
+            corner.run("pump_pulses", text.replace("{step}", f"{step:g}"), devices, "pump")
+            break
+        except ngspice.SimulationError:
+            if step == steps[-1]:
+                raise
+    wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
+    charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
+    found = bump_fit(PULSE_ERRORS, charges)
+    found["charges"] = dict(zip(PULSE_ERRORS, charges))
+    return found
+
+
+def cycle_charges(wave, refs, period):
+    """Differential charge into the filter (C, push into outp less the pull from outn, halved) in each cycle."""
+    t = wave["time"]
+    charges = []
+    for ref in refs:
+        sel = (t >= ref - 0.25 * period) & (t <= ref + 0.75 * period)
+        if np.count_nonzero(sel) < 10 or t[-1] < ref + 0.75 * period:
+            raise measure.MeasureError(f"the pump current is missing around {ref * 1e9:.2f} ns")
+        current = 0.5 * (wave["i(vmp)"][sel] - wave["i(vmn)"][sel])
+        if not np.all(np.isfinite(current)):
+            raise measure.MeasureError("the pump current is not finite")
+        charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[sel]))))
+    return charges
+
+
+def bump_fit(errors, charges):
+    """Charge against phase error as Icp e + bump Icp e exp(-|e| / bump_time), by least squares.
+
+    Returns icp (A), bump (a share of Icp) and bump_time (s), taken from
+    BUMP_TIMES, with the rms misfit (C). The signs are checked as in
+    pulse_icp(), and a fit whose Icp is not positive fails.
+    """
+    pulse_icp(errors, charges)
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    moved = charges[errors != 0] - float(np.mean(charges[errors == 0]))
+    signed = errors[errors != 0]
+    best = None
+    for bump_time in BUMP_TIMES:
+        columns = np.column_stack([signed, signed * np.exp(-np.abs(signed) / bump_time)])
+        coefficients = np.linalg.lstsq(columns, moved, rcond=None)[0]
+        misfit = float(np.sum((columns @ coefficients - moved) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, bump_time, coefficients)
+    misfit, bump_time, (icp, extra) = best
+    if icp <= 0:
+        raise measure.MeasureError(f"the pulse charges give Icp {icp * 1e6:.2f} uA")
+    return {"icp": float(icp), "bump": float(extra / icp), "bump_time": float(bump_time),
+            "misfit": math.sqrt(misfit / signed.size)}
+
+
+def pulse_icp(errors, charges):
+    """Slope of charge against phase error through the charge at zero error (A).
+
+    Every nonzero error must move charge the way that corrects it: a late
+    fb (positive error) pushes into outp.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or not np.any(errors == 0) or np.count_nonzero(errors) < 2:
+        raise measure.MeasureError("the pulse run needs a zero error and two others, one charge each")
+    zero = float(np.mean(charges[errors == 0]))
+    moved = charges[errors != 0] - zero
+    signed = errors[errors != 0]
+    if np.any(moved * signed <= 0):
+        raise measure.MeasureError("a pulse moved charge the wrong way: "
+                                   f"{[(round(e * 1e12), round(q * 1e15, 4)) for e, q in zip(signed, moved)]} "
+                                   "(ps, fC)")
+    return float(np.sum(moved * signed) / np.sum(signed * signed))
 
 
 def pump_deck(corner, cm, bits, bias, controls, step):

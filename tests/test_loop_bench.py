@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -110,11 +111,29 @@ def test_the_first_ten_cycles_correct_the_right_way():
     figures, ref, first_errors = loop_bench.first_cycles(CORNER, loop_run(errors), FIRST)
     assert figures["count_errors"] == 0
     assert figures["correction_sign"] == 1
-    assert figures["control_move_mv"] == pytest.approx(-2, abs=0.01)
+    # read half a cycle ahead of the 1st and 11th reference edges
+    assert figures["control_move_mv"] == pytest.approx(-1.9, abs=0.01)
     assert ref.size == 11 and first_errors[0] == pytest.approx(-100e-12, abs=1e-12)
     # fb early means a fast VCO, so a control that rises corrects the wrong way
     figures, _, _ = loop_bench.first_cycles(CORNER, loop_run(errors, control_move=2e-3), FIRST)
     assert figures["correction_sign"] == -1
+
+
+def test_the_pulse_under_way_at_a_reference_edge_does_not_turn_the_correction():
+    # each dn pulse puts a spike of 50 mV per ns of error on the control while it lasts,
+    # from the fb edge to the reference edge, as C2 takes the charge
+    errors = -100e-12 * np.exp(-np.arange(20) / 4.0)
+    data = loop_run(list(errors), control_move=-2e-3)
+    t = data["time"]
+    spike = np.zeros_like(t)
+    for k, error in enumerate(errors):
+        ref = FIRST + k * TREF
+        spike[(t >= ref + error) & (t <= ref + 20e-12)] = 50.0 * error / 1e-9
+    data["v(xtop.vcp)"] = data["v(xtop.vcp)"] + spike / 2
+    data["v(xtop.vcn)"] = data["v(xtop.vcn)"] - spike / 2
+    figures, _, _ = loop_bench.first_cycles(CORNER, data, FIRST)
+    assert figures["correction_sign"] == 1
+    assert figures["control_move_mv"] == pytest.approx(-1.9, abs=0.01)
 
 
 def test_a_slow_vco_shows_count_errors():
@@ -126,6 +145,143 @@ def test_a_slow_vco_shows_count_errors():
 def test_too_few_cycles_fail():
     with pytest.raises(loop_bench.BenchError):
         loop_bench.first_cycles(CORNER, loop_run([-100e-12] * 6), FIRST)
+
+
+# reference placement
+
+class RecordingSession:
+    """Stands in for the loop deck's session: fb rises every 4 ns from 10 ns, and commands are kept."""
+
+    def __init__(self, period=TREF):
+        self.commands = []
+        t = np.arange(0, 31e-9, 2.5e-12)
+        self.data = {"time": t, "v(xtop.fb)": pulses(t, 10e-9 + period * np.arange(6), 0.8e-9)}
+
+    def wave(self, probes):
+        return self.data
+
+    def command(self, text):
+        self.commands.append(text)
+        return ""
+
+
+def placed(period=TREF):
+    run = object.__new__(loop_bench.LoopRun)
+    run.corner, run.session, run.now, run.pumping = CORNER, RecordingSession(period), 31e-9, True
+    return run, run.place_reference(100e-12)
+
+
+def alter_points(command):
+    return [float(x) for x in command.split("= [")[1].split("]")[0].split()]
+
+
+def test_the_clock_takes_over_the_reference_for_the_step():
+    # next fb edge at 34 ns: handover at 33 ns, the clock's first edge 100 ps after that fb edge
+    run, step = placed()
+    assert step == pytest.approx(34.1e-9, abs=1e-12)
+    clock = [c for c in run.session.commands if "vclock" in c]
+    select = [c for c in run.session.commands if "vsel" in c]
+    assert len(clock) == 1 and len(select) == 1
+    start, edge, period = alter_points(clock[0])[2], alter_points(clock[0])[3], alter_points(clock[0])[6]
+    assert start + edge / 2 == pytest.approx(34.1e-9, abs=1e-12)
+    assert period == pytest.approx(TREF)
+    handover = alter_points(select[0])
+    assert handover[2] == pytest.approx(33e-9, abs=1e-12) and handover[-1] == 1
+    # the pump is already on and fast stays high
+    assert not any("vicode" in c or "fast" in c for c in run.session.commands)
+
+
+class PrerollSession(RecordingSession):
+    """A VCO at 5 GHz from en, and fb every 4 ns from 21 ns; advance() ends where asked."""
+
+    def __init__(self):
+        self.commands = []
+        t = np.arange(0, 120e-9, 2.5e-12)
+        phase = 2 * np.pi * 5e9 * t
+        running = t > 21e-9
+        self.full = {"time": t, "v(xtop.fb)": pulses(t, 21e-9 + TREF * np.arange(25), 1.4e-9),
+                     "v(xtop.vco_p)": 0.42 + 0.05 * np.sin(phase) * running,
+                     "v(xtop.vco_n)": 0.42 - 0.05 * np.sin(phase) * running}
+        self.until = 0.0
+
+    def advance(self, until, tran):
+        self.until = until
+        return until
+
+    def wave(self, probes):
+        keep = self.full["time"] <= self.until
+        return {name: values[keep] for name, values in self.full.items()}
+
+
+def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
+    run = object.__new__(loop_bench.LoopRun)
+    run.corner, run.session, run.now, run.pumping, run.step = CORNER, PrerollSession(), 0.0, False, 4e-12
+    end, f = run.preroll()
+    assert f == pytest.approx(5e9, rel=1e-4)
+    codes = [c for c in run.session.commands if "vicode" in c]
+    assert len(codes) == bin(loop_bench.ICODE).count("1")
+    # fb's third edge after en is at 29 ns, so the first look at 40 ns turns the pump on
+    for command in codes:
+        points = alter_points(command)
+        assert points[2] == pytest.approx(loop_bench.FIRST_LOOK, abs=1e-12)
+        assert points[-1] == VDD
+    # two looks after the pump came on agree, and none before counts
+    assert end == pytest.approx(loop_bench.FIRST_LOOK + 2 * loop_bench.LOOK, abs=1e-12)
+
+
+def test_the_step_follows_the_fb_period_the_vco_has_settled_to():
+    # the VCO closes in on 4 ns a period; the mean of the last five periods would put the step 15 ps off
+    periods = np.array([4.027, 4.008, 4.0026, 4.0005, 3.99995]) * 1e-9
+    edges = 10e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    run = object.__new__(loop_bench.LoopRun)
+    session = RecordingSession()
+    t = session.data["time"] = np.arange(0, edges[-1] + 4e-9, 2.5e-12)
+    session.data["v(xtop.fb)"] = pulses(t, edges, 0.8e-9)
+    run.corner, run.session, run.now, run.pumping = CORNER, session, edges[-1] + 3.5e-9, True
+    step = run.place_reference(100e-12)
+    assert step == pytest.approx(edges[-1] + 2 * periods[-1] + 100e-12, abs=1e-12)
+
+
+def test_a_reference_placed_on_a_wrong_fb_period_fails():
+    with pytest.raises(loop_bench.BenchError):
+        placed(period=3e-9)
+
+
+# deck and bias preset
+
+DECK_CORNER = SimpleNamespace(vdd=VDD, name="tt", header="header.spice", netlist="cells.spice")
+
+
+def test_the_deck_starts_the_bias_at_its_operating_point_when_given_one():
+    deck = loop_bench.deck_text(DECK_CORNER, 8, 25, 0.01, {"xtop.ib_vco": 0.31, "xtop.xbias.nb": 0.25})
+    assert ".ic v(xtop.ib_vco)=0.31" in deck and ".ic v(xtop.xbias.nb)=0.25" in deck
+    assert f"vsup vdd 0 pwl(0 0 {loop_bench.BIAS_RAMP:g} 0.7)" in deck
+    plain = loop_bench.deck_text(DECK_CORNER, 8, 25, 0.01)
+    assert "xbias" not in plain and "vsup vdd 0 pwl(0 0 1e-09 0.7)" in plain
+    # the filter keeps its preset about the pump's common mode either way
+    assert f"v(xtop.vcp)={0.643 * VDD + 0.005:.6f}" in deck and f"v(xtop.vcn)={0.643 * VDD - 0.005:.6f}" in plain
+
+
+def kit_corner(folder, cells):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {models}\n.temp 25\n.param vdd={VDD}\n.param res_scale=1\n"
+                      ".param cap_scale=1\n.param wire_scale=1\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f'.include "{loop_bench.ROOT / "circuits" / cell}"\n' for cell in cells))
+    return SimpleNamespace(vdd=VDD, name="tt", header=header, netlist=netlist)
+
+
+def test_the_bias_point_holds_every_port_within_the_rails(tmp_path):
+    state = loop_bench.bias_point(kit_corner(tmp_path, ["bias.sp"]), tmp_path / "bias")
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        assert 0.1 < state[f"xtop.{port}"] < VDD - 0.1
+    assert sum(name.startswith("xtop.xbias.") for name in state) >= 5
+
+
+def test_a_bias_point_without_the_bias_block_fails(tmp_path):
+    with pytest.raises((loop_bench.BenchError, loop_bench.SimulationError)):
+        loop_bench.bias_point(kit_corner(tmp_path, ["filter.sp"]), tmp_path / "bias")
 
 
 # control preset
@@ -203,7 +359,7 @@ class FakeRun:
 
     made = []
 
-    def __init__(self, corner, folder, band, trim, control, step):
+    def __init__(self, corner, folder, band, trim, control, step, bias=None):
         self.control, self.step, self.devices, self.now = control, step, 100, 0.0
         self.closed = False
         FakeRun.made.append(self)
