@@ -76,7 +76,7 @@ set noaskquit
 let vds_least = 1
 let istep_ref = 0
 
-* Icp at icode 8, 10 (the reset code) and 15, UP and DN, control at +-dv,
+* Icp at icode 8 (the reset code), 10 and 15, UP and DN, control at +-dv,
 * CM left to the CMFB
 let icp_r_err = 0
 let icp15_err = 0

@@ -134,7 +134,7 @@ def end_fit(site, corner_fitted, lines):
         return None
     pump = blocks.pump(site.corner, ICODE, blocks.bias_state(site.corner, "xbias"))
     return dict(corner_fitted, temp=site.corner.temp, bands=good, icp_unit=pump["icp_unit"],
-                icp_slope=pump["icp_slope"], failed_bands=sorted(failed))
+                icp_lock_unit=pump["icp_lock_unit"], icp_slope=pump["icp_slope"], failed_bands=sorted(failed))
 
 
 def put(lines, name, value):
@@ -166,6 +166,7 @@ def report_corner(lines, fitted):
         put(lines, f"q_b{k}", b["q"])
         put(lines, f"q_stop_b{k}", b["q_stop"])
     put(lines, "icp_ua", fitted["icp_unit"] * ICODE * 1e6)
+    put(lines, "icp_lock_ua", fitted["icp_lock_unit"] * ICODE * 1e6)
     put(lines, "icp_slope_per_v", fitted["icp_slope"])
     put(lines, "pfd_delay_ps", fitted["pfd_delay"] * 1e12)
     put(lines, "pfd_reset_ps", fitted["pfd_reset"] * 1e12)
@@ -318,6 +319,7 @@ def main(argv=None):
                 own["missing"] = [f"N = {n}: no band reaches it" for n in own["unreachable"]]
                 rows_two(lines, own, f"_{name}", "missing")
                 put(lines, f"icp_{name}_ua", end["icp_unit"] * ICODE * 1e6)
+                put(lines, f"icp_lock_{name}_ua", end["icp_lock_unit"] * ICODE * 1e6)
                 for b in end["bands"]:
                     put(lines, f"f_centre_b{b['band']}_{name}_ghz", b["fc"] / 1e9)
                     put(lines, f"kvco_b{b['band']}_{name}_ghz_per_v", b["kv"] / 1e9)

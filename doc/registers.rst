@@ -63,7 +63,7 @@ Register map
    * - 0x8 to 0xF
      - ICP
      - read/write
-     - 0xAA
+     - 0x88
      - Icp table, two bands a byte: address 0x8 + k holds band 2k in [3:0] and band 2k + 1 in [7:4]; drives icode[3:0] for the band in use
 
 The reset values of BAND and TRIM are those of the outputs band[3:0] and

@@ -300,6 +300,7 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     pulses = pump_pulses(corner, icode, bias)
     return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
             "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
+            "icp_lock_unit": pulses["icp_lock"] / icode,
             "bump": pulses["bump"], "bump_time": pulses["bump_time"], "pulse_charges": pulses["charges"]}
 
 
@@ -310,6 +311,7 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
 # its reference edge to three quarters after it.
 PULSE_ERRORS = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, -5e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 PULSE_PERIOD = 4e-9
+LOCK_ERRORS = (-5e-12, 5e-12)
 PULSE_START = 4e-9
 PUMP_BUMP_TIME = 10e-12
 BUMP_TIMES = np.arange(2e-12, 60e-12, 0.25e-12)
@@ -388,8 +390,36 @@ wrdata pulses.txt i(vmp) i(vmn)
     wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
     charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
     found = bump_fit(PULSE_ERRORS, charges)
+    found["icp_lock"] = lock_gain(PULSE_ERRORS, charges)
     found["charges"] = dict(zip(PULSE_ERRORS, charges))
     return found
+
+
+def lock_gain(errors, charges, near=LOCK_ERRORS):
+    """Charge per second of phase error at the smallest errors, the pump's gain for the loop in lock (A).
+
+    In lock the error stays within a few ps, where short pulses carry more
+    charge per ps than the settled current, so the loop's small-signal
+    analysis takes the mean of (Q(e) - Q(0)) / e over the errors in `near`.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("the pulse charges do not match their errors")
+    if not np.any(errors == 0):
+        raise measure.MeasureError("no pulse at zero error to take the pump's offset from")
+    rest = float(np.mean(charges[errors == 0]))
+    slopes = []
+    for error in near:
+        hits = np.isclose(errors, error, rtol=0, atol=1e-15)
+        if not np.any(hits):
+            raise measure.MeasureError(f"no pulse at {error * 1e12:+.0f} ps")
+        slopes.append(float(np.mean(charges[hits]) - rest) / error)
+    gain = float(np.mean(slopes))
+    if gain <= 0 or min(slopes) <= 0:
+        raise measure.MeasureError(f"the pulses at {', '.join(f'{e * 1e12:+.0f}' for e in near)} ps "
+                                   f"give a pump gain of {gain * 1e6:.2f} uA")
+    return gain
 
 
 def cycle_charges(wave, refs, period):

@@ -191,7 +191,7 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
         "kick_from": "restart" if any(b.get("start_qc") is not None for b in measured) else "q31",
         "vco_cm": float(np.median([b["cm"] for b in measured])),
         "icp_unit": pump["icp_unit"], "icp_slope": pump["icp_slope"], "icp_table": icp_table(),
-        "icp_dc_unit": pump.get("icp_dc_unit"),
+        "icp_dc_unit": pump.get("icp_dc_unit"), "icp_lock_unit": pump["icp_lock_unit"],
         "pump_bump": pump.get("bump", 0.0), "pump_bump_time": pump.get("bump_time", PUMP_BUMP_TIME),
         "pump_delay": pump["pump_delay"],
         "pfd_delay": pfd["pfd_delay"], "pfd_reset": pfd["pfd_reset"], "wide_delay": pfd["wide_delay"],

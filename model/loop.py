@@ -224,10 +224,14 @@ def filters_from(fit):
 
 
 def corner_analysis(fit, ratios=RATIOS):
-    """Rows 2 at the corner from one fit dict (see model/fit.py)."""
+    """Rows 2 at the corner from one fit dict (see model/fit.py).
+
+    Icp is the pump's gain at the smallest phase errors (icp_lock_unit),
+    since the loop in lock works within a few ps of zero error.
+    """
     try:
         bands, table = fit["bands"], fit["icp_table"]
-        unit, slope = fit["icp_unit"], fit.get("icp_slope", 0.0)
+        unit, slope = fit["icp_lock_unit"], fit.get("icp_slope", 0.0)
     except (KeyError, TypeError) as exc:
         raise LoopError(f"the fit lacks {exc}") from exc
     points, unreachable = lock_points(bands, table, unit, slope, ratios)
@@ -256,7 +260,7 @@ def cross_temperature(cal, run, choices=None, ratios=RATIOS):
     try:
         cal_by_band = {int(b["band"]): b for b in cal["bands"]}
         run_by_band = {int(b["band"]): b for b in run["bands"]}
-        table, unit, slope = run["icp_table"], run["icp_unit"], run.get("icp_slope", 0.0)
+        table, unit, slope = run["icp_table"], run["icp_lock_unit"], run.get("icp_slope", 0.0)
     except (KeyError, TypeError) as exc:
         raise LoopError(f"the fit lacks {exc}") from exc
     if choices is None:

@@ -16,7 +16,7 @@ package rungyro_pkg;
   localparam logic [3:0] BAND_OVR_RESET    = 4'd8;
   localparam logic [4:0] TRIM_OVR_RESET    = 5'd31;
   localparam logic [3:0] TRIM_MARGIN_RESET = 4'd10;
-  localparam logic [3:0] ICODE_RESET       = 4'd10;
+  localparam logic [3:0] ICODE_RESET       = 4'd8;
 
   // sequencer states, as read in BAND[7:4]
   localparam logic [3:0] ST_OFF    = 4'd0;

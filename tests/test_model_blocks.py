@@ -130,6 +130,23 @@ def test_bump_fit_recovers_icp_and_the_short_pulse_excess():
     assert abs(plain["bump"]) < 1e-6
 
 
+def test_lock_gain_is_the_charge_per_ps_at_the_smallest_errors():
+    errors = np.array(blocks.PULSE_ERRORS)
+    # 16 uA a ps at +-5 ps on top of an offset, 10 uA beyond; unequal sides read as their mean
+    charges = 0.3e-15 + np.where(np.abs(errors) <= 5e-12, 16e-6 * errors, 10e-6 * errors)
+    charges[errors == 5e-12] = 0.3e-15 + 18e-6 * 5e-12
+    assert blocks.lock_gain(errors, charges) == pytest.approx(17e-6, rel=1e-9)
+    assert blocks.lock_gain(errors[::-1], charges[::-1]) == pytest.approx(17e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.lock_gain(errors, -charges)
+    with pytest.raises(MeasureError):
+        blocks.lock_gain(errors[errors != 5e-12], charges[errors != 5e-12])
+    with pytest.raises(MeasureError):
+        blocks.lock_gain(errors[errors != 0], charges[errors != 0])
+    with pytest.raises(MeasureError):
+        blocks.lock_gain(errors, np.where(errors == 5e-12, np.nan, charges))
+
+
 def test_bump_fit_of_charges_the_wrong_way_fails():
     errors = np.array(blocks.PULSE_ERRORS)
     with pytest.raises(MeasureError):

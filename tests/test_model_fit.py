@@ -110,7 +110,7 @@ FILTER = {"corner": {"label": "R x1, C x1", "plus": {"r1": 14.6e3, "c1": 8e-12, 
 
 def test_params_text_carries_every_band_and_the_timed_delays():
     bands = [fit.band_fit(measured())]
-    pump = {"icp_unit": 1.22e-6, "icp_slope": -0.3, "pump_delay": -1e-12}
+    pump = {"icp_unit": 1.22e-6, "icp_lock_unit": 1.6e-6, "icp_slope": -0.3, "pump_delay": -1e-12}
     fitted = fit.assemble({"corner": "tt", "temp": 25}, bands, set(), pump,
                           {"pfd_delay": 21e-12, "pfd_reset": 54e-12, "wide_delay": 230e-12},
                           {"div2_delay": 133e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, FILTER)
@@ -126,3 +126,4 @@ def test_params_text_carries_every_band_and_the_timed_delays():
     assert "pump_delay=1e-13" in text
     assert "tstep=5e-13" in text
     assert np.isclose(fitted["icp_unit"], 1.22e-6)
+    assert np.isclose(fitted["icp_lock_unit"], 1.6e-6)

@@ -118,7 +118,7 @@ def test_lock_points_take_every_band_that_reaches_the_ratio():
 def test_cross_temperature_keeps_the_codes_of_the_calibration():
     def fit(fc, q, q_stop, unit):
         return {"bands": [{"band": 8, "fc": fc, "kv": 2.9e9, "kc": 0.0, "fq": -5e6, "q": q, "q_stop": q_stop}],
-                "icp_table": [8] * 16, "icp_unit": unit,
+                "icp_table": [8] * 16, "icp_unit": 0.8 * unit, "icp_lock_unit": unit,
                 "filters": [{"label": "nominal", "plus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12},
                              "minus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12}}]}
     cold, hot = fit(5.0e9, 12, 9, 1.0e-6), fit(5.1e9, 14, 11, 1.5e-6)

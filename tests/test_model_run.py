@@ -53,7 +53,7 @@ PLAN_FILTER = {"corner": {"label": "plan", "plus": PLAN_SIDE, "minus": PLAN_SIDE
 def fitted(bands=None):
     bands = bands or [band()]
     return fit.assemble({"corner": "test", "temp": 25}, bands, set(),
-                        {"icp_unit": 1.25e-6, "icp_slope": 0.0, "pump_delay": 1e-12},
+                        {"icp_unit": 1.25e-6, "icp_lock_unit": 1.25e-6, "icp_slope": 0.0, "pump_delay": 1e-12},
                         {"pfd_delay": 20e-12, "pfd_reset": 50e-12, "wide_delay": 230e-12},
                         {"div2_delay": 130e-12, "counter_delay": 16e-12, "buffer_delay": 140e-12}, PLAN_FILTER)
 
