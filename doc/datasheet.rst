@@ -81,10 +81,9 @@ Results against the specification
 ---------------------------------
 
 Each figure comes from the whole sign-off run of ``bash .ci/run`` on a fresh
-clone (section "CI" below), which runs every bench at every corner through
-``signoff run signoff/rungyro.toml``; its runs are under
-build/signoff/rungyro/spec/BENCH/CORNER. The figures marked loop_full are
-from ``make lock-ss``, the whole loop at ss, which CI replaces by the split.
+clone of commit 3024f9f (section "CI" below), which runs every bench at
+every corner through ``signoff run signoff/rungyro.toml``; its runs are
+under build/signoff/rungyro/spec/BENCH/CORNER.
 
 .. list-table::
    :header-rows: 1
@@ -116,15 +115,15 @@ from ``make lock-ss``, the whole loop at ss, which CI replaces by the split.
      - vco, met
    * - lock_typical, lock_corners, loop.locked_cycles
      - ≥ 8
-     - 14
-     - 14 (loop_full)
-     - 14
-     - loop, met at tt and ff; ss in CI runs the split (pending)
+     - 11
+     - 10
+     - 10
+     - loop, met
    * - reference_spur, loop.spur_dbc at clk_out
      - ≤ −32 dBc
-     - −80.0
-     - −72.4 (loop_full), −64.4 (split)
-     - −74.8
+     - −74.5
+     - −73.6
+     - −76.7
      - loop, met
    * - power, loop.power_mw
      - ≤ 13 (stretch 9)
@@ -134,40 +133,40 @@ from ``make lock-ss``, the whole loop at ss, which CI replaces by the split.
      - loop, met at tt
    * - phase_margin, model.pm_deg
      - ≥ 45°
-     - 57.5
-     - 51.9
-     - 52.4
+     - 52.9
+     - 56.3
+     - 47.4
      - model, met
    * - bandwidth_low, model.bw_min_mhz
      - ≥ 5 MHz
-     - 8.54
-     - 4.39
-     - 11.5
-     - model, pending at ss
+     - 11.6
+     - 5.91
+     - 14.9
+     - model, met
    * - bandwidth_high, model.bw_max_mhz
      - ≤ 25 MHz
-     - 13.3
-     - 8.25
-     - 18.4
+     - 18.0
+     - 11.8
+     - 23.2
      - model, met
    * - lock_time, model.lock_us
      - ≤ 5 µs
-     - 4.51
-     - N = 20 fails calibration (others ≤ 4.01)
-     - 4.33
-     - model, pending at ss
+     - 3.85
+     - 3.59
+     - 3.64
+     - model, met
    * - model_peak_error, loop.peak_error_pct
      - ≤ 20 %
-     - 184
-     - 100 (loop_full)
-     - 263
-     - loop, pending
+     - 34.2
+     - 52.6
+     - 11.7
+     - loop, pending at tt and ss
    * - model_settling, loop.settle_error_pct
      - ≤ 20 %
-     - 36
-     - 77 (loop_full)
-     - 23
-     - loop, pending
+     - 2.0
+     - 5.4
+     - 11.8
+     - loop, met
    * - logic_bench, logic_reset
      - 0, 0
      - 0, 0
@@ -193,21 +192,24 @@ from ``make lock-ss``, the whole loop at ss, which CI replaces by the split.
      -
      - not built
 
-The loop rows at tt, ss and ff are from ``make lock-tt``, ``make lock-ss``
-and ``make lock-ff`` (bench ``loop_full``, the whole transistor loop through
-a −100 ps reference phase step at N = 20 and 5.0 GHz); the loop notes give
-every figure of those runs. At tt and ff the ``loop`` bench of CI runs the
-same whole loop. At ss that run took 34 core-minutes, over the 30-minute
-limit a corner, so CI runs the specification's split there: ten reference
-cycles on transistors started in lock and the model's whole step.
+The loop rows are from CI's ``loop`` bench, the whole transistor loop
+through a −100 ps reference phase step at N = 20 and 5.0 GHz, at every
+corner (1385 to 1482 core-seconds a corner in CI). The reference follows
+fb through the pre-roll with the pump on, and a clock takes it over for the
+step, so the step is a pure phase step; fast stays high through the run.
+The loop notes give every figure and the runs made while the bench was
+built.
 
 The model's rows are from the ``model`` bench, which measures the blocks at
-the corner, fits the model and runs it (behavioural model notes). At ss
-the least bandwidth falls to 4.39 MHz, because the VCO's Kvco/f is 0.37 to
-0.39 per volt at 125 °C, and at N = 20 the calibration ends in cal_fail
-when its step 7 watchdog expires before the slow loop passes the lock test.
-The model's step overshoots the transistors' (24 ps against 8.6 ps at tt),
-so its agreement rows miss at every corner.
+the corner, fits the model and runs it (behavioural model notes). The loop
+analysis takes the pump's gain at ±5 ps of phase error, 1.27 to 1.39 times
+its settled current, from the pulse run. The least bandwidth, 5.91 MHz, is
+at ss, where the VCO's Kvco/f is 0.37 to 0.39 per volt at 125 °C, and the
+most, 23.2 MHz with 47.4° of margin, at ff. The model's step follows the
+transistors' within 2 ps up to the zero crossing and settles within 12 %,
+but it overshoots 11.8 ps against 8.8 ps at tt and 9.9 ps against 6.5 ps
+at ss, so model_peak_error stays pending there (loop notes, section "Model
+against transistors").
 
 VCO
 ---
@@ -460,7 +462,7 @@ Loop
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop_full)
+   * - Figure (CI, ``loop``)
      - tt
      - ss
      - ff
@@ -469,32 +471,33 @@ Loop
      - 10, 29
      - 4, 26
    * - control at the step (mV)
-     - −1.1
-     - 93.1
+     - −0.85
+     - 93.3
      - 40.3
    * - first error, overshoot (ps)
-     - −101.2, 8.6
-     - −101.5, 9.6
-     - −109.6, 15.5
+     - −100.2, 8.8
+     - −100.2, 6.5
+     - −100.4, 16.4
    * - settling time (ns)
-     - 224
-     - 272
-     - 224
+     - 204
+     - 232
+     - 208
    * - locked cycles
-     - 14
-     - 14
-     - 14
+     - 11
+     - 10
+     - 10
    * - spur at clk_out (dBc)
-     - −80.0
-     - −72.4
-     - −74.8
+     - −74.5
+     - −73.6
+     - −76.7
    * - power of the whole IP (mW)
      - 2.07
      - 2.36
      - 2.03
 
 The lock transients are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
-``lock_ff.png``, from the same runs. The divider chain of DR-8 (``make
+``lock_ff.png``, from ``make lock-C`` runs of the same bench at icode 10
+(loop notes). The divider chain of DR-8 (``make
 divider-chain``, bench ``divchain``) drives the divide-by-2, its converter
 and the counter from the VCO at band 15, its calibrated trim and the top of
 the control: 8.19, 6.82 and 10.71 GHz at tt, ss and ff with no count error
@@ -504,11 +507,15 @@ Model and logic
 ---------------
 
 The model bench's lock from reset release, band search and trim included,
-took 4.51 µs at tt (worst ratio N = 16) and 4.33 µs at ff. The logic bench
+took 3.85 µs at tt (worst ratio N = 16), 3.59 µs at ss (N = 24) and 3.64 µs
+at ff (N = 20) in CI. A lock window that fails sends the logic back to
+acquisition inside one watchdog for acquisition and lock, and the re-trim
+after a band move starts at the old band's q_stop + 5. The logic bench
 (``signoff sim signoff/rungyro.toml logic``, its SV model of the analog
-with the second VCO's bands at tt, ss and ff) locked every ratio by 4.31 µs
-and the re-trim cases at margin 15 by 4.73 µs; logic.failures and
-logic.unknown_outputs were 0. ``doc/plots/model_codes.png`` shows the codes
+with the second VCO's bands at tt, ss and ff) locked every ratio by 3.59 µs
+and the re-trim cases at margin 15 by 3.61 µs; logic.failures and
+logic.unknown_outputs were 0, and both planted logic faults were caught in
+CI (10 and 4 failures). ``doc/plots/model_codes.png`` shows the codes
 against time in the model at tt, N = 20. The register map is in
 doc/registers.rst.
 
@@ -531,10 +538,10 @@ at tt, ss, ff and the two crossings. The main ones:
      - tt
      - ss
      - ff
-   * - cp: Icp error at icode 8 against the reference (%)
+   * - cp: Icp error at icode 8 and 10 against the reference (%)
      - 4.40
-     - 4.55
-     - 2.18
+     - 5.13
+     - 3.05
    * - cp: hold error at release (mV)
      - 1.69
      - 3.14
@@ -585,46 +592,53 @@ benches' ngspice logs give it:
      - ss (s)
      - ff (s)
    * - vco
-     - 1087
-     - 1055
-     - 1236
-   * - loop (whole loop at tt and ff, split at ss)
-     - 1290
-     - 761
-     - 1151
+     - 1463
+     - 1184
+     - 1264
+   * - loop (whole loop at every corner)
+     - 1433
+     - 1482
+     - 1385
    * - model
-     - 831
-     - 597
-     - 686
+     - 989
+     - 773
+     - 832
    * - cp_mismatch
-     - 109
-     - 101
-     - 109
+     - 139
+     - 137
+     - 144
    * - deck benches (bias, cp, cp_dc, pfd, div2, cml2cmos, counter), all corners
-     - 855 in all
+     - about 880 in all
      -
      -
    * - logic (no corners)
      - about 50
      -
      -
-   * - faults: model_filter_c2 (model bench at tt), logic_retrim_watchdog
-     - 866, about 50
+   * - faults: model_filter_c2 (model bench at tt), logic_retrim_watchdog, logic_acquisition_watchdog
+     - 1006, about 50, about 50
      -
      -
 
 The deck benches' figure takes the counter and the PFD from their notes
-(their logs give no total time), about 390 s of the 855. In all the sign-off
-took about 181 core-minutes, faults included, against its budget of 200.
-Outside CI, ``make lock-ss`` (the whole loop at ss) took 1855 core-seconds
-and ``make divider-chain`` 320 to 340 a corner.
+(their logs give no total time), about 390 s of the 880. In all the sign-off
+took about 221 core-minutes, faults included, against its budget of 200, so
+the budget is missed by about a tenth. The run had every core of the
+machine busy, and the same benches took a quarter to a third less in
+earlier runs on a half-loaded machine (the vco bench 1087 to 1236 s, the
+whole loop 1015 to 1080 s). The largest shares are the whole loop at three
+corners (72 core-minutes), the VCO (65) and the model with its planted
+fault (60). The limit of 30 minutes a bench and corner held: the longest
+was the loop at ss with 1482 s. Outside CI, ``make divider-chain`` took 320
+to 340 core-seconds a corner.
 
 CI
 --
 
-One ``bash .ci/run`` on a fresh clone of this tree in the project's parent
-folder, with an empty HOME, on the 8 cores of this machine, took 2789 s
-(46.5 minutes) from build to verdict: the build and the tests about 4
-minutes, the spec check 1797 s and the faults 870 s. Its last line was
-``SIGNOFF OPEN``: every failure stands on the pending list. On a 2-core
-machine the same 181 core-minutes take about 95 minutes.
+One ``bash .ci/run`` on a fresh clone of commit 3024f9f in the project's
+parent folder, with an empty HOME, on the 8 cores of this machine, took
+3332 s (55.5 minutes) from build to verdict: the build and the tests about
+4 minutes, the spec check 2121 s and the faults 1012 s. Its last line was
+``SIGNOFF OPEN``: 78 of the 97 rows were met, every failure stands on the
+pending list, and the three planted faults were caught. On a 2-core machine
+the same 221 core-minutes would take about 115 minutes.

@@ -144,7 +144,14 @@ Benches and the loop
 - A 24-minute run printed nothing, because the model's half raised after the transistor run. The transistor figures are printed first, and a failure of the model's half is reported after them and still fails the bench.
 - At ss an early stop of each pre-roll, extrapolating its final frequency from three looks, was off by up to 5e-3, and five control runs did not land. Every pre-roll runs until it is steady again, and the preset control comes from a parabola through the vco bench's f(v), corrected for the loop deck's longer step.
 - The model's step at ss swung to −135 ps, because it started from the preset control while C1 had lost 3.4 mV to the power-up kick. The model starts from the control at the first reference edge.
-- The whole loop at ss took 31 to 34 core-minutes, over the 30 a corner, so CI runs the split at ss and the whole run stays a make target (make lock-ss).
+- The whole loop at ss took 31 to 34 core-minutes, over the 30 a corner, so CI ran the split at ss. The bias block now starts at its operating point, the supply rises in 0.2 ns, the pre-roll need not wait for ib_vco, and four cycles follow the settling instead of eight, so the whole run takes 1015 to 1080 core-seconds a corner on a half-loaded machine and CI runs it at every corner.
+- The first cycle after the step moved the error by 0.17 ps where the model moved it by 9.6 ps, because the PFD's DN side was latched when the pump came on with the first reference edge. The reference now follows fb through the pre-roll with the pump on, and a clock takes it over for the step, in the transistor run and the model's twin alike.
+- fast fell with the first reference edge and its 0.06 to 0.09 % kick of ib_vco decayed over the 230 to 306 ns of the bias filter, inside the settling. fast stays high through the phase-step run, since its fall belongs to acquisition.
+- The model's twin started at the transistors' control, 5.7e-4 slow in its own f(v). It now takes its own control for the transistors' pre-roll frequency.
+- acquired_ppm read +1087 and +2106 and correction_sign −1 at ff, because the control was read on the step's own pulse spike on C2. It is read between pulses now.
+- The step came out 2 to 7 ps larger than 100 ps, because the next fb edge was predicted from five periods while the VCO still settled. The last two periods are used.
+- A supply step at t = 0 stopped the ff deck on a time step too small at en. The supply rises in 0.2 ns.
+
 
 Model
 -----
@@ -157,6 +164,10 @@ Model
 - The adapter's VCO transients stopped on a too-small time step at the bias block within 15 ps of the start (uic, 3 ps steps), and the pump run at −40 °C did the same at 20 ps steps. The transients start without uic and retry at 2.5 and 2 ps; the pump reruns at 8 ps.
 - At 125 °C a tank that had not started read as steady. Steady also needs 30 mVpp.
 - The start-time fit failed at tt and ff, because en leaves a 90 mV burst on the tank. The growth is fitted from the last half cycle below 5 %, after the burst.
+- The model's step corrected about a quarter faster than the transistors'. The DC step of the pump overstates what 50 to 150 ps pulses deliver, and short pulses carry an excess of charge. Icp and that excess (pump_bump, pump_bump_time) now come from the charge per cycle of pulses through the real PFD at 0 to ±100 ps of error.
+- The pulse run stopped at the bias block's pdb node at ff in its operating point. It starts from the bias block's own operating point with uic.
+- The model's fb edges sat on its 0.5 ps time step, which showed in the settling tail. fb is timed by its interpolated VCO crossings.
+
 
 Logic
 -----
@@ -176,4 +187,5 @@ Logic
 Loop gain
 ---------
 
-- At ss the least closed-loop bandwidth was 4.39 MHz against at least 5, because the VCO's Kvco/f falls to 0.37 to 0.39 per volt at 125 °C. Over the corners the bandwidth spread 4.2 : 1 (4.39 MHz at ss to 18.4 MHz at ff) against the 5 : 1 window, so the pump code out of reset went from 8 to 10, which centres it (5.24 to 22.4 MHz, phase margin at least 48.2°). The benches and the model read the code from the logic's package, so they can't drift from it. The spread itself comes from the VCO's temperature drift, which the margins work takes up.
+- At ss the least closed-loop bandwidth read 4.39 MHz against at least 5, because the VCO's Kvco/f falls to 0.37 to 0.39 per volt at 125 °C and the loop analysis took the pump's settled current as Icp. The pump code out of reset went from 8 to 10, which lifted it to 5.24 MHz.
+- The pulse run of the model then showed that the real PFD and pump deliver 1.27 to 1.39 times the settled current per ps of phase error at ±5 ps, and about 0.8 times at 50 to 100 ps. The loop in lock works within a few ps of zero error, so the loop analysis now takes the gain at ±5 ps. At icode 10 that would have put the least margin at ff near 44° and the most bandwidth near 26.5 MHz, so the reset code went back to 8 (52.9°, 56.3° and 47.4°, 5.91 to 23.2 MHz over the corners). The benches and the model read the code from the logic's package, so they can't drift from it. The 4 : 1 spread of bandwidth over the corners comes from the VCO's temperature drift, which the margins work takes up.

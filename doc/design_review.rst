@@ -175,7 +175,7 @@ named as such.
      - The ``vco`` bench fed ib_vco from an ideal 20 µA / res_scale, which moves against the real bias block, so the loop's band landed about two bands off at ss and ff.
      - serious
      - Every VCO run has the real bias block in its deck (the ``vco`` bench lists bias among its cells), and the loop bench takes its band, trim and f(v) from ``vco_bench.loop_preset`` on the corner's own deck.
-     - The configuration and benches/loop_bench.py. ``make lock-C`` takes band and trim from the corner's own deck and locks with 14 locked cycles at tt, ss and ff (loop notes, section "Results"). In CI the ``loop`` bench runs the split at ss, so row lock_corners has no figure there and stays on the pending list.
+     - The configuration and benches/loop_bench.py. The ``loop`` bench takes band and trim from the corner's own deck and runs the whole loop at every corner in CI, where it holds 11, 10 and 10 locked cycles at tt, ss and ff (commit 3024f9f; loop notes, section "Results"). Row lock_corners is met.
    * - R3-7
      - A 1σ threshold offset on one 1-fin CM keeper gave −36.5 dBc of reference spur and about 230 ps of static phase offset (about −33.4 dBc for the four keepers together).
      - serious
@@ -220,12 +220,12 @@ named as such.
      - The spur was read at the tank (vco_p − vco_n), but the row is at the output.
      - serious
      - The loop bench reads the spur at clk_out.
-     - benches/loop_bench.py (``spur_dbc`` from ``v(clk_out)``); tests/test_measure.py::test_spur_of_a_square_clock. Row reference_spur of the ``loop`` bench is met with −80.0, −72.4 and −74.8 dBc in ``make lock-C`` and −64.4 dBc in CI's split at ss (loop notes).
+     - benches/loop_bench.py (``spur_dbc`` from ``v(clk_out)``); tests/test_measure.py::test_spur_of_a_square_clock. Row reference_spur of the ``loop`` bench is met with −74.5, −73.6 and −76.7 dBc at tt, ss and ff in CI (commit 3024f9f, loop notes).
    * - R3-16
      - The whole transistor loop took 47 minutes at tt and 51 at ss, at 2 ps steps, with a preset control about 0.5 % off, so each run acquired frequency as well as phase (+125 ps overshoot after a −100 ps start).
      - serious
      - The control is preset from the bench's own f(v) and corrected from the loop deck's own pre-roll, which keeps hold low and the pump at icode 0 (RR-1). Steps of 4 ps, then 3 and 2.5 ps after a time-step stop. Settled once the error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles.
-     - tests/test_loop_bench.py (the pre-roll, step and settling cases); the ``loop`` bench at every corner, with a 30-minute limit, and ``make loop-full`` for the full run. In ``make lock-C`` the whole bench took 1631, 1855 and 1711 s of core time, 1436, 1656 and 1485 s of it on transistors, on a loaded machine. ss is over the 30 minutes, so CI runs the split there (899 s) and row lock_corners stays on the pending list.
+     - tests/test_loop_bench.py (the pre-roll, step and settling cases); the ``loop`` bench at every corner, with a 30-minute limit, and ``make loop-full`` for the full run. The bias block now starts at its operating point, the pre-roll no longer waits for ib_vco, and four cycles follow the settling. In CI (commit 3024f9f) the whole bench took 1433, 1482 and 1385 s of core time at tt, ss and ff with every core busy, within the 30 minutes, so CI runs the whole loop at every corner and row lock_corners is met.
    * - R3-17
      - rungyro/bench.py and rungyro/corners.py copied the corner table and ran decks at a corner themselves, the block benches were outside the configuration, and two benches drove ngspice with two copies of the same code.
      - serious
@@ -235,7 +235,7 @@ named as such.
      - Hold shorts the control to zero difference, so a 40 ns pre-roll under hold restarts the VCO at the band centre and turns the phase step into a frequency step of up to half a band (a 690 ps peak and 380 ns to settle).
      - serious
      - The pre-roll keeps hold low and the pump at icode 0, where the pump holds its rail switches off, so the preset control stays until the first reference edge.
-     - Rows ``cp_icode0_drift`` and ``cp_icode0_drift_hot`` (control moved at most 0.12 mV in 40 ns at icode 0 with DN held high, pump notes); tests/test_loop_bench.py::test_a_missed_preroll_starts_again_at_the_corrected_control. Row loop_count of the ``loop`` bench is met with 0 count errors at tt, ss and ff in ``make lock-C`` and in CI's split at ss, and row loop_correction with a sign of 1 in the split at ss (loop notes). The loop notes give no loop_correction figure for tt and ff.
+     - Rows ``cp_icode0_drift`` and ``cp_icode0_drift_hot`` (control moved at most 0.12 mV in 40 ns at icode 0 with DN held high, pump notes); tests/test_loop_bench.py::test_a_missed_preroll_starts_again_at_the_corrected_control. Row loop_count of the ``loop`` bench is met with 0 count errors, and row loop_correction with a sign of 1, at tt, ss and ff in CI (commit 3024f9f, loop notes).
    * - RR-2
      - With a trim that follows the band current, a re-trim after a band move is 8 probes of 80 ns plus a restart (0.69 µs) against a 0.40 µs budget and a 0.50 µs watchdog, so every calibration whose band moves ends in cal_fail.
      - serious
@@ -320,7 +320,7 @@ named as such.
      - The en-low .ac runs and the −40 °C operating points were not budgeted, so ff and ss at −40 °C could take 19 to 51 minutes, and the loop deck fits 430 ns in 30 minutes against about 370 ns of settling.
      - minor
      - The ``vco`` bench prints its core time and device-timepoints; its configuration entry cuts a run at 30 minutes of wall time (two worker processes), so a loaded CI machine does not cut a run whose core time is within budget.
-     - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C``, so ss is over its 30 minutes and CI runs the split there (899 s). The crossings were not run, so they have no core time.
+     - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C`` then; after the bias preset and the shorter pre-roll it took 1433, 1482 and 1385 s in CI (commit 3024f9f), and CI runs it whole at every corner. The crossings were not run, so they have no core time.
    * - RV-14
      - The bench printed the sign of d, not the 1.5 margin, the plan's own example broke the rule, and the .ac started at 10 MHz.
      - minor

@@ -21,9 +21,8 @@ to place in its own chip.
 ## Results
 
 Every row of the specification at each corner, from the last whole
-sign-off run (`bash .ci/run` on a fresh clone, 46.5 minutes on 8 cores,
-about 181 core-minutes with its faults). Where CI runs the split at ss, the
-ss figure of the whole loop is from `make lock-ss`. The datasheet
+sign-off run (`bash .ci/run` on a fresh clone of commit 3024f9f, 55.5
+minutes on 8 cores, about 221 core-minutes with its faults). The datasheet
 (doc/datasheet.rst) gives every figure with its run. "Pending" rows stand
 on signoff/pending with their reason.
 
@@ -32,15 +31,16 @@ on signoff/pending with their reason.
 | range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.35 | met |
 | range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.90 | 10.7 | met |
 | band_overlap (vco.overlap_pct) | ≥ 10 % | 48.1 | 20.8 | 58.5 | met |
-| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 14 | 14 (make lock-ss; CI runs the split) | 14 | pending at ss |
-| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −80.0 | −64.4 (split) | −74.8 | met |
+| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 11 | 10 | 10 | met |
+| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −74.5 | −73.6 | −76.7 | met |
 | power (loop.power_mw) | ≤ 13 mW at tt | 2.07 | – | – | met |
 | power_stretch | ≤ 9 mW at tt | 2.07 | – | – | stretch, met |
-| phase_margin (model.pm_deg) | ≥ 45° | 57.5 | 51.9 | 52.4 | met |
-| bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 8.54 | 4.39 | 11.5 | pending at ss |
-| bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 13.3 | 8.25 | 18.4 | met |
-| lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 4.51 | N = 20 fails calibration | 4.33 | pending at ss |
-| model_peak_error, model_settling (loop) | ≤ 20 % | 184, 36 | 100, 77 (make lock-ss) | 263, 23 | pending |
+| phase_margin (model.pm_deg) | ≥ 45° | 52.9 | 56.3 | 47.4 | met |
+| bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 11.6 | 5.91 | 14.9 | met |
+| bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 18.0 | 11.8 | 23.2 | met |
+| lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 3.85 | 3.59 | 3.64 | met |
+| model_peak_error (loop) | ≤ 20 % | 34.2 | 52.6 | 11.7 | pending at tt and ss |
+| model_settling (loop) | ≤ 20 % | 2.0 | 5.4 | 11.8 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
 | random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
@@ -50,7 +50,9 @@ The loop locks on transistors at every corner from codes found by the
 VCO bench's own band search on the real bias block, and holds lock through
 a 100 ps phase step. Two weaknesses stand out. The loop gain falls with
 temperature, because Kvco/f of the VCO falls 2.4 to 2.7 times from −40 to
-125 °C, so the least bandwidth at ss (125 °C) is 4.39 MHz. And a calibration
+125 °C, so the bandwidth spreads 4 : 1 over the corners (5.91 MHz at ss
+and 125 °C to 23.2 MHz at ff and −40 °C) and fills most of the
+specification's window. And a calibration
 made at one temperature end does not hold at the other: f at fixed codes
 rises about 15 % from −40 to 125 °C, beyond the fine range, so the loop
 needs a recalibration on loss of lock (the logic does it when CTRL.auto-relock is set).

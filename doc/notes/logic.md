@@ -224,6 +224,8 @@ The loop of the slow corner is slowest with the filter at R × 0.85 and C × 1.1
 
 The worst lock, 3.80 µs at tt and N = 16, leaves 1.20 µs of the specification's 5 µs. A failed window adds a new quiet run and one more pair of windows, about 0.2 to 0.4 µs, and the shared watchdog allows up to 1.19 µs from hold falling.
 
+After these runs the loop analysis took the pump's gain at ±5 ps of phase error from the model's pulse run, 1.27 to 1.39 times the settled Icp, and the reset code went back to icode 8 (the model's notes, section "Results"). With the final logic, `signoff sim signoff/rungyro.toml model --corner C` on commit 3024f9f locked every ratio by 3.85 µs at tt (N = 16), 3.59 µs at ss (N = 24) and 3.64 µs at ff (N = 20), in the same bands and trims as the table above.
+
 ## Planted fault
 
 tests/faults/logic_retrim_watchdog.patch makes the step 5 watchdog the figure for the reset margin of 10 (293 cycles) instead of following TRIM_MARGIN. The re-trim cases at margin 15 with q_stop five codes higher must search down from q + 4 and take 336 cycles, so all five end in cal_fail with cause 13 and the bench reports 10 failures (`signoff sim signoff/rungyro.toml logic` in a copy of the project with the patch applied by `git apply`). The re-trim cases whose q_stop lies below the first code take 155 cycles and pass with the patch.

@@ -7,7 +7,7 @@ The loop bench (benches/loop_bench.py) runs the whole PLL on transistors, every 
 1. Band and trim come from the vco bench's own search on the corner's deck (`vco_bench.loop_preset`, real bias block, small signal for q_stop, one or two transients for f(v) at the calibrated trim).
 2. The control (vcp − vcn) for 5.0 GHz is read off a parabola through the three f(v) points, corrected for the loop deck's longer time step (trapezoidal integration slows an oscillator by (ωh)²/12, about 1.3e-3 at 4 ps against 0.45e-3 at the vco bench's 2.4 ps).
 3. The loop deck powers up from zero with the filter preset by `.ic`, hold low, fast high and the pump at icode 0. en rises at 20 ns. Until the step, the bench's reference generator follows fb (a B source reads `xtop.fb`), so the phase detector sees both edges together and sends reset pulses only.
-4. At the first look (40 ns), once fb has made three edges after en, the pump code rises to its reset value (10). The detector's power-up state has been cleared by then, so the pump and its CMFB work in lock through the rest of the pre-roll. The run stops every 4 ns until two looks at f agree within 1e-4.
+4. At the first look (40 ns), once fb has made three edges after en, the pump code rises to its reset value (icode 8). The detector's power-up state has been cleared by then, so the pump and its CMFB work in lock through the rest of the pre-roll. The run stops every 4 ns until two looks at f agree within 1e-4.
 5. If that frequency is more than 2e-4 from 5.0 GHz, the deck starts again at a corrected control (the slope from the parabola for the second run, the secant of the last two runs after that).
 6. Otherwise a clock takes the reference over a quarter period before the next fb edge, while both are low, and its first edge comes 100 ps after that fb edge. The next fb edge is predicted from the last two fb periods. That edge is the step, and the trace is timed from it. The run goes on two reference cycles at a time until the phase error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles, and then 8 cycles more.
 
@@ -57,6 +57,21 @@ Each corner's run must stay within 30 core-minutes. The work is fixed by the run
 Every corner needs two control runs, because the vco bench's f(v) misses the loop deck by −4.6e-4 at tt, −3.4e-3 at ss and +1.7e-3 at ff. It holds the control common mode at 0.45 V behind 15 kΩ with the pump off, while the loop deck's pump holds 0.643 vdd through its CMFB (0.428 V at ss, where +90 mV of differential control puts the V-to-I's vcn side near its threshold). The pre-roll used to take 68 to 88 ns at tt and ss, most of it ib_vco settling from power-up (50 to 70 ns, bias notes). The bench now starts the bias block at its own operating point (an .op of the bias alone at the corner, fast high), with the supply rising in 0.2 ns, and the pre-roll is steady by 48 to 52 ns. This also ends the power-up kick that took 3.8 mV off the preset control at ss. The bench runs 4 cycles after settling instead of 8, which leaves 10 or 11 locked cycles against the 8 that lock_corners needs. A supply step at t = 0 stopped the ff deck on a time step too small at en, and the 0.2 ns ramp runs clean at every corner.
 
 The `loop` bench runs the whole loop at every corner, without the split. The three corners together took 52 core-minutes above, against 60 in CI's last run (tt and ff whole, the split at ss).
+
+### In CI, at icode 8
+
+After these runs the pump's reset code went back to 8 (the model's notes, section "Results"). CI's `loop` bench on commit 3024f9f (`bash .ci/run` on a fresh clone, every core of the machine busy) gave the following.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| first error, overshoot (ps) | −100.2, 8.8 | −100.2, 6.5 | −100.4, 16.4 |
+| settling time (ns) | 204 | 232 | 208 |
+| model overshoot (ps), settling (ns) | 11.8, 204 | 9.9, 236 | 14.5, 180 |
+| peak_error_pct, settle_error_pct | 34.2, 2.0 | 52.6, 5.4 | 11.7, 11.8 |
+| locked_cycles, count errors, correction sign | 11, 0, 1 | 10, 0, 1 | 10, 0, 1 |
+| spur_dbc, power_mw | −74.5, 2.07 | −73.6, 2.36 | −76.7, 2.03 |
+| acquired_ppm | +96 | −206 | +183 |
+| core time: preset, transistors, model, whole (s) | 112, 1128, 145, 1433 | 79, 1250, 153, 1482 | 83, 1211, 139, 1385 |
 
 ## Model against transistors
 

@@ -24,7 +24,7 @@ The oscillator starts on a rising edge of en, as the transistor VCO does, and th
 | divide-by-2 | XSPICE toggle flop and a delay line, VCO crossing to the counter clock | div2 with its cml2cmos_fb, driven by a sine at the VCO's swing |
 | counter | XSPICE 2/3 prescaler, two ripple bits and a retimed output, as in circuits/counter.sp | clock to out of the real counter in the same run |
 | PFD | two XSPICE flops with an AND reset | ref to up delay and the up and dn overlap of the real PFD |
-| pump | current sources, icode × unit × (1 + slope × (vcp − vcn)) | push and pull of the real pump at three control points |
+| pump | current sources, icode × unit × (1 + slope × (vcp − vcn)), with the excess of short lone pulses, pump_bump × (1 − 2 lag1 + lag2) of Icp through two lags of pump_bump_time | Icp, bump and its time from the charge per cycle of pulses through the real PFD at 0, ±5, ±10, ±20, ±50 and ±100 ps; slope and delay from the push and pull of the real pump at three control points |
 | filter | circuits/filter.sp itself | |
 | output buffer | XSPICE buffer and bridge | VCO crossing to clk_out of the real cml2cmos into 10 fF |
 
@@ -77,7 +77,7 @@ The linear fq is a coarse description. On the second VCO f falls by about a fift
 
 model/loop.py computes T(s) = (Icp/2π) (Zp + Zn) (2π Kvco/s) / N with the sampling delay exp(−s Tref/2) and the V-to-I pole when the fit gives one (the present fit gives none). For every ratio N = 16 to 24 it takes every measured band whose fitted range reaches N × 250 MHz within ±0.12 V, solves the fitted f(v) for the lock control, and takes Kvco as the slope there and Icp as icode × unit × (1 + slope × v). Each lock point is analysed with the filter at both ends of its R and C spread (res_scale and cap_scale at 0.85 and 1.15, four cases, each side's R1, C1 and C2 read from an .ac run of circuits/filter.sp). The phase margin is 180° plus the phase of T at |T| = 1, and the bandwidth is the highest frequency before |T/(1 + T)| first falls below −3 dB.
 
-The pump code is 8 in every band until the logic's own Icp table is read.
+The pump code is the reset value of the logic's Icp table (icode 8) in every band, and Icp is the pump's charge per ps of phase error at ±5 ps, taken from the pulse run, because the loop in lock works within a few ps of zero error.
 
 For calibrated cold and run hot (and the reverse), the bands and the pump are measured again at −40 and 125 °C at the corner's process, supply and parameters. The band calibration chose for each ratio at one end keeps its trim code; at the other end its f(v) is shifted by fq for the code difference, the lock control and Kvco are found again, and Icp is the other end's. A case whose lock control leaves ±0.12 V, or whose trim lies at or below the other end's q_stop, is counted as lost.
 
@@ -103,7 +103,8 @@ When some ratio has no band, or some case is lost across temperature, the figure
 | pm_hot_cal_cold_deg, bw_min_hot_cal_cold_mhz, bw_max_hot_cal_cold_mhz | codes chosen at 125 °C, loop at −40 °C |
 | lost_cold_cal_hot_cases, lost_hot_cal_cold_cases | cases that leave the control range or stop the tank |
 | lock_us, lock_us_nN, band_nN, trim_nN, cal_fail | lock from reset release, by ratio |
-| icp_ua, icp_cold_ua, icp_hot_ua | Icp at icode 8 |
+| icp_ua, icp_cold_ua, icp_hot_ua | Icp at icode 8 from long pulses (the model's pump) |
+| icp_lock_ua, icp_lock_cold_ua, icp_lock_hot_ua | Icp at icode 8 at ±5 ps of phase error (the loop analysis) |
 | f_centre_bB_ghz, kvco_bB_ghz_per_v, q_bB, q_stop_bB | each band measured (suffix _cold, _hot at the ends) |
 | core_seconds, device_timepoints | cost of the run |
 
@@ -128,44 +129,46 @@ Since the step is the same in both runs, the peak compared is the overshoot of t
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C --out build/signoff/model_C` for C = tt, ss and ff, with the second VCO as landed, the logic at its TRIM_MARGIN reset of 10, the pump at icode 10 (the reset value of the logic's Icp table), the acquisition that goes back to step 6 after a failed lock window, and the re-trim that starts at the old band's q_stop + 5 (the logic's notes). The three corners ran side by side with other runs on the machine, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
+Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C` for C = tt, ss and ff on commit 3024f9f, with the second VCO as landed, the logic at its TRIM_MARGIN reset of 10 and its Icp table at the reset icode 8, the acquisition that goes back to step 6 after a failed lock window, and the re-trim that starts at the old band's q_stop + 5 (the logic's notes). The loop analysis takes the pump's gain at ±5 ps of phase error from the pulse run (section "Loop analysis"). The three corners ran side by side, which raises the core time of each run. The ss corner runs at 125 °C and ff at −40 °C, so their own temperature is one of the ends.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg (at least 45°) | 54.3 | 54.7 | 48.2 |
-| bw_min_mhz (at least 5 MHz) | 10.66 | 5.24 | 14.37 |
-| bw_max_mhz (at most 25 MHz) | 16.62 | 10.28 | 22.43 |
+| pm_deg (at least 45°) | 52.9 | 56.3 | 47.4 |
+| bw_min_mhz (at least 5 MHz) | 11.61 | 5.91 | 14.94 |
+| bw_max_mhz (at most 25 MHz) | 17.99 | 11.84 | 23.18 |
 | least margin at | band 4, N = 16, R and C × 1.15 | band 11, N = 20, R and C × 0.85 | band 7, N = 22, R and C × 1.15 |
 | least bandwidth at | band 10, N = 22, R × 0.85, C × 1.15 | band 11, N = 20, R × 0.85, C × 1.15 | band 6, N = 24, R × 0.85, C × 1.15 |
-| lock_us (at most 5 µs), worst of N = 16 to 24 | 3.80 (N = 16) | 3.51 (N = 24) | 3.59 (N = 22) |
-| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 3.80, 3.73, 3.14, 3.62, 3.02 | 1.91, 2.64, 3.39, 2.86, 3.51 | 3.53, 3.57, 3.53, 3.59, 3.08 |
-| bands chosen by the bench, N = 16 to 24 | 5, 6, 8, 9, 11 | 7, 9, 10, 12, 14 | 1, 3, 4, 6, 7 |
-| bands the logic locked in | 4, 6, 8, 9, 11 | 7, 8, 10, 12, 14 | 1, 3, 4, 6, 7 |
-| q_stop and calibrated code, bands measured | 14 to 16, 24 to 26 | 18 to 21, 28 to 31 | 16, 26 |
-| Kvco/f at the band centres (1/V) | 0.56 to 0.58 | 0.37 to 0.39 | 0.66 to 0.70 |
-| Icp at icode 10, slope against vcp − vcn | 12.53 µA, −0.09 /V | 10.80 µA, −0.06 /V | 13.88 µA, −0.13 /V |
+| most bandwidth at | band 4, N = 16, R × 1.15, C × 0.85 | band 6, N = 16, R × 1.15, C × 0.85 | band 7, N = 22, R × 1.15, C × 0.85 |
+| lock_us (at most 5 µs), worst of N = 16 to 24 | 3.85 (N = 16) | 3.59 (N = 24) | 3.64 (N = 20) |
+| lock by ratio N = 16, 18, 20, 22, 24 (µs) | 3.85, 3.77, 3.20, 3.67, 3.09 | 1.94, 2.71, 3.50, 2.93, 3.59 | 3.57, 3.61, 3.64, 3.63, 3.13 |
+| bands the logic locked in, N = 16 to 24 | 4, 6, 8, 9, 11 | 7, 8, 10, 12, 14 | 1, 3, 4, 6, 7 |
+| trim at lock | 24, 25, 25, 25, 26 | 29, 27, 28, 29, 31 | 26 at every ratio |
+| Icp at icode 8: settled, long pulses, at ±5 ps | 10.22, 8.18, 13.52 µA | 8.82, 6.96, 12.28 µA | 11.33, 8.97, 14.38 µA |
+| Icp slope against vcp − vcn | −0.09 /V | −0.07 /V | −0.14 /V |
 | ref to up, reset pulse | 20.7 ps, 54.7 ps | 26.7 ps, 65.4 ps | 16.3 ps, 47.7 ps |
 | divide-by-2, counter clock to out | 142.9 ps, 17.1 ps | 153.7 ps, 23.7 ps | 140.0 ps, 12.6 ps |
-| core time (VCO sessions, lock runs) | 967 s (537 s, 300 s) | 731 s (373 s, 252 s) | 819 s (389 s, 307 s) |
+| core time | 1018 s | 737 s | 829 s |
 
-Raising the pump from icode 8 to 10 lifted the least bandwidth at ss from 4.39 MHz to 5.24 MHz, 0.24 MHz above the specification's 5 MHz, and lowered the least margin at ff from 52.4° to 48.2°. The ss run at icode 8 ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case. In the fifteen runs above no lock window failed, and from hold falling to lock took 0.38 to 0.62 µs. The logic's notes also give the lock times of each change at every corner.
+The pump's charge per ps of phase error is 1.27 to 1.39 times its settled current at ±5 ps and about 0.8 times at 50 to 100 ps, so the loop in lock has more gain than the settled Icp gives. With the settled Icp the least bandwidth at ss was 4.39 MHz at icode 8, which the pump at icode 10 lifted to 5.24 MHz. With the gain at ±5 ps, icode 10 would put the least margin at ff at about 44° and the most bandwidth at about 26.5 MHz (loop.py on the icode-10 fits), so the reset code stays 8.
+
+The ss run at icode 8 with the settled Icp ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case.
 
 ### Across temperature
 
-Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above. With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
+Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above (commit 3024f9f). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| −40 °C, codes chosen there: pm, bw_min to bw_max | 48.8°, 13.25 to 21.91 MHz | 48.5°, 12.29 to 22.25 MHz | the corner itself |
-| 125 °C, codes chosen there: pm, bw_min to bw_max | N = 16 not reached among bands 4 to 11 (partial 55.0°, 5.31 to 9.28 MHz) | the corner itself | N = 16 not reached, band 0 at 4.41 GHz (partial 56.4°, 5.94 to 9.42 MHz) |
+| −40 °C, codes chosen there: pm, bw_min to bw_max | 47.6°, 14.04 to 23.00 MHz | 45.8°, 14.03 to 24.79 MHz | the corner itself |
+| 125 °C, codes chosen there: pm, bw_min to bw_max | N = 16 not reached among bands 4 to 11 (partial 55.7°, 5.63 to 9.92 MHz) | the corner itself | N = 16 not reached, band 0 at 4.41 GHz (partial 56.8°, 6.17 to 9.82 MHz) |
 | calibrated cold, run hot | all 5 ratios lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
 | calibrated hot, run cold | all 5 lost: outside the control range | all 5 lost: outside the control range | all 5 lost: outside the control range |
 | f of band 8 at each end's own calibrated code, −40 / 25 / 125 °C | 4.87 / 5.00 / 5.61 GHz | 3.77 / – / 4.28 GHz | 6.33 / – / not measured |
 | Kvco/f, −40 and 125 °C (1/V) | 0.79 to 0.84 and 0.31 to 0.32 | 0.91 to 0.97 and 0.37 to 0.39 | 0.66 to 0.70 and 0.26 to 0.27 |
-| Icp at icode 10, −40 and 125 °C | 11.47 and 12.82 µA | 9.66 and 10.80 µA | 13.88 and 15.78 µA |
+| Icp at icode 8 at ±5 ps, −40 and 125 °C | 12.08 and 13.63 µA | 10.89 and 12.28 µA | 14.38 and 16.39 µA |
 | q_stop, −40 and 125 °C | 14 to 15 and 18 to 20 | 12 to 14 and 18 to 21 | 16 and 19 to 20 |
 
-The pump holds its share of the loop gain over temperature as RR-4 asks (Icp moves by −9 % and +2 % about tt), but the VCO does not. Each end at its own calibrated code, f of a band rises by about 14 to 15 % from −40 to 125 °C, and with the cold end's code kept at 125 °C the fitted change per code (−110 to −235 MHz a code at tt) puts it higher still, against a fine range of ±3 to ±12 % (Kvco/f times 0.12 V). So no code chosen at one end can lock at the other. Kvco/f also falls by 2.4 to 2.7 times over the same span, because the V-to-I's share of the tail current goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. Even with a recalibration at each temperature, Icp·Kvco/N then spans about 2.3 : 1 at fixed process, and at 125 °C the least bandwidth is 5.2 to 5.3 MHz at icode 10 (tt and ss) and the fine range ±3 to 4 %. q_stop rises by 3 to 7 codes from −40 to 125 °C against the 2 allowed, which the margin of 10 absorbs.
+The pump holds its share of the loop gain over temperature as RR-4 asks (Icp at ±5 ps moves by −11 % and +1 % about tt), but the VCO does not. Each end at its own calibrated code, f of a band rises by about 14 to 15 % from −40 to 125 °C, and with the cold end's code kept at 125 °C the fitted change per code (−110 to −235 MHz a code at tt) puts it higher still, against a fine range of ±3 to ±12 % (Kvco/f times 0.12 V). So no code chosen at one end can lock at the other. Kvco/f also falls by 2.4 to 2.7 times over the same span, because the V-to-I's share of the tail current goes as 1/(I_bias R) and the bias makes I_bias R grow with temperature. Even with a recalibration at each temperature, Icp·Kvco/N then spans about 2.3 : 1 at fixed process, and at 125 °C the least bandwidth is 5.6 to 5.9 MHz (tt and ss) and the fine range ±3 to 4 %. At ss and −40 °C the most bandwidth is 24.8 MHz, 0.2 MHz inside the limit. q_stop rises by 3 to 7 codes from −40 to 125 °C against the 2 allowed, which the margin of 10 absorbs.
 
 At 125 °C the ends are searched one band either side of the corner's choice, so at tt band 3 and below were not measured there; at ff band 0 is the lowest band and its range ends at 4.28 GHz, so N = 16 is out of reach at ff and 125 °C.
 
@@ -175,7 +178,7 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side with other runs on the machine, took 967 s at tt, 731 s at ss and 819 s at ff, and their five lock runs 300, 252 and 307 s. The same bench with the logic before the shorter re-trim, run the same way half an hour earlier, took 788, 571 and 676 s, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side, took 1018 s at tt, 737 s at ss and 829 s at ff, with the pump's pulse run (about 20 s at each temperature) added since. Earlier runs of the same bench with the logic before the shorter re-trim took 788, 571 and 676 s on a quieter machine and 967, 731 and 819 s on a busier one, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
 Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
@@ -185,7 +188,7 @@ Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.to
 
 The best figure is 719 s (ss). The row stays missed; the lock runs could share one deck, which is the next step.
 
-The lock plot doc/plots/model_codes.png was written from the tt run's N = 20 folder by `python3 -m model.lock build/signoff/model_tt/spec/model/tt/model/lock_n20 doc/plots/model_codes.png --title "Model, lock from reset at tt, N = 20"`. The coarse search at q = 31 lands about three bands above the final one (band 11 for band 8 at tt, N = 20), because f at q = 31 is about a fifth lower than at the calibrated code, and the fine choice at the final code moves it back.
+The lock plot doc/plots/model_codes.png was written from the N = 20 folder of the tt run of the Results table by `python3 -m model.lock RUN/model/lock_n20 doc/plots/model_codes.png --title "Model, lock from reset at tt, N = 20"`. The coarse search at q = 31 lands about three bands above the final one (band 11 for band 8 at tt, N = 20), because f at q = 31 is about a fifth lower than at the calibrated code, and the fine choice at the final code moves it back.
 
 ## Failures met
 
