@@ -355,18 +355,7 @@ cw_upb upb 0 {{1f*wire_scale}}
 cw_dn dn 0 {{1f*wire_scale}}
 cw_dnb dnb 0 {{1f*wire_scale}}
 cw_wide wide 0 {{1f*wire_scale}}
-{bits}
-vhold hold 0 0
-xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
-cw_outp outp 0 {{1f*wire_scale}}
-cw_outn outn 0 {{1f*wire_scale}}
-vmp outp filp 0
-vmn outn filn 0
-xf filp filn hold vdd 0 filter
-rfp filp fop 1
-rfn filn fon 1
-vfp fop 0 {cm:.5f}
-vfn fon 0 {cm:.5f}
+{pump_load(bits, cm, 'hold')}
 .options acct method=trap
 .control
 set wr_singlescale
@@ -483,6 +472,25 @@ def pulse_icp(errors, charges):
     return float(np.sum(moved * signed) / np.sum(signed * signed))
 
 
+def pump_load(bits, cm, filter_hold):
+    """The pump at its code, its output wires, ammeters (vmp, vmn) and filter, held at cm through 1 ohm.
+
+    filter_hold is the node on the filter's hold input.
+    """
+    return f"""{bits}
+vhold hold 0 0
+xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
+cw_outp outp 0 {{1f*wire_scale}}
+cw_outn outn 0 {{1f*wire_scale}}
+vmp outp filp 0
+vmn outn filn 0
+xf filp filn {filter_hold} vdd 0 filter
+rfp filp fop 1
+rfn filn fon 1
+vfp fop 0 {cm:.5f}
+vfn fon 0 {cm:.5f}"""
+
+
 def pump_deck(corner, cm, bits, bias, controls, step):
     vdd = corner.vdd
     runs = "".join(
@@ -512,18 +520,7 @@ cw_up up 0 {{1f*wire_scale}}
 cw_upb upb 0 {{1f*wire_scale}}
 cw_dn dn 0 {{1f*wire_scale}}
 cw_dnb dnb 0 {{1f*wire_scale}}
-{bits}
-vhold hold 0 0
-xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
-cw_outp outp 0 {{1f*wire_scale}}
-cw_outn outn 0 {{1f*wire_scale}}
-vmp outp filp 0
-vmn outn filn 0
-xf filp filn 0 vdd 0 filter
-rfp filp fop 1
-rfn filn fon 1
-vfp fop 0 {cm:.5f}
-vfn fon 0 {cm:.5f}
+{pump_load(bits, cm, '0')}
 .options acct method=trap
 .control
 set wr_singlescale
