@@ -301,8 +301,8 @@ def phase_trace(run, data, first):
 def vco_preset(corner, folder, target_hz):
     """Band and trim from the vco bench's own trim search, with what it measured of f against control.
 
-    The vco bench runs at a finer step than the loop deck, and trapezoidal
-    integration slows an oscillator by (w h)^2 / 12, so the control is
+    Above 5 GHz the vco bench runs at a finer step than the loop deck, and
+    trapezoidal integration slows an oscillator by (w h)^2 / 12, so the control is
     chosen for the frequency that the vco bench would show when the loop
     deck runs at target_hz.
     """

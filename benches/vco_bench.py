@@ -32,7 +32,11 @@ MARGIN = logic_codes.TRIM_MARGIN
 CONTROL = (0.0, 0.12, -0.12)
 PUSH_VOLTS = 0.035
 SLOW_HZ = 1e9
-WORKERS = 2
+# One ngspice process a bench run: signoff already runs as many bench runs at
+# once as there are cores, and a second process a run oversubscribes them
+# (12 runs of a 21-stage ring at once on 8 cores took 1.6 times the core
+# time of 8 runs at once, on average)
+WORKERS = 1
 CONFIRM_BANDS = (0, 8, 15)
 POWER_UP_BANDS = (0, 15)
 VTOI_BANDS = (0, 8, 15)
@@ -41,16 +45,19 @@ COUNT_SHARE = 1.6
 TEMPERATURES = (-40, 125)
 TEMPERATURE_BANDS = (0, 8, 15)
 
-# transient timing
-MAX_STEP = 3e-12
+# transient timing: at most the loop deck's own step (4 ps, 50 a cycle at
+# 5 GHz), and 50 steps a cycle above 5 GHz
+MAX_STEP = 4e-12
 ENABLE_AT = 0.5e-9
 Q31_RUN = 4e-9
 Q31_MAX = 12e-9
 SETTLE_CHUNK = 2e-9
 SETTLE_MAX = 16e-9
 SETTLE_SPREAD = 0.02
-HOLD = 2e-9
-WINDOW = 1.2e-9
+# each control point is held 0.5 ns, 4.7 time constants of the V-to-I pole
+# at its lowest (1.5 GHz, band 8 at ss), before f and swing are read over 1 ns
+HOLD = 1.5e-9
+WINDOW = 1.0e-9
 CYCLES = 4
 START_LIMIT = 30e-9
 START_TAIL = 10e-9
@@ -756,8 +763,8 @@ class Run:
 
 
 def step_for(frequency_hz):
-    """Time step of a run: at least 64 steps a cycle and at most MAX_STEP."""
-    return min(MAX_STEP, 1 / (64 * frequency_hz))
+    """Time step of a run: at least 50 steps a cycle and at most MAX_STEP."""
+    return min(MAX_STEP, 1 / (50 * frequency_hz))
 
 
 def window_for(frequency_hz):
@@ -1396,7 +1403,7 @@ def in_pool(function, items):
 
 
 def small_signal_all(bench, bands, load_poles):
-    """Small signal of every band, two sessions sharing the bands."""
+    """Small signal of every band, WORKERS sessions sharing the bands."""
     shares = [list(bands[k::WORKERS]) for k in range(WORKERS)]
 
     def share(items):
