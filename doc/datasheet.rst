@@ -81,7 +81,7 @@ Results against the specification
 ---------------------------------
 
 Each figure comes from the whole sign-off run of ``bash .ci/run`` on a fresh
-clone of commit 3024f9f (section "CI" below), which runs every bench at
+clone of commit e3eb46c (section "CI" below), which runs every bench at
 every corner through ``signoff run signoff/rungyro.toml``; its runs are
 under build/signoff/rungyro/spec/BENCH/CORNER.
 
@@ -99,31 +99,31 @@ under build/signoff/rungyro/spec/BENCH/CORNER.
      - ≤ 3.9
      - 2.71
      - 2.46
-     - 3.35
+     - 3.36
      - vco, met
    * - range_high, vco.fmax_ghz
      - ≥ 6.2
      - 8.21
-     - 6.90
+     - 6.89
      - 10.7
      - vco, met
    * - band_overlap, vco.overlap_pct
      - ≥ 10
-     - 48.1
-     - 20.8
-     - 58.5
+     - 46.8
+     - 20.9
+     - 59.4
      - vco, met
    * - lock_typical, lock_corners, loop.locked_cycles
      - ≥ 8
      - 11
-     - 10
-     - 10
+     - 11
+     - 11
      - loop, met
    * - reference_spur, loop.spur_dbc at clk_out
      - ≤ −32 dBc
-     - −74.5
-     - −73.6
-     - −76.7
+     - −78.0
+     - −73.7
+     - −84.8
      - loop, met
    * - power, loop.power_mw
      - ≤ 13 (stretch 9)
@@ -157,14 +157,14 @@ under build/signoff/rungyro/spec/BENCH/CORNER.
      - model, met
    * - model_peak_error, loop.peak_error_pct
      - ≤ 20 %
-     - 34.2
-     - 52.6
-     - 11.7
+     - 34.0
+     - 51.8
+     - 11.4
      - loop, pending at tt and ss
    * - model_settling, loop.settle_error_pct
      - ≤ 20 %
-     - 2.0
-     - 5.4
+     - 4.1
+     - 7.3
      - 11.8
      - loop, met
    * - logic_bench, logic_reset
@@ -194,7 +194,7 @@ under build/signoff/rungyro/spec/BENCH/CORNER.
 
 The loop rows are from CI's ``loop`` bench, the whole transistor loop
 through a −100 ps reference phase step at N = 20 and 5.0 GHz, at every
-corner (1385 to 1482 core-seconds a corner in CI). The reference follows
+corner (1139 to 1394 core-seconds a corner in CI). The reference follows
 fb through the pre-roll with the pump on, and a clock takes it over for the
 step, so the step is a pure phase step; fast stays high through the run.
 The loop notes give every figure and the runs made while the bench was
@@ -207,7 +207,7 @@ its settled current, from the pulse run. The least bandwidth, 5.91 MHz, is
 at ss, where the VCO's Kvco/f is 0.37 to 0.39 per volt at 125 °C, and the
 most, 23.2 MHz with 47.4° of margin, at ff. The model's step follows the
 transistors' within 2 ps up to the zero crossing and settles within 12 %,
-but it overshoots 11.8 ps against 8.8 ps at tt and 9.9 ps against 6.5 ps
+but it overshoots 11.7 ps against 8.8 ps at tt and 9.5 ps against 6.3 ps
 at ss, so model_peak_error stays pending there (loop notes, section "Model
 against transistors").
 
@@ -471,25 +471,25 @@ Loop
      - 10, 29
      - 4, 26
    * - control at the step (mV)
-     - −0.85
-     - 93.3
+     - −0.84
+     - 93.4
      - 40.3
    * - first error, overshoot (ps)
-     - −100.2, 8.8
-     - −100.2, 6.5
-     - −100.4, 16.4
+     - −100.3, 8.8
+     - −100.2, 6.3
+     - −100.4, 16.3
    * - settling time (ns)
      - 204
-     - 232
-     - 208
+     - 228
+     - 204
    * - locked cycles
      - 11
-     - 10
-     - 10
+     - 11
+     - 11
    * - spur at clk_out (dBc)
-     - −74.5
-     - −73.6
-     - −76.7
+     - −78.0
+     - −73.7
+     - −84.8
    * - power of the whole IP (mW)
      - 2.07
      - 2.36
@@ -579,10 +579,14 @@ Simulation cost
 ---------------
 
 ngspice costs about 27 µs a device-timepoint on this kit (``make cost``,
-a 21-stage ring), and about 39 µs when every core of the machine is busy.
+a 21-stage ring) on an idle machine. The cost of a core-second depends on
+how many simulations share the machine: a run of the ring took 21 s alone,
+24 to 26 s with 8 at once on the 8 cores and 34 to 44 s with 12 at once
+(one other simulation ran beside each set). signoff
+runs as many bench runs at once as there are cores, so each bench run is
+one ngspice process (the vco bench's second worker went in commit 6024157).
 The core time of each bench in the whole sign-off run below, as the command
-benches print it (child CPU time of their ngspice runs) and as the deck
-benches' ngspice logs give it:
+benches print it (child CPU time of their ngspice runs):
 
 .. list-table::
    :header-rows: 1
@@ -592,53 +596,47 @@ benches' ngspice logs give it:
      - ss (s)
      - ff (s)
    * - vco
-     - 1463
-     - 1184
-     - 1264
+     - 628
+     - 627
+     - 760
    * - loop (whole loop at every corner)
-     - 1433
-     - 1482
-     - 1385
+     - 1330
+     - 1394
+     - 1139
    * - model
-     - 989
-     - 773
-     - 832
+     - 982
+     - 768
+     - 821
    * - cp_mismatch
-     - 139
-     - 137
-     - 144
-   * - deck benches (bias, cp, cp_dc, pfd, div2, cml2cmos, counter), all corners
-     - about 880 in all
-     -
-     -
-   * - logic (no corners)
-     - about 50
-     -
-     -
-   * - faults: model_filter_c2 (model bench at tt), logic_retrim_watchdog, logic_acquisition_watchdog
-     - 1006, about 50, about 50
+     - 119
+     - 135
+     - 141
+   * - fault model_filter_c2 (model bench at tt)
+     - 860
      -
      -
 
-The deck benches' figure takes the counter and the PFD from their notes
-(their logs give no total time), about 390 s of the 880. In all the sign-off
-took about 221 core-minutes, faults included, against its budget of 200, so
-the budget is missed by about a tenth. The run had every core of the
-machine busy, and the same benches took a quarter to a third less in
-earlier runs on a half-loaded machine (the vco bench 1087 to 1236 s, the
-whole loop 1015 to 1080 s). The largest shares are the whole loop at three
-corners (72 core-minutes), the VCO (65) and the model with its planted
-fault (60). The limit of 30 minutes a bench and corner held: the longest
-was the loop at ss with 1482 s. Outside CI, ``make divider-chain`` took 320
-to 340 core-seconds a corner.
+These come to 9704 core-seconds, 162 core-minutes. CI itself prints the
+CPU time of every process it started and waited for (bash's ``times``):
+11524 s, 192.1 core-minutes, for the whole of CI. That holds the sign-off
+with its three faults, the deck benches and the logic bench, and also the
+set-up, the build and the tests, so the sign-off is within its budget of
+200 core-minutes, with 30 core-minutes for everything else. The longest
+bench run was the loop at ss, 1394 s of core time and 1420 s of wall time,
+within the 30 minutes a bench and corner. The previous run (commit
+3024f9f), with the vco bench's second worker and 3 ps steps, took about
+221 core-minutes; its vco bench took 1184 to 1463 s a corner. Outside CI,
+``make divider-chain`` took 320 to 340 core-seconds a corner.
 
 CI
 --
 
-One ``bash .ci/run`` on a fresh clone of commit 3024f9f in the project's
+One ``bash .ci/run`` on a fresh clone of commit e3eb46c in the project's
 parent folder, with an empty HOME, on the 8 cores of this machine, took
-3332 s (55.5 minutes) from build to verdict: the build and the tests about
-4 minutes, the spec check 2121 s and the faults 1012 s. Its last line was
-``SIGNOFF OPEN``: 78 of the 97 rows were met, every failure stands on the
-pending list, and the three planted faults were caught. On a 2-core machine
-the same 221 core-minutes would take about 115 minutes.
+2940 s (49 minutes) from build to verdict: the build and the tests about
+3 minutes, the spec check 1888 s and the faults 864 s. Its CPU time was
+11524 s (192.1 core-minutes). Its last line was ``SIGNOFF OPEN``: 78 of the
+97 rows were met, every failure stands on the pending list, and the three
+planted faults were caught. On a 2-core machine the same 192 core-minutes
+would take about 96 minutes, if the load raised the cost of a core-second
+no more than it did here.

@@ -145,6 +145,7 @@ Benches and the loop
 - At ss an early stop of each pre-roll, extrapolating its final frequency from three looks, was off by up to 5e-3, and five control runs did not land. Every pre-roll runs until it is steady again, and the preset control comes from a parabola through the vco bench's f(v), corrected for the loop deck's longer step.
 - The model's step at ss swung to −135 ps, because it started from the preset control while C1 had lost 3.4 mV to the power-up kick. The model starts from the control at the first reference edge.
 - The whole loop at ss took 31 to 34 core-minutes, over the 30 a corner, so CI ran the split at ss. The bias block now starts at its operating point, the supply rises in 0.2 ns, the pre-roll need not wait for ib_vco, and four cycles follow the settling instead of eight, so the whole run takes 1015 to 1080 core-seconds a corner on a half-loaded machine and CI runs it at every corner.
+- The whole sign-off took about 221 and 228 core-minutes in two CI runs (commits 3024f9f and 98b1000, summed from the core times the benches print) against its 200. signoff runs a bench run on every core, and the vco bench ran two ngspice sessions of its own, so up to 12 simulations shared the 8 cores; a run of a 21-stage ring took 1.6 times as long at that load as with 8 at once, and the vco bench took 1121 to 1507 core-seconds a corner in CI against 694 s alone at tt. Each bench run is now one ngspice process, and the vco bench's transients take 50 steps a cycle up to the loop deck's 4 ps and hold each control point 1.5 ns instead of 2 ns. In CI (commit e3eb46c) the vco bench took 627 to 760 s a corner and the whole of CI 192.1 core-minutes.
 - The first cycle after the step moved the error by 0.17 ps where the model moved it by 9.6 ps, because the PFD's DN side was latched when the pump came on with the first reference edge. The reference now follows fb through the pre-roll with the pump on, and a clock takes it over for the step, in the transistor run and the model's twin alike.
 - fast fell with the first reference edge and its 0.06 to 0.09 % kick of ib_vco decayed over the 230 to 306 ns of the bias filter, inside the settling. fast stays high through the phase-step run, since its fall belongs to acquisition.
 - The model's twin started at the transistors' control, 5.7e-4 slow in its own f(v). It now takes its own control for the transistors' pre-roll frequency.

@@ -255,7 +255,7 @@ named as such.
      - At 27 µs a device-timepoint the loop at three corners, a transient trim bisection, the control ends and the buffer's 180 runs came to 160 to 180 core-minutes before the model and block benches.
      - serious
      - The sign-off is budgeted at 200 core-minutes, faults included, and no bench over 30 minutes a corner. q_stop comes from small-signal analysis, and transients run only at the calibrated code, with three bands confirmed by transient.
-     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. One whole ``bash .ci/run`` on a fresh clone took 2789 s on 8 cores and about 181 core-minutes with its faults, against 200 (datasheet, sections "Simulation cost" and "CI").
+     - Every command bench prints its core time. The ``vco`` bench's small-signal q_stop and its confirmation are rows ``vco_q_stop_*`` above. One whole ``bash .ci/run`` on a fresh clone of commit e3eb46c took 2940 s on 8 cores, and CI printed 192.1 core-minutes of CPU time for all it ran, faults, build and tests included, against 200 (datasheet, sections "Simulation cost" and "CI").
    * - RV-1
      - The calibrated code lands 2 to 3 codes above the real start threshold, which gives 148 to 181 mVpp at tt band 7, and f moves 4.3 % a code, so adjacent calibrated band steps spread from 1.3 to 11.5 %.
      - serious
@@ -315,12 +315,12 @@ named as such.
      - At the stop code the tank decays with a time constant of 3.3 ns over its distance from the threshold, without bound near it, the bench tested only one code lower, and a misread stop gives 105 to 148 mVpp.
      - serious
      - The bench decays the tank one code below q_stop from its calibrated oscillation, finds the swing at which the divider stops, and checks that the divider then stays still.
-     - Rows ``vco_decay`` (below 10 % within 30 ns, 6.50, 10.5 and 4.00 ns) and ``vco_q_stop_confirm`` of the ``vco`` bench are met. Row ``vco_divider_quiet`` (at least 2 ns) is missed at ss with 0.002 ns, because the divide-by-2 keeps toggling on the slowly decaying tank (5.94 and 5.15 ns at tt and ff), and stands on the pending list. The bench prints the time from the code drop to the divider's last edge, not the swing. The logic still steps the code down from a running tank without a restart at each code.
+     - Rows ``vco_decay`` (below 10 % within 30 ns, 6.50, 10.5 and 4.00 ns) and ``vco_q_stop_confirm`` of the ``vco`` bench are met. Row ``vco_divider_quiet`` (at least 2 ns) is missed at ss with 0.002 ns (0.24 ns in CI of commit e3eb46c, with the vco bench's longer steps), because the divide-by-2 keeps toggling on the slowly decaying tank (5.94 and 5.15 ns at tt and ff), and stands on the pending list. The bench prints the time from the code drop to the divider's last edge, not the swing. The logic still steps the code down from a running tank without a restart at each code.
    * - RV-13
      - The en-low .ac runs and the −40 °C operating points were not budgeted, so ff and ss at −40 °C could take 19 to 51 minutes, and the loop deck fits 430 ns in 30 minutes against about 370 ns of settling.
      - minor
-     - The ``vco`` bench prints its core time and device-timepoints; its configuration entry cuts a run at 30 minutes of wall time (two worker processes), so a loaded CI machine does not cut a run whose core time is within budget.
-     - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C`` then; after the bias preset and the shorter pre-roll it took 1433, 1482 and 1385 s in CI (commit 3024f9f), and CI runs it whole at every corner. The crossings were not run, so they have no core time.
+     - The ``vco`` bench prints its core time and device-timepoints; its configuration entry cuts a run at 30 minutes of wall time, and the bench runs one ngspice process at a time, so that its wall time follows its core time.
+     - The ``vco`` bench took 935, 905 and 1092 s of core time against 1200, on a loaded machine and with no .op fallback. The whole loop took 1631, 1855 and 1711 s in ``make lock-C`` then; after the bias preset and the shorter pre-roll it took 1433, 1482 and 1385 s in CI (commit 3024f9f), and 1330, 1394 and 1139 s in CI (commit e3eb46c), where the ``vco`` bench took 628, 627 and 760 s; CI runs the loop whole at every corner. The crossings were not run, so they have no core time.
    * - RV-14
      - The bench printed the sign of d, not the 1.5 margin, the plan's own example broke the rule, and the .ac started at 10 MHz.
      - minor

@@ -21,26 +21,27 @@ to place in its own chip.
 ## Results
 
 Every row of the specification at each corner, from the last whole
-sign-off run (`bash .ci/run` on a fresh clone of commit 3024f9f, 55.5
-minutes on 8 cores, about 221 core-minutes with its faults). The datasheet
+sign-off run (`bash .ci/run` on a fresh clone of commit e3eb46c, 49
+minutes on 8 cores and 192 core-minutes for the whole of CI, faults, build
+and tests included). The datasheet
 (doc/datasheet.rst) gives every figure with its run. "Pending" rows stand
 on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.35 | met |
-| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.90 | 10.7 | met |
-| band_overlap (vco.overlap_pct) | ≥ 10 % | 48.1 | 20.8 | 58.5 | met |
-| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 11 | 10 | 10 | met |
-| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −74.5 | −73.6 | −76.7 | met |
+| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.36 | met |
+| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.89 | 10.7 | met |
+| band_overlap (vco.overlap_pct) | ≥ 10 % | 46.8 | 20.9 | 59.4 | met |
+| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 11 | 11 | 11 | met |
+| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −78.0 | −73.7 | −84.8 | met |
 | power (loop.power_mw) | ≤ 13 mW at tt | 2.07 | – | – | met |
 | power_stretch | ≤ 9 mW at tt | 2.07 | – | – | stretch, met |
 | phase_margin (model.pm_deg) | ≥ 45° | 52.9 | 56.3 | 47.4 | met |
 | bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 11.6 | 5.91 | 14.9 | met |
 | bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 18.0 | 11.8 | 23.2 | met |
 | lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 3.85 | 3.59 | 3.64 | met |
-| model_peak_error (loop) | ≤ 20 % | 34.2 | 52.6 | 11.7 | pending at tt and ss |
-| model_settling (loop) | ≤ 20 % | 2.0 | 5.4 | 11.8 | met |
+| model_peak_error (loop) | ≤ 20 % | 34.0 | 51.8 | 11.4 | pending at tt and ss |
+| model_settling (loop) | ≤ 20 % | 4.1 | 7.3 | 11.8 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
 | random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
