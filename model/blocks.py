@@ -279,10 +279,9 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
     bias = bias if bias is not None else bias_state(corner, "xbias")
-    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
     controls = (-0.12, 0.0, 0.12)
     for step in PUMP_STEPS:
-        text = pump_deck(corner, cm, bits, bias, controls, step)
+        text = pump_deck(corner, cm, icode, bias, controls, step)
         try:
             corner.run("pump", text, 45 + 28 + 8, "pump")
             break
@@ -332,7 +331,6 @@ def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)
     errors = (0.0,) + PULSE_ERRORS
     refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
     fbs = [t + e for t, e in zip(refs, errors)]
-    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
     stop = refs[-1] + PULSE_PERIOD
     text = f"""* charge per cycle through the pfd and pump
 {corner.includes()}
@@ -355,7 +353,7 @@ cw_upb upb 0 {{1f*wire_scale}}
 cw_dn dn 0 {{1f*wire_scale}}
 cw_dnb dnb 0 {{1f*wire_scale}}
 cw_wide wide 0 {{1f*wire_scale}}
-{pump_load(bits, cm, 'hold')}
+{pump_load(vdd, icode, cm, 'hold')}
 .options acct method=trap
 .control
 set wr_singlescale
@@ -472,11 +470,12 @@ def pulse_icp(errors, charges):
     return float(np.sum(moved * signed) / np.sum(signed * signed))
 
 
-def pump_load(bits, cm, filter_hold):
-    """The pump at its code, its output wires, ammeters (vmp, vmn) and filter, held at cm through 1 ohm.
+def pump_load(vdd, icode, cm, filter_hold):
+    """The pump at icode, its output wires, ammeters (vmp, vmn) and filter, held at cm through 1 ohm.
 
     filter_hold is the node on the filter's hold input.
     """
+    bits = "\n".join(f"vic{k} icode{k} 0 {vdd if (icode >> k) & 1 else 0:g}" for k in range(4))
     return f"""{bits}
 vhold hold 0 0
 xcp vdd 0 up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp cp
@@ -491,7 +490,7 @@ vfp fop 0 {cm:.5f}
 vfn fon 0 {cm:.5f}"""
 
 
-def pump_deck(corner, cm, bits, bias, controls, step):
+def pump_deck(corner, cm, icode, bias, controls, step):
     vdd = corner.vdd
     runs = "".join(
         f"alter vfp dc = {cm + v / 2:.5f}\nalter vfn dc = {cm - v / 2:.5f}\n"
@@ -520,7 +519,7 @@ cw_up up 0 {{1f*wire_scale}}
 cw_upb upb 0 {{1f*wire_scale}}
 cw_dn dn 0 {{1f*wire_scale}}
 cw_dnb dnb 0 {{1f*wire_scale}}
-{pump_load(bits, cm, '0')}
+{pump_load(vdd, icode, cm, '0')}
 .options acct method=trap
 .control
 set wr_singlescale
