@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import vco_bench as vb  # noqa: E402
+import vco_checks  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 from rungyro.vco_figures import FigureError  # noqa: E402
 
@@ -380,7 +381,7 @@ class FakeBench2:
 
 
 def test_band_transient_reads_f_swing_kvco_and_pushing(monkeypatch):
-    monkeypatch.setattr(vb, "Run", FakeOscillator)
+    monkeypatch.setattr(vco_checks, "Run", FakeOscillator)
     r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
     assert "error" not in r, r.get("error")
     assert r["f"][0.0] == pytest.approx(4e9, rel=2e-3)
@@ -394,14 +395,14 @@ def test_band_transient_reads_f_swing_kvco_and_pushing(monkeypatch):
 
 
 def test_band_transient_that_stops_short_is_a_failed_band(monkeypatch):
-    monkeypatch.setattr(vb, "Run", type("Short", (FakeOscillator,), {"stop_at": 9e-9}))
+    monkeypatch.setattr(vco_checks, "Run", type("Short", (FakeOscillator,), {"stop_at": 9e-9}))
     r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
     assert "short of" in r["error"]
     assert not r["f"]
 
 
 def test_band_transient_with_an_empty_window_is_a_failed_band(monkeypatch):
-    monkeypatch.setattr(vb, "Run", type("Empty", (FakeOscillator,), {"empty_after": 6e-9}))
+    monkeypatch.setattr(vco_checks, "Run", type("Empty", (FakeOscillator,), {"empty_after": 6e-9}))
     r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
     assert "error" in r
     assert "f" not in r or not r["f"]
@@ -431,3 +432,10 @@ def test_op_fallbacks_start_with_the_one_that_worked():
     assert vb.fallbacks_from(vb.OP_FALLBACKS[0]) == vb.OP_FALLBACKS
     with pytest.raises(vb.BenchError):
         vb.fallbacks_from("gmin=1")
+
+
+def test_the_split_bench_keeps_the_names_other_benches_import():
+    for name in ("CONTROL", "Q_MAX", "MAX_STEP", "MARGIN", "Bench", "Run", "BenchError", "load_point", "tone",
+                 "window_mean", "spread", "small_signal_band", "loop_preset", "step_for", "band_transient"):
+        assert hasattr(vb, name), name
+    assert vb.Run is vco_checks.Run and vb.band_transient is vco_checks.band_transient
