@@ -1,7 +1,8 @@
-"""Figures of the VCO bench: band ranges, overlaps, steps, Kvco, trim search.
+"""Figures of the VCO bench: band ranges, overlaps, steps, Kvco, trim search, drift.
 
-Frequencies are in GHz and control voltages in V. Every function raises
-FigureError on input it cannot judge rather than return a neutral value.
+Frequencies are in GHz and control voltages in V, except where a function
+says otherwise. Every function raises FigureError on input it cannot judge
+rather than return a neutral value.
 """
 
 import math
@@ -214,3 +215,134 @@ def calibrated_q(q_stop, margin=3, q_max=31):
     if margin < 0:
         raise FigureError("margin must not be negative")
     return min(q_max, q_stop + margin)
+
+
+# temperature and supply
+
+def trap_corrected(frequency, step):
+    """Frequency with the slowing of trapezoidal integration at this time step taken out.
+
+    Trapezoidal integration slows an oscillator by (w h)^2 / 12, so figures
+    from runs at different steps are compared after this correction. The
+    frequency is in Hz and the step in s.
+    """
+    _finite(frequency, step)
+    if frequency <= 0 or step < 0:
+        raise FigureError(f"no correction for f = {frequency!r} at a step of {step!r}")
+    return frequency * (1 + (2 * math.pi * frequency * step) ** 2 / 12)
+
+
+def nearest_bands(centres, targets):
+    """For each target, the band whose centre lies nearest it (same units)."""
+    if not centres:
+        raise FigureError("no band centres to choose from")
+    for band, value in centres.items():
+        _finite(value)
+        if value <= 0:
+            raise FigureError(f"band {band} has a centre of {value!r}")
+    chosen = {}
+    for target in targets:
+        _finite(target)
+        chosen[target] = min(sorted(centres), key=lambda b: abs(centres[b] - target))
+    return chosen
+
+
+def neighbours(band, bands=range(16)):
+    """The bands next to `band` that exist."""
+    return [b for b in (band - 1, band + 1) if b in bands]
+
+
+def _positive(values, what):
+    if not values:
+        raise FigureError(f"no {what}")
+    for key, value in values.items():
+        _finite(value)
+        if value <= 0:
+            raise FigureError(f"{what} at {key!r} is {value!r}, not positive")
+
+
+def temperature_drift_pct(freqs, reference=25):
+    """Largest |f(T) - f(reference)| / f(reference) over the other temperatures, in percent.
+
+    `freqs` maps temperature to f at fixed codes and must hold the reference
+    and at least one other temperature.
+    """
+    _positive(freqs, "frequency")
+    others = [t for t in freqs if t != reference]
+    if reference not in freqs or not others:
+        raise FigureError(f"drift needs f at {reference} C and at another temperature, not at {sorted(freqs)}")
+    base = freqs[reference]
+    return max(100 * abs(freqs[t] / base - 1) for t in others)
+
+
+def temperature_span_pct(freqs, reference=25):
+    """(largest - least) f over the temperatures, in percent of f(reference)."""
+    _positive(freqs, "frequency")
+    if reference not in freqs or len(freqs) < 2:
+        raise FigureError(f"the span needs f at {reference} C and at another temperature, not at {sorted(freqs)}")
+    values = list(freqs.values())
+    return 100 * (max(values) - min(values)) / freqs[reference]
+
+
+def spread_ratio(values):
+    """Largest over least of positive values, such as Kvco/f over temperature."""
+    _positive(values, "value")
+    return max(values.values()) / min(values.values())
+
+
+def pushing(f_high, f_low, volts):
+    """Supply pushing (Hz/V) from f at supply + volts/2 and supply - volts/2."""
+    _finite(f_high, f_low, volts)
+    if volts <= 0 or f_high <= 0 or f_low <= 0:
+        raise FigureError("pushing needs two positive frequencies and a positive supply move")
+    return (f_high - f_low) / volts
+
+
+def pushing_ratio(push, kvco):
+    """|pushing| over Kvco at the same point; Kvco must be positive."""
+    _finite(push, kvco)
+    if kvco <= 0:
+        raise FigureError(f"Kvco of {kvco!r} does not tune the band")
+    return abs(push) / kvco
+
+
+def fine_range_budget(f_centre, f_low, f_high, below, above, span_pct, push, supply_move):
+    """What the fine range of a band holds beyond calibration, temperature and supply, each side in percent of f.
+
+    f_low and f_high are f at the two ends of the control and f_centre at its
+    centre, at the calibrated trim. below and above are the centres of the
+    neighbouring bands (None where there is none), half the step to which is
+    the calibration offset on that side. span_pct is the span of f at fixed
+    codes over temperature, and push times supply_move the supply drift.
+    Returns {"low": terms, "high": terms}, each with fine, offset,
+    temperature, supply and margin.
+    """
+    _finite(f_centre, f_low, f_high, span_pct, push, supply_move)
+    if not 0 < f_low < f_centre < f_high:
+        raise FigureError(f"the control does not tune the band: {f_low!r}, {f_centre!r}, {f_high!r}")
+    if span_pct < 0 or supply_move <= 0:
+        raise FigureError("the temperature span can't be negative, and the supply move must be positive")
+    supply = 100 * abs(push) * supply_move / f_centre
+    sides = {}
+    for side, end, neighbour in (("low", f_low, below), ("high", f_high, above)):
+        fine = 100 * abs(end / f_centre - 1)
+        if neighbour is None:
+            offset = 0.0
+        else:
+            _finite(neighbour)
+            if (side == "low") != (neighbour < f_centre) or neighbour <= 0:
+                raise FigureError(f"the {side} neighbour's centre {neighbour!r} is on the wrong side of {f_centre!r}")
+            offset = abs(step_pct(min(neighbour, f_centre), max(neighbour, f_centre))) / 2
+        sides[side] = {"fine": fine, "offset": offset, "temperature": span_pct, "supply": supply,
+                       "margin": fine - offset - span_pct - supply}
+    return sides
+
+
+def worst(values, pick=max):
+    """The band and value that `pick` chooses from a dict of figures by band."""
+    if not values:
+        raise FigureError("no figure to pick the worst of")
+    for value in values.values():
+        _finite(value)
+    band = pick(sorted(values), key=lambda b: values[b])
+    return band, values[band]
