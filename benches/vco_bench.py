@@ -25,9 +25,10 @@ from rungyro.vco_figures import FigureError  # noqa: E402
 
 from vco_checks import (band_transient, confirm_check, load_point, low_state_check, power_up_check,  # noqa: E402
                         small_signal_band, start_check, vtoi_band)
+from vco_drift import drift_corner  # noqa: E402
 from vco_report import report  # noqa: E402
 from vco_session import (BANDS, CONFIRM_BANDS, MARGIN, POWER_UP_BANDS, VTOI_BANDS, Bench,  # noqa: E402
-                         BenchError, Run)
+                         BenchError, Run, cpu_seconds)
 
 # The loop bench, the divider chain, the model's adapter and the tests import
 # the bench's names from this module, as they did before it was split.
@@ -74,10 +75,13 @@ def small_signal_all(bench, bands, load_poles):
 
 def run_corner(bench):
     results = {}
+    cost = results["cost"] = {}
+    begin = cpu_seconds()
     load_poles = load_point(bench)
     results["load_poles"] = load_poles
     results["small"] = small_signal_all(bench, list(BANDS), load_poles)
     small = results["small"]
+    cost["small"] = cpu_seconds() - begin
 
     def transient(b):
         r = small[b]
@@ -87,6 +91,7 @@ def run_corner(bench):
 
     order = sorted(BANDS, key=lambda b: small[b].get("freq", {}).get(small[b].get("q_stop"), 0))
     results["tran"] = dict(in_pool(transient, order))
+    cost["tran"] = cpu_seconds() - begin - sum(cost.values())
 
     jobs = [("vtoi", b) for b in VTOI_BANDS]
     ready = [b for b in BANDS if "error" not in small[b]]
@@ -114,6 +119,14 @@ def run_corner(bench):
 
     for kind, r in in_pool(check, jobs):
         results.setdefault(kind, []).append(r)
+    cost["checks"] = cpu_seconds() - begin - sum(cost.values())
+
+    if any("error" in r for part in ("small", "tran") for r in results[part].values()):
+        results["drift"] = {"error": "drift: not run, since a band of the corner's own runs failed"}
+    else:
+        results["drift"] = drift_corner(bench, small, results["tran"])
+    cost.update(results["drift"].pop("cost", {}))
+    cost["total"] = cpu_seconds() - begin
     return results
 
 
@@ -156,8 +169,7 @@ def loop_preset(folder, header, netlist, target_hz):
         r = small[band]
         if "error" in r:
             raise BenchError(f"loop preset: band {band}: {r['error']}")
-        tran = band_transient(bench, band, r["q_stop"], r["freq"][r["q_stop"]], r["vdsat"], supply=False,
-                              tag="preset")
+        tran = band_transient(bench, band, r["q_stop"], r["freq"][r["q_stop"]], r["vdsat"], tag="preset")
         if "error" in tran:
             raise BenchError(f"loop preset: band {band}: {tran['error']}")
         measured[band] = tran
@@ -185,8 +197,7 @@ def temperature_study(folder, header, netlist):
 
     def tran_at(bench, b):
         r = base[b]
-        out = band_transient(bench, b, codes[b] - MARGIN, r["freq"][r["q_stop"]], r["vdsat"], supply=False,
-                             tag="temp")
+        out = band_transient(bench, b, codes[b] - MARGIN, r["freq"][r["q_stop"]], r["vdsat"], tag="temp")
         return b, out
 
     reference = dict(in_pool(lambda b: tran_at(corner, b), sorted(codes)))
@@ -258,9 +269,10 @@ def main():
     failed = [b for part in ("small", "tran") for b, r in results[part].items() if "error" in r]
     failed += [r["band"] for key in ("start", "vtoi", "confirm", "power_up", "low_state")
                for r in results.get(key, []) if "error" in r]
-    if unmeasured or failed:
+    if unmeasured or failed or "error" in results["drift"]:
         print(f"FAILED: not measured: {', '.join(sorted(set(unmeasured))) or 'none'}; "
-              f"runs failed in bands {sorted(set(failed))}", file=sys.stderr)
+              f"runs failed in bands {sorted(set(failed))}; {results['drift'].get('error', 'drift runs done')}",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -11,7 +11,7 @@ from rungyro.vco_figures import FigureError
 from vco_modes import Q_MAX, SLOW_HZ, main_mode, other_growth, q_stop_estimate, tank_modes
 from vco_session import (CM_BELOW, CONFIRM_SKIP, CONFIRM_SPAN, CONTROL, DECAY_SHARE, DIVIDER_QUIET, ENABLE_AT,
                          HOLD, MARGIN, MAX_STEP, OFFSET_LIMIT, OP_FALLBACKS, OP_RESTORE, POWER_UP_EN, POWER_UP_RUN,
-                         PULSE, PUSH_VOLTS, Q31_MAX, Q31_RUN, SETTLE_CHUNK, SETTLE_MAX, SETTLE_SPREAD, START_LIMIT,
+                         PULSE, Q31_MAX, Q31_RUN, SETTLE_CHUNK, SETTLE_MAX, SETTLE_SPREAD, START_LIMIT,
                          START_TAIL, TAIL_DEVICE, TAIL_GATE, WINDOW, BenchError, Run, initial_lines, step_for,
                          window_for)
 from vco_waves import (ENVELOPE_WINDOW, cm_extreme, envelope, first_time, growth_rate, last_edge, spread, tone,
@@ -37,7 +37,7 @@ def rest_point(run, band):
     run.op()
     path = run.folder / f"rest_b{band}.txt"
     run.session.command(f"print all > {path}")
-    run.bench.nodesets[band] = initial_lines(path.read_text(), run.bench.vdd)
+    run.bench.nodesets[band] = initial_lines(path.read_text(), run.bench.supply)
     run.set_enable(True)
 
 
@@ -48,19 +48,22 @@ def fallbacks_from(first):
     return (first,) + tuple(option for option in OP_FALLBACKS if option != first)
 
 
-def small_signal_band(bench, band, load_poles=(), run=None):
+def small_signal_band(bench, band, load_poles=(), run=None, guess=None):
     """Modes, q_stop, common-mode damping, d margin and headroom of one band.
 
     Fits at q = 31 and q = 15 give the estimate; fits at q_stop and q_stop + 1
     confirm it, and the code is moved while the confirmation disagrees. A
     code with no resonance above SLOW_HZ left is overdamped and so stable.
+    With a `guess` of q_stop the search alone runs, from that code: no en-low
+    or balanced .op, no common-mode fit and no headroom.
     """
     own = run is None
     run = run or Run(bench, f"ss_b{band}", band)
     result = {"band": band}
     try:
         run.set_band(band)
-        rest_point(run, band)
+        if guess is None:
+            rest_point(run, band)
         sigma, freq, other, slow = {}, {}, {}, {}
 
         def fit(q, option=None):
@@ -76,6 +79,19 @@ def small_signal_band(bench, band, load_poles=(), run=None):
             other[q] = other_growth(modes, main, load_poles)
             slow[q] = other_growth(modes, main, load_poles, below=SLOW_HZ)
             return main
+
+        if guess is not None:
+            walk = edge_walk(fit, sigma, guess)
+            if walk is None:
+                fit(Q_MAX)
+                fit(15)
+                walk = edge_walk(fit, sigma, q_stop_estimate({q: v for q, v in sigma.items() if v is not None}))
+            if walk is None:
+                raise BenchError(f"q_stop did not settle ({sorted(sigma.items())})")
+            if walk not in freq:
+                raise BenchError(f"no resonance at q_stop = {walk}")
+            result.update(q_stop=walk, sigma={q: v for q, v in sigma.items() if v is not None}, freq=freq)
+            return result
 
         # the balanced .op at q = 31: at -40 C some paths land on an offset solution
         run.set_trim(Q_MAX)
@@ -98,19 +114,8 @@ def small_signal_band(bench, band, load_poles=(), run=None):
         for q in (15, 23, 27):
             if fit(q) is not None:
                 break
-        q_stop = q_stop_estimate({q: v for q, v in sigma.items() if v is not None})
-        for _ in range(6):
-            for q in (q_stop, q_stop + 1):
-                if 0 <= q <= Q_MAX and q not in sigma:
-                    fit(q)
-            below, above = sigma.get(q_stop), sigma.get(q_stop + 1)
-            if q_stop >= 0 and below is not None and below > 0:
-                q_stop -= 1
-            elif q_stop + 1 <= Q_MAX and (above is None or above <= 0):
-                q_stop += 1
-            else:
-                break
-        else:
+        q_stop = edge_walk(fit, sigma, q_stop_estimate({q: v for q, v in sigma.items() if v is not None}))
+        if q_stop is None:
             raise BenchError(f"q_stop did not settle ({sorted(sigma.items())})")
         result.update(q_stop=q_stop, sigma={q: v for q, v in sigma.items() if v is not None}, freq=freq,
                       slow_growth=max((v for v in slow.values() if v is not None), default=None),
@@ -152,6 +157,27 @@ def small_signal_band(bench, band, load_poles=(), run=None):
         if own:
             run.close()
     return result
+
+
+def edge_walk(fit, sigma, q_stop, steps=6):
+    """Move q_stop a code at a time until the main pair decays there and grows one code up.
+
+    `fit(q)` fills sigma[q] with the growth rate at code q (None with no
+    resonance left, which counts as decaying). Returns None when the edge
+    is not found within `steps` moves.
+    """
+    for _ in range(steps):
+        for q in (q_stop, q_stop + 1):
+            if 0 <= q <= Q_MAX and q not in sigma:
+                fit(q)
+        below, above = sigma.get(q_stop), sigma.get(q_stop + 1)
+        if q_stop >= 0 and below is not None and below > 0:
+            q_stop -= 1
+        elif q_stop + 1 <= Q_MAX and (above is None or above <= 0):
+            q_stop += 1
+        else:
+            return q_stop
+    return None
 
 
 def vtoi_band(bench, band):
@@ -196,12 +222,12 @@ def vtoi_pole(freq, gain, at=150e6):
     return {"gain_per_v": dc, "pole_hz": corner, "phase_deg": phase_at}
 
 
-def band_transient(bench, band, q_stop, f_guess, saturation, supply=True, tag="tr"):
+def band_transient(bench, band, q_stop, f_guess, saturation, tag="tr"):
     """Calibrated figures of one band.
 
     en rises at q = 31, which also shows that the tank does not latch there;
-    the code then drops to q_stop + 3 and the amplitude settles; the control
-    is held at each point of CONTROL, and the supply is lowered by PUSH_VOLTS.
+    the code then drops to q_stop + margin and the amplitude settles; the
+    control is then held at each point of CONTROL.
     """
     result = {"band": band, "f": {}, "amp": {}}
     q_cal = q_stop + MARGIN
@@ -212,7 +238,7 @@ def band_transient(bench, band, q_stop, f_guess, saturation, supply=True, tag="t
     length = ENABLE_AT + Q31_MAX + SETTLE_MAX + 5 * hold
     try:
         with Run(bench, f"{tag}_b{band}", band, q=Q_MAX, enable=False, transient=True, length=length) as run:
-            run.step = step_for(f_guess)
+            run.step = result["step"] = step_for(f_guess)
             try:
                 run.advance(ENABLE_AT)
                 run.set_enable(True)
@@ -249,13 +275,6 @@ def band_transient(bench, band, q_stop, f_guess, saturation, supply=True, tag="t
                     result["f"][vdiff], result["amp"][vdiff] = f, amp
                     if vdiff == 0.0:
                         result["swing"] = run.swing(run.now - window, run.now, saturation)
-                if supply:
-                    run.set_control(0.0)
-                    run.set_supply(bench.vdd - PUSH_VOLTS)
-                    run.advance(run.now + hold)
-                    t, vd, cm, _ = run.wave()
-                    f, _ = tone(t, vd, run.now - window_for(result["f"][0.0] * 0.85), run.now)
-                    result["pushing_hz_per_v"] = (result["f"][0.0] - f) / PUSH_VOLTS
                 result["q"] = q_cal
             except (BenchError, ValueError) as exc:
                 result["error"] = f"transient at q = {run.q}, {run.now * 1e9:.1f} ns: {exc}"

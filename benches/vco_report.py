@@ -4,7 +4,8 @@ import math
 
 from rungyro.vco_figures import FigureError, band_overlaps, step_pct
 
-from vco_session import (BANDS, CONFIRM_BANDS, CONTROL, COUNT_SHARE, RANGE, START_LIMIT, TAILS, VTOI_BANDS)
+from vco_drift import drift_report
+from vco_session import BANDS, CONFIRM_BANDS, CONTROL, COUNT_SHARE, RANGE, START_LIMIT, TAILS, VTOI_BANDS
 from vco_waves import centre_slope
 
 
@@ -82,7 +83,6 @@ def report(results, bench):
         put(f"amp_b{b}_mvpp", 1e3 * min(r["amp"].values()))
         put(f"amp_q31_b{b}_mvpp", 1e3 * r["amp_q31"])
         put(f"f_q31_b{b}_ghz", r["f_q31"] / 1e9)
-        put(f"pushing_b{b}_hz_per_v", r["pushing_hz_per_v"])
     if good:
         kvco = [centre_slope(r["f"]) / r["f"][0.0] for r in good.values()]
         put("kvco_per_f_min_per_v", min(kvco))
@@ -90,7 +90,6 @@ def report(results, bench):
         put("amp_min_mvpp", 1e3 * min(min(r["amp"].values()) for r in good.values()))
         put("cm_min_v", min(r["cm_range"][0] for r in good.values()))
         put("cm_max_v", max(r["cm_range"][1] for r in good.values()))
-        put("pushing_max_hz_per_v", max(abs(r["pushing_hz_per_v"]) for r in good.values()))
         put("swing_headroom_min_mv", 1e3 * min(min(r["swing"].values()) for r in good.values()))
         put("tail_swing_headroom_min_mv", 1e3 * min(r["swing"][n] for r in good.values() for n in TAILS))
         worst = min(((b, n, v) for b, r in good.items() for n, v in r["swing"].items()), key=lambda x: x[2])
@@ -171,8 +170,22 @@ def report(results, bench):
                 mismatch.append(abs(r["cm"] - fine[r["band"]]["cm_cal"]))
     put("op_mismatch_mv", 1e3 * max(mismatch) if mismatch and None not in mismatch else None)
 
+    # temperature and supply at the codes found at 25 C
+    if "drift" in results:
+        drift_lines, drift_missing = drift_report(results["drift"])
+        lines += drift_lines
+        unmeasured += drift_missing
+
     put("devices", bench.vco_devices)
     put("op_fallbacks", bench.fallbacks)
     put("device_timepoints", bench.timepoints)
-    put("core_s", bench.core_seconds)
+    # core_s counts the bench's own time and that of every ngspice session;
+    # ngspice_analysis_s counts only what ngspice reports as analysis time,
+    # which a reset clears, so it leaves out most small-signal runs
+    cost = results.get("cost", {})
+    for part, seconds in cost.items():
+        if part != "total":
+            put(f"core_{part}_s", seconds)
+    put("core_s", cost.get("total"))
+    put("ngspice_analysis_s", bench.core_seconds)
     return lines, unmeasured

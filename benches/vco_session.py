@@ -1,6 +1,7 @@
 """The vco bench's deck, its run folders and one ngspice session on it."""
 
 import re
+import resource
 import threading
 from pathlib import Path
 
@@ -108,11 +109,13 @@ DECK = """* vco bench: {title}
 .include {netlist}
 
 vsupply vdd 0 {supply}
+* the bias block's own source lets the supply figures move either side alone
+vsupply_bias vdd_bias 0 {bias_supply}
 
 * real bias block, filter bypassed as in calibration
 vpd pd 0 0
-vfast fast 0 {vdd}
-xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
+vfast fast 0 {fast}
+xbias vdd_bias 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 Cw_ib_vco ib_vco 0 {{1f*wire_scale}}
 Cw_ib_cp ib_cp 0 {{1f*wire_scale}}
 Cw_vb_cml vb_cml 0 {{1f*wire_scale}}
@@ -187,6 +190,13 @@ def read_param(header_text, name):
     return float(match.group(1))
 
 
+def read_temp(header_text):
+    match = re.search(r"^\.temp\s+([-+\d.eE]+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("the corner header sets no temperature")
+    return float(match.group(1))
+
+
 def initial_lines(text, vdd, card=".ic"):
     """Lines of `card` from the node voltages of `print all` after an .op.
 
@@ -206,19 +216,22 @@ def initial_lines(text, vdd, card=".ic"):
 class Bench:
     """Run folders, decks and the cost count of one corner."""
 
-    def __init__(self, folder, header, netlist, temp=None):
+    def __init__(self, folder, header, netlist, temp=None, supply=None, bias_supply=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = read_param(self.header.read_text(), "vdd")
         self.temp = temp
+        self.supply = self.vdd if supply is None else supply
+        self.bias_supply = self.vdd if bias_supply is None else bias_supply
         self.devices = self._count_devices()
         self.nodesets = {}
         self.timepoints = 0
         self.fallbacks = 0
         self.core_seconds = 0.0
         self.lock = threading.Lock()
+        self.root = self
 
     def _count_devices(self):
         """Transistors of the bench: bias, VCO, divider and buffer, read from the netlist."""
@@ -234,8 +247,8 @@ class Bench:
     def deck(self, name, band, q, enable, transient, ramp=False, nodesets=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        codes = [f"vband{k} band{k} 0 {self.vdd * b:g}" for k, b in enumerate(bits(band, 4))]
-        codes += [f"vtrim{k} trim{k} 0 {self.vdd * b:g}" for k, b in enumerate(bits(q, 5))]
+        codes = [f"vband{k} band{k} 0 {self.supply * b:g}" for k, b in enumerate(bits(band, 4))]
+        codes += [f"vtrim{k} trim{k} 0 {self.supply * b:g}" for k, b in enumerate(bits(q, 5))]
         extra = []
         if transient:
             extra.append(TRAN_SAVE)
@@ -249,23 +262,31 @@ class Bench:
             extra.append(DIVIDER_NODESET)
         if self.temp is not None:
             extra.append(f".temp {self.temp:g}")
-        supply = f"pwl(0 0 1n {self.vdd:g})" if ramp else f"{self.vdd:g}"
-        text = DECK.format(title=name, header=self.header, netlist=self.netlist, vdd=f"{self.vdd:g}",
-                           supply=supply, enable=f"{self.vdd if enable else 0:g}", codes="\n".join(codes),
+        supply, bias_supply = ((f"pwl(0 0 1n {v:g})" if ramp else f"{v:g}") for v in (self.supply, self.bias_supply))
+        text = DECK.format(title=name, header=self.header, netlist=self.netlist, fast=f"{self.bias_supply:g}",
+                           supply=supply, bias_supply=bias_supply, enable=f"{self.supply if enable else 0:g}",
+                           codes="\n".join(codes),
                            extra="\n".join(extra))
         path = folder / f"{name}.sp"
         path.write_text(text)
         return path, folder
 
+    def variant(self, name, temp=None, supply=None, bias_supply=None):
+        """The same deck in a folder of its own at another temperature or supply; its cost counts here."""
+        other = Bench(self.folder / name, self.header, self.netlist, temp, supply, bias_supply)
+        other.root = self.root
+        return other
+
     def account(self, session):
         text = session.command("rusage all")
         seconds = re.search(rf"Total analysis time \(seconds\)\s*=\s*({ngspice.NUMBER})", text)
         points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-        with self.lock:
+        root = self.root
+        with root.lock:
             if seconds:
-                self.core_seconds += float(seconds.group(1))
+                root.core_seconds += float(seconds.group(1))
             if points:
-                self.timepoints += int(points.group(1)) * self.devices
+                root.timepoints += int(points.group(1)) * self.devices
 
 
 class Run:
@@ -279,6 +300,8 @@ class Run:
         self.length = length
         self.ramp = ramp
         self.transient = transient
+        self.enabled = enable
+        self.level = bench.supply
         deck, self.folder = bench.deck(name, band, q, enable, transient, ramp, nodesets)
         self.session = ngspice.Session(deck, self.folder)
         self.session.command("set wr_singlescale")
@@ -309,25 +332,31 @@ class Run:
 
     def set_band(self, band):
         for k, b in enumerate(bits(band, 4)):
-            self.alter(f"band{k}", f"alter vband{k} = {self.bench.vdd * b:g}")
+            self.alter(f"band{k}", f"alter vband{k} = {self.level * b:g}")
         self.band = band
 
     def set_trim(self, q):
         if not 0 <= q <= Q_MAX:
             raise BenchError(f"trim code {q} is out of range")
         for k, b in enumerate(bits(q, 5)):
-            self.alter(f"trim{k}", f"alter vtrim{k} = {self.bench.vdd * b:g}")
+            self.alter(f"trim{k}", f"alter vtrim{k} = {self.level * b:g}")
         self.q = q
 
     def set_enable(self, high):
-        self.alter("enable", f"alter venable = {self.bench.vdd if high else 0:g}")
+        self.alter("enable", f"alter venable = {self.level if high else 0:g}")
+        self.enabled = high
 
     def set_control(self, vdiff):
         self.alter("vcp", f"alter vctl_p = {0.45 + vdiff / 2:.5f}")
         self.alter("vcn", f"alter vctl_n = {0.45 - vdiff / 2:.5f}")
 
     def set_supply(self, volts):
+        """Move the supply of the VCO and its loads, with the code and enable levels, and leave the bias block's."""
+        self.level = volts
         self.alter("supply", f"alter vsupply = {volts:.5f}")
+        self.set_band(self.band)
+        self.set_trim(self.q)
+        self.set_enable(self.enabled)
 
     # small signal
 
@@ -352,8 +381,8 @@ class Run:
             except ngspice.SimulationError:
                 if k == len(choices) - 1:
                     raise
-                with self.bench.lock:
-                    self.bench.fallbacks += 1
+                with self.bench.root.lock:
+                    self.bench.root.fallbacks += 1
         if fallback:
             self.session.command(f"option {OP_RESTORE}")
 
@@ -474,6 +503,13 @@ class Run:
             vds = wave[drain] - (0.0 if source == "0" else wave[source])
             margins[device] = float(np.min(vds)) - saturation[device]
         return margins
+
+
+def cpu_seconds():
+    """User and system time of this process and of every ngspice session it has closed."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def step_for(frequency_hz):

@@ -229,7 +229,7 @@ def fake_results(step=1.07, missing=()):
                     "freq": {}}
         tran[b] = {"band": b, "f": {0.0: centre, 0.12: centre * 1.07, -0.12: centre * 0.93},
                    "amp": {0.0: 0.2, 0.12: 0.21, -0.12: 0.19 + 0.001 * b}, "f_q31": centre * 0.8,
-                   "amp_q31": 0.3, "pushing_hz_per_v": 1e9, "cm_range": (0.41, 0.44),
+                   "amp_q31": 0.3, "cm_range": (0.41, 0.44),
                    "swing": {"ntail": 0.05, "nptf_p": 0.07, "nmp_p": 0.04}}
     for b in missing:
         tran[b] = {"band": b, "error": "stopped"}
@@ -273,7 +273,7 @@ def test_report_picks_the_worst_band_in_either_order():
         results["small"][worst]["headroom"]["nptf_p"] = 0.021
         results["tran"][worst]["swing"]["ntail"] = 0.012
         results["tran"][worst]["amp"][0.0] = 0.155
-        results["tran"][worst]["pushing_hz_per_v"] = -4e9
+        results["tran"][worst]["cm_range"] = (0.371, 0.462)
         got = figures(vb.report(results, FakeBench())[0])
         assert got["tail_headroom_min_mv"] == pytest.approx(21.0)
         assert got["headroom_min_mv"] == pytest.approx(21.0)
@@ -283,8 +283,8 @@ def test_report_picks_the_worst_band_in_either_order():
         assert got["headroom_nptf_p_min_mv"] == pytest.approx(21.0)
         assert got["swing_headroom_min_mv"] == pytest.approx(12.0)
         assert got["amp_min_mvpp"] == pytest.approx(155.0)
-        assert got["pushing_max_hz_per_v"] == pytest.approx(4e9)
-        assert got[f"pushing_b{worst}_hz_per_v"] == pytest.approx(-4e9)
+        assert got["cm_min_v"] == pytest.approx(0.371)
+        assert got["cm_max_v"] == pytest.approx(0.462)
 
 
 def test_report_gives_kvco_at_each_band_centre():
@@ -380,7 +380,7 @@ class FakeBench2:
     vdd = 0.7
 
 
-def test_band_transient_reads_f_swing_kvco_and_pushing(monkeypatch):
+def test_band_transient_reads_f_swing_and_kvco(monkeypatch):
     monkeypatch.setattr(vco_checks, "Run", FakeOscillator)
     r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
     assert "error" not in r, r.get("error")
@@ -390,8 +390,34 @@ def test_band_transient_reads_f_swing_kvco_and_pushing(monkeypatch):
     assert vb.centre_slope(r["f"]) == pytest.approx(0.6 * 4e9, rel=0.02)
     assert r["amp"][0.0] == pytest.approx(0.2, rel=0.01)
     assert r["amp_q31"] == pytest.approx(0.3, rel=0.01)
-    assert r["pushing_hz_per_v"] == pytest.approx(0.25 * 4e9, rel=0.05)
     assert r["q"] == 14 + vb.MARGIN
+    assert r["step"] == pytest.approx(vb.step_for(4e9))
+
+
+class StepCommonMode(FakeOscillator):
+    """The tank common mode sits at 0.40 V until 7 ns and at 0.44 V after."""
+
+    def wave(self):
+        t, vd, cm, dd = super().wave()
+        return t, vd, np.where(t < 7e-9, 0.40, 0.44), dd
+
+
+def test_band_transient_gives_the_least_and_largest_common_mode_in_order(monkeypatch):
+    monkeypatch.setattr(vco_checks, "Run", StepCommonMode)
+    r = vb.band_transient(FakeBench2(), 3, 14, 4e9, {})
+    assert "error" not in r, r.get("error")
+    low, high = r["cm_range"]
+    assert low == pytest.approx(0.40, abs=2e-3)
+    assert high == pytest.approx(0.44, abs=2e-3)
+
+
+def test_cm_extreme_takes_window_means():
+    t = np.linspace(0, 4e-9, 4001)
+    cm = 0.42 + 0.03 * np.sign(np.sin(2 * math.pi * t / 2e-9))
+    assert vb.cm_extreme(t, cm, 0.0, 4e-9, min) == pytest.approx(0.39, abs=1e-3)
+    assert vb.cm_extreme(t, cm, 0.0, 4e-9, max) == pytest.approx(0.45, abs=1e-3)
+    with pytest.raises(MeasureError):
+        vb.cm_extreme(t, cm, 3.8e-9, 4e-9, min)
 
 
 def test_band_transient_that_stops_short_is_a_failed_band(monkeypatch):
@@ -439,3 +465,313 @@ def test_the_split_bench_keeps_the_names_other_benches_import():
                  "window_mean", "spread", "small_signal_band", "loop_preset", "step_for", "band_transient"):
         assert hasattr(vb, name), name
     assert vb.Run is vco_checks.Run and vb.band_transient is vco_checks.band_transient
+
+
+# runs at the 25 C codes: temperature and supply
+
+import vco_drift  # noqa: E402
+
+
+class FakeSession(FakeOscillator):
+    """A tank whose f follows band, control and both supplies: F0 R^band (1 + KV v) (1 + KS dv) (1 + KB db).
+
+    dv is the VCO side's supply against nominal and db the bias block's.
+    `drift_per_ns` makes f creep so that it never settles.
+    """
+
+    R, KB = 1.07, 0.1
+    drift_per_ns = 0.0
+
+    def __init__(self, bench, name, band, q=31, enable=True, transient=False, length=None, **_):
+        super().__init__(bench, name, band, q, enable, transient, length)
+        self.bench, self.band, self.supply = bench, band, bench.supply
+        self.bands_seen = [band]
+
+    def set_band(self, band):
+        self.band = band
+        self.bands_seen.append(band)
+
+    def advance(self, until):
+        if self.stop_at is not None and until > self.stop_at:
+            raise vb.ngspice.SimulationError(f"the run stopped at {self.stop_at:.6e} s, short of {until:.6e} s")
+        f = (self.F0 * self.R ** self.band * (1 + self.KV * self.control) * (1 + self.KS * (self.supply - self.VDD))
+             * (1 + self.KB * (self.bench.bias_supply - self.VDD)) * (1 + self.drift_per_ns * until * 1e9))
+        amp = 0.0 if not self.enable else 0.1
+        self.segments.append((self.now, until, f, amp))
+        self.now = until
+
+
+class SessionBench:
+    vdd = 0.7
+
+    def __init__(self, supply=0.7, bias_supply=0.7):
+        self.supply, self.bias_supply = supply, bias_supply
+
+
+def band_f(band, control=0.0, supply=0.7, bias=0.7):
+    s = FakeSession
+    return s.F0 * s.R ** band * (1 + s.KV * control) * (1 + s.KS * (supply - 0.7)) * (1 + s.KB * (bias - 0.7))
+
+
+def test_code_session_reads_each_band_at_its_own_codes(monkeypatch):
+    monkeypatch.setattr(vco_drift, "Run", FakeSession)
+    plan = [(3, 24, ("control",), band_f(3)), (5, 25, (), band_f(5)), (4, 24, ("control",), band_f(4))]
+    r = vco_drift.code_session(SessionBench(), plan, (0.8, 1.3), "t")
+    assert "error" not in r, r.get("error")
+    assert r["step"] == pytest.approx(vb.step_for(1.3 * band_f(5)))
+    assert sorted(r["bands"]) == [3, 4, 5]
+    for band in (3, 4, 5):
+        assert r["bands"][band]["f"][0.0] == pytest.approx(band_f(band), rel=1e-3)
+    assert r["bands"][4]["f"][0.12] == pytest.approx(band_f(4, 0.12), rel=1e-3)
+    assert r["bands"][3]["f"][-0.12] == pytest.approx(band_f(3, -0.12), rel=1e-3)
+    assert set(r["bands"][5]["f"]) == {0.0}
+
+
+def test_code_session_moves_the_vco_side_alone_for_the_supply_read(monkeypatch):
+    monkeypatch.setattr(vco_drift, "Run", FakeSession)
+    bench = SessionBench(0.7175, 0.7175)
+    r = vco_drift.code_session(bench, [(4, 24, ("supply",), band_f(4))], (0.85, 1.3), "t")
+    assert "error" not in r, r.get("error")
+    entry = r["bands"][4]
+    assert entry["f"][0.0] == pytest.approx(band_f(4, 0.0, 0.7175, 0.7175), rel=1e-4)
+    assert entry["f_vco_nominal"] == pytest.approx(band_f(4, 0.0, 0.7, 0.7175), rel=1e-4)
+
+
+def test_code_session_refuses_fewer_than_50_steps_a_cycle(monkeypatch):
+    monkeypatch.setattr(vco_drift, "Run", FakeSession)
+    r = vco_drift.code_session(SessionBench(), [(4, 24, ("control",), band_f(4))], (0.8, 1.0), "t")
+    assert "50 steps" in r["error"]
+
+
+def test_code_session_that_stops_short_or_never_settles_fails(monkeypatch):
+    monkeypatch.setattr(vco_drift, "Run", type("Short", (FakeSession,), {"stop_at": 6e-9}))
+    r = vco_drift.code_session(SessionBench(), [(4, 24, (), band_f(4))], (0.8, 1.3), "t")
+    assert "short of" in r["error"] and not r["bands"]
+    monkeypatch.setattr(vco_drift, "Run", type("Creep", (FakeSession,), {"drift_per_ns": 1e-3}))
+    r = vco_drift.code_session(SessionBench(), [(4, 24, (), band_f(4))], (0.8, 1.3), "t")
+    assert "did not settle" in r["error"]
+
+
+# a corner whose f follows a made-up law at the 25 C codes
+
+F25 = {b: 2.5e9 * 1.07 ** b for b in vb.BANDS}
+DRIFT_PER_C = 1e-4          # f at 125 C is 1 % up, at -40 C 0.65 % down
+KS, KB = 0.3, 0.1           # pushing through the core and through ib_vco, per volt, as shares of f
+
+
+def law(band, temp=25, control=0.0, supply=0.0, bias=0.0):
+    kvco = 0.6 * (1 - 0.002 * (temp - 25))
+    return F25[band] * (1 + DRIFT_PER_C * (temp - 25)) * (1 + kvco * control) * (1 + KS * supply) * (1 + KB * bias)
+
+
+def law_entry(band, temp=25, supply=0.0):
+    return {"f": {v: law(band, temp, v, supply, supply) for v in vb.CONTROL}, "amp": 0.2,
+            "f_vco_nominal": law(band, temp, 0.0, 0.0, supply)}
+
+
+class DriftBench:
+    vdd = supply = bias_supply = 0.7
+
+    def __init__(self, folder, temp):
+        self.header = folder / "header.spice"
+        self.header.write_text(f"* corner\n.temp {temp}\n.param vdd=0.7\n")
+        self.folder, self.own = folder, temp
+        self.variants = {}
+
+    def variant(self, name, temp=None, supply=None, bias_supply=None):
+        self.variants[name] = (temp, supply, bias_supply)
+        other = type("Variant", (), {})()
+        other.temp, other.supply, other.vdd = (self.own if temp is None else temp), supply or 0.7, 0.7
+        return other
+
+
+def fake_corner(own_temp, shift=0):
+    """The corner's own runs, at own_temp with every q_stop `shift` codes off the 25 C one."""
+    small = {b: {"q_stop": 12 + shift} for b in vb.BANDS}
+    tran = {b: {"f": {v: law(b, own_temp, v) for v in vb.CONTROL}, "amp": {0.0: 0.2}, "step": 0.0}
+            for b in vb.BANDS}
+    return small, tran
+
+
+def fake_runs(monkeypatch, sessions):
+    def run_session(bench, plan, span, tag, agree=vco_drift.CODE_AGREE):
+        sessions.append((tag, getattr(bench, "temp", None), [entry[0] for entry in plan]))
+        temp = bench.temp
+        supply = (bench.supply - 0.7) if tag.startswith("supply") else 0.0
+        got = {band: law_entry(band, temp, supply) for band, *_ in plan}
+        for band, _, reads, _ in plan:
+            if "control" not in reads:
+                got[band]["f"] = {0.0: got[band]["f"][0.0]}
+            if "supply" not in reads:
+                del got[band]["f_vco_nominal"]
+        return got
+
+    class SmallRun:
+        def __init__(self, *args):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+    monkeypatch.setattr(vco_drift, "run_session", run_session)
+    monkeypatch.setattr(vco_drift, "Run", SmallRun)
+    monkeypatch.setattr(vco_drift, "small_signal_band", lambda bench, band, poles, run, guess: {"q_stop": 12})
+
+
+def test_drift_corner_at_25_c_runs_both_temperature_ends_and_both_supplies(monkeypatch, tmp_path):
+    sessions = []
+    fake_runs(monkeypatch, sessions)
+    small, tran = fake_corner(25)
+    drift = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+    assert "error" not in drift, drift.get("error")
+    # 2.5 GHz * 1.07^b nearest 4.0, 4.5, 5.0, 5.5 and 6.0 GHz
+    assert drift["used"] == {4.0e9: 7, 4.5e9: 9, 5.0e9: 10, 5.5e9: 12, 6.0e9: 13}
+    assert [s[0] for s in sessions] == ["temp_-40", "temp_125", "supply_up", "supply_down"]
+    assert all(s[2] == [7, 9, 10, 12, 13] for s in sessions)
+    assert all(code == 12 + vb.MARGIN for code in drift["codes"].values())
+
+
+def test_drift_figures_of_the_made_up_law(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [])
+    small, tran = fake_corner(25)
+    figures, rows = vco_drift.drift_figures(vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran))
+    assert rows["temp_drift_pct"][1] == pytest.approx(1.0, rel=1e-6)
+    assert figures["temp_drift_b10_m40_pct"] == pytest.approx(-0.65, rel=1e-6)
+    # Kvco/f runs 0.678, 0.6 and 0.48 per volt at -40, 25 and 125 C
+    assert rows["kvco_temp_ratio"][1] == pytest.approx(0.678 / 0.48, rel=1e-6)
+    assert figures["pushing_b10_ghz_per_v"] == pytest.approx((KS + KB) * F25[10] / 1e9, rel=1e-6)
+    assert figures["pushing_bias_ratio_b10"] == pytest.approx(KB / 0.6, rel=1e-6)
+    assert figures["pushing_core_ratio_b10"] == pytest.approx(KS / 0.6, rel=1e-6)
+    assert rows["pushing_ratio"][1] == pytest.approx((KS + KB) / 0.6, rel=1e-6)
+    # +-7.2 % of fine range, half a 7 % step, 1.65 % of span and 1.4 % for 35 mV
+    assert figures["fine_range_b10_high_pct"] == pytest.approx(7.2, rel=1e-6)
+    assert figures["fine_offset_b10_low_pct"] == pytest.approx(3.5, rel=1e-6)
+    assert figures["fine_temp_b10_pct"] == pytest.approx(1.65, rel=1e-6)
+    assert figures["fine_supply_b10_pct"] == pytest.approx(1.4, rel=1e-6)
+    assert rows["fine_range_margin_pct"][1] == pytest.approx(7.2 - 3.5 - 1.65 - 1.4, rel=1e-6)
+    assert figures["band_5ghz"] == 10 and figures["f_5ghz_125_ghz"] == pytest.approx(F25[10] * 1.01 / 1e9)
+
+
+def test_drift_rows_pick_the_worst_band_in_either_position(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [])
+    for bad in (7, 13):
+        small, tran = fake_corner(25)
+        drift = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+        hot = drift["at"][125][bad]["f"]
+        drift["at"][125][bad]["f"] = {v: 1.05 * f for v, f in hot.items()}
+        drift["at"][125][bad]["f"][0.12] -= 0.01 * hot[0.0]
+        drift["supply"][bad]["up"]["f"][0.0] *= 1.01
+        _, rows = vco_drift.drift_figures(drift)
+        assert rows["temp_drift_pct"] == (bad, pytest.approx(100 * (1.01 * 1.05 - 1), rel=1e-6))
+        assert rows["kvco_temp_ratio"][0] == bad
+        assert rows["pushing_ratio"][0] == bad
+        assert rows["fine_range_margin_pct"][0] == bad
+
+
+def test_fine_range_margin_takes_the_narrower_side(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [])
+    small, tran = fake_corner(25)
+    for side, neighbour in (("high", 11), ("low", 9)):
+        drift = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+        # a neighbour 2 % further away costs that side 1 % more of calibration offset
+        factor = 1.02 if side == "high" else 1 / 1.02
+        drift["calibration"][neighbour]["f"] = {v: f * factor for v, f in drift["calibration"][neighbour]["f"].items()}
+        figures, rows = vco_drift.drift_figures(drift)
+        other = "low" if side == "high" else "high"
+        assert figures[f"fine_margin_b10_{side}_pct"] < figures[f"fine_margin_b10_{other}_pct"] - 0.9
+        margins = [value for name, value in figures.items() if name.startswith("fine_margin_")]
+        assert rows["fine_range_margin_pct"][1] == pytest.approx(min(margins))
+
+
+def test_drift_at_a_hot_corner_calibrates_at_25_c_first(monkeypatch, tmp_path):
+    sessions = []
+    fake_runs(monkeypatch, sessions)
+    small, tran = fake_corner(125, shift=2)
+    bench = DriftBench(tmp_path, 125)
+    drift = vco_drift.drift_corner(bench, small, tran)
+    assert "error" not in drift, drift.get("error")
+    assert drift["used"] == {4.0e9: 7, 4.5e9: 9, 5.0e9: 10, 5.5e9: 12, 6.0e9: 13}
+    tags = [s[0] for s in sessions]
+    assert tags[0] == "cal_probe" and tags[-2:] == ["supply_up", "supply_down"]
+    # the corner's own q_stop is 2 codes off, so 125 C gets its own session at the 25 C codes
+    assert "temp_125" in tags and "temp_-40" in tags
+    assert bench.variants["drift_t25"] == (25, None, None)
+    assert bench.variants["drift_t125"] == (None, None, None)
+    assert bench.variants["drift_supply_up"] == (25, pytest.approx(0.7175), pytest.approx(0.7175))
+    assert bench.variants["drift_supply_down"] == (25, pytest.approx(0.6825), pytest.approx(0.6825))
+    _, rows = vco_drift.drift_figures(drift)
+    assert rows["temp_drift_pct"][1] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_drift_reuses_the_corners_own_runs_where_its_codes_match(monkeypatch, tmp_path):
+    sessions = []
+    fake_runs(monkeypatch, sessions)
+    small, tran = fake_corner(-40)
+    drift = vco_drift.drift_corner(DriftBench(tmp_path, -40), small, tran)
+    assert "error" not in drift, drift.get("error")
+    assert "temp_-40" not in [s[0] for s in sessions]
+    assert drift["at"][-40][10]["f"][0.0] == pytest.approx(law(10, -40))
+
+
+def test_drift_report_leaves_every_row_unmeasured_when_a_run_fails(monkeypatch, tmp_path):
+    lines, unmeasured = vco_drift.drift_report({"error": "drift: temp_125 at band 9: short of 2e-8 s"})
+    assert sorted(unmeasured) == sorted(vco_drift.ROWS)
+    assert lines[0].startswith("# drift")
+    fake_runs(monkeypatch, [])
+    small, tran = fake_corner(25)
+    drift = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+    del drift["supply"][10]
+    assert sorted(vco_drift.drift_report(drift)[1]) == sorted(vco_drift.ROWS)
+    drift = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+    lines, unmeasured = vco_drift.drift_report(drift)
+    assert not unmeasured
+    assert figures(lines)["temp_drift_pct"] == pytest.approx(1.0, rel=1e-5)
+
+
+def test_report_carries_the_drift_rows_and_the_cost_of_each_part(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [])
+    results = fake_results()
+    small, tran = fake_corner(25)
+    results["drift"] = vco_drift.drift_corner(DriftBench(tmp_path, 25), small, tran)
+    results["cost"] = {"small": 80.0, "tran": 240.0, "total": 400.0}
+    lines, unmeasured = vb.report(results, FakeBench())
+    got = figures(lines)
+    assert got["pushing_ratio"] == pytest.approx((KS + KB) / 0.6, rel=1e-5)
+    assert got["core_tran_s"] == 240.0 and got["core_s"] == 400.0 and got["ngspice_analysis_s"] == 60.0
+    results["drift"] = {"error": "drift: not run"}
+    assert "fine_range_margin_pct" in vb.report(results, FakeBench())[1]
+
+
+def test_drift_calibration_takes_a_second_pass_when_the_band_map_misleads(monkeypatch, tmp_path):
+    sessions = []
+    fake_runs(monkeypatch, sessions)
+    small, tran = fake_corner(125)
+    # the low bands run a few % faster at 125 C than the map from band 10 predicts
+    for b, r in tran.items():
+        r["f"] = {v: f * (1 + 0.01 * (10 - b)) for v, f in r["f"].items()}
+    drift = vco_drift.drift_corner(DriftBench(tmp_path, 125), small, tran)
+    assert "error" not in drift, drift.get("error")
+    assert drift["used"] == {4.0e9: 7, 4.5e9: 9, 5.0e9: 10, 5.5e9: 12, 6.0e9: 13}
+    tags = [s[0] for s in sessions]
+    assert tags[:3] == ["cal_probe", "cal_pass0", "cal_pass1"]
+    assert set(drift["calibration"][7]["f"]) == set(vb.CONTROL)
+
+
+def test_edge_walk_finds_the_edge_from_either_side():
+    # growth rate -3 MHz a code below 14.5 and rising through it
+    def search(start, steps=6):
+        sigma = {}
+
+        def fit(q):
+            sigma[q] = 3e6 * (q - 14.5)
+        return vco_checks.edge_walk(fit, sigma, start, steps), sorted(sigma)
+
+    assert search(14) == (14, [14, 15])
+    assert search(11)[0] == 14 and search(18)[0] == 14
+    assert search(5)[0] is None
+    # a code with no resonance left decays
+    sigma = {16: None, 17: 2e6}
+    assert vco_checks.edge_walk(lambda q: sigma.setdefault(q, None), sigma, 16) == 16
