@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco command bench: range, bands, trim edge, start-up and headroom at one corner.
+"""vco command bench: range, bands, trim edge, start-up, headroom and drift at one corner.
 
 Runs only under signoff (`signoff sim signoff/rungyro.toml vco --corner tt`),
 which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. Every run has the

@@ -152,6 +152,9 @@ Benches and the loop
 - acquired_ppm read +1087 and +2106 and correction_sign −1 at ff, because the control was read on the step's own pulse spike on C2. It is read between pulses now.
 - The step came out 2 to 7 ps larger than 100 ps, because the next fb edge was predicted from five periods while the VCO still settled. The last two periods are used.
 - A supply step at t = 0 stopped the ff deck on a time step too small at en. The supply rises in 0.2 ns.
+- The vco bench's core_s added up ngspice's reported analysis time, which the reset before every small-signal analysis clears, so it left out most of those runs and the fits (about 90 of 553 s at tt). It now prints the CPU time of the bench and its ngspice sessions for each part, with ngspice's own count beside it (vco bench notes, section "Cost").
+- The vco bench read supply pushing from a 35 mV step held 1.5 ns, 11.3 GHz/V in band 9 at tt where runs from their own operating points give 16.9 GHz/V, because the bias block's slowest pole with fast high has a 5.3 ns time constant. Pushing now comes from runs at vdd ± 17.5 mV, each from its own operating point.
+- The small-signal resonance at the calibrated code moved −2.0 % and +8.6 % from 25 °C to −40 and 125 °C (tt, band 9) where the oscillation moved −6.1 % and +23.6 %, because the swing changes with temperature. The drift figures of the vco bench come from transients.
 
 
 Model
