@@ -125,7 +125,6 @@ class Calibration:
     """Codes and figures at 25 C for one corner's process, supply and res_scale."""
 
     def __init__(self, bench, main_small, main_tran):
-        self.bench = bench
         self.own_temp = read_temp(bench.header.read_text())
         self.main_small = main_small
         self.main = {b: corrected({"f": r["f"], "amp": r["amp"][0.0]}, r["step"])

@@ -33,7 +33,7 @@ The runs at fixed codes are sessions in which the band and trim are switched whi
 
 Where the corner's own temperature is an end (ss at 125 °C, ff at −40 °C), the corner's own band runs serve for every used band whose code there equals its 25 °C code.
 
-The supply runs move the bias block, the VCO, the divide-by-2 and the buffer together, with the code and enable levels, while the control common mode stays at 0.45 V. In the 5 GHz band the supply of the VCO and its loads then returns to vdd while the bias block stays moved, which splits the pushing into the part through ib_vco and the part through the core. That return settles within 2 ns, because it does not reach the bias block's slow pole.
+The supply runs move the bias block, the VCO, the divide-by-2 and the buffer together, with the code and enable levels, while the control common mode stays at 0.45 V. In the 5 GHz band the supply of the VCO and its loads then returns to vdd while the bias block stays moved, which splits the pushing into the part through ib_vco and the part through the core. That return does not reach the bias block's slow pole: a step of the VCO's side alone settled within 2 ns, and f then moved by less than 3e-5 over 60 ns (scratch run, tt, band 9).
 
 The fine-range budget takes, for each used band and side, the fine range (f at ±0.12 V against f at 0 V), and subtracts half the step to the neighbouring band on that side (the calibration offset), the span of f over −40, 25 and 125 °C, and the drift of a 35 mV supply move (pushing × 35 mV). The least of what is left is the row. The top and bottom bands have no offset on their outer side.
 
