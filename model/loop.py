@@ -1,6 +1,8 @@
 """Loop gain of rungyro from the fitted block figures: phase margin and closed-loop bandwidth.
 
-    python3 -m model.loop FIT.json
+    python3 -m model.loop FIT.json                      margin and bandwidth of one fit
+    python3 -m model.loop --spread FIT.json ...         bandwidth spread over several fits
+    python3 -m model.loop --pushing GHZ_PER_V FIT.json  supply ripple and noise the IP tolerates
 
 The loop gain is T(s) = (Icp/2 pi) (Zp + Zn) (2 pi Kvco / s) / N, times the
 sampling delay exp(-s Tref/2) and the V-to-I pole where the fit gives one.
@@ -247,6 +249,15 @@ def nearest_band(bands, target):
     return int(min(bands, key=lambda b: (abs(float(b["fc"]) - target), int(b["band"])))["band"])
 
 
+def held_band(cal_band, there):
+    """A band's fit at another temperature with the trim calibration chose: f(v) moved by fq a code."""
+    try:
+        shift = float(there["fq"]) * (int(cal_band["q"]) - int(there["q"]))
+        return dict(there, fc=float(there["fc"]) + shift)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise LoopError(f"band {cal_band.get('band')}: garbled band fit ({exc!r})") from exc
+
+
 def cross_temperature(cal, run, choices=None, ratios=RATIOS):
     """Codes chosen at the calibration end, loop analysed at the running end.
 
@@ -278,8 +289,7 @@ def cross_temperature(cal, run, choices=None, ratios=RATIOS):
         if int(fit["q"]) <= int(there["q_stop"]):
             lost.append(f"band {band}, N = {ratio}: trim {fit['q']} at or below q_stop {there['q_stop']}")
             continue
-        moved = dict(there, fc=float(there["fc"]) + float(there["fq"]) * (int(fit["q"]) - int(there["q"])))
-        found, _ = lock_points([moved], table, unit, slope, (ratio,))
+        found, _ = lock_points([held_band(fit, there)], table, unit, slope, (ratio,))
         if not found:
             lost.append(f"band {band}, N = {ratio}: outside the control range")
             continue
@@ -289,14 +299,219 @@ def cross_temperature(cal, run, choices=None, ratios=RATIOS):
     return result
 
 
+def nearest_control(band_fit, target, limit=CONTROL_LIMIT):
+    """(control, locked): the lock control, or where within +-limit the fitted f(v) comes nearest the target.
+
+    A loop whose target lies beyond the band's range runs its control to
+    that end of the range (or to the top of the parabola), so that is where
+    its gain is read when it cannot lock.
+    """
+    control = lock_control(band_fit, target, limit)
+    if control is not None:
+        return control, True
+    fc, kv, kc = (float(band_fit[k]) for k in ("fc", "kv", "kc"))
+    candidates = [-limit, limit]
+    if kc and abs(kv / (2 * kc)) < limit:
+        candidates.append(-kv / (2 * kc))
+    return min(candidates, key=lambda v: (abs(fc + kv * v + kc * v * v - target), v)), False
+
+
+def loop_gain_temperature(cal, runs, choices=None, ratios=RATIOS, fref=FREF, limit=CONTROL_LIMIT):
+    """Spread of Icp x Kvco over temperature with the codes calibration chose held.
+
+    `cal` is the fit where calibration was made and `runs` maps each
+    temperature (C) to the fit there, the calibration's own included.
+    `choices` maps each ratio to the band chosen at `cal` (by default the
+    band whose centre lies nearest N x fref). The band keeps its trim, so at
+    each temperature its f(v) moves by fq a code (held_band). Kvco is the
+    slope of f(v) at the lock control and Icp is icp_lock_unit x icode x
+    (1 + icp_slope v) there, as in the loop analysis. For each ratio the
+    figure is the largest product over the smallest, and the result is the
+    worst ratio.
+
+    Where the lock control leaves +-limit the product is read at the
+    nearest point of the range (nearest_control), and a band that is not
+    measured or whose trim stops the tank leaves that temperature out. Both
+    mark the result partial and are listed in 'notes'.
+    """
+    if len(runs) < 2:
+        raise LoopError("the loop gain over temperature needs fits at two temperatures at least")
+    try:
+        cal_by_band = {int(b["band"]): b for b in cal["bands"]}
+        tables = {}
+        for temp, fit in runs.items():
+            tables[temp] = ({int(b["band"]): b for b in fit["bands"]}, fit["icp_table"],
+                            _positive("icp_lock_unit", fit["icp_lock_unit"]), float(fit.get("icp_slope", 0.0)))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise LoopError(f"garbled fit: {exc!r}") from exc
+    if choices is None:
+        choices = {ratio: nearest_band(cal["bands"], ratio * fref) for ratio in ratios}
+    rows, notes = [], []
+    for ratio in ratios:
+        band = choices.get(ratio)
+        if band is None or band not in cal_by_band:
+            notes.append(f"N = {ratio}: no band chosen at calibration")
+            continue
+        chosen = cal_by_band[band]
+        gains = {}
+        for temp in sorted(runs):
+            by_band, table, unit, slope = tables[temp]
+            there = by_band.get(band)
+            if there is None:
+                notes.append(f"band {band}, N = {ratio}: not measured at {temp:g} C")
+                continue
+            if int(chosen["q"]) <= int(there["q_stop"]):
+                notes.append(f"band {band}, N = {ratio}: trim {chosen['q']} stops the tank at {temp:g} C")
+                continue
+            moved = held_band(chosen, there)
+            control, locked = nearest_control(moved, ratio * fref, limit)
+            if not locked:
+                notes.append(f"band {band}, N = {ratio}: no lock at {temp:g} C, read at {control * 1e3:+.0f} mV")
+            kvco = float(moved["kv"]) + 2 * float(moved["kc"]) * control
+            icp = table[band] * unit * (1 + slope * control)
+            if not (kvco > 0 and icp > 0):
+                raise LoopError(f"band {band}, N = {ratio} at {temp:g} C: Kvco {kvco:g} Hz/V, Icp {icp:g} A")
+            gains[temp] = icp * kvco
+        if len(gains) < 2:
+            notes.append(f"N = {ratio}: fewer than two temperatures to compare")
+            continue
+        rows.append({"ratio": ratio, "band": band, "gains": gains,
+                     "spread": max(gains.values()) / min(gains.values())})
+    if not rows:
+        raise LoopError("no ratio has its loop gain at two temperatures: " + "; ".join(notes))
+    worst = max(rows, key=lambda r: (r["spread"], -r["ratio"]))
+    return {"ratio": worst["spread"], "case": f"band {worst['band']}, N = {worst['ratio']}", "rows": rows,
+            "notes": notes, "partial": bool(notes)}
+
+
+def bandwidth_spread(results):
+    """Largest bandwidth over the least over several analyses ({label: corner_analysis result})."""
+    if not results:
+        raise LoopError("no analysis to take the bandwidth spread of")
+    try:
+        least = min(results, key=lambda k: (results[k]["bw_min_mhz"], k))
+        most = max(results, key=lambda k: (results[k]["bw_max_mhz"], k))
+        low = _positive("bw_min_mhz", results[least]["bw_min_mhz"])
+        high = _positive("bw_max_mhz", results[most]["bw_max_mhz"])
+        low_case, high_case = results[least].get("bw_min_case", ""), results[most].get("bw_max_case", "")
+    except (KeyError, TypeError) as exc:
+        raise LoopError(f"garbled analysis: {exc!r}") from exc
+    return {"spread": high / low, "bw_min_mhz": low, "bw_max_mhz": high,
+            "bw_min_case": f"{least}: {low_case}", "bw_max_case": f"{most}: {high_case}"}
+
+
+SPUR_DBC = -32.0
+JITTER = 1e-12
+JITTER_BAND = (10e3, 100e6)
+
+
+def error_transfer(f, point, loop_filter, tref=1 / FREF, pole_hz=None):
+    """1 - H = 1 / (1 + T): what reaches the output of a disturbance at the VCO."""
+    return 1 / (1 + open_loop(f, point, loop_filter, tref, pole_hz))
+
+
+def supply_tolerance(points, filters, pushing, spur_dbc=SPUR_DBC, ripple_hz=FREF, jitter=JITTER,
+                     band=JITTER_BAND, fref=FREF, tref=1 / FREF, pole_hz=None, samples=4001):
+    """Estimates of the supply ripple and the white supply noise the IP tolerates, from its pushing (Hz/V).
+
+    Both are estimates from a linear model: the supply moves the VCO's
+    frequency by pushing x v, and the loop passes the resulting phase to
+    the output through 1 - H, at the lock points and filter cases given.
+
+    Ripple: a tone of amplitude A at ripple_hz, well above the loop
+    bandwidth, is narrow-band FM with index beta = pushing A |1 - H| /
+    ripple_hz, so each sideband at clk_out lies beta / 2 below the carrier.
+    A = 2 x 10^(spur_dbc / 20) x ripple_hz / (pushing |1 - H|). At the
+    reference frequency the sampled loop is only roughly continuous, but
+    |T| is far below 1 there, so 1 - H is close to 1 whatever its phase.
+
+    Noise: white supply noise of one-sided density e (V/sqrt(Hz)) gives
+    phase noise (pushing e / f)^2 |1 - H|^2 rad^2/Hz, and its integral over
+    `band` divided by (2 pi N fref)^2 is the jitter variance at the output.
+    e is the density that makes the rms jitter equal `jitter`.
+
+    Returns the least ripple (V) and the least density (V/sqrt(Hz)) over
+    every point and filter, with their cases.
+    """
+    pushing = _positive("pushing", pushing)
+    if not points or not filters:
+        raise LoopError("no lock point or filter for the supply estimate")
+    low, high = (_positive("band", edge) for edge in band)
+    if not low < high:
+        raise LoopError(f"the jitter band {low:g} to {high:g} Hz is empty")
+    grid = np.logspace(math.log10(low), math.log10(high), samples)
+    cases = []
+    for point, loop_filter in itertools.product(points, filters):
+        reach = abs(error_transfer(_positive("ripple_hz", ripple_hz), point, loop_filter, tref, pole_hz))
+        ripple = 2 * 10 ** (spur_dbc / 20) * ripple_hz / (pushing * reach)
+        weight = np.abs(error_transfer(grid, point, loop_filter, tref, pole_hz)) ** 2 / grid ** 2
+        integral = float(np.trapezoid(weight * grid, np.log(grid)))
+        density = 2 * math.pi * point.ratio * fref * jitter / (pushing * math.sqrt(integral))
+        cases.append({"case": f"{point.label}, {loop_filter.label}".strip(", "), "ripple": ripple,
+                      "density": density})
+    least_ripple = min(cases, key=lambda c: c["ripple"])
+    least_density = min(cases, key=lambda c: c["density"])
+    return {"ripple_v": least_ripple["ripple"], "ripple_case": least_ripple["case"],
+            "noise_v_per_rthz": least_density["density"], "noise_case": least_density["case"], "rows": cases}
+
+
+def load_fit(path):
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def spread_main(paths):
+    results, missing = {}, []
+    for path in paths:
+        result = corner_analysis(load_fit(path))
+        results[path] = result
+        missing += [f"{path}: no band reaches N = {n}" for n in result["unreachable"]]
+        print(f"# {path}: bw {result['bw_min_mhz']:.2f} to {result['bw_max_mhz']:.2f} MHz")
+    found = bandwidth_spread(results)
+    print(f"# least: {found['bw_min_case']}")
+    print(f"# most: {found['bw_max_case']}")
+    for line in missing:
+        print(f"# {line}")
+    print(f"bw_spread{'_partial' if missing else ''} = {found['spread']:.4g}")
+    return 1 if missing else 0
+
+
+def supply_main(path, pushing_ghz_per_v):
+    fit = load_fit(path)
+    try:
+        bands, table = fit["bands"], fit["icp_table"]
+        unit, slope = fit["icp_lock_unit"], fit.get("icp_slope", 0.0)
+    except (KeyError, TypeError) as exc:
+        raise LoopError(f"the fit lacks {exc}") from exc
+    points, unreachable = lock_points(bands, table, unit, slope)
+    found = supply_tolerance(points, filters_from(fit), pushing_ghz_per_v * 1e9, pole_hz=fit.get("pole_hz"))
+    print(f"# estimates at {pushing_ghz_per_v:g} GHz/V of pushing, over every lock point and filter case")
+    print(f"# ripple for {SPUR_DBC:g} dBc at {FREF / 1e6:g} MHz: {found['ripple_case']}")
+    print(f"# noise for {JITTER * 1e12:g} ps rms, {JITTER_BAND[0] / 1e3:g} kHz to {JITTER_BAND[1] / 1e6:g} MHz: "
+          f"{found['noise_case']}")
+    suffix = "_partial" if unreachable else ""
+    if unreachable:
+        print(f"# no band reaches N = {', '.join(map(str, unreachable))}")
+    print(f"supply_ripple{suffix}_mv = {found['ripple_v'] * 1e3:.4g}")
+    print(f"supply_noise{suffix}_nv_per_rthz = {found['noise_v_per_rthz'] * 1e9:.4g}")
+    return 1 if unreachable else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin and bandwidth from a fit")
-    parser.add_argument("fit", help="JSON written by model/fit.py")
+    parser.add_argument("fit", nargs="+", help="JSON written by model/fit.py")
+    parser.add_argument("--spread", action="store_true", help="bandwidth spread over every fit given")
+    parser.add_argument("--pushing", type=float, metavar="GHZ_PER_V",
+                        help="supply ripple and noise the IP tolerates at this supply pushing")
     args = parser.parse_args(argv)
+    if not args.spread and len(args.fit) > 1:
+        parser.error("several fits need --spread")
     try:
-        with open(args.fit) as handle:
-            fit = json.load(handle)
-        result = corner_analysis(fit)
+        if args.spread:
+            return spread_main(args.fit)
+        if args.pushing is not None:
+            return supply_main(args.fit[0], args.pushing)
+        result = corner_analysis(load_fit(args.fit[0]))
     except (OSError, ValueError) as exc:
         print(f"loop.py: {exc}", file=sys.stderr)
         return 1

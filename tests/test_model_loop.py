@@ -176,3 +176,227 @@ def test_main_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     bad = tmp_path / "bad.json"
     bad.write_text("{not json")
     assert loop.main([str(bad)]) == 1
+
+
+NOMINAL_FILTER = [{"label": "nominal", "plus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12},
+                   "minus": {"r1": 15e3, "c1": 8e-12, "c2": 0.4e-12}}]
+
+
+def band_fit(band=8, fc=5.0e9, kv=2.9e9, kc=0.0, q=20, q_stop=10, fq=-5e6):
+    return {"band": band, "fc": fc, "kv": kv, "kc": kc, "q": q, "q_stop": q_stop, "fq": fq}
+
+
+def end_fit(bands, unit=1.25e-6, slope=0.0):
+    return {"bands": bands, "icp_table": [8] * 16, "icp_unit": unit, "icp_lock_unit": unit, "icp_slope": slope,
+            "filters": NOMINAL_FILTER}
+
+
+# loop gain over temperature
+
+def test_loop_gain_spread_of_kvco_alone():
+    runs = {-40: end_fit([band_fit(kv=4.35e9)]), 25: end_fit([band_fit()]), 125: end_fit([band_fit(kv=1.45e9)])}
+    result = loop.loop_gain_temperature(runs[25], runs, {20: 8}, ratios=(20,))
+    assert result["ratio"] == pytest.approx(3.0)
+    assert not result["partial"]
+    (row,) = result["rows"]
+    assert row["gains"][25] == pytest.approx(10e-6 * 2.9e9)
+    assert row["gains"][125] == pytest.approx(10e-6 * 1.45e9)
+
+
+def test_a_pump_that_doubles_hot_halves_the_spread():
+    runs = {-40: end_fit([band_fit(kv=4.35e9)]), 25: end_fit([band_fit()]),
+            125: end_fit([band_fit(kv=1.45e9)], unit=2.5e-6)}
+    result = loop.loop_gain_temperature(runs[25], runs, {20: 8}, ratios=(20,))
+    assert result["ratio"] == pytest.approx(1.5)
+
+
+def test_loop_gain_holds_the_calibrated_trim():
+    # hot calibrates band 8 at q = 22, but the corner's q = 20 is kept: 2 codes
+    # of -5 MHz move f up 10 MHz, so the lock control drops, and with kc the slope there
+    cal = end_fit([band_fit(kc=-2e9)])
+    hot = end_fit([band_fit(kc=-2e9, q=22, q_stop=12, kv=2.0e9)])
+    result = loop.loop_gain_temperature(cal, {25: cal, 125: hot}, {20: 8}, ratios=(20,))
+    control = loop.lock_control(dict(band_fit(kc=-2e9, kv=2.0e9), fc=5.01e9), 5.0e9)
+    assert control < 0
+    expected = (2.0e9 + 2 * -2e9 * control) / 2.9e9
+    assert result["ratio"] == pytest.approx(1 / expected)
+
+
+def test_loop_gain_worst_ratio_in_both_orders():
+    low = [band_fit(8), band_fit(9, fc=5.5e9, kv=3.1e9)]
+    hot = [band_fit(8, kv=2.0e9), band_fit(9, fc=5.5e9, kv=1.55e9)]
+    for order in (slice(None), slice(None, None, -1)):
+        cal = end_fit(low[order])
+        result = loop.loop_gain_temperature(cal, {25: cal, 125: end_fit(hot[order])}, {20: 8, 22: 9},
+                                            ratios=(20, 22)[order])
+        assert result["ratio"] == pytest.approx(2.0)
+        assert result["case"] == "band 9, N = 22"
+
+
+def test_loop_gain_beyond_the_fine_range_is_partial():
+    cal = end_fit([band_fit()])
+    far = end_fit([band_fit(fc=5.6e9, kv=1.45e9)])
+    result = loop.loop_gain_temperature(cal, {25: cal, 125: far}, {20: 8}, ratios=(20,))
+    assert result["partial"]
+    assert "no lock at 125 C, read at -120 mV" in result["notes"][0]
+    assert result["ratio"] == pytest.approx(2.0)
+    stopped = end_fit([band_fit(q_stop=20)])
+    with pytest.raises(loop.LoopError):
+        loop.loop_gain_temperature(cal, {25: cal, 125: stopped}, {20: 8}, ratios=(20,))
+
+
+def test_nearest_control_at_the_end_or_the_top_of_the_parabola():
+    assert loop.nearest_control(band_fit(), 5.1e9) == (pytest.approx(0.1e9 / 2.9e9), True)
+    assert loop.nearest_control(band_fit(), 5.6e9) == (0.12, False)
+    assert loop.nearest_control(band_fit(), 4.4e9) == (-0.12, False)
+    top = band_fit(kv=1e9, kc=-10e9)
+    assert loop.nearest_control(top, 5.2e9) == (pytest.approx(0.05), False)
+
+
+@pytest.mark.parametrize("garble", ["no unit", "one temperature", "falling", "no bands"])
+def test_garbled_loop_gain_fits_fail(garble):
+    cal = end_fit([band_fit()])
+    hot = end_fit([band_fit(kv=1.45e9)])
+    runs = {25: cal, 125: hot}
+    if garble == "no unit":
+        del hot["icp_lock_unit"]
+    elif garble == "one temperature":
+        runs = {25: cal}
+    elif garble == "falling":
+        hot["bands"][0]["kv"] = -1e9
+    else:
+        hot["bands"] = None
+    with pytest.raises(loop.LoopError):
+        loop.loop_gain_temperature(cal, runs, {20: 8}, ratios=(20,))
+
+
+# cross temperature from a synthetic pair of fits
+
+LADDER = [band_fit(b, fc=4.0e9 * 1.0512 ** (b - 4)) for b in range(16)]
+
+
+def shifted(bands, shift):
+    return end_fit([dict(b, fc=b["fc"] * (1 + shift)) for b in bands])
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_cross_temperature_within_the_fine_range_loses_nothing(shift):
+    cold, hot = end_fit(LADDER), shifted(LADDER, shift)
+    for cal, run in ((cold, hot), (hot, cold)):
+        result = loop.cross_temperature(cal, run)
+        assert result["lost"] == []
+        assert {row["ratio"] for row in result["rows"]} == set(loop.RATIOS)
+        assert result["bw_min_mhz"] > 0 and result["pm_deg"] > 0
+
+
+@pytest.mark.parametrize("shift", [0.12, -0.12])
+def test_cross_temperature_beyond_the_fine_range_loses_every_ratio(shift):
+    cold, hot = end_fit(LADDER), shifted(LADDER, shift)
+    for cal, run in ((cold, hot), (hot, cold)):
+        result = loop.cross_temperature(cal, run)
+        assert len(result["lost"]) == len(loop.RATIOS)
+        assert all("outside the control range" in item for item in result["lost"])
+        assert "pm_deg" not in result
+
+
+# bandwidth spread
+
+def test_bandwidth_spread_in_both_orders():
+    results = {"tt": {"bw_min_mhz": 8.0, "bw_max_mhz": 20.0, "bw_min_case": "a", "bw_max_case": "b"},
+               "ss": {"bw_min_mhz": 5.0, "bw_max_mhz": 10.0, "bw_min_case": "c", "bw_max_case": "d"}}
+    for order in (list(results), list(results)[::-1]):
+        found = loop.bandwidth_spread({k: results[k] for k in order})
+        assert found["spread"] == pytest.approx(4.0)
+        assert found["bw_min_case"] == "ss: c"
+        assert found["bw_max_case"] == "tt: b"
+
+
+@pytest.mark.parametrize("bad", [{}, {"tt": {"bw_min_mhz": 8.0}}, {"tt": {"bw_min_mhz": 0.0, "bw_max_mhz": 9.0}}])
+def test_garbled_bandwidth_spread_fails(bad):
+    with pytest.raises(loop.LoopError):
+        loop.bandwidth_spread(bad)
+
+
+# supply ripple and noise
+
+def test_supply_tolerance_of_an_open_loop():
+    # with next to no loop gain 1 - H = 1, so the answers are closed forms
+    point = loop.LockPoint(8, 20, 0.0, 2.9e9, 1e-15, "open")
+    found = loop.supply_tolerance([point], [plan_filter()], 16.9e9)
+    assert found["ripple_v"] == pytest.approx(2 * 10 ** (-32 / 20) * 250e6 / 16.9e9, rel=1e-6)
+    assert found["ripple_v"] == pytest.approx(0.743e-3, rel=1e-3)
+    integral = 1 / 10e3 - 1 / 100e6
+    density = 2 * math.pi * 5e9 * 1e-12 / (16.9e9 * math.sqrt(integral))
+    assert found["noise_v_per_rthz"] == pytest.approx(density, rel=1e-3)
+
+
+def test_supply_noise_through_a_textbook_loop():
+    # |1 - H|^2 / f^2 of T = K (1 + s tau) / s^2 integrates to pi^2 / (2 zeta wn) over all f
+    k, tau_z = (2 * math.pi * 2e6) ** 2, 1 / (2 * math.pi * 1e6)
+    point, f = second_order(k, tau_z)
+    found = loop.supply_tolerance([point], [f], 10e9, tref=0.0, band=(1.0, 1e12), samples=12001)
+    zeta, wn = tau_z * math.sqrt(k) / 2, math.sqrt(k)
+    integral = math.pi ** 2 / (2 * zeta * wn)
+    assert found["noise_v_per_rthz"] == pytest.approx(2 * math.pi * 5e9 * 1e-12 / (10e9 * math.sqrt(integral)),
+                                                      rel=2e-3)
+
+
+def test_supply_tolerance_scales_with_pushing_and_picks_the_worst_in_both_orders():
+    slow = loop.LockPoint(5, 16, 0.0, 1.5e9, 10e-6, "slow loop")
+    fast = loop.LockPoint(9, 24, 0.0, 4.5e9, 10e-6, "fast loop")
+    one = loop.supply_tolerance([slow, fast], [plan_filter()], 10e9)
+    two = loop.supply_tolerance([fast, slow], [plan_filter()], 20e9)
+    assert two["ripple_v"] == pytest.approx(one["ripple_v"] / 2)
+    assert two["noise_v_per_rthz"] == pytest.approx(one["noise_v_per_rthz"] / 2)
+    assert one["noise_case"] == two["noise_case"] == "slow loop"
+    assert one["noise_v_per_rthz"] == min(row["density"] for row in one["rows"])
+
+
+@pytest.mark.parametrize("pushing", [0.0, -1e9, float("nan")])
+def test_garbled_supply_input_fails(pushing):
+    point = loop.LockPoint(8, 20, 0.0, 2.9e9, 10e-6)
+    with pytest.raises(loop.LoopError):
+        loop.supply_tolerance([point], [plan_filter()], pushing)
+    with pytest.raises(loop.LoopError):
+        loop.supply_tolerance([], [plan_filter()], 10e9)
+
+
+# the command
+
+def write_fit(path, bands, unit=1.25e-6):
+    import json
+    path.write_text(json.dumps(end_fit(bands, unit)))
+    return str(path)
+
+
+def test_spread_command_over_several_fits(tmp_path, capsys):
+    cold = write_fit(tmp_path / "cold.json", LADDER, 1.25e-6)
+    hot = write_fit(tmp_path / "hot.json", LADDER, 0.625e-6)
+    assert loop.main(["--spread", cold, hot]) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("bw_spread = ")[1].split()[0])
+    one = loop.corner_analysis(end_fit(LADDER, 1.25e-6))
+    other = loop.corner_analysis(end_fit(LADDER, 0.625e-6))
+    assert value == pytest.approx(one["bw_max_mhz"] / other["bw_min_mhz"], rel=1e-3)
+    assert value > 2
+
+
+def test_spread_and_supply_commands_fail_on_missing_or_garbled_fits(tmp_path):
+    good = write_fit(tmp_path / "good.json", LADDER)
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"bands": []}')
+    assert loop.main(["--spread", good, str(tmp_path / "missing.json")]) == 1
+    assert loop.main(["--spread", good, str(bad)]) == 1
+    assert loop.main(["--pushing", "16.9", str(bad)]) == 1
+    assert loop.main(["--pushing", "-1", good]) == 1
+    with pytest.raises(SystemExit):
+        loop.main([good, good])
+
+
+def test_supply_command_prints_both_estimates(tmp_path, capsys):
+    good = write_fit(tmp_path / "good.json", LADDER)
+    assert loop.main(["--pushing", "16.9", good]) == 0
+    out = capsys.readouterr().out
+    ripple = float(out.split("supply_ripple_mv = ")[1].split()[0])
+    assert 0.6 < ripple < 0.9
+    assert float(out.split("supply_noise_nv_per_rthz = ")[1].split()[0]) > 0
