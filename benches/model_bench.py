@@ -194,6 +194,75 @@ def report_corner(lines, fitted):
                 lines.append(f"# {name}: {exc}")
 
 
+def ratio_choices(chosen):
+    """{ratio: band} from a site's {target frequency: band}."""
+    return {round(target / FREF): band for target, band in chosen.items()}
+
+
+def temperature_figures(lines, fitted, analysis, corner_temp, ends, choices):
+    """The figures across temperature.
+
+    Each end with its own codes, the codes chosen at one end with the loop
+    at the other, Icp x Kvco over temperature at the codes chosen at the
+    corner, and the bandwidth spread over the corner and both ends. `ends`
+    maps -40 and 125 C to their fits (None where no band works there, empty
+    when the ends were not run), and `choices` maps the corner's own
+    temperature and each end to the {ratio: band} chosen there.
+    """
+    spread_over = {f"{corner_temp:g} C": analysis}
+    partial = bool(analysis["unreachable"]) or any(ends.get(t) is None for t in ENDS)
+    for name, temp in zip(("cold", "hot"), ENDS):
+        end = ends.get(temp)
+        if end is None:
+            continue
+        own = loop.corner_analysis(end)
+        own["missing"] = [f"N = {n}: no band reaches it" for n in own["unreachable"]]
+        rows_two(lines, own, f"_{name}", "missing")
+        spread_over[f"{temp:g} C"] = own
+        partial = partial or bool(own["unreachable"])
+        put(lines, f"icp_{name}_ua", end["icp_unit"] * ICODE * 1e6)
+        put(lines, f"icp_lock_{name}_ua", end["icp_lock_unit"] * ICODE * 1e6)
+        for b in end["bands"]:
+            put(lines, f"f_centre_b{b['band']}_{name}_ghz", b["fc"] / 1e9)
+            put(lines, f"kvco_b{b['band']}_{name}_ghz_per_v", b["kv"] / 1e9)
+            put(lines, f"q_b{b['band']}_{name}", b["q"])
+
+    for suffix, cal_temp, run_temp in (("_cold_cal_hot", ENDS[0], ENDS[1]), ("_hot_cal_cold", ENDS[1], ENDS[0])):
+        cal, runs = ends.get(cal_temp), ends.get(run_temp)
+        if cal is None or runs is None:
+            cross = {"lost": [f"N = {n}: no fit at one end" for n in RATIOS]}
+        else:
+            cross = loop.cross_temperature(cal, runs, choices.get(cal_temp))
+        put(lines, f"lost{suffix}_cases", len(cross["lost"]))
+        rows_two(lines, cross, suffix, "lost")
+
+    # Icp x Kvco at the corner's codes, at its own temperature and both ends
+    runs = {t: end for t, end in ends.items() if end is not None}
+    runs[corner_temp] = fitted
+    if len(runs) < 2:
+        lines.append("# loop_gain_temp: no temperature end to compare with")
+    else:
+        try:
+            gain = loop.loop_gain_temperature(fitted, runs, choices.get(corner_temp))
+        except loop.LoopError as exc:
+            lines.append(f"# loop_gain_temp: {exc}")
+        else:
+            for row in gain["rows"]:
+                values = ", ".join(f"{g * 1e-3:.1f} at {t:g} C" for t, g in sorted(row["gains"].items()))
+                lines.append(f"# loop gain N = {row['ratio']}, band {row['band']}: Icp x Kvco {values} "
+                             f"uA GHz/V, {row['spread']:.3f} : 1")
+            notes = gain["notes"] + [f"no fit at {t:g} C" for t in ENDS if t not in runs]
+            for note in notes:
+                lines.append(f"# loop gain: {note}")
+            put(lines, "loop_gain_temp_partial_ratio" if notes else "loop_gain_temp_ratio", gain["ratio"])
+            lines.append(f"# loop_gain_temp: {gain['case']}")
+
+    spread = loop.bandwidth_spread(spread_over)
+    put(lines, "bw_spread_partial" if partial else "bw_spread", spread["spread"])
+    lines.append(f"# bw_spread least: {spread['bw_min_case']}")
+    lines.append(f"# bw_spread most: {spread['bw_max_case']}")
+
+
 def model_start(fitted, band, q):
     """The model's start at trim q from its kick: en to 90 % of its steady swing (s)."""
     return fit.start_time(fitted["kick"], fit.growth_at(band, q), fit.swing_at(band, q))
@@ -309,35 +378,17 @@ def main(argv=None):
         if nominal:
             put(lines, "pm_n16_deg", min(nominal))
 
+        ends = {}
         if sites:
-            cold, hot = (fitted if sites[t] is site else end_fit(sites[t], fitted, lines) for t in ENDS)
-            for name, end in (("cold", cold), ("hot", hot)):
-                if end is None:
-                    continue
-                (corner.folder / f"fit_{name}.json").write_text(json.dumps(end, indent=1, default=float))
-                own = loop.corner_analysis(end)
-                own["missing"] = [f"N = {n}: no band reaches it" for n in own["unreachable"]]
-                rows_two(lines, own, f"_{name}", "missing")
-                put(lines, f"icp_{name}_ua", end["icp_unit"] * ICODE * 1e6)
-                put(lines, f"icp_lock_{name}_ua", end["icp_lock_unit"] * ICODE * 1e6)
-                for b in end["bands"]:
-                    put(lines, f"f_centre_b{b['band']}_{name}_ghz", b["fc"] / 1e9)
-                    put(lines, f"kvco_b{b['band']}_{name}_ghz_per_v", b["kv"] / 1e9)
-                    put(lines, f"q_b{b['band']}_{name}", b["q"])
-            for suffix, cal_temp, cal, runs in (("_cold_cal_hot", ENDS[0], cold, hot),
-                                                ("_hot_cal_cold", ENDS[1], hot, cold)):
-                if cal is None or runs is None:
-                    cross = {"lost": [f"N = {n}: no band works at one end" for n in RATIOS]}
-                else:
-                    choices = {round(t / FREF): b for t, b in sites[cal_temp].chosen.items()}
-                    cross = loop.cross_temperature(cal, runs, choices)
-                put(lines, f"lost{suffix}_cases", len(cross["lost"]))
-                rows_two(lines, cross, suffix, "lost")
-        else:
-            if args.no_ends:
-                lines.append("# temperature ends not run (--no-ends)")
-            for suffix in ("_cold_cal_hot", "_hot_cal_cold"):
-                put(lines, f"lost{suffix}_cases", len(RATIOS))
+            ends = {t: fitted if sites[t] is site else end_fit(sites[t], fitted, lines) for t in ENDS}
+            for name, temp in zip(("cold", "hot"), ENDS):
+                if ends[temp] is not None:
+                    (corner.folder / f"fit_{name}.json").write_text(json.dumps(ends[temp], indent=1, default=float))
+        elif args.no_ends:
+            lines.append("# temperature ends not run (--no-ends)")
+        choices = {temp: ratio_choices(end_site.chosen) for temp, end_site in sites.items()}
+        choices[corner.temp] = ratio_choices(chosen)
+        temperature_figures(lines, fitted, analysis, corner.temp, ends, choices)
 
         lock_in_model(corner, fitted, lines)
         for one in opened:
