@@ -94,7 +94,18 @@ What each run found:
 3. The transistors' step came out 2 to 7 ps larger than the model's, since the fb period was predicted from five periods while the VCO still closed in on its frequency. With both steps at 100 ± 1.3 ps the comparison moved little, so the step size was not the cause.
 4. Presetting the bias changed the transistors' overshoot from 8.8 to 7.4 ps at tt and from 6.8 to 5.6 ps at ss with the same loop, and the model's from 11.3 to 8.6 ps at ss when its start moved from −50 to +72 ppm. The overshoot moves by about 2 ps for each 1e-4 of frequency offset at the step, more than the 20 % at tt and ss (1.5 and 1.1 ps).
 
-So the comparison at 20 % needs the frequency at the step within about 2e-5 in both runs, with no drift. The bench lands within 2e-4, and the transistors' control moves by 46 to 222 ppm over the settling (acquired_ppm). At ss that is enough to explain the difference (+72 ppm at the step, −222 ppm of drift); at tt (+8 ppm at the step, +46 ppm of drift) it explains about a third of it. The next step is to land the pre-roll within 2e-5 (a third control run, about 50 ns more) and to find the drift of the transistors' control in the pre-roll. Two more leads were not run. Every pulse of either sign takes about 0.47 fC of common-mode charge from the filter (push −1.46 fC and pull −0.52 fC at −100 ps), and the VCO's f moves with the control common mode, which the model holds ideal. And with fast high the pump's activity reaches the VCO through an unfiltered ib_vco, while in lock fast is low. Kvco is not the cause: the loop deck's (the secant of its two control runs) and the model's agree within 3 % (2.93 and 2.84 GHz/V at tt, 2.15 and 2.13 at ss, 3.35 and 3.44 at ff).
+### Causes of the peak error
+
+So the comparison at 20 % needs the frequency at the step within about 2e-5 in both runs, with no drift. The bench lands within 2e-4, and the model leaves out four slow frequency moves that the transistors have. The design review (R4-6) found the same four. None is fixed yet, and model_peak_error stays pending at tt and ss with the comparison unchanged.
+
+| Cause | Size | What the model does |
+|---|---|---|
+| The transistors' control keeps drifting after the pre-roll. | 46 to 222 ppm of frequency over the settling (acquired_ppm), against about 1.5 ps (tt) and 1.1 ps (ss) of allowed overshoot error at 2 ps per 1e-4 | starts at the pre-roll's frequency and does not drift |
+| The VCO's f depends on the control's common mode as well as on vcp − vcn. | the same f(v) is several parts in 1e4 off at another common mode | reads vcp − vcn only |
+| The transistor step runs with fast high. | ib_vco reaches the VCO without its RC filter, so the pump's activity moves f, while in lock fast is low and the filter is in | has no bias block |
+| Every pump pulse of either sign takes common-mode charge from the filter. | about 0.47 fC a pulse (push −1.46 fC and pull −0.52 fC at −100 ps) | holds the common mode ideal |
+
+At ss the first cause is enough to explain the difference (+72 ppm at the step, −222 ppm of drift). At tt (+8 ppm at the step, +46 ppm of drift) it explains about a third. The fixes that follow are a pre-roll landed within 2e-5 with fast low as in lock (a third control run, about 50 ns more), f fitted against the control's common mode, and the pump's measured common-mode charge a pulse in the model. Kvco is not a cause: the loop deck's (the secant of its two control runs) and the model's agree within 3 % (2.93 and 2.84 GHz/V at tt, 2.15 and 2.13 at ss, 3.35 and 3.44 at ff).
 
 Scaling the model's parameters by hand at tt against the trace of run 2 (scratch runs, not fitted values) gave an overshoot of 12.9 ps with Kvco × 0.9, 11.1 ps with Icp × 1.26, 10.8 ps with the pump's excess × 1.5 and 11.5 ps with a 30 ps pump delay, against 11.7 ps as fitted and 8.9 ps on transistors.
 
