@@ -3,6 +3,7 @@
     python3 -m model.lock RUN_FOLDER PLOT.png    plots a run's codes against time
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +37,8 @@ LIMIT = 7e-6
 BITS = {"band": 4, "trim": 5, "m": 4, "icode": 4}
 FLAGS = ("hold", "en", "pd", "fast", "lock", "cal_done", "cal_fail")
 PREFIX = "xpll"
+READ_PORT = [f"rd{k}" for k in range(7, -1, -1)]
+EVENT_ROW = re.compile(r"^\s*([-+]?\d[\d.eE+-]*)((?:\s+[01U][srzu])+)\s*$")
 
 
 class LockError(RuntimeError):
@@ -43,13 +46,40 @@ class LockError(RuntimeError):
 
 
 def code_nodes():
-    """The saved vectors: every code bit, the flags, STATUS on rdata and the control."""
+    """The saved vectors: every code bit, the flags and the control."""
     nodes = [f"v({PREFIX}.{name}{k})" for name, width in BITS.items() for k in range(width)]
     nodes += [f"v({PREFIX}.{flag})" for flag in FLAGS[:4]]
     nodes += ["v(lock)", "v(cal_done)", "v(cal_fail)"]
-    nodes += [f"v(rdata{k})" for k in range(8)]
     nodes += [f"v({PREFIX}.xanalog.vcp)", f"v({PREFIX}.xanalog.vcn)"]
     return nodes
+
+
+def read_status(text, width=len(READ_PORT)):
+    """STATUS against time from `eprint` of the read port, most significant bit first.
+
+    Returns the event times and the value after each, -1 while a bit is unknown.
+    """
+    times, values = [], []
+    for line in text.splitlines():
+        match = EVENT_ROW.match(line)
+        if not match:
+            continue
+        states = match.group(2).split()
+        if len(states) != width:
+            raise LockError(f"a read-port event has {len(states)} bits, not {width}: {line.strip()!r}")
+        value = 0
+        for state in states:
+            if state[0] == "U":
+                value = -1
+                break
+            value = (value << 1) | int(state[0])
+        times.append(float(match.group(1)))
+        values.append(value)
+    if not times:
+        raise LockError("eprint gave no event of the read port")
+    if np.any(np.diff(times) < 0):
+        raise LockError("the read-port events are out of order")
+    return np.array(times), np.array(values)
 
 
 def port_sources(vdd, ratio_m, reset=RESET, write_edge=WRITE_EDGE):
@@ -91,8 +121,10 @@ def deck_text(corner, params, ratio_m):
 vsup vdd 0 pwl(0 0 {POWER_UP:g} {vdd:g})
 vref ref 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6e} {TREF:.6e})
 {ports}
+* the monitors and the read port stay digital, since their bridges would cost
+* a fifth of the run
 xpll vdd 0 ref clk_out rst_n wr addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
-+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 lock cal_done cal_fail rungyro_pll
++ {' '.join(READ_PORT)} lock cal_done cal_fail fb_d up_d dn_d wide_d rungyro_core
 cload clk_out 0 10f
 
 .save {' '.join(code_nodes())}
@@ -104,8 +136,8 @@ pre_osdi {OSDI}
 """
 
 
-def decode(wave, vdd):
-    """Codes and flags at each grid point, as integers."""
+def decode(wave, vdd, status=None):
+    """Codes and flags at each grid point, as integers, with STATUS from its events (read_status) if given."""
     high = {name: wave[name] > vdd / 2 for name in wave if name != "time"}
     codes = {"time": wave["time"]}
     for name, width in BITS.items():
@@ -114,7 +146,10 @@ def decode(wave, vdd):
         codes[flag] = high[f"v({PREFIX}.{flag})"].astype(int)
     for flag in FLAGS[4:]:
         codes[flag] = high[f"v({flag})"].astype(int)
-    codes["status"] = sum(high[f"v(rdata{k})"].astype(int) << k for k in range(8))
+    if status is not None:
+        times, values = status
+        after = np.searchsorted(times, codes["time"], side="right") - 1
+        codes["status"] = np.where(after >= 0, values[np.maximum(after, 0)], -1)
     codes["control"] = wave[f"v({PREFIX}.xanalog.vcp)"] - wave[f"v({PREFIX}.xanalog.vcn)"]
     return codes
 
@@ -167,7 +202,8 @@ def lock_run(corner, fit, ratio, folder=None, tstep=TSTEP, limit=LIMIT):
         while True:
             now = min(now + CHUNK, stop)
             session.advance(now, tran)
-            codes = decode(unique_time(session.wave(code_nodes(), "codes.txt")), corner.vdd)
+            status = read_status(session.command("eprint " + " ".join(READ_PORT)))
+            codes = decode(unique_time(session.wave(code_nodes(), "codes.txt")), corner.vdd, status)
             result = outcome(codes)
             if result["lock_time"] is not None or result["cal_fail"] or now >= stop:
                 break

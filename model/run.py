@@ -24,7 +24,8 @@ LATEST_FB = 80e-9
 STEP_OFFSET = 100e-12
 TSTEP = 0.5e-12
 MAX_SETTLE = 1e-6
-PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vcp)", "v(xtop.vcn)"]
+CORE = "xtop.xanalog"
+PROBES = ["v(ref)", "v(xtop.fb)", f"v({CORE}.vcp)", f"v({CORE}.vcn)"]
 
 
 class ModelError(RuntimeError):
@@ -71,11 +72,11 @@ vsup vdd 0 pwl(0 0 {POWER_UP:g} {vdd:g})
 {code_sources(vdd, codes)}
 vref ref 0 pulse(0 0 0 {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6e} {TREF:.6e})
 xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
 cload clk_out 0 10f
 
-.ic v(xtop.vcp)={cm + control / 2:.6f} v(xtop.vcn)={cm - control / 2:.6f}
-+ v(xtop.c1p)={cm + control / 2:.6f} v(xtop.c1n)={cm - control / 2:.6f}
+.ic v({CORE}.vcp)={cm + control / 2:.6f} v({CORE}.vcn)={cm - control / 2:.6f}
++ v({CORE}.c1p)={cm + control / 2:.6f} v({CORE}.c1n)={cm - control / 2:.6f}
 .options method=trap
 .control
 pre_osdi {OSDI}

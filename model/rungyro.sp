@@ -2,14 +2,19 @@
 * Include a parameter file written by model/fit.py for the corner first; it
 * defines the .param values below and the oscillator card vco_fit. The
 * oscillator needs build/model/vco.osdi loaded (pre_osdi or .spiceinit).
-* rungyro_pll also needs the logic's card in the deck:
+* rungyro_pll and rungyro_core also need the logic's card in the deck:
 *   .model rungyro_logic d_cosim simulation="<path>/build/cosim/rungyro_cosim.so" delay=20p
 * The logic thresholds of the pins are taken against ground, so vss must be 0.
 
-* The analog blocks, with fb and wide brought out as digital nodes for the logic
+* Every analog output of XSPICE costs time at every time point, so the loop
+* keeps its monitors and register port digital, and the wrappers bridge them.
+.model rungyro_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
+.model rungyro_monitor dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=1p t_fall=1p)
+
+* The analog blocks, with fb, up, dn and wide as digital nodes
 .subckt rungyro_analog vdd vss ref clk_out pd fast en hold
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d up_d dn_d wide_d
 
 * pins to logic levels
 .model pin_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
@@ -133,12 +138,7 @@ bbypass_n vcn c1n i=u(v(hold,vss)-{0.5*vdd})*v(vcn,c1n)/{filter_bypass_n}
 * output buffer
 abuf vco_d clk_d buffer_gate
 .model buffer_gate d_buffer(rise_delay={buffer_delay} fall_delay={buffer_delay} input_load=0)
-.model out_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
-aclk [clk_d] [clk_out] out_drive
-
-* monitors with the transistor top level's names (fb, up, dn, wide)
-.model monitor dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=1p t_fall=1p)
-amonitor [fb_d up_d dn_d wide_d] [fb up dn wide] monitor
+aclk [clk_d] [clk_out] rungyro_drive
 
 * wires between blocks
 cw_vcp vcp vss {1f*wire_scale}
@@ -149,19 +149,22 @@ cw_clk_out clk_out vss {2f*wire_scale}
 .ends rungyro_analog
 
 
-* The PLL with the pins of the transistor top level
+* The PLL with the pins of the transistor top level, and its monitors
+* (fb, up, dn and wide) under the transistor top level's names
 .subckt rungyro vdd vss ref clk_out pd fast en hold
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + m0 m1 m2 m3 icode0 icode1 icode2 icode3
 xanalog vdd vss ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d up_d dn_d wide_d rungyro_analog
+amonitor [fb_d up_d dn_d wide_d] [fb up dn wide] rungyro_monitor
 .ends rungyro
 
 
-* The PLL with its calibration logic (rtl/, through d_cosim) and register port
-.subckt rungyro_pll vdd vss ref clk_out rst_n wr addr3 addr2 addr1 addr0
+* The PLL with its calibration logic (rtl/, through d_cosim), with the register
+* read port and the monitors left digital; the model's lock runs use it
+.subckt rungyro_core vdd vss ref clk_out rst_n wr addr3 addr2 addr1 addr0
 + wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
-+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 lock cal_done cal_fail
++ r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l lock cal_done cal_fail fb_d up_d dn_d wide_d
 
 .model port_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
 aport [ref rst_n wr addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
@@ -172,12 +175,23 @@ alogic [ref_l rst_l fb_d wide_d wr_l a3_l a2_l a1_l a0_l d7_l d6_l d5_l d4_l d3_
 + [b3_l b2_l b1_l b0_l q4_l q3_l q2_l q1_l q0_l m3_l m2_l m1_l m0_l i3_l i2_l i1_l i0_l
 + hold_l en_l pd_l fast_l lock_l done_l fail_l r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l] rungyro_logic
 
-.model code_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
 acodes [b3_l b2_l b1_l b0_l q4_l q3_l q2_l q1_l q0_l m3_l m2_l m1_l m0_l i3_l i2_l i1_l i0_l
-+ hold_l en_l pd_l fast_l lock_l done_l fail_l r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l]
++ hold_l en_l pd_l fast_l lock_l done_l fail_l]
 + [band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 icode3 icode2 icode1 icode0
-+ hold en pd fast lock cal_done cal_fail rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] code_drive
++ hold en pd fast lock cal_done cal_fail] rungyro_drive
 
 xanalog vdd vss ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d wide_d rungyro_analog
++ m0 m1 m2 m3 icode0 icode1 icode2 icode3 fb_d up_d dn_d wide_d rungyro_analog
+.ends rungyro_core
+
+
+* The PLL with its calibration logic, register port and monitors, pin for pin
+.subckt rungyro_pll vdd vss ref clk_out rst_n wr addr3 addr2 addr1 addr0
++ wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 lock cal_done cal_fail
+xcore vdd vss ref clk_out rst_n wr addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l lock cal_done cal_fail fb_d up_d dn_d wide_d rungyro_core
+aread [r7_l r6_l r5_l r4_l r3_l r2_l r1_l r0_l] [rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0]
++ rungyro_drive
+amonitor [fb_d up_d dn_d wide_d] [fb up dn wide] rungyro_monitor
 .ends rungyro_pll

@@ -23,7 +23,7 @@ from .corner import Corner
 STEP_OFFSET = 100e-12
 HANDOVER = run.TREF / 4
 SETTLE_EDGES = 16
-VCO_PROBES = ["v(xtop.vco_p)", "v(xtop.vco_n)"]
+VCO_PROBES = [f"v({run.CORE}.vco_p)", f"v({run.CORE}.vco_n)"]
 
 
 def step_fit(corner, band, trim, ratio, icode):
@@ -132,7 +132,7 @@ def phase_step(corner, fitted, codes, control, folder=None, step_offset=STEP_OFF
         # the last two fb periods from the VCO crossings in them, since the
         # digital fb edges sit on the 0.5 ps time step
         wave = data()
-        vco = measure.differential_crossings(wave["time"], wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+        vco = measure.differential_crossings(wave["time"], *(wave[name] for name in VCO_PROBES), "rise")
         vco = vco[(vco >= fb[-3] - delay) & (vco <= fb[-1] - delay)]
         if vco.size < ratio:
             raise run.ModelError(f"{vco.size} VCO crossings in the last two fb periods")
@@ -172,7 +172,7 @@ def trace_after(wave, step, vdd, delay):
     fb = fb[fb >= step - run.TREF / 2]
     if ref.size < 2 or fb.size < 2:
         return np.array([]), np.array([])
-    vco = measure.differential_crossings(t, wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+    vco = measure.differential_crossings(t, *(wave[name] for name in VCO_PROBES), "rise")
     times, errors = measure.phase_errors(ref, fine_fb(fb, vco, delay))
     return times - times[0], errors
 

@@ -51,11 +51,22 @@ def fake_wave(lock_at=None, fail_at=None, band=9, trim=14, status=0):
     wave["v(lock)"] = np.where(t >= lock_at, VDD, 0.0) if lock_at else np.zeros_like(t)
     wave["v(cal_done)"] = wave["v(lock)"]
     wave["v(cal_fail)"] = np.where(t >= fail_at, VDD, 0.0) if fail_at else np.zeros_like(t)
-    for k in range(8):
-        wave[f"v(rdata{k})"] = np.where(t >= (fail_at or 1), VDD * ((status >> k) & 1), 0.0)
     wave["v(xpll.xanalog.vcp)"] = np.full_like(t, 0.46)
     wave["v(xpll.xanalog.vcn)"] = np.full_like(t, 0.44)
     return wave
+
+
+def eprint_text(rows):
+    """What ngspice's eprint prints for the read port, rows of (time, STATUS)."""
+    lines = ["", "**** Results Data ****", "", "Time or Step"] + lock.READ_PORT + ["", ""]
+    for time, value in rows:
+        lines.append(f"{time:.9e}" + "".join(f"    {(value >> k) & 1}s" for k in range(7, -1, -1)))
+    return "\n".join(lines + ["", "", "**** Messages ****", ""])
+
+
+def events(fail_at=None, status=0):
+    rows = [(0.0, 0)] + ([(fail_at, status)] if fail_at else [])
+    return lock.read_status(eprint_text(rows))
 
 
 def test_decode_reads_every_code_in_order():
@@ -68,19 +79,40 @@ def test_decode_reads_every_code_in_order():
 
 def test_outcome_of_a_run_that_locks():
     locked = 2.5e-6 + lock.RESET
-    result = lock.outcome(lock.decode(fake_wave(lock_at=locked), VDD))
+    result = lock.outcome(lock.decode(fake_wave(lock_at=locked), VDD, events()))
     assert result["lock_time"] == pytest.approx(2.5e-6, abs=1e-9)
     assert result["cal_fail"] == 0 and result["band"] == 9 and result["trim"] == 14
 
 
 def test_outcome_of_a_run_that_fails_names_its_cause():
     # cause 2 in STATUS[7:4], cal_fail in STATUS[2]
-    result = lock.outcome(lock.decode(fake_wave(fail_at=1.2e-6, status=0x24), VDD))
+    result = lock.outcome(lock.decode(fake_wave(fail_at=1.2e-6), VDD, events(1.2e-6, 0x24)))
     assert result["lock_time"] is None and result["cal_fail"] == 1
     assert result["cause"] == 2
     assert result["fail_time"] == pytest.approx(1.2e-6 - lock.RESET, abs=1e-9)
-    neither = lock.outcome(lock.decode(fake_wave(), VDD))
+    neither = lock.outcome(lock.decode(fake_wave(), VDD, events()))
     assert neither["lock_time"] is None and neither["cal_fail"] == 0
+
+
+def test_read_status_keeps_the_bit_order_and_the_last_value_before_each_point():
+    times, values = events(1.2e-6, 0x41)
+    assert values.tolist() == [0, 0x41]
+    codes = lock.decode(fake_wave(), VDD, (times, values))
+    before, after = np.searchsorted(codes["time"], [1.1e-6, 1.3e-6])
+    assert codes["status"][before] == 0 and codes["status"][after] == 0x41
+    swapped = lock.read_status(eprint_text([(0.0, 0x14)]))
+    assert swapped[1].tolist() == [0x14]
+
+
+def test_read_status_marks_unknown_bits_and_fails_on_garbled_events():
+    unknown = eprint_text([(0.0, 0)]).replace("0.000000000e+00    0s", "0.000000000e+00    Us")
+    assert lock.read_status(unknown)[1].tolist() == [-1]
+    with pytest.raises(lock.LockError):
+        lock.read_status("no events here")
+    with pytest.raises(lock.LockError):
+        lock.read_status(eprint_text([(0.0, 0)]).replace("    0s\n", "\n", 1))
+    with pytest.raises(lock.LockError):
+        lock.read_status(eprint_text([(2e-9, 0), (1e-9, 4)]))
 
 
 def test_first_rise_ignores_an_earlier_rise_and_a_flag_already_high():

@@ -245,12 +245,12 @@ def count_ratio(tmp_path, osdi, monkeypatch, ratio_m, model):
     deck = tmp_path / "count.sp"
     deck.write_text(run.deck_text(corner, params, (8, 31, ratio_m, 8), 0.0).replace(
         ".endc", "tran 1p 40n 0 1p uic\nset wr_singlescale\nset wr_vecnames\n"
-                 "wrdata count.txt v(xtop.fb) v(xtop.vco_p) v(xtop.vco_n)\n.endc"))
+                 "wrdata count.txt v(xtop.fb) v(xtop.xanalog.vco_p) v(xtop.xanalog.vco_n)\n.endc"))
     ngspice.run(deck, tmp_path)
     wave = blocks.read_wave(tmp_path / "count.txt")
     t = wave["time"]
     fb = measure.crossings(t, wave["v(xtop.fb)"], VDD / 2, "rise")
-    vco = measure.differential_crossings(t, wave["v(xtop.vco_p)"], wave["v(xtop.vco_n)"], "rise")
+    vco = measure.differential_crossings(t, wave["v(xtop.xanalog.vco_p)"], wave["v(xtop.xanalog.vco_n)"], "rise")
     return measure.cycle_counts(fb[1:], vco)
 
 
