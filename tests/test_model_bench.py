@@ -78,3 +78,19 @@ def test_no_ends_leave_the_temperature_rows_unprinted():
     assert "loop_gain_temp_ratio" not in values and "loop_gain_temp_partial_ratio" not in values
     assert any("no temperature end" in line for line in lines)
     assert "bw_spread_partial" in values
+
+
+def test_some_cases_lost_print_partial_figures_over_the_rest():
+    # -40 C picks band 9 for N = 20, and band 9 is not measured at 125 C, so that
+    # one case is lost with the cold codes; the corner's codes all lock at both ends
+    corner = fit_at()
+    hot = fit_at(0.01, 0.9)
+    hot["bands"] = [b for b in hot["bands"] if b["band"] != 9]
+    values, lines = figures(corner, {-40.0: fit_at(-0.01, 1.1), 125.0: hot})
+    assert float(values["lost_cold_cal_hot_cases"]) == 1
+    assert float(values["lost_hot_cal_cold_cases"]) == 0
+    assert "pm_cold_cal_hot_deg" not in values and float(values["pm_hot_cal_cold_deg"]) > 0
+    for name in ("pm_cold_cal_hot_partial_deg", "bw_min_cold_cal_hot_partial_mhz", "bw_max_cold_cal_hot_partial_mhz"):
+        assert float(values[name]) > 0
+    assert any("band 9, N = 20: not measured" in line for line in lines)
+    assert float(values["loop_gain_temp_ratio"]) == pytest.approx(1.1 / 0.9, rel=1e-5)
