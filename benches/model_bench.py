@@ -288,6 +288,8 @@ def lock_in_model(corner, fitted, lines):
         put(lines, f"band_n{ratio}", outcome["band"])
         put(lines, f"trim_n{ratio}", outcome["trim"])
         put(lines, f"icode_n{ratio}", outcome["icode"])
+        lines.append(f"# lock run N = {ratio}: {outcome['timepoints']:.3g} time points, "
+                     f"{outcome['core_seconds']:.1f} core-s")
         if outcome["lock_time"] is not None:
             locked[ratio] = outcome["lock_time"]
             put(lines, f"lock_us_n{ratio}", outcome["lock_time"] * 1e6)
