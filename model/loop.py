@@ -21,6 +21,9 @@ import numpy as np
 CONTROL_LIMIT = 0.12
 RATIOS = (16, 18, 20, 22, 24)
 FREF = 250e6
+SPUR_DBC = -32.0
+JITTER = 1e-12
+JITTER_BAND = (10e3, 100e6)
 
 
 class LoopError(ValueError):
@@ -398,11 +401,6 @@ def bandwidth_spread(results):
         raise LoopError(f"garbled analysis: {exc!r}") from exc
     return {"spread": high / low, "bw_min_mhz": low, "bw_max_mhz": high,
             "bw_min_case": f"{least}: {low_case}", "bw_max_case": f"{most}: {high_case}"}
-
-
-SPUR_DBC = -32.0
-JITTER = 1e-12
-JITTER_BAND = (10e3, 100e6)
 
 
 def error_transfer(f, point, loop_filter, tref=1 / FREF, pole_hz=None):
