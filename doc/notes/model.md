@@ -16,6 +16,17 @@ pre_osdi build/model/vco.osdi          $ make build compiles model/vco.va with O
 
 The oscillator starts on a rising edge of en, as the transistor VCO does, and the codes are read against vdd/2. The logic thresholds of the digital pins are taken against ground, so vss must be the ground node.
 
+model/rungyro.sp holds four subcircuits, each built on the one below it.
+
+| Subcircuit | Contents | Used by |
+|---|---|---|
+| rungyro_analog | the analog loop, with fb, up, dn and wide as digital nodes | the three below |
+| rungyro | rungyro_analog with the top level's pins and the monitors fb, up, dn and wide as analog nodes | user decks, the loop bench's twin (model/run.py) |
+| rungyro_core | rungyro_analog with the calibration logic through d_cosim, its register read port (r7_l to r0_l) and the monitors left digital | the model bench's lock runs (model/lock.py) |
+| rungyro_pll | rungyro_core with rdata and the monitors bridged to analog, pin for pin | user decks that run the logic |
+
+Every analog output of an XSPICE bridge costs time at every time point, whether it moves or not. The lock runs therefore use rungyro_core and read STATUS from the read port's events (ngspice's eprint), and the monitors live in the wrappers. Inside a wrapper the loop's nodes carry one more level of name (xpll.xanalog.vcp in rungyro, xpll.xcore.xanalog.vcp in rungyro_pll).
+
 ## Blocks
 
 | Block | Model | Fitted from |
@@ -81,6 +92,32 @@ The pump code is the reset value of the logic's Icp table (icode 8) in every ban
 
 For calibrated cold and run hot (and the reverse), the bands and the pump are measured again at −40 and 125 °C at the corner's process, supply and parameters. The band calibration chose for each ratio at one end keeps its trim code; at the other end its f(v) is shifted by fq for the code difference, the lock control and Kvco are found again, and Icp is the other end's. A case whose lock control leaves ±0.12 V, or whose trim lies at or below the other end's q_stop, is counted as lost.
 
+### Loop gain over temperature
+
+The calibration is made once, at whatever temperature the chip is at, and no block senses temperature afterwards. So the loop gain must hold at fixed codes. For each ratio, loop.loop_gain_temperature() takes the band and trim chosen at the corner and evaluates Icp × Kvco at the corner's own temperature and at −40 and 125 °C. At each temperature the band's f(v) is shifted by fq for the code difference, as above, Kvco is the slope at the lock control and Icp is icp_lock_unit × icode × (1 + slope × v) from that temperature's pulse run. loop_gain_temp_ratio is the largest product over the smallest, worst over the ratios, and the row model_loop_gain_temp holds it to 1.5. When a lock control leaves ±0.12 V the product is read at the nearest point of the range, where the loop would run its control to, and the figure is printed as loop_gain_temp_partial_ratio, so the row cannot be met by a case that does not lock.
+
+### Bandwidth spread
+
+bw_spread is the most bandwidth over the least, over every band, ratio and filter case of the loop analysis at the corner and at each end, each end analysed at its own temperature. It has no row and goes in the datasheet. The spread over several corners comes from the fits that each model bench run leaves in its folder:
+
+```
+python3 -m model.loop --spread RUN_tt/fit.json RUN_tt/fit_cold.json RUN_tt/fit_hot.json RUN_ss/fit.json ...
+```
+
+Each fit is analysed on its own, as the bench analyses it. The command prints bw_spread_partial and exits 1 when some fit has a ratio that no band reaches.
+
+### Supply ripple and noise
+
+The IP's tolerance of supply ripple and noise is estimated from the measured pushing and the loop's transfer at the fitted lock points:
+
+```
+python3 -m model.loop --pushing 16.9 RUN_tt/fit.json
+```
+
+The supply moves f by the pushing times its own move, and the loop passes the resulting phase to clk_out through its high-pass, 1 − H = 1/(1 + T). A ripple of amplitude A at 250 MHz, well above the loop bandwidth, is narrow-band FM with index β = pushing × A × |1 − H| / 250 MHz, and each sideband lies β/2 below the carrier. supply_ripple_mv is the A that puts the spur at −32 dBc. At 250 MHz the sampled loop is only roughly continuous, but |T| is far below 1 there, so 1 − H is close to 1 whatever its phase. White supply noise of density e gives phase noise (pushing × e / f)² |1 − H|², and supply_noise_nv_per_rthz is the e whose phase noise, integrated from 10 kHz to 100 MHz, gives 1 ps rms at N × 250 MHz. Both are the least over every lock point and filter case, and both are estimates from a linear model, not simulations of a supply disturbance.
+
+At tt, from the fits of the model bench run on commit 957ddd9 and the 16.9 GHz/V that band 9 pushes in separate supply runs (design review, R4-3), the command gives 0.746 mV of ripple (band 10, N = 22) and 2.66 nV/√Hz of white noise (band 5, N = 16, R × 0.85, C × 1.15). The fits at −40 and 125 °C give 0.746 mV and 2.92 nV/√Hz, and 0.744 mV and 2.25 nV/√Hz (N = 16 not reached at 125 °C). The ripple hardly depends on the loop, since |1 − H| is within 0.4 % of 1 at 250 MHz. It scales as 1/pushing, so a pushing within Kvco (about 3 GHz/V) would tolerate about 4 mV.
+
 ## The model bench
 
 benches/model_bench.py is the command bench `model`. At its corner it:
@@ -102,6 +139,8 @@ When some ratio has no band, or some case is lost across temperature, the figure
 | pm_cold_cal_hot_deg, bw_min_cold_cal_hot_mhz, bw_max_cold_cal_hot_mhz | codes chosen at −40 °C, loop at 125 °C |
 | pm_hot_cal_cold_deg, bw_min_hot_cal_cold_mhz, bw_max_hot_cal_cold_mhz | codes chosen at 125 °C, loop at −40 °C |
 | lost_cold_cal_hot_cases, lost_hot_cal_cold_cases | cases that leave the control range or stop the tank |
+| loop_gain_temp_ratio | Icp × Kvco over temperature at the corner's codes, largest over smallest, worst ratio (row model_loop_gain_temp) |
+| bw_spread | most bandwidth over least, at the corner and both ends |
 | lock_us, lock_us_nN, band_nN, trim_nN, cal_fail | lock from reset release, by ratio |
 | icp_ua, icp_cold_ua, icp_hot_ua | Icp at icode 8 from long pulses (the model's pump) |
 | icp_lock_ua, icp_lock_cold_ua, icp_lock_hot_ua | Icp at icode 8 at ±5 ps of phase error (the loop analysis) |
@@ -178,15 +217,35 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below. The runs of the Results table, three corners side by side, took 1018 s at tt, 737 s at ss and 829 s at ff, with the pump's pulse run (about 20 s at each temperature) added since. Earlier runs of the same bench with the logic before the shorter re-trim took 788, 571 and 676 s on a quieter machine and 967, 731 and 819 s on a busier one, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below, and met it at tt (566 s) in the run of the fourth. The runs of the Results table, three corners side by side, took 1018 s at tt, 737 s at ss and 829 s at ff, with the pump's pulse run (about 20 s at each temperature) added since. Earlier runs of the same bench with the logic before the shorter re-trim took 788, 571 and 676 s on a quieter machine and 967, 731 and 819 s on a busier one, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
-Three attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
+Four attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
 1. one VCO session a band, lock runs side by side: 990 s at tt;
 2. one running VCO session a temperature, with the next band switched in while the tank runs, lock runs one after another: 882 s at tt and 726 s at ff;
-3. as 2, writing only the differential tank voltage at each look: 1000 s at tt, 719 s at ss and 819 s at ff, on a machine with more runs beside it.
+3. as 2, writing only the differential tank voltage at each look: 1000 s at tt, 719 s at ss and 819 s at ff, on a machine with more runs beside it;
+4. the lock runs on rungyro_core, whose monitors and register read port stay digital, with STATUS read from the read port's events: 566 s at tt against 596 s for the same bench before (commits 957ddd9 and cbf0b6a, `--corner tt -j 1 --out build/signoff/model_tt`, one after the other on a machine shared with other simulations).
 
-The best figure is 719 s (ss). The row stays missed; the lock runs could share one deck, which is the next step.
+The two runs of attempt 4 split as follows (core-s). Every figure they print is the same except lock_us and its ratios (below) and the new loop_gain_temp_partial_ratio and bw_spread_partial.
+
+| Item | Before (cbf0b6a) | After (957ddd9) |
+|---|---|---|
+| VCO sessions, 8 bands at each of 25, −40 and 125 °C | 257.0 | 251.0 |
+| five lock runs | 213.1 | 191.2 |
+| pump, DC and pulse runs at three temperatures | 76.6 | 76.4 |
+| bench itself (Python) | 25.5 | 23.4 |
+| dividers, PFD, bias and filter | 22.8 | 23.0 |
+| core_seconds | 596.4 | 566.4 |
+
+The load on the machine moves every item by several percent, so the lock runs were also compared back to back, old and new deck in turn on the same fit (tt, N = 16 to 24): 206.1 against 179.1 core-s, with 4.58e6 against 4.46e6 time points, so 45.0 against 40.2 µs a time point. In a 1.1 µs lock deck, the monitors and the read port cost 13 % together, measured in three alternating runs of each deck. These were tried and not kept:
+
+- clk_out left digital as well cut the same deck by another fifth (9.3 to 7.3 s) and its time points by 22 %. But the model's oscillator then runs on uniform 6 ps steps, where its prewarp leaves it 1.9e-4 (band 4) to 7.9e-4 (band 11) slow at tt, against 0.5e-4 to 1.4e-4 fast with clk_out's breakpoints (band 8 alone at uniform steps of 2, 3, 4 and 6 ps: −1.8e-5, −6.2e-5, −1.5e-4 and −4.9e-4). So clk_out stays bridged until the card's prewarp holds at uniform steps.
+- The register port's inputs from a digital source gave 6 %, and five code outputs that the model does not read as analog (m3, fast, lock, cal_done, cal_fail) left unbridged about 1 % more. Both are within the spread of the machine, so neither was kept.
+- KLU in place of the default solver changed nothing (7.96 s against 7.97 s).
+
+The best figure is 566 s (tt, attempt 4), within the 600 s on this machine but not measured in CI, where the last runs took 768 to 982 s. What remains is the VCO sessions, about 10.5 s a band at each temperature, and the pump's pulse run, 18.5 s at each temperature (twelve 4 ns reference cycles at 5 ps steps). Today f at fixed codes moves by 15 to 30 % over temperature, so each end searches its own bands and measures 8. With an oscillator whose f holds over temperature each end would measure the corner's five choices, which we estimate at about 60 s less at tt.
+
+The lock times moved with attempt 4, although every code up to hold release was the same: at N = 20 the first lock window after acquisition passed one window (128 ns) earlier, 3.0705 against 3.1985 µs, and at N = 24 2.9585 against 3.0945 µs. The others moved by 4 to 16 ns. The same N = 20 run at 3 ps steps took another path (the coarse search ended one band lower, and the fine choice needed a re-trim) and locked at 3.7425 µs, because the step moves the oscillator's frequency by several parts in 1e4 and the search's counts sit near their thresholds. So lock_us carries about half a microsecond of numerical spread, against its 1.15 µs of margin at tt.
 
 The lock plot doc/plots/model_codes.png was written from the N = 20 folder of the tt run of the Results table by `python3 -m model.lock RUN/model/lock_n20 doc/plots/model_codes.png --title "Model, lock from reset at tt, N = 20"`. The coarse search at q = 31 lands about three bands above the final one (band 11 for band 8 at tt, N = 20), because f at q = 31 is about a fifth lower than at the calibrated code, and the fine choice at the final code moves it back.
 
