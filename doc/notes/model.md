@@ -211,6 +211,19 @@ The pump holds its share of the loop gain over temperature as RR-4 asks (Icp at 
 
 At 125 °C the ends are searched one band either side of the corner's choice, so at tt band 3 and below were not measured there; at ff band 0 is the lowest band and its range ends at 4.28 GHz, so N = 16 is out of reach at ff and 125 °C.
 
+The loop gain over temperature and the bandwidth spread came with the runs of the fourth cost attempt (commit 957ddd9, `signoff sim signoff/rungyro.toml model --corner C -j 1 --out build/signoff/model_C`, with the VCO and the pump above). Icp × Kvco is in µA GHz/V at the codes chosen at the corner. At every corner one end puts every case beyond the fine range, so the product there is read at the end of the control range and the figure prints as loop_gain_temp_partial_ratio.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Icp × Kvco at −40 °C, N = 16 to 24 | 39.4 to 54.6 | 36.4 to 52.3 (read at +120 mV) | 39.7 to 58.8 |
+| Icp × Kvco at 25 °C | 30.0 to 45.7 | | |
+| Icp × Kvco at 125 °C | 16.1 to 23.9 (read at −120 mV) | 17.1 to 26.8 | 15.7 to 24.7 (read at −120 mV) |
+| loop_gain_temp_partial_ratio (at most 1.5) | 2.52 (N = 20) | 2.23 (N = 18) | 2.53 (N = 16) |
+| bw_spread, corner and ends | 4.09, partial (N = 16 not reached at 125 °C) | 4.20 | 3.76, partial (as tt) |
+| core_seconds | 566 | 405 | 475 |
+
+Over the three corners at their own temperatures the spread is 3.92 : 1 (5.91 MHz at ss, band 11, N = 20, to 23.18 MHz at ff, band 7, N = 22), and with the ends of every corner 4.40 : 1 (5.63 MHz at tt and 125 °C to 24.79 MHz at ss and −40 °C), from `python3 -m model.loop --spread` on the seven fits of those runs.
+
 ### Planted fault
 
 tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides of the filter) gave pm_deg = 21.7°, bw_min_mhz = 5.41 MHz and bw_max_mhz = 6.91 MHz at tt, against 57.5°, 8.54 and 13.31 MHz without it, so the row phase_margin catches it. It was run once, as `signoff sim signoff/rungyro.toml model --corner tt --out build/signoff/fault_tt` in a copy of the project with the patch applied, from the commit before the last cost change (the VCO looks then wrote vd, the common mode and the divider at every look, which changes the core time and no figure). Lock came at 4.59 µs there.
@@ -224,7 +237,7 @@ Four attempts at the 600 s were made, each with `signoff sim signoff/rungyro.tom
 1. one VCO session a band, lock runs side by side: 990 s at tt;
 2. one running VCO session a temperature, with the next band switched in while the tank runs, lock runs one after another: 882 s at tt and 726 s at ff;
 3. as 2, writing only the differential tank voltage at each look: 1000 s at tt, 719 s at ss and 819 s at ff, on a machine with more runs beside it;
-4. the lock runs on rungyro_core, whose monitors and register read port stay digital, with STATUS read from the read port's events: 566 s at tt against 596 s for the same bench before (commits 957ddd9 and cbf0b6a, `--corner tt -j 1 --out build/signoff/model_tt`, one after the other on a machine shared with other simulations).
+4. the lock runs on rungyro_core, whose monitors and register read port stay digital, with STATUS read from the read port's events: 566 s at tt against 596 s for the same bench before (commits 957ddd9 and cbf0b6a, `--corner tt -j 1 --out build/signoff/model_tt`, one after the other on a machine shared with other simulations), and 405 s at ss and 475 s at ff on 957ddd9.
 
 The two runs of attempt 4 split as follows (core-s). Every figure they print is the same except lock_us and its ratios (below) and the new loop_gain_temp_partial_ratio and bw_spread_partial.
 
@@ -243,7 +256,7 @@ The load on the machine moves every item by several percent, so the lock runs we
 - The register port's inputs from a digital source gave 6 %, and five code outputs that the model does not read as analog (m3, fast, lock, cal_done, cal_fail) left unbridged about 1 % more. Both are within the spread of the machine, so neither was kept.
 - KLU in place of the default solver changed nothing (7.96 s against 7.97 s).
 
-The best figure is 566 s (tt, attempt 4), within the 600 s on this machine but not measured in CI, where the last runs took 768 to 982 s. What remains is the VCO sessions, about 10.5 s a band at each temperature, and the pump's pulse run, 18.5 s at each temperature (twelve 4 ns reference cycles at 5 ps steps). Today f at fixed codes moves by 15 to 30 % over temperature, so each end searches its own bands and measures 8. With an oscillator whose f holds over temperature each end would measure the corner's five choices, which we estimate at about 60 s less at tt.
+The best figures are those of attempt 4, within the 600 s at every corner on this machine but not measured in CI, where the last runs took 768 to 982 s. What remains is the VCO sessions, about 10.5 s a band at each temperature, and the pump's pulse run, 18.5 s at each temperature (twelve 4 ns reference cycles at 5 ps steps). Today f at fixed codes moves by 15 to 30 % over temperature, so each end searches its own bands and measures 8. With an oscillator whose f holds over temperature each end would measure the corner's five choices, which we estimate at about 60 s less at tt.
 
 The lock times moved with attempt 4, although every code up to hold release was the same: at N = 20 the first lock window after acquisition passed one window (128 ns) earlier, 3.0705 against 3.1985 µs, and at N = 24 2.9585 against 3.0945 µs. The others moved by 4 to 16 ns. The same N = 20 run at 3 ps steps took another path (the coarse search ended one band lower, and the fine choice needed a re-trim) and locked at 3.7425 µs, because the step moves the oscillator's frequency by several parts in 1e4 and the search's counts sit near their thresholds. So lock_us carries about half a microsecond of numerical spread, against its 1.15 µs of margin at tt.
 
