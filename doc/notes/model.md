@@ -230,7 +230,7 @@ tests/faults/model_filter_c2.patch (C2 typed as 4p instead of 0.4p on both sides
 
 ### Cost
 
-The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below, and met it at tt (566 s) in the run of the fourth. The runs of the Results table, three corners side by side, took 1018 s at tt, 737 s at ss and 829 s at ff, with the pump's pulse run (about 20 s at each temperature) added since. Earlier runs of the same bench with the logic before the shorter re-trim took 788, 571 and 676 s on a quieter machine and 967, 731 and 819 s on a busier one, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
+The model bench missed its 600 core-s a corner at every corner (1000, 719 and 819 s) in the runs of the third attempt below, and met it at every corner (566, 405 and 475 s) in the runs of the fourth, made one bench at a time. The runs of the Results table, three corners side by side, took 1018 s at tt, 737 s at ss and 829 s at ff, with the pump's pulse run (about 20 s at each temperature) added since. Earlier runs of the same bench with the logic before the shorter re-trim took 788, 571 and 676 s on a quieter machine and 967, 731 and 819 s on a busier one, so the load on the machine moves the figure by a quarter or more, and ss has been both within 600 s and over it. About half is the VCO sessions, 17 to 24 bands at 11 to 14 s of ngspice analysis each and the rest in writing the whole history at every look, and a third or more is the five lock runs (50 to 61 s each on average in the runs of the Results table, for 1.9 to 3.8 µs of model time). The planted filter fault is aimed at the row dr6_phase_margin, which holds at tt only, so the fault reruns the bench once and the model bench takes about 60 core-minutes of the sign-off's 200 with it.
 
 Four attempts at the 600 s were made, each with `signoff sim signoff/rungyro.toml model --corner C`:
 
