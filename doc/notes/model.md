@@ -248,6 +248,7 @@ The two runs of attempt 4 split as follows (core-s). Every figure they print is 
 | pump, DC and pulse runs at three temperatures | 76.6 | 76.4 |
 | bench itself (Python) | 25.5 | 23.4 |
 | dividers, PFD, bias and filter | 22.8 | 23.0 |
+| VCO walks outside the sessions | 1.4 | 1.4 |
 | core_seconds | 596.4 | 566.4 |
 
 The load on the machine moves every item by several percent, so the lock runs were also compared back to back, old and new deck in turn on the same fit (tt, N = 16 to 24): 206.1 against 179.1 core-s, with 4.58e6 against 4.46e6 time points, so 45.0 against 40.2 µs a time point. In a 1.1 µs lock deck, the monitors and the read port cost 13 % together, measured in three alternating runs of each deck. These were tried and not kept:
