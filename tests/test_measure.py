@@ -273,8 +273,8 @@ def test_correction_sign_refuses_garbled_input():
 
 # spur
 
-def modulated(side_low, side_high, fc=5e9, fref=250e6, cycles=16, offset=0.0):
-    t = np.arange(int(cycles / fref * fc * 64) + 1) / (fc * 64)
+def modulated(side_low, side_high, fc=5e9, fref=250e6, cycles=16, offset=0.0, rate=320e9):
+    t = np.arange(int(round(cycles / fref * rate)) + 1) / rate
     v = (np.cos(2 * np.pi * fc * t)
          + side_low * np.cos(2 * np.pi * (fc - fref) * t)
          + side_high * np.cos(2 * np.pi * (fc + fref) * t))
@@ -295,6 +295,14 @@ def test_spur_takes_the_larger_sideband_in_either_order():
     low = measure.spur_dbc(t, v, 250e6, 0.0, 16)
     assert high == pytest.approx(20 * math.log10(0.03), abs=0.05)
     assert low == pytest.approx(high, abs=0.05)
+
+
+def test_spur_of_a_carrier_off_its_bin():
+    # 1e-4 off is 500 kHz, 0.032 of a bin over 16 cycles; without a window its
+    # leakage 16 bins away would sit near -54 dBc, above the sidebands
+    for low, high in ((0.001, 0.001), (0.0005, 0.001), (0.001, 0.0005)):
+        t, v = modulated(low, high, fc=5e9 * (1 + 1e-4))
+        assert measure.spur_dbc(t, v, 250e6, 0.0, 16, ratio=20) == pytest.approx(-60.0, abs=0.5)
 
 
 def test_spur_of_a_square_clock():
