@@ -34,15 +34,54 @@ def test_overshoot_sign_follows_the_step():
     assert compare.overshoot(t, mono) == pytest.approx(0.0, abs=1e-15)
 
 
+def first_edge_after(threshold):
+    """Time of the first reference edge later than `threshold` (s)."""
+    return (math.floor(threshold / TREF) + 1) * TREF
+
+
 def test_settling_time_of_an_exponential():
     t = np.arange(200) * TREF
     e = -100e-12 * np.exp(-t / 40e-9)
     # within 20 ps after 40 ln 5 = 64.4 ns; 8 errors drifting by less than
     # 1 ps need 100 exp(-t/40) (1 - exp(-7 x 4/40)) < 1, t > 40 ln(50.3) = 156.8 ns
-    assert compare.settling_time(t, e) == pytest.approx(160e-9, abs=TREF)
+    assert compare.settling_time(t, e) == pytest.approx(160e-9, abs=TREF / 2)
     slow = -100e-12 * np.exp(-t / 80e-9)
-    assert compare.settling_time(t, slow) == pytest.approx(80e-9 * math.log(100 * (1 - math.exp(-28 / 80))),
-                                                           abs=TREF)
+    expected = first_edge_after(80e-9 * math.log(100 * (1 - math.exp(-28 / 80))))
+    assert expected == pytest.approx(272e-9)
+    assert compare.settling_time(t, slow) == pytest.approx(expected, abs=TREF / 2)
+
+
+def test_settling_time_of_a_slow_ramp_is_set_by_the_band():
+    # 0.1 ps a cycle drifts 0.7 ps over 8 errors, so only the 20 ps band
+    # counts: the error is below -20 ps up to edge 50 (-20.05 ps)
+    t = np.arange(300) * TREF
+    e = np.minimum(0.0, -25.05e-12 + 0.1e-12 * np.arange(300))
+    assert compare.settling_time(t, e) == pytest.approx(51 * TREF, abs=TREF / 2)
+
+
+def test_settling_in_the_last_window_counts():
+    # a jump to the final value at the first edge of the last 8
+    t = np.arange(40) * TREF
+    e = np.where(np.arange(40) < 32, -50e-12, 2e-12)
+    assert compare.settling_time(t, e) == pytest.approx(32 * TREF, abs=TREF / 2)
+    assert compare.final_value(t, e) == pytest.approx(2e-12, abs=1e-18)
+
+
+def test_the_settled_value_is_the_mean_of_the_last_eight_errors():
+    # the ninth error from the end lies 5 ps off and takes no part
+    t = np.arange(30) * TREF
+    e = np.full(30, 3e-12)
+    e[-8:] += np.linspace(0.0, 0.9e-12, 8)
+    e[-9] = 8e-12
+    assert compare.final_value(t, e) == pytest.approx(3.45e-12, abs=1e-18)
+
+
+def test_a_trace_needs_sixteen_edges():
+    t = np.arange(16) * TREF
+    e = np.where(np.arange(16) < 8, -50e-12, 0.0)
+    assert compare.settling_time(t, e) == pytest.approx(8 * TREF, abs=TREF / 2)
+    with pytest.raises(compare.CompareError):
+        compare.settling_time(t[1:], e[1:])
 
 
 def test_a_flat_overshoot_inside_the_band_is_not_settled():
@@ -54,7 +93,9 @@ def test_a_flat_overshoot_inside_the_band_is_not_settled():
     settled = compare.settling_time(t, e)
     assert settled > 80e-9
     # 15 exp(-t/60) (1 - exp(-28/60)) < 1 ps from t = 60 ln(5.59) = 103 ns after the fall starts
-    assert settled == pytest.approx(80e-9 + 60e-9 * math.log(15 * (1 - math.exp(-28 / 60))), abs=TREF)
+    expected = first_edge_after(80e-9 + 60e-9 * math.log(15 * (1 - math.exp(-28 / 60))))
+    assert expected == pytest.approx(184e-9)
+    assert settled == pytest.approx(expected, abs=TREF / 2)
 
 
 def test_comparison_figures_in_both_orders():
