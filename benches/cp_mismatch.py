@@ -29,8 +29,9 @@ SOURCE_OHMS = 300
 FIRST_EDGE = 1e-9
 CYCLES = 3
 ICODE = logic_codes.ICODE
-KVCO_PER_HZ = 0.58
-F_VCO = 5e9
+# The spur takes the plan's Kvco (0.58 f per volt at 5 GHz) at every corner,
+# because this bench runs no oscillator; its figure is labelled so.
+PLAN_KVCO = 0.58 * 5e9
 SEEDS = range(1, 31)
 MISMATCHED = ("cp", "pfd")
 LEAVES = ("bias", "cp", "filter", "pfd")
@@ -304,18 +305,26 @@ class SeedRun:
     def run(self, z):
         ngspice.run(self.deck, self.folder)
         data = measure.read_wrdata(self.data)
-        t = data["time"]
-        i_diff = (data["i(vmp)"] - data["i(vmn)"]) / 2
-        cycles = []
-        for cycle, shift in ((CYCLES - 2, 0.0), (CYCLES - 1, SHIFT)):
-            start = window_start(cycle)
-            cycles.append((shift, charge(t, i_diff, start, TREF), fundamental(t, i_diff, start, TREF)))
-        (s0, q0, f0), (s1, q1, f1) = cycles
-        offset, slope = zero_charge_shift(q0, q1, s1 - s0)
-        locked = f0 + (f1 - f0) * (offset - s0) / (s1 - s0)
-        ripple = abs(z) * abs(locked)
-        return {"offset": offset, "spur": spur_dbc(ripple, KVCO_PER_HZ * F_VCO, FREF),
-                "q0": q0, "gain": slope, "ripple": ripple}
+        return seed_figures(data["time"], (data["i(vmp)"] - data["i(vmn)"]) / 2, z, PLAN_KVCO)
+
+
+def seed_figures(t, current, z, kvco_hz_per_v):
+    """Offset, spur, ripple, charge and gain of one seed from the pump's differential current.
+
+    The last cycle but one has fb on the reference edge and the last has fb
+    SHIFT late. The fundamental is interpolated to the zero-charge shift,
+    where the loop settles.
+    """
+    cycles = []
+    for cycle, shift in ((CYCLES - 2, 0.0), (CYCLES - 1, SHIFT)):
+        start = window_start(cycle)
+        cycles.append((shift, charge(t, current, start, TREF), fundamental(t, current, start, TREF)))
+    (s0, q0, f0), (s1, q1, f1) = cycles
+    offset, slope = zero_charge_shift(q0, q1, s1 - s0)
+    locked = f0 + (f1 - f0) * (offset - s0) / (s1 - s0)
+    ripple = abs(z) * abs(locked)
+    return {"offset": offset, "spur": spur_dbc(ripple, kvco_hz_per_v, FREF),
+            "q0": q0, "gain": slope, "ripple": ripple}
 
 
 # the bench
@@ -367,6 +376,7 @@ def main(argv=None):
     print(f"worst_offset_seed = {offset_seed}")
     print(f"worst_spur_dbc = {spur:.4g}")
     print(f"worst_spur_seed = {spur_seed}")
+    print(f"spur_plan_kvco_ghz_per_v = {PLAN_KVCO / 1e9:.4g}")
     print(f"offset_sigma_ps = {float(np.std(list(offsets.values()))):.4g}")
     print(f"pump_gain_ua = {float(np.median(gains)) * 1e6:.4g}")
     print(f"filter_impedance_kohm = {abs(z) / 1e3:.4g}")

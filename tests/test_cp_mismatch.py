@@ -119,6 +119,65 @@ def test_spur_refuses_an_unusable_ripple(ripple):
         cm.spur_dbc(ripple, 2.9e9, 250e6)
 
 
+# one seed from its pump current
+
+RESET = 50e-12
+Z = 3.1e3
+
+
+def pump_cycles(i_up, i_dn, shifts, leak=0.0, rise=1e-12, step=0.25e-12):
+    """(i_outp - i_outn)/2 of a pump whose fb edge comes shifts[k] after the k-th reference edge.
+
+    UP runs from the reference edge and DN from the fb edge, and both end
+    RESET after the later edge. A steady leak flows all the time. For fb
+    late the net charge is i_up (RESET + s) - i_dn RESET + leak Tref.
+    """
+    t = np.arange(0, cm.FIRST_EDGE + len(shifts) * TREF, step)
+    current = np.full_like(t, leak)
+    for k, shift in enumerate(shifts):
+        ref = cm.FIRST_EDGE + k * TREF
+        end = ref + max(shift, 0.0) + RESET
+        current += pulse(t, ref, end - ref, i_up, rise) - pulse(t, ref + shift, end - ref - shift, i_dn, rise)
+    return t, current
+
+
+# A DN-rich pump settles with fb late. A leak keeps the charge linear in the
+# shift on both sides of zero, so fb may lead as well; a pump whose sides
+# differ has another slope once fb leads, which two late shifts cannot see.
+@pytest.mark.parametrize("i_dn, leak, offset", [(10.5e-6, 0.0, 2.5e-12), (10e-6, 5e-9, -2e-12),
+                                                (10e-6, -5e-9, 2e-12)])
+def test_a_seed_settles_at_its_zero_charge_shift(i_dn, leak, offset):
+    t, current = pump_cycles(10e-6, i_dn, [0.0] * (cm.CYCLES - 1) + [cm.SHIFT], leak)
+    found = cm.seed_figures(t, current, Z, 2.9e9)
+    assert found["offset"] == pytest.approx(offset, abs=0.01e-12)
+    assert found["gain"] == pytest.approx(10e-6, rel=1e-3)
+    assert found["q0"] == pytest.approx((10e-6 - i_dn) * RESET + leak * TREF, rel=1e-3)
+    # the ripple is the one at the locked shift, far from the one with fb on the reference edge
+    t_lock, at_lock = pump_cycles(10e-6, i_dn, [offset], leak)
+    locked = abs(cm.fundamental(t_lock, at_lock, cm.window_start(0), TREF))
+    start = abs(cm.fundamental(t, current, cm.window_start(cm.CYCLES - 2), TREF))
+    assert max(start, locked) > 5 * min(start, locked)
+    assert found["ripple"] == pytest.approx(Z * locked, rel=0.1)
+    assert found["spur"] == pytest.approx(cm.spur_dbc(Z * locked, 2.9e9, 250e6), abs=1.0)
+
+
+def test_a_seed_with_up_and_dn_swapped_fails():
+    t, current = pump_cycles(10e-6, 10.5e-6, [0.0] * (cm.CYCLES - 1) + [cm.SHIFT])
+    with pytest.raises(MeasureError):
+        cm.seed_figures(t, -current, Z, 2.9e9)
+
+
+def test_a_seed_with_a_short_or_garbled_current_fails():
+    t, current = pump_cycles(10e-6, 10.5e-6, [0.0] * (cm.CYCLES - 1) + [cm.SHIFT])
+    short = t < cm.window_start(cm.CYCLES - 1) + TREF / 2
+    with pytest.raises(MeasureError):
+        cm.seed_figures(t[short], current[short], Z, 2.9e9)
+    garbled = current.copy()
+    garbled[len(garbled) // 2] = float("nan")
+    with pytest.raises(MeasureError):
+        cm.seed_figures(t, garbled, Z, 2.9e9)
+
+
 # worst seed
 
 def test_worst_offset_is_the_largest_magnitude_in_either_order():
