@@ -42,7 +42,9 @@ Cw_out out 0 {1f*wire_scale}
 * stops gives a ratio of 0 rather than a failed measure.
 let fmax_ghz = 0
 let dividing = 1
-let width_min_ps = 1e6
+* width_min_ps starts at 0 and takes the width of the first case that
+* divides, because a large start value would pass the pulse row when none does
+let width_min_ps = 0
 let lock_case_errors = 0
 foreach case 1 2 3 4 5 6 7 8 9
   set step = 2p
@@ -155,6 +157,9 @@ foreach case 1 2 3 4 5 6 7 8 9
   let fclk_ghz = 1e-9/period
   let good = (abs(measured - $ratio) lt 0.01) * (spread lt 0.01)
   if good = 1
+    if width_min_ps = 0
+      let width_min_ps = width_ps
+    end
     if width_ps < width_min_ps
       let width_min_ps = width_ps
     end
