@@ -43,4 +43,27 @@ cw_vcn vcn vss {1f*wire_scale}
 cw_vco_p vco_p vss {2f*wire_scale}
 cw_vco_n vco_n vss {2f*wire_scale}
 cw_clk_out clk_out vss {2f*wire_scale}
+
+* control and code nets from the logic
+cw_pd pd vss {1f*wire_scale}
+cw_fast fast vss {1f*wire_scale}
+cw_en en vss {1f*wire_scale}
+cw_hold hold vss {1f*wire_scale}
+cw_band0 band0 vss {1f*wire_scale}
+cw_band1 band1 vss {1f*wire_scale}
+cw_band2 band2 vss {1f*wire_scale}
+cw_band3 band3 vss {1f*wire_scale}
+cw_trim0 trim0 vss {1f*wire_scale}
+cw_trim1 trim1 vss {1f*wire_scale}
+cw_trim2 trim2 vss {1f*wire_scale}
+cw_trim3 trim3 vss {1f*wire_scale}
+cw_trim4 trim4 vss {1f*wire_scale}
+cw_m0 m0 vss {1f*wire_scale}
+cw_m1 m1 vss {1f*wire_scale}
+cw_m2 m2 vss {1f*wire_scale}
+cw_m3 m3 vss {1f*wire_scale}
+cw_icode0 icode0 vss {1f*wire_scale}
+cw_icode1 icode1 vss {1f*wire_scale}
+cw_icode2 icode2 vss {1f*wire_scale}
+cw_icode3 icode3 vss {1f*wire_scale}
 .ends rungyro
