@@ -9,8 +9,6 @@ place of the whole settling run.
 
 import argparse
 import csv
-import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -21,445 +19,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from rungyro import logic_codes, measure, ngspice  # noqa: E402
+from loop_deck import (DRIFT, EDGE, FREF, ICODE, LOCK_TOLERANCE, RATIO, SETTLE_WINDOW, SPLIT_CYCLES,  # noqa: E402
+                       SPUR_CYCLES, TREF, BenchError, kept_points, local_slope, loop_run, settle, ten_cycles)
+from loop_preset import bias_point, pump_common_mode, vco_deck_control, vco_preset  # noqa: E402
+from rungyro import measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 from rungyro.ngspice import SimulationError  # noqa: E402
-
-FREF = 250e6
-TREF = 1 / FREF
-RATIO = 20
-ICODE = logic_codes.ICODE
-EDGE = 20e-12
-SOURCE_OHMS = 200
-POWER_UP = 1e-9
-BIAS_RAMP = 0.2e-9
-ENABLE = 20e-9
-CM_SHARE = 0.643
-
-# Largest time step of each try, finest last. A run that stops on "timestep
-# too small" starts again at the next one: the kit's devices have no voltage
-# limiting, so Newton can diverge at a floating node that an edge pulls
-# within one long step, and only a shorter step avoids it.
-STEPS = (4e-12, 3e-12, 2.5e-12)
-TRAN_END = 2e-6
-MAX_RUNS = 5
-HANDOVER = TREF / 4
 
 STEP_ERROR = -100e-12
 STEP_LEAD = -STEP_ERROR
 SPLIT_ERROR = -15e-12
-SPLIT_CYCLES = 10
-LOCK_TOLERANCE = 20e-12
-SETTLE_WINDOW = 8
-DRIFT = 1e-12
-AFTER_SETTLING = 4
-CHECK = 2 * TREF
-MAX_SETTLE = 800e-9
-
-FIRST_LOOK = 40e-9
-LOOK = 4e-9
-START_LIMIT = 30e-9
-STEADY = 1e-4
-MAX_PREROLL = 200e-9
-LEAD = 1e-9
-TARGET_ERROR = 2e-4
 KVCO_PER_F = 0.58
-CONTROL_LIMIT = 0.12
-
-WATCH = ["v(xtop.vco_p)", "v(xtop.vco_n)", "v(xtop.fb)", "v(ref)"]
-PROBES = WATCH + ["v(xtop.vcp)", "v(xtop.vcn)", "v(clk_out)", "i(vsup)", "v(xtop.up)", "v(xtop.dn)"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-def ramp(value):
-    return f"pwl(0 0 {POWER_UP:g} {value:g})"
-
-
-def bias_point(corner, folder):
-    """Node voltages of the bias block at its operating point, pd low and fast high, named as in the loop deck."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "bias_op.sp"
-    deck.write_text(f"""* bias operating point for the loop deck's preset
-.include "{corner.header}"
-.include "{corner.netlist}"
-vsup vdd 0 {corner.vdd:g}
-vpd pd 0 0
-vfast fast 0 {corner.vdd:g}
-xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
-.control
-op
-print all
-.endc
-.end
-""")
-    log = ngspice.run(deck, folder)
-    state = {}
-    for match in re.finditer(r"^(xbias\.\w+|ib_vco|ib_cp|vb_cml|ib_buf)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE):
-        state["xtop." + match.group(1)] = float(match.group(2))
-    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
-        if "xtop." + port not in state:
-            raise BenchError(f"the bias operating point gave no {port}")
-    return state
-
-
-def deck_text(corner, band, trim, control, bias=None):
-    """The whole loop, with the filter preset to `control` (vcp - vcn) about the pump's common mode.
-
-    Given the bias block's operating point, the supply is up from the start
-    and the bias nodes start there, so the pre-roll need not wait 50 to
-    70 ns for ib_vco to settle.
-    """
-    vdd = corner.vdd
-    codes = []
-    for name, value, width in (("band", band, 4), ("trim", trim, 5), ("m", RATIO // 2, 4), ("icode", 0, 4)):
-        for k, bit in enumerate(bits(value, width)):
-            codes.append(f"v{name}{k} {name}{k} 0 {ramp(vdd * bit)}")
-    cm = CM_SHARE * vdd
-    plus, minus = cm + control / 2, cm - control / 2
-    bias_lines = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted((bias or {}).items()))
-    return f"""* rungyro whole loop
-.include "{corner.header}"
-.include "{corner.netlist}"
-.include "{ROOT / 'circuits' / 'rungyro.sp'}"
-
-vsup vdd 0 {ramp(vdd) if bias is None else f"pwl(0 0 {BIAS_RAMP:g} {vdd:g})"}
-{chr(10).join(codes)}
-vpd pd 0 0
-
-* en rises after the bias, as after the trim's restart. hold stays low,
-* so the control keeps its preset. fast keeps the ib_vco filter bypassed for
-* the whole run: its fall belongs to acquisition, and the ib_vco kick it gives
-* decays over 230 to 306 ns, longer than the step's settling.
-venablesrc enablesrc 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:.6e} {vdd:g})
-renable enablesrc en {SOURCE_OHMS}
-vfastsrc fastsrc 0 {ramp(vdd)}
-rfast fastsrc fast {SOURCE_OHMS}
-vholdsrc holdsrc 0 0
-rhold holdsrc hold {SOURCE_OHMS}
-
-* Until the step the reference generator follows fb, so that the phase
-* detector, the pump and its CMFB work in lock through the pre-roll; vsel
-* then hands the reference to the clock, whose first edge is the step.
-bref refsrc 0 v=v(xtop.fb)*(1-v(sel))+v(clock)*v(sel)
-vclock clock 0 0
-vsel sel 0 0
-rref refsrc ref {SOURCE_OHMS}
-cw_en en 0 {{1f*wire_scale}}
-cw_fast fast 0 {{1f*wire_scale}}
-cw_hold hold 0 {{1f*wire_scale}}
-
-xtop vdd 0 ref clk_out pd fast en hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ m0 m1 m2 m3 icode0 icode1 icode2 icode3 rungyro
-cload clk_out 0 10f
-
-* the pump's CMFB would take microseconds to bring the filter to its common mode
-.ic v(xtop.vcp)={plus:.6f} v(xtop.vcn)={minus:.6f}
-+ v(xtop.xfilter.c1p)={plus:.6f} v(xtop.xfilter.c1n)={minus:.6f}
-{bias_lines}
-
-.options acct method=trap
-.end
-"""
-
-
-class LoopRun:
-    """One ngspice session of the loop deck."""
-
-    def __init__(self, corner, folder, band, trim, control, step, bias=None):
-        self.corner = corner
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.control = control
-        self.step = step
-        deck = self.folder / "loop.sp"
-        deck.write_text(deck_text(corner, band, trim, control, bias))
-        self.session = ngspice.Session(deck, self.folder)
-        try:
-            self.devices = ngspice.count_expanded_devices(self.session.command("listing expand"))
-        except SimulationError:
-            self.session.close()
-            raise
-        self.now = 0.0
-        self.pumping = False
-
-    def advance(self, until):
-        self.now = self.session.advance(until, f"tran 1p {TRAN_END:.6e} 0 {self.step:g} uic")
-
-    def wave(self, probes=WATCH):
-        return self.session.wave(probes)
-
-    def vco_edges(self, data):
-        return measure.differential_crossings(data["time"], data["v(xtop.vco_p)"], data["v(xtop.vco_n)"])
-
-    def edges(self, data, name):
-        return measure.crossings(data["time"], data[name], self.corner.vdd / 2, "rise")
-
-    def frequency(self, data, start, stop):
-        vco = self.vco_edges(data)
-        vco = vco[(vco >= start) & (vco <= stop)]
-        if vco.size < 10:
-            raise BenchError(f"the VCO made {vco.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-        return measure.frequency(vco)
-
-    def preroll(self):
-        """Run on until the VCO frequency is steady with the pump on; the end time and f over the last look."""
-        self.advance(FIRST_LOOK)
-        before = None
-        while True:
-            data = self.wave()
-            if not self.pumping:
-                fb = self.edges(data, "v(xtop.fb)")
-                if np.count_nonzero(fb > ENABLE) < 3:
-                    if self.now >= ENABLE + START_LIMIT:
-                        raise BenchError(f"fb made fewer than three edges by {self.now * 1e9:.0f} ns")
-                    self.advance(self.now + LOOK)
-                    continue
-                self.pump_on()
-                self.advance(self.now + LOOK)
-                continue
-            try:
-                f = self.frequency(data, self.now - LOOK, self.now)
-            except BenchError:
-                # the VCO may take its start-up time after en, and no longer
-                if self.now - LOOK < ENABLE + START_LIMIT:
-                    self.advance(self.now + LOOK)
-                    continue
-                raise
-            if before is not None and abs(f / before - 1) < STEADY:
-                return self.now, f
-            if self.now >= MAX_PREROLL:
-                raise BenchError(f"the VCO frequency was not steady by {MAX_PREROLL * 1e9:.0f} ns")
-            before = f
-            self.advance(self.now + LOOK)
-
-    def pump_on(self):
-        """The pump code rises now. The reference has followed fb for three edges or more, so the
-        detector's power-up state is cleared and it sends reset pulses only."""
-        vdd = self.corner.vdd
-        for k, bit in enumerate(bits(ICODE, 4)):
-            if bit:
-                self.session.command(f"alter @vicode{k}[pwl] = [ 0 0 {self.now:.9e} 0 "
-                                     f"{self.now + EDGE:.9e} {vdd:g} ]")
-        self.pumping = True
-
-    def place_reference(self, offset):
-        """The clock's first edge `offset` after the next fb edge, taking over the reference; the step edge.
-
-        The reference is handed over a quarter period before that fb edge,
-        while it and the clock are both low.
-        """
-        data = self.wave()
-        fb = self.edges(data, "v(xtop.fb)")
-        if fb.size < 5:
-            raise BenchError(f"only {fb.size} fb edges by {self.now * 1e9:.1f} ns")
-        # The last two periods only: the VCO is still closing in on its
-        # frequency through the pre-roll, and a mean over five put the step
-        # up to 7 ps off its 100 ps.
-        period = float(np.mean(np.diff(fb[-3:])))
-        if abs(period * RATIO / TREF - RATIO) > 0.1 * RATIO:
-            raise BenchError(f"the fb period is {period * 1e9:.3f} ns, far from {TREF * 1e9:.1f} ns")
-        next_fb = fb[-1] + period
-        while next_fb - HANDOVER < self.now + LEAD:
-            next_fb += period
-        first = next_fb + offset
-        start = first - EDGE / 2
-        handover = next_fb - HANDOVER
-        vdd = self.corner.vdd
-        command = self.session.command
-        command(f"alter @vclock[pulse] = [ 0 {vdd:g} {start:.9e} {EDGE:g} {EDGE:g} "
-                f"{TREF / 2 - EDGE:.6e} {TREF:.6e} ]")
-        command(f"alter @vsel[pwl] = [ 0 0 {handover:.9e} 0 {handover + EDGE:.9e} 1 ]")
-        return first
-
-    def timepoints(self):
-        return self.session.timepoints()
-
-    def close(self):
-        self.session.close()
-
-
-def phase_trace(run, data, first):
-    ref = run.edges(data, "v(ref)")
-    fb = run.edges(data, "v(xtop.fb)")
-    ref = ref[ref >= first - EDGE]
-    if ref.size < 2:
-        raise BenchError("fewer than two reference edges after the step")
-    times, errors = measure.phase_errors(ref, fb[fb >= first - TREF / 2])
-    return ref, fb, times, errors
-
-
-# preset codes and control
-
-def vco_preset(corner, folder, target_hz):
-    """Band and trim from the vco bench's own trim search, with what it measured of f against control.
-
-    Above 5 GHz the vco bench runs at a finer step than the loop deck, and
-    trapezoidal integration slows an oscillator by (w h)^2 / 12, so the control is
-    chosen for the frequency that the vco bench would show when the loop
-    deck runs at target_hz.
-    """
-    from vco_bench import loop_preset, step_for
-    found = loop_preset(folder, corner.header, corner.netlist, target_hz=target_hz)
-    curve = found.get("fv")
-    if not curve:
-        raise BenchError("the vco bench gave no f(v) for the chosen band")
-    bench_target = target_hz * (1 + trap_slowing(target_hz, STEPS[0])
-                                - trap_slowing(target_hz, step_for(found["f_centre_hz"])))
-    control, slope = preset_control(curve, bench_target)
-    return int(found["band"]), int(found["trim"]), control, slope
-
-
-def trap_slowing(frequency_hz, step):
-    """Share of an oscillator's frequency lost to trapezoidal integration at this step."""
-    return (2 * math.pi * frequency_hz * step) ** 2 / 12
-
-
-def preset_control(curve, target_hz):
-    """Control (vcp - vcn) for target_hz on measured (control, f) points, and the slope of f there.
-
-    Three points or more take a parabola, since the V-to-I flattens towards
-    the ends of the window; two take a line. The control must lie within
-    half the span of the points beyond them, where f rises.
-    """
-    volts, freqs = (np.asarray(x, dtype=float) for x in zip(*sorted(curve)))
-    if volts.size < 2 or np.unique(volts).size != volts.size or not np.all(np.isfinite(freqs)):
-        raise BenchError(f"f(v) needs two distinct control points or more, not {list(curve)}")
-    fit = np.poly1d(np.polyfit(volts, freqs, 2 if volts.size >= 3 else 1))
-    span = volts[-1] - volts[0]
-    low, high = volts[0] - span / 2, volts[-1] + span / 2
-    found = []
-    for root in (fit - target_hz).roots:
-        if abs(root.imag) < 1e-9 and low <= root.real <= high and fit.deriv()(root.real) > 0:
-            found.append(float(root.real))
-    if not found:
-        raise BenchError(f"no control between {low * 1e3:.0f} and {high * 1e3:.0f} mV gives "
-                         f"{target_hz / 1e9:.4f} GHz on f(v) {[(v, round(f / 1e9, 4)) for v, f in zip(volts, freqs)]}")
-    control = min(found, key=abs)
-    return control, float(fit.deriv()(control))
-
-
-def local_slope(points, slope):
-    """Slope of f against control from the last two runs where they differ in control, else `slope`."""
-    if slope <= 0:
-        raise BenchError(f"the slope of f against control must be positive, not {slope:g}")
-    if len(points) >= 2:
-        (v0, f0), (v1, f1) = points[-2:]
-        if v1 != v0:
-            slope = (f1 - f0) / (v1 - v0)
-            if slope <= 0:
-                raise BenchError(f"f fell as the control rose: {f0 / 1e9:.5f} GHz at {v0 * 1e3:.2f} mV, "
-                                 f"{f1 / 1e9:.5f} GHz at {v1 * 1e3:.2f} mV")
-    return slope
-
-
-def next_control(points, slope, target_hz):
-    """Control for target_hz from the loop deck's runs so far, as (control, f) pairs.
-
-    The last two runs give the local slope where they differ in control;
-    a single run is corrected along `slope`, the vco bench's f(v).
-    """
-    if not points:
-        raise BenchError("no control run to correct from")
-    v1, f1 = points[-1]
-    return v1 + (target_hz - f1) / local_slope(points, slope)
-
-
-def kept_points(found):
-    """The control runs at the step that the kept run used, as (control, f)."""
-    return [(v, f) for v, f, step in found["points"] if step == found["step"]]
-
-
-def is_step_abort(exc):
-    return "timestep too small" in str(exc).lower()
-
-
-# the whole loop through the phase step
-
-def settle(run, first):
-    """Run on a check at a time until the phase error has settled, plus AFTER_SETTLING cycles.
-
-    Settled means the bench's rule (measure.settle_index) and also the
-    strict rule of the model comparison, so that both read one trace.
-    """
-    from model.compare import CompareError, final_value
-    run.advance(first + (SETTLE_WINDOW + 1) * TREF)
-    settled_at = None
-    while True:
-        _, _, times, errors = phase_trace(run, run.wave(), first)
-        settled = measure.settle_index(errors, LOCK_TOLERANCE, SETTLE_WINDOW, DRIFT) is not None
-        if settled:
-            try:
-                final_value(times, errors, SETTLE_WINDOW, DRIFT)
-            except CompareError:
-                settled = False
-        if not settled:
-            settled_at = None
-        elif settled_at is None:
-            settled_at = run.now
-        if settled_at is not None and run.now >= settled_at + AFTER_SETTLING * TREF:
-            return
-        if run.now >= first + MAX_SETTLE:
-            return
-        run.advance(run.now + CHECK)
-
-
-def ten_cycles(run, first):
-    run.advance(first + (SPLIT_CYCLES + 0.5) * TREF)
-
-
-def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after_step, bias=None):
-    """One run of the loop deck whose pre-roll lands within TARGET_ERROR of target_hz, through the step.
-
-    A run whose pre-roll misses is stopped there and the deck starts again
-    at a control corrected from the runs so far. A run that stops on
-    "timestep too small" starts again at the next finer step. Returns the
-    waveforms, the first reference edge, the pre-roll and its f, the
-    control runs as (control, f, step), the aborts and the step kept.
-    """
-    points, aborts = [], []
-    steps = list(STEPS)
-    for attempt in range(MAX_RUNS):
-        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0], bias)
-        try:
-            preroll, f = run.preroll()
-            points.append((control, f, run.step))
-            print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
-                  f"steps of {run.step * 1e12:g} ps", flush=True)
-            if abs(f / target_hz - 1) >= TARGET_ERROR:
-                # trapezoidal integration runs the VCO slower at a longer step, so
-                # only runs at this step give the slope
-                here = [(v, g) for v, g, h in points if h == run.step]
-                control = next_control(here, slope, target_hz)
-                if abs(control) > CONTROL_LIMIT:
-                    raise BenchError(f"{target_hz / 1e9:g} GHz needs {control * 1e3:.0f} mV of control in "
-                                     f"band {band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
-                continue
-            first = run.place_reference(-error)
-            after_step(run, first)
-            data = run.wave(PROBES)
-            timepoints = run.timepoints()
-            return {"data": data, "first": first, "preroll": preroll, "f_preset": f, "control": control,
-                    "points": points, "aborts": aborts, "step": run.step, "devices": run.devices,
-                    "device_timepoints": run.devices * timepoints}
-        except SimulationError as exc:
-            if not is_step_abort(exc) or len(steps) == 1:
-                raise
-            aborts.append((run.step, str(exc)))
-            print(f"# run {attempt} stopped at steps of {run.step * 1e12:g} ps: {exc}", flush=True)
-            steps.pop(0)
-        finally:
-            run.close()
-    raise BenchError(f"no run of the loop deck reached the step in {MAX_RUNS} tries: "
-                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f, _ in points]}, "
-                     f"aborts at steps of {[a[0] * 1e12 for a in aborts]} ps")
 
 
 def full_figures(corner, data, first, folder, slope=None):
@@ -495,9 +65,8 @@ def full_figures(corner, data, first, folder, slope=None):
     })
     if locked < 2:
         return figures, trace, f"{locked} locked cycles after settling"
-    whole = min(locked, 16)
-    start, stop = ref[-1 - whole], ref[-1]
-    figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, start, whole, ratio=RATIO)
+    cycles = min(locked, SPUR_CYCLES)
+    start, stop = ref[-1 - cycles], ref[-1]
     figures["power_mw"] = 1e3 * measure.average_power(t, -data["i(vsup)"], vdd, start, stop)
 
     # frequency the loop had to acquire besides the phase step, from its control move
@@ -508,6 +77,10 @@ def full_figures(corner, data, first, folder, slope=None):
     figures["control_lock_mv"] = in_lock * 1e3
     if slope is not None:
         figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
+
+    if locked < SPUR_CYCLES:
+        return figures, trace, f"{locked} locked cycles, fewer than the {SPUR_CYCLES} that the spur is read over"
+    figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, start, SPUR_CYCLES, ratio=RATIO)
     return figures, trace, None
 
 
@@ -667,15 +240,25 @@ def main(argv=None):
         guess, slope = 0.0, KVCO_PER_F * target
     else:
         band, trim, guess, slope = vco_preset(corner, folder / "preset", target)
+    vco_bench_cpu = ngspice.child_cpu_seconds()
+
+    # the guess corrected at the common mode that the loop deck's pump will hold
+    bias = bias_point(corner, folder / "bias")
+    common_mode = pump_common_mode(corner, folder / "pump_cm", guess, bias)
+    control, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess,
+                                                   slope, target, bias)
+    figures.update({"preset_cm_mv": common_mode * 1e3,
+                    "guess_error_ppm": 1e6 * (deck_points[0][1] / target - 1),
+                    "control_corrected_mv": control * 1e3})
     preset_cpu = ngspice.child_cpu_seconds()
 
     problem = None
-    bias = bias_point(corner, folder / "bias")
     if args.split:
-        found = loop_run(corner, folder / "split", band, trim, guess, slope, target, SPLIT_ERROR, ten_cycles, bias)
+        found = loop_run(corner, folder / "split", band, trim, control, slope, target, SPLIT_ERROR, ten_cycles,
+                         bias)
         figures.update(split_figures(corner, found["data"], found["first"]))
     else:
-        found = loop_run(corner, folder / "step", band, trim, guess, slope, target, STEP_ERROR, settle, bias)
+        found = loop_run(corner, folder / "step", band, trim, control, slope, target, STEP_ERROR, settle, bias)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
                                                      local_slope(kept_points(found), slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
@@ -693,6 +276,7 @@ def main(argv=None):
         "control_preset_mv": found["control"] * 1e3,
         "f_preset_ghz": found["f_preset"] / 1e9,
         "control_runs": len(found["points"]),
+        "first_run_error_ppm": 1e6 * (found["points"][0][1] / target - 1),
         "control_slope_ghz_per_v": local_slope(kept_points(found), slope) / 1e9,
         "step_aborts": len(found["aborts"]),
         "max_step_ps": found["step"] * 1e12,
@@ -700,6 +284,7 @@ def main(argv=None):
         "run_ns": (data["time"][-1] - first) * 1e9,
         "devices": found["devices"],
         "device_timepoints": found["device_timepoints"],
+        "vco_bench_cpu_seconds": vco_bench_cpu,
         "preset_cpu_seconds": preset_cpu,
         "transistor_cpu_seconds": transistor_cpu,
     })

@@ -1,0 +1,215 @@
+import os
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop_deck  # noqa: E402
+import loop_preset  # noqa: E402
+
+VDD = 0.7
+
+
+# bias preset
+
+def kit_corner(folder, cells):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {models}\n.temp 25\n.param vdd={VDD}\n.param res_scale=1\n"
+                      ".param cap_scale=1\n.param wire_scale=1\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f'.include "{loop_deck.ROOT / "circuits" / cell}"\n' for cell in cells))
+    return SimpleNamespace(vdd=VDD, name="tt", header=header, netlist=netlist)
+
+
+def test_the_bias_point_holds_every_port_within_the_rails(tmp_path):
+    state = loop_preset.bias_point(kit_corner(tmp_path, ["bias.sp"]), tmp_path / "bias")
+    for port in ("ib_vco", "ib_cp", "vb_cml", "ib_buf"):
+        assert 0.1 < state[f"xtop.{port}"] < VDD - 0.1
+    assert sum(name.startswith("xtop.xbias.") for name in state) >= 5
+
+
+def test_a_bias_point_without_the_bias_block_fails(tmp_path):
+    with pytest.raises((loop_deck.BenchError, loop_deck.SimulationError)):
+        loop_preset.bias_point(kit_corner(tmp_path, ["filter.sp"]), tmp_path / "bias")
+
+
+# preset control
+
+def test_the_preset_control_follows_a_bending_curve():
+    def f(v):
+        return 4.8e9 + 3e9 * v - 8e9 * v ** 2
+    curve = [(0.12, f(0.12)), (-0.12, f(-0.12)), (0.0, f(0.0))]
+    control, slope = loop_preset.preset_control(curve, f(0.09))
+    assert control == pytest.approx(0.09, abs=1e-9)
+    assert slope == pytest.approx(3e9 - 16e9 * 0.09, rel=1e-6)
+    assert loop_preset.preset_control(curve, f(-0.05))[0] == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_two_points_give_a_line():
+    control, slope = loop_preset.preset_control([(0.1, 5.2e9), (-0.1, 4.8e9)], 5.1e9)
+    assert control == pytest.approx(0.05)
+    assert slope == pytest.approx(2e9)
+
+
+def test_a_preset_beyond_reach_or_on_a_falling_curve_fails():
+    curve = [(-0.12, 4.6e9), (0.0, 4.8e9), (0.12, 5.0e9)]
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.preset_control(curve, 6e9)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.preset_control([(v, 9.6e9 - f) for v, f in curve], 4.7e9)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.preset_control([(0.0, 4.8e9)], 4.8e9)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.preset_control([(0.0, 4.8e9), (0.1, float("nan"))], 4.8e9)
+
+
+def test_trapezoidal_slowing_grows_as_the_step_squared():
+    assert loop_preset.trap_slowing(5e9, 4e-12) == pytest.approx(1.3159e-3, rel=1e-4)
+    assert loop_preset.trap_slowing(5e9, 2e-12) == pytest.approx(loop_preset.trap_slowing(5e9, 4e-12) / 4)
+
+
+# the control at the loop deck's common mode
+
+DECK_CORNER = SimpleNamespace(vdd=VDD, name="tt", header="header.spice", netlist="cells.spice")
+BIAS = {"xtop.ib_vco": 0.31, "xtop.xbias.nb": 0.25}
+
+
+def test_the_pump_deck_starts_the_pump_after_the_detector_has_cleared():
+    deck = loop_preset.pump_deck_text(DECK_CORNER, 0.01, BIAS).splitlines()
+    cm = loop_deck.CM_SHARE * VDD
+    assert f".ic v(vcp)={cm + 0.005:.6f} v(vcn)={cm - 0.005:.6f} v(xfilter.c1p)={cm + 0.005:.6f} " \
+           f"v(xfilter.c1n)={cm - 0.005:.6f}" in deck
+    assert ".ic v(ib_vco)=0.31" in deck and ".ic v(xbias.nb)=0.25" in deck
+    for k in range(4):
+        level = VDD * ((loop_deck.ICODE >> k) & 1)
+        assert (f"vicode{k} icode{k}src 0 pwl(0 0 {loop_preset.PUMP_ON:g} 0 "
+                f"{loop_preset.PUMP_ON + loop_deck.EDGE:.6e} {level:g})") in deck
+    assert not any(line.startswith("xvco") for line in deck)
+    assert any(line.startswith("xcp ") for line in deck) and any(line.startswith("xpfd ") for line in deck)
+
+
+def test_the_oscillator_deck_holds_the_control_at_the_given_common_mode():
+    deck = loop_preset.vco_deck_text(DECK_CORNER, 9, 25, 0.448, -0.002, BIAS).splitlines()
+    assert "vcontrolp vcp 0 0.447000" in deck and "vcontroln vcn 0 0.449000" in deck
+    assert "rband0 band0src band0 200" in deck and "vtrim0 trim0src 0 pwl(0 0 1e-09 0.7)" in deck
+    assert ".ic v(ib_vco)=0.31" in deck
+    assert not any(line.startswith(("xcp ", "xpfd ", "xcount ")) for line in deck)
+
+
+def wrdata(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+
+
+def test_the_common_mode_is_read_over_the_look_after_the_pump_comes_on(tmp_path, monkeypatch):
+    # 450 mV until the pump comes on, 448 mV over the first look, 446 mV after it
+    on, look = loop_preset.PUMP_ON, loop_deck.LOOK
+    t = np.linspace(0, on + 3 * look, 30001)
+    cm = np.select([t < on, t < on + look, t < on + 2 * look], [0.450, 0.448, 0.446], 0.440)
+
+    def fake_run(deck, folder):
+        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": cm + 0.001, "v(vcn)": cm - 0.001})
+        return ""
+    monkeypatch.setattr(loop_preset.ngspice, "run", fake_run)
+    found = loop_preset.pump_common_mode(DECK_CORNER, tmp_path, 0.0, BIAS)
+    assert found == pytest.approx(0.446, abs=1e-5)
+
+    def short_run(deck, folder):
+        keep = t < on + 1.5 * look
+        wrdata(folder / "pump_cm.txt", {"time": t[keep], "v(vcp)": cm[keep], "v(vcn)": cm[keep]})
+        return ""
+    monkeypatch.setattr(loop_preset.ngspice, "run", short_run)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.pump_common_mode(DECK_CORNER, tmp_path, 0.0, BIAS)
+
+
+def test_a_window_mean_refuses_garbled_traces():
+    t = np.linspace(0, 10e-9, 101)
+    assert loop_preset.window_mean(t, t / 10e-9, 2e-9, 6e-9) == pytest.approx(0.4, abs=1e-6)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.window_mean(t, np.where(t > 5e-9, np.nan, 0.0), 2e-9, 6e-9)
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.window_mean(t[:1], t[:1], 0.0, 0.0)
+
+
+class OscillatorSession:
+    """Stands in for the oscillator deck: f follows the control sources, 2.9 GHz/V through f0 at 0 V."""
+
+    made = []
+
+    def __init__(self, deck, folder, log_name=None):
+        self.f0, self.slope = OscillatorSession.f0, OscillatorSession.slope
+        self.control = None
+        for line in open(deck).read().splitlines():
+            if line.startswith("vcontrolp"):
+                plus = float(line.split()[-1])
+            if line.startswith("vcontroln"):
+                self.control = plus - float(line.split()[-1])
+        self.segments = [(0.0, self.control)]
+        self.now = 0.0
+        OscillatorSession.made.append(self)
+
+    def advance(self, until, tran):
+        self.now = until
+        return until
+
+    def command(self, text):
+        name, _, value = text.partition(" dc = ")
+        if name == "alter vcontrolp":
+            self.plus = float(value)
+        elif name == "alter vcontroln":
+            self.segments.append((self.now, self.plus - float(value)))
+        return ""
+
+    def wave(self, vectors, name=None):
+        t = np.arange(0, self.now, 2e-12)
+        phase = np.zeros_like(t)
+        for (start, control), (stop, _) in zip(self.segments, self.segments[1:] + [(self.now, None)]):
+            inside = t >= start
+            phase[inside] += 2 * np.pi * (self.f0 + self.slope * control) * (np.minimum(t, stop) - start)[inside]
+        return {"time": t, "v(vco_p)": 0.4 + 0.1 * np.sin(phase), "v(vco_n)": 0.4 - 0.1 * np.sin(phase)}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+@pytest.fixture
+def oscillator(monkeypatch):
+    OscillatorSession.made = []
+    OscillatorSession.f0, OscillatorSession.slope = 4.997e9, 2.9e9
+    monkeypatch.setattr(loop_preset.ngspice, "Session", OscillatorSession)
+    return OscillatorSession
+
+
+@pytest.mark.parametrize("f0", [4.997e9, 5.004e9])
+def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillator, f0):
+    oscillator.f0 = f0
+    control, slope, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.5e9, 5e9, BIAS)
+    assert points[0][0] == 0.0 and points[0][1] == pytest.approx(f0, rel=1e-6)
+    # the second point lies towards the target
+    assert (points[1][0] - points[0][0]) * (5e9 - f0) > 0
+    assert slope == pytest.approx(2.9e9, rel=1e-3)
+    assert control == pytest.approx((5e9 - f0) / 2.9e9, abs=2e-6)
+
+
+def test_an_oscillator_deck_far_from_the_vco_bench_fails(tmp_path, oscillator):
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 29e9, 5e9, BIAS)
+    oscillator.slope = -2.9e9
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS)
+
+
+def test_a_stopped_oscillator_deck_fails(tmp_path, oscillator):
+    oscillator.f0, oscillator.slope = 1e9, 0.0
+    with pytest.raises(loop_deck.BenchError):
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS)
