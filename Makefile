@@ -1,6 +1,9 @@
 # rungyro: build, test and sign-off
 # Every simulation runs through signoff, which owns the corners:
 #   signoff sim signoff/rungyro.toml BENCH --corner C
+# signoff runs the command benches as "python3 benches/...", so the venv that
+# .ci/setup makes comes first on PATH for every recipe and for signoff
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/rungyro.toml
 SIM := signoff sim $(CONFIG)
@@ -13,8 +16,14 @@ PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT
 
+# libraries that the model's decks load
+OSDI := build/model/vco.osdi
+COSIM := build/cosim/rungyro_cosim.so
+LIBRARIES := $(OSDI) $(COSIM)
+LOGIC_RTL := $(shell cat rtl/rungyro_logic.f)
+
 .PHONY: all build parse test signoff check $(LOCK_TARGETS) loop-full tuning-plot dr4 divider-chain \
-	bias-settle blocks cost logic logic-synth logic-cosim model-osdi clean
+	bias-settle blocks cost logic logic-synth logic-cosim model-osdi area clean
 
 all: build
 
@@ -25,17 +34,19 @@ build: parse logic-synth logic-cosim model-osdi
 	$(PYTHON) -m compileall -q rungyro benches model tests
 
 # OpenVAF compiles the model's oscillator
-model-osdi:
-	mkdir -p build/model
-	openvaf model/vco.va -o build/model/vco.osdi
+model-osdi: $(OSDI)
+
+$(OSDI): model/vco.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 parse:
 	$(SIM) parse --corner tt
 
-test:
+test: $(LIBRARIES)
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(LIBRARIES)
 	signoff run $(CONFIG)
 
 # What CI runs: build, tests, the whole sign-off, the pending list and the verdict.
@@ -51,7 +62,7 @@ check: build test
 # make -j3 loop-full runs the corners side by side. The log, both
 # phase-error traces and the lock plot are kept even when the corner fails,
 # and the target then fails.
-$(LOCK_TARGETS): lock-%:
+$(LOCK_TARGETS): lock-%: $(LIBRARIES)
 	mkdir -p build/runs doc/plots
 	status=0; $(SIM) loop_full --corner $* --out $(RUNS)/loop_full_$* || status=1; \
 	run=$(RUNS)/loop_full_$*/spec/loop_full/$*; \
@@ -93,8 +104,6 @@ blocks:
 	status=0; for b in $(BLOCK_BENCHES); do $(SIM) $$b --corner $(CORNER) || status=1; done; exit $$status
 
 # Calibration logic: the logic bench (Verilator testbench, Icarus reset test, d_cosim deck)
-LOGIC_RTL := $(shell cat rtl/rungyro_logic.f)
-
 logic:
 	$(PYTHON) benches/logic_bench.py --strict
 
@@ -103,11 +112,17 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL); synth -top rungyro_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$sr t:\$$_SR_*; tee -o build/logic/synth_stat.txt stat"
 
-# d_cosim library of the logic (build/cosim/rungyro_cosim.so) for the model's decks
-logic-cosim:
+# d_cosim library of the logic for the model's decks
+logic-cosim: $(COSIM)
+
+$(COSIM): rtl/rungyro_cosim.v rtl/rungyro_logic.f $(LOGIC_RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -- /usr/local/share/ngspice/scripts/vlnggen -sv --top-module rungyro_cosim ../../rtl/rungyro_cosim.v $(addprefix ../../,$(LOGIC_RTL))
-	test -f build/cosim/rungyro_cosim.so
+	test -f $@
+
+# area estimate by block from circuits/*.sp, as a table for the datasheet
+area:
+	$(PYTHON) benches/area.py
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop_deck import (DRIFT, EDGE, FREF, ICODE, LOCK_TOLERANCE, RATIO, SETTLE_WINDOW, SPLIT_CYCLES,  # noqa: E402
                        SPUR_CYCLES, TREF, BenchError, kept_points, local_slope, loop_run, settle, ten_cycles)
 from loop_preset import bias_point, pump_common_mode, vco_deck_control, vco_preset  # noqa: E402
-from rungyro import measure, ngspice  # noqa: E402
+from rungyro import libraries, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 from rungyro.ngspice import SimulationError  # noqa: E402
 
@@ -228,6 +228,8 @@ def main(argv=None):
     parser.add_argument("--codes", default=None, help="band,trim in place of the trim search, for design work")
     args = parser.parse_args(argv)
     corner = ngspice.Corner.from_environment()
+    # the model's half runs after the transistors, so a stale oscillator library fails here first
+    libraries.require_fresh([libraries.OSDI])
     args.split = args.split or corner.name in args.split_at.split(",")
     folder = corner.folder
     target = RATIO * FREF
