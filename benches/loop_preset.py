@@ -6,16 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_deck import (BIAS_RAMP, CM_SHARE, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK, RATIO, SOURCE_OHMS, STEPS,
-                       TREF, BenchError, bits, code_sources)
+from loop_deck import (BIAS_RAMP, CM_SHARE, CONTROL_LIMIT, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK, RATIO,
+                       SOURCE_OHMS, STEPS, TREF, BenchError, bits, code_sources)
 from rungyro import measure, ngspice
 
 # pump deck: the reference's first edge and the pump code's rise
 CLOCK_START = 1.5e-9
 PUMP_ON = 12e-9
 
-# oscillator deck: the control's second point
+# oscillator deck: the control's second point, and the secant search from there
 CONTROL_STEP = 2e-3
+DECK_TOLERANCE = 5e-5
+DECK_POINTS = 5
 
 
 def bias_point(corner, folder):
@@ -242,35 +244,44 @@ cw_fast fast 0 {{1f*wire_scale}}
 
 
 def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, target_hz, bias):
-    """Control for target_hz from the oscillator deck: f at `control`, then at a second point along `slope`.
+    """Control for target_hz from the oscillator deck, by secants from `control`.
 
     en rises at the loop deck's time, since the oscillator's state at a
     given time after en depends on how long it sat before, and f is read
     over the look where the loop deck's pre-roll lands, at its largest step.
-    The second point is read a look after its control step. Returns the
-    control, the slope of the two points and both points as (control, f).
+    The second point lies CONTROL_STEP towards the target, and each one
+    after that at the secant of the last two, each read a look after its
+    control step, until one lands within DECK_TOLERANCE or DECK_POINTS are
+    read. Returns the secant's control, the slope of the last two points and
+    every point as (control, f).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "vco_f.sp"
     deck.write_text(vco_deck_text(corner, band, trim, common_mode, control, bias))
-    read = FIRST_LOOK + LOOK
-    tran = f"tran 1p {read + 3 * LOOK + EDGE:.6e} 0 {STEPS[0]:g} uic"
-    points = []
+    now = FIRST_LOOK + 2 * LOOK
+    tran = f"tran 1p {now + 2 * (DECK_POINTS - 1) * LOOK + EDGE:.6e} 0 {STEPS[0]:g} uic"
     with ngspice.Session(deck, folder) as session:
-        session.advance(read + LOOK, tran)
-        points.append((control, deck_frequency(session, read, read + LOOK)))
-        second = control + math.copysign(CONTROL_STEP, target_hz - points[0][1])
-        session.command(f"alter vcontrolp dc = {common_mode + second / 2:.6f}")
-        session.command(f"alter vcontroln dc = {common_mode - second / 2:.6f}")
-        session.advance(read + 3 * LOOK, tran)
-        points.append((second, deck_frequency(session, read + 2 * LOOK, read + 3 * LOOK)))
-    (v0, f0), (v1, f1) = points
-    local = (f1 - f0) / (v1 - v0)
-    if local <= 0 or not 0.3 < local / slope < 3:
-        raise BenchError(f"the oscillator deck's slope {local / 1e9:.3f} GHz/V is far from the vco bench's "
-                         f"{slope / 1e9:.3f} GHz/V")
-    return v0 + (target_hz - f0) / local, local, points
+        session.advance(now, tran)
+        points = [(control, deck_frequency(session, now - LOOK, now))]
+        following = control + math.copysign(CONTROL_STEP, target_hz - points[0][1])
+        while len(points) < DECK_POINTS:
+            session.command(f"alter vcontrolp dc = {common_mode + following / 2:.6f}")
+            session.command(f"alter vcontroln dc = {common_mode - following / 2:.6f}")
+            now = session.advance(now + 2 * LOOK, tran)
+            points.append((following, deck_frequency(session, now - LOOK, now)))
+            (v0, f0), (v1, f1) = points[-2:]
+            local = (f1 - f0) / (v1 - v0)
+            if local <= 0 or not 0.3 < local / slope < 3:
+                raise BenchError(f"the oscillator deck's slope {local / 1e9:.3f} GHz/V is far from the vco "
+                                 f"bench's {slope / 1e9:.3f} GHz/V")
+            following = v1 + (target_hz - f1) / local
+            if abs(following) > CONTROL_LIMIT:
+                raise BenchError(f"{target_hz / 1e9:g} GHz needs {following * 1e3:.0f} mV of control in band "
+                                 f"{band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
+            if abs(f1 / target_hz - 1) < DECK_TOLERANCE:
+                break
+    return following, local, points
 
 
 def deck_frequency(session, start, stop):

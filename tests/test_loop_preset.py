@@ -144,7 +144,7 @@ class OscillatorSession:
     made = []
 
     def __init__(self, deck, folder, log_name=None):
-        self.f0, self.slope = OscillatorSession.f0, OscillatorSession.slope
+        self.f0, self.slope, self.bend = OscillatorSession.f0, OscillatorSession.slope, OscillatorSession.bend
         self.control = None
         for line in open(deck).read().splitlines():
             if line.startswith("vcontrolp"):
@@ -172,7 +172,8 @@ class OscillatorSession:
         phase = np.zeros_like(t)
         for (start, control), (stop, _) in zip(self.segments, self.segments[1:] + [(self.now, None)]):
             inside = t >= start
-            phase[inside] += 2 * np.pi * (self.f0 + self.slope * control) * (np.minimum(t, stop) - start)[inside]
+            f = self.f0 + self.slope * control - self.bend * control ** 2
+            phase[inside] += 2 * np.pi * f * (np.minimum(t, stop) - start)[inside]
         return {"time": t, "v(vco_p)": 0.4 + 0.1 * np.sin(phase), "v(vco_n)": 0.4 - 0.1 * np.sin(phase)}
 
     def __enter__(self):
@@ -185,7 +186,7 @@ class OscillatorSession:
 @pytest.fixture
 def oscillator(monkeypatch):
     OscillatorSession.made = []
-    OscillatorSession.f0, OscillatorSession.slope = 4.997e9, 2.9e9
+    OscillatorSession.f0, OscillatorSession.slope, OscillatorSession.bend = 4.997e9, 2.9e9, 0.0
     monkeypatch.setattr(loop_preset.ngspice, "Session", OscillatorSession)
     return OscillatorSession
 
@@ -197,8 +198,26 @@ def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillato
     assert points[0][0] == 0.0 and points[0][1] == pytest.approx(f0, rel=1e-6)
     # the second point lies towards the target
     assert (points[1][0] - points[0][0]) * (5e9 - f0) > 0
-    assert slope == pytest.approx(2.9e9, rel=1e-3)
+    assert slope == pytest.approx(2.9e9, rel=1e-2)
     assert control == pytest.approx((5e9 - f0) / 2.9e9, abs=2e-6)
+    # the first secant lands, and the point read there ends the search
+    assert len(points) == 3 and abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
+
+
+def test_the_secants_follow_a_flattening_curve(tmp_path, oscillator):
+    # 2.3 GHz/V near 90 mV and falling by 40 GHz/V a volt: from 85 mV, 3.7e-3 low,
+    # the first secant lands 1.7e-4 low
+    oscillator.f0, oscillator.slope, oscillator.bend = 4.62428e9, 5.9e9, 20e9
+
+    def f(v):
+        return 4.62428e9 + 5.9e9 * v - 20e9 * v ** 2
+    control, _, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 10, 29, 0.428, 0.085, 2.1e9, 5e9,
+                                                      BIAS)
+    (v0, f0), (v1, f1), (v2, f2) = points[:3]
+    assert abs(f2 / 5e9 - 1) > 1e-4
+    assert 4 <= len(points) <= loop_preset.DECK_POINTS
+    assert abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
+    assert abs(f(control) / 5e9 - 1) < 1e-5
 
 
 def test_an_oscillator_deck_far_from_the_vco_bench_fails(tmp_path, oscillator):
