@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from loop_deck import (DRIFT, EDGE, FREF, ICODE, LOCK_TOLERANCE, RATIO, SETTLE_WINDOW, SPLIT_CYCLES,  # noqa: E402
                        SPUR_CYCLES, TREF, BenchError, kept_points, local_slope, loop_run, settle, ten_cycles)
-from loop_preset import bias_point, pump_common_mode, vco_deck_control, vco_preset  # noqa: E402
+from loop_preset import bias_point, pump_control, vco_deck_control, vco_preset  # noqa: E402
 from rungyro import libraries, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
 from rungyro.ngspice import SimulationError  # noqa: E402
@@ -244,13 +244,18 @@ def main(argv=None):
         band, trim, guess, slope = vco_preset(corner, folder / "preset", target)
     vco_bench_cpu = ngspice.child_cpu_seconds()
 
-    # the guess corrected at the common mode that the loop deck's pump will hold
+    # The guess corrected at the common mode that the loop deck's pump will
+    # hold. The oscillator deck finds the control at the oscillator, and the
+    # preset takes off the move that the loop deck's power-up will add.
     bias = bias_point(corner, folder / "bias")
-    common_mode = pump_common_mode(corner, folder / "pump_cm", guess, bias)
-    control, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess,
-                                                   slope, target, bias)
+    common_mode, move = pump_control(corner, folder / "pump_cm", guess, bias)
+    at_vco, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess + move,
+                                                  slope, target, bias)
+    control = at_vco - move
     figures.update({"preset_cm_mv": common_mode * 1e3,
+                    "preset_move_mv": move * 1e3,
                     "guess_error_ppm": 1e6 * (deck_points[0][1] / target - 1),
+                    "deck_points": len(deck_points),
                     "control_corrected_mv": control * 1e3})
     preset_cpu = ngspice.child_cpu_seconds()
 

@@ -7,12 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from loop_deck import (BIAS_RAMP, CM_SHARE, CONTROL_LIMIT, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK, RATIO,
-                       SOURCE_OHMS, STEPS, TREF, BenchError, bits, code_sources)
+                       SOURCE_OHMS, STEPS, TREF, BenchError, bits, code_sources, is_step_abort)
 from rungyro import measure, ngspice
 
-# pump deck: the reference's first edge and the pump code's rise
-CLOCK_START = 1.5e-9
-PUMP_ON = 12e-9
+# Pump deck on the loop deck's timeline: the pump code rises at the first
+# look, half a nanosecond after a reference edge, and the clock starts four
+# cycles earlier, where fb starts once en has risen.
+PUMP_ON = FIRST_LOOK
+CLOCK_START = PUMP_ON - 0.5e-9 - 4 * TREF - EDGE / 2
 
 # oscillator deck: the control's second point, and the secant search from there
 CONTROL_STEP = 2e-3
@@ -100,13 +102,14 @@ def preset_control(curve, target_hz):
 
 # The vco bench holds the control's common mode at 0.45 V and reads f soon
 # after each control step, while the loop deck's pump holds it near
-# CM_SHARE vdd, and each reset pulse moves it once the pump is on. f moves
-# by about 1.3e-4 a mV of common mode at tt, so the loop deck's first
-# pre-roll missed by 6.8e-4 at tt. Two short decks correct the control
-# before the loop runs: the pump alone gives the common mode that the loop
-# deck will see, and the oscillator alone gives f there.
+# CM_SHARE vdd and each reset pulse moves it once the pump is on; the loop
+# deck's start from uic also pulls vcp - vcn off its preset. f follows the
+# common mode closely enough that the first pre-roll used to miss. Two
+# short decks correct the control before the loop runs: the pump alone
+# gives the common mode and the move of vcp - vcn that the loop deck will
+# see, and the oscillator alone gives f there.
 
-def pump_deck_text(corner, control, bias):
+def pump_deck_text(corner, control, bias, step=STEPS[0]):
     """Bias, pump, filter and detector, ref and fb from one clock, the pump code rising at PUMP_ON."""
     vdd = corner.vdd
     cm = CM_SHARE * vdd
@@ -120,7 +123,8 @@ def pump_deck_text(corner, control, bias):
 
 vsup vdd 0 pwl(0 0 {BIAS_RAMP:g} {vdd:g})
 vpd pd 0 0
-vfast fast 0 {vdd:g}
+vfastsrc fastsrc 0 {vdd:g}
+rfast fastsrc fast {SOURCE_OHMS}
 vholdsrc holdsrc 0 0
 rhold holdsrc hold {SOURCE_OHMS}
 {icode}
@@ -156,7 +160,7 @@ cw_icode3 icode3 0 {{1f*wire_scale}}
 
 .options acct method=trap
 .control
-tran 1p {PUMP_ON + 2 * LOOK:.6e} 0 {STEPS[0]:g} uic
+tran 1p {PUMP_ON + 2 * LOOK + EDGE:.6e} 0 {step:g} uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -183,16 +187,26 @@ def window_mean(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, v)))
 
 
-def pump_common_mode(corner, folder, control, bias):
-    """Common mode of vcp and vcn over the look that the loop deck's pre-roll reads after the pump comes on."""
+def pump_control(corner, folder, control, bias):
+    """Common mode of vcp and vcn, and the move of vcp - vcn from `control`, over the look where the
+    loop deck's pre-roll lands."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pump_cm.sp"
-    deck.write_text(pump_deck_text(corner, control, bias))
-    ngspice.run(deck, folder)
+    # the loop deck's finer steps in turn, as its runs take them after a "timestep too small"
+    for step in STEPS:
+        deck.write_text(pump_deck_text(corner, control, bias, step))
+        try:
+            ngspice.run(deck, folder)
+            break
+        except ngspice.SimulationError as exc:
+            if not is_step_abort(exc) or step == STEPS[-1]:
+                raise
+            print(f"# pump deck stopped at steps of {step * 1e12:g} ps: {exc}", flush=True)
     data = measure.read_wrdata(folder / "pump_cm.txt")
-    cm = (data["v(vcp)"] + data["v(vcn)"]) / 2
-    return window_mean(data["time"], cm, PUMP_ON + LOOK, PUMP_ON + 2 * LOOK)
+    t, plus, minus = data["time"], data["v(vcp)"], data["v(vcn)"]
+    start, stop = PUMP_ON + LOOK, PUMP_ON + 2 * LOOK
+    return window_mean(t, (plus + minus) / 2, start, stop), window_mean(t, plus - minus, start, stop) - control
 
 
 def vco_deck_text(corner, band, trim, common_mode, control, bias):

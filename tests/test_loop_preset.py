@@ -12,6 +12,7 @@ import loop_deck  # noqa: E402
 import loop_preset  # noqa: E402
 
 VDD = 0.7
+TREF = 4e-9
 
 
 # bias preset
@@ -107,18 +108,21 @@ def wrdata(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
-def test_the_common_mode_is_read_over_the_look_after_the_pump_comes_on(tmp_path, monkeypatch):
-    # 450 mV until the pump comes on, 448 mV over the first look, 446 mV after it
+def test_the_common_mode_and_move_are_read_over_the_look_after_the_pump_comes_on(tmp_path, monkeypatch):
+    # 450 mV until the pump comes on, 448 mV over the first look, 446 mV over the second, where
+    # vcp - vcn has moved 1 mV below its preset of 10 mV
     on, look = loop_preset.PUMP_ON, loop_deck.LOOK
     t = np.linspace(0, on + 3 * look, 30001)
     cm = np.select([t < on, t < on + look, t < on + 2 * look], [0.450, 0.448, 0.446], 0.440)
+    vd = np.select([t < on + look, t < on + 2 * look], [0.0105, 0.009], 0.005)
 
     def fake_run(deck, folder):
-        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": cm + 0.001, "v(vcn)": cm - 0.001})
+        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": cm + vd / 2, "v(vcn)": cm - vd / 2})
         return ""
     monkeypatch.setattr(loop_preset.ngspice, "run", fake_run)
-    found = loop_preset.pump_common_mode(DECK_CORNER, tmp_path, 0.0, BIAS)
-    assert found == pytest.approx(0.446, abs=1e-5)
+    common_mode, move = loop_preset.pump_control(DECK_CORNER, tmp_path, 0.010, BIAS)
+    assert common_mode == pytest.approx(0.446, abs=1e-5)
+    assert move == pytest.approx(-0.001, abs=1e-5)
 
     def short_run(deck, folder):
         keep = t < on + 1.5 * look
@@ -126,7 +130,16 @@ def test_the_common_mode_is_read_over_the_look_after_the_pump_comes_on(tmp_path,
         return ""
     monkeypatch.setattr(loop_preset.ngspice, "run", short_run)
     with pytest.raises(loop_deck.BenchError):
-        loop_preset.pump_common_mode(DECK_CORNER, tmp_path, 0.0, BIAS)
+        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
+
+
+def test_the_pump_deck_follows_the_loop_decks_timeline():
+    # a reference edge half a nanosecond before the pump comes on at the first look
+    assert loop_preset.PUMP_ON == loop_deck.FIRST_LOOK
+    edges = loop_preset.CLOCK_START + loop_deck.EDGE / 2 + np.arange(5) * TREF
+    assert edges[-1] == pytest.approx(loop_deck.FIRST_LOOK - 0.5e-9, abs=1e-12)
+    deck = loop_preset.pump_deck_text(DECK_CORNER, 0.0, BIAS)
+    assert f"tran 1p {loop_deck.FIRST_LOOK + 2 * loop_deck.LOOK + loop_deck.EDGE:.6e} 0 4e-12 uic" in deck
 
 
 def test_a_window_mean_refuses_garbled_traces():
@@ -232,3 +245,35 @@ def test_a_stopped_oscillator_deck_fails(tmp_path, oscillator):
     oscillator.f0, oscillator.slope = 1e9, 0.0
     with pytest.raises(loop_deck.BenchError):
         loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS)
+
+
+def test_the_pump_deck_takes_a_finer_step_after_a_step_abort(tmp_path, monkeypatch):
+    on, look = loop_preset.PUMP_ON, loop_deck.LOOK
+    t = np.linspace(0, on + 3 * look, 3001)
+    steps = []
+
+    def stops_once(deck, folder):
+        text = open(deck).read()
+        steps.append(float(text.split("tran 1p ")[1].split()[2]))
+        if len(steps) == 1:
+            raise loop_deck.SimulationError("pump_cm.sp: doAnalyses: TRAN:  Timestep too small; time = 4.1e-08")
+        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": t * 0 + 0.45, "v(vcn)": t * 0 + 0.45})
+        return ""
+    monkeypatch.setattr(loop_preset.ngspice, "run", stops_once)
+    assert loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS) == (pytest.approx(0.45), pytest.approx(0.0))
+    assert steps == list(loop_deck.STEPS[:2])
+
+    def always_stops(deck, folder):
+        raise loop_deck.SimulationError("pump_cm.sp: doAnalyses: TRAN:  Timestep too small; time = 4.1e-08")
+    monkeypatch.setattr(loop_preset.ngspice, "run", always_stops)
+    with pytest.raises(loop_deck.SimulationError):
+        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
+
+    def broken(deck, folder):
+        steps.append(None)
+        raise loop_deck.SimulationError("pump_cm.sp: Error: unknown subckt")
+    steps.clear()
+    monkeypatch.setattr(loop_preset.ngspice, "run", broken)
+    with pytest.raises(loop_deck.SimulationError):
+        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
+    assert steps == [None]
