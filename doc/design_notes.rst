@@ -39,6 +39,9 @@ bench decks only), and then each block was swapped for its transistors.
    * - The specification's split (behavioural settling, then ten transistor cycles started in lock) was built and tried at tt, and missed: the VCO ran 0.25 to 0.5 % off the preset frequency, and every cycle slipped.
      - The control preset came from short VCO runs that start from their operating point, while the loop deck powers up and its bias settles for about 60 ns. With the pump codes at zero the PFD still held DN high for 100 ns while it waited, and the pump's residual current moved the preset.
      - The split was taken out again; the loop bench runs the whole transistor loop. A split that works needs the lock control measured in the loop deck itself.
+   * - The loop deck's first pre-roll missed 5.0 GHz by −6.8e-4 at tt on every run, and by −3.4e-3 at ss, so every corner ran its pre-roll twice.
+     - The vco bench's f(v) sits 5e-4 above the oscillator run with the loop deck's timing at the same common mode, and f moves by 1.35e-4 a mV of the control's common mode, which the pump holds at 0.643 vdd only until it comes on. Each reset pulse then takes about 1 mV off it. At ss the power-up also pulls vcp − vcn 0.8 mV off its preset.
+     - Before the loop runs, a pump deck on the loop deck's timeline gives the common mode and the move of vcp − vcn, and an oscillator deck finds the control for 5.0 GHz there by secants (loop notes, section "Preset at the loop deck's common mode"). The first pre-roll then landed within 1.2e-4 at tt, ss and ff. Whether the same creep of the common mode is the control's drift after the step (acquired_ppm) was not checked.
 
 Bias
 ----

@@ -67,12 +67,19 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice and the sign-off
 tool installed, these two commands do all the set-up they need.
 
 Run the main job, the whole transistor loop at tt through a 100 ps phase
-step (about 25 core-minutes; `make -j3 loop-full` runs tt, ss and ff), which writes
+step (about 15 core-minutes; `make -j3 loop-full` runs tt, ss and ff), which writes
 doc/plots/lock_tt.png:
 
 ```
 bash .ci/setup && make lock-tt PYTHON=build/venv/bin/python
 ```
+
+The Makefile puts build/venv/bin first on PATH, so the benches that signoff
+starts run on the venv's Python. The lock, test and sign-off targets build
+the model's oscillator library (build/model/vco.osdi) and the logic's d_cosim
+library (build/cosim/rungyro_cosim.so) whenever one is missing or older than
+its sources, and a loop bench started by hand stops at once on a stale
+oscillator library.
 
 Run the tests, exactly what CI runs (build, pytest, the whole sign-off, the
 pending list and the verdict):
@@ -80,6 +87,8 @@ pending list and the verdict):
 ```
 bash .ci/run
 ```
+
+`make area` prints the area estimate of each block from circuits/*.sp.
 
 ## Sign-off
 

@@ -5,11 +5,12 @@ The loop bench (benches/loop_bench.py) runs the whole PLL on transistors, every 
 ## How a run goes
 
 1. Band and trim come from the vco bench's own search on the corner's deck (`vco_bench.loop_preset`, real bias block, small signal for q_stop, one or two transients for f(v) at the calibrated trim).
-2. The control (vcp − vcn) for 5.0 GHz is read off a parabola through the three f(v) points, corrected for the loop deck's longer time step (trapezoidal integration slows an oscillator by (ωh)²/12, about 1.3e-3 at 4 ps against 0.45e-3 at the vco bench's 2.4 ps).
-3. The loop deck powers up from zero with the filter preset by `.ic`, hold low, fast high and the pump at icode 0. en rises at 20 ns. Until the step, the bench's reference generator follows fb (a B source reads `xtop.fb`), so the phase detector sees both edges together and sends reset pulses only.
-4. At the first look (40 ns), once fb has made three edges after en, the pump code rises to its reset value (icode 8). The detector's power-up state has been cleared by then, so the pump and its CMFB work in lock through the rest of the pre-roll. The run stops every 4 ns until two looks at f agree within 1e-4.
-5. If that frequency is more than 2e-4 from 5.0 GHz, the deck starts again at a corrected control (the slope from the parabola for the second run, the secant of the last two runs after that).
-6. Otherwise a clock takes the reference over a quarter period before the next fb edge, while both are low, and its first edge comes 100 ps after that fb edge. The next fb edge is predicted from the last two fb periods. That edge is the step, and the trace is timed from it. The run goes on two reference cycles at a time until the phase error stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles, and then 8 cycles more.
+2. A first guess at the control (vcp − vcn) for 5.0 GHz is read off a parabola through the three f(v) points, corrected for the loop deck's longer time step (trapezoidal integration slows an oscillator by (ωh)²/12, about 1.3e-3 at 4 ps against 0.45e-3 at the vco bench's 2.4 ps).
+3. Two short decks correct that guess before the loop runs (section "Preset at the loop deck's common mode"). The pump deck holds the bias, pump, filter and detector on the loop deck's timeline, with the filter preset as in the loop deck, ref and fb from one clock from 23.5 ns and the pump code rising at 40 ns. Over 44 to 48 ns it gives the control's common mode and how far vcp − vcn has moved off its preset. The oscillator deck holds the bias, the VCO, the divide-by-2 with its converter and the output buffer, en at 20 ns as in the loop deck, and the control held by sources at that common mode. It reads f over 44 to 48 ns, then steps the control and reads f a look later, by secants, until f is within 5e-5 of 5 GHz (five points at most). The preset is the control found there less the pump deck's move.
+4. The loop deck powers up from zero with the filter preset by `.ic`, hold low, fast high and the pump at icode 0. Every code bit and control level comes through 200 Ω. en rises at 20 ns. Until the step, the bench's reference generator follows fb (a B source reads `xtop.fb`), so the phase detector sees both edges together and sends reset pulses only.
+5. At the first look (40 ns), once fb has made three edges after en, the pump code rises to its reset value (icode 8). The detector's power-up state has been cleared by then, so the pump and its CMFB work in lock through the rest of the pre-roll. The run stops every 4 ns until two looks at f agree within 1e-4.
+6. If that frequency is more than 2e-4 from 5.0 GHz, the deck starts again at a corrected control (along the oscillator deck's slope for the second run, the secant of the last two runs after that).
+7. Otherwise a clock takes the reference over a quarter period before the next fb edge, while both are low, and its first edge comes 100 ps after that fb edge. The next fb edge is predicted from the last two fb periods. That edge is the step, and the trace is timed from it. The run goes on two reference cycles at a time until the phase error has settled (it stays within 20 ps of its final value and drifts by less than 1 ps in 8 cycles, and the last 8 errors spread by less than 1 ps, as the model comparison needs) and 16 cycles count as locked. The spur and the power are read over those last 16 cycles. A run that has fewer than 16 locked cycles 800 ns after the step prints no spur and fails.
 
 fast stays high for the whole run. Its fall belongs to acquisition, not to a phase step in lock, and the ib_vco kick it gives (a 0.046 to 0.091 % step, bias notes) decays with the filter's 230 to 306 ns, longer than the step's settling. In earlier runs fast fell with the first reference edge, and the control moved by 126 to 178 ppm of frequency over the settling.
 
@@ -54,7 +55,7 @@ acquired_ppm is the control's move from the cycle before the step to the last 16
 
 Each corner's run must stay within 30 core-minutes. The work is fixed by the run (2.8e7 to 3.2e7 device-timepoints), but the cost of a device-timepoint is not: the same runs took 25 to 28 µs a device-timepoint with the machine half loaded and 44 to 46 µs with more simulations sharing it. The whole runs above took 1015 to 1080 s. At 46 µs the ss run would take about 1760 s, just within the 1800. Most of the time is the run after the step (204 to 236 ns at 4 ps steps) and the two pre-rolls.
 
-Every corner needs two control runs, because the vco bench's f(v) misses the loop deck by −4.6e-4 at tt, −3.4e-3 at ss and +1.7e-3 at ff. It holds the control common mode at 0.45 V behind 15 kΩ with the pump off, while the loop deck's pump holds 0.643 vdd through its CMFB (0.428 V at ss, where +90 mV of differential control puts the V-to-I's vcn side near its threshold). The pre-roll used to take 68 to 88 ns at tt and ss, most of it ib_vco settling from power-up (50 to 70 ns, bias notes). The bench now starts the bias block at its own operating point (an .op of the bias alone at the corner, fast high), with the supply rising in 0.2 ns, and the pre-roll is steady by 48 to 52 ns. This also ends the power-up kick that took 3.8 mV off the preset control at ss. The bench runs 4 cycles after settling instead of 8, which leaves 10 or 11 locked cycles against the 8 that lock_corners needs. A supply step at t = 0 stopped the ff deck on a time step too small at en, and the 0.2 ns ramp runs clean at every corner.
+Every corner used to need two control runs, because the vco bench's f(v) misses the loop deck by −4.6e-4 at tt, −3.4e-3 at ss and +1.7e-3 at ff. It holds the control common mode at 0.45 V behind 15 kΩ with the pump off, while the loop deck's pump holds 0.643 vdd through its CMFB (0.428 V at ss, where +90 mV of differential control puts the V-to-I's vcn side near its threshold). The two preset decks now correct that before the loop runs (next section). The pre-roll used to take 68 to 88 ns at tt and ss, most of it ib_vco settling from power-up (50 to 70 ns, bias notes). The bench now starts the bias block at its own operating point (an .op of the bias alone at the corner, fast high), with the supply rising in 0.2 ns, and the pre-roll is steady by 48 to 52 ns. This also ends the power-up kick that took 3.8 mV off the preset control at ss. The bench then ran 4 cycles after settling instead of 8, which left 10 or 11 locked cycles against the 8 that lock_corners needs; it now runs on until 16 cycles are locked, the spur's window. A supply step at t = 0 stopped the ff deck on a time step too small at en, and the 0.2 ns ramp runs clean at every corner.
 
 The `loop` bench runs the whole loop at every corner, without the split. The three corners together took 52 core-minutes above, against 60 in CI's last run (tt and ff whole, the split at ss).
 
@@ -72,6 +73,51 @@ After these runs the pump's reset code went back to 8 (the model's notes, sectio
 | spur_dbc, power_mw | −74.5, 2.07 | −73.6, 2.36 | −76.7, 2.03 |
 | acquired_ppm | +96 | −206 | +183 |
 | core time: preset, transistors, model, whole (s) | 112, 1128, 145, 1433 | 79, 1250, 153, 1482 | 83, 1211, 139, 1385 |
+
+### With the preset decks and 16 locked cycles
+
+Command `signoff sim signoff/rungyro.toml loop --corner tt -j 1 --out build/signoff/loop_tt`, on commit d80c4c8, on a machine shared with other engineers' runs. Core time is what the bench prints (cpu_seconds); the whole command took 736 core-seconds and 735 s of wall time. The last landing's figures are CI's on commit e3eb46c (README).
+
+| Figure | this run | last landing |
+|---|---|---|
+| band, trim | 8, 25 | 8, 25 |
+| control runs to land within 2e-4, first run off 5 GHz | 1, −1.4e-5 | 2 |
+| first error, overshoot (ps) | −100.1, 9.5 | |
+| settling time (ns), run after the step (ns) | 204, 276 | |
+| locked_cycles | 17 | 11 |
+| spur_dbc (over the last 16 cycles) | −76.2 | −78.0 (over 11) |
+| power_mw | 2.07 | 2.07 |
+| acquired_ppm | +125 | |
+| peak_error_pct, settle_error_pct | 28.8, 2.0 | 34.0, 4.1 |
+| core time: preset (vco bench and decks), transistors, model, whole (s) | 104 (41 and 63), 527, 95, 725 | 1330 whole |
+
+An earlier run of the same bench on commit f1a7ed0, with the first version of the decks, gave 16 locked cycles, −77.8 dBc, 2.07 mW, 27.3 and 1.96 % in 768 core-seconds. The whole bench has room within its 30 core-minutes at tt. Core time on this machine moves with its load, so the two runs compare with each other better than with CI's.
+
+## Preset at the loop deck's common mode
+
+The first pre-roll missed 5.0 GHz by −6.8e-4 at tt on every run. We took it apart in scratch decks at tt, band 8 and trim 25, with the control at the vco bench's guess of −2.00 mV (design runs on the circuits of commit b91dfaf, not sign-off runs).
+
+| Deck, control held at −2.00 mV | Common mode (mV) | f against 5 GHz |
+|---|---|---|
+| loop deck, first pre-roll (f over 44 to 48 ns) | 448.69, read from the run | −6.76e-4 |
+| oscillator alone with its loads, en at 20 ns, control from sources | 450.1 | −4.85e-4 |
+| the same | 450.0 | −4.99e-4 |
+| the same | 448.7 | −6.74e-4 |
+
+Two things add up. The oscillator with the loop deck's timing runs 5e-4 below the vco bench's f(v) at the same 0.45 V common mode, and f moves by 1.35e-4 a mV of common mode. The common mode itself holds its preset only until the pump comes on: it sits at 450.2 mV through the first 40 ns, and from then on each reset pulse takes about 1 mV off it, which creeps back between pulses. At the loop deck's own common mode the oscillator alone matches the loop deck within 3e-6. The pump alone, with the detector clocked as in the pre-roll, gives that common mode within 0.25 mV (448.94 mV over the same window).
+
+At ss (band 10, trim 29, guess +85.6 mV) a third effect shows. The loop deck's start from uic pulls vcp − vcn off its preset: 85.0 mV over the first 4 ns against 93.24 mV preset, recovering to 92.4 mV by 44 to 48 ns, a net −0.82 mV. The pump deck sees the same move, so it is run on the loop deck's timeline and its move is taken off the preset. The f(v) of the oscillator also flattens there, and a single 2 mV secant from the guess left the deck itself 1.1e-4 low, so the oscillator deck searches by secants.
+
+| Corner | guess off 5 GHz at the loop's common mode | deck points | first pre-roll off 5 GHz |
+|---|---|---|---|
+| tt, common mode only, one secant | −6.4e-4 | 2 | −4.1e-5 (sign-off run, commit f1a7ed0) |
+| tt, with the move and the secant search | −6.7e-4 | 3 | −1.4e-5 (sign-off run, commit d80c4c8) |
+| ss, common mode only, one secant | −3.42e-3 | 2 | −4.43e-4 |
+| ss, with the move and the secant search | −3.64e-3 | 4 | −1.16e-4 |
+| ff, common mode only, one secant | +1.18e-3 | 2 | +3.7e-5 |
+| ff, with the move and the secant search | +1.21e-3 | 3 | +2.6e-6 |
+
+The ss and ff rows are design runs with the code of commit d80c4c8 (and of f1a7ed0 for the earlier versions), each the preset and the first pre-roll only. The decks cost about one pre-roll of the loop deck: the pump deck 21 to 22 s on its 48 ns timeline, the oscillator deck 42 to 47 s, against 66 to 76 s for a pre-roll. So the first pre-roll now lands at every corner, but the saving in core time is small; what the decks buy is a landing within about 1e-4 instead of 2e-4.
 
 ## Model against transistors
 
@@ -127,5 +173,8 @@ An earlier run at q = 31, the slowest trim of a band, gave 7.02, 6.82 and 8.57 G
 | The pulse run at ff stopped on "Transient op failed" at xbias.pdb. | Its own .op at −40 °C, as in the pump's DC run. | It starts from the bias operating point with uic. |
 | acquired_ppm read +1087 ppm at tt and +2106 ppm at ff. | The control was read at the step edge, in the middle of the step's own dn pulse, whose spike on C2 is several mV. | It is the mean over the reference cycle before the step's pulse. |
 | correction_sign read −1 at ff, a wrong-way correction. | The same spike: the control was read at each reference edge, while that cycle's pulse was under way. | The control is read half a cycle ahead of each edge, between pulses. |
+| The spur read −85.3, −79.0 and −76.7 dBc over the last 4, 8 and 11 cycles of one tt waveform. | With 4 cycles after settling the window held only 10 or 11 locked cycles, and the spur falls on a shorter window. | The run goes on until 16 cycles are locked, and the spur is read over those 16; fewer fail the bench. |
+| The oscillator deck read −8.2e-4 where the loop deck read −6.8e-4, with en at 2 ns. | The oscillator's state at a given time after en depends on how long it sat with en low after the uic start (−800 ppm 8 ns after en, −640 ppm 24 ns after, with en at 20 ns). | en rises at 20 ns, as in the loop deck. |
+| The pump deck stopped on "timestep too small" at ref with 10 ps steps at tt, and at vfast#branch with 4 ps steps at ss. | The same divergence at a floating node as in the loop deck at long steps, and fast driven with no source resistance. | The pump deck runs at the loop deck's 4 ps, takes its finer steps after a step abort, and drives fast through 200 Ω. |
 | The transistors' step was 102 to 107 ps, the model's 100 ps. | The next fb edge was predicted from the mean of five periods while the VCO still closed in on its frequency (the ff periods ran 4027 to 4000 ps). | The last two periods predict it. |
 | The model's tail moved in 0.5 ps steps, and its 1 ps drift rule read late. | The model's fb is a digital event on the analog time step. | fb edges are timed by the interpolated VCO crossing that clocks them. |
