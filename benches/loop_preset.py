@@ -100,14 +100,13 @@ def preset_control(curve, target_hz):
     return control, float(fit.deriv()(control))
 
 
-# The vco bench holds the control's common mode at 0.45 V and reads f soon
-# after each control step, while the loop deck's pump holds it near
-# CM_SHARE vdd and each reset pulse moves it once the pump is on; the loop
-# deck's start from uic also pulls vcp - vcn off its preset. f follows the
-# common mode closely enough that the first pre-roll used to miss. Two
-# short decks correct the control before the loop runs: the pump alone
-# gives the common mode and the move of vcp - vcn that the loop deck will
-# see, and the oscillator alone gives f there.
+# The vco bench holds the control's common mode at 0.45 V, while the loop
+# deck's pump holds it near CM_SHARE vdd and each reset pulse moves it once
+# the pump is on, and the loop deck's start from uic also pulls vcp - vcn
+# off its preset. f follows the common mode closely enough that the first
+# pre-roll used to miss. Two short decks correct the control before the
+# loop runs: the pump alone gives the common mode and the move of vcp - vcn
+# that the loop deck will see, and the oscillator alone gives f there.
 
 def pump_deck_text(corner, control, bias, step=STEPS[0]):
     """Bias, pump, filter and detector, ref and fb from one clock, the pump code rising at PUMP_ON."""
