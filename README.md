@@ -67,8 +67,9 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice and the sign-off
 tool installed, these two commands do all the set-up they need.
 
 Run the main job, the whole transistor loop at tt through a 100 ps phase
-step (about 15 core-minutes; `make -j3 loop-full` runs tt, ss and ff), which writes
-doc/plots/lock_tt.png:
+step, which writes doc/plots/lock_tt.png. On a fresh clone of commit 0ef3cc3
+with an empty HOME it took 765 s and 12.8 core-minutes, set-up and build
+included (`make -j3 loop-full` runs tt, ss and ff):
 
 ```
 bash .ci/setup && make lock-tt PYTHON=build/venv/bin/python
