@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rungyro import ngspice
+from rungyro import libraries, ngspice
 from rungyro.measure import read_wrdata
 
 from .blocks import unique_time
@@ -107,9 +107,10 @@ def port_sources(vdd, ratio_m, reset=RESET, write_edge=WRITE_EDGE):
 
 
 def deck_text(corner, params, ratio_m):
-    for path, what in ((OSDI, "the oscillator"), (COSIM, "the logic's d_cosim library")):
-        if not path.is_file():
-            raise LockError(f"{path} ({what}) is missing: run make build")
+    try:
+        libraries.require_fresh()
+    except libraries.LibraryError as exc:
+        raise LockError(str(exc)) from exc
     vdd = corner.vdd
     ports, _ = port_sources(vdd, ratio_m)
     return f"""* rungyro model: lock from reset release, M = {ratio_m}

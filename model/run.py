@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rungyro import measure, ngspice
+from rungyro import libraries, measure, ngspice
 
 from . import compare
 from .blocks import PUMP_CM_SHARE, unique_time
@@ -60,8 +60,10 @@ def code_sources(vdd, codes, pump_off=True):
 
 def deck_text(corner, params, codes, control):
     """Model deck at the corner with codes (band, trim, M, icode) and the preset control."""
-    if not OSDI.is_file():
-        raise ModelError(f"{OSDI} is missing: run make build")
+    try:
+        libraries.require_fresh([libraries.OSDI])
+    except libraries.LibraryError as exc:
+        raise ModelError(str(exc)) from exc
     vdd = corner.vdd
     cm = PUMP_CM_SHARE * vdd
     return f"""* rungyro model: phase step from preset codes and control
