@@ -1,19 +1,24 @@
-* Loop filter, one second-order RC section per side, with R1 bypassed in hold
+* Loop filter, floating C1 and C2 between the sides, R1 bypassed in hold
 
-* Zero at 1/(2 pi R1 C1) = 1.33 MHz, pole at 1/(2 pi R1 C1 C2/(C1+C2)) = 27.9 MHz at tt.
-.subckt filter outp outn hold vdd vss
+* For differential signals this is the earlier filter with R1 = 15k, C1 = 7.7p
+* and C2 = 0.4p from each side to vss: zero at 1.38 MHz, pole at 27.9 MHz at tt.
+* r1 and c1 are the loop's settings; ccm is the pump's common-mode load, and
+* every capacitor counts against the 4.2 pF of the filter.
+.subckt filter outp outn hold vdd vss r1=15k c1=3.85p c2=0.15p ccm=0.1p
 
-R1p outp c1p {15k*res_scale}
-C1p c1p vss {8p*cap_scale}
-C2p outp vss {0.4p*cap_scale}
+R1p outp c1p {r1*res_scale}
+R1n outn c1n {r1*res_scale}
+C1 c1p c1n {c1*cap_scale}
 
-R1n outn c1n {15k*res_scale}
-C1n c1n vss {8p*cap_scale}
-C2n outn vss {0.4p*cap_scale}
+* c2 + ccm/2 = 0.2p between the sides
+C2 outp outn {c2*cap_scale}
+Ccmp outp vss {ccm*cap_scale}
+Ccmn outn vss {ccm*cap_scale}
 
 * hold bypass
-* While hold is high the pump drives outp and outn to the common mode; the gates
-* short R1 so that C1 follows within 0.1 us instead of R1 C1 (0.12 us) per e-fold.
+* While hold is high the pump shorts outp to outn and drives them to the common
+* mode; the gates short R1, so that C1 loses its charge at once instead of
+* through 2 R1 C1 (0.12 us) per e-fold.
 Nhinvp holdb hold vdd vdd pmos_lvt nfin=1
 Nhinvn holdb hold vss vss nmos_lvt nfin=1
 Nbpp outp holdb c1p vdd pmos_lvt nfin=16
