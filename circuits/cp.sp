@@ -1,4 +1,4 @@
-* Differential charge pump: rail-switched sources and sinks, off in hold and at icode 0, CMFB on the source line, hold precharge
+* Differential charge pump: rail-switched sources and sinks, off in hold and at icode 0, CMFB on the source line and in the UP and DN overlap, hold precharge
 
 .subckt cp vdd vss up upb dn dnb outp outn icode0 icode1 icode2 icode3 hold ib_cp
 
@@ -36,6 +36,10 @@ Nrdb dac dac rda vdd pmos_lvt nfin=40
 Nrma rma dac rsw vdd pmos_lvt nfin=280
 Nrmb dacx dac rma vdd pmos_lvt nfin=280
 Rlift dac dacx {28.8k*res_scale}                 $ 60 mV at icode 8
+* When a rail switch closes, its source node rises by about 0.15 V and couples
+* into the line through the source's gate; without this capacitor the line rose
+* 33 mV in an 80 ps pulse and the sources gave 0.65 to 0.9 of the sinks' charge.
+Cdac dac vdd {300f*cap_scale}
 
 * CMFB tails, 0.67 Icp each at balance, from a copy of the source line
 * The tails follow the line they steer (positive feedback, loop gain 0.8 at most).
@@ -137,17 +141,53 @@ Nn3s outp icode3 nl3 vss nmos_lvt nfin=4
 Ndnsw2 nsw nng vss vss nmos_lvt nfin=32
 
 * hold: short the outputs and drive them from a low-impedance copy of vref
-* The divider draws about 200 uA, only while hold is high.
+* The divider draws about 200 uA, only while hold is high. The output gates are
+* small because the filter holds little CM charge; out of hold vpre floats near
+* vdd, and 32-fin gates leaked 54 nA into each output from there at 125 C.
 Nhp outp holdb outn vdd pmos_lvt nfin=32
 Nhn outp hold outn vss nmos_lvt nfin=16
 Npt pret holdb vdd vdd pmos_lvt nfin=96
 Rpt pret vpre {1.2k*res_scale}
 Rpb vpre preb {2.16k*res_scale}
 Npb preb hold vss vss nmos_lvt nfin=48
-Nppp outp holdb vpre vdd pmos_lvt nfin=32
-Nppn outp hold vpre vss nmos_lvt nfin=16
-Nnpp outn holdb vpre vdd pmos_lvt nfin=32
-Nnpn outn hold vpre vss nmos_lvt nfin=16
+Nppp outp holdb vpre vdd pmos_lvt nfin=2
+Nppn outp hold vpre vss nmos_lvt nfin=1
+Nnpp outn holdb vpre vdd pmos_lvt nfin=2
+Nnpn outn hold vpre vss nmos_lvt nfin=1
+
+* CM correction in the overlap
+* In lock the pump conducts only for the PFD's reset overlap, and there the
+* sources' charge exceeds the sinks' by up to 25 % over the corners, more than
+* the source line can correct at the 0.1 pF of CM that the filter leaves. A
+* second pair per output sets a sink on each output that conducts only while
+* the UP and DN sinks are both on, and only once the CM is above vref.
+Nkpa kpm vtl vss vss nmos_lvt nfin=16
+Nkpb ktp vtl kpm vss nmos_lvt nfin=16
+Nkna knm vtl vss vss nmos_lvt nfin=16
+Nknb ktn vtl knm vss nmos_lvt nfin=16
+Nksp ksd outp ktp vss nmos_lvt nfin=16
+Nkrp ksr vref ktp vss nmos_lvt nfin=16
+Nksn ksd outn ktn vss nmos_lvt nfin=16
+Nkrn ksr vref ktn vss nmos_lvt nfin=16
+Nkmd ksd ksd vdd vdd pmos_lvt nfin=8
+Nkmr ksr ksr vdd vdd pmos_lvt nfin=8
+Nkco kx ksd vdd vdd pmos_lvt nfin=8
+Nkcr ky ksr vdd vdd pmos_lvt nfin=8
+Nkyd ky ky vss vss nmos_lvt nfin=16
+Nkym kx ky vss vss nmos_lvt nfin=17               $ one fin more than Nkyd, so the correction starts near vref
+Nkd kx kx vss vss nmos_lvt nfin=2
+* The correction sinks' gates kick kx down as their switches close.
+Ckx kx vss {30f*cap_scale}
+* Each pulse empties the node under a correction sink, and the sink refills it
+* from the output. With 64 fins that charge held the CM 19 mV low at ff and
+* 125 C; with 32 the CM sat 4 mV above vref at ss, where the sources have
+* about 8 mV of headroom to spare.
+Nkpo outp kx kpc vss nmos_lvt nfin=48
+Nkpu kpc ung kpd vss nmos_lvt nfin=4
+Nkpd kpd nng vss vss nmos_lvt nfin=4
+Nkno outn kx knc vss nmos_lvt nfin=48
+Nknu knc ung knd vss nmos_lvt nfin=4
+Nknd knd nng vss vss nmos_lvt nfin=4
 
 * wires
 Cw_up up vss {0.15f*wire_scale}
@@ -224,4 +264,16 @@ Cw_ung ung vss {0.15f*wire_scale}
 Cw_dng dng vss {0.15f*wire_scale}
 Cw_nng nng vss {0.15f*wire_scale}
 
+Cw_kpm kpm vss {0.15f*wire_scale}
+Cw_knm knm vss {0.15f*wire_scale}
+Cw_ktp ktp vss {0.15f*wire_scale}
+Cw_ktn ktn vss {0.15f*wire_scale}
+Cw_ksd ksd vss {0.15f*wire_scale}
+Cw_ksr ksr vss {0.15f*wire_scale}
+Cw_kx kx vss {0.15f*wire_scale}
+Cw_ky ky vss {0.15f*wire_scale}
+Cw_kpc kpc vss {0.15f*wire_scale}
+Cw_kpd kpd vss {0.15f*wire_scale}
+Cw_knc knc vss {0.15f*wire_scale}
+Cw_knd knd vss {0.15f*wire_scale}
 .ends cp
