@@ -4,7 +4,8 @@ cp_tb: charge pump with the bias block and the loop filter
 .param code0=0 code1=0 code2=0 code3=1 pre=1 pre3=1
 .param dv=0.06 upon=1 dnon=0 rdiff=1 rcm=1e12
 .param holdon=0 hstart=0 trel=1 tstep=1 tup=1
-.param icm=0 idiff=0
+.param icm=0 idiff=0 cmstep=0 cmset=0
+.param lock=0 lkstart=1 gridstart=1
 
 * supply; hold rises from hstart to holdon in 20 ps and falls at trel
 * The bias starts in the operating point; its own start-up is the bias bench's.
@@ -33,9 +34,17 @@ Cw y 0 {0.15f*wire_scale}
 * hold straight from its source, so that its edge is a breakpoint of the run
 Vhold hold 0 PWL(0 {vdd*hstart} 20p {vdd*holdon} {trel} {vdd*holdon} {trel+50p} 0)
 Cw_hold hold 0 {1f*wire_scale}
-Vupin upsrc 0 PWL(0 {vdd*upon} {tup} {vdd*upon} {tup+20p} {vdd})
+Vupin upsrc uplock PWL(0 {vdd*upon} {tup} {vdd*upon} {tup+20p} {vdd})
+* lock: UP and DN together for 60 ps every 4 ns from lkstart, with corners
+* every 10 ps for 170 ps after each edge so that the step stays short there
+Vuplock uplock 0 PWL(0 0 20p {vdd*lock} 30p {vdd*lock} 40p {vdd*lock} 50p {vdd*lock}
++ 60p {vdd*lock} 70p {vdd*lock} 80p {vdd*lock} 100p 0 110p 0 120p 0 130p 0 140p 0
++ 150p 0 160p 0 170p 0 180p 0 190p 0 200p 0 210p 0 220p 0 240p 0 270p 0 4n 0 r=0 td={lkstart})
 Rupin upsrc upin 300
-Vdnin dnsrc 0 {vdd*dnon}
+Vdnin dnsrc dnlock {vdd*dnon}
+Vdnlock dnlock 0 PWL(0 0 20p {vdd*lock} 30p {vdd*lock} 40p {vdd*lock} 50p {vdd*lock}
++ 60p {vdd*lock} 70p {vdd*lock} 80p {vdd*lock} 100p 0 110p 0 120p 0 130p 0 140p 0
++ 150p 0 160p 0 170p 0 180p 0 190p 0 200p 0 210p 0 220p 0 240p 0 270p 0 4n 0 r=0 td={lkstart})
 Rdnin dnsrc dnin 300
 xiu1 upin upb vdd tbinv
 xiu2 upb up vdd tbinv
@@ -54,14 +63,20 @@ Vmp outp filp 0
 Vmn outn filn 0
 xf filp filn hold vdd 0 filter
 
-* control held 2 dv apart (rdiff=1) with its common mode left to the CMFB;
-* open otherwise (rdiff=1e12)
+* control held 2 dv apart (rdiff=1) with its common mode left to the CMFB
+* (rcm=1e12) or held at cmset (rcm=1); open otherwise (rdiff=1e12)
 Vdiff dfa filn {2*dv}
 Rdiff filp dfa {rdiff}
-Rcm filn 0 {rcm}
+Rcm filn cmsrc {rcm}
+Vcmset cmsrc 0 {cmset-dv}
 
-.ic v(filp)={0.643*vdd*icm+idiff} v(filn)={0.643*vdd*icm-idiff}
-+ v(xf.c1p)={0.643*vdd*icm+idiff} v(xf.c1n)={0.643*vdd*icm-idiff}
+* Breakpoints every 5 ps for 20 ns from gridstart. The precharge run needs them
+* while the outputs rise from 0 V: with 1 ns steps Newton diverged there.
+Vgrid grid 0 PULSE(0 1 {gridstart} 5p 5p 5p 20p 1000)
+Rgrid grid 0 1k
+
+.ic v(filp)={(0.643*vdd+cmstep)*icm+idiff} v(filn)={(0.643*vdd+cmstep)*icm-idiff}
++ v(xf.c1p)={(0.643*vdd+cmstep)*icm+idiff} v(xf.c1n)={(0.643*vdd+cmstep)*icm-idiff}
 
 * The pump's rail nodes and the stack nodes above them float while their switch
 * is off, and the operating point often fails to find them without a start.
@@ -75,6 +90,11 @@ Rcm filn 0 {rcm}
 set noaskquit
 let vds_least = 1
 let istep_ref = 0
+let cm_lock_err = 0
+let cm_lock_move = 0
+let cm_lock_drift = 0
+let cm_last = 0
+let lock_vds_least = 1
 
 * Icp at icode 8 (the reset code), 10 and 15, UP and DN, control at +-dv,
 * CM left to the CMFB
@@ -163,6 +183,7 @@ let istep_ref = abs(i(vdiff))
 alterparam rdiff=1e12
 alterparam holdon=1
 alterparam dv=0.06
+alterparam gridstart=20p
 reset
 tran 1n 3.3u 0 1n
 let cmerr = max(abs(v(filp) - v(xcp.vref)), abs(v(filn) - v(xcp.vref)))
@@ -176,13 +197,16 @@ meas tran ihold avg i(vcp) from=3.0u to=3.3u
 let hold_power_uw = -ihold*v(vddnom)[0]*1e6
 print hold_err_200ns_mv hold_err_release_mv hold_power_uw
 
-* hold released at 2 ns from a filter at vref, DN held high: the CM over the
-* next 40 ns
+* hold released at 2 ns from a filter at vref, DN held high and the control
+* held at zero difference: the CM over the next 40 ns
 * The step is bounded at 5 ps in every run with a pump edge in it. With longer
 * steps Newton can diverge at a rail switch edge and the run stops (design notes).
+alterparam gridstart=1
 alterparam trel=2n
 alterparam hstart=1
 alterparam icm=1
+alterparam rdiff=1
+alterparam dv=0
 reset
 tran 1p 42n 0 5p
 let vcm = (v(filp) + v(filn))/2
@@ -196,6 +220,8 @@ print release_cm_step_mv
 alterparam holdon=0
 alterparam hstart=0
 alterparam trel=1
+alterparam rdiff=1e12
+alterparam dv=0.06
 alterparam pre=0
 alterparam pre3=0
 alterparam tstep=1
@@ -234,6 +260,109 @@ print power_dn_uw
 
 let vds_margin_mv = vds_least*1e3
 print vds_margin_mv
+
+* locked pulses at icode 8 and 15: the control preset 120 mV apart and open,
+* its CM preset 30 mV above vref, 28 reference cycles. The CM is read 0.1 ns
+* before each pulse; its move is the peak to peak within each of the last four
+* cycles, and its drift the largest change between those cycles' readings.
+alterparam tup=1
+alterparam tstep=1
+alterparam upon=0
+alterparam dnon=0
+alterparam rdiff=1e12
+alterparam idiff=0.06
+alterparam cmstep=0.03
+alterparam lock=1
+alterparam lkstart=1n
+foreach code 8 15
+  alterparam code0=0
+  alterparam code1=0
+  alterparam code2=0
+  alterparam code3=1
+  alterparam pre=1
+  alterparam pre3=1
+  if $code = 15
+    alterparam code0=1
+    alterparam code1=1
+    alterparam code2=1
+  end
+  alterparam lock=1
+  alterparam rdiff=1e12
+  alterparam rcm=1e12
+  alterparam icm=1
+  reset
+  tran 1p 113n 0 100p
+  let vcm = (v(filp) + v(filn))/2
+  let vref_lock = v(xcp.vref)[length(time) - 1]
+  let k = 24
+  while k < 28
+    let t_read = 1n + k*4n - 0.1n
+    let t_end = t_read + 4n
+    meas tran cm_read find vcm at=$&t_read
+    meas tran cm_pp pp vcm from=$&t_read to=$&t_end
+    if k > 24
+      let step_mv = abs(cm_read - cm_last)*1e3
+      if step_mv > cm_lock_drift
+        let cm_lock_drift = step_mv
+      end
+    end
+    if cm_pp*1e3 > cm_lock_move
+      let cm_lock_move = cm_pp*1e3
+    end
+    let cm_last = cm_read
+    let k = k + 1
+  end
+  let cm_lock_mv = (cm_last - vref_lock)*1e3
+  echo cm_lock_{$code}_mv = $&cm_lock_mv
+  if abs(cm_lock_mv) > cm_lock_err
+    let cm_lock_err = abs(cm_lock_mv)
+  end
+
+  * headroom of the conducting sources with the outputs at the lock CM +-dv
+  alterparam lock=0
+  alterparam rdiff=1
+  alterparam rcm=1
+  alterparam icm=0
+  alterparam cmset=$&cm_last
+  foreach dir 1 2
+    foreach d 0.06 -0.06
+      if $dir = 1
+        alterparam upon=1
+        alterparam dnon=0
+      else
+        alterparam upon=0
+        alterparam dnon=1
+      end
+      alterparam dv=$d
+      reset
+      op
+      if $dir = 1
+        let m1 = v(xcp.upm) - v(outp) - @n.xcp.nupb[vdssat]
+        let m2 = v(xcp.ul3) - v(xcp.um3) - @n.xcp.nu3b[vdssat]
+      else
+        let m1 = v(xcp.dnm) - v(outn) - @n.xcp.ndnb[vdssat]
+        let m2 = v(xcp.nl3) - v(xcp.nm3) - @n.xcp.nn3b[vdssat]
+      end
+      let m3 = v(xcp.dl3) - v(xcp.dm3) - @n.xcp.nd3b[vdssat]
+      let m4 = v(xcp.ctp) - v(xcp.tpm) - @n.xcp.ntpb[vdssat]
+      let m5 = v(xcp.tca) - v(xcp.vtl) - @n.xcp.ntcb[vdssat]
+      foreach m m1 m2 m3 m4 m5
+        if $m < lock_vds_least
+          let lock_vds_least = $m
+        end
+      end
+    end
+  end
+  alterparam upon=0
+  alterparam dnon=0
+  alterparam dv=0.06
+  alterparam cmset=0
+end
+let cm_lock_err_mv = cm_lock_err
+let cm_lock_move_mv = cm_lock_move
+let cm_lock_drift_mv = cm_lock_drift
+let lock_vds_margin_mv = lock_vds_least*1e3
+print cm_lock_err_mv cm_lock_move_mv cm_lock_drift_mv lock_vds_margin_mv
 rusage all
 .endc
 .end
