@@ -65,7 +65,7 @@ def read_wave(path):
 # loop filter
 
 def side_values(y_low, y_high, f_low, f_high):
-    """R1, C1 and C2 of one filter side from its admittance at a low and a high frequency.
+    """R1, C1 and C2 of one side of the filter's half-circuit from its admittance at a low and a high frequency.
 
     Well above the zero the side is 1/R1 in parallel with C2; well below
     it, C1 + C2.
@@ -90,27 +90,35 @@ def bypass_ohms(y_high, r1):
     return 1 / g
 
 
-def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
-    """R1, C1, C2 of each side of the real filter at the corner and at every point of the R and C spread.
+FILTER_SIDES_AGREE = 0.01
 
-    The two sides meet only at vss, so one source on each reads each side's
-    own admittance. A second copy with hold high gives the bypass across R1
-    at the corner. Returns {"corner": {...}, "cases": [...]}.
+
+def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
+    """Per-side R1, C1, C2 of the real filter's differential half-circuit at the corner and at every point of the R and C spread.
+
+    The capacitors of the filter float between its sides. For a differential
+    signal a floating C is 2C from each side to a virtual ground, so the
+    two sides are driven in opposite phase and each source reads its side's
+    half-circuit. The model and loop.py keep their per-side form and see the
+    same differential loop; only the common mode differs from the real
+    filter. A second copy with hold high gives the bypass across R1 at the
+    corner. Returns {"corner": {...}, "cases": [...]}.
     """
     points = [(corner.res_scale, corner.cap_scale)] + list(spread)
     runs = []
     for res, cap in points:
         runs.append(f"alterparam res_scale={res:g}\nalterparam cap_scale={cap:g}\nreset\n")
         for f in (f_low, f_high):
-            runs.append(f"ac lin 1 {f:g} {f:g}\nlet yp = -i(vdrive_p)\nlet yn = -i(vdrive_n)\n"
-                        "let hp = -i(vheld_p)\nlet hn = -i(vheld_n)\n"
+            runs.append(f"ac lin 1 {f:g} {f:g}\nlet yp = -i(vdrive_p)\nlet yn = i(vdrive_n)\n"
+                        "let hp = -i(vheld_p)\nlet hn = i(vheld_n)\n"
                         "print real(yp) imag(yp) real(yn) imag(yn) real(hp) imag(hp) real(hn) imag(hn)\n")
-    text = f"""* loop filter admittance of each side, with hold low and high
+    cm = PUMP_CM_SHARE * corner.vdd
+    text = f"""* loop filter admittance of each half, sides in opposite phase, hold low and high
 {corner.includes()}
-vdrive_p outp 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
-vdrive_n outn 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
-vheld_p heldp 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
-vheld_n heldn 0 dc {PUMP_CM_SHARE * corner.vdd:.4f} ac 1
+vdrive_p outp 0 dc {cm:.4f} ac 1 0
+vdrive_n outn 0 dc {cm:.4f} ac 1 180
+vheld_p heldp 0 dc {cm:.4f} ac 1 0
+vheld_n heldn 0 dc {cm:.4f} ac 1 180
 vsupply vdd 0 {corner.vdd:g}
 xfilter outp outn 0 vdd 0 filter
 xheld heldp heldn vdd vdd 0 filter
@@ -130,6 +138,10 @@ set numdgt=12
         case = {"label": f"R x{res:g}, C x{cap:g}", "res_scale": res, "cap_scale": cap,
                 "plus": side_values(yp_low, yp_high, f_low, f_high),
                 "minus": side_values(yn_low, yn_high, f_low, f_high)}
+        for name in ("r1", "c1", "c2"):
+            plus, minus = case["plus"][name], case["minus"][name]
+            if abs(plus - minus) > FILTER_SIDES_AGREE * max(plus, minus):
+                raise measure.MeasureError(f"the filter's halves differ in {name} ({plus:g} against {minus:g})")
         if k == 0:
             case["bypass_plus"] = bypass_ohms(hp_high, case["plus"]["r1"])
             case["bypass_minus"] = bypass_ohms(hn_high, case["minus"]["r1"])
