@@ -1,9 +1,9 @@
 * Loop filter, floating C1 and C2 between the sides, R1 bypassed in hold
 
-* For differential signals this is the earlier filter with R1 = 15k, C1 = 7.7p
-* and C2 = 0.4p from each side to vss: zero at 1.38 MHz, pole at 27.9 MHz at tt.
-* r1 and c1 are the loop's settings; ccm is the pump's common-mode load, and
-* every capacitor counts against the 4.2 pF of the filter.
+* For differential signals each side is R1 = 15k, C1 = 7.7p and C2 = 0.4p to a
+* virtual ground: zero at 1.38 MHz, pole at 27.9 MHz at tt. The capacitors add
+* up to 4.2 pF. ccm is the common mode's only load: without it the pump's CM
+* loop alternated between +18 and -90 mV from one locked cycle to the next.
 .subckt filter outp outn hold vdd vss r1=15k c1=3.85p c2=0.15p ccm=0.1p
 
 R1p outp c1p {r1*res_scale}
