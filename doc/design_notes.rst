@@ -132,6 +132,8 @@ Charge pump
 - After icode 0 to 8 the pump current was 5 to 70 % low for the first nanosecond, because the source line started from vdd. The DAC keeps its icode 8 current while icode is 0.
 - The ib_cp copies lost 5 % of current for 5 % less supply; they are stacked pairs now.
 - A cp bench stopped with "timestep too small" on the UP edge at ff, 125 °C, 0.665 V. The gate-tunnelling model was not the cause (switching it off changed nothing). Newton iterates logged inside the device model showed a floating rail node jumping from 0.17 V to −1.6 V and −4.3 V within one 12.8 ps step, longer than the switch's own edge, and then overflowing to NaN, because the model has no voltage limiting. About twenty circuit changes (gate resistors, weaker drivers, node capacitors, moved switches) did not remove it reliably at a 20 ps step. The benches now take steps of at most 5 ps across pump edges, and the crossing stays a row.
+- With the loop filter's capacitors floating between the sides, the common mode in lock moved 70 mV within each reference cycle and settled 73 mV below the reference at tt. In the reset overlap the sources gave 0.65 to 0.9 of the sinks' charge, because each rail switch kicked the source line up by about 30 mV through the sources' gates as it closed, and the CMFB on the source line corrects little within an 80 ps overlap. With the earlier 8.4 pF a side the CM left the reference at 0.04 mV a cycle, about 10 µs per e-fold, which is why no bench had shown it. The source line now carries 300 fF, each output 0.1 pF, and a correction sink on each output conducts during the overlap only; the CM settles within 16 mV of the reference at icode 8 and 15 at every corner.
+- With the source line held, the pump's gain in lock rose by 18 to 20 %, and the model bench missed the phase margin (42.6°) and the widest bandwidth (27.0 MHz) at ff. R1 went from 15 to 11.5 kΩ; 12.5 kΩ would have kept Icp·R1, but its higher C2 pole widened the loop to 26.1 MHz at ss and −40 °C.
 
 Benches and the loop
 --------------------
