@@ -143,7 +143,7 @@ Ndnsw2 nsw nng vss vss nmos_lvt nfin=32
 * hold: short the outputs and drive them from a low-impedance copy of vref
 * The divider draws about 200 uA, only while hold is high. The output gates are
 * small because the filter holds little CM charge; out of hold vpre floats near
-* vdd, and 32-fin gates leaked 54 nA into each output from there at 125 C.
+* vdd, and 32-fin gates leaked 54 to 67 nA into each output from there at 125 C.
 Nhp outp holdb outn vdd pmos_lvt nfin=32
 Nhn outp hold outn vss nmos_lvt nfin=16
 Npt pret holdb vdd vdd pmos_lvt nfin=96
@@ -158,9 +158,10 @@ Nnpn outn hold vpre vss nmos_lvt nfin=1
 * CM correction in the overlap
 * In lock the pump conducts only for the PFD's reset overlap, and there the
 * sources' charge exceeds the sinks' by up to 25 % over the corners, more than
-* the source line can correct at the 0.1 pF of CM that the filter leaves. A
-* second pair per output sets a sink on each output that conducts only while
-* the UP and DN sinks are both on, and only once the CM is above vref.
+* the source line corrects within an overlap, and the filter leaves only 0.1 pF
+* of CM to take it. A second pair per output sets a sink on each output that
+* conducts only while the UP and DN sinks are both on, and only once the CM is
+* above vref.
 Nkpa kpm vtl vss vss nmos_lvt nfin=16
 Nkpb ktp vtl kpm vss nmos_lvt nfin=16
 Nkna knm vtl vss vss nmos_lvt nfin=16
@@ -263,7 +264,6 @@ Cw_upg upg vss {0.15f*wire_scale}
 Cw_ung ung vss {0.15f*wire_scale}
 Cw_dng dng vss {0.15f*wire_scale}
 Cw_nng nng vss {0.15f*wire_scale}
-
 Cw_kpm kpm vss {0.15f*wire_scale}
 Cw_knm knm vss {0.15f*wire_scale}
 Cw_ktp ktp vss {0.15f*wire_scale}
