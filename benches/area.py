@@ -41,12 +41,13 @@ def spice_number(match):
     return repr(value * SUFFIX.get((suffix or "").lower(), 1.0))
 
 
-def value_of(text):
-    """A SPICE value or a braced expression of the corner parameters, at their typical values."""
+def value_of(text, parameters=None):
+    """A SPICE value or a braced expression of the corner parameters, at their typical values,
+    and of the subcircuit's own parameters, at their defaults."""
     expression = text.strip()
     if expression.startswith("{") and expression.endswith("}"):
         expression = expression[1:-1]
-    for name, value in PARAMETERS.items():
+    for name, value in {**(parameters or {}), **PARAMETERS}.items():
         expression = re.sub(rf"\b{name}\b", repr(value), expression, flags=re.IGNORECASE)
     expression = NUMBER.sub(spice_number, expression)
     try:
@@ -72,6 +73,7 @@ class Block:
     fins: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    parameters: dict = field(default_factory=dict)
 
 
 def cards(text):
@@ -101,6 +103,10 @@ def read_blocks(text, blocks=None):
             if block is not None:
                 raise AreaError(f".subckt {words[1]} inside {block.name}")
             block = Block(words[1].lower())
+            for word in words[2:]:
+                if "=" in word:
+                    name, _, value = word.partition("=")
+                    block.parameters[name.lower()] = value_of(value)
         elif keyword == ".ends":
             if block is None:
                 raise AreaError(".ends without .subckt")
@@ -116,10 +122,12 @@ def read_blocks(text, blocks=None):
         elif keyword.startswith("c") and not keyword.startswith(WIRE_PREFIX):
             if len(words) < 4:
                 raise AreaError(f"{words[0]} in {block.name} has no value")
-            block.capacitors.append(value_of(words[3]))
+            block.capacitors.append(value_of(words[3], block.parameters))
         elif keyword.startswith("x"):
             if any(re.match(r"m\s*=", word, re.IGNORECASE) for word in words[1:]):
                 raise AreaError(f"{words[0]} in {block.name} carries m=; repeat the instance instead")
+            if any("=" in word for word in words[1:]):
+                raise AreaError(f"{words[0]} in {block.name} sets parameters; the estimate reads only defaults")
             block.instances.append([word for word in words if "=" not in word][-1].lower())
     if block is not None:
         raise AreaError(f".subckt {block.name} has no .ends")

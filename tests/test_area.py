@@ -94,3 +94,13 @@ def test_no_netlist_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(area.AreaError):
         area.main([str(empty)])
+
+
+def test_a_capacitor_reads_its_subcircuit_parameter():
+    blocks = area.read_blocks(".subckt a x c1=2p\nC1 x 0 {c1*cap_scale}\n.ends a\n")
+    assert area.totals(blocks, "a")[2] == pytest.approx(2e-12)
+
+
+def test_an_instance_that_sets_parameters_fails():
+    with pytest.raises(area.AreaError):
+        area.read_blocks(".subckt a x\nx1 x b c1=1p\n.ends a\n.subckt b x c1=2p\n.ends b\n")
