@@ -120,9 +120,9 @@ $(COSIM): rtl/rungyro_cosim.v rtl/rungyro_logic.f $(LOGIC_RTL)
 	cd build/cosim && ngspice -- /usr/local/share/ngspice/scripts/vlnggen -sv --top-module rungyro_cosim ../../rtl/rungyro_cosim.v $(addprefix ../../,$(LOGIC_RTL))
 	test -f $@
 
-# area estimate by block from circuits/*.sp, as a table for the datasheet
+# area estimate by block from circuits/*.sp, the datasheet's table
 area:
-	$(PYTHON) benches/area.py
+	$(PYTHON) benches/area.py > doc/area.rst
 
 clean:
 	rm -rf build
