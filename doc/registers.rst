@@ -81,6 +81,14 @@ next calibration. While CTRL.pd is high the analog blocks are off (pd high,
 en low, hold and fast high) and a recal is ignored, but every register keeps
 its value.
 
+A calibration takes the loop out of lock. At its start lock and cal_done
+fall, en falls, so clk_out stops, and the band search then restarts the VCO
+several times before lock rises again (3.6 to 3.8 µs in the model bench's
+worst ratio). The converter must not sample from a RATIO write until lock is
+high again. A step of 2 in N moves the target by 9.1 % (N = 22 to 24) to
+12.5 % (N = 16 to 18), so the loop is recalibrated rather than left to pull
+in with the old codes.
+
 RATIO accepts 8 to 12 only. The counter ignores m3, so codes 13 to 15 would
 divide by 12, and codes below 8 by a ratio other than the one written. Such a
 write leaves RATIO and m[3:0] unchanged, starts nothing and sets STATUS[3],
