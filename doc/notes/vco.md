@@ -71,6 +71,69 @@ While en is low the reference switch opens and the reference's diodes and cmd ar
 
 The V-to-I is a 2-fin NMOS with 42 kΩ × res_scale in its source on each control input, vcp adding to the reference and vcn subtracting from it. At zero difference the two cancel, so the band centre does not depend on the V-to-I. Kvco/f is about 0.57 per volt at tt and spreads as 1/T over the corners, because the degenerated V-to-I's share of the reference goes as 1/(I_bias R) and the constant-gm bias makes I_bias R grow with temperature.
 
+## Budgets over temperature and supply
+
+No block senses temperature, and the codes are fixed at calibration, so f at fixed band, trim and control must stay inside the fine range that the band choice leaves, from −40 to 125 °C and over the supply's ±5 %. These budgets were set before the circuit was changed for it, from the second cut as committed at cbf0b6a.
+
+### Temperature budget
+
+f at fixed codes depends on the tail current and on temperature. To separate the two, the tail reference diode was driven from an ideal current (65 µA, about the 25 °C value) in a scratch copy of the vco bench's deck (bias block, VCO, divide-by-2 and output buffer, control at 0.45 V behind 15 kΩ), tt, band 9, q = 25, each point a 14 ns transient from its own operating point with f read from the zero crossings of the last 2 ns (about 10 s of core time a point).
+
+| Temperature (°C) | −40 | −10 | 25 | 60 | 90 | 125 |
+|---|---|---|---|---|---|---|
+| f at a fixed tail current (GHz) | 6.121 | 5.707 | 5.346 | 5.102 | 4.980 | 4.932 |
+| swing (mVpp) | 207 | 220 | 231 | 235 | 232 | 215 |
+| tail law that holds f (at 25 °C = 1) | 0.835 | 0.917 | 1 | 1.065 | 1.098 | 1.112 |
+
+At 25 °C f goes as the tail current to the power 0.75 (58.5 and 71.5 µA give 4.937 and 5.742 GHz), and it falls by about 0.19 % for every mV of swing (q = 22 and 28 give 181 and 282 mVpp, 5.852 and 4.829 GHz). The swing at a fixed code peaks near 60 °C, which bends the law: it rises 2.3 times faster per kelvin below 25 °C than above. A law linear in temperature therefore misses by about 4 % of f at one end, whatever its slope. The law the tail needs must be curved like this one, or the swing at fixed codes must follow temperature more evenly.
+
+A window of ±2 % in f is ±2.6 % in tail current at each end. We split it as follows:
+
+| Part | Allowed at each end | Second cut, band 9, tt |
+|---|---|---|
+| reference into the VCO, against the law | ±1.6 % | −6.0 % and +20 % (the bias core's current, 15.39, 19.61 and 26.23 µA) |
+| chain, tail over reference | ±0.5 % in every band | −2.9 % and +12 % (bands 0 and 15: −3.9 and +15 %, −2.5 and +10.5 %) |
+| spread of the exponent and of the swing between bands and corners | ±0.5 % | |
+
+A plain mirror stage adds 1 to 4 % over the range, because its output's Vds differs from its diode's by vdd − Vsg − Vgs, and that difference grows with temperature as both gate voltages fall. The chain has seven such stages, so it can meet its 0.5 % only if every stage's output sits at its diode's own Vds.
+
+### Fine-range budget
+
+The fine range on each side of a band's centre (f at vcp − vcn = ±0.12 V against 0, at the calibrated trim) must hold, at every corner and used band:
+
+- the calibration offset, half the step to the neighbouring band on that side (the band choice can leave the target that far from the centre; the top and bottom bands take the step on their other side);
+- the drift of f at fixed codes from −40 to 125 °C, taken as the span between the two ends, since the calibration can be made at one end and the loop run at the other;
+- the drift for a 35 mV supply move after calibration, 0.035 V times the pushing;
+- at least 1 % left over.
+
+The used bands are those whose calibrated centres at 25 °C lie nearest 4.0, 4.5, 5.0, 5.5 and 6.0 GHz at the corner's own process, supply and res_scale. The table gives the second cut at cbf0b6a: the fine range and steps from the corner's bands at 25 °C (tt from the vco bench, ss and ff from the same small-signal and transient functions run at 25 °C), and the drifts from the scratch deck above with the real bias block and the codes held, at −40 and 125 °C and at vdd ± 17.5 mV, each from its own operating point (324, 373 and 325 s of core time for tt, ss and ff).
+
+| Corner | Band | Centre (GHz) | Fine range below / above (%) | Half step below / above (%) | Drift at −40 / 125 °C (%) | Span (%) | Pushing, GHz/V (times Kvco) | Supply drift (%) | Room left (%) | Kvco/f (1/V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 3.916 | 6.6 / 7.4 | 3.7 / 2.3 | −5.7 / +24.6 | 30.3 | 12.9 (5.5) | 11.6 | −38.9 | 0.60 |
+| tt | 6 | 4.416 | 6.6 / 7.4 | 3.9 / 3.9 | −6.0 / +24.3 | 30.3 | 14.1 (5.4) | 11.2 | −38.8 | 0.59 |
+| tt | 8 | 5.006 | 6.6 / 7.3 | 2.6 / 3.8 | −6.1 / +24.0 | 30.1 | 15.9 (5.5) | 11.1 | −37.7 | 0.58 |
+| tt | 9 | 5.384 | 6.5 / 7.2 | 3.8 / 3.8 | −6.1 / +23.5 | 29.7 | 16.8 (5.5) | 10.9 | −37.9 | 0.57 |
+| tt | 11 | 6.017 | 6.5 / 7.1 | 2.0 / 3.5 | −6.7 / +23.7 | 30.4 | 18.2 (5.3) | 10.6 | −37.3 | 0.57 |
+| ss | 8 | 3.898 | 7.8 / 8.6 | 2.2 / 4.1 | −6.3 / +23.4 | 29.7 | 12.8 (4.7) | 11.5 | −36.8 | 0.70 |
+| ss | 10 | 4.426 | 8.0 / 8.6 | 2.5 / 4.0 | −6.7 / +23.0 | 29.6 | 14.2 (4.6) | 11.2 | −36.3 | 0.69 |
+| ss | 12 | 4.962 | 8.0 / 8.5 | 1.9 / 4.0 | −7.3 / +23.9 | 31.2 | 15.5 (4.6) | 11.0 | −37.7 | 0.69 |
+| ss | 13 | 5.356 | 8.0 / 8.4 | 4.0 / 3.8 | −7.4 / +23.4 | 30.8 | 16.5 (4.5) | 10.8 | −37.6 | 0.68 |
+| ss | 15 | 6.020 | 7.9 / 8.2 | 2.2 / − | −8.0 / +23.6 | 31.6 | 18.0 (4.5) | 10.5 | −36.4 | 0.67 |
+| ff | 1 | 4.118 | 5.5 / 6.3 | 3.6 / 3.8 | −4.7 / +23.6 | 28.3 | 13.8 (6.8) | 11.7 | −38.2 | 0.49 |
+| ff | 2 | 4.427 | 5.5 / 6.3 | 3.8 / 3.6 | −4.6 / +23.0 | 27.6 | 14.7 (6.8) | 11.6 | −37.5 | 0.49 |
+| ff | 4 | 5.092 | 5.5 / 6.3 | 3.6 / 3.6 | −4.6 / +22.7 | 27.3 | 16.5 (6.6) | 11.3 | −36.8 | 0.49 |
+| ff | 5 | 5.458 | 5.5 / 6.2 | 3.6 / 1.9 | −4.6 / +22.3 | 26.9 | 17.3 (6.5) | 11.1 | −36.2 | 0.49 |
+| ff | 7 | 6.064 | 5.4 / 6.2 | 3.6 / 4.8 | −5.1 / +22.6 | 27.7 | 18.6 (6.4) | 10.7 | −37.1 | 0.48 |
+
+Note that at 25 °C Kvco/f is 0.70 per volt at ss and 0.49 at ff, the reverse of the corners' own figures (0.38 at ss and 125 °C, 0.71 at ff and −40 °C), because it falls 2.6 times from −40 to 125 °C.
+
+With a V-to-I whose fine range is about 0.12 V times Kvco/f on each side, the budget asks for
+
+Kvco/f ≥ (half step + span + 1 %) / (0.12 V − 0.035 V × pushing/Kvco).
+
+We design for a span of at most 2 %, so f at fixed codes should stay within about ±1 % at each end, or move the same way at both ends. With the steps as they are (largest half step at a used band 3.9 % at tt, 4.1 % at ss, 4.8 % at ff), pushing equal to Kvco needs Kvco/f of at least 0.81, 0.84 and 0.92 per volt, and pushing of half Kvco needs 0.67, 0.69 and 0.76. The design targets are therefore Kvco/f of about 0.9 per volt at its lowest over temperature, pushing within half of Kvco, and a span within 2 %. The 64-cycle count resolves 1.6 %, which the vco bench's drift-room row takes from the same fine range, so the 1 % left here does not cover it on its own.
+
 ## Device count
 
 | Group | Transistors |
