@@ -22,9 +22,8 @@ Xbias vdd 0 pd fast ib_vco ib_cp vb_cml ib_buf bias
 * receiving devices, as the blocks hang them on each port, drains held at 0.4 V
 * ib_cp: the pump's three binary banks of stacked pairs (15 + 15 fins each) over 32-fin switches
 * vb_cml: div2 tails 60 + 24 + 24 fins; ib_buf: two cml2cmos, 24 + 24 fins each
-* ib_vco: the VCO's 4-fin reference mirror over its 4-fin enable switch
-Nlvco dvco ib_vco lvco_sw 0 nmos_lvt nfin=4
-Nlvco_sw lvco_sw vdd 0 0 nmos_lvt nfin=4
+* ib_vco: the VCO's 16-fin reference mirror
+Nlvco dvco ib_vco 0 0 nmos_lvt nfin=16
 Vdvco vload dvco 0
 Nlcpa1 lcp1 ib_cp lcs1 0 nmos_lvt nfin=15
 Nlcpb1 dcp ib_cp lcp1 0 nmos_lvt nfin=15
@@ -51,10 +50,12 @@ Cw_ib_cp ib_cp 0 {1f*wire_scale}
 Cw_vb_cml vb_cml 0 {1f*wire_scale}
 Cw_ib_buf ib_buf 0 {1f*wire_scale}
 
-.options acct method=trap reltol=1e-5 trtol=1
+* rshunt (0.1 nS on every node) lets the .op converge at ff and -40 C
+.options acct method=trap reltol=1e-5 trtol=1 rshunt=1e10
 .control
 save all @n.xbias.nmwide[vdseff] @n.xbias.npmirror[vdseff] @n.xbias.npvco[vdseff]
-save @n.xbias.npcpb[vdseff] @n.xbias.npctob[vdseff] @n.xbias.npcml[vdseff] @n.xbias.npbuf[vdseff]
+save @n.xbias.npcpb[vdseff] @n.xbias.nsqp[vdseff] @n.xbias.npcml[vdseff] @n.xbias.npbuf[vdseff]
+save @n.xbias.nsq4[vdseff] @n.xbias.ncpnb[vdseff]
 tran 10p 1.5u 0 0.2n
 rusage all
 
@@ -98,41 +99,54 @@ print start_ns ib_vco_err100_pct ib_vco_dev_filter_pct
 
 * headroom: Vdsat from vdseff, inverting Vdseff = Vds/(1+(Vds/Vdsat)^mexp)^(1/mexp)
 let vds_wide = v(xbias.pb) - v(xbias.ns)
-let vds_pmirror = v(vdd) - v(xbias.nb)
-let vds_pvco = v(vdd) - v(xbias.ibv_raw)
+let vds_pmirror = v(xbias.vbr) - v(xbias.nb)
+let vds_pvco = v(xbias.vbr) - v(xbias.ibv_raw)
 let vds_pcp = v(xbias.cpm) - v(ib_cp)
-let vds_pcto = v(xbias.ctom) - v(ib_cp)
+let vds_sqp = v(xbias.vbr) - v(xbias.sqb)
 let vds_pcml = v(vdd) - v(vb_cml)
 let vds_pbuf = v(vdd) - v(ib_buf)
 let vdsat_wide = vds_wide/((vds_wide/@n.xbias.nmwide[vdseff])^4 - 1)^(1/4)
 let vdsat_pmirror = vds_pmirror/((vds_pmirror/abs(@n.xbias.npmirror[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pvco = vds_pvco/((vds_pvco/abs(@n.xbias.npvco[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pcp = vds_pcp/((vds_pcp/abs(@n.xbias.npcpb[vdseff]))^2.491 - 1)^(1/2.491)
-let vdsat_pcto = vds_pcto/((vds_pcto/abs(@n.xbias.npctob[vdseff]))^2.491 - 1)^(1/2.491)
+let vdsat_sqp = vds_sqp/((vds_sqp/abs(@n.xbias.nsqp[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pcml = vds_pcml/((vds_pcml/abs(@n.xbias.npcml[vdseff]))^2.491 - 1)^(1/2.491)
 let vdsat_pbuf = vds_pbuf/((vds_pbuf/abs(@n.xbias.npbuf[vdseff]))^2.491 - 1)^(1/2.491)
 let m_wide = 1e3*(vds_wide - vdsat_wide)
 let m_pmirror = 1e3*(vds_pmirror - vdsat_pmirror)
 let m_pvco = 1e3*(vds_pvco - vdsat_pvco)
 let m_pcp = 1e3*(vds_pcp - vdsat_pcp)
-let m_pcto = 1e3*(vds_pcto - vdsat_pcto)
+let m_sqp = 1e3*(vds_sqp - vdsat_sqp)
 let m_pcml = 1e3*(vds_pcml - vdsat_pcml)
 let m_pbuf = 1e3*(vds_pbuf - vdsat_pbuf)
 meas tran margin_wide_mv find m_wide at=1.5u
 meas tran margin_pmirror_mv find m_pmirror at=1.5u
 meas tran margin_pvco_mv find m_pvco at=1.5u
 meas tran margin_pcp_mv find m_pcp at=1.5u
-meas tran margin_pcto_mv find m_pcto at=1.5u
+meas tran margin_sqp_mv find m_sqp at=1.5u
 meas tran margin_pcml_mv find m_pcml at=1.5u
 meas tran margin_pbuf_mv find m_pbuf at=1.5u
-let margins = vector(7)
+* the squarer's output and the ib_cp copy rest near 0 V in power-down, so they are taken at the end only
+let ds_sq4 = v(xbias.ibv_raw)
+let ds_cpn = v(xbias.cpd) - v(xbias.cpnm)
+let eff_sq4 = @n.xbias.nsq4[vdseff]
+let eff_cpn = @n.xbias.ncpnb[vdseff]
+meas tran vds_sq4 find ds_sq4 at=1.5u
+meas tran vds_cpn find ds_cpn at=1.5u
+meas tran vdseff_sq4 find eff_sq4 at=1.5u
+meas tran vdseff_cpn find eff_cpn at=1.5u
+let margin_sq4_mv = 1e3*(vds_sq4 - vds_sq4/((vds_sq4/vdseff_sq4)^4 - 1)^(1/4))
+let margin_cpn_mv = 1e3*(vds_cpn - vds_cpn/((vds_cpn/vdseff_cpn)^4 - 1)^(1/4))
+let margins = vector(9)
 let margins[0] = margin_wide_mv
 let margins[1] = margin_pmirror_mv
 let margins[2] = margin_pvco_mv
 let margins[3] = margin_pcp_mv
 let margins[4] = margin_pcml_mv
 let margins[5] = margin_pbuf_mv
-let margins[6] = margin_pcto_mv
+let margins[6] = margin_sqp_mv
+let margins[7] = margin_sq4_mv
+let margins[8] = margin_cpn_mv
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 

@@ -5,56 +5,73 @@
 Nen_p en_b en vdd vdd pmos_lvt nfin=1
 Nen_n en_b en vss vss nmos_lvt nfin=1
 
+* chain rail
+* vch is held one NMOS and one PMOS diode drop above ground (Nch_fb's gate on
+* n0), so every mirror of the chain sits at about its own diode's Vds at any
+* supply and temperature. Part of the sink follows n0, so vch also follows the
+* control and the chain passes Kvco without compressing it.
+Nch_pass vch chx vdd vdd pmos_lvt nfin=10              $ small enough to keep Nch_fb in saturation at ff, 125 C
+Nch_fb chx n0 vch vch pmos_lvt nfin=2
+Nch_sink chx ib_vco vss vss nmos_lvt nfin=1            $ starts the rail before n0 is up
+Nch_sig chx n0 vss vss nmos_lvt nfin=3
+Nch_off chx en vdd vdd pmos_lvt nfin=2
+Cch chx vdd {20f*cap_scale}
+
 * reference: ib_vco mirror, plus vcp, less vcn
-Nref_sw p0s en vss vss nmos_lvt nfin=4                 $ opens the reference while en is low
-Nref_ib p0 ib_vco p0s vss nmos_lvt nfin=4              $ copy of the bias block's 4-fin diode
-Nvtoi_p p0 vcp vtoi_p vss nmos_lvt nfin=2
-Rvtoi_p vtoi_p vss {42k*res_scale}                     $ Kvco near 0.6 f per volt at tt
-Np0 p0 p0 vdd vdd pmos_lvt nfin=8
-Np0_up p0 en vdd vdd pmos_lvt nfin=1
-Np0m n0 p0 vdd vdd pmos_lvt nfin=8
-Nvtoi_n n0 vcn vtoi_n vss nmos_lvt nfin=2
-Rvtoi_n vtoi_n vss {42k*res_scale}
-Nn0 n0 n0 vss vss nmos_lvt nfin=40
+Nref_ib p0 ib_vco vss vss nmos_lvt nfin=16             $ copy of the bias block's 16-fin diode
+Np0 p0 p0 vch vch pmos_lvt nfin=16
+Np0m n0 p0 vch vch pmos_lvt nfin=16
+Nn0 n0 n0 vss vss nmos_lvt nfin=16
 Nn0_dn n0 en_b vss vss nmos_lvt nfin=1
 
+* V-to-I
+* The degenerated devices drain into diodes on vdd, because the chain's nodes
+* sit too low for them at 125 C. vcp's copy adds to n0 and vcn's copy takes
+* from p0, so the supply's effect on the two copies cancels.
+Nvtoi_p dvp vcp vtoi_p vss nmos_lvt nfin=2
+Rvtoi_p vtoi_p vss {11k*res_scale}                     $ a quarter of the current reaches the chain
+Ndvp dvp dvp vdd vdd pmos_lvt nfin=16                  $ 4 : 1 copies keep the pole near 1 GHz
+Nmvp n0 dvp vdd vdd pmos_lvt nfin=4
+Nvtoi_n dvn vcn vtoi_n vss nmos_lvt nfin=2
+Rvtoi_n vtoi_n vss {11k*res_scale}
+Ndvn dvn dvn vdd vdd pmos_lvt nfin=16
+Nmvn p0 dvn vdd vdd pmos_lvt nfin=4
+
 * band cascade
-* Bit k adds a leg to mirror k, so the tail current goes as about 1.097^band.
-* Each leg is switched at its gate, so it sees the main device's Vds. The legs
-* are drawn above 1.097^(2^k) because each mirror's output Vds moves with its
-* current; the drawn ratios were set from the measured tail currents.
+* Bit k adds a leg to mirror k, so the tail current goes as about 1.10^band.
+* Each leg is switched at its gate, so it sees the main device's Vds.
 Nb0_inv_p band0_b band0 vdd vdd pmos_lvt nfin=1
 Nb0_inv_n band0_b band0 vss vss nmos_lvt nfin=1
-Nb0m p1 n0 vss vss nmos_lvt nfin=40
-Nb0x p1 g0x vss vss nmos_lvt nfin=5                    $ x 1.125 drawn, 1.10 in effect
+Nb0m p1 n0 vss vss nmos_lvt nfin=16
+Nb0x p1 g0x vss vss nmos_lvt nfin=2                    $ x 1.10
 Nb0_pass n0 band0 g0x vss nmos_lvt nfin=1
 Nb0_off g0x band0_b vss vss nmos_lvt nfin=1
-Np1 p1 p1 vdd vdd pmos_lvt nfin=37
-Nb1m n2 p1 vdd vdd pmos_lvt nfin=37
-Nb1x n2 g1x vdd vdd pmos_lvt nfin=9                    $ x 1.243 drawn
+Np1 p1 p1 vch vch pmos_lvt nfin=20
+Nb1m n2 p1 vch vch pmos_lvt nfin=20
+Nb1x n2 g1x vch vch pmos_lvt nfin=5                    $ x 1.21
 Nb1_pass p1 band1 g1x vss nmos_lvt nfin=1
-Nb1_off g1x band1 vdd vdd pmos_lvt nfin=1
-Nn2 n2 n2 vss vss nmos_lvt nfin=36
+Nb1_off g1x band1 vch vch pmos_lvt nfin=1
+Nn2 n2 n2 vss vss nmos_lvt nfin=18
 Nb2_inv_p band2_b band2 vdd vdd pmos_lvt nfin=1
 Nb2_inv_n band2_b band2 vss vss nmos_lvt nfin=1
-Nb2m p3 n2 vss vss nmos_lvt nfin=36
-Nb2x p3 g2x vss vss nmos_lvt nfin=18                   $ x 1.5 drawn
+Nb2m p3 n2 vss vss nmos_lvt nfin=18
+Nb2x p3 g2x vss vss nmos_lvt nfin=10                   $ x 1.49, where q_stop usually steps up
 Nb2_pass n2 band2 g2x vss nmos_lvt nfin=1
 Nb2_off g2x band2_b vss vss nmos_lvt nfin=1
-Np3 p3 p3 vdd vdd pmos_lvt nfin=36
-Nb3m n4 p3 vdd vdd pmos_lvt nfin=36
-Nb3x n4 g3x vdd vdd pmos_lvt nfin=41                   $ x 2.139 drawn
+Np3 p3 p3 vch vch pmos_lvt nfin=18
+Nb3m n4 p3 vch vch pmos_lvt nfin=18
+Nb3x n4 g3x vch vch pmos_lvt nfin=21                   $ x 2.10
 Nb3_pass p3 band3 g3x vss nmos_lvt nfin=1
-Nb3_off g3x band3 vdd vdd pmos_lvt nfin=1
+Nb3_off g3x band3 vch vch pmos_lvt nfin=1
 
 * tail reference
 * Nrep is one pair device at the pair's density with its gate at the CM
 * reference, so Nn4 sees about the tail's own Vds.
-Nrep n4 cmref xr vss nmos_lvt nfin=84
-Nn4 xr n4 vss vss nmos_lvt nfin=87
+Nrep n4 cmref xr vss nmos_lvt nfin=32
+Nn4 xr n4 vss vss nmos_lvt nfin=33
 
 * NMOS path
-Ntail tail n4 vss vss nmos_lvt nfin=1000               $ 11.5 times the reference, 0.3 to 1.3 uA a fin
+Ntail tail n4 vss vss nmos_lvt nfin=1000               $ 30 times the reference, 0.25 to 1.1 uA a fin
 Npair_p inner_p outp tail vss nmos_lvt nfin=480        $ low density: f goes as I^0.75
 Npair_n inner_n outn tail vss nmos_lvt nfin=480
 Nld_p inner_p inner_p vdd vdd pmos_lvt nfin=100
@@ -100,8 +117,8 @@ Ncm_d cmd cmd vdd vdd pmos_lvt nfin=40
 Ncm_up cmd en vdd vdd pmos_lvt nfin=1
 Ncmc_p comp_p cmd vdd vdd pmos_lvt nfin=45                $ CM loop near 1 GHz, damping 0.5
 Ncmc_n comp_n cmd vdd vdd pmos_lvt nfin=45
-Npu_p outp p3 vdd vdd pmos_lvt nfin=24                 $ no low state: lifts a tank with the pairs off
-Npu_n outn p3 vdd vdd pmos_lvt nfin=24
+Npu_p outp rt1 vdd vdd pmos_lvt nfin=24                $ no low state: lifts a tank with the pairs off
+Npu_n outn rt1 vdd vdd pmos_lvt nfin=24
 * Ncl turns on only with the tank well below its CM: it holds the tank up
 * against the merges' leakage while en is low at 125 C.
 Ncl_p outp sense vdd vdd pmos_lvt nfin=1
@@ -143,16 +160,16 @@ Nt4_inv_p tb4 trim4 vdd vdd pmos_lvt nfin=1
 Nt4_inv_n tb4 trim4 vss vss nmos_lvt nfin=1
 Nt4_on tg4 tb4 von vss nmos_lvt nfin=1
 Nt4_off tg4 tb4 vdd vdd pmos_lvt nfin=1
-Ntp0 inner_p tg0 inner_n vdd pmos_lvt nfin=8           $ fine unit: a few % of f a code
-Ntp1 inner_p tg1 inner_n vdd pmos_lvt nfin=16
-Ntp2 inner_p tg2 inner_n vdd pmos_lvt nfin=32
-Ntp3 inner_p tg3 inner_n vdd pmos_lvt nfin=64
-Ntp4 inner_p tg4 inner_n vdd pmos_lvt nfin=128
+Ntp0 inner_p tg0 inner_n vdd pmos_lvt nfin=7           $ fine unit: a few % of f a code
+Ntp1 inner_p tg1 inner_n vdd pmos_lvt nfin=14
+Ntp2 inner_p tg2 inner_n vdd pmos_lvt nfin=29
+Ntp3 inner_p tg3 inner_n vdd pmos_lvt nfin=58
+Ntp4 inner_p tg4 inner_n vdd pmos_lvt nfin=115
 Ntn0 inner_p tb0 inner_n vss nmos_lvt nfin=2
 Ntn1 inner_p tb1 inner_n vss nmos_lvt nfin=4
-Ntn2 inner_p tb2 inner_n vss nmos_lvt nfin=8
-Ntn3 inner_p tb3 inner_n vss nmos_lvt nfin=16
-Ntn4 inner_p tb4 inner_n vss nmos_lvt nfin=32
+Ntn2 inner_p tb2 inner_n vss nmos_lvt nfin=7
+Ntn3 inner_p tb3 inner_n vss nmos_lvt nfin=14
+Ntn4 inner_p tb4 inner_n vss nmos_lvt nfin=29
 
 * capacitors: off-state NMOS, 21 to 24 aF a fin over the corners
 Nc_tp vdd outp vdd vss nmos_lvt nfin=8600
@@ -164,7 +181,10 @@ Nc_cn vdd comp_n vdd vss nmos_lvt nfin=8600
 
 * wire load
 Cw_en_b en_b vss {0.15f*wire_scale}
-Cw_p0s p0s vss {0.15f*wire_scale}
+Cw_vch vch vss {0.15f*wire_scale}
+Cw_chx chx vss {0.15f*wire_scale}
+Cw_dvp dvp vss {0.15f*wire_scale}
+Cw_dvn dvn vss {0.15f*wire_scale}
 Cw_p0 p0 vss {0.15f*wire_scale}
 Cw_vtoi_p vtoi_p vss {0.15f*wire_scale}
 Cw_vtoi_n vtoi_n vss {0.15f*wire_scale}

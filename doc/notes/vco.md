@@ -1,6 +1,6 @@
 # VCO design notes
 
-The oscillator is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3, 2.3.1 and 2.4), closed on its own tank capacitors. A 4-bit band code scales every current in the core through a cascade of mirrors, a 5-bit loss trim sets the negative conductance just past the start-up limit, and a degenerated V-to-I tunes the core's current from the loop's control. This is the second cut; the first is summarised at the end.
+The oscillator is the third-order complementary active inductor of "Design of a Phase Locked Loop with a new VCO topology through an active inductor" (sections 2.3, 2.3.1 and 2.4), closed on its own tank capacitors. A 4-bit band code scales every current in the core through a cascade of mirrors, a 5-bit loss trim sets the negative conductance just past the start-up limit, and a degenerated V-to-I tunes the core's current from the loop's control. This is the third cut. It keeps the second cut's core and trim, and rebuilds the reference chain and the V-to-I so that f at fixed codes holds over temperature and supply, together with the bias block's ib_vco (bias notes). The first and second cuts are summarised at the end.
 
 ## Core
 
@@ -9,11 +9,11 @@ The core has three pairs of nodes, each loaded by off-state NMOS capacitors (860
 - NMOS path. The NMOS pair has its gates on the tank and drives the inner nodes, which carry a PMOS diode load and a DC cross-coupled PMOS load. A PMOS merge device with its gate on each inner node drives the opposite tank node.
 - PMOS path. Two wide NMOS source followers take the tank down to the gates of the PMOS pair, which drives the comp nodes. The comp nodes carry only an NMOS diode load, so they are damped at every frequency. An NMOS merge device with its gate on each comp node drives the opposite tank node.
 
-Both paths invert twice and cross over, so each is an inductor at the tank (L = C_node / (gm_pair gm_merge)). The negative conductance sits on the inner nodes only, and the loss trim sits across them. Every core device runs at low current density (0.3 to 1.3 µA a fin in the tail at tt), where gm/I stays near its weak-inversion value, so f follows the band current roughly as I^0.7.
+Both paths invert twice and cross over, so each is an inductor at the tank (L = C_node / (gm_pair gm_merge)). The negative conductance sits on the inner nodes only, and the loss trim sits across them. Every core device runs at low current density (0.25 to 1.1 µA a fin in the tail at tt), where gm/I stays near its weak-inversion value, so f follows the band current roughly as I^0.7.
 
 | Devices (each side) | Fins | Reason |
 |---|---|---|
-| NMOS tail | 1000 | 11.5 times the tail reference |
+| NMOS tail | 1000 | 30 times the tail reference |
 | NMOS pair | 480 | low density for gm/I |
 | inner diode, inner cross | 100, 380 | −G_i at q = 31 sets the start-up and the trim range |
 | PMOS merge | 480 | 1 : 1 with the inner loads |
@@ -37,18 +37,31 @@ G_i = g_d + g_ds + (31 − q) g_u − g_x is negative at q = 31, and G_c is posi
 
 The first cut's slow mode came from an AC-coupled PMOS path: below the coupling corner the PMOS path vanishes, and the NMOS path's inductor, whose series resistance G_i/P_n is negative, looks like a large negative conductance at low frequency. With the PMOS path DC-coupled and no cross load on the comp nodes there is no such mode, and the vector fits of the tank impedance show every mode below 1 GHz decaying in every band, at q = 31 and at each code fitted around q_stop.
 
+## Chain rail and reference
+
+Every PMOS device of the chain from ib_vco to the tail reference has its source on a local rail, vch, instead of vdd. A flipped voltage follower holds vch one NMOS and one PMOS diode drop above ground: Nch_fb has its gate on n0 and carries a few microamps from the sinks, and Nch_pass supplies the rest of the chain. Every NMOS diode of the chain runs near 0.6 µA a fin and every PMOS diode near 0.6 to 0.8 µA a fin, like the bias block's ib_vco diode, so a PMOS mirror's output sits at vch less the next NMOS diode's Vgs, which is its own diode's Vsg, and an NMOS mirror's output sits at its own diode's Vgs in the same way. The drain voltages of every stage then match their diodes at any supply, and they move together with temperature.
+
+Two things decided the rail's details.
+
+- Part of the sink (Nch_sig) is on n0, so vch follows the control as well. With a fixed sink every stage lost 3 to 5 % of the control's relative swing at 125 °C, because the next diode's Vgs moved and the rail did not, and Kvco/f fell 1.19 times more from −40 to 125 °C than the reference alone explains.
+- Nch_pass is 10 fins. It must stay out of triode at ss and 0.6475 V, where vch sits 0.09 V below the supply, and it must still need enough Vsg at ff and 125 °C to keep Nch_fb in saturation. At 8 fins ss lost regulation (pushing up to 1.2 times Kvco), and at 10 fins Nch_fb is near triode at ff and 125 °C (gm/gds about 3), which is the main reason ff misses its Kvco/f ratio (see "Open points").
+
+Without the rail the chain added −2.9 and +12 % from −40 to 125 °C in band 9 at tt, and 3.8 % of tail current for 17.5 mV of supply. With it the chain's own drift is −1 and +4 % and its supply part about 0.5 %, mostly from the tail, whose Vds follows the 0.65 vdd common-mode reference.
+
+While en is low, Nch_off pulls the pass gate to vdd and n0 is pulled down, so the chain is off. Nch_sink, on the bias line, starts the rail before n0 is up; the rail reaches its level about 3 ns after en.
+
 ## Band code
 
-The band code is a cascade of four current mirrors between the reference and the tails. Bit k switches one extra leg of mirror k at its gate (a pass device and a pull-off device), so the leg sees the main device's Vds, and the leg multiplies the current by about 1.097^(2^k). The code needs no decoder, and every band step is a product of ratios above one, so the bands are monotonic by construction.
+The band code is a cascade of four current mirrors between the reference and the tails. Bit k switches one extra leg of mirror k at its gate (a pass device and a pull-off device), so the leg sees the main device's Vds, and the leg multiplies the current by about 1.10^(2^k). The code needs no decoder, and every band step is a product of ratios above one, so the bands are monotonic by construction. On the rail the drawn ratios are the ratios the tail sees (tt, 25 °C, from the .op of each single-bit band).
 
-| Stage | Main device (fins) | Switched leg (fins) | Drawn ratio |
-|---|---|---|---|
-| band0, NMOS | 40 | 5 | 1.125 |
-| band1, PMOS | 37 | 9 | 1.243 |
-| band2, NMOS | 36 | 18 | 1.50 |
-| band3, PMOS | 36 | 41 | 2.139 |
+| Stage | Main device (fins) | Switched leg (fins) | Drawn ratio | Measured |
+|---|---|---|---|---|
+| band0, NMOS | 16 | 2 | 1.125 | 1.099 |
+| band1, PMOS | 20 | 5 | 1.25 | 1.210 |
+| band2, NMOS | 18 | 10 | 1.556 | 1.489 |
+| band3, PMOS | 18 | 21 | 2.167 | 2.100 |
 
-The legs are drawn above 1.097^(2^k) because each mirror's output Vds moves with its current. The last mirror feeds the tail reference, an 87-fin diode under an 84-fin replica of one pair device whose gate sits at the common-mode reference, so the reference sees about the tail's own Vds. The follower sinks, the common-mode loop's tail and the trim replica's sink are mirrored from the same node, so everything in the core scales with the band. The pull-ups are the exception: they hang on p3, behind the first three mirrors only.
+band2's leg is drawn above 1.10^4, because q_stop usually steps up by one code where band2 turns on, and the calibrated code with it, which costs about 4 % of f. The last mirror feeds the tail reference, a 33-fin diode under a 32-fin replica of one pair device whose gate sits at the common-mode reference, so the reference sees about the tail's own Vds. The follower sinks, the common-mode loop's tail, the trim replica's sink and, through the replica, the pull-ups are mirrored from the same node, so everything in the core scales with the band.
 
 ## Loss trim and the calibrated code
 
@@ -63,13 +76,15 @@ The unit is small: 31 − q_stop is 14 to 17 units at tt. The calibrated code is
 
 The PMOS tail is two 120-fin devices with their gates on the inner nodes, so it copies the inner loads' current and follows band and control at once. It gives most of the comp current. The tank common mode is sensed by two 100 kΩ resistors and compared with 0.65 vdd by an NMOS pair (60 fins a side, 36-fin tail from the tail reference). The sense side's current feeds a 40-fin PMOS diode (cmd), which drives 45-fin devices straight into the comp nodes. A high tank raises the comp current and the NMOS merge current and pulls the tank down, even with the PMOS pair cut off. The loop is sized to sit near 1 GHz with a damping ratio of 0.5, and the bench reads the damping from the fitted poles of the tank's common-mode impedance.
 
-Two 24-fin PMOS pull-ups from p3 lift a tank with both pairs off, so there is no low state. Two 1-fin PMOS clamps with their gates on the sense node turn on only with the tank far below its common mode, and hold it up against the merges' leakage while en is low at 125 °C.
+Two 64-fin PMOS pull-ups with their gates on the trim replica's first diode (rt1) lift a tank with both pairs off, so there is no low state. They sat on p3 before, which is now referred to vch, not to vdd. Two 1-fin PMOS clamps with their gates on the sense node turn on only with the tank far below its common mode, and hold it up against the merges' leakage while en is low at 125 °C.
 
-While en is low the reference switch opens and the reference's diodes and cmd are pulled off, so every mirror is off. The tank is held at the common-mode reference (outp at cmref, outn 20 mV lower at cmlo), and the inner and comp pairs are shorted, so en releases the tank from the same small imbalance every time and no offset survives a restart. The logic's restart holds en low for one reference cycle (4 ns), and the bench restarts with that pulse.
+While en is low the chain rail is off and n0 and cmd are pulled off, so every mirror is off. The tank is held at the common-mode reference (outp at cmref, outn 20 mV lower at cmlo), and the inner and comp pairs are shorted, so en releases the tank from the same small imbalance every time and no offset survives a restart. The logic's restart holds en low for one reference cycle (4 ns), and the bench restarts with that pulse.
 
 ## V-to-I and Kvco
 
-The V-to-I is a 2-fin NMOS with 42 kΩ × res_scale in its source on each control input, vcp adding to the reference and vcn subtracting from it. At zero difference the two cancel, so the band centre does not depend on the V-to-I. Kvco/f is about 0.57 per volt at tt and spreads as 1/T over the corners, because the degenerated V-to-I's share of the reference goes as 1/(I_bias R) and the constant-gm bias makes I_bias R grow with temperature.
+Each control input drives a 2-fin NMOS with 60 kΩ × res_scale in its source. The chain's nodes sit near 0.25 V and fall with temperature, too low for a saturated degenerated device at 125 °C, so each V-to-I drains into its own 32-fin PMOS diode on vdd, and a 32-fin copy of that diode feeds the chain. vcp's copy adds to n0, and vcn's copy takes from p0, which Np0m then subtracts at n0. Both copies see vdd less about 0.25 V, so a supply move changes both alike and the two changes cancel at n0. At zero difference the two currents cancel as well, so the band centre does not depend on the V-to-I.
+
+The degeneration dominates: gm × R of the V-to-I devices is 4 to 6, and their current per volt at n0 stays within 1 % from −40 to 125 °C (24.8, 24.7 and 24.5 µA/V at tt, band 5). Kvco/f then goes as 1/I_ref, and the reference must rise 1.22 times from −40 to 125 °C for f to hold (see the budget below), so Kvco/f falls about 1.25 to 1.4 times over that range. A V-to-I whose gain rises with the reference would hold it flat, but every transconductance available here either holds its current per volt (a resistor) or falls as 1/T (a weak-inversion device), so the pump's current follows the VCO's reference instead, and Icp × Kvco holds (bias notes).
 
 ## Budgets over temperature and supply
 
