@@ -39,6 +39,9 @@ bench decks only), and then each block was swapped for its transistors.
    * - The specification's split (behavioural settling, then ten transistor cycles started in lock) was built and tried at tt, and missed: the VCO ran 0.25 to 0.5 % off the preset frequency, and every cycle slipped.
      - The control preset came from short VCO runs that start from their operating point, while the loop deck powers up and its bias settles for about 60 ns. With the pump codes at zero the PFD still held DN high for 100 ns while it waited, and the pump's residual current moved the preset.
      - The split was taken out again; the loop bench runs the whole transistor loop. A split that works needs the lock control measured in the loop deck itself.
+   * - The loop deck's first pre-roll missed 5.0 GHz by −6.8e-4 at tt on every run, and by −3.4e-3 at ss, so every corner ran its pre-roll twice.
+     - The vco bench's f(v) sits 5e-4 above the oscillator run with the loop deck's timing at the same common mode, and f moves by 1.35e-4 a mV of the control's common mode, which the pump holds at 0.643 vdd only until it comes on. Each reset pulse then takes about 1 mV off it. At ss the power-up also pulls vcp − vcn 0.8 mV off its preset.
+     - Before the loop runs, a pump deck on the loop deck's timeline gives the common mode and the move of vcp − vcn, and an oscillator deck finds the control for 5.0 GHz there by secants (loop notes, section "Preset at the loop deck's common mode"). The first pre-roll then landed within 1.2e-4 at tt, ss and ff. Whether the same creep of the common mode is the control's drift after the step (acquired_ppm) was not checked.
 
 Bias
 ----
@@ -132,6 +135,8 @@ Charge pump
 - After icode 0 to 8 the pump current was 5 to 70 % low for the first nanosecond, because the source line started from vdd. The DAC keeps its icode 8 current while icode is 0.
 - The ib_cp copies lost 5 % of current for 5 % less supply; they are stacked pairs now.
 - A cp bench stopped with "timestep too small" on the UP edge at ff, 125 °C, 0.665 V. The gate-tunnelling model was not the cause (switching it off changed nothing). Newton iterates logged inside the device model showed a floating rail node jumping from 0.17 V to −1.6 V and −4.3 V within one 12.8 ps step, longer than the switch's own edge, and then overflowing to NaN, because the model has no voltage limiting. About twenty circuit changes (gate resistors, weaker drivers, node capacitors, moved switches) did not remove it reliably at a 20 ps step. The benches now take steps of at most 5 ps across pump edges, and the crossing stays a row.
+- With the loop filter's capacitors floating between the sides, the common mode in lock moved 70 mV within each reference cycle and settled 73 mV below the reference at tt. In the reset overlap the sources gave 0.65 to 0.9 of the sinks' charge, because each rail switch kicked the source line up by about 30 mV through the sources' gates as it closed, and the CMFB on the source line corrects little within an 80 ps overlap. With the earlier 8.4 pF a side the CM left the reference at 0.04 mV a cycle, about 10 µs per e-fold, which is why no bench had shown it. The source line now carries 300 fF, each output 0.1 pF, and a correction sink on each output conducts during the overlap only; the CM settles within 16 mV of the reference at icode 8 and 15 at every corner.
+- With the source line held, the pump's gain in lock rose by 18 to 20 %, and the model bench missed the phase margin (42.6°) and the widest bandwidth (27.0 MHz) at ff. R1 went from 15 to 11.5 kΩ; 12.5 kΩ would have kept Icp·R1, but its higher C2 pole widened the loop to 26.1 MHz at ss and −40 °C.
 
 Benches and the loop
 --------------------
@@ -152,6 +157,9 @@ Benches and the loop
 - acquired_ppm read +1087 and +2106 and correction_sign −1 at ff, because the control was read on the step's own pulse spike on C2. It is read between pulses now.
 - The step came out 2 to 7 ps larger than 100 ps, because the next fb edge was predicted from five periods while the VCO still settled. The last two periods are used.
 - A supply step at t = 0 stopped the ff deck on a time step too small at en. The supply rises in 0.2 ns.
+- The vco bench's core_s added up ngspice's reported analysis time, which the reset before every small-signal analysis clears, so it left out most of those runs and the fits (about 90 of 553 s at tt). It now prints the CPU time of the bench and its ngspice sessions for each part, with ngspice's own count beside it (vco bench notes, section "Cost").
+- The vco bench read supply pushing from a 35 mV step held 1.5 ns, 11.3 GHz/V in band 9 at tt where runs from their own operating points give 16.9 GHz/V, because the bias block's slowest pole with fast high has a 5.3 ns time constant. Pushing now comes from runs at vdd ± 17.5 mV, each from its own operating point.
+- The small-signal resonance at the calibrated code moved −2.0 % and +8.6 % from 25 °C to −40 and 125 °C (tt, band 9) where the oscillation moved −6.1 % and +23.6 %, because the swing changes with temperature. The drift figures of the vco bench come from transients.
 
 
 Model
