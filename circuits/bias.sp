@@ -60,11 +60,12 @@ Nsq2 sqb sqb sqa vss nmos_lvt nfin=32              $ low density, so sqb leaves 
 Nsq1 sqa sqa vss vss nmos_lvt nfin=32
 Nsq3 vbr sqb sqc vss nmos_lvt nfin=32
 Nsqc sqc ctn vss vss nmos_lvt nfin=4
-Nsq4 ibv_raw sqc vss vss nmos_lvt nfin=70          $ sets the law's bend: X is 19 % of ib_vco at tt
+Nsq4 ibv_raw sqc vss vss nmos_lvt nfin=94          $ sets the law's bend: X is 26 % of ib_vco at tt, 25 C
 
 * the VCO's law
 * ib_vco is a copy of the core less X. X grows as about T^3.4, so the law rises
-* 18 % from -40 to 25 C and 4 % from 25 to 125 C, as the oscillator needs.
+* 16 % from -40 to 25 C and falls 9 % from 25 to 125 C (tt). The VCO's
+* degenerated first mirror adds the rising part that the oscillator still needs.
 Npvco ibv_raw pb vbr vbr pmos_lvt nfin=20
 Nmvco ibv_raw ibv_raw vss vss nmos_lvt nfin=32     $ 0.6 uA per fin, the VCO chain's density
 

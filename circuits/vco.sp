@@ -8,14 +8,17 @@ Nen_n en_b en vss vss nmos_lvt nfin=1
 * chain rail
 * vch is held one NMOS and one PMOS diode drop above ground (Nch_fb's gate on
 * n0), so every mirror of the chain sits at about its own diode's Vds at any
-* supply and temperature. Part of the sink follows n0, so vch also follows the
+* supply and temperature. Most of the sink follows n0, so vch also follows the
 * control and the chain passes Kvco without compressing it.
-Nch_pass vch chx vdd vdd pmos_lvt nfin=10              $ small enough to keep Nch_fb in saturation at ff, 125 C
+Nch_pass vch chx vdd vdd pmos_lvt nfin=9               $ 9 fins: Nch_fb in saturation at ff, 125 C; in regulation at ss, 0.6475 V
 Nch_fb chx n0 vch vch pmos_lvt nfin=2
 Nch_sink chx ib_vco vss vss nmos_lvt nfin=1            $ starts the rail before n0 is up
-Nch_sig chx n0 vss vss nmos_lvt nfin=3
+Nch_sig chx n0 vss vss nmos_lvt nfin=5
 Nch_off chx en vdd vdd pmos_lvt nfin=2
 Cch chx vdd {20f*cap_scale}
+* Ckick pulls chx down as en rises. At ss and -40 C the sinks alone took 4 ns
+* to open the pass, and the tank was not running 5 ns after en.
+Ckick chx en_b {40f*cap_scale}
 
 * reference: ib_vco mirror, plus vcp, less vcn
 Nref_ib p0 ib_vco vss vss nmos_lvt nfin=16             $ copy of the bias block's 16-fin diode
@@ -29,23 +32,27 @@ Nn0_dn n0 en_b vss vss nmos_lvt nfin=1
 * sit too low for them at 125 C. vcp's copy adds to n0 and vcn's copy takes
 * from p0, so the supply's effect on the two copies cancels.
 Nvtoi_p dvp vcp vtoi_p vss nmos_lvt nfin=2
-Rvtoi_p vtoi_p vss {11k*res_scale}                     $ a quarter of the current reaches the chain
-Ndvp dvp dvp vdd vdd pmos_lvt nfin=16                  $ 4 : 1 copies keep the pole near 1 GHz
-Nmvp n0 dvp vdd vdd pmos_lvt nfin=4
+Rvtoi_p vtoi_p vss {11k*res_scale}
+Ndvp dvp dvp vdd vdd pmos_lvt nfin=16                  $ 16 : 7 copies keep the pole near 1 GHz
+Nmvp n0 dvp vdd vdd pmos_lvt nfin=7
 Nvtoi_n dvn vcn vtoi_n vss nmos_lvt nfin=2
 Rvtoi_n vtoi_n vss {11k*res_scale}
 Ndvn dvn dvn vdd vdd pmos_lvt nfin=16
-Nmvn p0 dvn vdd vdd pmos_lvt nfin=4
+Nmvn p0 dvn vdd vdd pmos_lvt nfin=7
 
 * band cascade
 * Bit k adds a leg to mirror k, so the tail current goes as about 1.10^band.
 * Each leg is switched at its gate, so it sees the main device's Vds.
+* Rb0 degenerates the first mirror's output. Its share of Vgs falls with
+* temperature, so this stage adds about 10 % of current from -40 to 125 C
+* after the control is summed in, and the reference can rise that much less.
 Nb0_inv_p band0_b band0 vdd vdd pmos_lvt nfin=1
 Nb0_inv_n band0_b band0 vss vss nmos_lvt nfin=1
-Nb0m p1 n0 vss vss nmos_lvt nfin=16
-Nb0x p1 g0x vss vss nmos_lvt nfin=2                    $ x 1.10
+Nb0m p1 n0 b0s vss nmos_lvt nfin=36
+Nb0x p1 g0x b0s vss nmos_lvt nfin=10                   $ x 1.10 behind Rb0
 Nb0_pass n0 band0 g0x vss nmos_lvt nfin=1
 Nb0_off g0x band0_b vss vss nmos_lvt nfin=1
+Rb0 b0s vss {3k*res_scale}
 Np1 p1 p1 vch vch pmos_lvt nfin=20
 Nb1m n2 p1 vch vch pmos_lvt nfin=20
 Nb1x n2 g1x vch vch pmos_lvt nfin=5                    $ x 1.21
@@ -67,8 +74,8 @@ Nb3_off g3x band3 vch vch pmos_lvt nfin=1
 * tail reference
 * Nrep is one pair device at the pair's density with its gate at the CM
 * reference, so Nn4 sees about the tail's own Vds.
-Nrep n4 cmref xr vss nmos_lvt nfin=32
-Nn4 xr n4 vss vss nmos_lvt nfin=33
+Nrep n4 cmref xr vss nmos_lvt nfin=29
+Nn4 xr n4 vss vss nmos_lvt nfin=30
 
 * NMOS path
 Ntail tail n4 vss vss nmos_lvt nfin=1000               $ 30 times the reference, 0.25 to 1.1 uA a fin
@@ -110,13 +117,13 @@ Rs_n outn sense {100k*res_scale}
 Rref_t vdd cmref {70k*res_scale}                       $ CM reference 0.65 vdd
 Rref_m cmref cmlo {6k*res_scale}                       $ 20 mV start imbalance
 Rref_b cmlo vss {124k*res_scale}
-Ncm_t cmt n4 vss vss nmos_lvt nfin=36
+Ncm_t cmt n4 vss vss nmos_lvt nfin=32
 Ncm_s cmd sense cmt vss nmos_lvt nfin=60
 Ncm_r vdd cmref cmt vss nmos_lvt nfin=60
 Ncm_d cmd cmd vdd vdd pmos_lvt nfin=40
 Ncm_up cmd en vdd vdd pmos_lvt nfin=1
-Ncmc_p comp_p cmd vdd vdd pmos_lvt nfin=45                $ CM loop near 1 GHz, damping 0.5
-Ncmc_n comp_n cmd vdd vdd pmos_lvt nfin=45
+Ncmc_p comp_p cmd vdd vdd pmos_lvt nfin=40                $ CM loop near 1 GHz, damping 0.5
+Ncmc_n comp_n cmd vdd vdd pmos_lvt nfin=40
 Npu_p outp rt1 vdd vdd pmos_lvt nfin=24                $ no low state: lifts a tank with the pairs off
 Npu_n outn rt1 vdd vdd pmos_lvt nfin=24
 * Ncl turns on only with the tank well below its CM: it holds the tank up
@@ -186,6 +193,7 @@ Cw_chx chx vss {0.15f*wire_scale}
 Cw_dvp dvp vss {0.15f*wire_scale}
 Cw_dvn dvn vss {0.15f*wire_scale}
 Cw_p0 p0 vss {0.15f*wire_scale}
+Cw_b0s b0s vss {0.15f*wire_scale}
 Cw_vtoi_p vtoi_p vss {0.15f*wire_scale}
 Cw_vtoi_n vtoi_n vss {0.15f*wire_scale}
 Cw_n0 n0 vss {0.15f*wire_scale}
