@@ -15,10 +15,10 @@ Nch_fb chx n0 vch vch pmos_lvt nfin=2
 Nch_sink chx ib_vco vss vss nmos_lvt nfin=1            $ starts the rail before n0 is up
 Nch_sig chx n0 vss vss nmos_lvt nfin=5
 Nch_off chx en vdd vdd pmos_lvt nfin=2
-Cch chx vdd {20f*cap_scale}
-* Ckick pulls chx down as en rises. At ss and -40 C the sinks alone took 4 ns
-* to open the pass, and the tank was not running 5 ns after en.
-Ckick chx en_b {40f*cap_scale}
+* Cch compensates the rail's loop and, returned to en_b, also pulls chx down as
+* en rises. Returned to vdd, it left the sinks alone to open the pass, which
+* took 4 ns at ss and -40 C, and the tank was not running 5 ns after en.
+Cch chx en_b {20f*cap_scale}
 
 * reference: ib_vco mirror, plus vcp, less vcn
 Nref_ib p0 ib_vco vss vss nmos_lvt nfin=16             $ copy of the bias block's 16-fin diode
