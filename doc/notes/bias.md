@@ -1,46 +1,94 @@
 # Bias block
 
-The bias is a constant-gm (beta-multiplier) reference of 20 uA a branch. PMOS copies of the core current feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. The ib_vco, vb_cml and ib_buf diodes carry 5 uA per fin at tt, the same density as the core's reference device, so the PMOS copies see the same Vds as the core mirror and match without cascodes. ib_cp is built differently (below), because the pump's current times res_scale must hold over temperature. The block has 44 transistors.
+The bias is a constant-gm (beta-multiplier) core of 20 µA a branch on its own rail, vbr, which a flipped voltage follower holds one PMOS diode drop above the core's NMOS diode, so the core and its copies sit at their diodes' Vds whatever the supply does. PMOS copies of the core feed diode-connected NMOS devices, one for each output, and the receiving blocks mirror those gates. ib_vco does not follow the core alone: a squarer takes a current X = P²/C from a copy of the core (P) and a CTAT loop (C), and ib_vco is a copy of the core less X. ib_cp is a copy of ib_vco, and vb_cml and ib_buf are fed from vdd as before. The block has 60 transistors.
 
-| Port | Diode | Current at tt | Receiver |
+| Port | Diode | Current at tt, 25 °C | Receiver |
 |---|---|---|---|
-| ib_vco | 4 fins, through the RC filter | 20 uA | VCO tails and V-to-I |
-| ib_cp | stacked pair, 18 + 18 fins, over a 70-fin always-on NMOS | 23.0 uA | charge pump |
-| vb_cml | 4 fins | 20 uA | div2 tails |
-| ib_buf | 2 fins | 10 uA | cml2cmos |
+| ib_vco | 32 fins, through the RC filter | 18.6 µA | VCO reference (16-fin mirror) and rail sink |
+| ib_cp | stacked pair, 18 + 18 fins, over a 70-fin always-on NMOS | 18.1 µA | charge pump |
+| vb_cml | 4 fins | 20 µA | div2 tails |
+| ib_buf | 2 fins | 10 µA | cml2cmos |
 
-## Core
+## Core and its rail
 
-Nmref (4 fins) is the diode and Nmwide (16 fins, K = 4) carries the same current with Rcore in its source. Rcore = 3.6 kOhm x res_scale sets 20.0 uA at tt with about 72 mV across it. The devices sit in moderate inversion, so the current itself follows temperature (131 uA to 301 uA on the 40-fin mirror over the corners and crossings) while the gm of the output diodes follows 1/R. The bench prints gm x Rcore of the ib_vco diode, which stays between 0.90 and 1.08 at every corner and crossing we ran. That is the property the VCO's band plan relies on.
+Nmref (16 fins, 1.25 µA a fin) is the diode and Nmwide (64 fins, K = 4) carries the same current with Rcore = 2.5 kΩ × res_scale in its source. The devices run at a low density so that the rail fits under 0.665 V at ss: vbr sits one Vsg of Npdiode above nb, and Nrpass (12 fins) stays in regulation down to 0.6475 V at ss. Nrfb has Npdiode's density, so vbr tracks the diode over temperature. Nrkick opens the pass from the start-up node while the core is still off, because Nrsink carries no current until nb is up.
+
+## The VCO's law
+
+The oscillator's frequency at fixed codes holds when its tail current follows a curved law, rising faster below 25 °C than above (VCO notes, temperature budget). The core's current is close to PTAT, which rises too much at 125 °C. Nsq1 to Nsq4 close a loop of four weak-inversion gate voltages, so Nsq4 carries X = P²/C, with P a 2-fin copy of the core (Nsqp) and C a 4-fin copy of the CTAT loop (Nsqc). X grows as about T^3.4, and Nsq4 (94 fins) takes it from the 20-fin copy of the core at ibv_raw. The diode of ib_vco (Nmvco, 32 fins, 0.6 µA a fin, the VCO chain's density) carries what is left.
+
+| Corner | P at −40 / 25 / 125 °C (µA) | X at −40 / 25 / 125 °C (µA) | ib_vco diode at −40 / 25 / 125 °C (µA) |
+|---|---|---|---|
+| tt | 18.3 / 23.4 / 31.7 | 2.2 / 4.8 / 14.8 | 16.1 / 18.6 / 16.9 |
+| ss | 16.1 / 20.5 / 27.5 | 1.9 / 4.1 / 12.0 | 14.2 / 16.5 / 15.5 |
+| ff | 21.5 / 27.5 / 37.8 | 2.6 / 5.8 / 18.4 | 18.9 / 21.8 / 19.3 |
+
+These come from .op runs of the vco bench's deck (scratch, band 6, q = 0) on the circuit of commit 4ed507a. The law rises 16 % from −40 to 25 °C and falls 9 % from 25 to 125 °C. The rest of the rise the oscillator needs is made behind its control input, in the VCO's degenerated first mirror, so that Kvco/f spreads less over temperature (VCO notes, temperature law).
+
+The CTAT loop puts the Vsg of Npct1 (5 fins) across Rct = 124 kΩ × res_scale. Cct (50 fF on its gain node) gives it a dominant pole, since without it the loop rang. It starts like the core (Rkst, Nksense, Nkick), and pd holds it off.
 
 ## ib_cp
 
-Nothing in the PLL senses temperature, and the pump's icode is fixed at calibration, so the loop gain must hold by itself. The VCO holds Kvco/f and R1 follows res_scale, so the pump must hold Icp·R1, which means Icp·res_scale flat over temperature. The core's current is close to PTAT/R (its Rcore voltage goes 55, 71 and 95 mV at −40, 25 and 125 °C at tt), and a PMOS Vsg at a fixed density falls by about 0.7 mV/K, so ib_cp is the sum of the two, each through a resistor that takes res_scale:
+The pump's current used to be made flat over temperature (Icp·res_scale held), on the premise that the VCO holds Kvco/f. It does not: Kvco/f goes as the V-to-I's current per volt over the VCO's reference at the point where the control is summed in, and that reference still changes with temperature. We now take ib_cp from ib_vco, so Icp follows the VCO's reference and Icp × Kvco holds as the reference moves. The premise the loop now relies on is that Icp follows ib_vco, not that Icp·res_scale is flat.
 
-- Npcpa and Npcpb, a stacked pair of 2 + 2 fins on the core's pb line (4.5 uA at tt);
-- Npctoa and Npctob, a stacked pair of 124 + 124 fins copying a second self-biased loop that puts the Vsg of Npct1 (5 fins) across Rct = 124 kOhm (18.5 uA at tt).
+Ncpna and Ncpnb (a stacked pair of 78 + 78 fins) copy the ib_vco diode into Ncpda and Ncpdb, a stacked PMOS diode on vdd, and Npcpa and Npcpb copy that into the ib_cp diode. Every copy on vdd is a stacked pair, which halves the error it takes from the supply. The ib_cp diode is a stacked pair over an always-on copy of the pump's 32-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches. The port and its diode structure are the same as before, so the pump needs no change. Npcpm and Npcpdm pull the inner nodes of the stacked copies to vdd in power-down. Without them those nodes float between off devices, and the bench's operating point (taken with pd high) failed at ff.
 
-Npct1 runs at 0.37 uA per fin, where the loop current bends less at 125 °C than at lower densities. Both copies are stacked pairs because the supply moves their Vds one for one: with single devices, Icp·res_scale fell by 5 % for 5 % less supply at 125 °C, and the ss corner, which runs at 0.665 V, sat 9 % low. Stacking cut the supply part of the spread, and the weights were then re-centred on the pump's closed-loop Icp at the three corners, at −40 and 125 °C, and at 125 °C and 0.665 V (doc/notes/cp.md). The core itself still loses about 4 % of its current for 5 % less supply; it sets ib_vco, vb_cml and ib_buf, so it was left as it is.
+## vb_cml and ib_buf
 
-Npcpm and Npctom pull the inner nodes of the two stacked pairs to vdd in power-down. Without them those nodes float between off devices, and the bench's operating point (taken with pd high) failed at ff. Cct (50 fF on the loop's gain node) gives the loop a dominant pole; without it the loop rang and stopped long runs. The loop starts like the core (Rkst, Nksense, Nkick) and pd holds it off.
-
-The ib_cp diode is a stacked pair over an always-on copy of the pump's 32-fin sink switch, scaled to its current, because the pump's sink banks are stacked pairs over their rail switches.
+Their diodes run at 5 µA a fin, too high a Vgs to sit under vbr at ss, so they are fed from a PMOS line on vdd (Npcb, a 4-fin diode driven by a 16-fin copy of the core's NMOS diode) as before.
 
 ## Start-up and power-down
 
 Rstart (2 MOhm) pulls st high whenever nb is low, and Nmkick then passes current from pb into nb until Nmsense pulls st down again. Once running, st sits near 5 mV, so the kick is fully off and adds no error. The kick has its source on nb, which makes it self-limiting. The DC operating point of the bench (with pd and fast low) also lands on the running state, so there is no stable zero-current solution.
 
-With pd high, st is held low, nb is pulled to vss and pb to vdd, so the core and all PMOS copies are off and nothing fights the start-up. Every output is pulled to vss. The only supply current left is the 0.35 uA through Rstart plus leakage.
+With pd high, st is held low, nb is pulled to vss, pb to vbr and the rail's pass gate to vdd, so the core and all PMOS copies are off and nothing fights the start-up. Every output is pulled to vss. The only supply current left is the 0.35 uA through Rstart plus leakage.
 
 ## ib_vco filter and bypass
 
-Rfilter = 192 kOhm and Cfilter = 1.2 pF give a pole of 0.69 MHz at tt, 0.52 MHz at ss and 0.96 MHz at ff, since R and C both scale. While fast is high a transmission gate (4-fin NMOS, 10-fin PMOS) shorts Rfilter, so the 20 uA branch charges Cfilter directly and ib_vco comes within 0.3 % of its final value about 50 ns after pd falls at tt and 70 ns at ss. The NMOS is smaller than the PMOS to balance charge injection when fast falls. The remaining step is below 0.1 % of the VCO current and decays with the filter time constant.
+Rfilter = 192 kOhm and Cfilter = 1.2 pF give a pole of 0.69 MHz at tt, 0.52 MHz at ss and 0.96 MHz at ff, since R and C both scale. While fast is high a transmission gate (4-fin NMOS, 10-fin PMOS) shorts Rfilter, so the ib_vco branch charges Cfilter directly and ib_vco comes within 0.3 % of its final value about 50 ns after pd falls at tt and 70 ns at ss. The NMOS is smaller than the PMOS to balance charge injection when fast falls. The remaining step is below 0.1 % of the VCO current and decays with the filter time constant.
 
 In power-down the port is connected to the already grounded raw node through Nmpdlink instead of having its own pull-down to vss. A pull-down on the port leaks 1.7 nA at ss and 125 C, and that current, flowing through Rfilter, moved ib_vco by 0.23 % against the bypassed value in an earlier version.
 
 C was made as large as the 100 ns settling allows, because the noise of Rfilter above the pole goes as 1/sqrt(C) at a fixed pole. Even so, Rfilter's thermal noise makes the filtered output noisier than the raw diode below about 1.5 MHz, and the filter only pays off above that. The bench prints the bias noise at the ib_vco gate as the relative current noise it produces in the 40-fin receiving mirror (rin, in 1/sqrt(Hz)), for the jitter estimate.
 
 ## Results
+
+`signoff sim -j 1 signoff/rungyro.toml bias --corner C --out build/signoff/bias_C`, and for the temperature ends `... bias --corner C --at temp=-40,25,125 --out build/signoff/biasT_C`, for C = tt, ss and ff, on the circuit of commit a4446f1 (bias.sp unchanged since 4ed507a). The bench loads ib_vco with the VCO's 16-fin Nref_ib, ib_cp with the pump's three binary banks over 32-fin switches, vb_cml with the div2 tails and ib_buf with both cml2cmos tails. Each run took 5 to 10 s of core time (79 s for the twelve).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ib_vco into the VCO's 16-fin mirror (µA) | 10.13 | 8.50 | 10.35 |
+| ib_cp at icode 8 times res_scale (µA) | 9.67 | 9.58 | 8.36 |
+| power (mW) | 0.115 | 0.114 | 0.117 |
+| supply current with pd high (µA) | 0.73 | 1.27 | 0.87 |
+| start, pd at 50 % to ib_cp at 90 % (ns) (limit 100) | 21.4 | 28.9 | 17.0 |
+| ib_vco_err100_pct, bypass on | 0.054 | 0.040 | 0.062 |
+| largest ib_vco step after fast falls (%) | 0.136 | 0.096 | 0.170 |
+| least Vds − Vdsat (mV) (limit 30) | 76.8 | 57.7 | 86.7 |
+
+| Corner | ib_vco into 16 fins at −40 / 25 / 125 °C (µA) | ib_cp at icode 8 times res_scale at −40 / 25 / 125 °C (µA) |
+|---|---|---|
+| tt | 8.73 / 10.13 / 9.45 | 8.14 / 9.67 / 9.53 |
+| ss | 7.59 / 8.84 / 8.50 | 7.99 / 9.50 / 9.58 |
+| ff | 10.35 / 11.97 / 10.90 | 8.36 / 9.90 / 9.56 |
+
+ib_vco follows the law of the section above (16 % up from −40 to 25 °C, 7 to 9 % down from 25 to 125 °C). ib_cp follows it through its copy chain, a little more steeply at −40 °C (at tt, Icp·res_scale over ib_vco is 0.93, 0.95 and 1.01 times at −40, 25 and 125 °C). Both rows of the bench are met at every corner and temperature (bias_start 14 to 34 ns against 100, bias_headroom 57.7 mV at least against 30). The power is 0.11 to 0.12 mW at the corners (0.175 mW at ff and 125 °C), against 0.15 mW allowed at tt.
+
+### The pump with this ib_cp
+
+`signoff sim -j 1 signoff/rungyro.toml cp cp_dc --corner C --out build/signoff/cp_C` on a4446f1, which also runs the rows' own temperature and supply points. Icp at icode 8 from the cp_dc runs, control at ±60 mV (mean of the four readings), with the loop gain against the VCO's Kvco at its 5 GHz band from the vco bench at the 25 °C codes (VCO notes, results). Icp at 25 °C is taken from the bias bench's icode 8 bank plus the 0.16 µA by which the pump reads above it at both ends.
+
+| Corner | Icp·res_scale at −40 / 25 / 125 °C (µA) | Kvco at −40 / 25 / 125 °C (GHz/V) | Icp × Kvco, largest over least |
+|---|---|---|---|
+| tt | 8.30 / 9.83 / 9.69 | 6.69 / 5.49 / 5.37 | 1.07 |
+| ss | 8.08 / 9.65 / 9.68 | 4.98 / 4.45 / 4.49 | 1.08 |
+| ff | 8.58 / 10.1 / 9.80 | 7.20 / 6.07 / 5.44 | 1.16 |
+
+Icp × Kvco holds within 1.16 : 1 from −40 to 125 °C, against the 1.5 : 1 the loop allows. The pump rows that hold Icp·res_scale to a flat 10 µA encode the old premise, and at −40 °C they now read 15 to 19 % (cp_icp_r_temp_ends). A row for the new premise would hold Icp against its law instead, for example Icp·res_scale at −40 and 125 °C within 10 % of its 25 °C value times ib_vco(T) / ib_vco(25 °C).
+
+## Results of earlier versions
+
+The tables below are for the earlier versions of the block and are kept for their history. The first is the original constant-gm bias with ib_vco as a 1 : 1 copy of the core.
 
 `cd /work/main && python3 -m rungyro.bench benches/bias_tb.sp --corner tt` (also ss, ff). The bench releases pd at 10 ns and fast at 200 ns through 300 Ohm and a bench inverter, loads the outputs with 40, 2, 8 and 4-fin mirrors whose drains are held at 0.4 V, and adds 1 fF on every port. The final values are read at 1.5 us, which is more than four filter time constants after fast falls at ss.
 
@@ -119,5 +167,7 @@ ib_vco is unchanged against the previous table at the three corners, as it must 
 
 ## Open points
 
-- Power is 0.07 mW against the 0.15 mW allowed. Raising the core current would lower the bias noise but was not needed for any other figure.
+- Power is 0.11 to 0.12 mW against the 0.15 mW allowed.
+- Icp rises about 8 % more than ib_vco from −40 to 125 °C (tt: 1.17 against 1.08 times), through the stacked copies on vdd. It does not matter for the loop gain today, but a row that holds Icp to ib_vco's law would see it.
+- A scratch .op of the vco bench's deck at tt and −40 °C once landed on a state with ib_vco at about half its value, for a netlist that otherwise lands on the running state. The bias bench's .op and start-up at −40 °C land on the running state. Whether the squarer and the CTAT loop have a second stable state at −40 °C was not followed up.
 - Below about 1.5 MHz the filtered output is noisier than the raw diode, because of Rfilter's own noise. A larger C would help, but the 100 ns settling with the bypass limits C to about 1.2 pF with this transmission gate. The jitter estimate should take the rin figures above rather than the unfiltered mirror noise assumed so far.
