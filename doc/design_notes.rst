@@ -160,6 +160,9 @@ Benches and the loop
 - The vco bench's core_s added up ngspice's reported analysis time, which the reset before every small-signal analysis clears, so it left out most of those runs and the fits (about 90 of 553 s at tt). It now prints the CPU time of the bench and its ngspice sessions for each part, with ngspice's own count beside it (vco bench notes, section "Cost").
 - The vco bench read supply pushing from a 35 mV step held 1.5 ns, 11.3 GHz/V in band 9 at tt where runs from their own operating points give 16.9 GHz/V, because the bias block's slowest pole with fast high has a 5.3 ns time constant. Pushing now comes from runs at vdd ± 17.5 mV, each from its own operating point.
 - The small-signal resonance at the calibrated code moved −2.0 % and +8.6 % from 25 °C to −40 and 125 °C (tt, band 9) where the oscillation moved −6.1 % and +23.6 %, because the swing changes with temperature. The drift figures of the vco bench come from transients.
+- A calibration at one temperature end was lost at the other: f at fixed codes rose about 30 % from −40 to 125 °C, because the bias core's nearly PTAT current reached the tail through a chain of mirrors that added their own drift. The chain now runs on a local rail that tracks its diodes, ib_vco follows a curved law (a copy of the core less a squarer's output), and the VCO's degenerated first mirror adds the rest of the rise behind the control input. f holds within 1.23 % at tt and 1.75 % at ss, and within 2.91 % at ff, where band 1 at 125 °C is still out (VCO notes).
+- The pump's current was held flat over temperature on the premise that the VCO holds Kvco/f, which it did not (Kvco/f fell 2.6 times from −40 to 125 °C). ib_cp is now a copy of ib_vco, so Icp follows the VCO's reference and Icp × Kvco holds within 1.16 : 1. The pump rows that hold Icp·res_scale flat now read 15 to 19 % at −40 °C (bias notes).
+- At ss and −40 °C the VCO's rail took about 4 ns to come up after en, and the tank was not running 5 ns after en. The rail's compensation capacitor now returns to en_b, which kicks the pass gate down as en rises.
 
 
 Model

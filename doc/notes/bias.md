@@ -84,7 +84,7 @@ ib_vco follows the law of the section above (16 % up from −40 to 25 °C, 7 to 
 | ss | 8.08 / 9.65 / 9.68 | 4.98 / 4.45 / 4.49 | 1.08 |
 | ff | 8.58 / 10.1 / 9.80 | 7.20 / 6.07 / 5.44 | 1.16 |
 
-Icp × Kvco holds within 1.16 : 1 from −40 to 125 °C, against the 1.5 : 1 the loop allows. The pump rows that hold Icp·res_scale to a flat 10 µA encode the old premise, and at −40 °C they now read 15 to 19 % (cp_icp_r_temp_ends). A row for the new premise would hold Icp against its law instead, for example Icp·res_scale at −40 and 125 °C within 10 % of its 25 °C value times ib_vco(T) / ib_vco(25 °C).
+Icp × Kvco holds within 1.16 : 1 from −40 to 125 °C, against the 1.5 : 1 the loop allows. The pump rows that hold Icp·res_scale to a flat 10 µA encode the old premise, and at −40 °C they now read 15 to 19 % (cp_icp_r_temp_ends). A row for the new premise would hold Icp against its law instead, for example Icp·res_scale at −40 and 125 °C within 10 % of its 25 °C value times ib_vco(T) / ib_vco(25 °C). Every other pump row is met at the three corners. The mismatch bench (`signoff sim -j 1 signoff/rungyro.toml cp_mismatch --corner C`) gives a worst spur of −82.8, −71.3 and −77.2 dBc and an offset of 5.88, 7.59 and 7.69 ps at tt, ss and ff (133, 131 and 99 s of core time).
 
 ## Results of earlier versions
 
