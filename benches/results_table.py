@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""The datasheet's table of every row at each corner, from a whole sign-off run."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "rungyro.toml"
+PENDING = ROOT / "signoff" / "pending"
+CORNERS = ("tt", "ss", "ff")
+
+
+class TableError(ValueError):
+    pass
+
+
+def rows_of(config, seen=None):
+    """Every [[spec]] row of a configuration and the files it includes, in their order."""
+    seen = set() if seen is None else seen
+    path = Path(config).resolve()
+    if path in seen:
+        raise TableError(f"{path} includes itself")
+    seen.add(path)
+    data = tomllib.loads(path.read_text())
+    rows = []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows.extend(rows_of(ROOT / name, seen))
+    rows.extend(data.get("spec", []))
+    return rows
+
+
+def read_values(path):
+    """{(row, corner): [values]} from a run's values.csv; a 'where' of 'tt temp=-40' counts for tt."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path} has no row, where and value columns")
+        for line in reader:
+            corner = line["where"].split()[0] if line["where"].strip() else ""
+            try:
+                value = float(line["value"])
+            except ValueError as exc:
+                raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from exc
+            values.setdefault((line["row"], corner), []).append(value)
+    return values
+
+
+def pending_rows(text):
+    """Row names that the pending list holds as NAME:spec:ROW."""
+    names = set()
+    for line in text.splitlines():
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def worst(row, found):
+    """The value farthest on the wrong side of the row's limit (the least for a min, the greatest for a max)."""
+    if "min" in row and "max" not in row:
+        return min(found)
+    if "max" in row and "min" not in row:
+        return max(found)
+    low, high = row["min"], row["max"]
+    return max(found, key=lambda v: max(low - v, v - high))
+
+
+def holds(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"≥ {row['min']:g}"
+    else:
+        text = f"≤ {row['max']:g}"
+    return text + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1e4 else f"{value:.4g}"
+
+
+def table(rows, values, pending):
+    """RST list-table lines: row, limit, tt, ss, ff, status."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 16 12 12 12 18", "",
+             "   * - Row", "     - Limit", "     - tt", "     - ss", "     - ff", "     - Status"]
+    for row in rows:
+        cells, missed, absent, measured = [], [], [], False
+        for corner in CORNERS:
+            found = values.get((row["name"], corner))
+            if not found:
+                cells.append("–")
+                if corner in row.get("corners", CORNERS):
+                    absent.append(corner)
+                continue
+            measured = True
+            value = worst(row, found)
+            cells.append(number(value))
+            if not holds(row, value):
+                missed.append(corner)
+        if not measured:
+            status = "pending, not built" if row["name"] in pending else "not measured"
+        elif absent:
+            status = "not measured at " + ", ".join(absent)
+        elif not missed:
+            status = "met"
+        else:
+            status = ("pending" if row["name"] in pending else "missed") + " at " + ", ".join(missed)
+        if row.get("stretch"):
+            status = "stretch, " + status
+        lines.append(f"   * - {row['name']}")
+        lines.extend(f"     - {cell}" for cell in [limit_text(row)] + cells + [status])
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="the run's spec folder, holding values.csv")
+    parser.add_argument("--label", required=True, help="the run named in the generated file's header")
+    args = parser.parse_args(argv)
+    values = read_values(args.run / "values.csv")
+    if not values:
+        raise TableError(f"{args.run / 'values.csv'} holds no value")
+    header = [f".. Generated by benches/results_table.py from {args.label}; do not edit by hand.", ""]
+    sys.stdout.write("\n".join(header + table(rows_of(CONFIG), values, pending_rows(PENDING.read_text()))) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TableError, OSError, tomllib.TOMLDecodeError) as exc:
+        print(f"results_table: {exc}", file=sys.stderr)
+        sys.exit(1)
