@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from loop_deck import (DRIFT, EDGE, FREF, ICODE, LOCK_TOLERANCE, RATIO, SETTLE_WINDOW, SPLIT_CYCLES,  # noqa: E402
-                       SPUR_CYCLES, TREF, BenchError, kept_points, local_slope, loop_run, settle, ten_cycles)
+                       SPUR_CYCLES, TREF, BenchError, local_slope, loop_run, settle, ten_cycles)
 from loop_preset import bias_point, pump_control, vco_deck_control, vco_preset  # noqa: E402
 from rungyro import libraries, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
@@ -75,6 +75,8 @@ def full_figures(corner, data, first, folder, slope=None):
     window = np.linspace(start, stop, 20001)
     in_lock = float(np.mean(np.interp(window, t, control)))
     figures["control_lock_mv"] = in_lock * 1e3
+    common_mode = (data["v(xtop.vcp)"] + data["v(xtop.vcn)"]) / 2
+    figures["cm_lock_mv"] = 1e3 * float(np.mean(np.interp(window, t, common_mode)))
     if slope is not None:
         figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
 
@@ -84,14 +86,18 @@ def full_figures(corner, data, first, folder, slope=None):
     return figures, trace, None
 
 
-def control_before(data, first):
-    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse."""
+def control_before(data, first, sign=-1):
+    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse.
+
+    With sign = +1 it is the mean common mode, (vcp + vcn) / 2, instead.
+    """
     t = data["time"]
     stop = first - 2 * STEP_LEAD
     window = np.linspace(stop - TREF, stop, 4001)
     if window[0] < t[0]:
         raise BenchError("the waveform starts less than a cycle before the step")
-    return float(np.mean(np.interp(window, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])))
+    trace = data["v(xtop.vcp)"] + sign * data["v(xtop.vcn)"]
+    return float(np.mean(np.interp(window, t, trace / 2 if sign > 0 else trace)))
 
 
 def write_trace(path, times, errors):
@@ -248,12 +254,13 @@ def main(argv=None):
     # hold. The oscillator deck finds the control at the oscillator, and the
     # preset takes off the move that the loop deck's power-up will add.
     bias = bias_point(corner, folder / "bias")
-    common_mode, move = pump_control(corner, folder / "pump_cm", guess, bias)
+    common_mode, move, steady_at = pump_control(corner, folder / "pump_cm", guess, bias)
     at_vco, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess + move,
-                                                  slope, target, bias)
+                                                  slope, target, bias, steady_at)
     control = at_vco - move
     figures.update({"preset_cm_mv": common_mode * 1e3,
                     "preset_move_mv": move * 1e3,
+                    "preset_steady_ns": steady_at * 1e9,
                     "guess_error_ppm": 1e6 * (deck_points[0][1] / target - 1),
                     "deck_points": len(deck_points),
                     "control_corrected_mv": control * 1e3})
@@ -267,7 +274,7 @@ def main(argv=None):
     else:
         found = loop_run(corner, folder / "step", band, trim, control, slope, target, STEP_ERROR, settle, bias)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
-                                                     local_slope(kept_points(found), slope))
+                                                     local_slope(found["points"], slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
@@ -277,6 +284,7 @@ def main(argv=None):
     at_step = control_before(data, first)
     figures.update({
         "control_step_mv": at_step * 1e3,
+        "cm_step_mv": control_before(data, first, +1) * 1e3,
         "band": band,
         "trim": trim,
         "control_guess_mv": guess * 1e3,
@@ -284,8 +292,8 @@ def main(argv=None):
         "f_preset_ghz": found["f_preset"] / 1e9,
         "control_runs": len(found["points"]),
         "first_run_error_ppm": 1e6 * (found["points"][0][1] / target - 1),
-        "control_slope_ghz_per_v": local_slope(kept_points(found), slope) / 1e9,
-        "step_aborts": len(found["aborts"]),
+        "control_slope_ghz_per_v": local_slope(found["points"], slope) / 1e9,
+        "cm_preroll_mv": found["cm_preset"] * 1e3,
         "max_step_ps": found["step"] * 1e12,
         "preroll_ns": found["preroll"] * 1e9,
         "run_ns": (data["time"][-1] - first) * 1e9,

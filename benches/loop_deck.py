@@ -20,11 +20,12 @@ BIAS_RAMP = 0.2e-9
 ENABLE = 20e-9
 CM_SHARE = 0.643
 
-# Largest time step of each try, finest last. A run that stops on "timestep
-# too small" starts again at the next one: the kit's devices have no voltage
-# limiting, so Newton can diverge at a floating node that an edge pulls
-# within one long step, and only a shorter step avoids it.
-STEPS = (4e-12, 3e-12, 2.5e-12)
+# Largest time step. The kit's devices have no voltage limiting, so Newton can
+# diverge at a floating node that an edge pulls within one long step, and
+# ngspice never recovers from the NaN. signoff voids a run whose output
+# mentions "timestep too small", so such a stop fails the bench at once
+# instead of being retried at a finer step.
+STEP = 4e-12
 TRAN_END = 2e-6
 MAX_RUNS = 5
 HANDOVER = TREF / 4
@@ -40,14 +41,15 @@ SPLIT_CYCLES = 10
 FIRST_LOOK = 40e-9
 LOOK = 4e-9
 START_LIMIT = 30e-9
-STEADY = 1e-4
+STEADY = 2e-5
+CM_STEADY = 0.05e-3
 MAX_PREROLL = 200e-9
 LEAD = 1e-9
 TARGET_ERROR = 2e-4
 CONTROL_LIMIT = 0.12
 
-WATCH = ["v(xtop.vco_p)", "v(xtop.vco_n)", "v(xtop.fb)", "v(ref)"]
-PROBES = WATCH + ["v(xtop.vcp)", "v(xtop.vcn)", "v(clk_out)", "i(vsup)", "v(xtop.up)", "v(xtop.dn)"]
+WATCH = ["v(xtop.vco_p)", "v(xtop.vco_n)", "v(xtop.fb)", "v(ref)", "v(xtop.vcp)", "v(xtop.vcn)"]
+PROBES = WATCH + ["v(clk_out)", "i(vsup)", "v(xtop.up)", "v(xtop.dn)"]
 CODES = (("band", 4), ("trim", 5), ("m", 4), ("icode", 4))
 
 
@@ -57,6 +59,23 @@ class BenchError(RuntimeError):
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v over [start, stop], which must lie within the run."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("a trace must hold two finite points or more, with one value a time")
+    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+        raise BenchError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def common_mode_looks(t, plus, minus, now):
+    """Mean common mode of the control over the last look to `now` and over the look before it."""
+    cm = (np.asarray(plus, dtype=float) + np.asarray(minus, dtype=float)) / 2
+    return window_mean(t, cm, now - LOOK, now), window_mean(t, cm, now - 2 * LOOK, now - LOOK)
 
 
 def ramp(value):
@@ -167,7 +186,14 @@ class LoopRun:
         return measure.frequency(vco)
 
     def preroll(self):
-        """Run on until the VCO frequency is steady with the pump on; the end time and f over the last look."""
+        """Run on until the VCO frequency and the control's common mode are steady with the pump on.
+
+        The pump code's edge takes 3 to 5 mV off the common mode, which the
+        pump's CM loops restore over 30 to 50 ns, and f follows the common
+        mode by about 1.35e-4 a mV, so a step taken before it has settled
+        carries a frequency step as well. Returns the end time, f over the
+        last look and the common mode there.
+        """
         self.advance(FIRST_LOOK)
         before = None
         while True:
@@ -190,10 +216,13 @@ class LoopRun:
                     self.advance(self.now + LOOK)
                     continue
                 raise
-            if before is not None and abs(f / before - 1) < STEADY:
-                return self.now, f
+            cm, cm_before = common_mode_looks(data["time"], data["v(xtop.vcp)"], data["v(xtop.vcn)"], self.now)
+            if before is not None and abs(f / before - 1) < STEADY and abs(cm - cm_before) < CM_STEADY:
+                return self.now, f, cm
             if self.now >= MAX_PREROLL:
-                raise BenchError(f"the VCO frequency was not steady by {MAX_PREROLL * 1e9:.0f} ns")
+                raise BenchError(f"the VCO frequency and the control's common mode were not steady by "
+                                 f"{MAX_PREROLL * 1e9:.0f} ns (last look {f / 1e9:.6f} GHz, common mode "
+                                 f"{cm_before * 1e3:.2f} then {cm * 1e3:.2f} mV)")
             before = f
             self.advance(self.now + LOOK)
 
@@ -290,15 +319,6 @@ def next_control(points, slope, target_hz):
     return v1 + (target_hz - f1) / local_slope(points, slope)
 
 
-def kept_points(found):
-    """The control runs at the step that the kept run used, as (control, f)."""
-    return [(v, f) for v, f, step in found["points"] if step == found["step"]]
-
-
-def is_step_abort(exc):
-    return "timestep too small" in str(exc).lower()
-
-
 # through the phase step
 
 def settle(run, first):
@@ -335,25 +355,20 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
     """One run of the loop deck whose pre-roll lands within TARGET_ERROR of target_hz, through the step.
 
     A run whose pre-roll misses is stopped there and the deck starts again
-    at a control corrected from the runs so far. A run that stops on
-    "timestep too small" starts again at the next finer step. Returns the
-    waveforms, the first reference edge, the pre-roll and its f, the
-    control runs as (control, f, step), the aborts and the step kept.
+    at a control corrected from the runs so far. Returns the waveforms, the
+    first reference edge, the pre-roll with its f and common mode, and the
+    control runs as (control, f).
     """
-    points, aborts = [], []
-    steps = list(STEPS)
+    points = []
     for attempt in range(MAX_RUNS):
-        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, steps[0], bias)
+        run = LoopRun(corner, folder / f"run{attempt}", band, trim, control, STEP, bias)
         try:
-            preroll, f = run.preroll()
-            points.append((control, f, run.step))
-            print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.5f} GHz at {preroll * 1e9:.1f} ns, "
-                  f"steps of {run.step * 1e12:g} ps", flush=True)
+            preroll, f, common_mode = run.preroll()
+            points.append((control, f))
+            print(f"# run {attempt}: {control * 1e3:.3f} mV, {f / 1e9:.6f} GHz and {common_mode * 1e3:.2f} mV of "
+                  f"common mode at {preroll * 1e9:.1f} ns", flush=True)
             if abs(f / target_hz - 1) >= TARGET_ERROR:
-                # trapezoidal integration runs the VCO slower at a longer step, so
-                # only runs at this step give the slope
-                here = [(v, g) for v, g, h in points if h == run.step]
-                control = next_control(here, slope, target_hz)
+                control = next_control(points, slope, target_hz)
                 if abs(control) > CONTROL_LIMIT:
                     raise BenchError(f"{target_hz / 1e9:g} GHz needs {control * 1e3:.0f} mV of control in "
                                      f"band {band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
@@ -362,17 +377,10 @@ def loop_run(corner, folder, band, trim, control, slope, target_hz, error, after
             after_step(run, first)
             data = run.wave(PROBES)
             timepoints = run.timepoints()
-            return {"data": data, "first": first, "preroll": preroll, "f_preset": f, "control": control,
-                    "points": points, "aborts": aborts, "step": run.step, "devices": run.devices,
+            return {"data": data, "first": first, "preroll": preroll, "f_preset": f, "cm_preset": common_mode,
+                    "control": control, "points": points, "step": run.step, "devices": run.devices,
                     "device_timepoints": run.devices * timepoints}
-        except SimulationError as exc:
-            if not is_step_abort(exc) or len(steps) == 1:
-                raise
-            aborts.append((run.step, str(exc)))
-            print(f"# run {attempt} stopped at steps of {run.step * 1e12:g} ps: {exc}", flush=True)
-            steps.pop(0)
         finally:
             run.close()
     raise BenchError(f"no run of the loop deck reached the step in {MAX_RUNS} tries: "
-                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f, _ in points]}, "
-                     f"aborts at steps of {[a[0] * 1e12 for a in aborts]} ps")
+                     f"control runs {[(round(v * 1e3, 3), round(f / 1e9, 5)) for v, f in points]}")

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_deck import (BIAS_RAMP, CM_SHARE, CONTROL_LIMIT, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK, RATIO,
-                       SOURCE_OHMS, STEPS, TREF, BenchError, bits, code_sources, is_step_abort)
+from loop_deck import (BIAS_RAMP, CM_SHARE, CM_STEADY, CONTROL_LIMIT, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK,
+                       RATIO, SOURCE_OHMS, STEP, TREF, BenchError, bits, code_sources, common_mode_looks,
+                       window_mean)
 from rungyro import measure, ngspice
 
 # Pump deck on the loop deck's timeline: the pump code rises at the first
@@ -15,6 +16,15 @@ from rungyro import measure, ngspice
 # cycles earlier, where fb starts once en has risen.
 PUMP_ON = FIRST_LOOK
 CLOCK_START = PUMP_ON - 0.5e-9 - 4 * TREF - EDGE / 2
+
+# The pump deck runs at a finer step than the loop deck: at 4 ps it stopped on
+# a time step too small at tt, on the clock's falling edge after the pump came on.
+PUMP_STEP = 3e-12
+PUMP_LIMIT = 200e-9
+
+# The oscillator alone settles within a few ppm about 40 ns after en, so its
+# first reading comes no earlier than this.
+VCO_READY = 60e-9
 
 # oscillator deck: the control's second point, and the secant search from there
 CONTROL_STEP = 2e-3
@@ -65,7 +75,7 @@ def vco_preset(corner, folder, target_hz):
     curve = found.get("fv")
     if not curve:
         raise BenchError("the vco bench gave no f(v) for the chosen band")
-    bench_target = target_hz * (1 + trap_slowing(target_hz, STEPS[0])
+    bench_target = target_hz * (1 + trap_slowing(target_hz, STEP)
                                 - trap_slowing(target_hz, step_for(found["f_centre_hz"])))
     control, slope = preset_control(curve, bench_target)
     return int(found["band"]), int(found["trim"]), control, slope
@@ -108,7 +118,7 @@ def preset_control(curve, target_hz):
 # loop runs: the pump alone gives the common mode and the move of vcp - vcn
 # that the loop deck will see, and the oscillator alone gives f there.
 
-def pump_deck_text(corner, control, bias, step=STEPS[0]):
+def pump_deck_text(corner, control, bias, step=PUMP_STEP):
     """Bias, pump, filter and detector, ref and fb from one clock, the pump code rising at PUMP_ON."""
     vdd = corner.vdd
     cm = CM_SHARE * vdd
@@ -158,13 +168,6 @@ cw_icode3 icode3 0 {{1f*wire_scale}}
 {bias_lines(bias, "xtop.")}
 
 .options acct method=trap
-.control
-tran 1p {PUMP_ON + 2 * LOOK + EDGE:.6e} 0 {step:g} uic
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata pump_cm.txt v(vcp) v(vcn)
-.endc
 .end
 """
 
@@ -175,37 +178,31 @@ def bias_lines(bias, prefix):
                      if name.startswith(prefix))
 
 
-def window_mean(t, v, start, stop):
-    """Mean of v over [start, stop], which must lie within the run."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.size < 2 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("a trace must hold two finite points or more, with one value a time")
-    if start < t[0] or stop > t[-1]:
-        raise BenchError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
-    grid = np.linspace(start, stop, 4001)
-    return float(np.mean(np.interp(grid, t, v)))
-
-
 def pump_control(corner, folder, control, bias):
-    """Common mode of vcp and vcn, and the move of vcp - vcn from `control`, over the look where the
-    loop deck's pre-roll lands."""
+    """Common mode of vcp and vcn once it is steady under the pump, the move of vcp - vcn from `control`
+    there, and the time it took on the loop deck's timeline.
+
+    The run goes on a look at a time from two looks after the pump comes on
+    until the common mode of the last look lies within CM_STEADY of the look
+    before, as the loop deck's pre-roll requires.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pump_cm.sp"
-    # the loop deck's finer steps in turn, as its runs take them after a "timestep too small"
-    for step in STEPS:
-        deck.write_text(pump_deck_text(corner, control, bias, step))
-        try:
-            ngspice.run(deck, folder)
-            break
-        except ngspice.SimulationError as exc:
-            if not is_step_abort(exc) or step == STEPS[-1]:
-                raise
-            print(f"# pump deck stopped at steps of {step * 1e12:g} ps: {exc}", flush=True)
-    data = measure.read_wrdata(folder / "pump_cm.txt")
-    t, plus, minus = data["time"], data["v(vcp)"], data["v(vcn)"]
-    start, stop = PUMP_ON + LOOK, PUMP_ON + 2 * LOOK
-    return window_mean(t, (plus + minus) / 2, start, stop), window_mean(t, plus - minus, start, stop) - control
+    deck.write_text(pump_deck_text(corner, control, bias))
+    tran = f"tran 1p {PUMP_LIMIT + EDGE:.6e} 0 {PUMP_STEP:g} uic"
+    with ngspice.Session(deck, folder) as session:
+        now = session.advance(PUMP_ON + 2 * LOOK, tran)
+        while True:
+            data = session.wave(["v(vcp)", "v(vcn)"], "pump_cm.txt")
+            t, plus, minus = data["time"], data["v(vcp)"], data["v(vcn)"]
+            cm, before = common_mode_looks(t, plus, minus, now)
+            if abs(cm - before) < CM_STEADY:
+                return cm, window_mean(t, plus - minus, now - LOOK, now) - control, now
+            if now + LOOK > PUMP_LIMIT:
+                raise BenchError(f"the control's common mode under the pump was not steady by "
+                                 f"{PUMP_LIMIT * 1e9:.0f} ns ({before * 1e3:.2f} then {cm * 1e3:.2f} mV)")
+            now = session.advance(now + LOOK, tran)
 
 
 def vco_deck_text(corner, band, trim, common_mode, control, bias):
@@ -256,12 +253,14 @@ cw_fast fast 0 {{1f*wire_scale}}
 """
 
 
-def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, target_hz, bias):
+def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, target_hz, bias, read_at):
     """Control for target_hz from the oscillator deck, by secants from `control`.
 
     en rises at the loop deck's time, since the oscillator's state at a
-    given time after en depends on how long it sat before, and f is read
-    over the look where the loop deck's pre-roll lands, at its largest step.
+    given time after en depends on how long it sat before, and f is first
+    read over the look that ends at `read_at` (where the loop deck's
+    pre-roll should land) or at VCO_READY if that is later, at the loop
+    deck's step.
     The second point lies CONTROL_STEP towards the target, and each one
     after that at the secant of the last two, each read a look after its
     control step, until one lands within DECK_TOLERANCE or DECK_POINTS are
@@ -272,8 +271,8 @@ def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, ta
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "vco_f.sp"
     deck.write_text(vco_deck_text(corner, band, trim, common_mode, control, bias))
-    now = FIRST_LOOK + 2 * LOOK
-    tran = f"tran 1p {now + 2 * (DECK_POINTS - 1) * LOOK + EDGE:.6e} 0 {STEPS[0]:g} uic"
+    now = max(read_at, VCO_READY)
+    tran = f"tran 1p {now + 2 * (DECK_POINTS - 1) * LOOK + EDGE:.6e} 0 {STEP:g} uic"
     with ngspice.Session(deck, folder) as session:
         session.advance(now, tran)
         points = [(control, deck_frequency(session, now - LOOK, now))]

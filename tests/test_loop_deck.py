@@ -58,16 +58,17 @@ def test_the_clock_takes_over_the_reference_for_the_step():
 
 
 class PrerollSession(RecordingSession):
-    """A VCO at 5 GHz from en, and fb every 4 ns from 21 ns; advance() ends where asked."""
+    """A VCO at 5 GHz from en, fb every 4 ns from 21 ns and a common mode `cm(t)`; advance() ends where asked."""
 
-    def __init__(self):
+    def __init__(self, cm=lambda t: 0.45 + 0 * t, span=120e-9):
         self.commands = []
-        t = np.arange(0, 120e-9, 2.5e-12)
+        t = np.arange(0, span, 2.5e-12)
         phase = 2 * np.pi * 5e9 * t
         running = t > 21e-9
-        self.full = {"time": t, "v(xtop.fb)": pulses(t, 21e-9 + TREF * np.arange(25), 1.4e-9),
+        self.full = {"time": t, "v(xtop.fb)": pulses(t, 21e-9 + TREF * np.arange(int(span / TREF)), 1.4e-9),
                      "v(xtop.vco_p)": 0.42 + 0.05 * np.sin(phase) * running,
-                     "v(xtop.vco_n)": 0.42 - 0.05 * np.sin(phase) * running}
+                     "v(xtop.vco_n)": 0.42 - 0.05 * np.sin(phase) * running,
+                     "v(xtop.vcp)": cm(t) + 0.001, "v(xtop.vcn)": cm(t) - 0.001}
         self.until = 0.0
 
     def advance(self, until, tran):
@@ -75,15 +76,20 @@ class PrerollSession(RecordingSession):
         return until
 
     def wave(self, probes):
-        keep = self.full["time"] <= self.until
+        keep = self.full["time"] <= self.until + 1e-13
         return {name: values[keep] for name, values in self.full.items()}
 
 
-def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
+def preroll_run(session):
     run = object.__new__(loop_deck.LoopRun)
-    run.corner, run.session, run.now, run.pumping, run.step = CORNER, PrerollSession(), 0.0, False, 4e-12
-    end, f = run.preroll()
-    assert f == pytest.approx(5e9, rel=1e-4)
+    run.corner, run.session, run.now, run.pumping, run.step = CORNER, session, 0.0, False, 4e-12
+    return run
+
+
+def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
+    run = preroll_run(PrerollSession())
+    end, f, cm = run.preroll()
+    assert f == pytest.approx(5e9, rel=1e-6) and cm == pytest.approx(0.45, abs=1e-9)
     codes = [c for c in run.session.commands if "vicode" in c]
     assert len(codes) == bin(loop_deck.ICODE).count("1")
     # fb's third edge after en is at 29 ns, so the first look at 40 ns turns the pump on
@@ -93,6 +99,33 @@ def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
         assert points[-1] == VDD
     # two looks after the pump came on agree, and none before counts
     assert end == pytest.approx(loop_deck.FIRST_LOOK + 2 * loop_deck.LOOK, abs=1e-12)
+
+
+def test_the_preroll_waits_for_the_common_mode_to_settle():
+    # The pump's edge takes 5 mV off the common mode, which comes back with a 10 ns time constant.
+    # Two looks then differ by 0.055 mV when the later one ends at 80 ns and by 0.037 mV at 84 ns.
+    on = loop_deck.FIRST_LOOK
+    run = preroll_run(PrerollSession(lambda t: 0.45 - 0.005 * (t > on) * np.exp(-np.clip(t - on, 0, None) / 10e-9)))
+    end, f, cm = run.preroll()
+    assert end == pytest.approx(84e-9, abs=1e-12)
+    assert cm == pytest.approx(0.45 - 0.005 * 10 / 4 * (np.exp(-4.0) - np.exp(-4.4)), abs=1e-6)
+
+
+def test_a_common_mode_that_never_settles_fails_the_preroll(monkeypatch):
+    monkeypatch.setattr(loop_deck, "MAX_PREROLL", 100e-9)
+    run = preroll_run(PrerollSession(lambda t: 0.45 + 0.1 * t / 1e-6, span=140e-9))
+    with pytest.raises(loop_deck.BenchError, match="common mode"):
+        run.preroll()
+
+
+def test_the_common_mode_looks_are_the_last_two():
+    t = np.linspace(0, 20e-9, 2001)
+    plus = np.where(t < 16e-9, 0.46, 0.47) + 0.01
+    minus = np.where(t < 16e-9, 0.46, 0.47) - 0.01
+    assert loop_deck.common_mode_looks(t, plus, minus, 20e-9) == (pytest.approx(0.47, abs=1e-4),
+                                                                   pytest.approx(0.46, abs=1e-4))
+    with pytest.raises(loop_deck.BenchError):
+        loop_deck.common_mode_looks(t, plus, minus, 6e-9)
 
 
 def test_the_step_follows_the_fb_period_the_vco_has_settled_to():
@@ -177,10 +210,9 @@ def test_a_control_that_lowers_f_or_no_slope_fails():
 
 # restarts of the loop deck
 
-def fake_f(control, step):
-    """2 GHz/V through 5 GHz at 13 mV, 6e-4 slower for each ps of step above 3 ps, as trapezoidal
-    integration runs an oscillator slower at a longer step."""
-    return (5e9 + 2e9 * (control - 0.013)) * (1 - 6e-4 * (step - 3e-12) / 1e-12)
+def fake_f(control):
+    """2 GHz/V through 5 GHz at 13 mV."""
+    return 5e9 + 2e9 * (control - 0.013)
 
 
 class FakeRun:
@@ -194,9 +226,9 @@ class FakeRun:
         FakeRun.made.append(self)
 
     def preroll(self):
-        if self.step in FakeRun.aborting:
+        if FakeRun.aborting:
             raise loop_deck.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 3.8e-08")
-        return 50e-9, fake_f(self.control, self.step)
+        return 80e-9, fake_f(self.control), 0.4495
 
     def place_reference(self, offset):
         return 60e-9
@@ -214,7 +246,7 @@ class FakeRun:
 @pytest.fixture
 def fake_runs(monkeypatch):
     FakeRun.made = []
-    FakeRun.aborting = ()
+    FakeRun.aborting = False
     monkeypatch.setattr(loop_deck, "LoopRun", FakeRun)
     return FakeRun
 
@@ -224,64 +256,38 @@ def test_a_missed_preroll_starts_again_at_the_corrected_control(tmp_path, fake_r
     found = loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.9e9, 5e9, -100e-12,
                                 lambda run, first: stepped.append(run.control))
     # the given slope (2.9 GHz/V) is off the deck's (2 GHz/V), so the third run uses the secant
-    controls = [v for v, _, _ in found["points"]]
-    assert controls[1] == pytest.approx((5e9 - fake_f(0.0, loop_deck.STEPS[0])) / 2.9e9)
-    assert len(controls) == 3 and found["aborts"] == []
-    assert fake_f(found["control"], found["step"]) == pytest.approx(5e9, rel=1e-9)
+    controls = [v for v, _ in found["points"]]
+    assert controls[1] == pytest.approx((5e9 - fake_f(0.0)) / 2.9e9)
+    assert len(controls) == 3
+    assert fake_f(found["control"]) == pytest.approx(5e9, rel=1e-9)
     assert abs(found["f_preset"] / 5e9 - 1) < loop_deck.TARGET_ERROR
+    assert found["cm_preset"] == 0.4495 and found["step"] == loop_deck.STEP
     assert stepped == [found["control"]]
     assert all(run.closed for run in fake_runs.made)
 
 
-def test_a_step_abort_starts_again_at_a_finer_step(tmp_path, fake_runs):
-    fake_runs.aborting = (loop_deck.STEPS[0],)
-    found = loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, lambda run, first: None)
-    assert found["step"] == loop_deck.STEPS[1]
-    assert [a[0] for a in found["aborts"]] == [loop_deck.STEPS[0]]
-    assert len(found["points"]) == 1
-
-
-def test_runs_at_another_step_give_no_slope(tmp_path, fake_runs):
-    fake_runs.aborting = ()
-
-    def stops_once(run, first):
-        if run.step == loop_deck.STEPS[0]:
-            raise loop_deck.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 2e-07")
-    found = loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.0e9, 5e9, -100e-12, stops_once)
-    steps = [h for _, _, h in found["points"]]
-    assert found["step"] == loop_deck.STEPS[1] and steps[-1] == loop_deck.STEPS[1]
-    # the first run at the new step is corrected along the given slope, not a secant across steps
-    first_here = steps.index(loop_deck.STEPS[1])
-    v_here, f_here, _ = found["points"][first_here]
-    assert found["control"] == pytest.approx(v_here + (5e9 - f_here) / 2.0e9, abs=1e-9)
-    assert abs(found["f_preset"] / 5e9 - 1) < loop_deck.TARGET_ERROR
-    assert loop_deck.kept_points(found) == [(v, f) for v, f, h in found["points"] if h == found["step"]]
-
-
-def test_an_abort_at_the_finest_step_fails(tmp_path, fake_runs):
-    fake_runs.aborting = loop_deck.STEPS
-    with pytest.raises(loop_deck.SimulationError):
+def test_a_step_abort_fails_at_once(tmp_path, fake_runs):
+    fake_runs.aborting = True
+    with pytest.raises(loop_deck.SimulationError, match="Timestep too small"):
         loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, lambda run, first: None)
-    assert len(fake_runs.made) == len(loop_deck.STEPS)
+    assert len(fake_runs.made) == 1 and fake_runs.made[0].closed
 
 
-def test_another_simulation_error_is_not_retried(tmp_path, fake_runs):
+def test_an_abort_after_the_step_is_not_retried(tmp_path, fake_runs):
     calls = []
 
     def broken(run, first):
         calls.append(run)
-        raise loop_deck.SimulationError("'resume': the run stopped at 1e-07 s, short of 2e-07 s")
+        raise loop_deck.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 2e-07")
     with pytest.raises(loop_deck.SimulationError):
         loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.013, 2.9e9, 5e9, -100e-12, broken)
     assert len(calls) == 1 and calls[0] is fake_runs.made[-1]
-    assert all(run.step == loop_deck.STEPS[0] and run.closed for run in fake_runs.made)
+    assert all(run.step == loop_deck.STEP and run.closed for run in fake_runs.made)
 
 
 def test_a_target_beyond_the_control_window_fails(tmp_path, fake_runs):
     with pytest.raises(loop_deck.BenchError):
         loop_deck.loop_run(CORNER, tmp_path, 8, 5, 0.0, 2.9e9, 6e9, -100e-12, lambda run, first: None)
-
-
 
 
 # runs on after the step

@@ -108,29 +108,69 @@ def wrdata(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
-def test_the_common_mode_and_move_are_read_over_the_look_after_the_pump_comes_on(tmp_path, monkeypatch):
-    # 450 mV until the pump comes on, 448 mV over the first look, 446 mV over the second, where
-    # vcp - vcn has moved 1 mV below its preset of 10 mV
-    on, look = loop_preset.PUMP_ON, loop_deck.LOOK
-    t = np.linspace(0, on + 3 * look, 30001)
-    cm = np.select([t < on, t < on + look, t < on + 2 * look], [0.450, 0.448, 0.446], 0.440)
-    vd = np.select([t < on + look, t < on + 2 * look], [0.0105, 0.009], 0.005)
+class PumpSession:
+    """Stands in for the pump deck's session: vcp and vcn follow `cm(t)` and `vd(t)` up to the time reached."""
 
-    def fake_run(deck, folder):
-        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": cm + vd / 2, "v(vcn)": cm - vd / 2})
-        return ""
-    monkeypatch.setattr(loop_preset.ngspice, "run", fake_run)
-    common_mode, move = loop_preset.pump_control(DECK_CORNER, tmp_path, 0.010, BIAS)
-    assert common_mode == pytest.approx(0.446, abs=1e-5)
-    assert move == pytest.approx(-0.001, abs=1e-5)
+    made = []
 
-    def short_run(deck, folder):
-        keep = t < on + 1.5 * look
-        wrdata(folder / "pump_cm.txt", {"time": t[keep], "v(vcp)": cm[keep], "v(vcn)": cm[keep]})
-        return ""
-    monkeypatch.setattr(loop_preset.ngspice, "run", short_run)
-    with pytest.raises(loop_deck.BenchError):
+    def __init__(self, deck, folder, log_name=None):
+        self.now, self.tran = 0.0, []
+        PumpSession.made.append(self)
+
+    def advance(self, until, tran):
+        if PumpSession.abort_at is not None and until > PumpSession.abort_at:
+            raise loop_deck.SimulationError("'resume': doAnalyses: TRAN:  Timestep too small; time = 4.149e-08")
+        self.tran.append(tran)
+        self.now = until
+        return until
+
+    def wave(self, vectors, name=None):
+        t = np.linspace(0, self.now, int(self.now / 1e-12) + 1)
+        cm, vd = PumpSession.cm(t), PumpSession.vd(t)
+        return {"time": t, "v(vcp)": cm + vd / 2, "v(vcn)": cm - vd / 2}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+@pytest.fixture
+def pump_session(monkeypatch):
+    PumpSession.made, PumpSession.abort_at = [], None
+    monkeypatch.setattr(loop_preset.ngspice, "Session", PumpSession)
+    return PumpSession
+
+
+def test_the_common_mode_is_read_once_it_is_steady_under_the_pump(tmp_path, pump_session):
+    # 450 mV until the pump comes on, then 6 mV low and back with a 10 ns time constant, while
+    # vcp - vcn sits 1 mV below its preset of 10 mV; two looks differ by less than 0.05 mV from
+    # the look that ends 44 ns after the pump came on
+    on = loop_preset.PUMP_ON
+    pump_session.cm = lambda t: 0.450 - 0.006 * (t > on) * np.exp(-np.clip(t - on, 0, None) / 10e-9)
+    pump_session.vd = lambda t: 0.009 + 0 * t
+    common_mode, move, steady = loop_preset.pump_control(DECK_CORNER, tmp_path, 0.010, BIAS)
+    assert steady == pytest.approx(on + 44e-9, abs=1e-12)
+    assert common_mode == pytest.approx(0.450 - 0.006 * 10 / 4 * (np.exp(-4.0) - np.exp(-4.4)), abs=1e-6)
+    assert move == pytest.approx(-0.001, abs=1e-6)
+    assert f"0 {loop_preset.PUMP_STEP:g} uic" in pump_session.made[0].tran[0]
+
+
+def test_a_common_mode_that_drifts_on_fails_the_pump_deck(tmp_path, pump_session):
+    pump_session.cm = lambda t: 0.450 + 0.1 * t / 1e-6
+    pump_session.vd = lambda t: 0 * t
+    with pytest.raises(loop_deck.BenchError, match="not steady"):
         loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
+
+
+def test_a_step_abort_in_the_pump_deck_fails_at_once(tmp_path, pump_session):
+    pump_session.cm = lambda t: 0.450 + 0 * t
+    pump_session.vd = lambda t: 0 * t
+    pump_session.abort_at = 41.5e-9
+    with pytest.raises(loop_deck.SimulationError, match="Timestep too small"):
+        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
+    assert len(pump_session.made) == 1
 
 
 def test_the_pump_deck_follows_the_loop_decks_timeline():
@@ -139,7 +179,7 @@ def test_the_pump_deck_follows_the_loop_decks_timeline():
     edges = loop_preset.CLOCK_START + loop_deck.EDGE / 2 + np.arange(5) * TREF
     assert edges[-1] == pytest.approx(loop_deck.FIRST_LOOK - 0.5e-9, abs=1e-12)
     deck = loop_preset.pump_deck_text(DECK_CORNER, 0.0, BIAS)
-    assert f"tran 1p {loop_deck.FIRST_LOOK + 2 * loop_deck.LOOK + loop_deck.EDGE:.6e} 0 4e-12 uic" in deck
+    assert "tran" not in deck
 
 
 def test_a_window_mean_refuses_garbled_traces():
@@ -166,10 +206,12 @@ class OscillatorSession:
                 self.control = plus - float(line.split()[-1])
         self.segments = [(0.0, self.control)]
         self.now = 0.0
+        self.advances = []
         OscillatorSession.made.append(self)
 
     def advance(self, until, tran):
         self.now = until
+        self.advances.append(until)
         return until
 
     def command(self, text):
@@ -207,7 +249,8 @@ def oscillator(monkeypatch):
 @pytest.mark.parametrize("f0", [4.997e9, 5.004e9])
 def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillator, f0):
     oscillator.f0 = f0
-    control, slope, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.5e9, 5e9, BIAS)
+    control, slope, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.5e9, 5e9, BIAS,
+                                                                 48e-9)
     assert points[0][0] == 0.0 and points[0][1] == pytest.approx(f0, rel=1e-6)
     # the second point lies towards the target
     assert (points[1][0] - points[0][0]) * (5e9 - f0) > 0
@@ -215,6 +258,8 @@ def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillato
     assert control == pytest.approx((5e9 - f0) / 2.9e9, abs=2e-6)
     # the first secant lands, and the point read there ends the search
     assert len(points) == 3 and abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
+    # asked to read at 48 ns, the deck waits for the oscillator to settle
+    assert oscillator.made[0].advances[0] == loop_preset.VCO_READY
 
 
 def test_the_secants_follow_a_flattening_curve(tmp_path, oscillator):
@@ -225,55 +270,24 @@ def test_the_secants_follow_a_flattening_curve(tmp_path, oscillator):
     def f(v):
         return 4.62428e9 + 5.9e9 * v - 20e9 * v ** 2
     control, _, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 10, 29, 0.428, 0.085, 2.1e9, 5e9,
-                                                      BIAS)
+                                                      BIAS, 84e-9)
     (v0, f0), (v1, f1), (v2, f2) = points[:3]
     assert abs(f2 / 5e9 - 1) > 1e-4
     assert 4 <= len(points) <= loop_preset.DECK_POINTS
     assert abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
     assert abs(f(control) / 5e9 - 1) < 1e-5
+    assert oscillator.made[0].advances[0] == 84e-9
 
 
 def test_an_oscillator_deck_far_from_the_vco_bench_fails(tmp_path, oscillator):
     with pytest.raises(loop_deck.BenchError):
-        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 29e9, 5e9, BIAS)
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 29e9, 5e9, BIAS, 84e-9)
     oscillator.slope = -2.9e9
     with pytest.raises(loop_deck.BenchError):
-        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS)
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS, 84e-9)
 
 
 def test_a_stopped_oscillator_deck_fails(tmp_path, oscillator):
     oscillator.f0, oscillator.slope = 1e9, 0.0
     with pytest.raises(loop_deck.BenchError):
-        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS)
-
-
-def test_the_pump_deck_takes_a_finer_step_after_a_step_abort(tmp_path, monkeypatch):
-    on, look = loop_preset.PUMP_ON, loop_deck.LOOK
-    t = np.linspace(0, on + 3 * look, 3001)
-    steps = []
-
-    def stops_once(deck, folder):
-        text = open(deck).read()
-        steps.append(float(text.split("tran 1p ")[1].split()[2]))
-        if len(steps) == 1:
-            raise loop_deck.SimulationError("pump_cm.sp: doAnalyses: TRAN:  Timestep too small; time = 4.1e-08")
-        wrdata(folder / "pump_cm.txt", {"time": t, "v(vcp)": t * 0 + 0.45, "v(vcn)": t * 0 + 0.45})
-        return ""
-    monkeypatch.setattr(loop_preset.ngspice, "run", stops_once)
-    assert loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS) == (pytest.approx(0.45), pytest.approx(0.0))
-    assert steps == list(loop_deck.STEPS[:2])
-
-    def always_stops(deck, folder):
-        raise loop_deck.SimulationError("pump_cm.sp: doAnalyses: TRAN:  Timestep too small; time = 4.1e-08")
-    monkeypatch.setattr(loop_preset.ngspice, "run", always_stops)
-    with pytest.raises(loop_deck.SimulationError):
-        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
-
-    def broken(deck, folder):
-        steps.append(None)
-        raise loop_deck.SimulationError("pump_cm.sp: Error: unknown subckt")
-    steps.clear()
-    monkeypatch.setattr(loop_preset.ngspice, "run", broken)
-    with pytest.raises(loop_deck.SimulationError):
-        loop_preset.pump_control(DECK_CORNER, tmp_path, 0.0, BIAS)
-    assert steps == [None]
+        loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.9e9, 5e9, BIAS, 84e-9)
