@@ -459,8 +459,10 @@ def pump_step(wave, level, on, settle, before):
 
     The current is read through the two ammeters (vmp into outp, vmn into
     outn), as the mean of push and pull over `settle` less that over
-    `before`. The delay runs from up crossing `level` to the push current
-    reaching half its step.
+    `before`. The delay runs from up crossing `level` to the pull from outn
+    reaching half its step. The push is no timing reference: a lone UP
+    kicks the pump's source line, which Cdac holds, and the push then takes
+    about 5 ns to reach its step.
     """
     t = wave["time"]
 
@@ -478,12 +480,12 @@ def pump_step(wave, level, on, settle, before):
     up = up[up > on - 0.5e-9]
     if up.size == 0:
         raise measure.MeasureError("up never rose")
-    half = mean("i(vmp)", before) + 0.5 * push
-    rise = measure.crossings(t, wave["i(vmp)"], half, "rise")
-    rise = rise[rise > up[0] - 0.1e-9]
-    if rise.size == 0:
-        raise measure.MeasureError("the push current never reached half its step")
-    return {"icp": 0.5 * (push + pull), "delay": float(rise[0] - up[0])}
+    half = mean("i(vmn)", before) - 0.5 * pull
+    fall = measure.crossings(t, wave["i(vmn)"], half, "fall")
+    fall = fall[fall > up[0] - 0.1e-9]
+    if fall.size == 0:
+        raise measure.MeasureError("the pull current never reached half its step")
+    return {"icp": 0.5 * (push + pull), "delay": float(fall[0] - up[0])}
 
 
 # divide-by-2, counter and output buffer

@@ -58,13 +58,15 @@ def test_pfd_without_overlap_or_edges_fails():
         blocks.pfd_figures(dict(wave, **{"v(up)": np.zeros_like(t)}), 0.35, 8.5e-9)
 
 
-def pump_wave(push, pull, delay=3e-12):
+def pump_wave(push, pull, delay=3e-12, push_lag=0.0):
     t = np.linspace(0, 14e-9, 14001)
     up = pulse(t, 1e-9, 20e-9, 0.7)
-    # up crosses half its swing 10 ps after 1 ns; the current crosses half its step `delay` later
+    # up crosses half its swing 10 ps after 1 ns; the pull crosses half its step `delay` later, and
+    # the push follows it through a lag of push_lag
     step = np.clip((t - 1.01e-9 - delay) / 10e-12 + 0.5, 0, 1)
+    lagged = step * (1 - np.exp(-np.clip(t - 1.01e-9 - delay, 0, None) / push_lag)) if push_lag else step
     # ammeters read the current into outp (vmp) and into outn (vmn)
-    return {"time": t, "v(up)": up, "i(vmp)": 1e-7 + push * step, "i(vmn)": 2e-7 - pull * step}
+    return {"time": t, "v(up)": up, "i(vmp)": 1e-7 + push * lagged, "i(vmn)": 2e-7 - pull * step}
 
 
 def test_pump_step_reads_icp_and_delay():
@@ -73,6 +75,12 @@ def test_pump_step_reads_icp_and_delay():
     assert figures["delay"] == pytest.approx(3e-12, abs=0.5e-12)
     late = blocks.pump_step(pump_wave(10e-6, 9e-6, delay=9e-12), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
     assert late["delay"] == pytest.approx(9e-12, abs=0.5e-12)
+
+
+def test_a_slow_push_leaves_the_pump_delay_at_the_pull():
+    # the sources' line recovers over about 1.5 ns after UP closes, as Cdac holds it
+    slow = blocks.pump_step(pump_wave(10e-6, 9e-6, push_lag=1.5e-9), 0.35, 1e-9, (5e-9, 14e-9), (0.5e-9, 1e-9))
+    assert slow["delay"] == pytest.approx(3e-12, abs=0.5e-12)
 
 
 def test_pump_with_a_reversed_current_fails():
