@@ -255,14 +255,15 @@ def main(argv=None):
     # preset takes off the move that the loop deck's power-up will add.
     bias = bias_point(corner, folder / "bias")
     common_mode, move, steady_at = pump_control(corner, folder / "pump_cm", guess, bias)
-    at_vco, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess + move,
-                                                  slope, target, bias, steady_at)
+    at_vco, slope, deck_points, common_slope = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode,
+                                                                guess + move, slope, target, bias, steady_at)
     control = at_vco - move
     figures.update({"preset_cm_mv": common_mode * 1e3,
                     "preset_move_mv": move * 1e3,
                     "preset_steady_ns": steady_at * 1e9,
                     "guess_error_ppm": 1e6 * (deck_points[0][1] / target - 1),
                     "deck_points": len(deck_points),
+                    "vco_cm_ppm_per_mv": common_slope / target * 1e3,
                     "control_corrected_mv": control * 1e3})
     preset_cpu = ngspice.child_cpu_seconds()
 

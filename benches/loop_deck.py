@@ -43,6 +43,9 @@ LOOK = 4e-9
 START_LIMIT = 30e-9
 STEADY = 2e-5
 CM_STEADY = 0.05e-3
+# The oscillator settles within a few ppm about 40 ns after en (25 ppm at
+# 48 ns at tt), so neither the pre-roll nor the oscillator deck ends earlier.
+VCO_READY = 60e-9
 MAX_PREROLL = 200e-9
 LEAD = 1e-9
 TARGET_ERROR = 2e-4
@@ -217,7 +220,8 @@ class LoopRun:
                     continue
                 raise
             cm, cm_before = common_mode_looks(data["time"], data["v(xtop.vcp)"], data["v(xtop.vcn)"], self.now)
-            if before is not None and abs(f / before - 1) < STEADY and abs(cm - cm_before) < CM_STEADY:
+            steady = before is not None and abs(f / before - 1) < STEADY and abs(cm - cm_before) < CM_STEADY
+            if steady and self.now >= VCO_READY:
                 return self.now, f, cm
             if self.now >= MAX_PREROLL:
                 raise BenchError(f"the VCO frequency and the control's common mode were not steady by "

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from loop_deck import (BIAS_RAMP, CM_SHARE, CM_STEADY, CONTROL_LIMIT, EDGE, ENABLE, FIRST_LOOK, ICODE, LOOK,
-                       RATIO, SOURCE_OHMS, STEP, TREF, BenchError, bits, code_sources, common_mode_looks,
+                       RATIO, SOURCE_OHMS, STEP, TREF, VCO_READY, BenchError, bits, code_sources, common_mode_looks,
                        window_mean)
 from rungyro import measure, ngspice
 
@@ -22,14 +22,11 @@ CLOCK_START = PUMP_ON - 0.5e-9 - 4 * TREF - EDGE / 2
 PUMP_STEP = 3e-12
 PUMP_LIMIT = 200e-9
 
-# The oscillator alone settles within a few ppm about 40 ns after en, so its
-# first reading comes no earlier than this.
-VCO_READY = 60e-9
-
 # oscillator deck: the control's second point, and the secant search from there
 CONTROL_STEP = 2e-3
 DECK_TOLERANCE = 5e-5
 DECK_POINTS = 5
+CM_PROBE = 5e-3
 
 
 def bias_point(corner, folder):
@@ -264,15 +261,17 @@ def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, ta
     The second point lies CONTROL_STEP towards the target, and each one
     after that at the secant of the last two, each read a look after its
     control step, until one lands within DECK_TOLERANCE or DECK_POINTS are
-    read. Returns the secant's control, the slope of the last two points and
-    every point as (control, f).
+    read. A last point with the common mode CM_PROBE higher at the last
+    control gives the slope of f against the common mode. Returns the
+    secant's control, the slope of the last two points, every point as
+    (control, f) and the common-mode slope (Hz/V).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "vco_f.sp"
     deck.write_text(vco_deck_text(corner, band, trim, common_mode, control, bias))
     now = max(read_at, VCO_READY)
-    tran = f"tran 1p {now + 2 * (DECK_POINTS - 1) * LOOK + EDGE:.6e} 0 {STEP:g} uic"
+    tran = f"tran 1p {now + 2 * DECK_POINTS * LOOK + EDGE:.6e} 0 {STEP:g} uic"
     with ngspice.Session(deck, folder) as session:
         session.advance(now, tran)
         points = [(control, deck_frequency(session, now - LOOK, now))]
@@ -293,7 +292,11 @@ def vco_deck_control(corner, folder, band, trim, common_mode, control, slope, ta
                                  f"{band}, beyond the {CONTROL_LIMIT * 1e3:.0f} mV window")
             if abs(f1 / target_hz - 1) < DECK_TOLERANCE:
                 break
-    return following, local, points
+        session.command(f"alter vcontrolp dc = {common_mode + CM_PROBE + v1 / 2:.6f}")
+        session.command(f"alter vcontroln dc = {common_mode + CM_PROBE - v1 / 2:.6f}")
+        now = session.advance(now + 2 * LOOK, tran)
+        common_slope = (deck_frequency(session, now - LOOK, now) - f1) / CM_PROBE
+    return following, local, points, common_slope
 
 
 def deck_frequency(session, start, stop):

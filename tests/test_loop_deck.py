@@ -86,7 +86,8 @@ def preroll_run(session):
     return run
 
 
-def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
+def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector(monkeypatch):
+    monkeypatch.setattr(loop_deck, "VCO_READY", 0.0)
     run = preroll_run(PrerollSession())
     end, f, cm = run.preroll()
     assert f == pytest.approx(5e9, rel=1e-6) and cm == pytest.approx(0.45, abs=1e-9)
@@ -99,6 +100,11 @@ def test_the_pump_comes_on_in_the_preroll_once_fb_has_cleared_the_detector():
         assert points[-1] == VDD
     # two looks after the pump came on agree, and none before counts
     assert end == pytest.approx(loop_deck.FIRST_LOOK + 2 * loop_deck.LOOK, abs=1e-12)
+
+
+def test_the_preroll_lasts_until_the_oscillator_has_settled():
+    end, _, _ = preroll_run(PrerollSession()).preroll()
+    assert end == pytest.approx(loop_deck.VCO_READY, abs=1e-12)
 
 
 def test_the_preroll_waits_for_the_common_mode_to_settle():

@@ -192,7 +192,8 @@ def test_a_window_mean_refuses_garbled_traces():
 
 
 class OscillatorSession:
-    """Stands in for the oscillator deck: f follows the control sources, 2.9 GHz/V through f0 at 0 V."""
+    """Stands in for the oscillator deck: f follows the control sources, 2.9 GHz/V through f0 at 0 V
+    and cm_slope away from the deck's first common mode."""
 
     made = []
 
@@ -203,8 +204,9 @@ class OscillatorSession:
             if line.startswith("vcontrolp"):
                 plus = float(line.split()[-1])
             if line.startswith("vcontroln"):
-                self.control = plus - float(line.split()[-1])
-        self.segments = [(0.0, self.control)]
+                minus = float(line.split()[-1])
+                self.control, self.cm0 = plus - minus, (plus + minus) / 2
+        self.segments = [(0.0, self.control, self.cm0)]
         self.now = 0.0
         self.advances = []
         OscillatorSession.made.append(self)
@@ -219,15 +221,17 @@ class OscillatorSession:
         if name == "alter vcontrolp":
             self.plus = float(value)
         elif name == "alter vcontroln":
-            self.segments.append((self.now, self.plus - float(value)))
+            minus = float(value)
+            self.segments.append((self.now, self.plus - minus, (self.plus + minus) / 2))
         return ""
 
     def wave(self, vectors, name=None):
         t = np.arange(0, self.now, 2e-12)
         phase = np.zeros_like(t)
-        for (start, control), (stop, _) in zip(self.segments, self.segments[1:] + [(self.now, None)]):
+        ends = [segment[0] for segment in self.segments[1:]] + [self.now]
+        for (start, control, cm), stop in zip(self.segments, ends):
             inside = t >= start
-            f = self.f0 + self.slope * control - self.bend * control ** 2
+            f = self.f0 + self.slope * control - self.bend * control ** 2 + OscillatorSession.cm_slope * (cm - self.cm0)
             phase[inside] += 2 * np.pi * f * (np.minimum(t, stop) - start)[inside]
         return {"time": t, "v(vco_p)": 0.4 + 0.1 * np.sin(phase), "v(vco_n)": 0.4 - 0.1 * np.sin(phase)}
 
@@ -242,6 +246,7 @@ class OscillatorSession:
 def oscillator(monkeypatch):
     OscillatorSession.made = []
     OscillatorSession.f0, OscillatorSession.slope, OscillatorSession.bend = 4.997e9, 2.9e9, 0.0
+    OscillatorSession.cm_slope = 0.0
     monkeypatch.setattr(loop_preset.ngspice, "Session", OscillatorSession)
     return OscillatorSession
 
@@ -249,8 +254,9 @@ def oscillator(monkeypatch):
 @pytest.mark.parametrize("f0", [4.997e9, 5.004e9])
 def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillator, f0):
     oscillator.f0 = f0
-    control, slope, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.5e9, 5e9, BIAS,
-                                                                 48e-9)
+    oscillator.cm_slope = 0.675e9
+    control, slope, points, cm_slope = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 8, 25, 0.448, 0.0, 2.5e9,
+                                                                    5e9, BIAS, 48e-9)
     assert points[0][0] == 0.0 and points[0][1] == pytest.approx(f0, rel=1e-6)
     # the second point lies towards the target
     assert (points[1][0] - points[0][0]) * (5e9 - f0) > 0
@@ -260,6 +266,9 @@ def test_the_oscillator_deck_lands_the_control_on_the_target(tmp_path, oscillato
     assert len(points) == 3 and abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
     # asked to read at 48 ns, the deck waits for the oscillator to settle
     assert oscillator.made[0].advances[0] == loop_preset.VCO_READY
+    # the last point, 5 mV of common mode higher, gives the common-mode slope
+    assert cm_slope == pytest.approx(0.675e9, rel=1e-3)
+    assert oscillator.made[0].segments[-1][2] == pytest.approx(0.448 + loop_preset.CM_PROBE, abs=1e-6)
 
 
 def test_the_secants_follow_a_flattening_curve(tmp_path, oscillator):
@@ -269,14 +278,15 @@ def test_the_secants_follow_a_flattening_curve(tmp_path, oscillator):
 
     def f(v):
         return 4.62428e9 + 5.9e9 * v - 20e9 * v ** 2
-    control, _, points = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 10, 29, 0.428, 0.085, 2.1e9, 5e9,
-                                                      BIAS, 84e-9)
+    control, _, points, cm_slope = loop_preset.vco_deck_control(DECK_CORNER, tmp_path, 10, 29, 0.428, 0.085, 2.1e9,
+                                                                5e9, BIAS, 84e-9)
     (v0, f0), (v1, f1), (v2, f2) = points[:3]
     assert abs(f2 / 5e9 - 1) > 1e-4
     assert 4 <= len(points) <= loop_preset.DECK_POINTS
     assert abs(points[-1][1] / 5e9 - 1) < loop_preset.DECK_TOLERANCE
     assert abs(f(control) / 5e9 - 1) < 1e-5
     assert oscillator.made[0].advances[0] == 84e-9
+    assert cm_slope == pytest.approx(0.0, abs=1e5)
 
 
 def test_an_oscillator_deck_far_from_the_vco_bench_fails(tmp_path, oscillator):
