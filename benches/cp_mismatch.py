@@ -18,6 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rungyro import logic_codes, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
@@ -29,9 +30,9 @@ SOURCE_OHMS = 300
 FIRST_EDGE = 1e-9
 CYCLES = 3
 ICODE = logic_codes.ICODE
-# The spur takes the plan's Kvco (0.58 f per volt at 5 GHz) at every corner,
-# because this bench runs no oscillator; its figure is labelled so.
-PLAN_KVCO = 0.58 * 5e9
+# Kvco for the spur comes from the oscillator with the real bias at the corner,
+# on the band and trim that the vco bench's loop preset picks for 5 GHz.
+KVCO_TARGET = 5e9
 SEEDS = range(1, 31)
 MISMATCHED = ("cp", "pfd")
 LEAVES = ("bias", "cp", "filter", "pfd")
@@ -107,6 +108,32 @@ def spur_dbc(ripple, kvco_hz_per_v, fref):
     if not (ripple > 0 and kvco_hz_per_v > 0 and fref > 0) or not math.isfinite(ripple):
         raise MeasureError("ripple, Kvco and fref must be positive and finite")
     return 20 * math.log10(kvco_hz_per_v * ripple / (2 * fref))
+
+
+def kvco_at(curve, target_hz):
+    """Slope of f against vcp - vcn (Hz/V) where measured (control, f) points reach target_hz."""
+    from loop_deck import BenchError
+    from loop_preset import preset_control
+    if not curve:
+        raise MeasureError("the oscillator gave no f(v) points")
+    try:
+        _, slope = preset_control(curve, target_hz)
+    except BenchError as exc:
+        raise MeasureError(str(exc)) from exc
+    if not (math.isfinite(slope) and slope > 0):
+        raise MeasureError(f"Kvco {slope!r} Hz/V at {target_hz / 1e9:g} GHz is not usable")
+    return slope
+
+
+def measured_kvco(folder, header, netlist, target_hz=KVCO_TARGET):
+    """Kvco (Hz/V) at target_hz and its band, from the vco bench's loop preset with the real bias."""
+    from vco_session import BenchError
+    from vco_bench import loop_preset
+    try:
+        found = loop_preset(folder, header, netlist, target_hz=target_hz)
+    except BenchError as exc:
+        raise MeasureError(str(exc)) from exc
+    return kvco_at(found.get("fv"), target_hz), int(found["band"])
 
 
 def worst(values, key=abs):
@@ -302,10 +329,10 @@ class SeedRun:
         self.deck = folder / "seed.sp"
         self.deck.write_text(seed_deck_text(header, "\n".join(includes), vdd, self.data))
 
-    def run(self, z):
+    def run(self, z, kvco_hz_per_v):
         ngspice.run(self.deck, self.folder)
         data = measure.read_wrdata(self.data)
-        return seed_figures(data["time"], (data["i(vmp)"] - data["i(vmn)"]) / 2, z, PLAN_KVCO)
+        return seed_figures(data["time"], (data["i(vmp)"] - data["i(vmn)"]) / 2, z, kvco_hz_per_v)
 
 
 def seed_figures(t, current, z, kvco_hz_per_v):
@@ -347,7 +374,7 @@ def setup():
     files = cell_files(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigma = float(os.environ["SIGNOFF_VT_SIGMA_FIN1"])
-    return folder, header, files, vdd, sigma
+    return folder, header, files, vdd, sigma, Path(os.environ["SIGNOFF_NETLIST"])
 
 
 def main(argv=None):
@@ -355,13 +382,16 @@ def main(argv=None):
     parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}")
     args = parser.parse_args(argv)
     seeds = parse_seeds(args.seeds)
-    folder, header, files, vdd, sigma = setup()
+    folder, header, files, vdd, sigma, netlist = setup()
 
     start = time.process_time()
+    kvco, band = measured_kvco(folder / "kvco", header, netlist)
+    print(f"spur_kvco_ghz_per_v = {kvco / 1e9:.4g}")
+    print(f"spur_kvco_band = {band}")
     z = impedance(folder / "impedance", header, files, vdd)
     offsets, spurs, gains = {}, {}, []
     for seed in seeds:
-        result = SeedRun(folder / f"seed{seed:02d}", header, files, vdd, seed, sigma).run(z)
+        result = SeedRun(folder / f"seed{seed:02d}", header, files, vdd, seed, sigma).run(z, kvco)
         offsets[seed] = result["offset"] * 1e12
         spurs[seed] = result["spur"]
         gains.append(result["gain"])
@@ -376,7 +406,6 @@ def main(argv=None):
     print(f"worst_offset_seed = {offset_seed}")
     print(f"worst_spur_dbc = {spur:.4g}")
     print(f"worst_spur_seed = {spur_seed}")
-    print(f"spur_plan_kvco_ghz_per_v = {PLAN_KVCO / 1e9:.4g}")
     print(f"offset_sigma_ps = {float(np.std(list(offsets.values()))):.4g}")
     print(f"pump_gain_ua = {float(np.median(gains)) * 1e6:.4g}")
     print(f"filter_impedance_kohm = {abs(z) / 1e3:.4g}")

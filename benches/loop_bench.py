@@ -126,15 +126,20 @@ def comparison_figures(model_trace, transistor_trace):
     }
 
 
-def model_twin(corner, folder, band, trim, frequency_hz):
+def model_twin(corner, folder, band, trim, frequency_hz, cm_slope_hz_per_v):
     """The model's run of the same step from the same codes and VCO frequency: its trace and other figures."""
     from model.twin import step_twin
-    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz)
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz, cm_slope_hz_per_v)
     figures = {"model_control_mv": twin["control"] * 1e3,
                "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
                "model_kvco_ghz_per_v": twin["kvco"] / 1e9,
                "model_icp_ua": twin["icp"] * 1e6,
                "model_icp_dc_ua": twin["icp_dc"] * 1e6,
+               "model_cm_lone_up_ua": twin["fit"]["common_mode"]["lone_up"] * 1e6,
+               "model_cm_lone_dn_ua": twin["fit"]["common_mode"]["lone_dn"] * 1e6,
+               "model_cm_pull_5mv_down_na": dict(twin["fit"]["common_mode"]["pulls"])[-5e-3] * 1e9,
+               "model_cm_ratio": twin["fit"]["common_mode"]["ratio"],
+               "model_cm_cap_ff": twin["fit"]["common_mode"]["cap"] * 1e15,
                "model_cpu_seconds": twin["core_seconds"]}
     return (np.asarray(twin["times"]), np.asarray(twin["errors"])), figures
 
@@ -317,7 +322,8 @@ def main(argv=None):
     # fit's f(v) is measured at another control common mode and load.
     model_trace, model_problem, late = None, None, {}
     try:
-        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"])
+        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"],
+                                                 common_slope)
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))

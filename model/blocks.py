@@ -225,7 +225,8 @@ def pump(corner, icode=logic_codes.ICODE, bias=None):
     return {"icp_unit": pulses["icp"] / icode, "icp_slope": float(slope), "pump_delay": float(np.mean(delays)),
             "icp_points": dict(zip(controls, icp)), "icp_dc_unit": icp[1] / icode,
             "icp_lock_unit": pulses["icp_lock"] / icode,
-            "bump": pulses["bump"], "bump_time": pulses["bump_time"], "pulse_charges": pulses["charges"]}
+            "bump": pulses["bump"], "bump_time": pulses["bump_time"], "pulse_charges": pulses["charges"],
+            "pulse_cm_charges": pulses["cm_charges"]}
 
 
 # Phase errors (fb minus reference) of the pulse run, one reference cycle each
@@ -250,10 +251,36 @@ def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)
     settled current. Returns Icp, the pump's bump and its time (bump_fit)
     and the charge of each cycle (C).
     """
-    vdd = corner.vdd
-    cm = PUMP_CM_SHARE * vdd
     bias = bias if bias is not None else bias_state(corner, "xbias")
-    errors = (0.0,) + PULSE_ERRORS
+    text, refs = pulse_deck(corner, icode, bias, (0.0,) + PULSE_ERRORS)
+    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
+                  for cell in ("bias", "pfd", "cp", "filter"))
+    # as in pump(), a run that stops on a time step too small at the bias
+    # block's pdb node is run again at the shorter step
+    for step in steps:
+        try:
+            corner.run("pump_pulses", text.replace("{step}", f"{step:g}"), devices, "pump")
+            break
+        except ngspice.SimulationError:
+            if step == steps[-1]:
+                raise
+    wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
+    charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
+    found = bump_fit(PULSE_ERRORS, charges)
+    found["icp_lock"] = lock_gain(PULSE_ERRORS, charges)
+    found["charges"] = dict(zip(PULSE_ERRORS, charges))
+    found["cm_charges"] = dict(zip(PULSE_ERRORS, cycle_charges(wave, refs[1:], PULSE_PERIOD, common=True)))
+    return found
+
+
+def pulse_deck(corner, icode, bias, errors, cm=None):
+    """The pulse run's deck, one reference cycle for each phase error, and its reference edges.
+
+    The pump's outputs are held at cm (PUMP_CM_SHARE of vdd unless given)
+    through 1 ohm. The time step is left as {step}.
+    """
+    vdd = corner.vdd
+    cm = PUMP_CM_SHARE * vdd if cm is None else cm
     refs = [PULSE_START + k * PULSE_PERIOD for k in range(len(errors))]
     fbs = [t + e for t, e in zip(refs, errors)]
     stop = refs[-1] + PULSE_PERIOD
@@ -288,23 +315,7 @@ wrdata pulses.txt i(vmp) i(vmn)
 .endc
 .end
 """
-    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
-                  for cell in ("bias", "pfd", "cp", "filter"))
-    # as in pump(), a run that stops on a time step too small at the bias
-    # block's pdb node is run again at the shorter step
-    for step in steps:
-        try:
-            corner.run("pump_pulses", text.replace("{step}", f"{step:g}"), devices, "pump")
-            break
-        except ngspice.SimulationError:
-            if step == steps[-1]:
-                raise
-    wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
-    charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
-    found = bump_fit(PULSE_ERRORS, charges)
-    found["icp_lock"] = lock_gain(PULSE_ERRORS, charges)
-    found["charges"] = dict(zip(PULSE_ERRORS, charges))
-    return found
+    return text, refs
 
 
 def lock_gain(errors, charges, near=LOCK_ERRORS):
@@ -334,15 +345,19 @@ def lock_gain(errors, charges, near=LOCK_ERRORS):
     return gain
 
 
-def cycle_charges(wave, refs, period):
-    """Differential charge into the filter (C, push into outp less the pull from outn, halved) in each cycle."""
+def cycle_charges(wave, refs, period, common=False):
+    """Differential charge into the filter (C, push into outp less the pull from outn, halved) in each cycle.
+
+    With `common` it is the common-mode charge instead, the mean of the
+    charges into outp and into outn.
+    """
     t = wave["time"]
     charges = []
     for ref in refs:
         sel = (t >= ref - 0.25 * period) & (t <= ref + 0.75 * period)
         if np.count_nonzero(sel) < 10 or t[-1] < ref + 0.75 * period:
             raise measure.MeasureError(f"the pump current is missing around {ref * 1e9:.2f} ns")
-        current = 0.5 * (wave["i(vmp)"][sel] - wave["i(vmn)"][sel])
+        current = 0.5 * (wave["i(vmp)"][sel] + (1 if common else -1) * wave["i(vmn)"][sel])
         if not np.all(np.isfinite(current)):
             raise measure.MeasureError("the pump current is not finite")
         charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[sel]))))

@@ -38,6 +38,14 @@ def bypass_ohms(y_high, r1):
     return 1 / g
 
 
+def common_capacitance(y_same, f):
+    """Capacitance of one side to ground (F) from the admittance of both sides driven together."""
+    c = y_same.imag / (2 * math.pi * f) / 2 if np.isfinite(y_same) else float("nan")
+    if not c > 0:
+        raise measure.MeasureError(f"the filter's common mode reads {c:g} F a side")
+    return c
+
+
 FILTER_SIDES_AGREE = 0.01
 
 
@@ -50,7 +58,9 @@ def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
     half-circuit. The model and loop.py keep their per-side form and see the
     same differential loop. Only their common mode differs: it rests on
     C1 + C2 of a half (8.1 pF at tt) where the real filter has 0.1 pF.
-    A second copy with hold high gives the bypass across R1 at the corner.
+    A second copy with hold high gives the bypass across R1 at the corner,
+    and a third with both sides on one source the common-mode capacitance
+    of a side (cm_cap), which the model's phase step carries apart.
     Returns {"corner": {...}, "cases": [...]}.
     """
     # imported here, since blocks imports this module
@@ -62,8 +72,9 @@ def loop_filter(corner, spread=FILTER_SPREAD, f_low=1e3, f_high=1e10):
         runs.append(f"alterparam res_scale={res:g}\nalterparam cap_scale={cap:g}\nreset\n")
         for f in (f_low, f_high):
             runs.append(f"ac lin 1 {f:g} {f:g}\nlet yp = -i(vdrive_p)\nlet yn = i(vdrive_n)\n"
-                        "let hp = -i(vheld_p)\nlet hn = i(vheld_n)\n"
-                        "print real(yp) imag(yp) real(yn) imag(yn) real(hp) imag(hp) real(hn) imag(hn)\n")
+                        "let hp = -i(vheld_p)\nlet hn = i(vheld_n)\nlet ys = -i(vsame)\n"
+                        "print real(yp) imag(yp) real(yn) imag(yn) real(hp) imag(hp) real(hn) imag(hn) "
+                        "real(ys) imag(ys)\n")
     cm = PUMP_CM_SHARE * corner.vdd
     text = f"""* loop filter admittance of each half, sides in opposite phase, hold low and high
 {corner.includes()}
@@ -71,22 +82,24 @@ vdrive_p outp 0 dc {cm:.4f} ac 1 0
 vdrive_n outn 0 dc {cm:.4f} ac 1 180
 vheld_p heldp 0 dc {cm:.4f} ac 1 0
 vheld_n heldn 0 dc {cm:.4f} ac 1 180
+vsame same 0 dc {cm:.4f} ac 1 0
 vsupply vdd 0 {corner.vdd:g}
 xfilter outp outn 0 vdd 0 filter
 xheld heldp heldn vdd vdd 0 filter
+xsame same same 0 vdd 0 filter
 .control
 set numdgt=12
 {''.join(runs)}.endc
 .end
 """
     log = corner.run("filter", text, 0, "filter")
-    numbers = re.findall(r"^(real|imag)\(([yh][pn])\)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE)
-    if len(numbers) != 16 * len(points):
-        raise CornerError(f"the filter run printed {len(numbers)} values, not {16 * len(points)}")
+    numbers = re.findall(r"^(real|imag)\((y[pns]|h[pn])\)\s*=\s*([-+\d.eE]+)", log, re.MULTILINE)
+    if len(numbers) != 20 * len(points):
+        raise CornerError(f"the filter run printed {len(numbers)} values, not {20 * len(points)}")
     values = [complex(float(numbers[k][2]), float(numbers[k + 1][2])) for k in range(0, len(numbers), 2)]
     found = []
     for k, (res, cap) in enumerate(points):
-        yp_low, yn_low, hp_low, hn_low, yp_high, yn_high, hp_high, hn_high = values[8 * k:8 * k + 8]
+        yp_low, yn_low, hp_low, hn_low, ys_low, yp_high, yn_high, hp_high, hn_high, _ = values[10 * k:10 * k + 10]
         case = {"label": f"R x{res:g}, C x{cap:g}", "res_scale": res, "cap_scale": cap,
                 "plus": side_values(yp_low, yp_high, f_low, f_high),
                 "minus": side_values(yn_low, yn_high, f_low, f_high)}
@@ -97,5 +110,6 @@ set numdgt=12
         if k == 0:
             case["bypass_plus"] = bypass_ohms(hp_high, case["plus"]["r1"])
             case["bypass_minus"] = bypass_ohms(hn_high, case["minus"]["r1"])
+            case["cm_cap"] = common_capacitance(ys_low, f_low)
         found.append(case)
     return {"corner": found[0], "cases": found[1:]}

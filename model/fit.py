@@ -202,6 +202,20 @@ def assemble(corner_info, bands, failed, pump, pfd, chain, filters, threshold=VC
     return fit
 
 
+def common_mode_params(common):
+    """The common-mode node's parameters. Without a fit the node is inert, with no pull on the VCO."""
+    common = common or {"lone_up": 0.0, "lone_dn": 0.0, "fresh_up": 0.0, "fresh_dn": 0.0, "time": 1e-11,
+                        "pulls": [(level, 0.0) for level in (-10e-3, -5e-3, -2e-3, 0.0, 5e-3)], "cap": 1e-13,
+                        "pull_gain": 1.0, "ratio": 0.0}
+    if len(common["pulls"]) != 5:
+        raise FitError(f"the common mode's pull-back needs five levels, not {len(common['pulls'])}")
+    pulls = " ".join(f"cm_level_{k}={level:.6g} cm_pull_{k}={pull:.6g}" for k, (level, pull) in enumerate(common["pulls"]))
+    return (f".param cm_lone_up={common['lone_up']:.6g} cm_lone_dn={common['lone_dn']:.6g}"
+            f" cm_fresh_up={common['fresh_up']:.6g} cm_fresh_dn={common['fresh_dn']:.6g} cm_time={common['time']:.6g}\n"
+            f".param {pulls}\n"
+            f".param cm_pull_gain={common['pull_gain']:.6g} cm_cap={common['cap']:.6g} cm_ratio={common['ratio']:.6g}")
+
+
 def params_text(fit, tstep):
     """SPICE parameter file of the fit for model/rungyro.sp."""
     tiny = 1e-13
@@ -221,6 +235,7 @@ def params_text(fit, tstep):
         f".param pump_bump={fit.get('pump_bump', 0.0):.6g} "
         f"pump_bump_time={fit.get('pump_bump_time', PUMP_BUMP_TIME):.6g}",
         f".param hold_ohms=300 precharge_ohms=2k cm_gain=10u pump_cm={{{PUMP_CM_SHARE}*vdd}}",
+        common_mode_params(fit.get("common_mode")),
         f".param buffer_delay={max(fit['buffer_delay'], tiny):.6g} vco_threshold={fit['vco_threshold']:.4g}",
         *sides,
         vco_card(fit["vco_table"], fit["kick"], fit["vco_cm"], tstep),

@@ -37,8 +37,13 @@ ainv_pd pd_d pd_b gate_inv
 aen_vco [en_d pd_b] en_vco_d gate_and
 .model en_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=0 t_rise=20p t_fall=20p)
 aen_out [en_vco_d] [en_vco] en_drive
-nvco vdd vss en_vco vco_p vco_n vcp vcn band0 band1 band2 band3
+nvco vdd vss en_vco vco_p vco_n vcp_vco vcn_vco band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 ib_vco vco_fit
+
+* The VCO's f follows the control's common mode as well. cm_ratio turns the
+* common mode's move into the differential control that moves f as much.
+bvco_p vcp_vco vss v=v(vcp,vss)+0.5*{cm_ratio}*v(cm_move,vss)
+bvco_n vcn_vco vss v=v(vcn,vss)-0.5*{cm_ratio}*v(cm_move,vss)
 
 * Divider input: the tank must swing past vco_threshold either way to move
 * the latch, so a decayed tank stops the count as the transistor divider does.
@@ -123,6 +128,21 @@ bpre_p vcp vss i=u(v(hold,vss)-{0.5*vdd})*(v(vcp,vss)-{pump_cm})/{precharge_ohms
 bpre_n vcn vss i=u(v(hold,vss)-{0.5*vdd})*(v(vcn,vss)-{pump_cm})/{precharge_ohms}
 bcm_p vss vcp i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
 bcm_n vss vcn i={cm_gain}*({pump_cm}-0.5*(v(vcp,vss)+v(vcn,vss)))
+
+* common-mode move of each side: lone pulses take charge from both sides, more
+* in their first cm_time, and the pump pulls it back in the reset overlap. The
+* per-side filter below rests its common mode on C1, so the move is carried on
+* a node of its own. The pull is the held run's mean pull a cycle, given only
+* in the overlap (cm_pull_gain is the cycle over the overlap), since it acts
+* on the dip that the lone pulse has just left.
+rcm_lag lone cm_lag 1k
+ccm_lag cm_lag vss {cm_time/1k}
+bcm_lone vss cm_move i=({cm_lone_up}+{cm_fresh_up}*(1-v(cm_lag)))*v(up_a)*(1-v(dn_a))
++ +({cm_lone_dn}+{cm_fresh_dn}*(1-v(cm_lag)))*v(dn_a)*(1-v(up_a))
++ +{cm_pull_gain}*v(up_a)*v(dn_a)*pwl(v(cm_move,vss),{cm_level_0},{cm_pull_0},{cm_level_1},{cm_pull_1},{cm_level_2},{cm_pull_2},
++ {cm_level_3},{cm_pull_3},{cm_level_4},{cm_pull_4})
+ccm_move cm_move vss {cm_cap+1f*wire_scale}
+rcm_move cm_move vss 1g
 
 * loop filter, each side as fitted to circuits/filter.sp at the corner, R1
 * bypassed while hold is high

@@ -17,7 +17,7 @@ import numpy as np
 
 from rungyro import measure, ngspice
 
-from . import blocks, compare, fit, loop, run, vco_adapter
+from . import blocks, common_mode, compare, fit, loop, run, vco_adapter
 from .corner import Corner
 
 STEP_OFFSET = 100e-12
@@ -41,7 +41,9 @@ def step_fit(corner, band, trim, ratio, icode):
     chain = blocks.divider_chain(corner, measured["fc"], 2 * measured["ac"], measured["cm"], ratio // 2, bias)
     filters = blocks.loop_filter(corner, spread=())
     info = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd}
-    return fit.assemble(info, [measured], set(), pump, pfd, chain, filters)
+    fitted = fit.assemble(info, [measured], set(), pump, pfd, chain, filters)
+    fitted["common_mode"] = common_mode.common_mode_fit(corner, icode, bias, pump, filters, pfd["pfd_reset"])
+    return fitted
 
 
 def preset_control(fitted, frequency_hz):
@@ -177,12 +179,15 @@ def trace_after(wave, step, vdd, delay):
     return times - times[0], errors
 
 
-def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, name="twin"):
+def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, cm_slope_hz_per_v, name="twin"):
     """The 100 ps phase step in the model from the given codes, its VCO preset to frequency_hz.
 
     The control comes from the model's own f(v) of the band, as the loop
     bench takes its preset from the transistors' f(v), so that both steps
-    start from the same frequency. Returns the trace (times from the step
+    start from the same frequency. cm_slope_hz_per_v is the oscillator's
+    slope of f against the control's common mode, which the loop bench
+    reads on the transistors; the model's own VCO fit holds the common mode
+    fixed. Returns the trace (times from the step
     edge, errors, both in s), its figures, the control with the slope of f
     there (Hz/V) and Icp (A), the fit and the core time it took.
     """
@@ -191,8 +196,12 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, n
     corner = Corner.from_header(header, netlist, folder, name)
     fitted = step_fit(corner, band, trim, ratio, icode)
     control = preset_control(fitted, frequency_hz)
+    fitted_band = fitted["bands"][0]
+    kvco = float(fitted_band["kv"]) + 2 * float(fitted_band["kc"]) * control
+    if not (kvco > 0 and np.isfinite(cm_slope_hz_per_v)):
+        raise run.ModelError(f"Kvco {kvco:g} Hz/V or a common-mode slope {cm_slope_hz_per_v!r} is not usable")
+    fitted["common_mode"]["ratio"] = cm_slope_hz_per_v / kvco
     result = phase_step(corner, fitted, (band, trim, ratio // 2, icode), control)
-    band = fitted["bands"][0]
-    result.update(fit=fitted, control=control, kvco=float(band["kv"]) + 2 * float(band["kc"]) * control,
+    result.update(fit=fitted, control=control, kvco=kvco,
                   icp=fitted["icp_unit"] * icode, icp_dc=fitted["icp_dc_unit"] * icode, core_seconds=corner.cost.seconds())
     return result

@@ -249,3 +249,48 @@ def test_clock_edges_follow_their_shifts():
     assert rises == pytest.approx([1e-9, 5e-9, 9e-9 + 5e-12], abs=1e-18)
     times = [t for t, _ in points]
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+# Kvco from the oscillator
+
+def test_kvco_is_the_slope_where_f_reaches_5_ghz():
+    line = [(v, 4.71e9 + 2.9e9 * v) for v in (0.0, 0.05, 0.1, 0.15)]
+    assert cm.kvco_at(line, 5e9) == pytest.approx(2.9e9, rel=1e-6)
+    steep = [(v, 4.42e9 + 5.8e9 * v) for v in (0.0, 0.05, 0.1, 0.15)]
+    assert cm.kvco_at(steep, 5e9) == pytest.approx(5.8e9, rel=1e-6)
+
+
+def test_kvco_follows_a_flattening_curve():
+    # f = 4.6e9 + 6e9 v - 20e9 v^2 reaches 5 GHz at v = 0.1, where the slope is 2e9
+    curve = [(v, 4.6e9 + 6e9 * v - 20e9 * v * v) for v in (-0.05, 0.0, 0.05, 0.1, 0.13)]
+    assert cm.kvco_at(curve, 5e9) == pytest.approx(2e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("curve", [[], [(0.0, 4.0e9), (0.1, 4.1e9)], [(0.0, 5.2e9), (0.1, 4.9e9)],
+                                   [(0.0, 4.9e9), (0.0, 5.1e9)], [(0.0, 4.9e9), (0.1, float("nan"))]])
+def test_kvco_refuses_a_curve_that_misses_5_ghz_falls_or_is_garbled(curve):
+    with pytest.raises(MeasureError):
+        cm.kvco_at(curve, 5e9)
+
+
+def test_measured_kvco_takes_the_vco_benchs_curve(tmp_path, monkeypatch):
+    import vco_bench
+    asked = []
+
+    def preset(folder, header, netlist, target_hz):
+        asked.append(target_hz)
+        return {"band": 9, "fv": [(-0.05, 4.855e9), (0.0, 5.0e9), (0.05, 5.145e9)]}
+    monkeypatch.setattr(vco_bench, "loop_preset", preset)
+    kvco, band = cm.measured_kvco(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert kvco == pytest.approx(2.9e9, rel=1e-6) and band == 9 and asked == [5e9]
+
+
+def test_measured_kvco_fails_when_the_vco_bench_fails(tmp_path, monkeypatch):
+    import vco_bench
+    from vco_session import BenchError
+
+    def preset(folder, header, netlist, target_hz):
+        raise BenchError("loop preset: the band map failed")
+    monkeypatch.setattr(vco_bench, "loop_preset", preset)
+    with pytest.raises(MeasureError):
+        cm.measured_kvco(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")

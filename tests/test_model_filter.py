@@ -60,7 +60,15 @@ def test_floating_filter_reads_as_its_half_circuit(tmp_path):
         assert values["c1"] == pytest.approx(7.7e-12, rel=1e-3)
         assert values["c2"] == pytest.approx(0.4e-12, rel=1e-3)
         assert fit["corner"]["bypass_" + side] == pytest.approx(700, rel=1e-3)
+    assert fit["corner"]["cm_cap"] == pytest.approx(0.1e-12, rel=1e-3)
     assert fit["cases"] == []
+
+
+def test_the_common_mode_capacitance_follows_ccm_and_not_the_floating_capacitors(tmp_path):
+    fit = blocks.loop_filter(corner(tmp_path / "heavy", network(ccmp="0.3p", ccmn="0.3p", c1="7.7p")), spread=())
+    assert fit["corner"]["cm_cap"] == pytest.approx(0.3e-12, rel=1e-3)
+    grounded = blocks.loop_filter(corner(tmp_path / "grounded", GROUNDED), spread=())["corner"]
+    assert grounded["cm_cap"] == pytest.approx(8.1e-12, rel=1e-3)
 
 
 def test_floating_and_grounded_forms_fit_alike_and_a_factor_of_two_shows(tmp_path):
