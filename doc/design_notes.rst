@@ -42,6 +42,9 @@ bench decks only), and then each block was swapped for its transistors.
    * - The loop deck's first pre-roll missed 5.0 GHz by −6.8e-4 at tt on every run, and by −3.4e-3 at ss, so every corner ran its pre-roll twice.
      - The vco bench's f(v) sits 5e-4 above the oscillator run with the loop deck's timing at the same common mode, and f moves by 1.35e-4 a mV of the control's common mode, which the pump holds at 0.643 vdd only until it comes on. Each reset pulse then takes about 1 mV off it. At ss the power-up also pulls vcp − vcn 0.8 mV off its preset.
      - Before the loop runs, a pump deck on the loop deck's timeline gives the common mode and the move of vcp − vcn, and an oscillator deck finds the control for 5.0 GHz there by secants (loop notes, section "Preset at the loop deck's common mode"). The first pre-roll then landed within 1.2e-4 at tt, ss and ff. Whether the same creep of the common mode is the control's drift after the step (acquired_ppm) was not checked.
+   * - With the floating filter and the new pump, the step moved −987 ppm of frequency over the settling at tt, and the model missed model_settling at ss (33 %) once that was fixed.
+     - The control's common mode rests on 0.1 pF a side. It settled under the pump for tens of ns after the pre-roll's old end, and during the step every lone pulse takes common-mode charge that the pump's correction returns only in the reset overlap, so the common mode sagged 7.2 mV at ss while the error stayed positive. f follows the common mode at about 1e-4 a mV, and the model held its common mode on C1.
+     - The pump deck and the pre-roll run until the common mode is steady within 0.05 mV. The model's twin carries the common mode on a node of its own, from held runs of the real pump, and its VCO reads it through the oscillator's measured common-mode slope (loop notes, section "With the floating filter and the new pump").
 
 Bias
 ----

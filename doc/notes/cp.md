@@ -178,7 +178,7 @@ benches/cp_mismatch.py (bench `cp_mismatch`) runs the real PFD, pump, bias and f
 
 - q is the charge of (i_outp − i_outn)/2 over one reference period, where i_outp and i_outn are the pump's currents into the filter nodes (positive q is net UP charge). It is read over the second period, with fb on the reference edge, and over the third, with fb 5 ps late.
 - The static phase offset is the fb shift where q crosses zero, from those two periods (the loop settles where the net charge per cycle is zero). Its slope is the pump's gain in lock, 14.5 to 15.8 µA at icode 8 (median over the seeds), 12 to 13 µA before Cdac.
-- The spur is computed from the control ripple over one reference period: the 250 MHz component of (i_outp − i_outn)/2, interpolated to the zero-charge shift, times the differential impedance of the filter with the idle pump at 250 MHz (an AC analysis in the same bench, 3.1 kΩ at tt), gives the ripple amplitude A1 of vcp − vcn, and the spur is 20·log10(Kvco·A1/(2·fref)) with Kvco = 0.58 × 5 GHz per volt.
+- The spur is computed from the control ripple over one reference period: the 250 MHz component of (i_outp − i_outn)/2, interpolated to the zero-charge shift, times the differential impedance of the filter with the idle pump at 250 MHz (an AC analysis in the same bench, 3.1 kΩ at tt), gives the ripple amplitude A1 of vcp − vcn, and the spur is 20·log10(Kvco·A1/(2·fref)). Kvco is measured in the same run: the vco bench's loop preset (the real bias block, the band map and one or two band transients, about 40 to 50 core-seconds) picks the band and trim nearest 5 GHz, and the slope of its f(v) where it reaches 5 GHz is Kvco (spur_kvco_ghz_per_v, with the band as spur_kvco_band).
 - Every ref and fb edge is followed by PWL corners every 10 ps for 150 ps, so the step cannot grow across a PFD or pump edge. The PFD's dynamic nodes and its wide latch start from their idle state (.ic), since the operating point does not settle them.
 
 The measurement functions are tested in tests/test_cp_mismatch.py.

@@ -155,6 +155,53 @@ At ss the first cause is enough to explain the difference (+72 ppm at the step, 
 
 Scaling the model's parameters by hand at tt against the trace of run 2 (scratch runs, not fitted values) gave an overshoot of 12.9 ps with Kvco × 0.9, 11.1 ps with Icp × 1.26, 10.8 ps with the pump's excess × 1.5 and 11.5 ps with a 30 ps pump delay, against 11.7 ps as fitted and 8.9 ps on transistors.
 
+## With the floating filter and the new pump
+
+The filter's cut to C1 = 3.85 pF and C2 = 0.15 pF floating between the sides with 0.1 pF of common mode a side, and the pump's Cdac, precharge gates and common-mode correction, were first run together in the loop by `signoff sim -j 1 signoff/rungyro.toml loop --corner tt` on main at the filter's merge. Its pump deck stopped on a time step too small at 41.5 ns with 4 ps steps, and the bench retried at finer steps, but signoff takes a run whose output carries that text as void. Its figures showed a step that was no longer a clean phase step: acquired_ppm was −987, the transistors overshot 0.43 ps and the model 21.0 ps, and peak_error_pct and settle_error_pct read 4737 and 138 %.
+
+Two things had changed under the bench. The control's common mode now rests on 0.1 pF a side instead of C1, so each pump pulse moves it, and the pump's correction brings it back over several tens of ns. The VCO's f moves by about 1.35e-4 a mV of common mode at tt, so a pre-roll that ended with the common mode still moving carried a frequency ramp into the step. The bench now runs the pump deck and the pre-roll until the common mode of two looks agrees within 0.05 mV, and the pre-roll lasts at least 60 ns, until the oscillator itself has settled. The pump deck runs at 3 ps steps, where 4 ps stopped at tt, and a time step too small fails the bench instead of being retried. The oscillator deck also reads one more point with the common mode 5 mV higher, and the bench prints that slope as vco_cm_ppm_per_mv.
+
+With that (commit 36c437e, with the model's pump delay read from the pull as in 568ff2d), acquired_ppm was +24, +56 and +7 ppm at tt, ss and ff, and every transistor row was met. The model then met both rows at tt and ff, but not at ss (peak 53.7 %, settle 33 %). The transistors at ss overshot 37.8 ps and settled in 400 ns, the model 17.5 ps and 268 ns. Over the step the transistors' common mode sagged by 7.2 mV at ss (432.9 to 425.6 mV, 148 ns after the step, with the error at +36 ps) and by 1.8 mV at tt, and came back only as the error did. Every lone UP or DN pulse takes common-mode charge (about 0.12 fC for 20 ps), and the correction returns it only in the reset overlap. While the error stays positive after the zero crossing, the sag holds f low, so the loop needs 2 mV more of differential control at ss and overshoots further. The model rested its common mode on C1 and its VCO read vcp − vcn alone, so it had none of this.
+
+The model's twin now carries the common mode on a node of its own (model notes, section "Comparison with the transistors"). The attempts at the two rows, each a comparison with the transistor traces of the 36c437e runs unless it names a sign-off run:
+
+| Attempt | What changed | peak_error_pct tt, ss, ff | settle_error_pct tt, ss, ff |
+|---|---|---|---|
+| first run on main at the filter's merge | | 4737, none, none | 138, none, none |
+| 36c437e sign-off runs | the pre-roll and the pump deck until the common mode is steady; the model's pump delay from the pull | 13.9, 53.7, 9.1 | 4.0, 33, 6.3 |
+| 1, design runs of the twin | a common-mode node with a lone-pulse current i + j exp(−t/τ) a sign and the pull-back of a 10 mV step up as one conductance, over the whole cycle; common-mode slope 0.675 GHz/V at tt (the preset decks' scratch runs) and 0.55 GHz/V at ss (read off the transistors' trace) | 39.1, 5.5, no run | 6.0, 6.0, no run |
+| 2, design runs | the pull-back as a table of five held levels, still over the whole cycle | 30.7, 17.1, no run | 2.0, 17.0, no run |
+| 3, design runs | the pull only in the reset overlap, scaled to the held run's mean | 18.5, 4.5, no run | 2.0, 2.0, no run |
+| 3, sign-off runs (commit 6b29b5e) | as 3, with the common-mode slope from the bench's own oscillator deck (141, 114 and 85 ppm/mV) | 19.7, 8.7, 1.9 | 2.0, 6.0, 8.3 |
+
+In attempt 1 the pull-back was 9.4 µS a side at tt, but the held runs gave 12.8 µS for 1 mV down, 11.1 µS for 3 mV down and 6.4 µS for 10 mV down, so attempt 2 takes the pull as a table. The model then sagged too far, at tt most, because the pull acts right after the lone pulse, on a dip of about q/C (1.2 mV at tt) below the cycle's mean, and the held runs never see that dip. A run with the outputs held through three cycles at each error showed the same charge in every cycle, so the lone-pulse charge carries no memory from one cycle to the next.
+
+### Sign-off runs
+
+Command `signoff sim -j 1 signoff/rungyro.toml loop --corner C --out build/signoff/f1_loop_C`, the three corners at once, on commit 6b29b5e, on a machine shared with other engineers' runs. Core time is what the bench prints (cpu_seconds).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band, trim | 8, 25 | 10, 29 | 4, 26 |  |
+| control before the step (mV), common mode (mV) | −1.15, 449.7 | 91.89, 432.4 | 40.40, 470.4 |  |
+| VCO's common-mode slope (ppm/mV) | 141 | 114 | 85 |  |
+| first error, overshoot (ps) | −100.0, 19.5 | −100.3, 38.3 | −100.2, 23.4 |  |
+| settling time (ns) | 200 | 416 | 192 |  |
+| acquired_ppm | +24 | +72 | +7 |  |
+| locked_cycles | 16 | 16 | 16 | ≥ 8 |
+| count errors, correction sign, control move (mV) | 0, 1, −2.15 | 0, 1, −2.60 | 0, 1, −2.00 | 0, 1 |
+| spur_dbc (over 16 locked cycles) | −59.1 | −62.9 | −62.2 | ≤ −32 |
+| power_mw | 2.11 | 2.39 | 2.08 | ≤ 13 at tt |
+| model overshoot (ps), settling (ns) | 23.3, 204 | 41.7, 424 | 22.9, 176 |  |
+| peak_error_pct, settle_error_pct | 19.7, 2.0 | 8.7, 6.0 | 1.9, 8.3 | ≤ 20, ≤ 20 |
+| model Icp (µA), Kvco (GHz/V) | 9.73, 2.84 | 8.28, 2.13 | 10.75, 3.44 |  |
+| model common mode: pull at −5 mV (nA), capacitance (fF), ratio | 45.8, 102, 0.249 | 28.3, 117, 0.268 | 59.5, 87, 0.124 |  |
+| device-timepoints | 4.10e7 | 6.40e7 | 4.05e7 |  |
+| core time: vco bench, preset decks, transistors, model (s) | 47, 135, 681, 173 | 40, 101, 1107, 181 | 57, 133, 664, 167 |  |
+| whole bench core time (s) | 1035 | 1430 | 1022 | 1800 |
+
+What is left of a frequency move is +7 to +72 ppm over the settling, against −987 ppm in the first run at the filter's merge and 46 to 222 ppm before the filter's cut. The spur is higher than the −76 to −78 dBc of the old filter, since C2 is now 0.15 pF floating, and still 27 dB inside its limit. The ss run is the longest, because the sag of its common mode holds the error positive for longer (416 ns to settle); it took 24 of its 30 core-minutes.
+
 ## Divider chain (DR-8)
 
 Command: `signoff sim signoff/rungyro.toml divchain --corner C --out build/signoff/divchain_C` (`make divider-chain` runs the three). The VCO runs band 15 at its calibrated trim, q_stop + 10 with q_stop from the vco bench's small-signal run of that band, and +120 mV of control, with the divide-by-2, the feedback converter and the counter at M = 8. On this VCO f falls as q rises, so the calibrated trim of band 15 is the highest frequency the loop asks for; the trim search passes through higher frequencies just above q_stop, but there a divider that drops edges only makes the stop read early, which leaves more margin.
@@ -188,4 +235,8 @@ An earlier run at q = 31, the slowest trim of a band, gave 7.02, 6.82 and 8.57 G
 | The oscillator deck read −8.2e-4 where the loop deck read −6.8e-4, with en at 2 ns. | The oscillator's state at a given time after en depends on how long it sat with en low after the uic start (−800 ppm 8 ns after en, −640 ppm 24 ns after, with en at 20 ns). | en rises at 20 ns, as in the loop deck. |
 | The pump deck stopped on "timestep too small" at ref with 10 ps steps at tt, and at vfast#branch with 4 ps steps at ss. | The same divergence at a floating node as in the loop deck at long steps, and fast driven with no source resistance. | The pump deck runs at the loop deck's 4 ps, takes its finer steps after a step abort, and drives fast through 200 Ω. |
 | The transistors' step was 102 to 107 ps, the model's 100 ps. | The next fb edge was predicted from the mean of five periods while the VCO still closed in on its frequency (the ff periods ran 4027 to 4000 ps). | The last two periods predict it. |
+| The first loop run at the filter's merge gave every row "not measured". | The pump deck stopped on a time step too small at 41.5 ns with 4 ps steps (vpd#branch), and the bench printed that line and went on at finer steps; signoff takes such a run as void. | The pump deck runs at 3 ps, and a time step too small fails the bench. |
+| The same run's step moved −987 ppm of frequency over the settling. | The pre-roll ended while the control's common mode, now on 0.1 pF a side, still settled under the pump's correction, and f follows the common mode at about 1.35e-4 a mV. | The pump deck and the pre-roll run until the common mode is steady within 0.05 mV, and the pre-roll lasts at least 60 ns. |
+| model_settling missed at ss (33 %) on the new filter and pump. | The transistors' common mode sagged 7.2 mV while the error stayed positive, and the model's common mode rested on C1 with a VCO that read vcp − vcn only. | The twin carries the common mode on its own node, from held runs of the real pump and the oscillator deck's common-mode slope. |
+| The first common-mode node made the model overshoot 39 % more than the transistors at tt. | Its pull-back was a conductance from a 10 mV step and acted over the whole cycle, while the real pull is larger for small moves and acts only in the reset overlap, on the lone pulse's dip. | The pull is a table of five held levels, given only in the overlap. |
 | The model's tail moved in 0.5 ps steps, and its 1 ps drift rule read late. | The model's fb is a digital event on the analog time step. | fb edges are timed by the interpolated VCO crossing that clocks them. |

@@ -156,13 +156,25 @@ The loop bench runs the same step in the model through model/twin.py:
 ```
 from model.twin import step_twin
 from model.compare import comparison
-twin = step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz)
+twin = step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, cm_slope_hz_per_v)
 figures = comparison((twin["times"], twin["errors"]), (times, errors))
 ```
 
 step_twin measures what the step uses at the corner (the band at the given trim without a search, the pump with its pulse run, the PFD, the dividers and the filter). It presets the control from the model's own f(v) of the band for `frequency_hz`, the VCO frequency that the transistors' pre-roll reached, so both steps start from the same frequency. The transistors' control would put the model off by several parts in 1e4, since the fit's f(v) is measured at 0.45 V of control common mode behind 15 kΩ with the pump off.
 
 The step then follows the loop bench's sequence. The reference follows fb while the oscillator starts, the pump code rises once fb has made three edges, and once fb is steady a clock takes the reference over, its first edge 100 ps after an fb edge. The trace is the phase error (fb minus reference, s) at each reference edge from that one, until the last 16 errors drift by less than 1 ps. The model's fb is a digital event on the analog time step (0.5 ps), so the twin times each fb edge by the interpolated VCO crossing that clocks it, plus the mean lag between the two. Read from the digital edges, the tail moves in 0.5 ps steps and the 1 ps drift rule reads late.
+
+The twin also carries the control's common mode, which the model deck otherwise rests on the fitted C1 of each side. The real filter's common mode has only its own 0.1 pF a side, every lone UP or DN pulse takes charge from both sides, and the pump gives it back only in the reset overlap. At ss the common mode sags by about 7 mV while the error stays near 35 ps, and with f moving by about 1e-4 a mV of common mode that is as much frequency as 2 mV of differential control. The twin measures three things on the real blocks at the corner (model/common_mode.py):
+
+| Parameter | Meaning | Measured from |
+|---|---|---|
+| cm_lone_up, cm_lone_dn, cm_fresh_up, cm_fresh_dn, cm_time | common-mode current into each side during a lone UP or DN pulse, i + j exp(−t/τ) from the pulse's start | the common-mode charge of each cycle of the pump's pulse run, fitted as a + i·|e| + j·τ(1 − exp(−|e|/τ)) on each sign |
+| cm_level_k, cm_pull_k | the pump's mean pull on each side a cycle against the common mode's move (0, −2, −5, −10 and +5 mV) | a second pulse run at zero error with the outputs held at each level in turn |
+| cm_pull_gain | the cycle over the reset overlap | the PFD's overlap |
+| cm_cap | each side's common-mode capacitance | the filter's admittance with both sides on one source |
+| cm_ratio | the oscillator's common-mode slope over its differential slope | the loop bench's oscillator deck (vco_cm_ppm_per_mv) over the fit's Kvco at the preset control |
+
+In the deck (model/rungyro.sp) one node, cm_move, carries each side's move. It is charged by the lone-pulse current while UP or DN is on alone, and by the pull from the table only while both are on, scaled by cm_pull_gain so that a cycle gets the held run's mean. The pull has to act in the overlap because it acts on the dip that the lone pulse has just left, about 1.2 mV at tt. Spread over the whole cycle, the held run's table puts the sag for a 19 ps error at about 2.9 mV at tt, where the transistor loop sags by 1.8 mV. The VCO reads vcp − vcn plus cm_ratio times cm_move. The model bench's fit has no common-mode entry, so its node carries nothing and the VCO reads vcp − vcn alone.
 
 Since the step is the same in both runs, the peak compared is the overshoot of the opposite sign, measured from the settled value (the mean of the last 8 errors, which must drift by less than 1 ps). The settling time is the first edge from which the error stays within 20 ps of the settled value and the next 8 errors drift by less than 1 ps. peak_error_pct and settle_error_pct are the model's differences from the transistors' figures, in percent of the transistors'. The loop notes give the results and the attempts at the two rows.
 
