@@ -121,6 +121,8 @@ The ss and ff rows are design runs with the code of commit d80c4c8 (and of f1a7e
 
 ## Model against transistors
 
+This section covers the filter and pump before the floating filter's cut, with the model as it then stood. The current comparison is in section "With the floating filter and the new pump".
+
 settle_error_pct is met at every corner (12.8, 13.6 and 11.4 %) and peak_error_pct at ff (6.8 %). At tt and ss the model overshoots more than the transistors (10.8 against 7.4 ps, 8.6 against 5.6 ps), 47 and 54 %. The two steps follow each other within about 2 ps up to the zero crossing at every corner, and the transistors then slow their correction sooner at tt and ss.
 
 | Run (commit) | What changed | peak_error_pct tt, ss, ff | settle_error_pct tt, ss, ff |
