@@ -194,6 +194,14 @@ Command: `signoff sim -j 1 signoff/rungyro.toml cp_mismatch --corner tt,ss,ff --
 | filter impedance at 250 MHz (kΩ) | 3.08 | 2.68 | 3.57 |
 | core time of the bench (s) | 83 | 85 | 84 |
 
+With Kvco measured in the bench run instead of 0.58 × 5 GHz per volt (`signoff sim -j 1 signoff/rungyro.toml cp_mismatch --corner C --out build/signoff/f1_mm_C`, commit 6b29b5e), the offsets, the pump gain and the impedance read as above, and the spur follows Kvco:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Kvco at 5 GHz (GHz/V), band | 2.88, 8 | 2.10, 10 | 3.41, 4 |
+| worst spur (dBc, limit −40), seed | −84.2, 13 | −74.1, 3 | −76.5, 13 |
+| core time of the bench with the oscillator (s) | 182 | 143 | 190 |
+
 The correction's devices get their mismatch like every other device of the pump. The bench starts with the CM at vref and reads the second and third cycles, so the correction acts there near vref, as in lock.
 
 The spur is small because UP and DN deliver their charge in the same overlap; what is left in lock is the difference in their shape. The continuous currents that gave −36.5 dBc in the first pump are gone, and the leakage of the off rail switches is the same on both sides.
