@@ -204,6 +204,19 @@ The pump's charge per ps of phase error is 1.27 to 1.39 times its settled curren
 
 The ss run at icode 8 with the settled Icp ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case.
 
+### On the floating filter, with the twin's common-mode node
+
+The model bench on commit 6b29b5e (`signoff sim -j 1 signoff/rungyro.toml model --corner C --out build/signoff/f1_model_C`, tt and ff side by side, then ss) gives the loop analysis of the pump notes' runs on 665b7f1 unchanged, since the bench's fit has no common-mode entry. The lock runs move by at most 0.02 µs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg (at least 45°), pm_n16_deg | 56.0, 56.0 | 50.9, 52.1 | 51.9, 52.5 |
+| bw_min_mhz, bw_max_mhz (5 to 25 MHz) | 10.87, 17.10 | 5.85, 11.14 | 13.63, 22.26 |
+| lock_us (at most 5 µs) | 3.82 | 3.54 | 3.60 |
+| core time (s, model_core_time at most 600, on the pending list) | 696 | 554 | 661 |
+
+The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a copy of commit 6b29b5e with the patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = pm_n16_deg = 24.0°, bw_min_mhz = 7.55 and bw_max_mhz = 9.74, so dr6_phase_margin (at least 45°) misses. That run took 756 core-s.
+
 ### Across temperature
 
 Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above (commit 3024f9f). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
