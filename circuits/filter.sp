@@ -1,13 +1,14 @@
 * Loop filter, floating C1 and C2 between the sides, R1 bypassed in hold
 
-* For differential signals each side is R1 = 11.5k, C1 = 7.7p and C2 = 0.4p to
-* a virtual ground: zero at 1.80 MHz, pole at 36.4 MHz at tt. The capacitors add
-* up to 4.2 pF. ccm is the common mode's only load: without it the pump's CM
+* For differential signals each side is R1 = 4.8k, C1 = 17p and C2 = 0.4p to
+* a virtual ground: zero at 1.95 MHz, pole at 85 MHz at tt. The capacitors add
+* up to 8.85 pF. ccm is the common mode's only load: without it the pump's CM
 * loop alternated between +18 and -90 mV from one locked cycle to the next.
-* r1 is 11.5k, not 15k, because the pump's gain in lock rose by 18 to 20 % once
-* its sources gave their full current in the reset overlap. 12.5k would keep
-* Icp R1, but the higher pole then widened the loop to 26.1 MHz at ss, -40 C.
-.subckt filter outp outn hold vdd vss r1=11.5k c1=3.85p c2=0.15p ccm=0.1p
+* r1 and c1 were 11.5k and 3.85p before the oscillator's Kvco/f rose to 0.8
+* (ss) to 1.4 (ff) per volt. With 11.5k the loop reached 47 MHz and 29 deg at
+* ff. 4.8k brings the widest loop to 23 MHz, and c1 2.2 times as large keeps the
+* margin at 50 deg or more where the loop is narrowest (ss, 5.25 MHz).
+.subckt filter outp outn hold vdd vss r1=4.8k c1=8.5p c2=0.15p ccm=0.1p
 
 R1p outp c1p {r1*res_scale}
 R1n outn c1n {r1*res_scale}

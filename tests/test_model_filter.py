@@ -121,8 +121,8 @@ def test_real_filter_fits_the_plan_values_at_tt(tmp_path):
     cells = f'.include "{ROOT / "circuits" / "filter.sp"}"\n'
     fit = blocks.loop_filter(corner(tmp_path, cells), spread=())["corner"]
     for side in ("plus", "minus"):
-        assert fit[side]["r1"] == pytest.approx(11.5e3, rel=2e-3)
-        assert fit[side]["c1"] == pytest.approx(7.7e-12, rel=5e-3)
+        assert fit[side]["r1"] == pytest.approx(4.8e3, rel=2e-3)
+        assert fit[side]["c1"] == pytest.approx(17e-12, rel=5e-3)
         # wires and the bypass gates' junctions add a few fF to C2
         assert fit[side]["c2"] == pytest.approx(0.4e-12, rel=5e-2)
         assert 100 < fit["bypass_" + side] < 5e3
