@@ -126,13 +126,15 @@ def comparison_figures(model_trace, transistor_trace):
     }
 
 
-def model_twin(corner, folder, band, trim, frequency_hz, cm_slope_hz_per_v):
-    """The model's run of the same step from the same codes and VCO frequency: its trace and other figures."""
+def model_twin(corner, folder, band, trim, frequency_hz, cm_slope_hz_per_v, kvco_hz_per_v):
+    """The model's run of the same step from the same codes, VCO frequency and slope: its trace and other figures."""
     from model.twin import step_twin
-    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz, cm_slope_hz_per_v)
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz, cm_slope_hz_per_v,
+                     kvco_hz_per_v)
     figures = {"model_control_mv": twin["control"] * 1e3,
                "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
                "model_kvco_ghz_per_v": twin["kvco"] / 1e9,
+               "model_fit_kvco_ghz_per_v": twin["fit_kvco"] / 1e9,
                "model_icp_ua": twin["icp"] * 1e6,
                "model_icp_dc_ua": twin["icp_dc"] * 1e6,
                "model_cm_lone_up_ua": twin["fit"]["common_mode"]["lone_up"] * 1e6,
@@ -319,11 +321,13 @@ def main(argv=None):
     # The model's run of the same step from the same codes. Its VCO starts at
     # the frequency the transistors' pre-roll reached, from the model's own
     # f(v): the transistors' control would put it off by several parts in 1e4, since the
-    # fit's f(v) is measured at another control common mode and load.
+    # fit's f(v) is measured at another control common mode and load. Its
+    # slope there is set to the loop deck's, which the new oscillator's fit
+    # put 14 % low at tt.
     model_trace, model_problem, late = None, None, {}
     try:
         model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"],
-                                                 common_slope)
+                                                 common_slope, local_slope(found["points"], slope))
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))

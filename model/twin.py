@@ -179,7 +179,25 @@ def trace_after(wave, step, vdd, delay):
     return times - times[0], errors
 
 
-def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, cm_slope_hz_per_v, name="twin"):
+def matched_slope(band, control, slope_hz_per_v):
+    """Scale the band's f(v) about `control` so that its slope there is slope_hz_per_v, keeping f there.
+
+    kv and kc are scaled by the same factor and fc moves so that
+    fc + kv v + kc v^2 keeps its value at `control`. Returns the factor.
+    """
+    own = float(band["kv"]) + 2 * float(band["kc"]) * control
+    if not (own > 0 and slope_hz_per_v > 0 and np.isfinite(slope_hz_per_v)):
+        raise run.ModelError(f"the band's slope {own:g} Hz/V or the one to match ({slope_hz_per_v!r}) is not usable")
+    factor = slope_hz_per_v / own
+    f_there = float(band["fc"]) + float(band["kv"]) * control + float(band["kc"]) * control ** 2
+    band["fc"] = f_there - factor * (f_there - float(band["fc"]))
+    band["kv"] = factor * float(band["kv"])
+    band["kc"] = factor * float(band["kc"])
+    return factor
+
+
+def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, cm_slope_hz_per_v,
+              kvco_hz_per_v=None, name="twin"):
     """The 100 ps phase step in the model from the given codes, its VCO preset to frequency_hz.
 
     The control comes from the model's own f(v) of the band, as the loop
@@ -187,9 +205,12 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, c
     start from the same frequency. cm_slope_hz_per_v is the oscillator's
     slope of f against the control's common mode, which the loop bench
     reads on the transistors; the model's own VCO fit holds the common mode
-    fixed. Returns the trace (times from the step
+    fixed. With kvco_hz_per_v, the slope of f that the loop deck reads at
+    its operating point, the band's f(v) is scaled to that slope at the
+    preset control (matched_slope). Returns the trace (times from the step
     edge, errors, both in s), its figures, the control with the slope of f
-    there (Hz/V) and Icp (A), the fit and the core time it took.
+    there (Hz/V), the fit's own slope and Icp (A), the fit and the core
+    time it took.
     """
     if ratio % 2 or not 16 <= ratio <= 24:
         raise ValueError(f"N must be even, 16 to 24, not {ratio}")
@@ -197,11 +218,14 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, c
     fitted = step_fit(corner, band, trim, ratio, icode)
     control = preset_control(fitted, frequency_hz)
     fitted_band = fitted["bands"][0]
+    fit_kvco = float(fitted_band["kv"]) + 2 * float(fitted_band["kc"]) * control
+    if kvco_hz_per_v is not None:
+        matched_slope(fitted_band, control, kvco_hz_per_v)
     kvco = float(fitted_band["kv"]) + 2 * float(fitted_band["kc"]) * control
     if not (kvco > 0 and np.isfinite(cm_slope_hz_per_v)):
         raise run.ModelError(f"Kvco {kvco:g} Hz/V or a common-mode slope {cm_slope_hz_per_v!r} is not usable")
     fitted["common_mode"]["ratio"] = cm_slope_hz_per_v / kvco
     result = phase_step(corner, fitted, (band, trim, ratio // 2, icode), control)
-    result.update(fit=fitted, control=control, kvco=kvco,
+    result.update(fit=fitted, control=control, kvco=kvco, fit_kvco=fit_kvco,
                   icp=fitted["icp_unit"] * icode, icp_dc=fitted["icp_dc_unit"] * icode, core_seconds=corner.cost.seconds())
     return result

@@ -74,3 +74,22 @@ def test_params_carry_the_common_mode_or_an_inert_node():
     assert float(values["cm_pull_4"]) == -25e-9 and float(values["cm_ratio"]) == 0.25
     assert float(values["cm_pull_gain"]) == 60.0
     assert np.isclose(float(values["cm_cap"]), 1.2e-13)
+
+
+def test_matched_slope_keeps_f_at_the_control_and_sets_its_slope():
+    from model import twin
+    band = {"fc": 4.9e9, "kv": 5e9, "kc": -10e9}
+    control = 0.02
+    before = band["fc"] + band["kv"] * control + band["kc"] * control ** 2
+    factor = twin.matched_slope(band, control, 6.09e9)
+    assert factor == pytest.approx(6.09e9 / 4.6e9, rel=1e-12)
+    assert band["fc"] + band["kv"] * control + band["kc"] * control ** 2 == pytest.approx(before, rel=1e-12)
+    assert band["kv"] + 2 * band["kc"] * control == pytest.approx(6.09e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("slope", [0.0, -3e9, float("nan")])
+def test_matched_slope_refuses_an_unusable_slope(slope):
+    from model import twin
+    from model.run import ModelError
+    with pytest.raises(ModelError):
+        twin.matched_slope({"fc": 4.9e9, "kv": 5e9, "kc": -10e9}, 0.02, slope)

@@ -86,6 +86,15 @@ A capacitor to vss costs more than a floating one. With ccm from each side, C1 +
 
 R1 moved from 15 to 11.5 kΩ because Cdac raised the pump's gain in lock (its charge per ps of phase error at ±5 ps) by 18 to 20 %, from 13.5 to 16.2 µA at tt and from 14.4 to 16.9 µA at ff. With R1 at 15 kΩ the model bench missed phase_margin (42.6°) and bandwidth_high (27.0 MHz) at ff. 12.5 kΩ keeps Icp·R1 as it was, but with the pole higher the loop at ss and −40 °C (codes chosen there) widened to 26.1 MHz, against 24.8 MHz in the earlier run. 11.5 kΩ gives 24.5 MHz there, and 5.85 MHz at the narrow end at ss (results below).
 
+With the oscillator and bias block of 4f712ba, Kvco/f at 5 GHz is 0.8 per volt at ss and 1.43 at ff (band 4), against 0.58 before, so the same filter gave a loop far too wide at tt and ff. The model bench on that oscillator with R1 = 11.5 kΩ and C1 = 3.85 pF (design runs in a copy of commit 2ecce90 with the two circuits of 4f712ba, which are those of the merge) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg, pm_n16_deg | 40.2, 42.0 | 51.2, 52.5 | 29.0, 32.3 |
+| bw_min_mhz, bw_max_mhz | 15.09, 35.30 | 12.13, 23.14 | 19.44, 46.75 |
+
+Icp × res_scale is held by the pump's rows, so the filter takes the change. We scaled R1, C1 and C2 of the bench's fits (every case of the R and C spread, at the corner and at both temperature ends) and reran the loop analysis (model/loop.py) on them. Lowering R1 alone brings ff down but takes the margin at ss below 45° before ff is under 25 MHz, because the zero rises with it. R1 = 4.8 kΩ with C1 = 8.5 pF (0.42 and 2.2 times) gives 50.1° or more and 5.25 to 23.1 MHz at the three corners, with the zero at 1.95 MHz and the pole at 85 MHz at tt. The narrowest loop (ss, 5.25 MHz) and the widest (ff, −40 °C, 23.1 MHz) leave about 5 and 8 % to the limits, since Kvco/f differs by 1.8 times between ss and ff. The ss codes at −40 °C give 4.83 MHz, where no row holds. The capacitors add up to 8.85 pF, twice the 4.2 pF above. The model bench's own runs on the new filter are in the model notes.
+
 ### Area
 
 | | Earlier filter | Floating filter |
