@@ -205,3 +205,5 @@ Loop gain
 
 - At ss the least closed-loop bandwidth read 4.39 MHz against at least 5, because the VCO's Kvco/f falls to 0.37 to 0.39 per volt at 125 °C and the loop analysis took the pump's settled current as Icp. The pump code out of reset went from 8 to 10, which lifted it to 5.24 MHz.
 - The pulse run of the model then showed that the real PFD and pump deliver 1.27 to 1.39 times the settled current per ps of phase error at ±5 ps, and about 0.8 times at 50 to 100 ps. The loop in lock works within a few ps of zero error, so the loop analysis now takes the gain at ±5 ps. At icode 10 that would have put the least margin at ff near 44° and the most bandwidth near 26.5 MHz, so the reset code went back to 8 (52.9°, 56.3° and 47.4°, 5.91 to 23.2 MHz over the corners). The benches and the model read the code from the logic's package, so they can't drift from it. The 4 : 1 spread of bandwidth over the corners comes from the VCO's temperature drift, which the margins work takes up.
+- With the oscillator and bias block that hold f over temperature, Kvco/f at 5 GHz rose to 0.8 per volt at ss and 1.43 at ff, and the model bench read 29.0° and 46.7 MHz at ff and 40.2° and 35.3 MHz at tt with R1 at 11.5 kΩ. Icp is held by the pump's rows, so R1 went to 4.8 kΩ and C1 to 8.5 pF (pump notes, section "Filter"). The 1.8 times spread of Kvco/f between ss and ff leaves about 5 % at the narrow end and 8 % at the wide end.
+- On the same oscillator the model's twin read Kvco 14 % below the loop deck at tt (5.25 against 6.11 GHz/V), and missed model_peak_error and model_settling (27.9 and 25.9 %). The twin now scales the band's f(v) to the loop deck's slope at the preset control.

@@ -74,8 +74,8 @@ circuits/filter.sp keeps the earlier filter's differential loop in a quarter of 
 
 | Element | Value | Why |
 |---|---|---|
-| R1p, R1n | 11.5 kΩ × res_scale each | the loop's gain (below) |
-| C1 | 3.85 pF × cap_scale, c1p to c1n | 7.7 pF a half, the integrating capacitor |
+| R1p, R1n | 4.8 kΩ × res_scale each (11.5 kΩ before the oscillator of 4f712ba) | the loop's gain (below) |
+| C1 | 8.5 pF × cap_scale, c1p to c1n (3.85 pF before) | 17 pF a half, the integrating capacitor |
 | C2 | 0.15 pF × cap_scale, outp to outn | with ccm/2, 0.2 pF between the sides and 0.4 pF a half |
 | Ccmp, Ccmn | 0.1 pF × cap_scale, each output to vss | the CM's load in the pump's pulses (CM move about 5 mV a cycle) and the stability of its sampled loop |
 | hold bypass | 16 + 8-fin transmission gate across each R1 | in hold, empties C1 through the pump's short between the outputs |
