@@ -176,6 +176,8 @@ The twin also carries the control's common mode, which the model deck otherwise 
 
 In the deck (model/rungyro.sp) one node, cm_move, carries each side's move. It is charged by the lone-pulse current while UP or DN is on alone, and by the pull from the table only while both are on, scaled by cm_pull_gain so that a cycle gets the held run's mean. The pull has to act in the overlap because it acts on the dip that the lone pulse has just left, about 1.2 mV at tt. Spread over the whole cycle, the held run's table puts the sag for a 19 ps error at about 2.9 mV at tt, where the transistor loop sags by 1.8 mV. The VCO reads vcp − vcn plus cm_ratio times cm_move. The model bench's fit has no common-mode entry, so its node carries nothing and the VCO reads vcp − vcn alone.
 
+The twin also sets its band's slope to the one the loop deck reads at its operating point (control_slope_ghz_per_v of the loop bench), scaling kv and kc about the preset control and moving fc so that f there stays (matched_slope). On the oscillator of 4f712ba the fit's own slope at tt was 5.25 GHz/V against the loop deck's 6.11, where before the two agreed within 3 %, and the twin's step overshot 15.0 ps against 11.8 ps. The bench prints the fit's own slope as model_fit_kvco_ghz_per_v.
+
 Since the step is the same in both runs, the peak compared is the overshoot of the opposite sign, measured from the settled value (the mean of the last 8 errors, which must drift by less than 1 ps). The settling time is the first edge from which the error stays within 20 ps of the settled value and the next 8 errors drift by less than 1 ps. peak_error_pct and settle_error_pct are the model's differences from the transistors' figures, in percent of the transistors'. The loop notes give the results and the attempts at the two rows.
 
 ## Results
