@@ -175,6 +175,9 @@ The model's twin now carries the common mode on a node of its own (model notes, 
 | 2, design runs | the pull-back as a table of five held levels, still over the whole cycle | 30.7, 17.1, no run | 2.0, 17.0, no run |
 | 3, design runs | the pull only in the reset overlap, scaled to the held run's mean | 18.5, 4.5, no run | 2.0, 2.0, no run |
 | 3, sign-off runs (commit 6b29b5e) | as 3, with the common-mode slope from the bench's own oscillator deck (141, 114 and 85 ppm/mV) | 19.7, 8.7, 1.9 | 2.0, 6.0, 8.3 |
+| 4, design run on the oscillator of 4f712ba, old filter | the new oscillator, nothing else | 27.9, no run, no run | 25.9, no run, no run |
+| 5, design run against the same trace | the twin's band slope set to the loop deck's (6.11 against 5.25 GHz/V) | 21.1, no run, no run | 14.8, no run, no run |
+| 5, sign-off runs (ce94fe2, 735f3e0) | as 5, with R1 = 4.8 kΩ and C1 = 8.5 pF | 7.6, 5.9, 5.2 | 0.0, 7.2, 2.0 |
 
 In attempt 1 the pull-back was 9.4 µS a side at tt, but the held runs gave 12.8 µS for 1 mV down, 11.1 µS for 3 mV down and 6.4 µS for 10 mV down, so attempt 2 takes the pull as a table. The model then sagged too far, at tt most, because the pull acts right after the lone pulse, on a dip of about q/C (1.2 mV at tt) below the cycle's mean, and the held runs never see that dip. A run with the outputs held through three cycles at each error showed the same charge in every cycle, so the lone-pulse charge carries no memory from one cycle to the next.
 
@@ -203,6 +206,33 @@ Command `signoff sim -j 1 signoff/rungyro.toml loop --corner C --out build/signo
 | whole bench core time (s) | 1035 | 1430 | 1022 | 1800 |
 
 What is left of a frequency move is +7 to +72 ppm over the settling, against −987 ppm in the first run at the filter's merge and 46 to 222 ppm before the filter's cut. The spur is higher than the −76 to −78 dBc of the old filter, since C2 is now 0.15 pF floating, and still 27 dB inside its limit. The ss run is the longest, because the sag of its common mode holds the error positive for longer (416 ns to settle); it took 24 of its 30 core-minutes.
+
+## With the oscillator of 4f712ba
+
+The oscillator and bias block that hold f over temperature landed with Kvco/f of about 0.8 per volt at ss and 1.4 at ff at 5 GHz, and R1 and C1 went to 4.8 kΩ and 8.5 pF (pump notes, section "Filter"). A design run of the loop bench at tt on the old filter (a copy of commit 2ecce90 with the two new circuits) met every transistor row (16 locked cycles, −59.3 dBc, 2.05 mW, acquired +77 ppm, overshoot 11.8 ps, settling 116 ns) and missed both model rows (27.9 and 25.9 %). The model's fit put the band's slope at 5.25 GHz/V where the loop deck read 6.11, so the twin now takes the loop deck's slope (model notes). Rerun against the same transistor trace, the twin then gave 21.1 and 14.8 %.
+
+Command `signoff sim -j 1 signoff/rungyro.toml loop --corner C --out build/signoff/g2_loop_C` with the new filter and the matched slope, ss on commit ce94fe2 and tt and ff on 735f3e0 (notes only added), the three side by side on a shared machine.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band, trim | 6, 23 | 9, 27 | 4, 24 |  |
+| control before the step (mV), common mode (mV) | −0.02, 450.2 | 19.78, 433.0 | 0.48, 471.3 |  |
+| control runs, VCO's common-mode slope (ppm/mV) | 1, 103 | 1, 113 | 2, 136 |  |
+| Kvco: loop deck, model's own fit (GHz/V) | 6.11, 5.25 | 5.33, 3.87 | 7.38, 7.13 |  |
+| first error, overshoot (ps) | −100.2, 21.6 | −100.3, 27.5 | −100.1, 27.2 |  |
+| settling time (ns) | 228 | 348 | 204 |  |
+| acquired_ppm | +17 | +39 | −10 |  |
+| locked_cycles | 17 | 17 | 17 | ≥ 8 |
+| count errors, correction sign, control move (mV) | 0, 1, −0.99 | 0, 1, −0.91 | 0, 1, −0.86 | 0, 1 |
+| spur_dbc | −57.1 | −57.0 | −53.9 | ≤ −32 |
+| power_mw | 2.05 | 2.29 | 1.97 | ≤ 13 at tt |
+| model overshoot (ps), settling (ns) | 23.2, 224 | 29.1, 356 | 25.8, 200 |  |
+| peak_error_pct, settle_error_pct | 7.6, 0.0 | 5.9, 7.2 | 5.2, 2.0 | ≤ 20, ≤ 20 |
+| device-timepoints | 4.72e7 | 6.12e7 | 4.35e7 |  |
+| core time: vco bench, preset decks, transistors, model (s) | 57, 154, 800, 173 | 41, 141, 1147, 182 | 131, 109, 894, 228 |  |
+| whole bench core time (s) | 1183 | 1512 | 1362 | 1800 |
+
+Every row of the loop bench is met at the three corners. The fit's own slope is 14 % low at tt and 27 % low at ss against the loop deck, and 3 % low at ff. The model bench's loop analysis takes the fit's slope, so its margins and bandwidths at tt and ss rest on a Kvco that the loop deck reads higher (model notes). The ss run took 25 of its 30 core-minutes.
 
 ## Divider chain (DR-8)
 
