@@ -219,6 +219,19 @@ The model bench on commit 6b29b5e (`signoff sim -j 1 signoff/rungyro.toml model 
 
 The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a copy of commit 6b29b5e with the patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = pm_n16_deg = 24.0°, bw_min_mhz = 7.55 and bw_max_mhz = 9.74, so dr6_phase_margin (at least 45°) misses. That run took 756 core-s.
 
+### On the oscillator of 4f712ba, R1 = 4.8 kΩ and C1 = 8.5 pF
+
+`signoff sim -j 1 signoff/rungyro.toml model --corner C --out build/signoff/g1_model_C`, tt and ff on commit c468ed6 and ss on ce94fe2 (the twin's slope only, which the bench does not use), on a shared machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg (at least 45°), pm_n16_deg | 53.3, 56.1 | 50.1, 52.1 | 56.7, 60.4 |
+| bw_min_mhz, bw_max_mhz (5 to 25 MHz) | 6.13, 13.93 | 5.25, 8.63 | 7.43, 23.10 |
+| lock_us (at most 5 µs) | 3.73 | 3.69 | 3.50 |
+| core time (s, model_core_time at most 600, on the pending list) | 883 | 627 | 802 |
+
+These are the figures that the scaled fits gave before the change (pump notes, section "Filter"). The bench's Kvco comes from the oscillator fit, which at 5 GHz reads 14 % (tt) and 27 % (ss) below the slope of the loop deck's oscillator deck (loop notes, section "With the oscillator of 4f712ba"). Taken at the loop deck's slope, the narrow end at ss would move up and the margin there would change, and we have not rerun the analysis that way.
+
 ### Across temperature
 
 Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above (commit 3024f9f). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
