@@ -217,7 +217,7 @@ The model bench on commit 6b29b5e (`signoff sim -j 1 signoff/rungyro.toml model 
 | lock_us (at most 5 µs) | 3.82 | 3.54 | 3.60 |
 | core time (s, model_core_time at most 600, on the pending list) | 696 | 554 | 661 |
 
-The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a copy of commit 6b29b5e with the patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = pm_n16_deg = 24.0°, bw_min_mhz = 7.55 and bw_max_mhz = 9.74, so dr6_phase_margin (at least 45°) misses. That run took 756 core-s.
+The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a copy of commit 2ecce90 (6b29b5e with notes added) with the patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = pm_n16_deg = 24.0°, bw_min_mhz = 7.55 and bw_max_mhz = 9.74, so dr6_phase_margin (at least 45°) misses. That run took 756 core-s.
 
 ### On the oscillator of 4f712ba, R1 = 4.8 kΩ and C1 = 8.5 pF
 
