@@ -232,6 +232,8 @@ The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a cop
 
 These are the figures that the scaled fits gave before the change (pump notes, section "Filter"). The bench's Kvco comes from the oscillator fit, which at 5 GHz reads 14 % (tt) and 27 % (ss) below the slope of the loop deck's oscillator deck (loop notes, section "With the oscillator of 4f712ba"). Taken at the loop deck's slope, the narrow end at ss would move up and the margin there would change, and we have not rerun the analysis that way.
 
+The planted fault, re-cut against the new filter, is still caught: in a copy of commit 735f3e0 with tests/faults/model_filter_c2.patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = 38.2° and pm_n16_deg = 39.1°, so dr6_phase_margin misses. The slipped C2 now puts the pole at 12.6 MHz instead of 6.3 MHz, so the margin falls to 38° rather than 24°. That run took 761 core-s.
+
 ### Across temperature
 
 Each end measures its bands at its own calibrated codes (q_stop there + 10). The figures are from the runs of the table above (commit 3024f9f). With the codes chosen at the same end the loop gives the figures in the first rows, and with the codes chosen at the other end every case is lost.
