@@ -95,7 +95,7 @@ With the oscillator and bias block of 4f712ba, Kvco/f at 5 GHz is 0.8 per volt a
 
 Icp × res_scale is held by the pump's rows, so the filter takes the change. We scaled R1, C1 and C2 of the bench's fits (every case of the R and C spread, at the corner and at both temperature ends) and reran the loop analysis (model/loop.py) on them. Lowering R1 alone brings ff down but takes the margin at ss below 45° before ff is under 25 MHz, because the zero rises with it. R1 = 4.8 kΩ with C1 = 8.5 pF (0.42 and 2.2 times) gives 50.1° or more and 5.25 to 23.1 MHz at the three corners, with the zero at 1.95 MHz and the pole at 85 MHz at tt. The narrowest loop (ss, 5.25 MHz) and the widest (ff, −40 °C, 23.1 MHz) leave about 5 and 8 % to the limits, since Kvco/f differs by 1.8 times between ss and ff. The ss codes at −40 °C give 4.83 MHz, where no row holds. The capacitors add up to 8.85 pF, twice the 4.2 pF above. The model bench's own runs on the new filter are in the model notes.
 
-With the new filter and the bias block of 4f712ba, `signoff sim -j 1 signoff/rungyro.toml cp cp_dc --corner tt,ss,ff --out build/signoff/g1_cp` (commit ce94fe2) met every pump row except the three that hold Icp·res_scale to a flat 10 µA: cp_icp_r reads 15.4 % at ff, cp_icp15_r 17.1 % at ff and cp_icp_r_temp_ends 19.5 % at ss and −40 °C. The new ib_cp follows ib_vco's temperature law, so Icp falls at −40 °C by design (bias notes). The hold, common-mode and headroom rows, which the filter touches, are met (cp_hold_200ns 3.08 mV, cp_cm_lock 10.5 mV, cp_lock_headroom 34.8 mV at their worst).
+With the new filter and the bias block of 4f712ba, `signoff sim -j 1 signoff/rungyro.toml cp cp_dc --corner tt,ss,ff --out build/signoff/g1_cp` (commit 735f3e0) met every pump row except the three that hold Icp·res_scale to a flat 10 µA: cp_icp_r reads 15.4 % at ff, cp_icp15_r 17.1 % at ff and cp_icp_r_temp_ends 19.5 % at ss and −40 °C. The new ib_cp follows ib_vco's temperature law, so Icp falls at −40 °C by design (bias notes). The hold, common-mode and headroom rows, which the filter touches, are met (cp_hold_200ns 3.08 mV, cp_cm_lock 10.5 mV, cp_lock_headroom 34.8 mV at their worst).
 
 ### Area
 
@@ -212,6 +212,8 @@ With Kvco measured in the bench run instead of 0.58 × 5 GHz per volt (`signoff 
 | Kvco at 5 GHz (GHz/V), band | 2.88, 8 | 2.10, 10 | 3.41, 4 |
 | worst spur (dBc, limit −40), seed | −84.2, 13 | −74.1, 3 | −76.5, 13 |
 | core time of the bench with the oscillator (s) | 182 | 143 | 190 |
+
+On the oscillator and bias block of 4f712ba with the new filter (`--out build/signoff/g1_mm_C`, commit 735f3e0), Kvco at 5 GHz is 5.48, 4.11 and 7.16 GHz/V (bands 6, 9 and 4), and the worst spur is −77.6, −68.5 and −70.0 dBc at tt, ss and ff, the worst offset 5.86, 7.58 and 7.66 ps (139, 107 and 224 core-s).
 
 The correction's devices get their mismatch like every other device of the pump. The bench starts with the CM at vref and reads the second and third cycles, so the correction acts there near vref, as in lock.
 
