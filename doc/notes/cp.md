@@ -213,7 +213,7 @@ With Kvco measured in the bench run instead of 0.58 × 5 GHz per volt (`signoff 
 | worst spur (dBc, limit −40), seed | −84.2, 13 | −74.1, 3 | −76.5, 13 |
 | core time of the bench with the oscillator (s) | 182 | 143 | 190 |
 
-On the oscillator and bias block of 4f712ba with the new filter (`--out build/signoff/g1_mm_C`, commit 735f3e0), Kvco at 5 GHz is 5.48, 4.11 and 7.16 GHz/V (bands 6, 9 and 4), and the worst spur is −77.6, −68.5 and −70.0 dBc at tt, ss and ff, the worst offset 5.86, 7.58 and 7.66 ps (139, 107 and 224 core-s).
+On the oscillator and bias block of 4f712ba with the new filter (`--out build/signoff/g1_mm_C`, commit 2a15462, whose code is that of ce94fe2), Kvco at 5 GHz is 5.48, 4.11 and 7.16 GHz/V (bands 6, 9 and 4), and the worst spur is −77.6, −68.5 and −70.0 dBc at tt, ss and ff, the worst offset 5.86, 7.58 and 7.66 ps (139, 107 and 224 core-s).
 
 The correction's devices get their mismatch like every other device of the pump. The bench starts with the CM at vref and reads the second and third cycles, so the correction acts there near vref, as in lock.
 
