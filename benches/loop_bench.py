@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from loop_deck import (DRIFT, EDGE, FREF, ICODE, LOCK_TOLERANCE, RATIO, SETTLE_WINDOW, SPLIT_CYCLES,  # noqa: E402
-                       SPUR_CYCLES, TREF, BenchError, kept_points, local_slope, loop_run, settle, ten_cycles)
+                       SPUR_CYCLES, TREF, BenchError, local_slope, loop_run, settle, ten_cycles)
 from loop_preset import bias_point, pump_control, vco_deck_control, vco_preset  # noqa: E402
 from rungyro import libraries, measure, ngspice  # noqa: E402
 from rungyro.measure import MeasureError  # noqa: E402
@@ -75,6 +75,8 @@ def full_figures(corner, data, first, folder, slope=None):
     window = np.linspace(start, stop, 20001)
     in_lock = float(np.mean(np.interp(window, t, control)))
     figures["control_lock_mv"] = in_lock * 1e3
+    common_mode = (data["v(xtop.vcp)"] + data["v(xtop.vcn)"]) / 2
+    figures["cm_lock_mv"] = 1e3 * float(np.mean(np.interp(window, t, common_mode)))
     if slope is not None:
         figures["acquired_ppm"] = 1e6 * (in_lock - at_step) * slope / (RATIO * FREF)
 
@@ -84,14 +86,18 @@ def full_figures(corner, data, first, folder, slope=None):
     return figures, trace, None
 
 
-def control_before(data, first):
-    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse."""
+def control_before(data, first, sign=-1):
+    """Mean control (vcp - vcn) over the reference cycle that ends just before the step's dn pulse.
+
+    With sign = +1 it is the mean common mode, (vcp + vcn) / 2, instead.
+    """
     t = data["time"]
     stop = first - 2 * STEP_LEAD
     window = np.linspace(stop - TREF, stop, 4001)
     if window[0] < t[0]:
         raise BenchError("the waveform starts less than a cycle before the step")
-    return float(np.mean(np.interp(window, t, data["v(xtop.vcp)"] - data["v(xtop.vcn)"])))
+    trace = data["v(xtop.vcp)"] + sign * data["v(xtop.vcn)"]
+    return float(np.mean(np.interp(window, t, trace / 2 if sign > 0 else trace)))
 
 
 def write_trace(path, times, errors):
@@ -120,15 +126,22 @@ def comparison_figures(model_trace, transistor_trace):
     }
 
 
-def model_twin(corner, folder, band, trim, frequency_hz):
-    """The model's run of the same step from the same codes and VCO frequency: its trace and other figures."""
+def model_twin(corner, folder, band, trim, frequency_hz, cm_slope_hz_per_v, kvco_hz_per_v):
+    """The model's run of the same step from the same codes, VCO frequency and slope: its trace and other figures."""
     from model.twin import step_twin
-    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz)
+    twin = step_twin(corner.header, corner.netlist, folder, band, trim, RATIO, ICODE, frequency_hz, cm_slope_hz_per_v,
+                     kvco_hz_per_v)
     figures = {"model_control_mv": twin["control"] * 1e3,
                "model_f_before_ghz": twin["figures"]["f_before_hz"] / 1e9,
                "model_kvco_ghz_per_v": twin["kvco"] / 1e9,
+               "model_fit_kvco_ghz_per_v": twin["fit_kvco"] / 1e9,
                "model_icp_ua": twin["icp"] * 1e6,
                "model_icp_dc_ua": twin["icp_dc"] * 1e6,
+               "model_cm_lone_up_ua": twin["fit"]["common_mode"]["lone_up"] * 1e6,
+               "model_cm_lone_dn_ua": twin["fit"]["common_mode"]["lone_dn"] * 1e6,
+               "model_cm_pull_5mv_down_na": dict(twin["fit"]["common_mode"]["pulls"])[-5e-3] * 1e9,
+               "model_cm_ratio": twin["fit"]["common_mode"]["ratio"],
+               "model_cm_cap_ff": twin["fit"]["common_mode"]["cap"] * 1e15,
                "model_cpu_seconds": twin["core_seconds"]}
     return (np.asarray(twin["times"]), np.asarray(twin["errors"])), figures
 
@@ -248,14 +261,16 @@ def main(argv=None):
     # hold. The oscillator deck finds the control at the oscillator, and the
     # preset takes off the move that the loop deck's power-up will add.
     bias = bias_point(corner, folder / "bias")
-    common_mode, move = pump_control(corner, folder / "pump_cm", guess, bias)
-    at_vco, slope, deck_points = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode, guess + move,
-                                                  slope, target, bias)
+    common_mode, move, steady_at = pump_control(corner, folder / "pump_cm", guess, bias)
+    at_vco, slope, deck_points, common_slope = vco_deck_control(corner, folder / "vco_f", band, trim, common_mode,
+                                                                guess + move, slope, target, bias, steady_at)
     control = at_vco - move
     figures.update({"preset_cm_mv": common_mode * 1e3,
                     "preset_move_mv": move * 1e3,
+                    "preset_steady_ns": steady_at * 1e9,
                     "guess_error_ppm": 1e6 * (deck_points[0][1] / target - 1),
                     "deck_points": len(deck_points),
+                    "vco_cm_ppm_per_mv": common_slope / target * 1e3,
                     "control_corrected_mv": control * 1e3})
     preset_cpu = ngspice.child_cpu_seconds()
 
@@ -267,7 +282,7 @@ def main(argv=None):
     else:
         found = loop_run(corner, folder / "step", band, trim, control, slope, target, STEP_ERROR, settle, bias)
         found_figures, trace, problem = full_figures(corner, found["data"], found["first"], folder,
-                                                     local_slope(kept_points(found), slope))
+                                                     local_slope(found["points"], slope))
         figures.update(first_cycles(corner, found["data"], found["first"])[0])
         figures.update(found_figures)
     transistor_cpu = ngspice.child_cpu_seconds() - preset_cpu
@@ -277,6 +292,7 @@ def main(argv=None):
     at_step = control_before(data, first)
     figures.update({
         "control_step_mv": at_step * 1e3,
+        "cm_step_mv": control_before(data, first, +1) * 1e3,
         "band": band,
         "trim": trim,
         "control_guess_mv": guess * 1e3,
@@ -284,8 +300,8 @@ def main(argv=None):
         "f_preset_ghz": found["f_preset"] / 1e9,
         "control_runs": len(found["points"]),
         "first_run_error_ppm": 1e6 * (found["points"][0][1] / target - 1),
-        "control_slope_ghz_per_v": local_slope(kept_points(found), slope) / 1e9,
-        "step_aborts": len(found["aborts"]),
+        "control_slope_ghz_per_v": local_slope(found["points"], slope) / 1e9,
+        "cm_preroll_mv": found["cm_preset"] * 1e3,
         "max_step_ps": found["step"] * 1e12,
         "preroll_ns": found["preroll"] * 1e9,
         "run_ns": (data["time"][-1] - first) * 1e9,
@@ -305,10 +321,13 @@ def main(argv=None):
     # The model's run of the same step from the same codes. Its VCO starts at
     # the frequency the transistors' pre-roll reached, from the model's own
     # f(v): the transistors' control would put it off by several parts in 1e4, since the
-    # fit's f(v) is measured at another control common mode and load.
+    # fit's f(v) is measured at another control common mode and load. Its
+    # slope there is set to the loop deck's, which the new oscillator's fit
+    # put 14 % low at tt.
     model_trace, model_problem, late = None, None, {}
     try:
-        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"])
+        model_trace, model_found = model_twin(corner, folder / "twin", band, trim, found["f_preset"],
+                                                 common_slope, local_slope(found["points"], slope))
         write_trace(folder / "model_phase_error.csv", *model_trace)
         if args.split:
             late.update(model_figures(model_trace))

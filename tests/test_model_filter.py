@@ -60,7 +60,15 @@ def test_floating_filter_reads_as_its_half_circuit(tmp_path):
         assert values["c1"] == pytest.approx(7.7e-12, rel=1e-3)
         assert values["c2"] == pytest.approx(0.4e-12, rel=1e-3)
         assert fit["corner"]["bypass_" + side] == pytest.approx(700, rel=1e-3)
+    assert fit["corner"]["cm_cap"] == pytest.approx(0.1e-12, rel=1e-3)
     assert fit["cases"] == []
+
+
+def test_the_common_mode_capacitance_follows_ccm_and_not_the_floating_capacitors(tmp_path):
+    fit = blocks.loop_filter(corner(tmp_path / "heavy", network(ccmp="0.3p", ccmn="0.3p", c1="7.7p")), spread=())
+    assert fit["corner"]["cm_cap"] == pytest.approx(0.3e-12, rel=1e-3)
+    grounded = blocks.loop_filter(corner(tmp_path / "grounded", GROUNDED), spread=())["corner"]
+    assert grounded["cm_cap"] == pytest.approx(8.1e-12, rel=1e-3)
 
 
 def test_floating_and_grounded_forms_fit_alike_and_a_factor_of_two_shows(tmp_path):
@@ -113,8 +121,8 @@ def test_real_filter_fits_the_plan_values_at_tt(tmp_path):
     cells = f'.include "{ROOT / "circuits" / "filter.sp"}"\n'
     fit = blocks.loop_filter(corner(tmp_path, cells), spread=())["corner"]
     for side in ("plus", "minus"):
-        assert fit[side]["r1"] == pytest.approx(11.5e3, rel=2e-3)
-        assert fit[side]["c1"] == pytest.approx(7.7e-12, rel=5e-3)
+        assert fit[side]["r1"] == pytest.approx(4.8e3, rel=2e-3)
+        assert fit[side]["c1"] == pytest.approx(17e-12, rel=5e-3)
         # wires and the bypass gates' junctions add a few fF to C2
         assert fit[side]["c2"] == pytest.approx(0.4e-12, rel=5e-2)
         assert 100 < fit["bypass_" + side] < 5e3

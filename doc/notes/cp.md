@@ -74,8 +74,8 @@ circuits/filter.sp keeps the earlier filter's differential loop in a quarter of 
 
 | Element | Value | Why |
 |---|---|---|
-| R1p, R1n | 11.5 kΩ × res_scale each | the loop's gain (below) |
-| C1 | 3.85 pF × cap_scale, c1p to c1n | 7.7 pF a half, the integrating capacitor |
+| R1p, R1n | 4.8 kΩ × res_scale each (11.5 kΩ before the oscillator of 4f712ba) | the loop's gain (below) |
+| C1 | 8.5 pF × cap_scale, c1p to c1n (3.85 pF before) | 17 pF a half, the integrating capacitor |
 | C2 | 0.15 pF × cap_scale, outp to outn | with ccm/2, 0.2 pF between the sides and 0.4 pF a half |
 | Ccmp, Ccmn | 0.1 pF × cap_scale, each output to vss | the CM's load in the pump's pulses (CM move about 5 mV a cycle) and the stability of its sampled loop |
 | hold bypass | 16 + 8-fin transmission gate across each R1 | in hold, empties C1 through the pump's short between the outputs |
@@ -85,6 +85,17 @@ The values are parameters of the subckt (r1, c1, c2, ccm), so R1 and C1 can be m
 A capacitor to vss costs more than a floating one. With ccm from each side, C1 + C2 + 2 ccm must stay at 4.2 pF while C2 + ccm/2 makes the 0.2 pF between the sides, so C1 went from 4 to 3.85 pF. For differential signals each half is R1, 7.7 pF and 0.4 pF, so the zero is at 1.80 MHz and the C2 pole at 36.4 MHz at tt (1.33 and 27.9 MHz in the earlier filter).
 
 R1 moved from 15 to 11.5 kΩ because Cdac raised the pump's gain in lock (its charge per ps of phase error at ±5 ps) by 18 to 20 %, from 13.5 to 16.2 µA at tt and from 14.4 to 16.9 µA at ff. With R1 at 15 kΩ the model bench missed phase_margin (42.6°) and bandwidth_high (27.0 MHz) at ff. 12.5 kΩ keeps Icp·R1 as it was, but with the pole higher the loop at ss and −40 °C (codes chosen there) widened to 26.1 MHz, against 24.8 MHz in the earlier run. 11.5 kΩ gives 24.5 MHz there, and 5.85 MHz at the narrow end at ss (results below).
+
+With the oscillator and bias block of 4f712ba, Kvco/f at 5 GHz is 0.8 per volt at ss and 1.43 at ff (band 4), against 0.58 before, so the same filter gave a loop far too wide at tt and ff. The model bench on that oscillator with R1 = 11.5 kΩ and C1 = 3.85 pF (design runs in a copy of commit 2ecce90 with the two circuits of 4f712ba, which are those of the merge) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg, pm_n16_deg | 40.2, 42.0 | 51.2, 52.5 | 29.0, 32.3 |
+| bw_min_mhz, bw_max_mhz | 15.09, 35.30 | 12.13, 23.14 | 19.44, 46.75 |
+
+Icp × res_scale is held by the pump's rows, so the filter takes the change. We scaled R1, C1 and C2 of the bench's fits (every case of the R and C spread, at the corner and at both temperature ends) and reran the loop analysis (model/loop.py) on them. Lowering R1 alone brings ff down but takes the margin at ss below 45° before ff is under 25 MHz, because the zero rises with it. R1 = 4.8 kΩ with C1 = 8.5 pF (0.42 and 2.2 times) gives 50.1° or more and 5.25 to 23.1 MHz at the three corners, with the zero at 1.95 MHz and the pole at 85 MHz at tt. The narrowest loop (ss, 5.25 MHz) and the widest (ff, −40 °C, 23.1 MHz) leave about 5 and 8 % to the limits, since Kvco/f differs by 1.8 times between ss and ff. The ss codes at −40 °C give 4.83 MHz, where no row holds. The capacitors add up to 8.85 pF, twice the 4.2 pF above. The model bench's own runs on the new filter are in the model notes.
+
+With the new filter and the bias block of 4f712ba, `signoff sim -j 1 signoff/rungyro.toml cp cp_dc --corner tt,ss,ff --out build/signoff/g1_cp` (commit 735f3e0) met every pump row except the three that hold Icp·res_scale to a flat 10 µA: cp_icp_r reads 15.4 % at ff, cp_icp15_r 17.1 % at ff and cp_icp_r_temp_ends 19.5 % at ss and −40 °C. The new ib_cp follows ib_vco's temperature law, so Icp falls at −40 °C by design (bias notes). The hold, common-mode and headroom rows, which the filter touches, are met (cp_hold_200ns 3.08 mV, cp_cm_lock 10.5 mV, cp_lock_headroom 34.8 mV at their worst).
 
 ### Area
 
@@ -178,7 +189,7 @@ benches/cp_mismatch.py (bench `cp_mismatch`) runs the real PFD, pump, bias and f
 
 - q is the charge of (i_outp − i_outn)/2 over one reference period, where i_outp and i_outn are the pump's currents into the filter nodes (positive q is net UP charge). It is read over the second period, with fb on the reference edge, and over the third, with fb 5 ps late.
 - The static phase offset is the fb shift where q crosses zero, from those two periods (the loop settles where the net charge per cycle is zero). Its slope is the pump's gain in lock, 14.5 to 15.8 µA at icode 8 (median over the seeds), 12 to 13 µA before Cdac.
-- The spur is computed from the control ripple over one reference period: the 250 MHz component of (i_outp − i_outn)/2, interpolated to the zero-charge shift, times the differential impedance of the filter with the idle pump at 250 MHz (an AC analysis in the same bench, 3.1 kΩ at tt), gives the ripple amplitude A1 of vcp − vcn, and the spur is 20·log10(Kvco·A1/(2·fref)) with Kvco = 0.58 × 5 GHz per volt.
+- The spur is computed from the control ripple over one reference period: the 250 MHz component of (i_outp − i_outn)/2, interpolated to the zero-charge shift, times the differential impedance of the filter with the idle pump at 250 MHz (an AC analysis in the same bench, 3.1 kΩ at tt), gives the ripple amplitude A1 of vcp − vcn, and the spur is 20·log10(Kvco·A1/(2·fref)). Kvco is measured in the same run: the vco bench's loop preset (the real bias block, the band map and one or two band transients, about 40 to 50 core-seconds) picks the band and trim nearest 5 GHz, and the slope of its f(v) where it reaches 5 GHz is Kvco (spur_kvco_ghz_per_v, with the band as spur_kvco_band).
 - Every ref and fb edge is followed by PWL corners every 10 ps for 150 ps, so the step cannot grow across a PFD or pump edge. The PFD's dynamic nodes and its wide latch start from their idle state (.ic), since the operating point does not settle them.
 
 The measurement functions are tested in tests/test_cp_mismatch.py.
@@ -193,6 +204,16 @@ Command: `signoff sim -j 1 signoff/rungyro.toml cp_mismatch --corner tt,ss,ff --
 | pump gain in lock, median (µA) | 15.7 | 14.5 | 15.8 |
 | filter impedance at 250 MHz (kΩ) | 3.08 | 2.68 | 3.57 |
 | core time of the bench (s) | 83 | 85 | 84 |
+
+With Kvco measured in the bench run instead of 0.58 × 5 GHz per volt (`signoff sim -j 1 signoff/rungyro.toml cp_mismatch --corner C --out build/signoff/f1_mm_C`, commit 6b29b5e), the offsets, the pump gain and the impedance read as above, and the spur follows Kvco:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Kvco at 5 GHz (GHz/V), band | 2.88, 8 | 2.10, 10 | 3.41, 4 |
+| worst spur (dBc, limit −40), seed | −84.2, 13 | −74.1, 3 | −76.5, 13 |
+| core time of the bench with the oscillator (s) | 182 | 143 | 190 |
+
+On the oscillator and bias block of 4f712ba with the new filter (`--out build/signoff/g1_mm_C`, commit 2a15462, whose code is that of ce94fe2), Kvco at 5 GHz is 5.48, 4.11 and 7.16 GHz/V (bands 6, 9 and 4), and the worst spur is −77.6, −68.5 and −70.0 dBc at tt, ss and ff, the worst offset 5.86, 7.58 and 7.66 ps (139, 107 and 224 core-s).
 
 The correction's devices get their mismatch like every other device of the pump. The bench starts with the CM at vref and reads the second and third cycles, so the correction acts there near vref, as in lock.
 

@@ -156,13 +156,27 @@ The loop bench runs the same step in the model through model/twin.py:
 ```
 from model.twin import step_twin
 from model.compare import comparison
-twin = step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz)
+twin = step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, cm_slope_hz_per_v)
 figures = comparison((twin["times"], twin["errors"]), (times, errors))
 ```
 
 step_twin measures what the step uses at the corner (the band at the given trim without a search, the pump with its pulse run, the PFD, the dividers and the filter). It presets the control from the model's own f(v) of the band for `frequency_hz`, the VCO frequency that the transistors' pre-roll reached, so both steps start from the same frequency. The transistors' control would put the model off by several parts in 1e4, since the fit's f(v) is measured at 0.45 V of control common mode behind 15 kΩ with the pump off.
 
 The step then follows the loop bench's sequence. The reference follows fb while the oscillator starts, the pump code rises once fb has made three edges, and once fb is steady a clock takes the reference over, its first edge 100 ps after an fb edge. The trace is the phase error (fb minus reference, s) at each reference edge from that one, until the last 16 errors drift by less than 1 ps. The model's fb is a digital event on the analog time step (0.5 ps), so the twin times each fb edge by the interpolated VCO crossing that clocks it, plus the mean lag between the two. Read from the digital edges, the tail moves in 0.5 ps steps and the 1 ps drift rule reads late.
+
+The twin also carries the control's common mode, which the model deck otherwise rests on the fitted C1 of each side. The real filter's common mode has only its own 0.1 pF a side, every lone UP or DN pulse takes charge from both sides, and the pump gives it back only in the reset overlap. At ss the common mode sags by about 7 mV while the error stays near 35 ps, and with f moving by about 1e-4 a mV of common mode that is as much frequency as 2 mV of differential control. The twin measures three things on the real blocks at the corner (model/common_mode.py):
+
+| Parameter | Meaning | Measured from |
+|---|---|---|
+| cm_lone_up, cm_lone_dn, cm_fresh_up, cm_fresh_dn, cm_time | common-mode current into each side during a lone UP or DN pulse, i + j exp(−t/τ) from the pulse's start | the common-mode charge of each cycle of the pump's pulse run, fitted as a + i·|e| + j·τ(1 − exp(−|e|/τ)) on each sign |
+| cm_level_k, cm_pull_k | the pump's mean pull on each side a cycle against the common mode's move (0, −2, −5, −10 and +5 mV) | a second pulse run at zero error with the outputs held at each level in turn |
+| cm_pull_gain | the cycle over the reset overlap | the PFD's overlap |
+| cm_cap | each side's common-mode capacitance | the filter's admittance with both sides on one source |
+| cm_ratio | the oscillator's common-mode slope over its differential slope | the loop bench's oscillator deck (vco_cm_ppm_per_mv) over the fit's Kvco at the preset control |
+
+In the deck (model/rungyro.sp) one node, cm_move, carries each side's move. It is charged by the lone-pulse current while UP or DN is on alone, and by the pull from the table only while both are on, scaled by cm_pull_gain so that a cycle gets the held run's mean. The pull has to act in the overlap because it acts on the dip that the lone pulse has just left, about 1.2 mV at tt. Spread over the whole cycle, the held run's table puts the sag for a 19 ps error at about 2.9 mV at tt, where the transistor loop sags by 1.8 mV. The VCO reads vcp − vcn plus cm_ratio times cm_move. The model bench's fit has no common-mode entry, so its node carries nothing and the VCO reads vcp − vcn alone.
+
+The twin also sets its band's slope to the one the loop deck reads at its operating point (control_slope_ghz_per_v of the loop bench), scaling kv and kc about the preset control and moving fc so that f there stays (matched_slope). On the oscillator of 4f712ba the fit's own slope at tt was 5.25 GHz/V against the loop deck's 6.11, where before the two agreed within 3 %, and the twin's step overshot 15.0 ps against 11.8 ps. The bench prints the fit's own slope as model_fit_kvco_ghz_per_v.
 
 Since the step is the same in both runs, the peak compared is the overshoot of the opposite sign, measured from the settled value (the mean of the last 8 errors, which must drift by less than 1 ps). The settling time is the first edge from which the error stays within 20 ps of the settled value and the next 8 errors drift by less than 1 ps. peak_error_pct and settle_error_pct are the model's differences from the transistors' figures, in percent of the transistors'. The loop notes give the results and the attempts at the two rows.
 
@@ -191,6 +205,34 @@ Every figure below comes from `signoff sim signoff/rungyro.toml model --corner C
 The pump's charge per ps of phase error is 1.27 to 1.39 times its settled current at ±5 ps and about 0.8 times at 50 to 100 ps, so the loop in lock has more gain than the settled Icp gives. With the settled Icp the least bandwidth at ss was 4.39 MHz at icode 8, which the pump at icode 10 lifted to 5.24 MHz. With the gain at ±5 ps, icode 10 would put the least margin at ff at about 44° and the most bandwidth at about 26.5 MHz (loop.py on the icode-10 fits), so the reset code stays 8.
 
 The ss run at icode 8 with the settled Icp ended in cal_fail at N = 20, 3.86 µs after reset release (cause 15). Band 10 at q = 28 runs near 5.0 GHz at zero control there, and the control swung to +70 mV after hold fell and came back, so the first lock window failed during the swing and step 7 had no time for another. The logic now goes back to step 6 after a failed window, and the logic's notes give the case.
+
+### On the floating filter, with the twin's common-mode node
+
+The model bench on commit 6b29b5e (`signoff sim -j 1 signoff/rungyro.toml model --corner C --out build/signoff/f1_model_C`, tt and ff side by side, then ss) gives the loop analysis of the pump notes' runs on 665b7f1 unchanged, since the bench's fit has no common-mode entry. The lock runs move by at most 0.02 µs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg (at least 45°), pm_n16_deg | 56.0, 56.0 | 50.9, 52.1 | 51.9, 52.5 |
+| bw_min_mhz, bw_max_mhz (5 to 25 MHz) | 10.87, 17.10 | 5.85, 11.14 | 13.63, 22.26 |
+| lock_us (at most 5 µs) | 3.82 | 3.54 | 3.60 |
+| core time (s, model_core_time at most 600, on the pending list) | 696 | 554 | 661 |
+
+The planted fault (tests/faults/model_filter_c2.patch) is still caught. In a copy of commit 2ecce90 (6b29b5e with notes added) with the patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = pm_n16_deg = 24.0°, bw_min_mhz = 7.55 and bw_max_mhz = 9.74, so dr6_phase_margin (at least 45°) misses. That run took 756 core-s.
+
+### On the oscillator of 4f712ba, R1 = 4.8 kΩ and C1 = 8.5 pF
+
+`signoff sim -j 1 signoff/rungyro.toml model --corner C --out build/signoff/g1_model_C`, tt and ff on commit c468ed6 and ss on ce94fe2 (the twin's slope only, which the bench does not use), on a shared machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg (at least 45°), pm_n16_deg | 53.3, 56.1 | 50.1, 52.1 | 56.7, 60.4 |
+| bw_min_mhz, bw_max_mhz (5 to 25 MHz) | 6.13, 13.93 | 5.25, 8.63 | 7.43, 23.10 |
+| lock_us (at most 5 µs) | 3.73 | 3.69 | 3.50 |
+| core time (s, model_core_time at most 600, on the pending list) | 883 | 627 | 802 |
+
+These are the figures that the scaled fits gave before the change (pump notes, section "Filter"). The bench's Kvco comes from the oscillator fit, which at 5 GHz reads 14 % (tt) and 27 % (ss) below the slope of the loop deck's oscillator deck (loop notes, section "With the oscillator of 4f712ba"). Taken at the loop deck's slope, the narrow end at ss would move up and the margin there would change, and we have not rerun the analysis that way.
+
+The planted fault, re-cut against the new filter, is still caught: in a copy of commit 735f3e0 with tests/faults/model_filter_c2.patch applied, `signoff sim -j 1 signoff/rungyro.toml model --corner tt` gave pm_deg = 38.2° and pm_n16_deg = 39.1°, so dr6_phase_margin misses. The slipped C2 now puts the pole at 12.6 MHz instead of 6.3 MHz, so the margin falls to 38° rather than 24°. That run took 761 core-s.
 
 ### Across temperature
 
