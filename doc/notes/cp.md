@@ -102,7 +102,7 @@ The other way to narrow the loop keeps the 4.2 pF filter and lowers the pump's c
 | icode 4: pm_deg, bw_min_mhz to bw_max_mhz | not run | 53.9°, 7.19 to 13.18, then the bench stopped | 43.4°, 11.01 to 31.97 |
 | icode 3: pm_deg, bw_min_mhz to bw_max_mhz | 52.9°, 6.67 to 16.16 | 49.8°, 5.48 to 9.47, then the bench stopped | 49.7°, 8.36 to 24.89 |
 
-Icode 3 meets the model's rows at tt and ff, with 0.4 % left to the 25 MHz limit at ff. At ss, with either code, the pump's step run stopped the bench: a lone UP moved no charge into outp within 14 ns (push −14 to −17 nA, pull 2.7 to 3.6 µA), because at a quarter of its current the DAC takes longer to recharge Cdac after the UP switch kicks the source line. The low codes would need that recovery made faster before the filter can shrink again. With the 8.85 pF filter at icode 8, the three tries (11.5 kΩ at icode 8 above, icode 4, icode 3) stand as the attempts at the 4.2 pF that the fourth review asked for.
+Icode 3 meets the model's rows at tt and ff, with 0.4 % left to the 25 MHz limit at ff. At ss, with either code, the pump's step run stopped the bench: a lone UP moved no charge into outp within 14 ns (push −14 to −17 nA, pull 2.7 to 3.6 µA), where at icode 8 the push takes about 5 ns to reach its step after the UP switch kicks the source line, which Cdac holds. The likely cause is that recovery, slower at a lower current, but it was not run further. The low codes would need it understood and made faster before the filter can shrink again. With the 8.85 pF filter at icode 8, the three tries (11.5 kΩ at icode 8 above, icode 4, icode 3) stand as the attempts at the 4.2 pF that the fourth review asked for.
 
 With the new filter and the bias block of 4f712ba, `signoff sim -j 1 signoff/rungyro.toml cp cp_dc --corner tt,ss,ff --out build/signoff/g1_cp` (commit 735f3e0) met every pump row except the three that hold Icp·res_scale to a flat 10 µA: cp_icp_r reads 15.4 % at ff, cp_icp15_r 17.1 % at ff and cp_icp_r_temp_ends 19.5 % at ss and −40 °C. The new ib_cp follows ib_vco's temperature law, so Icp falls at −40 °C by design (bias notes). The hold, common-mode and headroom rows, which the filter touches, are met (cp_hold_200ns 3.08 mV, cp_cm_lock 10.5 mV, cp_lock_headroom 34.8 mV at their worst).
 
