@@ -336,3 +336,96 @@ named as such.
      - minor
      - Restarts use the sequencer's 4 ns pulse. The bench keeps fast high, as the logic does through calibration, and the V-to-I is measured by .ac in the bench.
      - Rows ``vco_restart_running`` and ``vco_restart_rest`` (4 ns en pulse, 2.50, 4.00 and 1.00 ns) and ``vco_vtoi_pole`` (2340, 1485 and 3518 MHz) of the ``vco`` bench are met.
+
+Review of the landing "Logic, model and corners"
+------------------------------------------------
+
+The landing in which every corner locked on transistors was read as a
+designer would read it, with short runs at tt of the oscillator and its bias
+over temperature and supply, of the loop on transistors, the logic and the
+model (R4-1 to R4-7 and the minor points below). Figures of the ``vco``
+bench come from ``signoff sim signoff/rungyro.toml vco --corner C``, those of
+the ``model`` bench from ``signoff sim signoff/rungyro.toml model --corner C``
+and those of the loop from ``signoff sim signoff/rungyro.toml loop --corner
+C``, each given at tt, ss and ff in that order, on commit 8b71b74 in
+CI (section "CI" of the datasheet) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - f at fixed codes rose 31.6 % from −40 to 125 °C (band 9, tt), because the bias core's current is nearly PTAT and the VCO's mirror chain added 1.47 times, while the weak-inversion pair needs its tail to rise only about 1.37 times.
+     - serious
+     - ib_vco follows a curved law (a copy of the bias core less the output of a weak-inversion squarer), the VCO's mirror chain runs on a local rail that tracks its diodes, and a degenerated first mirror (Rb0) adds the rest of the rise behind the control input (VCO notes, Temperature law; bias notes).
+     - Row ``vco_temp_drift`` (f at the 25 °C codes of the five used bands at −40 and 125 °C): 1.23, 1.75 and 2.91 %, missed at ff in band 1 at 125 °C and pending with four attempts (best 2.28 %). The 5 GHz band at tt reads 5.006, 5.007 and 4.956 GHz at −40, 25 and 125 °C. The model rows across temperature: every ratio holds calibrated hot and run cold at every corner, and calibrated cold and run hot at tt and ff; at ss N = 24 is lost (model_cold_cal_hot_lost, pending).
+   * - R4-2
+     - Kvco/f fell 2.6 times over temperature, and the pump's current was flat, so the loop gain spread 2.6 times and the bandwidth 3.9 : 1 over the corners.
+     - serious
+     - The control enters behind the V-to-I's degeneration on the current that carries little of the temperature law, and ib_cp is a copy of ib_vco, so Icp rises where Kvco/f falls (bias notes, VCO notes).
+     - Rows ``vco_kvco_temp`` (1.26, 1.20 and 1.42, ff pending with four attempts, best 1.404) and ``model_loop_gain_temp`` (Icp × Kvco over temperature at held codes, 1.13, 1.09 and 1.21 against at most 1.5) are met. The bandwidth spreads 2.80, 1.79 and 3.11 times within each corner's R, C and temperature cases, and 4.4 : 1 over all three (5.25 to 23.1 MHz). The pump rows that hold Icp·res_scale to a flat 10 µA (``cp_icp_r``, ``cp_icp_r_temp_ends``, ``cp_icp15_r``) encode the old premise and stand on the pending list with that reason.
+   * - R4-3
+     - Supply pushing was 16.9 GHz/V from settled operating points, 5.5 times Kvco, and the vco bench read 11.9 GHz/V from a 1.5 ns hold shorter than ib_vco's settling.
+     - serious
+     - Pushing is read from runs at vdd ± 17.5 mV, each from its own operating point, with the whole IP's supply moving and split into the parts through ib_vco and through the VCO. The bias core sits on its own rail (vbr) and the VCO's chain on a local rail (vch), so neither copies the supply into the tail.
+     - Row ``vco_pushing`` (pushing over Kvco at each used band's centre): 0.60, 0.93 and 0.74, met. In the 5 GHz band at tt, 2.94 GHz/V, of which 0.28 through ib_vco and 2.66 through the VCO. From that pushing the loop analysis (``python -m model.loop --pushing``) gives the supply the IP tolerates: 3.2 mV of ripple at 250 MHz for −32 dBc and 11.7 nV/√Hz of noise for 1 ps rms, at the worst corner (datasheet, Supply).
+   * - R4-4
+     - The loop filter held 16.8 pF of the IP's 18.2 pF, and the datasheet gave no area.
+     - serious
+     - C1 (3.85 pF) and C2 (0.15 pF) float between the two sides, with 0.1 pF of common mode a side, 4.2 pF in all, and R1 is 11.5 kΩ. The pump's common-mode correction conducts only while UP and DN overlap. ``make area`` writes the datasheet's area table from the netlists.
+     - ``make area`` (doc/area.rst, in the datasheet). The floating filter of 4.2 pF met every loop and model row on the earlier oscillator. When Kvco/f rose with the new oscillator (0.8 to 1.4 per volt) the loop grew too wide at 4.2 pF, so the filter is now R1 = 4.8 kΩ and C1 = 8.5 pF, 8.85 pF in all, half the 16.8 pF of the review. Three attempts at 4.2 pF are recorded (pump notes); the size stands on the pending list (filter-size).
+   * - R4-5
+     - A deck that includes the model stops at once on a fresh clone, because the fitted parameters come only from the model bench, which needs the kit.
+     - serious
+     - Left to the integration work that follows (the converter team's user deck and the fitted parameters as committed generated files).
+     - Not built in this landing; it stands on the pending list (model-user-deck).
+   * - R4-6
+     - The model's overshoot after the phase step moves about 2 ps per 1e-4 of frequency offset, while the transistors' control drifts 46 to 222 ppm over the settling.
+     - serious
+     - The pre-roll runs until f is steady within 2e-5 from one look to the next and the control's common mode within 0.05 mV, and the model carries the control's common mode as a node of its own (lone-pulse charge, the pump's pull-back in the reset overlap and the filter's common-mode capacitance, each measured on the real blocks), added to the VCO's control through the oscillator's measured common-mode slope; the twin's band slope is set to the loop deck's Kvco at the preset control.
+     - Rows ``model_peak_error`` (7.6, 5.9 and 5.2 %) and ``model_settling`` (0.0, 7.2 and 2.0 %) of the ``loop`` bench are met (loop notes, Model against transistors). The model bench's own fit of Kvco reads 14 % (tt) and 27 % (ss) below the loop deck's; the phase margin and bandwidth rows rest on that fit.
+   * - R4-7
+     - The fine range held no supply move after calibration: a 35 mV move shifted f about 9 % against ±6.9 % of fine range (band 8, tt).
+     - serious
+     - A fine-range budget in the VCO notes (calibration offset, temperature span and a 35 mV supply move, with 1 % left), and the vco bench prints each term for every used band.
+     - Row ``vco_fine_range_margin`` (the least margin over the used bands, both sides): 4.74, 1.55 and 2.71 %, met; every term of the budget is printed for each band (vco bench notes).
+   * - R4-m1
+     - The lock, test and sign-off targets did not build the model's oscillator library and the logic's d_cosim library, and a stale library was used without warning.
+     - minor
+     - Both are file targets of the Makefile that those targets depend on, and the model's decks refuse a missing or stale library, naming the make target.
+     - Tests of rungyro/libraries.py; the README's main job on a fresh clone with an empty HOME (see the README, Getting started).
+   * - R4-m2
+     - Five one-line changes passed the tests: the control common-mode window's min and max swapped, the overlap window on the wrong ends, the spur's Hann window removed, a pump-mismatch seed run untested, and a model comparison hiding an off-by-one in a tolerance of a whole period.
+     - minor
+     - A test for each, with a known answer tight enough to catch the change.
+     - tests/test_vco_bench.py (the common-mode window in order), tests/test_vco_figures.py (the overlap window), tests/test_measure.py (the spur, a carrier 1e-4 off its bin with sidebands at −60 dBc within 0.5 dB), tests/test_cp_mismatch.py (one seed's figures) and tests/test_model_compare.py (settling on exact reference edges within half a period), in the pytest run of CI.
+   * - R4-m3
+     - The top level's en, hold, fast, pd and code nets carried no wire load, and the loop deck stepped icode from a source with no resistance.
+     - minor
+     - 1 fF × wire_scale on each of those nets of the top level, and the code bits are driven through 200 Ω.
+     - The loop bench at every corner in CI.
+   * - R4-m4
+     - A counter bench whose cases never divide passed its pulse-width row on its initial value.
+     - minor
+     - The pulse-width measure starts from zero, so a bench that never divides reads 0.
+     - Row ``counter_pulse`` of the ``counter`` bench.
+   * - R4-m5
+     - The reference spur depended on the window (−85.3, −79.0 and −76.7 dBc over the last 4, 8 and 11 cycles), and the lock plots came from icode 10 runs while the README's figures came from icode 8.
+     - minor
+     - The loop bench runs until 16 cycles are locked and reads the spur over those 16, and the lock plots are those of the CI runs.
+     - Row ``reference_spur`` (−57.1, −57.0 and −53.9 dBc over 16 locked cycles); doc/plots/lock_C.png from the CI run of commit 8b71b74.
+   * - R4-m6
+     - A RATIO write starts a calibration, and the datasheet did not say that lock falls meanwhile.
+     - minor
+     - The register map says that a calibration stops clk_out and drops lock, and that the converter waits for lock after a RATIO write.
+     - Register map, section "Starting a calibration".
+   * - R4-m7
+     - On a loaded machine the loop bench took 1,915 to 2,100 core-seconds a corner, and the first pre-roll missed by −6.8e-4 every time.
+     - minor
+     - The control is corrected up front from a pump deck and an oscillator deck, so the loop deck runs once.
+     - The loop bench's core time (1183, 1512 and 1362 core-seconds at tt, ss and ff, one loop deck run a corner).

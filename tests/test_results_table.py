@@ -73,3 +73,33 @@ def test_an_empty_run_fails(tmp_path):
 def test_a_corner_left_unmeasured_is_said(tmp_path):
     values = rt.read_values(write_values(tmp_path, ["spur,tt,-80", "spur,ff,-77"]))
     assert rt.table([ROWS[2]], values, set())[-1] == "     - not measured at ss"
+
+
+def vco_log(shift):
+    lines = []
+    for band in (0, 1):
+        lines += [f"f_centre_b{band}_ghz = {3 + band + shift}", f"kvco_per_f_b{band}_per_v = 1.1",
+                  f"q_stop_b{band} = 14"]
+    lines += ["code_q_b1 = 24", "temp_f_b1_m40_ghz = 4.01", "temp_f_b1_25_ghz = 4.0", "temp_f_b1_125_ghz = 3.9",
+              "temp_kvco_ratio_b1 = 1.2", "pushing_ratio_b1 = 0.6", "fine_margin_b1_low_pct = 4.5",
+              "fine_margin_b1_high_pct = 2.25", "# a comment = 3", "f_centre_b9_note = none"]
+    return "\n".join(lines) + "\n"
+
+
+def test_vco_tables_come_from_the_three_logs(tmp_path):
+    for shift, corner in enumerate(rt.CORNERS):
+        (tmp_path / "vco" / corner).mkdir(parents=True)
+        (tmp_path / "vco" / corner / "command.log").write_text(vco_log(shift / 10))
+    assert rt.main([str(tmp_path), "--label", "a test", "--vco"]) == 0
+    logs = {c: rt.figures((tmp_path / "vco" / c / "command.log").read_text()) for c in rt.CORNERS}
+    bands = rt.band_table(logs)
+    assert bands[bands.index("   * - 1") + 4] == "     - 4.100"
+    drift = rt.drift_table(logs)
+    assert "   * - ss, 1" in drift and "     - 4.010, 4.000, 3.900" in drift and "     - 4.50, 2.25" in drift
+
+
+def test_a_vco_log_without_a_figure_fails(tmp_path):
+    logs = {c: rt.figures(vco_log(0)) for c in rt.CORNERS}
+    del logs["ff"]["pushing_ratio_b1"]
+    with pytest.raises(rt.TableError):
+        rt.drift_table(logs)
