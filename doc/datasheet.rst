@@ -81,135 +81,33 @@ Results against the specification
 ---------------------------------
 
 Each figure comes from the whole sign-off run of ``bash .ci/run`` on a fresh
-clone of commit e3eb46c (section "CI" below), which runs every bench at
+clone of commit {CICOMMIT} (section "CI" below), which runs every bench at
 every corner through ``signoff run signoff/rungyro.toml``; its runs are
-under build/signoff/rungyro/spec/BENCH/CORNER.
+under build/signoff/rungyro/spec/BENCH/CORNER. A row measured at more than
+one temperature or supply gives its worst point at each corner. "Pending"
+rows stand on signoff/pending with their reason.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 12 12 12 24
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Bench, status
-   * - range_low, vco.fmin_ghz
-     - ≤ 3.9
-     - 2.71
-     - 2.46
-     - 3.36
-     - vco, met
-   * - range_high, vco.fmax_ghz
-     - ≥ 6.2
-     - 8.21
-     - 6.89
-     - 10.7
-     - vco, met
-   * - band_overlap, vco.overlap_pct
-     - ≥ 10
-     - 46.8
-     - 20.9
-     - 59.4
-     - vco, met
-   * - lock_typical, lock_corners, loop.locked_cycles
-     - ≥ 8
-     - 11
-     - 11
-     - 11
-     - loop, met
-   * - reference_spur, loop.spur_dbc at clk_out
-     - ≤ −32 dBc
-     - −78.0
-     - −73.7
-     - −84.8
-     - loop, met
-   * - power, loop.power_mw
-     - ≤ 13 (stretch 9)
-     - 2.07
-     - 2.36
-     - 2.03
-     - loop, met at tt
-   * - phase_margin, model.pm_deg
-     - ≥ 45°
-     - 52.9
-     - 56.3
-     - 47.4
-     - model, met
-   * - bandwidth_low, model.bw_min_mhz
-     - ≥ 5 MHz
-     - 11.6
-     - 5.91
-     - 14.9
-     - model, met
-   * - bandwidth_high, model.bw_max_mhz
-     - ≤ 25 MHz
-     - 18.0
-     - 11.8
-     - 23.2
-     - model, met
-   * - lock_time, model.lock_us
-     - ≤ 5 µs
-     - 3.85
-     - 3.59
-     - 3.64
-     - model, met
-   * - model_peak_error, loop.peak_error_pct
-     - ≤ 20 %
-     - 34.0
-     - 51.8
-     - 11.4
-     - loop, pending at tt and ss
-   * - model_settling, loop.settle_error_pct
-     - ≤ 20 %
-     - 4.1
-     - 7.3
-     - 11.8
-     - loop, met
-   * - logic_bench, logic_reset
-     - 0, 0
-     - 0, 0
-     -
-     -
-     - logic, met
-   * - random_jitter
-     - ≤ 5 ps at ss
-     -
-     -
-     -
-     - not built
-   * - duty_low, duty_high
-     - 46 to 54 %
-     -
-     -
-     -
-     - not built (buffer over mismatch)
-   * - flow_setup, flow_hold, flow_routing
-     -
-     -
-     -
-     -
-     - not built
+.. include:: results.rst
 
 The loop rows are from CI's ``loop`` bench, the whole transistor loop
 through a −100 ps reference phase step at N = 20 and 5.0 GHz, at every
-corner (1139 to 1394 core-seconds a corner in CI). The reference follows
-fb through the pre-roll with the pump on, and a clock takes it over for the
-step, so the step is a pure phase step; fast stays high through the run.
-The loop notes give every figure and the runs made while the bench was
-built.
+corner ({LOOPCORE} core-seconds a corner in CI). The control is set up front
+from a pump deck and an oscillator deck, so the loop deck runs once. The
+reference follows fb through the pre-roll with the pump on, and a clock
+takes it over for the step, so the step is a pure phase step; fast stays
+high through the run. The run goes on until 16 cycles are locked, and the
+spur is read over those 16. The loop notes give every figure and the runs
+made while the bench was built.
 
 The model's rows are from the ``model`` bench, which measures the blocks at
-the corner, fits the model and runs it (behavioural model notes). The loop
-analysis takes the pump's gain at ±5 ps of phase error, 1.27 to 1.39 times
-its settled current, from the pulse run. The least bandwidth, 5.91 MHz, is
-at ss, where the VCO's Kvco/f is 0.37 to 0.39 per volt at 125 °C, and the
-most, 23.2 MHz with 47.4° of margin, at ff. The model's step follows the
-transistors' within 2 ps up to the zero crossing and settles within 12 %,
-but it overshoots 11.7 ps against 8.8 ps at tt and 9.5 ps against 6.3 ps
-at ss, so model_peak_error stays pending there (loop notes, section "Model
-against transistors").
+the corner, fits the model and runs it (behavioural model notes). The least
+bandwidth is at ss and the most at ff and −40 °C, since Kvco/f at the 5 GHz
+band is about 0.8 per volt at ss and 1.4 at ff. Note that the model's own
+fit of Kvco read 14 % (tt) and 27 % (ss) below the transistor loop deck's
+in the runs on 785865d, so the phase margin and bandwidth rows rest on the
+lower Kvco (loop notes). The model's step follows the transistors' within
+the 20 % of model_peak_error and model_settling at every corner, with the
+control's common mode as a node of its own.
 
 VCO
 ---
@@ -219,242 +117,66 @@ The tuning curves at each corner are in ``doc/plots/tuning_tt.png``,
 from the vco bench's runs (``signoff sim signoff/rungyro.toml vco --corner
 C``). Each band is measured at its own calibrated trim, q_stop + 10, with
 q_stop from a small-signal run of the tank and the real bias block. The
-table gives f at each band's centre (vcp − vcn = 0), Kvco there, and the
-supply pushing (f at the centre with vdd 35 mV lower, as GHz per volt), from
-the same runs.
+first table gives f at each band's centre (vcp − vcn = 0), Kvco/f there and
+q_stop, from CI's vco runs.
+
+.. include:: vco_bands.rst
+
+Temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~
+
+No block senses temperature, and the codes are fixed at calibration, so f at
+the calibrated band, trim and control must stay inside the fine range from
+−40 to 125 °C and over the supply's ±5 %. The vco bench keeps the 25 °C codes
+of the five used bands (those whose calibrated centres lie nearest 4.0, 4.5,
+5.0, 5.5 and 6.0 GHz) and runs them at −40 and 125 °C and at vdd ± 17.5 mV,
+each from its own operating point. The second table gives, for each used
+band, f at fixed codes at the three temperatures, how much Kvco/f spreads
+over them, the supply pushing over Kvco, and the fine range left on each
+side once the calibration offset (half the step to the neighbouring band),
+the temperature span and a 35 mV supply move are taken off it.
+
+.. include:: vco_drift.rst
+
+ib_vco follows a curved law that the bias block makes from its core
+current less the output of a weak-inversion squarer, and a degenerated
+first mirror in the VCO adds the rest of the rise behind the control input
+(VCO notes, Temperature law). The pump's current is a copy of ib_vco, so
+Icp × Kvco holds within 1.13, 1.09 and 1.21 times over temperature at tt,
+ss and ff (row model_loop_gain_temp). Band 1 at ff is the exception: at
+125 °C its chain rail's feedback device nears triode, and f rises 2.9 %
+(rows vco_temp_drift and vco_kvco_temp, pending).
+
+Supply
+~~~~~~
+
+The IP runs from one 0.70 V supply (±5 %); the bias core and the VCO's
+mirror chain sit on local rails inside it. Supply pushing at the used bands
+is 0.49 to 0.93 times Kvco, 2.5 to 4.5 GHz/V. The loop analysis turns the
+pushing into what the supply may carry (``python -m model.loop --pushing
+GHZ_PER_V FIT.json`` on the model bench's fits of commit 785865d, over every
+lock point and filter case):
 
 .. list-table::
    :header-rows: 1
 
-   * - Band
-     - tt f (GHz)
-     - tt Kvco (GHz/V)
-     - tt pushing (GHz/V)
-     - ss f
-     - ss Kvco
-     - ss pushing
-     - ff f
-     - ff Kvco
-     - ff pushing
-   * - 0
-     - 2.90
-     - 1.72
-     - 8.1
-     - 2.57
-     - 0.99
-     - 5.3
-     - 3.66
-     - 2.61
-     - 11.0
-   * - 1
-     - 3.13
-     - 1.86
-     - 8.4
-     - 2.77
-     - 1.08
-     - 5.6
-     - 3.93
-     - 2.80
-     - 11.9
-   * - 2
-     - 3.38
-     - 2.02
-     - 8.9
-     - 2.91
-     - 1.14
-     - 5.5
-     - 4.23
-     - 2.98
-     - 12.6
-   * - 3
-     - 3.65
-     - 2.19
-     - 9.0
-     - 3.13
-     - 1.24
-     - 5.6
-     - 4.53
-     - 3.19
-     - 13.4
-   * - 4
-     - 3.92
-     - 2.33
-     - 9.3
-     - 3.37
-     - 1.33
-     - 6.0
-     - 4.86
-     - 3.37
-     - 14.1
-   * - 5
-     - 4.10
-     - 2.44
-     - 9.7
-     - 3.55
-     - 1.41
-     - 6.1
-     - 5.21
-     - 3.60
-     - 15.3
-   * - 6
-     - 4.42
-     - 2.61
-     - 10.1
-     - 3.82
-     - 1.52
-     - 6.5
-     - 5.59
-     - 3.83
-     - 16.3
-   * - 7
-     - 4.76
-     - 2.80
-     - 11.1
-     - 4.11
-     - 1.64
-     - 6.8
-     - 5.99
-     - 4.07
-     - 17.2
-   * - 8
-     - 5.01
-     - 2.88
-     - 11.7
-     - 4.29
-     - 1.68
-     - 7.5
-     - 6.34
-     - 4.18
-     - 18.9
-   * - 9
-     - 5.39
-     - 3.07
-     - 12.5
-     - 4.62
-     - 1.80
-     - 8.1
-     - 6.78
-     - 4.43
-     - 19.7
-   * - 10
-     - 5.79
-     - 3.28
-     - 13.6
-     - 4.83
-     - 1.88
-     - 8.3
-     - 7.25
-     - 4.68
-     - 21.0
-   * - 11
-     - 6.02
-     - 3.39
-     - 13.7
-     - 5.20
-     - 2.02
-     - 8.8
-     - 7.74
-     - 4.96
-     - 21.8
-   * - 12
-     - 6.44
-     - 3.58
-     - 14.7
-     - 5.44
-     - 2.09
-     - 9.6
-     - 8.24
-     - 5.22
-     - 23.2
-   * - 13
-     - 6.91
-     - 3.82
-     - 15.6
-     - 5.85
-     - 2.24
-     - 10.2
-     - 8.79
-     - 5.51
-     - 24.3
-   * - 14
-     - 7.16
-     - 3.92
-     - 16.1
-     - 6.11
-     - 2.34
-     - 10.2
-     - 9.38
-     - 5.81
-     - 25.5
-   * - 15
-     - 7.68
-     - 4.18
-     - 16.9
-     - 6.57
-     - 2.50
-     - 11.0
-     - 9.98
-     - 6.13
-     - 26.7
+   * - Corner, pushing used
+     - Ripple at 250 MHz for a −32 dBc spur (mV)
+     - White noise for 1 ps rms, 10 kHz to 100 MHz (nV/√Hz)
+   * - tt, 3.13 GHz/V (band 9, the most at tt)
+     - 4.0
+     - 12.8
+   * - ss, 4.47 GHz/V (band 11)
+     - 2.8
+     - 7.9
+   * - ff, 4.35 GHz/V (band 7)
+     - 2.9
+     - 10.6
 
-Other figures of the same runs (the VCO notes give all of them):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - band steps (%)
-     - 3.57 to 7.92
-     - 4.23 to 7.83
-     - 5.92 to 7.58
-     - 3 to 10
-   * - q_stop over the bands
-     - 14 to 17
-     - 16 to 21
-     - 16
-     - 4 to 21
-   * - least swing at the calibrated trim (mVpp)
-     - 186
-     - 230
-     - 168
-     - ≥ 150
-   * - tank common mode (V)
-     - 0.423 to 0.444
-     - 0.396 to 0.418
-     - 0.446 to 0.464
-     - 0.35 to 0.48
-   * - least tail Vds − Vdsat at the .op (mV)
-     - 83.5
-     - 48.8
-     - 109
-     - ≥ 30
-   * - least Vds − Vdsat through the swing (mV)
-     - 59.7
-     - 11.1
-     - 88.5
-     - ≥ 30 (pending at ss)
-   * - fine range left for drift (%)
-     - 0.97
-     - −1.23
-     - 2.48
-     - ≥ 2 (pending at tt and ss)
-   * - start, en to 90 % (ns)
-     - 8.5
-     - 6.0
-     - 6.0
-     - ≤ 30
-   * - transistors
-     - 111
-     - 111
-     - 111
-     -
-
-Supply pushing is large, 2.2 to 2.8 times f per volt, because the bias
-block and the core both move with the supply.
+So the supply must carry at most about 2.8 mV of ripple at the reference
+frequency and 8 nV/√Hz of noise, or be filtered to that at the IP's pins.
+These are estimates from the model's transfer and the pushing, not from a
+transistor run with a noisy supply.
 
 Loop
 ----
@@ -519,10 +241,22 @@ CI (10 and 4 failures). ``doc/plots/model_codes.png`` shows the codes
 against time in the model at tt, N = 20. The register map is in
 doc/registers.rst.
 
-Calibrated at one temperature end and run at the other, the model loses
-every ratio at every corner: f at fixed codes rises about 15 % from −40 to
-125 °C, beyond the fine range. The loop must recalibrate on loss of lock
-(CTRL.auto-relock).
+Calibrated at one temperature end and run at the other, the model keeps
+every ratio calibrated hot and run cold at every corner, and calibrated cold
+and run hot at tt and ff. At ss, N = 24 in band 11 calibrated at −40 °C
+leaves the control range at 125 °C (row model_cold_cal_hot_lost, pending), so
+the loop must recalibrate on loss of lock there (CTRL.auto-relock).
+
+Area
+----
+
+.. include:: area.rst
+
+The loop filter holds 8.85 pF of the IP's capacitance (R1 = 4.8 kΩ and
+C1 = 8.5 pF, floating between the two sides, C2 = 0.15 pF and 0.1 pF of
+common mode a side). The floating filter of 4.2 pF met every row with the
+earlier oscillator, whose Kvco/f was about half of today's, and the attempts
+to keep it with a lower pump code are in the pump notes.
 
 Block figures
 -------------

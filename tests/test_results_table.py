@@ -90,7 +90,8 @@ def test_vco_tables_come_from_the_three_logs(tmp_path):
     for shift, corner in enumerate(rt.CORNERS):
         (tmp_path / "vco" / corner).mkdir(parents=True)
         (tmp_path / "vco" / corner / "command.log").write_text(vco_log(shift / 10))
-    assert rt.main([str(tmp_path), "--label", "a test", "--vco"]) == 0
+    assert rt.main([str(tmp_path), "--label", "a test", "--vco", "bands"]) == 0
+    assert rt.main([str(tmp_path), "--label", "a test", "--vco", "drift"]) == 0
     logs = {c: rt.figures((tmp_path / "vco" / c / "command.log").read_text()) for c in rt.CORNERS}
     bands = rt.band_table(logs)
     assert bands[bands.index("   * - 1") + 4] == "     - 4.100"

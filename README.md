@@ -49,14 +49,14 @@ on signoff/pending with their reason.
 
 The loop locks on transistors at every corner from codes found by the
 VCO bench's own band search on the real bias block, and holds lock through
-a 100 ps phase step. Two weaknesses stand out. The loop gain falls with
-temperature, because Kvco/f of the VCO falls 2.4 to 2.7 times from −40 to
-125 °C, so the bandwidth spreads 4 : 1 over the corners (5.91 MHz at ss
-and 125 °C to 23.2 MHz at ff and −40 °C) and fills most of the
-specification's window. And a calibration
-made at one temperature end does not hold at the other: f at fixed codes
-rises about 15 % from −40 to 125 °C, beyond the fine range, so the loop
-needs a recalibration on loss of lock (the logic does it when CTRL.auto-relock is set).
+a 100 ps phase step. f at fixed codes holds within 1.23 % at tt and 1.75 %
+at ss from −40 to 125 °C, and supply pushing is 0.49 to 0.93 times Kvco, so
+a calibration made at one temperature end holds at the other in every case
+but one (N = 24 at ss, calibrated cold). The weak points are at ff, where
+band 1 drifts 2.9 % at 125 °C and one band step is 10.2 %, and in the loop
+filter, which went back up to 8.85 pF when Kvco/f doubled with the
+oscillator's temperature law. Each stands on the pending list with its
+attempts.
 
 Every figure is from a schematic simulation in ngspice on the kit's
 predictive models (nothing is drawn).
@@ -89,7 +89,11 @@ pending list and the verdict):
 bash .ci/run
 ```
 
-`make area` prints the area estimate of each block from circuits/*.sp.
+`make area` writes the area estimate of each block from circuits/*.sp to
+doc/area.rst, the datasheet's table. `python benches/results_table.py RUN
+--label TEXT` writes the datasheet's table of every row from a whole sign-
+off run's folder (build/signoff/rungyro/spec), and `--vco bands` or `--vco
+drift` the tables of the vco bench's bands from the same run.
 
 ## Sign-off
 

@@ -198,11 +198,12 @@ At ss every worst case through the swing is band 15, where the tank swings about
 
 ## The vco bench
 
-benches/vco_bench.py is the command bench `vco`. Every run has the real bias block in it (pd low, fast high, as during calibration) and the real divide-by-2 and output buffer on the tank, with the wire loads of the top level. The control sits at 0.45 V common mode behind 15 kΩ × res_scale, the filter's R1. The bench runs in three parts at each corner, one ngspice session at a time, since signoff already runs a bench run on every core.
+benches/vco_bench.py is the command bench `vco`. Every run has the real bias block in it (pd low, fast high, as during calibration) and the real divide-by-2 and output buffer on the tank, with the wire loads of the top level. The control sits at 0.45 V common mode behind 15 kΩ × res_scale, the filter's R1. The bench runs in four parts at each corner, one ngspice session at a time, since signoff already runs a bench run on every core.
 
 1. Small signal, every band. An .op with en low gives the point that every transient of the band starts from (by .ic, without uic). An .op with en high at q = 31 gives the d margin, and .ac runs of the differential tank impedance from 1 kHz to 30 GHz at q = 31, q = 15 and around the edge give the tank's modes by vector fitting. q_stop is the highest code at which the main pair decays, found from the fitted growth rates and checked at q_stop and q_stop + 1. Poles found with en low belong to the loads and are left out of the mode figures. A common-mode .ac at q = 0 gives the damping of the common-mode loop, and an .op at q_stop + 10 gives Vds − Vdsat of every current source and pair.
-2. One transient session a band. en rises at q = 31 and the tank must reach a steady oscillation (this is the latch check at q = 31, and it gives f and amplitude at q = 31 for the coarse band search). The code then drops to q_stop + 10, and once the amplitude has settled the control is held at 0, +0.12 and −0.12 V for 1.5 ns each (0.5 ns to settle, 4.7 time constants of the V-to-I pole at its lowest, 1.5 GHz at ss), with f and amplitude read over the last 1 ns (or 4 cycles) of each hold. Transients take 50 steps a cycle, at most 4 ps, the loop deck's own step. The swing headroom is read in the centre hold. Finally the supply is lowered by 35 mV at the centre for the supply pushing.
+2. One transient session a band. en rises at q = 31 and the tank must reach a steady oscillation (this is the latch check at q = 31, and it gives f and amplitude at q = 31 for the coarse band search). The code then drops to q_stop + 10, and once the amplitude has settled the control is held at 0, +0.12 and −0.12 V for 1.5 ns each (0.5 ns to settle, 4.7 time constants of the V-to-I pole at its lowest, 1.5 GHz at ss), with f and amplitude read over the last 1 ns (or 4 cycles) of each hold. Transients take 50 steps a cycle, at most 4 ps, the loop deck's own step. The swing headroom is read in the centre hold.
 3. Checks. Band 0 starts from en at q_stop + 10 for 30 ns, restarts from a 4 ns en pulse, drops to q_stop − 1 until the tank has decayed, and restarts again from rest. Bands 0, 8 and 15 confirm q_stop by the envelope slope at q_stop and q_stop + 1, each from a fresh start by an en pulse. Bands 0, 8 and 15 give the V-to-I response from an .ac of the control to the tail reference. Bands 0 and 15 ramp the supply from 0 V with en low, and also solve the .op from a low state (tank near 0 V), and both must land on the .op's common mode.
+4. Temperature and supply. The 25 °C codes of the five used bands run again at −40 and 125 °C and at vdd ± 17.5 mV, each from its own operating point, with the bias block on its own supply source so that pushing splits into the parts through ib_vco and through the VCO (vco bench notes).
 
 A run that stops short, a band whose run fails and a window with too few samples are each reported as a comment line with the band, and the other bands are still measured. The bench then exits non-zero, so every row of the corner stands unmeasured.
 
