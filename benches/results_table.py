@@ -108,7 +108,7 @@ def table(rows, values, pending):
             if not holds(row, value):
                 missed.append(corner)
         if not measured:
-            status = "pending, not built" if row["name"] in pending else "not measured"
+            status = "not measured, pending" if row["name"] in pending else "not measured"
         elif absent:
             status = "not measured at " + ", ".join(absent)
         elif not missed:

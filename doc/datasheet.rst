@@ -81,7 +81,7 @@ Results against the specification
 ---------------------------------
 
 Each figure comes from the whole sign-off run of ``bash .ci/run`` on a fresh
-clone of commit {CICOMMIT} (section "CI" below), which runs every bench at
+clone of commit 8b71b74 (section "CI" below), which runs every bench at
 every corner through ``signoff run signoff/rungyro.toml``; its runs are
 under build/signoff/rungyro/spec/BENCH/CORNER. A row measured at more than
 one temperature or supply gives its worst point at each corner. "Pending"
@@ -89,9 +89,15 @@ rows stand on signoff/pending with their reason.
 
 .. include:: results.rst
 
+A row with no value at some corner shows none: random jitter, duty under
+mismatch and the flow are not built, and the rows of the model calibrated
+cold and run hot print no figure at ss, where one ratio is lost. Their
+figures at tt and ff are 55.1° and 58.1° of margin and 6.74 to 9.92 and
+8.21 to 11.8 MHz of bandwidth (model bench, CI).
+
 The loop rows are from CI's ``loop`` bench, the whole transistor loop
 through a −100 ps reference phase step at N = 20 and 5.0 GHz, at every
-corner ({LOOPCORE} core-seconds a corner in CI). The control is set up front
+corner (1324 to 1450 core-seconds a corner in CI). The control is set up front
 from a pump deck and an oscillator deck, so the loop deck runs once. The
 reference follows fb through the pre-roll with the pump on, and a clock
 takes it over for the step, so the step is a pure phase step; fast stays
@@ -189,48 +195,60 @@ Loop
      - ss
      - ff
    * - band, trim
-     - 8, 25
-     - 10, 29
-     - 4, 26
+     - 6, 23
+     - 9, 27
+     - 4, 24
    * - control at the step (mV)
-     - −0.84
-     - 93.4
-     - 40.3
+     - −0.02
+     - 19.8
+     - 0.48
    * - first error, overshoot (ps)
-     - −100.3, 8.8
-     - −100.2, 6.3
-     - −100.4, 16.3
+     - −100.2, 21.6
+     - −100.3, 27.5
+     - −100.1, 27.2
    * - settling time (ns)
-     - 204
      - 228
+     - 348
      - 204
+   * - frequency moved over the settling (ppm)
+     - 17
+     - 39
+     - −10
    * - locked cycles
-     - 11
-     - 11
-     - 11
-   * - spur at clk_out (dBc)
-     - −78.0
-     - −73.7
-     - −84.8
+     - 17
+     - 17
+     - 17
+   * - spur at clk_out over 16 locked cycles (dBc)
+     - −57.1
+     - −57.0
+     - −53.9
    * - power of the whole IP (mW)
-     - 2.07
-     - 2.36
-     - 2.03
+     - 2.05
+     - 2.29
+     - 1.97
+   * - core time of the bench (s)
+     - 1324
+     - 1450
+     - 1362
 
 The lock transients are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
-``lock_ff.png``, from ``make lock-C`` runs of the same bench at icode 10
-(loop notes). The divider chain of DR-8 (``make
+``lock_ff.png``, the plots of these CI runs, with the model's step drawn over
+the transistors' (loop notes). The divider chain of DR-8 (``make
 divider-chain``, bench ``divchain``) drives the divide-by-2, its converter
 and the counter from the VCO at band 15, its calibrated trim and the top of
 the control: 8.19, 6.82 and 10.71 GHz at tt, ss and ff with no count error
-(loop notes, section "Divider chain").
+(loop notes, section "Divider chain"). That run was made on the earlier
+oscillator and not repeated on today's, whose top reaches 9.52, 7.51 and
+11.9 GHz; the divide-by-2 alone divides to 16 GHz at every corner (row
+div2_top) and the counter and converter behind it to 8 GHz, above half of
+that top.
 
 Model and logic
 ---------------
 
 The model bench's lock from reset release, band search and trim included,
-took 3.85 µs at tt (worst ratio N = 16), 3.59 µs at ss (N = 24) and 3.64 µs
-at ff (N = 20) in CI. A lock window that fails sends the logic back to
+took 3.73 µs at tt (worst ratio N = 16), 3.69 µs at ss (N = 16) and 3.50 µs
+at ff (N = 24) in CI. A lock window that fails sends the logic back to
 acquisition inside one watchdog for acquisition and lock, and the re-trim
 after a band move starts at the old band's q_stop + 5. The logic bench
 (``signoff sim signoff/rungyro.toml logic``, its SV model of the analog
@@ -272,18 +290,18 @@ at tt, ss, ff and the two crossings. The main ones:
      - tt
      - ss
      - ff
-   * - cp: Icp error at icode 8 and 10 against the reference (%)
-     - 4.40
-     - 5.13
-     - 3.05
+   * - cp: Icp × res_scale at icode 8 against the plan's flat 10 µA (%), pending at ff, since Icp follows the oscillator's reference
+     - 2.55
+     - 4.41
+     - 15.4
    * - cp: hold error at release (mV)
-     - 1.69
-     - 3.14
+     - 1.70
+     - 3.08
      - 0.90
-   * - cp_mismatch: worst spur, worst offset over 30 seeds
-     - −84.9 dBc, 7.46 ps
-     - −69.7 dBc, 7.91 ps
-     - −79.6 dBc, 7.79 ps
+   * - cp_mismatch: worst spur, worst offset over 30 seeds, Kvco at 5 GHz measured in the bench
+     - −77.6 dBc, 5.86 ps, 5.48 GHz/V
+     - −68.5 dBc, 7.58 ps, 4.11 GHz/V
+     - −70.0 dBc, 7.66 ps, 7.16 GHz/V
    * - pfd: reset pulse (ps), limit 40 to 80
      - 54.7
      - 65.4
@@ -301,9 +319,9 @@ at tt, ss, ff and the two crossings. The main ones:
      - 50.08 / 49.78
      - 50.79 / 51.01
    * - cml2cmos_fb: offset over input noise, limit ≥ 8
-     - 199
-     - 189
-     - 151
+     - 175
+     - 173
+     - 155
    * - counter: top clock (GHz), limit ≥ 5.5
      - 8
      - 8

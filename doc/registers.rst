@@ -83,7 +83,7 @@ its value.
 
 A calibration takes the loop out of lock. At its start lock and cal_done
 fall, en falls, so clk_out stops, and the band search then restarts the VCO
-several times before lock rises again (3.6 to 3.8 µs in the model bench's
+several times before lock rises again (3.5 to 3.7 µs in the model bench's
 worst ratio). The converter must not sample from a RATIO write until lock is
 high again. A step of 2 in N moves the target by 9.1 % (N = 22 to 24) to
 12.5 % (N = 16 to 18), so the loop is recalibrated rather than left to pull

@@ -41,7 +41,7 @@ def test_a_table_says_met_missed_pending_and_not_built(tmp_path):
     assert "overlap\n     - ≥ 10\n     - 70\n     - 9\n     - 74\n     - pending at ss" in block[3]
     assert "spur\n     - ≤ -32\n     - -80\n     - -70\n     - -77\n     - met" in block[4]
     assert "power\n     - ≤ 13\n     - 2.1\n     - –\n     - –\n     - stretch, met" in block[5]
-    assert "jitter\n     - ≤ 5\n     - –\n     - –\n     - –\n     - pending, not built" in block[6]
+    assert "jitter\n     - ≤ 5\n     - –\n     - –\n     - –\n     - not measured, pending" in block[6]
 
 
 def test_pending_rows_are_read_from_spec_keys_only():

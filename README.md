@@ -20,28 +20,31 @@ to place in its own chip.
 
 ## Results
 
-Every row of the specification at each corner, from the last whole
-sign-off run (`bash .ci/run` on a fresh clone of commit e3eb46c, 49
-minutes on 8 cores and 192 core-minutes for the whole of CI, faults, build
-and tests included). The datasheet
-(doc/datasheet.rst) gives every figure with its run. "Pending" rows stand
-on signoff/pending with their reason.
+The main rows of the specification at each corner, from the last whole
+sign-off run (`bash .ci/run` on a fresh clone of commit 8b71b74, {CIWALL}
+minutes on 8 cores and {CICORE} core-minutes for the whole of CI, faults,
+build and tests included). The datasheet (doc/datasheet.rst) gives every
+row, generated from that run, with its status. "Pending" rows stand on
+signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.71 | 2.46 | 3.36 | met |
-| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 8.21 | 6.89 | 10.7 | met |
-| band_overlap (vco.overlap_pct) | ≥ 10 % | 46.8 | 20.9 | 59.4 | met |
-| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 11 | 11 | 11 | met |
-| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −78.0 | −73.7 | −84.8 | met |
-| power (loop.power_mw) | ≤ 13 mW at tt | 2.07 | – | – | met |
-| power_stretch | ≤ 9 mW at tt | 2.07 | – | – | stretch, met |
-| phase_margin (model.pm_deg) | ≥ 45° | 52.9 | 56.3 | 47.4 | met |
-| bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 11.6 | 5.91 | 14.9 | met |
-| bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 18.0 | 11.8 | 23.2 | met |
-| lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 3.85 | 3.59 | 3.64 | met |
-| model_peak_error (loop) | ≤ 20 % | 34.0 | 51.8 | 11.4 | pending at tt and ss |
-| model_settling (loop) | ≤ 20 % | 4.1 | 7.3 | 11.8 | met |
+| range_low (vco.fmin_ghz) | ≤ 3.9 GHz | 2.80 | 2.41 | 2.91 | met |
+| range_high (vco.fmax_ghz) | ≥ 6.2 GHz | 9.52 | 7.51 | 11.9 | met |
+| band_overlap (vco.overlap_pct) | ≥ 10 % | 70.7 | 61.6 | 74.0 | met |
+| lock_typical, lock_corners (loop.locked_cycles) | ≥ 8 cycles | 17 | 17 | 17 | met |
+| reference_spur (loop.spur_dbc, at clk_out) | ≤ −32 dBc | −57.1 | −57.0 | −53.9 | met |
+| power (loop.power_mw) | ≤ 13 mW at tt | 2.05 | – | – | met |
+| power_stretch | ≤ 9 mW at tt | 2.05 | – | – | stretch, met |
+| phase_margin (model.pm_deg) | ≥ 45° | 53.3 | 50.1 | 56.7 | met |
+| bandwidth_low (model.bw_min_mhz) | ≥ 5 MHz | 6.13 | 5.25 | 7.43 | met |
+| bandwidth_high (model.bw_max_mhz) | ≤ 25 MHz | 13.9 | 8.63 | 23.1 | met |
+| lock_time (model.lock_us, worst of five ratios) | ≤ 5 µs | 3.73 | 3.69 | 3.50 | met |
+| model_peak_error (loop) | ≤ 20 % | 7.6 | 5.9 | 5.2 | met |
+| model_settling (loop) | ≤ 20 % | 0.0 | 7.2 | 2.0 | met |
+| vco_temp_drift (f at fixed codes, −40 to 125 °C) | ≤ 2 % | 1.23 | 1.75 | 2.91 | pending at ff |
+| vco_pushing (over Kvco) | ≤ 1 | 0.60 | 0.93 | 0.74 | met |
+| model_loop_gain_temp (Icp × Kvco over temperature) | ≤ 1.5 | 1.13 | 1.09 | 1.21 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | met |
 | random_jitter (model estimate, ss) | ≤ 5 ps | | | | pending: estimate not built |
 | duty_low, duty_high (buffer bench, 30 seeds) | 46 to 54 % | | | | pending: mismatch bench not built |
