@@ -338,7 +338,7 @@ how many simulations share the machine: a run of the ring took 21 s alone,
 runs as many bench runs at once as there are cores, so each bench run is
 one ngspice process (the vco bench's second worker went in commit 6024157).
 The core time of each bench in the whole sign-off run below, as the command
-benches print it (child CPU time of their ngspice runs):
+benches print it (CPU time of the bench and its ngspice runs):
 
 .. list-table::
    :header-rows: 1
@@ -348,47 +348,45 @@ benches print it (child CPU time of their ngspice runs):
      - ss (s)
      - ff (s)
    * - vco
-     - 628
-     - 627
-     - 760
+     - 744
+     - 994
+     - 1128
    * - loop (whole loop at every corner)
-     - 1330
-     - 1394
-     - 1139
+     - 1324
+     - 1450
+     - 1362
    * - model
-     - 982
-     - 768
-     - 821
-   * - cp_mismatch
-     - 119
-     - 135
-     - 141
+     - 814
+     - 618
+     - 731
+   * - cp_mismatch (with its own oscillator run for Kvco)
+     - 172
+     - 121
+     - 252
    * - fault model_filter_c2 (model bench at tt)
-     - 860
+     - 789
      -
      -
 
-These come to 9704 core-seconds, 162 core-minutes. CI itself prints the
+These come to 10,499 core-seconds, 175 core-minutes. CI itself prints the
 CPU time of every process it started and waited for (bash's ``times``):
-11524 s, 192.1 core-minutes, for the whole of CI. That holds the sign-off
+11,879 s, 198.0 core-minutes, for the whole of CI. That holds the sign-off
 with its three faults, the deck benches and the logic bench, and also the
-set-up, the build and the tests, so the sign-off is within its budget of
-200 core-minutes, with 30 core-minutes for everything else. The longest
-bench run was the loop at ss, 1394 s of core time and 1420 s of wall time,
-within the 30 minutes a bench and corner. The previous run (commit
-3024f9f), with the vco bench's second worker and 3 ps steps, took about
-221 core-minutes; its vco bench took 1184 to 1463 s a corner. Outside CI,
-``make divider-chain`` took 320 to 340 core-seconds a corner.
+set-up, the build and the tests, so the whole of CI stays within the
+200 core-minutes with 2 to spare; the vco bench at ff (1128 s) and the
+model bench (row model_core_time, pending) are where it must shrink next.
+The longest bench run was the loop at ss, 1450 s of core time and 1469 s of
+wall time, within the 30 minutes a bench and corner.
 
 CI
 --
 
-One ``bash .ci/run`` on a fresh clone of commit e3eb46c in the project's
+One ``bash .ci/run`` on a fresh clone of commit 8b71b74 in the project's
 parent folder, with an empty HOME, on the 8 cores of this machine, took
-2940 s (49 minutes) from build to verdict: the build and the tests about
-3 minutes, the spec check 1888 s and the faults 864 s. Its CPU time was
-11524 s (192.1 core-minutes). Its last line was ``SIGNOFF OPEN``: 78 of the
-97 rows were met, every failure stands on the pending list, and the three
-planted faults were caught. On a 2-core machine the same 192 core-minutes
-would take about 96 minutes, if the load raised the cost of a core-second
-no more than it did here.
+2933 s (49 minutes) from build to verdict, the spec check 1998 s and the
+faults 791 s of it. Its CPU time was 11,879 s (198.0 core-minutes). Its last
+line was ``SIGNOFF OPEN``: 89 of the 108 rows were met, every failure stands
+on the pending list, and the three planted faults were caught (10 and 4
+logic failures, and 39.1° against 45 for the filter's C2 slip). On a 2-core
+machine the same 198 core-minutes would take about 99 minutes, if the load
+raised the cost of a core-second no more than it did here.

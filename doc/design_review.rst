@@ -428,4 +428,4 @@ CI (section "CI" of the datasheet) unless another run is named.
      - On a loaded machine the loop bench took 1,915 to 2,100 core-seconds a corner, and the first pre-roll missed by −6.8e-4 every time.
      - minor
      - The control is corrected up front from a pump deck and an oscillator deck, so the loop deck runs once.
-     - The loop bench's core time (1183, 1512 and 1362 core-seconds at tt, ss and ff, one loop deck run a corner).
+     - The loop bench's core time (1324, 1450 and 1362 core-seconds at tt, ss and ff in CI, one loop deck run a corner).

@@ -21,8 +21,8 @@ to place in its own chip.
 ## Results
 
 The main rows of the specification at each corner, from the last whole
-sign-off run (`bash .ci/run` on a fresh clone of commit 8b71b74, {CIWALL}
-minutes on 8 cores and {CICORE} core-minutes for the whole of CI, faults,
+sign-off run (`bash .ci/run` on a fresh clone of commit 8b71b74, 49
+minutes on 8 cores and 198 core-minutes for the whole of CI, faults,
 build and tests included). The datasheet (doc/datasheet.rst) gives every
 row, generated from that run, with its status. "Pending" rows stand on
 signoff/pending with their reason.
