@@ -70,8 +70,8 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice and the sign-off
 tool installed, these two commands do all the set-up they need.
 
 Run the main job, the whole transistor loop at tt through a 100 ps phase
-step, which writes doc/plots/lock_tt.png. On a fresh clone of commit 0ef3cc3
-with an empty HOME it took 765 s and 12.8 core-minutes, set-up and build
+step, which writes doc/plots/lock_tt.png. On a fresh clone of commit 6291f0b
+with an empty HOME it took 1209 s and 20.2 core-minutes, set-up and build
 included (`make -j3 loop-full` runs tt, ss and ff):
 
 ```
