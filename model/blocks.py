@@ -253,17 +253,7 @@ def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)
     """
     bias = bias if bias is not None else bias_state(corner, "xbias")
     text, refs = pulse_deck(corner, icode, bias, (0.0,) + PULSE_ERRORS)
-    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
-                  for cell in ("bias", "pfd", "cp", "filter"))
-    # as in pump(), a run that stops on a time step too small at the bias
-    # block's pdb node is run again at the shorter step
-    for step in steps:
-        try:
-            corner.run("pump_pulses", text.replace("{step}", f"{step:g}"), devices, "pump")
-            break
-        except ngspice.SimulationError:
-            if step == steps[-1]:
-                raise
+    run_pulse_deck(corner, "pump_pulses", text, steps)
     wave = read_wave(corner.folder / "pump_pulses" / "pulses.txt")
     charges = cycle_charges(wave, refs[1:], PULSE_PERIOD)
     found = bump_fit(PULSE_ERRORS, charges)
@@ -271,6 +261,23 @@ def pump_pulses(corner, icode=logic_codes.ICODE, bias=None, steps=(5e-12, 2e-12)
     found["charges"] = dict(zip(PULSE_ERRORS, charges))
     found["cm_charges"] = dict(zip(PULSE_ERRORS, cycle_charges(wave, refs[1:], PULSE_PERIOD, common=True)))
     return found
+
+
+def run_pulse_deck(corner, name, text, steps):
+    """Run a pulse deck (its time step left as {step}) at the first of `steps` that completes.
+
+    As in pump(), a run that stops on a time step too small at the bias
+    block's pdb node is run again at the shorter step.
+    """
+    devices = sum(ngspice.count_devices((CIRCUITS / f"{cell}.sp").read_text())
+                  for cell in ("bias", "pfd", "cp", "filter"))
+    for step in steps:
+        try:
+            corner.run(name, text.replace("{step}", f"{step:g}"), devices, "pump")
+            return
+        except ngspice.SimulationError:
+            if step == steps[-1]:
+                raise
 
 
 def pulse_deck(corner, icode, bias, errors, cm=None):

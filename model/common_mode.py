@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rungyro import measure, ngspice
+from rungyro import measure
 
 from . import blocks
 
@@ -88,15 +88,7 @@ def restore_run(corner, icode, bias, steps=(5e-12, 2e-12)):
             raise measure.MeasureError(f"the pulse deck holds no {name} at {cm:.5f} V")
         text = text.replace(line, f"{name} {node} 0 {held}")
     text = text.replace("pulses.txt", "restore.txt")
-    devices = sum(ngspice.count_devices((blocks.CIRCUITS / f"{cell}.sp").read_text())
-                  for cell in ("bias", "pfd", "cp", "filter"))
-    for step in steps:
-        try:
-            corner.run("pump_restore", text.replace("{step}", f"{step:g}"), devices, "pump")
-            break
-        except ngspice.SimulationError:
-            if step == steps[-1]:
-                raise
+    blocks.run_pulse_deck(corner, "pump_restore", text, steps)
     wave = blocks.read_wave(corner.folder / "pump_restore" / "restore.txt")
     charges = blocks.cycle_charges(wave, refs, period, common=True)
     read = [charges[2 + (k + 1) * LEVEL_CYCLES - 2:2 + (k + 1) * LEVEL_CYCLES] for k in range(len(CM_LEVELS))]
