@@ -147,6 +147,11 @@ def bandwidth(point, loop_filter, tref=1 / FREF, pole_hz=None):
     return math.sqrt(low * high)
 
 
+def band_slope(band_fit, control):
+    """Slope of the band's f(v) = fc + kv v + kc v^2 at `control` (Hz/V)."""
+    return float(band_fit["kv"]) + 2 * float(band_fit["kc"]) * control
+
+
 def lock_control(band_fit, target, limit=CONTROL_LIMIT):
     """Control where the fitted f(v) = fc + kv v + kc v^2 meets target, or None outside +-limit."""
     fc, kv, kc = (float(band_fit[k]) for k in ("fc", "kv", "kc"))
@@ -181,7 +186,7 @@ def lock_points(bands, icp_table, icp_unit, icp_slope=0.0, ratios=RATIOS, fref=F
             if control is None:
                 continue
             band = int(fit["band"])
-            kvco = float(fit["kv"]) + 2 * float(fit["kc"]) * control
+            kvco = band_slope(fit, control)
             if kvco <= 0:
                 raise LoopError(f"band {band}: f falls with the control at {control:+.3f} V")
             icode = icp_table[band]
@@ -370,7 +375,7 @@ def loop_gain_temperature(cal, runs, choices=None, ratios=RATIOS, fref=FREF, lim
             control, locked = nearest_control(moved, ratio * fref, limit)
             if not locked:
                 notes.append(f"band {band}, N = {ratio}: no lock at {temp:g} C, read at {control * 1e3:+.0f} mV")
-            kvco = float(moved["kv"]) + 2 * float(moved["kc"]) * control
+            kvco = band_slope(moved, control)
             icp = table[band] * unit * (1 + slope * control)
             if not (kvco > 0 and icp > 0):
                 raise LoopError(f"band {band}, N = {ratio} at {temp:g} C: Kvco {kvco:g} Hz/V, Icp {icp:g} A")

@@ -185,7 +185,7 @@ def matched_slope(band, control, slope_hz_per_v):
     kv and kc are scaled by the same factor and fc moves so that
     fc + kv v + kc v^2 keeps its value at `control`. Returns the factor.
     """
-    own = float(band["kv"]) + 2 * float(band["kc"]) * control
+    own = loop.band_slope(band, control)
     if not (own > 0 and slope_hz_per_v > 0 and np.isfinite(slope_hz_per_v)):
         raise run.ModelError(f"the band's slope {own:g} Hz/V or the one to match ({slope_hz_per_v!r}) is not usable")
     factor = slope_hz_per_v / own
@@ -218,10 +218,10 @@ def step_twin(header, netlist, folder, band, trim, ratio, icode, frequency_hz, c
     fitted = step_fit(corner, band, trim, ratio, icode)
     control = preset_control(fitted, frequency_hz)
     fitted_band = fitted["bands"][0]
-    fit_kvco = float(fitted_band["kv"]) + 2 * float(fitted_band["kc"]) * control
+    fit_kvco = loop.band_slope(fitted_band, control)
     if kvco_hz_per_v is not None:
         matched_slope(fitted_band, control, kvco_hz_per_v)
-    kvco = float(fitted_band["kv"]) + 2 * float(fitted_band["kc"]) * control
+    kvco = loop.band_slope(fitted_band, control)
     if not (kvco > 0 and np.isfinite(cm_slope_hz_per_v)):
         raise run.ModelError(f"Kvco {kvco:g} Hz/V or a common-mode slope {cm_slope_hz_per_v!r} is not usable")
     fitted["common_mode"]["ratio"] = cm_slope_hz_per_v / kvco
